@@ -1,0 +1,22 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, tests, block benches and signoff
+# ---------------------------------------------------------------------------
+PYTHON  ?= /usr/bin/python3
+CORNER  ?= tt
+BUILD   := build
+
+.PHONY: all build test signoff clean
+
+all: build
+
+include model/model.mk
+
+# block benches, one run folder each
+bench-%: build
+	$(PYTHON) benches/run_deck benches/blocks/$*.sp --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf $(BUILD)

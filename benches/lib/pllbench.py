@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# pllbench.py    run folders, corner headers and ngspice calls
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
+OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
+
+# corners as the limits file gives them
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.20, vaux=2.500, temp=27, rc="typ"),
+    "ss": dict(process="ss", vdd=1.14, vaux=2.375, temp=105, rc="wcs"),
+    "ff": dict(process="ff", vdd=1.26, vaux=2.625, temp=-40, rc="bcs"),
+}
+
+LEAF_CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_cal", "pll_ea",
+              "pll_vco", "pll_outbuf", "pll_presc", "pll_count", "pll_div8"]
+
+
+def fail(message):
+    sys.stderr.write("error: %s\n" % message)
+    sys.exit(1)
+
+
+def header_text(corner, temp=None):
+    c = CORNERS[corner]
+    rc = c["rc"]
+    temp = c["temp"] if temp is None else temp
+    lines = [
+        "* %s temp=%s" % (corner, temp),
+        ".lib %s/cornerMOSlv.lib mos_%s" % (MODELS, c["process"]),
+        ".lib %s/cornerMOShv.lib mos_%s" % (MODELS, c["process"]),
+        ".lib %s/cornerRES.lib res_%s" % (MODELS, rc),
+        ".lib %s/cornerCAP.lib cap_%s" % (MODELS, rc),
+        ".lib %s/cornerHBT.lib hbt_%s" % (MODELS, rc),
+        ".lib %s/cornerDIO.lib dio_%s" % (MODELS, c["process"]),
+        ".option seed=1",
+        ".temp %s" % temp,
+        ".param vdd=%s" % c["vdd"],
+        ".param vaux=%s" % c["vaux"],
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text():
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    lines = ["set num_threads=1"]
+    lines += ["osdi '%s'" % os.path.join(OSDI, n) for n in names]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    """A run folder holding header.spice, cells.spice and .spiceinit."""
+
+    def __init__(self, folder, corner="tt", temp=None, header=None, netlist=None):
+        self.folder = os.path.abspath(folder)
+        os.makedirs(self.folder, exist_ok=True)
+        self.corner = corner
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as f:
+            f.write(spiceinit_text())
+        if header:
+            text = open(header).read()
+        else:
+            text = header_text(corner, temp)
+        with open(os.path.join(self.folder, "header.spice"), "w") as f:
+            f.write(text)
+        if netlist:
+            cells = open(netlist).read()
+        else:
+            cells = "".join(open(os.path.join(ROOT, "cells", n + ".sp")).read() + "\n"
+                            for n in LEAF_CELLS
+                            if os.path.exists(os.path.join(ROOT, "cells", n + ".sp")))
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(cells)
+        self.vdd, self.vaux = self._supplies(text)
+
+    @staticmethod
+    def _supplies(header):
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
+        vaux = re.search(r"^\.param\s+vaux\s*=\s*([0-9.eE+-]+)", header, re.M)
+        if not vdd or not vaux:
+            fail("corner header gives no vdd or vaux parameter")
+        return float(vdd.group(1)), float(vaux.group(1))
+
+    def deck(self, name, text):
+        """Write a deck into the folder, with $ROOT replaced."""
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as f:
+            f.write(text.replace("$ROOT", ROOT))
+        return path
+
+    def ngspice(self, deck_name, timeout=None):
+        """Run one deck, one thread; return the figures it printed."""
+        log = os.path.join(self.folder, os.path.splitext(deck_name)[0] + ".log")
+        with open(log, "w") as out:
+            code = subprocess.call(["ngspice", "-b", deck_name], cwd=self.folder,
+                                   stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        text = open(log).read()
+        if code != 0:
+            fail("ngspice exited %d on %s (see %s)" % (code, deck_name, log))
+        for bad in ("Error:", "error:", "Timestep too small", "singular matrix"):
+            if bad in text:
+                fail("ngspice reported '%s' in %s (see %s)" % (bad, deck_name, log))
+        return figures(text)
+
+
+def figures(text):
+    """Lines 'name = number' as a dict; the last value of a name wins."""
+    found = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
+        try:
+            found[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    return found
+
+
+def pllmeas(*args):
+    """The C++ measurement tool; returns its 'name = number' figures."""
+    exe = os.path.join(ROOT, "build", "bin", "pllmeas")
+    if not os.path.exists(exe):
+        fail("%s is missing: run make first" % exe)
+    result = subprocess.run([exe] + [str(a) for a in args], capture_output=True, text=True)
+    if result.returncode != 0:
+        fail("pllmeas %s failed: %s" % (" ".join(map(str, args)), result.stderr.strip()))
+    return figures(result.stdout)
