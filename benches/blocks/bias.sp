@@ -1,0 +1,104 @@
+bias block bench
+* ---------------------------------------------------------------------------
+* bias.sp    pll_bias currents, supply spread, power-down, start-up
+* ---------------------------------------------------------------------------
+.include header.spice
+.include $ROOT/cells/pll_bias.sp
+
+* ---------------------------------------------------------------------------
+* supplies
+* ---------------------------------------------------------------------------
+vsup    vdd  0  {vdd}
+vhv     vaux      0  {vaux}
+vpdsrc  pd_src    0  0
+rpd     pd_src    pd 1k
+
+* ---------------------------------------------------------------------------
+* reference under test
+* ---------------------------------------------------------------------------
+xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
+
+* consumer diodes
+xlcp    n_cp   n_cp   vdd vdd sg13_lv_pmos w=4u l=2u
+xlugb   n_ugb  n_ugb  vdd vdd sg13_lv_pmos w=4u l=2u
+xlcal   n_cal  n_cal  vdd vdd sg13_lv_pmos w=4u l=2u
+xlea    n_ea   n_ea   vaux     vaux     sg13_hv_pmos w=4u l=1u
+vmcp    n_cp   ib_cp  0
+vmugb   n_ugb  ib_ugb 0
+vmcal   n_cal  ib_cal 0
+vmea    n_ea   ib_ea  0
+cw_cp   ib_cp  0 40f     $ 200 um to the pump
+cw_ugb  ib_ugb 0 40f     $ 200 um to the pump
+cw_cal  ib_cal 0 40f     $ 200 um to pll_cal
+cw_ea   ib_ea  0 40f     $ 200 um to pll_ea
+
+* ---------------------------------------------------------------------------
+* start-up copies
+* ---------------------------------------------------------------------------
+* Copy A wakes from pd at 2 us. Copy B has pd held low while its supply
+* ramps from 0 over 20 us.
+vcorea  vdd_a 0 {vdd}
+vpdstep pd_step_src 0 pulse(1.2 0 2u 50p 50p 1 2)
+rpda    pd_step_src pd_a 1k
+xbiasa  vdd_a vaux 0 pd_a a_cp a_ugb a_cal a_ea pll_bias
+xlacp   n_acp  n_acp  vdd_a    vdd_a    sg13_lv_pmos w=4u l=2u
+vmacp   n_acp  a_cp   0
+xlaea   n_aea  n_aea  vaux     vaux     sg13_hv_pmos w=4u l=1u
+vmaea   n_aea  a_ea   0
+
+vramp   vdd_ramp 0 pwl(0 0 20u {vdd})
+rpdb    vdd_ramp_pd pd_b 1k
+vpdb    vdd_ramp_pd 0 0
+xbiasb  vdd_ramp vaux 0 pd_b b_cp b_ugb b_cal b_ea pll_bias
+xlbcp   n_bcp  n_bcp  vdd_ramp vdd_ramp sg13_lv_pmos w=4u l=2u
+vmbcp   n_bcp  b_cp   0
+
+* ---------------------------------------------------------------------------
+* analyses
+* ---------------------------------------------------------------------------
+.control
+op
+let ib_cp_ua  = i(vmcp)*1e6
+let ib_ugb_ua = i(vmugb)*1e6
+let ib_cal_ua = i(vmcal)*1e6
+let ib_ea_ua  = i(vmea)*1e6
+let total_uw  = -i(vsup)*v(vdd)*1e6 + i(vmea)*v(vaux)*1e6
+let core_uw   = total_uw - (i(vmcp)+i(vmugb)+i(vmcal))*v(vdd)*1e6 - i(vmea)*v(vaux)*1e6
+print ib_cp_ua ib_ugb_ua ib_cal_ua ib_ea_ua core_uw total_uw
+
+* supply spread
+dc vsup  1.14 1.26 0.01
+let icp  = i(vmcp)
+let iea  = i(vmea)
+let spread_cp_pct = (maximum(icp) - minimum(icp)) / mean(icp) * 100
+let spread_ea_pct = (maximum(iea) - minimum(iea)) / mean(iea) * 100
+print spread_cp_pct spread_ea_pct
+
+* power-down
+alter vpdsrc dc = 1.2
+op
+let pd_cp_na  = i(vmcp)*1e9
+let pd_ugb_na = i(vmugb)*1e9
+let pd_cal_na = i(vmcal)*1e9
+let pd_ea_na  = i(vmea)*1e9
+let pd_core_na = -i(vsup)*1e9 - pd_cp_na - pd_ugb_na - pd_cal_na
+print pd_cp_na pd_ugb_na pd_cal_na pd_ea_na pd_core_na
+alter vpdsrc dc = 0
+
+* start-up
+tran 5n 40u
+meas tran a_final find i(vmacp) at=18u
+meas tran a_ea_final find i(vmaea) at=18u
+let a_level = 0.95*a_final
+meas tran t_pd_fall when v(pd_a)=0.6 fall=1
+meas tran t_a95 when i(vmacp)=$&a_level rise=1
+let startup_pd_us = (t_a95 - t_pd_fall)*1e6
+meas tran b_final find i(vmbcp) at=39u
+let b_level = 0.95*b_final
+meas tran t_b95 when i(vmbcp)=$&b_level rise=1
+let startup_ramp_us = t_b95*1e6
+meas tran t_ramp_114 when v(vdd_ramp)=1.14 rise=1
+let ramp_lag_us = (t_b95 - t_ramp_114)*1e6
+print startup_pd_us startup_ramp_us ramp_lag_us
+.endc
+.end

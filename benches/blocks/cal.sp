@@ -1,0 +1,119 @@
+cal block bench
+* ---------------------------------------------------------------------------
+* cal.sp    pll_cal taps, select settling, clamp, leakage
+* ---------------------------------------------------------------------------
+.include header.spice
+.include $ROOT/cells/pll_bias.sp
+.include $ROOT/cells/pll_cal.sp
+
+* ---------------------------------------------------------------------------
+* supplies and reference
+* ---------------------------------------------------------------------------
+vsup    vdd     0  {vdd}
+vcal    vdd_cal 0  {vdd}
+vhv     vaux    0  {vaux}
+rpd     vss_pd  pd 1k
+vpd     vss_pd  0  0
+xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
+xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u
+xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=4u l=1u
+vmcp    n_cp  ib_cp  0
+vmea    n_ea  ib_ea  0
+cw_ib   ib_cal 0 40f                  $ 200 um from pll_bias
+
+* ---------------------------------------------------------------------------
+* controls
+* ---------------------------------------------------------------------------
+* One code every 1 us:
+*   0 us 000, 1 us 001, 2 us 011, 3 us 010, 4 us 100, 5 us 101,
+*   6 us 110, 7 us 111, 8 us 000 (vctrl 0.55, then 0.75 at 9 us, 1.0 at 10 us)
+.param tr=50p
+vs0 s0_src 0 pwl(0 0  1u 0 {1u+tr} 1.2  3u 1.2 {3u+tr} 0  5u 0 {5u+tr} 1.2  6u 1.2 {6u+tr} 0
++                7u 0 {7u+tr} 1.2  8u 1.2 {8u+tr} 0)
+vs1 s1_src 0 pwl(0 0  2u 0 {2u+tr} 1.2  4u 1.2 {4u+tr} 0  6u 0 {6u+tr} 1.2  8u 1.2 {8u+tr} 0)
+vs2 s2_src 0 pwl(0 0  4u 0 {4u+tr} 1.2  8u 1.2 {8u+tr} 0)
+vpre pre_src 0 0
+rs0     s0_src  s0  1k
+rs1     s1_src  s1  1k
+rs2     s2_src  s2  1k
+rpre    pre_src pre 1k
+
+* vctrl stands for the filter node, stiff behind C2
+vctl    vctrl_src 0 pwl(0 0.55  9u 0.55 9.1u 0.75  10u 0.75 10.1u 1.0)
+rctl    vctrl_src vctrl_f 100
+vmctl   vctrl_f vctrl 0
+xc2     vctrl 0 cap_cmim w=39u l=39u  $ shunt C2, 2.3 pF
+
+* ---------------------------------------------------------------------------
+* block under test and its load
+* ---------------------------------------------------------------------------
+xcal    vdd_cal 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal
+xcea    vset 0 cap_cmim w=2.6u l=2.6u $ error amplifier input gate, about 10 fF
+cw_vset vset 0 10f                    $ 50 um to pll_ea
+
+* leakage copy, vmid selected and pre low, fed from the spare output
+vhi     hi      0  1.2
+vlk     vctrl_lk 0 0.6
+vmlk    vctrl_lk vctrl_l 0
+xcall   vdd_cal 0 ib_ugb 0 0 hi 0 vctrl_l vset_l pll_cal
+xceal   vset_l 0 cap_cmim w=2.6u l=2.6u
+
+* ---------------------------------------------------------------------------
+* analyses
+* ---------------------------------------------------------------------------
+.control
+op
+let cal_uw = -i(vcal)*v(vdd_cal)*1e6/2
+let vacc_lo  = v(xcal.vacc_lo)
+let vmid     = v(xcal.vmid)
+let vacc_hi  = v(xcal.vacc_hi)
+let vtrim_lo = v(xcal.vtrim_lo)
+let vtrim_hi = v(xcal.vtrim_hi)
+let vclamp_ref = v(xcal.vclamp)
+let trim_diff_mv = (vtrim_hi - vtrim_lo)*1e3
+let ratio_lo  = vacc_lo/v(vdd_cal)
+let ratio_mid = vmid/v(vdd_cal)
+let ratio_hi  = vacc_hi/v(vdd_cal)
+print cal_uw vacc_lo vmid vacc_hi vtrim_lo vtrim_hi trim_diff_mv vclamp_ref
+print ratio_lo ratio_mid ratio_hi
+
+* leakage into vctrl with pre low and vctrl not selected
+dc vlk 0.4 0.8 0.05
+let leak = abs(i(vmlk))
+let leak_max_pa = maximum(leak)*1e12
+print leak_max_pa
+
+* select sequence
+tran 0.2n 11u
+meas tran vset_000 find v(vset) at=0.95u
+meas tran vset_001 find v(vset) at=1.95u
+meas tran vset_011 find v(vset) at=2.95u
+meas tran vset_010 find v(vset) at=3.95u
+meas tran vset_100 find v(vset) at=4.95u
+meas tran vset_101 find v(vset) at=5.95u
+meas tran vset_110 find v(vset) at=6.95u
+meas tran vset_111 find v(vset) at=7.95u
+meas tran vset_at_075 find v(vset) at=9.95u
+meas tran vset_at_100 find v(vset) at=10.95u
+meas tran ishunt_at_100 find i(vmctl) at=10.95u
+let ishunt_ua = ishunt_at_100*1e6
+let clamp_err_075_mv = (vset_at_075 - 0.75)*1e3
+let trim_step_mv = (vset_101 - vset_100)*1e3
+print clamp_err_075_mv ishunt_ua trim_step_mv
+
+* settling within 1 mV, measured from each select edge over the next 1 us
+let err = abs(v(vset) - vset_011)
+let late = (time gt 2u) and (time lt 2.95u) and (err gt 1m)
+let settle_lo_hi_ns = (maximum(late*time) - 2u)*1e9
+let err = abs(v(vset) - vset_001)
+let late = (time gt 1u) and (time lt 1.95u) and (err gt 1m)
+let settle_ctl_lo_ns = (maximum(late*time) - 1u)*1e9
+let err = abs(v(vset) - vset_101)
+let late = (time gt 5u) and (time lt 5.95u) and (err gt 1m)
+let settle_trim_ns = (maximum(late*time) - 5u)*1e9
+let err = abs(v(vset) - vset_000)
+let late = (time gt 8u) and (time lt 8.95u) and (err gt 1m)
+let settle_mid_ctl_ns = (maximum(late*time) - 8u)*1e9
+print settle_ctl_lo_ns settle_lo_hi_ns settle_trim_ns settle_mid_ctl_ns
+.endc
+.end

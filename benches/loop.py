@@ -1,0 +1,356 @@
+#!/usr/bin/python3
+# ---------------------------------------------------------------------------
+# loop.py    closed-loop phase-step bench of the whole PLL
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import pllbench
+
+ROOT = pllbench.ROOT
+PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
+
+# ---------------------------------------------------------------------------
+# Loop constants
+# ---------------------------------------------------------------------------
+FREF        = 50e6
+N_DIV       = 16
+M_COUNT     = 4
+A_SWALLOW   = 0
+TRIM_G      = 22.46e6      # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
+PHASE_STEP  = 1e-9
+LOCK_TOL    = 100e-12
+HOLD_CYCLES = 15           # reference cycles with hold high before the loop closes
+SETTLE_CYCLES = 45         # first guess at settling plus the held cycles
+HELD_CYCLES = 20
+PRESET_TOL  = 0.005
+STEPS_CYCLE = 50
+CLK_LOAD    = 0.5e-12
+
+SOURCE_SETS = {
+    "vctrl": (0, 0, 0), "vacc_lo": (0, 0, 1), "vmid": (0, 1, 0),
+    "vacc_hi": (0, 1, 1), "vtrim_lo": (1, 0, 0), "vtrim_hi": (1, 0, 1),
+}
+
+
+# ---------------------------------------------------------------------------
+# Measurement tool
+# ---------------------------------------------------------------------------
+def pllmeas(*args):
+    """Run pllmeas; return its name = number lines as (name, value) pairs."""
+    if not os.path.exists(PLLMEAS):
+        pllbench.fail("%s is missing: run make build first" % PLLMEAS)
+    result = subprocess.run([PLLMEAS] + [str(a) for a in args], capture_output=True, text=True)
+    if result.returncode != 0:
+        pllbench.fail("pllmeas %s failed: %s" % (" ".join(map(str, args)), result.stderr.strip()))
+    pairs = []
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
+        pairs.append((m.group(1), float(m.group(2))))
+    return pairs
+
+
+def measure(*args):
+    return dict(pllmeas(*args))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ---------------------------------------------------------------------------
+# Netlist of leaf cells
+# ---------------------------------------------------------------------------
+def subckt_names(text):
+    return set(m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I))
+
+
+def build_cells(sources, behavioural):
+    """One netlist with every leaf cell, each taken exactly once."""
+    given = {}
+    for path in sources:
+        text = open(path).read()
+        for name in subckt_names(text):
+            given[name] = path
+    parts = []
+    for name in pllbench.LEAF_CELLS:
+        if name in behavioural:
+            path = os.path.join(ROOT, "benches", "behavioural", name + ".sp")
+        elif name in given:
+            path = given[name]
+        else:
+            path = os.path.join(ROOT, "cells", name + ".sp")
+        if not os.path.exists(path):
+            pllbench.fail("cell %s has no netlist (%s)" % (name, path))
+        if path not in parts:
+            parts.append(path)
+    return "".join(open(p).read() + "\n" for p in parts)
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+def pin(name, level, node=None):
+    """A control pin driven from a source through 1 kohm."""
+    node = node or name
+    return ("v_%s  %s_src 0 %s\nr_%s  %s_src %s 1k\n" % (name, name, level, name, name, node))
+
+
+def logic(bit):
+    return "{vdd}" if bit else "0"
+
+
+def code_pins(prefix, value, width):
+    return "".join(pin("%s%d" % (prefix, k), logic((value >> k) & 1)) for k in range(width))
+
+
+def source_pins(source):
+    s2, s1, s0 = SOURCE_SETS[source]
+    return pin("s0", logic(s0)) + pin("s1", logic(s1)) + pin("s2", logic(s2))
+
+
+def tran_line(stop, fmax):
+    step = 1.0 / (STEPS_CYCLE * fmax)
+    return "tran %.4g %.6g 0 %.4g" % (step, stop, step)
+
+
+# ---------------------------------------------------------------------------
+# Oscillator characterisation
+# ---------------------------------------------------------------------------
+CHAIN_STOP  = 200e-9
+CHAIN_FROM  = 100e-9
+
+def chain_deck(band, source, vdd):
+    return (
+        "* regulator and ring chain, band %d, source %s\n" % (band, source)
+        + ".include header.spice\n.include cells.spice\n\n"
+        + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
+        + "* bias, calibration, regulator, ring, buffer\n"
+        + "xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias\n"
+        + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+        + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
+        + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
+        + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
+        + "* next stages\n"
+        + "xpresc  vdd 0 clk_loc 0 pout pll_presc\n"
+        + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
+        + "r_ibcp  ib_cp vdd 10k\nr_ibugb ib_ugb vdd 10k\n"
+        + "c_out   clk_out 0 %g\n" % CLK_LOAD
+        + "cw_vctrl vctrl 0 30f $ 150 um, as in pll_top\n"
+        + "cw_vset  vset  0 10f $ 50 um, as in pll_top\n"
+        + "cw_gate  gate  0 10f $ 50 um, as in pll_top\n"
+        + "cw_vring vring 0 20f $ 100 um, as in pll_top\n"
+        + "cw_clk   clk_loc 0 40f $ 200 um, as in pll_top\n"
+        + "cw_pout  pout 0 10f $ 50 um, as in pll_top\n"
+        + "cw_ph0   ph0  0 10f $ 50 um, as in pll_top\n\n"
+        + "* filter side of pll_cal held at vmid\n"
+        + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
+        + "* control pins\n"
+        + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
+        + "\n* ring kick\n"
+        + "i_kick  0 ph0 pulse(0 100u 40n 50p 50p 100p 1)\n"
+        + ".ic v(ph0)=0\n\n"
+        + ".options method=trap\n"
+        + ".control\n"
+        + "save v(clk_out) v(vset)\n"
+        + tran_line(CHAIN_STOP, 1.0e9) + "\n"
+        + "meas tran vset_v avg v(vset) from=%g to=%g\n" % (CHAIN_FROM, CHAIN_STOP)
+        + "set wr_singlescale\nset wr_vecnames\n"
+        + "wrdata chain.txt v(clk_out)\n"
+        + ".endc\n.end\n")
+
+
+def chain_point(run, band, source, cache):
+    key = (band, source)
+    if key not in cache:
+        tag = "chain_b%d_%s" % (band, source)
+        run.deck(tag + ".sp", chain_deck(band, source, run.vdd).replace("chain.txt", tag + ".txt"))
+        found = run.ngspice(tag + ".sp")
+        if "vset_v" not in found:
+            pllbench.fail("no vset measured in %s" % tag)
+        freq = measure("freq", os.path.join(run.folder, tag + ".txt"), "v(clk_out)",
+                       "--vth", run.vdd / 2, "--from", CHAIN_FROM)["freq_hz"]
+        cache[key] = (freq, found["vset_v"])
+        print("# band %d %-8s vset %.4f V  f %.2f MHz" % (band, source, found["vset_v"], freq / 1e6))
+    return cache[key]
+
+
+def band_search(run, target, cache):
+    """Three binary steps from band 4 at vmid, as the logic does them."""
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        freq, _ = chain_point(run, trial, "vmid", cache)
+        if freq <= target:
+            band = trial
+    return band
+
+
+def interpolate(points, target):
+    """vset for the target frequency along the measured points."""
+    points = sorted(points)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= target <= max(f0, f1):
+            break
+    else:
+        (v0, f0), (v1, f1) = points[:2] if target < points[0][1] else points[-2:]
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+# ---------------------------------------------------------------------------
+# Whole PLL
+# ---------------------------------------------------------------------------
+def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
+    vctrl = setup["vctrl"]
+    hold = ("{vdd}" if hold_fall is None else
+            "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (hold_fall, hold_fall + 50e-12))
+    return (
+        "* whole PLL, band %d, code %d\n" % (setup["band"], setup["code"])
+        + ".include header.spice\n.include cells.spice\n"
+        + ".include $ROOT/cells/pll_top.sp\n\n"
+        + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
+        + "xdut    vdd vaux 0 ref pd hold pre s0 s1 s2 b0 b1 b2 t0 t1 t2\n"
+        + "+       m0 m1 m2 a0 a1 rst clk_out mon8 pll_top\n"
+        + "c_out   clk_out 0 %g\n" % CLK_LOAD
+        + "c_mon8  mon8 0 10f\n\n"
+        + "* reference, 100 ps edges through 100 ohm\n"
+        + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % ref_delay
+        + "r_ref   ref_src ref 100\n\n"
+        + "* control pins\n"
+        + pin("pd", "0") + pin("pre", "0") + pin("hold", hold) + source_pins("vctrl")
+        + code_pins("b", setup["band"], 3) + code_pins("t", setup["code"], 3)
+        + code_pins("m", M_COUNT, 3) + code_pins("a", A_SWALLOW, 2)
+        + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
+        + "\n* preset near lock, ring kick\n"
+        + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f v(xdut.ph0)=0\n" % (vctrl, vctrl)
+        + "i_kick  0 xdut.ph0 pulse(0 100u 40n 50p 50p 100p 1)\n\n"
+        + ".options method=trap\n"
+        + ".control\n"
+        + "save %s\n" % " ".join(saves)
+        + tran_line(stop, 1.0e9 * 0.8 * 1.1) + "\n"
+        + "set wr_singlescale\nset wr_vecnames\n"
+        + "wrdata %s %s\n" % (wave, " ".join(saves))
+        + ".endc\n.end\n")
+
+
+def open_loop(run, setup, tag):
+    """Loop held open: divider edges and the free-running frequency."""
+    stop = (HOLD_CYCLES + 3) / FREF
+    wave = tag + ".txt"
+    run.deck(tag + ".sp", loop_deck(setup, stop, None, 5e-9, wave, ["v(xdut.div)", "v(clk_out)"]))
+    run.ngspice(tag + ".sp")
+    path = os.path.join(run.folder, wave)
+    freq = measure("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
+                   "--from", HOLD_CYCLES / FREF / 2)["freq_hz"]
+    edges = [v for k, v in pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
+    return freq, edges
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
+    parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE")
+    parser.add_argument("--behavioural", default="", metavar="NAME,NAME")
+    args = parser.parse_args()
+
+    behavioural = set(n.strip() for n in args.behavioural.split(",") if n.strip())
+    unknown = behavioural - set(pllbench.LEAF_CELLS)
+    if unknown:
+        pllbench.fail("not a leaf cell: %s" % ", ".join(sorted(unknown)))
+
+    # run folder, corner and cells
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if not folder:
+        transistor = [n[4:] for n in pllbench.LEAF_CELLS if n not in behavioural]
+        tag = ("-behavioural" if not transistor else
+               "-t-" + "-".join(transistor) if behavioural else "")
+        folder = os.path.join(ROOT, "build", "runs", "loop-%s%s" % (corner, tag))
+    if not netlist:
+        os.makedirs(folder, exist_ok=True)
+        netlist = os.path.join(folder, "cells.source.spice")
+        with open(netlist, "w") as f:
+            f.write(build_cells(args.cells, behavioural))
+    run = pllbench.Run(folder, corner if corner in pllbench.CORNERS else "tt",
+                       header=header, netlist=netlist)
+    target = N_DIV * FREF
+    cpu_start = cpu_seconds()
+
+    # band, Kvco and pump code
+    cache = {}
+    band = band_search(run, target, cache)
+    f_mid, v_mid = chain_point(run, band, "vmid", cache)
+    f_lo, v_lo = chain_point(run, band, "vtrim_lo", cache)
+    f_hi, v_hi = chain_point(run, band, "vtrim_hi", cache)
+    kvco = (f_hi - f_lo) / (v_hi - v_lo)
+    if kvco <= 0:
+        pllbench.fail("Kvco of band %d is not positive (%.3g Hz/V)" % (band, kvco))
+    code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", N_DIV, "--g", TRIM_G)["code"])
+    vctrl = interpolate([(v_lo, f_lo), (v_mid, f_mid), (v_hi, f_hi)], target)
+    cpu_char = cpu_seconds() - cpu_start
+    setup = dict(band=band, code=code, vctrl=vctrl)
+
+    # open loop, preset refined once
+    f_open, edges = open_loop(run, setup, "open")
+    if abs(f_open / target - 1) > PRESET_TOL:
+        vctrl += (target - f_open) / kvco
+        setup["vctrl"] = vctrl
+        f_open, edges = open_loop(run, setup, "open2")
+    hold_nominal = HOLD_CYCLES / FREF
+    later = [t for t in edges if t > hold_nominal + 6e-9]
+    if not later:
+        pllbench.fail("no divider edge after %.3g s in the open-loop run" % hold_nominal)
+    first_ref = later[0] - PHASE_STEP
+    hold_fall = first_ref - 5e-9
+    ref_delay = first_ref - 50e-12
+    ref_delay -= int(ref_delay * FREF) / FREF
+    cpu_open = cpu_seconds() - cpu_start - cpu_char
+
+    # closed loop from the phase step, lengthened while it has not held lock
+    stop = first_ref + SETTLE_CYCLES / FREF
+    for attempt in range(3):
+        run.deck("closed.sp", loop_deck(setup, stop, hold_fall, ref_delay, "closed.txt",
+                                        ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)"]))
+        run.ngspice("closed.sp")
+        path = os.path.join(run.folder, "closed.txt")
+        phase = measure("phase", path, "v(ref)", "v(xdut.div)", "--vth", run.vdd / 2,
+                        "--from", first_ref - 2e-9, "--tol", LOCK_TOL,
+                        "--series", os.path.join(run.folder, "phase_error.txt"))
+        if phase["lock_cycles"] >= HELD_CYCLES:
+            break
+        if phase.get("settled"):
+            stop = phase["settle_time_s"] + (HELD_CYCLES + 2) / FREF
+        else:
+            stop += SETTLE_CYCLES / FREF
+    cpu_closed = cpu_seconds() - cpu_start - cpu_char - cpu_open
+
+    # figures
+    print("lock_cycles = %d" % phase["lock_cycles"])
+    print("settled = %d" % phase["settled"])
+    if phase.get("settled"):
+        print("settle_time_ns = %.1f" % ((phase["settle_time_s"] - first_ref) * 1e9))
+    print("final_error_ps = %.1f" % (phase["final_error_s"] * 1e12))
+    print("peak_error_ps = %.1f" % (phase["peak_error_s"] * 1e12))
+    print("band = %d" % band)
+    print("code = %d" % code)
+    print("kvco_ghz_v = %.4f" % (kvco / 1e9))
+    print("vctrl_preset_v = %.4f" % vctrl)
+    print("f_open_mhz = %.3f" % (f_open / 1e6))
+    print("cpu_char_min = %.2f" % (cpu_char / 60))
+    print("cpu_open_min = %.2f" % (cpu_open / 60))
+    print("cpu_closed_min = %.2f" % (cpu_closed / 60))
+    print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,146 @@
+#!/usr/bin/python3
+# ---------------------------------------------------------------------------
+# osc.py    band coverage, overlap and Kvco over the acceptance taps
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import pllbench
+
+# select codes of pll_cal (s2 s1 s0)
+TAPS = {"lo": (0, 0, 1), "mid": (0, 1, 0), "hi": (0, 1, 1), "tlo": (1, 0, 0), "thi": (1, 0, 1)}
+SETTLE = 25e-9
+STOP = 65e-9
+
+DECK = """\
+* osc bench: pll_cal, pll_ea, pll_vco, pll_outbuf
+.include header.spice
+.include cells.spice
+.options method=trap
+
+* supplies
+vdd  vdd  0 {vdd}
+vaux vaux 0 {vaux}
+
+* bias sinks standing in for pll_bias
+icalb ib_cal 0 10u
+ieab  ib_ea  0 10u
+
+* control pins through 1 kohm
+vpre pre_s 0 0
+rpre pre_s pre 1k
+%(pins)s
+
+* filter node held near vmid, unselected in this bench
+vctl vctrl_s 0 {vdd/2}
+rctl vctrl_s vctrl 10k
+cctl vctrl 0 2p
+
+xcal vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal
+xea  vaux 0 ib_ea vset vring gate pll_ea
+xvco vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco
+xbuf vdd 0 ph0 clk_loc clk_out pll_outbuf
+
+* loads: clock spine, dividers, wires
+cspine clk_out 0 0.5p
+cloc   clk_loc 0 30f
+cw_loc clk_loc 0 40f    $ 200 um, buffer to both dividers
+
+.ic v(ph0)=0
+.control
+set wr_singlescale
+set wr_vecnames
+%(runs)s
+quit
+.endc
+.end
+"""
+
+
+def pin_lines(vdd):
+    lines = []
+    for name in ("s0", "s1", "s2", "b0", "b1", "b2"):
+        lines.append("v%s %s_s 0 0" % (name, name))
+        lines.append("r%s %s_s %s 1k" % (name, name, name))
+    return "\n".join(lines)
+
+
+def run_lines(points, vdd):
+    lines = []
+    for band, tap in points:
+        bits = [(band >> k) & 1 for k in range(3)]
+        s2, s1, s0 = TAPS[tap]
+        for name, value in (("b0", bits[0]), ("b1", bits[1]), ("b2", bits[2]),
+                            ("s0", s0), ("s1", s1), ("s2", s2)):
+            lines.append("alter v%s dc = %g" % (name, value * vdd))
+        lines.append("tran 10p %g 0 10p" % STOP)
+        lines.append("wrdata osc_b%d_%s.txt v(clk_loc) v(vset) v(vring)" % (band, tap))
+    return "\n".join(lines)
+
+
+def mean_column(path, column, start):
+    """Mean of one column after a start time; the file is wrdata output."""
+    with open(path) as f:
+        names = f.readline().split()
+        if column not in names:
+            pllbench.fail("%s has no column %s" % (path, column))
+        index = names.index(column)
+        total, count = 0.0, 0
+        for line in f:
+            fields = line.split()
+            if float(fields[0]) >= start:
+                total += float(fields[index])
+                count += 1
+    if count == 0:
+        pllbench.fail("%s has no samples after %g s" % (path, start))
+    return total / count
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--bands", default="0,1,2,3,4,5,6,7")
+    args = parser.parse_args()
+
+    if "SIGNOFF_DIR" in os.environ:
+        run = pllbench.Run(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
+                           netlist=os.environ["SIGNOFF_NETLIST"])
+    else:
+        tag = args.corner if args.temp is None else "%s_%g" % (args.corner, args.temp)
+        run = pllbench.Run(os.path.join(pllbench.ROOT, "build", "runs", "osc-" + tag),
+                           args.corner, args.temp)
+
+    bands = [int(b) for b in args.bands.split(",")]
+    points = [(b, t) for b in bands for t in ("lo", "hi", "mid", "tlo", "thi")]
+    run.deck("osc.sp", DECK % {"pins": pin_lines(run.vdd), "runs": run_lines(points, run.vdd)})
+    run.ngspice("osc.sp")
+
+    # frequency and vset per band and tap
+    vth = run.vdd / 2
+    table = []
+    for band in bands:
+        result = {}
+        for tap in ("lo", "hi", "mid", "tlo", "thi"):
+            path = os.path.join(run.folder, "osc_b%d_%s.txt" % (band, tap))
+            freq = pllbench.pllmeas("freq", path, "v(clk_loc)", "--vth", vth, "--from", SETTLE)
+            result[tap] = (mean_column(path, "v(vset)", SETTLE), freq["freq_hz"],
+                           mean_column(path, "v(vring)", SETTLE))
+            print("f_b%d_%s_mhz = %.2f" % (band, tap, freq["freq_hz"] / 1e6))
+            print("vring_b%d_%s = %.4f" % (band, tap, result[tap][2]))
+        (v_lo, f_lo, _), (v_hi, f_hi, _) = result["lo"], result["hi"]
+        (v_tlo, f_tlo, _), (v_thi, f_thi, _) = result["tlo"], result["thi"]
+        print("kvco_b%d_ghz_v = %.3f" % (band, (f_hi - f_lo) / (v_hi - v_lo) / 1e9))
+        print("kvco_trim_b%d_ghz_v = %.3f" % (band, (f_thi - f_tlo) / (v_thi - v_tlo) / 1e9))
+        table.append("%d %.6f %.6f %.6e %.6e" % (band, v_lo, v_hi, f_lo, f_hi))
+
+    path = os.path.join(run.folder, "bands.txt")
+    with open(path, "w") as f:
+        f.write("# band v_lo v_hi f_lo_hz f_hi_hz\n" + "\n".join(table) + "\n")
+    for key, value in pllbench.pllmeas("bands", path).items():
+        print("%s = %.4f" % (key, value))
+
+
+main()

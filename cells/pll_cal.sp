@@ -1,0 +1,197 @@
+* ---------------------------------------------------------------------------
+* pll_cal.sp    calibration taps, source select, clamp, precharge
+* ---------------------------------------------------------------------------
+.subckt pll_cal vdd vss ib pre s0 s1 s2 vctrl vset
+
+* ---------------------------------------------------------------------------
+* reference mirrors
+* ---------------------------------------------------------------------------
+xmpib   ib     ib     vdd   vdd  sg13_lv_pmos w=2u l=2u   $ two 5 uA units, Vsg 0.69 V puts ib near the bias diode
+xmpib2  ib     ib     vdd   vdd  sg13_lv_pmos w=2u l=2u
+xmpt    vtrim_hi ib   vdd   vdd  sg13_lv_pmos w=2u l=2u   $ 5 uA into the trim string
+xmpn    vbnc   ib     vdd   vdd  sg13_lv_pmos w=2u l=2u   $ 5 uA into the nmos diode
+xmnd    vbnc   vbnc   vss   vss  sg13_lv_nmos w=2u l=2u
+xmnt    vtrim_lo vbnc vss   vss  sg13_lv_nmos w=2u l=2u   $ 5 uA out of the trim string, drain near the diode voltage
+
+* ---------------------------------------------------------------------------
+* tap ladder
+* ---------------------------------------------------------------------------
+* 24 equal units: vacc_lo at 9, vmid at 12, vacc_hi at 15, clamp reference at 16.
+xrl1   vss      lad1     vss rppd w=0.5u l=19u   $ 10 kohm units, 5 uA in the ladder
+xrl2   lad1     lad2     vss rppd w=0.5u l=19u
+xrl3   lad2     lad3     vss rppd w=0.5u l=19u
+xrl4   lad3     lad4     vss rppd w=0.5u l=19u
+xrl5   lad4     lad5     vss rppd w=0.5u l=19u
+xrl6   lad5     lad6     vss rppd w=0.5u l=19u
+xrl7   lad6     lad7     vss rppd w=0.5u l=19u
+xrl8   lad7     lad8     vss rppd w=0.5u l=19u
+xrl9   lad8     vacc_lo  vss rppd w=0.5u l=19u
+xrl10  vacc_lo  lad10    vss rppd w=0.5u l=19u
+xrl11  lad10    lad11    vss rppd w=0.5u l=19u
+xrl12  lad11    vmid     vss rppd w=0.5u l=19u
+xrl13  vmid     lad13    vss rppd w=0.5u l=19u
+xrl14  lad13    lad14    vss rppd w=0.5u l=19u
+xrl15  lad14    vacc_hi  vss rppd w=0.5u l=19u
+xrl16  vacc_hi  vclamp   vss rppd w=0.5u l=19u
+xrl17  vclamp   lad17    vss rppd w=0.5u l=19u
+xrl18  lad17    lad18    vss rppd w=0.5u l=19u
+xrl19  lad18    lad19    vss rppd w=0.5u l=19u
+xrl20  lad19    lad20    vss rppd w=0.5u l=19u
+xrl21  lad20    lad21    vss rppd w=0.5u l=19u
+xrl22  lad21    lad22    vss rppd w=0.5u l=19u
+xrl23  lad22    lad23    vss rppd w=0.5u l=19u
+xrl24  lad23    vdd      vss rppd w=0.5u l=19u
+
+* trim taps
+* The string carries the mirrored unit current, so vtrim_hi - vtrim_lo is
+* 2 x 5 uA x 12 kohm of the filter's resistor type and follows Iunit x R.
+* Any mismatch of source and sink flows into vmid (60 kohm), which moves
+* all taps together by a few mV but leaves the difference alone.
+xrth    vtrim_hi vmid   vss rppd w=1u l=45u              $ 12 kohm, 60 mV at 5 uA
+xrtl    vmid     vtrim_lo vss rppd w=1u l=45u
+
+* ---------------------------------------------------------------------------
+* select decoder
+* ---------------------------------------------------------------------------
+xpi0    s0b    s0     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xni0    s0b    s0     vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpi1    s1b    s1     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xni1    s1b    s1     vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpi2    s2b    s2     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xni2    s2b    s2     vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpb0    s0i    s0b    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnb0    s0i    s0b    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpb1    s1i    s1b    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnb1    s1i    s1b    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpb2    s2i    s2b    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnb2    s2i    s2b    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* 000 vctrl, 001 vacc_lo, 011 vacc_hi, 100 vtrim_lo, 101 vtrim_hi
+xpd01  sel0b  s2b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd02  sel0b  s1b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd03  sel0b  s0b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnd01  sel0b  s2b   nd01  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd02  nd01   s1b   nd02  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd03  nd02   s0b   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+xpd11  sel1b  s2b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd12  sel1b  s1b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd13  sel1b  s0i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnd11  sel1b  s2b   nd11  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd12  nd11   s1b   nd12  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd13  nd12   s0i   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+xpd31  sel3b  s2b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd32  sel3b  s1i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd33  sel3b  s0i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnd31  sel3b  s2b   nd31  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd32  nd31   s1i   nd32  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd33  nd32   s0i   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+xpd41  sel4b  s2i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd42  sel4b  s1b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd43  sel4b  s0b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnd41  sel4b  s2i   nd41  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd42  nd41   s1b   nd42  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd43  nd42   s0b   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+xpd51  sel5b  s2i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd52  sel5b  s1b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpd53  sel5b  s0i   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnd51  sel5b  s2i   nd51  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd52  nd51   s1b   nd52  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnd53  nd52   s0i   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* vmid on 010, 110 and 111
+xpm1    selmb  s1i    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpm2    selmb  s2i    pm2   vdd  sg13_lv_pmos w=1u   l=0.13u
+xpm3    pm2    s0b    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
+xnm1    selmb  s1i    nm1   vss  sg13_lv_nmos w=0.5u l=0.13u
+xnm2    nm1    s2i    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xnm3    nm1    s0b    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* true selects
+xps0    sel0   sel0b  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
+xns0    sel0   sel0b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xps1    sel1   sel1b  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xns1    sel1   sel1b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xpsm    selm   selmb  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xnsm    selm   selmb  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xps3    sel3   sel3b  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xns3    sel3   sel3b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xps4    sel4   sel4b  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xns4    sel4   sel4b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xps5    sel5   sel5b  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xns5    sel5   sel5b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* ---------------------------------------------------------------------------
+* source switches
+* ---------------------------------------------------------------------------
+* The closed-loop switch sits in the vco path, so its thermal noise is
+* kept near 4 nV/rtHz by an on-resistance of about 0.7 kohm at vmid.
+xnsw0   vctrl    sel0   vset  vss  sg13_lv_nmos w=6u  l=0.13u ng=2
+xpsw0   vctrl    sel0b  vset  vdd  sg13_lv_pmos w=12u l=0.13u ng=2
+xnsw1   vacc_lo  sel1   vset  vss  sg13_lv_nmos w=0.5u l=0.13u  $ taps see only the ea gate
+xpsw1   vacc_lo  sel1b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
+xnswm   vmid     selm   vset  vss  sg13_lv_nmos w=0.5u l=0.13u
+xpswm   vmid     selmb  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
+xnsw3   vacc_hi  sel3   vset  vss  sg13_lv_nmos w=0.5u l=0.13u
+xpsw3   vacc_hi  sel3b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
+xnsw4   vtrim_lo sel4   vset  vss  sg13_lv_nmos w=0.5u l=0.13u
+xpsw4   vtrim_lo sel4b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
+xnsw5   vtrim_hi sel5   vset  vss  sg13_lv_nmos w=0.5u l=0.13u
+xpsw5   vtrim_hi sel5b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
+
+* ---------------------------------------------------------------------------
+* vset clamp
+* ---------------------------------------------------------------------------
+* A symmetric ota compares vset with the 2/3 vdd tap and drives a shunt
+* that sinks whatever the closed-loop switch passes above the reference.
+* Its output rests at vss, so the shunt is off in normal operation.
+xmct    ct     vbnc   vss   vss  sg13_lv_nmos w=1u  l=2u   $ 2.5 uA tail
+xmc1    ca     vset   ct    vss  sg13_lv_nmos w=2u  l=0.5u
+xmc2    cb     vclamp ct    vss  sg13_lv_nmos w=2u  l=0.5u
+xmca    ca     ca     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
+xmcb    cb     cb     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
+xmcao   cg     ca     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
+xmcbo   cn     cb     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
+xmcnd   cn     cn     vss   vss  sg13_lv_nmos w=1u  l=0.5u
+xmcno   cg     cn     vss   vss  sg13_lv_nmos w=1u  l=0.5u
+xccg    cg     vss    cap_cmim w=18u l=18u               $ 0.5 pF, keeps the clamp loop below the mirror poles
+xmsh    vset   cg     vss   vss  sg13_lv_nmos w=8u  l=0.13u ng=2 $ sinks about 1 mA with vctrl at 1.0 V
+
+* ---------------------------------------------------------------------------
+* precharge buffer
+* ---------------------------------------------------------------------------
+xpip    preb   pre    vdd   vdd  sg13_lv_pmos w=1u  l=0.13u
+xnip    preb   pre    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* tail enable
+xmte    vtail  pre    vbnc  vss  sg13_lv_nmos w=1u  l=0.13u
+xmtd    vtail  preb   vss   vss  sg13_lv_nmos w=1u  l=0.13u
+xmoff   bd     preb   vdd   vdd  sg13_lv_pmos w=1u  l=0.13u  $ parks the mirror off while pre is low
+
+* 50 uA tail, ten 5 uA units
+xmbt1   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt2   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt3   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt4   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt5   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt6   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt7   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt8   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt9   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt10  bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+
+* The inverting input senses vctrl behind the switch, so the switch
+* resistance drops out of the output resistance.
+xmb1    bd     vmid   bt    vss  sg13_lv_nmos w=20u l=0.5u ng=4 $ wide for a low Vgs, the tail needs 0.1 V at vmid 0.57 V
+xmb2    bo     vctrl  bt    vss  sg13_lv_nmos w=20u l=0.5u ng=4
+xmbp1   bd     bd     vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4 $ slews 50 uA into 116 pF
+xmbp2   bo     bd     vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4
+
+* output switch
+* Its channel is 0.5 um long to keep the off leakage into vctrl in the pA range.
+xnbs    bo     pre    vctrl vss  sg13_lv_nmos w=4u  l=0.5u
+xpbs    bo     preb   vctrl vdd  sg13_lv_pmos w=8u  l=0.5u
+.ends pll_cal

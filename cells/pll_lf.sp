@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* pll_lf.sp    second-order passive loop filter
+* ---------------------------------------------------------------------------
+.subckt pll_lf vctrl vss
+
+* series zero resistor
+Xr1  vctrl vz vss rppd w=1u l=18.8u b=0      $ 4.9 kohm, 1 um wide for matching to the trim-tap string
+
+* integrating capacitor, 15 x 7.6 pF
+* The kit caps one cmim at 8 pF, so C1 is split into equal squares.
+Xc1a vz vss cap_cmim w=71.13u l=71.13u
+Xc1b vz vss cap_cmim w=71.13u l=71.13u
+Xc1c vz vss cap_cmim w=71.13u l=71.13u
+Xc1d vz vss cap_cmim w=71.13u l=71.13u
+Xc1e vz vss cap_cmim w=71.13u l=71.13u
+Xc1f vz vss cap_cmim w=71.13u l=71.13u
+Xc1g vz vss cap_cmim w=71.13u l=71.13u
+Xc1h vz vss cap_cmim w=71.13u l=71.13u
+Xc1i vz vss cap_cmim w=71.13u l=71.13u
+Xc1j vz vss cap_cmim w=71.13u l=71.13u
+Xc1k vz vss cap_cmim w=71.13u l=71.13u
+Xc1l vz vss cap_cmim w=71.13u l=71.13u
+Xc1m vz vss cap_cmim w=71.13u l=71.13u
+Xc1n vz vss cap_cmim w=71.13u l=71.13u
+Xc1o vz vss cap_cmim w=71.13u l=71.13u
+
+* shunt capacitor
+Xc2  vctrl vss cap_cmim w=39.1u l=39.1u     $ 2.3 pF, third pole at 7 x 2 MHz
+
+.ends pll_lf

@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* pll_outbuf.sp    level-restoring clock buffer for spine and dividers
+* ---------------------------------------------------------------------------
+.subckt pll_outbuf vdd vss in clk_loc clk_out
+
+* AC-coupled, self-biased input stage
+Xcin    in   x1   cap_cmim w=6u l=6u                              $ 55 fF, ten times the stage input
+Xrfb    x1   o1   vss rppd w=0.5u l=40u b=4                       $ about 100 kohm, biases x1 at the trip point
+XMn1    o1   x1   vss vss sg13_lv_nmos w=1u l=0.13u               $ small input, light load on the ring tap
+XMp1    o1   x1   vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* taper to the spine
+XMn2    o2   o1   vss vss sg13_lv_nmos w=3u  l=0.13u              $ taper of 3
+XMp2    o2   o1   vdd vdd sg13_lv_pmos w=6u  l=0.13u
+XMn3    o3   o2   vss vss sg13_lv_nmos w=9u  l=0.13u ng=2
+XMp3    o3   o2   vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
+XMn4    clk_out o3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6        $ 0.5 pF spine in about 40 ps
+XMp4    clk_out o3 vdd vdd sg13_lv_pmos w=54u l=0.13u ng=12
+
+* local clock branch
+XMn5    clk_loc o3 vss vss sg13_lv_nmos w=4u l=0.13u              $ 70 fF of divider input and wire
+XMp5    clk_loc o3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* wire loads
+cw_x1   x1   vss 2f     $ 10 um, coupling capacitor to input stage
+cw_o3   o3   vss 10f    $ 50 um, fan-out to both last stages
+.ends pll_outbuf

@@ -1,0 +1,69 @@
+* ---------------------------------------------------------------------------
+* pll_vco.sp    pass device, three-stage ring and band capacitors
+* ---------------------------------------------------------------------------
+.subckt pll_vco vaux vdd vss gate b0 b1 b2 vring ph0 ph1 ph2
+
+* pass device and ring supply
+* The pass device body is tied to vring, so it sits in an isolated p-well;
+* with the body on vss its threshold rises by about 0.2 V and the gate drive
+* runs out of headroom at vaux = 2.375 V.
+XMpass  vaux  gate vring vring sg13_hv_nmos w=200u l=0.45u ng=40  $ Vgs 0.86 V at 2 mA, -40 C
+Xcdec1  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF, holds vring through each edge
+Xcdec2  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF
+Xcdec3  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF
+Xcdec4  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF
+
+* ring
+XMn0    ph1 ph0 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ 2L for flicker, about 1 mA ring current
+XMp0    ph1 ph0 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ twice the NMOS width for equal edges
+XMn1    ph2 ph1 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ as stage 0
+XMp1    ph2 ph1 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ as stage 0
+XMn2    ph0 ph2 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ as stage 0
+XMp2    ph0 ph2 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ as stage 0
+
+* fixed load
+Xcf0    ph0 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF, sets the band centre
+Xcf1    ph1 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF
+Xcf2    ph2 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF
+
+* band switch drivers
+XMbn0   sw0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ three switch gates, 5 fF
+XMbp0   sw0 b0 vdd vdd sg13_lv_pmos w=1u   l=0.13u                $ a high bit turns its switches off
+XMbn1   sw1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 10 fF of switch gates
+XMbp1   sw1 b1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMbn2   sw2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 20 fF of switch gates
+XMbp2   sw2 b2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+* band capacitors, node ph0
+Xc00    ph0 k00 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
+Xc01    ph0 k01 cap_cmim w=6.3u l=6.3u                            $ 60 fF
+Xc02    ph0 k02 cap_cmim w=8.95u l=8.95u                          $ 120 fF
+XMs00   k00 sw0 vss vss sg13_lv_nmos w=1u l=0.13u                 $ Ron x C well below a period
+XMs01   k01 sw1 vss vss sg13_lv_nmos w=2u l=0.13u                 $ scaled with its capacitor
+XMs02   k02 sw2 vss vss sg13_lv_nmos w=4u l=0.13u                 $ scaled with its capacitor
+
+* band capacitors, node ph1
+Xc10    ph1 k10 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
+Xc11    ph1 k11 cap_cmim w=6.3u l=6.3u                            $ 60 fF
+Xc12    ph1 k12 cap_cmim w=8.95u l=8.95u                          $ 120 fF
+XMs10   k10 sw0 vss vss sg13_lv_nmos w=1u l=0.13u
+XMs11   k11 sw1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMs12   k12 sw2 vss vss sg13_lv_nmos w=4u l=0.13u
+
+* band capacitors, node ph2
+Xc20    ph2 k20 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
+Xc21    ph2 k21 cap_cmim w=6.3u l=6.3u                            $ 60 fF
+Xc22    ph2 k22 cap_cmim w=8.95u l=8.95u                          $ 120 fF
+XMs20   k20 sw0 vss vss sg13_lv_nmos w=1u l=0.13u
+XMs21   k21 sw1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMs22   k22 sw2 vss vss sg13_lv_nmos w=4u l=0.13u
+
+* wire loads
+cw_ph0  ph0   vss 8f     $ 40 um, ring stage to stage
+cw_ph1  ph1   vss 8f     $ 40 um
+cw_ph2  ph2   vss 8f     $ 40 um
+cw_sw0  sw0   vss 6f     $ 30 um, band driver to switches
+cw_sw1  sw1   vss 6f     $ 30 um
+cw_sw2  sw2   vss 6f     $ 30 um
+cw_pass vring vss 10f    $ 50 um, pass source to ring
+.ends pll_vco

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# make_cases.py    synthetic pllmeas input files for tests/cases
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+HEADER = "# written by model/tests/make_cases.py\n"
+
+# reference and divider timing
+REF_PERIOD   = 20e-9
+REF_FIRST    = 15e-9
+REF_HIGH     = 10e-9
+DIV_HIGH     = 5e-9
+RAMP         = 100e-12
+RECORD_END   = 610e-9
+GRID         = 1e-9
+
+# div minus ref per reference cycle, ps
+DIV_ERRORS_PS = [1000, -700, 500, -300, 200, -150, 120, 85, -80, 70,
+                 -60, 45, -40, 30, -20, 10, 0, 5, -5, 5,
+                 -5, 5, -5, 5, -5, 5, -5, 5, -5, 5]
+
+
+def pulse_corners(rise_times, high_time, level):
+    """PWL corners of pulses whose rising ramps are centred on rise_times."""
+    corners = [(0.0, 0.0)]
+    for rise in rise_times:
+        fall = rise + high_time
+        corners += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, level),
+                    (fall - RAMP / 2, level), (fall + RAMP / 2, 0.0)]
+    corners.append((RECORD_END, 0.0))
+    return corners
+
+
+def evaluate(corners, time):
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return corners[-1][1]
+
+
+def write_columns(path, names, times, columns):
+    with open(path, "w") as out:
+        out.write(HEADER)
+        out.write(" ".join(f"{name:<15s}" for name in names) + "\n")
+        for row, time in enumerate(times):
+            values = [time] + [column[row] for column in columns]
+            out.write(" ".join(f"{value: .8e}" for value in values) + "\n")
+
+
+def lock_case(folder):
+    ref_edges = [REF_FIRST + k * REF_PERIOD for k in range(len(DIV_ERRORS_PS))]
+    div_edges = [t + e * 1e-12 for t, e in zip(ref_edges, DIV_ERRORS_PS)]
+    ref = pulse_corners(ref_edges, REF_HIGH, 1.2)
+    div = pulse_corners(div_edges, DIV_HIGH, 1.0)
+
+    grid = [k * GRID for k in range(int(round(RECORD_END / GRID)) + 1)]
+    times = sorted(set(grid + [t for t, _ in ref] + [t for t, _ in div]))
+    write_columns(folder / "lock.txt", ["time", "v(ref)", "v(xdut.div)"], times,
+                  [[evaluate(ref, t) for t in times], [evaluate(div, t) for t in times]])
+
+
+def vco_case(folder):
+    frequency = 700e6
+    samples   = 40
+    cycles    = 20.5
+    step      = 1.0 / (frequency * samples)
+    times  = [k * step for k in range(int(cycles * samples) + 1)]
+    values = [0.6 + 0.6 * math.sin(2 * math.pi * frequency * t + 0.3 * 2 * math.pi / samples)
+              for t in times]
+    write_columns(folder / "vco.txt", ["time", "v(xdut.clk_loc)"], times, [values])
+
+
+def garbled_case(folder):
+    with open(folder / "garbled.txt", "w") as out:
+        out.write(HEADER)
+        out.write("time            v(ref)          v(xdut.div)\n")
+        out.write(" 0.00000000e+00  0.00000000e+00  0.00000000e+00\n")
+        out.write(" 1.00000000e-09  1.20000000e+00  0.00000000e+00\n")
+        out.write(" 2.00000000e-09  1.2000O000e+00  0.00000000e+00\n")
+        out.write(" 3.00000000e-09  0.00000000e+00  1.00000000e+00\n")
+
+
+def band_cases(folder):
+    with open(folder / "bands.txt", "w") as out:
+        out.write(HEADER)
+        out.write("# band  v_lo  v_hi  f_lo_hz   f_hi_hz\n")
+        out.write("  2     0.45  0.75  760e6     1000e6\n")
+        out.write("  0     0.45  0.75  520e6     700e6\n")
+        out.write("  3     0.45  0.75  900e6     1260e6   # fastest\n")
+        out.write("  1     0.45  0.75  600e6     810e6\n")
+
+    with open(folder / "bands_gap.txt", "w") as out:
+        out.write(HEADER)
+        out.write("# band  v_lo  v_hi  f_lo_hz   f_hi_hz\n")
+        out.write("  0     0.45  0.75  600e6     700e6\n")
+        out.write("  1     0.45  0.75  650e6     760e6\n")
+        out.write("  2     0.40  0.80  800e6     1000e6\n")
+
+
+def main():
+    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
+    folder.mkdir(parents=True, exist_ok=True)
+    lock_case(folder)
+    vco_case(folder)
+    garbled_case(folder)
+    band_cases(folder)
+
+
+if __name__ == "__main__":
+    main()

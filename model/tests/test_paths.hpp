@@ -1,0 +1,14 @@
+// ---------------------------------------------------------------------------
+// test_paths.hpp    tool and case locations for the tests
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+struct TestPaths {
+    std::string pllmeas;
+    std::string cases;
+    std::string scratch;
+};
+
+TestPaths& test_paths();

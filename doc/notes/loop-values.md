@@ -1,0 +1,58 @@
+# Loop values
+
+## 1 Loop
+
+The loop is a type-II, third-order charge-pump loop. Its open-loop gain is
+
+    G(s) = Icp Kvco Z(s) / (N s) x 1/(1 + s/wreg) x exp(-s Td)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2)))
+
+with Kvco in Hz/V, a regulator pole wreg at 40 MHz and a loop delay Td of 11 ns. The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3). Between the zero and the third pole |Z| is close to R C1/(C1 + C2), so the crossover is approximately fc = Icp Kvco R / (2 pi N).
+
+Note that the 11 ns delay already contains the regulator, and the 40 MHz pole is applied on top of it. The regulator is therefore counted twice, which makes the margins below slightly pessimistic.
+
+## 2 Design point
+
+The filter is set at the geometric centre of the trim. The inputs are listed in the following table.
+
+| Quantity | Value |
+|---|---|
+| Icp | 12 uA x 1.25^3.5 = 26.2 uA |
+| N | 14 |
+| Kvco | 1.2 GHz/V |
+| fc | 2.0 MHz |
+| zero, third pole | fc / 7, 7 fc |
+
+The approximate crossover gives R = 2 pi N fc / (Icp Kvco) = 5.60 kohm. Solving |G(j 2 pi fc)| = 1 exactly, with the zero at fc/7 (R C1 = 7 / (2 pi fc)) and the third pole at 7 fc (R C1 C2/(C1 + C2) = 1 / (7 x 2 pi fc)), gives the values below.
+
+| Component | Recomputed | Starting value | Difference |
+|---|---|---|---|
+| R | 5.72 kohm | 4.9 kohm | +17% |
+| C1 | 97.4 pF | 114 pF | -15% |
+| C2 | 2.03 pF | 2.3 pF | -12% |
+
+The starting values give a crossover of 1.73 MHz at N = 14 and the centre code. They give 2.0 MHz at N = 12, so they appear to have been set for the lowest division ratio. The zero (286 kHz) and the third pole (14.0 MHz) barely move with the correction, because R C1 and R C2 stay within 3% of their starting products.
+
+## 3 Phase margin
+
+The trim moves Icp, and with it the crossover, while R, C1 and C2 stay fixed. The margins of the recomputed filter follow.
+
+| Crossover | Icp needed (N = 14) | Phase margin | Without delay and regulator |
+|---|---|---|---|
+| 1.5 MHz | 19.4 uA | 65.0 deg | 73.1 deg |
+| 2.0 MHz | 26.2 uA | 63.0 deg | 73.7 deg |
+| 2.5 MHz | 33.1 uA | 59.9 deg | 73.4 deg |
+
+At 2.5 MHz the delay takes 9.9 deg and the regulator pole 3.6 deg. Both ends keep more than the 55 deg that the specification requires.
+
+## 4 Trim constant
+
+The logic counts the frequency difference dfreq between the trim taps vtrim_lo and vtrim_hi and picks the code that brings 1.25^code x dfreq closest to g x N. With dfreq = Kvco x dV, where dV is the trim-tap span (about 120 mV at typical), the chosen code gives
+
+    fc = 12 uA x 1.25^code x Kvco x R / (2 pi N) = 12 uA x g x R / (2 pi dV)
+
+so the bandwidth no longer depends on Kvco or N. g is set so that the design point of section 2 gives the centre code 3.5:
+
+    g = 1.25^3.5 x 1.2 GHz/V x 0.12 V / 14 = 22.46 MHz
+
+At N = 16 the ideal code is 3.5 + log(16/14)/log(1.25) = 4.1. If the trim span of pll_cal at typical moves away from 120 mV, g must be scaled with it, because dV and R come from the same rppd type but not the same value. The loop bench uses g = 22.46 MHz.
