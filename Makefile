@@ -20,3 +20,11 @@ signoff: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# dead-zone check
+# ---------------------------------------------------------------------------
+.PHONY: check-deadzone
+
+check-deadzone:
+	$(PYTHON) benches/check_deadzone $(CORNER)

@@ -6,12 +6,13 @@
 * ---------------------------------------------------------------------------
 * reference mirrors
 * ---------------------------------------------------------------------------
-xmpib   ib     ib     vdd   vdd  sg13_lv_pmos w=2u l=2u   $ two 5 uA units, Vsg 0.69 V puts ib near the bias diode
-xmpib2  ib     ib     vdd   vdd  sg13_lv_pmos w=2u l=2u
-xmpt    vtrim_hi ib   vdd   vdd  sg13_lv_pmos w=2u l=2u   $ 5 uA into the trim string
-xmpn    vbnc   ib     vdd   vdd  sg13_lv_pmos w=2u l=2u   $ 5 uA into the nmos diode
-xmnd    vbnc   vbnc   vss   vss  sg13_lv_nmos w=2u l=2u
-xmnt    vtrim_lo vbnc vss   vss  sg13_lv_nmos w=2u l=2u   $ 5 uA out of the trim string, drain near the diode voltage
+xmpib   ib     ib     vdd   vdd  sg13_lv_pmos w=8u l=4u   $ two 5 uA units, wide for Vsg near 0.6 V
+xmpib2  ib     ib     vdd   vdd  sg13_lv_pmos w=8u l=4u
+xmpt    vtrim_hi ib   vdd   vdd  sg13_lv_pmos w=8u l=4u   $ 5 uA into the trim string
+xmpn    pn     ib     vdd   vdd  sg13_lv_pmos w=8u l=4u   $ 5 uA into the nmos diode
+xrpn    pn     vbnc   vss   rppd w=0.5u l=50u              $ drops 0.13 V so xmpn sees the Vsd of xmpt
+xmnd    vbnc   vbnc   vss   vss  sg13_lv_nmos w=2u l=4u   $ narrow, Vgs near the 0.53 V of vtrim_lo
+xmnt    vtrim_lo vbnc vss   vss  sg13_lv_nmos w=2u l=4u   $ 5 uA out of the trim string
 
 * ---------------------------------------------------------------------------
 * tap ladder

@@ -5,14 +5,14 @@
 
 * bias from ib
 XMb     ib   ib  vaux vaux sg13_hv_pmos w=8u  l=1u                $ diode for the 10 uA sink of pll_bias
-XMtail  tail ib  vaux vaux sg13_hv_pmos w=16u l=1u                $ 20 uA tail
+XMtail  tail ib  vaux vaux sg13_hv_pmos w=32u l=1u                $ 40 uA tail
 XMfeed  nb   ib  vaux vaux sg13_hv_pmos w=8u  l=1u                $ 10 uA into the NMOS reference
 XMnb    nb   nb  vss  vss  sg13_hv_nmos w=4u  l=1u                $ NMOS reference for replica and sense
 
 * error amplifier
-XMin    o1   vset tail tail sg13_hv_pmos w=10u l=1u               $ PMOS pair takes vset down to 0.4 V
-XMcl    o1   vc   tail tail sg13_hv_pmos w=10u l=1u               $ clamp, the lower gate of XMin and XMcl wins
-XMfb    d2   fb   tail tail sg13_hv_pmos w=10u l=1u               $ matched to XMin
+XMin    o1   vset tail tail sg13_hv_pmos w=20u l=0.5u              $ PMOS pair takes vset down to 0.4 V
+XMcl    o1   vc   tail tail sg13_hv_pmos w=20u l=0.5u              $ clamp, the lower gate of XMin and XMcl wins
+XMfb    d2   fb   tail tail sg13_hv_pmos w=20u l=0.5u              $ matched to XMin
 XMl1    o1   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror load
 XMl2    d2   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror diode
 
@@ -33,9 +33,9 @@ Xrc7    rc6  rc7  vss rppd w=0.5u l=60u
 Xrc8    rc7  vss  vss rppd w=0.5u l=60u                           $ 10 uA through 245 kohm
 
 * gate drive
-XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u               $ 4x the mirror, 40 uA at balance
-XMgl    gate ib   vaux vaux sg13_hv_pmos w=32u l=1u               $ 40 uA load, saturated to 0.2 V below vaux
-Xcc     o1   cz   cap_cmim w=16.3u l=16.3u                        $ 0.4 pF Miller capacitor
+XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u               $ 4x the mirror, 80 uA at balance
+XMgl    gate ib   vaux vaux sg13_hv_pmos w=64u l=1u               $ 80 uA load, saturated to 0.2 V below vaux
+Xcc     o1   cz   cap_cmim w=12.9u l=12.9u                        $ 0.25 pF Miller capacitor
 Xrz     cz   gate vss rppd w=0.5u l=12u                           $ 6 kohm moves the right-half-plane zero
 
 * pull-down while ib is absent

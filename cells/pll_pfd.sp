@@ -25,8 +25,9 @@ XMdi2p clkd div1 vdd vdd sg13_lv_pmos w=2u   l=0.13u
 XMau1  au1  clkr vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMau2  armu rst  au1 vdd sg13_lv_pmos w=1u   l=0.13u
 XMau3  armu rst  vss vss sg13_lv_nmos w=1u   l=0.13u
-XMbu1  bu   clkr bu1 vss sg13_lv_nmos w=1.5u l=0.13u    $ set stack, must beat the keeper
-XMbu2  bu1  armu vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMbu1  bu   clkr bu1 vss sg13_lv_nmos w=2u   l=0.13u    $ set stack, must beat the keeper
+XMbu2  bu1  armu bu2 vss sg13_lv_nmos w=2u   l=0.13u
+XMbu4  bu2  rstb vss vss sg13_lv_nmos w=2u   l=0.13u    $ cuts the stack at once, so the reset loop is short
 XMbu3  bu   rstb vdd vdd sg13_lv_pmos w=2u   l=0.13u    $ reset pull-up
 XMku1  bu   qu   vdd vdd sg13_lv_pmos w=0.15u l=1u      $ keeper, weak
 XMku2  bu   qu   vss vss sg13_lv_nmos w=0.15u l=1u
@@ -39,8 +40,9 @@ XMqu2  qu   bu   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMad1  ad1  clkd vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XMad2  armd rst  ad1 vdd sg13_lv_pmos w=1u   l=0.13u
 XMad3  armd rst  vss vss sg13_lv_nmos w=1u   l=0.13u
-XMbd1  bd   clkd bd1 vss sg13_lv_nmos w=1.5u l=0.13u
-XMbd2  bd1  armd vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMbd1  bd   clkd bd1 vss sg13_lv_nmos w=2u   l=0.13u
+XMbd2  bd1  armd bd2 vss sg13_lv_nmos w=2u   l=0.13u
+XMbd4  bd2  rstb vss vss sg13_lv_nmos w=2u   l=0.13u
 XMbd3  bd   rstb vdd vdd sg13_lv_pmos w=2u   l=0.13u
 XMkd1  bd   qd   vdd vdd sg13_lv_pmos w=0.15u l=1u
 XMkd2  bd   qd   vss vss sg13_lv_nmos w=0.15u l=1u
@@ -51,14 +53,14 @@ XMqd2  qd   bd   vdd vdd sg13_lv_pmos w=1u   l=0.13u
 * reset path
 * ===========================================================================
 * both set: NOR of the active-low outputs
-XMr0p1 r0a  bu   vdd vdd sg13_lv_pmos w=2u   l=0.13u
-XMr0p2 both bd   r0a vdd sg13_lv_pmos w=2u   l=0.13u
+XMr0p1 r0a  bu   vdd vdd sg13_lv_pmos w=3u   l=0.13u    $ series pair, wide for a fast rise
+XMr0p2 both bd   r0a vdd sg13_lv_pmos w=3u   l=0.13u
 XMr0n1 both bu   vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMr0n2 both bd   vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reset delay, four slow inverters
-* The reset must outlast the pump's switching time (about 60 ps) to avoid a
-* dead zone. Long channels give about 50 ps a stage at low power.
+* The reset must outlast the pump's switching time (about 75 ps) to avoid a
+* dead zone. A 0.2 um channel gives about 55 ps a stage at low power.
 XMd1n  dl1  both vss vss sg13_lv_nmos w=0.3u l=0.2u
 XMd1p  dl1  both vdd vdd sg13_lv_pmos w=0.6u l=0.2u
 XMd2n  dl2  dl1  vss vss sg13_lv_nmos w=0.3u l=0.2u

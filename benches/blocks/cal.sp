@@ -53,9 +53,10 @@ cw_vset vset 0 10f                    $ 50 um to pll_ea
 
 * leakage copy, vmid selected and pre low, fed from the spare output
 vhi     hi      0  1.2
+vsuplk  vdd_lk  0  {vdd}
 vlk     vctrl_lk 0 0.6
 vmlk    vctrl_lk vctrl_l 0
-xcall   vdd_cal 0 ib_ugb 0 0 hi 0 vctrl_l vset_l pll_cal
+xcall   vdd_lk 0 ib_ugb 0 0 hi 0 vctrl_l vset_l pll_cal
 xceal   vset_l 0 cap_cmim w=2.6u l=2.6u
 
 * ---------------------------------------------------------------------------
@@ -63,7 +64,7 @@ xceal   vset_l 0 cap_cmim w=2.6u l=2.6u
 * ---------------------------------------------------------------------------
 .control
 op
-let cal_uw = -i(vcal)*v(vdd_cal)*1e6/2
+let cal_uw = -i(vcal)*v(vdd_cal)*1e6
 let vacc_lo  = v(xcal.vacc_lo)
 let vmid     = v(xcal.vmid)
 let vacc_hi  = v(xcal.vacc_hi)

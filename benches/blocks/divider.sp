@@ -61,6 +61,8 @@ XMl2n   monl    mon8 0    0    sg13_lv_nmos w=0.5u l=0.13u  $ about 5 fF, monito
 set noaskquit
 let vsup = @vdut[dc]
 let th = vsup/2
+let trst = 1.6n
+let power_mw = 0
 let errors = 0
 
 foreach freq 0.8e9 $&fhigh
@@ -86,42 +88,47 @@ foreach freq 0.8e9 $&fhigh
     alter @va0[dc] = pin
 
 * reset, first div edge, one full period
-    let tstop = 1.6n + ($n + 8)*per
+    let tstop = trst + ($n + 9)*per
     let tstep = per/50
     tran $&tstep $&tstop 0 $&tstep uic
 
-* div edges are counted first, so that no measure runs past the data
-    let d = v(div) gt th
+* div edges after reset are counted first, so that no measure runs past the data
+    let d = (v(div) gt th)*(time gt trst)
     let nd = length(d)
     let ndiv = mean(d[1,nd-1] gt d[0,nd-2])*(nd - 1)
     let ratio = 0
     if ndiv ge 2
-      meas tran tdiv1 when v(div)=$&th rise=1
-      meas tran tdiv2 when v(div)=$&th rise=2
+      meas tran tdiv1 when v(div)=$&th rise=1 td=$&trst > /dev/null
+      meas tran tdiv2 when v(div)=$&th rise=2 td=$&trst > /dev/null
       let ratio = (tdiv2 - tdiv1)/per
+      if fck eq 0.8e9
+        if $n eq 16
+          meas tran idut avg i(vdut) from=$&tdiv1 to=$&tdiv2 > /dev/null
+          let power_mw = -idut*vsup*1e3
+        end
+      end
     end
     if abs(ratio - $n) gt 0.25
       let errors = errors + 1
     end
 
-* mon8 periods after the first edge
-    let d = v(mon8) gt th
+* mon8 periods after the first edge that follows reset
+    let d = (v(mon8) gt th)*(time gt trst)
     let nd = length(d)
     let nmon = mean(d[1,nd-1] gt d[0,nd-2])*(nd - 1)
     let mratio = 0
     if nmon ge 3
-      meas tran tmon1 when v(mon8)=$&th rise=2
-      let k = 3
+      meas tran tmon1 when v(mon8)=$&th rise=1 td=$&trst > /dev/null
+      let k = 2
       while k le nmon
-        meas tran tmon2 when v(mon8)=$&th rise=$&k
-        let step = (tmon2 - tmon1)/per
-        if abs(step - 8) gt 0.25
+        meas tran tmon2 when v(mon8)=$&th rise=$&k td=$&trst > /dev/null
+        let mratio = (tmon2 - tmon1)/per
+        if abs(mratio - 8) gt 0.25
           let errors = errors + 1
         end
         let tmon1 = tmon2
         let k = k + 1
       end
-      let mratio = step
     else
       let errors = errors + 1
     end
@@ -142,6 +149,7 @@ end
 
 let fhigh_ghz = fhigh/1e9
 echo fhigh_ghz = $&fhigh_ghz
+echo power_mw = $&power_mw
 echo divider_errors = $&errors
 .endc
 .end

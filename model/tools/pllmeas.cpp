@@ -186,12 +186,12 @@ void run_freq(const std::vector<std::string>& arguments)
 void run_phase(const std::vector<std::string>& arguments)
 {
     const CommandLine command(arguments, 3, {"vth", "vth-div", "from", "tol", "series"}, {});
-    const auto waveform     = read_waveform(command.positional(0));
-    const auto& reference   = command.positional(1);
-    const auto& divider     = command.positional(2);
-    const double vth        = command.number("vth");
+    const auto waveform      = read_waveform(command.positional(0));
+    const auto& reference    = command.positional(1);
+    const auto& divider      = command.positional(2);
+    const double vth         = command.number("vth");
     const double vth_divider = command.number_or("vth-div", vth);
-    const double tolerance  = command.number_or("tol", default_phase_tolerance);
+    const double tolerance   = command.number_or("tol", default_phase_tolerance);
 
     TimeWindow after_start;
     after_start.from = command.number_or("from", after_start.from);
