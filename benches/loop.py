@@ -25,8 +25,8 @@ A_SWALLOW   = 0
 TRIM_G      = 22.46e6      # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
 PHASE_STEP  = 1e-9
 LOCK_TOL    = 100e-12
-HOLD_CYCLES = 15           # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 45         # first guess at settling plus the held cycles
+HOLD_CYCLES = 8            # reference cycles with hold high before the loop closes
+SETTLE_CYCLES = 50         # first guess at settling plus the held cycles
 HELD_CYCLES = 20
 PRESET_TOL  = 0.005
 STEPS_CYCLE = 50
@@ -122,8 +122,8 @@ def tran_line(stop, fmax):
 # ---------------------------------------------------------------------------
 # Oscillator characterisation
 # ---------------------------------------------------------------------------
-CHAIN_STOP  = 200e-9
-CHAIN_FROM  = 100e-9
+CHAIN_STOP  = 140e-9
+CHAIN_FROM  = 70e-9
 
 def chain_deck(band, source, vdd):
     return (
@@ -232,7 +232,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + ".options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
-        + tran_line(stop, 1.0e9 * 0.8 * 1.1) + "\n"
+        + tran_line(stop, 1.05 * N_DIV * FREF) + "\n"
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
@@ -329,7 +329,7 @@ def main():
         if phase["lock_cycles"] >= HELD_CYCLES:
             break
         if phase.get("settled"):
-            stop = phase["settle_time_s"] + (HELD_CYCLES + 2) / FREF
+            stop = phase["settle_time_s"] + (HELD_CYCLES + 4) / FREF
         else:
             stop += SETTLE_CYCLES / FREF
     cpu_closed = cpu_seconds() - cpu_start - cpu_char - cpu_open

@@ -11,8 +11,8 @@ import pllbench
 
 # select codes of pll_cal (s2 s1 s0)
 TAPS = {"lo": (0, 0, 1), "mid": (0, 1, 0), "hi": (0, 1, 1), "tlo": (1, 0, 0), "thi": (1, 0, 1)}
-SETTLE = 25e-9
-STOP = 65e-9
+SETTLE = 10e-9
+STOP = 35e-9
 
 DECK = """\
 * osc bench: pll_cal, pll_ea, pll_vco, pll_outbuf
@@ -75,7 +75,7 @@ def run_lines(points, vdd):
         for name, value in (("b0", bits[0]), ("b1", bits[1]), ("b2", bits[2]),
                             ("s0", s0), ("s1", s1), ("s2", s2)):
             lines.append("alter v%s dc = %g" % (name, value * vdd))
-        lines.append("tran 10p %g 0 10p" % STOP)
+        lines.append("tran 20p %g 0 20p" % STOP)
         lines.append("wrdata osc_b%d_%s.txt v(clk_loc) v(vset) v(vring)" % (band, tap))
     return "\n".join(lines)
 
@@ -103,6 +103,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--bands", default="0,1,2,3,4,5,6,7")
+    parser.add_argument("--taps", default="lo,hi", help="add mid,tlo,thi for the trim taps")
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -114,7 +115,10 @@ def main():
                            args.corner, args.temp)
 
     bands = [int(b) for b in args.bands.split(",")]
-    points = [(b, t) for b in bands for t in ("lo", "hi", "mid", "tlo", "thi")]
+    taps = args.taps.split(",")
+    if "lo" not in taps or "hi" not in taps or not set(taps) <= set(TAPS):
+        pllbench.fail("--taps must hold lo and hi, from %s" % ",".join(TAPS))
+    points = [(b, t) for b in bands for t in taps]
     run.deck("osc.sp", DECK % {"pins": pin_lines(run.vdd), "runs": run_lines(points, run.vdd)})
     run.ngspice("osc.sp")
 
@@ -123,7 +127,7 @@ def main():
     table = []
     for band in bands:
         result = {}
-        for tap in ("lo", "hi", "mid", "tlo", "thi"):
+        for tap in taps:
             path = os.path.join(run.folder, "osc_b%d_%s.txt" % (band, tap))
             freq = pllbench.pllmeas("freq", path, "v(clk_loc)", "--vth", vth, "--from", SETTLE)
             result[tap] = (mean_column(path, "v(vset)", SETTLE), freq["freq_hz"],
@@ -131,9 +135,10 @@ def main():
             print("f_b%d_%s_mhz = %.2f" % (band, tap, freq["freq_hz"] / 1e6))
             print("vring_b%d_%s = %.4f" % (band, tap, result[tap][2]))
         (v_lo, f_lo, _), (v_hi, f_hi, _) = result["lo"], result["hi"]
-        (v_tlo, f_tlo, _), (v_thi, f_thi, _) = result["tlo"], result["thi"]
         print("kvco_b%d_ghz_v = %.3f" % (band, (f_hi - f_lo) / (v_hi - v_lo) / 1e9))
-        print("kvco_trim_b%d_ghz_v = %.3f" % (band, (f_thi - f_tlo) / (v_thi - v_tlo) / 1e9))
+        if "tlo" in result and "thi" in result:
+            (v_tlo, f_tlo, _), (v_thi, f_thi, _) = result["tlo"], result["thi"]
+            print("kvco_trim_b%d_ghz_v = %.3f" % (band, (f_thi - f_tlo) / (v_thi - v_tlo) / 1e9))
         table.append("%d %.6f %.6f %.6e %.6e" % (band, v_lo, v_hi, f_lo, f_hi))
 
     path = os.path.join(run.folder, "bands.txt")

@@ -35,8 +35,8 @@ Xrc8    rc7  vss  vss rppd w=0.5u l=60u                           $ 10 uA throug
 * gate drive
 XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u               $ 4x the mirror, 80 uA at balance
 XMgl    gate ib   vaux vaux sg13_hv_pmos w=64u l=1u               $ 80 uA load, saturated to 0.2 V below vaux
-Xcc     o1   cz   cap_cmim w=12.9u l=12.9u                        $ 0.25 pF Miller capacitor
-Xrz     cz   gate vss rppd w=0.5u l=12u                           $ 6 kohm moves the right-half-plane zero
+Xcc     o1   cz   cap_cmim w=15.2u l=15.2u                        $ 0.35 pF Miller capacitor, 57 MHz crossover
+Xrz     cz   gate vss rppd w=0.5u l=8u                            $ 4.3 kohm, zero into the left half-plane
 
 * pull-down while ib is absent
 XMpu    det  vss  vaux vaux sg13_hv_pmos w=0.5u l=20u             $ weak pull-up, well under 1 uA

@@ -22,9 +22,9 @@ XMn2    ph0 ph2 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ as stage 0
 XMp2    ph0 ph2 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ as stage 0
 
 * fixed load
-Xcf0    ph0 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF, sets the band centre
-Xcf1    ph1 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF
-Xcf2    ph2 vss cap_cmim w=11.4u l=11.4u                          $ 197 fF
+Xcf0    ph0 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF, sets the band centre
+Xcf1    ph1 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
+Xcf2    ph2 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
 
 * band switch drivers
 XMbn0   sw0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ three switch gates, 5 fF
@@ -35,28 +35,28 @@ XMbn2   sw2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 20 fF of swi
 XMbp2   sw2 b2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * band capacitors, node ph0
-Xc00    ph0 k00 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
-Xc01    ph0 k01 cap_cmim w=6.3u l=6.3u                            $ 60 fF
-Xc02    ph0 k02 cap_cmim w=8.95u l=8.95u                          $ 120 fF
-XMs00   k00 sw0 vss vss sg13_lv_nmos w=1u l=0.13u                 $ Ron x C well below a period
-XMs01   k01 sw1 vss vss sg13_lv_nmos w=2u l=0.13u                 $ scaled with its capacitor
-XMs02   k02 sw2 vss vss sg13_lv_nmos w=4u l=0.13u                 $ scaled with its capacitor
+Xc00    ph0 k00 cap_cmim w=5.12u l=5.12u                          $ 40 fF unit
+Xc01    ph0 k01 cap_cmim w=7.25u l=7.25u                          $ 80 fF
+Xc02    ph0 k02 cap_cmim w=10.3u l=10.3u                          $ 160 fF
+XMs00   k00 sw0 vss vss sg13_lv_nmos w=1.5u l=0.13u               $ Ron x C well below a period
+XMs01   k01 sw1 vss vss sg13_lv_nmos w=3u l=0.13u                 $ scaled with its capacitor
+XMs02   k02 sw2 vss vss sg13_lv_nmos w=6u l=0.13u                 $ scaled with its capacitor
 
 * band capacitors, node ph1
-Xc10    ph1 k10 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
-Xc11    ph1 k11 cap_cmim w=6.3u l=6.3u                            $ 60 fF
-Xc12    ph1 k12 cap_cmim w=8.95u l=8.95u                          $ 120 fF
-XMs10   k10 sw0 vss vss sg13_lv_nmos w=1u l=0.13u
-XMs11   k11 sw1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMs12   k12 sw2 vss vss sg13_lv_nmos w=4u l=0.13u
+Xc10    ph1 k10 cap_cmim w=5.12u l=5.12u                          $ 40 fF unit
+Xc11    ph1 k11 cap_cmim w=7.25u l=7.25u                          $ 80 fF
+Xc12    ph1 k12 cap_cmim w=10.3u l=10.3u                          $ 160 fF
+XMs10   k10 sw0 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMs11   k11 sw1 vss vss sg13_lv_nmos w=3u l=0.13u
+XMs12   k12 sw2 vss vss sg13_lv_nmos w=6u l=0.13u
 
 * band capacitors, node ph2
-Xc20    ph2 k20 cap_cmim w=4.4u l=4.4u                            $ 30 fF unit
-Xc21    ph2 k21 cap_cmim w=6.3u l=6.3u                            $ 60 fF
-Xc22    ph2 k22 cap_cmim w=8.95u l=8.95u                          $ 120 fF
-XMs20   k20 sw0 vss vss sg13_lv_nmos w=1u l=0.13u
-XMs21   k21 sw1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMs22   k22 sw2 vss vss sg13_lv_nmos w=4u l=0.13u
+Xc20    ph2 k20 cap_cmim w=5.12u l=5.12u                          $ 40 fF unit
+Xc21    ph2 k21 cap_cmim w=7.25u l=7.25u                          $ 80 fF
+Xc22    ph2 k22 cap_cmim w=10.3u l=10.3u                          $ 160 fF
+XMs20   k20 sw0 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMs21   k21 sw1 vss vss sg13_lv_nmos w=3u l=0.13u
+XMs22   k22 sw2 vss vss sg13_lv_nmos w=6u l=0.13u
 
 * wire loads
 cw_ph0  ph0   vss 8f     $ 40 um, ring stage to stage

@@ -93,9 +93,10 @@ foreach freq 0.8e9 $&fhigh
     tran $&tstep $&tstop 0 $&tstep uic
 
 * div edges after reset are counted first, so that no measure runs past the data
-    let d = (v(div) gt th)*(time gt trst)
+    let d = v(div) gt th
+    let late = time gt trst
     let nd = length(d)
-    let ndiv = mean(d[1,nd-1] gt d[0,nd-2])*(nd - 1)
+    let ndiv = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
     let ratio = 0
     if ndiv ge 2
       meas tran tdiv1 when v(div)=$&th rise=1 td=$&trst > /dev/null
@@ -113,11 +114,12 @@ foreach freq 0.8e9 $&fhigh
     end
 
 * mon8 periods after the first edge that follows reset
-    let d = (v(mon8) gt th)*(time gt trst)
+    let d = v(mon8) gt th
+    let late = time gt trst
     let nd = length(d)
-    let nmon = mean(d[1,nd-1] gt d[0,nd-2])*(nd - 1)
+    let nmon = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
     let mratio = 0
-    if nmon ge 3
+    if nmon ge 2
       meas tran tmon1 when v(mon8)=$&th rise=1 td=$&trst > /dev/null
       let k = 2
       while k le nmon

@@ -67,11 +67,12 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 let vsup   = @vvdd[dc]
 let vaux   = @vvaux[dc]
 let tpoint = 18e-9
-let settle = 5e-9
+let settle = 6e-9
 let freq   = vector(40)
 let iring  = vector(40)
 let pbuf   = vector(40)
 let vrng   = vector(40)
+let duty   = vector(2)
 
 foreach band 0 1 2 3 4 5 6 7
   let code = $band
@@ -105,11 +106,11 @@ foreach band 0 1 2 3 4 5 6 7
     meas tran trise when v(clk_out)=0.6 rise=1 from=$&tstart
     meas tran tfall when v(clk_out)=0.6 fall=1 from=$&trise
     meas tran tnext when v(clk_out)=0.6 rise=2 from=$&tstart
-    let duty_out = 100*(tfall - trise)/(tnext - trise)
+    let duty[0] = 100*(tfall - trise)/(tnext - trise)
     meas tran lrise when v(clk_loc)=0.6 rise=1 from=$&tstart
     meas tran lfall when v(clk_loc)=0.6 fall=1 from=$&lrise
     meas tran lnext when v(clk_loc)=0.6 rise=2 from=$&tstart
-    let duty_loc = 100*(lfall - lrise)/(lnext - lrise)
+    let duty[1] = 100*(lfall - lrise)/(lnext - lrise)
   end
 end
 
@@ -210,6 +211,8 @@ while index < 40
 end
 let buf_mw_800 = 1e3*(p_slow + (p_fast - p_slow)*(800e6 - f_slow)/(f_fast - f_slow))
 echo "buf_mw_800 = $&buf_mw_800"
+let duty_out = duty[0]
+let duty_loc = duty[1]
 echo "duty_out_pct = $&duty_out"
 echo "duty_loc_pct = $&duty_loc"
 .endc

@@ -43,14 +43,14 @@ The summary figures of both benches are given in the next table.
 |---|---|---|
 | icp_var_max_pct, over vctrl 0.4 to 0.8 V | 0.93 | pump_iv |
 | icp_mismatch_max_pct, up against down | 1.47 | pump_iv |
-| supply current at code 7, pump and follower | 198 uA | pump_iv |
+| supply current at code 7, pump, follower and ib (uA) | 170 | pump_iv |
 | deadzone_gain_ratio, worst of 5, 10, 20 ps against 100 ps | 0.975 | deadzone |
 | deadzone_gain100_ua | 29.9 | deadzone |
 | deadzone_icp_ua, plateau of a 2 ns pulse | 27.3 | deadzone |
 | reset_pulse_ps, up at zero error | 429 | deadzone |
 | pump_switch_ps, up at 10% to 90% of Icp | 75 | deadzone |
 
-The pump bench runs in about 4 CPU seconds and the deadzone bench in about 47. The small-error gain sits about 8% above the plateau current, because the charge of a pulse edge is counted with the pulse. Code 7 is 5.5% under its target, because the t0 and t2 stages run about 1.5% short of their ratios.
+The pump bench runs in about 4 CPU seconds and the deadzone bench in about 47. The transfer gain sits about 10% above the plateau current at every error, and the cause has not been traced. Code 7 is 5.5% under its target, because the t0 and t2 stages run about 1.5% short of their ratios.
 
 ## 4 Dead-zone check
 
