@@ -18,19 +18,19 @@ PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
 # ---------------------------------------------------------------------------
 # Loop constants
 # ---------------------------------------------------------------------------
-FREF        = 50e6
-N_DIV       = 16
-M_COUNT     = 4
-A_SWALLOW   = 0
-TRIM_G      = 22.46e6      # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
-PHASE_STEP  = 1e-9
-LOCK_TOL    = 100e-12
-HOLD_CYCLES = 8            # reference cycles with hold high before the loop closes
+FREF          = 50e6
+N_DIV         = 16
+M_COUNT       = 4
+A_SWALLOW     = 0
+TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
+PHASE_STEP    = 1e-9
+LOCK_TOL      = 100e-12
+HOLD_CYCLES   = 8          # reference cycles with hold high before the loop closes
 SETTLE_CYCLES = 50         # first guess at settling plus the held cycles
-HELD_CYCLES = 20
-PRESET_TOL  = 0.005
-STEPS_CYCLE = 50
-CLK_LOAD    = 0.5e-12
+HELD_CYCLES   = 20
+PRESET_TOL    = 0.005
+STEPS_CYCLE   = 50
+CLK_LOAD      = 0.5e-12
 
 SOURCE_SETS = {
     "vctrl": (0, 0, 0), "vacc_lo": (0, 0, 1), "vmid": (0, 1, 0),
@@ -122,8 +122,9 @@ def tran_line(stop, fmax):
 # ---------------------------------------------------------------------------
 # Oscillator characterisation
 # ---------------------------------------------------------------------------
-CHAIN_STOP  = 140e-9
-CHAIN_FROM  = 70e-9
+CHAIN_STOP = 140e-9
+CHAIN_FROM = 70e-9
+
 
 def chain_deck(band, source, vdd):
     return (

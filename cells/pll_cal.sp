@@ -18,35 +18,35 @@ xmnt    vtrim_lo vbnc vss   vss  sg13_lv_nmos w=2u l=4u   $ 5 uA out of the trim
 * tap ladder
 * ---------------------------------------------------------------------------
 * 24 equal units: vacc_lo at 9, vmid at 12, vacc_hi at 15, clamp reference at 16.
-xrl1   vss      lad1     vss rppd w=0.5u l=19u   $ 10 kohm units, 5 uA in the ladder
-xrl2   lad1     lad2     vss rppd w=0.5u l=19u
-xrl3   lad2     lad3     vss rppd w=0.5u l=19u
-xrl4   lad3     lad4     vss rppd w=0.5u l=19u
-xrl5   lad4     lad5     vss rppd w=0.5u l=19u
-xrl6   lad5     lad6     vss rppd w=0.5u l=19u
-xrl7   lad6     lad7     vss rppd w=0.5u l=19u
-xrl8   lad7     lad8     vss rppd w=0.5u l=19u
-xrl9   lad8     vacc_lo  vss rppd w=0.5u l=19u
-xrl10  vacc_lo  lad10    vss rppd w=0.5u l=19u
-xrl11  lad10    lad11    vss rppd w=0.5u l=19u
-xrl12  lad11    vmid     vss rppd w=0.5u l=19u
-xrl13  vmid     lad13    vss rppd w=0.5u l=19u
-xrl14  lad13    lad14    vss rppd w=0.5u l=19u
-xrl15  lad14    vacc_hi  vss rppd w=0.5u l=19u
-xrl16  vacc_hi  vclamp   vss rppd w=0.5u l=19u
-xrl17  vclamp   lad17    vss rppd w=0.5u l=19u
-xrl18  lad17    lad18    vss rppd w=0.5u l=19u
-xrl19  lad18    lad19    vss rppd w=0.5u l=19u
-xrl20  lad19    lad20    vss rppd w=0.5u l=19u
-xrl21  lad20    lad21    vss rppd w=0.5u l=19u
-xrl22  lad21    lad22    vss rppd w=0.5u l=19u
-xrl23  lad22    lad23    vss rppd w=0.5u l=19u
-xrl24  lad23    vdd      vss rppd w=0.5u l=19u
+xrl1   vss      lad1     vss rppd w=0.5u l=9.5u   $ 5 kohm units, 10 uA in the ladder
+xrl2   lad1     lad2     vss rppd w=0.5u l=9.5u
+xrl3   lad2     lad3     vss rppd w=0.5u l=9.5u
+xrl4   lad3     lad4     vss rppd w=0.5u l=9.5u
+xrl5   lad4     lad5     vss rppd w=0.5u l=9.5u
+xrl6   lad5     lad6     vss rppd w=0.5u l=9.5u
+xrl7   lad6     lad7     vss rppd w=0.5u l=9.5u
+xrl8   lad7     lad8     vss rppd w=0.5u l=9.5u
+xrl9   lad8     vacc_lo  vss rppd w=0.5u l=9.5u
+xrl10  vacc_lo  lad10    vss rppd w=0.5u l=9.5u
+xrl11  lad10    lad11    vss rppd w=0.5u l=9.5u
+xrl12  lad11    vmid     vss rppd w=0.5u l=9.5u
+xrl13  vmid     lad13    vss rppd w=0.5u l=9.5u
+xrl14  lad13    lad14    vss rppd w=0.5u l=9.5u
+xrl15  lad14    vacc_hi  vss rppd w=0.5u l=9.5u
+xrl16  vacc_hi  vclamp   vss rppd w=0.5u l=9.5u
+xrl17  vclamp   lad17    vss rppd w=0.5u l=9.5u
+xrl18  lad17    lad18    vss rppd w=0.5u l=9.5u
+xrl19  lad18    lad19    vss rppd w=0.5u l=9.5u
+xrl20  lad19    lad20    vss rppd w=0.5u l=9.5u
+xrl21  lad20    lad21    vss rppd w=0.5u l=9.5u
+xrl22  lad21    lad22    vss rppd w=0.5u l=9.5u
+xrl23  lad22    lad23    vss rppd w=0.5u l=9.5u
+xrl24  lad23    vdd      vss rppd w=0.5u l=9.5u
 
 * trim taps
 * The string carries the mirrored unit current, so vtrim_hi - vtrim_lo is
 * 2 x 5 uA x 12 kohm of the filter's resistor type and follows Iunit x R.
-* Any mismatch of source and sink flows into vmid (60 kohm), which moves
+* Any mismatch of source and sink flows into vmid (30 kohm), which moves
 * all taps together by a few mV but leaves the difference alone.
 xrth    vtrim_hi vmid   vss rppd w=1u l=45u              $ 12 kohm, 60 mV at 5 uA
 xrtl    vmid     vtrim_lo vss rppd w=1u l=45u
@@ -149,15 +149,15 @@ xpsw5   vtrim_hi sel5b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
 * A symmetric ota compares vset with the 2/3 vdd tap and drives a shunt
 * that sinks whatever the closed-loop switch passes above the reference.
 * Its output rests at vss, so the shunt is off in normal operation.
-xmct    ct     vbnc   vss   vss  sg13_lv_nmos w=1u  l=2u   $ 2.5 uA tail
+xmct    ct     vbnc   vss   vss  sg13_lv_nmos w=1u  l=4u   $ 2.5 uA tail
 xmc1    ca     vset   ct    vss  sg13_lv_nmos w=2u  l=0.5u
 xmc2    cb     vclamp ct    vss  sg13_lv_nmos w=2u  l=0.5u
-xmca    ca     ca     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
-xmcb    cb     cb     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
-xmcao   cg     ca     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
-xmcbo   cn     cb     vdd   vdd  sg13_lv_pmos w=2u  l=0.5u
-xmcnd   cn     cn     vss   vss  sg13_lv_nmos w=1u  l=0.5u
-xmcno   cg     cn     vss   vss  sg13_lv_nmos w=1u  l=0.5u
+xmca    ca     ca     vdd   vdd  sg13_lv_pmos w=2u  l=1u
+xmcb    cb     cb     vdd   vdd  sg13_lv_pmos w=2u  l=1u
+xmcao   cg     ca     vdd   vdd  sg13_lv_pmos w=2u  l=1u
+xmcbo   cn     cb     vdd   vdd  sg13_lv_pmos w=2u  l=1u
+xmcnd   cn     cn     vss   vss  sg13_lv_nmos w=1u  l=1u
+xmcno   cg     cn     vss   vss  sg13_lv_nmos w=1u  l=1u
 xccg    cg     vss    cap_cmim w=18u l=18u               $ 0.5 pF, keeps the clamp loop below the mirror poles
 xmsh    vset   cg     vss   vss  sg13_lv_nmos w=8u  l=0.13u ng=2 $ sinks about 1 mA with vctrl at 1.0 V
 
@@ -170,26 +170,27 @@ xnip    preb   pre    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * tail enable
 xmte    vtail  pre    vbnc  vss  sg13_lv_nmos w=1u  l=0.13u
 xmtd    vtail  preb   vss   vss  sg13_lv_nmos w=1u  l=0.13u
-xmoff   bd     preb   vdd   vdd  sg13_lv_pmos w=1u  l=0.13u  $ parks the mirror off while pre is low
+xmoff   bd     pre    vdd   vdd  sg13_lv_pmos w=1u  l=0.13u  $ parks the mirror off while pre is low
+xmpark  bo     preb   vmid  vss  sg13_lv_nmos w=0.5u l=0.13u $ holds the idle output at vmid, so the open switch sees little Vds
 
 * 50 uA tail, ten 5 uA units
-xmbt1   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt2   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt3   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt4   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt5   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt6   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt7   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt8   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt9   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
-xmbt10  bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=2u
+xmbt1   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt2   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt3   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt4   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt5   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt6   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt7   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt8   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt9   bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
+xmbt10  bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
 
 * The inverting input senses vctrl behind the switch, so the switch
 * resistance drops out of the output resistance.
-xmb1    bd     vmid   bt    vss  sg13_lv_nmos w=20u l=0.5u ng=4 $ wide for a low Vgs, the tail needs 0.1 V at vmid 0.57 V
-xmb2    bo     vctrl  bt    vss  sg13_lv_nmos w=20u l=0.5u ng=4
-xmbp1   bd     bd     vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4 $ slews 50 uA into 116 pF
-xmbp2   bo     bd     vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4
+xmb1    bd     vmid   bt    vss  sg13_lv_nmos w=20u l=1u   ng=4 $ wide for a low Vgs, the tail needs 0.1 V at vmid 0.57 V
+xmb2    bo     vctrl  bt    vss  sg13_lv_nmos w=20u l=1u   ng=4
+xmbp1   bd     bd     vdd   vdd  sg13_lv_pmos w=32u l=2u   ng=4 $ slews 50 uA into 116 pF
+xmbp2   bo     bd     vdd   vdd  sg13_lv_pmos w=32u l=2u   ng=4
 
 * output switch
 * Its channel is 0.5 um long to keep the off leakage into vctrl in the pA range.

@@ -35,8 +35,8 @@ cw_ea   ib_ea  0 40f     $ 200 um to pll_ea
 * ---------------------------------------------------------------------------
 * start-up copies
 * ---------------------------------------------------------------------------
-* Copy A wakes from pd at 2 us. Copy B has pd held low while its supply
-* ramps from 0 over 20 us.
+* Copy A wakes from pd at 2 us. Copies B and C have pd held low while
+* their supplies ramp from 0 over 20 us and over 1 us.
 vcorea  vdd_a 0 {vdd}
 vpdstep pd_step_src 0 pulse(1.2 0 2u 50p 50p 1 2)
 rpda    pd_step_src pd_a 1k
@@ -52,6 +52,11 @@ vpdb    vdd_ramp_pd 0 0
 xbiasb  vdd_ramp vaux 0 pd_b b_cp b_ugb b_cal b_ea pll_bias
 xlbcp   n_bcp  n_bcp  vdd_ramp vdd_ramp sg13_lv_pmos w=4u l=2u
 vmbcp   n_bcp  b_cp   0
+
+vrampc  vdd_fast 0 pwl(0 0 1u {vdd})
+xbiasc  vdd_fast vaux 0 pd_b c_cp c_ugb c_cal c_ea pll_bias
+xlccp   n_ccp  n_ccp  vdd_fast vdd_fast sg13_lv_pmos w=4u l=2u
+vmccp   n_ccp  c_cp   0
 
 * ---------------------------------------------------------------------------
 * analyses
@@ -86,19 +91,23 @@ print pd_cp_na pd_ugb_na pd_cal_na pd_ea_na pd_core_na
 alter vpdsrc dc = 0
 
 * start-up
-tran 5n 40u
+tran 5n 30u
 meas tran a_final find i(vmacp) at=18u
 meas tran a_ea_final find i(vmaea) at=18u
 let a_level = 0.95*a_final
 meas tran t_pd_fall when v(pd_a)=0.6 fall=1
 meas tran t_a95 when i(vmacp)=$&a_level rise=1
 let startup_pd_us = (t_a95 - t_pd_fall)*1e6
-meas tran b_final find i(vmbcp) at=39u
+
+* supply at which the ramped copy reaches 95 % of its final current
+meas tran b_final find i(vmbcp) at=29u
 let b_level = 0.95*b_final
 meas tran t_b95 when i(vmbcp)=$&b_level rise=1
-let startup_ramp_us = t_b95*1e6
-meas tran t_ramp_114 when v(vdd_ramp)=1.14 rise=1
-let ramp_lag_us = (t_b95 - t_ramp_114)*1e6
-print startup_pd_us startup_ramp_us ramp_lag_us
+meas tran vdd_at_b95 find v(vdd_ramp) at=$&t_b95
+meas tran c_final find i(vmccp) at=29u
+let c_level = 0.95*c_final
+meas tran t_c95 when i(vmccp)=$&c_level rise=1
+let startup_fast_ramp_us = t_c95*1e6
+print startup_pd_us vdd_at_b95 startup_fast_ramp_us
 .endc
 .end

@@ -24,14 +24,13 @@ cw_ib   ib_cal 0 40f                  $ 200 um from pll_bias
 * ---------------------------------------------------------------------------
 * controls
 * ---------------------------------------------------------------------------
-* One code every 1 us:
-*   0 us 000, 1 us 001, 2 us 011, 3 us 010, 4 us 100, 5 us 101,
-*   6 us 110, 7 us 111, 8 us 000 (vctrl 0.55, then 0.75 at 9 us, 1.0 at 10 us)
+* One code every 400 ns, then vctrl steps with 000 selected:
+*   000 001 011 010 100 101 110 111 000, vctrl 0.55, 0.75 at 4 us, 1.0 at 4.4 us
 .param tr=50p
-vs0 s0_src 0 pwl(0 0  1u 0 {1u+tr} 1.2  3u 1.2 {3u+tr} 0  5u 0 {5u+tr} 1.2  6u 1.2 {6u+tr} 0
-+                7u 0 {7u+tr} 1.2  8u 1.2 {8u+tr} 0)
-vs1 s1_src 0 pwl(0 0  2u 0 {2u+tr} 1.2  4u 1.2 {4u+tr} 0  6u 0 {6u+tr} 1.2  8u 1.2 {8u+tr} 0)
-vs2 s2_src 0 pwl(0 0  4u 0 {4u+tr} 1.2  8u 1.2 {8u+tr} 0)
+vs0 s0_src 0 pwl(0 0  0.4u 0 {0.4u+tr} 1.2  1.2u 1.2 {1.2u+tr} 0  2u 0 {2u+tr} 1.2  2.4u 1.2 {2.4u+tr} 0
++                2.8u 0 {2.8u+tr} 1.2  3.2u 1.2 {3.2u+tr} 0)
+vs1 s1_src 0 pwl(0 0  0.8u 0 {0.8u+tr} 1.2  1.6u 1.2 {1.6u+tr} 0  2.4u 0 {2.4u+tr} 1.2  3.2u 1.2 {3.2u+tr} 0)
+vs2 s2_src 0 pwl(0 0  1.6u 0 {1.6u+tr} 1.2  3.2u 1.2 {3.2u+tr} 0)
 vpre pre_src 0 0
 rs0     s0_src  s0  1k
 rs1     s1_src  s1  1k
@@ -39,7 +38,7 @@ rs2     s2_src  s2  1k
 rpre    pre_src pre 1k
 
 * vctrl stands for the filter node, stiff behind C2
-vctl    vctrl_src 0 pwl(0 0.55  9u 0.55 9.1u 0.75  10u 0.75 10.1u 1.0)
+vctl    vctrl_src 0 pwl(0 0.55  3.9u 0.55 4u 0.75  4.3u 0.75 4.4u 1.0)
 rctl    vctrl_src vctrl_f 100
 vmctl   vctrl_f vctrl 0
 xc2     vctrl 0 cap_cmim w=39u l=39u  $ shunt C2, 2.3 pF
@@ -85,36 +84,36 @@ let leak_max_pa = maximum(leak)*1e12
 print leak_max_pa
 
 * select sequence
-tran 0.2n 11u
-meas tran vset_000 find v(vset) at=0.95u
-meas tran vset_001 find v(vset) at=1.95u
-meas tran vset_011 find v(vset) at=2.95u
-meas tran vset_010 find v(vset) at=3.95u
-meas tran vset_100 find v(vset) at=4.95u
-meas tran vset_101 find v(vset) at=5.95u
-meas tran vset_110 find v(vset) at=6.95u
-meas tran vset_111 find v(vset) at=7.95u
-meas tran vset_at_075 find v(vset) at=9.95u
-meas tran vset_at_100 find v(vset) at=10.95u
-meas tran ishunt_at_100 find i(vmctl) at=10.95u
+tran 0.5n 4.8u 0 1n
+meas tran vset_000 find v(vset) at=0.39u
+meas tran vset_001 find v(vset) at=0.79u
+meas tran vset_011 find v(vset) at=1.19u
+meas tran vset_010 find v(vset) at=1.59u
+meas tran vset_100 find v(vset) at=1.99u
+meas tran vset_101 find v(vset) at=2.39u
+meas tran vset_110 find v(vset) at=2.79u
+meas tran vset_111 find v(vset) at=3.19u
+meas tran vset_at_075 find v(vset) at=4.29u
+meas tran vset_at_100 find v(vset) at=4.79u
+meas tran ishunt_at_100 find i(vmctl) at=4.79u
 let ishunt_ua = ishunt_at_100*1e6
 let clamp_err_075_mv = (vset_at_075 - 0.75)*1e3
 let trim_step_mv = (vset_101 - vset_100)*1e3
 print clamp_err_075_mv ishunt_ua trim_step_mv
 
-* settling within 1 mV, measured from each select edge over the next 1 us
-let err = abs(v(vset) - vset_011)
-let late = (time gt 2u) and (time lt 2.95u) and (err gt 1m)
-let settle_lo_hi_ns = (maximum(late*time) - 2u)*1e9
+* settling within 1 mV, measured from each select edge
 let err = abs(v(vset) - vset_001)
-let late = (time gt 1u) and (time lt 1.95u) and (err gt 1m)
-let settle_ctl_lo_ns = (maximum(late*time) - 1u)*1e9
+let late = (time gt 0.4u) and (time lt 0.79u) and (err gt 1m)
+let settle_ctl_lo_ns = (maximum(late*time) - 0.4u)*1e9
+let err = abs(v(vset) - vset_011)
+let late = (time gt 0.8u) and (time lt 1.19u) and (err gt 1m)
+let settle_lo_hi_ns = (maximum(late*time) - 0.8u)*1e9
 let err = abs(v(vset) - vset_101)
-let late = (time gt 5u) and (time lt 5.95u) and (err gt 1m)
-let settle_trim_ns = (maximum(late*time) - 5u)*1e9
+let late = (time gt 2u) and (time lt 2.39u) and (err gt 1m)
+let settle_trim_ns = (maximum(late*time) - 2u)*1e9
 let err = abs(v(vset) - vset_000)
-let late = (time gt 8u) and (time lt 8.95u) and (err gt 1m)
-let settle_mid_ctl_ns = (maximum(late*time) - 8u)*1e9
+let late = (time gt 3.2u) and (time lt 3.59u) and (err gt 1m)
+let settle_mid_ctl_ns = (maximum(late*time) - 3.2u)*1e9
 print settle_ctl_lo_ns settle_lo_hi_ns settle_trim_ns settle_mid_ctl_ns
 .endc
 .end

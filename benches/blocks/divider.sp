@@ -55,103 +55,143 @@ XMl1n   divl    div  0    0    sg13_lv_nmos w=0.5u l=0.13u  $ about 5 fF, PFD in
 XMl2p   monl    mon8 vdrv vdrv sg13_lv_pmos w=1u   l=0.13u  $ about 5 fF, monitor clock input
 XMl2n   monl    mon8 0    0    sg13_lv_nmos w=0.5u l=0.13u  $ about 5 fF, monitor clock input
 
-.csparam fhigh=1.4e9
-
 .control
 set noaskquit
 let vsup = @vdut[dc]
 let th = vsup/2
 let trst = 1.6n
-let power_mw = 0
 let errors = 0
 
-foreach freq 0.8e9 $&fhigh
-  let fck = $freq
+* Runs go in three phases: every N at 800 MHz, a bisection for the highest
+* clock that still counts at N = 15 (three swallow cycles, mc toggling), and
+* every N again at that clock. Each run is one reset and one full div period.
+let phase = 1
+let nn = 12
+let fck = 0.8e9
+let fpass = 0.5e9
+let ffail = 5e9
+let fstep = 0.1e9
+
+while phase lt 4
+
+* ---------------------------------------------------------------------------
+* one run at fck and N = nn
+* ---------------------------------------------------------------------------
   let per = 1/fck
   let pw = per/2 - 40p
   alter @vclk[pulse] = [ 0 $&vsup 0.2n 40p 40p $&pw $&per ]
 
-  foreach n 12 13 14 15 16
+  let mm = floor(nn/4)
+  let aa = nn - 4*mm
+  let pin = floor(mm/4)*vsup
+  alter @vm2[dc] = pin
+  let pin = (floor(mm/2) - 2*floor(mm/4))*vsup
+  alter @vm1[dc] = pin
+  let pin = (mm - 2*floor(mm/2))*vsup
+  alter @vm0[dc] = pin
+  let pin = floor(aa/2)*vsup
+  alter @va1[dc] = pin
+  let pin = (aa - 2*floor(aa/2))*vsup
+  alter @va0[dc] = pin
 
-* program pins, N = 4M + A
-    let mm = floor($n/4)
-    let aa = $n - 4*mm
-    let pin = floor(mm/4)*vsup
-    alter @vm2[dc] = pin
-    let pin = (floor(mm/2) - 2*floor(mm/4))*vsup
-    alter @vm1[dc] = pin
-    let pin = (mm - 2*floor(mm/2))*vsup
-    alter @vm0[dc] = pin
-    let pin = floor(aa/2)*vsup
-    alter @va1[dc] = pin
-    let pin = (aa - 2*floor(aa/2))*vsup
-    alter @va0[dc] = pin
+  let tstop = trst + (nn + 9)*per
+  let tstep = per/50
+  tran $&tstep $&tstop 0 $&tstep uic
 
-* reset, first div edge, one full period
-    let tstop = trst + ($n + 9)*per
-    let tstep = per/50
-    tran $&tstep $&tstop 0 $&tstep uic
+* Edges after reset are counted first, so that no measure runs past the data.
+  let late = time gt trst
+  let nd = length(late)
+  let d = v(div) gt th
+  let ndiv = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
+  let d = v(mon8) gt th
+  let nmon = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
 
-* div edges after reset are counted first, so that no measure runs past the data
-    let d = v(div) gt th
-    let late = time gt trst
-    let nd = length(d)
-    let ndiv = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
-    let ratio = 0
-    if ndiv ge 2
-      meas tran tdiv1 when v(div)=$&th rise=1 td=$&trst > /dev/null
-      meas tran tdiv2 when v(div)=$&th rise=2 td=$&trst > /dev/null
-      let ratio = (tdiv2 - tdiv1)/per
-      if fck eq 0.8e9
-        if $n eq 16
-          meas tran idut avg i(vdut) from=$&tdiv1 to=$&tdiv2 > /dev/null
-          let power_mw = -idut*vsup*1e3
-        end
-      end
-    end
-    if abs(ratio - $n) gt 0.25
-      let errors = errors + 1
-    end
-
-* mon8 periods after the first edge that follows reset
-    let d = v(mon8) gt th
-    let late = time gt trst
-    let nd = length(d)
-    let nmon = floor(mean((d[1,nd-1] gt d[0,nd-2])*late[0,nd-2])*(nd - 1) + 0.5)
-    let mratio = 0
-    if nmon ge 2
-      meas tran tmon1 when v(mon8)=$&th rise=1 td=$&trst > /dev/null
-      let k = 2
-      while k le nmon
-        meas tran tmon2 when v(mon8)=$&th rise=$&k td=$&trst > /dev/null
-        let mratio = (tmon2 - tmon1)/per
-        if abs(mratio - 8) gt 0.25
-          let errors = errors + 1
-        end
-        let tmon1 = tmon2
-        let k = k + 1
-      end
-    else
-      let errors = errors + 1
-    end
-
-    if fck eq 0.8e9
-      echo div_ratio_n$n = $&ratio
-    else
-      echo div_ratio_n{$n}_fhigh = $&ratio
-    end
+  let miss = 0
+  let ratio = 0
+  if ndiv ge 2
+    meas tran tdiv1 when v(div)=$&th rise=1 td=$&trst > /dev/null
+    meas tran tdiv2 when v(div)=$&th rise=2 td=$&trst > /dev/null
+    let ratio = (tdiv2 - tdiv1)/per
+  end
+  if abs(ratio - nn) gt 0.25
+    let miss = miss + 1
   end
 
-  if fck eq 0.8e9
-    echo mon8_ratio = $&mratio
+  let mratio = 0
+  if nmon ge 2
+    meas tran tmon1 when v(mon8)=$&th rise=1 td=$&trst > /dev/null
+    let k = 2
+    while k le nmon
+      meas tran tmon2 when v(mon8)=$&th rise=$&k td=$&trst > /dev/null
+      let mratio = (tmon2 - tmon1)/per
+      if abs(mratio - 8) gt 0.25
+        let miss = miss + 1
+      end
+      let tmon1 = tmon2
+      let k = k + 1
+    end
   else
-    echo mon8_ratio_fhigh = $&mratio
+    let miss = miss + 1
+  end
+
+* ---------------------------------------------------------------------------
+* phase 1, every N at 800 MHz
+* ---------------------------------------------------------------------------
+  if phase eq 1
+    let errors = errors + miss
+    echo div_ratio_n$&nn = $&ratio
+    if nn eq 16
+      meas tran idut avg i(vdut) from=$&tdiv1 to=$&tdiv2 > /dev/null
+      let power_mw = -idut*vsup*1e3
+      meas tran tclk10 when v(clk_loc)=0.12 rise=4 > /dev/null
+      meas tran tclk90 when v(clk_loc)=1.08 rise=4 > /dev/null
+      let clk_rise_ps = (tclk90 - tclk10)*1e12*vsup/1.2
+      echo mon8_ratio = $&mratio
+      echo power_mw = $&power_mw
+      echo clk_rise_ps = $&clk_rise_ps
+      let phase = 2
+      let nn = 15
+      let fck = 1.4e9
+    else
+      let nn = nn + 1
+    end
+    continue
+  end
+
+* ---------------------------------------------------------------------------
+* phase 2, bisection at N = 15 on a 100 MHz grid
+* ---------------------------------------------------------------------------
+  if phase eq 2
+    if miss eq 0
+      let fpass = fck
+    else
+      let ffail = fck
+    end
+    if ffail - fpass gt 1.5*fstep
+      let fck = fstep*floor((fpass + ffail)/(2*fstep) + 0.5)
+    else
+      let phase = 3
+      let nn = 12
+      let fck = fpass
+    end
+    continue
+  end
+
+* ---------------------------------------------------------------------------
+* phase 3, every N at the highest passing clock
+* ---------------------------------------------------------------------------
+  let errors = errors + miss
+  echo div_ratio_n{$&nn}_fmax = $&ratio
+  if nn eq 16
+    let fmax_ghz = fck/1e9
+    echo mon8_ratio_fmax = $&mratio
+    echo fmax_ghz = $&fmax_ghz
+    let phase = 4
+  else
+    let nn = nn + 1
   end
 end
 
-let fhigh_ghz = fhigh/1e9
-echo fhigh_ghz = $&fhigh_ghz
-echo power_mw = $&power_mw
 echo divider_errors = $&errors
 .endc
 .end

@@ -74,6 +74,10 @@ let pbuf   = vector(40)
 let vrng   = vector(40)
 let duty   = vector(2)
 
+* At least 50 steps a cycle: each band takes its step from the fastest
+* point of the band below, plus 15% for the band step.
+let tstep = 16.7e-12
+
 foreach band 0 1 2 3 4 5 6 7
   let code = $band
   let bit2 = floor(code/4)
@@ -82,22 +86,26 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0*vsup
   alter vb1 dc = bit1*vsup
   alter vb2 dc = bit2*vsup
-  tran 20p 90n
+  tran $&tstep 90n
 
   let point = 0
   while point < 5
     let tstart = point*tpoint + settle
     meas tran tfirst when v(clk_out)=0.6 rise=1 from=$&tstart
-    meas tran tlast  when v(clk_out)=0.6 rise=4 from=$&tstart
+    meas tran tlast  when v(clk_out)=0.6 rise=3 from=$&tstart
     meas tran ivco avg i(vvaux) from=$&tfirst to=$&tlast
     meas tran ivdd avg i(vvdd)  from=$&tfirst to=$&tlast
     meas tran vr   avg v(vring) from=$&tfirst to=$&tlast
     let index = 5*code + point
-    let freq[index]  = 3/(tlast - tfirst)
+    let freq[index]  = 2/(tlast - tfirst)
     let iring[index] = -ivco
     let pbuf[index]  = -ivdd*vsup
     let vrng[index]  = vr
     let point = point + 1
+  end
+  let tstep = 1/(50*1.15*freq[5*code+4])
+  if tstep > 25e-12
+    let tstep = 25e-12
   end
 
   * duty cycle at the centre tap

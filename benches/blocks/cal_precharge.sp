@@ -1,0 +1,126 @@
+cal precharge bench
+* ---------------------------------------------------------------------------
+* cal_precharge.sp    filter precharge to vmid from both ends
+* ---------------------------------------------------------------------------
+.include header.spice
+.include $ROOT/cells/pll_bias.sp
+.include $ROOT/cells/pll_cal.sp
+
+* ---------------------------------------------------------------------------
+* supplies and reference
+* ---------------------------------------------------------------------------
+vsup    vdd     0  {vdd}
+vcal    vdd_cal 0  {vdd}
+vhv     vaux    0  {vaux}
+rpd     vss_pd  pd 1k
+vpd     vss_pd  0  0
+xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
+xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u
+xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=4u l=1u
+vmcp    n_cp  ib_cp  0
+vmea    n_ea  ib_ea  0
+
+* ---------------------------------------------------------------------------
+* controls
+* ---------------------------------------------------------------------------
+* vmid selected throughout, pre rises at 1 us
+vs1     s1_src  0  {vdd}
+vlo     lo      0  0
+vpre    pre_src 0  pwl(0 0 1u 0 1.00005u 1.2)
+rs1     s1_src  s1  1k
+rpre    pre_src pre 1k
+
+* ---------------------------------------------------------------------------
+* copy A, filter starting at 0 V
+* ---------------------------------------------------------------------------
+xcala   vdd_cal 0 ib_cal pre lo s1 lo vctrl_a vset_a pll_cal
+xcea_a  vset_a 0 cap_cmim w=2.6u l=2.6u     $ error amplifier input gate
+cw_a    vctrl_a 0 30f                       $ 150 um, pump to filter and pll_cal
+
+* loop filter, 4.9 kohm and 114 pF in fifteen 7.6 pF cells, 2.3 pF shunt
+xra     vctrl_a fa 0 rppd w=2u l=36u
+xc1a1   fa 0 cap_cmim w=71u l=71u
+xc1a2   fa 0 cap_cmim w=71u l=71u
+xc1a3   fa 0 cap_cmim w=71u l=71u
+xc1a4   fa 0 cap_cmim w=71u l=71u
+xc1a5   fa 0 cap_cmim w=71u l=71u
+xc1a6   fa 0 cap_cmim w=71u l=71u
+xc1a7   fa 0 cap_cmim w=71u l=71u
+xc1a8   fa 0 cap_cmim w=71u l=71u
+xc1a9   fa 0 cap_cmim w=71u l=71u
+xc1a10  fa 0 cap_cmim w=71u l=71u
+xc1a11  fa 0 cap_cmim w=71u l=71u
+xc1a12  fa 0 cap_cmim w=71u l=71u
+xc1a13  fa 0 cap_cmim w=71u l=71u
+xc1a14  fa 0 cap_cmim w=71u l=71u
+xc1a15  fa 0 cap_cmim w=71u l=71u
+xc2a    vctrl_a 0 cap_cmim w=39u l=39u
+
+* ---------------------------------------------------------------------------
+* copy B, filter starting at 1.0 V
+* ---------------------------------------------------------------------------
+xcalb   vdd_cal 0 ib_ugb pre lo s1 lo vctrl_b vset_b pll_cal
+xcea_b  vset_b 0 cap_cmim w=2.6u l=2.6u
+cw_b    vctrl_b 0 30f                       $ 150 um, pump to filter and pll_cal
+
+xrb     vctrl_b fb 0 rppd w=2u l=36u
+xc1b1   fb 0 cap_cmim w=71u l=71u
+xc1b2   fb 0 cap_cmim w=71u l=71u
+xc1b3   fb 0 cap_cmim w=71u l=71u
+xc1b4   fb 0 cap_cmim w=71u l=71u
+xc1b5   fb 0 cap_cmim w=71u l=71u
+xc1b6   fb 0 cap_cmim w=71u l=71u
+xc1b7   fb 0 cap_cmim w=71u l=71u
+xc1b8   fb 0 cap_cmim w=71u l=71u
+xc1b9   fb 0 cap_cmim w=71u l=71u
+xc1b10  fb 0 cap_cmim w=71u l=71u
+xc1b11  fb 0 cap_cmim w=71u l=71u
+xc1b12  fb 0 cap_cmim w=71u l=71u
+xc1b13  fb 0 cap_cmim w=71u l=71u
+xc1b14  fb 0 cap_cmim w=71u l=71u
+xc1b15  fb 0 cap_cmim w=71u l=71u
+xc2b    vctrl_b 0 cap_cmim w=39u l=39u
+
+* the pump is idle during calibration, so the filter starts where it was left
+.ic v(vctrl_a)=0 v(fa)=0 v(vctrl_b)=1.0 v(fb)=1.0
+
+* The filter node floats at DC while pre is low, which leaves the first
+* operating point singular. A 1 Tohm shunt on every node removes that and
+* draws under 1 pA.
+.option rshunt=1e12
+
+* output resistance probe, zero during the transient
+iprobe  0 vctrl_a dc 0
+
+* ---------------------------------------------------------------------------
+* analyses
+* ---------------------------------------------------------------------------
+.control
+tran 2n 14u 0 10n
+meas tran vmid_a find v(xcala.vmid) at=13.9u
+meas tran vmid_b find v(xcalb.vmid) at=13.9u
+let err_a = abs(v(vctrl_a) - vmid_a)
+let err_b = abs(v(vctrl_b) - vmid_b)
+let late_a = (time gt 1u) and (err_a gt 10m)
+let late_b = (time gt 1u) and (err_b gt 10m)
+let settle_from_0_us = (maximum(late_a*time) - 1u)*1e6
+let settle_from_1v_us = (maximum(late_b*time) - 1u)*1e6
+meas tran final_err_a find err_a at=13.9u
+meas tran final_err_b find err_b at=13.9u
+meas tran ical_pre avg i(vcal) from=12u to=13.9u
+let final_err_a_mv = final_err_a*1e3
+let final_err_b_mv = final_err_b*1e3
+let cal_pre_uw = -ical_pre*mean(v(vdd_cal))*1e6/2
+print settle_from_0_us settle_from_1v_us final_err_a_mv final_err_b_mv cal_pre_uw
+
+* output resistance with pre high, from a 10 uA step into vctrl_a
+alter @vpre[pwl] = [ 0 1.2 1 1.2 ]
+op
+let v0 = v(vctrl_a)
+set v0_text = $&v0
+alter iprobe dc = 10u
+op
+let rout_kohm = (v(vctrl_a) - $v0_text)/10u/1e3
+print rout_kohm
+.endc
+.end
