@@ -26,7 +26,7 @@ TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim s
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
 HOLD_CYCLES   = 8          # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 50         # first guess at settling plus the held cycles
+SETTLE_CYCLES = 36         # first guess at settling plus the held cycles
 HELD_CYCLES   = 20
 PRESET_TOL    = 0.005
 STEPS_CYCLE   = 50
@@ -122,8 +122,8 @@ def tran_line(stop, fmax):
 # ---------------------------------------------------------------------------
 # Oscillator characterisation
 # ---------------------------------------------------------------------------
-CHAIN_STOP = 140e-9
-CHAIN_FROM = 70e-9
+CHAIN_STOP = 90e-9
+CHAIN_FROM = 40e-9
 
 
 def chain_deck(band, source, vdd):
@@ -154,7 +154,7 @@ def chain_deck(band, source, vdd):
         + "* control pins\n"
         + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
         + "\n* ring kick\n"
-        + "i_kick  0 ph0 pulse(0 100u 40n 50p 50p 100p 1)\n"
+        + "i_kick  0 ph0 pulse(0 100u 5n 50p 50p 100p 1)\n"
         + ".ic v(ph0)=0\n\n"
         + ".options method=trap\n"
         + ".control\n"
@@ -229,7 +229,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* preset near lock, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f v(xdut.ph0)=0\n" % (vctrl, vctrl)
-        + "i_kick  0 xdut.ph0 pulse(0 100u 40n 50p 50p 100p 1)\n\n"
+        + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
         + ".options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
@@ -241,7 +241,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
 
 def open_loop(run, setup, tag):
     """Loop held open: divider edges and the free-running frequency."""
-    stop = (HOLD_CYCLES + 3) / FREF
+    stop = (HOLD_CYCLES + 2) / FREF
     wave = tag + ".txt"
     run.deck(tag + ".sp", loop_deck(setup, stop, None, 5e-9, wave, ["v(xdut.div)", "v(clk_out)"]))
     run.ngspice(tag + ".sp")

@@ -133,6 +133,7 @@ def main():
             result[tap] = (mean_column(path, "v(vset)", SETTLE), freq["freq_hz"],
                            mean_column(path, "v(vring)", SETTLE))
             print("f_b%d_%s_mhz = %.2f" % (band, tap, freq["freq_hz"] / 1e6))
+            print("vset_b%d_%s = %.4f" % (band, tap, result[tap][0]))
             print("vring_b%d_%s = %.4f" % (band, tap, result[tap][2]))
         (v_lo, f_lo, _), (v_hi, f_hi, _) = result["lo"], result["hi"]
         print("kvco_b%d_ghz_v = %.3f" % (band, (f_hi - f_lo) / (v_hi - v_lo) / 1e9))

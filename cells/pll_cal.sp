@@ -11,7 +11,7 @@ xmpib2  ib     ib     vdd   vdd  sg13_lv_pmos w=8u l=4u
 xmpt    vtrim_hi ib   vdd   vdd  sg13_lv_pmos w=8u l=4u   $ 5 uA into the trim string
 xmpn    pn     ib     vdd   vdd  sg13_lv_pmos w=8u l=4u   $ 5 uA into the nmos diode
 xrpn    pn     vbnc   vss   rppd w=0.5u l=50u              $ drops 0.13 V so xmpn sees the Vsd of xmpt
-xmnd    vbnc   vbnc   vss   vss  sg13_lv_nmos w=2u l=4u   $ narrow, Vgs near the 0.53 V of vtrim_lo
+xmnd    vbnc   vbnc   vss   vss  sg13_lv_nmos w=2u l=4u   $ 4 um, xmnt sits 80 mV higher at vtrim_lo
 xmnt    vtrim_lo vbnc vss   vss  sg13_lv_nmos w=2u l=4u   $ 5 uA out of the trim string
 
 * ---------------------------------------------------------------------------
@@ -132,7 +132,7 @@ xns5    sel5   sel5b  vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * kept near 4 nV/rtHz by an on-resistance of about 0.7 kohm at vmid.
 xnsw0   vctrl    sel0   vset  vss  sg13_lv_nmos w=6u  l=0.13u ng=2
 xpsw0   vctrl    sel0b  vset  vdd  sg13_lv_pmos w=12u l=0.13u ng=2
-xnsw1   vacc_lo  sel1   vset  vss  sg13_lv_nmos w=0.5u l=0.13u  $ taps see only the ea gate
+xnsw1   vacc_lo  sel1   vset  vss  sg13_lv_nmos w=0.5u l=0.13u  $ minimum, the taps drive only the ea gate
 xpsw1   vacc_lo  sel1b  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
 xnswm   vmid     selm   vset  vss  sg13_lv_nmos w=0.5u l=0.13u
 xpswm   vmid     selmb  vset  vdd  sg13_lv_pmos w=1u  l=0.13u
@@ -159,7 +159,10 @@ xmcbo   cn     cb     vdd   vdd  sg13_lv_pmos w=2u  l=1u
 xmcnd   cn     cn     vss   vss  sg13_lv_nmos w=1u  l=1u
 xmcno   cg     cn     vss   vss  sg13_lv_nmos w=1u  l=1u
 xccg    cg     vss    cap_cmim w=18u l=18u               $ 0.5 pF, keeps the clamp loop below the mirror poles
-xmsh    vset   cg     vss   vss  sg13_lv_nmos w=8u  l=0.13u ng=2 $ sinks about 1 mA with vctrl at 1.0 V
+* The shunt is two short devices in series. Longer channels have lower
+* thresholds here and leaked nA into vctrl while the clamp was idle.
+xmsh1   vset   cg     shm   vss  sg13_lv_nmos w=8u  l=0.13u ng=2
+xmsh2   shm    cg     vss   vss  sg13_lv_nmos w=8u  l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
 * precharge buffer
@@ -187,10 +190,10 @@ xmbt10  bt     vtail  vss   vss  sg13_lv_nmos w=2u  l=4u
 
 * The inverting input senses vctrl behind the switch, so the switch
 * resistance drops out of the output resistance.
-xmb1    bd     vmid   bt    vss  sg13_lv_nmos w=20u l=1u   ng=4 $ wide for a low Vgs, the tail needs 0.1 V at vmid 0.57 V
+xmb1    bd     vmid   bt    vss  sg13_lv_nmos w=20u l=1u   ng=4 $ wide for low Vgs, leaves the tail 0.23 V at ss
 xmb2    bo     vctrl  bt    vss  sg13_lv_nmos w=20u l=1u   ng=4
-xmbp1   bd     bd     vdd   vdd  sg13_lv_pmos w=32u l=2u   ng=4 $ slews 50 uA into 116 pF
-xmbp2   bo     bd     vdd   vdd  sg13_lv_pmos w=32u l=2u   ng=4
+xmbp1   bd     bd     vdd   vdd  sg13_lv_pmos w=24u l=2u   ng=4 $ sized so bd tracks bo, offset under 5 mV at all corners
+xmbp2   bo     bd     vdd   vdd  sg13_lv_pmos w=24u l=2u   ng=4
 
 * output switch
 * Its channel is 0.5 um long to keep the off leakage into vctrl in the pA range.

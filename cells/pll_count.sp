@@ -1,11 +1,8 @@
 * ---------------------------------------------------------------------------
 * pll_count.sp    program and swallow counters with retimed output
 * ---------------------------------------------------------------------------
-* The program count c runs M down to 1 and reloads M after 1. The swallow
-* count is decoded from the same state (mc = c <= A), so the A divide-by-5
-* cycles fall at the end of each period and no second register is needed.
-* Flip-flops are TSPC on pout, whose rising edge follows the prescaler's q2
-* fall, so mc has three VCO cycles to settle before the prescaler samples it.
+* The swallow count is decoded from the program count (mc = c <= A), so the
+* divide-by-5 cycles fall at the end of each period and need no register.
 .subckt pll_count vdd vss pout m0 m1 m2 a0 a1 rst mc div
 
 * ---------------------------------------------------------------------------

@@ -22,15 +22,12 @@ XMl2    d2   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror diode
 XMrep   vring vring fb  fb  sg13_lv_nmos w=2.5u l=0.26u           $ ring NMOS length, Voff about 0.4 V at 10 uA
 XMrs    fb   nb   vss  vss  sg13_hv_nmos w=4u  l=1u               $ 10 uA replica sink
 
-* clamp reference, 0.375 vaux
-Xrc1    vaux rc1  vss rppd w=0.5u l=60u                           $ eight equal units for ratio matching
-Xrc2    rc1  rc2  vss rppd w=0.5u l=60u
-Xrc3    rc2  rc3  vss rppd w=0.5u l=60u
-Xrc4    rc3  rc4  vss rppd w=0.5u l=60u
-Xrc5    rc4  vc   vss rppd w=0.5u l=60u
-Xrc6    vc   rc6  vss rppd w=0.5u l=60u
-Xrc7    rc6  rc7  vss rppd w=0.5u l=60u
-Xrc8    rc7  vss  vss rppd w=0.5u l=60u                           $ 10 uA through 245 kohm
+* clamp reference, 0.4 vaux
+Xrc1    vaux rc1  vss rppd w=0.5u l=96u                           $ five equal units for ratio matching
+Xrc2    rc1  rc2  vss rppd w=0.5u l=96u
+Xrc3    rc2  vc   vss rppd w=0.5u l=96u
+Xrc4    vc   rc4  vss rppd w=0.5u l=96u
+Xrc5    rc4  vss  vss rppd w=0.5u l=96u                           $ 10 uA through 245 kohm
 
 * gate drive
 XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u               $ 4x the mirror, 80 uA at balance

@@ -54,10 +54,10 @@ XMqd2  qd   bd   vdd vdd sg13_lv_pmos w=1.5u  l=0.13u
 * ===========================================================================
 * reset delay
 * ===========================================================================
-* Both flip-flops set pull au and ad low through the reset pairs. Without
-* these stages the reset takes about 50 ps, less than the pump needs to
-* switch. The slow falling edge of the first stage stretches the pulse to
-* about 250 ps, so every comparison turns both pump halves fully on.
+* The reset pairs take the delayed outputs. Wired to qu and qd directly
+* they give an output pulse of about 80 ps at tt, shorter than the pump
+* needs to switch. The slow falling edge of the first stage stretches the
+* pulse to about 280 ps, so both pump halves turn fully on at zero error.
 XMeu1  qu1  qu   vss vss sg13_lv_nmos w=0.15u l=0.4u    $ long nmos sets the delay on the reset edge
 XMeu2  qu1  qu   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMeu3  qud  qu1  vss vss sg13_lv_nmos w=0.5u  l=0.13u   $ drives both reset pairs

@@ -8,10 +8,10 @@ bias block bench
 * ---------------------------------------------------------------------------
 * supplies
 * ---------------------------------------------------------------------------
-vsup    vdd  0  {vdd}
-vhv     vaux      0  {vaux}
-vpdsrc  pd_src    0  0
-rpd     pd_src    pd 1k
+vsup    vdd     0   {vdd}
+vhv     vaux    0   {vaux}
+vpdsrc  pd_src  0   0
+rpd     pd_src  pd  1k
 
 * ---------------------------------------------------------------------------
 * reference under test
@@ -19,9 +19,9 @@ rpd     pd_src    pd 1k
 xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
 
 * consumer diodes
-xlcp    n_cp   n_cp   vdd vdd sg13_lv_pmos w=4u l=2u
-xlugb   n_ugb  n_ugb  vdd vdd sg13_lv_pmos w=4u l=2u
-xlcal   n_cal  n_cal  vdd vdd sg13_lv_pmos w=4u l=2u
+xlcp    n_cp   n_cp   vdd      vdd      sg13_lv_pmos w=4u l=2u
+xlugb   n_ugb  n_ugb  vdd      vdd      sg13_lv_pmos w=4u l=2u
+xlcal   n_cal  n_cal  vdd      vdd      sg13_lv_pmos w=4u l=2u
 xlea    n_ea   n_ea   vaux     vaux     sg13_hv_pmos w=4u l=1u
 vmcp    n_cp   ib_cp  0
 vmugb   n_ugb  ib_ugb 0

@@ -65,6 +65,7 @@ let errors = 0
 * Runs go in three phases: every N at 800 MHz, a bisection for the highest
 * clock that still counts at N = 15 (three swallow cycles, mc toggling), and
 * every N again at that clock. Each run is one reset and one full div period.
+* divider_errors counts misses at 800 MHz only.
 let phase = 1
 let nn = 12
 let fck = 0.8e9
@@ -143,9 +144,11 @@ while phase lt 4
     if nn eq 16
       meas tran idut avg i(vdut) from=$&tdiv1 to=$&tdiv2 > /dev/null
       let power_mw = -idut*vsup*1e3
-      meas tran tclk10 when v(clk_loc)=0.12 rise=4 > /dev/null
-      meas tran tclk90 when v(clk_loc)=1.08 rise=4 > /dev/null
-      let clk_rise_ps = (tclk90 - tclk10)*1e12*vsup/1.2
+      let v10 = 0.1*vsup
+      let v90 = 0.9*vsup
+      meas tran tclk10 when v(clk_loc)=$&v10 rise=4 > /dev/null
+      meas tran tclk90 when v(clk_loc)=$&v90 rise=4 > /dev/null
+      let clk_rise_ps = (tclk90 - tclk10)*1e12
       echo mon8_ratio = $&mratio
       echo power_mw = $&power_mw
       echo clk_rise_ps = $&clk_rise_ps
@@ -180,7 +183,13 @@ while phase lt 4
 * ---------------------------------------------------------------------------
 * phase 3, every N at the highest passing clock
 * ---------------------------------------------------------------------------
-  let errors = errors + miss
+* A miss here steps the clock down by one grid step and restarts at N = 12,
+* so fmax_ghz is the highest grid clock at which every N and mon8 count.
+  if miss gt 0
+    let fck = fck - fstep
+    let nn = 12
+    continue
+  end
   echo div_ratio_n{$&nn}_fmax = $&ratio
   if nn eq 16
     let fmax_ghz = fck/1e9

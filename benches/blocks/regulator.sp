@@ -161,6 +161,22 @@ echo "ea_pm_deg = $&pm_min"
 echo "vring_settle_ns = $&settle_max"
 
 * ---------------------------------------------------------------------------
+* clamp
+* ---------------------------------------------------------------------------
+* Held ring with about 1 mA of load, vset up to 1.25 V. The error is the loss of vring slope
+* between vmid and vacc_hi against an unclamped amplifier.
+alter rload = 1.6e3
+dc vtap 0.3 1.3 0.005
+let v_mid = 0.5*vsup
+let v_acc = 0.625*vsup
+meas dc vr_mid   find v(vring) at=v_mid
+meas dc vr_acc   find v(vring) at=v_acc
+meas dc vr_clamp find v(vring) at=1.25
+let clamp_error_mv = 1e3*((vr_acc - vr_mid) - (v_acc - v_mid))
+echo "vring_clamp_v = $&vr_clamp"
+echo "clamp_error_mv = $&clamp_error_mv"
+
+* ---------------------------------------------------------------------------
 * gate headroom at vaux = 2.375 V, -40 C, vring = 1.20 V
 * ---------------------------------------------------------------------------
 * The held ring plus 750 ohm draws about 2 mA at 1.2 V, the ring budget.

@@ -36,3 +36,4 @@ Blocks were swapped from behavioural to transistor one at a time, and a block st
 | pll_bias | yes | 23 | 440 | 4.1 | bias currents 2% low, no visible effect on the loop |
 | + pll_lf | yes | 20 | 500 | 3.4 | the cell holds 4.9 kohm, 114 pF and 2.3 pF, so the loop is slower than with the stand-in |
 | + pll_cp | yes | 22 | 560 | 5.6 | the phase error undershoots to -123 ps and returns through the zero's slow tail |
+| + pll_pfd | yes | 42 | 160 | 9.5 | the transistor PFD settles with less undershoot (-73 ps) than the XSPICE stand-in |

@@ -2,7 +2,9 @@
 
 ## 1 Design
 
-The phase detector (pll_pfd) buffers ref and div with two inverters each and clocks two dynamic flip-flops on their rising edges. Each flip-flop has an arm node, precharged while its clock is low, and an output node that a three-transistor stack pulls low when the clock rises. A weak keeper holds the output through a long acquisition. A NOR of the two outputs starts the reset, which passes four inverters with 0.2 um channels before it reaches the flip-flops, so the reset pulse outlasts the pump's switching time (the dissertation on low-phase-noise PLL synthesizers, Section 4.4). hold enters the reset NOR and holds both flip-flops in reset. The true outputs (up, dn) pass two inverters and the complements (upb, dnb) a transmission gate and one inverter, so both edges of a pair cross together.
+The phase detector (pll_pfd) buffers ref and div with two inverters each and clocks two dynamic flip-flops on their rising edges. Each flip-flop has an arm node (au, ad) that is precharged while its clock is low, and an output node (bu, bd) that a two-transistor stack of clock and arm pulls low on the rising edge. The reset pulls the arm node low through a series pair gated by both flip-flop outputs. A low arm node opens the set stack and turns on a PMOS that pulls the output node high, and it stays low until the clock falls, so the reset is latched and the flip-flop cannot set again on the same edge. A weak keeper holds each output node through a long acquisition. hold blocks the precharge and pulls both arm nodes low, which holds both flip-flops in reset.
+
+The reset pairs take the flip-flop outputs through two delay inverters per side. The first has a 0.4 um NMOS that slows its falling edge, so the reset pulse outlasts the pump's switching time (the dissertation on low-phase-noise PLL synthesizers, Section 4.4). Without the delay stages the loop is three transitions long (output node, flip-flop output, arm node), which gives an output pulse of about 80 ps at tt. The outputs are buffered by one small inverter (ua, da), so the output load stays off the reset loop. From there the true outputs (up, dn) pass a transmission gate and one inverter and the complements (upb, dnb) two inverters, so both edges of a pair cross together. The cell has 60 devices.
 
 The pump (pll_cp) steers an always-on PMOS source and a cascoded NMOS sink between vctrl and a dump node. A five-transistor follower with a 70 uA tail holds the dump node at vctrl and absorbs up to 57 uA when only one switch is on. The ib port presents a diode-connected sg13_lv_pmos to vdd, and every current in the cell, the follower's tail included, is mirrored from it. The trim is three mirror stages in cascade with ratios of 5/4, 11/7 and 17/7, each stage switched by one code bit, which gives a geometric step of 1.25 without a decoder. Every mirror leg carries its own switch, scaled to the leg, so that switched and fixed legs see the same drain voltage.
 
@@ -22,9 +24,11 @@ The ports follow the architecture's block table, and the pins below carry the me
 | pll_cp | vctrl | pump output |
 | pll_lf | vctrl | filter input, internal node vz preset by benches |
 
+Note that a flip-flop whose clock is high when hold falls sets at once, because its arm node was precharged during hold. This gives at most one phase error of less than a reference period at the start of acquisition.
+
 ## 3 Results
 
-All figures come from the schematic at tt. They are printed by `make bench-pump_iv` (run folder build/runs/pump_iv-tt, pump at vdd = 1.14 V) and by `make bench-deadzone` (build/runs/deadzone-tt, code 4, vctrl held at 0.6 V). The pump currents per code, at vctrl = 0.6 V, are listed below.
+All figures come from the schematic at tt. The pump currents per code are printed by `make bench-pump_iv` (run folder build/runs/pump_iv-tt, pump at vdd = 1.14 V, vctrl = 0.6 V) and are listed below. The pump cell was not changed in this revision.
 
 | Code | Icp (uA) | Step ratio | Target (uA) |
 |---|---|---|---|
@@ -37,35 +41,91 @@ All figures come from the schematic at tt. They are printed by `make bench-pump_
 | 6 | 43.7 | 1.249 | 45.8 |
 | 7 | 54.0 | 1.235 | 57.2 |
 
-The summary figures of both benches are given in the next table.
+The PFD figures are printed by `make bench-deadzone` (build/runs/deadzone-tt, code 4, vctrl held at 0.6 V), `make bench-pfd_hold` and `make bench-pfd_jitter`, and are given in the next table.
 
 | Figure | Value | Bench |
 |---|---|---|
 | icp_var_max_pct, over vctrl 0.4 to 0.8 V | 0.93 | pump_iv |
 | icp_mismatch_max_pct, up against down | 1.47 | pump_iv |
-| supply current at code 7, pump, follower and ib (uA) | 170 | pump_iv |
-| deadzone_gain_ratio, worst of 5, 10, 20 ps against 100 ps | 0.975 | deadzone |
-| deadzone_gain100_ua | 29.9 | deadzone |
-| deadzone_icp_ua, plateau of a 2 ns pulse | 27.3 | deadzone |
-| reset_pulse_ps, up at zero error | 429 | deadzone |
-| pump_switch_ps, up at 10% to 90% of Icp | 75 | deadzone |
+| deadzone_gain_ratio, worst of 5, 10, 20 ps against 100 ps | 1.055 | deadzone |
+| deadzone_gain100_ua | 30.5 | deadzone |
+| deadzone_gain5_ua | 32.6 | deadzone |
+| deadzone_icp_ua, plateau of a 2 ns pulse | 27.2 | deadzone |
+| deadzone_offset_fc, charge at zero error | 1.74 | deadzone |
+| reset_pulse_ps, up at zero error | 285 | deadzone |
+| pump_switch_ps, up at 10% to 90% of Icp | 91.4 | deadzone |
+| hold_up_max_v, hold_dn_max_v, ref and div toggling | below 0.1 mV | pfd_hold |
+| released_up_max_v, after hold falls | 1.22 | pfd_hold |
 
-The pump bench runs in about 4 CPU seconds and the deadzone bench in about 47. The transfer gain sits about 10% above the plateau current at every error, and the cause has not been traced. Code 7 is 5.5% under its target, because the t0 and t2 stages run about 1.5% short of their ratios.
+The reset pulse and switching time were also taken at the other corners with a short scratch deck of the same PFD, pump, drivers and wires (one comparison at zero error and one 2 ns pulse). They are given below and have not been run with the deadzone bench.
 
-## 4 Dead-zone check
+| Corner | Reset pulse at up (ps) | Pump switching (ps) | Reset pulse without delay (ps) |
+|---|---|---|---|
+| tt | 309 | 91 | 99 |
+| ss | 437 | 119 | 88 |
+| ff | 217 | 72 | 75 |
 
-`make check-deadzone` runs the deadzone bench and exits non-zero with "dead zone in PFD transfer" when deadzone_gain_ratio is not above 0.8 or the reset pulse is not longer than the pump's switching time. A missing figure or a failed run also exits non-zero.
+The scratch deck used a 0.5 um delay NMOS for the first two columns, and the cell now has 0.4 um, which gave 285 ps at tt in the deadzone bench. Without the delay stages the later output of the pair does not reach half supply at any of the three corners.
 
-The planted fault (tests/faults/pfd_short_reset.patch) removes the four delay inverters. On a patched copy the reset pulse fell to 205 ps and the gain ratio rose to 1.14, so the check still passes and the fault is not caught. The rest of the reset loop alone takes about 200 ps, which is well above the 75 ps switching time, so removing the delay stages does not open a dead zone in this design. The small-error gain then rises 50% above the plateau current, which points to a transfer error that the check does not measure.
+The deadzone bench runs in about 60 CPU seconds, pfd_hold in 4 and pfd_jitter in about 70.
 
-## 5 Design failures
+## 4 Edge jitter
+
+pfd_jitter estimates the jitter of the PFD and pump from .noise and slopes, as in the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7. ngspice devices are silent in transient, so these are estimates and no random jitter was simulated. Each logic stage on the signal path is repeated in the deck with the sizes of the cell, its input held at its switching point by a DC source (found by a DC sweep to half supply) and its next stage attached as load. Its output noise is integrated from 1 MHz to 100 GHz and divided by the slope of the same node in pll_pfd, taken from 40% to 60% of vdd in a transient at zero error. The replicas must be kept in step with the cell by hand. The keeper of the flip-flop replica has its gates held at vss, because qu is still low at the crossing and a closed keeper loop latches the DC sweep.
+
+The pump's share follows Section 4.6.2. A pump that is on for tau in every period T gives an average noise density of S_on tau / T, and referring this to the input with the gain Icp / 2 pi gives
+
+sigma_cp^2 = S_on tau / Icp^2
+
+where S_on is the one-sided output noise current density with both halves on, taken from .noise at 1 MHz with vctrl held at 0.6 V, tau is the mean of the up and dn widths at zero error, and Icp is the mean of the DC up and down currents. The worked example in Section 4.7.1 quotes 1.2 ps for gm = 3 mS, tau = 3 ns and Icp = 1 mA, while this expression gives 0.32 ps for those values. The equation itself did not survive the text copy of the dissertation, so the difference could not be resolved. The ib source in the bench is ideal and therefore noiseless, so the noise of pll_bias is not included.
+
+The figures printed by `make bench-pfd_jitter` at tt (build/runs/pfd_jitter-tt) are listed below, each side in signal order.
+
+| Stage (ref side) | sigma (fs) | Stage (div side) | sigma (fs) |
+|---|---|---|---|
+| ref1 | 124 | div1 | 146 |
+| clkr | 123 | clkd | 129 |
+| bu | 151 | bd | 151 |
+| qu | 109 | qd | 109 |
+| ua | 209 | da | 209 |
+| ub | 165 | dt (transmission gate) | 127 |
+| upb | 141 | dn | 201 |
+
+The totals, summed in power, are given in the next table.
+
+| Figure | Value |
+|---|---|
+| sigma_pfd_fs, both sides | 573 |
+| sigma_cp_fs | 6170 |
+| cp_noise_pa_rthz, both halves on, 1 MHz | 10.6 |
+| cp_on_ps | 278 |
+| cp_icp_ua | 28.6 |
+
+The pump dominates. Its sigma gives L1Hz = 20 lg(2 pi sigma) of about -208 dBc/Hz, against the -215 dBc/Hz that the architecture's jitter budget gives to PFD, pump and dividers together. The density at 1 MHz contains the flicker noise of the mirrors and the 4.8 times gain from the sink reference to the output, so a shorter reset pulse or a quieter mirror would be the next step. The PFD alone gives about -229 dBc/Hz.
+
+## 5 Dead-zone check
+
+`make check-deadzone` runs the deadzone bench and exits non-zero with "dead zone in PFD transfer" when deadzone_gain_ratio lies outside 0.8 to 1.25 or the reset pulse is not longer than the pump's switching time. A missing figure or a failed run also exits non-zero. The bound is two-sided because a short reset can raise the small-error gain as well as lower it.
+
+The planted fault (tests/faults/pfd_short_reset.patch) removes the two delay stages and wires the reset pairs to the flip-flop outputs. In the deadzone bench at tt the reset pulse at up fell to 77.9 ps against a switching time of 91.4 ps, and the gain ratio rose to 1.57, with the 5 ps gain at 160 uA and the 100 ps gain at 71 uA. The later output of a pair no longer forms near zero error, so the transfer is no longer linear there.
+
+## 6 Design failures
 
 - The t1 mirror stage first ran 31% over its ratio. Its NMOS units sat in weak inversion at 0.36 uA, where drain-induced barrier lowering made the leg at 0.67 V conduct far more than the diode at 0.24 V. The units were lengthened to 4 um and the legs were given a cascode from vbc, which brought the stage within 1%.
 - The switched trim units first ran 12% under the fixed ones. Their series switch raised their drain voltage against the unswitched legs. Each fixed leg now has an always-on switch scaled to its units.
 - The bare NMOS sink varied 8% over vctrl 0.4 to 0.8 V. A cascode biased from vbc brought the whole pump within 1%.
-- The first reset path gave a 750 ps pulse, because the arm node had to discharge before the reset pull-up could win against the set stack. The stack now has a third transistor gated by rstb and the delay inverters use 0.2 um channels, which gives 429 ps.
-- The first deadzone run took 234 CPU seconds with a 4 ps step limit. With a 100 ps limit and reltol of 1e-4 the figures moved by under 2% and the run takes 47 seconds.
+- The first PFD gave a 750 ps pulse, because the arm node had to discharge before the reset pull-up could win against the set stack.
+- The second PFD reset through a NOR of the output nodes, four delay inverters and a NOR with hold, and gave 429 ps. Its loop without the delay took about 200 ps, so removing the delay left the pulse above the 75 ps switching time and the planted fault was not caught. The reset now acts on the arm nodes through series pairs gated by the flip-flop outputs, which shortens the loop to three transitions.
+- A first rework with an AOI gate driving a shared rstb line still took about 175 ps without the delay, because the AOI and the flip-flop output each drove several gates, the output buffers among them. Moving the reset into the arm nodes and adding the small ua and da buffers brought it to about 80 ps.
+- A 1 um delay NMOS gave a 900 ps pulse. 0.4 um gives 285 ps at tt.
+- The first deadzone run took 234 CPU seconds with a 4 ps step limit. With a 100 ps limit and reltol of 1e-4 the figures moved by under 2% and the run takes about 60 seconds. A run with a 20 ps limit gave the same 100 ps gain (30.49 uA) and a 5 ps gain within 1%.
 
-## 6 Not done
+## 7 Transfer gain against the pump current
 
-The edge-jitter bench (pfd_jitter) has not been written. The hold input has not been exercised by a bench. No corner other than tt has been run.
+The transfer gain sits above the 2 ns plateau current at every error (30.5 uA at 100 ps and 32.6 uA at 5 ps, against 27.2 uA). The DC currents at vdd = 1.2 V, code 4 and vctrl = 0.6 V are 28.6 uA up and 28.5 uA down (operating point in a scratch deck), so part of the difference lies in the plateau figure. While only one switch is on, the follower lets the dump node drift by about 15 mV/ns toward its 40 mV offset at that imbalance, and the drift reaches vctrl through the gate capacitance of the follower's input pair. The plateau therefore reads about 5% below DC. With four times the dump capacitance the plateau rose to 28.1 uA while the 100 ps gain stayed at 30.3 uA, so the follower is not the cause of the gain excess.
+
+The remaining excess over DC (7% at 100 ps, 14% at 5 ps) has not been traced to a device. The output current overshoots after each turn-on (46 uA at 100 ps, 31 uA at 200 ps, 28.3 uA at 300 ps after up rises) and settles over a time close to the reset pulse, so a longer pulse ends where the current is still above Icp. This fits the excess being largest at small errors, but it has not been confirmed. The plateau measurement in the bench has not been corrected.
+
+## 8 Not done
+
+Neither bench has been run at ss or ff, and pfd_jitter has been run at tt only. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.

@@ -1,0 +1,108 @@
+# Bias and calibration (pll_bias, pll_cal)
+
+## 1 Design
+
+pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12.3 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. Every output is a copy of the unit diode that sinks from its port. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
+
+Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. With pd high the start node, vbn and every mirror gate are pulled to vss and vbp to vdd, so the core and all outputs carry no current.
+
+pll_cal holds the calibration sources for vset. A ladder of 24 equal rppd units (5 kohm each, 10 uA) gives vacc_lo, vmid and vacc_hi at 9, 12 and 15 units and the clamp reference at 16 units (2/3 of vdd). The trim taps come from a 12 kohm rppd string on each side of vmid, fed at the top by a 5 uA PMOS copy of ib and drained at the bottom by a 5 uA NMOS copy. Their difference is therefore 2 x 5 uA x 12 kohm and follows Iunit x R over process and temperature. The string is the rppd type of the loop filter's resistor, 1 um wide.
+
+A decoder from s2 s1 s0 drives six CMOS transmission gates onto vset. The closed-loop gate (6/12 um) has about 0.74 kohm at 0.6 V (about 3.5 nV/rtHz), because it sits in the VCO control path. The tap gates are minimum size.
+
+A symmetric OTA compares vset with the clamp reference and drives a shunt NMOS on vset. Its output rests at vss, so the shunt is off below the reference. The precharge buffer is a five-transistor OTA in unity gain with a 50 uA tail. It senses vctrl directly, so the output switch (a 0.5 um long transmission gate) lies inside the loop. With pre low the tail and mirror are switched off, the switch opens, and the idle output is held at vmid to keep the voltage across the open switch small.
+
+## 2 Ports and codes
+
+The select codes are listed in the following table.
+
+| s2 s1 s0 | vset source |
+|---|---|
+| 000 | vctrl (closed loop) |
+| 001 | vacc_lo, 0.375 vdd |
+| 010, 110, 111 | vmid, 0.5 vdd |
+| 011 | vacc_hi, 0.625 vdd |
+| 100 | vtrim_lo, vmid - 5 uA x 12 kohm |
+| 101 | vtrim_hi, vmid + 5 uA x 12 kohm |
+
+The bias outputs and the loads that their benches present are given below.
+
+| Port | Sink device | Bench load |
+|---|---|---|
+| ib_cp, ib_ugb, ib_cal | sg13_lv_nmos 4/4 um | diode lv PMOS 4/2 um to vdd |
+| ib_ea | sg13_lv_nmos 4/4 um under sg13_hv_nmos 10/0.45 um | diode hv PMOS 4/1 um to vaux |
+
+pll_cal presents two 8/4 um lv PMOS diodes to vdd at ib, which sit at about 0.61 V at tt.
+
+## 3 Results
+
+All figures below come from the schematic. The bias figures were printed by `/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner tt`, with `--temp -40` and `--temp 105` added for the other columns.
+
+| Figure | tt, -40 C | tt, 27 C | tt, 105 C |
+|---|---|---|---|
+| ib_cp, ib_ugb, ib_cal (uA) | 7.69 | 10.08 | 13.61 |
+| ib_ea (uA) | 7.47 | 9.97 | 13.64 |
+| spread over vdd 1.14 to 1.26 V, ib_cp (%) | 6.3 | 5.5 | 5.0 |
+| leakage per output with pd high (nA) | 0.03 | 1.0 | 18 |
+| core power from vdd (uW) | 18.7 | 24.6 | 33.5 |
+| power with the four output currents (uW) | 65 | 86 | 117 |
+| start-up after pd falls, to 95 % (us) | 0.02 | 0.23 | 0.37 |
+| start-up with a 1 us vdd ramp, to 95 % (us) | 1.07 | 1.11 | 1.18 |
+| vdd at which a 20 us ramp reaches 95 % (V) | 1.11 | 1.10 | 1.09 |
+
+The same bench at ss gives 11.3 uA and at ff 9.4 uA, with the same spread.
+
+The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm behind C2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vacc_lo (V) | 0.448 | 0.428 | 0.469 |
+| vmid (V) | 0.598 | 0.571 | 0.625 |
+| vacc_hi (V) | 0.748 | 0.713 | 0.784 |
+| vtrim_lo (V) | 0.537 | 0.497 | 0.573 |
+| vtrim_hi (V) | 0.657 | 0.646 | 0.675 |
+| trim difference (mV) | 120.2 | 149.0 | 101.3 |
+| vset with vctrl held at 1.0 V (V) | 0.809 | 0.773 | 0.846 |
+| shunt current in that case (uA) | 461 | 440 | 470 |
+| vset error with vctrl at 0.75 V (mV) | 0.0 | 0.01 | 0.0 |
+| slowest settling to 1 mV after a select change (ns) | 21 | 27 | 24 |
+| leakage into vctrl, pre low, vctrl 0.4 to 0.8 V (pA) | 8 | 355 | 18 |
+| power from vdd with pre low (uW) | 43 | 42 | 45 |
+
+Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
+
+The precharge figures were printed by `benches/run_deck benches/blocks/cal_precharge.sp`. The bench builds the filter from rppd (4.9 kohm) and fifteen 7.6 pF cap_cmim cells for C1, with a 2.3 pF cap_cmim for C2, and starts one copy at 0 V and one at 1.0 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling within 10 mV of vmid from 0 V (us) | 2.58 | 3.52 | 2.03 |
+| settling within 10 mV of vmid from 1.0 V (us) | 2.36 | 2.76 | 2.03 |
+| final error against vmid (mV) | 1.7 | 1.5 | 4.4 |
+| output resistance (kohm) | 2.47 | 2.98 | 2.04 |
+| power from vdd with pre high (uW) | 102 | 101 | 104 |
+
+## 4 Limitations
+
+The bias current rises with temperature, as a beta multiplier does (7.7 to 13.6 uA from -40 to 105 C at tt). The trim taps use the same current, so their difference tracks it. The spread of Kvco x Iunit x R that the trim must cover grows by this factor, which the loop model must take into account.
+
+The bias current moves by about 5.5 % over the vdd range, through the output conductance of the core devices. Doubling the core lengths only brought this from 6.7 % to 5.5 %, and cascoding the core was not tried.
+
+The taps sit 0.2 % of vdd low at tt and 0.4 % at ff, because the trim sink is about 1.7 % stronger than its source and the difference flows out of vmid. The difference of the trim taps is not affected.
+
+The clamp was checked only against a stiff vctrl source. In the loop the pump delivers at most 57 uA, so the shunt will hold vctrl itself close to the clamp level.
+
+No mismatch run, crossing run or ramp slower than 20 us was made. The bias leakage with pd high reaches 18 nA per output at 105 C.
+
+## 5 Design notes
+
+The precharge buffer first did nothing with pre high. The PMOS that parks the mirror while pre is low had its gate on preb, so it shorted the mirror to vdd exactly while the buffer was meant to run. Its gate was moved to pre.
+
+The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench now sets rshunt to 1 Tohm, which draws under 1 pA.
+
+With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage fell to 8 pA at tt.
+
+vmid first came out 14 mV (1.2 % of vdd) low. The trim source and sink mirrors saw different drain voltages, and the 5 % excess of the sink flowed out of vmid through the 60 kohm ladder. Wider 4 um long PMOS units, a 0.13 V rppd drop in front of the NMOS diode and a ladder of half the resistance brought the error to 2.5 mV (0.2 % of vdd) at tt.
+
+The precharge buffer had a 7.5 mV systematic offset at tt, because its PMOS load ran in weak inversion and the diode side sat 150 mV above the output. The load was resized to 24/2 um so that its diode voltage tracks vmid. The offset is now 1.7, 1.5 and 4.4 mV at tt, ss and ff.
+
+The first version of the cal bench took 5.5 CPU minutes with a 0.2 ns step and 1 us per code. Codes now last 400 ns with a 1 ns step limit, which takes about 55 s.
