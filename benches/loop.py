@@ -25,8 +25,8 @@ A_SWALLOW     = 0
 TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
-HOLD_CYCLES   = 8          # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 36         # first guess at settling plus the held cycles
+HOLD_CYCLES   = 5          # reference cycles with hold high before the loop closes
+SETTLE_CYCLES = 34         # first guess at settling plus the held cycles
 HELD_CYCLES   = 20
 PRESET_TOL    = 0.005
 STEPS_CYCLE   = 50
@@ -233,7 +233,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + ".options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
-        + tran_line(stop, 1.05 * N_DIV * FREF) + "\n"
+        + tran_line(stop, 1.02 * N_DIV * FREF) + "\n"
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")

@@ -13,7 +13,7 @@ xmn2a   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u   $ K = 4 unit devices
 xmn2b   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
 xmn2c   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
 xmn2d   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
-xrs     ns    vss  vss  rppd w=1u l=47u                $ 12.3 kohm sets 10 uA at tt
+xrs     ns    vss  vss  rppd w=1u l=47u                $ 12 kohm sets 10 uA at tt
 
 * vbn filter
 xcbn    vbn   vss  cap_cmim w=26u l=26u                $ 1 pF, corner near 100 kHz with 1/gm of the diode

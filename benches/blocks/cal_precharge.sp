@@ -38,7 +38,7 @@ xcea_a  vset_a 0 cap_cmim w=2.6u l=2.6u     $ error amplifier input gate
 cw_a    vctrl_a 0 30f                       $ 150 um, pump to filter and pll_cal
 
 * loop filter, 4.9 kohm and 114 pF in fifteen 7.6 pF cells, 2.3 pF shunt
-xra     vctrl_a fa 0 rppd w=2u l=36u
+xra     vctrl_a fa 0 rppd w=2u l=37.7u
 xc1a1   fa 0 cap_cmim w=71u l=71u
 xc1a2   fa 0 cap_cmim w=71u l=71u
 xc1a3   fa 0 cap_cmim w=71u l=71u
@@ -63,7 +63,7 @@ xcalb   vdd_cal 0 ib_ugb pre lo s1 lo vctrl_b vset_b pll_cal
 xcea_b  vset_b 0 cap_cmim w=2.6u l=2.6u
 cw_b    vctrl_b 0 30f                       $ 150 um, pump to filter and pll_cal
 
-xrb     vctrl_b fb 0 rppd w=2u l=36u
+xrb     vctrl_b fb 0 rppd w=2u l=37.7u
 xc1b1   fb 0 cap_cmim w=71u l=71u
 xc1b2   fb 0 cap_cmim w=71u l=71u
 xc1b3   fb 0 cap_cmim w=71u l=71u

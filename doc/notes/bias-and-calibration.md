@@ -2,15 +2,15 @@
 
 ## 1 Design
 
-pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12.3 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. Every output is a copy of the unit diode that sinks from its port. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
+pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. Every output is a copy of the unit diode that sinks from its port. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
 
 Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. With pd high the start node, vbn and every mirror gate are pulled to vss and vbp to vdd, so the core and all outputs carry no current.
 
 pll_cal holds the calibration sources for vset. A ladder of 24 equal rppd units (5 kohm each, 10 uA) gives vacc_lo, vmid and vacc_hi at 9, 12 and 15 units and the clamp reference at 16 units (2/3 of vdd). The trim taps come from a 12 kohm rppd string on each side of vmid, fed at the top by a 5 uA PMOS copy of ib and drained at the bottom by a 5 uA NMOS copy. Their difference is therefore 2 x 5 uA x 12 kohm and follows Iunit x R over process and temperature. The string is the rppd type of the loop filter's resistor, 1 um wide.
 
-A decoder from s2 s1 s0 drives six CMOS transmission gates onto vset. The closed-loop gate (6/12 um) has about 0.74 kohm at 0.6 V (about 3.5 nV/rtHz), because it sits in the VCO control path. The tap gates are minimum size.
+A decoder from s2 s1 s0 drives six CMOS transmission gates onto vset. The closed-loop gate (6/12 um) sits in the VCO control path, so it is sized for about 0.74 kohm at 0.6 V (3.5 nV/rtHz). The tap gates are minimum size.
 
-A symmetric OTA compares vset with the clamp reference and drives a shunt NMOS on vset. Its output rests at vss, so the shunt is off below the reference. The precharge buffer is a five-transistor OTA in unity gain with a 50 uA tail. It senses vctrl directly, so the output switch (a 0.5 um long transmission gate) lies inside the loop. With pre low the tail and mirror are switched off, the switch opens, and the idle output is held at vmid to keep the voltage across the open switch small.
+A symmetric OTA compares vset with the clamp reference and drives a shunt of two stacked short NMOS devices on vset. Its output rests at vss, so the shunt is off below the reference. The precharge buffer is a five-transistor OTA in unity gain with a 50 uA tail. It senses vctrl directly, so the output switch (a 0.5 um long transmission gate) lies inside the loop. With pre low the tail and mirror are switched off, the switch opens, and the idle output is held at vmid to keep the voltage across the open switch small.
 
 ## 2 Ports and codes
 
@@ -52,7 +52,7 @@ All figures below come from the schematic. The bias figures were printed by `/us
 
 The same bench at ss gives 11.3 uA and at ff 9.4 uA, with the same spread.
 
-The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm behind C2.
+The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm behind C2. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -62,21 +62,22 @@ The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each
 | vtrim_lo (V) | 0.537 | 0.497 | 0.573 |
 | vtrim_hi (V) | 0.657 | 0.646 | 0.675 |
 | trim difference (mV) | 120.2 | 149.0 | 101.3 |
-| vset with vctrl held at 1.0 V (V) | 0.809 | 0.773 | 0.846 |
-| shunt current in that case (uA) | 461 | 440 | 470 |
-| vset error with vctrl at 0.75 V (mV) | 0.0 | 0.01 | 0.0 |
+| vset with vctrl held at 1.0 V (V) | 0.812 | 0.777 | 0.848 |
+| shunt current in that case (uA) | 455 | 435 | 464 |
+| vset error with vctrl at 0.75 V (mV) | 0.0 | 0.001 | 0.0 |
 | slowest settling to 1 mV after a select change (ns) | 21 | 27 | 24 |
-| leakage into vctrl, pre low, vctrl 0.4 to 0.8 V (pA) | 8 | 355 | 18 |
+| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 58 | 304 | 27 |
+| the same with vctrl at 0.75 V (pA) | 131 | 894 | 112 |
 | power from vdd with pre low (uW) | 43 | 42 | 45 |
 
 Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
 
-The precharge figures were printed by `benches/run_deck benches/blocks/cal_precharge.sp`. The bench builds the filter from rppd (4.9 kohm) and fifteen 7.6 pF cap_cmim cells for C1, with a 2.3 pF cap_cmim for C2, and starts one copy at 0 V and one at 1.0 V.
+The precharge figures were printed by `benches/run_deck benches/blocks/cal_precharge.sp`. The bench builds the filter from rppd (4.9 kohm, 2/37.7 um) and fifteen 7.6 pF cap_cmim cells for C1, with a 2.3 pF cap_cmim for C2, and starts one copy at 0 V and one at 1.0 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settling within 10 mV of vmid from 0 V (us) | 2.58 | 3.52 | 2.03 |
-| settling within 10 mV of vmid from 1.0 V (us) | 2.36 | 2.76 | 2.03 |
+| settling within 10 mV of vmid from 0 V (us) | 2.61 | 3.58 | 2.05 |
+| settling within 10 mV of vmid from 1.0 V (us) | 2.40 | 2.81 | 2.07 |
 | final error against vmid (mV) | 1.7 | 1.5 | 4.4 |
 | output resistance (kohm) | 2.47 | 2.98 | 2.04 |
 | power from vdd with pre high (uW) | 102 | 101 | 104 |
@@ -91,18 +92,20 @@ The taps sit 0.2 % of vdd low at tt and 0.4 % at ff, because the trim sink is ab
 
 The clamp was checked only against a stiff vctrl source. In the loop the pump delivers at most 57 uA, so the shunt will hold vctrl itself close to the clamp level.
 
-No mismatch run, crossing run or ramp slower than 20 us was made. The bias leakage with pd high reaches 18 nA per output at 105 C.
+At ss and a vctrl of 0.75 V, 10 mV below the clamp level of that corner, the idle load on vctrl is 0.9 nA. No mismatch run, crossing run or ramp slower than 20 us was made. The bias leakage with pd high reaches 18 nA per output at 105 C.
 
 ## 5 Design notes
 
 The precharge buffer first did nothing with pre high. The PMOS that parks the mirror while pre is low had its gate on preb, so it shorted the mirror to vdd exactly while the buffer was meant to run. Its gate was moved to pre.
 
-The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench now sets rshunt to 1 Tohm, which draws under 1 pA.
+The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The cal bench later showed the same warning on internal rppd nodes at ss. Both benches now set rshunt to 1 Tohm, which draws under 1 pA.
 
 With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage fell to 8 pA at tt.
 
 vmid first came out 14 mV (1.2 % of vdd) low. The trim source and sink mirrors saw different drain voltages, and the 5 % excess of the sink flowed out of vmid through the 60 kohm ladder. Wider 4 um long PMOS units, a 0.13 V rppd drop in front of the NMOS diode and a ladder of half the resistance brought the error to 2.5 mV (0.2 % of vdd) at tt.
 
 The precharge buffer had a 7.5 mV systematic offset at tt, because its PMOS load ran in weak inversion and the diode side sat 150 mV above the output. The load was resized to 24/2 um so that its diode voltage tracks vmid. The offset is now 1.7, 1.5 and 4.4 mV at tt, ss and ff.
+
+The clamp shunt was first a single 8/0.13 um NMOS, and the closed-loop load on vctrl reached 1.3 nA at ss. A 16/0.5 um device made this worse (4 to 11 nA at tt), because longer lv channels have lower thresholds in this kit. Two 8/0.13 um devices in series replaced it, and the load fell to 58 to 131 pA at tt and 0.3 to 0.9 nA at ss.
 
 The first version of the cal bench took 5.5 CPU minutes with a 0.2 ns step and 1 us per code. Codes now last 400 ns with a 1 ns step limit, which takes about 55 s.

@@ -10,7 +10,7 @@ pll_count holds a program counter c that runs from M down to 1 and reloads M aft
 
 div comes from a retiming flip-flop on pout that samples the terminal count (c = 1), followed by two inverters sized for the PFD input and 150 um of wire. Its rising edge is therefore one pout edge after the decode and does not depend on the decode timing. div is high for one prescaler cycle in every N VCO cycles.
 
-rst is applied at the sampling stage of each counter flip-flop. It loads c = 1 and clears div on the next pout edge, so clk_loc must run while rst is high. The prescaler runs freely, so pout runs whenever clk_loc does. The first pout edge after rst falls loads M and gives the first div rising edge, and the next one follows N VCO cycles later. Without rst the counter still enters its loop within four pout cycles from any state.
+rst is applied at the sampling stage of each counter flip-flop. It loads c = 1 and clears div on the next pout edge, so clk_loc must run while rst is high. The prescaler runs freely, so pout runs whenever clk_loc does. The first pout edge after rst falls loads M and gives the first div rising edge, and the next one follows N VCO cycles later. Without rst the counter still enters its loop within four pout cycles from any state, which a run of pll_count alone from an arbitrary start (uic, rst low) confirmed at M = 4.
 
 The ports follow the architecture's block table, as listed below.
 
@@ -52,7 +52,7 @@ The remaining figures are listed below.
 |---|---|---|
 | power_mw, dividers at 800 MHz, N = 16 | 0.045 mW | divider, tt |
 | fmax_ghz | 3.5 GHz | divider, tt |
-| fmax_ghz at ff, 105 C, vdd = 1.14 V | see section 4 | divider, ff |
+| fmax_ghz at ff, 105 C, vdd = 1.14 V | 3.6 GHz | divider, ff |
 | sigma_div_fs | 579 fs | div_jitter, tt |
 | l1hz_div_dbc | -228.8 dBc/Hz | div_jitter, tt |
 
@@ -83,7 +83,17 @@ Note the following limits of the estimate. The noise is computed on replicas of 
 
 The divider bench was run once at the ff corner with 105 C and vdd overridden to 1.14 V. The override was made by adding `.param vdd=1.14` after the header include in a copy of the deck and running it with `benches/run_deck DECK --corner ff --temp 105`.
 
-At that crossing every N counted at 800 MHz (ratios 12.000 to 16.000, mon8 8.000, power 0.046 mW). The bisection at N = 15 reached 4.1 GHz, but N = 16 missed there, so the bench was changed to step fmax down until every N counts. The result of the rerun is recorded below.
+The results at that crossing are given in the following table (run divider_lowv-ff_105).
+
+| N | 800 MHz | 3.6 GHz (fmax) |
+|---|---|---|
+| 12 | 12.000 | 11.79 |
+| 13 | 13.001 | 13.03 |
+| 14 | 14.001 | 14.02 |
+| 15 | 15.001 | 15.03 |
+| 16 | 16.000 | 15.80 |
+
+mon8 measured 8.000, power_mw 0.046 mW, clk_rise_ps 103 ps and divider_errors 0. Every N counts at 3.6 GHz, well above the 1.4 GHz that is required until the ring's clamp frequency is known. At fmax the first period after reset moves by up to 0.21 cycles (about 60 ps), so fmax at this crossing has less margin on edge timing than at tt. A first version of the bench ran the bisection at N = 15 alone and reported 4.1 GHz, where N = 16 missed (see section 5).
 
 The ff, -40 C, 1.26 V crossing has not been run yet.
 
