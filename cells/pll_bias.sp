@@ -6,45 +6,45 @@
 * ---------------------------------------------------------------------------
 * core
 * ---------------------------------------------------------------------------
-xmp1    vbp   vbp  vdd  vdd  sg13_lv_pmos w=16u l=4u   $ diode, Vsg 0.6 V at 10 uA leaves headroom at 1.14 V
-xmp2    vbn   vbp  vdd  vdd  sg13_lv_pmos w=16u l=4u   $ 1:1 copy into the nmos diode, same Vsd as xmp1
-xmn1    vbn   vbn  vss  vss  sg13_lv_nmos w=4u  l=4u   $ unit diode, 4 um for output resistance and matching
-xmn2a   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u   $ K = 4 unit devices
-xmn2b   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
-xmn2c   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
-xmn2d   vbp   vbn  ns   vss  sg13_lv_nmos w=4u  l=4u
-xrs     ns    vss  vss  rppd w=1u l=47u                $ 12 kohm sets 10 uA at tt
+xmp1    vbp      vbp      vdd      vdd      sg13_lv_pmos w=16u l=4u         $ diode, Vsg 0.6 V at 10 uA leaves headroom at 1.14 V
+xmp2    vbn      vbp      vdd      vdd      sg13_lv_pmos w=16u l=4u         $ 1:1 copy into the nmos diode, same Vsd as xmp1
+xmn1    vbn      vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit diode, 4 um for output resistance and matching
+xmn2a   vbp      vbn      ns       vss      sg13_lv_nmos w=4u l=4u          $ K = 4 unit devices
+xmn2b   vbp      vbn      ns       vss      sg13_lv_nmos w=4u l=4u          $ unit
+xmn2c   vbp      vbn      ns       vss      sg13_lv_nmos w=4u l=4u          $ unit
+xmn2d   vbp      vbn      ns       vss      sg13_lv_nmos w=4u l=4u          $ unit
+xrs     ns       vss      vss      rppd w=1u l=47u                          $ 12 kohm sets 10 uA at tt
 
 * vbn filter
-xcbn    vbn   vss  cap_cmim w=26u l=26u                $ 1 pF, corner near 100 kHz with 1/gm of the diode
+xcbn    vbn      vss      cap_cmim w=26u l=26u                              $ 1 pF, corner near 100 kHz with 1/gm of the diode
 
 * ---------------------------------------------------------------------------
 * start-up
 * ---------------------------------------------------------------------------
 * start is pulled up weakly while pd is low and vbn is dead, and then
 * xmns2 pushes current from vbp into vbn until the core holds itself.
-xmps1   start pd   vdd  vdd  sg13_lv_pmos w=0.15u l=10u $ about 0.3 uA pull-up, the only standing start-up current
-xmns1   start vbn  vss  vss  sg13_lv_nmos w=1u  l=1u   $ overpowers xmps1 once vbn passes 0.3 V
-xmns2   vbp   start vbn vss  sg13_lv_nmos w=1u  l=0.5u $ injector, off when start falls below vbn
-xmns3   start pd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xmps1   start    pd       vdd      vdd      sg13_lv_pmos w=0.15u l=10u      $ about 0.3 uA pull-up, the only standing start-up current
+xmns1   start    vbn      vss      vss      sg13_lv_nmos w=1u l=1u          $ overpowers xmps1 once vbn passes 0.3 V
+xmns2   vbp      start    vbn      vss      sg13_lv_nmos w=1u l=0.5u        $ injector, off when start falls below vbn
+xmns3   start    pd       vss      vss      sg13_lv_nmos w=0.5u l=0.13u     $ minimum, holds start low in power-down
 
 * ---------------------------------------------------------------------------
 * power-down
 * ---------------------------------------------------------------------------
-xmpi    pdb   pd   vdd  vdd  sg13_lv_pmos w=1u  l=0.13u
-xmni    pdb   pd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xmnpd   vbn   pd   vss  vss  sg13_lv_nmos w=1u  l=0.13u $ grounds every mirror gate and the core
-xmppd   vbp   pdb  vdd  vdd  sg13_lv_pmos w=1u  l=0.13u $ turns the pmos pair fully off
+xmpi    pdb      pd       vdd      vdd      sg13_lv_pmos w=1u l=0.13u       $ minimum, pd inverter
+xmni    pdb      pd       vss      vss      sg13_lv_nmos w=0.5u l=0.13u     $ minimum, pd inverter
+xmnpd   vbn      pd       vss      vss      sg13_lv_nmos w=1u l=0.13u       $ grounds every mirror gate and the core
+xmppd   vbp      pdb      vdd      vdd      sg13_lv_pmos w=1u l=0.13u       $ turns the pmos pair fully off
 
 * ---------------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------------
-xmo_cp  ib_cp  vbn vss  vss  sg13_lv_nmos w=4u  l=4u   $ copies of xmn1, drain near 0.5 V like the diode
-xmo_ugb ib_ugb vbn vss  vss  sg13_lv_nmos w=4u  l=4u
-xmo_cal ib_cal vbn vss  vss  sg13_lv_nmos w=4u  l=4u
+xmo_cp  ib_cp    vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ copies of xmn1, drain near 0.5 V like the diode
+xmo_ugb ib_ugb   vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
+xmo_cal ib_cal   vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
 
 * The hv cascode gate sits on vdd, so the lv sink below it sees about
 * 0.5 V, close to the diode voltage, while ib_ea swings up to 2 V.
-xmo_ea  nea    vbn vss  vss  sg13_lv_nmos w=4u  l=4u
-xmc_ea  ib_ea  vdd nea  vss  sg13_hv_nmos w=10u l=0.45u ng=2 $ Vgs 0.67 V at 10 uA, wide to keep nea high
+xmo_ea  nea      vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
+xmc_ea  ib_ea    vdd      nea      vss      sg13_hv_nmos w=10u l=0.45u ng=2 $ Vgs 0.67 V at 10 uA, wide to keep nea high
 .ends pll_bias

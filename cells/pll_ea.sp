@@ -10,9 +10,9 @@ XMfeed  nb   ib  vaux vaux sg13_hv_pmos w=8u  l=1u                $ 10 uA into t
 XMnb    nb   nb  vss  vss  sg13_hv_nmos w=4u  l=1u                $ NMOS reference for replica and sense
 
 * error amplifier
-XMin    o1   vset tail tail sg13_hv_pmos w=20u l=0.5u              $ PMOS pair takes vset down to 0.4 V
-XMcl    o1   vc   tail tail sg13_hv_pmos w=20u l=0.5u              $ clamp, the lower gate of XMin and XMcl wins
-XMfb    d2   fb   tail tail sg13_hv_pmos w=20u l=0.5u              $ matched to XMin
+XMin    o1   vset tail tail sg13_hv_pmos w=40u l=0.5u              $ PMOS pair takes vset down to 0.4 V
+XMcl    o1   vc   tail tail sg13_hv_pmos w=40u l=0.5u              $ clamp, the lower gate of XMin and XMcl wins
+XMfb    d2   fb   tail tail sg13_hv_pmos w=40u l=0.5u              $ matched to XMin
 XMl1    o1   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror load
 XMl2    d2   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror diode
 
@@ -32,7 +32,7 @@ Xrc5    rc4  vss  vss rppd w=0.5u l=96u                           $ 10 uA throug
 * gate drive
 XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u               $ 4x the mirror, 80 uA at balance
 XMgl    gate ib   vaux vaux sg13_hv_pmos w=64u l=1u               $ 80 uA load, saturated to 0.2 V below vaux
-Xcc     o1   cz   cap_cmim w=15.2u l=15.2u                        $ 0.35 pF Miller capacitor, 57 MHz crossover
+Xcc     o1   cz   cap_cmim w=18u   l=18u                          $ 0.49 pF Miller capacitor, 53 MHz crossover
 Xrz     cz   gate vss rppd w=0.5u l=8u                            $ 4.3 kohm, zero into the left half-plane
 
 * pull-down while ib is absent

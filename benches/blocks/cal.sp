@@ -37,11 +37,11 @@ rs1     s1_src  s1  1k
 rs2     s2_src  s2  1k
 rpre    pre_src pre 1k
 
-* vctrl stands for the filter node, stiff behind C2
-vctl    vctrl_src 0 pwl(0 0.55  3.9u 0.55 4u 0.75  4.3u 0.75 4.4u 1.0)
+* vctrl held through 100 ohm with C2 ahead of the ammeter
+vctl    vctrl_src 0 pwl(0 0.55  3.9u 0.55 4u 0.75  4.3u 0.75 4.4u 1.0) ac 1
 rctl    vctrl_src vctrl_f 100
+xc2     vctrl_f 0 cap_cmim w=39u l=39u  $ shunt C2, 2.3 pF
 vmctl   vctrl_f vctrl 0
-xc2     vctrl 0 cap_cmim w=39u l=39u  $ shunt C2, 2.3 pF
 
 * ---------------------------------------------------------------------------
 * block under test and its load
@@ -73,6 +73,11 @@ let ratio_mid = vmid/v(vdd_cal)
 let ratio_hi  = vacc_hi/v(vdd_cal)
 print cal_uw vacc_lo vmid vacc_hi vtrim_lo vtrim_hi trim_diff_mv vclamp_ref
 print ratio_lo ratio_mid ratio_hi
+
+* capacitance that pll_cal adds to vctrl in closed loop
+ac lin 1 1meg 1meg
+let vctrl_load_ff = imag(i(vmctl))/(2*pi*1e6)*1e15
+print vctrl_load_ff
 
 * select sequence
 tran 0.5n 4.8u 0 1n

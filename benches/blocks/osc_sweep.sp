@@ -14,7 +14,7 @@ osc_sweep: bands across the calibration taps, regulator, ring and buffer
 .param vacc_hi  = {0.625*vsup}
 .param vtrim_lo = {vmid-0.06}
 .param vtrim_hi = {vmid+0.06}
-.param tpoint   = 18n
+.param tpoint   = 21n
 
 vvdd     vdd      0  {vsup}
 vvaux_ea vaux_ea  0  {vaux}
@@ -66,8 +66,8 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 .control
 let vsup   = @vvdd[dc]
 let vaux   = @vvaux[dc]
-let tpoint = 18e-9
-let settle = 6e-9
+let tpoint = 21e-9
+let settle = 9e-9
 let freq   = vector(40)
 let iring  = vector(40)
 let pbuf   = vector(40)
@@ -86,7 +86,7 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb0 dc = bit0*vsup
   alter vb1 dc = bit1*vsup
   alter vb2 dc = bit2*vsup
-  tran $&tstep 90n
+  tran $&tstep 105n
 
   let point = 0
   while point < 5

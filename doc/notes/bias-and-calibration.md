@@ -50,9 +50,9 @@ All figures below come from the schematic. The bias figures were printed by `/us
 | start-up with a 1 us vdd ramp, to 95 % (us) | 1.07 | 1.11 | 1.18 |
 | vdd at which a 20 us ramp reaches 95 % (V) | 1.11 | 1.10 | 1.09 |
 
-The same bench at ss gives 11.3 uA and at ff 9.4 uA, with the same spread.
+The same bench gives 11.3 uA at ss and 9.4 uA at ff, with a supply spread of 5.4 % and 5.8 %.
 
-The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm behind C2. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
+The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm with C2 on the source side of the ammeter. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -66,8 +66,9 @@ The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each
 | shunt current in that case (uA) | 455 | 435 | 464 |
 | vset error with vctrl at 0.75 V (mV) | 0.0 | 0.001 | 0.0 |
 | slowest settling to 1 mV after a select change (ns) | 21 | 27 | 24 |
-| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 58 | 304 | 27 |
-| the same with vctrl at 0.75 V (pA) | 131 | 894 | 112 |
+| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 57 | 305 | 27 |
+| the same with vctrl at 0.75 V (pA) | 130 | 896 | 111 |
+| capacitance added to vctrl in closed loop, 1 MHz (fF) | 119 | 120 | 118 |
 | power from vdd with pre low (uW) | 43 | 42 | 45 |
 
 Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
@@ -86,9 +87,11 @@ The precharge figures were printed by `benches/run_deck benches/blocks/cal_prech
 
 The bias current rises with temperature, as a beta multiplier does (7.7 to 13.6 uA from -40 to 105 C at tt). The trim taps use the same current, so their difference tracks it. The spread of Kvco x Iunit x R that the trim must cover grows by this factor, which the loop model must take into account.
 
-The bias current moves by about 5.5 % over the vdd range, through the output conductance of the core devices. Doubling the core lengths only brought this from 6.7 % to 5.5 %, and cascoding the core was not tried.
+The bias current moves by about 5.5 % over the vdd range, mostly through the drain voltage of the K = 4 devices, which follows vdd. Doubling the core lengths only brought this from 6.7 % to 5.5 %. In a trial copy of the bias bench at tt, an lv cascode over the K = 4 devices brought the spread to 4.0 %, and further cascodes on the outputs to 2.2 %. The output cascodes raise the lowest usable port voltage by about 0.3 V, which leaves no margin at ss, where the bench's consumer diode sits at 0.32 V. The core cascode alone keeps only about 0.15 V across itself at ss and needs its own gate bias, so it was left out of this first cut as well.
 
 The taps sit 0.2 % of vdd low at tt and 0.4 % at ff, because the trim sink is about 1.7 % stronger than its source and the difference flows out of vmid. The difference of the trim taps is not affected.
+
+In closed loop pll_cal adds about 0.12 pF to vctrl (the sense input of the precharge buffer, the closed-loop switch and everything on vset, including the bench's 20 fF), in parallel with C2.
 
 The clamp was checked only against a stiff vctrl source. In the loop the pump delivers at most 57 uA, so the shunt will hold vctrl itself close to the clamp level.
 
@@ -100,7 +103,7 @@ The precharge buffer first did nothing with pre high. The PMOS that parks the mi
 
 The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The cal bench later showed the same warning on internal rppd nodes at ss. Both benches now set rshunt to 1 Tohm, which draws under 1 pA.
 
-With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage fell to 8 pA at tt.
+With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage with vmid selected fell to 8 pA at tt.
 
 vmid first came out 14 mV (1.2 % of vdd) low. The trim source and sink mirrors saw different drain voltages, and the 5 % excess of the sink flowed out of vmid through the 60 kohm ladder. Wider 4 um long PMOS units, a 0.13 V rppd drop in front of the NMOS diode and a ladder of half the resistance brought the error to 2.5 mV (0.2 % of vdd) at tt.
 
