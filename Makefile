@@ -28,3 +28,15 @@ clean:
 
 check-deadzone:
 	$(PYTHON) benches/check_deadzone $(CORNER)
+
+# ---------------------------------------------------------------------------
+# plots
+# ---------------------------------------------------------------------------
+.PHONY: plots
+
+plots: build
+	mkdir -p build/runs/osc-tt
+	$(PYTHON) benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi > build/runs/osc-tt/figures.txt
+	$(MAKE) bench-pump_iv
+	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) doc/plots/make_plots.py

@@ -77,6 +77,7 @@ while code < 8
   let supply = isup[30]
 
   set c = "$&code"
+  wrdata pump_iv_c$c iup idn
   echo "icp_v04_c$c = $&i04"
   echo "icp_v06_c$c = $&inom"
   echo "icp_v08_c$c = $&i08"

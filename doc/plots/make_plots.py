@@ -1,0 +1,131 @@
+#!/usr/bin/python3
+# ---------------------------------------------------------------------------
+# make_plots.py    PNG plots from the tt bench runs
+# ---------------------------------------------------------------------------
+# Generates tuning.png, pump_iv.png and lock.png in this folder from the run
+# folders under build/runs, which `make plots` fills first.
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+RUNS = os.path.join(ROOT, "build", "runs")
+
+
+def fail(message):
+    sys.stderr.write("error: %s\n" % message)
+    sys.exit(1)
+
+
+def figures(path):
+    found = {}
+    for line in open(path):
+        parts = line.split("=")
+        if len(parts) == 2:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    return found
+
+
+def columns(path, skip_header):
+    rows = []
+    with open(path) as f:
+        if skip_header:
+            f.readline()
+        for line in f:
+            rows.append([float(x) for x in line.split()])
+    if not rows:
+        fail("%s is empty" % path)
+    return list(zip(*rows))
+
+
+# tuning curves
+def tuning():
+    path = os.path.join(RUNS, "osc-tt", "figures.txt")
+    if not os.path.exists(path):
+        fail("%s is missing" % path)
+    found = figures(path)
+    plt.figure(figsize=(6, 4))
+    for band in range(8):
+        points = []
+        for tap in ("lo", "tlo", "mid", "thi", "hi"):
+            key = "b%d_%s" % (band, tap)
+            if "vset_" + key in found:
+                points.append((found["vset_" + key], found["f_%s_mhz" % key]))
+        if len(points) < 2:
+            fail("band %d has fewer than two points in %s" % (band, path))
+        points.sort()
+        plt.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=3, label="band %d" % band)
+    plt.axhspan(600, 800, color="0.9")
+    plt.xlabel("vset (V)")
+    plt.ylabel("f_out (MHz)")
+    plt.title("Tuning over the pll_cal taps, schematic, tt\n"
+              "run: benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi", fontsize=8)
+    plt.legend(fontsize=6, ncol=2)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(os.path.join(HERE, "tuning.png"), dpi=90)
+    plt.close()
+
+
+# pump current against vctrl
+def pump():
+    plt.figure(figsize=(6, 4))
+    for code in range(8):
+        path = os.path.join(RUNS, "pump_iv-tt", "pump_iv_c%d" % code)
+        if not os.path.exists(path):
+            fail("%s is missing" % path)
+        data = columns(path, False)
+        plt.plot(data[0], data[1], "-", label="code %d up" % code)
+        plt.plot(data[2], data[3], "--", color=plt.gca().lines[-1].get_color())
+    plt.axvspan(0.4, 0.8, color="0.9")
+    plt.xlabel("vctrl (V)")
+    plt.ylabel("Icp (uA), up solid, down dashed")
+    plt.title("Pump current per trim code at vdd = 1.14 V, schematic, tt\n"
+              "run: make bench-pump_iv", fontsize=8)
+    plt.legend(fontsize=6, ncol=2)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(os.path.join(HERE, "pump_iv.png"), dpi=90)
+    plt.close()
+
+
+# lock transient
+def lock():
+    folder = os.path.join(RUNS, "loop-tt")
+    series = os.path.join(folder, "phase_error.txt")
+    wave = os.path.join(folder, "closed.txt")
+    for path in (series, wave):
+        if not os.path.exists(path):
+            fail("%s is missing" % path)
+    error = columns(series, False)
+    control = columns(wave, True)
+    names = open(wave).readline().split()
+    if "v(xdut.vctrl)" not in names:
+        fail("%s has no v(xdut.vctrl)" % wave)
+    index = names.index("v(xdut.vctrl)")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot([t * 1e6 for t in error[0]], [e * 1e12 for e in error[1]], "o-", ms=3)
+    top.axhspan(-100, 100, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.grid(alpha=0.3)
+    bottom.plot([t * 1e6 for t in control[0]], control[index], "-")
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title("Transistor loop after a 1 ns reference step, N = 16, schematic, tt\n"
+                  "run: benches/loop.py --corner tt", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "lock.png"), dpi=90)
+    plt.close(figure)
+
+
+tuning()
+pump()
+lock()
