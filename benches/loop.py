@@ -26,7 +26,7 @@ TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim s
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
 HOLD_CYCLES   = 5          # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 34         # first guess at settling plus the held cycles
+SETTLE_CYCLES = 60         # settling plus held cycles, long enough to avoid a rerun
 HELD_CYCLES   = 20
 PRESET_TOL    = 0.005
 STEPS_CYCLE   = 50
@@ -319,7 +319,7 @@ def main():
 
     # closed loop from the phase step, lengthened while it has not held lock
     stop = first_ref + SETTLE_CYCLES / FREF
-    for attempt in range(3):
+    for attempt in range(2):
         run.deck("closed.sp", loop_deck(setup, stop, hold_fall, ref_delay, "closed.txt",
                                         ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)"]))
         run.ngspice("closed.sp")

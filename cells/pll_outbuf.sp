@@ -14,7 +14,7 @@ XMn2    o2   o1   vss vss sg13_lv_nmos w=3u  l=0.13u              $ taper of 3
 XMp2    o2   o1   vdd vdd sg13_lv_pmos w=6u  l=0.13u
 XMn3    o3   o2   vss vss sg13_lv_nmos w=9u  l=0.13u ng=2
 XMp3    o3   o2   vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
-XMn4    clk_out o3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6        $ 0.5 pF spine in about 40 ps
+XMn4    clk_out o3 vss vss sg13_lv_nmos w=27u l=0.13u ng=6        $ 0.5 pF spine, 54 ps from 20 to 80%
 XMp4    clk_out o3 vdd vdd sg13_lv_pmos w=54u l=0.13u ng=12
 
 * local clock branch

@@ -14,7 +14,7 @@ Xcdec3  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF
 Xcdec4  vring vss  cap_cmim w=40u l=40u                           $ 2.4 pF
 
 * ring
-XMn0    ph1 ph0 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ 2L for flicker, about 1 mA ring current
+XMn0    ph1 ph0 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ 2L for flicker, 1 mA ring current at tt
 XMp0    ph1 ph0 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ twice the NMOS width for equal edges
 XMn1    ph2 ph1 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ as stage 0
 XMp1    ph2 ph1 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ as stage 0
@@ -27,11 +27,11 @@ Xcf1    ph1 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
 Xcf2    ph2 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
 
 * band switch drivers
-XMbn0   sw0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ three switch gates, 5 fF
+XMbn0   sw0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ static, drives 4.5 um of switch gate
 XMbp0   sw0 b0 vdd vdd sg13_lv_pmos w=1u   l=0.13u                $ a high bit turns its switches off
-XMbn1   sw1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 10 fF of switch gates
+XMbn1   sw1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMbp1   sw1 b1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XMbn2   sw2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 20 fF of switch gates
+XMbn2   sw2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMbp2   sw2 b2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * band capacitors, node ph0

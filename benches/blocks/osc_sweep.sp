@@ -65,7 +65,7 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 * ---------------------------------------------------------------------------
 .control
 let vsup   = @vvdd[dc]
-let vaux   = @vvaux[dc]
+let vhalf  = vsup/2
 let tpoint = 21e-9
 let settle = 9e-9
 let freq   = vector(40)
@@ -74,8 +74,8 @@ let pbuf   = vector(40)
 let vrng   = vector(40)
 let duty   = vector(2)
 
-* At least 50 steps a cycle: each band takes its step from the fastest
-* point of the band below, plus 15% for the band step.
+* Each band takes its time step from the fastest point of the band below,
+* plus 15% for the band step, to keep 50 steps a cycle.
 let tstep = 16.7e-12
 
 foreach band 0 1 2 3 4 5 6 7
@@ -91,8 +91,8 @@ foreach band 0 1 2 3 4 5 6 7
   let point = 0
   while point < 5
     let tstart = point*tpoint + settle
-    meas tran tfirst when v(clk_out)=0.6 rise=1 from=$&tstart
-    meas tran tlast  when v(clk_out)=0.6 rise=3 from=$&tstart
+    meas tran tfirst when v(clk_out)=$&vhalf rise=1 from=$&tstart
+    meas tran tlast  when v(clk_out)=$&vhalf rise=3 from=$&tstart
     meas tran ivco avg i(vvaux) from=$&tfirst to=$&tlast
     meas tran ivdd avg i(vvdd)  from=$&tfirst to=$&tlast
     meas tran vr   avg v(vring) from=$&tfirst to=$&tlast
@@ -111,13 +111,13 @@ foreach band 0 1 2 3 4 5 6 7
   * duty cycle at the centre tap
   if code eq 4
     let tstart = 2*tpoint + settle
-    meas tran trise when v(clk_out)=0.6 rise=1 from=$&tstart
-    meas tran tfall when v(clk_out)=0.6 fall=1 from=$&trise
-    meas tran tnext when v(clk_out)=0.6 rise=2 from=$&tstart
+    meas tran trise when v(clk_out)=$&vhalf rise=1 from=$&tstart
+    meas tran tfall when v(clk_out)=$&vhalf fall=1 from=$&trise
+    meas tran tnext when v(clk_out)=$&vhalf rise=2 from=$&tstart
     let duty[0] = 100*(tfall - trise)/(tnext - trise)
-    meas tran lrise when v(clk_loc)=0.6 rise=1 from=$&tstart
-    meas tran lfall when v(clk_loc)=0.6 fall=1 from=$&lrise
-    meas tran lnext when v(clk_loc)=0.6 rise=2 from=$&tstart
+    meas tran lrise when v(clk_loc)=$&vhalf rise=1 from=$&tstart
+    meas tran lfall when v(clk_loc)=$&vhalf fall=1 from=$&lrise
+    meas tran lnext when v(clk_loc)=$&vhalf rise=2 from=$&tstart
     let duty[1] = 100*(lfall - lrise)/(lnext - lrise)
   end
 end

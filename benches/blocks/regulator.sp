@@ -61,7 +61,7 @@ rload   vring 0 1e12
 * ---------------------------------------------------------------------------
 .control
 let vsup    = @vvdd[dc]
-let keep    = vector(6)
+let keep    = vector(7)
 let bw_min  = 1e12
 let pm_min  = 1e3
 let settle_max = 0
@@ -84,6 +84,7 @@ foreach band 0 7
   meas tran vr_before avg v(vring) from=20n to=30n
   meas tran vr_after  avg v(vring) from=55n to=70n
   meas tran i_osc     avg i(vvaux) from=20n to=30n
+  meas tran i_ea      avg i(vvaux_ea) from=20n to=30n
   meas tran vr_peak   max v(vring) from=30n to=70n
 
   * settled once inside 3 mV (5% of the step) for good
@@ -100,6 +101,7 @@ foreach band 0 7
   let keep[1] = 100*(vr_peak - vr_after)/(vr_after - vr_before)
   let keep[2] = vr_before
   let keep[3] = -i_osc
+  let keep[6] = -i_ea*@vvaux_ea[dc]*1e3
 
   * balance point of the held ring
   alter chold0 = 1
@@ -138,6 +140,7 @@ foreach band 0 7
   let overshoot = keep[1]
   let vr_before = keep[2]
   let ring_ma   = keep[3]*1e3
+  let ea_mw     = keep[6]
   echo "ea_ugf_mhz_b{$band} = $&ugf_mhz"
   echo "ea_pm_deg_b{$band} = $&pm"
   echo "ea_bw_mhz_b{$band} = $&bw_mhz"
@@ -145,6 +148,7 @@ foreach band 0 7
   echo "vring_overshoot_pct_b{$band} = $&overshoot"
   echo "vring_b{$band} = $&vr_before"
   echo "supply_ma_b{$band} = $&ring_ma"
+  echo "ea_mw_b{$band} = $&ea_mw"
   if bw_mhz < bw_min
     let bw_min = bw_mhz
   end
@@ -163,8 +167,8 @@ echo "vring_settle_ns = $&settle_max"
 * ---------------------------------------------------------------------------
 * clamp
 * ---------------------------------------------------------------------------
-* Held ring with about 1 mA of load, vset up to 1.25 V. The error is the loss of vring slope
-* between vmid and vacc_hi against an unclamped amplifier.
+* Held ring with about 1 mA of load and vset up to 1.25 V. The error is the
+* loss of vring slope between vmid and vacc_hi against an unclamped amplifier.
 alter rload = 1.6e3
 dc vtap 0.3 1.3 0.005
 let v_mid = 0.5*vsup
@@ -179,7 +183,7 @@ echo "clamp_error_mv = $&clamp_error_mv"
 * ---------------------------------------------------------------------------
 * gate headroom at vaux = 2.375 V, -40 C, vring = 1.20 V
 * ---------------------------------------------------------------------------
-* The held ring plus 750 ohm draws about 2 mA at 1.2 V, the ring budget.
+* The held ring and 750 ohm draw 2.4 mA at 1.2 V, above the 2 mA ring budget.
 set temp = -40
 alter vvaux_ea dc = 2.375
 alter vvaux dc = 2.375

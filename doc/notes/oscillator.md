@@ -1,0 +1,123 @@
+# Oscillator: pll_ea, pll_vco and pll_outbuf
+
+## 1 Design
+
+The ring runs from its own supply vring, which an sg13_hv_nmos source follower with its drain on vaux takes from the 2.5 V rail. The error amplifier in pll_ea holds vring at vset plus Voff, where Voff is the gate-source voltage of an sg13_lv_nmos replica of the ring NMOS (L = 0.26 um) carrying 10 uA. The ring overdrive therefore follows vset, and the threshold spread of the ring NMOS drops out to first order.
+
+pll_ea is a two-stage amplifier on vaux. A PMOS input pair (vset against the replica output fb) with an NMOS mirror feeds a common-source gate drive with a PMOS current-source load. It is compensated by a Miller capacitor with a series rppd. A third PMOS in parallel with the vset device has its gate on 0.4 vaux (an rppd divider), so the pair follows the lower of vset and that reference. The clamp therefore acts in the vset domain and its margin to the calibration window does not depend on Voff. Every current is mirrored from the 10 uA that pll_bias sinks from ib. A weak PMOS pull-up works against a mirror of ib, and when ib is missing it turns on an NMOS that holds the pass gate at vss.
+
+pll_vco holds the pass device, 9.6 pF of vring decoupling, the three-stage ring and a 3-bit binary cap_cmim bank on each ring node. A high band bit switches its capacitors off, so band 7 is the fastest. The bank switches are lv NMOS driven by three inverters on vdd. pll_outbuf couples ph0 through 55 fF into an inverter biased at its trip point by a 100 kohm rppd. A chain tapered by 3 then drives clk_out, and a side inverter drives clk_loc.
+
+## 2 Ports
+
+The port order follows the block table of the architecture, section 2.
+
+| Cell | Ports |
+|---|---|
+| pll_ea | vaux vss ib vset vring gate |
+| pll_vco | vaux vdd vss gate b0 b1 b2 vring ph0 ph1 ph2 |
+| pll_outbuf | vdd vss in clk_loc clk_out |
+
+The interface facts below are needed to join the cells.
+
+| Net | Fact |
+|---|---|
+| ib | diode-connected sg13_hv_pmos to vaux, 10 uA sunk by pll_bias |
+| vset | one PMOS gate (40 x 0.5 um, sg13_hv_pmos) and nothing else |
+| vring | sense line of pll_ea, 10 uA drawn by the replica |
+| gate | high impedance, held at vss when ib is absent |
+| b2 b1 b0 | static 1.2 V CMOS, band 0 to 7, higher is faster |
+| ph0 | drives pll_outbuf only, ph1 and ph2 are unloaded |
+
+The pass device (body on vring) and the replica (body on fb) have their bodies off vss. The layout must place both in an isolated p-well. With its body on vss the pass device needs about 0.2 V more gate voltage, and the gate drive would run out of headroom at vaux = 2.375 V.
+
+## 3 Frequency at typical
+
+The frequencies below come from the schematic with estimated wire loads (bench osc_sweep at tt, `make bench-osc_sweep`). Each tap is held for 21 ns and the frequency is counted on clk_out over two cycles, 9 ns after the tap step.
+
+| Band | vacc_lo (MHz) | vtrim_lo | vmid | vtrim_hi | vacc_hi | Kvco acceptance (GHz/V) | Kvco trim (GHz/V) |
+|---|---|---|---|---|---|---|---|
+| 0 | 369 | 474 | 544 | 615 | 719 | 1.17 | 1.18 |
+| 1 | 396 | 505 | 582 | 657 | 769 | 1.24 | 1.26 |
+| 2 | 425 | 542 | 624 | 705 | 823 | 1.33 | 1.35 |
+| 3 | 459 | 585 | 672 | 760 | 888 | 1.43 | 1.46 |
+| 4 | 499 | 637 | 732 | 826 | 964 | 1.55 | 1.57 |
+| 5 | 548 | 696 | 798 | 901 | 1051 | 1.68 | 1.71 |
+| 6 | 604 | 767 | 880 | 990 | 1153 | 1.83 | 1.86 |
+| 7 | 675 | 853 | 976 | 1097 | 1273 | 2.00 | 2.04 |
+
+The other figures of the same run are listed below.
+
+| Figure | Value |
+|---|---|
+| cover_low_mhz, cover_high_mhz | 369, 1273 |
+| overlap_pct (worst adjacent pair) | 87.2 |
+| kvco_max_ghz_v, kvco_min_ghz_v (least local slope in the window) | 2.00, 1.16 |
+| Voff at vmid, band 4 | 0.394 V |
+| ring current, band 4 at vmid, and largest | 0.97 mA, 1.48 mA |
+| pll_outbuf power at 800 MHz | 1.03 mW |
+| duty cycle of clk_out, clk_loc (band 4, vmid) | 48.1%, 48.1% |
+| CPU time of the run | 62 s |
+
+## 4 Corners and temperatures
+
+The coverage was run at every corner and at both ends of the temperature range with `benches/run_deck benches/blocks/osc_sweep.sp --corner C --temp T`. The last row is the crossing at ss, -40 C and vdd = 1.26 V, run from a copy of the deck with `.param vsup = 1.26`. All figures come from the schematic.
+
+| Corner | Temp (C) | cover_low (MHz) | cover_high (MHz) | overlap (%) | Kvco max (GHz/V) | Kvco min (GHz/V) | ring max (mA) | Voff (V) | vring max (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 369 | 1273 | 87.2 | 2.00 | 1.16 | 1.48 | 0.394 | 1.14 |
+| tt | -40 | 435 | 1510 | 87.5 | 2.38 | 1.38 | 1.79 | 0.432 | 1.18 |
+| tt | 105 | 318 | 1070 | 86.9 | 1.64 | 0.94 | 1.19 | 0.349 | 1.10 |
+| ss | 105 | 254 | 895 | 86.2 | 1.46 | 0.82 | 1.05 | 0.400 | 1.11 |
+| ss | -40 | 352 | 1260 | 86.8 | 2.11 | 1.19 | 1.58 | 0.482 | 1.19 |
+| ff | -40 | 547 | 1800 | 88.0 | 2.67 | 1.59 | 2.06 | 0.382 | 1.17 |
+| ff | 105 | 406 | 1290 | 87.4 | 1.83 | 1.07 | 1.38 | 0.299 | 1.09 |
+| ss, 1.26 V | -40 | 405 | 1410 | 86.1 | 2.07 | 1.14 | 1.88 | 0.482 | 1.27 |
+
+Every run covers 600 to 800 MHz. The tightest margins are ss at 105 C (cover_high 895 MHz) and ff at -40 C (cover_low 547 MHz). Note that the replica also removes the threshold drop with temperature that would otherwise offset the mobility loss of a ring at fixed supply. The frequency at a fixed tap therefore falls by a factor of 2.1 from ff at -40 C to ss at 105 C, and the bank is sized for that spread.
+
+## 5 Regulator
+
+The loop gain is taken with a voltage injected in the sense line between pll_vco and pll_ea (bench regulator, `make bench-regulator`, and run_deck with `--corner ss` and `--corner ff`). A ring at its balance point has a gain loop of its own, so for the AC runs all three taps are held by 1 F and a bench resistor draws the rest of the oscillating current. That current is measured in the same bench with the ring running. The held ring presents 3.5 mS plus the fill resistor against 3.0 mS measured on the running ring at 1.0 V. The step is 60 mV at vmid with the ring running, and settling is to within 3 mV. All figures come from the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| crossover, bands 0 and 7 (MHz) | 53 | 38 | 70 |
+| phase margin, worst band (deg) | 70.1 | 69.5 | 68.8 |
+| closed-loop -3 dB, worst band (MHz) | 121 | 72 | 181 |
+| vring settling, worst band (ns) | 10.8 | 13.7 | 8.4 |
+| gate headroom at 2.375 V, -40 C, vring = 1.2 V (V) | 0.29 | 0.23 | 0.35 |
+| vring with vset at 1.25 V (V) | 1.40 | 1.35 | 1.43 |
+| amplifier, replica reference and gate drive from vaux (mW) | 0.38 | 0.35 | 0.40 |
+
+The headroom is taken with the held ring and 750 ohm, which draw 2.4 mA through the pass device at tt.
+
+## 6 Clamp and the calibration window
+
+The clamp compares vset with 0.4 vaux, so it cannot act inside the window as long as 0.4 vaux stays above vacc_hi (0.7875 V at vdd = 1.26 V). The PMOS pair shares its current over roughly 4 nUT, so the reference needs about 150 mV of margin at 105 C. At 0.375 vaux the vring slope from vmid to vacc_hi was 4% low at ss, 105 C, and 13% low in the top segment of the window at ss, -40 C, 1.26 V. At 0.4 vaux with the wider pair the regulator bench prints clamp_error_mv = 0.4 at tt and -1.3 at ss, and the ss, -40 C, 1.26 V sweep keeps a least local Kvco of 1.14 GHz/V.
+
+The price is a higher clamp. With vset at 1.25 V vring is held at 1.35 to 1.43 V (section 5), against 1.20 V in the architecture, section 4. Within the window vring never exceeds 1.27 V (ss, -40 C, vdd = 1.26 V). With vset at vdd in band 7 the ring runs at 2.42 GHz (ff, -40 C, 1.26 V, vring 1.43 V) and 1.69 GHz (ff, 105 C, 1.14 V, vring 1.33 V), from single transient runs of the schematic. These are the frequencies at which the dividers must count if vset ever reaches vdd.
+
+## 7 Supply loss
+
+Bench ea_off (`make bench-ea_off`, tt) sets ib = 0 with both rails up and then ramps vaux from 0 to 2.5 V in 100 ns with vdd and vset at 0. With ib absent vring is 1 mV. During the ramp the pass gate is coupled up to 0.61 V before the pull-down takes over, and vring peaks at 58 mV and ends at 51 mV. At ss and ff the peak is 59 mV and 54 mV.
+
+## 8 Known limits
+
+Kvco is above 1.6 GHz/V at part of the lock range. The ring frequency is close to linear in vring with an intercept near 0.5 V, so Kvco is about f / (vring - 0.5 V). With Voff near 0.4 V a lock point at 800 MHz in the lower half of the window sees 1.6 to 2.2 GHz/V, and the fast, cold corners reach 2.7 GHz/V in bands far above 800 MHz. A larger Voff lowers Kvco but raises vring at vacc_hi beyond 1.3 V at ss, -40 C. A gain below one from vset to vring would also lower it, which changes the regulator equation of the architecture, section 4. Neither was tried.
+
+The ring current reaches 2.06 mA at ff, -40 C, in band 7 at vacc_hi. The pass device, replica and ring layout have not been drawn, and every figure here comes from the schematic with estimated wire loads. Phase noise was not simulated. The clamp reference and the gate-drive load depend on ib, which is an ideal 10 uA sink in every bench.
+
+## 9 Design notes
+
+The pass device was first checked with its body on vss. It needed 1.18 to 1.24 V of gate-source voltage at 2 mA and 1.2 V of vring, which leaves no headroom at vaux = 2.375 V. Tying the body to vring and widening it to 200 um gives 0.86 V at -40 C.
+
+The first regulator bench held only ph0 at AC ground with the ring at its balance point. The stage driving ph0 then works into a short, its supply current carries the gain of the two stages before it, and the follower gain came out at 0.017. Holding all three taps and adding a resistor for the missing oscillating current fixed the load model.
+
+The first amplifier (20 uA tail, 10 x 1 um pair, 0.4 pF) crossed over at 19 MHz. The sweep then read the frequency before vring had settled, by up to 8% at the trim taps. A 40 uA tail, a wider pair, an 80 uA gate drive and a 0.35 pF capacitor gave 57 MHz. The series resistor must stay near 4 kohm, since at 10 kohm the zero flattens the loop gain until it crosses 0 dB near 170 MHz with 10 to 25 degrees of margin.
+
+The first bank (30, 60 and 120 fF units with 197 fF fixed) covered 600 to 800 MHz with only 2 to 3% to spare at ss, 105 C and ff, -40 C. The bank was widened to 40, 80 and 160 fF with 170 fF fixed.
+
+The clamp at 0.375 vaux compressed the top of the window, as described in section 6. It was raised to 0.4 vaux and the input pair was widened to 40 um to sharpen the hand-over, with the Miller capacitor raised to 0.49 pF to keep 70 degrees.
+
+In the ngspice control language a vector made with let after an analysis belongs to that analysis plot and is gone once the next analysis runs. The benches keep their results in vectors made before the first analysis and assign single elements.
