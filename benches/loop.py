@@ -154,8 +154,7 @@ def chain_deck(band, source, vdd):
         + "* control pins\n"
         + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
         + "\n* ring kick\n"
-        + "i_kick  0 ph0 pulse(0 100u 5n 50p 50p 100p 1)\n"
-        + ".ic v(ph0)=0\n\n"
+        + "i_kick  0 ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
         + ".options method=trap\n"
         + ".control\n"
         + "save v(clk_out) v(vset)\n"
@@ -228,7 +227,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("m", M_COUNT, 3) + code_pins("a", A_SWALLOW, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* preset near lock, ring kick\n"
-        + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f v(xdut.ph0)=0\n" % (vctrl, vctrl)
+        + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
         + ".options method=trap\n"
         + ".control\n"

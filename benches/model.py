@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -15,15 +14,9 @@ N_FLOOR = 16
 
 # jitter decks and the figure each must print, in femtoseconds
 SOURCES = [
-    ("pfd_jitter.sp", ["sigma_pfd_fs", "sigma_cp_fs"]),
-    ("div_jitter.sp", ["sigma_div_fs"]),
+    ("pfd_jitter", ["sigma_pfd_fs", "sigma_cp_fs"]),
+    ("div_jitter", ["sigma_div_fs"]),
 ]
-
-
-def with_run_cells(text):
-    """Point the block deck at the run's cells instead of cells/."""
-    return re.sub(r"^\.include\s+\$ROOT/cells/pll_\w+\.sp\s*$", "", text, flags=re.M) \
-        .replace(".include header.spice", ".include header.spice\n.include cells.spice", 1)
 
 
 def main():
@@ -31,18 +24,13 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     args = parser.parse_args()
 
-    if "SIGNOFF_DIR" in os.environ:
-        run = pllbench.Run(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
-                           netlist=os.environ["SIGNOFF_NETLIST"])
-    else:
-        run = pllbench.Run(os.path.join(pllbench.ROOT, "build", "runs", "model-" + args.corner),
-                           args.corner)
+    run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "model-" + args.corner),
+                               args.corner)
 
     # edge jitter per source
     sigmas = []
     for deck, names in SOURCES:
-        text = open(os.path.join(pllbench.ROOT, "benches", "blocks", deck)).read()
-        found = run.ngspice(os.path.basename(run.deck(deck, with_run_cells(text))))
+        found = run.ngspice(os.path.basename(run.deck(deck + ".sp", pllbench.block_deck(deck))))
         for name in names:
             if name not in found:
                 pllbench.fail("%s printed no %s" % (deck, name))

@@ -106,13 +106,9 @@ def main():
     parser.add_argument("--taps", default="lo,hi", help="add mid,tlo,thi for the trim taps")
     args = parser.parse_args()
 
-    if "SIGNOFF_DIR" in os.environ:
-        run = pllbench.Run(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
-                           netlist=os.environ["SIGNOFF_NETLIST"])
-    else:
-        tag = args.corner if args.temp is None else "%s_%g" % (args.corner, args.temp)
-        run = pllbench.Run(os.path.join(pllbench.ROOT, "build", "runs", "osc-" + tag),
-                           args.corner, args.temp)
+    tag = args.corner if args.temp is None else "%s_%g" % (args.corner, args.temp)
+    run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "osc-" + tag),
+                               args.corner, args.temp)
 
     bands = [int(b) for b in args.bands.split(",")]
     taps = args.taps.split(",")

@@ -110,6 +110,25 @@ class Run:
         return figures(text)
 
 
+def block_deck(name):
+    """A block bench deck, pointed at the run's cells instead of cells/."""
+    path = os.path.join(ROOT, "benches", "blocks", name + ".sp")
+    if not os.path.exists(path):
+        fail("no block bench %s" % path)
+    text = re.sub(r"^\.include\s+\$ROOT/cells/pll_\w+\.sp\s*$", "", open(path).read(), flags=re.M)
+    if ".include header.spice" not in text:
+        fail("%s does not include header.spice" % path)
+    return text.replace(".include header.spice", ".include header.spice\n.include cells.spice", 1)
+
+
+def signoff_run(default_folder, corner="tt", temp=None):
+    """The sign-off run folder when the command runs under signoff, else our own."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Run(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
+                   netlist=os.environ["SIGNOFF_NETLIST"])
+    return Run(default_folder, corner, temp)
+
+
 def figures(text):
     """Lines 'name = number' as a dict; the last value of a name wins."""
     found = {}
