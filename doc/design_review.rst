@@ -110,3 +110,62 @@ where that run belongs to later work.
      - Covered by R2, since the ring's overdrive follows vset.
      - crossing run of the osc bench at ss, -40 C (outside CI, with the
        corner work; pending).
+
+2 Second review of the plan
+---------------------------
+
+A second reading of the plan and the specification gave six more cases. Each
+was checked with the shortest run that shows it where the part exists. Cases
+3, 5 and 6 concern parts not built in this revision, and their rules are held
+in the pending list under those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - A band and trim found at -40 C must hold at 105 C. The replica cancels
+       the threshold's fall but not the mobility loss, so a vmid lock point
+       moves by about 0.19 V to the top of the pump's compliance.
+     - blocks lock in service
+     - Open: shape the replica current against mobility and narrow the
+       acceptance taps by what remains.
+     - osc bench at tt, -40 C and 105 C (shown). A model row that trims at
+       one end and runs at the other comes with the model (pending).
+   * - R14
+     - A vring clamp at 1.20 V lies inside the calibration window at slow,
+       cold, high supply and corrupts the trim.
+     - blocks rows at a crossing
+     - The clamps act on vset (0.4 vaux in pll_ea, 2/3 vdd in pll_cal), so
+       they never act inside the window. vring is then bounded by the clamp
+       plus Voff, not a fixed 1.20 V (pending).
+     - osc_sweep crossing at ss, -40 C, 1.26 V (outside CI).
+   * - R15
+     - A change of N in lock keeps the old band and pump trim, so the
+       bandwidth leaves 1.5 to 2.5 MHz.
+     - blocks rows
+     - Any change of N clears lock and restarts from the band search.
+     - logic bench with an N change in lock (pending).
+   * - R16
+     - With the bias off, nothing holds the pass gate low, and leakage can
+       raise vring towards 1.8 V on lv devices.
+     - damages the ring
+     - pll_ea pulls the gate to vss when ib is absent.
+     - ea_off bench at every corner, rows vring_unbiased and
+       vring_vaux_first.
+   * - R17
+     - The supply bench leaves out pll_bias, a direct path from vdd to Voff.
+     - can hide a row failure
+     - pll_bias on the rippled vdd, feeding every bias port.
+     - supply bench (pending).
+   * - R18
+     - Lock stays set with the output several percent off, because only the
+       count window clears lock.
+     - blocks the monitor row
+     - A valid monitor fault clears lock and starts recalibration.
+     - logic bench with the output 2.5% off (pending).
