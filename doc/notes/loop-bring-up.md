@@ -54,9 +54,26 @@ The cumulative runs grew too long for the time available, so the remaining block
 
 ## 4 Whole transistor loop
 
-A first run with every block in transistors chose band 5 at vmid = 0.5952 V (725.1, 871.9 and 792.1 MHz in bands 4, 6 and 5), measured Kvco = 1.68 GHz/V between the trim taps (689.9 and 892.1 MHz at 0.5346 and 0.6548 V), set code 3 and preset vctrl to 0.5999 V. The loop held open ran at 799.83 MHz. After the 1 ns step the phase error crossed zero after 8 reference cycles, undershot to -152 ps and came back within 100 ps 760 ns after the step. That run stopped 1.17 us into the simulation with 11 cycles held, and its lengthened rerun was stopped to free the machine. It had taken 2.0 CPU minutes of characterisation, 2.4 of open loop and about 19 of closed loop.
+The final bench was run with every block in transistors by `benches/loop.py --corner tt`. The machine was shared during the characterisation and nearly idle during most of the closed-loop run. The figures it printed are listed below.
 
-The undershoot is set by the loop, not by a block. With the zero a factor of 7 below crossover, the slow closed-loop pole near the zero leaves a tail of about 1/7 of the step (140 ps for 1 ns), and it decays with a time constant close to R C1 (0.56 us). The transistor loop therefore needs about 0.8 us after the step, plus 20 held cycles, which costs about 20 CPU minutes of closed loop on this machine.
+| Figure | Value |
+|---|---|
+| band (f at vmid = 0.5975 V in bands 4, 6, 5) | 5 (728.7, 875.9, 795.8 MHz) |
+| trim taps | 693.4 MHz at 0.5369 V, 896.6 MHz at 0.6571 V |
+| kvco_ghz_v | 1.691 |
+| code | 3 |
+| vctrl_preset_v | 0.6000 |
+| f_open_mhz | 799.816 |
+| lock_cycles | 24 |
+| settle_time_ns | 720 |
+| final_error_ps | -67 |
+| undershoot | -151 ps, 360 ns after the step |
+| cpu_char_min, cpu_open_min, cpu_closed_min | 4.86, 2.72, 23.91 |
+| cpu_minutes | 31.49 |
+
+The loop locks on transistors, but the run takes 31.5 CPU minutes against the 25 allowed. The closed loop is 1.31 us with 57,000 time points, at about 25 ms per point for the whole PLL.
+
+The undershoot is set by the loop, not by a block. With the zero a factor of 7 below crossover, the slow closed-loop pole near the zero leaves a tail of about 1/7 of the step (140 ps for 1 ns), which decays with a time constant close to R C1 (0.56 us). The transistor loop therefore needs about 0.75 us after the step before the error stays within 100 ps, and 20 held cycles follow. An earlier whole-transistor run with a shorter first closed-loop run undershot to -152 ps in the same way and settled 760 ns after the step.
 
 ## 5 Failures and fixes
 
@@ -65,3 +82,5 @@ The first behavioural runs failed on "singular matrix" warnings, which pllbench 
 The quadrature core of the VCO stand-in rests at zero amplitude in the operating point. A 1 ns current pulse inside the stand-in starts it.
 
 The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run now covers 60 cycles after the step, and a rerun is made only when that is not enough.
+
+With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring is now started only by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well.
