@@ -26,7 +26,7 @@ TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim s
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
 HOLD_CYCLES   = 5          # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 60         # settling plus held cycles, long enough to avoid a rerun
+SETTLE_CYCLES = 40         # settling plus held cycles, long enough to avoid a rerun
 HELD_CYCLES   = 20
 PRESET_TOL    = 0.005
 STEPS_CYCLE   = 50
@@ -122,8 +122,8 @@ def tran_line(stop, fmax):
 # ---------------------------------------------------------------------------
 # Oscillator characterisation
 # ---------------------------------------------------------------------------
-CHAIN_STOP = 90e-9
-CHAIN_FROM = 40e-9
+CHAIN_STOP = 60e-9
+CHAIN_FROM = 30e-9
 
 
 def chain_deck(band, source, vdd):
@@ -254,39 +254,32 @@ def open_loop(run, setup, tag):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
-    parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE")
-    parser.add_argument("--behavioural", default="", metavar="NAME,NAME")
-    args = parser.parse_args()
-
-    behavioural = set(n.strip() for n in args.behavioural.split(",") if n.strip())
+def run_folder(name, cells, behavioural, corner):
+    """The sign-off run folder, or build/runs/NAME-CORNER with its own cells."""
     unknown = behavioural - set(pllbench.LEAF_CELLS)
     if unknown:
         pllbench.fail("not a leaf cell: %s" % ", ".join(sorted(unknown)))
-
-    # run folder, corner and cells
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    corner = os.environ.get("SIGNOFF_CORNER", corner)
     if not folder:
         transistor = [n[4:] for n in pllbench.LEAF_CELLS if n not in behavioural]
         tag = ("-behavioural" if not transistor else
                "-t-" + "-".join(transistor) if behavioural else "")
-        folder = os.path.join(ROOT, "build", "runs", "loop-%s%s" % (corner, tag))
+        folder = os.path.join(ROOT, "build", "runs", "%s-%s%s" % (name, corner, tag))
     if not netlist:
         os.makedirs(folder, exist_ok=True)
         netlist = os.path.join(folder, "cells.source.spice")
         with open(netlist, "w") as f:
-            f.write(build_cells(args.cells, behavioural))
-    run = pllbench.Run(folder, corner if corner in pllbench.CORNERS else "tt",
-                       header=header, netlist=netlist)
-    target = N_DIV * FREF
-    cpu_start = cpu_seconds()
+            f.write(build_cells(cells, behavioural))
+    return pllbench.Run(folder, corner if corner in pllbench.CORNERS else "tt",
+                        header=header, netlist=netlist)
 
-    # band, Kvco and pump code
+
+def lock_setup(run):
+    """Band, Kvco, code and preset for N = 16, then the divider edges with the loop open."""
+    target = N_DIV * FREF
     cache = {}
     band = band_search(run, target, cache)
     f_mid, v_mid = chain_point(run, band, "vmid", cache)
@@ -297,24 +290,40 @@ def main():
         pllbench.fail("Kvco of band %d is not positive (%.3g Hz/V)" % (band, kvco))
     code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", N_DIV, "--g", TRIM_G)["code"])
     vctrl = interpolate([(v_lo, f_lo), (v_mid, f_mid), (v_hi, f_hi)], target)
-    cpu_char = cpu_seconds() - cpu_start
-    setup = dict(band=band, code=code, vctrl=vctrl)
+    setup = dict(band=band, code=code, vctrl=vctrl, kvco=kvco)
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")
     if abs(f_open / target - 1) > PRESET_TOL:
-        vctrl += (target - f_open) / kvco
-        setup["vctrl"] = vctrl
+        setup["vctrl"] = vctrl = vctrl + (target - f_open) / kvco
         f_open, edges = open_loop(run, setup, "open2")
+    setup["f_open"] = f_open
     hold_nominal = HOLD_CYCLES / FREF
     later = [t for t in edges if t > hold_nominal + 6e-9]
     if not later:
         pllbench.fail("no divider edge after %.3g s in the open-loop run" % hold_nominal)
-    first_ref = later[0] - PHASE_STEP
+    return setup, later[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
+    parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE")
+    parser.add_argument("--behavioural", default="", metavar="NAME,NAME")
+    args = parser.parse_args()
+
+    behavioural = set(n.strip() for n in args.behavioural.split(",") if n.strip())
+    run = run_folder("loop", args.cells, behavioural, args.corner)
+    cpu_start = cpu_seconds()
+
+    # band, code, preset and divider edges
+    setup, div_edge = lock_setup(run)
+    band, code, kvco, vctrl, f_open = (setup[k] for k in ("band", "code", "kvco", "vctrl", "f_open"))
+    first_ref = div_edge - PHASE_STEP
     hold_fall = first_ref - 5e-9
     ref_delay = first_ref - 50e-12
     ref_delay -= int(ref_delay * FREF) / FREF
-    cpu_open = cpu_seconds() - cpu_start - cpu_char
+    cpu_setup = cpu_seconds() - cpu_start
 
     # closed loop from the phase step, lengthened while it has not held lock
     stop = first_ref + SETTLE_CYCLES / FREF
@@ -332,7 +341,7 @@ def main():
             stop = phase["settle_time_s"] + (HELD_CYCLES + 4) / FREF
         else:
             stop += SETTLE_CYCLES / FREF
-    cpu_closed = cpu_seconds() - cpu_start - cpu_char - cpu_open
+    cpu_closed = cpu_seconds() - cpu_start - cpu_setup
 
     # figures
     print("lock_cycles = %d" % phase["lock_cycles"])
@@ -346,8 +355,7 @@ def main():
     print("kvco_ghz_v = %.4f" % (kvco / 1e9))
     print("vctrl_preset_v = %.4f" % vctrl)
     print("f_open_mhz = %.3f" % (f_open / 1e6))
-    print("cpu_char_min = %.2f" % (cpu_char / 60))
-    print("cpu_open_min = %.2f" % (cpu_open / 60))
+    print("cpu_setup_min = %.2f" % (cpu_setup / 60))
     print("cpu_closed_min = %.2f" % (cpu_closed / 60))
     print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
 

@@ -20,16 +20,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     args = parser.parse_args()
 
-    if "SIGNOFF_DIR" in os.environ:
-        run = pllbench.Run(os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
-                           netlist=os.environ["SIGNOFF_NETLIST"])
-    else:
-        folder = os.path.join(pllbench.ROOT, "build", "runs", "power-" + args.corner)
-        os.makedirs(folder, exist_ok=True)
-        netlist = os.path.join(folder, "cells.source.spice")
-        with open(netlist, "w") as f:
-            f.write(loop.build_cells([], set()))
-        run = pllbench.Run(folder, args.corner, netlist=netlist)
+    run = loop.run_folder("power", [], set(), args.corner)
 
     # band, code and preset, as the loop bench finds them
     setup, first_ref = loop.lock_setup(run)

@@ -4,7 +4,7 @@
 .subckt pll_lf vctrl vss
 
 * series zero and shunt pole
-R1   vctrl vz   5.72k
-C1   vz    vss  97.4p
-C2   vctrl vss  2.03p
+R1   vctrl vz   4.9k
+C1   vz    vss  197.6p
+C2   vctrl vss  2.3p
 .ends pll_lf

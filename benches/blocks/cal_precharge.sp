@@ -5,6 +5,7 @@ cal precharge bench
 .include header.spice
 .include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_cal.sp
+.include $ROOT/cells/pll_lf.sp
 
 * ---------------------------------------------------------------------------
 * supplies and reference
@@ -37,24 +38,8 @@ xcala   vdd_cal 0 ib_cal pre lo s1 lo vctrl_a vset_a pll_cal
 xcea_a  vset_a 0 cap_cmim w=2.6u l=2.6u     $ error amplifier input gate
 cw_a    vctrl_a 0 30f                       $ 150 um, pump to filter and pll_cal
 
-* loop filter, 4.9 kohm and 114 pF in fifteen 7.6 pF cells, 2.3 pF shunt
-xra     vctrl_a fa 0 rppd w=2u l=37.7u
-xc1a1   fa 0 cap_cmim w=71u l=71u
-xc1a2   fa 0 cap_cmim w=71u l=71u
-xc1a3   fa 0 cap_cmim w=71u l=71u
-xc1a4   fa 0 cap_cmim w=71u l=71u
-xc1a5   fa 0 cap_cmim w=71u l=71u
-xc1a6   fa 0 cap_cmim w=71u l=71u
-xc1a7   fa 0 cap_cmim w=71u l=71u
-xc1a8   fa 0 cap_cmim w=71u l=71u
-xc1a9   fa 0 cap_cmim w=71u l=71u
-xc1a10  fa 0 cap_cmim w=71u l=71u
-xc1a11  fa 0 cap_cmim w=71u l=71u
-xc1a12  fa 0 cap_cmim w=71u l=71u
-xc1a13  fa 0 cap_cmim w=71u l=71u
-xc1a14  fa 0 cap_cmim w=71u l=71u
-xc1a15  fa 0 cap_cmim w=71u l=71u
-xc2a    vctrl_a 0 cap_cmim w=39u l=39u
+* loop filter cell
+xlfa    vctrl_a 0 pll_lf
 
 * ---------------------------------------------------------------------------
 * copy B, filter starting at 1.0 V
@@ -63,26 +48,10 @@ xcalb   vdd_cal 0 ib_ugb pre lo s1 lo vctrl_b vset_b pll_cal
 xcea_b  vset_b 0 cap_cmim w=2.6u l=2.6u
 cw_b    vctrl_b 0 30f                       $ 150 um, pump to filter and pll_cal
 
-xrb     vctrl_b fb 0 rppd w=2u l=37.7u
-xc1b1   fb 0 cap_cmim w=71u l=71u
-xc1b2   fb 0 cap_cmim w=71u l=71u
-xc1b3   fb 0 cap_cmim w=71u l=71u
-xc1b4   fb 0 cap_cmim w=71u l=71u
-xc1b5   fb 0 cap_cmim w=71u l=71u
-xc1b6   fb 0 cap_cmim w=71u l=71u
-xc1b7   fb 0 cap_cmim w=71u l=71u
-xc1b8   fb 0 cap_cmim w=71u l=71u
-xc1b9   fb 0 cap_cmim w=71u l=71u
-xc1b10  fb 0 cap_cmim w=71u l=71u
-xc1b11  fb 0 cap_cmim w=71u l=71u
-xc1b12  fb 0 cap_cmim w=71u l=71u
-xc1b13  fb 0 cap_cmim w=71u l=71u
-xc1b14  fb 0 cap_cmim w=71u l=71u
-xc1b15  fb 0 cap_cmim w=71u l=71u
-xc2b    vctrl_b 0 cap_cmim w=39u l=39u
+xlfb    vctrl_b 0 pll_lf
 
 * the pump is idle during calibration, so the filter starts where it was left
-.ic v(vctrl_a)=0 v(fa)=0 v(vctrl_b)=1.0 v(fb)=1.0
+.ic v(vctrl_a)=0 v(xlfa.vz)=0 v(vctrl_b)=1.0 v(xlfb.vz)=1.0
 
 * The filter node floats at DC while pre is low, which leaves the first
 * operating point singular. A 1 Tohm shunt on every node removes that and

@@ -73,7 +73,7 @@ The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each
 
 Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
 
-The precharge figures were printed by `benches/run_deck benches/blocks/cal_precharge.sp`. The bench builds the filter from rppd (4.9 kohm, 2/37.7 um) and fifteen 7.6 pF cap_cmim cells for C1, with a 2.3 pF cap_cmim for C2, and starts one copy at 0 V and one at 1.0 V.
+The precharge figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` with the first filter (4.9 kohm, C1 of fifteen 7.6 pF cap_cmim cells, 2.3 pF C2), starting one copy at 0 V and one at 1.0 V. The bench now loads pll_cal with the pll_lf cell itself, whose C1 grew to 198 pF (doc/notes/loop-values.md). With that filter the tt run (`make bench-cal_precharge`) gave 4.50 us from 0 V and 4.15 us from 1.0 V, with a 1.6 mV final error. That is still well inside the band search and trim, which last about 8 us. The ss and ff runs were not repeated.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
