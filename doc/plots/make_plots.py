@@ -126,6 +126,8 @@ def lock():
     plt.close(figure)
 
 
-tuning()
-pump()
-lock()
+PLOTS = {"tuning": tuning, "pump": pump, "lock": lock}
+for name in sys.argv[1:] or list(PLOTS):
+    if name not in PLOTS:
+        fail("no plot %s (%s)" % (name, ", ".join(PLOTS)))
+    PLOTS[name]()
