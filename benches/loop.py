@@ -180,6 +180,25 @@ def chain_point(run, band, source, cache):
     return cache[key]
 
 
+def operating_nodeset(run):
+    """Bias and regulator node voltages from the chain's operating point.
+
+    The whole PLL's operating point does not converge by itself at ff, -40 C
+    (the beta multiplier has two solutions), so its decks are seeded with the
+    voltages that the smaller chain finds for the same instances.
+    """
+    text = chain_deck(4, "vmid", run.vdd)
+    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    run.deck("chain_op.sp", text)
+    log = os.path.join(run.folder, "chain_op.log")
+    run.ngspice("chain_op.sp")
+    nodes = re.findall(r"^((?:xbias|xea)\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
+    if not any(name.startswith("xbias.") for name, _ in nodes):
+        pllbench.fail("the chain's operating point gave no bias node (see %s)" % log)
+    entries = ["v(xdut.%s)=%s" % (name, value) for name, value in nodes]
+    return ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
+
+
 def band_search(run, target, cache):
     """Three binary steps from band 4 at vmid, as the logic does them."""
     band = 0
@@ -226,6 +245,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("b", setup["band"], 3) + code_pins("t", setup["code"], 3)
         + code_pins("m", M_COUNT, 3) + code_pins("a", A_SWALLOW, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
+        + "\n* operating point seed from the chain\n" + setup["nodeset"] + "\n"
         + "\n* preset near lock, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
@@ -290,7 +310,7 @@ def lock_setup(run):
         pllbench.fail("Kvco of band %d is not positive (%.3g Hz/V)" % (band, kvco))
     code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", N_DIV, "--g", TRIM_G)["code"])
     vctrl = interpolate([(v_lo, f_lo), (v_mid, f_mid), (v_hi, f_hi)], target)
-    setup = dict(band=band, code=code, vctrl=vctrl, kvco=kvco)
+    setup = dict(band=band, code=code, vctrl=vctrl, kvco=kvco, nodeset=operating_nodeset(run))
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")

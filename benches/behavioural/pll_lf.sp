@@ -5,6 +5,6 @@
 
 * series zero and shunt pole
 R1   vctrl vz   4.9k
-C1   vz    vss  197.6p
+C1   vz    vss  304p
 C2   vctrl vss  2.3p
 .ends pll_lf

@@ -11,7 +11,13 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-RESULTS_TABLE
+The table gives every row of the specification as the sign-off configuration holds it, with the figure of the last whole run (`signoff run signoff/pll.toml`, report in build/signoff/pll/report.json). Every figure comes from the schematic with estimated wire loads, because no block is drawn yet. Rows whose bench comes with later work are unmet and listed in signoff/pending with their reasons.
+
+RESULTS_ROWS
+
+The PFD, pump and divider are treated as a timing-jitter source. Each stage's edge jitter is an estimate from its .noise at the switching bias divided by the slope at the crossing, because ngspice has no periodic noise analysis and its devices are silent in transient. Summed in power, they give the normalised floor L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6).
+
+The plots below come from the schematic at tt: the tuning curves over the pll_cal taps (doc/plots/tuning.png), the pump current against vctrl for every trim code (doc/plots/pump_iv.png) and the transistor loop after a 1 ns reference step (doc/plots/lock.png). `make plots` remakes them with doc/plots/make_plots.py.
 
 ## 2 Use
 

@@ -73,7 +73,7 @@ The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each
 
 Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
 
-The precharge figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` with the first filter (4.9 kohm, C1 of fifteen 7.6 pF cap_cmim cells, 2.3 pF C2), starting one copy at 0 V and one at 1.0 V. The bench now loads pll_cal with the pll_lf cell itself, whose C1 grew to 198 pF (doc/notes/loop-values.md). With that filter the tt run (`make bench-cal_precharge`) gave 4.50 us from 0 V and 4.15 us from 1.0 V, with a 1.6 mV final error. That is still well inside the band search and trim, which last about 8 us. The ss and ff runs were not repeated.
+The precharge figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` with the first filter (4.9 kohm, C1 of fifteen 7.6 pF cap_cmim cells, 2.3 pF C2), starting one copy at 0 V and one at 1.0 V. The bench now loads pll_cal with the pll_lf cell itself, whose C1 grew to 304 pF (doc/notes/loop-values.md). With that filter the tt run (`make bench-cal_precharge`) gave 6.89 us from 0 V and 6.37 us from 1.0 V, with a 0.9 mV final error. Most of it is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R. Power-up, band search, acceptance and trim last about 10 us, so the filter settles in time at tt. Scaled by the first filter's ss to tt ratio, ss would take about 9.5 us, which leaves little margin. The ss and ff runs were not repeated with the new filter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
