@@ -181,18 +181,20 @@ def chain_point(run, band, source, cache):
 
 
 def operating_nodeset(run):
-    """Bias and regulator node voltages from the chain's operating point.
+    """Bias node voltages from the chain's operating point.
 
     The whole PLL's operating point does not converge by itself at ff, -40 C
     (the beta multiplier has two solutions), so its decks are seeded with the
-    voltages that the smaller chain finds for the same instances.
+    voltages that the smaller chain finds for the same instances. Seeding the
+    amplifier's nodes as well made the transient's operating point fail
+    beside the .ic on vctrl, so only the bias is seeded.
     """
     text = chain_deck(4, "vmid", run.vdd)
     text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
     run.deck("chain_op.sp", text)
     log = os.path.join(run.folder, "chain_op.log")
     run.ngspice("chain_op.sp")
-    nodes = re.findall(r"^((?:xbias|xea)\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
+    nodes = re.findall(r"^(xbias\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
     if not any(name.startswith("xbias.") for name, _ in nodes):
         pllbench.fail("the chain's operating point gave no bias node (see %s)" % log)
     entries = ["v(xdut.%s)=%s" % (name, value) for name, value in nodes]
@@ -249,7 +251,8 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + "\n* preset near lock, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
-        + ".options method=trap\n"
+        + "* 1 pS from every node to ground for the operating point at ff, -40 C\n"
+        + ".options method=trap rshunt=1e12\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
         + tran_line(stop, 1.02 * N_DIV * FREF) + "\n"
