@@ -251,8 +251,8 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + "\n* preset near lock, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
-        + "* 1 pS from every node to ground for the operating point at ff, -40 C\n"
-        + ".options method=trap rshunt=1e12\n"
+        + "* the default gmin left the operating point at ff, -40 C unsolved\n"
+        + ".options method=trap gmin=1e-15\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
         + tran_line(stop, 1.02 * N_DIV * FREF) + "\n"
