@@ -77,6 +77,9 @@ cw_qdd qdd vss 2f                                       $ 10 um across both flip
 * ua keeps the output load off qu, which is in the reset loop. From ua the
 * true output goes through a transmission gate and one inverter and the
 * complement through two inverters, so both switch together.
+* Each pump pair breaks before it makes, so up conducted about 75 ps (ss)
+* longer than dn at zero error. A weak da pull-up delays the end of dn by
+* one gate at every corner, ahead of the output inverters.
 XMua1  ua   qu   vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XMua2  ua   qu   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XMut1  ut   vdd  ua  vss sg13_lv_nmos w=0.5u  l=0.13u   $ transmission gate matched to one inverter
@@ -89,7 +92,7 @@ XMuc1  upb  ub   vss vss sg13_lv_nmos w=1u    l=0.13u
 XMuc2  upb  ub   vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 XMda1  da   qd   vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XMda2  da   qd   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XMda2  da   qd   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u   $ half of XMua2, late dn end cancels the zero-error charge
 XMdt1  dt   vdd  da  vss sg13_lv_nmos w=0.5u  l=0.13u
 XMdt2  dt   vss  da  vdd sg13_lv_pmos w=1u    l=0.13u
 XMdo1  dn   dt   vss vss sg13_lv_nmos w=1u    l=0.13u
