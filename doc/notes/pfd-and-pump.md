@@ -41,19 +41,19 @@ All figures come from the schematic at tt. The pump currents per code are printe
 | 6 | 43.7 | 1.249 | 45.8 |
 | 7 | 54.0 | 1.235 | 57.2 |
 
-The PFD figures are printed by `make bench-deadzone` (build/runs/deadzone-tt, code 4, vctrl held at 0.6 V), `make bench-pfd_hold` and `make bench-pfd_jitter`, and are given in the next table.
+The PFD figures are printed by `make bench-deadzone` (build/runs/deadzone-tt, code 4, vctrl held at 0.6 V, with the weaker da pull-up of section 6), `make bench-pfd_hold` and `make bench-pfd_jitter`, and are given in the next table.
 
 | Figure | Value | Bench |
 |---|---|---|
 | icp_var_max_pct, over vctrl 0.4 to 0.8 V | 0.93 | pump_iv |
 | icp_mismatch_max_pct, up against down | 1.47 | pump_iv |
-| deadzone_gain_ratio, worst of 5, 10, 20 ps against 100 ps | 1.055 | deadzone |
-| deadzone_gain100_ua | 30.5 | deadzone |
-| deadzone_gain5_ua | 32.6 | deadzone |
-| deadzone_icp_ua, plateau of a 2 ns pulse | 27.2 | deadzone |
-| deadzone_offset_fc, charge at zero error | 1.74 | deadzone |
-| reset_pulse_ps, up at zero error | 285 | deadzone |
-| pump_switch_ps, up at 10% to 90% of Icp | 91.4 | deadzone |
+| deadzone_gain_ratio, worst of 5, 10, 20 ps against 100 ps | 1.048 | deadzone |
+| deadzone_gain100_ua | 30.9 | deadzone |
+| deadzone_gain5_ua | 33.1 | deadzone |
+| deadzone_icp_ua, plateau of a 2 ns pulse | 27.3 | deadzone |
+| deadzone_offset_fc, charge at zero error | 0.027 | deadzone |
+| reset_pulse_ps, up at zero error | 283 | deadzone |
+| pump_switch_ps, up at 10% to 90% of Icp | 91.5 | deadzone |
 | hold_up_max_v, hold_dn_max_v, ref and div toggling | below 0.1 mV | pfd_hold |
 | released_up_max_v, after hold falls | 1.22 | pfd_hold |
 
@@ -118,6 +118,7 @@ The planted fault (tests/faults/pfd_short_reset.patch) removes the two delay sta
 - The second PFD reset through a NOR of the output nodes, four delay inverters and a NOR with hold, and gave 429 ps. Its loop without the delay took about 200 ps, so removing the delay left the pulse above the 75 ps switching time and the planted fault was not caught. The reset now acts on the arm nodes through series pairs gated by the flip-flop outputs, which shortens the loop to three transitions.
 - A first rework with an AOI gate driving a shared rstb line still took about 175 ps without the delay, because the AOI and the flip-flop output each drove several gates, the output buffers among them. Moving the reset into the arm nodes and adding the small ua and da buffers brought it to about 80 ps.
 - A 1 um delay NMOS gave a 900 ps pulse. 0.4 um gives 285 ps at tt.
+- The first whole transistor loop at ss settled with a static phase error of -111 to -122 ps (divider ahead), so it never held within 100 ps, and tt and ff sat near -55 ps. The deadzone bench gave a charge of 1.74 fC at tt and 2.50 fC at ss per comparison at zero error (code 4). A copy of the pump with 0 V sources in its switch drains showed that the charge comes from conduction time, not from charge injection. Each steering pair breaks before it makes, so its source node passes the current on from the opening of the dump switch to the opening of the main one. The up window ends on the late rising edge of upb and the dn window on the falling edge of dn, and up conducted 75 ps longer than dn at ss, code 4 (431.8 against 356.6 ps). The pull-up of the da inverter was halved to 0.3 um, which delays the end of dn and dnb by one gate at every corner. The deadzone bench then gave 0.002, 0.001 and -0.053 fC at code 2 and 0.027, -0.054 and -0.027 fC at code 4 (tt, ss, ff), with the reset pulse at 283, 399 and 198 ps against switching times of 92 to 125 ps and gain ratios of 1.02 to 1.13. With equal 20 fF loads on ref and div in place of the bench's 20 and 30 fF, the same change leaves -0.6 to -1.15 fC, so part of the correction cancels the slower divider edge. Two other fixes were tried and dropped: skewed output inverters for make-before-break added about -1.2 fC of charge that does not scale with the code, and a weak pull-down that delayed the start of up shortened the up pulse and raised the gain ratio to 1.22 at ff, code 2.
 - The first deadzone run took 234 CPU seconds with a 4 ps step limit. With a 100 ps limit and reltol of 1e-4 the figures moved by under 2% and the run takes about 60 seconds. A run with a 20 ps limit gave the same 100 ps gain (30.49 uA) and a 5 ps gain within 1%.
 
 ## 7 Transfer gain against the pump current
@@ -128,4 +129,4 @@ The remaining excess over DC (7% at 100 ps, 14% at 5 ps) has not been traced to 
 
 ## 8 Not done
 
-Neither bench has been run at ss or ff, and pfd_jitter has been run at tt only. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.
+The deadzone bench has been run at tt, ss and ff for codes 2 and 4, and pump_iv at tt and ss. pfd_jitter has been run at tt only. With the slower end of dn it gives 569 fs for the PFD and 6.57 ps for the pump, whose on-time grew from 278 to 316 ps. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.
