@@ -86,6 +86,13 @@ X5t   vdd vss o5 t5 tgate
 X5u   vdd vss t5 l5a inv wn=1u wp=2u
 X5b   vdd vss o5 l5b inv wn=0.5u wp=1u
 
+* s10: da, weaker pull-up than ua, same loads
+Vi10  i10  0   dc 0.6 ac 1
+X10   vdd vss i10 o10 inv wn=0.3u wp=0.3u
+X10t  vdd vss o10 t10 tgate
+X10u  vdd vss t10 l10a inv wn=1u wp=2u
+X10b  vdd vss o10 l10b inv wn=0.5u wp=1u
+
 * s6: ub, into the upb inverter
 Vi6   i6   0   dc 0.6 ac 1
 X6    vdd vss i6 o6 inv wn=0.5u wp=1u
@@ -198,6 +205,15 @@ alter vi5 dc = $vsw5
 noise v(o5) vi5 dec 10 1meg 100g
 let vn = onoise_total
 set vn5 = "$&vn"
+destroy all
+
+dc vi10 0.3 0.9 2m
+meas dc vsw10 when v(o10)=$half
+set vsw10 = "$&vsw10"
+alter vi10 dc = $vsw10
+noise v(o10) vi10 dec 10 1meg 100g
+let vn = onoise_total
+set vn10 = "$&vn"
 destroy all
 
 dc vi6 0.3 0.9 2m
@@ -316,7 +332,7 @@ let div_s1 = $vn1 / abs(d1) * 1e15
 let div_s2 = $vn2 / abs(d2) * 1e15
 let div_s3 = $vn3 / abs(d3) * 1e15
 let div_s4 = $vn4 / abs(d4) * 1e15
-let div_s5 = $vn5 / abs(d5) * 1e15
+let div_s5 = $vn10 / abs(d5) * 1e15
 let div_s6 = $vn8 / abs(d6) * 1e15
 let div_s7 = $vn9 / abs(d7) * 1e15
 let ref_sq = ref_s1^2 + ref_s2^2 + ref_s3^2 + ref_s4^2 + ref_s5^2 + ref_s6^2 + ref_s7^2

@@ -85,23 +85,23 @@ The figures printed by `make bench-pfd_jitter` at tt (build/runs/pfd_jitter-tt) 
 |---|---|---|---|
 | ref1 | 124 | div1 | 146 |
 | clkr | 123 | clkd | 129 |
-| bu | 151 | bd | 151 |
-| qu | 109 | qd | 109 |
-| ua | 209 | da | 209 |
-| ub | 165 | dt (transmission gate) | 127 |
+| bu | 151 | bd | 152 |
+| qu | 109 | qd | 104 |
+| ua | 209 | da | 226 |
+| ub | 165 | dt (transmission gate) | 125 |
 | upb | 141 | dn | 201 |
 
 The totals, summed in power, are given in the next table.
 
 | Figure | Value |
 |---|---|
-| sigma_pfd_fs, both sides | 573 |
-| sigma_cp_fs | 6170 |
+| sigma_pfd_fs, both sides | 578 |
+| sigma_cp_fs | 6573 |
 | cp_noise_pa_rthz, both halves on, 1 MHz | 10.6 |
-| cp_on_ps | 278 |
+| cp_on_ps | 316 |
 | cp_icp_ua | 28.6 |
 
-The pump dominates. Its sigma gives L1Hz = 20 lg(2 pi sigma) of about -208 dBc/Hz, against the -215 dBc/Hz that the architecture's jitter budget gives to PFD, pump and dividers together. The density at 1 MHz contains the flicker noise of the mirrors and the 4.8 times gain from the sink reference to the output, so a shorter reset pulse or a quieter mirror would be the next step. The PFD alone gives about -229 dBc/Hz.
+The pump dominates. Its sigma gives L1Hz = 20 lg(2 pi sigma) of about -207.6 dBc/Hz, against the -215 dBc/Hz that the architecture's jitter budget gives to PFD, pump and dividers together. The density at 1 MHz contains the flicker noise of the mirrors and the 4.8 times gain from the sink reference to the output, so a shorter reset pulse or a quieter mirror would be the next step. The PFD alone gives about -229 dBc/Hz.
 
 ## 5 Dead-zone check
 
@@ -129,4 +129,4 @@ The remaining excess over DC (7% at 100 ps, 14% at 5 ps) has not been traced to 
 
 ## 8 Not done
 
-The deadzone bench has been run at tt, ss and ff for codes 2 and 4, and pump_iv at tt and ss. pfd_jitter has been run at tt only. With the slower end of dn it gives 569 fs for the PFD and 6.57 ps for the pump, whose on-time grew from 278 to 316 ps. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.
+The deadzone bench has been run at tt, ss and ff for codes 2 and 4, and pump_iv at tt and ss. pfd_jitter has been run at tt only, and its table in section 4 holds the weaker da pull-up, which has its own replica stage. The pump's on-time grew from 278 to 316 ps with the later end of dn. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.
