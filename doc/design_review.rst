@@ -102,8 +102,8 @@ where that run belongs to later work.
        1.3 us of transistor loop.
      - degrades margin
      - 1 ns phase step, ceiling of 160 CPU minutes.
-     - loop bench CPU minutes at tt are recorded with the bring-up notes.
-       CI times at every corner come with the corners.
+     - loop bench CPU minutes at tt, ss and ff are recorded with the
+       bring-up notes, from the whole sign-off run.
    * - R12
      - At ss and -40 C the vdd-referenced vmid sat at the ring's threshold.
      - blocks rows at a crossing

@@ -11,13 +11,44 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table gives every row of the specification as the sign-off configuration holds it, with the figure of the last whole run (`signoff run signoff/pll.toml`, report in build/signoff/pll/report.json). Every figure comes from the schematic with estimated wire loads, because no block is drawn yet. Rows whose bench comes with later work are unmet and listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure below comes from the schematic with estimated wire loads, because no block is drawn yet, and none comes from the model or an extracted layout. The osc, loop, power and ea_off figures are from a whole sign-off run of these sources (`signoff run signoff/pll.toml`, as .ci/run gives it). The model figures are from `signoff sim signoff/pll.toml model` at each corner on the same sources. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
 
-RESULTS_ROWS
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| range_low, lowest frequency covered | at most 600 MHz | 545.4 MHz | ff, -40 C | met |
+| range_high, highest frequency covered | at least 800 MHz | 904.5 MHz | ss, 105 C | met |
+| band_overlap, adjacent bands | at least 10% | 86.1% | ss, 105 C | met |
+| lock_typical, cycles held within 100 ps | at least 20 | 32 | tt | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 31 | ss | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.13 mW | tt | met |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.3 mV | ss | met |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 58.7 mV | ss | met |
+| bandwidth_low, bandwidth_high, phase_margin | 1.5 to 2.5 MHz, 55 deg | none | | unmet, needs the C++ loop model |
+| jitter, 10 kHz to 25 MHz | at most 12 ps | none | | unmet, needs the C++ loop model |
+| supply_jitter, 12 mV at 20 MHz on vdd | at most 30 ps pk-pk | none | | unmet, no supply bench |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | unmet, no pump spur bench |
+| lock_time, cold start | at most 20 us | none | | unmet, needs the model and the logic |
+| monitor_error, monitor_missed | at most 3 counts, 0 cases | none | | unmet, needs the logic's monitor |
+| model_agreement, model against transistors | at most 20% | none | | unmet, needs the C++ loop model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | unmet, no logic yet |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none | | unmet, no logic flow yet |
+
+The stretch rows gate nothing and are printed for the design. Their figures follow.
+
+| Stretch row | Aim | Figure | At |
+|---|---|---|---|
+| kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.68 GHz/V | ff, -40 C |
+| l1hz, PFD, pump and divider floor (estimate) | | -207.61 dBc/Hz (-205.73 at ss, -209.72 at ff) | tt |
+| floor_predicted, N = 16 (estimate) | | -106.54 dBc/Hz (-104.65 at ss, -108.64 at ff) | tt |
+| jitter_stretch, supply_jitter_stretch, floor_simulated, bandwidth_3db | | none, benches not built | |
 
 The PFD, pump and divider are treated as a timing-jitter source. Each stage's edge jitter is an estimate from its .noise at the switching bias divided by the slope at the crossing, because ngspice has no periodic noise analysis and its devices are silent in transient. Summed in power, they give the normalised floor L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6).
 
 The plots below come from the schematic at tt: the tuning curves over the pll_cal taps (doc/plots/tuning.png), the pump current against vctrl for every trim code (doc/plots/pump_iv.png) and the transistor loop after a 1 ns reference step (doc/plots/lock.png). `make plots` remakes them with doc/plots/make_plots.py.
+
+![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
+![Tuning curves at tt](doc/plots/tuning.png)
+![Pump current against vctrl at tt](doc/plots/pump_iv.png)
 
 ## 2 Use
 

@@ -54,26 +54,27 @@ The cumulative runs grew too long for the time available, so the remaining block
 
 ## 4 Whole transistor loop
 
-The final bench was run with every block in transistors by `benches/loop.py --corner tt`. The machine was shared during the characterisation and nearly idle during most of the closed-loop run. The figures it printed are listed below.
+The loop bench was run with every block in transistors at each corner by a whole `signoff run signoff/pll.toml`, as .ci/run gives it, with eight benches sharing eight cores. The figures it printed are listed below. Each phase-error series ends flat, so the final error is the static phase offset of the PFD and pump at that corner.
 
-| Figure | Value |
-|---|---|
-| band (f at vmid = 0.5975 V in bands 4, 6, 5) | 5 (728.7, 875.9, 795.8 MHz) |
-| trim taps | 693.4 MHz at 0.5369 V, 896.6 MHz at 0.6571 V |
-| kvco_ghz_v | 1.691 |
-| code | 3 |
-| vctrl_preset_v | 0.6000 |
-| f_open_mhz | 799.816 |
-| lock_cycles | 24 |
-| settle_time_ns | 720 |
-| final_error_ps | -67 |
-| undershoot | -151 ps, 360 ns after the step |
-| cpu_char_min, cpu_open_min, cpu_closed_min | 4.86, 2.72, 23.91 |
-| cpu_minutes | 31.49 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band | 5 | 7 | 0 |
+| f at vmid in the searched bands (MHz) | 728.7, 875.9, 795.9 | 518.4, 629.3, 703.0 | 1043.2, 898.0, 839.9, 788.6 |
+| vmid (V) | 0.5975 | 0.5710 | 0.6249 |
+| kvco_ghz_v, between the trim taps | 1.691 | 1.478 | 1.625 |
+| code | 3 | 2 | 4 |
+| vctrl_preset_v | 0.5999 | 0.6368 | 0.6319 |
+| f_open_mhz | 799.78 | 799.84 | 799.83 |
+| lock_cycles | 32 | 31 | 32 |
+| settle_time_ns | 160 | 180 | 160 |
+| final_error_ps | -18.1 | -40.9 | -15.1 |
+| cpu_setup_min | 5.01 | 4.52 | 5.39 |
+| cpu_closed_min | 14.26 | 12.33 | 14.42 |
+| cpu_minutes | 19.27 | 16.85 | 19.81 |
 
-The loop locks on transistors, but the run takes 31.5 CPU minutes against the 25 allowed. The closed loop is 1.31 us with 57,000 time points, at about 25 ms per point for the whole PLL.
+The loop locks at every corner within one closed-loop run, and the tt run takes 19.3 CPU minutes against the 25 allowed. The whole sign-off run took 24.5 minutes of wall time and 98 CPU minutes.
 
-The undershoot is set by the loop, not by a block. With the zero a factor of 7 below crossover, the slow closed-loop pole near the zero leaves a tail of about 1/7 of the step (140 ps for 1 ns), which decays with a time constant close to R C1 (0.56 us). The transistor loop therefore needs about 0.75 us after the step before the error stays within 100 ps, and 20 held cycles follow. An earlier whole-transistor run with a shorter first closed-loop run undershot to -152 ps in the same way and settled 760 ns after the step.
+Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps and the undershoot disappeared from the phase-error series.
 
 ## 5 Failures and fixes
 
