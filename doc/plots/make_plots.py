@@ -45,6 +45,15 @@ def columns(path, skip_header):
     return list(zip(*rows))
 
 
+def finish(name, title):
+    plt.title(title, fontsize=8)
+    plt.legend(fontsize=6, ncol=2)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(os.path.join(HERE, name), dpi=90)
+    plt.close()
+
+
 # tuning curves
 def tuning():
     path = os.path.join(RUNS, "osc-tt", "figures.txt")
@@ -65,13 +74,8 @@ def tuning():
     plt.axhspan(600, 800, color="0.9")
     plt.xlabel("vset (V)")
     plt.ylabel("f_out (MHz)")
-    plt.title("Tuning over the pll_cal taps, schematic, tt\n"
-              "run: benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi", fontsize=8)
-    plt.legend(fontsize=6, ncol=2)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(HERE, "tuning.png"), dpi=90)
-    plt.close()
+    finish("tuning.png", "Tuning over the pll_cal taps, schematic, tt\n"
+           "run: benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi")
 
 
 # pump current against vctrl
@@ -87,13 +91,8 @@ def pump():
     plt.axvspan(0.4, 0.8, color="0.9")
     plt.xlabel("vctrl (V)")
     plt.ylabel("Icp (uA), up solid, down dashed")
-    plt.title("Pump current per trim code at vdd = 1.14 V, schematic, tt\n"
-              "run: make bench-pump_iv", fontsize=8)
-    plt.legend(fontsize=6, ncol=2)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(HERE, "pump_iv.png"), dpi=90)
-    plt.close()
+    finish("pump_iv.png", "Pump current per trim code at vdd = 1.14 V, schematic, tt\n"
+           "run: make bench-pump_iv")
 
 
 # lock transient
