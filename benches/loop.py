@@ -195,7 +195,7 @@ def operating_nodeset(run):
     log = os.path.join(run.folder, "chain_op.log")
     run.ngspice("chain_op.sp")
     nodes = re.findall(r"^(xbias\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
-    if not any(name.startswith("xbias.") for name, _ in nodes):
+    if not nodes:
         pllbench.fail("the chain's operating point gave no bias node (see %s)" % log)
     entries = ["v(xdut.%s)=%s" % (name, value) for name, value in nodes]
     return ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
@@ -282,22 +282,23 @@ def run_folder(name, cells, behavioural, corner):
     unknown = behavioural - set(pllbench.LEAF_CELLS)
     if unknown:
         pllbench.fail("not a leaf cell: %s" % ", ".join(sorted(unknown)))
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", corner)
-    if not folder:
-        transistor = [n[4:] for n in pllbench.LEAF_CELLS if n not in behavioural]
-        tag = ("-behavioural" if not transistor else
-               "-t-" + "-".join(transistor) if behavioural else "")
-        folder = os.path.join(ROOT, "build", "runs", "%s-%s%s" % (name, corner, tag))
-    if not netlist:
-        os.makedirs(folder, exist_ok=True)
-        netlist = os.path.join(folder, "cells.source.spice")
-        with open(netlist, "w") as f:
-            f.write(build_cells(cells, behavioural))
-    return pllbench.Run(folder, corner if corner in pllbench.CORNERS else "tt",
-                        header=header, netlist=netlist)
+    if "SIGNOFF_DIR" in os.environ:
+        return pllbench.signoff_run(None)
+    transistor = [n[4:] for n in pllbench.LEAF_CELLS if n not in behavioural]
+    tag = ("-behavioural" if not transistor else
+           "-t-" + "-".join(transistor) if behavioural else "")
+    folder = os.path.join(ROOT, "build", "runs", "%s-%s%s" % (name, corner, tag))
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.path.join(folder, "cells.source.spice")
+    with open(netlist, "w") as f:
+        f.write(build_cells(cells, behavioural))
+    return pllbench.Run(folder, corner, netlist=netlist)
+
+
+def reference_delay(edge):
+    """Delay of the reference pulse source whose edge lands on edge, within one period."""
+    delay = edge - 50e-12
+    return delay - int(delay * FREF) / FREF
 
 
 def lock_setup(run):
@@ -344,8 +345,7 @@ def main():
     band, code, kvco, vctrl, f_open = (setup[k] for k in ("band", "code", "kvco", "vctrl", "f_open"))
     first_ref = div_edge - PHASE_STEP
     hold_fall = first_ref - 5e-9
-    ref_delay = first_ref - 50e-12
-    ref_delay -= int(ref_delay * FREF) / FREF
+    ref_delay = reference_delay(first_ref)
     cpu_setup = cpu_seconds() - cpu_start
 
     # closed loop from the phase step, lengthened while it has not held lock

@@ -26,8 +26,7 @@ def main():
     setup, first_ref = loop.lock_setup(run)
 
     # locked run, reference on the divider edges
-    ref_delay = first_ref - 50e-12
-    ref_delay -= int(ref_delay * loop.FREF) / loop.FREF
+    ref_delay = loop.reference_delay(first_ref)
     start = first_ref + EXTRA_CYCLES / loop.FREF
     stop = start + AVERAGE_CYCLES / loop.FREF
     deck = loop.loop_deck(setup, stop, first_ref - 5e-9, ref_delay, "power.txt",

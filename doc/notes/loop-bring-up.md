@@ -86,4 +86,4 @@ The first closed-loop runs were sized for the behavioural settling (45 and then 
 
 With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring is now started only by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well.
 
-At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns.
+At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The failure is the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
