@@ -72,7 +72,7 @@ The loop bench was run with every block in transistors at each corner by a whole
 | cpu_closed_min | 14.26 | 12.33 | 14.42 |
 | cpu_minutes | 19.27 | 16.85 | 19.81 |
 
-The loop locks at every corner within one closed-loop run, and the tt run takes 19.3 CPU minutes against the 25 allowed. The whole sign-off run took 24.5 minutes of wall time and 98 CPU minutes. A second whole run of the same cells on a clean clone gave the same lock figures with 22.4, 19.9 and 22.4 CPU minutes at tt, ss and ff (27.3 minutes of wall time), because CPU time on a fully loaded machine varies by 10 to 20%.
+The loop locks at every corner within one closed-loop run, and the tt run takes 19.3 CPU minutes against the 25 allowed. The whole sign-off run took 24.5 minutes of wall time and 98 CPU minutes. A second whole run of the same cells on a clean clone gave the same lock figures with 22.4, 19.9 and 22.4 CPU minutes at tt, ss and ff (27.3 minutes of wall time), because CPU time on a fully loaded machine varies by 10 to 20%. A third whole run, on a clean clone of the final commit with an empty HOME, gave the same lock figures again with 22.96, 20.15 and 24.33 CPU minutes at tt, ss and ff (30.0 minutes of wall time, 117.6 CPU minutes). The tt run stays within the 25 minutes, but with only 8% to spare on a loaded machine; the setup part (6.7 minutes at tt) is where time could be cut, and that was not tried.
 
 Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps and the undershoot disappeared from the phase-error series.
 
