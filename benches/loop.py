@@ -183,9 +183,10 @@ def chain_point(run, band, source, cache):
 def operating_nodeset(run):
     """Bias node voltages from the chain's operating point.
 
-    The whole PLL's operating point does not converge by itself at ff, -40 C
-    (the beta multiplier has two solutions), so its decks are seeded with the
-    voltages that the smaller chain finds for the same instances. Seeding the
+    The whole PLL's operating point does not converge by itself at ff, -40 C,
+    although pll_bias starts from a supply ramp in its own bench, so its decks
+    are seeded with the voltages that the smaller chain finds for the same
+    instances. Seeding the
     amplifier's nodes as well made the transient's operating point fail
     beside the .ic on vctrl, so only the bias is seeded.
     """

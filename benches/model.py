@@ -45,4 +45,5 @@ def main():
         print("%s = %.2f" % (key, floor[key]))
 
 
-main()
+if __name__ == "__main__":
+    main()

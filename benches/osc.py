@@ -145,4 +145,5 @@ def main():
         print("%s = %.4f" % (key, value))
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -56,4 +56,5 @@ def main():
     print("total_mw = %.3f" % (vdd_mw + vaux_mw))
 
 
-main()
+if __name__ == "__main__":
+    main()

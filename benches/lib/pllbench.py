@@ -61,7 +61,6 @@ class Run:
     def __init__(self, folder, corner="tt", temp=None, header=None, netlist=None):
         self.folder = os.path.abspath(folder)
         os.makedirs(self.folder, exist_ok=True)
-        self.corner = corner
         with open(os.path.join(self.folder, ".spiceinit"), "w") as f:
             f.write(spiceinit_text())
         if header:
