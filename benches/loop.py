@@ -26,7 +26,7 @@ TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim s
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
 HOLD_CYCLES   = 5          # reference cycles with hold high before the loop closes
-SETTLE_CYCLES = 40         # settling plus held cycles, long enough to avoid a rerun
+SETTLE_CYCLES = 34         # settling (8 to 9 cycles at every corner), 20 held, 5 spare before a rerun
 HELD_CYCLES   = 20
 PRESET_TOL    = 0.005
 STEPS_CYCLE   = 50
