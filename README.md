@@ -18,8 +18,8 @@ The table below gives every row of the specification and the project's own rows 
 | range_low, lowest frequency covered | at most 600 MHz | 545.4 MHz | ff, -40 C | met |
 | range_high, highest frequency covered | at least 800 MHz | 904.5 MHz | ss, 105 C | met |
 | band_overlap, adjacent bands | at least 10% | 86.1% | ss, 105 C | met |
-| lock_typical, cycles held within 100 ps | at least 20 | 32 | tt | met |
-| lock_corners, cycles held within 100 ps | at least 20 | 31 | ss | met |
+| lock_typical, cycles held within 100 ps | at least 20 | 26 | tt | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 25 | ss | met |
 | power, both rails, locked at 800 MHz | at most 14 mW | 4.13 mW | tt | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.3 mV | ss | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 58.7 mV | ss | met |

@@ -65,16 +65,18 @@ The loop bench was run with every block in transistors at each corner by a whole
 | code | 3 | 2 | 4 |
 | vctrl_preset_v | 0.5999 | 0.6368 | 0.6319 |
 | f_open_mhz | 799.78 | 799.84 | 799.83 |
-| lock_cycles | 32 | 31 | 32 |
+| lock_cycles | 26 | 25 | 26 |
 | settle_time_ns | 160 | 180 | 160 |
-| final_error_ps | -18.1 | -40.9 | -15.1 |
-| cpu_setup_min | 5.01 | 4.52 | 5.39 |
-| cpu_closed_min | 14.26 | 12.33 | 14.42 |
-| cpu_minutes | 19.27 | 16.85 | 19.81 |
+| final_error_ps | -19.4 | -41.2 | -18.3 |
+| cpu_setup_min | 5.66 | 5.21 | 6.16 |
+| cpu_closed_min | 11.73 | 10.90 | 12.17 |
+| cpu_minutes | 17.39 | 16.11 | 18.32 |
 
-The loop locks at every corner within one closed-loop run, and the tt run takes 19.3 CPU minutes against the 25 allowed. The whole sign-off run took 24.5 minutes of wall time and 98 CPU minutes. A second whole run of the same cells on a clean clone gave the same lock figures with 22.4, 19.9 and 22.4 CPU minutes at tt, ss and ff (27.3 minutes of wall time), because CPU time on a fully loaded machine varies by 10 to 20%. A third whole run, on a clean clone of the final commit with an empty HOME, gave the same lock figures again with 22.96, 20.15 and 24.33 CPU minutes at tt, ss and ff (30.0 minutes of wall time, 117.6 CPU minutes). The tt run stays within the 25 minutes, but with only 8% to spare on a loaded machine; the setup part (6.7 minutes at tt) is where time could be cut, and that was not tried.
+The table gives the last whole run, made on a clean clone with an empty HOME as .ci/run gives it, with the first closed-loop run ending 34 reference cycles after the step. The loop locks at every corner within that one closed-loop run, and the tt run takes 17.4 CPU minutes against the 25 allowed; the whole sign-off run took 23.0 minutes of wall time and 92.9 CPU minutes (with the tests). The bench alone at tt (`signoff sim signoff/pll.toml loop --corner tt`) took 17.2 CPU minutes.
 
-Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps and the undershoot disappeared from the phase-error series.
+Earlier whole runs ended the first closed-loop run 40 cycles after the step and gave lock_cycles of 32, 31 and 32 with the same bands, codes and settling times. Their tt CPU minutes were 19.27, 22.4, 22.96 and 25.15 in four whole runs (24.5 to 31.4 minutes of wall time), because CPU time on a fully loaded machine varies by up to 30%, and the last was over the 25 allowed. Every corner settles within 8 to 9 cycles of the step, so the first run now ends 34 cycles after it: settling, the 20 held cycles and 5 to spare before a rerun would be needed. This cut the closed-loop part by about a third. The final errors differ from those runs by up to 3 ps because the series now ends at an earlier cycle.
+
+Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps (-18 to -41 ps in the last run) and the undershoot disappeared from the phase-error series.
 
 ## 5 Failures and fixes
 
@@ -82,7 +84,7 @@ The first behavioural runs failed on "singular matrix" warnings, which pllbench 
 
 The quadrature core of the VCO stand-in rests at zero amplitude in the operating point. A 1 ns current pulse inside the stand-in starts it.
 
-The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run now covers 60 cycles after the step, and a rerun is made only when that is not enough.
+The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run then covered 60 and later 40 cycles after the step; it now covers 34 (section 4), and a rerun is made only when that is not enough.
 
 With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring is now started only by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well.
 
