@@ -10,6 +10,7 @@ BUILD   := build
 all: build
 
 include model/model.mk
+include rtl/rtl.mk
 
 # block benches, one run folder each
 bench-%: build
