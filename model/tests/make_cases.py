@@ -100,6 +100,53 @@ def band_cases(folder):
         out.write("  2     0.40  0.80  800e6     1000e6\n")
 
 
+# synthetic characterisation: straight-line ring bands through vmid
+CHAR_TAPS = [("vacc_lo", 0.45), ("vmid", 0.60), ("vacc_hi", 0.75),
+             ("vtrim_lo", 0.54), ("vtrim_hi", 0.66), ("vclamp", 0.80)]
+CHAR_BAND_MID_HZ  = [540e6, 590e6, 645e6, 705e6, 770e6, 840e6, 915e6, 1000e6]
+CHAR_KVCO_PER_HZ  = 2.2          # Kvco of a band as a share of its vmid frequency, per volt
+CHAR_RING_VSET    = [0.30, 0.45, 0.54, 0.60, 0.66, 0.75, 0.90]
+CHAR_PUMP_UNIT    = 12e-6
+CHAR_PUMP_VCTRL   = [0.3, 0.6, 0.9]
+CHAR_GAIN_EXCESS  = 1.06
+CHAR_PRECHARGE_TAU = 1.4e-6
+CHAR_REGULATOR_TAU = 4e-9
+
+
+def char_case(folder):
+    lines = [HEADER.rstrip("\n"),
+             "corner   synthetic",
+             "fref     50e6",
+             "vdd      1.2"]
+    lines += [f"tap      {name:<8s} {volts:.4f}" for name, volts in CHAR_TAPS]
+    for band, middle in enumerate(CHAR_BAND_MID_HZ):
+        for vset in CHAR_RING_VSET:
+            frequency = middle * (1 + CHAR_KVCO_PER_HZ * (vset - 0.60))
+            lines.append(f"ring     {band} {vset:.3f} {frequency:.6e}")
+    for code in range(8):
+        current = CHAR_PUMP_UNIT * 1.25 ** code
+        for vctrl in CHAR_PUMP_VCTRL:
+            lines.append(f"pump     {code} {vctrl:.2f} {current:.6e} {current:.6e}")
+    for code in range(8):
+        gain = CHAR_GAIN_EXCESS * CHAR_PUMP_UNIT * 1.25 ** code
+        lines.append(f"pump_gain {code} {gain:.6e}")
+    lines += ["pfd      reset_s   3.0e-10",
+              "pfd      offset_s  1.0e-12",
+              "filter   r_ohm  4900",
+              "filter   c1_f   304e-12",
+              "filter   c2_f   2.3e-12"]
+    for time in [0, 0.25e-6, 0.5e-6, 1e-6, 2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 12e-6]:
+        lines.append(f"precharge {time:.3e} {0.60 * (1 - math.exp(-time / CHAR_PRECHARGE_TAU)):.6f}")
+    for step in range(41):
+        time = step * 0.5e-9
+        lines.append(f"regulator {time:.3e} {1 - math.exp(-time / CHAR_REGULATOR_TAU):.6f}")
+    lines += ["sigma    pfd  578e-15",
+              "sigma    cp   6573e-15",
+              "sigma    div  300e-15"]
+    with open(folder / "char_synthetic.txt", "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
     folder.mkdir(parents=True, exist_ok=True)
@@ -107,6 +154,7 @@ def main():
     vco_case(folder)
     garbled_case(folder)
     band_cases(folder)
+    char_case(folder)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,10 @@ int main(int argc, char** argv)
         std::fprintf(stderr, "usage: pll_tests PLLMEAS CASES_FOLDER SCRATCH_FOLDER\n");
         return 2;
     }
-    test_paths() = {argv[1], argv[2], argv[3]};
+    const std::string pllmeas = argv[1];
+    const auto slash = pllmeas.find_last_of('/');
+    const std::string folder = slash == std::string::npos ? "." : pllmeas.substr(0, slash);
+    test_paths() = {pllmeas, folder + "/pllmodel", argv[2], argv[3]};
 
     int passed = 0;
     int failed = 0;

@@ -7,6 +7,7 @@
 
 struct TestPaths {
     std::string pllmeas;
+    std::string pllmodel;
     std::string cases;
     std::string scratch;
 };

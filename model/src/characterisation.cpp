@@ -1,0 +1,415 @@
+// ---------------------------------------------------------------------------
+// characterisation.cpp    characterisation file reader and curves
+// ---------------------------------------------------------------------------
+#include "characterisation.hpp"
+
+#include "jitter.hpp"
+#include "measure_error.hpp"
+#include "numbers.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <numeric>
+#include <sstream>
+
+namespace pll {
+
+// ---------------------------------------------------------------------------
+// Curves
+// ---------------------------------------------------------------------------
+
+namespace {
+
+void sort_points(std::vector<double>& x, std::vector<double>& y)
+{
+    std::vector<size_t> order(x.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::sort(order.begin(), order.end(), [&](size_t a, size_t b) { return x[a] < x[b]; });
+
+    std::vector<double> xs, ys;
+    for (size_t k : order) {
+        xs.push_back(x[k]);
+        ys.push_back(y[k]);
+    }
+    x = xs;
+    y = ys;
+}
+
+size_t segment_of(const std::vector<double>& x, double at)
+{
+    const auto upper = std::upper_bound(x.begin(), x.end(), at);
+    size_t k = upper == x.begin() ? 0 : size_t(upper - x.begin()) - 1;
+    return std::min(k, x.size() - 2);
+}
+
+}  // namespace
+
+MonotoneCurve::MonotoneCurve(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y))
+{
+    sort_points(x_, y_);
+    const size_t n = x_.size();
+    for (size_t k = 1; k < n; ++k)
+        if (!(x_[k] > x_[k - 1]))
+            throw MeasureError("curve has two points at x = " + std::to_string(x_[k]));
+
+    std::vector<double> secant(n - 1);
+    for (size_t k = 0; k + 1 < n; ++k)
+        secant[k] = (y_[k + 1] - y_[k]) / (x_[k + 1] - x_[k]);
+
+    d_.assign(n, 0.0);
+    d_[0]     = secant.front();
+    d_[n - 1] = secant.back();
+    for (size_t k = 1; k + 1 < n; ++k) {
+        if (secant[k - 1] * secant[k] <= 0.0)
+            continue;
+        const double w1 = 2 * (x_[k + 1] - x_[k]) + (x_[k] - x_[k - 1]);
+        const double w2 = (x_[k + 1] - x_[k]) + 2 * (x_[k] - x_[k - 1]);
+        d_[k] = (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k]);
+    }
+}
+
+double MonotoneCurve::value(double at) const
+{
+    if (at <= x_.front())
+        return y_.front() + d_.front() * (at - x_.front());
+    if (at >= x_.back())
+        return y_.back() + d_.back() * (at - x_.back());
+
+    const size_t k = segment_of(x_, at);
+    const double h = x_[k + 1] - x_[k];
+    const double t = (at - x_[k]) / h;
+    const double h00 = (1 + 2 * t) * (1 - t) * (1 - t);
+    const double h10 = t * (1 - t) * (1 - t);
+    const double h01 = t * t * (3 - 2 * t);
+    const double h11 = t * t * (t - 1);
+    return h00 * y_[k] + h10 * h * d_[k] + h01 * y_[k + 1] + h11 * h * d_[k + 1];
+}
+
+double MonotoneCurve::slope(double at) const
+{
+    if (at <= x_.front())
+        return d_.front();
+    if (at >= x_.back())
+        return d_.back();
+
+    const size_t k = segment_of(x_, at);
+    const double h = x_[k + 1] - x_[k];
+    const double t = (at - x_[k]) / h;
+    const double g00 = 6 * t * t - 6 * t;
+    const double g10 = 3 * t * t - 4 * t + 1;
+    const double g01 = -g00;
+    const double g11 = 3 * t * t - 2 * t;
+    return (g00 * y_[k] + g01 * y_[k + 1]) / h + g10 * d_[k] + g11 * d_[k + 1];
+}
+
+double MonotoneCurve::inverse(double target) const
+{
+    const bool rising = y_.back() > y_.front();
+    double lo = x_.front() - (x_.back() - x_.front());
+    double hi = x_.back() + (x_.back() - x_.front());
+
+    // widen until bracketed, the curve is linear outside its points
+    for (int k = 0; k < 60 && (value(lo) - target) * (value(hi) - target) > 0; ++k) {
+        const double span = hi - lo;
+        lo -= span;
+        hi += span;
+    }
+    if ((value(lo) - target) * (value(hi) - target) > 0)
+        throw MeasureError("curve never reaches " + std::to_string(target));
+
+    for (int k = 0; k < 200; ++k) {
+        const double mid = 0.5 * (lo + hi);
+        if ((value(mid) < target) == rising)
+            lo = mid;
+        else
+            hi = mid;
+    }
+    return 0.5 * (lo + hi);
+}
+
+LinearCurve::LinearCurve(std::vector<double> x, std::vector<double> y) : x_(std::move(x)), y_(std::move(y))
+{
+    sort_points(x_, y_);
+    for (size_t k = 1; k < x_.size(); ++k)
+        if (!(x_[k] > x_[k - 1]))
+            throw MeasureError("curve has two points at x = " + std::to_string(x_[k]));
+}
+
+double LinearCurve::value(double at) const
+{
+    if (x_.size() == 1 || at <= x_.front())
+        return y_.front();
+    if (at >= x_.back())
+        return y_.back();
+    const size_t k = segment_of(x_, at);
+    return y_[k] + (y_[k + 1] - y_[k]) * (at - x_[k]) / (x_[k + 1] - x_[k]);
+}
+
+double LinearCurve::first_reach(double target) const
+{
+    if ((y_.front() - target) * (y_.back() - y_.front()) >= 0.0)
+        return x_.front();
+    for (size_t k = 0; k + 1 < x_.size(); ++k) {
+        const double a = y_[k] - target, b = y_[k + 1] - target;
+        if (a * b <= 0.0 && a != b)
+            return x_[k] + (x_[k + 1] - x_[k]) * a / (a - b);
+    }
+    return x_.back();
+}
+
+double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction)
+{
+    std::vector<double> t = time, f = fraction;
+    sort_points(t, f);
+    if (t.front() > 0.0) {
+        t.insert(t.begin(), 0.0);
+        f.insert(f.begin(), 0.0);
+    }
+
+    double area = 0.0;
+    for (size_t k = 1; k < t.size(); ++k)
+        area += (t[k] - t[k - 1]) * (1.0 - 0.5 * (f[k] + f[k - 1]));
+    return area;
+}
+
+// ---------------------------------------------------------------------------
+// Characterisation
+// ---------------------------------------------------------------------------
+
+double Characterisation::tap_voltage(int select) const
+{
+    switch (select) {
+    case 1: return taps.vacc_lo;
+    case 2: return taps.vmid;
+    case 3: return taps.vacc_hi;
+    case 4: return taps.vtrim_lo;
+    case 5: return taps.vtrim_hi;
+    default: throw MeasureError("pll_cal has no source " + std::to_string(select));
+    }
+}
+
+double Characterisation::sigma_total() const
+{
+    std::vector<double> values;
+    for (const auto& entry : sigma)
+        values.push_back(entry.second);
+    return sum_in_power(values);
+}
+
+namespace {
+
+struct Points {
+    std::vector<double> x, y, z;
+};
+
+class Reader {
+public:
+    Reader(const std::string& source) : source_(source) {}
+
+    [[noreturn]] void fail(const std::string& what) const
+    {
+        throw MeasureError(source_ + ":" + std::to_string(line_) + ": " + what);
+    }
+
+    [[noreturn]] void missing(const std::string& what) const
+    {
+        throw MeasureError(source_ + ": missing " + what);
+    }
+
+    void start_line(long line) { line_ = line; }
+
+    double number(const std::string& text) const
+    {
+        double value = 0.0;
+        if (!parse_number(text, value))
+            fail("cannot read '" + text + "' as a number");
+        return value;
+    }
+
+    int index(const std::string& text, int count, const char* what) const
+    {
+        long value = 0;
+        if (!parse_integer(text, value) || value < 0 || value >= count)
+            fail("'" + text + "' is not a " + what + " from 0 to " + std::to_string(count - 1));
+        return int(value);
+    }
+
+    void expect_fields(const std::vector<std::string>& fields, size_t count) const
+    {
+        if (fields.size() != count)
+            fail("'" + fields[0] + "' takes " + std::to_string(count - 1) + " values, got " +
+                 std::to_string(fields.size() - 1));
+    }
+
+    long line() const { return line_; }
+
+private:
+    std::string source_;
+    long line_ = 0;
+};
+
+}  // namespace
+
+Characterisation read_characterisation(std::istream& input, const std::string& source)
+{
+    Characterisation result;
+    result.source = source;
+    Reader reader(source);
+
+    std::map<std::string, double> taps, pfd, filter;
+    std::array<Points, band_count> ring;
+    std::array<Points, code_count> pump;
+    std::array<bool, code_count> gain_seen{};
+    Points precharge, regulator;
+    bool corner_seen = false, fref_seen = false, vdd_seen = false;
+
+    const std::map<std::string, std::vector<std::string>> names = {
+        {"tap", {"vacc_lo", "vmid", "vacc_hi", "vtrim_lo", "vtrim_hi", "vclamp"}},
+        {"pfd", {"reset_s", "offset_s"}},
+        {"filter", {"r_ohm", "c1_f", "c2_f"}},
+    };
+    auto named = [&](const std::string& keyword, const std::string& name) {
+        const auto& list = names.at(keyword);
+        if (std::find(list.begin(), list.end(), name) == list.end())
+            reader.fail("unknown " + keyword + " '" + name + "'");
+    };
+
+    std::string text;
+    long line_number = 0;
+    while (std::getline(input, text)) {
+        ++line_number;
+        reader.start_line(line_number);
+        const auto hash = text.find('#');
+        if (hash != std::string::npos)
+            text.erase(hash);
+
+        std::istringstream split(text);
+        std::vector<std::string> fields;
+        for (std::string field; split >> field;)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+
+        const std::string& keyword = fields[0];
+        if (keyword == "corner") {
+            reader.expect_fields(fields, 2);
+            result.corner = fields[1];
+            corner_seen   = true;
+        } else if (keyword == "fref") {
+            reader.expect_fields(fields, 2);
+            result.fref = reader.number(fields[1]);
+            fref_seen   = true;
+        } else if (keyword == "vdd") {
+            reader.expect_fields(fields, 2);
+            result.vdd = reader.number(fields[1]);
+            vdd_seen   = true;
+        } else if (keyword == "tap" || keyword == "pfd" || keyword == "filter") {
+            reader.expect_fields(fields, 3);
+            named(keyword, fields[1]);
+            const double value = reader.number(fields[2]);
+            auto& table = keyword == "tap" ? taps : keyword == "pfd" ? pfd : filter;
+            table[fields[1]] = value;
+        } else if (keyword == "ring") {
+            reader.expect_fields(fields, 4);
+            const int band = reader.index(fields[1], band_count, "band");
+            ring[band].x.push_back(reader.number(fields[2]));
+            ring[band].y.push_back(reader.number(fields[3]));
+            if (!(ring[band].y.back() > 0.0))
+                reader.fail("ring frequency must be positive");
+        } else if (keyword == "pump") {
+            reader.expect_fields(fields, 5);
+            const int code = reader.index(fields[1], code_count, "code");
+            pump[code].x.push_back(reader.number(fields[2]));
+            pump[code].y.push_back(reader.number(fields[3]));
+            pump[code].z.push_back(reader.number(fields[4]));
+        } else if (keyword == "pump_gain") {
+            reader.expect_fields(fields, 3);
+            const int code = reader.index(fields[1], code_count, "code");
+            result.pump_gain[code] = reader.number(fields[2]);
+            if (!(result.pump_gain[code] > 0.0))
+                reader.fail("pump_gain must be positive");
+            gain_seen[code] = true;
+        } else if (keyword == "precharge" || keyword == "regulator") {
+            reader.expect_fields(fields, 3);
+            auto& points = keyword == "precharge" ? precharge : regulator;
+            points.x.push_back(reader.number(fields[1]));
+            points.y.push_back(reader.number(fields[2]));
+        } else if (keyword == "sigma") {
+            reader.expect_fields(fields, 3);
+            const double value = reader.number(fields[2]);
+            if (!(value >= 0.0))
+                reader.fail("sigma must not be negative");
+            result.sigma[fields[1]] = value;
+        } else {
+            reader.fail("unknown record '" + keyword + "'");
+        }
+    }
+
+    // completeness
+    if (!corner_seen) reader.missing("record 'corner'");
+    if (!fref_seen)   reader.missing("record 'fref'");
+    if (!vdd_seen)    reader.missing("record 'vdd'");
+    for (const auto& group : names) {
+        const auto& table = group.first == "tap" ? taps : group.first == "pfd" ? pfd : filter;
+        for (const auto& name : group.second)
+            if (!table.count(name))
+                reader.missing("record '" + group.first + " " + name + "'");
+    }
+    for (int band = 0; band < band_count; ++band)
+        if (ring[band].x.size() < 5)
+            reader.missing("ring points of band " + std::to_string(band) + " (at least 5, got " +
+                           std::to_string(ring[band].x.size()) + ")");
+    for (int code = 0; code < code_count; ++code) {
+        if (pump[code].x.empty())
+            reader.missing("pump record of code " + std::to_string(code));
+        if (!gain_seen[code])
+            reader.missing("pump_gain record of code " + std::to_string(code));
+    }
+    if (precharge.x.size() < 2) reader.missing("precharge points (at least 2)");
+    if (regulator.x.size() < 2) reader.missing("regulator points (at least 2)");
+    if (result.sigma.empty())   reader.missing("sigma records");
+
+    // values
+    result.taps = {taps["vacc_lo"], taps["vmid"], taps["vacc_hi"], taps["vtrim_lo"], taps["vtrim_hi"],
+                   taps["vclamp"]};
+    result.pfd_reset  = pfd["reset_s"];
+    result.pfd_offset = pfd["offset_s"];
+    result.r_ohm = filter["r_ohm"];
+    result.c1_f  = filter["c1_f"];
+    result.c2_f  = filter["c2_f"];
+    if (!(result.fref > 0.0) || !(result.r_ohm > 0.0) || !(result.c1_f > 0.0) || !(result.c2_f >= 0.0) ||
+        !(result.pfd_reset >= 0.0))
+        throw MeasureError(source + ": fref, filter and reset values must be positive");
+
+    try {
+        for (int band = 0; band < band_count; ++band) {
+            result.ring[band] = MonotoneCurve(ring[band].x, ring[band].y);
+            const auto& points = ring[band];
+            for (size_t k = 0; k < points.x.size(); ++k)
+                for (size_t j = 0; j < points.x.size(); ++j)
+                    if (points.x[j] > points.x[k] && !(points.y[j] > points.y[k]))
+                        throw MeasureError("ring frequency of band " + std::to_string(band) +
+                                           " does not rise with vset");
+        }
+        for (int code = 0; code < code_count; ++code) {
+            result.pump_up[code]   = LinearCurve(pump[code].x, pump[code].y);
+            result.pump_down[code] = LinearCurve(pump[code].x, pump[code].z);
+        }
+        result.precharge     = LinearCurve(precharge.x, precharge.y);
+        result.regulator_tau = step_response_area(regulator.x, regulator.y);
+    } catch (const MeasureError& error) {
+        throw MeasureError(source + ": " + error.what());
+    }
+    return result;
+}
+
+Characterisation read_characterisation_file(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open characterisation file " + path);
+    return read_characterisation(file, path);
+}
+
+}  // namespace pll

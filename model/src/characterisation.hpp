@@ -1,0 +1,97 @@
+// ---------------------------------------------------------------------------
+// characterisation.hpp    block characterisation at one corner
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <istream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace pll {
+
+constexpr int band_count = 8;
+constexpr int code_count = 8;
+
+// Monotone cubic (Fritsch-Carlson) through measured points, linear outside.
+class MonotoneCurve {
+public:
+    MonotoneCurve() = default;
+    MonotoneCurve(std::vector<double> x, std::vector<double> y);
+
+    double value(double x) const;
+    double slope(double x) const;
+    double inverse(double y) const;   // y must be strictly monotone in x
+    bool   empty() const { return x_.empty(); }
+    double first_x() const { return x_.front(); }
+    double last_x() const { return x_.back(); }
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> d_;   // end-point slopes of each knot
+};
+
+// Piecewise-linear curve, held flat outside its points.
+class LinearCurve {
+public:
+    LinearCurve() = default;
+    LinearCurve(std::vector<double> x, std::vector<double> y);
+
+    double value(double x) const;
+    bool   empty() const { return x_.empty(); }
+    double first_x() const { return x_.front(); }
+    double last_x() const { return x_.back(); }
+    double first_y() const { return y_.front(); }
+    double last_y() const { return y_.back(); }
+    double first_reach(double y) const;   // first x at which the curve reaches y
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+};
+
+struct Taps {
+    double vacc_lo  = 0.0;
+    double vmid     = 0.0;
+    double vacc_hi  = 0.0;
+    double vtrim_lo = 0.0;
+    double vtrim_hi = 0.0;
+    double vclamp   = 0.0;
+};
+
+struct Characterisation {
+    std::string source;
+    std::string corner;
+    double fref = 0.0;
+    double vdd  = 0.0;
+    Taps   taps;
+
+    std::array<MonotoneCurve, band_count> ring;       // Hz against vset
+    std::array<LinearCurve, code_count>   pump_up;    // A against vctrl
+    std::array<LinearCurve, code_count>   pump_down;
+    std::array<double, code_count>        pump_gain{};
+
+    double pfd_reset  = 0.0;
+    double pfd_offset = 0.0;
+    double r_ohm = 0.0;
+    double c1_f  = 0.0;
+    double c2_f  = 0.0;
+
+    LinearCurve precharge;       // vctrl against time after pre rises
+    double regulator_tau = 0.0;  // area above the step response
+
+    std::map<std::string, double> sigma;
+
+    double tap_voltage(int select) const;   // sel pins of pll_cal, 0 is vctrl
+    double sigma_total() const;
+};
+
+Characterisation read_characterisation(std::istream& input, const std::string& source);
+Characterisation read_characterisation_file(const std::string& path);
+
+// Area above a 0 to 1 step response, from t = 0.
+double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction);
+
+}  // namespace pll

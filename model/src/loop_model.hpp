@@ -1,0 +1,150 @@
+// ---------------------------------------------------------------------------
+// loop_model.hpp    event-driven loop simulator around the logic
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "characterisation.hpp"
+#include "controller.hpp"
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <random>
+#include <vector>
+
+namespace pll {
+
+// Series R with C1, shunt C2, solved exactly for a constant current.
+struct LoopFilter {
+    double r_ohm = 0.0;
+    double c1_f  = 0.0;
+    double c2_f  = 0.0;
+    double v1    = 0.0;   // across C1
+    double v2    = 0.0;   // vctrl, across C2
+
+    void advance(double current, double duration);
+};
+
+class LoopModel {
+public:
+    using Observer  = std::function<void(const LoopModel&)>;
+    using Condition = std::function<bool(const LoopModel&)>;
+
+    LoopModel(const Characterisation& cell, std::unique_ptr<Controller> controller);
+
+    // time
+    double time() const { return time_; }
+    long   reference_cycles() const { return reference_count_; }
+    void   run_for(double duration);
+    void   run_cycles(long cycles);
+    bool   run_until(const Condition& done, double timeout);
+
+    // logic
+    void        reset_logic(int cycles);
+    void        write_register(unsigned address, unsigned data);
+    unsigned    read_register(unsigned address);
+    ControlPins pins() const { return pins_; }
+    bool        lock() const { return pins_.lock; }
+    Controller& controller() { return *controller_; }
+
+    // analog state
+    double vctrl() const { return filter_.v2; }
+    const LoopFilter& filter() const { return filter_; }
+    double vset() const;
+    double vring_equivalent() const { return vring_; }
+    double vco_frequency() const { return frequency_; }
+    double target_frequency() const { return pins_.divide() * reference_frequency_; }
+    double reference_frequency() const { return reference_frequency_; }
+    const Characterisation& cell() const { return cell_; }
+
+    // scenarios
+    void silence_ring_until(double time) { silent_until_ = time; }
+    void set_ring_table(double factor, double offset_hz);
+    void hold_pfd(bool held) { pfd_held_ = held; }
+    void force_vco_frequency(double hz) { forced_frequency_ = hz; }
+    void set_reference_frequency(double hz);
+    void preset(double vctrl);
+    void align_divider(double first_edge, double frequency);
+    void set_reference_jitter(double sigma, std::uint64_t seed);
+
+    // records
+    void record_edges(bool on) { recording_ = on; }
+    void clear_edges();
+    const std::vector<double>& reference_edges() const { return reference_edges_; }
+    const std::vector<double>& divider_edges() const { return divider_edges_; }
+    long mon8_rising_count() const { return mon8_rising_; }
+    void on_reference_edge(Observer observer) { observer_ = std::move(observer); }
+
+private:
+    struct Step {
+        LoopFilter filter;
+        double vring = 0.0;
+        double frequency = 0.0;
+        double phase = 0.0;
+    };
+
+    enum class Event { none, clock_rise, clock_fall, pfd_reference, pfd_divider, pfd_reset };
+
+    void   advance(double end, const Condition* done);
+    Step   integrate(double duration) const;
+    double ring_frequency(double vring, double at) const;
+    double vset_of(double vctrl) const;
+    double pump_current() const;
+    double pump_scale(int code) const;
+    double pfd_shift(int code) const;
+    void   update_pins();
+    void   clock_rise();
+    void   vco_crossings();
+
+    const Characterisation& cell_;
+    std::unique_ptr<Controller> controller_;
+    ControlPins pins_;
+
+    // analog state
+    double     time_      = 0.0;
+    LoopFilter filter_;
+    double     vring_     = 0.0;   // regulator output in vset volts
+    double     frequency_ = 0.0;
+    double     phase_     = 0.0;   // VCO cycles
+    double     next_divider_ = 0.0;
+    double     next_mon8_    = 4.0;
+    bool       mon8_level_   = false;
+    double     precharge_start_ = 0.0;
+
+    // reference and PFD
+    double reference_frequency_ = 0.0;
+    double next_clock_rise_     = 0.0;
+    double next_clock_fall_     = 0.0;
+    long   reference_count_     = 0;
+    std::vector<double> pending_reference_;   // PFD view, with shift and jitter
+    std::vector<double> pending_divider_;
+    double pfd_reset_at_ = -1.0;
+    bool   up_ = false;
+    bool   down_ = false;
+    double current_ = 0.0;
+
+    // scenarios
+    double silent_until_     = 0.0;
+    double ring_factor_      = 1.0;
+    double ring_offset_      = 0.0;
+    bool   pfd_held_         = false;
+    double forced_frequency_ = 0.0;
+    double jitter_sigma_     = 0.0;
+    std::mt19937_64 random_;
+    std::normal_distribution<double> normal_{0.0, 1.0};
+
+    // records
+    bool recording_ = true;
+    std::vector<double> reference_edges_;
+    std::vector<double> divider_edges_;
+    long mon8_rising_ = 0;
+    Observer observer_;
+    bool stop_ = false;
+    const Condition* condition_ = nullptr;
+
+    std::array<double, code_count> pump_scale_{};
+    std::array<double, code_count> pfd_shift_{};
+};
+
+}  // namespace pll

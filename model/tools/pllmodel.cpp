@@ -1,0 +1,345 @@
+// ---------------------------------------------------------------------------
+// pllmodel.cpp    loop model figures, calibration and phase step
+// ---------------------------------------------------------------------------
+#include "characterisation.hpp"
+#include "ctrl_registers.hpp"
+#include "divider.hpp"
+#include "loop_analysis.hpp"
+#include "loop_model.hpp"
+#include "measure_error.hpp"
+#include "numbers.hpp"
+#include "phase.hpp"
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace pll;
+
+namespace {
+
+const char* const usage_text =
+    "usage:\n"
+    "  pllmodel figures CHAR [--seed S]\n"
+    "  pllmodel calibrate CHAR --n N\n"
+    "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
+    "  pllmodel cold CHAR --n N --trace OUT\n";
+
+constexpr double bandwidth_target_hz = 1.94e6;
+constexpr int    divide_low          = 12;
+constexpr int    divide_high         = 16;
+constexpr std::uint64_t default_seed = 20261;
+
+// ---------------------------------------------------------------------------
+// Command line
+// ---------------------------------------------------------------------------
+
+class CommandLine {
+public:
+    CommandLine(const std::vector<std::string>& arguments, const std::set<std::string>& options)
+    {
+        for (size_t i = 0; i < arguments.size(); ++i) {
+            const std::string& argument = arguments[i];
+            if (argument.rfind("--", 0) != 0) {
+                positional_.push_back(argument);
+                continue;
+            }
+            const std::string name = argument.substr(2);
+            if (!options.count(name))
+                throw MeasureError("unknown option " + argument);
+            if (i + 1 >= arguments.size())
+                throw MeasureError("option " + argument + " needs a value");
+            if (values_.count(name))
+                throw MeasureError("option " + argument + " given more than once");
+            values_[name] = arguments[++i];
+        }
+        if (positional_.size() != 1)
+            throw MeasureError("expected one characterisation file, got " + std::to_string(positional_.size()) +
+                               " arguments");
+    }
+
+    const std::string& file() const { return positional_.front(); }
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        if (!has(name))
+            throw MeasureError("option --" + name + " is required");
+        return values_.at(name);
+    }
+
+    double number(const std::string& name) const
+    {
+        double value = 0.0;
+        if (!parse_number(text(name), value))
+            throw MeasureError("--" + name + ": cannot read '" + text(name) + "' as a number");
+        return value;
+    }
+
+    long integer(const std::string& name, long low, long high) const
+    {
+        long value = 0;
+        if (!parse_integer(text(name), value) || value < low || value > high)
+            throw MeasureError("--" + name + " must be an integer from " + std::to_string(low) + " to " +
+                               std::to_string(high) + ", got '" + text(name) + "'");
+        return value;
+    }
+
+private:
+    std::vector<std::string> positional_;
+    std::map<std::string, std::string> values_;
+};
+
+// Figures are printed only when the whole command has succeeded.
+class Figures {
+public:
+    void add(const std::string& name, double value)
+    {
+        char line[160];
+        std::snprintf(line, sizeof line, "%s = %.6g\n", name.c_str(), value);
+        text_ += line;
+    }
+    void print() const { std::fputs(text_.c_str(), stdout); }
+
+private:
+    std::string text_;
+};
+
+std::string suffix(int divide) { return "_n" + std::to_string(divide); }
+
+// ---------------------------------------------------------------------------
+// figures
+// ---------------------------------------------------------------------------
+
+int run_figures(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.file());
+    std::uint64_t seed = default_seed;
+    if (line.has("seed"))
+        seed = std::uint64_t(line.integer("seed", 0, 2147483647));
+
+    Figures figures;
+    double bw_min = 1e300, bw_max = 0.0, pm_min = 1e300, bw3db_max = 0.0, lock_worst = 0.0;
+    int monitor_worst = 0, monitor_missed = 0;
+    double gain_log_sum = 0.0;
+    int floor_band = 0, floor_code = 0;
+    double floor_crossover = 0.0;
+
+    for (int divide = divide_low; divide <= divide_high; ++divide) {
+        auto model = make_logic_model(cell);
+        const auto start = cold_start(*model, divide);
+        const auto point = operating_point(cell, divide, start.band, start.code);
+        const auto loop = analyse_loop(loop_parameters(cell, divide, point));
+        const double ideal = ideal_code(cell, divide, start.band, bandwidth_target_hz);
+
+        const auto monitor = check_monitor(*model, divide);
+        const int monitor_error = monitor.valid_windows == 8 ? monitor.worst_error : 32 * divide;
+
+        // trim constant that puts this N on the target
+        const double difference = (cell.ring[start.band].value(cell.taps.vtrim_hi) -
+                                   cell.ring[start.band].value(cell.taps.vtrim_lo)) * 128.0 / cell.fref / 8.0;
+        gain_log_sum += std::log(std::pow(1.25, ideal) * difference / divide);
+
+        const std::string tag = suffix(divide);
+        figures.add("band" + tag, start.band);
+        figures.add("code" + tag, start.code);
+        figures.add("ideal_code" + tag, ideal);
+        figures.add("vlock" + tag + "_v", point.vlock);
+        figures.add("kvco" + tag + "_ghz_v", point.kvco / 1e9);
+        figures.add("bw" + tag + "_mhz", loop.crossover_hz / 1e6);
+        figures.add("pm" + tag + "_deg", loop.phase_margin_deg);
+        figures.add("bw3db" + tag + "_mhz", loop.closed_3db_hz / 1e6);
+        figures.add("lock_flag" + tag + "_us", start.flag_time * 1e6);
+        figures.add("lock_time" + tag + "_us", start.lock_time * 1e6);
+        figures.add("locked" + tag, start.locked ? 1 : 0);
+        figures.add("monitor_error" + tag, monitor_error);
+        figures.add("monitor_windows" + tag, monitor.valid_windows);
+        figures.add("monitor_false_flags" + tag, monitor.false_flags);
+        figures.add("monitor_missed_shifts" + tag, monitor.missed_shifts);
+
+        bw_min     = std::min(bw_min, loop.crossover_hz);
+        bw_max     = std::max(bw_max, loop.crossover_hz);
+        pm_min     = std::min(pm_min, loop.phase_margin_deg);
+        bw3db_max  = std::max(bw3db_max, loop.closed_3db_hz);
+        lock_worst = std::max(lock_worst, start.locked ? start.lock_time : cold_timeout_s);
+        monitor_worst   = std::max(monitor_worst, monitor_error);
+        monitor_missed += monitor.false_flags + monitor.missed_shifts;
+        if (divide == divide_high) {
+            floor_band      = start.band;
+            floor_code      = start.code;
+            floor_crossover = loop.crossover_hz;
+        }
+    }
+
+    const auto floor = noise_floor(cell, divide_high, floor_band, floor_code, floor_crossover, seed);
+    const double gain_counts = std::exp(gain_log_sum / (divide_high - divide_low + 1));
+
+    figures.add("bw_min_mhz", bw_min / 1e6);
+    figures.add("bw_max_mhz", bw_max / 1e6);
+    figures.add("pm_min_deg", pm_min);
+    figures.add("bw3db_max_mhz", bw3db_max / 1e6);
+    figures.add("lock_time_us", lock_worst * 1e6);
+    figures.add("monitor_error_counts", monitor_worst);
+    figures.add("monitor_missed", monitor_missed);
+    figures.add("floor_simulated_dbc", floor.simulated_dbc);
+    figures.add("floor_predicted_dbc", floor.predicted_dbc);
+    figures.add("floor_band_low_khz", floor.band_low_hz / 1e3);
+    figures.add("floor_band_high_khz", floor.band_high_hz / 1e3);
+    figures.add("g_recentred", reg::gain_from_counts(gain_counts));
+    figures.add("g_recentred_counts", gain_counts);
+    figures.print();
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// calibrate and cold
+// ---------------------------------------------------------------------------
+
+int run_calibrate(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.file());
+    const int divide = int(line.integer("n", divide_low, divide_high));
+
+    auto model = make_logic_model(cell);
+    const auto start = cold_start(*model, divide);
+    if (!start.locked)
+        throw MeasureError("no lock within " + std::to_string(cold_timeout_s * 1e6) + " us at N = " +
+                           std::to_string(divide));
+
+    Figures figures;
+    figures.add("band", start.band);
+    figures.add("code", start.code);
+    figures.add("vlock_v", operating_point(cell, divide, start.band, start.code).vlock);
+    figures.add("lock_time_us", start.lock_time * 1e6);
+    figures.print();
+    return 0;
+}
+
+int run_cold(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.file());
+    const int divide = int(line.integer("n", divide_low, divide_high));
+    const std::string path = line.text("trace");
+    std::ofstream trace(path);
+    if (!trace)
+        throw MeasureError("cannot write " + path);
+
+    auto model = make_logic_model(cell);
+    const double start = model->time();
+    enable_logic(*model, divide);
+
+    trace << "# time_s state sel band code vctrl_v vset_v fvco_hz lock\n";
+    double lock_at = -1.0;
+    char row[200];
+    while (model->time() - start < cold_timeout_s) {
+        const unsigned status = read_status(*model);
+        const auto pins = model->pins();
+        std::snprintf(row, sizeof row, "%.6e %u %d %d %d %.5f %.5f %.6e %d\n", model->time() - start,
+                      reg::state.get(status), pins.sel, pins.band, pins.trim, model->vctrl(), model->vset(),
+                      model->vco_frequency(), pins.lock ? 1 : 0);
+        trace << row;
+        if (pins.lock && lock_at < 0.0)
+            lock_at = model->time();
+        if (lock_at >= 0.0 && model->time() - lock_at > 2e-6)
+            break;
+    }
+    if (!trace)
+        throw MeasureError("cannot write " + path);
+
+    Figures figures;
+    figures.add("lock_flag_us", lock_at < 0.0 ? cold_timeout_s * 1e6 : (lock_at - start) * 1e6);
+    figures.print();
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// step
+// ---------------------------------------------------------------------------
+
+int run_step(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.file());
+    const int divide    = int(line.integer("n", divide_low, divide_high));
+    const int band      = int(line.integer("band", 0, band_count - 1));
+    const int code      = int(line.integer("code", 0, code_count - 1));
+    const double vctrl  = line.number("vctrl");
+    const double f_open = line.number("f-open");
+    const double step   = line.number("step");
+    const long cycles   = line.integer("cycles", 2, 1000000);
+    const std::string path = line.text("series");
+    if (!(f_open > 0.0))
+        throw MeasureError("--f-open must be positive");
+    if (!(std::fabs(step) < 0.4 / cell.fref))
+        throw MeasureError("--step must be shorter than 0.4 reference periods");
+    program_pulse_swallow(divide, 4);
+
+    LoopModel model(cell, std::make_unique<ManualController>(closed_loop_pins(divide, band, code)));
+    model.preset(vctrl);
+    const double ring_at_preset = cell.ring[band].value(model.vset());
+    model.set_ring_table(1.0, f_open - ring_at_preset);
+
+    const double first_reference = 0.5 / cell.fref;
+    model.align_divider(first_reference + step, f_open);
+    model.run_cycles(cycles + 1);
+
+    const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
+    std::ofstream series(path);
+    if (!series)
+        throw MeasureError("cannot write " + path);
+    long written = 0;
+    char row[80];
+    for (const auto& cycle : phase.cycles) {
+        if (written == cycles)
+            break;
+        if (!cycle.paired)
+            throw MeasureError("reference edge at " + std::to_string(cycle.reference_time) +
+                               " s has no divider edge within half a period");
+        std::snprintf(row, sizeof row, "%.9e %.6e\n", cycle.reference_time - first_reference, cycle.error);
+        series << row;
+        ++written;
+    }
+    if (!series || written != cycles)
+        throw MeasureError("cannot write " + path);
+
+    Figures figures;
+    figures.add("cycles", double(written));
+    figures.add("final_error_s", phase.cycles[written - 1].error);
+    figures.print();
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return 1;
+    }
+    const std::string command = argv[1];
+    const std::vector<std::string> arguments(argv + 2, argv + argc);
+
+    try {
+        if (command == "figures")
+            return run_figures(CommandLine(arguments, {"seed"}));
+        if (command == "calibrate")
+            return run_calibrate(CommandLine(arguments, {"n"}));
+        if (command == "cold")
+            return run_cold(CommandLine(arguments, {"n", "trace"}));
+        if (command == "step")
+            return run_step(CommandLine(arguments, {"n", "band", "code", "vctrl", "f-open", "step", "cycles",
+                                                    "series"}));
+        std::fprintf(stderr, "pllmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
+        return 1;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pllmodel: %s\n", error.what());
+        return 1;
+    }
+}
