@@ -85,6 +85,12 @@ void LoopModel::set_ring_table(double factor, double offset_hz)
     ring_offset_ = offset_hz;
 }
 
+void LoopModel::force_vco_to_target(double factor)
+{
+    pfd_held_         = factor > 0.0;
+    forced_frequency_ = factor > 0.0 ? factor * target_frequency() : 0.0;
+}
+
 void LoopModel::set_reference_frequency(double hz)
 {
     if (!(hz > 0.0))

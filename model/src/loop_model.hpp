@@ -63,6 +63,7 @@ public:
     void set_ring_table(double factor, double offset_hz);
     void hold_pfd(bool held) { pfd_held_ = held; }
     void force_vco_frequency(double hz) { forced_frequency_ = hz; }
+    void force_vco_to_target(double factor);   // PFD held, 0 releases both
     void set_reference_frequency(double hz);
     void preset(double vctrl);
     void align_divider(double first_edge, double frequency);

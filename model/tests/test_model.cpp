@@ -347,3 +347,77 @@ TEST(pump_charges_with_the_error_sign)
         CHECK_NEAR(charge, step * cell.pump_gain[0], 0.02 * std::fabs(step * cell.pump_gain[0]));
     }
 }
+
+TEST(precharge_follows_its_curve)
+{
+    const auto cell = synthetic();
+    auto pins = closed_pins(14);
+    pins.pre  = true;
+    pins.hold = true;
+    pins.sel  = 2;
+    LoopModel model(cell, std::make_unique<ManualController>(pins));
+    model.run_for(2e-6);
+    CHECK_NEAR(model.vctrl(), 0.6 * (1 - std::exp(-2e-6 / 1.4e-6)), 1e-6);
+
+    // with pre low the filter holds, a later rise carries on along the curve
+    auto& controller = static_cast<ManualController&>(model.controller());
+    pins.pre = false;
+    controller.set_pins(pins);
+    model.run_cycles(5);
+    model.preset(0.3);
+    model.run_for(1e-6);
+    CHECK_NEAR(model.vctrl(), 0.3, 1e-12);
+
+    pins.pre = true;
+    controller.set_pins(pins);
+    model.run_cycles(1);
+    const double start = model.time() - cell.precharge.first_reach(0.3);
+    model.run_for(0.7e-6);
+    CHECK_NEAR(model.vctrl(), cell.precharge.value(model.time() - start), 1e-6);
+    CHECK(model.vctrl() > 0.4);
+}
+
+TEST(regulator_lags_by_its_step_area)
+{
+    const auto cell = synthetic();
+    auto pins = closed_pins(14);
+    pins.hold = true;
+    pins.sel  = 1;
+    LoopModel model(cell, std::make_unique<ManualController>(pins));
+    model.run_for(200e-9);
+    const double low = cell.ring[3].value(cell.taps.vacc_lo);
+    const double high = cell.ring[3].value(cell.taps.vacc_hi);
+    CHECK_NEAR(model.vco_frequency(), low, 1.0);
+
+    pins.sel = 3;
+    static_cast<ManualController&>(model.controller()).set_pins(pins);
+    model.run_cycles(1);
+    model.run_for(cell.regulator_tau);
+    CHECK_NEAR(model.vco_frequency(), low + (high - low) * (1 - std::exp(-1.0)), 1e-4 * (high - low));
+}
+
+TEST(forced_ring_and_silence)
+{
+    const auto cell = synthetic();
+    LoopModel model(cell, std::make_unique<ManualController>(closed_pins(15)));
+    model.preset(0.6);
+    model.silence_ring_until(1e-6);
+    model.run_for(0.9e-6);
+    CHECK(model.mon8_rising_count() == 0);
+    CHECK(model.divider_edges().empty());
+
+    model.run_for(0.2e-6);
+    CHECK(model.mon8_rising_count() > 0);
+    model.force_vco_to_target(1.02);
+    model.run_for(50e-9);
+    CHECK_NEAR(model.vco_frequency(), 1.02 * 750e6, 1e-3);
+    auto charge = [&] { return cell.c1_f * model.filter().v1 + cell.c2_f * model.filter().v2; };
+    const double held = charge();
+    model.run_for(1e-6);
+    CHECK_NEAR(charge(), held, 1e-20);
+
+    model.force_vco_to_target(0.0);
+    model.set_ring_table(0.5, 0.0);
+    model.run_for(50e-9);
+    CHECK_NEAR(model.vco_frequency(), 0.5 * cell.ring[3].value(model.vring_equivalent()), 1e-3);
+}

@@ -13,6 +13,7 @@
 #include <random>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 using namespace pll;
 
@@ -47,7 +48,11 @@ std::string slurp(const std::string& path)
     return text.str();
 }
 
-std::string scratch(const std::string& name) { return test_paths().scratch + "/" + name; }
+// Scratch names carry the process id, since two test runs can share the folder.
+std::string scratch(const std::string& name)
+{
+    return test_paths().scratch + "/" + std::to_string(getpid()) + "_" + name;
+}
 std::string synthetic_file() { return test_paths().cases + "/char_synthetic.txt"; }
 
 ModelRun run_pllmodel(const std::vector<std::string>& arguments)
