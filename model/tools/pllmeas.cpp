@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // pllmeas.cpp    PLL waveform and table measurements
 // ---------------------------------------------------------------------------
+#include "agreement.hpp"
 #include "bands.hpp"
 #include "divider.hpp"
 #include "edges.hpp"
@@ -31,7 +32,8 @@ const char* const usage_text =
     "  pllmeas bands TABLE\n"
     "  pllmeas program N --modulus P\n"
     "  pllmeas trim --dfreq HZ --n N --g HZ\n"
-    "  pllmeas l1hz --n N --fref HZ --sigma S [--sigma S ...]\n";
+    "  pllmeas l1hz --n N --fref HZ --sigma S [--sigma S ...]\n"
+    "  pllmeas agreement MODEL_SERIES TRANSISTOR_SERIES --step S\n";
 
 // -- Command line ------------------------------------------------------------
 
@@ -286,6 +288,25 @@ void run_l1hz(const std::vector<std::string>& arguments)
     print_figure("floor_predicted_dbc", floor);
 }
 
+void run_agreement(const std::vector<std::string>& arguments)
+{
+    const CommandLine command(arguments, 2, {"step"}, {});
+    const double step     = command.number("step");
+    const auto model      = read_phase_series(command.positional(0));
+    const auto transistor = read_phase_series(command.positional(1));
+
+    AgreementResult result;
+    try {
+        result = phase_agreement(model.errors, transistor.errors, step);
+    } catch (const MeasureError& error) {
+        throw MeasureError(model.source + " against " + transistor.source + ": " + error.what());
+    }
+
+    print_figure("model_error_pct", result.error_pct);
+    print_count("compared_cycles", result.compared);
+    print_count("worst_cycle", result.worst_cycle);
+}
+
 }  // namespace
 
 // -- Entry -------------------------------------------------------------------
@@ -303,6 +324,7 @@ int main(int argc, char** argv)
     const std::map<std::string, void (*)(const std::vector<std::string>&)> subcommands = {
         {"edges", run_edges}, {"freq", run_freq},   {"phase", run_phase}, {"bands", run_bands},
         {"program", run_program}, {"trim", run_trim}, {"l1hz", run_l1hz},
+        {"agreement", run_agreement},
     };
 
     if (subcommand == "help" || subcommand == "--help" || subcommand == "-h") {

@@ -25,6 +25,7 @@ The subcommands and the figures they print are listed in the following table. Ti
 | `pllmeas program N --modulus P` | `m`, `a` |
 | `pllmeas trim --dfreq HZ --n N --g HZ` | `code`, `ratio_error_pct` |
 | `pllmeas l1hz --n N --fref HZ --sigma S [--sigma S ...]` | `sigma_fs`, `l1hz_dbc`, `floor_predicted_dbc` |
+| `pllmeas agreement MODEL_SERIES TRANSISTOR_SERIES --step S` | `model_error_pct`, `compared_cycles`, `worst_cycle` |
 
 ## 4 Measurement rules
 
@@ -39,6 +40,8 @@ The band figures treat each band as the frequency interval between f_lo and f_hi
 `program` returns M = floor(N/P) and A = N mod P for a P/P+1 pulse-swallow divider, with N = P M + A. The swallow count runs inside the program count, so N is rejected when A exceeds M (N = 11 with P = 4 gives A = 3 and M = 2).
 
 `trim` chooses the pump code from 0 to 7 that brings 1.25^code x dfreq closest to g x N in log ratio, and `ratio_error_pct` is 100 (1.25^code x dfreq / (g x N) - 1) for that code. The log ratio is used because the trim steps are geometric.
+
+`agreement` compares the phase-error response of the loop model with that of the transistor loop after the same phase step S. Each series file holds one `t_ref error` line per reference cycle, as `phase --series` and `pllmodel step` write them, and both must begin at the step cycle, because the cycles are paired by their index from the first line. Only the cycles k at which the transistor's error e_t(k) is at least 20% of |S| are compared. `model_error_pct` is the largest |e_m(k) - e_t(k)| / |e_t(k)| over those cycles, in percent, and `worst_cycle` is its index. On a second-order type-II response with the zero a factor of 7 below a 2 MHz crossover, a model with 1.3 times the loop gain scores 39%. A series without cycles, a time that does not increase, no cycle that reaches 20% of the step, or a transistor cycle that reaches it after the model series has ended is an error.
 
 `l1hz` sums the edge jitters in power. Each --sigma is given in seconds, and `sigma_fs` is printed in femtoseconds. The normalised floor is L1Hz = 20 lg(2 pi sigma) with sigma in seconds, and the predicted in-band floor is L1Hz + 20 lg N + 10 lg fref, as derived in the dissertation on low-phase-noise PLL synthesizers, Section 4.5.
 
@@ -57,5 +60,7 @@ The test program runs on synthetic edges built in memory and, end to end through
 | bands.txt | four overlapping bands listed out of order | 520 to 1260 MHz, least overlap 23.8%, 0.6 to 1.2 GHz/V |
 | bands_gap.txt | three bands with a 40 MHz gap | 800 to 1000 MHz, overlap -36.4% |
 | garbled.txt | a letter O in place of a zero on line 5 | exit status 1 |
+
+The agreement tests write their series into the scratch folder and check an unchanged series (0%), a 30 ps offset (12%, and 13.1% with the files swapped), cycles under 20% of the step, a worst cycle early and late, the 1.3 times loop gain, and a missing, garbled, short or empty file.
 
 Values in the tests are kept clear of the tolerance limits, because an error that sits exactly on --tol can fall either side after the file is printed with eight digits.
