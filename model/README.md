@@ -1,10 +1,10 @@
-# pllmeas measurement tool
+# pllmeas measurement tool and pllmodel loop model
 
 ## 1 Design
 
 pllmeas measures the waveforms and tables that the benches write and prints every figure as a `name = number` line. The measurements are kept in a small C++17 library (model/src) that the loop model can link as well. The command-line front end is model/tools/pllmeas.cpp, and the tests are in model/tests. Only the standard library is used.
 
-`make build` compiles the library and the tool into build/bin/pllmeas with `g++ -std=c++17 -O2 -Wall -Wextra`. `make test` also builds build/bin/pll_tests and runs it, and the last line it prints is `N passed, N failed`.
+`make build` compiles the library and the tool into build/bin/pllmeas with `g++ -std=c++17 -O2 -Wall -Wextra`. It also Verilates rtl/*.sv (top pll_ctrl, into build/obj/vlt, compiled with the same flags) and links it with the loop model of sections 7 to 11 into build/bin/pllmodel. `make test` also builds build/bin/pll_tests and runs it, and the last line it prints is `N passed, N failed`.
 
 ## 2 Input files
 
@@ -64,3 +64,120 @@ The test program runs on synthetic edges built in memory and, end to end through
 The agreement tests write their series into the scratch folder and check an unchanged series (0%), a 30 ps offset (12%, and 13.1% with the files swapped), cycles under 20% of the step, a worst cycle early and late, the 1.3 times loop gain, and a missing, garbled, short or empty file.
 
 Values in the tests are kept clear of the tolerance limits, because an error that sits exactly on --tol can fall either side after the file is printed with eight digits.
+
+## 7 Loop model
+
+pllmodel is an event-driven simulator of the whole loop around the Verilated pll_ctrl. The analog blocks are taken from a characterisation file of one corner (section 8), and every control pin comes from the logic. The events are the reference edges, the PFD inputs and its reset, the divider edges and the mon8 edges. The logic is evaluated on every reference edge (both levels of clk) and on every mon8 edge, each at its own time, so the mon8 counter sees a clock that is asynchronous to clk as on the chip.
+
+The blocks follow the equations below, with t_err = t_div - t_ref.
+
+| Block | Model |
+|---|---|
+| PFD | tri-state: ref sets up, div sets dn, both set clears both after reset_s; hold, pd or a held PFD keeps both low |
+| Static offset | the PFD sees div shifted so that the net charge per cycle is zero at t_err = offset_s, mismatch of the overlap included |
+| Pump | up alone gives k Iup(code, vctrl), dn alone -k Idn(code, vctrl), both give Iup - Idn; linear in vctrl between the measured points and flat outside them |
+| Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at vmid), so that dQ/dt_err per cycle equals the measured pump_gain |
+| Filter | R in series with C1, C2 shunt, solved exactly for a constant current between events |
+| Precharge | while pre is high vctrl (and the C1 node) follows the measured curve, started at the point of the curve that equals vctrl when pre rises (0 V at power-up) |
+| pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
+| Regulator | first-order lag of vset with tau equal to the area above the measured step response, tau = integral of (1 - step) dt |
+| Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes |
+| Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high, counting restarts at release |
+| mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
+
+The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A 20 us cold start at 800 MHz takes about 15 ms of CPU time, and the whole `figures` command about 2 s.
+
+The pump current is evaluated at the start of each pump interval and held for it. The ring extrapolation matters only outside the measured vset span, for example when vctrl runs away during acquisition. A ring frequency below zero is taken as a stopped ring.
+
+## 8 Characterisation file
+
+The file holds one record a line, a keyword followed by numbers in SI units. A `#` starts a comment, and blank lines are skipped. The records are listed in the following table, and every one of them must be present.
+
+| Record | Values | Required |
+|---|---|---|
+| corner | name | once |
+| fref, vdd | Hz, V | once each |
+| tap | vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi or vclamp, then V | each name once |
+| ring | band 0 to 7, vset (V), frequency (Hz) | at least 5 points every band, frequency rising with vset |
+| pump | code 0 to 7, vctrl (V), Iup (A), Idn (A) | at least one point every code |
+| pump_gain | code, charge per cycle over t_err (A) | every code |
+| pfd | reset_s or offset_s, then s | both |
+| filter | r_ohm, c1_f or c2_f, then the value | all three |
+| precharge | time after pre rises (s), vctrl (V) | at least 2 points |
+| regulator | time (s), step response from 0 to 1 | at least 2 points |
+| sigma | stage name, edge jitter (s) | at least one |
+
+An unknown keyword or name, a wrong number of values, an unreadable number, a band or code out of range, a missing record or a falling ring curve makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
+
+tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns.
+
+## 9 pllmodel commands
+
+The commands are listed in the following table. Every figure is printed as a `name = number` line, and a bad input prints a message on stderr, exits with status 1 and prints no figures.
+
+| Command | Output |
+|---|---|
+| `pllmodel figures CHAR [--seed S]` | the figures of section 10 |
+| `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
+| `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
+| `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
+
+A cold start resets the logic for four cycles, releases it for four, and writes enable and N into the control register. Times are taken from that write. vlock_v is the vctrl at which the chosen band gives N fref.
+
+`step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
+
+## 10 Model figures
+
+`figures` runs a cold start of the logic at every N from 12 to 16 and takes the band and code that the logic holds at the lock flag. The lock point vlock is where that band gives N fref, Kvco is the slope of the band there, and Kpd = pump_gain(code)/(2 pi). The open-loop gain is
+
+    G(s) = Kpd Kvco Z(s) / (N s) x 1/(1 + s tau_reg) x exp(-s Tref/2)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2/(C1 + C2)))
+
+with Kvco in Hz/V, so 2 pi Kvco/s is the VCO phase gain. The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), and the phase margin is taken there. The closed-loop -3 dB frequency of G/(1 + G) is printed beside it. The figures are listed in the following table.
+
+| Figure | Definition |
+|---|---|
+| bw_nN_mhz, pm_nN_deg, bw3db_nN_mhz | crossover, phase margin and closed-loop -3 dB at N |
+| band_nN, code_nN | the logic's choice at N |
+| ideal_code_nN | the continuous code that puts the crossover on 1.94 MHz in that band, with pump_gain interpolated geometrically between codes |
+| vlock_nN_v, kvco_nN_ghz_v | lock point and Kvco at N |
+| bw_min_mhz, bw_max_mhz, pm_min_deg, bw3db_max_mhz | extremes over N |
+| lock_flag_nN_us | enable to the lock flag |
+| lock_time_nN_us, locked_nN | enable to the lock flag, or to the last entry of t_err into 100 ps after the flag where it leaves that window; locked is 1 when the flag holds and t_err stays inside for 5 us |
+| lock_time_us | the worst over N, 60 us where a cold start does not lock |
+| monitor_error_nN, monitor_windows_nN | the largest abs(count - 32N) over eight locked windows, and how many of them were valid |
+| monitor_error_counts | the worst over N, 32N where fewer than eight windows were valid |
+| monitor_false_flags_nN, monitor_missed_shifts_nN | flags over the eight windows, and shifts not flagged |
+| monitor_missed | the sum of both over N |
+| floor_simulated_dbc, floor_predicted_dbc | in-band phase noise of the model at N = 16, and 20 lg(2 pi sigma) + 20 lg N + 10 lg fref |
+| floor_band_low_khz, floor_band_high_khz | the offsets over which the simulated floor is read |
+| g_recentred, g_recentred_counts | the trim constant G that centres the chosen bandwidth on 1.94 MHz, in register units (UQ8.8) and in counts |
+
+The lock time of a cold start runs on after the flag, in steps of 5 us and for at most 40 us, until t_err has stayed inside 100 ps for 5 us. The time reported is the later of the flag and the last entry into the window, so a phase error that leaves the window after the flag lengthens the lock time.
+
+The monitor is read once every 256 reference cycles, starting at the first valid count after lock, so every window is read once. After the eight windows the PFD is held, so the pump is silent, and the ring is forced 2% above the target. A shift counts as missed when the monitor fault is not set within 768 cycles (the window in progress and two whole windows). The ring and PFD are then released, the loop relocks, and the same is done 2% below.
+
+The floor is simulated at N = 16 with the band and code of the cold start, the pins held and vctrl preset at vlock. The sigma records are summed in power and added to the time at which the PFD sees each reference edge, from std::mt19937_64 seeded with --seed (20261 by default). After 4000 cycles to settle, t_div - t_ref is recorded over 32768 reference cycles. Its one-sided spectrum is taken with a Hann window, converted to output phase with (2 pi N fref)^2, and halved to give L(f). floor_simulated_dbc is the mean of L(f) from one thirtieth to one sixth of the crossover, where the closed loop passes the input jitter at N times with little peaking. Five seeds on the synthetic file spread by about 1.1 dB, so the figure is an estimate within about 0.5 dB. The floor is an estimate from the block jitter records, not a noise simulation of the loop.
+
+The logic picks the code whose 1.25^code x dcount is nearest G x N, where dcount is the count difference at the trim taps over 128 cycles (the band's vtrim_hi to vtrim_lo frequency difference x 320 ns). g_recentred_counts is the geometric mean over N of 1.25^ideal_code x dcount / N, and g_recentred is the same value in the register's UQ8.8 format.
+
+## 11 Model interface for scenarios
+
+model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scenario benches. The logic is reached through the abstract Controller of model/src/controller.hpp, which is either the Verilated pll_ctrl (make_logic_controller, make_logic_model) or a ManualController whose pins are set directly. The calls are listed in the following table.
+
+| Call | Action |
+|---|---|
+| `make_logic_model(cell)` | model with the logic reset and released, not yet enabled |
+| `enable_logic`, `cold_start`, `read_status` | write enable and N, run a cold start (section 10), read the status register |
+| `write_register`, `read_register` | one bus access on the next reference edge, one cycle each |
+| `run_for`, `run_cycles`, `run_until` | advance by a time, by reference cycles, or until a condition tested on every reference edge |
+| `pins`, `lock`, `vctrl`, `vset`, `vco_frequency` | present state |
+| `silence_ring_until(t)` | ring silent until t, as with vaux arriving late |
+| `set_ring_table(factor, offset_hz)` | every band scaled and offset, for example so that no band reaches the target |
+| `force_vco_to_target(factor)`, `hold_pfd`, `force_vco_frequency` | ring forced to a factor of N fref with the PFD held (0 releases) |
+| `set_reference_frequency(hz)` | reference step from the next edge |
+| `record_edges`, `reference_edges`, `divider_edges`, `mon8_rising_count` | edge records for phase and count checks |
+
+## 12 Model tests
+
+The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.5 MHz, zeta = 0.5, 400 cycles) must follow the analytic second-order phase-error response within 6% of the step. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain x 2 ns with the sign of the error. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
