@@ -20,8 +20,7 @@ PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
 # ---------------------------------------------------------------------------
 FREF          = 50e6
 N_DIV         = 16
-M_COUNT       = 4
-A_SWALLOW     = 0
+PRESCALE      = 4
 TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
@@ -227,8 +226,30 @@ def interpolate(points, target):
 # ---------------------------------------------------------------------------
 # Whole PLL
 # ---------------------------------------------------------------------------
+def divider_program(n):
+    """M and A of the pulse-swallow divider, N = 4M + A with A no larger than M."""
+    m, a = divmod(n, PRESCALE)
+    if not 1 <= m <= 4 or a > m:
+        pllbench.fail("N = %d cannot be programmed (M = %d, A = %d)" % (n, m, a))
+    return m, a
+
+
+def counter_state(setup):
+    """.ic of the count that rst loads (c = 1), for the transistor pll_count.
+
+    With A above zero, mc follows the count, so the prescaler and counters form
+    a static loop through half-switched TSPC stages, and the operating point
+    failed at every gmin and source step. The .ic holds the count for the
+    operating point only.
+    """
+    if not setup["counter_ic"]:
+        return ""
+    return ".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n" % setup["vdd"]
+
+
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
     vctrl = setup["vctrl"]
+    m_count, a_swallow = divider_program(setup["n"])
     hold = ("{vdd}" if hold_fall is None else
             "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (hold_fall, hold_fall + 50e-12))
     return (
@@ -246,17 +267,18 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + "* control pins\n"
         + pin("pd", "0") + pin("pre", "0") + pin("hold", hold) + source_pins("vctrl")
         + code_pins("b", setup["band"], 3) + code_pins("t", setup["code"], 3)
-        + code_pins("m", M_COUNT, 3) + code_pins("a", A_SWALLOW, 2)
+        + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* operating point seed from the chain\n" + setup["nodeset"] + "\n"
-        + "\n* preset near lock, ring kick\n"
+        + "\n* preset near lock, counter in its reset state, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
+        + counter_state(setup)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
         + "* the default gmin left the operating point at ff, -40 C unsolved\n"
         + ".options method=trap gmin=1e-15\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
-        + tran_line(stop, 1.02 * N_DIV * FREF) + "\n"
+        + tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
@@ -302,9 +324,9 @@ def reference_delay(edge):
     return delay - int(delay * FREF) / FREF
 
 
-def lock_setup(run):
-    """Band, Kvco, code and preset for N = 16, then the divider edges with the loop open."""
-    target = N_DIV * FREF
+def lock_setup(run, n=N_DIV, behavioural=frozenset()):
+    """Band, Kvco, code and preset for N, then the divider edges with the loop open."""
+    target = n * FREF
     cache = {}
     band = band_search(run, target, cache)
     f_mid, v_mid = chain_point(run, band, "vmid", cache)
@@ -313,9 +335,10 @@ def lock_setup(run):
     kvco = (f_hi - f_lo) / (v_hi - v_lo)
     if kvco <= 0:
         pllbench.fail("Kvco of band %d is not positive (%.3g Hz/V)" % (band, kvco))
-    code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", N_DIV, "--g", TRIM_G)["code"])
+    code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", n, "--g", TRIM_G)["code"])
     vctrl = interpolate([(v_lo, f_lo), (v_mid, f_mid), (v_hi, f_hi)], target)
-    setup = dict(band=band, code=code, vctrl=vctrl, kvco=kvco, nodeset=operating_nodeset(run))
+    setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, kvco=kvco,
+                 counter_ic="pll_count" not in behavioural, nodeset=operating_nodeset(run))
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")
@@ -335,14 +358,17 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE")
     parser.add_argument("--behavioural", default="", metavar="NAME,NAME")
+    parser.add_argument("--n", type=int, default=N_DIV, help="division ratio, 12 to 16")
     args = parser.parse_args()
 
     behavioural = set(n.strip() for n in args.behavioural.split(",") if n.strip())
-    run = run_folder("loop", args.cells, behavioural, args.corner)
+    divider_program(args.n)
+    name = "loop" if args.n == N_DIV else "loop%d" % args.n
+    run = run_folder(name, args.cells, behavioural, args.corner)
     cpu_start = cpu_seconds()
 
     # band, code, preset and divider edges
-    setup, div_edge = lock_setup(run)
+    setup, div_edge = lock_setup(run, args.n, behavioural)
     band, code, kvco, vctrl, f_open = (setup[k] for k in ("band", "code", "kvco", "vctrl", "f_open"))
     first_ref = div_edge - PHASE_STEP
     hold_fall = first_ref - 5e-9
@@ -374,6 +400,7 @@ def main():
         print("settle_time_ns = %.1f" % ((phase["settle_time_s"] - first_ref) * 1e9))
     print("final_error_ps = %.1f" % (phase["final_error_s"] * 1e12))
     print("peak_error_ps = %.1f" % (phase["peak_error_s"] * 1e12))
+    print("n = %d" % args.n)
     print("band = %d" % band)
     print("code = %d" % code)
     print("kvco_ghz_v = %.4f" % (kvco / 1e9))
