@@ -421,3 +421,25 @@ TEST(forced_ring_and_silence)
     model.run_for(50e-9);
     CHECK_NEAR(model.vco_frequency(), 0.5 * cell.ring[3].value(model.vring_equivalent()), 1e-3);
 }
+
+TEST(locked_error_settles_on_static_offset)
+{
+    // pump mismatch either way, the loop must still settle at offset_s
+    for (double mismatch : {1.08, 0.92}) {
+        auto cell = synthetic();
+        cell.pfd_offset = 20e-12;
+        for (int code = 0; code < code_count; ++code)
+            cell.pump_up[code] = LinearCurve({0.3, 0.9}, {mismatch * cell.pump_up[code].value(0.6),
+                                                          mismatch * cell.pump_up[code].value(0.6)});
+        const int divide = 14;
+        auto pins = closed_pins(divide);
+        pins.trim = 4;
+        LoopModel model(cell, std::make_unique<ManualController>(pins));
+        const double vlock = cell.ring[3].inverse(divide * cell.fref);
+        model.preset(vlock);
+        model.align_divider(0.5 / cell.fref, divide * cell.fref);
+        model.run_cycles(1500);
+        const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
+        CHECK_NEAR(phase.cycles[phase.cycles.size() - 2].error, 20e-12, 1e-12);
+    }
+}
