@@ -30,7 +30,7 @@ $(VLT_LIBRARIES) &: $(PLL_CTRL_RTL)
 	@mkdir -p $(VLT_DIR)
 	$(VERILATOR) --cc $(PLL_CTRL_RTL) --top-module pll_ctrl --Mdir $(VLT_DIR) --no-timing
 	$(MAKE) -C $(VLT_DIR) -f Vpll_ctrl.mk Vpll_ctrl__ALL.a libverilated.a \
-	    CXX="$(CXX)" OPT_FAST="-O2" OPT_SLOW="-O2" OPT_GLOBAL="-O2" USER_CPPFLAGS_WALL=""
+	    CXX="$(CXX)" CXXFLAGS="$(CXXFLAGS)" OPT_FAST="-O2" OPT_SLOW="-O2" OPT_GLOBAL="-O2"
 
 $(LOGIC_OBJECT): $(LOGIC_CONTROLLER) $(VLT_LIBRARIES)
 	@mkdir -p $(dir $@)
