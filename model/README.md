@@ -85,7 +85,7 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high, counting restarts at release |
 | mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
 
-The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A 20 us cold start at 800 MHz takes about 15 ms of CPU time, and the whole `figures` command about 2 s.
+The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A cold start at 800 MHz, with its 5 us held after the lock flag, takes about 0.03 s of CPU time, and the whole `figures` command about 2.5 s.
 
 The pump current is evaluated at the start of each pump interval and held for it. The ring extrapolation matters only outside the measured vset span, for example when vctrl runs away during acquisition. A ring frequency below zero is taken as a stopped ring.
 
