@@ -31,6 +31,7 @@ public:
     using Observer  = std::function<void(const LoopModel&)>;
     using Condition = std::function<bool(const LoopModel&)>;
 
+    // The model keeps a reference to cell, which must outlive it.
     LoopModel(const Characterisation& cell, std::unique_ptr<Controller> controller);
 
     // time
