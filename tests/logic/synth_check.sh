@@ -5,12 +5,13 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-build=build/synth-check
+rtl_dir=${RTL_DIR:-rtl}
+build=${SYNTH_BUILD:-build/synth-check}
 mkdir -p "$build"
 
 command -v yosys > /dev/null || { echo "synth-check: yosys not found" >&2; exit 1; }
-sources=(rtl/*.sv)
-[ -e "${sources[0]}" ] || { echo "synth-check: no sources in rtl/" >&2; exit 1; }
+sources=("$rtl_dir"/*.sv)
+[ -e "${sources[0]}" ] || { echo "synth-check: no sources in $rtl_dir" >&2; exit 1; }
 
 # Latches are checked after proc and again on the mapped cells.
 yosys -q -l "$build/yosys.log" > /dev/null -p "
