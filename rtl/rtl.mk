@@ -15,3 +15,14 @@ reset-test:
 	bash tests/logic/reset_test.sh
 
 logic-checks: lint synth-check reset-test
+
+# ---------------------------------------------------------------------------
+# logic bench, linked with the model and the Verilated pll_ctrl of model.mk
+# ---------------------------------------------------------------------------
+LOGIC_BENCH := $(BUILD)/bin/logic_bench
+
+build: $(LOGIC_BENCH)
+
+$(LOGIC_BENCH): $(BUILD)/obj/tools/logic_bench.o $(MODEL_LIBRARY) $(LOGIC_OBJECT) $(VLT_LIBRARIES)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(BUILD)/obj/tools/logic_bench.o $(MODEL_LIBRARY) $(LOGIC_LINK) -o $@
