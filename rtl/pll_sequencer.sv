@@ -434,18 +434,25 @@ module pll_sequencer #(
                 LOCKED: if (meas_done) begin
                     next_window();
                     if (window_bad) begin
-                        state     <= TRACK;
-                        lock      <= 1'b0;
-                        lock_lost <= 1'b1;
-                        bad_run   <= 2'd1;
-                        good_run  <= 2'd0;
+                        state        <= TRACK;
+                        lock         <= 1'b0;
+                        lock_lost    <= 1'b1;
+                        bad_run      <= 2'd1;
+                        good_run     <= 2'd0;
+                        window_index <= 5'd0;
                     end
                 end
 
                 // Lock lost, loop still closed
+                // A count that stays 2 away from 4N is neither good nor bad, so
+                // the window limit of acquire applies here as well.
                 TRACK: if (meas_done) begin
                     next_window();
-                    if (window_good) begin
+                    window_index <= window_index + 5'd1;
+                    if (window_index == ACQUIRE_WINDOWS && !(window_good && good_run == 2'd2)) begin
+                        search_repeated <= 1'b0;
+                        start_search();
+                    end else if (window_good) begin
                         bad_run <= 2'd0;
                         if (good_run == 2'd2) begin
                             state    <= LOCKED;

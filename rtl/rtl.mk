@@ -5,6 +5,9 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 
 .PHONY: lint synth-check reset-test logic-checks
 
+# the reset test runs in the logic bench
+test: lint synth-check
+
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
 

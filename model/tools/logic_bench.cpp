@@ -320,6 +320,57 @@ void frequency_step(const Characterisation& cell, Report& report)
     });
 }
 
+void manual_and_restart(const Characterisation& cell, Report& report)
+{
+    report.run("manual_mode", [&] {
+        const int divide = 14;
+        auto reference = make_logic_model(cell);
+        const auto start = cold_start(*reference, divide);
+        if (!start.locked) {
+            report.check("manual_mode", false, "no lock in the reference cold start");
+            return;
+        }
+
+        auto model = make_logic_model(cell);
+        bool tap_seen = false;
+        model->on_reference_edge([&tap_seen](const LoopModel& m) {
+            const int select = m.pins().sel;
+            tap_seen = tap_seen || (select != 0 && select != 2);
+        });
+        model->write_register(reg::manual,
+                              reg::manual_band_value.put(unsigned(start.band)) |
+                                  reg::manual_trim_value.put(unsigned(start.code)));
+        const double enabled_at = model->time();
+        model->write_register(reg::control, reg::enable.put(1) | reg::manual_band.put(1) |
+                                                reg::manual_trim.put(1) |
+                                                reg::divide_ratio.put(unsigned(divide)));
+        const bool locked = wait_lock(*model, relock_timeout_s);
+        const bool pins_right = model->pins().band == start.band && model->pins().trim == start.code;
+        report.check("manual_mode", locked && pins_right && !tap_seen,
+                     format("locked %d at %.2f us band %d code %d (manual %d %d) calibration taps used %d", locked,
+                            (model->time() - enabled_at) * 1e6, model->pins().band, model->pins().trim,
+                            start.band, start.code, tap_seen));
+    });
+
+    report.run("restart", [&] {
+        const int divide = 13;
+        auto model = make_logic_model(cell);
+        const auto start = cold_start(*model, divide);
+        if (!start.locked) {
+            report.check("restart", false, "no first lock");
+            return;
+        }
+        model->write_register(reg::control, reg::enable.put(1) | reg::restart.put(1) |
+                                                reg::divide_ratio.put(unsigned(divide)));
+        model->run_cycles(2);
+        const bool cleared = !model->lock();
+        const bool powering_up = is_state(read_status(*model), reg::State::power_up);
+        const bool relocked = wait_lock(*model, relock_timeout_s);
+        report.check("restart", cleared && powering_up && relocked,
+                     format("lock cleared %d power_up %d relocked %d", cleared, powering_up, relocked));
+    });
+}
+
 void registers(const Characterisation& cell, Report& report)
 {
     report.run("register_reset", [&] {
@@ -425,6 +476,7 @@ int main(int argc, char** argv)
     monitor_after_lock(cell, report);
     monitor_fault(cell, report);
     frequency_step(cell, report);
+    manual_and_restart(cell, report);
 
     std::printf("failures = %d\n", report.failures());
     return 0;

@@ -72,7 +72,7 @@ Writing 1 to lock_lost or monitor_fault clears it. An event in the same cycle as
 
 ## 4 Lock and recalibration
 
-Lock is asserted after three successive 32-cycle windows whose count is within 1 of 4N. A window 3 or more counts from 4N clears lock and sets lock_lost, and the sequencer moves to track with the loop still closed. In track, three good windows in a row assert lock again, and the fourth bad window in a row recalibrates from band_search. If acquire sees 32 windows without lock, it also recalibrates.
+Lock is asserted after three successive 32-cycle windows whose count is within 1 of 4N. A window 3 or more counts from 4N clears lock and sets lock_lost, and the sequencer moves to track with the loop still closed. In track, three good windows in a row assert lock again, and the fourth bad window in a row recalibrates from band_search. Acquire and track each recalibrate after 32 windows without lock, so a count that stays 2 away from 4N cannot hold the sequencer.
 
 Any change of N during calibration, acquisition or lock clears lock, raises hold, pre and div_rst, and restarts from band_search at the new N. A change during power_up is taken into the counts that follow. A monitor fault in locked or track clears lock and recalibrates from band_search. A recalibration does not repeat power_up, and it allows one repeated band search again before cal_fail.
 
