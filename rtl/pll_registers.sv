@@ -101,7 +101,7 @@ module pll_registers #(
                 manual_trim_value <= bus_wdata[6:4];
             end
 
-            // sticky flags, write 1 to clear; a new event wins
+            // Sticky flags clear on a written 1, but an event in the same cycle wins.
             if (write_status && bus_wdata[1]) lock_lost_sticky <= 1'b0;
             if (write_status && bus_wdata[4]) fault_sticky     <= 1'b0;
             if (lock_lost)                    lock_lost_sticky <= 1'b1;
