@@ -4,6 +4,7 @@
 #include "characterisation.hpp"
 #include "ctrl_registers.hpp"
 #include "divider.hpp"
+#include "hold.hpp"
 #include "loop_analysis.hpp"
 #include "loop_model.hpp"
 #include "measure_error.hpp"
@@ -30,7 +31,8 @@ const char* const usage_text =
     "  pllmodel figures CHAR [--seed S]\n"
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
-    "  pllmodel cold CHAR --n N --trace OUT\n";
+    "  pllmodel cold CHAR --n N --trace OUT\n"
+    "  pllmodel hold CHAR_CAL CHAR_RUN --n N [--band B --code C]\n";
 
 constexpr double bandwidth_target_hz = 1.94e6;
 constexpr int    divide_low          = 12;
@@ -333,6 +335,8 @@ int main(int argc, char** argv)
             return run_calibrate(CommandLine(arguments, {"n"}));
         if (command == "cold")
             return run_cold(CommandLine(arguments, {"n", "trace"}));
+        if (command == "hold")
+            return run_hold(arguments);
         if (command == "step")
             return run_step(CommandLine(arguments, {"n", "band", "code", "vctrl", "f-open", "step", "cycles",
                                                     "series"}));
