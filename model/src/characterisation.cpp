@@ -11,6 +11,7 @@
 #include <cmath>
 #include <fstream>
 #include <numeric>
+#include <set>
 #include <sstream>
 
 namespace pll {
@@ -262,6 +263,7 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
     std::array<Points, code_count> pump;
     std::array<bool, code_count> gain_seen{};
     Points precharge, regulator;
+    std::set<std::string> seen;
     bool corner_seen = false, fref_seen = false, vdd_seen = false;
 
     const std::map<std::string, std::vector<std::string>> names = {
@@ -344,6 +346,13 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
         } else {
             reader.fail("unknown record '" + keyword + "'");
         }
+
+        // records that hold one value
+        const bool single = keyword == "corner" || keyword == "fref" || keyword == "vdd" || keyword == "tap" ||
+                            keyword == "pfd" || keyword == "filter" || keyword == "pump_gain";
+        const std::string key = fields.size() == 2 ? keyword : keyword + " " + fields[1];
+        if (single && !seen.insert(key).second)
+            reader.fail("record '" + key + "' given twice");
     }
 
     // completeness

@@ -115,10 +115,13 @@ TEST(char_garbled_record_fails)
 {
     const auto all = [](const std::string&) { return true; };
     CHECK_THROWS(edited(all, "pump 2 0.6 1.2O-5 1.2e-5\n"), "cannot read '1.2O-5'");
+    CHECK_THROWS(edited(all, "filter r_ohm 49OO\n"), "cannot read '49OO'");
     CHECK_THROWS(edited(all, "ring 8 0.6 7e8\n"), "not a band");
     CHECK_THROWS(edited(all, "pump_gian 2 1e-5\n"), "unknown record 'pump_gian'");
     CHECK_THROWS(edited(all, "tap vhigh 0.9\n"), "unknown tap 'vhigh'");
     CHECK_THROWS(edited(all, "filter r_ohm\n"), "takes 2 values");
+    CHECK_THROWS(edited(all, "filter r_ohm 5000\n"), "record 'filter r_ohm' given twice");
+    CHECK_THROWS(edited(all, "pump_gain 3 2e-5\n"), "given twice");
 
     // the message names the line
     std::istringstream lines(synthetic_text());

@@ -107,7 +107,7 @@ The file holds one record a line, a keyword followed by numbers in SI units. A `
 | regulator | time (s), step response from 0 to 1 | at least 2 points |
 | sigma | stage name, edge jitter (s) | at least one |
 
-An unknown keyword or name, a wrong number of values, an unreadable number, a band or code out of range, a missing record or a falling ring curve makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
+An unknown keyword or name, a wrong number of values, an unreadable number, a single-valued record given twice, a band or code out of range, a missing record or a falling ring curve makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
 
 tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns.
 
