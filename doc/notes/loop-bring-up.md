@@ -76,6 +76,20 @@ The table gives the last whole run, made on a clean clone with an empty HOME as 
 
 Earlier whole runs ended the first closed-loop run 40 cycles after the step and gave lock_cycles of 32, 31 and 32 with the same bands, codes and settling times. Their tt CPU minutes were 19.27, 22.4, 22.96 and 25.15 in four whole runs (24.5 to 31.4 minutes of wall time), because CPU time on a fully loaded machine varies by up to 30%, and the last was over the 25 allowed. Every corner settles within 8 to 9 cycles of the step, so the first run now ends 34 cycles after it: settling, the 20 held cycles and 5 to spare before a rerun would be needed. This cut the closed-loop part by about a third. The final errors differ from those runs by up to 3 ps because the series now ends at an earlier cycle.
 
+The swallow path was closed on transistors by the loop13 bench, which runs the same bench at N = 13 (M = 3, A = 1) at tt only (`signoff sim signoff/pll.toml loop13 --corner tt`). Its figures, from the schematic, are listed below.
+
+| Figure | loop13, tt |
+|---|---|
+| f at vmid in the searched bands (MHz) | 728.7, 621.5, 670.3 |
+| band, code | 2, 3 |
+| kvco_ghz_v, between the trim taps | 1.342 |
+| vctrl_preset_v | 0.6187 |
+| f_open_mhz | 649.72 |
+| lock_cycles | 25 |
+| settle_time_ns | 180 |
+| final_error_ps | -3.4 |
+| cpu_minutes (setup, closed loop) | 16.79 (5.66, 11.12) |
+
 Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps (-18 to -41 ps in the last run) and the undershoot disappeared from the phase-error series.
 
 ## 5 Failures and fixes
