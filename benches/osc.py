@@ -20,6 +20,13 @@ DECK = """\
 .include cells.spice
 .options method=trap
 
+* The kit's OSDI devices have no Newton voltage limiting, and a direct
+* iteration from the zero start diverges to NaN in pll_cal's select logic,
+* which ngspice reports as a singular matrix on a ladder node. The operating
+* point therefore starts from gmin stepping, and source stepping remains the
+* fallback, so a circuit with no operating point still fails.
+.options noopiter
+
 * supplies
 vdd  vdd  0 {vdd}
 vaux vaux 0 {vaux}
