@@ -17,7 +17,9 @@ xmnt    vtrim_lo vbnc     vss      vss      sg13_lv_nmos w=2u l=4u          $ 5 
 * ---------------------------------------------------------------------------
 * tap ladder
 * ---------------------------------------------------------------------------
-* 24 equal units: vacc_lo at 9, vmid at 12, vacc_hi at 15, clamp reference at 16.
+* 24 units: vacc_lo at 9, vmid at 12, vacc_hi at 15. The clamp reference
+* splits unit 16 at 15.5, low enough that vring stays under 1.32 V with vctrl
+* at vdd (ss, -40 C, 1.26 V) and still 0.021 vdd above vacc_hi.
 xrl1    vss      lad1     vss      rppd w=0.5u l=9.5u                       $ 5 kohm units, 10 uA in the ladder
 xrl2    lad1     lad2     vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl3    lad2     lad3     vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
@@ -33,8 +35,9 @@ xrl12   lad11    vmid     vss      rppd w=0.5u l=9.5u                       $ un
 xrl13   vmid     lad13    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl14   lad13    lad14    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl15   lad14    vacc_hi  vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
-xrl16   vacc_hi  vclamp   vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
-xrl17   vclamp   lad17    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
+xrl16a  vacc_hi  vclamp   vss      rppd w=0.5u l=4.6u                       $ half unit, shortened for its two contacts
+xrl16b  vclamp   lad16    vss      rppd w=0.5u l=4.6u                       $ matches xrl16a
+xrl17   lad16    lad17    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl18   lad17    lad18    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl19   lad18    lad19    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl20   lad19    lad20    vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
@@ -146,7 +149,7 @@ xpsw5   vtrim_hi sel5b    vset     vdd      sg13_lv_pmos w=1u l=0.13u       $ tw
 * ---------------------------------------------------------------------------
 * vset clamp
 * ---------------------------------------------------------------------------
-* A symmetric ota compares vset with the 2/3 vdd tap and drives a shunt
+* A symmetric ota compares vset with the 0.646 vdd tap and drives a shunt
 * that sinks whatever the closed-loop switch passes above the reference.
 * Its output rests at vss, so the shunt is off in normal operation.
 xmct    ct       vbnc     vss      vss      sg13_lv_nmos w=1u l=4u          $ 2.5 uA tail
