@@ -31,6 +31,17 @@ def header_at(text, temp):
     return lines
 
 
+class HoldRun(pllbench.Run):
+    # The chain decks lose their operating point at -40 C (gmin and source
+    # stepping both fail) while the rppd internal nodes have no DC path. Every
+    # deck of this bench therefore gets the 1 Tohm shunt of the taps deck,
+    # which draws under 1 pA.
+    def deck(self, name, text):
+        if ".option rshunt" not in text:
+            text = text.replace(".include cells.spice\n", ".include cells.spice\n.option rshunt=1e12\n", 1)
+        return pllbench.Run.deck(self, name, text)
+
+
 def end_run(corner, name, temp):
     # Under sign-off the bench runs once per corner at the corner's own
     # temperature, while the hold is a statement about both ends of the range.
@@ -42,9 +53,9 @@ def end_run(corner, name, temp):
         header = os.path.join(folder, "corner.header.spice")
         with open(header, "w") as f:
             f.write(header_at(open(os.environ["SIGNOFF_HEADER"]).read(), temp))
-        return pllbench.Run(folder, header=header, netlist=os.environ["SIGNOFF_NETLIST"])
+        return HoldRun(folder, header=header, netlist=os.environ["SIGNOFF_NETLIST"])
     folder = os.path.join(pllbench.ROOT, "build", "runs", "hold-%s-%s" % (corner, name))
-    return pllbench.Run(folder, corner, temp)
+    return HoldRun(folder, corner, temp)
 
 
 # ---------------------------------------------------------------------------
@@ -169,13 +180,14 @@ def compliance(rows, vmid, tolerance=TOLERANCE):
     return lower, upper
 
 
-def margin(vset, inside, points, window):
-    """Distance to the nearer compliance edge, negative outside it or outside the band."""
+def margin(vset, points, window):
+    """Distance to the nearer edge of the compliance or of the band's measured points.
+
+    The ring is known only between its measured points, so a lock point
+    outside them is a failure to lock and its margin is negative.
+    """
     lower, upper = window
-    value = min(vset - lower, upper - vset)
-    if not inside:
-        value = min(value, -max(points[0][0] - vset, vset - points[-1][0]))
-    return value
+    return min(vset - lower, upper - vset, vset - points[0][0], points[-1][0] - vset)
 
 
 # ---------------------------------------------------------------------------
@@ -214,7 +226,7 @@ def hold_case(divide, cal, run):
     if len(vmid) != 1:
         pllbench.fail("%s characterisation holds %d vmid taps" % (run_name, len(vmid)))
     window = compliance(pump_rows(run_records, code), vmid[0])
-    value = margin(vset, inside, points, window)
+    value = margin(vset, points, window)
 
     hold_band, hold_code, bw, pm = need(model("hold", cal_path, run_path, "--n", divide),
                                         ["band", "code", "bw_after_mhz", "pm_after_deg"], "hold")

@@ -102,19 +102,25 @@ class Compliance(Failing):
         rows[3] = ("pump", 2, rows[3][2], -rows[3][3], rows[3][4])
         self.assertFails(hold.pump_rows, rows, 2)
 
-    def test_nearer_edge_either_side(self):
+    def test_nearer_compliance_edge_either_side(self):
+        points = [(0.30, 1.0), (0.90, 2.0)]
+        self.assertAlmostEqual(hold.margin(0.70, points, (0.40, 0.80)), 0.10)
+        self.assertAlmostEqual(hold.margin(0.48, points, (0.40, 0.80)), 0.08)
+
+    def test_nearer_band_end_either_side(self):
         points = [(0.45, 1.0), (0.75, 2.0)]
-        self.assertAlmostEqual(hold.margin(0.70, True, points, (0.40, 0.80)), 0.10)
-        self.assertAlmostEqual(hold.margin(0.48, True, points, (0.40, 0.80)), 0.08)
+        self.assertAlmostEqual(hold.margin(0.72, points, (0.30, 0.90)), 0.03)
+        self.assertAlmostEqual(hold.margin(0.49, points, (0.30, 0.90)), 0.04)
 
     def test_outside_compliance_is_negative(self):
         points = [(0.45, 1.0), (0.90, 2.0)]
-        self.assertAlmostEqual(hold.margin(0.83, True, points, (0.40, 0.80)), -0.03)
+        self.assertAlmostEqual(hold.margin(0.83, points, (0.40, 0.80)), -0.03)
 
     def test_outside_band_is_negative(self):
         # inside the compliance, but past the band's last point
         points = [(0.45, 1.0), (0.75, 2.0)]
-        self.assertAlmostEqual(hold.margin(0.77, False, points, (0.40, 0.80)), -0.02)
+        self.assertAlmostEqual(hold.margin(0.77, points, (0.40, 0.80)), -0.02)
+        self.assertAlmostEqual(hold.margin(0.41, points, (0.30, 0.90)), -0.04)
 
 
 # ---------------------------------------------------------------------------
