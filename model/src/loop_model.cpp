@@ -186,6 +186,18 @@ LoopModel::Step LoopModel::integrate(double duration) const
     return step;
 }
 
+// Without C2 vctrl steps with the pump current, and without a regulator lag so
+// does vring. Both are set at once so that a step never smears the jump.
+void LoopModel::settle_instant_nodes()
+{
+    if (pins_.pre)
+        return;
+    if (!(filter_.c2_f > 0.0))
+        filter_.v2 = filter_.v1 + current_ * filter_.r_ohm;
+    if (!(cell_.regulator_tau > 0.0))
+        vring_ = vset_of(filter_.v2);
+}
+
 // ---------------------------------------------------------------------------
 // Pins and edges
 // ---------------------------------------------------------------------------
@@ -204,6 +216,7 @@ void LoopModel::update_pins()
     if (pins_.sel > 5)
         throw MeasureError("pll_cal has no source " + std::to_string(pins_.sel));
     current_ = pump_current();
+    settle_instant_nodes();
 }
 
 void LoopModel::clock_rise()
@@ -355,6 +368,7 @@ void LoopModel::advance(double end, const Condition* done)
             pfd_reset_at_ = -1.0;
         }
         current_ = pump_current();
+        settle_instant_nodes();
     }
     condition_ = nullptr;
 }

@@ -96,6 +96,7 @@ private:
     double pump_scale(int code) const;
     double pfd_shift(int code) const;
     void   update_pins();
+    void   settle_instant_nodes();
     void   clock_rise();
     void   vco_crossings();
 

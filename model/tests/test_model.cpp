@@ -9,6 +9,7 @@
 #include "loop_analysis.hpp"
 #include "loop_model.hpp"
 #include "phase.hpp"
+#include "scenarios.hpp"
 
 #include <fstream>
 #include <sstream>
@@ -268,10 +269,10 @@ TEST(ideal_code_hits_target)
 
 TEST(step_response_matches_second_order)
 {
-    // fn = 0.5 MHz and zeta = 0.5, far below the reference
+    // fn = 0.25 MHz and zeta = 0.5, far below the reference
     const int divide = 14;
     const double kvco = 1.5e9, c1 = 300e-12;
-    const double wn = 2 * pi * 0.5e6;
+    const double wn = 2 * pi * 0.25e6;
     const double pump = wn * wn * divide * c1 / kvco;
     const double zeta = 0.5;
     const double r = 2 * zeta * wn * divide / (pump * kvco);
@@ -284,7 +285,7 @@ TEST(step_response_matches_second_order)
     const double step = 1e-9;
     model.preset(0.6);
     model.align_divider(0.5 / cell.fref + step, 700e6);
-    model.run_cycles(400);
+    model.run_cycles(800);
 
     const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
     const double wd = wn * std::sqrt(1 - zeta * zeta);
@@ -297,8 +298,8 @@ TEST(step_response_matches_second_order)
                                 (std::cos(wd * t) - zeta / std::sqrt(1 - zeta * zeta) * std::sin(wd * t));
         worst = std::max(worst, std::fabs(cycle.error - expected));
     }
-    CHECK(phase.pairs > 390);
-    CHECK(worst < 0.06 * step);
+    CHECK(phase.pairs > 790);
+    CHECK(worst < 0.04 * step);
 }
 
 TEST(mon8_counts_32n_over_256_cycles)
@@ -445,4 +446,32 @@ TEST(locked_error_settles_on_static_offset)
         const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
         CHECK_NEAR(phase.cycles[phase.cycles.size() - 2].error, 20e-12, 1e-12);
     }
+}
+
+TEST(lock_time_runs_to_the_last_entry)
+{
+    // critically damped loop with the lock pin high from the start: the error of a
+    // 1 ns step undershoots to -135 ps and comes back inside -100 ps at wn t = 2.99
+    const int divide = 14;
+    const double kvco = 1.5e9, c1 = 300e-12;
+    const double wn = 2 * pi * 0.25e6;
+    const double pump = wn * wn * divide * c1 / kvco;
+    auto cell = linear_cell(pump, kvco, 0.0);
+    cell.r_ohm = 2 * 1.0 * wn * divide / (pump * kvco);
+    cell.c1_f  = c1;
+
+    auto pins = closed_pins(divide);
+    pins.lock = true;
+    LoopModel model(cell, std::make_unique<ManualController>(pins));
+    model.preset(0.6);
+    model.align_divider(0.5 / cell.fref + 1e-9, 700e6);
+    const auto start = cold_start(model, divide);
+
+    double x = 3.0;   // (1 - x) exp(-x) = -0.1 near 3
+    for (int k = 0; k < 50; ++k)
+        x -= ((1 - x) * std::exp(-x) + 0.1) / ((x - 2) * std::exp(-x));
+    CHECK(start.locked);
+    CHECK(start.left_window);
+    CHECK_NEAR(start.flag_time, 30e-9, 1e-12);
+    CHECK_NEAR(start.lock_time, 0.5 / cell.fref + x / wn, 0.1e-6);
 }

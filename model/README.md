@@ -87,7 +87,7 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 
 The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A cold start at 800 MHz, with its 5 us held after the lock flag, takes about 0.03 s of CPU time, and the whole `figures` command about 2.5 s.
 
-The pump current is evaluated at the start of each pump interval and held for it. The ring extrapolation matters only outside the measured vset span, for example when vctrl runs away during acquisition. A ring frequency below zero is taken as a stopped ring.
+The pump current is evaluated at the start of each pump interval and held for it. Where C2 is zero, vctrl steps by I R when the current changes, and where the regulator record gives no lag, vring steps with it, so that a step boundary never smears the jump. The ring extrapolation matters only outside the measured vset span, for example when vctrl runs away during acquisition. A ring frequency below zero is taken as a stopped ring.
 
 ## 8 Characterisation file
 
@@ -180,4 +180,4 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 
 ## 12 Model tests
 
-The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.5 MHz, zeta = 0.5, 400 cycles) must follow the analytic second-order phase-error response within 6% of the step. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain x 2 ns with the sign of the error. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain x 2 ns with the sign of the error. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
