@@ -1,22 +1,74 @@
 #!/usr/bin/python3
 # ---------------------------------------------------------------------------
-# model.py    edge-jitter floor of PFD, pump and divider
+# model.py    block characterisation and loop model of one corner
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
 import pllbench
 
-FREF = 50e6
+FREF = characterise.FREF
 N_FLOOR = 16
+PLLMODEL = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
-# jitter decks and the figure each must print, in femtoseconds
-SOURCES = [
-    ("pfd_jitter", ["sigma_pfd_fs", "sigma_cp_fs"]),
-    ("div_jitter", ["sigma_div_fs"]),
-]
+MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_max_mhz", "lock_time_us",
+                 "monitor_error_counts", "monitor_missed", "floor_simulated_dbc"]
+
+
+def print_floor(records):
+    """Edge-jitter sigmas and the in-band floor they predict."""
+    sigmas = [(r[1], r[2]) for r in records if r[0] == "sigma"]
+    arguments = []
+    for name, seconds in sigmas:
+        print("sigma_%s_fs = %.1f" % (name, seconds * 1e15))
+        arguments += ["--sigma", "%.6e" % seconds]
+    floor = pllbench.pllmeas("l1hz", "--n", N_FLOOR, "--fref", FREF, *arguments)
+    for key in ("sigma_fs", "l1hz_dbc", "floor_predicted_dbc"):
+        if key not in floor:
+            pllbench.fail("pllmeas l1hz printed no %s" % key)
+        print("%s = %.2f" % (key, floor[key]))
+
+
+def print_blocks(notes):
+    gain = notes["gain"]
+    print("pfd_offset_ps = %.2f" % (gain["offset"] * 1e12))
+    print("pfd_reset_ps = %.1f" % (gain["reset"] * 1e12))
+    for code, slope, wide, _, offset, _ in gain["detail"]:
+        print("pump_gain_c%d_ua = %.3f" % (code, slope * 1e6))
+        print("pump_gain_wide_c%d_ua = %.3f" % (code, wide * 1e6))
+        print("pfd_offset_c%d_ps = %.2f" % (code, offset * 1e12))
+    values = notes["filter"]
+    print("filter_r_kohm = %.4f" % (values["r_ohm"] / 1e3))
+    print("filter_c1_pf = %.2f" % (values["c1_f"] * 1e12))
+    print("filter_c2_pf = %.4f" % (values["c2_f"] * 1e12))
+    print("precharge_settle_us = %.3f" % (notes["precharge"]["settle_s"] * 1e6))
+    print("regulator_settle_ns = %.2f" % (notes["regulator"]["settle_s"] * 1e9))
+
+
+def run_model(path):
+    """pllmodel figures on the file, its lines passed on as they come."""
+    if not os.path.exists(PLLMODEL):
+        pllbench.fail("%s is missing, so the model figures were not run" % PLLMODEL)
+    process = subprocess.Popen([PLLMODEL, "figures", path], stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    found = set()
+    for line in process.stdout:
+        sys.stdout.write(line)
+        sys.stdout.flush()
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*[-+0-9.eE]+\s*$", line)
+        if match:
+            found.add(match.group(1))
+    error = process.stderr.read()
+    if process.wait() != 0:
+        pllbench.fail("pllmodel figures %s failed: %s" % (path, error.strip()))
+    missing = [name for name in MODEL_FIGURES if name not in found]
+    if missing:
+        pllbench.fail("pllmodel printed no %s" % ", ".join(missing))
 
 
 def main():
@@ -24,25 +76,20 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     args = parser.parse_args()
 
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "model-" + args.corner),
                                args.corner)
 
-    # edge jitter per source
-    sigmas = []
-    for deck, names in SOURCES:
-        found = run.ngspice(os.path.basename(run.deck(deck + ".sp", pllbench.block_deck(deck))))
-        for name in names:
-            if name not in found:
-                pllbench.fail("%s printed no %s" % (deck, name))
-            print("%s = %.1f" % (name, found[name]))
-            sigmas += ["--sigma", "%.6e" % (found[name] * 1e-15)]
+    # characterisation file
+    records, notes = characterise.characterise(run, corner)
+    path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
+        "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
+        "schematic cells with estimated wire loads"])
+    print_floor(records)
+    print_blocks(notes)
+    print("cpu_minutes = %.2f" % characterise.cpu_minutes())
 
-    # floor, summed in power
-    floor = pllbench.pllmeas("l1hz", "--n", N_FLOOR, "--fref", FREF, *sigmas)
-    for key in ("sigma_fs", "l1hz_dbc", "floor_predicted_dbc"):
-        if key not in floor:
-            pllbench.fail("pllmeas l1hz printed no %s" % key)
-        print("%s = %.2f" % (key, floor[key]))
+    run_model(path)
 
 
 if __name__ == "__main__":

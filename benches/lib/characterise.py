@@ -1,0 +1,702 @@
+# ---------------------------------------------------------------------------
+# characterise.py    block characterisation of one corner for the loop model
+# ---------------------------------------------------------------------------
+import concurrent.futures
+import math
+import os
+import resource
+import subprocess
+
+import pllbench
+
+FREF       = 50e6
+BANDS      = range(8)
+CODES      = range(8)
+CLK_LOAD   = 0.5e-12
+
+# pll_cal select codes (s2, s1, s0), taps in ascending order
+SELECT = {
+    "vctrl":    (0, 0, 0),
+    "vacc_lo":  (0, 0, 1),
+    "vtrim_lo": (1, 0, 0),
+    "vmid":     (0, 1, 0),
+    "vtrim_hi": (1, 0, 1),
+    "vacc_hi":  (0, 1, 1),
+}
+TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
+
+# ring sweep, one transient a band
+RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
+RING_SETTLE   = 12e-9
+RING_MEASURE  = 4e-9
+RING_FMAX     = 2.5e9      # band 7 with vset at vdd, ff, -40 C
+STEPS_CYCLE   = 50
+
+# pump sweep
+PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
+
+# PFD and pump charge per cycle
+GAIN_ERRORS   = [0.0, -200e-12, -100e-12, 0.0, 100e-12, 200e-12]   # first cycle settles
+GAIN_LEAD     = 5e-9
+GAIN_STEP     = 100e-12
+DIV_DELAY     = 160e-12    # source to div crossing through the output buffer
+
+# filter fit frequencies
+FILTER_FREQS  = [1e3, 1e6, 300e6]
+
+# precharge
+PRECHARGE_AT     = 0.2e-6
+PRECHARGE_STOP   = 24e-6
+PRECHARGE_TOL    = 1e-3
+PRECHARGE_POINTS = 24
+
+# regulator step
+REGULATOR_BAND   = 4
+REGULATOR_STEP   = 20e-3
+REGULATOR_AT     = 20e-9
+REGULATOR_STOP   = 52e-9
+REGULATOR_FMAX   = 1.5e9      # band 4 near vmid, ff, -40 C
+
+# jitter decks and their figures in fs
+SIGMA_DECKS = [
+    ("pfd_jitter", [("pfd", "sigma_pfd_fs"), ("cp", "sigma_cp_fs")]),
+    ("div_jitter", [("div", "sigma_div_fs")]),
+]
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def need(found, names, deck):
+    """The named figures of one deck; fails on a missing or non-finite one."""
+    values = []
+    for name in names:
+        if name not in found:
+            pllbench.fail("%s printed no %s" % (deck, name))
+        if not math.isfinite(found[name]):
+            pllbench.fail("%s printed %s = %s" % (deck, name, found[name]))
+        values.append(found[name])
+    return values
+
+
+def read_columns(path):
+    """wrdata output with vector names: a dict of name to list of floats."""
+    if not os.path.exists(path):
+        pllbench.fail("%s was not written" % path)
+    with open(path) as f:
+        names = f.readline().split()
+        columns = {name: [] for name in names}
+        for number, line in enumerate(f, 2):
+            fields = line.split()
+            if len(fields) != len(names):
+                pllbench.fail("%s line %d has %d fields, expected %d"
+                              % (path, number, len(fields), len(names)))
+            try:
+                for name, text in zip(names, fields):
+                    columns[name].append(float(text))
+            except ValueError:
+                pllbench.fail("%s line %d is not numeric" % (path, number))
+    if not names or not columns[names[0]]:
+        pllbench.fail("%s holds no samples" % path)
+    return columns
+
+
+def mean_between(times, values, start, stop):
+    """Time-weighted mean of a sampled signal over [start, stop]."""
+    total, span = 0.0, 0.0
+    for k in range(1, len(times)):
+        t0, t1 = max(times[k - 1], start), min(times[k], stop)
+        if t1 > t0:
+            total += 0.5 * (values[k - 1] + values[k]) * (t1 - t0)
+            span += t1 - t0
+    if span < 0.9 * (stop - start):
+        pllbench.fail("no samples over %.4g to %.4g s" % (start, stop))
+    return total / span
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def pin(name, source):
+    """A control pin driven through 1 kohm, as the logic drives it."""
+    return "v_%s  %s_src 0 %s\nr_%s  %s_src %s 1k\n" % (name, name, source, name, name, name)
+
+
+def code_pins(prefix, value, width):
+    return "".join(pin("%s%d" % (prefix, k), level((value >> k) & 1)) for k in range(width))
+
+
+def select_pins(source):
+    s2, s1, s0 = SELECT[source]
+    return pin("s0", level(s0)) + pin("s1", level(s1)) + pin("s2", level(s2))
+
+
+def bias_lines(fed):
+    """pll_bias with every output that no block of the deck takes on a diode load."""
+    lines = ["xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias",
+             pin("pd", "0").rstrip()]
+    loads = {
+        "ib_cp":  "xl_cp   ib_cp  ib_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u",
+        "ib_cal": "xl_cal  ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=4u l=2u",
+        "ib_ea":  "xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=4u l=1u",
+    }
+    for port, line in loads.items():
+        if port not in fed:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def deck_head(title):
+    return ("* %s\n.include header.spice\n.include cells.spice\n\n"
+            "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n" % title)
+
+
+def pwl(points):
+    return "pwl(" + " ".join("%.6g %s" % (t, v) for t, v in points) + ")"
+
+
+# ---------------------------------------------------------------------------
+# Taps and clamp
+# ---------------------------------------------------------------------------
+def taps(run):
+    """pll_cal taps with its real bias, and vset held by the clamp."""
+    text = (deck_head("pll_cal taps and clamp level")
+            + "* bias\n" + bias_lines(["ib_cal"])
+            + "\n* calibration, closed-loop select\n"
+            + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+            + pin("pre", "0") + select_pins("vctrl")
+            + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n\n"
+            + "* The pump at code 7 pushes vctrl into the clamp.\n"
+            + "i_push  0 vctrl 57u\n\n"
+            + "* The rppd internal nodes can leave the operating point singular.\n"
+            + ".option rshunt=1e12\n"
+            + ".control\nop\n"
+            + "".join("let tap_%s = v(xcal.%s)\n" % (t, t) for t in TAPS)
+            + "let tap_vclamp = v(vset)\nlet tap_vclamp_ref = v(xcal.vclamp)\n"
+            + "print " + " ".join("tap_" + t for t in TAPS + ["vclamp", "vclamp_ref"]) + "\n"
+            + ".endc\n.end\n")
+    run.deck("taps.sp", text)
+    found = run.ngspice("taps.sp")
+    names = TAPS + ["vclamp"]
+    values = need(found, ["tap_" + t for t in names], "taps.sp")
+    result = dict(zip(names, values))
+    ordered = [result[t] for t in TAPS]
+    if ordered != sorted(ordered) or not 0 < ordered[0] < ordered[-1] < run.vdd:
+        pllbench.fail("taps out of order: %s" % ", ".join("%.4f" % v for v in ordered))
+    if not result["vacc_hi"] < result["vclamp"] < run.vdd:
+        pllbench.fail("clamp level %.4f V is not between vacc_hi and vdd" % result["vclamp"])
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Ring frequency against vset
+# ---------------------------------------------------------------------------
+def chain_lines():
+    """Bias, calibration, regulator, ring and buffer with the loads of pll_top."""
+    return ("* bias, calibration, regulator, ring, buffer\n" + bias_lines(["ib_cal", "ib_ea"])
+            + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+            + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
+            + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
+            + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
+            + "* next stages and wires of pll_top\n"
+            + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
+            + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
+            + pin("mc", "0")
+            + "c_out   clk_out 0 %g\n" % CLK_LOAD
+            + "cw_vctrl vctrl   0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "cw_vset  vset    0 10f $ 50 um, pll_cal to pll_ea\n"
+            + "cw_gate  gate    0 10f $ 50 um, pll_ea to pass device\n"
+            + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
+            + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
+            + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
+            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+            + "* ring kick\ni_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n")
+
+
+def segment_end(k):
+    return RING_START + k * (RING_SETTLE + RING_MEASURE)
+
+
+def ring_deck(vdd, band, step):
+    """One band, the taps in ascending order in one transient."""
+    edge = 50e-12
+    waves = {name: [] for name in ("s0", "s1", "s2")}
+    for k, tap in enumerate(TAPS):
+        start = segment_end(k - 1) if k else 0.0
+        s2, s1, s0 = SELECT[tap]
+        for name, bit in (("s0", s0), ("s1", s1), ("s2", s2)):
+            value = "%g" % (bit * vdd)
+            points = waves[name]
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points += [(start, points[-1][1]), (start + edge, value)]
+    stop = segment_end(len(TAPS) - 1)
+    return (deck_head("ring frequency against vset, band %d at the five taps" % band)
+            + chain_lines()
+            + "* filter side of pll_cal held at vmid\n"
+            + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
+            + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3)
+            + "".join(pin(name, pwl(points)) for name, points in waves.items())
+            + "\n.options method=trap\n"
+            + ".control\nsave v(clk_out) v(vset)\n"
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
+            + "set wr_singlescale\nset wr_vecnames\nwrdata ring_b%d.txt v(clk_out) v(vset)\n" % band
+            + ".endc\n.end\n")
+
+
+def ring_band(run, band, fmax):
+    """(vset, frequency) at the five taps of one band, the time step set for fmax."""
+    step = 1.0 / (STEPS_CYCLE * fmax)
+    name = "ring_b%d" % band
+    run.deck(name + ".sp", ring_deck(run.vdd, band, step))
+    run.ngspice(name + ".sp")
+    path = os.path.join(run.folder, name + ".txt")
+    wave = read_columns(path)
+    edges = [t for key, t in edges_of(path, "v(clk_out)", run) if key == "edge"]
+    points = []
+    for k, tap in enumerate(TAPS):
+        stop = segment_end(k)
+
+        # at least one whole period, which reaches back past the window below 500 MHz
+        before = [t for t in edges if t < stop]
+        if len(before) < 2:
+            pllbench.fail("band %d at %s gave fewer than two edges" % (band, tap))
+        start = min(stop - RING_MEASURE, before[-2] - 1e-12)
+        if start < stop - RING_MEASURE - RING_SETTLE / 3:
+            pllbench.fail("band %d at %s runs too slowly for its segment" % (band, tap))
+        freq = pllbench.pllmeas("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
+                                "--from", start, "--to", stop)
+        if "freq_hz" not in freq:
+            pllbench.fail("pllmeas freq gave no frequency for band %d at %s" % (band, tap))
+        points.append((mean_between(wave["time"], wave["v(vset)"], start, stop), freq["freq_hz"]))
+    if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
+        pllbench.fail("band %d frequency does not rise with vset" % band)
+    if points[-1][1] > fmax:
+        pllbench.fail("band %d ran at %.0f MHz, above the %.0f MHz its time step allows"
+                      % (band, points[-1][1] / 1e6, fmax / 1e6))
+    return points
+
+
+def ring(run):
+    """Records (band, vset, frequency) over every band and tap.
+
+    Bands run from the fastest down, each with the time step that the band
+    above it allows, because no band is faster than the one above it.
+    """
+    records = []
+    bound = RING_FMAX
+    for band in reversed(BANDS):
+        points = ring_band(run, band, bound)
+        records += [(band, vset, freq) for vset, freq in points]
+        bound = points[-1][1]
+    return sorted(records)
+
+
+# ---------------------------------------------------------------------------
+# Pump current against vctrl
+# ---------------------------------------------------------------------------
+def pump(run):
+    """Records (code, vctrl, iup, idn), magnitudes from a DC sweep."""
+    lines = []
+    for code in CODES:
+        for k in range(3):
+            lines.append("alter v_t%d dc = %g" % (k, run.vdd * ((code >> k) & 1)))
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += ["alter v_up dc = %g" % (run.vdd * up), "alter v_upb dc = %g" % (run.vdd * (1 - up)),
+                      "alter v_dn dc = %g" % (run.vdd * dn), "alter v_dnb dc = %g" % (run.vdd * (1 - dn)),
+                      "dc v_vc %.3f %.3f %.3f" % (PUMP_VCTRL[0], PUMP_VCTRL[-1] + 1e-6,
+                                                  PUMP_VCTRL[1] - PUMP_VCTRL[0]),
+                      "wrdata pump_c%d_%s.txt i(v_vc)" % (code, side)]
+    text = (deck_head("pump current against vctrl, every trim code")
+            + "* bias and pump\n" + bias_lines(["ib_cp"])
+            + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+            + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "v_vc    vctrl 0 0.6\n\n"
+            + "* steering and trim pins\n"
+            + pin("up", "0") + pin("upb", "{vdd}") + pin("dn", "0") + pin("dnb", "{vdd}")
+            + code_pins("t", 0, 3)
+            + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            + "\n".join(lines) + "\n.endc\n.end\n")
+    run.deck("pump.sp", text)
+    run.ngspice("pump.sp")
+    records = []
+    for code in CODES:
+        currents = {}
+        for side, sign in (("up", 1.0), ("dn", -1.0)):
+            wave = read_columns(os.path.join(run.folder, "pump_c%d_%s.txt" % (code, side)))
+            if "i(v_vc)" not in wave or len(wave["i(v_vc)"]) != len(PUMP_VCTRL):
+                pllbench.fail("pump sweep of code %d %s is incomplete" % (code, side))
+            current = wave["i(v_vc)"]
+            # i(v_vc) is the current into vctrl's source, positive while up sources
+            currents[side] = [sign * i for i in current]
+            if min(currents[side]) <= 0:
+                pllbench.fail("pump %s current of code %d has the wrong sign" % (side, code))
+        for k, vctrl in enumerate(PUMP_VCTRL):
+            records.append((code, vctrl, currents["up"][k], currents["dn"][k]))
+    return records
+
+
+def pump_at(records, code, vctrl):
+    """Mean of up and down current of one code at the sweep point nearest vctrl."""
+    rows = [r for r in records if r[0] == code]
+    row = min(rows, key=lambda r: abs(r[1] - vctrl))
+    return 0.5 * (row[2] + row[3])
+
+
+# ---------------------------------------------------------------------------
+# PFD and pump charge against phase error
+# ---------------------------------------------------------------------------
+def gain_deck(vdd, vhold):
+    period = 1.0 / FREF
+    edge = 40e-12
+    cycles = len(GAIN_ERRORS)
+    points = [(0.0, "{vdd}")]
+    for k, error in enumerate(GAIN_ERRORS):
+        rise = GAIN_LEAD + k * period + error - DIV_DELAY
+        points += [(rise, "{vdd}"), (rise + edge, "0"),
+                   (rise + period / 2, "0"), (rise + period / 2 + edge, "{vdd}")]
+    stop = GAIN_LEAD + cycles * period - GAIN_LEAD / 2
+    vh = vdd / 2
+    lines = []
+    for code in CODES:
+        for k in range(3):
+            lines.append("alter v_t%d dc = %g" % (k, vdd * ((code >> k) & 1)))
+        lines.append("tran %.4g %.6g 0 %.4g" % (GAIN_STEP / 10, stop, GAIN_STEP))
+        for k in range(1, cycles):
+            t_ref = GAIN_LEAD + k * period
+            tag = "c%d_k%d" % (code, k)
+            lines += [
+                "meas tran q_%s integ i(v_vc) from=%.6g to=%.6g" % (tag, t_ref - period / 4,
+                                                                   t_ref + 3 * period / 4),
+                "meas tran tr_%s when v(ref)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                "meas tran td_%s when v(div)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                "echo \"q_%s = $&q_%s\"" % (tag, tag),
+                "let dt_%s = td_%s - tr_%s" % (tag, tag, tag),
+                "echo \"dt_%s = $&dt_%s\"" % (tag, tag),
+            ]
+            if GAIN_ERRORS[k] == 0.0:
+                lines += [
+                    "meas tran ur_%s when v(up)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                    "meas tran uf_%s when v(up)=%.4f fall=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                    "meas tran dr_%s when v(dn)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                    "meas tran df_%s when v(dn)=%.4f fall=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
+                    "let ov_%s = min(uf_%s, df_%s) - max(ur_%s, dr_%s)" % ((tag,) * 5),
+                    "echo \"overlap_%s = $&ov_%s\"" % (tag, tag),
+                ]
+    text = (deck_head("PFD and pump charge per reference cycle against phase error")
+            + "* bias, PFD, pump\n" + bias_lines(["ib_cp"])
+            + "xpfd    vdd 0 ref div hold up upb dn dnb pll_pfd\n"
+            + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+            + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "cw_div   div   0 30f $ 150 um, counters to PFD\n"
+            + "v_vc    vctrl 0 %.4f\n\n" % vhold
+            + "* reference, 100 ps edges through 100 ohm as in the loop bench\n"
+            + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % (GAIN_LEAD - 50e-12)
+            + "r_ref   ref_src ref 100\n\n"
+            + "* divider output of pll_count, its od stage copied as an inverter\n"
+            + "v_ds    div_src 0 %s\n" % pwl(points)
+            + "xmd1p   od    div_src vdd vdd sg13_lv_pmos w=1.0u l=0.13u\n"
+            + "xmd1n   od    div_src 0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
+            + "xmd2p   odb   od      vdd vdd sg13_lv_pmos w=0.8u l=0.13u\n"
+            + "xmd2n   odb   od      0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
+            + "xmd3p   div   odb     vdd vdd sg13_lv_pmos w=3.2u l=0.13u\n"
+            + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n"
+            + "* control pins\n" + pin("hold", "0") + code_pins("t", 0, 3)
+            + "\n.options method=trap reltol=1e-4\n"
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    return text
+
+
+def pump_gain(run, vhold):
+    """Slope of charge per cycle against t_div - t_ref per code, static offset and reset overlap."""
+    run.deck("gain.sp", gain_deck(run.vdd, vhold))
+    found = run.ngspice("gain.sp")
+    slopes, offsets, overlaps, detail = [], [], [], []
+    zero = GAIN_ERRORS.index(0.0, 1)
+    for code in CODES:
+        charge, error = {}, {}
+        for k in range(1, len(GAIN_ERRORS)):
+            tag = "c%d_k%d" % (code, k)
+            charge[k], error[k] = need(found, ["q_" + tag, "dt_" + tag], "gain.sp")
+            if abs(error[k] - GAIN_ERRORS[k]) > 40e-12:
+                pllbench.fail("code %d cycle %d ran at %.1f ps, not %.0f ps"
+                              % (code, k, error[k] * 1e12, GAIN_ERRORS[k] * 1e12))
+        near = [k for k in charge if abs(GAIN_ERRORS[k]) == 100e-12]
+        far = [k for k in charge if abs(GAIN_ERRORS[k]) == 200e-12]
+        low, high = sorted(near, key=lambda k: error[k])
+        slope = (charge[high] - charge[low]) / (error[high] - error[low])
+        low, high = sorted(far, key=lambda k: error[k])
+        wide = (charge[high] - charge[low]) / (error[high] - error[low])
+        if slope <= 0 or wide <= 0:
+            pllbench.fail("code %d: charge does not rise with t_div - t_ref" % code)
+        offset = error[zero] - charge[zero] / slope
+        overlap = need(found, ["overlap_c%d_k%d" % (code, zero)], "gain.sp")[0]
+        if not 0 < overlap < 2e-9:
+            pllbench.fail("code %d: up and dn overlap of %.3g s at zero error" % (code, overlap))
+        slopes.append(slope)
+        offsets.append(offset)
+        overlaps.append(overlap)
+        detail.append((code, slope, wide, charge[zero], offset, overlap))
+    return dict(slopes=slopes, offset=sum(offsets) / len(offsets),
+                reset=sum(overlaps) / len(overlaps), detail=detail)
+
+
+# ---------------------------------------------------------------------------
+# Loop filter
+# ---------------------------------------------------------------------------
+def filter_admittance(r, c1, c2, freq):
+    w = 2 * math.pi * freq
+    return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
+
+
+def fit_filter(samples):
+    """R, C1, C2 of the series R-C1 with shunt C2, from admittances at low, middle and high frequency.
+
+    The low point gives C1 + C2, the high point C2 and the middle one R and C1.
+    Each pass removes the branch that the others give, and three to four
+    passes settle to machine precision for a filter of this shape.
+    """
+    (f_lo, y_lo), (f_mid, y_mid), (f_hi, y_hi) = sorted(samples)
+    total = y_lo.imag / (2 * math.pi * f_lo)
+    c2 = y_hi.imag / (2 * math.pi * f_hi)
+    r = 1 / y_hi.real
+    c1 = total - c2
+    for _ in range(50):
+        w = 2 * math.pi * f_hi
+        branch = 1 / (r + 1 / (1j * w * c1))
+        c2 = (y_hi - branch).imag / w
+        w = 2 * math.pi * f_mid
+        series = 1 / (y_mid - 1j * w * c2)
+        r = series.real
+        c1 = -1 / (w * series.imag)
+    worst = max(abs(filter_admittance(r, c1, c2, f) / y - 1) for f, y in samples)
+    return r, c1, c2, worst
+
+
+def loop_filter(run):
+    """R, C1 and C2 of pll_lf from its admittance at three frequencies."""
+    sweeps = "\n".join(
+        "ac lin 1 %g %g\nlet yre = real(-i(v_lf))\nlet yim = imag(-i(v_lf))\n"
+        "echo \"yre_%d = $&yre\"\necho \"yim_%d = $&yim\"" % (f, f, k, k)
+        for k, f in enumerate(FILTER_FREQS))
+    text = (".title pll_lf admittance at three frequencies\n"
+            ".include header.spice\n.include cells.spice\n\n"
+            "xlf     vctrl 0 pll_lf\n"
+            "v_lf    vctrl 0 dc 0.6 ac 1\n\n"
+            ".control\n" + sweeps + "\n.endc\n.end\n")
+    run.deck("filter.sp", text)
+    found = run.ngspice("filter.sp")
+    samples = []
+    for k, f in enumerate(FILTER_FREQS):
+        re_y, im_y = need(found, ["yre_%d" % k, "yim_%d" % k], "filter.sp")
+        samples.append((f, complex(re_y, im_y)))
+    r, c1, c2, worst = fit_filter(samples)
+    if not (r > 0 and c1 > 0 and c2 > 0) or worst > 0.02:
+        pllbench.fail("pll_lf does not fit R, C1, C2 (R %.4g, C1 %.4g, C2 %.4g, error %.3g)"
+                      % (r, c1, c2, worst))
+    return dict(r_ohm=r, c1_f=c1, c2_f=c2, fit_error=worst)
+
+
+# ---------------------------------------------------------------------------
+# Filter precharge
+# ---------------------------------------------------------------------------
+def precharge(run):
+    """vctrl against time after pre rises, the filter starting at 0 V."""
+    text = (deck_head("filter precharge from 0 V")
+            + "* bias, calibration, filter, idle pump\n" + bias_lines(["ib_cal", "ib_cp"])
+            + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+            + "xlf     vctrl 0 pll_lf\n"
+            + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+            + "xcea    vset 0 cap_cmim w=2.6u l=2.6u $ error amplifier input gate\n"
+            + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n\n"
+            + "* vmid selected, pump idle at code 3, pre rising\n"
+            + select_pins("vmid") + code_pins("t", 3, 3)
+            + pin("up", "0") + pin("upb", "{vdd}") + pin("dn", "0") + pin("dnb", "{vdd}")
+            + pin("pre", pwl([(0, "0"), (PRECHARGE_AT, "0"), (PRECHARGE_AT + 50e-12, "{vdd}")]))
+            + "\n.ic v(vctrl)=0 v(xlf.vz)=0\n"
+            + "* The filter has no DC path while pre is low.\n"
+            + ".option rshunt=1e12\n.options method=trap\n"
+            + ".control\nsave v(vctrl)\n"
+            + "tran 2n %.6g 0 10n\n" % PRECHARGE_STOP
+            + "set wr_singlescale\nset wr_vecnames\nwrdata precharge.txt v(vctrl)\n"
+            + ".endc\n.end\n")
+    run.deck("precharge.sp", text)
+    run.ngspice("precharge.sp")
+    wave = read_columns(os.path.join(run.folder, "precharge.txt"))
+    times = [t - PRECHARGE_AT for t in wave["time"]]
+    values = wave["v(vctrl)"]
+    final = mean_between(times, values, times[-1] - 0.5e-6, times[-1])
+    drift = abs(final - mean_between(times, values, times[-1] - 2.5e-6, times[-1] - 2e-6))
+    if drift > PRECHARGE_TOL:
+        pllbench.fail("vctrl still moves %.2f mV over the last 2 us of the precharge" % (drift * 1e3))
+    outside = [t for t, v in zip(times, values) if t > 0 and abs(v - final) > PRECHARGE_TOL]
+    if not outside:
+        pllbench.fail("vctrl never left the precharge tolerance")
+    settled = outside[-1]
+    if settled > times[-1] - 2.5e-6:
+        pllbench.fail("vctrl is not within 1 mV before the end of the precharge run")
+
+    # points spaced geometrically from 10 ns, so the fast start is resolved
+    grid = [0.0] + [10e-9 * (settled * 1.1 / 10e-9) ** (k / (PRECHARGE_POINTS - 2))
+                    for k in range(PRECHARGE_POINTS - 1)]
+    points = [(t, interpolate(times, values, t)) for t in grid]
+    return dict(points=points, settle_s=settled, final_v=final)
+
+
+def interpolate(times, values, t):
+    for k in range(1, len(times)):
+        if times[k] >= t:
+            t0, t1 = times[k - 1], times[k]
+            share = 0.0 if t1 == t0 else (t - t0) / (t1 - t0)
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    pllbench.fail("time %.4g s lies after the run" % t)
+
+
+# ---------------------------------------------------------------------------
+# Regulator step
+# ---------------------------------------------------------------------------
+def regulator(run, vmid):
+    """vring against time after a small vset step at vmid, sampled once a ring cycle."""
+    low, high = vmid - REGULATOR_STEP / 2, vmid + REGULATOR_STEP / 2
+    step = 1.0 / (STEPS_CYCLE * REGULATOR_FMAX)
+    source = pwl([(0, "%.5f" % low), (REGULATOR_AT, "%.5f" % low),
+                  (REGULATOR_AT + 50e-12, "%.5f" % high)])
+    text = (deck_head("regulator step of vring, band %d" % REGULATOR_BAND)
+            + chain_lines()
+            + "* vctrl stepped through the closed-loop switch\n"
+            + "v_vc    vctrl 0 %s\n\n" % source
+            + "* control pins\n" + pin("pre", "0") + select_pins("vctrl")
+            + code_pins("b", REGULATOR_BAND, 3)
+            + "\n.options method=trap\n"
+            + ".control\nsave v(vring) v(ph0)\n"
+            + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step)
+            + "set wr_singlescale\nset wr_vecnames\nwrdata regulator.txt v(vring) v(ph0)\n"
+            + ".endc\n.end\n")
+    run.deck("regulator.sp", text)
+    run.ngspice("regulator.sp")
+    path = os.path.join(run.folder, "regulator.txt")
+    wave = read_columns(path)
+
+    # vring at every rising crossing of ph0, where the ring's ripple repeats
+    edges = [t for name, t in edges_of(path, "v(ph0)", run) if name == "edge"]
+    if len(edges) < 2 or (len(edges) - 1) / (edges[-1] - edges[0]) > REGULATOR_FMAX:
+        pllbench.fail("the ring ran outside the time step of the regulator run")
+    samples = [(t, interpolate(wave["time"], wave["v(vring)"], t)) for t in edges]
+    before = [v for t, v in samples if REGULATOR_AT - 10e-9 <= t < REGULATOR_AT]
+    after = [v for t, v in samples if t >= REGULATOR_STOP - 10e-9]
+    if len(before) < 4 or len(after) < 4:
+        pllbench.fail("the ring gave too few cycles around the regulator step")
+    v_before, v_after = sum(before) / len(before), sum(after) / len(after)
+    rise = v_after - v_before
+    if not 0.5 * REGULATOR_STEP < rise < 2 * REGULATOR_STEP:
+        pllbench.fail("vring moved %.2f mV for a %.0f mV step" % (rise * 1e3, REGULATOR_STEP * 1e3))
+    points = [(0.0, 0.0)]
+    points += [(t - REGULATOR_AT, (v - v_before) / rise) for t, v in samples
+               if REGULATOR_AT < t <= REGULATOR_STOP - 10e-9]
+    settle = max((t for t, f in points if abs(f - 1) > 0.05), default=0.0)
+    return dict(points=points, rise_v=rise, settle_s=settle)
+
+
+def edges_of(path, signal, run):
+    """Rising threshold crossings from pllmeas, as (name, time) pairs."""
+    exe = os.path.join(pllbench.ROOT, "build", "bin", "pllmeas")
+    if not os.path.exists(exe):
+        pllbench.fail("%s is missing: run make first" % exe)
+    result = subprocess.run([exe, "edges", path, signal, "--vth", str(run.vdd / 2)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pllbench.fail("pllmeas edges failed: %s" % result.stderr.strip())
+    pairs = []
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        try:
+            pairs.append((name.strip(), float(value)))
+        except ValueError:
+            pllbench.fail("pllmeas edges printed '%s'" % line)
+    return pairs
+
+
+# ---------------------------------------------------------------------------
+# Edge jitter
+# ---------------------------------------------------------------------------
+def sigmas(run):
+    """Edge jitter of PFD, pump and dividers in seconds, from the jitter decks."""
+    result = []
+    for deck, figures in SIGMA_DECKS:
+        found = run.ngspice(os.path.basename(run.deck(deck + ".sp", pllbench.block_deck(deck))))
+        for name, figure in figures:
+            value = need(found, [figure], deck)[0]
+            if value <= 0:
+                pllbench.fail("%s printed %s = %g" % (deck, figure, value))
+            result.append((name, value * 1e-15))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Whole characterisation
+# ---------------------------------------------------------------------------
+def characterise(run, corner, report=print):
+    """Every record of the characterisation file for this run's corner, and the details.
+
+    The ring sweep is the longest part, so it runs beside the other decks,
+    which keeps two ngspice processes busy.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        ring_future = pool.submit(ring, run)
+        tap_values = taps(run)
+        pump_records = pump(run)
+        gain = pump_gain(run, tap_values["vmid"])
+        report("# pump done, %.2f CPU minutes" % cpu_minutes())
+        values = loop_filter(run)
+        charge = precharge(run)
+        step = regulator(run, tap_values["vmid"])
+        report("# precharge and regulator done, %.2f CPU minutes" % cpu_minutes())
+        jitter = sigmas(run)
+        report("# sigma done, %.2f CPU minutes" % cpu_minutes())
+        ring_records = ring_future.result()
+        report("# ring done, %.2f CPU minutes" % cpu_minutes())
+
+    records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
+    records += [("tap", name, tap_values[name]) for name in TAPS + ["vclamp"]]
+    records += [("ring",) + point for point in ring_records]
+    records += [("pump",) + row for row in pump_records]
+    records += [("pump_gain", code, slope) for code, slope in zip(CODES, gain["slopes"])]
+    records += [("pfd", "reset_s", gain["reset"]), ("pfd", "offset_s", gain["offset"])]
+    records += [("filter", name, values[name]) for name in ("r_ohm", "c1_f", "c2_f")]
+    records += [("precharge", t, v) for t, v in charge["points"]]
+    records += [("regulator", t, fraction) for t, fraction in step["points"]]
+    records += [("sigma", name, value) for name, value in jitter]
+
+    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values)
+    return records, notes
+
+
+def format_record(record):
+    fields = [record[0].ljust(10)]
+    for value in record[1:]:
+        if isinstance(value, str):
+            fields.append(value.ljust(9))
+        elif isinstance(value, int):
+            fields.append("%d" % value)
+        else:
+            fields.append("%.6g" % value)
+    return " ".join(fields).rstrip()
+
+
+def write(path, records, comments=()):
+    """The characterisation file, comment lines first."""
+    with open(path, "w") as f:
+        for line in comments:
+            f.write("# %s\n" % line)
+        for record in records:
+            f.write(format_record(record) + "\n")
+    return path
