@@ -38,9 +38,9 @@ def print_blocks(notes):
     gain = notes["gain"]
     print("pfd_offset_ps = %.2f" % (gain["offset"] * 1e12))
     print("pfd_reset_ps = %.1f" % (gain["reset"] * 1e12))
-    for code, slope, wide, _, offset, _ in gain["detail"]:
+    for code, slope, narrow, _, offset, _ in gain["detail"]:
         print("pump_gain_c%d_ua = %.3f" % (code, slope * 1e6))
-        print("pump_gain_wide_c%d_ua = %.3f" % (code, wide * 1e6))
+        print("pump_gain_100ps_c%d_ua = %.3f" % (code, narrow * 1e6))
         print("pfd_offset_c%d_ps = %.2f" % (code, offset * 1e12))
     values = notes["filter"]
     print("filter_r_kohm = %.4f" % (values["r_ohm"] / 1e3))

@@ -415,8 +415,24 @@ def gain_deck(vdd, vhold):
     return text
 
 
+def fit_slope(x, y):
+    """Least-squares slope of y against x."""
+    if len(x) < 2 or len(x) != len(y):
+        pllbench.fail("a slope needs two or more points")
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    spread = sum((a - mean_x) ** 2 for a in x)
+    if spread == 0:
+        pllbench.fail("a slope needs two distinct x values")
+    return sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+
+
 def pump_gain(run, vhold):
-    """Slope of charge per cycle against t_div - t_ref per code, static offset and reset overlap."""
+    """Slope of charge per cycle against t_div - t_ref per code, static offset and reset overlap.
+
+    The slope is the least-squares line through every error from -200 to
+    +200 ps, since a two-point difference scattered by several percent
+    between codes with the time step.
+    """
     run.deck("gain.sp", gain_deck(run.vdd, vhold))
     found = run.ngspice("gain.sp")
     slopes, offsets, overlaps, detail = [], [], [], []
@@ -430,12 +446,10 @@ def pump_gain(run, vhold):
                 pllbench.fail("code %d cycle %d ran at %.1f ps, not %.0f ps"
                               % (code, k, error[k] * 1e12, GAIN_ERRORS[k] * 1e12))
         near = [k for k in charge if abs(GAIN_ERRORS[k]) == 100e-12]
-        far = [k for k in charge if abs(GAIN_ERRORS[k]) == 200e-12]
         low, high = sorted(near, key=lambda k: error[k])
-        slope = (charge[high] - charge[low]) / (error[high] - error[low])
-        low, high = sorted(far, key=lambda k: error[k])
-        wide = (charge[high] - charge[low]) / (error[high] - error[low])
-        if slope <= 0 or wide <= 0:
+        narrow = (charge[high] - charge[low]) / (error[high] - error[low])
+        slope = fit_slope([error[k] for k in charge], [charge[k] for k in charge])
+        if slope <= 0 or narrow <= 0:
             pllbench.fail("code %d: charge does not rise with t_div - t_ref" % code)
         offset = error[zero] - charge[zero] / slope
         overlap = need(found, ["overlap_c%d_k%d" % (code, zero)], "gain.sp")[0]
@@ -444,7 +458,7 @@ def pump_gain(run, vhold):
         slopes.append(slope)
         offsets.append(offset)
         overlaps.append(overlap)
-        detail.append((code, slope, wide, charge[zero], offset, overlap))
+        detail.append((code, slope, narrow, charge[zero], offset, overlap))
     return dict(slopes=slopes, offset=sum(offsets) / len(offsets),
                 reset=sum(overlaps) / len(overlaps), detail=detail)
 
@@ -464,20 +478,28 @@ def fit_filter(samples):
     Each pass removes the branch that the others give, and three to four
     passes settle to machine precision for a filter of this shape.
     """
-    (f_lo, y_lo), (f_mid, y_mid), (f_hi, y_hi) = sorted(samples)
+    (f_lo, y_lo), (f_mid, y_mid), (f_hi, y_hi) = sorted(samples, key=lambda sample: sample[0])
+    if y_hi.real <= 0 or y_lo.imag <= 0:
+        pllbench.fail("the filter admittance has no series resistor or no capacitance")
     total = y_lo.imag / (2 * math.pi * f_lo)
     c2 = y_hi.imag / (2 * math.pi * f_hi)
     r = 1 / y_hi.real
     c1 = total - c2
-    for _ in range(50):
-        w = 2 * math.pi * f_hi
-        branch = 1 / (r + 1 / (1j * w * c1))
-        c2 = (y_hi - branch).imag / w
-        w = 2 * math.pi * f_mid
-        series = 1 / (y_mid - 1j * w * c2)
-        r = series.real
-        c1 = -1 / (w * series.imag)
-    worst = max(abs(filter_admittance(r, c1, c2, f) / y - 1) for f, y in samples)
+    try:
+        for _ in range(50):
+            w = 2 * math.pi * f_hi
+            branch = 1 / (r + 1 / (1j * w * c1))
+            c2 = (y_hi - branch).imag / w
+            w = 2 * math.pi * f_mid
+            series = 1 / (y_mid - 1j * w * c2)
+            r = series.real
+            c1 = -1 / (w * series.imag)
+        worst = max(abs(filter_admittance(r, c1, c2, f) / y - 1) for f, y in samples)
+    except ZeroDivisionError:
+        pllbench.fail("the filter admittance does not fit a series R and C1 with a shunt C2")
+    if not (r > 0 and c1 > 0 and c2 > 0) or worst > 0.02:
+        pllbench.fail("the filter does not fit R, C1, C2 (R %.4g, C1 %.4g, C2 %.4g, error %.3g)"
+                      % (r, c1, c2, worst))
     return r, c1, c2, worst
 
 
@@ -499,9 +521,6 @@ def loop_filter(run):
         re_y, im_y = need(found, ["yre_%d" % k, "yim_%d" % k], "filter.sp")
         samples.append((f, complex(re_y, im_y)))
     r, c1, c2, worst = fit_filter(samples)
-    if not (r > 0 and c1 > 0 and c2 > 0) or worst > 0.02:
-        pllbench.fail("pll_lf does not fit R, C1, C2 (R %.4g, C1 %.4g, C2 %.4g, error %.3g)"
-                      % (r, c1, c2, worst))
     return dict(r_ohm=r, c1_f=c1, c2_f=c2, fit_error=worst)
 
 
@@ -533,21 +552,27 @@ def precharge(run):
     run.ngspice("precharge.sp")
     wave = read_columns(os.path.join(run.folder, "precharge.txt"))
     times = [t - PRECHARGE_AT for t in wave["time"]]
-    values = wave["v(vctrl)"]
+    return settling(times, wave["v(vctrl)"], PRECHARGE_TOL, PRECHARGE_POINTS)
+
+
+def settling(times, values, tolerance, count):
+    """Points of a settling waveform from t = 0 until it stays within tolerance of its end.
+
+    The points are spaced geometrically from 10 ns, so the fast start is
+    resolved. The last 2 us of the run must not move by more than the
+    tolerance, which is taken as settled.
+    """
     final = mean_between(times, values, times[-1] - 0.5e-6, times[-1])
     drift = abs(final - mean_between(times, values, times[-1] - 2.5e-6, times[-1] - 2e-6))
-    if drift > PRECHARGE_TOL:
-        pllbench.fail("vctrl still moves %.2f mV over the last 2 us of the precharge" % (drift * 1e3))
-    outside = [t for t, v in zip(times, values) if t > 0 and abs(v - final) > PRECHARGE_TOL]
+    if drift > tolerance:
+        pllbench.fail("vctrl still moves %.2f mV over the last 2 us of the run" % (drift * 1e3))
+    outside = [t for t, v in zip(times, values) if t > 0 and abs(v - final) > tolerance]
     if not outside:
-        pllbench.fail("vctrl never left the precharge tolerance")
+        pllbench.fail("the waveform never left the settling tolerance")
     settled = outside[-1]
     if settled > times[-1] - 2.5e-6:
-        pllbench.fail("vctrl is not within 1 mV before the end of the precharge run")
-
-    # points spaced geometrically from 10 ns, so the fast start is resolved
-    grid = [0.0] + [10e-9 * (settled * 1.1 / 10e-9) ** (k / (PRECHARGE_POINTS - 2))
-                    for k in range(PRECHARGE_POINTS - 1)]
+        pllbench.fail("the waveform is not settled before the end of the run")
+    grid = [0.0] + [10e-9 * (settled * 1.1 / 10e-9) ** (k / (count - 2)) for k in range(count - 1)]
     points = [(t, interpolate(times, values, t)) for t in grid]
     return dict(points=points, settle_s=settled, final_v=final)
 
@@ -591,17 +616,21 @@ def regulator(run, vmid):
     if len(edges) < 2 or (len(edges) - 1) / (edges[-1] - edges[0]) > REGULATOR_FMAX:
         pllbench.fail("the ring ran outside the time step of the regulator run")
     samples = [(t, interpolate(wave["time"], wave["v(vring)"], t)) for t in edges]
-    before = [v for t, v in samples if REGULATOR_AT - 10e-9 <= t < REGULATOR_AT]
-    after = [v for t, v in samples if t >= REGULATOR_STOP - 10e-9]
+    return step_response(samples, REGULATOR_AT, REGULATOR_STOP, REGULATOR_STEP)
+
+
+def step_response(samples, at, stop, size):
+    """(t, v) samples of a step at time at, normalised 0 to 1 by the means before and at the end."""
+    before = [v for t, v in samples if at - 10e-9 <= t < at]
+    after = [v for t, v in samples if t >= stop - 10e-9]
     if len(before) < 4 or len(after) < 4:
-        pllbench.fail("the ring gave too few cycles around the regulator step")
+        pllbench.fail("too few samples around the step")
     v_before, v_after = sum(before) / len(before), sum(after) / len(after)
     rise = v_after - v_before
-    if not 0.5 * REGULATOR_STEP < rise < 2 * REGULATOR_STEP:
-        pllbench.fail("vring moved %.2f mV for a %.0f mV step" % (rise * 1e3, REGULATOR_STEP * 1e3))
+    if not 0.5 * size < rise < 2 * size:
+        pllbench.fail("the output moved %.2f mV for a %.0f mV step" % (rise * 1e3, size * 1e3))
     points = [(0.0, 0.0)]
-    points += [(t - REGULATOR_AT, (v - v_before) / rise) for t, v in samples
-               if REGULATOR_AT < t <= REGULATOR_STOP - 10e-9]
+    points += [(t - at, (v - v_before) / rise) for t, v in samples if at < t <= stop - 10e-9]
     settle = max((t for t, f in points if abs(f - 1) > 0.05), default=0.0)
     return dict(points=points, rise_v=rise, settle_s=settle)
 

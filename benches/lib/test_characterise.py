@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py    tests of the characterisation arithmetic
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterise
+
+
+class FailureExpected(unittest.TestCase):
+    def assertFails(self, function, *args):
+        with self.assertRaises(SystemExit) as caught:
+            function(*args)
+        self.assertNotEqual(caught.exception.code, 0)
+
+
+class FilterFit(FailureExpected):
+    def samples(self, r, c1, c2):
+        return [(f, characterise.filter_admittance(r, c1, c2, f)) for f in characterise.FILTER_FREQS]
+
+    def test_recovers_the_built_filter(self):
+        r, c1, c2, worst = characterise.fit_filter(self.samples(4900, 304e-12, 2.3e-12))
+        self.assertAlmostEqual(r / 4900, 1, places=4)
+        self.assertAlmostEqual(c1 / 304e-12, 1, places=4)
+        self.assertAlmostEqual(c2 / 2.3e-12, 1, places=4)
+        self.assertLess(worst, 1e-6)
+
+    def test_tells_c1_from_c2_in_any_order(self):
+        samples = self.samples(2000, 100e-12, 5e-12)
+        r, c1, c2, _ = characterise.fit_filter(list(reversed(samples)))
+        self.assertAlmostEqual(c1 / 100e-12, 1, places=4)
+        self.assertAlmostEqual(c2 / 5e-12, 1, places=4)
+        self.assertAlmostEqual(r / 2000, 1, places=4)
+
+    def test_plain_capacitor_does_not_fit(self):
+        samples = [(f, complex(0, 2 * math.pi * f * 300e-12)) for f in characterise.FILTER_FREQS]
+        self.assertFails(characterise.fit_filter, samples)
+
+    def test_parallel_rc_does_not_fit(self):
+        samples = [(f, complex(1 / 4900, 2 * math.pi * f * 300e-12)) for f in characterise.FILTER_FREQS]
+        self.assertFails(characterise.fit_filter, samples)
+
+
+class Slope(FailureExpected):
+    def test_known_line(self):
+        self.assertAlmostEqual(characterise.fit_slope([-2e-10, -1e-10, 0, 1e-10, 2e-10],
+                                                      [-6e-15, -3e-15, 0, 3e-15, 6e-15]), 30e-6)
+
+    def test_negative_slope_keeps_its_sign(self):
+        self.assertAlmostEqual(characterise.fit_slope([1, 2, 3], [3, 2, 1]), -1)
+
+    def test_one_point_fails(self):
+        self.assertFails(characterise.fit_slope, [1.0], [2.0])
+
+    def test_equal_x_fails(self):
+        self.assertFails(characterise.fit_slope, [1.0, 1.0], [2.0, 3.0])
+
+
+class StepResponse(FailureExpected):
+    def samples(self, size, tau):
+        period, at = 1.3e-9, 20e-9
+        result = []
+        for k in range(40):
+            t = k * period
+            v = 1.0 if t <= at else 1.0 + size * (1 - math.exp(-(t - at) / tau))
+            result.append((t, v))
+        return result
+
+    def test_first_order_step(self):
+        step = characterise.step_response(self.samples(0.02, 2e-9), 20e-9, 52e-9, 0.02)
+        self.assertAlmostEqual(step["rise_v"], 0.02, places=5)
+        self.assertEqual(step["points"][0], (0.0, 0.0))
+        for t, fraction in step["points"][1:]:
+            self.assertAlmostEqual(fraction, 1 - math.exp(-t / 2e-9), places=3)
+        self.assertAlmostEqual(step["settle_s"], 2e-9 * math.log(20), delta=1.3e-9)
+
+    def test_slower_step_settles_later(self):
+        fast = characterise.step_response(self.samples(0.02, 1e-9), 20e-9, 52e-9, 0.02)
+        slow = characterise.step_response(self.samples(0.02, 2e-9), 20e-9, 52e-9, 0.02)
+        self.assertGreater(slow["settle_s"], fast["settle_s"])
+
+    def test_step_of_wrong_sign_fails(self):
+        self.assertFails(characterise.step_response, self.samples(-0.02, 2e-9), 20e-9, 52e-9, 0.02)
+
+    def test_step_of_twice_the_size_fails(self):
+        self.assertFails(characterise.step_response, self.samples(0.05, 2e-9), 20e-9, 52e-9, 0.02)
+
+
+class Settling(FailureExpected):
+    def waveform(self, tau, stop):
+        times = [k * 10e-9 for k in range(int(stop / 10e-9) + 1)]
+        return times, [0.6 * (1 - math.exp(-t / tau)) for t in times]
+
+    def test_exponential(self):
+        times, values = self.waveform(2e-6, 24e-6)
+        result = characterise.settling(times, values, 1e-3, 24)
+        self.assertAlmostEqual(result["settle_s"], 2e-6 * math.log(600), delta=20e-9)
+        self.assertEqual(len(result["points"]), 24)
+        self.assertEqual(result["points"][0], (0.0, 0.0))
+        for t, v in result["points"]:
+            self.assertAlmostEqual(v, 0.6 * (1 - math.exp(-t / 2e-6)), places=4)
+
+    def test_unsettled_run_fails(self):
+        times, values = self.waveform(6e-6, 24e-6)
+        self.assertFails(characterise.settling, times, values, 1e-3, 24)
+
+
+class Files(FailureExpected):
+    def write(self, text):
+        handle, path = tempfile.mkstemp(suffix=".txt")
+        with os.fdopen(handle, "w") as f:
+            f.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_columns(self):
+        path = self.write("time v(a)\n0 1\n1e-9 2\n2e-9 4\n")
+        columns = characterise.read_columns(path)
+        self.assertEqual(columns["v(a)"], [1, 2, 4])
+        self.assertAlmostEqual(characterise.mean_between(columns["time"], columns["v(a)"], 0, 2e-9), 2.25)
+
+    def test_garbled_line_fails(self):
+        self.assertFails(characterise.read_columns, self.write("time v(a)\n0 1\n1e-9 x\n"))
+
+    def test_short_line_fails(self):
+        self.assertFails(characterise.read_columns, self.write("time v(a)\n0 1\n1e-9\n"))
+
+    def test_missing_file_fails(self):
+        self.assertFails(characterise.read_columns, "/nonexistent/ring.txt")
+
+    def test_window_without_samples_fails(self):
+        self.assertFails(characterise.mean_between, [0, 1e-9], [1, 1], 5e-9, 6e-9)
+
+    def test_record_lines(self):
+        path = self.write("")
+        characterise.write(path, [("corner", "ss"), ("tap", "vmid", 0.5712),
+                                  ("ring", 3, 0.6, 6.5e8)], ["made by a test"])
+        with open(path) as f:
+            lines = f.read().splitlines()
+        self.assertEqual(lines[0], "# made by a test")
+        self.assertEqual(lines[1].split(), ["corner", "ss"])
+        self.assertEqual(lines[2].split(), ["tap", "vmid", "0.5712"])
+        self.assertEqual(lines[3].split(), ["ring", "3", "0.6", "6.5e+08"])
+
+
+if __name__ == "__main__":
+    unittest.main()
