@@ -36,7 +36,7 @@ With pd high every output current is zero. A bench stands in for pll_bias with a
 | s2 s1 s0 | vset source: 000 vctrl, 001 vacc_lo, 010 vmid, 011 vacc_hi, 100 vtrim_lo, 101 vtrim_hi |
 | pre | high makes the precharge buffer drive vctrl to vmid; low leaves vctrl untouched |
 | vset | drives only the error amplifier's gate |
-| vring | vset plus Voff, clamped at 1.20 V |
+| vring | vset plus Voff, at most 1.32 V with vset held by the clamp of pll_cal (row vring_max) |
 | gate | pass device gate, driven by pll_ea, pulled to vss when ib_ea is absent |
 | b2 b1 b0 | band 0 to 7, b2 the MSB; a higher band runs faster |
 | ph0 ph1 ph2 | ring taps, swing 0 to vring; pll_outbuf takes ph0 |

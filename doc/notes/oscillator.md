@@ -96,7 +96,26 @@ The headroom is taken with the held ring and 750 ohm, which draw 2.4 mA through 
 
 The clamp compares vset with 0.4 vaux, so it cannot act inside the window as long as 0.4 vaux stays above vacc_hi (0.7875 V at vdd = 1.26 V). The PMOS pair shares its current over roughly 4 nUT, so the reference needs about 150 mV of margin at 105 C. At 0.375 vaux the vring slope from vmid to vacc_hi was 4% low at ss, 105 C, and 13% low in the top segment of the window at ss, -40 C, 1.26 V. At 0.4 vaux with the wider pair the regulator bench prints clamp_error_mv = 0.4 at tt and -1.3 at ss, and the ss, -40 C, 1.26 V sweep keeps a least local Kvco of 1.14 GHz/V.
 
-The price is a higher clamp. With vset at 1.25 V vring is held at 1.35 to 1.43 V (section 5), against 1.20 V in the architecture, section 4. Within the window vring never exceeds 1.27 V (ss, -40 C, vdd = 1.26 V). With vset at vdd in band 7 the ring runs at 2.42 GHz (ff, -40 C, 1.26 V, vring 1.43 V) and 1.69 GHz (ff, 105 C, 1.14 V, vring 1.33 V), from single transient runs of the schematic. These are the frequencies at which the dividers must count if vset ever reaches vdd.
+pll_ea's own limit is therefore only a backup. With vset at 1.25 V it holds vring at 1.35 to 1.43 V (section 5). It cannot be lowered to bound vring at 1.32 V, because that would put the reference within about 50 mV of vacc_hi and compress the top of the window again.
+
+In normal operation vring is bounded by the vset clamp of pll_cal plus Voff, and not by a fixed 1.20 V. The clamp reference sits at 15.5 of the 24 ladder units (0.646 vdd), 0.021 vdd above vacc_hi. The vring_max bench (`benches/block.py vring_max`, a sign-off bench with the row vring_max at every corner, -40 and 105 C, vdd 1.14 and 1.26 V) holds vctrl at vdd with code 000 selected, runs band 7 with the real pll_bias, and prints the highest vring over 30 ns after settling. A stiff vctrl makes the clamp shunt sink 1.1 to 2.4 mA through the closed-loop switch, so vset rises 29 to 89 mV above the reference. The pump sources at most 57 uA, so the loop itself stays well below these figures. The results of `signoff sim signoff/pll.toml vring_max --corner ss,tt,ff --at temp=-40,105 --at vdd=1.14,1.26` (schematic) are listed below.
+
+| Corner | Temp (C) | vdd (V) | vset (V) | Voff (V) | vring_max (V) | Band 7 frequency (MHz) |
+|---|---|---|---|---|---|---|
+| ss | -40 | 1.14 | 0.772 | 0.459 | 1.234 | 1343 |
+| ss | -40 | 1.26 | 0.840 | 0.458 | 1.301 | 1476 |
+| ss | 105 | 1.14 | 0.793 | 0.400 | 1.194 | 1016 |
+| ss | 105 | 1.26 | 0.861 | 0.387 | 1.250 | 1094 |
+| tt | -40 | 1.14 | 0.780 | 0.417 | 1.198 | 1543 |
+| tt | -40 | 1.26 | 0.845 | 0.419 | 1.265 | 1693 |
+| tt | 105 | 1.14 | 0.800 | 0.364 | 1.165 | 1179 |
+| tt | 105 | 1.26 | 0.867 | 0.357 | 1.225 | 1272 |
+| ff | -40 | 1.14 | 0.798 | 0.376 | 1.175 | 1815 |
+| ff | -40 | 1.26 | 0.864 | 0.378 | 1.244 | 1985 |
+| ff | 105 | 1.14 | 0.824 | 0.329 | 1.154 | 1405 |
+| ff | 105 | 1.26 | 0.895 | 0.323 | 1.219 | 1514 |
+
+The worst case is ss at -40 C and 1.26 V, where the threshold replica gives the largest Voff. It reads 1.301 V against 1.32 V. With the clamp reference at 2/3 vdd the same bench read 1.3195 V there, which is why the reference was lowered. The band 7 frequencies are the highest at which the dividers must count (ff, -40 C, 1.26 V gives 1985 MHz).
 
 ## 7 Supply loss
 
