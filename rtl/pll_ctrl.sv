@@ -2,7 +2,7 @@
 // pll_ctrl.sv    PLL calibration and control logic, top level
 // ---------------------------------------------------------------------------
 module pll_ctrl #(
-    parameter logic [15:0] GAIN_DEFAULT = 16'd2300
+    parameter logic [15:0] GAIN_DEFAULT = 16'd2016
 ) (
     input  logic        clk,
     input  logic        rst_n,

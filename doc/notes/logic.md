@@ -15,7 +15,14 @@ The reset test was shown to count a fault. A scratch copy of rtl/ whose pre flip
 
 ## 2 Trim constant
 
-With the reset value of G (2300, or 8.98 counts), the logic bench on the synthetic characterisation picks code 4 at N = 16, where the model's ideal code is 2.82. The check trim_code_n16 fails, and after a change from N = 12 to 16 the crossover is 2.50 MHz, just outside the window. Codes at N = 12 to 15 are within one of the ideal. The reset value was derived from the design point (Kvco of 1.5 GHz/V over a 120 mV trim span at N = 14) and not from the measured pump gain, R and Kvco. On the same file the model gives g_recentred = 1954 (7.63 counts), 15% below the reset value. The fix is to set GAIN_DEFAULT of pll_ctrl to the g_recentred figure of `pllmodel figures` on the tt characterisation.
+The first reset value of G (2300, or 8.98 counts) came from the design point, a Kvco of 1.5 GHz/V over a 120 mV trim span at N = 14, and not from the measured pump gain, R and Kvco. It set the trimmed crossover too high. The results with both values are listed in the following table. Crossovers are from `pllmodel figures` on the tt characterisation that benches/model.py wrote from the schematic cells with estimated wire loads, and the failed checks are from the logic bench on that file and on the synthetic one.
+
+| G | Codes at N = 12 to 16 | Crossover at tt | Failed checks, tt | Failed checks, synthetic |
+|---|---|---|---|---|
+| 2300 (8.98 counts) | 4, 4, 4, 4, 3 | 1.97 to 2.67 MHz | n_change_12_16 (2.72 MHz), n_change_16_12 (2.67 MHz) | trim_code_n16, n_change_12_16 (2.50 MHz) |
+| 2016 (7.88 counts) | 3, 3, 3, 3, 3 | 1.88 to 1.97 MHz | none | none |
+
+The reset value is now the g_recentred figure that the model prints for the tt characterisation. It must follow that figure whenever the pump, R or the ring change.
 
 ## 3 Lock loss in the bench
 
