@@ -50,10 +50,10 @@ xcal    vdd_cal 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal
 xcea    vset 0 cap_cmim w=2.6u l=2.6u $ error amplifier input gate, about 10 fF
 cw_vset vset 0 10f                    $ 50 um to pll_ea
 
-* The rppd internal nodes can leave the first operating point singular at
-* some corners. A 1 Tohm shunt on every node removes that and adds under
-* 1 pA to the vctrl load.
-.option rshunt=1e12
+* The direct iteration from the zero start diverges in the select logic and
+* ngspice then names a ladder node as singular, so the operating point starts
+* from gmin stepping.
+.option noopiter
 
 * ---------------------------------------------------------------------------
 * analyses

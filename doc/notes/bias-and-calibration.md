@@ -6,7 +6,7 @@ pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and
 
 Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. With pd high the start node, vbn and every mirror gate are pulled to vss and vbp to vdd, so the core and all outputs carry no current.
 
-pll_cal holds the calibration sources for vset. A ladder of 24 equal rppd units (5 kohm each, 10 uA) gives vacc_lo, vmid and vacc_hi at 9, 12 and 15 units and the clamp reference at 16 units (2/3 of vdd). The trim taps come from a 12 kohm rppd string on each side of vmid, fed at the top by a 5 uA PMOS copy of ib and drained at the bottom by a 5 uA NMOS copy. Their difference is therefore 2 x 5 uA x 12 kohm and follows Iunit x R over process and temperature. The string is the rppd type of the loop filter's resistor, 1 um wide.
+pll_cal holds the calibration sources for vset. A ladder of 24 rppd units (5 kohm each, 10 uA) gives vacc_lo, vmid and vacc_hi at 9, 12 and 15 units. The clamp reference vclamp splits unit 16 into two halves and sits at 15.5 units (0.646 of vdd). Each half is 4.6 um long rather than 4.75 um, because it carries two contacts of its own. The trim taps come from a 12 kohm rppd string on each side of vmid, fed at the top by a 5 uA PMOS copy of ib and drained at the bottom by a 5 uA NMOS copy. Their difference is therefore 2 x 5 uA x 12 kohm and follows Iunit x R over process and temperature. The string is the rppd type of the loop filter's resistor, 1 um wide.
 
 A decoder from s2 s1 s0 drives six CMOS transmission gates onto vset. The closed-loop gate (6/12 um) sits in the VCO control path, so it is sized for about 0.74 kohm at 0.6 V (3.5 nV/rtHz). The tap gates are minimum size.
 
@@ -62,26 +62,29 @@ The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each
 | vtrim_lo (V) | 0.537 | 0.497 | 0.573 |
 | vtrim_hi (V) | 0.657 | 0.646 | 0.675 |
 | trim difference (mV) | 120.2 | 149.0 | 101.3 |
-| vset with vctrl held at 1.0 V (V) | 0.812 | 0.777 | 0.848 |
-| shunt current in that case (uA) | 455 | 435 | 464 |
-| vset error with vctrl at 0.75 V (mV) | 0.0 | 0.001 | 0.0 |
-| slowest settling to 1 mV after a select change (ns) | 21 | 27 | 24 |
-| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 57 | 305 | 27 |
-| the same with vctrl at 0.75 V (pA) | 130 | 896 | 111 |
+| clamp reference vclamp (V) | 0.773 | 0.737 | 0.810 |
+| vset with vctrl held at 1.0 V (V) | 0.787 | 0.754 | 0.822 |
+| shunt current in that case (uA) | 497 | 463 | 525 |
+| vset error with vctrl at 0.75 V (mV) | 0.0 | -0.14 | 0.0 |
+| slowest settling to 1 mV after a select change (ns) | 21 | 27 | 26 |
+| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 63 | 289 | 32 |
+| the same with vctrl at 0.75 V (pA) | 148 | 102600 | 109 |
 | capacitance added to vctrl in closed loop, 1 MHz (fF) | 119 | 120 | 118 |
 | power from vdd with pre low (uW) | 43 | 42 | 45 |
 
-Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.80 V at tt and at 0.76 V at ss.
+Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.77 V at tt and at 0.74 V at ss. At ss a vctrl of 0.75 V lies 13 mV above the reference, so the shunt takes 103 nA there and holds vset 0.14 mV low. That row therefore shows the clamp acting and not the idle load. The table comes from runs made after the reference was moved to 15.5 units (section 5).
 
-The precharge figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` with the first filter (4.9 kohm, C1 of fifteen 7.6 pF cap_cmim cells, 2.3 pF C2), starting one copy at 0 V and one at 1.0 V. The bench now loads pll_cal with the pll_lf cell itself, whose C1 grew to 304 pF (doc/notes/loop-values.md). With that filter the tt run (`make bench-cal_precharge`) gave 6.89 us from 0 V and 6.37 us from 1.0 V, with a 0.9 mV final error. Most of it is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R. Power-up, band search, acceptance and trim last about 10 us, so the filter settles in time at tt. Scaled by the first filter's ss to tt ratio, ss would take about 9.5 us, which leaves little margin. The ss and ff runs were not repeated with the new filter.
+The filter is precharged to vmid from power-up until acquisition, alongside the band search and trim, which is about 560 reference cycles (11.2 us). The precharge must therefore bring vctrl within 10 mV of vmid in less than that at every corner. The figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` at each corner (`make bench-cal_precharge CORNER=ss` and the same for tt and ff). The bench loads pll_cal with the pll_lf cell (4.9 kohm, 304 pF C1, 2.3 pF C2) and starts one copy at 0 V and one at 1.0 V, with pll_bias already running. The final error is the larger of the two copies at 13.9 us.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settling within 10 mV of vmid from 0 V (us) | 2.61 | 3.58 | 2.05 |
-| settling within 10 mV of vmid from 1.0 V (us) | 2.40 | 2.81 | 2.07 |
-| final error against vmid (mV) | 1.7 | 1.5 | 4.4 |
+| settling within 10 mV of vmid from 0 V (us) | 6.89 | 9.44 | 5.38 |
+| settling within 10 mV of vmid from 1.0 V (us) | 6.37 | 7.41 | 5.49 |
+| final error against vmid (mV) | 2.1 | 4.0 | 4.5 |
 | output resistance (kohm) | 2.47 | 2.98 | 2.04 |
 | power from vdd with pre high (uW) | 102 | 101 | 104 |
+
+The slowest case, ss from 0 V, settles 1.8 us inside the 11.2 us. The bias start-up after pd falls (0.37 us at 105 C, see the first table) adds to it and still leaves 1.4 us. The output resistance stays well under 8 kohm, so the buffer was left unchanged. Most of the time is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R.
 
 ## 4 Limitations
 
@@ -93,15 +96,24 @@ The taps sit 0.2 % of vdd low at tt and 0.4 % at ff, because the trim sink is ab
 
 In closed loop pll_cal adds about 0.12 pF to vctrl (the sense input of the precharge buffer, the closed-loop switch and everything on vset, including the bench's 20 fF), in parallel with C2.
 
-The clamp was checked only against a stiff vctrl source. In the loop the pump delivers at most 57 uA, so the shunt will hold vctrl itself close to the clamp level.
+The clamp was checked only against a stiff vctrl source. In the loop the pump delivers at most 57 uA, so the shunt will hold vctrl itself close to the clamp level. With vctrl held at vdd the shunt sinks 1.1 to 2.4 mA and vset rises 29 to 89 mV above the reference (vring_max bench, oscillator notes, section 6).
 
-At ss and a vctrl of 0.75 V, 10 mV below the clamp level of that corner, the idle load on vctrl is 0.9 nA. No mismatch run, crossing run or ramp slower than 20 us was made. The bias leakage with pd high reaches 18 nA per output at 105 C.
+The reference sits 0.021 vdd (24 mV at ss) above vacc_hi. At ss the shunt already takes 103 nA at 13 mV above the reference, and the idle load at vacc_hi itself was not measured. No mismatch run, crossing run or ramp slower than 20 us was made. The bias leakage with pd high reaches 18 nA per output at 105 C.
 
 ## 5 Design notes
 
 The precharge buffer first did nothing with pre high. The PMOS that parks the mirror while pre is low had its gate on preb, so it shorted the mirror to vdd exactly while the buffer was meant to run. Its gate was moved to pre.
 
-The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The cal bench later showed the same warning on internal rppd nodes at ss. Both benches now set rshunt to 1 Tohm, which draws under 1 pA.
+The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench sets rshunt to 1 Tohm, which draws under 1 pA.
+
+The osc bench stopped on ngspice's 'singular matrix' warning at two crossings, ff transistors at 105 C and 1.14 V and ss transistors at 105 C, both with bcs passives. The warning named nodes of the tap ladder (for example n.xcal.xrl14.nr1#i2, an internal node of one rppd unit). The ladder was not the cause. pll_cal alone with the same header gives the warning, and with gmin and source stepping switched off its direct Newton iteration ends with every node at NaN. The select decoder alone (input inverters, buffers and one nand3, no resistor) does the same, while pll_cal with ideal drives on the switch gates, and the 1 Tohm node shunt that the cal bench then used, converges directly. The kit's PSP and r3_cmc models are compiled without Newton voltage limiting, so the first steps from the all-zero start through the decoder run to voltages at which the device models return NaN, and the factorisation then reports a pivot in the ladder. A 1 Tohm shunt on one of many unrelated nodes (lad1, vclamp or preb, for example) removed the warning, as expected of a numerical path and not of a floating node. The osc, vring_max and cal decks now set noopiter, so the operating point starts from gmin stepping, with source stepping behind it. This converged at both crossings and at every corner run since, and the osc figures at the crossings are listed below. A deck with a node held only by capacitors still prints the warning and fails, so a real singular circuit is still caught. The rshunt of the cal bench, which had been added against the same warning, was removed.
+
+| Crossing | cover_low (MHz) | cover_high (MHz) | overlap (%) |
+|---|---|---|---|
+| ss, 105 C, 1.14 V, bcs passives | 298.1 | 1003.7 | 87.2 |
+| ff, 105 C, 1.14 V, vaux 2.375 V, bcs passives | 357.3 | 1156.6 | 87.2 |
+
+With vctrl held at vdd, the clamp reference at 16 units (2/3 vdd) let vring reach 1.3195 V at ss, -40 C, 1.26 V, against the 1.32 V of the row vring_max. The shunt needs vset 29 to 89 mV above its reference to sink what a stiff vctrl pushes through the closed-loop switch. The reference was moved to 15.5 units by splitting unit 16, which gives 1.301 V in the same case. The osc bench at ss (`signoff sim signoff/pll.toml osc --corner ss`) still reaches vacc_hi unclipped, with cover_high 904.8 MHz at 105 C, cover_low 355.0 MHz at -40 C and an overlap of 86.1%.
 
 With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage with vmid selected fell to 8 pA at tt.
 
