@@ -31,7 +31,7 @@ A lock point near vmid at -40 C moves by about 0.19 V to 0.79 to 0.80 V at 105 C
 
 ## 3 Clamp and calibration window (case 2)
 
-pll_ea clamps in the vset domain: a third PMOS beside the vset input has its gate on 0.4 vaux, so the amplifier follows the lower of vset and that reference, and pll_cal limits vset to 2/3 vdd. Neither limit depends on Voff, so neither acts inside the window. The crossing at ss, -40 C, vdd = 1.26 V (osc_sweep with the supply raised in a copy of the deck, run outside CI) gave vring up to 1.27 V at vacc_hi and a least Kvco of 1.14 GHz/V across the window, so the trim is not corrupted. The price is that vring is no longer held at a fixed 1.20 V. It is bounded by the vset clamp plus Voff (1.19 V at tt) and by 0.4 vaux plus Voff (1.35 to 1.43 V). This clamp level stays on the pending list.
+pll_ea clamps in the vset domain: a third PMOS beside the vset input has its gate on 0.4 vaux, so the amplifier follows the lower of vset and that reference, and pll_cal limits vset to 2/3 vdd. Neither limit depends on Voff, so neither acts inside the window. The crossing at ss, -40 C, vdd = 1.26 V (osc_sweep with the supply raised in a copy of the deck, run outside CI) gave vring up to 1.27 V at vacc_hi and a least Kvco of 1.14 GHz/V across the window, so the trim is not corrupted. The price is that vring is no longer held at a fixed 1.20 V. It is bounded by the vset clamp of pll_cal plus Voff and, as a backup, by 0.4 vaux plus Voff (1.35 to 1.43 V). The project row vring_max now checks the first bound at every corner, both temperature ends and both supply ends (at most 1.32 V, oscillator notes, section 6).
 
 ## 4 Pass gate with the bias off (case 4)
 
