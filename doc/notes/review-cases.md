@@ -9,7 +9,7 @@ The outcome of each case is listed below.
 | Case | Outcome | Run or part |
 |---|---|---|
 | 1, band trimmed at one temperature end loses lock at the other | held, open | osc bench at tt, -40 C and 105 C |
-| 2, vring clamp inside the calibration window | held, fixed in the regulator, clamp level open | osc_sweep crossing at ss, -40 C, vdd 1.26 V |
+| 2, vring clamp inside the calibration window | held, fixed in the regulator, clamp level checked by row vring_max | osc_sweep crossing at ss, -40 C, vdd 1.26 V |
 | 3, a change of N keeps the old band and trim | not built | logic (pending) |
 | 4, pass gate floats when the bias is off | held, fixed | ea_off bench, rows vring_unbiased and vring_vaux_first |
 | 5, supply bench without pll_bias | not built | supply bench (pending) |
