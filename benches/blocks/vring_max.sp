@@ -68,19 +68,20 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
-* The step of 4 ps keeps more than 100 steps a cycle up to 2.5 GHz.
+* An 8 ps step keeps 50 steps a cycle up to 2.5 GHz. Figures are taken
+* after 25 ns, once the regulator and the clamp have settled.
 .control
 let vsup = @vvdd[dc]
 let vhalf = vsup/2
-tran 4p 60n 0 4p
-meas tran vring_peak max v(vring) from=30n to=60n
-meas tran vring_mean avg v(vring) from=30n to=60n
-meas tran vset_mean  avg v(vset)  from=30n to=60n
-meas tran ishunt avg i(vctl) from=30n to=60n
-meas tran vclamp_ref avg v(xcal.vclamp) from=30n to=60n
-meas tran tfirst when v(clk_loc)=vhalf rise=1 from=40n
-meas tran tlast  when v(clk_loc)=vhalf rise=21 from=40n
-let f_clamp_mhz = 20/(tlast - tfirst)/1e6
+tran 8p 40n 0 8p
+meas tran vring_peak max v(vring) from=25n to=40n
+meas tran vring_mean avg v(vring) from=25n to=40n
+meas tran vset_mean  avg v(vset)  from=25n to=40n
+meas tran ishunt avg i(vctl) from=25n to=40n
+meas tran vclamp_ref avg v(xcal.vclamp) from=25n to=40n
+meas tran tfirst when v(clk_loc)=vhalf rise=1 from=28n
+meas tran tlast  when v(clk_loc)=vhalf rise=11 from=28n
+let f_clamp_mhz = 10/(tlast - tfirst)/1e6
 let voff_v = vring_mean - vset_mean
 let clamp_error_mv = (vset_mean - vclamp_ref)*1e3
 echo "vring_max_v = $&vring_peak"

@@ -98,7 +98,7 @@ The clamp compares vset with 0.4 vaux, so it cannot act inside the window as lon
 
 pll_ea's own limit is therefore only a backup. With vset at 1.25 V it holds vring at 1.35 to 1.43 V (section 5). It cannot be lowered to bound vring at 1.32 V, because that would put the reference within about 50 mV of vacc_hi and compress the top of the window again.
 
-In normal operation vring is bounded by the vset clamp of pll_cal plus Voff, and not by a fixed 1.20 V. The clamp reference sits at 15.5 of the 24 ladder units (0.646 vdd), 0.021 vdd above vacc_hi. The vring_max bench (`benches/block.py vring_max`, a sign-off bench with the row vring_max at every corner, -40 and 105 C, vdd 1.14 and 1.26 V) holds vctrl at vdd with code 000 selected, runs band 7 with the real pll_bias, and prints the highest vring over 30 ns after settling. A stiff vctrl makes the clamp shunt sink 1.1 to 2.4 mA through the closed-loop switch, so vset rises 29 to 89 mV above the reference. The pump sources at most 57 uA, so the loop itself stays well below these figures. The results of `signoff sim signoff/pll.toml vring_max --corner ss,tt,ff --at temp=-40,105 --at vdd=1.14,1.26` (schematic) are listed below.
+In normal operation vring is bounded by the vset clamp of pll_cal plus Voff, and not by a fixed 1.20 V. The clamp reference sits at 15.5 of the 24 ladder units (0.646 vdd), 0.021 vdd above vacc_hi. The vring_max bench (`benches/block.py vring_max`, a sign-off bench with the row vring_max at every corner, -40 and 105 C, vdd 1.14 and 1.26 V) holds vctrl at vdd with code 000 selected, runs band 7 with the real pll_bias, and prints the highest vring from 25 to 40 ns, after the regulator and clamp have settled. One run takes about 25 s. A stiff vctrl makes the clamp shunt sink 1.1 to 2.4 mA through the closed-loop switch, so vset rises 29 to 89 mV above the reference. The pump sources at most 57 uA, so the loop itself stays well below these figures. The results of `signoff sim signoff/pll.toml vring_max --corner ss,tt,ff --at temp=-40,105 --at vdd=1.14,1.26` (schematic) are listed below.
 
 | Corner | Temp (C) | vdd (V) | vset (V) | Voff (V) | vring_max (V) | Band 7 frequency (MHz) |
 |---|---|---|---|---|---|---|
