@@ -10,10 +10,12 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
 import pllbench
 
 ROOT = pllbench.ROOT
 PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
+PLLMODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
 
 # ---------------------------------------------------------------------------
 # Loop constants
@@ -21,13 +23,12 @@ PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
 FREF          = 50e6
 N_DIV         = 16
 PRESCALE      = 4
-TRIM_G        = 22.46e6    # centre code 3.5 at N = 14, 1.2 GHz/V, 120 mV trim span
 PHASE_STEP    = 1e-9
 LOCK_TOL      = 100e-12
 HOLD_CYCLES   = 5          # reference cycles with hold high before the loop closes
 SETTLE_CYCLES = 34         # settling (8 to 9 cycles at every corner), 20 held, 5 spare before a rerun
 HELD_CYCLES   = 20
-PRESET_TOL    = 0.005
+PRESET_TOL    = 0.001      # a 0.24% preset left a 73 ps tail at the end of the first closed run
 STEPS_CYCLE   = 50
 CLK_LOAD      = 0.5e-12
 
@@ -38,23 +39,36 @@ SOURCE_SETS = {
 
 
 # ---------------------------------------------------------------------------
-# Measurement tool
+# Measurement tool and model
 # ---------------------------------------------------------------------------
-def pllmeas(*args):
-    """Run pllmeas; return its name = number lines as (name, value) pairs."""
-    if not os.path.exists(PLLMEAS):
-        pllbench.fail("%s is missing: run make build first" % PLLMEAS)
-    result = subprocess.run([PLLMEAS] + [str(a) for a in args], capture_output=True, text=True)
+def tool(exe, *args):
+    """Run pllmeas or pllmodel; return its name = number lines as (name, value) pairs."""
+    name = os.path.basename(exe)
+    if not os.path.exists(exe):
+        pllbench.fail("%s is missing: run make build first" % exe)
+    result = subprocess.run([exe] + [str(a) for a in args], capture_output=True, text=True)
     if result.returncode != 0:
-        pllbench.fail("pllmeas %s failed: %s" % (" ".join(map(str, args)), result.stderr.strip()))
+        pllbench.fail("%s %s failed: %s" % (name, " ".join(map(str, args)), result.stderr.strip()))
     pairs = []
     for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
         pairs.append((m.group(1), float(m.group(2))))
     return pairs
 
 
+def pllmeas(*args):
+    return tool(PLLMEAS, *args)
+
+
 def measure(*args):
     return dict(pllmeas(*args))
+
+
+def model(*args, expect=()):
+    found = dict(tool(PLLMODEL, *args))
+    missing = [name for name in expect if name not in found]
+    if missing:
+        pllbench.fail("pllmodel %s printed no %s" % (args[0], ", ".join(missing)))
+    return found
 
 
 def cpu_seconds():
@@ -119,12 +133,8 @@ def tran_line(stop, fmax):
 
 
 # ---------------------------------------------------------------------------
-# Oscillator characterisation
+# Operating point seed
 # ---------------------------------------------------------------------------
-CHAIN_STOP = 60e-9
-CHAIN_FROM = 30e-9
-
-
 def chain_deck(band, source, vdd):
     return (
         "* regulator and ring chain, band %d, source %s\n" % (band, source)
@@ -152,31 +162,8 @@ def chain_deck(band, source, vdd):
         + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
         + "* control pins\n"
         + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
-        + "\n* ring kick\n"
-        + "i_kick  0 ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
-        + ".options method=trap\n"
-        + ".control\n"
-        + "save v(clk_out) v(vset)\n"
-        + tran_line(CHAIN_STOP, 1.0e9) + "\n"
-        + "meas tran vset_v avg v(vset) from=%g to=%g\n" % (CHAIN_FROM, CHAIN_STOP)
-        + "set wr_singlescale\nset wr_vecnames\n"
-        + "wrdata chain.txt v(clk_out)\n"
-        + ".endc\n.end\n")
-
-
-def chain_point(run, band, source, cache):
-    key = (band, source)
-    if key not in cache:
-        tag = "chain_b%d_%s" % (band, source)
-        run.deck(tag + ".sp", chain_deck(band, source, run.vdd).replace("chain.txt", tag + ".txt"))
-        found = run.ngspice(tag + ".sp")
-        if "vset_v" not in found:
-            pllbench.fail("no vset measured in %s" % tag)
-        freq = measure("freq", os.path.join(run.folder, tag + ".txt"), "v(clk_out)",
-                       "--vth", run.vdd / 2, "--from", CHAIN_FROM)["freq_hz"]
-        cache[key] = (freq, found["vset_v"])
-        print("# band %d %-8s vset %.4f V  f %.2f MHz" % (band, source, found["vset_v"], freq / 1e6))
-    return cache[key]
+        + "\n.options method=trap\n"
+        + ".control\nop\nprint all\n.endc\n.end\n")
 
 
 def operating_nodeset(run):
@@ -185,13 +172,10 @@ def operating_nodeset(run):
     The whole PLL's operating point does not converge by itself at ff, -40 C,
     although pll_bias starts from a supply ramp in its own bench, so its decks
     are seeded with the voltages that the smaller chain finds for the same
-    instances. Seeding the
-    amplifier's nodes as well made the transient's operating point fail
+    instances. Seeding the amplifier's nodes as well made the transient's operating point fail
     beside the .ic on vctrl, so only the bias is seeded.
     """
-    text = chain_deck(4, "vmid", run.vdd)
-    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
-    run.deck("chain_op.sp", text)
+    run.deck("chain_op.sp", chain_deck(4, "vmid", run.vdd))
     log = os.path.join(run.folder, "chain_op.log")
     run.ngspice("chain_op.sp")
     nodes = re.findall(r"^(xbias\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
@@ -199,28 +183,6 @@ def operating_nodeset(run):
         pllbench.fail("the chain's operating point gave no bias node (see %s)" % log)
     entries = ["v(xdut.%s)=%s" % (name, value) for name, value in nodes]
     return ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
-
-
-def band_search(run, target, cache):
-    """Three binary steps from band 4 at vmid, as the logic does them."""
-    band = 0
-    for bit in (4, 2, 1):
-        trial = band | bit
-        freq, _ = chain_point(run, trial, "vmid", cache)
-        if freq <= target:
-            band = trial
-    return band
-
-
-def interpolate(points, target):
-    """vset for the target frequency along the measured points."""
-    points = sorted(points)
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if min(f0, f1) <= target <= max(f0, f1):
-            break
-    else:
-        (v0, f0), (v1, f1) = points[:2] if target < points[0][1] else points[-2:]
-    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
 # ---------------------------------------------------------------------------
@@ -324,21 +286,53 @@ def reference_delay(edge):
     return delay - int(delay * FREF) / FREF
 
 
-def lock_setup(run, n=N_DIV, behavioural=frozenset()):
-    """Band, Kvco, code and preset for N, then the divider edges with the loop open."""
-    target = n * FREF
-    cache = {}
-    band = band_search(run, target, cache)
-    f_mid, v_mid = chain_point(run, band, "vmid", cache)
-    f_lo, v_lo = chain_point(run, band, "vtrim_lo", cache)
-    f_hi, v_hi = chain_point(run, band, "vtrim_hi", cache)
-    kvco = (f_hi - f_lo) / (v_hi - v_lo)
+# ---------------------------------------------------------------------------
+# Start from the model's calibration
+# ---------------------------------------------------------------------------
+def characterisation(run, corner):
+    """The corner's characterisation file, made in its own folder of the run."""
+    folder = os.path.join(run.folder, "char")
+    char_run = pllbench.Run(folder, header=os.path.join(run.folder, "header.spice"),
+                            netlist=os.path.join(run.folder, "cells.spice"))
+    records, _ = characterise.characterise(char_run, corner)
+    path = os.path.join(folder, "char.txt")
+    characterise.write(path, records, ["written by benches/loop.py, corner %s" % corner])
+    rings = {}
+    for record in records:
+        if record[0] == "ring":
+            rings.setdefault(record[1], []).append((record[2], record[3]))
+    return path, {band: sorted(points) for band, points in rings.items()}
+
+
+def local_kvco(points, vset):
+    """Slope of the band's ring points on either side of vset."""
+    if len(points) < 2:
+        pllbench.fail("the characterisation holds fewer than two ring points in the band")
+    below = [p for p in points if p[0] <= vset] or points[:1]
+    above = [p for p in points if p[0] > vset] or points[-1:]
+    (v0, f0), (v1, f1) = below[-1], above[0]
+    if (v0, f0) == (v1, f1):
+        (v0, f0), (v1, f1) = points[:2] if vset < points[0][0] else points[-2:]
+    kvco = (f1 - f0) / (v1 - v0)
     if kvco <= 0:
-        pllbench.fail("Kvco of band %d is not positive (%.3g Hz/V)" % (band, kvco))
-    code = int(measure("trim", "--dfreq", f_hi - f_lo, "--n", n, "--g", TRIM_G)["code"])
-    vctrl = interpolate([(v_lo, f_lo), (v_mid, f_mid), (v_hi, f_hi)], target)
-    setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, kvco=kvco,
-                 counter_ic="pll_count" not in behavioural, nodeset=operating_nodeset(run))
+        pllbench.fail("Kvco at %.3f V is not positive (%.3g Hz/V)" % (vset, kvco))
+    return kvco
+
+
+def lock_setup(run, n=N_DIV, behavioural=frozenset(), corner="tt"):
+    """Band, code and preset from the model's calibration, then the divider edges with the loop open."""
+    target = n * FREF
+    cpu_start = cpu_seconds()
+    char, rings = characterisation(run, corner)
+    cpu_char = cpu_seconds() - cpu_start
+    found = model("calibrate", char, "--n", n, expect=("band", "code", "vlock_v"))
+    band, code, vctrl = int(found["band"]), int(found["code"]), found["vlock_v"]
+    kvco = local_kvco(rings.get(band, []), vctrl)
+    print("# calibrated: band %d, code %d, vlock %.4f V, Kvco %.3f GHz/V"
+          % (band, code, vctrl, kvco / 1e9))
+    setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, vlock=vctrl, kvco=kvco,
+                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural,
+                 nodeset=operating_nodeset(run))
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")
@@ -368,7 +362,8 @@ def main():
     cpu_start = cpu_seconds()
 
     # band, code, preset and divider edges
-    setup, div_edge = lock_setup(run, args.n, behavioural)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    setup, div_edge = lock_setup(run, args.n, behavioural, corner)
     band, code, kvco, vctrl, f_open = (setup[k] for k in ("band", "code", "kvco", "vctrl", "f_open"))
     first_ref = div_edge - PHASE_STEP
     hold_fall = first_ref - 5e-9
@@ -393,6 +388,17 @@ def main():
             stop += SETTLE_CYCLES / FREF
     cpu_closed = cpu_seconds() - cpu_start - cpu_setup
 
+    # model from the same start, compared cycle by cycle
+    transistor_series = os.path.join(run.folder, "phase_error.txt")
+    model_series = os.path.join(run.folder, "model_phase_error.txt")
+    cycles = int(phase["pairs"])
+    model("step", setup["char"], "--n", args.n, "--band", band, "--code", code,
+          "--vctrl", "%.6f" % vctrl, "--f-open", "%.6e" % f_open, "--step", PHASE_STEP,
+          "--cycles", cycles, "--series", model_series, expect=("cycles",))
+    agreement = measure("agreement", model_series, transistor_series, "--step", PHASE_STEP)
+    if "model_error_pct" not in agreement:
+        pllbench.fail("pllmeas agreement printed no model_error_pct")
+
     # figures
     print("lock_cycles = %d" % phase["lock_cycles"])
     print("settled = %d" % phase["settled"])
@@ -400,12 +406,16 @@ def main():
         print("settle_time_ns = %.1f" % ((phase["settle_time_s"] - first_ref) * 1e9))
     print("final_error_ps = %.1f" % (phase["final_error_s"] * 1e12))
     print("peak_error_ps = %.1f" % (phase["peak_error_s"] * 1e12))
+    print("model_error_pct = %.1f" % agreement["model_error_pct"])
+    print("model_worst_cycle = %d" % agreement["worst_cycle"])
     print("n = %d" % args.n)
     print("band = %d" % band)
     print("code = %d" % code)
     print("kvco_ghz_v = %.4f" % (kvco / 1e9))
+    print("vlock_model_v = %.4f" % setup["vlock"])
     print("vctrl_preset_v = %.4f" % vctrl)
     print("f_open_mhz = %.3f" % (f_open / 1e6))
+    print("cpu_char_min = %.2f" % (setup["cpu_char"] / 60))
     print("cpu_setup_min = %.2f" % (cpu_setup / 60))
     print("cpu_closed_min = %.2f" % (cpu_closed / 60))
     print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))

@@ -23,7 +23,8 @@ def main():
     run = loop.run_folder("power", [], set(), args.corner)
 
     # band, code and preset, as the loop bench finds them
-    setup, first_ref = loop.lock_setup(run)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    setup, first_ref = loop.lock_setup(run, corner=corner)
 
     # locked run, reference on the divider edges
     ref_delay = loop.reference_delay(first_ref)

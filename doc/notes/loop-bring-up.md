@@ -2,9 +2,13 @@
 
 ## 1 Bench
 
-The closed loop is run by benches/loop.py at N = 16 (M = 4, A = 0). The bench first characterises the regulator and ring chain (pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf, loaded by pll_presc, pll_div8 and 0.5 pF) at vmid over three binary band steps from band 4, then at vtrim_lo and vtrim_hi in the chosen band. The pump code comes from `pllmeas trim` with g = 22.46 MHz, and vctrl is preset to the value that gives 800 MHz, interpolated over the three measured points. A short run with hold high finds the divider edges and the free-running frequency. The closed loop then starts with the reference 1 ns ahead of the divider and runs until the phase error has stayed within 100 ps for 20 reference cycles.
+The closed loop is run by benches/loop.py at N = 16 (M = 4, A = 0), and at any N from 12 to 16 with `--n` (the loop13 bench runs N = 13). The bench first characterises the corner's blocks with the model bench's own library (benches/lib/characterise.py) in the folder char of its run, which gives char.txt. `pllmodel calibrate char.txt --n N` runs the logic's cold start in the model and gives the band, the pump code and the vctrl of the lock point in that band (vlock_v), and vctrl is preset to vlock_v. A short run with hold high finds the divider edges and the free-running frequency f_open. When f_open is more than 0.1% from N x 50 MHz, the preset is moved by the frequency error over the slope of the band's characterised ring points, and the short run is repeated once. The closed loop then starts with the reference 1 ns ahead of the divider and runs until the phase error has stayed within 100 ps for 20 reference cycles.
 
-Blocks are taken from benches/behavioural/ with `--behavioural NAME,...` and from cells/ otherwise. Every run uses the trap method with a step of at most 24.5 ps (50 steps per 816 MHz cycle). CPU time is the sum over the ngspice runs of one bench, on one core of a shared machine, so it varies by about 30% with the load.
+The model is then run from the same start. `pllmodel step` takes the same band, code, preset vctrl and 1 ns step, with the VCO free-running at the f_open that the transistor run measured, for as many reference cycles as the transistor series holds. The transistor's phase error is kept in phase_error.txt and the model's in model_phase_error.txt beside it, one `t_ref error` line per cycle. `pllmeas agreement` then prints model_error_pct, the largest difference of the two errors as a share of the transistor's over the cycles at which the transistor's error is at least 20% of the step.
+
+The operating point of every whole-PLL deck is given the counter state that rst loads (section 5), so the decks start at every N.
+
+Blocks are taken from benches/behavioural/ with `--behavioural NAME,...` and from cells/ otherwise. Every run uses the trap method with 50 steps per cycle at 1.02 N x 50 MHz (24.5 ps at N = 16). CPU time is the sum over the ngspice runs of one bench, on one core of a shared machine, so it varies by about 30% with the load.
 
 ## 2 Behavioural stand-ins
 
@@ -89,6 +93,22 @@ The swallow path was closed on transistors by the loop13 bench, which runs the s
 | settle_time_ns | 180 |
 | final_error_ps | -3.4 |
 | cpu_minutes (setup, closed loop) | 16.79 (5.66, 11.12) |
+
+The first run of the bench with the model's calibration (`benches/loop.py --corner tt`, run folder build/runs/loop-tt, schematic) gave the figures below. The model chose band 5 and code 4 where the former chain search had chosen band 5 and code 3.
+
+| Figure | tt, N = 16 |
+|---|---|
+| band, code | 5, 4 |
+| vlock_model_v, vctrl_preset_v | 0.5990, 0.5990 |
+| kvco_ghz_v, local slope of the ring points | 1.727 |
+| f_open_mhz | 798.14 |
+| lock_cycles | 20 |
+| settle_time_ns | 280 |
+| final_error_ps | 72.7 |
+| model_error_pct (worst cycle) | 15.7 (5) |
+| cpu_minutes (characterisation, closed loop) | 28.05 (16.43, 9.67) |
+
+The preset lay 0.24% below 800 MHz, inside the 0.5% that then stopped a refinement, and its frequency error left a tail that was still 73 ps at the end of the 34 closed cycles, so the loop held only the 20 cycles needed. The model reproduced the same tail (83 ps at that cycle). The preset is now refined whenever f_open is more than 0.1% off. The run took 28.05 CPU minutes against the 25 allowed, because the characterisation alone took 16.43.
 
 Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps (-18 to -41 ps in the last run) and the undershoot disappeared from the phase-error series.
 
