@@ -19,7 +19,11 @@ XMl2    d2   d2   vss  vss  sg13_hv_nmos w=4u  l=1u               $ mirror diode
 * threshold replica
 * The replica body is tied to fb (isolated p-well), so Voff carries no body
 * effect and vring follows vset with unity slope.
-XMrep   vring vring fb  fb  sg13_lv_nmos w=2.5u l=0.26u           $ ring NMOS length, Voff about 0.4 V at 10 uA
+* The replica runs near strong inversion (W/L = 2), so its overdrive grows
+* as mobility falls and as the bias current rises with temperature. vring
+* then rises about 75 mV more from -40 to 105 C than with a ring-length
+* replica, which offsets more than half of the ring's mobility loss.
+XMrep   vring vring fb  fb  sg13_lv_nmos w=3u l=1.5u              $ Voff about 0.40 V at 10 uA and 27 C
 XMrs    fb   nb   vss  vss  sg13_hv_nmos w=4u  l=1u               $ 10 uA replica sink
 
 * clamp reference, 0.4 vaux
