@@ -1,0 +1,80 @@
+# Temperature hold
+
+## 1 Design
+
+The logic picks the band and the pump code once, at whatever temperature the part has at start-up, and the loop must then hold lock with that band and code over the whole range of -40 to 105 C. The regulator sets vring = vset + Voff, where Voff is the gate-source voltage of an lv NMOS replica carrying a copy of the pll_bias current. The replica cancels the ring's threshold shift with temperature, but the ring also loses mobility as it heats, so at a fixed vset it runs slower hot than cold. A lock point found near vmid when cold therefore moves up in vset when hot, and a lock point found hot moves down when cold.
+
+The amount that Voff rises with temperature sets how far the lock point moves. With the first replica (2.5/0.26 um, the ring NMOS length, in weak inversion) Voff fell by 47 mV from -40 to 105 C at tt with the real pll_bias current, so the regulator added to the ring's own drift. The replica is now 3/1.5 um (W/L = 2). It runs near strong inversion, where its overdrive grows as mobility falls and as the beta-multiplier current rises (7.5 to 13.6 uA at tt). Voff then rises by 29 mV over the range at tt instead of falling by 47 mV, with the same 0.40 V at 27 C. The replica candidates below were compared in a DC run of pll_bias feeding each candidate through a copy of the pll_ea input mirror (schematic, build/runs/h6-replica).
+
+| Replica (um) | Voff tt -40 C (V) | 27 C | 105 C | rise over the range, tt (mV) | ss (mV) | ff (mV) |
+|---|---|---|---|---|---|---|
+| 2.5 / 0.26 (first) | 0.419 | 0.396 | 0.372 | -47 | -49 | -42 |
+| 2.5 / 1.0 | 0.396 | 0.397 | 0.410 | +14 | +6 | +23 |
+| 3 / 1.5 (chosen) | 0.393 | 0.400 | 0.422 | +29 | +20 | +40 |
+| 2 / 1.5 | 0.429 | 0.447 | 0.486 | +58 | +47 | +70 |
+| 0.5 / 1.0 | 0.555 | 0.606 | 0.702 | +147 | +130 | +168 |
+
+Narrower replicas drift further but raise Voff at 27 C, which lifts every band and vring at the clamp. The 3/1.5 um device keeps Voff at 27 C within 5 mV of the first replica at tt. It lowers Voff by 12 to 38 mV when cold and raises it by 31 to 69 mV when hot at ss and ff. The vring_max bench with the new replica (`signoff sim signoff/pll.toml vring_max` at every corner, both temperatures and both supplies, run folder build/signoff/h5-vring_max) gave at most 1.288 V at ff, 105 C, 1.26 V, against 1.32 V, where the first replica had reached 1.301 V at ss, -40 C, 1.26 V. Its threshold tracks the ring's process spread less closely (26 mV from tt to ss at 27 C, against 41 mV for the first replica).
+
+## 2 Bench
+
+The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each corner's process, supply and passives. It characterises the blocks at -40 C and at 105 C in two run folders, with the corner header copied and only its temperature line changed. Taps, ring table, pump, pump gain, filter and regulator are measured at both ends. Precharge and edge jitter are measured at the cold end only and written into both files, since they bear on neither the band and code nor the loop gain. For N = 12 and 16 and both directions it then performs the steps below.
+
+1. `pllmodel calibrate` runs the logic's cold start on the calibration end and gives the band and code.
+2. With band and code frozen, the lock point vset is found in the other end's ring table by linear interpolation for N x 50 MHz.
+3. The pump's compliance at that end is the vctrl range around vmid over which both the up and down currents of the frozen code stay within 5% of their value at vmid. It is cut at the ends of the pump sweep (0.30 and 0.90 V) when the currents stay inside.
+4. The margin is the distance from the lock point to the nearer of the compliance edges and the band's outermost measured points (vacc_lo and vacc_hi of that end). A lock point outside the measured points is a failure to lock and gives a negative margin.
+5. `pllmodel hold` gives the crossover and phase margin of the loop at the other end with the frozen band and code.
+
+The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin and the crossover and phase margin after the swing, and then margin_min_mv, bw_after_min_mhz and bw_after_max_mhz. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
+
+At tt and 1.2 V the pump stays within 5% over the whole sweep at both ends, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case there, not the pump. One bench run takes about 35 CPU minutes, of which the two ring sweeps take about 30. This is more than twice the 15 minutes aimed at.
+
+## 3 Results
+
+All figures come from the schematic with estimated wire loads. The tt runs were made outside sign-off (`benches/hold.py --corner tt` for the first replica, and the same bench with the 3/1.5 um replica in its netlist). The first run printed its margins by an earlier rule that ignored the band's measured ends, and its char files were analysed again with the rule of section 2.
+
+The cases at tt are listed below, first replica against the 3/1.5 um replica.
+
+| N | Calibrated at | Band, code | vset at calibration (V) | vset after the swing (V) | Margin (mV) | Crossover after (MHz) | Phase margin after (deg) |
+|---|---|---|---|---|---|---|---|
+| 12 | -40 C, first replica | 0, 4 | 0.582 | 0.723 | 27.5 | 2.75 | 63.9 |
+| 12 | 105 C, first replica | 3, 2 | 0.601 | 0.498 | 51.2 | 1.64 | 72.0 |
+| 16 | -40 C, first replica | 3, 4 | 0.615 | 0.775 | -25.4 | 2.46 | 66.1 |
+| 16 | 105 C, first replica | 6, 2 | 0.614 | 0.505 | 57.4 | 1.56 | 72.5 |
+| 12 | -40 C, 3/1.5 um | 0, 4 | 0.609 | 0.674 | 76.2 | 2.77 | 63.7 |
+| 12 | 105 C, 3/1.5 um | 1, 3 | 0.632 | 0.580 | 133.4 | 1.76 | 71.2 |
+| 16 | -40 C, 3/1.5 um | 4, 4 | 0.605 | 0.671 | 78.9 | 2.74 | 63.9 |
+| 16 | 105 C, 3/1.5 um | 5, 3 | 0.616 | 0.567 | 120.3 | 1.78 | 71.0 |
+
+The summary figures of every corner are listed below.
+
+| Corner | Replica | margin_min_mv | bw_after_min_mhz | bw_after_max_mhz | Run |
+|---|---|---|---|---|---|
+| tt | first | -25.4 | 1.56 | 2.75 | benches/hold.py --corner tt |
+| tt | 3/1.5 um | 76.2 | 1.76 | 2.77 | benches/hold.py with the new replica |
+
+The osc rows were run again with the 3/1.5 um replica at ss and ff (`signoff sim signoff/pll.toml osc --corner ss` and `--corner ff`), and all hold. Both tight ends moved away from their limits, because the ring now runs faster hot and slower cold.
+
+| Corner | Temp (C) | cover_low (MHz) | cover_high (MHz) | overlap (%) | Kvco max (GHz/V) |
+|---|---|---|---|---|---|
+| ss | -40 | 322.8 | 1221.9 | 87.8 | 2.15 |
+| ss | 105 | 274.0 | 940.3 | 85.3 | 1.49 |
+| ff | -40 | 527.7 | 1780.8 | 88.4 | 2.69 |
+| ff | 105 | 448.6 | 1363.4 | 85.8 | 1.83 |
+
+## 4 Repair attempts
+
+Each attempt on the hold_margin row is recorded below.
+
+| No. | Change | Run | Before | After |
+|---|---|---|---|---|
+| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt (outside sign-off), osc at ss and ff | margin_min_mv -25.4 at tt | 76.2 at tt |
+
+## 5 Loop-gain drift
+
+The bandwidth after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.74 to 2.77 MHz hot at tt. The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls by less than that, so the loop gain rises when the part heats. The new replica makes this slightly worse cold to hot (2.46 to 2.74 MHz at N = 16), since Kvco at the hot lock point no longer falls as far, and better hot to cold (1.56 to 1.78 MHz). A pump bias that tracks 1/Kvco, for example a pump unit current from an rppd-referenced source that is nearly flat with temperature, would take most of the drift out. The trim taps in pll_cal must then use the same unit current, because the trim counts Kvco x Iunit x R. This change was not made, and the two stretch rows stay unmet.
+
+## 6 Notes
+
+The ring sweep lost its operating point at -40 C at tt (dynamic gmin, true gmin and source stepping all failed), because the internal nodes of the rppd devices have no DC path, as the taps deck had already shown. The hold bench adds the same 1 Tohm shunt (rshunt) to every deck it writes, which draws under 1 pA.
