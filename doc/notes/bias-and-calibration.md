@@ -113,7 +113,7 @@ The osc bench stopped on ngspice's 'singular matrix' warning at two crossings, f
 | ss, 105 C, 1.14 V, bcs passives | 298.1 | 1003.7 | 87.2 |
 | ff, 105 C, 1.14 V, vaux 2.375 V, bcs passives | 357.3 | 1156.6 | 87.2 |
 
-With vctrl held at vdd, the clamp reference at 16 units (2/3 vdd) let vring reach 1.3195 V at ss, -40 C, 1.26 V, against the 1.32 V of the row vring_max. The shunt needs vset 29 to 89 mV above its reference to sink what a stiff vctrl pushes through the closed-loop switch. The reference was moved to 15.5 units by splitting unit 16, which gives 1.301 V in the same case. The osc bench at ss (`signoff sim signoff/pll.toml osc --corner ss`) still reaches vacc_hi unclipped, with cover_high 904.8 MHz at 105 C, cover_low 355.0 MHz at -40 C and an overlap of 86.1%.
+With vctrl held at vdd, the clamp reference at 16 units (2/3 vdd) let vring reach 1.3195 V at ss, -40 C, 1.26 V, against the 1.32 V of the row vring_max. The shunt needs vset 29 to 89 mV above its reference to sink what a stiff vctrl pushes through the closed-loop switch. The reference was moved to 15.5 units by splitting unit 16, which gave 1.301 V in the same case. These two figures were taken before the replica of pll_ea was lengthened to 3/1.5 um, and the row now reads at most 1.288 V (ff, 105 C, 1.26 V). The osc bench at ss (`signoff sim signoff/pll.toml osc --corner ss`) still reaches vacc_hi unclipped, with cover_high 904.8 MHz at 105 C, cover_low 355.0 MHz at -40 C and an overlap of 86.1%.
 
 With pre low the buffer output floated behind the open switch. This made the leakage sweep in the cal bench singular and let 38 pA flow into vctrl. An NMOS now holds the idle output at vmid, and the leakage with vmid selected fell to 8 pA at tt.
 

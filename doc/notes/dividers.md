@@ -93,9 +93,9 @@ The results at that crossing are given in the following table (run divider_lowv-
 | 15 | 15.001 | 15.03 |
 | 16 | 16.000 | 15.80 |
 
-mon8 measured 8.000, power_mw 0.046 mW, clk_rise_ps 103 ps and divider_errors 0. Every N counts at 3.6 GHz, well above the highest ring frequency of 1985 MHz given below. At fmax the first period after reset moves by up to 0.21 cycles (about 60 ps), so fmax at this crossing has less margin on edge timing than at tt. A first version of the bench ran the bisection at N = 15 alone and reported 4.1 GHz, where N = 16 missed (see section 5).
+mon8 measured 8.000, power_mw 0.046 mW, clk_rise_ps 103 ps and divider_errors 0. Every N counts at 3.6 GHz, well above the highest ring frequency of 1955 MHz given below. At fmax the first period after reset moves by up to 0.21 cycles (about 60 ps), so fmax at this crossing has less margin on edge timing than at tt. A first version of the bench ran the bisection at N = 15 alone and reported 4.1 GHz, where N = 16 missed (see section 5).
 
-The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1985 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.244 V) and 1405 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run with `benches/block.py div_clamp` under a corner header at each crossing, ff at -40 C and 1.26 V, and ff at 105 C with vdd and vaux set to 1.14 and 2.375 V. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
+The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run with `benches/block.py div_clamp` under a corner header at each crossing, ff at -40 C and 1.26 V, and ff at 105 C with vdd and vaux set to 1.14 and 2.375 V. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
 
 The first div period after reset at each crossing is given in the following table.
 

@@ -98,24 +98,24 @@ The clamp compares vset with 0.4 vaux, so it cannot act inside the window as lon
 
 pll_ea's own limit is therefore only a backup. With vset at 1.25 V it holds vring at 1.35 to 1.43 V (section 5). It cannot be lowered to bound vring at 1.32 V, because that would put the reference within about 50 mV of vacc_hi and compress the top of the window again.
 
-In normal operation vring is bounded by the vset clamp of pll_cal plus Voff, and not by a fixed 1.20 V. The clamp reference sits at 15.5 of the 24 ladder units (0.646 vdd), 0.021 vdd above vacc_hi. The vring_max bench (`benches/block.py vring_max`, a sign-off bench with the row vring_max at every corner, -40 and 105 C, vdd 1.14 and 1.26 V) holds vctrl at vdd with code 000 selected, runs band 7 with the real pll_bias, and prints the highest vring from 25 to 40 ns, after the regulator and clamp have settled. One run takes about 25 s. A stiff vctrl makes the clamp shunt sink 1.1 to 2.4 mA through the closed-loop switch, so vset rises 29 to 89 mV above the reference. The pump sources at most 57 uA, so the loop itself stays well below these figures. The results of `signoff sim signoff/pll.toml vring_max --corner ss,tt,ff --at temp=-40,105 --at vdd=1.14,1.26` (schematic) are listed below.
+In normal operation vring is bounded by the vset clamp of pll_cal plus Voff, and not by a fixed 1.20 V. The clamp reference sits at 15.5 of the 24 ladder units (0.646 vdd), 0.021 vdd above vacc_hi. The vring_max bench (`benches/block.py vring_max`, a sign-off bench with the row vring_max at every corner, -40 and 105 C, vdd 1.14 and 1.26 V) holds vctrl at vdd with code 000 selected, runs band 7 with the real pll_bias, and prints the highest vring from 25 to 40 ns, after the regulator and clamp have settled. One run takes about 25 s. A stiff vctrl makes the clamp shunt sink 1.1 to 2.4 mA through the closed-loop switch, so vset rises 29 to 89 mV above the reference. The pump sources at most 57 uA, so the loop itself stays well below these figures. The results of `signoff sim signoff/pll.toml vring_max --corner ss,tt,ff --at temp=-40,105 --at vdd=1.14,1.26` (schematic, replica of pll_ea at 3/1.5 um) are listed below.
 
 | Corner | Temp (C) | vdd (V) | vset (V) | Voff (V) | vring_max (V) | Band 7 frequency (MHz) |
 |---|---|---|---|---|---|---|
-| ss | -40 | 1.14 | 0.772 | 0.459 | 1.234 | 1343 |
-| ss | -40 | 1.26 | 0.840 | 0.458 | 1.301 | 1476 |
-| ss | 105 | 1.14 | 0.793 | 0.400 | 1.194 | 1016 |
-| ss | 105 | 1.26 | 0.861 | 0.387 | 1.250 | 1094 |
-| tt | -40 | 1.14 | 0.780 | 0.417 | 1.198 | 1543 |
-| tt | -40 | 1.26 | 0.845 | 0.419 | 1.265 | 1693 |
-| tt | 105 | 1.14 | 0.800 | 0.364 | 1.165 | 1179 |
-| tt | 105 | 1.26 | 0.867 | 0.357 | 1.225 | 1272 |
-| ff | -40 | 1.14 | 0.798 | 0.376 | 1.175 | 1815 |
-| ff | -40 | 1.26 | 0.864 | 0.378 | 1.244 | 1985 |
-| ff | 105 | 1.14 | 0.824 | 0.329 | 1.154 | 1405 |
-| ff | 105 | 1.26 | 0.895 | 0.323 | 1.219 | 1514 |
+| ss | -40 | 1.14 | 0.772 | 0.421 | 1.195 | 1265 |
+| ss | -40 | 1.26 | 0.840 | 0.422 | 1.264 | 1403 |
+| ss | 105 | 1.14 | 0.793 | 0.430 | 1.225 | 1059 |
+| ss | 105 | 1.26 | 0.861 | 0.421 | 1.283 | 1141 |
+| tt | -40 | 1.14 | 0.780 | 0.390 | 1.172 | 1482 |
+| tt | -40 | 1.26 | 0.845 | 0.394 | 1.240 | 1637 |
+| tt | 105 | 1.14 | 0.800 | 0.412 | 1.213 | 1254 |
+| tt | 105 | 1.26 | 0.867 | 0.408 | 1.276 | 1350 |
+| ff | -40 | 1.14 | 0.798 | 0.362 | 1.162 | 1781 |
+| ff | -40 | 1.26 | 0.864 | 0.366 | 1.232 | 1955 |
+| ff | 105 | 1.14 | 0.824 | 0.395 | 1.221 | 1516 |
+| ff | 105 | 1.26 | 0.895 | 0.392 | 1.288 | 1628 |
 
-The worst case is ss at -40 C and 1.26 V, where the threshold replica gives the largest Voff. It reads 1.301 V against 1.32 V. With the clamp reference at 2/3 vdd the same bench read 1.3195 V there, which is why the reference was lowered. The band 7 frequencies are the highest at which the dividers must count (ff, -40 C, 1.26 V gives 1985 MHz).
+The worst case is ff at 105 C and 1.26 V, at 1.288 V against 1.32 V. There the hot shunt needs the largest overdrive (vset 83 mV above the reference), and the 3/1.5 um replica gives a Voff that rises with temperature. With the earlier 2.5/0.26 um replica the worst case was ss at -40 C and 1.26 V, which read 1.3195 V with the clamp reference at 2/3 vdd and 1.301 V at 15.5 units. That is why the reference was lowered. The band 7 frequencies are the highest at which the dividers must count (1955 MHz at ff, -40 C, 1.26 V).
 
 ## 7 Supply loss
 
