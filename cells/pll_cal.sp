@@ -19,7 +19,7 @@ xmnt    vtrim_lo vbnc     vss      vss      sg13_lv_nmos w=2u l=4u          $ 5 
 * ---------------------------------------------------------------------------
 * 24 units: vacc_lo at 9, vmid at 12, vacc_hi at 15. The clamp reference
 * splits unit 16 at 15.5, low enough that vring stays under 1.32 V with vctrl
-* at vdd (ss, -40 C, 1.26 V) and still 0.021 vdd above vacc_hi.
+* at vdd at every corner, and still 0.021 vdd above vacc_hi.
 xrl1    vss      lad1     vss      rppd w=0.5u l=9.5u                       $ 5 kohm units, 10 uA in the ladder
 xrl2    lad1     lad2     vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
 xrl3    lad2     lad3     vss      rppd w=0.5u l=9.5u                       $ unit, matches xrl1
