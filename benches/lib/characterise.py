@@ -39,7 +39,7 @@ PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
 GAIN_ERRORS   = [0.0, -200e-12, -100e-12, 0.0, 100e-12, 200e-12]   # first cycle settles
 GAIN_LEAD     = 5e-9
 GAIN_STEP     = 100e-12
-DIV_DELAY     = 160e-12    # source to div crossing through the output buffer
+DIV_DELAY     = 160e-12    # source to div crossing at tt, measured again at each corner
 
 # filter fit frequencies
 FILTER_FREQS  = [1e3, 1e6, 300e6]
@@ -138,10 +138,15 @@ def select_pins(source):
 
 
 def bias_lines(fed):
-    """pll_bias with every output that no block of the deck takes on a diode load."""
+    """pll_bias with every output that no block of the deck takes on a diode load.
+
+    The spare ib_ugb is loaded as well, although it is open in pll_top,
+    because an open sink left the operating point unsolved at ff, -40 C.
+    """
     lines = ["xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias",
              pin("pd", "0").rstrip()]
     loads = {
+        "ib_ugb": "xl_ugb  ib_ugb ib_ugb vdd  vdd  sg13_lv_pmos w=4u l=2u",
         "ib_cp":  "xl_cp   ib_cp  ib_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u",
         "ib_cal": "xl_cal  ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=4u l=2u",
         "ib_ea":  "xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=4u l=1u",
@@ -354,19 +359,19 @@ def pump_at(records, code, vctrl):
 # ---------------------------------------------------------------------------
 # PFD and pump charge against phase error
 # ---------------------------------------------------------------------------
-def gain_deck(vdd, vhold):
+def gain_deck(vdd, vhold, delay, codes, errors):
     period = 1.0 / FREF
     edge = 40e-12
-    cycles = len(GAIN_ERRORS)
+    cycles = len(errors)
     points = [(0.0, "{vdd}")]
-    for k, error in enumerate(GAIN_ERRORS):
-        rise = GAIN_LEAD + k * period + error - DIV_DELAY
+    for k, error in enumerate(errors):
+        rise = GAIN_LEAD + k * period + error - delay
         points += [(rise, "{vdd}"), (rise + edge, "0"),
                    (rise + period / 2, "0"), (rise + period / 2 + edge, "{vdd}")]
     stop = GAIN_LEAD + cycles * period - GAIN_LEAD / 2
     vh = vdd / 2
     lines = []
-    for code in CODES:
+    for code in codes:
         for k in range(3):
             lines.append("alter v_t%d dc = %g" % (k, vdd * ((code >> k) & 1)))
         lines.append("tran %.4g %.6g 0 %.4g" % (GAIN_STEP / 10, stop, GAIN_STEP))
@@ -382,7 +387,7 @@ def gain_deck(vdd, vhold):
                 "let dt_%s = td_%s - tr_%s" % (tag, tag, tag),
                 "echo \"dt_%s = $&dt_%s\"" % (tag, tag),
             ]
-            if GAIN_ERRORS[k] == 0.0:
+            if errors[k] == 0.0:
                 lines += [
                     "meas tran ur_%s when v(up)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
                     "meas tran uf_%s when v(up)=%.4f fall=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
@@ -433,7 +438,14 @@ def pump_gain(run, vhold):
     +200 ps, since a two-point difference scattered by several percent
     between codes with the time step.
     """
-    run.deck("gain.sp", gain_deck(run.vdd, vhold))
+    # delay of the divider buffer at this corner, from one cycle at zero error
+    run.deck("gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
+    found = run.ngspice("gain_delay.sp")
+    delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
+    if not 0 < delay < 1e-9:
+        pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
+
+    run.deck("gain.sp", gain_deck(run.vdd, vhold, delay, CODES, GAIN_ERRORS))
     found = run.ngspice("gain.sp")
     slopes, offsets, overlaps, detail = [], [], [], []
     zero = GAIN_ERRORS.index(0.0, 1)
@@ -442,7 +454,7 @@ def pump_gain(run, vhold):
         for k in range(1, len(GAIN_ERRORS)):
             tag = "c%d_k%d" % (code, k)
             charge[k], error[k] = need(found, ["q_" + tag, "dt_" + tag], "gain.sp")
-            if abs(error[k] - GAIN_ERRORS[k]) > 40e-12:
+            if abs(error[k] - GAIN_ERRORS[k]) > 10e-12:
                 pllbench.fail("code %d cycle %d ran at %.1f ps, not %.0f ps"
                               % (code, k, error[k] * 1e12, GAIN_ERRORS[k] * 1e12))
         near = [k for k in charge if abs(GAIN_ERRORS[k]) == 100e-12]
