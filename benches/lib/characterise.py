@@ -29,7 +29,7 @@ TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
 RING_SETTLE   = 12e-9
 RING_MEASURE  = 4e-9
-RING_FMAX     = 2.5e9      # band 7 with vset at vdd, ff, -40 C
+RING_FMAX     = 2.5e9      # above band 7 with vset at the clamp, ff, -40 C
 STEPS_CYCLE   = 50
 
 # pump sweep
@@ -178,13 +178,15 @@ def taps(run):
             + pin("pre", "0") + select_pins("vctrl")
             + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
             + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n\n"
-            + "* The pump at code 7 pushes vctrl into the clamp.\n"
+            + "* The pump at code 7 pushes vctrl into the clamp. The push is swept up\n"
+            + "* from zero, because a plain operating point at ss, -40 C settles with\n"
+            + "* vctrl above vdd and the clamp amplifier cut off.\n"
             + "i_push  0 vctrl 57u\n\n"
             + "* The rppd internal nodes can leave the operating point singular.\n"
             + ".option rshunt=1e12\n"
-            + ".control\nop\n"
-            + "".join("let tap_%s = v(xcal.%s)\n" % (t, t) for t in TAPS)
-            + "let tap_vclamp = v(vset)\nlet tap_vclamp_ref = v(xcal.vclamp)\n"
+            + ".control\ndc i_push 0 57u 19u\n"
+            + "".join("let tap_%s = v(xcal.%s)[3]\n" % (t, t) for t in TAPS)
+            + "let tap_vclamp = v(vset)[3]\nlet tap_vclamp_ref = v(xcal.vclamp)[3]\n"
             + "print " + " ".join("tap_" + t for t in TAPS + ["vclamp", "vclamp_ref"]) + "\n"
             + ".endc\n.end\n")
     run.deck("taps.sp", text)
