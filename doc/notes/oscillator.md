@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The ring runs from its own supply vring, which an sg13_hv_nmos source follower with its drain on vaux takes from the 2.5 V rail. The error amplifier in pll_ea holds vring at vset plus Voff, where Voff is the gate-source voltage of an sg13_lv_nmos replica of the ring NMOS (L = 0.26 um) carrying 10 uA. The ring overdrive therefore follows vset, and the threshold spread of the ring NMOS drops out to first order.
+The ring runs from its own supply vring, which an sg13_hv_nmos source follower with its drain on vaux takes from the 2.5 V rail. The error amplifier in pll_ea holds vring at vset plus Voff, where Voff is the gate-source voltage of an sg13_lv_nmos replica (3/1.5 um) carrying the 10 uA of pll_bias. The ring overdrive therefore follows vset, and the threshold spread of the ring NMOS drops out to first order. The replica runs near strong inversion, so Voff rises with temperature and offsets part of the ring's mobility loss (temperature-hold notes, section 1).
 
 pll_ea is a two-stage amplifier on vaux. A PMOS input pair (vset against the replica output fb) with an NMOS mirror feeds a common-source gate drive with a PMOS current-source load. It is compensated by a Miller capacitor with a series rppd. A third PMOS in parallel with the vset device has its gate on 0.4 vaux (an rppd divider), so the pair follows the lower of vset and that reference. The clamp therefore acts in the vset domain and its margin to the calibration window does not depend on Voff. Every current is mirrored from the 10 uA that pll_bias sinks from ib. A weak PMOS pull-up works against a mirror of ib, and when ib is missing it turns on an NMOS that holds the pass gate at vss.
 
