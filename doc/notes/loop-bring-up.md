@@ -80,35 +80,25 @@ The table gives the last whole run, made on a clean clone with an empty HOME as 
 
 Earlier whole runs ended the first closed-loop run 40 cycles after the step and gave lock_cycles of 32, 31 and 32 with the same bands, codes and settling times. Their tt CPU minutes were 19.27, 22.4, 22.96 and 25.15 in four whole runs (24.5 to 31.4 minutes of wall time), because CPU time on a fully loaded machine varies by up to 30%, and the last was over the 25 allowed. Every corner settles within 8 to 9 cycles of the step, so the first run now ends 34 cycles after it: settling, the 20 held cycles and 5 to spare before a rerun would be needed. This cut the closed-loop part by about a third. The final errors differ from those runs by up to 3 ps because the series now ends at an earlier cycle.
 
-The swallow path was closed on transistors by the loop13 bench, which runs the same bench at N = 13 (M = 3, A = 1) at tt only (`signoff sim signoff/pll.toml loop13 --corner tt`). Its figures, from the schematic, are listed below.
+The bench with the model's calibration was run at tt at both division ratios, with N = 16 by `benches/loop.py --corner tt` (run folder build/runs/loop-tt) and with N = 13 (M = 3, A = 1) by `signoff sim signoff/pll.toml loop13 --corner tt`, which closed the swallow path on transistors. Every figure below comes from the schematic.
 
-| Figure | loop13, tt |
-|---|---|
-| f at vmid in the searched bands (MHz) | 728.7, 621.5, 670.3 |
-| band, code | 2, 3 |
-| kvco_ghz_v, between the trim taps | 1.342 |
-| vctrl_preset_v | 0.6187 |
-| f_open_mhz | 649.72 |
-| lock_cycles | 25 |
-| settle_time_ns | 180 |
-| final_error_ps | -3.4 |
-| cpu_minutes (setup, closed loop) | 16.79 (5.66, 11.12) |
+| Figure | N = 16 | N = 13 |
+|---|---|---|
+| band, code | 5, 3 | 3, 3 |
+| vlock_model_v | 0.5976 | 0.5817 |
+| vctrl_preset_v, after one refinement | 0.5967 | 0.5803 |
+| kvco_ghz_v, local slope of the ring points | 1.715 | 1.464 |
+| f_open_mhz | 800.002 | 650.02 |
+| lock_cycles | 26 | 27 |
+| settle_time_ns | 160 | 140 |
+| final_error_ps | -36.0 | -25.8 |
+| model_error_pct (worst cycle) | 9.0 (5) | 13.9 (5) |
+| cpu_char_min | 7.99 | 7.96 |
+| cpu_minutes (closed loop) | 23.03 (11.21) | 20.24 (9.32) |
 
-The first run of the bench with the model's calibration (`benches/loop.py --corner tt`, run folder build/runs/loop-tt, schematic) gave the figures below. The model chose band 5 and code 4 where the former chain search had chosen band 5 and code 3.
+In both runs the model settles slightly faster than the transistors over the first cycles. The largest share falls at cycle 5, where the transistor error is about 220 ps and the model's is 20 to 30 ps smaller. A first N = 13 run with the former chain search (band 2, code 3, f_open 649.72 MHz) had also held 25 cycles.
 
-| Figure | tt, N = 16 |
-|---|---|
-| band, code | 5, 4 |
-| vlock_model_v, vctrl_preset_v | 0.5990, 0.5990 |
-| kvco_ghz_v, local slope of the ring points | 1.727 |
-| f_open_mhz | 798.14 |
-| lock_cycles | 20 |
-| settle_time_ns | 280 |
-| final_error_ps | 72.7 |
-| model_error_pct (worst cycle) | 15.7 (5) |
-| cpu_minutes (characterisation, closed loop) | 28.05 (16.43, 9.67) |
-
-The preset lay 0.24% below 800 MHz, inside the 0.5% that then stopped a refinement, and its frequency error left a tail that was still 73 ps at the end of the 34 closed cycles, so the loop held only the 20 cycles needed. The model reproduced the same tail (83 ps at that cycle). The preset is now refined whenever f_open is more than 0.1% off. The run took 28.05 CPU minutes against the 25 allowed, because the characterisation alone took 16.43.
+The first N = 16 run with the model's calibration used an older characterisation and gave band 5 and code 4, with the preset 0.24% below 800 MHz. That was inside the 0.5% that then stopped a refinement, and the frequency error left a tail that was still 73 ps at the end of the 34 closed cycles, so the loop held only the 20 cycles needed (model_error_pct 15.7, 28.05 CPU minutes of which 16.43 were the characterisation). The model reproduced the same tail. The preset is now refined whenever f_open is more than 0.1% off.
 
 Two earlier whole-transistor states failed, and both are kept here. With C1 at 114 pF the tt loop locked with 24 cycles, but its undershoot of -151 ps needed a second, longer closed-loop run, and the bench took 31.5 CPU minutes. With C1 at 304 pF (see the loop values, section 5) the ss loop settled at -111 to -122 ps and held no cycle, because the PFD and pump passed a fixed charge at zero error (see the PFD and pump notes, section 6). After the PFD fix the static offset fell to -15 to -41 ps (-18 to -41 ps in the last run) and the undershoot disappeared from the phase-error series.
 
