@@ -687,13 +687,13 @@ def sigmas(run):
 # ---------------------------------------------------------------------------
 # Whole characterisation
 # ---------------------------------------------------------------------------
-def characterise(run, corner, report=print):
+def characterise(run, corner, report=print, workers=2):
     """Every record of the characterisation file for this run's corner, and the details.
 
-    The ring sweep is the longest part, so it runs beside the other decks,
-    which keeps two ngspice processes busy.
+    The ring sweep is the longest part, so with two workers it runs beside
+    the other decks.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         ring_future = pool.submit(ring, run)
         tap_values = taps(run)
         pump_records = pump(run)

@@ -124,3 +124,23 @@ The precharge buffer had a 7.5 mV systematic offset at tt, because its PMOS load
 The clamp shunt was first a single 8/0.13 um NMOS, and the closed-loop load on vctrl reached 1.3 nA at ss. A 16/0.5 um device made this worse (4 to 11 nA at tt), because longer lv channels have lower thresholds in this kit. Two 8/0.13 um devices in series replaced it, and the load fell to 58 to 131 pA at tt and 0.3 to 0.9 nA at ss.
 
 The first version of the cal bench took 5.5 CPU minutes with a 0.2 ns step and 1 us per code. Codes now last 400 ns with a 1 ns step limit, which takes about 55 s.
+
+## 6 Cal bench at ss and ff
+
+The cal bench was run again after the clamp reference moved to 15.5 ladder units, once at each outer corner with `make bench-cal CORNER=ss` and `CORNER=ff` (run folders build/runs/cal-ss and cal-ff). All figures come from the schematic and are given in the following table.
+
+| Figure | ss, 105 C | ff, -40 C |
+|---|---|---|
+| vacc_lo, vmid, vacc_hi (V) | 0.428, 0.571, 0.713 | 0.469, 0.625, 0.784 |
+| vtrim_lo, vtrim_hi (V) | 0.497, 0.646 | 0.573, 0.674 |
+| trim difference (mV) | 149.0 | 101.3 |
+| clamp reference (V) | 0.737 | 0.810 |
+| vset with vctrl held at 1.0 V (V) | 0.754 | 0.822 |
+| shunt current in that case (uA) | 463 | 525 |
+| load on vctrl with pre low, vctrl at 0.55 V (pA) | -289 | -32 |
+| the same with vctrl at 0.75 V (pA) | 102,630 | 109 |
+| slowest settling to 1 mV after a select change (ns) | 27.2 | 25.7 |
+| capacitance added to vctrl in closed loop, 1 MHz (fF) | 120 | 118 |
+| power from vdd with pre low (uW) | 42 | 45 |
+
+Every select code gives its source at both corners. Note that the clamp reference at ss now lies below 0.75 V, so the bench's 0.75 V point is inside the clamp there, and the shunt draws 103 nA from vctrl. The same point was 0.9 nA with the old reference. vacc_hi (0.713 V) stays 24 mV below the reference. A negative load means that current flows out of pll_cal into vctrl.

@@ -130,3 +130,17 @@ The remaining excess over DC (7% at 100 ps, 14% at 5 ps) has not been traced to 
 ## 8 Not done
 
 The deadzone bench has been run at tt, ss and ff for codes 2 and 4, and pump_iv at tt and ss. pfd_jitter has been run at tt only, and its table in section 4 holds the weaker da pull-up, which has its own replica stage. The pump's on-time grew from 278 to 316 ps with the later end of dn. The loop filter was not changed and not rerun. The cause of the gain excess in section 7 is open. No crossing of the corners has been run.
+
+## 9 Pump bench at ss and ff
+
+The pump bench was run once at each outer corner with `make bench-pump_iv CORNER=ss` and `CORNER=ff` (run folders build/runs/pump_iv-ss and pump_iv-ff). The bench holds the pump at vdd = 1.14 V with an ideal 10 uA sink on ib at every corner, so only the models and the temperature change. All figures come from the schematic and are given in the following table.
+
+| Figure | ss, 105 C | ff, -40 C |
+|---|---|---|
+| Icp at vctrl = 0.6 V, code 0 (uA) | 12.48 | 11.58 |
+| Icp at vctrl = 0.6 V, code 7 (uA) | 55.13 | 53.43 |
+| step ratio, least and largest | 1.220, 1.262 | 1.234, 1.267 |
+| icp_var_max_pct, over vctrl 0.4 to 0.8 V | 1.28 | 1.03 |
+| icp_mismatch_max_pct, up against down | 1.99 | 1.58 |
+
+Both corners hold the current within 5% over the compliance window. With pll_bias in place of the ideal sink the currents follow the bias, as the characterisation notes give.
