@@ -122,3 +122,19 @@ The first fmax search ran the bisection at N = 15 alone and reported 4.1 GHz at 
 ## 6 Interface assumptions
 
 clk_loc must reach full vdd swing with edges near 100 ps, and it must run while rst is high for the reset to take effect. The PFD compares the rising edge of div, which stays high for one prescaler cycle (4 or 5 VCO cycles). m and a must be static while counting. A change takes effect at the next reload, and the first period after a change may be of either length.
+
+## 7 Divider bench at ss and ff
+
+The divider bench was run once at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table.
+
+| Figure | ss, 105 C, 1.14 V | ff, -40 C, 1.26 V |
+|---|---|---|
+| div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.002 | 0.001 |
+| mon8 period (cycles) | 8.000 | 8.000 |
+| fmax_ghz | 2.5 | 4.9 |
+| div period at fmax, worst distance from N (cycles) | 0.008 | 0.011 |
+| clk_loc rise time (ps) | 157 | 83 |
+| power_mw at 800 MHz, N = 16 | 0.040 | 0.052 |
+| divider_errors | 0 | 0 |
+
+At ss every N counts at 2.5 GHz, well above the 910 MHz that band 7 reaches at vacc_hi in the characterisation of that corner.

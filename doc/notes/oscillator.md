@@ -140,3 +140,21 @@ The first bank (30, 60 and 120 fF units with 197 fF fixed) covered 600 to 800 MH
 The clamp at 0.375 vaux compressed the top of the window, as described in section 6. It was raised to 0.4 vaux and the input pair was widened to 40 um to sharpen the hand-over, with the Miller capacitor raised to 0.49 pF to keep 70 degrees.
 
 In the ngspice control language a vector made with let after an analysis belongs to that analysis plot and is gone once the next analysis runs. The benches keep their results in vectors made before the first analysis and assign single elements.
+
+## 10 Regulator bench at ss and ff
+
+The regulator bench was run again once at each outer corner with `make bench-regulator CORNER=ss` and `CORNER=ff` (run folders build/runs/regulator-ss and regulator-ff). It now steps bands 0 and 7 only. All figures come from the schematic and are given in the following table.
+
+| Figure | ss, 105 C | ff, -40 C |
+|---|---|---|
+| crossover, bands 0 and 7 (MHz) | 37.0 | 68.5 |
+| phase margin, worst band (deg) | 68.2 | 66.5 |
+| closed-loop -3 dB, worst band (MHz) | 71.1 | 163.9 |
+| vring settling within 3 mV, worst band (ns) | 16.2 | 8.4 |
+| overshoot, worst band (%) | 5.4 | 9.0 |
+| gate headroom at 2.375 V, -40 C, vring = 1.2 V (V) | 0.23 | 0.35 |
+| vring with vset at 1.25 V (V) | 1.38 | 1.42 |
+| clamp_error_mv | -0.63 | 1.32 |
+| amplifier, replica reference and gate drive from vaux (mW) | 0.35 | 0.40 |
+
+The crossover at ss is 37 MHz, below the 40 MHz that the architecture asks of the regulator, and band 0 at ss settles in 16.2 ns against the 13.7 ns of section 5. The phase margin holds above 60 degrees at both corners.
