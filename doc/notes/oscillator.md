@@ -157,4 +157,4 @@ The regulator bench was run again once at each outer corner with `make bench-reg
 | clamp_error_mv | -0.63 | 1.32 |
 | amplifier, replica reference and gate drive from vaux (mW) | 0.35 | 0.40 |
 
-The crossover at ss is 37 MHz, below the 40 MHz that the architecture asks of the regulator, and band 0 at ss settles in 16.2 ns against the 13.7 ns of section 5. The phase margin holds above 60 degrees at both corners.
+The crossover at ss is 37 MHz, below the 40 MHz that the architecture asks of the regulator, and band 0 at ss settles in 16.2 ns against the 13.7 ns of section 5. The phase margin holds above 60 degrees at both corners. The shortfall at ss was not traced or repaired in this revision.
