@@ -73,7 +73,7 @@ def cpu_minutes():
 
 
 def need(found, names, deck):
-    """The named figures of one deck; fails on a missing or non-finite one."""
+    """The named figures of one deck, failing on a missing or non-finite one."""
     values = []
     for name in names:
         if name not in found:
