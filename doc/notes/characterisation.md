@@ -91,6 +91,6 @@ The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at. The ring sw
 
 The spare bias output ib_ugb is open in pll_top. With it open, the operating point of the ring deck did not converge at ff, -40 C, and it converged at once with the diode load of the bias bench on ib_ugb. The whole-PLL decks of the loop and power benches, which need a seeded operating point at ff, may have the same cause.
 
-The pump gain of one code moved by up to 7% between runs of the same deck with the netlist written in a different order (12.7 and 13.5 uA at code 0, tt), which is the integration error at a relative tolerance of 1e-4. Tighter tolerances took four times as long. The least-squares fit over five errors keeps the step from code to code within 1.21 to 1.30 at tt.
+The pump gain of a code moved by up to 4% between decks that differ only in a node that carries no current in that code (12.7 and 13.2 uA at code 0, tt, clean and with the planted fault), which is the integration error at a relative tolerance of 1e-4. Tighter tolerances took four times as long. The least-squares fit over five errors keeps the step from code to code within 1.21 to 1.30 at tt.
 
 The pfd_jitter deck feeds the pump from an ideal 10 uA sink, so the bias noise is not in sigma cp. Random jitter and the in-band floor are estimates from .noise and slopes, because ngspice devices are silent in transient. The ring settles for 12 ns after each tap, which leaves its frequency up to about 0.3% low at the steepest tap. The regulator step is taken in band 4 only.
