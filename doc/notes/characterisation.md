@@ -21,6 +21,8 @@ Each record of the file comes from the deck and method given in the following ta
 | regulator | regulator.sp | the ring chain in band 4 with vctrl stepped by 20 mV about vmid through the closed-loop switch of pll_cal |
 | sigma | pfd_jitter.sp, div_jitter.sp | the block decks of the same names, unchanged |
 
+The ring bands run from band 7 down. Each band's time step gives 50 steps a cycle at the highest frequency of the band above it, which no band exceeds, and band 7 is given a bound of 2.5 GHz.
+
 The pump gain deck runs six reference cycles per code. The first settles at zero error, and the others put t_div - t_ref at -200, -100, 0, +100 and +200 ps, measured at half vdd on ref and div. A one-cycle deck first measures the delay of the divider stages at the corner, so that every cycle lands within 10 ps of its nominal error. The charge of a cycle is the integral of the current into the held vctrl over the whole 20 ns, so the pump's leakage is included. The record is the least-squares slope over the five errors, because the difference of the two 100 ps points alone scattered by several percent from code to code with the time step. The static offset (pfd offset_s) is the zero crossing of that line through the charge of the zero-error cycle, averaged over the codes. pfd reset_s is the time that up and dn are both above half vdd in the zero-error cycle, averaged over the codes.
 
 The filter values are fitted to the three admittances. The 1 kHz point gives C1 + C2, the 300 MHz point C2 and 1/R, and the 1 MHz point R and C1 once C2 is removed. Each pass refines one branch with the others, and the fit must reproduce all three admittances within 2%.
