@@ -32,7 +32,7 @@ At tt and 1.2 V the pump stays within 5% over the whole sweep at both ends, so t
 
 ## 3 Results
 
-All figures come from the schematic with estimated wire loads. The tt runs were made outside sign-off (`benches/hold.py --corner tt` for the first replica, and the same bench with the 3/1.5 um replica in its netlist). The first run printed its margins by an earlier rule that ignored the band's measured ends, and its char files were analysed again with the rule of section 2.
+All figures come from the schematic with estimated wire loads. The first tt runs were made outside sign-off (`benches/hold.py --corner tt` for the first replica, and the same bench with the 3/1.5 um replica in its netlist). They printed their margins by an earlier rule that ignored the band's measured ends, and their char files were analysed again with the rule of section 2. The ss and ff runs are `signoff sim signoff/pll.toml hold --corner ss` and `--corner ff` with the committed cells (run folders build/signoff/h6-hold-ss and h6-hold-ff).
 
 The cases at tt are listed below, first replica against the 3/1.5 um replica.
 
@@ -53,6 +53,23 @@ The summary figures of every corner are listed below.
 |---|---|---|---|---|---|
 | tt | first | -25.4 | 1.56 | 2.75 | benches/hold.py --corner tt |
 | tt | 3/1.5 um | 76.2 | 1.76 | 2.77 | benches/hold.py with the new replica |
+| ss | 3/1.5 um | 96.4 | 1.66 | 2.18 | signoff sim, hold at ss |
+| ff | 3/1.5 um | 51.4 | 1.85 | 2.78 | signoff sim, hold at ff |
+
+The cases at ss and ff with the 3/1.5 um replica are listed below.
+
+| Corner | N | Calibrated at | Band, code | vset at calibration (V) | vset after the swing (V) | Margin (mV) | Crossover after (MHz) | Phase margin after (deg) |
+|---|---|---|---|---|---|---|---|---|
+| ss | 12 | -40 C | 4, 3 | 0.567 | 0.618 | 96.4 | 2.18 | 66.3 |
+| ss | 12 | 105 C | 5, 2 | 0.571 | 0.538 | 106.0 | 1.66 | 70.4 |
+| ss | 16 | -40 C | 7, 3 | 0.560 | 0.611 | 103.2 | 2.12 | 66.8 |
+| ss | 16 | 105 C | 7, 3 | 0.611 | 0.561 | 126.0 | 1.67 | 70.4 |
+| ff | 12 | -40 C | 0, 3 | 0.522 | 0.546 | 73.4 | 2.78 | 65.9 |
+| ff | 12 | 105 C | 0, 2 | 0.546 | 0.521 | 51.4 | 1.85 | 71.7 |
+| ff | 16 | -40 C | 0, 4 | 0.645 | 0.727 | 58.8 | 2.62 | 66.9 |
+| ff | 16 | 105 C | 2, 3 | 0.638 | 0.585 | 115.2 | 1.99 | 70.9 |
+
+At ff, N = 12 sits in band 0 below vmid at both ends, because the slowest band runs above 600 MHz at vmid. The least margin there (51.4 mV) is to vacc_lo. At ss, N = 16 uses band 7 at both ends, so the top band has no spare above it when hot.
 
 The osc rows were run again with the 3/1.5 um replica at ss and ff (`signoff sim signoff/pll.toml osc --corner ss` and `--corner ff`), and all hold. Both tight ends moved away from their limits, because the ring now runs faster hot and slower cold.
 
@@ -69,7 +86,7 @@ Each attempt on the hold_margin row is recorded below.
 
 | No. | Change | Run | Before | After |
 |---|---|---|---|---|
-| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt (outside sign-off), osc at ss and ff | margin_min_mv -25.4 at tt | 76.2 at tt |
+| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt (outside sign-off), ss and ff (signoff sim), osc at ss and ff | margin_min_mv -25.4 at tt | 76.2 at tt, 96.4 at ss, 51.4 at ff |
 
 ## 5 Loop-gain drift
 
