@@ -28,7 +28,7 @@ The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each co
 
 The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin and the crossover and phase margin after the swing, and then margin_min_mv, bw_after_min_mhz and bw_after_max_mhz. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
 
-At tt and 1.2 V the pump stays within 5% over the whole sweep at both ends, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case there, not the pump. One bench run takes about 35 CPU minutes, of which the two ring sweeps take about 30. This is more than twice the 15 minutes aimed at.
+At tt and 1.2 V the pump stays within 5% over the whole sweep at both ends, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case there, not the pump. One bench run takes 15.2 CPU minutes at ss and 19.8 at ff, most of it in the two ring sweeps, against the 15 minutes aimed at.
 
 ## 3 Results
 
@@ -90,7 +90,16 @@ Each attempt on the hold_margin row is recorded below.
 
 ## 5 Loop-gain drift
 
-The bandwidth after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.74 to 2.77 MHz hot at tt. The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls by less than that, so the loop gain rises when the part heats. The new replica makes this slightly worse cold to hot (2.46 to 2.74 MHz at N = 16), since Kvco at the hot lock point no longer falls as far, and better hot to cold (1.56 to 1.78 MHz). A pump bias that tracks 1/Kvco, for example a pump unit current from an rppd-referenced source that is nearly flat with temperature, would take most of the drift out. The trim taps in pll_cal must then use the same unit current, because the trim counts Kvco x Iunit x R. This change was not made, and the two stretch rows stay unmet.
+The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.77 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.66 MHz at ss). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74, so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the tt char files gives the crossover before and after the swing listed below.
+
+| N | Calibrated at | Crossover at calibration (MHz) | After the swing (MHz) | Ratio |
+|---|---|---|---|---|
+| 12 | -40 C | 2.07 | 2.77 | 1.34 |
+| 12 | 105 C | 2.41 | 1.76 | 0.73 |
+| 16 | -40 C | 2.06 | 2.74 | 1.33 |
+| 16 | 105 C | 2.43 | 1.78 | 0.73 |
+
+A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. Half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would hold Icp x Kvco within a few percent over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.74 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold cases better (1.56 to 1.76 MHz). The pump bias change was not made.
 
 ## 6 Notes
 
