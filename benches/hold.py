@@ -257,9 +257,11 @@ def main():
     ends, shared = [], None
     for name, temp in ENDS:
         run = end_run(corner, name, temp)
+        comments = ["written by benches/hold.py, %s at %g C" % (corner, temp)]
+        if shared is not None:
+            comments.append("precharge and sigma records taken at %g C" % ENDS[0][1])
         records, shared = characterise_end(run, "%s_%s" % (corner, name), shared)
-        path = characterise.write(os.path.join(run.folder, "char.txt"), records,
-                                  ["written by benches/hold.py, %s at %g C" % (corner, temp)])
+        path = characterise.write(os.path.join(run.folder, "char.txt"), records, comments)
         ends.append((name, path, records))
         print("# %s end characterised, %.2f CPU minutes" % (name, characterise.cpu_minutes()))
 

@@ -90,7 +90,7 @@ Each attempt on the hold_margin row is recorded below.
 
 ## 5 Loop-gain drift
 
-The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.77 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.66 MHz at ss). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74, so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the tt char files gives the crossover before and after the swing listed below.
+The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.77 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.66 MHz at ss). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the tt char files gives the crossover before and after the swing listed below.
 
 | N | Calibrated at | Crossover at calibration (MHz) | After the swing (MHz) | Ratio |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is 
 | 16 | -40 C | 2.06 | 2.74 | 1.33 |
 | 16 | 105 C | 2.43 | 1.78 | 0.73 |
 
-A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. Half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would hold Icp x Kvco within a few percent over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.74 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold cases better (1.56 to 1.76 MHz). The pump bias change was not made.
+A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.74 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold cases better (1.56 to 1.76 MHz). The pump bias change was not made.
 
 ## 6 Notes
 
