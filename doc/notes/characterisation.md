@@ -52,7 +52,7 @@ The characterisation figures are given in the following table.
 | precharge settled within 1 mV (us) | 12.4 | 15.4 | 10.0 |
 | regulator step settled within 5% (ns) | 4.7 | 4.6 | 3.1 |
 | sigma pfd, cp, div (fs) | 578, 6573, 579 | 920, 8130, 913 | 382, 5173, 367 |
-| CPU minutes | 8.2 | 7.1 | 11.0 |
+| CPU minutes | 7.5 | 7.1 | 11.0 |
 
 The model figures of the same runs are given in the next table.
 
@@ -89,7 +89,7 @@ The extra leg of the t2 stage was tried first. It leaves codes 0 to 3 untouched,
 
 ## 5 Limitations
 
-The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at. The ring sweep alone takes 3 to 5, because every band runs 80 ns at 50 steps per cycle of the band above it, and band 7 at 2.5 GHz, above the frequency that the ring reaches with vset at the clamp at ff, -40 C. The jitter decks take about 1.6 minutes and are unchanged.
+The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at, the most at ff. The ring sweep alone takes 3 to 5, because every band runs 80 ns at 50 steps per cycle of the band above it, and band 7 at 2.5 GHz, above the frequency that the ring reaches with vset at the clamp at ff, -40 C. The jitter decks take about 1.6 minutes and are unchanged.
 
 The spare bias output ib_ugb is open in pll_top. With it open, the operating point of the ring deck did not converge at ff, -40 C, and it converged at once with the diode load of the bias bench on ib_ugb. The whole-PLL decks of the loop and power benches, which need a seeded operating point at ff, may have the same cause.
 
