@@ -67,7 +67,7 @@ The model figures of the same runs are given in the next table.
 | monitor_missed | 0 | 0 | 0 |
 | floor_simulated_dbc | -106.0 | -104.1 | -108.1 |
 
-The pump gain sits 1 to 6% above the DC current of its code at tt and ss, as the PFD and pump notes found with the deadzone bench, and up to 16% above it at ff (code 2), where the scatter from code to code is largest. The static offset is positive, so the loop settles with the divider edge a little late, and it is largest at ff. The model bench printed no jitter_rms_ps, so the jitter rows are not measured by this revision.
+The pump gain sits 1 to 6% above the DC current of its code at tt and ss, as the PFD and pump notes found with the deadzone bench, and up to 16% above it at ff (code 2), where the scatter from code to code is largest. The static offset is positive, so the loop settles with the divider edge a little late, and it is largest at ff. The whole transistor loop at tt settled at -18 ps (loop values notes, section 5), on the other side of zero, and the difference was not traced. The model bench printed no jitter_rms_ps, so the jitter rows are not measured by this revision.
 
 ## 4 Planted fault
 
@@ -85,7 +85,7 @@ The fault was shown on a patched copy of the project with the model bench at tt 
 
 The row bandwidth_low (at least 1.5 MHz) therefore fails at tt with the fault.
 
-The extra leg of the t2 stage was tried first. It leaves codes 0 to 3 untouched, and the clean design picks code 3 for every N at tt, 2 and 3 at ss, and 3 and 4 at ff. In the patched copy at tt the trim still picked code 3 for every N, and bw_min_mhz stayed at 1.96, so that leg moves the row at ff alone and only for N = 15 and 16.
+The extra leg of the t2 stage was tried first. It leaves codes 0 to 3 untouched, and the clean design picks code 3 for every N at tt, 2 and 3 at ss, and 3 and 4 at ff. In the patched copy at tt the trim still picked code 3 for every N, and bw_min_mhz stayed at 1.96. That leg can move the row only where the trim picks code 4 or above, which in the clean runs is ff at N = 15 and 16, and it was not run at ff.
 
 ## 5 Limitations
 
