@@ -80,23 +80,25 @@ The table gives the last whole run, made on a clean clone with an empty HOME as 
 
 Earlier whole runs ended the first closed-loop run 40 cycles after the step and gave lock_cycles of 32, 31 and 32 with the same bands, codes and settling times. Their tt CPU minutes were 19.27, 22.4, 22.96 and 25.15 in four whole runs (24.5 to 31.4 minutes of wall time), because CPU time on a fully loaded machine varies by up to 30%, and the last was over the 25 allowed. Every corner settles within 8 to 9 cycles of the step, so the first run now ends 34 cycles after it: settling, the 20 held cycles and 5 to spare before a rerun would be needed. This cut the closed-loop part by about a third. The final errors differ from those runs by up to 3 ps because the series now ends at an earlier cycle.
 
-The bench with the model's calibration was run at tt at both division ratios, with N = 16 by `benches/loop.py --corner tt` (run folder build/runs/loop-tt) and with N = 13 (M = 3, A = 1) by `signoff sim signoff/pll.toml loop13 --corner tt`, which closed the swallow path on transistors. Every figure below comes from the schematic.
+The bench with the model's calibration was run with N = 16 at every corner, by `benches/loop.py --corner tt` (run folder build/runs/loop-tt) and by `signoff sim signoff/pll.toml loop --corner ss` and `--corner ff`, and with N = 13 (M = 3, A = 1) at tt by `signoff sim signoff/pll.toml loop13 --corner tt`, which closed the swallow path on transistors. The two tt runs shared the machine, as did the ss and ff runs. Every figure below comes from the schematic.
 
-| Figure | N = 16 | N = 13 |
-|---|---|---|
-| band, code | 5, 3 | 3, 3 |
-| vlock_model_v | 0.5976 | 0.5817 |
-| vctrl_preset_v, after one refinement | 0.5967 | 0.5803 |
-| kvco_ghz_v, local slope of the ring points | 1.715 | 1.464 |
-| f_open_mhz | 800.002 | 650.02 |
-| lock_cycles | 26 | 27 |
-| settle_time_ns | 160 | 140 |
-| final_error_ps | -36.0 | -25.8 |
-| model_error_pct (worst cycle) | 9.0 (5) | 13.9 (5) |
-| cpu_char_min | 7.99 | 7.96 |
-| cpu_minutes (closed loop) | 23.03 (11.21) | 20.24 (9.32) |
+| Figure | tt, N = 16 | ss, N = 16 | ff, N = 16 | tt, N = 13 |
+|---|---|---|---|---|
+| band, code | 5, 3 | 7, 3 | 0, 4 | 3, 3 |
+| vlock_model_v | 0.5976 | 0.6112 | 0.6447 | 0.5817 |
+| vctrl_preset_v | 0.5967 | 0.6071 | 0.6447 | 0.5803 |
+| kvco_ghz_v, local slope of the ring points | 1.715 | 1.447 | 1.623 | 1.464 |
+| f_open_mhz | 800.002 | 799.86 | 800.55 | 650.02 |
+| lock_cycles | 26 | 27 | 27 | 27 |
+| settle_time_ns | 160 | 140 | 140 | 140 |
+| final_error_ps | -36.0 | -33.6 | -58.9 | -25.8 |
+| model_error_pct (worst cycle) | 9.0 (5) | 2.7 (2) | 8.3 (4) | 13.9 (5) |
+| cpu_char_min | 7.99 | 8.15 | 12.20 | 7.96 |
+| cpu_minutes (closed loop) | 23.03 (11.21) | 20.42 (8.97) | 24.28 (10.14) | 20.24 (9.32) |
 
-In both runs the model settles slightly faster than the transistors over the first cycles. The largest share falls at cycle 5, where the transistor error is about 220 ps and the model's is 20 to 30 ps smaller. A first N = 13 run with the former chain search (band 2, code 3, f_open 649.72 MHz) had also held 25 cycles.
+The preset was refined once at tt and ss. At ff the model's vlock_v gave 800.55 MHz, inside 0.1%, so it was used as it was.
+
+At tt the model settles slightly faster than the transistors over the first cycles. The largest share there falls at cycle 5, where the transistor error is about 220 ps and the model's is 20 to 30 ps smaller. A first N = 13 run with the former chain search (band 2, code 3, f_open 649.72 MHz) had also held 25 cycles.
 
 The first N = 16 run with the model's calibration used an older characterisation and gave band 5 and code 4, with the preset 0.24% below 800 MHz. That was inside the 0.5% that then stopped a refinement, and the frequency error left a tail that was still 73 ps at the end of the 34 closed cycles, so the loop held only the 20 cycles needed (model_error_pct 15.7, 28.05 CPU minutes of which 16.43 were the characterisation). The model reproduced the same tail. The preset is now refined whenever f_open is more than 0.1% off.
 
