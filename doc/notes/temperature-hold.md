@@ -32,7 +32,7 @@ At tt and 1.2 V the pump stays within 5% over the whole sweep at both ends, so t
 
 ## 3 Results
 
-All figures come from the schematic with estimated wire loads. The first tt runs were made outside sign-off (`benches/hold.py --corner tt` for the first replica, and the same bench with the 3/1.5 um replica in its netlist). They printed their margins by an earlier rule that ignored the band's measured ends, and their char files were analysed again with the rule of section 2. The ss and ff runs are `signoff sim signoff/pll.toml hold --corner ss` and `--corner ff` with the committed cells (run folders build/signoff/h6-hold-ss and h6-hold-ff).
+All figures come from the schematic with estimated wire loads. The first-replica run at tt was made outside sign-off (`benches/hold.py --corner tt`). It printed its margins by an earlier rule that ignored the band's measured ends, and its char files were analysed again with the rule of section 2. The runs with the 3/1.5 um replica are `signoff sim signoff/pll.toml hold --corner tt`, `--corner ss` and `--corner ff` with the committed cells (run folders build/signoff/h6-hold-tt, h6-hold-ss and h6-hold-ff).
 
 The cases at tt are listed below, first replica against the 3/1.5 um replica.
 
@@ -42,17 +42,17 @@ The cases at tt are listed below, first replica against the 3/1.5 um replica.
 | 12 | 105 C, first replica | 3, 2 | 0.601 | 0.498 | 51.2 | 1.64 | 72.0 |
 | 16 | -40 C, first replica | 3, 4 | 0.615 | 0.775 | -25.4 | 2.46 | 66.1 |
 | 16 | 105 C, first replica | 6, 2 | 0.614 | 0.505 | 57.4 | 1.56 | 72.5 |
-| 12 | -40 C, 3/1.5 um | 0, 4 | 0.609 | 0.674 | 76.2 | 2.77 | 63.7 |
-| 12 | 105 C, 3/1.5 um | 1, 3 | 0.632 | 0.580 | 133.4 | 1.76 | 71.2 |
-| 16 | -40 C, 3/1.5 um | 4, 4 | 0.605 | 0.671 | 78.9 | 2.74 | 63.9 |
-| 16 | 105 C, 3/1.5 um | 5, 3 | 0.616 | 0.567 | 120.3 | 1.78 | 71.0 |
+| 12 | -40 C, 3/1.5 um | 0, 4 | 0.609 | 0.675 | 75.3 | 2.76 | 63.8 |
+| 12 | 105 C, 3/1.5 um | 2, 2 | 0.595 | 0.556 | 103.3 | 1.53 | 72.7 |
+| 16 | -40 C, 3/1.5 um | 4, 4 | 0.606 | 0.673 | 77.7 | 2.73 | 64.1 |
+| 16 | 105 C, 3/1.5 um | 5, 3 | 0.620 | 0.570 | 118.3 | 1.86 | 70.6 |
 
 The summary figures of every corner are listed below.
 
 | Corner | Replica | margin_min_mv | bw_after_min_mhz | bw_after_max_mhz | Run |
 |---|---|---|---|---|---|
 | tt | first | -25.4 | 1.56 | 2.75 | benches/hold.py --corner tt |
-| tt | 3/1.5 um | 76.2 | 1.76 | 2.77 | benches/hold.py with the new replica |
+| tt | 3/1.5 um | 75.3 | 1.53 | 2.76 | signoff sim, hold at tt |
 | ss | 3/1.5 um | 96.4 | 1.66 | 2.18 | signoff sim, hold at ss |
 | ff | 3/1.5 um | 51.4 | 1.85 | 2.78 | signoff sim, hold at ff |
 
@@ -86,20 +86,20 @@ Each attempt on the hold_margin row is recorded below.
 
 | No. | Change | Run | Before | After |
 |---|---|---|---|---|
-| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt (outside sign-off), ss and ff (signoff sim), osc at ss and ff | margin_min_mv -25.4 at tt | 76.2 at tt, 96.4 at ss, 51.4 at ff |
+| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt before (outside sign-off), hold at tt, ss and ff after (signoff sim), osc at ss and ff | margin_min_mv -25.4 at tt | 75.3 at tt, 96.4 at ss, 51.4 at ff |
 
 ## 5 Loop-gain drift
 
-The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.77 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.66 MHz at ss). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the tt char files gives the crossover before and after the swing listed below.
+The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.76 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.53 MHz at tt). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the char files of the tt sign-off run gives the crossover before and after the swing listed below.
 
 | N | Calibrated at | Crossover at calibration (MHz) | After the swing (MHz) | Ratio |
 |---|---|---|---|---|
-| 12 | -40 C | 2.07 | 2.77 | 1.34 |
-| 12 | 105 C | 2.41 | 1.76 | 0.73 |
-| 16 | -40 C | 2.06 | 2.74 | 1.33 |
-| 16 | 105 C | 2.43 | 1.78 | 0.73 |
+| 12 | -40 C | 2.04 | 2.76 | 1.36 |
+| 12 | 105 C | 2.07 | 1.53 | 0.74 |
+| 16 | -40 C | 2.03 | 2.73 | 1.34 |
+| 16 | 105 C | 2.47 | 1.86 | 0.75 |
 
-A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.74 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold cases better (1.56 to 1.76 MHz). The pump bias change was not made.
+A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.73 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold case at N = 16 better (1.56 to 1.86 MHz). The pump bias change was not made.
 
 ## 6 Notes
 
