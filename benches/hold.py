@@ -33,9 +33,8 @@ def header_at(text, temp):
 
 class HoldRun(pllbench.Run):
     # The chain decks lose their operating point at -40 C (gmin and source
-    # stepping both fail) while the rppd internal nodes have no DC path. Every
-    # deck of this bench therefore gets the 1 Tohm shunt of the taps deck,
-    # which draws under 1 pA.
+    # stepping both fail) unless every node has a 1 Tohm shunt, as the taps
+    # deck has. Every deck of this bench therefore gets it (under 1 pA).
     def deck(self, name, text):
         if ".option rshunt" not in text:
             text = text.replace(".include cells.spice\n", ".include cells.spice\n.option rshunt=1e12\n", 1)

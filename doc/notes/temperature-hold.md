@@ -28,7 +28,7 @@ The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each co
 
 The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin and the crossover and phase margin after the swing, and then margin_min_mv, bw_after_min_mhz and bw_after_max_mhz. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
 
-At every corner and at both ends the pump stayed within 5% over the whole sweep, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case, not the pump. One bench run takes 15.2 CPU minutes at ss and 19.8 at ff, most of it in the two ring sweeps, against the 15 minutes aimed at.
+At every corner and at both ends the pump stayed within 5% over the whole sweep, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case, not the pump. One bench run takes 17.4 CPU minutes at tt, 15.2 at ss and 19.8 at ff, most of it in the two ring sweeps, against the 15 minutes aimed at.
 
 ## 3 Results
 
@@ -103,6 +103,6 @@ A drift of 1.35 times does not fit in the window's ratio of 1.67 together with t
 
 ## 6 Notes
 
-The ring sweep lost its operating point at -40 C at tt (dynamic gmin, true gmin and source stepping all failed), because the internal nodes of the rppd devices have no DC path, as the taps deck had already shown. The hold bench adds the same 1 Tohm shunt (rshunt) to every deck it writes, which draws under 1 pA.
+The ring sweep lost its operating point at -40 C at tt (dynamic gmin, true gmin and source stepping all failed). With a 1 Tohm shunt on every node (rshunt), as the taps deck already had, it converges. The bias and calibration notes trace the same symptom in pll_cal to the first Newton steps from the all-zero start rather than to a floating node. The hold bench adds the shunt to every deck it writes, where it draws under 1 pA.
 
 The taps deck of the characterisation settled at ss, -40 C with vctrl at 1.70 V, above vdd, and every tap above 1 V. Its 57 uA push into vctrl is an ideal source, and the operating point from the all-zero start found the state in which vset lies above the clamp amplifier's input range, so the shunt stays off. A DC sweep of the push from zero holds vset at 0.742 V at 57 uA in the same deck. The taps deck now sweeps the push from zero in four steps and reads the last point. The pump cannot drive vctrl above vdd, so this state is not reached in the loop.
