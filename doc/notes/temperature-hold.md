@@ -71,10 +71,12 @@ The cases at ss and ff with the 3/1.5 um replica are listed below.
 
 At ff, N = 12 sits in band 0 below vmid at both ends, because the slowest band runs above 600 MHz at vmid. The least margin there (51.4 mV) is to vacc_lo. At ss, N = 16 uses band 7 at both ends, so the top band has no spare above it when hot.
 
-The osc rows were run again with the 3/1.5 um replica at ss and ff (`signoff sim signoff/pll.toml osc --corner ss` and `--corner ff`), and all hold. Both tight ends moved away from their limits, because the ring now runs faster hot and slower cold.
+The osc rows were run again with the 3/1.5 um replica at every corner (`signoff sim signoff/pll.toml osc --corner tt`, and the same at ss and ff), and all hold. Both tight ends moved away from their limits, because the ring now runs faster hot and slower cold.
 
 | Corner | Temp (C) | cover_low (MHz) | cover_high (MHz) | overlap (%) | Kvco max (GHz/V) |
 |---|---|---|---|---|---|
+| tt | -40 | 408.3 | 1471.2 | 88.1 | 2.41 |
+| tt | 105 | 348.7 | 1131.6 | 85.5 | 1.65 |
 | ss | -40 | 322.8 | 1221.9 | 87.8 | 2.15 |
 | ss | 105 | 274.0 | 940.3 | 85.3 | 1.49 |
 | ff | -40 | 527.7 | 1780.8 | 88.4 | 2.69 |
@@ -86,7 +88,7 @@ Each attempt on the hold_margin row is recorded below.
 
 | No. | Change | Run | Before | After |
 |---|---|---|---|---|
-| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt before (outside sign-off), hold at tt, ss and ff after (signoff sim), osc at ss and ff | margin_min_mv -25.4 at tt | 75.3 at tt, 96.4 at ss, 51.4 at ff |
+| 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt before (outside sign-off), hold at tt, ss and ff after (signoff sim), osc at tt, ss and ff | margin_min_mv -25.4 at tt | 75.3 at tt, 96.4 at ss, 51.4 at ff |
 
 ## 5 Loop-gain drift
 
