@@ -50,4 +50,6 @@ plots: build
 	$(PYTHON) benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi > build/runs/osc-tt/figures.txt
 	$(MAKE) bench-pump_iv
 	$(PYTHON) benches/loop.py --corner tt
+	mkdir -p build/runs/cold-tt
+	$(BUILD)/bin/pllmodel cold tests/cases/char_tt.txt --n 16 --trace build/runs/cold-tt/trace.txt > build/runs/cold-tt/figures.txt
 	$(PYTHON) doc/plots/make_plots.py

@@ -125,7 +125,72 @@ def lock():
     plt.close(figure)
 
 
-PLOTS = {"tuning": tuning, "pump": pump, "lock": lock}
+# cold start of the logic in the model
+STATES = ["idle", "power_up", "band_search", "accept", "trim", "trim_code",
+          "acquire", "locked", "track", "cal_fail"]
+
+
+def cold():
+    path = os.path.join(RUNS, "cold-tt", "trace.txt")
+    if not os.path.exists(path):
+        fail("%s is missing" % path)
+    time, state, _, band, code, vctrl, vset, fvco, lock = columns_commented(path)
+    micro = [t * 1e6 for t in time]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
+    top.plot(micro, [f / 1e6 for f in fvco], "-", lw=1)
+    top.axhline(800, color="0.5", lw=0.8, ls="--")
+    top.set_ylabel("f_vco (MHz)")
+    middle.plot(micro, vset, "-", lw=1, label="vset")
+    middle.plot(micro, vctrl, "-", lw=1, label="vctrl")
+    middle.set_ylabel("V")
+    middle.legend(fontsize=6)
+    bottom.step(micro, state, where="post", label="state")
+    bottom.step(micro, band, where="post", label="band")
+    bottom.step(micro, code, where="post", label="trim code")
+    bottom.step(micro, lock, where="post", label="lock")
+    bottom.set_yticks(range(len(STATES)))
+    bottom.set_yticklabels(["%d %s" % (k, n) for k, n in enumerate(STATES)], fontsize=5)
+    bottom.set_xlabel("time after enable (us)")
+    bottom.legend(fontsize=6, ncol=4)
+    for axis in (top, middle, bottom):
+        axis.grid(alpha=0.3)
+    top.set_title("Cold start of pll_ctrl in the loop model, N = 16, model, tt\n"
+                  "run: pllmodel cold on tests/cases/char_tt.txt", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "cold_start.png"), dpi=90)
+    plt.close(figure)
+
+
+def columns_commented(path):
+    rows = [[float(x) for x in line.split()] for line in open(path)
+            if line.strip() and not line.startswith("#")]
+    if not rows:
+        fail("%s is empty" % path)
+    return list(zip(*rows))
+
+
+# model against the transistor loop
+def agreement():
+    folder = os.path.join(RUNS, "loop-tt")
+    paths = [os.path.join(folder, n) for n in ("phase_error.txt", "model_phase_error.txt")]
+    for path in paths:
+        if not os.path.exists(path):
+            fail("%s is missing" % path)
+    transistor, model = (columns(p, False) for p in paths)
+    start = transistor[0][0]
+    plt.figure(figsize=(6, 3.6))
+    plt.plot([(t - start) * 1e9 for t in transistor[0]], [e * 1e12 for e in transistor[1]],
+             "o-", ms=3, label="transistors (schematic)")
+    plt.plot([t * 1e9 for t in model[0]], [e * 1e12 for e in model[1]],
+             "s--", ms=3, label="loop model")
+    plt.axhspan(-100, 100, color="0.9")
+    plt.xlabel("time after the step (ns)")
+    plt.ylabel("phase error t_div - t_ref (ps)")
+    finish("agreement.png", "Model against the transistor loop after a 1 ns step, N = 16, tt\n"
+           "run: benches/loop.py --corner tt")
+
+
+PLOTS = {"tuning": tuning, "pump": pump, "lock": lock, "cold": cold, "agreement": agreement}
 for name in sys.argv[1:] or list(PLOTS):
     if name not in PLOTS:
         fail("no plot %s (%s)" % (name, ", ".join(PLOTS)))
