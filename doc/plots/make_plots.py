@@ -119,7 +119,7 @@ def lock():
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     top.set_title("Transistor loop after a 1 ns reference step, N = 16, schematic, tt\n"
-                  "run: loop bench of signoff run signoff/pll.toml, tt", fontsize=8)
+                  "run: benches/loop.py --corner tt", fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "lock.png"), dpi=90)
     plt.close(figure)
