@@ -2,7 +2,7 @@
 // pll_ctrl.sv    PLL calibration and control logic, top level
 // ---------------------------------------------------------------------------
 module pll_ctrl #(
-    parameter logic [15:0] GAIN_DEFAULT = 16'd2016
+    parameter logic [15:0] GAIN_DEFAULT = 16'd1970
 ) (
     input  logic        clk,
     input  logic        rst_n,

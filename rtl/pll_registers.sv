@@ -4,7 +4,7 @@
 module pll_registers #(
     parameter int          COUNT_WIDTH   = 12,
     parameter logic [4:0]  RATIO_DEFAULT = 5'd14,
-    parameter logic [15:0] GAIN_DEFAULT  = 16'd2016
+    parameter logic [15:0] GAIN_DEFAULT  = 16'd1970
 ) (
     input  logic                   clk,
     input  logic                   rst_n,

@@ -79,7 +79,7 @@ enum class State : unsigned {
 // ---------------------------------------------------------------------------
 constexpr unsigned control_reset   = 14u << 8;   // disabled, N = 14
 constexpr unsigned tolerance_reset = 4;
-constexpr unsigned gain_reset      = 2016;       // 7.875 counts
+constexpr unsigned gain_reset      = 1970;       // 7.695 counts
 constexpr unsigned manual_reset    = (3u << 4) | 4u;
 
 // G is unsigned Q8.8 in counts of the 128-cycle trim window.
