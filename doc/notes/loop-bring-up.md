@@ -98,6 +98,8 @@ The bench with the model's calibration was run with N = 16 at every corner, by `
 
 The preset was refined once at tt and ss. At ff the model's vlock_v gave 800.55 MHz, inside 0.1%, so it was used as it was.
 
+The power bench starts from the same calibration and decks. At tt (`signoff sim signoff/pll.toml power --corner tt`) it chose band 5 and code 3, held lock over all 24 cycles and gave total_mw = 4.134 (1.349 mW from vdd and 2.784 mW from vaux). It now characterises the corner as well, so it costs about 8 CPU minutes more than before.
+
 At tt the model settles slightly faster than the transistors over the first cycles. The largest share there falls at cycle 5, where the transistor error is about 220 ps and the model's is 20 to 30 ps smaller. A first N = 13 run with the former chain search (band 2, code 3, f_open 649.72 MHz) had also held 25 cycles.
 
 The first N = 16 run with the model's calibration used an older characterisation and gave band 5 and code 4, with the preset 0.24% below 800 MHz. That was inside the 0.5% that then stopped a refinement, and the frequency error left a tail that was still 73 ps at the end of the 34 closed cycles, so the loop held only the 20 cycles needed (model_error_pct 15.7, 28.05 CPU minutes of which 16.43 were the characterisation). The model reproduced the same tail. The preset is now refined whenever f_open is more than 0.1% off.
