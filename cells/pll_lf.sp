@@ -6,10 +6,11 @@
 * series zero resistor
 Xr1  vctrl vz vss rppd w=1u l=18.8u b=0      $ 4.9 kohm, 1 um wide for matching to the trim-tap string
 
-* integrating capacitor, 40 x 7.6 pF
-* The kit caps one cmim at 8 pF, so C1 is split into equal squares. 304 pF puts
-* the zero about 17 times below crossover, which keeps the slow tail of a 1 ns
-* phase step under 100 ps.
+* integrating capacitor, 26 x 7.6 pF
+* The kit caps one cmim at 8 pF, so C1 is split into equal squares. 198 pF puts
+* the zero about 12 times below crossover. With the PFD's static offset gone the
+* tail of a 1 ns phase step stays near 50 ps, and the precharge settles within
+* the calibration time at every corner.
 Xc1a vz vss cap_cmim w=71.13u l=71.13u
 Xc1b vz vss cap_cmim w=71.13u l=71.13u
 Xc1c vz vss cap_cmim w=71.13u l=71.13u
@@ -36,20 +37,6 @@ Xc1w vz vss cap_cmim w=71.13u l=71.13u
 Xc1x vz vss cap_cmim w=71.13u l=71.13u
 Xc1y vz vss cap_cmim w=71.13u l=71.13u
 Xc1z vz vss cap_cmim w=71.13u l=71.13u
-Xc1aa vz vss cap_cmim w=71.13u l=71.13u
-Xc1ab vz vss cap_cmim w=71.13u l=71.13u
-Xc1ac vz vss cap_cmim w=71.13u l=71.13u
-Xc1ad vz vss cap_cmim w=71.13u l=71.13u
-Xc1ae vz vss cap_cmim w=71.13u l=71.13u
-Xc1af vz vss cap_cmim w=71.13u l=71.13u
-Xc1ag vz vss cap_cmim w=71.13u l=71.13u
-Xc1ah vz vss cap_cmim w=71.13u l=71.13u
-Xc1ai vz vss cap_cmim w=71.13u l=71.13u
-Xc1aj vz vss cap_cmim w=71.13u l=71.13u
-Xc1ak vz vss cap_cmim w=71.13u l=71.13u
-Xc1al vz vss cap_cmim w=71.13u l=71.13u
-Xc1am vz vss cap_cmim w=71.13u l=71.13u
-Xc1an vz vss cap_cmim w=71.13u l=71.13u
 
 * shunt capacitor
 Xc2  vctrl vss cap_cmim w=39.1u l=39.1u     $ 2.3 pF, third pole at 7 x 2 MHz

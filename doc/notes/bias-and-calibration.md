@@ -84,7 +84,7 @@ The filter is precharged to vmid from power-up until acquisition, alongside the 
 | output resistance (kohm) | 2.47 | 2.98 | 2.04 |
 | power from vdd with pre high (uW) | 102 | 101 | 104 |
 
-The slowest case, ss from 0 V, settles 1.8 us inside the 11.2 us. The bias start-up after pd falls (0.37 us at 105 C, see the first table) adds to it and still leaves 1.4 us. The output resistance stays well under 8 kohm, so the buffer was left unchanged. Most of the time is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R.
+The slowest case, ss from 0 V, settles 1.8 us inside the 11.2 us. The bias start-up after pd falls (0.37 us at 105 C, see the first table) adds to it and still leaves 1.4 us. The output resistance stays well under 8 kohm, so the buffer was left unchanged. Most of the time is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R. These runs were made with C1 at 304 pF. C1 is now 198 pF (the loop values notes, section 6), and the precharge curve that the model bench measures with it gives a lock time of 14.46 us at ss against 18.5 us before; the cal_precharge bench was not rerun.
 
 ## 4 Limitations
 

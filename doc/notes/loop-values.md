@@ -63,4 +63,27 @@ The transistor oscillator gives Kvco = 1.69 GHz/V between the trim taps in band 
 
 C1 was raised from 114 pF to 304 pF (40 cmim cells of 7.6 pF), in two steps. With the zero 6.4 times below crossover, the first whole transistor loop left a slow tail of -151 ps after the 1 ns phase step, which decays with about R C1 and kept the error outside 100 ps until 720 ns after the step (lock_cycles = 24, 31.5 CPU minutes, over the 25 allowed). Behavioural loops with ideal filters of 114, 160 and 200 pF and the same R gave tails of -110, -80 and -64 ps and settled 460, 160 and 180 ns after the step, so C1 was first set to 198 pF. The transistor loop with 198 pF still undershot to -103 ps, because its tail scales more weakly with C1 than the behavioural one, and it held only 19 cycles in the first closed run. C1 then went to 304 pF, which puts the zero about 17 times below crossover and adds phase margin. The tail is set by the product of crossover and R C1, and the precharge time by R C1, so a smaller tail always costs precharge time: 6.9 us at tt with 304 pF. The filter takes about 130,000 um2 of cap_cmim more than the plan's 76,000 um2.
 
-Part of the error that was read as the tail was the static phase offset of the PFD and pump, which was 55 to 67 ps at tt and about 120 ps at ss before the PFD fix (see the PFD and pump notes, section 6). That is why the transistor tail shrank more weakly with C1 than the behavioural one. With the fix the tt loop settles at -18 ps and shows no undershoot beyond it, so C1 might come down again towards 198 pF, which would halve the filter area and the precharge time. This was not tried, because every corner now locks at 304 pF and a change of C1 moves the bandwidth rows that the model will judge.
+Part of the error that was read as the tail was the static phase offset of the PFD and pump, which was 55 to 67 ps at tt and about 120 ps at ss before the PFD fix (see the PFD and pump notes, section 6). That is why the transistor tail shrank more weakly with C1 than the behavioural one. With the fix the tt loop settles at -18 ps and shows no undershoot beyond it.
+
+## 6 C1 weighed again
+
+With the static offset fixed, C1 was weighed again with the loop model against its area and the precharge time. The model was run on the tt characterisation (tests/cases/char_tt.txt) with only the c1_f record changed, by `pllmodel figures` and by `pllmodel step` at N = 16, band 5, code 3, vctrl 0.5976 V and a 1 ns step. The precharge curve of that file was measured with 304 pF, so the lock times of the smaller values are pessimistic. The results are listed below.
+
+| C1 (pF) | Deepest undershoot after the step (ps) | Cycle it settles inside 100 ps | pm_min_deg | lock_time_us |
+|---|---|---|---|---|
+| 150 | -68.7 | 7 | 65.8 | 13.78 |
+| 200 | -51.2 | 7 | 67.2 | 13.78 |
+| 250 | -40.0 | 7 | 68.1 | 14.22 |
+| 304 | -31.8 | 7 | 68.6 | 15.08 |
+
+The undershoot grows as C1 falls but stays well inside the 100 ps window at 200 pF, the crossover does not move, and the phase margin falls by 1.4 deg. The precharge time scales with R C1 and sets the lock time at ss, where the model bench had given 18.5 us against 20 us with 304 pF. C1 is therefore 198 pF (26 squares of 7.6 pF), which saves about 70,800 um2 of cap_cmim. The change was checked on the transistors and the model at the corners that bear on it (schematic with estimated wire loads):
+
+| Run | Figure with 304 pF | Figure with 198 pF |
+|---|---|---|
+| `signoff sim signoff/pll.toml model --corner ss`, lock_time_us | 18.5 | 14.46 |
+| same run, bw_min_mhz, bw_max_mhz, pm_min_deg | 1.87, 2.21, 66.1 | 1.82, 2.11, 65.7 |
+| `signoff sim signoff/pll.toml loop --corner ff`, lock_cycles | 27 | 27 |
+| same run, final_error_ps | -58.9 | -60.5 |
+| same run, model_error_pct | 8.3 | 8.2 |
+
+The tail of the transistor step at ff is unchanged within 2 ps, because the settled error there is the static offset and not the type-II tail.
