@@ -56,47 +56,50 @@ where that run belongs to later work.
      - blocks rows
      - Geometric trim of 1.25 per code, counted over 128 cycles at narrow
        trim taps.
-     - pump_iv block bench prints the ratio per code. Model bandwidth rows
-       and the logic's code choice come later (pending).
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin at
+       every corner over N = 12 to 16; logic bench checks trim_code_n12 to
+       trim_code_n16 against the model's ideal code.
    * - R6
      - The vmid divider precharged 116 pF with a 3.5 us time constant, so the
        first counts read low and calibration failed.
      - can block cold start
      - Taps drive only the amplifier's gate. A separate precharge buffer of
        8 kohm or less settles the filter within 10 mV.
-     - cal_precharge block bench at tt and ss prints the settling. Model
-       cold start with precharge comes with the model (pending).
+     - cal_precharge block bench at tt, ss and ff; model bench row
+       lock_time, whose cold start follows the measured precharge curve.
    * - R7
      - The monitor window was not tied to the sequence and held the forced
        vhi interval after lock.
      - blocks the monitor row
      - The window restarts at lock and at any change of band, trim, N or
        source, with a valid bit.
-     - logic bench (pending, not built in this revision).
+     - logic bench checks monitor_after_lock and the N-change cases; model
+       bench row monitor_error.
    * - R8
      - Nothing bounded vctrl, and the dividers were checked at their best
        corner, so a dropped pulse could lock the loop at the rail.
      - degrades margin, can lock up
-     - vring clamped at 1.20 V, dividers checked at the clamp frequency of
-       the fastest band.
-     - divider block bench at tt at and above the clamp frequency. The ff
-       cold and ff hot runs and the model case come with the corners
-       (pending).
+     - vset clamped in pll_cal at 0.646 vdd, so vring stays at or below
+       1.32 V; dividers checked at the clamp frequency of the fastest band.
+     - project row vring_max at every corner, both temperatures and both
+       supply ends; div_clamp block bench at 2.0 GHz at ff, -40 C, 1.26 V
+       and ff, 105 C, 1.14 V (every N and mon8 correct).
    * - R9
      - A late 2.5 V rail left the ring silent during power-up, so the search
        ended in band 0 and cal_fail was final.
      - degrades margin
      - Power-up waits for two agreeing non-zero counts, with a timeout, and
        the search is repeated once.
-     - logic bench and model case (pending, not built in this revision).
+     - logic bench checks late_vaux (ring silent for 50 us, then lock) and
+       no_reachable_band (cal_fail, never lock).
    * - R10
      - Bandwidth was undefined, and the closed-loop -3 dB frequency is 1.4
        to 1.8 times the crossover.
      - can block a row
      - The loop bandwidth is the open-loop unity-gain frequency, with the
        -3 dB frequency printed beside it.
-     - loop values are set on the crossover. Model rows come with the model
-       (pending).
+     - model bench prints bw_min_mhz, bw_max_mhz and beside them
+       bw3db_max_mhz (stretch row bandwidth_3db).
    * - R11
      - The CPU table was over its own ceiling, and a 2 ns step needs up to
        1.3 us of transistor loop.
@@ -115,9 +118,9 @@ where that run belongs to later work.
 ---------------------------
 
 A second reading of the plan and the specification gave six more cases. Each
-was checked with the shortest run that shows it where the part exists. Cases
-3, 5 and 6 concern parts not built in this revision, and their rules are held
-in the pending list under those parts.
+was checked with the shortest run that shows it. Case S5 concerns the supply
+bench, which is not built in this revision, and its rule is held in the
+pending list under that part.
 
 .. list-table::
    :header-rows: 1
@@ -128,44 +131,195 @@ in the pending list under those parts.
      - Severity
      - Fix
      - Test or run
-   * - R13
+   * - S1
      - A band and trim found at -40 C must hold at 105 C. The replica cancels
        the threshold's fall but not the mobility loss, so a vmid lock point
        moves by about 0.19 V to the top of the pump's compliance.
      - blocks lock in service
-     - Open: shape the replica current against mobility and narrow the
-       acceptance taps by what remains.
-     - osc bench at tt, -40 C and 105 C (shown). A model row that trims at
-       one end and runs at the other comes with the model (pending).
-   * - R14
+     - The replica of pll_ea is 3/1.5 um, near strong inversion, so Voff
+       rises 29 mV from -40 to 105 C at tt instead of falling 47 mV, and the
+       band search takes the band whose vmid count is nearest 2N.
+     - project row hold_margin (hold bench) at every corner, N = 12 and 16,
+       both directions: least margin 51.4 mV at ff, against -25.4 mV with
+       the first replica at tt.
+   * - S2
      - A vring clamp at 1.20 V lies inside the calibration window at slow,
        cold, high supply and corrupts the trim.
      - blocks rows at a crossing
-     - The clamps act on vset (0.4 vaux in pll_ea, 2/3 vdd in pll_cal), so
-       they never act inside the window. vring is then bounded by the clamp
-       plus Voff, not a fixed 1.20 V (pending).
-     - osc_sweep crossing at ss, -40 C, 1.26 V (outside CI).
-   * - R15
+     - The clamps act on vset (0.4 vaux in pll_ea, 0.646 vdd in pll_cal), so
+       they never act inside the window. vring is bounded by the clamp plus
+       Voff, which the vring_max row holds to 1.32 V.
+     - osc_sweep crossing at ss, -40 C, 1.26 V (outside CI); row vring_max.
+   * - S3
      - A change of N in lock keeps the old band and pump trim, so the
        bandwidth leaves 1.5 to 2.5 MHz.
      - blocks rows
-     - Any change of N clears lock and restarts from the band search.
-     - logic bench with an N change in lock (pending).
-   * - R16
+     - Any change of N clears lock, asserts hold and pre and restarts from
+       the band search.
+     - logic bench checks n_change_12_16 and n_change_16_12, each with the
+       bandwidth after relock; planted fault logic_n_change_keeps_lock.
+   * - S4
      - With the bias off, nothing holds the pass gate low, and leakage can
        raise vring towards 1.8 V on lv devices.
      - damages the ring
      - pll_ea pulls the gate to vss when ib is absent.
      - ea_off bench at every corner, rows vring_unbiased and
        vring_vaux_first.
-   * - R17
+   * - S5
      - The supply bench leaves out pll_bias, a direct path from vdd to Voff.
      - can hide a row failure
      - pll_bias on the rippled vdd, feeding every bias port.
-     - supply bench (pending).
-   * - R18
+     - supply bench (pending, not built in this revision).
+   * - S6
      - Lock stays set with the output several percent off, because only the
        count window clears lock.
      - blocks the monitor row
      - A valid monitor fault clears lock and starts recalibration.
-     - logic bench with the output 2.5% off (pending).
+     - logic bench check monitor_fault with the output held 2.5% off; model
+       bench row monitor_missed (2% each way at every N).
+
+3 Review of the first landing
+-----------------------------
+
+The whole loop on first-cut transistors was read as at a design review, with
+runs of the oscillator at five crossings and of the transistor loop at N = 12
+and with a 3 ns step. The findings and the runs that now cover them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Regulator and bias noise on vring, referred to vset, is 87 nV/rtHz at
+       100 kHz and 27 nV/rtHz at 10 MHz at ss, about five times its budget.
+     - blocks the jitter row
+     - Open: filter the replica and bias currents, make the vbn corner real,
+       enlarge the replica and its mirrors.
+     - regulator .noise bench with the real bias (pending, not built in this
+       revision); jitter row pending.
+   * - L2
+     - The trim was centred at 1.75 MHz, because g was derived for 5.72 kohm
+       while R stayed 4.9 kohm and the pump runs below its nominal current.
+     - degrades margin
+     - G is a register whose reset value (1970, 7.70 counts) is the loop
+       model's recentred figure for the tt characterisation, from the
+       measured PFD and pump gain, R and Kvco.
+     - model bench rows bandwidth_low and bandwidth_high at every corner;
+       logic bench checks trim_code_n12 to trim_code_n16.
+   * - L3
+     - Bandwidth drifts with temperature, and the band search put every lock
+       point above vmid.
+     - degrades margin
+     - The band search takes the band whose vmid count is nearest 2N. The
+       longer replica moves the lock point less over temperature. The
+       loop-gain drift (about 1.35 times) is open.
+     - row hold_margin (met); stretch rows hold_bandwidth_low and
+       hold_bandwidth_high print the crossover after the swing, which leaves
+       2.5 MHz at tt and ff when the trim is made cold.
+   * - L4
+     - vring is bounded by the pll_cal clamp plus Voff, about 1.32 V at ss,
+       -40 C, 1.26 V, not the 1.20 V that the notes gave.
+     - degrades margin
+     - The pll_cal clamp reference moved to 15.5 of 24 ladder units (0.646
+       vdd), 24 mV above vacc_hi at 1.14 V. pll_ea's own limit (0.4 vaux
+       plus Voff) stays a backup, because lowering it would clip the window.
+     - project row vring_max at every corner, -40 and 105 C, vdd 1.14 and
+       1.26 V.
+   * - L5
+     - C1 was raised to 304 pF against a static offset since fixed, and the
+       precharge took 6.9 us at tt and about 9.5 us at ss.
+     - degrades margin
+     - C1 is 198 pF (26 squares), weighed in the loop values notes against
+       the tail of the phase step. The precharge runs from power-up until
+       acquisition, alongside the search and trim.
+     - cal_precharge at tt, ss and ff; model bench row lock_time at every
+       corner; loop bench rows lock_typical and lock_corners.
+   * - L6
+     - The osc bench exited on ngspice's 'singular matrix' warning at two
+       crossings with bcs passives at 105 C.
+     - blocks a crossing run
+     - The warning came from the direct Newton iteration diverging in pll_cal's
+       select logic, not from the ladder. The osc, vring_max and cal decks
+       start the operating point from gmin stepping (noopiter). A deck whose
+       operating point truly fails still fails.
+     - osc bench at both crossings (outside CI), recorded in the calibration
+       notes.
+   * - L7
+     - final_error_ps of the loop bench is mostly the type-II tail, not the
+       static offset.
+     - degrades margin
+     - The static offset is read from the model (the pfd offset_s record and
+       the model's settled error), and the tail is weighed with C1.
+     - loop bench row model_agreement at every corner; lock_typical and
+       lock_corners.
+   * - L8
+     - The whole-PLL operating point failed whenever the swallow count A was
+       not zero, so the swallow path had never run on transistors.
+     - blocks a run
+     - The counters, mc and the prescaler form a static loop through TSPC
+       stages that rest half on. The whole-PLL decks set the counter state
+       that rst loads by .ic for the operating point only.
+     - loop13 bench, project row lock_n13 at tt (N = 13, M = 3, A = 1).
+
+4 Reading of revision 3
+-----------------------
+
+One more reading of revision 3 with the specification and the locked limits
+gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The temperature hold cannot meet bandwidth on the budget as written,
+       because the loop gain drifts about 1.22 times over the swing.
+     - degrades margin
+     - The lock point's margin is a project row. The crossover after the
+       swing is printed as two stretch rows. A pump bias that follows 1/Kvco
+       (half of the unit current from an rppd-referenced source) is the
+       proposed fix and is not made.
+     - hold bench rows hold_margin, hold_bandwidth_low and
+       hold_bandwidth_high at every corner.
+   * - P2
+     - model_error_pct as an rms over 30 cycles would score a 1.3 times loop
+       gain error at about 19%.
+     - can hide a row failure
+     - The largest share over the cycles while the transistor's error is at
+       least 20% of the step, from the same band, code, preset and step with
+       the measured free-running frequency.
+     - pllmeas agreement with its tests (a 1.3 times loop gain scores 38.9%);
+       loop bench row model_agreement at every corner.
+   * - P3
+     - A supply bench that holds vctrl with a source shorts the path from vdd
+       through the pump and pll_cal.
+     - can hide a row failure
+     - vctrl sits on the filter in the supply bench.
+     - supply bench (pending, not built in this revision).
+   * - P4
+     - vring_max at the corners missed its worst case, ss at -40 C with vdd
+       at 1.26 V, and the crossings left out bias start-up and the PFD.
+     - degrades margin
+     - vring_max runs at both temperatures and both supply ends at every
+       corner. The crossings add bias start-up and the dead-zone check.
+     - row vring_max; crossings (pending, not run in this revision).
+   * - P5
+     - A signed monitor error fails whenever the monitor reads low, and the
+       monitor case did not say how the output is held off target.
+     - can block a row
+     - monitor_error_counts is the largest magnitude over eight locked
+       windows at each N. The model holds the PFD and moves the ring 2% each
+       way, and a flag must follow within two windows. False flags over the
+       eight locked windows count as misses.
+     - model bench rows monitor_error and monitor_missed at every corner.
