@@ -3,15 +3,13 @@
 // ---------------------------------------------------------------------------
 #include "harness.hpp"
 #include "test_paths.hpp"
+#include "tool_run.hpp"
 
 #include "agreement.hpp"
 
 #include <cmath>
-#include <cstdlib>
+#include <cstdio>
 #include <fstream>
-#include <map>
-#include <sstream>
-#include <sys/wait.h>
 
 using namespace pll;
 
@@ -47,27 +45,7 @@ std::vector<double> second_order_response(double loop_gain, double zero, long cy
 
 // -- Command line runs ---------------------------------------------------------
 
-struct Figures {
-    int status = -1;
-    std::map<std::string, double> values;
-    std::string error_text;
-
-    double figure(const std::string& name) const
-    {
-        const auto found = values.find(name);
-        return found == values.end() ? std::nan("") : found->second;
-    }
-};
-
 std::string scratch(const std::string& name) { return test_paths().scratch + "/" + name; }
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 void write_series(const std::string& path, const std::vector<double>& errors_ps)
 {
@@ -80,38 +58,15 @@ void write_series(const std::string& path, const std::vector<double>& errors_ps)
     }
 }
 
-Figures agreement(const std::string& model, const std::string& transistor, const std::string& step_text)
+harness::ToolRun agreement(const std::string& model, const std::string& transistor, const std::string& step_text)
 {
-    const std::string output = scratch("agreement_out.txt");
-    const std::string errors = scratch("agreement_err.txt");
-    std::string command = "'" + test_paths().pllmeas + "' agreement '" + model + "' '" + transistor + "'";
-    if (!step_text.empty())
-        command += " --step " + step_text;
-    command += " >'" + output + "' 2>'" + errors + "'";
-
-    Figures run;
-    const int raw = std::system(command.c_str());
-    run.status = (raw != -1 && WIFEXITED(raw)) ? WEXITSTATUS(raw) : -1;
-    run.error_text = slurp(errors);
-    std::istringstream lines(slurp(output));
-    std::string name, equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        run.values[name] = value;
-    return run;
+    std::vector<std::string> arguments = {"agreement", model, transistor};
+    if (!step_text.empty()) {
+        arguments.push_back("--step");
+        arguments.push_back(step_text);
+    }
+    return harness::run_tool(test_paths().pllmeas, arguments, scratch("agreement"));
 }
-
-void check_fails(const Figures& run, const std::string& fragment, const char* file, int line)
-{
-    if (run.status != 1)
-        harness::report_failure(file, line, "exit status " + std::to_string(run.status) + ", expected 1");
-    if (!run.values.empty())
-        harness::report_failure(file, line, "figures printed on failure");
-    if (run.error_text.find(fragment) == std::string::npos)
-        harness::report_failure(file, line, "stderr '" + run.error_text + "' lacks '" + fragment + "'");
-}
-
-#define CHECK_AGREEMENT_FAILS(run, fragment) check_fails((run), (fragment), __FILE__, __LINE__)
 
 const std::vector<double> transistor_ps = {1000, 600, -400, 250, 199, 150, 50, -20};
 
@@ -245,28 +200,28 @@ TEST(cli_agreement_failures)
     const std::string transistor = scratch("agreement_transistor.txt");
     write_series(transistor, transistor_ps);
 
-    CHECK_AGREEMENT_FAILS(agreement(scratch("no_such_series.txt"), transistor, "1e-9"), "cannot open");
-    CHECK_AGREEMENT_FAILS(agreement(transistor, scratch("no_such_series.txt"), "1e-9"), "cannot open");
-    CHECK_AGREEMENT_FAILS(agreement(transistor, transistor, ""), "--step is required");
+    CHECK_FAILS(agreement(scratch("no_such_series.txt"), transistor, "1e-9"), "cannot open");
+    CHECK_FAILS(agreement(transistor, scratch("no_such_series.txt"), "1e-9"), "cannot open");
+    CHECK_FAILS(agreement(transistor, transistor, ""), "--step is required");
 
     const std::string garbled = scratch("agreement_garbled.txt");
     {
         std::ofstream file(garbled);
         file << "0 1.0e-9\n2e-8 6.0e-1O\n";
     }
-    CHECK_AGREEMENT_FAILS(agreement(garbled, transistor, "1e-9"), "agreement_garbled.txt:2: cannot read");
+    CHECK_FAILS(agreement(garbled, transistor, "1e-9"), "agreement_garbled.txt:2: cannot read");
 
     const std::string short_line = scratch("agreement_short.txt");
     {
         std::ofstream file(short_line);
         file << "0 1.0e-9\n2e-8\n";
     }
-    CHECK_AGREEMENT_FAILS(agreement(transistor, short_line, "1e-9"), "agreement_short.txt:2: expected");
+    CHECK_FAILS(agreement(transistor, short_line, "1e-9"), "agreement_short.txt:2: expected");
 
     const std::string empty = scratch("agreement_empty.txt");
     {
         std::ofstream file(empty);
         file << "# nothing\n\n";
     }
-    CHECK_AGREEMENT_FAILS(agreement(empty, transistor, "1e-9"), "no cycles");
+    CHECK_FAILS(agreement(empty, transistor, "1e-9"), "no cycles");
 }

@@ -3,88 +3,19 @@
 // ---------------------------------------------------------------------------
 #include "harness.hpp"
 #include "test_paths.hpp"
+#include "tool_run.hpp"
 
-#include <cstdlib>
 #include <fstream>
-#include <map>
-#include <sstream>
-#include <sys/wait.h>
 
 namespace {
-
-struct Run {
-    int status = -1;
-    std::multimap<std::string, double> figures;
-    long unreadable_lines = 0;
-    std::string error_text;
-
-    double figure(const std::string& name) const
-    {
-        const auto found = figures.find(name);
-        return found == figures.end() ? std::nan("") : found->second;
-    }
-    size_t count(const std::string& name) const { return figures.count(name); }
-};
-
-std::string quoted(const std::string& text)
-{
-    std::string result = "'";
-    for (char c : text)
-        result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return result + "'";
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 std::string case_file(const std::string& name) { return test_paths().cases + "/" + name; }
 std::string scratch_file(const std::string& name) { return test_paths().scratch + "/" + name; }
 
-Run run_pllmeas(const std::vector<std::string>& arguments)
+harness::ToolRun run_pllmeas(const std::vector<std::string>& arguments)
 {
-    const std::string output = scratch_file("stdout.txt");
-    const std::string errors = scratch_file("stderr.txt");
-
-    std::string command = quoted(test_paths().pllmeas);
-    for (const auto& argument : arguments)
-        command += " " + quoted(argument);
-    command += " >" + quoted(output) + " 2>" + quoted(errors);
-
-    Run run;
-    const int raw = std::system(command.c_str());
-    run.status = (raw != -1 && WIFEXITED(raw)) ? WEXITSTATUS(raw) : -1;
-    run.error_text = read_text(errors);
-
-    std::istringstream lines(read_text(output));
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        std::string name, equals;
-        double value = 0.0;
-        if (fields >> name >> equals >> value && equals == "=")
-            run.figures.emplace(name, value);
-        else
-            ++run.unreadable_lines;
-    }
-    return run;
+    return harness::run_tool(test_paths().pllmeas, arguments, scratch_file("pllmeas"));
 }
-
-void check_failure(const Run& run, const std::string& fragment, const char* file, int line)
-{
-    if (run.status != 1)
-        harness::report_failure(file, line, "exit status " + std::to_string(run.status) + ", expected 1");
-    if (!run.figures.empty())
-        harness::report_failure(file, line, "figures printed on failure");
-    if (run.error_text.find(fragment) == std::string::npos)
-        harness::report_failure(file, line, "stderr '" + run.error_text + "' lacks '" + fragment + "'");
-}
-
-#define CHECK_FAILS(run, fragment) check_failure((run), (fragment), __FILE__, __LINE__)
 
 const std::string reference = "v(ref)";
 const std::string divider   = "v(xdut.div)";

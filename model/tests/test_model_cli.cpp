@@ -3,50 +3,19 @@
 // ---------------------------------------------------------------------------
 #include "harness.hpp"
 #include "test_paths.hpp"
+#include "tool_run.hpp"
 
 #include "characterisation.hpp"
 #include "scenarios.hpp"
 
-#include <cstdlib>
 #include <fstream>
-#include <map>
 #include <random>
 #include <sstream>
-#include <sys/wait.h>
 #include <unistd.h>
 
 using namespace pll;
 
 namespace {
-
-struct ModelRun {
-    int status = -1;
-    std::map<std::string, double> figures;
-    long unreadable_lines = 0;
-    std::string error_text;
-
-    double figure(const std::string& name) const
-    {
-        const auto found = figures.find(name);
-        return found == figures.end() ? std::nan("") : found->second;
-    }
-};
-
-std::string quoted(const std::string& text)
-{
-    std::string result = "'";
-    for (char c : text)
-        result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return result + "'";
-}
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // Scratch names carry the process id, since two test runs can share the folder.
 std::string scratch(const std::string& name)
@@ -55,47 +24,14 @@ std::string scratch(const std::string& name)
 }
 std::string synthetic_file() { return test_paths().cases + "/char_synthetic.txt"; }
 
-ModelRun run_pllmodel(const std::vector<std::string>& arguments)
+harness::ToolRun run_pllmodel(const std::vector<std::string>& arguments)
 {
-    std::string command = quoted(test_paths().pllmodel);
-    for (const auto& argument : arguments)
-        command += " " + quoted(argument);
-    command += " >" + quoted(scratch("model_out.txt")) + " 2>" + quoted(scratch("model_err.txt"));
-
-    ModelRun run;
-    const int raw = std::system(command.c_str());
-    run.status = (raw != -1 && WIFEXITED(raw)) ? WEXITSTATUS(raw) : -1;
-    run.error_text = slurp(scratch("model_err.txt"));
-
-    std::istringstream lines(slurp(scratch("model_out.txt")));
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        std::string name, equals;
-        double value = 0.0;
-        if (fields >> name >> equals >> value && equals == "=")
-            run.figures[name] = value;
-        else
-            ++run.unreadable_lines;
-    }
-    return run;
+    return harness::run_tool(test_paths().pllmodel, arguments, scratch("model"));
 }
 
-void check_failure(const ModelRun& run, const std::string& fragment, const char* file, int line)
+const harness::ToolRun& synthetic_figures()
 {
-    if (run.status != 1)
-        harness::report_failure(file, line, "exit status " + std::to_string(run.status) + ", expected 1");
-    if (!run.figures.empty())
-        harness::report_failure(file, line, "figures printed on failure");
-    if (run.error_text.find(fragment) == std::string::npos)
-        harness::report_failure(file, line, "stderr '" + run.error_text + "' lacks '" + fragment + "'");
-}
-
-#define CHECK_MODEL_FAILS(run, fragment) check_failure((run), (fragment), __FILE__, __LINE__)
-
-const ModelRun& synthetic_figures()
-{
-    static const ModelRun run = run_pllmodel({"figures", synthetic_file()});
+    static const harness::ToolRun run = run_pllmodel({"figures", synthetic_file()});
     return run;
 }
 
@@ -213,7 +149,7 @@ TEST(model_cold_trace)
 {
     const auto run = run_pllmodel({"cold", synthetic_file(), "--n", "13", "--trace", scratch("cold.txt")});
     CHECK(run.status == 0);
-    std::istringstream lines(slurp(scratch("cold.txt")));
+    std::istringstream lines(harness::read_text(scratch("cold.txt")));
     std::string line;
     long rows = 0, locked_rows = 0;
     double last_frequency = 0.0;
@@ -241,7 +177,7 @@ TEST(model_step_series)
     CHECK(run.status == 0);
     CHECK_NEAR(run.figure("cycles"), 80, 0);
 
-    std::istringstream lines(slurp(series));
+    std::istringstream lines(harness::read_text(series));
     std::vector<double> times, errors;
     double t, e;
     while (lines >> t >> e) {
@@ -260,7 +196,7 @@ TEST(model_step_series)
                                         "--vctrl", "0.6177", "--f-open", "800e6", "--step", "-1e-9",
                                         "--cycles", "5", "--series", series});
     CHECK(negative.status == 0);
-    std::istringstream other(slurp(series));
+    std::istringstream other(harness::read_text(series));
     other >> t >> e;
     CHECK_NEAR(e, -1e-9, 2e-12);
 }
@@ -271,20 +207,20 @@ TEST(model_step_series)
 
 TEST(model_bad_input_fails)
 {
-    CHECK_MODEL_FAILS(run_pllmodel({"figures", scratch("absent_char.txt")}), "cannot open");
-    CHECK_MODEL_FAILS(run_pllmodel({"calibrate", synthetic_file()}), "--n is required");
-    CHECK_MODEL_FAILS(run_pllmodel({"calibrate", synthetic_file(), "--n", "17"}), "from 12 to 16");
-    CHECK_MODEL_FAILS(run_pllmodel({"figures", synthetic_file(), "--speed", "2"}), "unknown option --speed");
-    CHECK_MODEL_FAILS(run_pllmodel({"wobble", synthetic_file()}), "unknown command");
-    CHECK_MODEL_FAILS(run_pllmodel({"step", synthetic_file(), "--n", "16", "--band", "4", "--code", "4",
-                                    "--vctrl", "0.6x", "--f-open", "800e6", "--step", "1e-9", "--cycles", "5",
-                                    "--series", scratch("s.txt")}),
-                      "cannot read '0.6x'");
+    CHECK_FAILS(run_pllmodel({"figures", scratch("absent_char.txt")}), "cannot open");
+    CHECK_FAILS(run_pllmodel({"calibrate", synthetic_file()}), "--n is required");
+    CHECK_FAILS(run_pllmodel({"calibrate", synthetic_file(), "--n", "17"}), "from 12 to 16");
+    CHECK_FAILS(run_pllmodel({"figures", synthetic_file(), "--speed", "2"}), "unknown option --speed");
+    CHECK_FAILS(run_pllmodel({"wobble", synthetic_file()}), "unknown command");
+    CHECK_FAILS(run_pllmodel({"step", synthetic_file(), "--n", "16", "--band", "4", "--code", "4",
+                              "--vctrl", "0.6x", "--f-open", "800e6", "--step", "1e-9", "--cycles", "5",
+                              "--series", scratch("s.txt")}),
+                "cannot read '0.6x'");
 
     // garbled and incomplete characterisation files
-    const std::string text = slurp(synthetic_file());
+    const std::string text = harness::read_text(synthetic_file());
     std::ofstream(scratch("char_garbled.txt")) << text << "filter r_ohm 49OO\n";
-    CHECK_MODEL_FAILS(run_pllmodel({"figures", scratch("char_garbled.txt")}), "cannot read '49OO'");
+    CHECK_FAILS(run_pllmodel({"figures", scratch("char_garbled.txt")}), "cannot read '49OO'");
 
     std::string partial;
     std::istringstream lines(text);
@@ -292,5 +228,5 @@ TEST(model_bad_input_fails)
         if (line.rfind("regulator", 0) != 0)
             partial += line + "\n";
     std::ofstream(scratch("char_partial.txt")) << partial;
-    CHECK_MODEL_FAILS(run_pllmodel({"figures", scratch("char_partial.txt")}), "missing regulator points");
+    CHECK_FAILS(run_pllmodel({"figures", scratch("char_partial.txt")}), "missing regulator points");
 }
