@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "agreement.hpp"
 #include "bands.hpp"
+#include "command_line.hpp"
 #include "divider.hpp"
 #include "edges.hpp"
 #include "jitter.hpp"
@@ -37,93 +38,15 @@ const char* const usage_text =
 
 // -- Command line ------------------------------------------------------------
 
-class CommandLine {
-public:
-    CommandLine(const std::vector<std::string>& arguments, size_t positional_count,
-                const std::set<std::string>& value_options, const std::set<std::string>& flag_options)
-    {
-        for (size_t i = 0; i < arguments.size(); ++i) {
-            const std::string& argument = arguments[i];
-            if (argument.rfind("--", 0) != 0) {
-                positional_.push_back(argument);
-                continue;
-            }
-
-            const std::string name = argument.substr(2);
-            if (flag_options.count(name)) {
-                flags_.insert(name);
-            } else if (value_options.count(name)) {
-                if (i + 1 >= arguments.size())
-                    throw MeasureError("option " + argument + " needs a value");
-                values_[name].push_back(arguments[++i]);
-            } else {
-                throw MeasureError("unknown option " + argument);
-            }
-        }
-
-        if (positional_.size() != positional_count)
-            throw MeasureError("expected " + std::to_string(positional_count) + " arguments, got " +
-                               std::to_string(positional_.size()));
-    }
-
-    const std::string& positional(size_t index) const { return positional_.at(index); }
-    bool flag(const std::string& name) const { return flags_.count(name) > 0; }
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-
-    double number(const std::string& name) const
-    {
-        if (!has(name))
-            throw MeasureError("option --" + name + " is required");
-        const auto& given = values_.at(name);
-        if (given.size() > 1)
-            throw MeasureError("option --" + name + " given more than once");
-        return to_number("--" + name, given.front());
-    }
-
-    double number_or(const std::string& name, double fallback) const
-    {
-        return has(name) ? number(name) : fallback;
-    }
-
-    std::vector<double> numbers(const std::string& name) const
-    {
-        if (!has(name))
-            throw MeasureError("option --" + name + " is required");
-        std::vector<double> result;
-        for (const auto& text : values_.at(name))
-            result.push_back(to_number("--" + name, text));
-        return result;
-    }
-
-    std::string text(const std::string& name) const
-    {
-        const auto& given = values_.at(name);
-        if (given.size() > 1)
-            throw MeasureError("option --" + name + " given more than once");
-        return given.front();
-    }
-
-    static double to_number(const std::string& what, const std::string& text)
-    {
-        double value = 0.0;
-        if (!parse_number(text, value))
-            throw MeasureError(what + ": cannot read '" + text + "' as a number");
-        return value;
-    }
-
-    static long to_integer(const std::string& what, const std::string& text)
-    {
-        long value = 0;
-        if (!parse_integer(text, value))
-            throw MeasureError(what + ": cannot read '" + text + "' as an integer");
-        return value;
-    }
-
-private:
-    std::vector<std::string> positional_;
-    std::map<std::string, std::vector<std::string>> values_;
-    std::set<std::string> flags_;
-};
+CommandLine parse_command(const std::vector<std::string>& arguments, size_t positional_count,
+                          const std::set<std::string>& value_options, const std::set<std::string>& flag_options)
+{
+    CommandLine command(arguments, value_options, flag_options, CommandLine::Repeats::kept);
+    if (command.positional_count() != positional_count)
+        throw MeasureError("expected " + std::to_string(positional_count) + " arguments, got " +
+                           std::to_string(command.positional_count()));
+    return command;
+}
 
 std::string format_number(double value)
 {
@@ -149,7 +72,7 @@ TimeWindow window_from(const CommandLine& command)
 
 void run_edges(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 2, {"vth", "from", "to"}, {"falling"});
+    const auto command = parse_command(arguments, 2, {"vth", "from", "to"}, {"falling"});
     const auto waveform = read_waveform(command.positional(0));
     const auto& signal  = command.positional(1);
     const Slope slope   = command.flag("falling") ? Slope::falling : Slope::rising;
@@ -167,7 +90,7 @@ void run_edges(const std::vector<std::string>& arguments)
 
 void run_freq(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 2, {"vth", "from", "to"}, {});
+    const auto command = parse_command(arguments, 2, {"vth", "from", "to"}, {});
     const auto waveform = read_waveform(command.positional(0));
     const auto& signal  = command.positional(1);
 
@@ -187,7 +110,7 @@ void run_freq(const std::vector<std::string>& arguments)
 
 void run_phase(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 3, {"vth", "vth-div", "from", "tol", "series"}, {});
+    const auto command = parse_command(arguments, 3, {"vth", "vth-div", "from", "tol", "series"}, {});
     const auto waveform      = read_waveform(command.positional(0));
     const auto& reference    = command.positional(1);
     const auto& divider      = command.positional(2);
@@ -237,7 +160,7 @@ void run_phase(const std::vector<std::string>& arguments)
 
 void run_bands(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 1, {}, {});
+    const auto command = parse_command(arguments, 1, {}, {});
     const auto& path = command.positional(0);
 
     BandFigures figures;
@@ -257,7 +180,7 @@ void run_bands(const std::vector<std::string>& arguments)
 
 void run_program(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 1, {"modulus"}, {});
+    const auto command = parse_command(arguments, 1, {"modulus"}, {});
     const long divide_ratio = CommandLine::to_integer("N", command.positional(0));
     if (!command.has("modulus"))
         throw MeasureError("option --modulus is required");
@@ -270,7 +193,7 @@ void run_program(const std::vector<std::string>& arguments)
 
 void run_trim(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 0, {"dfreq", "n", "g"}, {});
+    const auto command = parse_command(arguments, 0, {"dfreq", "n", "g"}, {});
     const auto choice = choose_trim_code(command.number("dfreq"), command.number("n"), command.number("g"));
     print_count("code", choice.code);
     print_figure("ratio_error_pct", choice.ratio_error_pct);
@@ -278,7 +201,7 @@ void run_trim(const std::vector<std::string>& arguments)
 
 void run_l1hz(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 0, {"n", "fref", "sigma"}, {});
+    const auto command = parse_command(arguments, 0, {"n", "fref", "sigma"}, {});
     const double sigma = sum_in_power(command.numbers("sigma"));
     const double l1hz  = l1hz_dbc(sigma);
     const double floor = floor_predicted_dbc(l1hz, command.number("n"), command.number("fref"));
@@ -290,7 +213,7 @@ void run_l1hz(const std::vector<std::string>& arguments)
 
 void run_agreement(const std::vector<std::string>& arguments)
 {
-    const CommandLine command(arguments, 2, {"step"}, {});
+    const auto command = parse_command(arguments, 2, {"step"}, {});
     const double step     = command.number("step");
     const auto model      = read_phase_series(command.positional(0));
     const auto transistor = read_phase_series(command.positional(1));

@@ -2,6 +2,7 @@
 // pllmodel.cpp    loop model figures, calibration and phase step
 // ---------------------------------------------------------------------------
 #include "characterisation.hpp"
+#include "command_line.hpp"
 #include "ctrl_registers.hpp"
 #include "divider.hpp"
 #include "hold.hpp"
@@ -17,7 +18,6 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
-#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -43,61 +43,14 @@ constexpr std::uint64_t default_seed = 20261;
 // Command line
 // ---------------------------------------------------------------------------
 
-class CommandLine {
-public:
-    CommandLine(const std::vector<std::string>& arguments, const std::set<std::string>& options)
-    {
-        for (size_t i = 0; i < arguments.size(); ++i) {
-            const std::string& argument = arguments[i];
-            if (argument.rfind("--", 0) != 0) {
-                positional_.push_back(argument);
-                continue;
-            }
-            const std::string name = argument.substr(2);
-            if (!options.count(name))
-                throw MeasureError("unknown option " + argument);
-            if (i + 1 >= arguments.size())
-                throw MeasureError("option " + argument + " needs a value");
-            if (values_.count(name))
-                throw MeasureError("option " + argument + " given more than once");
-            values_[name] = arguments[++i];
-        }
-        if (positional_.size() != 1)
-            throw MeasureError("expected one characterisation file, got " + std::to_string(positional_.size()) +
-                               " arguments");
-    }
-
-    const std::string& file() const { return positional_.front(); }
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-
-    const std::string& text(const std::string& name) const
-    {
-        if (!has(name))
-            throw MeasureError("option --" + name + " is required");
-        return values_.at(name);
-    }
-
-    double number(const std::string& name) const
-    {
-        double value = 0.0;
-        if (!parse_number(text(name), value))
-            throw MeasureError("--" + name + ": cannot read '" + text(name) + "' as a number");
-        return value;
-    }
-
-    long integer(const std::string& name, long low, long high) const
-    {
-        long value = 0;
-        if (!parse_integer(text(name), value) || value < low || value > high)
-            throw MeasureError("--" + name + " must be an integer from " + std::to_string(low) + " to " +
-                               std::to_string(high) + ", got '" + text(name) + "'");
-        return value;
-    }
-
-private:
-    std::vector<std::string> positional_;
-    std::map<std::string, std::string> values_;
-};
+CommandLine model_command(const std::vector<std::string>& arguments, const std::set<std::string>& options)
+{
+    CommandLine line(arguments, options);
+    if (line.positional_count() != 1)
+        throw MeasureError("expected one characterisation file, got " + std::to_string(line.positional_count()) +
+                           " arguments");
+    return line;
+}
 
 // Figures are printed only when the whole command has succeeded.
 class Figures {
@@ -122,7 +75,7 @@ std::string suffix(int divide) { return "_n" + std::to_string(divide); }
 
 int run_figures(const CommandLine& line)
 {
-    const auto cell = read_characterisation_file(line.file());
+    const auto cell = read_characterisation_file(line.positional(0));
     std::uint64_t seed = default_seed;
     if (line.has("seed"))
         seed = std::uint64_t(line.integer("seed", 0, 2147483647));
@@ -206,7 +159,7 @@ int run_figures(const CommandLine& line)
 
 int run_calibrate(const CommandLine& line)
 {
-    const auto cell = read_characterisation_file(line.file());
+    const auto cell = read_characterisation_file(line.positional(0));
     const int divide = int(line.integer("n", divide_low, divide_high));
 
     auto model = make_logic_model(cell);
@@ -226,7 +179,7 @@ int run_calibrate(const CommandLine& line)
 
 int run_cold(const CommandLine& line)
 {
-    const auto cell = read_characterisation_file(line.file());
+    const auto cell = read_characterisation_file(line.positional(0));
     const int divide = int(line.integer("n", divide_low, divide_high));
     const std::string path = line.text("trace");
     std::ofstream trace(path);
@@ -267,7 +220,7 @@ int run_cold(const CommandLine& line)
 
 int run_step(const CommandLine& line)
 {
-    const auto cell = read_characterisation_file(line.file());
+    const auto cell = read_characterisation_file(line.positional(0));
     const int divide    = int(line.integer("n", divide_low, divide_high));
     const int band      = int(line.integer("band", 0, band_count - 1));
     const int code      = int(line.integer("code", 0, code_count - 1));
@@ -330,16 +283,16 @@ int main(int argc, char** argv)
 
     try {
         if (command == "figures")
-            return run_figures(CommandLine(arguments, {"seed"}));
+            return run_figures(model_command(arguments, {"seed"}));
         if (command == "calibrate")
-            return run_calibrate(CommandLine(arguments, {"n"}));
+            return run_calibrate(model_command(arguments, {"n"}));
         if (command == "cold")
-            return run_cold(CommandLine(arguments, {"n", "trace"}));
+            return run_cold(model_command(arguments, {"n", "trace"}));
         if (command == "hold")
             return run_hold(arguments);
         if (command == "step")
-            return run_step(CommandLine(arguments, {"n", "band", "code", "vctrl", "f-open", "step", "cycles",
-                                                    "series"}));
+            return run_step(model_command(arguments, {"n", "band", "code", "vctrl", "f-open", "step", "cycles",
+                                                      "series"}));
         std::fprintf(stderr, "pllmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
         return 1;
     } catch (const std::exception& error) {
