@@ -49,9 +49,13 @@ def finish(name, title):
     plt.title(title, fontsize=8)
     plt.legend(fontsize=6, ncol=2)
     plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(HERE, name), dpi=90)
-    plt.close()
+    save(plt.gcf(), name)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, name), dpi=90)
+    plt.close(figure)
 
 
 # tuning curves
@@ -120,9 +124,7 @@ def lock():
     bottom.grid(alpha=0.3)
     top.set_title("Transistor loop after a 1 ns reference step, N = 16, schematic, tt\n"
                   "run: benches/loop.py --corner tt", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "lock.png"), dpi=90)
-    plt.close(figure)
+    save(figure, "lock.png")
 
 
 # cold start of the logic in the model
@@ -156,9 +158,7 @@ def cold():
         axis.grid(alpha=0.3)
     top.set_title("Cold start of pll_ctrl in the loop model, N = 16, model, tt\n"
                   "run: pllmodel cold on tests/cases/char_tt.txt", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "cold_start.png"), dpi=90)
-    plt.close(figure)
+    save(figure, "cold_start.png")
 
 
 def columns_commented(path):
