@@ -68,7 +68,7 @@ The fields are given in the following table.
 | MANUAL | 6:4 | trim | trim code used with manual_trim |
 | TRIM_DIFFERENCE | 11:0 | dcount | count at vtrim_hi less count at vtrim_lo, 0 when negative |
 
-Writing 1 to lock_lost or monitor_fault clears it. An event in the same cycle as the write leaves the bit set. The manual values are read when the band search or the trim starts, so a change takes effect at the next calibration. G has a resolution of 1/256 count, which is 0.05% of the reset value 1970 (7.70 counts). The reset value is the recentred trim constant (g_recentred) that the loop model prints for tests/cases/char_tt.txt, the tt characterisation of the schematic cells with estimated wire loads (benches/model.py at tt), and it centres the trimmed crossover on 1.94 MHz. It picks code 3 at N = 14 with dcount = 57 counts, which is a Kvco of 1.5 GHz/V over a 120 mV trim span.
+Writing 1 to lock_lost or monitor_fault clears it. An event in the same cycle as the write leaves the bit set. The manual values are read when the band search or the trim starts, so a change takes effect at the next calibration. G has a resolution of 1/256 count, which is 0.05% of the reset value 1970 (7.70 counts). The reset value is the recentred trim constant (g_recentred) that the loop model printed for the tt characterisation of the schematic cells with estimated wire loads (benches/model.py at tt), and it centres the trimmed crossover on 1.94 MHz. The current tt characterisation (tests/cases/char_tt.txt) gives 1975, within 0.25%. It picks code 3 at N = 14 with dcount = 57 counts, which is a Kvco of 1.5 GHz/V over a 120 mV trim span.
 
 ## 4 Lock and recalibration
 
