@@ -203,10 +203,16 @@ def counter_state(setup):
     a static loop through half-switched TSPC stages, and the operating point
     failed at every gmin and source step. The .ic holds the count for the
     operating point only.
+
+    clk_loc is held low as well. The ring rests at its trip point in the
+    operating point, and so does the self-biased buffer, so every divider
+    latch saw a mid-rail clock. With the count alone held, the tt operating
+    point still failed at N = 16 and 13 for some vctrl presets.
     """
     if not setup["counter_ic"]:
         return ""
-    return ".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n" % setup["vdd"]
+    return (".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n"
+            ".ic v(xdut.clk_loc)=0\n" % setup["vdd"])
 
 
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
@@ -232,7 +238,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* operating point seed from the chain\n" + setup["nodeset"] + "\n"
-        + "\n* preset near lock, counter in its reset state, ring kick\n"
+        + "\n* preset near lock, counter in its reset state, clock low, ring kick\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + counter_state(setup)
         + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
