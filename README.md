@@ -2,74 +2,100 @@
 
 This IP synthesises the 600 to 800 MHz clock of a wide stacked-memory PHY from a 50 MHz reference on IHP SG13G2. It is a type-II, third-order charge-pump loop with N = 12 to 16. The filter voltage sets the supply of a three-stage inverter ring through an NMOS source-follower regulator on the 2.5 V rail, so ripple on the busy 1.2 V rail reaches the ring only through small paths. A 3-bit capacitor bank per ring node sets the band, a 3-bit geometric pump trim sets the loop gain, and a divide-by-8 tap feeds a frequency monitor.
 
+The SystemVerilog logic pll_ctrl calibrates the loop from the reference clock. It powers the loop up, finds the band by counting mon8 at vmid, trims the pump from counts at two trim taps, closes the loop, detects lock and loss of lock, and runs the frequency monitor. An event-driven C++ loop model around the Verilated pll_ctrl, fed by short transistor characterisations of each corner's blocks, gives the model rows, and the transistor loop starts from the band and code that the logic picks in the model.
+
 ```
 ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (vaux) -vring-> RING(bank) -> OUTBUF -> clk_out
         ^                                                                                          |
         +---- div <- COUNT(M, A) <- PRESC 4/5 <-------------------------------- clk_loc -----------+
-                                                          DIV8 <----------------- clk_loc ;  mon8 -> logic
+                                                          DIV8 <----------------- clk_loc ;  mon8 -> pll_ctrl
 ```
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure below comes from the schematic with estimated wire loads, because no block is drawn yet, and none comes from the model or an extracted layout. The osc, loop, power and ea_off figures are from a whole sign-off run of these sources (`signoff run signoff/pll.toml`, as .ci/run gives it). The model figures are from `signoff sim signoff/pll.toml model` at each corner on the same sources. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit c52bd67 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone). The transistor figures come from the schematic with estimated wire loads, because no block is drawn yet, and none comes from an extracted layout. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes of the schematic. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 545.4 MHz | ff, -40 C | met |
-| range_high, highest frequency covered | at least 800 MHz | 904.5 MHz | ss, 105 C | met |
-| band_overlap, adjacent bands | at least 10% | 86.1% | ss, 105 C | met |
-| lock_typical, cycles held within 100 ps | at least 20 | 26 | tt | met |
-| lock_corners, cycles held within 100 ps | at least 20 | 25 | ss | met |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.13 mW | tt | met |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.3 mV | ss | met |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 58.7 mV | ss | met |
-| bandwidth_low, bandwidth_high, phase_margin | 1.5 to 2.5 MHz, 55 deg | none | | unmet, needs the C++ loop model |
-| jitter, 10 kHz to 25 MHz | at most 12 ps | none | | unmet, needs the C++ loop model |
-| supply_jitter, 12 mV at 20 MHz on vdd | at most 30 ps pk-pk | none | | unmet, no supply bench |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | unmet, no pump spur bench |
-| lock_time, cold start | at most 20 us | none | | unmet, needs the model and the logic |
-| monitor_error, monitor_missed | at most 3 counts, 0 cases | none | | unmet, needs the logic's monitor |
-| model_agreement, model against transistors | at most 20% | none | | unmet, needs the C++ loop model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | | unmet, no logic yet |
-| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none | | unmet, no logic flow yet |
+| Row | Limit | Figure | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| range_low, lowest frequency covered | at most 600 MHz | 527.7 MHz | ff, -40 C | schematic, osc bench | met |
+| range_high, highest frequency covered | at least 800 MHz | 940.3 MHz | ss, 105 C | schematic, osc bench | met |
+| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | schematic, osc bench | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.79 MHz (tt 1.92, ss 1.82) | ff | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.13 MHz (ss 2.11, ff 2.00) | tt | model | met |
+| phase_margin, least after trim | at least 55 deg | 65.7 deg (tt 67.2, ff 68.8) | ss | model | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.46 us (tt 13.78, ff 14.38) | ss | model with the logic | met |
+| monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
+| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.13 mW | tt | schematic, power bench | met |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | schematic, loop bench | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 27 at every corner | | schematic, loop bench | met |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 8.5% (ss 2.8, ff 8.0) | tt | schematic and model, loop bench | met |
+| logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
+| logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
+| lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | schematic, loop13 bench | met |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | schematic | met |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 51.4 mV (tt 75.3, ss 96.4) | ff | schematic and model, hold bench | met |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.3 mV | ss | schematic | met |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 57.9 mV | ss | schematic | met |
+| jitter, 10 kHz to 25 MHz | at most 12 ps | none | | | unmet, the noise runs of the model bench are not built |
+| supply_jitter, 12 mV at 20 MHz on vdd | at most 30 ps pk-pk | none | | | unmet, no supply bench |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none | | | unmet, no logic flow yet |
 
-The stretch rows gate nothing and are printed for the design. Their figures follow.
+The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.68 GHz/V | ff, -40 C |
-| l1hz, PFD, pump and divider floor (estimate) | | -207.61 dBc/Hz (-205.73 at ss, -209.72 at ff) | tt |
-| floor_predicted, N = 16 (estimate) | | -106.54 dBc/Hz (-104.65 at ss, -108.64 at ff) | tt |
-| jitter_stretch, supply_jitter_stretch, floor_simulated, bandwidth_3db | | none, benches not built | |
+| kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.69 GHz/V | ff, -40 C (schematic) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.61 MHz (tt 3.50, ff 3.09) | ss (model) |
+| l1hz, PFD, pump and divider floor (estimate) | | -207.61 dBc/Hz (ss -205.73, ff -209.72) | tt (schematic) |
+| floor_predicted, N = 16 (estimate) | | -106.54 dBc/Hz (ss -104.65, ff -108.64) | tt (schematic) |
+| floor_simulated, N = 16 (estimate) | | -105.97 dBc/Hz (ss -104.03, ff -108.05) | tt (model) |
+| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.495 MHz (ss 1.66, ff 1.85), missed | tt (model) |
+| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.754 MHz (ss 2.18, ff 2.62), missed | tt (model) |
+| jitter_stretch, supply_jitter_stretch | 9 ps, 20 ps | none, benches not built | |
 
-The PFD, pump and divider are treated as a timing-jitter source. Each stage's edge jitter is an estimate from its .noise at the switching bias divided by the slope at the crossing, because ngspice has no periodic noise analysis and its devices are silent in transient. Summed in power, they give the normalised floor L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6).
+The crossover after the temperature swing misses its stretch aim because the loop gain rises about 1.35 times from -40 to 105 C (pump bias up, Kvco at the lock point down), which the trim made at one end cannot follow. The temperature-hold notes give the runs and the proposed fix, a pump bias that follows 1/Kvco, which is not made in this revision. The whole run took 2397 s for the benches and about 10 minutes for the planted faults on 8 cores.
 
-The plots below come from the schematic at tt: the tuning curves over the pll_cal taps (doc/plots/tuning.png), the pump current against vctrl for every trim code (doc/plots/pump_iv.png) and the transistor loop after a 1 ns reference step (doc/plots/lock.png). `make plots` remakes them with doc/plots/make_plots.py.
+Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
+
+The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
+
+The plots below come from the tt corner. The lock transient and the model against the transistors are from `benches/loop.py --corner tt` on the schematic, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
+![Model against the transistor loop after the step at tt](doc/plots/agreement.png)
+![Cold start of pll_ctrl in the loop model at tt](doc/plots/cold_start.png)
 ![Tuning curves at tt](doc/plots/tuning.png)
 ![Pump current against vctrl at tt](doc/plots/pump_iv.png)
 
 ## 2 Use
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (models compiled for ngspice), g++ and GNU make, and the sign-off command `signoff`. signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (models compiled for ngspice), g++ and GNU make, Verilator 5, Icarus Verilog, Yosys with read_slang built in, python3, and the sign-off command `signoff`. signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The plots also need python3 with matplotlib.
 
-Two commands do all the set-up on a fresh machine and run the work:
+The commands are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the measurement tool and runs `signoff run signoff/pll.toml`, every bench at every corner |
-| `make test` | builds and runs the C++ measurement tests |
+| `make build` | builds pllmeas, the Verilated pll_ctrl, the loop model pllmodel and the logic bench |
+| `make test` | lints and synthesises the logic (no latch), runs the bench library tests and the C++ tests of the measurements and the model |
+| `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
+| `make lint`, `make synth-check`, `make reset-test` | Verilator lint with -Wall, Yosys synthesis with the latch check, Icarus reset test |
+| `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
+| `make plots` | remakes the PNG plots in doc/plots |
 
-Block benches run one at a time at one corner, each in its own folder under build/runs, as `make bench-NAME CORNER=tt` for a deck benches/blocks/NAME.sp.
+The register map of pll_ctrl and the use of the monitor are in doc/register-map.md.
 
 ## 3 Layout of the project
+
+The folders are listed in the following table.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and pll_top joining them |
-| benches/ | sign-off benches (osc, loop, power, model), block benches, behavioural stand-ins |
-| model/ | C++ measurement code and its tests |
+| rtl/ | pll_ctrl in SystemVerilog, one module a file |
+| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, logic, vring_max, ea_off), the characterisation library, block benches and behavioural stand-ins |
+| model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table and design notes |
-| tests/ | test inputs (cases/) and planted faults (faults/) |
+| doc/ | register map, design review table, design notes and plots |
+| tests/ | test inputs (cases/), the logic's reset test and synthesis check (logic/) and planted faults (faults/) |
