@@ -131,4 +131,4 @@ In the whole sign-off run of commit c52bd67, with every bench sharing the 8 core
 | loop, ff | 14.19 | 16.62 | 13.66 | 30.28 |
 | loop13, tt | 10.31 | 13.92 | 11.68 | 25.60 |
 
-The tt loop bench is 2.4 CPU minutes over its 25-minute aim. Both the characterisation and the closed run ran about 10% slower than alone (7.99 and 11.21 minutes in the helper run at tt), and the characterisation is now the part to shorten (the ring sweep takes most of it).
+The tt loop bench is 2.4 CPU minutes over its 25-minute aim. Both the characterisation and the closed run ran about 10% slower than alone (7.99 and 11.21 minutes in the run of `benches/loop.py --corner tt` alone), and the characterisation is now the part to shorten (the ring sweep takes most of it).
