@@ -120,7 +120,7 @@ At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, alth
 
 The whole PLL could not start with a swallow count above zero. At N = 13 (tt) and N = 15 (ss) its operating point failed through every gmin and source step, and the transient then stopped at its first time point with 'Timestep too small' at xdut.div. With A = 0 the swallow decode of pll_count holds gt high, so mc is a constant low. With A above zero mc follows the count, so the counters, mc, the prescaler and pout close a static loop. In the operating point clk_loc rests at the ring's midpoint and every TSPC stage in that loop is half on, so the loop has gain and the solver finds no point. The cells are not at fault, because in operation the stages are clocked and every counter state enters the count within four pout cycles. The whole-PLL decks of the loop and power benches now set the count that rst loads (c = 1, with c0 at vdd and c1 and c2 at 0) by .ic, which holds only for the operating point. rst is high for the first 10 ns, so the first pout edges load the same state. The behavioural pll_count has no such nodes and gets no .ic. In 3 ns test runs from the deck's own start the operating point then converged at tt for every N from 12 to 16 (9 to 19 CPU seconds, against a failure after 8 CPU minutes at N = 13 before) and at ss for N = 15.
 
-The count held by .ic was not enough on its own. A whole sign-off run with C1 at 198 pF failed the operating point at tt in the refined open-loop run of N = 16 (vctrl 0.59669 V), in the first open-loop run of N = 13 and in the power bench, through every gmin and source step and again at xdut.div, while the helper runs at slightly different presets had converged. The remaining cause is the same mid-rail clock: the self-biased first stage of pll_outbuf holds clk_loc near its trip point, so the prescaler, the retiming stage of pll_count and pll_div8 still rest half on. The whole-PLL decks now also hold clk_loc at 0 V by .ic for the operating point. The failing deck then converged by dynamic gmin stepping alone and gave the same free-running frequency as a start from gmin stepping (800.002 MHz), and the operating points of the closed runs at ss and ff, of N = 13 at tt and of the power bench, taken from the same whole run, converged the same way in 2 ns test runs.
+The count held by .ic was not enough on its own. A whole sign-off run with C1 at 198 pF failed the operating point at tt in the refined open-loop run of N = 16 (vctrl 0.59669 V), in the first open-loop run of N = 13 and in the power bench, through every gmin and source step and again at xdut.div, while the single-bench runs at slightly different presets had converged. The remaining cause is the same mid-rail clock: the self-biased first stage of pll_outbuf holds clk_loc near its trip point, so the prescaler, the retiming stage of pll_count and pll_div8 still rest half on. The whole-PLL decks now also hold clk_loc at 0 V by .ic for the operating point. The failing deck then converged by dynamic gmin stepping alone and gave the same free-running frequency as a start from gmin stepping (800.002 MHz), and the operating points of the closed runs at ss and ff, of N = 13 at tt and of the power bench, taken from the same whole run, converged the same way in 2 ns test runs.
 
 In the whole sign-off run of commit c52bd67, with every bench sharing the 8 cores, the loop benches took the CPU minutes listed below (schematic).
 
