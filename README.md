@@ -55,7 +55,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.754 MHz (ss 2.18, ff 2.62), missed | tt (model) |
 | jitter_stretch, supply_jitter_stretch | 9 ps, 20 ps | none, benches not built | |
 
-The crossover after the temperature swing misses its stretch aim because the loop gain rises about 1.35 times from -40 to 105 C (pump bias up, Kvco at the lock point down), which the trim made at one end cannot follow. The temperature-hold notes give the runs and the proposed fix, a pump bias that follows 1/Kvco, which is not made in this revision. The whole run took 2397 s for the benches and about 10 minutes for the planted faults on 8 cores.
+The crossover after the temperature swing misses its stretch aim because the loop gain rises about 1.35 times from -40 to 105 C (pump bias up, Kvco at the lock point down), which the trim made at one end cannot follow. The temperature-hold notes give the runs and the proposed fix, a pump bias that follows 1/Kvco, which is not made in this revision. In the same CI run on 8 cores the benches took 2397 s, the planted faults 876 s (all three caught), and the whole .ci/run 3361 s (56 minutes).
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
