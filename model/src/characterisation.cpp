@@ -159,6 +159,34 @@ double LinearCurve::first_reach(double target) const
     return x_.back();
 }
 
+NoiseSpectrum::NoiseSpectrum(std::vector<double> offset_hz, std::vector<double> density)
+{
+    sort_points(offset_hz, density);
+    for (size_t k = 0; k < offset_hz.size(); ++k) {
+        if (!(offset_hz[k] > 0.0) || !(density[k] > 0.0))
+            throw MeasureError("noise offsets and densities must be positive");
+        if (k > 0 && !(offset_hz[k] > offset_hz[k - 1]))
+            throw MeasureError("noise spectrum has two points at " + std::to_string(offset_hz[k]) + " Hz");
+        offset_.push_back(std::log(offset_hz[k]));
+        log_density_.push_back(std::log(density[k]));
+    }
+}
+
+double NoiseSpectrum::value(double offset_hz) const
+{
+    const double at = std::log(offset_hz);
+    if (offset_.size() == 1 || at <= offset_.front())
+        return std::exp(log_density_.front());
+    if (at >= offset_.back())
+        return std::exp(log_density_.back());
+    const size_t k = segment_of(offset_, at);
+    const double t = (at - offset_[k]) / (offset_[k + 1] - offset_[k]);
+    return std::exp(log_density_[k] + t * (log_density_[k + 1] - log_density_[k]));
+}
+
+double NoiseSpectrum::first_offset() const { return std::exp(offset_.front()); }
+double NoiseSpectrum::last_offset() const { return std::exp(offset_.back()); }
+
 double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction)
 {
     std::vector<double> t = time, f = fraction;
@@ -262,7 +290,7 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
     std::array<Points, band_count> ring;
     std::array<Points, code_count> pump;
     std::array<bool, code_count> gain_seen{};
-    Points precharge, regulator;
+    Points precharge, regulator, ring_noise, vset_noise, pump_noise;
     std::set<std::string> seen;
     bool corner_seen = false, fref_seen = false, vdd_seen = false;
 
@@ -337,6 +365,33 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
             auto& points = keyword == "precharge" ? precharge : regulator;
             points.x.push_back(reader.number(fields[1]));
             points.y.push_back(reader.number(fields[2]));
+        } else if (keyword == "temperature") {
+            reader.expect_fields(fields, 2);
+            result.temperature_c = reader.number(fields[1]);
+            if (!(result.temperature_c > -273.15))
+                reader.fail("temperature must lie above -273.15 C");
+            result.temperature_seen = true;
+        } else if (keyword == "ring_noise") {
+            reader.expect_fields(fields, 4);
+            const double carrier = reader.number(fields[1]);
+            if (!(carrier > 0.0))
+                reader.fail("ring_noise carrier must be positive");
+            if (ring_noise.x.empty())
+                result.ring_carrier_hz = carrier;
+            else if (carrier != result.ring_carrier_hz)
+                reader.fail("ring_noise carrier " + fields[1] + " differs from the first, " +
+                            std::to_string(result.ring_carrier_hz) + " Hz");
+            ring_noise.x.push_back(reader.number(fields[2]));
+            ring_noise.y.push_back(reader.number(fields[3]));
+            if (!(ring_noise.x.back() > 0.0) || !(ring_noise.y.back() > 0.0))
+                reader.fail("ring_noise offset and density must be positive");
+        } else if (keyword == "vset_noise" || keyword == "pump_noise") {
+            reader.expect_fields(fields, 3);
+            auto& points = keyword == "vset_noise" ? vset_noise : pump_noise;
+            points.x.push_back(reader.number(fields[1]));
+            points.y.push_back(reader.number(fields[2]));
+            if (!(points.x.back() > 0.0) || !(points.y.back() > 0.0))
+                reader.fail(keyword + " offset and density must be positive");
         } else if (keyword == "sigma") {
             reader.expect_fields(fields, 3);
             const double value = reader.number(fields[2]);
@@ -349,7 +404,8 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
 
         // records that hold one value
         const bool single = keyword == "corner" || keyword == "fref" || keyword == "vdd" || keyword == "tap" ||
-                            keyword == "pfd" || keyword == "filter" || keyword == "pump_gain";
+                            keyword == "pfd" || keyword == "filter" || keyword == "pump_gain" ||
+                            keyword == "temperature";
         const std::string key = fields.size() == 2 ? keyword : keyword + " " + fields[1];
         if (single && !seen.insert(key).second)
             reader.fail("record '" + key + "' given twice");
@@ -407,6 +463,9 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
         }
         result.precharge     = LinearCurve(precharge.x, precharge.y);
         result.regulator_tau = step_response_area(regulator.x, regulator.y);
+        result.ring_noise    = NoiseSpectrum(ring_noise.x, ring_noise.y);
+        result.vset_noise    = NoiseSpectrum(vset_noise.x, vset_noise.y);
+        result.pump_noise    = NoiseSpectrum(pump_noise.x, pump_noise.y);
     } catch (const MeasureError& error) {
         throw MeasureError(source + ": " + error.what());
     }
@@ -419,6 +478,26 @@ Characterisation read_characterisation_file(const std::string& path)
     if (!file)
         throw MeasureError("cannot open characterisation file " + path);
     return read_characterisation(file, path);
+}
+
+void require_noise_records(const Characterisation& cell, double low_hz, double high_hz)
+{
+    auto missing = [&](const std::string& what) { throw MeasureError(cell.source + ": missing " + what); };
+    if (!cell.temperature_seen)
+        missing("record 'temperature'");
+
+    const struct {
+        const char* name;
+        const NoiseSpectrum& spectrum;
+    } records[] = {{"ring_noise", cell.ring_noise}, {"vset_noise", cell.vset_noise}, {"pump_noise", cell.pump_noise}};
+    for (const auto& record : records) {
+        if (record.spectrum.size() < noise_points_min)
+            missing(std::string(record.name) + " records (at least " + std::to_string(noise_points_min) + ", got " +
+                    std::to_string(record.spectrum.size()) + ")");
+        if (record.spectrum.first_offset() > low_hz || record.spectrum.last_offset() < high_hz)
+            throw MeasureError(cell.source + ": " + record.name + " offsets do not cover " +
+                               std::to_string(low_hz) + " to " + std::to_string(high_hz) + " Hz");
+    }
 }
 
 }  // namespace pll

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <cstddef>
 #include <istream>
 #include <map>
 #include <string>
@@ -52,6 +53,23 @@ private:
     std::vector<double> y_;
 };
 
+// Noise density against offset, log-log between points, flat outside them.
+class NoiseSpectrum {
+public:
+    NoiseSpectrum() = default;
+    NoiseSpectrum(std::vector<double> offset_hz, std::vector<double> density);
+
+    double value(double offset_hz) const;
+    std::size_t size() const { return offset_.size(); }
+    bool   empty() const { return offset_.empty(); }
+    double first_offset() const;
+    double last_offset() const;
+
+private:
+    std::vector<double> offset_;        // ln Hz
+    std::vector<double> log_density_;
+};
+
 struct Taps {
     double vacc_lo  = 0.0;
     double vmid     = 0.0;
@@ -84,12 +102,25 @@ struct Characterisation {
 
     std::map<std::string, double> sigma;
 
+    // noise records, checked by require_noise_records
+    bool          temperature_seen = false;
+    double        temperature_c    = 0.0;
+    double        ring_carrier_hz  = 0.0;
+    NoiseSpectrum ring_noise;   // one-sided S_phi (rad^2/Hz) at ring_carrier_hz
+    NoiseSpectrum vset_noise;   // V/sqrt(Hz) referred to vset
+    NoiseSpectrum pump_noise;   // A/sqrt(Hz) with up and dn both on
+
     double tap_voltage(int select) const;   // sel pins of pll_cal, 0 is vctrl
     double sigma_total() const;
 };
 
 Characterisation read_characterisation(std::istream& input, const std::string& source);
 Characterisation read_characterisation_file(const std::string& path);
+
+// The noise records are needed only by the jitter figures, so other commands
+// still run on files written before them.
+constexpr std::size_t noise_points_min = 20;
+void require_noise_records(const Characterisation& cell, double low_hz, double high_hz);
 
 // Area above a 0 to 1 step response, from t = 0.
 double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction);

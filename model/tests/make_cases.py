@@ -112,6 +112,17 @@ CHAR_GAIN_EXCESS  = 1.06
 CHAR_PRECHARGE_TAU = 1.4e-6
 CHAR_REGULATOR_TAU = 4e-9
 
+# synthetic noise, shaped after the jitter budget of the architecture
+CHAR_TEMPERATURE_C   = 27
+CHAR_RING_CARRIER_HZ = 700e6
+CHAR_RING_L_1MHZ     = 1e-10        # -100 dBc/Hz at 1 MHz
+CHAR_RING_CORNER_HZ  = 300e3
+CHAR_VSET_WHITE      = 8e-9         # V/sqrt(Hz), 25 nV/sqrt(Hz) at 100 kHz
+CHAR_VSET_CORNER_HZ  = 876.6e3
+CHAR_PUMP_WHITE      = 2e-12        # A/sqrt(Hz)
+CHAR_PUMP_CORNER_HZ  = 1e6
+CHAR_NOISE_OFFSETS   = [10 ** (3 + k / 5) for k in range(26)]   # 1 kHz to 100 MHz
+
 
 def char_case(folder):
     lines = [HEADER.rstrip("\n"),
@@ -143,6 +154,17 @@ def char_case(folder):
     lines += ["sigma    pfd  578e-15",
               "sigma    cp   6573e-15",
               "sigma    div  300e-15"]
+    lines.append(f"temperature {CHAR_TEMPERATURE_C}")
+    for offset in CHAR_NOISE_OFFSETS:
+        level = (CHAR_RING_L_1MHZ * (1e6 / offset) ** 2 * (1 + CHAR_RING_CORNER_HZ / offset)
+                 / (1 + CHAR_RING_CORNER_HZ / 1e6))
+        lines.append(f"ring_noise  {CHAR_RING_CARRIER_HZ:.4e} {offset:.6e} {2 * level:.6e}")
+    for offset in CHAR_NOISE_OFFSETS:
+        density = CHAR_VSET_WHITE * math.sqrt(1 + CHAR_VSET_CORNER_HZ / offset)
+        lines.append(f"vset_noise  {offset:.6e} {density:.6e}")
+    for offset in CHAR_NOISE_OFFSETS:
+        density = CHAR_PUMP_WHITE * math.sqrt(1 + CHAR_PUMP_CORNER_HZ / offset)
+        lines.append(f"pump_noise  {offset:.6e} {density:.6e}")
     with open(folder / "char_synthetic.txt", "w") as out:
         out.write("\n".join(lines) + "\n")
 

@@ -9,6 +9,7 @@
 #include "loop_analysis.hpp"
 #include "loop_model.hpp"
 #include "measure_error.hpp"
+#include "noise.hpp"
 #include "numbers.hpp"
 #include "phase.hpp"
 #include "scenarios.hpp"
@@ -32,6 +33,7 @@ const char* const usage_text =
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
     "  pllmodel cold CHAR --n N --trace OUT\n"
+    "  pllmodel noise CHAR --n N --out FILE\n"
     "  pllmodel hold CHAR_CAL CHAR_RUN --n N [--band B --code C]\n";
 
 constexpr double bandwidth_target_hz = 1.94e6;
@@ -76,6 +78,7 @@ std::string suffix(int divide) { return "_n" + std::to_string(divide); }
 int run_figures(const CommandLine& line)
 {
     const auto cell = read_characterisation_file(line.positional(0));
+    require_noise_records(cell, jitter_low_hz, jitter_high_hz);
     std::uint64_t seed = default_seed;
     if (line.has("seed"))
         seed = std::uint64_t(line.integer("seed", 0, 2147483647));
@@ -86,6 +89,7 @@ int run_figures(const CommandLine& line)
     double gain_log_sum = 0.0;
     int floor_band = 0, floor_code = 0;
     double floor_crossover = 0.0;
+    JitterSummary jitter_worst;
 
     for (int divide = divide_low; divide <= divide_high; ++divide) {
         auto model = make_logic_model(cell);
@@ -93,6 +97,7 @@ int run_figures(const CommandLine& line)
         const auto point = operating_point(cell, divide, start.band, start.code);
         const auto loop = analyse_loop(loop_parameters(cell, divide, point));
         const double ideal = ideal_code(cell, divide, start.band, bandwidth_target_hz);
+        const auto jitter = integrate_jitter(cell, loop_parameters(cell, divide, point));
 
         const auto monitor = check_monitor(*model, divide);
         const int monitor_error = monitor.valid_windows == 8 ? monitor.worst_error : 32 * divide;
@@ -111,6 +116,7 @@ int run_figures(const CommandLine& line)
         figures.add("bw" + tag + "_mhz", loop.crossover_hz / 1e6);
         figures.add("pm" + tag + "_deg", loop.phase_margin_deg);
         figures.add("bw3db" + tag + "_mhz", loop.closed_3db_hz / 1e6);
+        figures.add("jitter" + tag + "_ps", jitter.total_s * 1e12);
         figures.add("lock_flag" + tag + "_us", start.flag_time * 1e6);
         figures.add("lock_time" + tag + "_us", start.lock_time * 1e6);
         figures.add("locked" + tag, start.locked ? 1 : 0);
@@ -126,6 +132,8 @@ int run_figures(const CommandLine& line)
         lock_worst = std::max(lock_worst, start.locked ? start.lock_time : cold_timeout_s);
         monitor_worst   = std::max(monitor_worst, monitor_error);
         monitor_missed += monitor.false_flags + monitor.missed_shifts;
+        if (jitter.total_s > jitter_worst.total_s)
+            jitter_worst = jitter;
         if (divide == divide_high) {
             floor_band      = start.band;
             floor_code      = start.code;
@@ -141,6 +149,9 @@ int run_figures(const CommandLine& line)
     figures.add("pm_min_deg", pm_min);
     figures.add("bw3db_max_mhz", bw3db_max / 1e6);
     figures.add("lock_time_us", lock_worst * 1e6);
+    figures.add("jitter_rms_ps", jitter_worst.total_s * 1e12);
+    for (int source = 0; source < source_count; ++source)
+        figures.add(std::string("jitter_") + source_names[source] + "_ps", jitter_worst.source_s[source] * 1e12);
     figures.add("monitor_error_counts", monitor_worst);
     figures.add("monitor_missed", monitor_missed);
     figures.add("floor_simulated_dbc", floor.simulated_dbc);
@@ -210,6 +221,64 @@ int run_cold(const CommandLine& line)
 
     Figures figures;
     figures.add("lock_flag_us", lock_at < 0.0 ? cold_timeout_s * 1e6 : (lock_at - start) * 1e6);
+    figures.print();
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// noise
+// ---------------------------------------------------------------------------
+
+int run_noise(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.positional(0));
+    require_noise_records(cell, jitter_low_hz, jitter_high_hz);
+    const int divide = int(line.integer("n", divide_low, divide_high));
+    const std::string path = line.text("out");
+
+    auto model = make_logic_model(cell);
+    const auto start = cold_start(*model, divide);
+    if (!start.locked)
+        throw MeasureError("no lock within " + std::to_string(cold_timeout_s * 1e6) + " us at N = " +
+                           std::to_string(divide));
+    const auto loop = loop_parameters(cell, divide, operating_point(cell, divide, start.band, start.code));
+    const auto conditions = noise_conditions(cell);
+    const auto jitter = integrate_jitter(cell, loop);
+
+    std::ofstream table(path);
+    if (!table)
+        throw MeasureError("cannot write " + path);
+    table << "# offset_hz";
+    for (const char* name : source_names)
+        table << " " << name << "_dbc";
+    table << " total_dbc\n";
+
+    // 30 points a decade over the integration band
+    const int points = int(std::round(30 * std::log10(jitter_high_hz / jitter_low_hz))) + 1;
+    char cell_text[40];
+    for (int k = 0; k < points; ++k) {
+        const double f = jitter_low_hz * std::pow(jitter_high_hz / jitter_low_hz, double(k) / (points - 1));
+        const auto noise = output_phase_noise(cell, conditions, loop, f);
+        double total = 0.0;
+        std::snprintf(cell_text, sizeof cell_text, "%.6e", f);
+        table << cell_text;
+        for (double density : noise) {
+            std::snprintf(cell_text, sizeof cell_text, " %.3f", phase_noise_dbc(density));
+            table << cell_text;
+            total += density;
+        }
+        std::snprintf(cell_text, sizeof cell_text, " %.3f\n", phase_noise_dbc(total));
+        table << cell_text;
+    }
+    if (!table)
+        throw MeasureError("cannot write " + path);
+
+    Figures figures;
+    figures.add("band", start.band);
+    figures.add("code", start.code);
+    figures.add("jitter_ps", jitter.total_s * 1e12);
+    for (int source = 0; source < source_count; ++source)
+        figures.add(std::string("jitter_") + source_names[source] + "_ps", jitter.source_s[source] * 1e12);
     figures.print();
     return 0;
 }
@@ -288,6 +357,8 @@ int main(int argc, char** argv)
             return run_calibrate(model_command(arguments, {"n"}));
         if (command == "cold")
             return run_cold(model_command(arguments, {"n", "trace"}));
+        if (command == "noise")
+            return run_noise(model_command(arguments, {"n", "out"}));
         if (command == "hold")
             return run_hold(arguments);
         if (command == "step")
