@@ -10,6 +10,7 @@
 #include "measure_error.hpp"
 #include "numbers.hpp"
 #include "phase.hpp"
+#include "tie.hpp"
 #include "trim.hpp"
 #include "waveform.hpp"
 
@@ -34,7 +35,9 @@ const char* const usage_text =
     "  pllmeas program N --modulus P\n"
     "  pllmeas trim --dfreq HZ --n N --g HZ\n"
     "  pllmeas l1hz --n N --fref HZ --sigma S [--sigma S ...]\n"
-    "  pllmeas agreement MODEL_SERIES TRANSISTOR_SERIES --step S\n";
+    "  pllmeas agreement MODEL_SERIES TRANSISTOR_SERIES --step S\n"
+    "  pllmeas tie FILE SIGNAL --vth V [--from T] [--to T] [--min-edges N] [--series OUT]\n"
+    "  pllmeas tone FILE SIGNAL --freq HZ [--from T] [--to T]\n";
 
 // -- Command line ------------------------------------------------------------
 
@@ -230,6 +233,68 @@ void run_agreement(const std::vector<std::string>& arguments)
     print_count("worst_cycle", result.worst_cycle);
 }
 
+void run_tie(const std::vector<std::string>& arguments)
+{
+    const auto command = parse_command(arguments, 2, {"vth", "from", "to", "min-edges", "series"}, {});
+    const auto waveform = read_waveform(command.positional(0));
+    const auto& signal  = command.positional(1);
+    const long minimum  = command.has("min-edges")
+                              ? CommandLine::to_integer("--min-edges", command.text("min-edges"))
+                              : tie_minimum_edges;
+
+    const auto edges = find_edges(waveform.time(), waveform.column(signal), command.number("vth"),
+                                  Slope::rising, window_from(command));
+    TieResult result;
+    try {
+        result = time_interval_error(edges, minimum);
+    } catch (const MeasureError& error) {
+        throw MeasureError(waveform.source + ": " + signal + ": " + error.what());
+    }
+
+    if (command.has("series")) {
+        const std::string path = command.text("series");
+        std::ofstream series(path);
+        if (!series)
+            throw MeasureError(path + ": cannot write series file");
+        char line[64];
+        for (size_t k = 0; k < edges.size(); ++k) {
+            std::snprintf(line, sizeof line, "%.12e %.6e\n", edges[k], result.tie[k]);
+            series << line;
+        }
+        if (!series)
+            throw MeasureError(path + ": write failed");
+    }
+
+    print_count("edges", result.edges);
+    print_figure("period_s", result.period);
+    print_figure("freq_hz", result.frequency);
+    print_figure("tie_pp_s", result.tie_pp);
+    print_figure("tie_max_s", result.tie_max);
+    print_figure("tie_min_s", result.tie_min);
+    print_figure("tie_rms_s", result.tie_rms);
+}
+
+void run_tone(const std::vector<std::string>& arguments)
+{
+    const auto command = parse_command(arguments, 2, {"freq", "from", "to"}, {});
+    const auto waveform = read_waveform(command.positional(0));
+    const auto& signal  = command.positional(1);
+    const auto window   = window_from(command);
+
+    ToneResult result;
+    try {
+        result = tone_amplitude(waveform.time(), waveform.column(signal), command.number("freq"),
+                                window.from, window.to);
+    } catch (const MeasureError& error) {
+        throw MeasureError(waveform.source + ": " + signal + ": " + error.what());
+    }
+
+    print_figure("amplitude", result.amplitude);
+    print_figure("mean", result.mean);
+    print_figure("slope_per_s", result.slope);
+    print_count("periods", result.periods);
+}
+
 }  // namespace
 
 // -- Entry -------------------------------------------------------------------
@@ -247,7 +312,7 @@ int main(int argc, char** argv)
     const std::map<std::string, void (*)(const std::vector<std::string>&)> subcommands = {
         {"edges", run_edges}, {"freq", run_freq},   {"phase", run_phase}, {"bands", run_bands},
         {"program", run_program}, {"trim", run_trim}, {"l1hz", run_l1hz},
-        {"agreement", run_agreement},
+        {"agreement", run_agreement}, {"tie", run_tie}, {"tone", run_tone},
     };
 
     if (subcommand == "help" || subcommand == "--help" || subcommand == "-h") {
