@@ -3,7 +3,9 @@
 # make_plots.py    PNG plots from the tt bench runs
 # ---------------------------------------------------------------------------
 # Generates tuning.png, pump_iv.png and lock.png in this folder from the run
-# folders under build/runs, which `make plots` fills first.
+# folders under build/runs, which `make plots` fills first. phase_noise runs
+# pllmodel itself on the files in build/noise-char and also rewrites
+# doc/noise-contributors.md.
 import os
 import subprocess
 import sys
