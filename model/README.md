@@ -106,10 +106,16 @@ The file holds one record a line, a keyword followed by numbers in SI units. A `
 | precharge | time after pre rises (s), vctrl (V) | at least 2 points |
 | regulator | time (s), step response from 0 to 1 | at least 2 points |
 | sigma | stage name, edge jitter (s) | at least one |
+| temperature | the corner's temperature (C) | once, for `figures` and `noise` |
+| ring_noise | carrier (Hz), offset (Hz), free-running one-sided S_phi (rad^2/Hz) | at least 20 offsets over 10 kHz to 25 MHz, one carrier, for `figures` and `noise` |
+| vset_noise | offset (Hz), regulator and bias noise referred to vset (V/sqrt(Hz)) | as ring_noise, without the carrier |
+| pump_noise | offset (Hz), pump noise current with up and dn both on (A/sqrt(Hz)) | as vset_noise |
+
+The four noise records are checked only by `figures` and `noise`, so `calibrate`, `cold`, `step` and `hold` still read a file written before them. Noise densities are interpolated in log-log between their offsets.
 
 An unknown keyword or name, a wrong number of values, an unreadable number, a single-valued record given twice, a band or code out of range, a missing record or a falling ring curve makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
 
-tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns.
+tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns. Its noise follows the jitter budget of the architecture: the ring at -100 dBc/Hz at 1 MHz from a 700 MHz carrier with a 300 kHz flicker corner, vset noise of 8 nV/sqrt(Hz) white and 25 at 100 kHz, a pump noise of 2 pA/sqrt(Hz) with a 1 MHz flicker corner, and 27 C.
 
 ## 9 pllmodel commands
 
@@ -121,6 +127,7 @@ The commands are listed in the following table. Every figure is printed as a `na
 | `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
 | `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
 | `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
+| `pllmodel noise CHAR --n N --out FILE` | in FILE the offset and L(f) in dBc/Hz of each source and of the total, 30 points a decade over 10 kHz to 25 MHz, then band, code, jitter_ps and the shares of section 10 at that N |
 
 A cold start resets the logic for four cycles, releases it for four, and writes enable and N into the control register. Times are taken from that write. vlock_v is the vctrl at which the chosen band gives N fref.
 
@@ -153,11 +160,28 @@ with Kvco in Hz/V, so 2 pi Kvco/s is the VCO phase gain. The loop bandwidth is t
 | floor_band_low_khz, floor_band_high_khz | the offsets over which the simulated floor is read |
 | g_recentred, g_recentred_counts | the trim constant G that centres the chosen bandwidth on 1.94 MHz, in register units (UQ8.8) and in counts |
 
+| jitter_nN_ps | integrated jitter at N, 10 kHz to 25 MHz |
+| jitter_rms_ps | the worst over N |
+| jitter_ring_ps, jitter_regulator_ps, jitter_resistor_ps, jitter_pump_ps, jitter_floor_ps, jitter_reference_ps | each source alone at the worst N |
+
 The lock time of a cold start runs on after the flag, in steps of 5 us and for at most 40 us, until t_err has stayed inside 100 ps for 5 us. The time reported is the later of the flag and the last entry into the window, so a phase error that leaves the window after the flag lengthens the lock time.
 
 The monitor is read once every 256 reference cycles, starting at the first valid count after lock, so every window is read once. After the eight windows the PFD is held, so the pump is silent, and the ring is forced 2% above the target. A shift counts as missed when the monitor fault is not set within 768 cycles (the window in progress and two whole windows). The ring and PFD are then released, the loop relocks, and the same is done 2% below.
 
 The floor is simulated at N = 16 with the band and code of the cold start, the pins held and vctrl preset at vlock. The sigma records are summed in power and added to the time at which the PFD sees each reference edge, from std::mt19937_64 seeded with --seed (20261 by default). After 4000 cycles to settle, t_div - t_ref is recorded over 32768 reference cycles. Its one-sided spectrum is taken with a Hann window, converted to output phase with (2 pi N fref)^2, and halved to give L(f). floor_simulated_dbc is the mean of L(f) from one thirtieth to one sixth of the crossover, where the closed loop passes the input jitter at N times with little peaking. Five seeds on the synthetic file spread by about 1.1 dB, so the figure is an estimate within about 0.5 dB. The floor is an estimate from the block jitter records, not a noise simulation of the loop.
+
+The jitter is computed from the loop of the same band and code, with G(s) as above and the transfers of the dissertation, Section 2.5. The sources and their paths to the output are listed in the following table, where H = G/(1 + G), and S_phi is one-sided with L = S_phi/2.
+
+| Source | Output S_phi(f) |
+|---|---|
+| ring | S_ring(f) (fout/FCARRIER)^2 / abs(1 + G)^2 |
+| regulator | (Kvco/f)^2 abs(H_reg)^2 v_n^2 / abs(1 + G)^2, with H_reg = 1/(1 + s tau_reg) |
+| resistor | as the regulator with 4kTR (T from `temperature`) through vctrl/v_R = C1/(C1 + C2) / (1 + s R C1 C2/(C1 + C2)) |
+| pump | N^2 abs(H)^2 i_n^2 (reset_s fref) / Kpd^2 |
+| floor | N^2 abs(H)^2 2 x 10^((L1Hz + 10 lg fref)/10), with L1Hz from the sigma records |
+| reference | N^2 abs(H)^2 2 x 10^(-150/10), an assumed white reference |
+
+The rms jitter is sqrt(integral of S_phi df)/(2 pi fout), with the integral taken over 4000 log-spaced points from 10 kHz to 25 MHz. The sigma records may already hold a pump stage, and the pump record then counts its noise a second time. The figures are estimates built on the characterisation, not a noise simulation of the loop.
 
 The logic picks the code whose 1.25^code x dcount is nearest G x N, where dcount is the count difference at the trim taps over 128 cycles (the band's vtrim_hi to vtrim_lo frequency difference x 320 ns). g_recentred_counts is the geometric mean over N of 1.25^ideal_code x dcount / N, and g_recentred is the same value in the register's UQ8.8 format.
 
@@ -181,3 +205,5 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 ## 12 Model tests
 
 The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain x 2 ns with the sign of the error. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+
+The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.
