@@ -108,7 +108,7 @@ SourceNoise output_phase_noise(const Characterisation& cell, const NoiseConditio
     noise[pump_source] = low_pass * pump_amps / (kpd * kpd);
 
     // PFD, pump and divider floor from the edge jitter (Section 4.5):
-    //   L_in = L1Hz + 10 lg fref, S_phi,in = 2 L_in
+    //   L_in = L1Hz + 10 lg fref, S_phi,in = 2 L_in (Section 2.2.1)
     const double floor_input = 2 * std::pow(10.0, conditions.floor_l1hz_dbc / 10) * conditions.reference_hz;
     noise[floor_source] = low_pass * floor_input;
 
