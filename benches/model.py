@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import noise
 import pllbench
 
 FREF = characterise.FREF
@@ -84,9 +85,11 @@ def main():
     records, notes = characterise.characterise(run, corner)
     path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
         "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
-        "schematic cells with estimated wire loads"])
+        "schematic cells with estimated wire loads",
+        "noise records are estimates from kick sensitivities and .noise, since ngspice devices are silent in transient"])
     print_floor(records)
     print_blocks(notes)
+    noise.print_figures(notes["noise"])
     print("cpu_minutes = %.2f" % characterise.cpu_minutes())
 
     run_model(path)

@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 
+import noise
 import pllbench
 
 FREF       = 50e6
@@ -707,6 +708,7 @@ def characterise(run, corner, report=print, workers=2):
         report("# sigma done, %.2f CPU minutes" % cpu_minutes())
         ring_records = ring_future.result()
         report("# ring done, %.2f CPU minutes" % cpu_minutes())
+    noise_records, noise_notes = noise.records(run, ring_records, FREF, report)
 
     records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
     records += [("tap", name, tap_values[name]) for name in TAPS + ["vclamp"]]
@@ -718,8 +720,10 @@ def characterise(run, corner, report=print, workers=2):
     records += [("precharge", t, v) for t, v in charge["points"]]
     records += [("regulator", t, fraction) for t, fraction in step["points"]]
     records += [("sigma", name, value) for name, value in jitter]
+    records += noise_records
 
-    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values)
+    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values,
+                 noise=noise_notes)
     return records, notes
 
 
