@@ -481,6 +481,7 @@ def phase_psd(sensitivity_samples, node_noise, offsets, points=GRID_POINTS):
         white_term = sum(a * a * w for a, w in zip(h, white)) / points
         flicker_terms = []
         devices = entries[0]["flicker"].keys()
+        by_device = {device: [] for device in devices}
         for k in range(len(offsets)):
             term = 0.0
             for device in devices:
@@ -492,11 +493,13 @@ def phase_psd(sensitivity_samples, node_noise, offsets, points=GRID_POINTS):
                                       % (device, len(power), len(offsets)))
                     values.append((p, power[k]))
                 root = [math.sqrt(max(v, 0.0)) for v in periodic(values, points)]
-                term += (sum(a * r for a, r in zip(h, root)) / points) ** 2
+                share = (sum(a * r for a, r in zip(h, root)) / points) ** 2
+                by_device[device].append(share / (2 * math.pi * offsets[k]) ** 2)
+                term += share
             flicker_terms.append(term)
         white_part = [white_term / (2 * math.pi * f) ** 2 for f in offsets]
         flicker_part = [t / (2 * math.pi * f) ** 2 for t, f in zip(flicker_terms, offsets)]
-        parts[node] = (white_part, flicker_part)
+        parts[node] = (white_part, flicker_part, by_device)
         total = [s + w + fl for s, w, fl in zip(total, white_part, flicker_part)]
     return total, parts
 
@@ -596,6 +599,32 @@ def records(run, ring_records, fref, report=print):
     return result, notes
 
 
+DEVICE_GROUPS = {
+    "white":    None,
+    "nmos":     r"\.xvco\.xmn\d\.",
+    "pmos":     r"\.xvco\.xmp\d\.",
+    "band":     r"\.xvco\.xm[sb]",
+    "buffer":   r"\.xbuf\.",
+    "other":    r".",
+}
+
+
+def flicker_groups(parts, frequency):
+    """S_phi at one offset split into the white part and the flicker of device groups."""
+    k = min(range(len(OFFSETS)), key=lambda i: abs(OFFSETS[i] / frequency - 1))
+    groups = {group: 0.0 for group in DEVICE_GROUPS}
+    for white, _, by_device in parts.values():
+        groups["white"] += white[k]
+        for device, values in by_device.items():
+            for group, pattern in DEVICE_GROUPS.items():
+                if pattern and re.search(pattern, device):
+                    groups[group] += values[k]
+                    break
+            else:
+                pllbench.fail("device %s belongs to no group" % device)
+    return groups
+
+
 def level_at(pairs, frequency):
     for f, value in pairs:
         if abs(f / frequency - 1) < 1e-6:
@@ -624,6 +653,11 @@ def print_figures(notes, write=print):
         write("ring_pn_%s_dbc = %.2f" % (label, 10 * math.log10(value / 2)))
     flicker = sum(level_at(list(zip(OFFSETS, p[1])), 1e6) for p in notes["parts"].values())
     write("ring_flicker_share_1mhz_pct = %.1f" % (100 * flicker / level_at(pairs, 1e6)))
+    for label, f in (("100k", 1e5), ("1mhz", 1e6)):
+        groups = flicker_groups(notes["parts"], f)
+        for group in DEVICE_GROUPS:
+            write("ring_share_%s_%s_pct = %.1f"
+                  % (group, label, 100 * groups[group] / level_at(pairs, f)))
     write("vset_noise_100k_nv = %.2f" % (level_at(notes["vset_pairs"], 1e5) * 1e9))
     write("vset_noise_10mhz_nv = %.2f" % (level_at(notes["vset_pairs"], 1e7) * 1e9))
     write("pump_noise_100k_pa = %.3f" % (level_at(notes["pump_pairs"], 1e5) * 1e12))

@@ -158,6 +158,17 @@ class PhaseNoise(FailureExpected):
         self.assertAlmostEqual(mean, 0.5, places=6)
         self.assertAlmostEqual(rms, math.sqrt(0.25 + 0.5), delta=0.005)
 
+    def test_device_groups(self):
+        size = len(noise.OFFSETS)
+        devices = {"onoise_n.xvco.xmn0.nsg13_lv_nmos": [2.0] * size,
+                   "onoise_n.xvco.xmp1.nsg13_lv_pmos": [3.0] * size,
+                   "onoise_n.xvco.xms01.nsg13_lv_nmos": [4.0] * size,
+                   "onoise_n.xbuf.xmn1.nsg13_lv_nmos": [5.0] * size,
+                   "onoise_n.xvco.xmpass.nsg13_hv_nmos": [6.0] * size}
+        groups = noise.flicker_groups({"ph0": ([1.0] * size, [20.0] * size, devices)}, 1e6)
+        self.assertEqual(groups, dict(white=1.0, nmos=2.0, pmos=3.0, band=4.0, buffer=5.0,
+                                      other=6.0))
+
     def test_white_and_flicker_split(self):
         power = [1e-22 + 1e-18 * 1e3 / f for f in noise.OFFSETS]
         white, flicker = noise.split_flicker(power)
