@@ -11,6 +11,7 @@ all: build
 
 include model/model.mk
 include rtl/rtl.mk
+include layout/layout.mk
 
 # block benches, one run folder each
 bench-%: build
