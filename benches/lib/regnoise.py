@@ -23,6 +23,12 @@ LOAD_FMAX     = 1.5e9       # band 4 near vmid, ff, -40 C
 LOAD_FMIN     = 100e6
 VRING_AGREE   = 0.02        # operating point of the noise deck against the transient
 
+# start-up after pd falls
+START_PD      = 0.5e-6
+START_STOP    = 30e-6
+START_STEP    = 2e-9
+START_TOL     = 1e-3
+
 PASS_PORTS    = ("vaux", "vss", "gate", "vring")
 
 
@@ -235,6 +241,59 @@ def vset_noise(run, frequencies, band=NOISE_BAND, vset=None, details=None):
 
 
 # ---------------------------------------------------------------------------
+# Start-up
+# ---------------------------------------------------------------------------
+def start_up(run, band=NOISE_BAND, vset=None):
+    """Time from pd falling until vring stays within START_TOL of its final value."""
+    vset = run.vdd / 2 if vset is None else vset
+    current, vring, _ = ring_load(run, vset, band)
+    cells = open(os.path.join(run.folder, "cells.spice")).read()
+    bias = characterise.bias_lines(["ib_ea"]).replace(
+        'v_pd  pd_src 0 0', 'v_pd  pd_src 0 pwl(0 {vdd} %g {vdd} %g 0)' % (START_PD, START_PD + 1e-9))
+    if "pwl(" not in bias:
+        pllbench.fail("the bias lines hold no pd source to step")
+    text = (characterise.deck_head("regulator start-up after pd falls")
+            + pass_lines(cells) + "\n"
+            + "* bias, amplifier\n" + bias
+            + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
+            + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n"
+            + "cw_gate  gate  0 10f $ 50 um, pll_ea to pass device\n"
+            + "cw_vring vring 0 20f $ 100 um, regulator sense line\n"
+            + "xpass   vaux 0 gate vring regnoise_pass\n"
+            + "g_ring  vring 0 vring 0 %.6g\n" % (current / vring)
+            + "v_vset  vset 0 %.5f\n\n" % vset
+            + ".options method=trap\n"
+            + ".control\nsave v(vring)\n"
+            + "tran %g %g 0 %g\n" % (START_STEP, START_STOP, START_STEP)
+            + "set wr_singlescale\nset wr_vecnames\nwrdata regnoise_start.txt v(vring)\n"
+            + ".endc\n.end\n")
+    path = os.path.join(run.folder, "regnoise_start.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    run.deck("regnoise_start.sp", text)
+    run.ngspice("regnoise_start.sp")
+    wave = characterise.read_columns(path)
+    return settle_time(wave["time"], wave["v(vring)"], START_PD, START_TOL)
+
+
+def settle_time(times, values, start, tolerance):
+    """Last time after start at which the wave lies outside tolerance of its final value.
+
+    The final value is the mean of the last 2 us, which must itself hold
+    still within the tolerance.
+    """
+    stop = times[-1]
+    final = characterise.mean_between(times, values, stop - 2e-6, stop)
+    early = characterise.mean_between(times, values, stop - 6e-6, stop - 4e-6)
+    if abs(final - early) > tolerance:
+        pllbench.fail("vring still moves %.2f mV at the end of the run" % ((final - early) * 1e3))
+    outside = [t for t, v in zip(times, values) if t > start and abs(v - final) > tolerance]
+    if not outside:
+        pllbench.fail("vring never left the tolerance after start")
+    return outside[-1] - start, final
+
+
+# ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
 def main():
@@ -243,6 +302,7 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--band", type=int, default=NOISE_BAND, choices=range(8))
     parser.add_argument("--folder", help="run folder, build/runs/regnoise-CORNER by default")
+    parser.add_argument("--start-up", action="store_true", help="also time vring after pd falls")
     args = parser.parse_args()
 
     folder = args.folder or os.path.join(pllbench.ROOT, "build", "runs", "regnoise-" + args.corner)
@@ -255,6 +315,10 @@ def main():
     print("vset_gain = %.4f" % details["gain_low"])
     for f, value in points:
         print("vset_noise_nv_%s = %.2f" % (label(f), value * 1e9))
+    if args.start_up:
+        settle, final = start_up(run, band=args.band)
+        print("start_settle_us = %.3f" % (settle * 1e6))
+        print("start_vring_v = %.4f" % final)
 
 
 def label(frequency):
