@@ -58,12 +58,4 @@ XMs20   k20 sw0 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMs21   k21 sw1 vss vss sg13_lv_nmos w=3u l=0.13u
 XMs22   k22 sw2 vss vss sg13_lv_nmos w=6u l=0.13u
 
-* wire loads
-cw_ph0  ph0   vss 8f     $ 40 um, ring stage to stage
-cw_ph1  ph1   vss 8f     $ 40 um
-cw_ph2  ph2   vss 8f     $ 40 um
-cw_sw0  sw0   vss 6f     $ 30 um, band driver to switches
-cw_sw1  sw1   vss 6f     $ 30 um
-cw_sw2  sw2   vss 6f     $ 30 um
-cw_pass vring vss 10f    $ 50 um, pass source to ring
 .ends pll_vco

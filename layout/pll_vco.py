@@ -100,11 +100,7 @@ def shapes_of(cell, layer):
 # MOS device with its own strapping
 # ---------------------------------------------------------------------------
 class Device:
-    """Kit PCell with gate bar and contact, source bar and drain bar.
-
-    In the cell's own frame the active area spans 0 to w/ng in y. The gate bar
-    and drain bar lie above it, the source bar below; mirror=True flips it.
-    """
+    """Kit PCell with its gate bar above, drain bar above that, source bar below."""
 
     def __init__(self, cell, model, w, l, ng, x, y, mirror=False):
         device = pcell(model, w=w, l=l, ng=str(ng))
@@ -197,7 +193,6 @@ rect(top, NWELL, outer[0], inner[3], outer[2], outer[3])
 rect(top, NWELL, outer[0], inner[1], inner[0], inner[3])
 rect(top, NWELL, inner[2], inner[1], outer[2], inner[3])
 rect(top, NBULAY, outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
-middle = ring_width / 2
 for x0, y0, x1, y1 in [
         (outer[0] + 0.45, outer[1] + 0.45, outer[2] - 0.45, outer[1] + 1.05),
         (outer[0] + 0.45, outer[3] - 1.05, outer[2] - 0.45, outer[3] - 0.45),
