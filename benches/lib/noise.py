@@ -342,18 +342,34 @@ def sensitivity(run, band, vring, frequency):
 # Device noise at instants of the cycle
 # ---------------------------------------------------------------------------
 def device_vectors(cells):
-    """noise1 vector names of the MOS devices of pll_vco and pll_outbuf."""
-    names = []
+    """noise1 vector names of the MOS devices of pll_vco and pll_outbuf, with their groups.
+
+    Devices are grouped by model and gate, not by name, so that the extracted
+    pll_vco, whose devices are numbered, falls into the same groups.
+    """
+    groups = {}
     for cell, instance in (("pll_vco", "xvco"), ("pll_outbuf", "xbuf")):
         _, body = regnoise.subckt_lines(cells, cell)
         for line in body:
-            words = line.split()
-            models = [w for w in words if w.startswith("sg13_") and w.endswith("mos")]
-            if words[0].lower().startswith("x") and models:
-                names.append("onoise_n.%s.%s.n%s" % (instance, words[0].lower(), models[0]))
-    if not names:
-        pllbench.fail("no MOS devices found in pll_vco and pll_outbuf")
-    return names
+            plain = [w for w in line.split() if "=" not in w]
+            model = plain[-1].lower()
+            if not plain[0].lower().startswith("x") or not re.match(r"sg13_\w+mos$", model):
+                continue
+            if len(plain) != 6:
+                pllbench.fail("%s device %s has %d terminals" % (cell, plain[0], len(plain) - 2))
+            gate = plain[2]
+            if instance == "xbuf":
+                group = "buffer"
+            elif "_hv_" in model:
+                group = "other"
+            elif gate in NODES:
+                group = "nmos" if model.endswith("nmos") else "pmos"
+            else:
+                group = "band"
+            groups["onoise_n.%s.%s.n%s" % (instance, plain[0].lower(), model)] = group
+    if not any(g == "nmos" for g in groups.values()) or not any(g == "pmos" for g in groups.values()):
+        pllbench.fail("no ring devices found in pll_vco")
+    return groups
 
 
 def instant_deck(band, vring, levels, vectors):
@@ -418,7 +434,8 @@ def split_flicker(power):
 def device_noise(run, band, vring, levels):
     """Per node and instant: white power, flicker power by device, node capacitance."""
     cells = open(os.path.join(run.folder, "cells.spice")).read()
-    vectors = device_vectors(cells)
+    groups = device_vectors(cells)
+    vectors = sorted(groups)
     for name in os.listdir(run.folder):
         if name.startswith("noise_i") and name.endswith(".txt"):
             os.remove(os.path.join(run.folder, name))
@@ -438,7 +455,7 @@ def device_noise(run, band, vring, levels):
                 white += level
                 flicker[name] = part
             result[node].append(dict(white=white, flicker=flicker, capacitance=capacitance))
-    return result
+    return result, groups
 
 
 # ---------------------------------------------------------------------------
@@ -575,7 +592,7 @@ def records(run, ring_records, fref, report=print):
     # ring
     isf = sensitivity(run, band, vring, LOCK_N * fref)
     report("# ring kicks done, %.2f CPU minutes" % characterise.cpu_minutes())
-    noise = device_noise(run, band, vring, isf["levels"])
+    noise, groups = device_noise(run, band, vring, isf["levels"])
     spectrum, parts = phase_psd(isf["samples"], noise, OFFSETS)
     carrier = 1.0 / isf["period"]
     gammas = {}
@@ -592,37 +609,27 @@ def records(run, ring_records, fref, report=print):
     result += [("ring_noise", carrier, f, s) for f, s in zip(OFFSETS, spectrum)]
     result += [("vset_noise", f, v) for f, v in vset_pairs]
     result += [("pump_noise", f, a) for f, a in pump_pairs]
-    notes = dict(band=band, vset=vset, vring=vring, carrier=carrier, gammas=gammas,
+    notes = dict(band=band, vset=vset, vring=vring, carrier=carrier, gammas=gammas, groups=groups,
                  spectrum=spectrum, parts=parts, linearity=isf["linearity"],
                  kicks=isf["kicks"], drift=isf["drift"], vset_pairs=vset_pairs,
                  pump_pairs=pump_pairs, minutes=minutes)
     return result, notes
 
 
-DEVICE_GROUPS = {
-    "white":    None,
-    "nmos":     r"\.xvco\.xmn\d\.",
-    "pmos":     r"\.xvco\.xmp\d\.",
-    "band":     r"\.xvco\.xm[sb]",
-    "buffer":   r"\.xbuf\.",
-    "other":    r".",
-}
+DEVICE_GROUPS = ["white", "nmos", "pmos", "band", "buffer", "other"]
 
 
-def flicker_groups(parts, frequency):
+def flicker_groups(parts, groups, frequency):
     """S_phi at one offset split into the white part and the flicker of device groups."""
     k = min(range(len(OFFSETS)), key=lambda i: abs(OFFSETS[i] / frequency - 1))
-    groups = {group: 0.0 for group in DEVICE_GROUPS}
+    result = {group: 0.0 for group in DEVICE_GROUPS}
     for white, _, by_device in parts.values():
-        groups["white"] += white[k]
+        result["white"] += white[k]
         for device, values in by_device.items():
-            for group, pattern in DEVICE_GROUPS.items():
-                if pattern and re.search(pattern, device):
-                    groups[group] += values[k]
-                    break
-            else:
+            if groups.get(device) not in result:
                 pllbench.fail("device %s belongs to no group" % device)
-    return groups
+            result[groups[device]] += values[k]
+    return result
 
 
 def level_at(pairs, frequency):
@@ -654,7 +661,7 @@ def print_figures(notes, write=print):
     flicker = sum(level_at(list(zip(OFFSETS, p[1])), 1e6) for p in notes["parts"].values())
     write("ring_flicker_share_1mhz_pct = %.1f" % (100 * flicker / level_at(pairs, 1e6)))
     for label, f in (("100k", 1e5), ("1mhz", 1e6)):
-        groups = flicker_groups(notes["parts"], f)
+        groups = flicker_groups(notes["parts"], notes["groups"], f)
         for group in DEVICE_GROUPS:
             write("ring_share_%s_%s_pct = %.1f"
                   % (group, label, 100 * groups[group] / level_at(pairs, f)))

@@ -160,14 +160,36 @@ class PhaseNoise(FailureExpected):
 
     def test_device_groups(self):
         size = len(noise.OFFSETS)
-        devices = {"onoise_n.xvco.xmn0.nsg13_lv_nmos": [2.0] * size,
-                   "onoise_n.xvco.xmp1.nsg13_lv_pmos": [3.0] * size,
-                   "onoise_n.xvco.xms01.nsg13_lv_nmos": [4.0] * size,
-                   "onoise_n.xbuf.xmn1.nsg13_lv_nmos": [5.0] * size,
-                   "onoise_n.xvco.xmpass.nsg13_hv_nmos": [6.0] * size}
-        groups = noise.flicker_groups({"ph0": ([1.0] * size, [20.0] * size, devices)}, 1e6)
-        self.assertEqual(groups, dict(white=1.0, nmos=2.0, pmos=3.0, band=4.0, buffer=5.0,
+        names = ["onoise_n.xvco.x%d.nsg13_lv_nmos" % k for k in range(6)]
+        groups = dict(zip(names, ["nmos", "pmos", "band", "buffer", "other", "nmos"]))
+        devices = {name: [float(k + 2)] * size for k, name in enumerate(names)}
+        result = noise.flicker_groups({"ph0": ([1.0] * size, [0.0] * size, devices)}, groups, 1e6)
+        self.assertEqual(result, dict(white=1.0, nmos=9.0, pmos=3.0, band=4.0, buffer=5.0,
                                       other=6.0))
+
+    def test_device_without_group_fails(self):
+        size = len(noise.OFFSETS)
+        devices = {"onoise_n.xvco.x0.nsg13_lv_nmos": [1.0] * size}
+        self.assertFails(noise.flicker_groups, {"ph0": ([1.0] * size, [0.0] * size, devices)},
+                         {}, 1e6)
+
+    def test_groups_from_a_netlist(self):
+        cells = (".subckt pll_vco vaux vdd vss gate b0 b1 b2 vring ph0 ph1 ph2\n"
+                 "X0 vaux gate vring vring sg13_hv_nmos w=5u l=0.45u\n"
+                 "X1 ph1 ph0 vss vss sg13_lv_nmos w=4u l=0.26u\n"
+                 "X2 ph1 ph0 vring vring sg13_lv_pmos w=4u l=0.26u\n"
+                 "X3 k00 sw0 vss vss sg13_lv_nmos w=1.5u l=0.13u\n"
+                 "X4 ph0 k00 cap_cmim w=5u l=5u\n"
+                 ".ends pll_vco\n"
+                 ".subckt pll_outbuf vdd vss in clk_loc clk_out\n"
+                 "XMn1 o1 x1 vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                 ".ends pll_outbuf\n")
+        groups = noise.device_vectors(cells)
+        self.assertEqual(groups, {"onoise_n.xvco.x0.nsg13_hv_nmos": "other",
+                                  "onoise_n.xvco.x1.nsg13_lv_nmos": "nmos",
+                                  "onoise_n.xvco.x2.nsg13_lv_pmos": "pmos",
+                                  "onoise_n.xvco.x3.nsg13_lv_nmos": "band",
+                                  "onoise_n.xbuf.xmn1.nsg13_lv_nmos": "buffer"})
 
     def test_white_and_flicker_split(self):
         power = [1e-22 + 1e-18 * 1e3 / f for f in noise.OFFSETS]
