@@ -1,0 +1,325 @@
+#!/usr/bin/python3
+# ---------------------------------------------------------------------------
+# supply.py    supply-ripple jitter of the PLL held at 700 MHz
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
+import pllbench
+
+ROOT = pllbench.ROOT
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+FREF           = 50e6
+N_DIV          = 14
+TARGET_HZ      = N_DIV * FREF
+TRIM_CODE      = 3            # fixed, the model's code at tt and ss for N = 16
+RIPPLE_PEAK    = 12e-3
+RIPPLE_HZ      = 20e6
+RIPPLE_PERIODS = 10
+MAX_STEP       = 7e-12        # 204 steps a cycle at 700 MHz
+SETTLE         = 40e-9        # ring start, buffer bias and regulator
+STOP           = SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
+FREQ_TOL       = 0.01         # lock point against 700 MHz
+CLK_LOAD       = 0.5e-12
+
+# band scan at vmid, one transient over every band
+SCAN_START     = 20e-9        # the start from the operating point is the slowest segment
+SCAN_SEGMENT   = 9e-9
+SCAN_MEASURE   = 4e-9
+SCAN_FMAX      = 1.6e9        # above band 7 at vmid, ff, -40 C
+SCAN_STEPS     = 50
+
+# lock point in the chosen band, one short transient a tap
+TAPS           = ["vacc_lo", "vmid", "vacc_hi"]
+TAP_STOP       = 24e-9
+TAP_MEASURE    = 4e-9
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def stepped(times_values, edge=50e-12):
+    """A pwl of levels that change at the given times."""
+    points = []
+    for time, value in times_values:
+        if not points:
+            points.append((0.0, value))
+        elif points[-1][1] != value:
+            points += [(time, points[-1][1]), (time + edge, value)]
+    return characterise.pwl(points)
+
+
+# ---------------------------------------------------------------------------
+# Ring frequency in the open chain
+# ---------------------------------------------------------------------------
+def chain_deck(title, bands, sources, segment, step, stop, wave, vdd):
+    """Bias, calibration, regulator, ring and buffer with pll_top's loads, pins stepped per segment."""
+    starts = [0.0] + [segment[0] + (k - 1) * segment[1] for k in range(1, len(bands))]
+    band_bits = {"b%d" % k: stepped([(t, "%g" % (vdd * ((b >> k) & 1))) for t, b in zip(starts, bands)])
+                 for k in range(3)}
+    select_bits = {}
+    for position, name in enumerate(("s2", "s1", "s0")):
+        select_bits[name] = stepped([(t, "%g" % (vdd * characterise.SELECT[s][position]))
+                                     for t, s in zip(starts, sources)])
+    return (characterise.deck_head(title)
+            + characterise.chain_lines()
+            + "* filter side of pll_cal held at vmid\n"
+            + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
+            + "* control pins\n" + characterise.pin("pre", "0")
+            + "".join(characterise.pin(name, wave_text) for name, wave_text in band_bits.items())
+            + "".join(characterise.pin(name, wave_text) for name, wave_text in select_bits.items())
+            + "\n* vacc_hi in band 3 at tt left the operating point unsolved at the default gmin\n"
+            + ".ic v(clk_loc)=0\n.options method=trap gmin=1e-15\n"
+            + ".control\nsave v(clk_out) v(vset)\n"
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
+            + "set wr_singlescale\nset wr_vecnames\nwrdata %s v(clk_out) v(vset)\n" % wave
+            + ".endc\n.end\n")
+
+
+def segment_points(run, name, segments, measure):
+    """(vset, frequency) over the last part of every (start, end) segment, two whole periods at least."""
+    path = os.path.join(run.folder, name + ".txt")
+    wave = characterise.read_columns(path)
+    edges = [t for key, t in characterise.edges_of(path, "v(clk_out)", run) if key == "edge"]
+    points = []
+    for begin, end in segments:
+        before = [t for t in edges if begin < t <= end]
+        if len(before) < 3:
+            pllbench.fail("%s: fewer than three edges in the segment ending at %.4g s" % (name, end))
+        start = min(end - measure, before[-1] - 2.5 * (before[-1] - before[-2]))
+        if start < begin + 2e-9:
+            pllbench.fail("%s: the ring runs too slowly for the segment ending at %.4g s" % (name, end))
+        inside = [t for t in before if t >= start]
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        vset = characterise.mean_between(wave["time"], wave["v(vset)"], inside[0], inside[-1])
+        points.append((vset, frequency))
+    return points
+
+
+def band_scan(run):
+    """Frequency of every band at vmid."""
+    bands = list(range(8))
+    ends = [SCAN_START + k * SCAN_SEGMENT for k in range(len(bands))]
+    step = 1.0 / (SCAN_STEPS * SCAN_FMAX)
+    run.deck("scan.sp", chain_deck("band scan at vmid", bands, ["vmid"] * len(bands),
+                                   (SCAN_START, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd))
+    run.ngspice("scan.sp")
+    points = segment_points(run, "scan", zip([0.0] + ends[:-1], ends), SCAN_MEASURE)
+    frequencies = [f for _, f in points]
+    if any(f1 <= f0 for f0, f1 in zip(frequencies, frequencies[1:])):
+        pllbench.fail("band frequencies at vmid do not rise with the band: %s"
+                      % ", ".join("%.1f" % (f / 1e6) for f in frequencies))
+    if frequencies[-1] > SCAN_FMAX:
+        pllbench.fail("band 7 ran above the %.0f MHz that the scan step allows" % (SCAN_FMAX / 1e6))
+    return frequencies
+
+
+def band_taps(run, band, f_vmid):
+    """(vset, frequency) at vacc_lo, vmid and vacc_hi of one band, each from its own operating point.
+
+    A step of vset inside one transient took over 10 ns to settle in the ring
+    frequency, while a start from the operating point settles by TAP_STOP.
+    """
+    step = 1.0 / (SCAN_STEPS * 1.5 * f_vmid)
+    points = []
+    for tap in TAPS:
+        name = "taps_b%d_%s" % (band, tap)
+        run.deck(name + ".sp", chain_deck("band %d at %s" % (band, tap), [band], [tap], (TAP_STOP, 0.0),
+                                          step, TAP_STOP, name + ".txt", run.vdd))
+        run.ngspice(name + ".sp")
+        points += segment_points(run, name, [(0.0, TAP_STOP)], TAP_MEASURE)
+    if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
+        pllbench.fail("band %d frequency does not rise with vset: %s" % (band, points))
+    return points
+
+
+def quadratic(points, v):
+    """Lagrange quadratic through three (vset, frequency) points."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    return (y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def lock_point(points, target):
+    """vset of target on the quadratic through the taps, by bisection, and the local slope."""
+    low, high = points[0][0], points[-1][0]
+    if not quadratic(points, low) <= target <= quadratic(points, high):
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if quadratic(points, middle) < target:
+            low = middle
+        else:
+            high = middle
+    vset = 0.5 * (low + high)
+    slope = (quadratic(points, vset + 1e-3) - quadratic(points, vset - 1e-3)) / 2e-3
+    if slope <= 0:
+        pllbench.fail("Kvco at %.4f V is not positive" % vset)
+    return vset, slope
+
+
+def find_lock(run):
+    """Band nearest 700 MHz at vmid, and the vset of 700 MHz inside it."""
+    frequencies = band_scan(run)
+    print("# bands at vmid (MHz): %s" % " ".join("%.1f" % (f / 1e6) for f in frequencies))
+    band = min(range(8), key=lambda b: abs(frequencies[b] - TARGET_HZ))
+    tried = []
+    while band not in tried and 0 <= band <= 7:
+        tried.append(band)
+        points = band_taps(run, band, frequencies[band])
+        print("# band %d taps: %s" % (band, ", ".join("%.4f V %.1f MHz" % (v, f / 1e6)
+                                                       for v, f in points)))
+        found = lock_point(points, TARGET_HZ)
+        if found:
+            return band, found[0], found[1], frequencies
+        band += 1 if points[-1][1] < TARGET_HZ else -1
+    pllbench.fail("no band holds %.0f MHz between vacc_lo and vacc_hi (tried %s)"
+                  % (TARGET_HZ / 1e6, ", ".join(map(str, tried))))
+
+
+# ---------------------------------------------------------------------------
+# Rippled PLL, pump held off
+# ---------------------------------------------------------------------------
+def operating_nodeset(run):
+    """Bias node voltages from the open chain's operating point, as the loop decks use."""
+    import loop
+    text = loop.operating_nodeset(run)
+    return text.replace("v(xdut.", "v(")
+
+
+def supply_deck(band, vctrl, nodeset, wave, saves):
+    return (
+        "* vdd ripple of 12 mV at 20 MHz, band %d, vctrl %.5f V\n" % (band, vctrl)
+        + ".include header.spice\n.include cells.spice\n\n"
+        + "* supplies, ripple on vdd alone\n"
+        + "v_vdd   vdd  0 sin({vdd} %g %g 0 0 0)\n" % (RIPPLE_PEAK, RIPPLE_HZ)
+        + "v_vaux  vaux 0 {vaux}\n\n"
+        + "* bias, phase detector held, pump, filter\n"
+        + "xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias\n"
+        + "xpfd    vdd 0 ref div hold up upb dn dnb pll_pfd\n"
+        + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+        + "xlf     vctrl 0 pll_lf\n\n"
+        + "* calibration, regulator, oscillator, buffer\n"
+        + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+        + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
+        + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
+        + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
+        + "* divider load on clk_loc\n"
+        + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
+        + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
+        + "c_count pout 0 10f $ clock inputs of the six counter stages\n"
+        + "c_out   clk_out 0 %g\n" % CLK_LOAD
+        + "c_mon8  mon8 0 10f\n\n"
+        + "* wire loads of pll_top\n"
+        + "cw_vctrl    vctrl   0 30f $ 150 um, pump to filter and pll_cal\n"
+        + "cw_vset     vset    0 10f $ 50 um, pll_cal to pll_ea\n"
+        + "cw_gate     gate    0 10f $ 50 um, pll_ea to pass device\n"
+        + "cw_vring    vring   0 20f $ 100 um, regulator sense line\n"
+        + "cw_clk_loc  clk_loc 0 40f $ 200 um, buffer to both dividers\n"
+        + "cw_pout     pout    0 10f $ 50 um, prescaler to counters\n"
+        + "cw_mc       mc      0 10f $ 50 um, counters back to prescaler\n"
+        + "cw_div      div     0 30f $ 150 um, counters to PFD\n"
+        + "cw_ph0      ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+        + "* clean reference, 100 ps edges through 100 ohm\n"
+        + "v_ref   ref_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)\n"
+        + "r_ref   ref_src ref 100\n\n"
+        + "* control pins, hold high and the counter output at rest\n"
+        + characterise.pin("pd", "0") + characterise.pin("pre", "0")
+        + characterise.pin("hold", "{vdd}") + characterise.pin("div", "0")
+        + characterise.pin("mc", "0") + characterise.select_pins("vctrl")
+        + characterise.code_pins("b", band, 3) + characterise.code_pins("t", TRIM_CODE, 3)
+        + "\n* operating point seed from the chain\n" + nodeset + "\n"
+        + "\n* filter at the lock point, clock low for the operating point, ring kick\n"
+        + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
+        + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"
+        + "* the default gmin left the whole-PLL operating point at ff, -40 C unsolved\n"
+        + ".options method=trap gmin=1e-15\n"
+        + ".control\n"
+        + "save %s\n" % " ".join(saves)
+        + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, STOP, MAX_STEP)
+        + "set wr_singlescale\nset wr_vecnames\n"
+        + "wrdata %s %s\n" % (wave, " ".join(saves))
+        + ".endc\n.end\n")
+
+
+def tone_mv(path, signal):
+    found = pllbench.pllmeas("tone", path, signal, "--freq", RIPPLE_HZ, "--from", SETTLE, "--to", STOP)
+    if "amplitude" not in found or found.get("periods", 0) < RIPPLE_PERIODS:
+        pllbench.fail("pllmeas tone gave no %d-period ripple on %s" % (RIPPLE_PERIODS, signal))
+    return found["amplitude"] * 1e3, found["mean"]
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
+    parser.add_argument("--lock-only", action="store_true", help="find the band and lock point, then stop")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    run = pllbench.signoff_run(os.path.join(ROOT, "build", "runs", "supply-" + corner), corner)
+    cpu_start = cpu_seconds()
+
+    # band and lock point
+    band, vlock, kvco, frequencies = find_lock(run)
+    print("# lock point: band %d, vset %.4f V, Kvco %.3f GHz/V" % (band, vlock, kvco / 1e9))
+    if args.lock_only:
+        print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
+        return
+    nodeset = operating_nodeset(run)
+    cpu_setup = cpu_seconds() - cpu_start
+
+    # rippled run
+    saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
+    run.deck("supply.sp", supply_deck(band, vlock, nodeset, "supply.txt", saves))
+    run.ngspice("supply.sp")
+    path = os.path.join(run.folder, "supply.txt")
+    tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", SETTLE,
+                           "--series", os.path.join(run.folder, "tie.txt"))
+    for name in ("edges", "period_s", "tie_pp_s"):
+        if name not in tie:
+            pllbench.fail("pllmeas tie printed no %s" % name)
+    periods = (tie["edges"] - 1) * tie["period_s"] * RIPPLE_HZ
+    if periods < RIPPLE_PERIODS:
+        pllbench.fail("the edges span %.2f ripple periods, fewer than %d" % (periods, RIPPLE_PERIODS))
+    f_mhz = 1e-6 / tie["period_s"]
+    if abs(f_mhz * 1e6 / TARGET_HZ - 1) > FREQ_TOL:
+        pllbench.fail("the held PLL ran at %.2f MHz, more than %.0f%% from %.0f MHz"
+                      % (f_mhz, FREQ_TOL * 100, TARGET_HZ / 1e6))
+    vset_mv, vset_mean = tone_mv(path, "v(vset)")
+    vctrl_mv, vctrl_mean = tone_mv(path, "v(vctrl)")
+    vring_mv, vring_mean = tone_mv(path, "v(vring)")
+
+    # figures
+    print("jitter_pp_ps = %.2f" % (tie["tie_pp_s"] * 1e12))
+    print("jitter_rms_ps = %.3f" % (tie["tie_rms_s"] * 1e12))
+    print("f_mhz = %.3f" % f_mhz)
+    print("edges = %d" % tie["edges"])
+    print("ripple_periods = %.2f" % periods)
+    print("vset_ripple_mv = %.4f" % vset_mv)
+    print("vctrl_ripple_mv = %.4f" % vctrl_mv)
+    print("vring_ripple_mv = %.4f" % vring_mv)
+    print("vset_v = %.4f" % vset_mean)
+    print("vctrl_v = %.4f" % vctrl_mean)
+    print("vring_v = %.4f" % vring_mean)
+    print("band = %d" % band)
+    print("code = %d" % TRIM_CODE)
+    print("vlock_v = %.4f" % vlock)
+    print("kvco_ghz_v = %.4f" % (kvco / 1e9))
+    print("cpu_setup_min = %.2f" % (cpu_setup / 60))
+    print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
+
+
+if __name__ == "__main__":
+    main()
