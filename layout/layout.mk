@@ -19,3 +19,11 @@ $(GDS_DIR)/%.gds: layout/%.py
 	@mkdir -p $(GDS_DIR)
 	LAYOUT_GDS=$@ $(KLAYOUT) -zz -r $<
 	@test -s $@
+
+# ---------------------------------------------------------------------------
+# plot
+# ---------------------------------------------------------------------------
+.PHONY: layout-plot
+
+layout-plot: $(GDS_DIR)/pll_vco.gds
+	$(PYTHON) layout/plot_layout.py $< pll_vco doc/plots/layout.png
