@@ -16,7 +16,10 @@ xmn2d   vbp      vbn      ns       vss      sg13_lv_nmos w=4u l=4u          $ un
 xrs     ns       vss      vss      rppd w=1u l=47u                          $ 12 kohm sets 10 uA at tt
 
 * vbn filter
-xcbn    vbn      vss      cap_cmim w=26u l=26u                              $ 1 pF, corner near 100 kHz with 1/gm of the diode
+* The node corner is about 1.6 MHz at ss with the mirror gates. A 100 kHz
+* corner would take about 45 pF and stretch start-up to 9.5 us, so the
+* regulator filters its own share in pll_ea instead.
+xcbn    vbn      vss      cap_cmim w=26u l=26u                              $ 1 pF
 
 * ---------------------------------------------------------------------------
 * start-up

@@ -124,6 +124,16 @@ class PassDevice(FailureExpected):
         for name in ("XMn0", "XMp0", "XMbp0"):
             self.assertNotIn(name, text)
 
+    def test_keeps_extracted_fingers_either_way_round(self):
+        extracted = VCO.replace("XMpass  vaux  gate vring vring sg13_hv_nmos w=200u      $ pass device\n+ l=0.45u ng=40",
+                                "X0 vring gate vaux vring sg13_hv_nmos ad=0.95p pd=5.38u w=5u l=0.45u\n"
+                                "X2 vaux gate vring vring sg13_hv_nmos ad=0.95p pd=5.38u w=5u l=0.45u\n"
+                                "C7 vring ph0 1.1f")
+        text = regnoise.pass_lines(extracted)
+        self.assertIn("X0 vring gate vaux", text)
+        self.assertIn("X2 vaux gate vring", text)
+        self.assertNotIn("C7", text)
+
     def test_missing_pass_device_fails(self):
         self.assertFails(regnoise.pass_lines, VCO.replace("XMpass  vaux  gate", "XMpass  vdd  gate"))
 
