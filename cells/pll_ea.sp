@@ -49,8 +49,8 @@ Xcf5    vring fs  cap_cmim w=70u l=70u
 * Cf must charge to Voff after every start. Through the replica alone, whose
 * 10 uA it would steal, that takes about 5 us, and through Rf 30 us. Until
 * tmr passes the inverter threshold, about 2 us after ib appears, Xsw ties fs
-* to a replica copy with eight times the current and the same density, which
-* charges Cf within 0.2 us. det resets tmr while ib is absent.
+* to a replica copy with eight times the current and the same density, so Cf
+* charges about eight times faster. det resets tmr while ib is absent.
 XMtm    tmr  ib   vaux vaux sg13_hv_pmos w=0.5u l=2u              $ 1/32 of XMb, about 0.3 uA
 XMtr    tmr  det  vss  vss  sg13_hv_nmos w=1u   l=0.45u           $ discharges tmr while ib is absent
 Xct     tmr  vss  cap_cmim w=18u l=18u                            $ 0.5 pF
