@@ -9,6 +9,7 @@
 import os
 import subprocess
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -222,9 +223,13 @@ def noise_run(corner):
         fail("%s is missing" % path)
     with open(path) as f:
         header = f.readline().strip()
+        second = f.readline().strip()
         records = [line.split() for line in f]
     if not header.startswith("#") or len(header) < 10:
         fail("%s does not name the run that made it in its first line" % path)
+    run_name = header.lstrip("#").strip().replace(ROOT + os.sep, "")
+    if second.startswith("#"):
+        run_name += ", " + second.lstrip("#").strip()
     if ["corner", corner] not in [r[:2] for r in records if r[:1] == ["corner"]]:
         fail("%s is not a %s characterisation" % (path, corner))
 
@@ -244,13 +249,13 @@ def noise_run(corner):
     if abs(at_worst["jitter_ps"] - found["jitter_rms_ps"]) > 1e-3 * found["jitter_rms_ps"]:
         fail("pllmodel noise at N = %d gives %.4g ps against jitter_rms_ps = %.4g ps"
              % (worst, at_worst["jitter_ps"], found["jitter_rms_ps"]))
-    return {"corner": corner, "path": path, "run": header.lstrip("#").strip(), "divide": worst,
+    return {"corner": corner, "path": path, "run": run_name, "divide": worst,
             "figures": found, "table": columns_commented(table)}
 
 
 def phase_noise():
     runs = [noise_run(corner) for corner in NOISE_CORNERS]
-    figure, axes = plt.subplots(len(runs), 1, figsize=(6, 3.4 * len(runs)), sharex=True)
+    figure, axes = plt.subplots(len(runs), 1, figsize=(6.5, 3.6 * len(runs)), sharex=True)
     for axis, run in zip(axes, runs):
         offsets = run["table"][0]
         for k, source in enumerate(SOURCES):
@@ -259,9 +264,9 @@ def phase_noise():
         axis.set_ylabel("L(f) (dBc/Hz)")
         axis.grid(alpha=0.3, which="both")
         axis.legend(fontsize=6, ncol=4)
-        axis.set_title("Closed-loop phase noise by source, model estimate, %s, N = %d, %.2f ps rms\n"
-                       "from: %s" % (run["corner"], run["divide"], run["figures"]["jitter_rms_ps"], run["run"]),
-                       fontsize=7)
+        axis.set_title("Closed-loop phase noise by source, model estimate, %s, N = %d, %.2f ps rms\n%s"
+                       % (run["corner"], run["divide"], run["figures"]["jitter_rms_ps"],
+                          textwrap.fill("from: " + run["run"], 100)), fontsize=7)
     axes[-1].set_xlabel("offset from the carrier (Hz)")
     save(figure, "phase_noise.png")
     contributors(runs)
