@@ -22,9 +22,9 @@ XMn2    ph0 ph2 vss   vss   sg13_lv_nmos w=12u l=0.26u ng=3       $ as stage 0
 XMp2    ph0 ph2 vring vring sg13_lv_pmos w=24u l=0.26u ng=6       $ as stage 0
 
 * fixed load
-Xcf0    ph0 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF, sets the band centre
-Xcf1    ph1 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
-Xcf2    ph2 vss cap_cmim w=10.6u l=10.6u                          $ 170 fF
+Xcf0    ph0 vss cap_cmim w=9.95u l=9.95u                          $ 150 fF, sets the band centre with the drawn wiring
+Xcf1    ph1 vss cap_cmim w=9.95u l=9.95u                          $ 150 fF
+Xcf2    ph2 vss cap_cmim w=9.95u l=9.95u                          $ 150 fF
 
 * band switch drivers
 XMbn0   sw0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u                $ static, drives 4.5 um of switch gate

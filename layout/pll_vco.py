@@ -171,7 +171,7 @@ DRIVER_X    = 40.5
 DECAP_X     = 45.5
 
 BANK = [("5.12u", "1.5u"), ("7.25u", "3u"), ("10.3u", "6u")]
-FIXED = "10.6u"
+FIXED = "9.95u"
 
 
 def um(value):
