@@ -33,10 +33,10 @@ OFFSETS       = [1e3 * 10 ** (k / 5) for k in range(26)]   # 1 kHz to 100 MHz, 5
 NODES         = ["ph0", "ph1", "ph2"]
 
 # impulse sensitivity transient
-STEPS_CYCLE   = 250
+STEPS_CYCLE   = 200
 RING_START    = 10e-9       # start-up with vring held
 REFERENCE     = 16          # cycles before the period is fitted and the kicks begin
-KICK_PHASES   = 14          # spread kicks a node, plus one full and one half at its rising edge
+KICK_PHASES   = 13          # spread kicks a node, plus one full and one half at its rising edge
 KICK_SPACING  = 3           # cycles from kick to kick
 KICK_SETTLE   = 1.5         # cycles after a kick before its shift is read
 KICK_CHARGE   = 4e-15       # about 1% of qmax
