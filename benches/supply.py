@@ -77,8 +77,9 @@ def chain_deck(title, bands, sources, segment, step, stop, wave, vdd):
             + "* control pins\n" + characterise.pin("pre", "0")
             + "".join(characterise.pin(name, wave_text) for name, wave_text in band_bits.items())
             + "".join(characterise.pin(name, wave_text) for name, wave_text in select_bits.items())
-            + "\n* vacc_hi in band 3 at tt left the operating point unsolved at the default gmin\n"
-            + ".ic v(clk_loc)=0\n.options method=trap gmin=1e-15\n"
+            + "\n* A mid-rail clk_loc left the operating point at vacc_hi unsolved (band 3, tt),\n"
+            + "* and the rppd internal nodes made it singular at ss with the extracted ring.\n"
+            + ".ic v(clk_loc)=0\n.options method=trap rshunt=1e12\n"
             + ".control\nsave v(clk_out) v(vset)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata %s v(clk_out) v(vset)\n" % wave
@@ -95,7 +96,7 @@ def segment_points(run, name, segments, measure):
         before = [t for t in edges if begin < t <= end]
         if len(before) < 3:
             pllbench.fail("%s: fewer than three edges in the segment ending at %.4g s" % (name, end))
-        start = min(end - measure, before[-1] - 2.5 * (before[-1] - before[-2]))
+        start = min(end - measure, before[-3] - 1e-12)
         if start < begin + 2e-9:
             pllbench.fail("%s: the ring runs too slowly for the segment ending at %.4g s" % (name, end))
         inside = [t for t in before if t >= start]
