@@ -653,7 +653,8 @@ def print_figures(notes, write=print):
         write("ring_qmax_%s_fc = %.1f" % (node, qmax * 1e15))
     write("ring_gamma_rms = %.4f" % rms)
     write("ring_gamma_dc = %.4f" % dc)
-    write("ring_kick_linearity = %.4f" % min(notes["linearity"], key=lambda v: abs(v - 0.5)))
+    for node, ratio in zip(NODES, notes["linearity"]):
+        write("ring_kick_linearity_%s = %.4f" % (node, ratio))
     pairs = list(zip(OFFSETS, notes["spectrum"]))
     for label, f in (("100k", 1e5), ("1mhz", 1e6), ("10mhz", 1e7)):
         value = level_at(pairs, f)
