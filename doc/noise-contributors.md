@@ -9,13 +9,13 @@ The following table gives the rms jitter of each source alone at tt and ss.
 
 | Source | tt (ps rms) | ss (ps rms) |
 |---|---:|---:|
-| ring | 3.23 | 3.65 |
-| regulator | 5.50 | 3.43 |
-| resistor | 2.92 | 3.43 |
-| pump | 2.19 | 3.10 |
-| floor | 2.64 | 3.36 |
-| reference | 0.28 | 0.29 |
-| total (jitter_rms_ps) | 7.82 | 7.61 |
+| ring | 3.03 | 3.65 |
+| regulator | 2.98 | 3.43 |
+| resistor | 3.10 | 3.43 |
+| pump | 2.33 | 3.10 |
+| floor | 2.79 | 3.36 |
+| reference | 0.30 | 0.29 |
+| total (jitter_rms_ps) | 6.40 | 7.61 |
 
 ## 2 Runs
 
