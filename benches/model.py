@@ -18,7 +18,7 @@ N_FLOOR = 16
 PLLMODEL = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
 MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_max_mhz", "lock_time_us",
-                 "monitor_error_counts", "monitor_missed", "floor_simulated_dbc"]
+                 "monitor_error_counts", "monitor_missed", "floor_simulated_dbc", "jitter_rms_ps"]
 
 
 def print_floor(records):
@@ -82,10 +82,10 @@ def main():
                                args.corner)
 
     # characterisation file
-    records, notes = characterise.characterise(run, corner)
+    records, notes = characterise.characterise(run, corner, with_noise=True)
     path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
         "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
-        "schematic cells with estimated wire loads",
+        "pll_vco extracted from its layout, other cells schematic with estimated wire loads",
         "noise records are estimates from kick sensitivities and .noise, since ngspice devices are silent in transient"])
     print_floor(records)
     print_blocks(notes)

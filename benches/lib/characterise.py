@@ -688,11 +688,11 @@ def sigmas(run):
 # ---------------------------------------------------------------------------
 # Whole characterisation
 # ---------------------------------------------------------------------------
-def characterise(run, corner, report=print, workers=2):
+def characterise(run, corner, report=print, workers=2, with_noise=False):
     """Every record of the characterisation file for this run's corner, and the details.
 
     The ring sweep is the longest part, so with two workers it runs beside
-    the other decks.
+    the other decks. The noise runs are needed only by pllmodel figures.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         ring_future = pool.submit(ring, run)
@@ -708,7 +708,9 @@ def characterise(run, corner, report=print, workers=2):
         report("# sigma done, %.2f CPU minutes" % cpu_minutes())
         ring_records = ring_future.result()
         report("# ring done, %.2f CPU minutes" % cpu_minutes())
-    noise_records, noise_notes = noise.records(run, ring_records, FREF, report)
+    noise_records, noise_notes = [], None
+    if with_noise:
+        noise_records, noise_notes = noise.records(run, ring_records, FREF, report)
 
     records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
     records += [("tap", name, tap_values[name]) for name in TAPS + ["vclamp"]]
