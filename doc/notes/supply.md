@@ -1,0 +1,52 @@
+# Supply ripple
+
+## 1 Bench
+
+The supply bench (benches/supply.py, bench `supply` in signoff/pll.toml) measures the jitter that a 12 mV peak, 20 MHz sine on vdd puts on clk_out while the PLL is held at 700 MHz (N = 14). vaux, the 50 MHz reference and the control pins are clean. The row is supply_jitter (30 ps pk-pk at most, stretch 20 ps), and the ss corner is the one of record.
+
+The rippled deck holds pll_bias, pll_pfd, pll_cp, pll_lf, pll_cal, pll_ea, pll_vco, pll_outbuf, pll_presc and pll_div8 on transistors, joined as in pll_top and with its wire loads. pll_bias runs from the rippled vdd and feeds every bias port. The PFD is held by hold high, so the pump is off, and vctrl and the filter's inner node start from .ic at the lock point. No source holds vctrl, so ripple that reaches it through the pump's switches and through pll_cal is kept in the run. pll_count is left out to save run time. The divider load is the prescaler (mc low) and pll_div8, both clocked by clk_loc, with 10 fF on pout for the counter clock inputs, and the PFD's div input rests low through 1 kohm. The pump trim code is fixed at 3.
+
+The lock point is found on the open chain of pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the dividers as load, in the steps listed below. Every chain run uses 50 steps a cycle.
+
+| Step | Run | Result |
+|---|---|---|
+| band scan | one transient at vmid, band 0 for 20 ns, then bands 1 to 7 for 9 ns each, frequency over the last 4 ns (at least two periods) | the band whose frequency at vmid is nearest 700 MHz |
+| taps | three transients of 24 ns in that band, at vacc_lo, vmid and vacc_hi, each from its own operating point | three points of vset and frequency |
+| lock point | quadratic through the three points, solved for 700 MHz | vset of the lock point and Kvco there |
+
+When 700 MHz lies outside the band's taps, the neighbour band is tried. vctrl is then preset to the vset found, because the closed-loop switch of pll_cal carries no DC current.
+
+The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 550 ns. Every measurement starts at 40 ns, after the ring, the buffer bias and the regulator have settled, and so covers ten whole ripple periods. The figures that the bench prints are listed in the following table.
+
+| Figure | Meaning |
+|---|---|
+| jitter_pp_ps | peak-to-peak time-interval error of the rising edges of clk_out at vdd/2, about their least-squares line |
+| jitter_rms_ps | rms of the same error |
+| f_mhz | frequency of the fitted line |
+| vset_ripple_mv, vctrl_ripple_mv, vring_ripple_mv | peak amplitude of the 20 MHz component, fitted together with a mean and a slope |
+| band, vlock_v, kvco_ghz_v | lock point from the chain |
+| cpu_setup_min, cpu_minutes | CPU time of the lock-point search and of the whole bench |
+
+The least-squares line removes the frequency offset from 700 MHz and any linear phase drift. `pllmeas tie` finds the edges and fits the line, and `pllmeas tone` fits the ripple. The bench fails on any failed ngspice run, on an interval between edges more than half a period from the fitted one (a missed or extra edge), on edges that span fewer than ten ripple periods, and on a held frequency more than 1% from 700 MHz.
+
+## 2 Results
+
+The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner tt` (run folder build/signoff/pll.sim.supply) and `signoff sim signoff/pll.toml supply --corner ss --out build/signoff/supply-ss`. Both runs simulate the extracted pll_vco and the schematic of every other block. ff was not run. The figures are listed below.
+
+| Figure | tt | ss |
+|---|---|---|
+| band at vmid nearest 700 MHz | 4 (720.1 MHz) | 6 (691.1 MHz) |
+| vlock_v | 0.5840 | 0.5796 |
+| kvco_ghz_v | 1.544 | 1.438 |
+| f_mhz | 699.33 | 703.09 |
+| jitter_pp_ps | 22.83 | 34.84 |
+| jitter_rms_ps | 6.29 | 8.53 |
+| vset_ripple_mv | 0.255 | 0.263 |
+| vctrl_ripple_mv | 0.241 | 0.237 |
+| vring_ripple_mv | 0.312 | 0.338 |
+| cpu_setup_min | 2.48 | 2.87 |
+| cpu_minutes | 22.2 | 21.9 |
+
+The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of record. The stretch row (20 ps) is missed at both. The vset ripple is 2.6 times the 0.1 mV that the architecture's budget allows for the vset path.
+
+The error of each run has a 20 MHz part of about 9 ps peak at tt and 12 ps peak at ss, and a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
