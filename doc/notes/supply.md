@@ -50,3 +50,13 @@ The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner 
 The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of record. The stretch row (20 ps) is missed at both. The vset ripple is 2.6 times the 0.1 mV that the architecture's budget allows for the vset path.
 
 The error of each run has a 20 MHz part of about 9 ps peak at tt and 12 ps peak at ss, and a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
+
+## 4 Run time
+
+The bench takes about 22 CPU minutes a corner, against an aim of 5. The lock-point search takes 2.5 to 2.9 minutes of that, and the rippled run the rest. That run is about 78,000 steps of the whole deck at 7 ps, at 13 to 17 ms a step on this machine, so a 5 minute bench would need a deck of about a quarter of the size or a shorter window, and neither is allowed by the bench's own rules. The bench is therefore given 45 minutes in signoff/pll.toml, and with three corners it adds about 66 CPU minutes to a whole sign-off run.
+
+## 5 Failures and fixes
+
+The first lock-point search stepped vset from tap to tap in one transient. After a step from vacc_lo to vmid the ring frequency was still rising 10 ns later (515 MHz after 5 ns and 625 MHz after 10 ns, against 683 MHz from a start at vmid, band 3 at tt, schematic pll_vco), so the segment read 637 MHz at vmid. Each tap now has its own transient from its own operating point, whose frequency is settled within 20 ns.
+
+The operating point of the chain at vacc_hi (band 3, tt) failed through every gmin and source step at xbias.vbp. As in the whole-PLL decks, clk_loc rests at the buffer's trip point in the operating point and leaves the divider stages half on. The chain decks now hold clk_loc low by .ic for the operating point. With the extracted pll_vco at ss the first Newton attempt then met a singular matrix at an internal node of an rppd in pll_cal. Gmin stepping solved it, but every ngspice warning of a singular matrix fails a run, so the chain decks set `rshunt=1e12` as the taps deck of the characterisation does.
