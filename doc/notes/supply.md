@@ -51,9 +51,24 @@ The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of recor
 
 The error of each run has a 20 MHz part of about 9 ps peak at tt and 12 ps peak at ss, and a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
 
+## 3 Start-up creep and coupling paths
+
+A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. The start of the ring and its band capacitors is therefore not settled at 40 ns at ss, and the creep is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps (19.04 and 20.20 ps over the two halves), which is the ripple's own share at ss. The bench does not yet remove the creep, so its ss figure overstates the ripple jitter.
+
+Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple periods) with one block moved to a clean vdd, in a copy of the bench's deck (build/runs/supply-paths, folders ss-PATH-3). Each run was compared edge by edge with the control run over the same window, so the creep drops out. The results are listed below (extracted pll_vco, schematic elsewhere).
+
+| Block on a clean vdd | Ripple jitter (ps pk-pk) | vset ripple (mV) | vring ripple (mV) |
+|---|---|---|---|
+| none | 19.72 | 0.263 | 0.338 |
+| pll_cal | 17.54 | 0.126 | 0.209 |
+| pll_outbuf | 8.53 | 0.262 | 0.335 |
+| pll_vco band drivers (its vdd port) | 21.08 | 0.261 | 0.333 |
+
+The output buffer is the largest path. With pll_outbuf on a clean vdd the ripple jitter falls by 11 ps to 8.5 ps, against the 5 ps that the architecture's budget gives it. pll_cal carries half of the vset ripple, and removing it saves about 2 ps. The band drivers' path works against the others, so removing it raises the figure slightly. At tt the same runs against the first 160 ns of the bench's own run (18.71 ps, without a control run) gave 15.96 ps with pll_cal and 9.18 ps with pll_outbuf on a clean vdd.
+
 ## 4 Run time
 
-The bench takes about 22 CPU minutes a corner, against an aim of 5. The lock-point search takes 2.5 to 2.9 minutes of that, and the rippled run the rest. That run is about 78,000 steps of the whole deck at 7 ps, at 13 to 17 ms a step on this machine, so a 5 minute bench would need a deck of about a quarter of the size or a shorter window, and neither is allowed by the bench's own rules. The bench is therefore given 45 minutes in signoff/pll.toml, and with three corners it adds about 66 CPU minutes to a whole sign-off run.
+The bench takes about 22 CPU minutes a corner, against an aim of 5. The lock-point search takes 2.5 to 2.9 minutes of that, and the rippled run the rest. That run is about 78,000 steps of the whole deck at 7 ps, at about 15 ms a step on this machine, so a 5 minute bench would need a deck of about a quarter of the size or a shorter window, and neither is allowed by the bench's own rules. The bench is therefore given 45 minutes in signoff/pll.toml, and with three corners it adds about 66 CPU minutes to a whole sign-off run.
 
 ## 5 Failures and fixes
 
