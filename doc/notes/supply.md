@@ -16,7 +16,7 @@ The lock point is found on the open chain of pll_bias, pll_cal, pll_ea, pll_vco 
 
 When 700 MHz lies outside the band's taps, the neighbour band is tried. vctrl is then preset to the vset found, because the closed-loop switch of pll_cal carries no DC current.
 
-The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 550 ns. Every measurement starts at 40 ns, after the ring, the buffer bias and the regulator have settled, and so covers ten whole ripple periods. The figures that the bench prints are listed in the following table.
+The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 550 ns. Every measurement starts at 40 ns, by which the regulator and the buffer bias have settled, and covers ten whole ripple periods. A slower creep of the ring frequency at ss is described in section 3. The figures that the bench prints are listed in the following table.
 
 | Figure | Meaning |
 |---|---|
@@ -49,17 +49,17 @@ The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner 
 
 The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of record. The stretch row (20 ps) is missed at both. The vset ripple is 2.6 times the 0.1 mV that the architecture's budget allows for the vset path.
 
-The error of each run has a 20 MHz part of about 9 ps peak at tt and 12 ps peak at ss, and a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
+A fit of the error at 20 MHz gives 8.4 ps peak at tt and 9.1 ps peak at ss. The rest is mostly a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
 
 ## 3 Start-up creep and coupling paths
 
-A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. The start of the ring and its band capacitors is therefore not settled at 40 ns at ss, and the creep is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps (19.04 and 20.20 ps over the two halves), which is the ripple's own share at ss. The bench does not yet remove the creep, so its ss figure overstates the ripple jitter.
+A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. Because the regulator's nodes do not move, the creep lies in the ring or the buffer, whose start has not settled at 40 ns at ss, and it is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps (19.04 and 20.20 ps over the two halves), which is the ripple's own share at ss. The bench does not yet remove the creep, so its ss figure overstates the ripple jitter.
 
 Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple periods) with one block moved to a clean vdd, in a copy of the bench's deck (build/runs/supply-paths, folders ss-PATH-3). Each run was compared edge by edge with the control run over the same window, so the creep drops out. The results are listed below (extracted pll_vco, schematic elsewhere).
 
 | Block on a clean vdd | Ripple jitter (ps pk-pk) | vset ripple (mV) | vring ripple (mV) |
 |---|---|---|---|
-| none | 19.72 | 0.263 | 0.338 |
+| none | 19.72 | 0.262 | 0.334 |
 | pll_cal | 17.54 | 0.126 | 0.209 |
 | pll_outbuf | 8.53 | 0.262 | 0.335 |
 | pll_vco band drivers (its vdd port) | 21.08 | 0.261 | 0.333 |
