@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import loop
 import pllbench
 
 ROOT = pllbench.ROOT
@@ -193,9 +194,7 @@ def find_lock(run):
 # ---------------------------------------------------------------------------
 def operating_nodeset(run):
     """Bias node voltages from the open chain's operating point, as the loop decks use."""
-    import loop
-    text = loop.operating_nodeset(run)
-    return text.replace("v(xdut.", "v(")
+    return loop.operating_nodeset(run).replace("v(xdut.", "v(")
 
 
 def supply_deck(band, vctrl, nodeset, wave, saves):
