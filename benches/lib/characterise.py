@@ -253,7 +253,8 @@ def ring_deck(vdd, band, step):
             + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
             + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3)
             + "".join(pin(name, pwl(points)) for name, points in waves.items())
-            + "\n.options method=trap\n"
+            + "\n* the default start gave a point the transient could not leave at ff, -40 C, band 5\n"
+            + ".options method=trap noopiter\n"
             + ".control\nsave v(clk_out) v(vset)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata ring_b%d.txt v(clk_out) v(vset)\n" % band
