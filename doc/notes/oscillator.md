@@ -23,7 +23,7 @@ The interface facts below are needed to join the cells.
 | Net | Fact |
 |---|---|
 | ib | diode-connected sg13_hv_pmos to vaux, 10 uA sunk by pll_bias |
-| vset | one PMOS gate (40 x 0.5 um, sg13_hv_pmos) and nothing else |
+| vset | one PMOS gate (160 x 0.5 um in 8 fingers, sg13_hv_pmos) and nothing else |
 | vring | sense line of pll_ea, 10 uA drawn by the replica |
 | gate | high impedance, held at vss when ib is absent |
 | b2 b1 b0 | static 1.2 V CMOS, band 0 to 7, higher is faster |
@@ -125,7 +125,7 @@ Bench ea_off (`make bench-ea_off`, tt) sets ib = 0 with both rails up and then r
 
 Kvco is above 1.6 GHz/V at part of the lock range. The ring frequency is close to linear in vring with an intercept near 0.5 V, so Kvco is about f / (vring - 0.5 V). With Voff near 0.4 V a lock point at 800 MHz in the lower half of the window sees 1.6 to 2.2 GHz/V, and the fast, cold corners reach 2.7 GHz/V in bands far above 800 MHz. A larger Voff lowers Kvco but raises vring at vacc_hi beyond 1.3 V at ss, -40 C. A gain below one from vset to vring would also lower it, which changes the regulator equation of the architecture, section 4. Neither was tried.
 
-The ring current reaches 2.06 mA at ff, -40 C, in band 7 at vacc_hi. The pass device, replica and ring layout have not been drawn, and every figure here comes from the schematic with estimated wire loads. Phase noise was not simulated. The clamp reference and the gate-drive load depend on ib, which is an ideal 10 uA sink in every bench.
+The ring current reaches 2.06 mA at ff, -40 C, in band 7 at vacc_hi. The figures of sections 3 to 7 come from the schematic with estimated wire loads, the first amplifier and the 170 fF fixed load, and were not run again. The clamp reference and the gate-drive load depend on ib, which is an ideal 10 uA sink in these benches.
 
 ## 9 Design notes
 
@@ -158,3 +158,7 @@ The regulator bench was run again once at each outer corner with `make bench-reg
 | amplifier, replica reference and gate drive from vaux (mW) | 0.35 | 0.40 |
 
 The crossover at ss is 37 MHz, below the 40 MHz that the architecture asks of the regulator, and band 0 at ss settles in 16.2 ns against the 13.7 ns of section 5. The phase margin holds above 60 degrees at both corners. The shortfall at ss was not traced or repaired in this revision.
+
+## 11 Drawn ring and repaired regulator
+
+pll_vco is now drawn (layout notes), and every bench of signoff/pll.toml simulates its extracted netlist. The fixed load was cut from 170 to 150 fF to pay for the drawn node wiring of 22 to 24 fF. The amplifier of pll_ea was scaled to a 160 uA tail with a 160 x 0.5 um pair and a 1.9 pF Miller capacitor, and its sense input was filtered, to meet the regulator's noise budget (regulator noise notes). The oscillator, ring and regulator figures after both changes are given there and in the layout notes.
