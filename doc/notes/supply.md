@@ -64,8 +64,9 @@ Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple per
 | pll_outbuf | 8.53 | 0.262 | 0.335 |
 | pll_vco band drivers (its vdd port) | 21.08 | 0.261 | 0.333 |
 | pll_pfd and pll_cp | 18.45 | 0.159 | 0.239 |
+| pll_bias | 18.89 | 0.238 | 0.217 |
 
-The output buffer is the largest path. With pll_outbuf on a clean vdd the ripple jitter falls by 11 ps to 8.5 ps, against the 5 ps that the architecture's budget gives it. pll_cal carries half of the vset ripple and the PFD with the pump most of the rest, and removing either saves 1 to 2 ps. The band drivers' path works against the others, so removing it raises the figure slightly. At tt the same runs against the first 160 ns of the bench's own run (18.71 ps, without a control run) gave 15.96 ps with pll_cal and 9.18 ps with pll_outbuf on a clean vdd.
+The output buffer is the largest path. With pll_outbuf on a clean vdd the ripple jitter falls by 11 ps to 8.5 ps, against the 5 ps that the architecture's budget gives it. pll_cal carries half of the vset ripple and the PFD with the pump most of the rest, and removing either saves 1 to 2 ps. pll_bias reaches vring through pll_ea as well as vset, and removing it saves about 1 ps. The band drivers' path works against the others, so removing it raises the figure slightly. The paths do not add, because their parts of the error differ in phase. At tt the same runs against the first 160 ns of the bench's own run (18.71 ps, without a control run) gave 15.96 ps with pll_cal and 9.18 ps with pll_outbuf on a clean vdd.
 
 ## 4 Run time
 
