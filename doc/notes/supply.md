@@ -44,16 +44,18 @@ The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner 
 | vset_ripple_mv | 0.255 | 0.263 |
 | vctrl_ripple_mv | 0.241 | 0.237 |
 | vring_ripple_mv | 0.312 | 0.338 |
+| control run without ripple, jitter_pp_ps (section 3) | 6.36 | 17.62 |
+| rippled run less control run (ps pk-pk) | 17.25 | 19.35 |
 | cpu_setup_min | 2.48 | 2.87 |
 | cpu_minutes | 22.2 | 21.9 |
 
-The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of record. The stretch row (20 ps) is missed at both. The vset ripple is 2.6 times the 0.1 mV that the architecture's budget allows for the vset path.
+The row supply_jitter (30 ps) is met at tt and missed at ss, the corner of record. The stretch row (20 ps) is missed at both. With the start-up creep of section 3 removed, the ripple's own share is 17.25 ps at tt and 19.35 ps at ss, inside the row and the stretch row but well above the 10 ps of the architecture's budget. The vset ripple is 2.6 times the 0.1 mV that the architecture's budget allows for the vset path.
 
 A fit of the error at 20 MHz gives 8.4 ps peak at tt and 9.1 ps peak at ss. The rest is mostly a slow bow across the 500 ns window. Over each half of the window alone the error spans 19.0 and 17.9 ps at tt and 23.5 and 21.0 ps at ss, against 22.83 and 34.84 ps over the whole window. Over the first 160 ns (40 to 200 ns) it spans 18.71 ps at tt and 20.51 ps at ss.
 
 ## 3 Start-up creep and coupling paths
 
-A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. Because the regulator's nodes do not move, the creep lies in the ring or the buffer, whose start has not settled at 40 ns at ss, and it is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps (19.04 and 20.20 ps over the two halves), which is the ripple's own share at ss. The bench does not yet remove the creep, so its ss figure overstates the ripple jitter.
+A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. The same control at tt (tt-quiet-10) gave 6.36 ps. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. Because the regulator's nodes do not move, the creep lies in the ring or the buffer, whose start has not settled at 40 ns at ss, and it is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps at ss (19.04 and 20.20 ps over the two halves) and 17.25 ps at tt (16.97 and 18.03 ps), which is the ripple's own share. The bench does not yet remove the creep, so its figures overstate the ripple jitter,
 
 Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple periods) with one block moved to a clean vdd, in a copy of the bench's deck (build/runs/supply-paths, folders ss-PATH-3). Each run was compared edge by edge with the control run over the same window, so the creep drops out. The results are listed below (extracted pll_vco, schematic elsewhere).
 
@@ -66,7 +68,7 @@ Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple per
 | pll_pfd and pll_cp | 18.45 | 0.159 | 0.239 |
 | pll_bias | 18.89 | 0.238 | 0.217 |
 
-The output buffer is the largest path. With pll_outbuf on a clean vdd the ripple jitter falls by 11 ps to 8.5 ps, against the 5 ps that the architecture's budget gives it. pll_cal carries half of the vset ripple and the PFD with the pump most of the rest, and removing either saves 1 to 2 ps. pll_bias reaches vring through pll_ea as well as vset, and removing it saves about 1 ps. The band drivers' path works against the others, so removing it raises the figure slightly. The paths do not add, because their parts of the error differ in phase. At tt the same runs against the first 160 ns of the bench's own run (18.71 ps, without a control run) gave 15.96 ps with pll_cal and 9.18 ps with pll_outbuf on a clean vdd.
+The output buffer is the largest path. With pll_outbuf on a clean vdd the ripple jitter falls by 11 ps to 8.5 ps, against the 5 ps that the architecture's budget gives it. pll_cal carries half of the vset ripple and the PFD with the pump most of the rest, and removing either saves 1 to 2 ps. pll_bias reaches vring through pll_ea as well as vset, and removing it saves about 1 ps. The band drivers' path works against the others, so removing it raises the figure slightly. The paths do not add, because their parts of the error differ in phase. At tt the same comparison gave 17.58 ps with every block rippled, 14.70 ps with pll_cal and 8.78 ps with pll_outbuf on a clean vdd (folders tt-cal and tt-buffer).
 
 ## 4 Run time
 
