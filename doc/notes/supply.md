@@ -55,7 +55,7 @@ A fit of the error at 20 MHz gives 8.4 ps peak at tt and 9.1 ps peak at ss. The 
 
 ## 3 Start-up creep and coupling paths
 
-A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. The same control at tt (tt-quiet-10) gave 6.36 ps. vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. Because the regulator's nodes do not move, the creep lies in the ring or the buffer, whose start has not settled at 40 ns at ss, and it is part of the 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps at ss (19.04 and 20.20 ps over the two halves) and 17.25 ps at tt (16.97 and 18.03 ps), which is the ripple's own share. The bench does not yet remove the creep, so its figures overstate the ripple jitter,
+A control run at ss with the ripple removed and every other line of the deck unchanged (run folder build/runs/supply-paths/ss-quiet-10, a copy of the bench's deck) gave a time-interval error of 17.62 ps pk-pk over the same 40 to 550 ns window. The same control at tt (tt-quiet-10) gave 6.36 ps. At ss vring, vset and vctrl stayed within 3 uV, while the fitted frequency crept from 703.053 MHz (40 to 140 ns) to 703.209 MHz (440 to 540 ns), by less in each 100 ns. Because the regulator's nodes do not move, the creep lies in the ring or the buffer, whose start has not settled at 40 ns, and it is part of the 22.83 and 34.84 ps that the bench prints. The rippled run less the control run, edge by edge and with its own line removed, spans 19.35 ps at ss (19.04 and 20.20 ps over the two halves) and 17.25 ps at tt (16.97 and 18.03 ps), which is the ripple's own share. The bench does not yet remove the creep, so its figures overstate the ripple jitter.
 
 Each coupling path was measured at ss by a run of 40 to 200 ns (three ripple periods) with one block moved to a clean vdd, in a copy of the bench's deck (build/runs/supply-paths, folders ss-PATH-3). Each run was compared edge by edge with the control run over the same window, so the creep drops out. The results are listed below (extracted pll_vco, schematic elsewhere).
 
