@@ -31,7 +31,7 @@ The least-squares line removes the frequency offset from 700 MHz and any linear 
 
 ## 2 Results
 
-The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner tt` (run folder build/signoff/pll.sim.supply) and `signoff sim signoff/pll.toml supply --corner ss --out build/signoff/supply-ss`. Both runs simulate the extracted pll_vco and the schematic of every other block. The tt run was made before the chain decks got the clock hold and node shunt of section 5, and its rippled deck is the same as at ss. ff was not run. The figures are listed below.
+The bench was run at tt and ss by `signoff sim signoff/pll.toml supply --corner tt` (run folder build/signoff/pll.sim.supply) and `signoff sim signoff/pll.toml supply --corner ss --out build/signoff/supply-ss`. Both runs simulate the extracted pll_vco and the schematic of every other block. The tt run was made while the chain decks still set gmin=1e-15 in place of the node shunt of section 5, and its rippled deck is the same as at ss. ff was not run. The figures are listed below.
 
 | Figure | tt | ss |
 |---|---|---|
