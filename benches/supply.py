@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import re
 import resource
 import sys
 
@@ -197,7 +198,32 @@ def operating_nodeset(run):
     return loop.operating_nodeset(run).replace("v(xdut.", "v(")
 
 
-def supply_deck(band, vctrl, nodeset, wave, saves):
+def plate_levels(run, band, vlock):
+    """.ic line for the bottom plates of the band capacitors whose switches are off.
+
+    From the operating point an off plate sits near 0 V, and the ring then
+    charges it through its switch's drain junction for microseconds, so the
+    frequency creeps by about 0.03% over the window at ss. In lock the plate
+    swings from just below 0 V to about 0.94 vring. It is started at 0.4 vring,
+    its settled level, since the taps rest near 0.45 vring at the operating point.
+    """
+    log = open(os.path.join(run.folder, "chain_op.log")).read()
+    found = {name: float(value) for name, value
+             in re.findall(r"^(vring|vset) = ([-+0-9.eE]+)\s*$", log, re.M)}
+    if set(found) != {"vring", "vset"}:
+        pllbench.fail("the chain's operating point gave no vring or vset")
+    level = 0.4 * (vlock + found["vring"] - found["vset"])
+    cells = open(os.path.join(run.folder, "cells.spice")).read()
+    plates = ["k%d%d" % (node, bit) for bit in range(3) if band >> bit & 1 for node in range(3)]
+    missing = [name for name in plates if not re.search(r"\b%s\b" % name, cells)]
+    if missing:
+        pllbench.fail("pll_vco has no net %s" % ", ".join(missing))
+    if not plates:
+        return ""
+    return ".ic " + " ".join("v(xvco.%s)=%.4f" % (name, level) for name in plates) + "\n"
+
+
+def supply_deck(band, vctrl, nodeset, plates, wave, saves):
     return (
         "* vdd ripple of 12 mV at 20 MHz, band %d, vctrl %.5f V\n" % (band, vctrl)
         + ".include header.spice\n.include cells.spice\n\n"
@@ -241,6 +267,7 @@ def supply_deck(band, vctrl, nodeset, wave, saves):
         + "\n* operating point seed from the chain\n" + nodeset + "\n"
         + "\n* filter at the lock point, clock low for the operating point, ring kick\n"
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
+        + "\n* off band plates at their settled level\n" + plates
         + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"
         + "* the default gmin left the whole-PLL operating point at ff, -40 C unsolved\n"
         + ".options method=trap gmin=1e-15\n"
@@ -282,7 +309,8 @@ def main():
 
     # rippled run
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
-    run.deck("supply.sp", supply_deck(band, vlock, nodeset, "supply.txt", saves))
+    plates = plate_levels(run, band, vlock)
+    run.deck("supply.sp", supply_deck(band, vlock, nodeset, plates, "supply.txt", saves))
     run.ngspice("supply.sp")
     path = os.path.join(run.folder, "supply.txt")
     tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", SETTLE,

@@ -38,19 +38,23 @@ where that run belongs to later work.
      - blocks rows
      - Pass device drain on vaux, vring = vset + Voff from an lv threshold
        replica, Kvco held to 1.6 GHz/V or less.
-     - osc bench prints kvco_max_ghz_v. The model jitter row comes with the
-       model (pending).
+     - osc bench prints kvco_max_ghz_v; model bench row jitter at every
+       corner and N = 12 to 16.
    * - R3
      - With the pass drain on vdd, supply ripple gives 33 to 62 ps pk-pk.
      - blocks rows
      - Drain on vaux, budget 10 ps pk-pk.
-     - supply bench (pending, not built in this revision).
+     - supply bench, row supply_jitter at every corner, ss of record, with
+       the extracted pll_vco (supply notes).
    * - R4
      - The jitter budget left out regulator flicker and the band below
        crossover, and gives 12.6 ps at the worst case.
      - blocks rows
      - Budget at ss, 105 C, N = 12, 1.5 MHz with flicker, 8.7 ps.
-     - model jitter row at every corner (pending).
+     - model bench row jitter, the worst of N = 12 to 16 at every corner,
+       from 10 kHz with the flicker of the ring, regulator and pump. The
+       worst N is 12 or 14 at ss and 16 at tt, not always 12 (noise
+       contributors table, ring noise notes).
    * - R5
      - A linear 3-bit trim cannot hold 1.5 to 2.5 MHz.
      - blocks rows
@@ -118,9 +122,7 @@ where that run belongs to later work.
 ---------------------------
 
 A second reading of the plan and the specification gave six more cases. Each
-was checked with the shortest run that shows it. Case S5 concerns the supply
-bench, which is not built in this revision, and its rule is held in the
-pending list under that part.
+was checked with the shortest run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +171,9 @@ pending list under that part.
      - The supply bench leaves out pll_bias, a direct path from vdd to Voff.
      - can hide a row failure
      - pll_bias on the rippled vdd, feeding every bias port.
-     - supply bench (pending, not built in this revision).
+     - supply bench holds pll_bias on the rippled vdd. With pll_bias alone on
+       a clean vdd the ripple's share falls from 19.7 to 18.9 ps at ss
+       (supply notes, coupling paths).
    * - S6
      - Lock stays set with the output several percent off, because only the
        count window clears lock.
@@ -199,10 +203,17 @@ below.
      - Regulator and bias noise on vring, referred to vset, is 87 nV/rtHz at
        100 kHz and 27 nV/rtHz at 10 MHz at ss, about five times its budget.
      - blocks the jitter row
-     - Open: filter the replica and bias currents, make the vbn corner real,
-       enlarge the replica and its mirrors.
-     - regulator .noise bench with the real bias (pending, not built in this
-       revision); jitter row pending.
+     - pll_ea senses the replica through a 0.78 Mohm and 37 pF low-pass
+       (5.5 kHz) that carries no DC current, with a fast-settle switch for
+       the first 2 us after start, and its pair and tail run at four times
+       the current. The vbn filter of pll_bias stays at 1 pF (its corner is
+       1.6 MHz, now stated), because 45 pF would slow the bias start-up from
+       0.41 to 9.5 us. At ss the vset-referred noise falls from 104.9 to
+       19.9 nV/rtHz at 100 kHz and from 35.7 to 9.6 nV/rtHz at 10 MHz, so
+       the white part stays above its 8 nV/rtHz budget at ss.
+     - benches/lib/regnoise.py at tt, ss and ff before and after (regulator
+       noise notes); its vset_noise records feed the model bench's jitter
+       row at every corner.
    * - L2
      - The trim was centred at 1.75 MHz, because g was derived for 5.72 kohm
        while R stayed 4.9 kohm and the pump runs below its nominal current.
@@ -306,7 +317,9 @@ gave the cases below.
        through the pump and pll_cal.
      - can hide a row failure
      - vctrl sits on the filter in the supply bench.
-     - supply bench (pending, not built in this revision).
+     - supply bench: the pump is held off by the PFD's hold input and vctrl
+       starts on the filter from .ic, never from a source. The vctrl ripple
+       is 0.24 mV at ss (supply notes).
    * - P4
      - vring_max at the corners missed its worst case, ss at -40 C with vdd
        at 1.26 V, and the crossings left out bias start-up and the PFD.

@@ -79,3 +79,17 @@ The bench takes about 22 CPU minutes a corner, against an aim of 5. The lock-poi
 The first lock-point search stepped vset from tap to tap in one transient. After a step from vacc_lo to vmid the ring frequency was still rising 10 ns later (515 MHz after 5 ns and 625 MHz after 10 ns, against 683 MHz from a start at vmid, band 3 at tt, schematic pll_vco), so the segment read 637 MHz at vmid. Each tap now has its own transient from its own operating point, whose frequency is settled within 20 ns.
 
 The operating point of the chain at vacc_hi (band 3, tt) failed through every gmin and source step at xbias.vbp. As in the whole-PLL decks, clk_loc rests at the buffer's trip point in the operating point and leaves the divider stages half on. The chain decks now hold clk_loc low by .ic for the operating point. With the extracted pll_vco at ss the first Newton attempt then met a singular matrix at an internal node of an rppd in pll_cal. Gmin stepping solved it, but every ngspice warning of a singular matrix fails a run, so the chain decks set `rshunt=1e12` as the taps deck of the characterisation does.
+
+## 6 Settled band plates
+
+The creep comes from the band capacitors whose switches are off. Their bottom plates start at 0 V from the operating point, and the ring then pumps them up through the switches' drain junctions for microseconds. A ring and buffer deck with vring held at 1.018 V (ss, band 6, extracted pll_vco, build/coord/creep) gave the frequencies below over 100 ns windows. Band 0, with every switch on, shows no creep.
+
+| Band | 40 to 140 ns (MHz) | 440 to 540 ns (MHz) |
+|---|---|---|
+| 0 | 425.9429 | 425.9430 |
+| 6 | 709.3091 | 709.4923 |
+| 7 | 793.3454 | 793.6177 |
+
+Started by .ic at 0.1, 0.25 and 0.4 V, the off plates of band 6 crept by 109, 22 and less than 1 kHz over 50 to 240 ns. At 0.4 V the plate swings from -0.04 to 0.92 V, so its switch's junction barely conducts, which is the settled state in lock. The bench now starts every off plate at 0.4 vring (vring from the chain's operating point, moved to the lock point's vset) by .ic for the operating point only. The ring frequency at a band change settles the same way in the PLL, where the loop follows it.
+
+With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remains the largest path, at about 11 ps against the 5 ps of the budget, and is not repaired in this revision.
