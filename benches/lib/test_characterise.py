@@ -4,18 +4,11 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchtest import FailureExpected
 import characterise
-
-
-class FailureExpected(unittest.TestCase):
-    def assertFails(self, function, *args):
-        with self.assertRaises(SystemExit) as caught:
-            function(*args)
-        self.assertNotEqual(caught.exception.code, 0)
 
 
 class FilterFit(FailureExpected):
@@ -110,13 +103,6 @@ class Settling(FailureExpected):
 
 
 class Files(FailureExpected):
-    def write(self, text):
-        handle, path = tempfile.mkstemp(suffix=".txt")
-        with os.fdopen(handle, "w") as f:
-            f.write(text)
-        self.addCleanup(os.remove, path)
-        return path
-
     def test_columns(self):
         path = self.write("time v(a)\n0 1\n1e-9 2\n2e-9 4\n")
         columns = characterise.read_columns(path)

@@ -4,20 +4,13 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchtest import FailureExpected
 import noise
 
 PERIOD = 1.4e-9
-
-
-class FailureExpected(unittest.TestCase):
-    def assertFails(self, function, *args):
-        with self.assertRaises(SystemExit) as caught:
-            function(*args)
-        self.assertNotEqual(caught.exception.code, 0)
 
 
 # ---------------------------------------------------------------------------
@@ -225,13 +218,6 @@ class LockPoint(FailureExpected):
 
 class Files(FailureExpected):
     VECTORS = ["onoise_n.xvco.xmn0.nsg13_lv_nmos", "onoise_n.xvco.xmp0.nsg13_lv_pmos"]
-
-    def write(self, text):
-        handle, path = tempfile.mkstemp(suffix=".txt")
-        with os.fdopen(handle, "w") as f:
-            f.write(text)
-        self.addCleanup(os.remove, path)
-        return path
 
     def table(self, total_scale=1.0, garble=False):
         lines = ["frequency onoise_spectrum " + " ".join(self.VECTORS)]

@@ -4,10 +4,10 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchtest import FailureExpected
 import regnoise
 
 VCO = """
@@ -21,13 +21,6 @@ XMbp0   sw0 b0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
 cw_pass vring vss 10f    $ 50 um
 .ends pll_vco
 """
-
-
-class FailureExpected(unittest.TestCase):
-    def assertFails(self, function, *args):
-        with self.assertRaises(SystemExit) as caught:
-            function(*args)
-        self.assertNotEqual(caught.exception.code, 0)
 
 
 def flicker(frequencies, white, corner):
@@ -87,13 +80,6 @@ class Referral(FailureExpected):
 
 
 class WrdataFile(FailureExpected):
-    def write(self, text):
-        handle, path = tempfile.mkstemp(suffix=".txt")
-        with os.fdopen(handle, "w") as f:
-            f.write(text)
-        self.addCleanup(os.remove, path)
-        return path
-
     def test_reads_a_column(self):
         path = self.write(" frequency onoise_spectrum\n 1.0e+03 2.5e-08\n 1.0e+04 1.5e-08\n")
         self.assertEqual(regnoise.rows(path, "onoise_spectrum"), [(1e3, 2.5e-8), (1e4, 1.5e-8)])
