@@ -20,6 +20,9 @@ Each record of the file comes from the deck and method given in the following ta
 | precharge | precharge.sp | pll_cal with vmid selected, pll_lf starting at 0 V and the idle pump at code 3 on vctrl, pre rising at 0.2 us |
 | regulator | regulator.sp | the ring chain in band 4 with vctrl stepped by 20 mV about vmid through the closed-loop switch of pll_cal |
 | sigma | pfd_jitter.sp, div_jitter.sp | the block decks of the same names, unchanged |
+| temperature, ring_noise, vset_noise, pump_noise | noise decks of benches/lib/noise.py and benches/lib/regnoise.py | written by the model bench only (ring noise and regulator noise notes) |
+
+The noise records cost about 3 CPU minutes more a corner, so the loop, hold and power benches, which need no noise, leave them out. pll_vco is simulated from its extraction in every deck. The ring decks start their operating point from gmin stepping (noopiter), because the default start left band 5 at ff, -40 C at a point that the transient could not leave.
 
 The ring bands run from band 7 down. Each band's time step gives 50 steps a cycle at the highest frequency of the band above it, which no band exceeds, and band 7 is given a bound of 2.5 GHz.
 

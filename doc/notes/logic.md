@@ -23,7 +23,7 @@ The first reset value of G (2300, or 8.98 counts) came from the design point, a 
 | 2016 (7.88 counts) | 3, 3, 3, 3, 3 | 1.88 to 1.97 MHz | none | none |
 | 1970 (7.70 counts) | 3, 3, 3, 3, 3 | 1.92 to 2.13 MHz | none | none |
 
-The value 2016 was the g_recentred figure of the tt characterisation before the replica of pll_ea was lengthened. The reset value is now 1970, the figure that the model printed for the tt characterisation with the longer replica and C1 at 304 pF. For tests/cases/char_tt.txt, made with C1 at 198 pF, it prints 1975, 0.25% away, which picks the same codes, and the last row of the table comes from that file (`pllmodel figures tests/cases/char_tt.txt` and `signoff sim signoff/pll.toml logic`). It must follow that figure whenever the pump, R or the ring change.
+The value 2016 was the g_recentred figure of the tt characterisation before the replica of pll_ea was lengthened. The reset value is now 1970, the figure that the model printed for the tt characterisation with the longer replica and C1 at 304 pF. For tests/cases/char_tt.txt, made with C1 at 198 pF, it prints 1975, 0.25% away, which picks the same codes, and the last row of the table comes from that file (`pllmodel figures tests/cases/char_tt.txt` and `signoff sim signoff/pll.toml logic`). It must follow that figure whenever the pump, R or the ring change. With the drawn pll_vco (150 fF fixed load) and the repaired pll_ea, tests/cases/char_tt.txt was made again by the model bench at tt, and `pllmodel figures` on it prints g_recentred = 1987, 0.9% above the reset value, about a thirtieth of a trim step. The codes stay 3 at every N, the crossover spans 1.98 to 2.16 MHz, and the logic bench on that file fails no check, so the reset value was left at 1970.
 
 ## 3 Lock loss in the bench
 
