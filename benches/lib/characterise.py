@@ -54,8 +54,8 @@ PRECHARGE_POINTS = 24
 # regulator step
 REGULATOR_BAND   = 4
 REGULATOR_STEP   = 20e-3
-REGULATOR_AT     = 20e-9
-REGULATOR_STOP   = 52e-9
+REGULATOR_AT     = 100e-9     # the ring's start pulls vring down by 0.3 V for 80 ns at ss, -40 C
+REGULATOR_STOP   = 132e-9
 REGULATOR_FMAX   = 1.5e9      # band 4 near vmid, ff, -40 C
 
 # jitter decks and their figures in fs

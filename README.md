@@ -71,15 +71,17 @@ The plots below come from the tt corner. The lock transient and the model agains
 
 ## 2 Use
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (models compiled for ngspice), g++ and GNU make, Verilator 5, Icarus Verilog, Yosys with read_slang built in, python3, and the sign-off command `signoff`. signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The plots also need python3 with matplotlib.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (models compiled for ngspice), g++ and GNU make, Verilator 5, Icarus Verilog, Yosys with read_slang built in, KLayout with the kit's PCells (KLAYOUT_PATH is set by the Makefile), python3, and the sign-off command `signoff`. signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The plots also need python3 with matplotlib.
 
 The commands are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make build` | builds pllmeas, the Verilated pll_ctrl, the loop model pllmodel and the logic bench |
+| `make build` | builds pllmeas, the Verilated pll_ctrl, the loop model pllmodel and the logic bench, and draws build/gds/pll_vco.gds |
 | `make test` | lints and synthesises the logic (no latch), runs the bench library tests and the C++ tests of the measurements and the model |
 | `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
+| `make layout` | draws pll_vco with layout/pll_vco.py in KLayout, and `make layout-plot` renders doc/plots/layout.png |
+| `signoff run signoff/pll_vco.toml` | DRC, LVS and extraction of the drawn pll_vco, and its row ring_top on the extracted netlist |
 | `make lint`, `make synth-check`, `make reset-test` | Verilator lint with -Wall, Yosys synthesis with the latch check, Icarus reset test |
 | `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
 | `make plots` | remakes the PNG plots in doc/plots |
@@ -94,7 +96,8 @@ The folders are listed in the following table.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and pll_top joining them |
 | rtl/ | pll_ctrl in SystemVerilog, one module a file |
-| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, logic, vring_max, ea_off), the characterisation library, block benches and behavioural stand-ins |
+| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, supply, logic, vring_max, ea_off, and ring for pll_vco), the characterisation and noise library, block benches and behavioural stand-ins |
+| layout/ | klayout.db script of the drawn pll_vco and its plot |
 | model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | register map, design review table, design notes and plots |
