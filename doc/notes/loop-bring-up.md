@@ -132,3 +132,7 @@ In the whole sign-off run of commit c52bd67, with every bench sharing the 8 core
 | loop13, tt | 10.31 | 13.92 | 11.68 | 25.60 |
 
 The tt loop bench is 2.4 CPU minutes over its 25-minute aim. Both the characterisation and the closed run ran about 10% slower than alone (7.99 and 11.21 minutes in the run of `benches/loop.py --corner tt` alone), and the characterisation is now the part to shorten (the ring sweep takes most of it).
+
+## Model agreement after the drawn ring
+
+The whole sign-off run of commit e711686, with the drawn pll_vco and the repaired pll_ea, gave model_error_pct = 22.4% at tt (band 5, code 3, Kvco 1.862 GHz/V at the lock point), over the 20% limit, where the run of c52bd67 gave 8.5%. ss gave 3.3% and ff 17.5% (8.0% before). The transistor error after the 1 ns step decays more slowly than the model's, by 274 against 213 ps at the fourth cycle. The same comparison made again offline on the saved transistor series (`pllmodel step` on that run's characterisation, then `pllmeas agreement`) reproduces 22.4%, and with the model at code 2 instead of 3, a loop gain 1.25 times lower, it gives 8.2%. The transistor loop's gain at tt is therefore about 20% below what the characterisation gives the model. The regulator record settles within 10 ns and cannot explain it. The cause is not traced yet. The pump gain deck (vctrl held at vmid, a copy of the counter's last stages on div) and the Kvco at the preset vctrl (0.5839 V against the model's lock point of 0.5901 V) are the first places to look. The row model_agreement is missed at tt in that run, so the run ends in a failure and not in SIGNOFF OPEN.
