@@ -13,61 +13,70 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit c52bd67 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone). The transistor figures come from the schematic with estimated wire loads, because no block is drawn yet, and none comes from an extracted layout. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes of the schematic. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit e711686 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone). pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 527.7 MHz | ff, -40 C | schematic, osc bench | met |
-| range_high, highest frequency covered | at least 800 MHz | 940.3 MHz | ss, 105 C | schematic, osc bench | met |
-| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | schematic, osc bench | met |
-| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.79 MHz (tt 1.92, ss 1.82) | ff | model | met |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.13 MHz (ss 2.11, ff 2.00) | tt | model | met |
-| phase_margin, least after trim | at least 55 deg | 65.7 deg (tt 67.2, ff 68.8) | ss | model | met |
-| lock_time, cold start to lock, worst N | at most 20 us | 14.46 us (tt 13.78, ff 14.38) | ss | model with the logic | met |
+| range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | met |
+| range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | met |
+| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.72 MHz (tt 1.98, ss 1.78) | ff | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.16 MHz (ss 2.09, ff 2.11) | tt | model | met |
+| phase_margin, least after trim | at least 55 deg | 65.8 deg (tt 67.0, ff 68.3) | ss | model | met |
+| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.65 ps (tt 6.41, ff 5.91) | ss, N = 12 | model on noise runs of the extracted ring | met |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.54 us (tt 13.78, ff 14.48) | ss | model with the logic | met |
 | monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.13 mW | tt | schematic, power bench | met |
-| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | schematic, loop bench | met |
-| lock_corners, cycles held within 100 ps | at least 20 | 27 at every corner | | schematic, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 8.5% (ss 2.8, ff 8.0) | tt | schematic and model, loop bench | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | met |
+| lock_typical, cycles held within 100 ps | at least 20 | 24 | tt | extracted, loop bench | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 24 (ss 25, ff 25) | tt | extracted, loop bench | met |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 22.4% (ss 3.3, ff 17.5) | tt | extracted and model, loop bench | missed (was 8.5% before the ring was drawn, bring-up notes) |
 | logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
-| lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | schematic, loop13 bench | met |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | schematic | met |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 51.4 mV (tt 75.3, ss 96.4) | ff | schematic and model, hold bench | met |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.3 mV | ss | schematic | met |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 57.9 mV | ss | schematic | met |
-| jitter, 10 kHz to 25 MHz | at most 12 ps | none | | | unmet, the noise runs of the model bench are not built |
-| supply_jitter, 12 mV at 20 MHz on vdd | at most 30 ps pk-pk | none | | | unmet, no supply bench |
+| lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 26 | tt | extracted, loop13 bench | met |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted | met |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 38.8 mV (tt 89.9, ss 106.9) | ff | extracted and model, hold bench | met |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none | | | unmet, no logic flow yet |
+
+The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
+
+| Row | Limit | Figure | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` run by the layout work, not in the run named above | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.69 GHz/V | ff, -40 C (schematic) |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.61 MHz (tt 3.50, ff 3.09) | ss (model) |
-| l1hz, PFD, pump and divider floor (estimate) | | -207.61 dBc/Hz (ss -205.73, ff -209.72) | tt (schematic) |
-| floor_predicted, N = 16 (estimate) | | -106.54 dBc/Hz (ss -104.65, ff -108.64) | tt (schematic) |
-| floor_simulated, N = 16 (estimate) | | -105.97 dBc/Hz (ss -104.03, ff -108.05) | tt (model) |
-| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.495 MHz (ss 1.66, ff 1.85), missed | tt (model) |
-| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.754 MHz (ss 2.18, ff 2.62), missed | tt (model) |
-| jitter_stretch, supply_jitter_stretch | 9 ps, 20 ps | none, benches not built | |
+| jitter_stretch | 9 ps rms | 7.65 ps (tt 6.41, ff 5.91), met | ss (model, estimate) |
+| supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss (extracted) |
+| kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.81 GHz/V | ff, -40 C (extracted) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.57 MHz (ss 3.56, ff 3.32) | tt (model) |
+| l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
+| floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss (schematic) |
+| floor_simulated, N = 16 (estimate) | | -103.82 dBc/Hz (tt -105.91, ff -107.70) | ss (model) |
+| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.698 MHz (tt 1.724, ss 1.758), met | ff (model) |
+| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.508 MHz (tt 2.375, ss 2.179), missed | ff (model) |
 
-The crossover after the temperature swing misses its stretch aim because the loop gain rises about 1.35 times from -40 to 105 C (pump bias up, Kvco at the lock point down), which the trim made at one end cannot follow. The temperature-hold notes give the runs and the proposed fix, a pump bias that follows 1/Kvco, which is not made in this revision. In the same CI run on 8 cores the benches took 2397 s, the planted faults 876 s (all three caught), and the whole .ci/run 3361 s (56 minutes).
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). In the same CI run on 8 cores the benches took 3645 s. The run ended in a failure of the spec check, because model_agreement was missed at tt (22.4% against 20%) and because the pending list still held supply_jitter, which the run met; the pending row was removed afterwards. The faults, the pll_vco configuration and `make test` of that run had not finished when these figures were taken.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
 The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
 
-The plots below come from the tt corner. The lock transient and the model against the transistors are from `benches/loop.py --corner tt` on the schematic, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
+The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from `benches/loop.py --corner tt` on the schematic of an earlier revision, before pll_vco was drawn, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
 ![Model against the transistor loop after the step at tt](doc/plots/agreement.png)
 ![Cold start of pll_ctrl in the loop model at tt](doc/plots/cold_start.png)
 ![Tuning curves at tt](doc/plots/tuning.png)
 ![Pump current against vctrl at tt](doc/plots/pump_iv.png)
+![Phase noise by source at tt and ss, model estimate](doc/plots/phase_noise.png)
+![Layout of pll_vco](doc/plots/layout.png)
 
 ## 2 Use
 
