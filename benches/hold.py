@@ -3,6 +3,7 @@
 # hold.py    band and trim held across the temperature range
 # ---------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -60,13 +61,13 @@ def end_run(corner, name, temp):
 # ---------------------------------------------------------------------------
 # Characterisation of one end
 # ---------------------------------------------------------------------------
-def characterise_end(run, corner, shared=None):
+def characterise_end(run, corner):
     """Records of the characterisation file at one end of the range.
 
     Taps, ring, pump, pump gain, filter and regulator are measured at each
     end. Precharge and edge jitter bear on neither the band and code that the
-    calibration picks nor the loop gain, so they are measured at the first end
-    only and passed on in shared.
+    calibration picks nor the loop gain, so shared_records measures them at
+    the first end only.
     """
     records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
 
@@ -74,7 +75,7 @@ def characterise_end(run, corner, shared=None):
     for name in characterise.TAPS + ["vclamp"]:
         records.append(("tap", name, taps[name]))
 
-    for band, vset, freq in characterise.ring(run):
+    for band, vset, freq in characterise.ring(run, taps):
         records.append(("ring", band, vset, freq))
 
     for code, vctrl, up, down in characterise.pump(run):
@@ -92,11 +93,14 @@ def characterise_end(run, corner, shared=None):
 
     for t, fraction in characterise.regulator(run, taps["vmid"])["points"]:
         records.append(("regulator", t, fraction))
+    return records
 
-    if shared is None:
-        shared = [("precharge", t, v) for t, v in characterise.precharge(run)["points"]]
-        shared += [("sigma", name, value) for name, value in characterise.sigmas(run)]
-    return records + shared, shared
+
+def shared_records(run):
+    """Precharge and edge-jitter records, measured once for both ends."""
+    shared = [("precharge", t, v) for t, v in characterise.precharge(run)["points"]]
+    shared += [("sigma", name, value) for name, value in characterise.sigmas(run)]
+    return shared
 
 
 # ---------------------------------------------------------------------------
@@ -253,16 +257,22 @@ def main():
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
 
-    ends, shared = [], None
-    for name, temp in ENDS:
-        run = end_run(corner, name, temp)
-        comments = ["written by benches/hold.py, %s at %g C" % (corner, temp)]
-        if shared is not None:
-            comments.append("precharge and sigma records taken at %g C" % ENDS[0][1])
-        records, shared = characterise_end(run, "%s_%s" % (corner, name), shared)
-        path = characterise.write(os.path.join(run.folder, "char.txt"), records, comments)
-        ends.append((name, path, records))
-        print("# %s end characterised, %.2f CPU minutes" % (name, characterise.cpu_minutes()))
+    # both ends side by side, each in its own folder, and the shared decks beside them
+    runs = [(name, temp, end_run(corner, name, temp)) for name, temp in ENDS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
+        shared_future = pool.submit(shared_records, runs[0][2])
+        end_futures = [pool.submit(characterise_end, run, "%s_%s" % (corner, name))
+                       for name, temp, run in runs]
+        shared = shared_future.result()
+        ends = []
+        for (name, temp, run), future in zip(runs, end_futures):
+            comments = ["written by benches/hold.py, %s at %g C" % (corner, temp)]
+            if run is not runs[0][2]:
+                comments.append("precharge and sigma records taken at %g C" % ENDS[0][1])
+            path = characterise.write(os.path.join(run.folder, "char.txt"),
+                                      future.result() + shared, comments)
+            ends.append((name, path, future.result() + shared))
+    print("# both ends characterised, %.2f CPU minutes" % characterise.cpu_minutes())
 
     margins, bandwidths = [], []
     for divide in DIVIDES:

@@ -336,3 +336,26 @@ gave the cases below.
        way, and a flag must follow within two windows. False flags over the
        eight locked windows count as misses.
      - model bench rows monitor_error and monitor_missed at every corner.
+   * - P6
+     - The ring table was measured with vset on a ladder tap of about
+       30 kohm, kicked at every step by pll_ea's fourfold input pair, so each
+       point was read on a vset still moving: the slope came out 6% steep at
+       tt and model_agreement was missed (22.4% at tt).
+     - blocks a row
+     - The ring deck drives vctrl through pll_cal's closed-loop select at the
+       measured tap levels, with 4 ns ramps, the pump's steepest slope on
+       vctrl (loop bring-up notes, section 7).
+     - loop bench row model_agreement at every corner.
+   * - P7
+     - pll_ea's tail (160 uA) exceeds its gate drive's load (80 uA), so a
+       large fast step of vset slews the gate the wrong way first: 0.19 V
+       of vring lost for 10 ns at ff, -40 C after a 105 mV step in 50 ps,
+       and the start-up dip at ss, -40 C.
+     - degrades margin
+     - Not repaired in this revision. A threefold gate drive removed the dip
+       but left vring ringing at about 330 MHz, so the compensation must be
+       set again, within the amplifier's power budget (regulator noise
+       notes, section 7). The loop gives vctrl at most about 26 mV/ns and
+       does not reach the region.
+     - ring deck of the characterisation at ff, -40 C (hold bench); the
+       characterisation's regulator step after the ring has started.

@@ -28,7 +28,8 @@ TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 
 # ring sweep, one transient a band
 RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
-RING_SETTLE   = 12e-9
+RING_SETTLE   = 16e-9      # a 4 ns ramp to the next tap level, then 12 ns
+RING_RAMP     = 4e-9       # 27 mV/ns for the widest step, the pump's steepest slope on vctrl
 RING_MEASURE  = 4e-9
 RING_FMAX     = 2.5e9      # above band 7 with vset at the clamp, ff, -40 C
 STEPS_CYCLE   = 50
@@ -232,27 +233,34 @@ def segment_end(k):
     return RING_START + k * (RING_SETTLE + RING_MEASURE)
 
 
-def ring_deck(vdd, band, step):
-    """One band, the taps in ascending order in one transient."""
-    edge = 50e-12
-    waves = {name: [] for name in ("s0", "s1", "s2")}
+def ring_deck(vdd, band, step, levels):
+    """One band, vctrl ramped through the tap levels in ascending order in one transient.
+
+    pll_cal passes vctrl (closed-loop select), driven by a source, because
+    vset then has the low impedance that the loop filter gives it in the
+    loop. Selected from the ladder itself, vset sits on a tap of about
+    30 kohm, and the kick of the regulator's input pair had not died out
+    12 ns after each step: its mean read up to 5.5 mV high, the frequency
+    up to 2% low and the band's slope 6% steep. Each step is a ramp of
+    RING_RAMP, because a 100 mV step in 50 ps slewed pll_ea's first stage
+    past its gate drive at ff, -40 C and pulled vring down by 0.19 V (loop
+    bring-up notes, "Ring table and the tap impedance").
+    """
+    edge = RING_RAMP
+    points = []
     for k, tap in enumerate(TAPS):
         start = segment_end(k - 1) if k else 0.0
-        s2, s1, s0 = SELECT[tap]
-        for name, bit in (("s0", s0), ("s1", s1), ("s2", s2)):
-            value = "%g" % (bit * vdd)
-            points = waves[name]
-            if not points:
-                points.append((0.0, value))
-            elif points[-1][1] != value:
-                points += [(start, points[-1][1]), (start + edge, value)]
+        value = "%.5f" % levels[tap]
+        if not points:
+            points.append((0.0, value))
+        else:
+            points += [(start, points[-1][1]), (start + edge, value)]
     stop = segment_end(len(TAPS) - 1)
-    return (deck_head("ring frequency against vset, band %d at the five taps" % band)
+    return (deck_head("ring frequency against vset, band %d at the five tap levels" % band)
             + chain_lines()
-            + "* filter side of pll_cal held at vmid\n"
-            + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
-            + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3)
-            + "".join(pin(name, pwl(points)) for name, points in waves.items())
+            + "* vctrl at the tap levels through the closed-loop select\n"
+            + "v_vc    vctrl 0 %s\n\n" % pwl(points)
+            + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3) + select_pins("vctrl")
             + "\n* the default start gave a point the transient could not leave at ff, -40 C, band 5\n"
             + ".options method=trap noopiter\n"
             + ".control\nsave v(clk_out) v(vset)\n"
@@ -261,11 +269,11 @@ def ring_deck(vdd, band, step):
             + ".endc\n.end\n")
 
 
-def ring_band(run, band, fmax):
-    """(vset, frequency) at the five taps of one band, the time step set for fmax."""
+def ring_band(run, band, fmax, levels):
+    """(vset, frequency) at the five tap levels of one band, the time step set for fmax."""
     step = 1.0 / (STEPS_CYCLE * fmax)
     name = "ring_b%d" % band
-    run.deck(name + ".sp", ring_deck(run.vdd, band, step))
+    run.deck(name + ".sp", ring_deck(run.vdd, band, step, levels))
     run.ngspice(name + ".sp")
     path = os.path.join(run.folder, name + ".txt")
     wave = read_columns(path)
@@ -294,19 +302,29 @@ def ring_band(run, band, fmax):
     return points
 
 
-def ring(run):
-    """Records (band, vset, frequency) over every band and tap.
+def ring(run, levels):
+    """Records (band, vset, frequency) over every band and tap level.
 
-    Bands run from the fastest down, each with the time step that the band
-    above it allows, because no band is faster than the one above it.
+    Each band runs with the time step of a band above it, because no band is
+    faster than the one above it (ring_band fails if one is). The fastest
+    band runs first, with the step for RING_FMAX; the others then run in two
+    chains side by side, the odd bands and the even ones, each band with the
+    step of the band two above it (band 7 for bands 6 and 5).
     """
-    records = []
-    bound = RING_FMAX
-    for band in reversed(BANDS):
-        points = ring_band(run, band, bound)
-        records += [(band, vset, freq) for vset, freq in points]
-        bound = points[-1][1]
-    return sorted(records)
+    top = {7: ring_band(run, 7, RING_FMAX, levels)}
+
+    def chain(bands):
+        for band in bands:
+            bound = top[min(band + 2, 7)][-1][1]
+            top[band] = ring_band(run, band, bound, levels)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chains = [pool.submit(chain, [5, 3, 1]), pool.submit(chain, [6, 4, 2, 0])]
+        for future in chains:
+            future.result()
+    if sorted(top) != list(BANDS):
+        pllbench.fail("the ring sweep missed bands %s" % sorted(set(BANDS) - set(top)))
+    return sorted((band, vset, freq) for band, points in top.items() for vset, freq in points)
 
 
 # ---------------------------------------------------------------------------
@@ -696,8 +714,8 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
     the other decks. The noise runs are needed only by pllmodel figures.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        ring_future = pool.submit(ring, run)
         tap_values = taps(run)
+        ring_future = pool.submit(ring, run, tap_values)
         pump_records = pump(run)
         gain = pump_gain(run, tap_values["vmid"])
         report("# pump done, %.2f CPU minutes" % cpu_minutes())

@@ -11,6 +11,44 @@ from benchtest import FailureExpected
 import characterise
 
 
+class RingDeck(FailureExpected):
+    LEVELS = {"vacc_lo": 0.45, "vtrim_lo": 0.54, "vmid": 0.60, "vtrim_hi": 0.66, "vacc_hi": 0.75}
+
+    def source(self, levels):
+        text = characterise.ring_deck(1.2, 5, 8e-12, levels)
+        line = next(l for l in text.splitlines() if l.startswith("v_vc"))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        return text, [(float(values[k]), float(values[k + 1])) for k in range(0, len(values), 2)]
+
+    def test_vctrl_holds_each_level_over_its_window(self):
+        _, points = self.source(self.LEVELS)
+        for k, tap in enumerate(characterise.TAPS):
+            stop = characterise.segment_end(k)
+            start = stop - characterise.RING_SETTLE + characterise.RING_RAMP
+            held = [v for t, v in points if start - 1e-15 <= t <= stop + 1e-15]
+            before = [v for t, v in points if t <= start + 1e-15]
+            self.assertAlmostEqual(before[-1], self.LEVELS[tap], places=5)
+            self.assertTrue(all(abs(v - self.LEVELS[tap]) < 1e-6 for v in held), tap)
+
+    def test_steps_are_ramps_of_ring_ramp(self):
+        _, points = self.source(self.LEVELS)
+        rises = [(t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+        self.assertEqual(len(rises), len(characterise.TAPS) - 1)
+        for rise in rises:
+            self.assertAlmostEqual(rise / characterise.RING_RAMP, 1, places=6)
+
+    def test_closed_loop_select_and_no_ladder_pins(self):
+        text, _ = self.source(self.LEVELS)
+        for name in ("s0", "s1", "s2"):
+            self.assertIn("v_%s  %s_src 0 0\n" % (name, name), text)
+
+    def test_missing_level_fails(self):
+        levels = dict(self.LEVELS)
+        del levels["vmid"]
+        with self.assertRaises(KeyError):
+            characterise.ring_deck(1.2, 5, 8e-12, levels)
+
+
 class FilterFit(FailureExpected):
     def samples(self, r, c1, c2):
         return [(f, characterise.filter_admittance(r, c1, c2, f)) for f in characterise.FILTER_FREQS]

@@ -133,6 +133,19 @@ In the whole sign-off run of commit c52bd67, with every bench sharing the 8 core
 
 The tt loop bench is 2.4 CPU minutes over its 25-minute aim. Both the characterisation and the closed run ran about 10% slower than alone (7.99 and 11.21 minutes in the run of `benches/loop.py --corner tt` alone), and the characterisation is now the part to shorten (the ring sweep takes most of it).
 
-## Model agreement after the drawn ring
+## 6 Model agreement after the drawn ring
 
-The whole sign-off run of commit e711686, with the drawn pll_vco and the repaired pll_ea, gave model_error_pct = 22.4% at tt (band 5, code 3, Kvco 1.862 GHz/V at the lock point), over the 20% limit, where the run of c52bd67 gave 8.5%. ss gave 3.3% and ff 17.5% (8.0% before). The transistor error after the 1 ns step decays more slowly than the model's, by 274 against 213 ps at the fourth cycle. The same comparison made again offline on the saved transistor series (`pllmodel step` on that run's characterisation, then `pllmeas agreement`) reproduces 22.4%, and with the model at code 2 instead of 3, a loop gain 1.25 times lower, it gives 8.2%. The transistor loop's gain at tt is therefore about 20% below what the characterisation gives the model. The regulator record settles within 10 ns and cannot explain it. The cause is not traced yet. The pump gain deck (vctrl held at vmid, a copy of the counter's last stages on div) and the Kvco at the preset vctrl (0.5839 V against the model's lock point of 0.5901 V) are the first places to look. The row model_agreement is missed at tt in that run, so the run ends in a failure and not in SIGNOFF OPEN.
+The whole sign-off run of commit e711686, with the drawn pll_vco and the repaired pll_ea, gave model_error_pct = 22.4% at tt (band 5, code 3, Kvco 1.862 GHz/V at the lock point), over the 20% limit, where the run of c52bd67 gave 8.5%. ss gave 3.3% and ff 17.5% (8.0% before). The transistor error after the 1 ns step decayed more slowly than the model's, by 274 against 213 ps at the fourth cycle. The same comparison made again offline on the saved transistor series (`pllmodel step` on that run's characterisation, then `pllmeas agreement`) reproduced 22.4%, and with the model at code 2 instead of 3, a loop gain 1.25 times lower, it gave 8.2%, so the model's loop gain was about 20% too high. The row was missed at tt and that run ended in a failure. The cause was in the characterisation's ring table, not in the loop (section 7).
+
+## 7 Ring table and the tap impedance
+
+The bench at tt on commit d8d3422, with vset, vring and the filter nodes saved as well (`signoff sim signoff/pll.toml loop --corner tt`, schematic cells with the extracted pll_vco), gave the same 22.4%. Its first closed run held 18 cycles, because the undershoot reached -100.005 ps at 411 ns, so the bench ran a second, longer closed run (24 cycles) and took 51.96 CPU minutes; this second run is why the tt loop of the whole run took about 46 CPU minutes. Read cycle by cycle, the divider frequency in the closed run followed the mean vset over each divider period with a slope of 1.70 GHz/V, and the two open-loop runs of the same bench (vctrl 0.59008 and 0.58394 V) gave 1.76 GHz/V, where the characterisation gave 1.862 GHz/V.
+
+Runs of the same decks with longer segments (folders build/coord/dbg, not committed) showed where the table went wrong. With the hold pin high and vctrl preset, the whole PLL ran at 727.9 MHz with vset at 0.5426 V and at 834.3 MHz at 0.6030 V over 300 ns (1.761 GHz/V); the characterisation had 711.1 and 823.5 MHz at the same vset. The ring deck selected each tap from pll_cal's ladder, about 30 kohm, and the regulator's input pair, four times wider since the noise repair, kicked vset through its gate capacitance at every step. 12 to 16 ns after the step to vmid, vset read 0.60296 V on average and the ring 823.5 MHz; with 100 ns segments vset settled at 0.59755 V and the ring at 824.1 MHz. Every point of the table was taken on a vset still moving, so the band's slope came out 6% steep near vmid and up to 2% off in frequency.
+
+The ring deck now drives vctrl from a source, with pll_cal on its closed-loop select, to the tap levels that the taps deck has just measured, so vset has the low impedance that the loop filter gives it. With 50 ps steps and the old 12 ns of settling, the points at tt came within 0.2 to 0.4% of the values settled over 100 ns, and the loop bench at tt gave model_error_pct = 2.7%, lock_cycles = 27 in its first closed run and 34.83 CPU minutes (Kvco 1.667 GHz/V at the lock point 0.5852 V, preset 0.5835 V, f_open 799.84 MHz).
+
+The same 50 ps steps failed the hold bench at ff: at -40 C band 7 gave 936.9, 792.1, 1445.3, 1511.8 and 1400.3 MHz at the five levels, and the bench stopped because the frequency did not rise with vset. The saved amplifier nodes show why. A 105 mV step of vset in 50 ps unbalanced pll_ea's pair fully, its output o1 fell from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate down against the 80 uA of the gate drive's load: the gate fell from 1.51 to 1.22 V and vring from 0.83 to 0.64 V for 10 ns before it turned round. With the ladder the step had been smoothed over about 10 ns. The steepest slope that the loop itself gives vctrl is the pump current on C2, 59 uA on 2.3 pF at code 7, about 26 mV/ns, so each step of the ring deck is now a 4 ns ramp (27 mV/ns for the widest step, 105 mV at ff, -40 C) followed by 12 ns of settling and the 4 ns window; the band 7 deck at ff, -40 C then tracked vset with no dip (vring 0.833, 0.941, 0.988, 1.038 and 1.150 V at the five levels). The segments are 4 ns longer than before.
+
+The slew of pll_ea itself is a design weakness that the noise repair brought in, recorded in the regulator noise notes (section 7) and not repaired in this revision.
+
