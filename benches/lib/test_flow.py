@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# test_flow.py    known answers for the flow bench's report parsing
+# ---------------------------------------------------------------------------
+import contextlib
+import io
+import os
+import sys
+
+LIB = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
+sys.path.insert(0, LIB)
+sys.path.insert(0, os.path.dirname(LIB))
+from benchtest import FailureExpected
+import flow
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def reversed_paths(text):
+    blocks = ["Startpoint:" + block for block in text.split("Startpoint:")[1:]]
+    return "".join(reversed(blocks))
+
+
+class Failing(FailureExpected):
+    def assertFails(self, function, *args):
+        with contextlib.redirect_stderr(io.StringIO()):
+            super().assertFails(function, *args)
+
+
+# ---------------------------------------------------------------------------
+# Slack
+# ---------------------------------------------------------------------------
+class Slack(Failing):
+    def test_worst_of_three_groups(self):
+        self.assertAlmostEqual(flow.worst_slack(case("flow_slack.rpt"), "case"), 1.3113)
+
+    def test_worst_in_both_orders(self):
+        text = case("flow_slack.rpt")
+        self.assertAlmostEqual(flow.worst_slack(reversed_paths(text), "case"), 1.3113)
+        text = case("flow_slack_violated.rpt")
+        self.assertAlmostEqual(flow.worst_slack(text, "case"), -0.0125)
+        self.assertAlmostEqual(flow.worst_slack(reversed_paths(text), "case"), -0.0125)
+
+    def test_garbled_slack_fails(self):
+        self.assertFails(flow.worst_slack, case("flow_slack_garbled.rpt"), "case")
+
+    def test_no_paths_fails(self):
+        self.assertFails(flow.worst_slack, case("flow_slack_none.rpt"), "case")
+        self.assertFails(flow.worst_slack, "", "case")
+
+    def test_sign_against_verdict_fails(self):
+        text = case("flow_slack_violated.rpt").replace("-0.0125   slack (VIOLATED)", "0.0125   slack (VIOLATED)")
+        self.assertFails(flow.worst_slack, text, "case")
+
+    def test_missing_report_fails(self):
+        self.assertFails(flow.read, os.path.join(CASES, "flow_absent.rpt"))
+
+
+# ---------------------------------------------------------------------------
+# Route and antenna
+# ---------------------------------------------------------------------------
+class Route(Failing):
+    def test_markers_agree_with_router(self):
+        self.assertEqual(flow.route_violations(case("flow_drc.rpt"), case("flow_route.txt"), "case"), 2)
+
+    def test_clean_route(self):
+        log = case("flow_route.txt").replace("violations = 2.", "violations = 0.")
+        self.assertEqual(flow.route_violations("", log, "case"), 0)
+
+    def test_disagreement_fails(self):
+        self.assertFails(flow.route_violations, "", case("flow_route.txt"), "case")
+
+    def test_garbled_report_fails(self):
+        self.assertFails(flow.route_violations, case("flow_drc_garbled.rpt"), case("flow_route.txt"), "case")
+
+    def test_log_without_count_fails(self):
+        self.assertFails(flow.route_violations, case("flow_drc.rpt"), "", "case")
+
+    def test_antenna_nets_agree_with_checker(self):
+        self.assertEqual(flow.antenna_violations(case("flow_antenna.txt"), case("flow_route.txt"), "case"), 1)
+
+    def test_clean_antenna(self):
+        log = case("flow_route.txt").replace("Found 1 net", "Found 0 net")
+        self.assertEqual(flow.antenna_violations("", log, "case"), 0)
+
+    def test_antenna_garbled_or_unmatched_fails(self):
+        self.assertFails(flow.antenna_violations, case("flow_antenna_garbled.txt"), case("flow_route.txt"), "case")
+        self.assertFails(flow.antenna_violations, "", case("flow_route.txt"), "case")
+        self.assertFails(flow.antenna_violations, case("flow_antenna.txt"), "", "case")

@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# fill_rows.tcl    fill cells placed ahead of detailed routing
+# ---------------------------------------------------------------------------
+filler_placement $::env(FILL_CELLS)
+check_placement
