@@ -29,7 +29,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 # ---------------------------------------------------------------------------
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
