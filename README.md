@@ -13,25 +13,25 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit e711686 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone). pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit fc38dc8 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores); where a row's figures did not change from the run of e711686 the run still gave them again. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | met |
 | range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | met |
 | band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | met |
-| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.72 MHz (tt 1.98, ss 1.78) | ff | model | met |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.16 MHz (ss 2.09, ff 2.11) | tt | model | met |
-| phase_margin, least after trim | at least 55 deg | 65.8 deg (tt 67.0, ff 68.3) | ss | model | met |
-| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.65 ps (tt 6.41, ff 5.91) | ss, N = 12 | model on noise runs of the extracted ring | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.77 MHz (tt 1.98, ss 1.85) | ff | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.05 MHz (tt 2.04, ss 2.02) | ff | model | met |
+| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 68.5) | ss | model | met |
+| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.59 ps (tt 6.31, ff 6.01) | ss, N = 12 | model on noise runs of the extracted ring | met |
 | supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | met |
-| lock_time, cold start to lock, worst N | at most 20 us | 14.54 us (tt 13.78, ff 14.48) | ss | model with the logic | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.60 us (tt 13.78, ss 14.04) | ff | model with the logic | met |
 | monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
 | power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | met |
-| lock_typical, cycles held within 100 ps | at least 20 | 24 | tt | extracted, loop bench | met |
-| lock_corners, cycles held within 100 ps | at least 20 | 24 (ss 25, ff 25) | tt | extracted, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 22.4% (ss 3.3, ff 17.5) | tt | extracted and model, loop bench | missed (was 8.5% before the ring was drawn, bring-up notes) |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 11.7% (ss 6.0, ff 7.6) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
 | logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 26 | tt | extracted, loop13 bench | met |
@@ -40,7 +40,7 @@ The table below gives every row of the specification and the project's own rows 
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
-| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none | | | unmet, no logic flow yet |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none in this run | | | unmet in CI: the flow bench (`make flow`) is not yet in signoff/pll.toml; in its own run it gave 0.919 ns, 0.101 ns and 0 violations (flow notes, section 4) |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
 
@@ -52,13 +52,13 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| jitter_stretch | 9 ps rms | 7.65 ps (tt 6.41, ff 5.91), met | ss (model, estimate) |
+| jitter_stretch | 9 ps rms | 7.59 ps (tt 6.31, ff 6.01), met | ss (model, estimate) |
 | supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.81 GHz/V | ff, -40 C (extracted) |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.57 MHz (ss 3.56, ff 3.32) | tt (model) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.41 MHz (tt 3.29, ff 3.20) | ss (model) |
 | l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
 | floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss (schematic) |
-| floor_simulated, N = 16 (estimate) | | -103.82 dBc/Hz (tt -105.91, ff -107.70) | ss (model) |
+| floor_simulated, N = 16 (estimate) | | -103.90 dBc/Hz (tt -106.00, ff -108.03) | ss (model) |
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.698 MHz (tt 1.724, ss 1.758), met | ff (model) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.508 MHz (tt 2.375, ss 2.179), missed | ff (model) |
 

@@ -147,5 +147,17 @@ The ring deck now drives vctrl from a source, with pll_cal on its closed-loop se
 
 The same 50 ps steps failed the hold bench at ff: at -40 C band 7 gave 936.9, 792.1, 1445.3, 1511.8 and 1400.3 MHz at the five levels, and the bench stopped because the frequency did not rise with vset. The saved amplifier nodes show why. A 105 mV step of vset in 50 ps unbalanced pll_ea's pair fully, its output o1 fell from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate down against the 80 uA of the gate drive's load: the gate fell from 1.51 to 1.22 V and vring from 0.83 to 0.64 V for 10 ns before it turned round. With the ladder the step had been smoothed over about 10 ns. The steepest slope that the loop itself gives vctrl is the pump current on C2, 59 uA on 2.3 pF at code 7, about 26 mV/ns, so each step of the ring deck is now a 4 ns ramp (27 mV/ns for the widest step, 105 mV at ff, -40 C) followed by 12 ns of settling and the 4 ns window; the band 7 deck at ff, -40 C then tracked vset with no dip (vring 0.833, 0.941, 0.988, 1.038 and 1.150 V at the five levels). The segments are 4 ns longer than before.
 
+In the whole sign-off run of commit fc38dc8, with the ramped steps, the loop bench gave the figures in the following table (extracted pll_vco, the other cells from their schematics).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model_error_pct | 11.7 | 6.0 | 7.6 |
+| lock_cycles | 27 | 26 | 27 |
+| band, code | 5, 3 | 7, 2 | 0, 4 |
+| Kvco at the lock point (GHz/V) | 1.756 | 1.532 | 1.674 |
+| CPU minutes of the bench | 43.85 | 38.92 | 49.73 |
+
+At tt the ramped table gives a slope of 1.756 GHz/V, close to the 1.70 to 1.76 GHz/V that the closed and open runs show, while the 50 ps steps had given 1.667 GHz/V and 2.7%. The remaining difference at tt is therefore not in the ring table. In the closed run of the bench on d8d3422 the charge that the pump put on the filter per cycle, read from the filter's two nodes 10 ns after each reference edge, was 22.7 uA times the phase error for late divider edges, 6.6% below the pump-gain deck's 24.3 uA at code 3; that share of the loop gain was not traced further.
+
 The slew of pll_ea itself is a design weakness that the noise repair brought in, recorded in the regulator noise notes (section 7) and not repaired in this revision.
 
