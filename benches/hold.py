@@ -18,6 +18,7 @@ ENDS       = [("cold", -40.0), ("hot", 105.0)]
 DIVIDES    = [12, 16]
 FREF       = 50e6
 TOLERANCE  = 0.05
+RING_FIRST = 100e-9     # end of the first ring level, after the start-up dip at -40 C
 PLLMODEL   = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
 
@@ -75,23 +76,32 @@ def characterise_end(run, corner):
     for name in characterise.TAPS + ["vclamp"]:
         records.append(("tap", name, taps[name]))
 
-    for band, vset, freq in characterise.ring(run, taps):
+    # the ring sweep, the longest part, beside the other decks
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        # The ring's start from its operating point pulls vring down for about 50 ns
+        # at ss, -40 C (pll_ea's slew), so the first level is read at 100 ns.
+        ring_future = pool.submit(characterise.ring, run, taps, RING_FIRST)
+        pump_rows = characterise.pump(run)
+        gain = characterise.pump_gain(run, taps["vmid"])
+        values = characterise.loop_filter(run)
+        step = characterise.regulator(run, taps["vmid"])
+        ring_rows = ring_future.result()
+
+    for band, vset, freq in ring_rows:
         records.append(("ring", band, vset, freq))
 
-    for code, vctrl, up, down in characterise.pump(run):
+    for code, vctrl, up, down in pump_rows:
         records.append(("pump", code, vctrl, up, down))
 
-    gain = characterise.pump_gain(run, taps["vmid"])
     for code, slope in zip(characterise.CODES, gain["slopes"]):
         records.append(("pump_gain", code, slope))
     records.append(("pfd", "reset_s", gain["reset"]))
     records.append(("pfd", "offset_s", gain["offset"]))
 
-    values = characterise.loop_filter(run)
     for name in ("r_ohm", "c1_f", "c2_f"):
         records.append(("filter", name, values[name]))
 
-    for t, fraction in characterise.regulator(run, taps["vmid"])["points"]:
+    for t, fraction in step["points"]:
         records.append(("regulator", t, fraction))
     return records
 

@@ -343,8 +343,8 @@ gave the cases below.
        tt and model_agreement was missed (22.4% at tt).
      - blocks a row
      - The ring deck drives vctrl through pll_cal's closed-loop select at the
-       measured tap levels, with 4 ns ramps, the pump's steepest slope on
-       vctrl (loop bring-up notes, section 7).
+       measured tap levels, with 10 ns ramps that pll_ea follows at -40 C
+       (loop bring-up notes, section 7).
      - loop bench row model_agreement at every corner.
    * - P7
      - pll_ea's tail (160 uA) exceeds its gate drive's load (80 uA), so a
@@ -355,7 +355,9 @@ gave the cases below.
      - Not repaired in this revision. A threefold gate drive removed the dip
        but left vring ringing at about 330 MHz, so the compensation must be
        set again, within the amplifier's power budget (regulator noise
-       notes, section 7). The loop gives vctrl at most about 26 mV/ns and
-       does not reach the region.
-     - ring deck of the characterisation at ff, -40 C (hold bench); the
-       characterisation's regulator step after the ring has started.
+       notes, section 7). The loop gives vctrl at most about 26 mV/ns, for
+       the width of a pump pulse, while a 4 ns ramp of 106 mV already
+       slowed the ring at tt, -40 C, so the margin is small.
+     - ring decks of the hold bench at -40 C (10 ns ramps, first level at
+       100 ns); the characterisation's regulator step after the ring has
+       started. No bench checks a large vctrl move at cold.

@@ -28,8 +28,8 @@ TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 
 # ring sweep, one transient a band
 RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
-RING_SETTLE   = 16e-9      # a 4 ns ramp to the next tap level, then 12 ns
-RING_RAMP     = 4e-9       # 27 mV/ns for the widest step, the pump's steepest slope on vctrl
+RING_SETTLE   = 22e-9      # a 10 ns ramp to the next tap level, then 12 ns
+RING_RAMP     = 10e-9      # about 10 mV/ns, which pll_ea follows at -40 C
 RING_MEASURE  = 4e-9
 RING_FMAX     = 2.5e9      # above band 7 with vset at the clamp, ff, -40 C
 STEPS_CYCLE   = 50
@@ -229,11 +229,11 @@ def chain_lines():
             + "* ring kick\ni_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n")
 
 
-def segment_end(k):
-    return RING_START + k * (RING_SETTLE + RING_MEASURE)
+def segment_end(k, first=RING_START):
+    return first + k * (RING_SETTLE + RING_MEASURE)
 
 
-def ring_deck(vdd, band, step, levels):
+def ring_deck(vdd, band, step, levels, first=RING_START):
     """One band, vctrl ramped through the tap levels in ascending order in one transient.
 
     pll_cal passes vctrl (closed-loop select), driven by a source, because
@@ -243,19 +243,20 @@ def ring_deck(vdd, band, step, levels):
     12 ns after each step: its mean read up to 5.5 mV high, the frequency
     up to 2% low and the band's slope 6% steep. Each step is a ramp of
     RING_RAMP, because a 100 mV step in 50 ps slewed pll_ea's first stage
-    past its gate drive at ff, -40 C and pulled vring down by 0.19 V (loop
-    bring-up notes, "Ring table and the tap impedance").
+    past its gate drive at ff, -40 C and pulled vring down by 0.19 V, and
+    a 4 ns ramp still slowed the ring at tt, -40 C (loop bring-up notes,
+    section 7).
     """
     edge = RING_RAMP
     points = []
     for k, tap in enumerate(TAPS):
-        start = segment_end(k - 1) if k else 0.0
+        start = segment_end(k - 1, first) if k else 0.0
         value = "%.5f" % levels[tap]
         if not points:
             points.append((0.0, value))
         else:
             points += [(start, points[-1][1]), (start + edge, value)]
-    stop = segment_end(len(TAPS) - 1)
+    stop = segment_end(len(TAPS) - 1, first)
     return (deck_head("ring frequency against vset, band %d at the five tap levels" % band)
             + chain_lines()
             + "* vctrl at the tap levels through the closed-loop select\n"
@@ -269,18 +270,18 @@ def ring_deck(vdd, band, step, levels):
             + ".endc\n.end\n")
 
 
-def ring_band(run, band, fmax, levels):
+def ring_band(run, band, fmax, levels, first=RING_START):
     """(vset, frequency) at the five tap levels of one band, the time step set for fmax."""
     step = 1.0 / (STEPS_CYCLE * fmax)
     name = "ring_b%d" % band
-    run.deck(name + ".sp", ring_deck(run.vdd, band, step, levels))
+    run.deck(name + ".sp", ring_deck(run.vdd, band, step, levels, first))
     run.ngspice(name + ".sp")
     path = os.path.join(run.folder, name + ".txt")
     wave = read_columns(path)
     edges = [t for key, t in edges_of(path, "v(clk_out)", run) if key == "edge"]
     points = []
     for k, tap in enumerate(TAPS):
-        stop = segment_end(k)
+        stop = segment_end(k, first)
 
         # at least one whole period, which reaches back past the window below 500 MHz
         before = [t for t in edges if t < stop]
@@ -302,7 +303,7 @@ def ring_band(run, band, fmax, levels):
     return points
 
 
-def ring(run, levels):
+def ring(run, levels, first=RING_START):
     """Records (band, vset, frequency) over every band and tap level.
 
     Each band runs with the time step of a band above it, because no band is
@@ -311,12 +312,12 @@ def ring(run, levels):
     chains side by side, the odd bands and the even ones, each band with the
     step of the band two above it (band 7 for bands 6 and 5).
     """
-    top = {7: ring_band(run, 7, RING_FMAX, levels)}
+    top = {7: ring_band(run, 7, RING_FMAX, levels, first)}
 
     def chain(bands):
         for band in bands:
             bound = top[min(band + 2, 7)][-1][1]
-            top[band] = ring_band(run, band, bound, levels)
+            top[band] = ring_band(run, band, bound, levels, first)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         chains = [pool.submit(chain, [5, 3, 1]), pool.submit(chain, [6, 4, 2, 0])]

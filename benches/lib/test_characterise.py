@@ -42,6 +42,15 @@ class RingDeck(FailureExpected):
         for name in ("s0", "s1", "s2"):
             self.assertIn("v_%s  %s_src 0 0\n" % (name, name), text)
 
+    def test_later_first_level_shifts_every_step(self):
+        text = characterise.ring_deck(1.2, 5, 8e-12, self.LEVELS, 100e-9)
+        line = next(l for l in text.splitlines() if l.startswith("v_vc"))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        times = [float(values[k]) for k in range(0, len(values), 2)]
+        self.assertAlmostEqual(times[1] / 100e-9, 1, places=9)
+        self.assertAlmostEqual(times[-1] / (characterise.segment_end(3, 100e-9) + characterise.RING_RAMP), 1,
+                               places=9)
+
     def test_missing_level_fails(self):
         levels = dict(self.LEVELS)
         del levels["vmid"]

@@ -13,7 +13,7 @@ Each record of the file comes from the deck and method given in the following ta
 | Record | Deck | Method |
 |---|---|---|
 | tap | taps.sp | .op of pll_bias and pll_cal. vclamp is vset with 000 selected and 57 uA (the pump at code 7) pushed into vctrl. |
-| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, and every further level is reached by a 4 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
+| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns (100 ns in the hold bench, whose cold end is at -40 C), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
 | pump | pump.sp | DC sweep of a held vctrl from 0.30 to 0.90 V in 50 mV steps, up alone and dn alone, every code, at the corner's vdd. |
 | pump_gain, pfd | gain_delay.sp, gain.sp | pll_pfd driving pll_cp, vctrl held at vmid. The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |
 | filter | filter.sp | admittance of pll_lf at 1 kHz, 1 MHz and 300 MHz |
@@ -92,7 +92,7 @@ The extra leg of the t2 stage was tried first. It leaves codes 0 to 3 untouched,
 
 ## 5 Limitations
 
-The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at, the most at ff. The ring sweep alone takes 3 to 5, because every band runs 80 ns (96 ns since the ramps) at 50 steps per cycle of a faster band, and band 7 at 2.5 GHz, above the frequency that the ring reaches with vset at the clamp at ff, -40 C. The jitter decks take about 1.6 minutes and are unchanged.
+The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at, the most at ff. The ring sweep alone takes 3 to 5, because every band runs 80 ns (120 ns since the ramps) at 50 steps per cycle of a faster band, and band 7 at 2.5 GHz, above the frequency that the ring reaches with vset at the clamp at ff, -40 C. The jitter decks take about 1.6 minutes and are unchanged.
 
 The spare bias output ib_ugb is open in pll_top. With it open, the operating point of the ring deck did not converge at ff, -40 C, and it converged at once with the diode load of the bias bench on ib_ugb. The whole-PLL decks of the loop and power benches, which need a seeded operating point at ff, may have the same cause.
 

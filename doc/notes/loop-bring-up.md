@@ -145,7 +145,9 @@ Runs of the same decks with longer segments (folders build/coord/dbg, not commit
 
 The ring deck now drives vctrl from a source, with pll_cal on its closed-loop select, to the tap levels that the taps deck has just measured, so vset has the low impedance that the loop filter gives it. With 50 ps steps and the old 12 ns of settling, the points at tt came within 0.2 to 0.4% of the values settled over 100 ns, and the loop bench at tt gave model_error_pct = 2.7%, lock_cycles = 27 in its first closed run and 34.83 CPU minutes (Kvco 1.667 GHz/V at the lock point 0.5852 V, preset 0.5835 V, f_open 799.84 MHz).
 
-The same 50 ps steps failed the hold bench at ff: at -40 C band 7 gave 936.9, 792.1, 1445.3, 1511.8 and 1400.3 MHz at the five levels, and the bench stopped because the frequency did not rise with vset. The saved amplifier nodes show why. A 105 mV step of vset in 50 ps unbalanced pll_ea's pair fully, its output o1 fell from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate down against the 80 uA of the gate drive's load: the gate fell from 1.51 to 1.22 V and vring from 0.83 to 0.64 V for 10 ns before it turned round. With the ladder the step had been smoothed over about 10 ns. The steepest slope that the loop itself gives vctrl is the pump current on C2, 59 uA on 2.3 pF at code 7, about 26 mV/ns, so each step of the ring deck is now a 4 ns ramp (27 mV/ns for the widest step, 105 mV at ff, -40 C) followed by 12 ns of settling and the 4 ns window; the band 7 deck at ff, -40 C then tracked vset with no dip (vring 0.833, 0.941, 0.988, 1.038 and 1.150 V at the five levels). The segments are 4 ns longer than before.
+The same 50 ps steps failed the hold bench at ff: at -40 C band 7 gave 936.9, 792.1, 1445.3, 1511.8 and 1400.3 MHz at the five levels, and the bench stopped because the frequency did not rise with vset. The saved amplifier nodes show why. A 105 mV step of vset in 50 ps unbalanced pll_ea's pair fully, its output o1 fell from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate down against the 80 uA of the gate drive's load: the gate fell from 1.51 to 1.22 V and vring from 0.83 to 0.64 V for 10 ns before it turned round. With the ladder the step had been smoothed over about 10 ns. The steepest slope that the loop itself gives vctrl is the pump current on C2, 59 uA on 2.3 pF at code 7, about 26 mV/ns, so each step of the ring deck was first made a 4 ns ramp (27 mV/ns for the widest step, 105 mV at ff, -40 C) followed by 12 ns of settling and the 4 ns window; the band 7 deck at ff, -40 C then tracked vset with no dip (vring 0.833, 0.941, 0.988, 1.038 and 1.150 V at the five levels). In the whole run of fc38dc8 the 4 ns ramp to vacc_hi (106 mV) still slowed band 7 at tt, -40 C in the hold bench: its period grew from 0.84 to 1.56 ns, and the bench stopped because the frequency did not rise with vset. A ramp of 8 ns to the same level at ss, -40 C gave no dip. The ramps are now 10 ns (about 10 mV/ns), and every level after the first gets 22 ns, the ramp and 12 ns of settling, before its 4 ns window. A band now runs 120 ns, against 80 ns with the ladder.
+
+The ramped decks failed once more in the same whole run, in the hold bench at ss: at -40 C band 7 started from its operating point at 534 MHz, its period then stretched to 4.6, 7.1 and 8.3 ns between 13 and 33 ns, and the ring was back at speed only about 50 ns after the start, so the second level had too few edges in its window. A deck with 8 ns ramps started the same way, so the ramps were not the cause. This is the start-up dip of vring at ss, -40 C that the characterisation's regulator step already waits for (characterisation notes), and it comes from pll_ea's slew (regulator noise notes, section 7). The hold bench, whose cold end is at -40 C, now reads its first ring level at 100 ns and the later ones 20 ns apart as before; the other benches run at 27, 105 and -40 C at tt, ss and ff, where the ring starts within the 16 ns. A run of the hold bench at ss on this change is listed in the README.
 
 In the whole sign-off run of commit fc38dc8, with the ramped steps, the loop bench gave the figures in the following table (extracted pll_vco, the other cells from their schematics).
 
@@ -161,3 +163,19 @@ At tt the ramped table gives a slope of 1.756 GHz/V, close to the 1.70 to 1.76 G
 
 The slew of pll_ea itself is a design weakness that the noise repair brought in, recorded in the regulator noise notes (section 7) and not repaired in this revision.
 
+## 8 CI time
+
+The whole run of commit fc38dc8 (.ci/run on a clean clone with an empty HOME, 8 cores) started at 14:48 and its spec check of pll.toml ended at 16:14, 86 minutes later; the faults followed. The benches started in the order of their first rows, as the following table shows with the CPU minutes that each bench printed.
+
+| Bench | Started | Ended | CPU minutes |
+|---|---|---|---|
+| osc, six runs | 14:50 | about 15:00 | |
+| model, tt and ss | 14:50 | 15:15 and 15:11 | 24.3, 20.9 |
+| model, ff | 14:59 | 15:25 | 29.7 |
+| supply, tt, ss and ff | 15:00 | about 15:38 | 26.5, 25.7 |
+| power, tt | 15:01 | | |
+| loop, tt, ss and ff | 15:02, 15:11, 15:16 | about 15:50 to 16:00 | 43.9, 38.9, 49.7 |
+| hold, tt, ss and ff | 15:26, 15:39, 15:40 | ff about 16:02 | ff 46.8 |
+| loop13, tt | 15:40 | about 16:13 | 39.6 |
+
+The machine ran 10 to 15 processes on its 8 cores for most of the run, and the CPU minutes of a bench were 1.5 to 2 times those of the same bench alone (model 12 to 16 alone). The loop13 and hold benches started last and ran with the machine half idle at the end. Their rows now lead the project rows, and the two configurations run side by side in .ci/run, but the work itself has to shrink: every characterisation (eleven a run, and two a hold corner) repeats the ring sweep, which is 1.5 times as long since the 10 ns ramps, and the loop13 bench repeats the tt characterisation of the loop bench. The faults add the model bench at three corners. These are the parts to cut next.

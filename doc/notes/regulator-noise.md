@@ -120,6 +120,6 @@ The first fast-settling switch tied fs straight to fb. The charge current of Cf 
 
 The repair left the gate drive's load at 80 uA while the tail went to 160 uA. In a Miller amplifier the second stage must source more than the first stage can draw through the Miller capacitor, or a large fast step of the input pulls the output the wrong way first. A 105 mV step of vset in 50 ps at ff, -40 C, band 7 (ring deck of the hold bench, saved amplifier nodes) took o1 from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate from 1.51 to 1.22 V against the load's 80 uA. vring fell from 0.83 to 0.64 V and turned round only 10 ns later. The start-up dip of vring at ss, -40 C (about 0.3 V for 80 ns, characterisation notes) has the same cause: o1 saturates low while the ring starts.
 
-The loop gives vctrl at most about 26 mV/ns (59 uA at code 7 on C2 of 2.3 pF), and a 4 ns ramp of the same step gave no dip, so the loop in operation does not reach this region; the calibration's tap changes go through the ladder's resistance, which smooths them over about 10 ns. The characterisation's ring deck now ramps its steps (loop bring-up notes, section 7).
+The loop gives vctrl at most about 26 mV/ns (59 uA at code 7 on C2 of 2.3 pF), and only for the width of a pump pulse. A 4 ns ramp of the same step gave no dip at ff, -40 C but still slowed the ring at tt, -40 C, and an 8 ns ramp gave none at ss, -40 C, so the margin is small and a large fast move of vctrl at cold (in acquisition, say) can reach this region; the calibration's tap changes go through the ladder's resistance, which smooths them over about 10 ns. The characterisation's ring deck now ramps its steps (loop bring-up notes, section 7).
 
 One repair was tried on the same deck (build/coord/dbg/b7fix, not committed): the load and the gate driver at three times their width (240 uA). The dip was gone, but vring then rang at about 330 MHz with about 70 mV peak to peak, before and after the step, so the Miller capacitor and Rz need to be set again with the faster second stage. That work, with the amplifier's power budget (0.8 mW, exceeded at 240 uA), is not done in this revision, and pll_ea keeps the 80 uA load.
