@@ -34,9 +34,9 @@ The table below gives every row of the specification and the project's own rows 
 | model_agreement, model against transistors after a 1 ns step | at most 20% | 11.7% (ss 6.0, ff 7.6) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
 | logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
-| lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 26 | tt | extracted, loop13 bench | met |
+| lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | extracted, loop13 bench | met |
 | vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted | met |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 38.8 mV (tt 89.9, ss 106.9) | ff | extracted and model, hold bench | met |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 41.3 mV (tt 90.5, ss 60.8) | ff | extracted and model, hold bench; ff from the run of fc38dc8 (4 ns ramps), tt and ss from `signoff sim signoff/pll.toml hold` on commit 49b68dc (10 ns ramps) | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
@@ -59,10 +59,10 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
 | floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss (schematic) |
 | floor_simulated, N = 16 (estimate) | | -103.90 dBc/Hz (tt -106.00, ff -108.03) | ss (model) |
-| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.698 MHz (tt 1.724, ss 1.758), met | ff (model) |
-| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.508 MHz (tt 2.375, ss 2.179), missed | ff (model) |
+| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.637), missed | ss (model; ff from the run of fc38dc8, tt and ss from the hold runs on 49b68dc) |
+| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.836 MHz (ss 2.622, ff 2.719), missed | tt (model; as above) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). In the same CI run on 8 cores the benches took 3645 s. The run ended in a failure of the spec check, because model_agreement was missed at tt (22.4% against 20%) and because the pending list still held supply_jitter, which the run met; the pending row was removed afterwards. The three planted faults of pll.toml were caught (1223 s). .ci/run stopped there with a failure after 4932 s (82 minutes), so signoff/pll_vco.toml and `make test` did not run in it.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The run of fc38dc8 did not end in SIGNOFF OPEN. The hold bench gave no figure at tt and ss, because its ring decks at -40 C (a 4 ns ramp at tt, the ring's start at ss) slowed band 7 until the frequency no longer rose with vset (loop bring-up notes, section 7). The ramps are now 10 ns and the hold bench reads its first level at 100 ns; the hold rows below come from runs of the hold bench alone on that change, named in the table, and the other rows were not run again on it. The run also took too long: the spec check of pll.toml ended about 87 minutes after the start of .ci/run on 8 cores, and the whole .ci/run would take well over the 120 minutes that CI allows, since the 10 ns ramps lengthen every ring sweep by a quarter. CI time is therefore the open item of this revision (loop bring-up notes, section 8).
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
