@@ -62,7 +62,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.637), missed | ss (model; ff from the run of fc38dc8, tt and ss from the hold runs on 49b68dc) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.836 MHz (ss 2.622, ff 2.719), missed | tt (model; as above) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The run of fc38dc8 did not end in SIGNOFF OPEN. The hold bench gave no figure at tt and ss, because its ring decks at -40 C (a 4 ns ramp at tt, the ring's start at ss) slowed band 7 until the frequency no longer rose with vset (loop bring-up notes, section 7). The ramps are now 10 ns and the hold bench reads its first level at 100 ns; the hold rows below come from runs of the hold bench alone on that change, named in the table, and the other rows were not run again on it. The run also took too long: the spec check of pll.toml ended about 87 minutes after the start of .ci/run on 8 cores, and the whole .ci/run would take well over the 120 minutes that CI allows, since the 10 ns ramps lengthen every ring sweep by a quarter. CI time is therefore the open item of this revision (loop bring-up notes, section 8).
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The run of fc38dc8 did not end in SIGNOFF OPEN. The hold bench gave no figure at tt and ss, because its ring decks at -40 C (a 4 ns ramp at tt, the ring's start at ss) slowed band 7 until the frequency no longer rose with vset (loop bring-up notes, section 7). The ramps are now 10 ns and the hold bench reads its first level at 100 ns; the hold rows below come from runs of the hold bench alone on that change, named in the table, and the other rows were not run again on it. The run also took too long: the spec check of pll.toml ended 86 minutes after the start of .ci/run on 8 cores, the three planted faults were caught in 1982 s after it, and .ci/run stopped there after 119 minutes, and the whole .ci/run would take well over the 120 minutes that CI allows, since the 10 ns ramps lengthen every ring sweep by a quarter. CI time is therefore the open item of this revision (loop bring-up notes, section 8).
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 

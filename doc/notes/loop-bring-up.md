@@ -165,7 +165,7 @@ The slew of pll_ea itself is a design weakness that the noise repair brought in,
 
 ## 8 CI time
 
-The whole run of commit fc38dc8 (.ci/run on a clean clone with an empty HOME, 8 cores) started at 14:48 and its spec check of pll.toml ended at 16:14, 86 minutes later; the faults followed. The benches started in the order of their first rows, as the following table shows with the CPU minutes that each bench printed.
+The whole run of commit fc38dc8 (.ci/run on a clean clone with an empty HOME, 8 cores) started at 14:48 and its spec check of pll.toml ended at 16:14, 86 minutes later. The three faults were caught in 1982 s, with two runs of the hold bench beside them, and .ci/run stopped at 16:47, 119 minutes after its start, at the failed spec check, so pll_vco.toml and the tests did not run. The benches started in the order of their first rows, as the following table shows with the CPU minutes that each bench printed.
 
 | Bench | Started | Ended | CPU minutes |
 |---|---|---|---|
