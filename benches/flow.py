@@ -61,36 +61,30 @@ def worst_slack(text, name):
     return min(slacks)
 
 
+def counted_entries(report, log, name, entry, detail, count, what):
+    """Entries of a report whose other lines are all details, checked against the log's last count."""
+    entries = 0
+    for line in report.splitlines():
+        if entry.match(line):
+            entries += 1
+        elif line.strip() and not detail.match(line):
+            fail("%s: unparsed line %r" % (name, line))
+    counts = count.findall(log)
+    if not counts:
+        fail("%s: the route log gives no %s count" % (name, what))
+    if int(counts[-1]) != entries:
+        fail("%s holds %d %s entries but the log's count is %s" % (name, entries, what, counts[-1]))
+    return entries
+
+
 def route_violations(report, log, name):
     """Markers of the detailed-route DRC report, which must agree with the router's last count."""
-    markers = 0
-    for line in report.splitlines():
-        if DRC_TYPE.match(line):
-            markers += 1
-        elif line.strip() and not DRC_DETAIL.match(line):
-            fail("%s: unparsed line %r" % (name, line))
-    counts = ROUTE_COUNT.findall(log)
-    if not counts:
-        fail("%s: the route log gives no violation count" % name)
-    if int(counts[-1]) != markers:
-        fail("%s holds %d markers but the router ended with %s" % (name, markers, counts[-1]))
-    return markers
+    return counted_entries(report, log, name, DRC_TYPE, DRC_DETAIL, ROUTE_COUNT, "violation")
 
 
 def antenna_violations(report, log, name):
     """Nets of the antenna report, which must agree with the checker's own count in the log."""
-    nets = 0
-    for line in report.splitlines():
-        if ANTENNA_NET.match(line):
-            nets += 1
-        elif line.strip() and not ANTENNA_DETAIL.match(line):
-            fail("%s: unparsed line %r" % (name, line))
-    counts = ANTENNA_NETS_LOG.findall(log)
-    if not counts:
-        fail("%s: the route log gives no antenna count" % name)
-    if int(counts[-1]) != nets:
-        fail("%s lists %d nets but the checker found %s" % (name, nets, counts[-1]))
-    return nets
+    return counted_entries(report, log, name, ANTENNA_NET, ANTENNA_DETAIL, ANTENNA_NETS_LOG, "antenna")
 
 
 # ---------------------------------------------------------------------------
