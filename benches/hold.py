@@ -18,7 +18,6 @@ ENDS       = [("cold", -40.0), ("hot", 105.0)]
 DIVIDES    = [12, 16]
 FREF       = 50e6
 TOLERANCE  = 0.05
-RING_FIRST = 100e-9     # end of the first ring level, after the start-up dip at -40 C
 PLLMODEL   = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
 
@@ -33,16 +32,6 @@ def header_at(text, temp):
     return lines
 
 
-class HoldRun(pllbench.Run):
-    # The chain decks lose their operating point at -40 C (gmin and source
-    # stepping both fail) unless every node has a 1 Tohm shunt, as the taps
-    # deck has. Every deck of this bench therefore gets it (under 1 pA).
-    def deck(self, name, text):
-        if ".option rshunt" not in text:
-            text = text.replace(".include cells.spice\n", ".include cells.spice\n.option rshunt=1e12\n", 1)
-        return pllbench.Run.deck(self, name, text)
-
-
 def end_run(corner, name, temp):
     # Under sign-off the bench runs once per corner at the corner's own
     # temperature, while the hold is a statement about both ends of the range.
@@ -54,9 +43,9 @@ def end_run(corner, name, temp):
         header = os.path.join(folder, "corner.header.spice")
         with open(header, "w") as f:
             f.write(header_at(open(os.environ["SIGNOFF_HEADER"]).read(), temp))
-        return HoldRun(folder, header=header, netlist=os.environ["SIGNOFF_NETLIST"])
+        return pllbench.Run(folder, header=header, netlist=os.environ["SIGNOFF_NETLIST"])
     folder = os.path.join(pllbench.ROOT, "build", "runs", "hold-%s-%s" % (corner, name))
-    return HoldRun(folder, corner, temp)
+    return pllbench.Run(folder, corner, temp)
 
 
 # ---------------------------------------------------------------------------
@@ -78,9 +67,8 @@ def characterise_end(run, corner):
 
     # the ring sweep, the longest part, beside the other decks
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        # The ring's start from its operating point pulls vring down for about 50 ns
-        # at ss, -40 C (pll_ea's slew), so the first level is read at 100 ns.
-        ring_future = pool.submit(characterise.ring, run, taps, RING_FIRST)
+        # below 0 C the first level is read at 100 ns (characterise.first_level)
+        ring_future = pool.submit(characterise.ring, run, taps)
         pump_rows = characterise.pump(run)
         gain = characterise.pump_gain(run, taps["vmid"])
         values = characterise.loop_filter(run)

@@ -28,6 +28,7 @@ TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 
 # ring sweep, one transient a band
 RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
+RING_COLD     = 100e-9     # the same below 0 C, after the start-up dip of pll_ea at -40 C
 RING_SETTLE   = 22e-9      # a 10 ns ramp to the next tap level, then 12 ns
 RING_RAMP     = 10e-9      # about 10 mV/ns, which pll_ea follows at -40 C
 RING_MEASURE  = 4e-9
@@ -164,6 +165,34 @@ def deck_head(title):
             "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n" % title)
 
 
+SHUNT = ".option rshunt=1e12\n"
+
+
+def write_deck(run, name, text):
+    """A characterisation deck in the run folder, every node shunted by 1 Tohm.
+
+    The chain decks lost their operating point at -40 C without the shunt
+    (gmin and source stepping both failed); it draws under 1.3 pA a node.
+    Every corner and both ends of the hold bench take the same decks, so
+    that a deck of a loop corner and of a hold end at the same temperature
+    is one run (deckcache.py).
+    """
+    if SHUNT not in text:
+        text = text.replace(".include cells.spice\n", ".include cells.spice\n" + SHUNT, 1)
+    if SHUNT not in text:
+        pllbench.fail("deck %s includes no cells.spice" % name)
+    return run.deck(name, text)
+
+
+def first_level(run):
+    """End of the ring's first level: RING_COLD below 0 C, else RING_START.
+
+    Below 0 C the ring's start from its operating point pulls vring down for
+    about 50 ns at ss, -40 C (pll_ea's slew, regulator noise notes, section 7).
+    """
+    return RING_COLD if noise.temperature(run) < 0 else RING_START
+
+
 def pwl(points):
     return "pwl(" + " ".join("%.6g %s" % (t, v) for t, v in points) + ")"
 
@@ -184,14 +213,12 @@ def taps(run):
             + "* from zero, because a plain operating point at ss, -40 C settles with\n"
             + "* vctrl above vdd and the clamp amplifier cut off.\n"
             + "i_push  0 vctrl 57u\n\n"
-            + "* The rppd internal nodes can leave the operating point singular.\n"
-            + ".option rshunt=1e12\n"
             + ".control\ndc i_push 0 57u 19u\n"
             + "".join("let tap_%s = v(xcal.%s)[3]\n" % (t, t) for t in TAPS)
             + "let tap_vclamp = v(vset)[3]\nlet tap_vclamp_ref = v(xcal.vclamp)[3]\n"
             + "print " + " ".join("tap_" + t for t in TAPS + ["vclamp", "vclamp_ref"]) + "\n"
             + ".endc\n.end\n")
-    run.deck("taps.sp", text)
+    write_deck(run, "taps.sp", text)
     found = run.ngspice("taps.sp")
     names = TAPS + ["vclamp"]
     values = need(found, ["tap_" + t for t in names], "taps.sp")
@@ -274,7 +301,7 @@ def ring_band(run, band, fmax, levels, first=RING_START):
     """(vset, frequency) at the five tap levels of one band, the time step set for fmax."""
     step = 1.0 / (STEPS_CYCLE * fmax)
     name = "ring_b%d" % band
-    run.deck(name + ".sp", ring_deck(run.vdd, band, step, levels, first))
+    write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first))
     run.ngspice(name + ".sp")
     path = os.path.join(run.folder, name + ".txt")
     wave = read_columns(path)
@@ -303,7 +330,7 @@ def ring_band(run, band, fmax, levels, first=RING_START):
     return points
 
 
-def ring(run, levels, first=RING_START):
+def ring(run, levels, first=None):
     """Records (band, vset, frequency) over every band and tap level.
 
     Each band runs with the time step of a band above it, because no band is
@@ -312,6 +339,8 @@ def ring(run, levels, first=RING_START):
     chains side by side, the odd bands and the even ones, each band with the
     step of the band two above it (band 7 for bands 6 and 5).
     """
+    if first is None:
+        first = first_level(run)
     top = {7: ring_band(run, 7, RING_FMAX, levels, first)}
 
     def chain(bands):
@@ -353,7 +382,7 @@ def pump(run):
             + code_pins("t", 0, 3)
             + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(lines) + "\n.endc\n.end\n")
-    run.deck("pump.sp", text)
+    write_deck(run, "pump.sp", text)
     run.ngspice("pump.sp")
     records = []
     for code in CODES:
@@ -462,13 +491,13 @@ def pump_gain(run, vhold):
     between codes with the time step.
     """
     # delay of the divider buffer at this corner, from one cycle at zero error
-    run.deck("gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
+    write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
     found = run.ngspice("gain_delay.sp")
     delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
 
-    run.deck("gain.sp", gain_deck(run.vdd, vhold, delay, CODES, GAIN_ERRORS))
+    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, GAIN_ERRORS))
     found = run.ngspice("gain.sp")
     slopes, offsets, overlaps, detail = [], [], [], []
     zero = GAIN_ERRORS.index(0.0, 1)
@@ -549,7 +578,7 @@ def loop_filter(run):
             "xlf     vctrl 0 pll_lf\n"
             "v_lf    vctrl 0 dc 0.6 ac 1\n\n"
             ".control\n" + sweeps + "\n.endc\n.end\n")
-    run.deck("filter.sp", text)
+    write_deck(run, "filter.sp", text)
     found = run.ngspice("filter.sp")
     samples = []
     for k, f in enumerate(FILTER_FREQS):
@@ -577,13 +606,13 @@ def precharge(run):
             + pin("up", "0") + pin("upb", "{vdd}") + pin("dn", "0") + pin("dnb", "{vdd}")
             + pin("pre", pwl([(0, "0"), (PRECHARGE_AT, "0"), (PRECHARGE_AT + 50e-12, "{vdd}")]))
             + "\n.ic v(vctrl)=0 v(xlf.vz)=0\n"
-            + "* The filter has no DC path while pre is low.\n"
-            + ".option rshunt=1e12\n.options method=trap\n"
+            + "* The filter has no DC path while pre is low: the 1 Tohm shunts give it one.\n"
+            + ".options method=trap\n"
             + ".control\nsave v(vctrl)\n"
             + "tran 2n %.6g 0 10n\n" % PRECHARGE_STOP
             + "set wr_singlescale\nset wr_vecnames\nwrdata precharge.txt v(vctrl)\n"
             + ".endc\n.end\n")
-    run.deck("precharge.sp", text)
+    write_deck(run, "precharge.sp", text)
     run.ngspice("precharge.sp")
     wave = read_columns(os.path.join(run.folder, "precharge.txt"))
     times = [t - PRECHARGE_AT for t in wave["time"]]
@@ -641,7 +670,7 @@ def regulator(run, vmid):
             + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata regulator.txt v(vring) v(ph0)\n"
             + ".endc\n.end\n")
-    run.deck("regulator.sp", text)
+    write_deck(run, "regulator.sp", text)
     run.ngspice("regulator.sp")
     path = os.path.join(run.folder, "regulator.txt")
     wave = read_columns(path)
@@ -696,7 +725,7 @@ def sigmas(run):
     """Edge jitter of PFD, pump and dividers in seconds, from the jitter decks."""
     result = []
     for deck, figures in SIGMA_DECKS:
-        found = run.ngspice(os.path.basename(run.deck(deck + ".sp", pllbench.block_deck(deck))))
+        found = run.ngspice(os.path.basename(write_deck(run, deck + ".sp", pllbench.block_deck(deck))))
         for name, figure in figures:
             value = need(found, [figure], deck)[0]
             if value <= 0:

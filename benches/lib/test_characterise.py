@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -178,6 +180,49 @@ class Files(FailureExpected):
         self.assertEqual(lines[1].split(), ["corner", "ss"])
         self.assertEqual(lines[2].split(), ["tap", "vmid", "0.5712"])
         self.assertEqual(lines[3].split(), ["ring", "3", "0.6", "6.5e+08"])
+
+
+class DeckShunt(FailureExpected):
+    class Folder:
+        def __init__(self, folder):
+            self.folder = folder
+
+        def deck(self, name, text):
+            with open(os.path.join(self.folder, name), "w") as f:
+                f.write(text)
+            return os.path.join(self.folder, name)
+
+    def setUp(self):
+        self.run = self.Folder(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.run.folder)
+
+    def header(self, text):
+        with open(os.path.join(self.run.folder, "header.spice"), "w") as f:
+            f.write(text)
+
+    def test_one_shunt_after_the_cells(self):
+        text = characterise.deck_head("t") + "r1 a 0 1k\n.end\n"
+        path = characterise.write_deck(self.run, "a.sp", text)
+        written = open(path).read()
+        self.assertEqual(written.count(characterise.SHUNT), 1)
+        self.assertLess(written.index(".include cells.spice"), written.index(characterise.SHUNT))
+        again = characterise.write_deck(self.run, "b.sp", written)
+        self.assertEqual(open(again).read(), written)
+
+    def test_deck_without_cells_fails(self):
+        self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
+
+    def test_first_level_later_only_below_zero(self):
+        self.header(".temp -40\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_COLD)
+        self.header(".temp 27\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
+        self.header(".temp 105\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
+
+    def test_header_without_temperature_fails(self):
+        self.header(".param vdd=1.2\n")
+        self.assertFails(characterise.first_level, self.run)
 
 
 if __name__ == "__main__":

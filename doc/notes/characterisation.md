@@ -13,7 +13,7 @@ Each record of the file comes from the deck and method given in the following ta
 | Record | Deck | Method |
 |---|---|---|
 | tap | taps.sp | .op of pll_bias and pll_cal. vclamp is vset with 000 selected and 57 uA (the pump at code 7) pushed into vctrl. |
-| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns (100 ns in the hold bench, whose cold end is at -40 C), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
+| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, or at 100 ns below 0 C, after the ring's start-up dip at -40 C (regulator noise notes, section 7), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
 | pump | pump.sp | DC sweep of a held vctrl from 0.30 to 0.90 V in 50 mV steps, up alone and dn alone, every code, at the corner's vdd. |
 | pump_gain, pfd | gain_delay.sp, gain.sp | pll_pfd driving pll_cp, vctrl held at vmid. The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |
 | filter | filter.sp | admittance of pll_lf at 1 kHz, 1 MHz and 300 MHz |
@@ -31,6 +31,8 @@ The pump gain deck runs six reference cycles per code. The first settles at zero
 The filter values are fitted to the three admittances. The 1 kHz point gives C1 + C2, the 300 MHz point C2 and 1/R, and the 1 MHz point R and C1 once C2 is removed. Each pass refines one branch with the others, and the fit must reproduce all three admittances within 2%.
 
 The precharge points are spaced geometrically from 10 ns to 1.1 times the time after which vctrl stays within 1 mV of its final value, with 24 points in all. The run lasts 30 us, and vctrl must not move by more than 1 mV over its last 2 us. The regulator record samples vring at every rising crossing of ph0, where the ring's ripple repeats, and normalises it by the mean over the 10 ns before the step and the mean over the last 10 ns of the run.
+
+Every deck of the characterisation shunts each node with 1 Tohm (under 1.3 pA a node at 1.3 V), because the chain decks lost their operating point at -40 C without it. The hold bench used to add the shunt to its own decks only; now every corner and both ends of the hold bench take the same decks, so that the hot end of the hold bench at ss and its cold end at ff are the same runs as the ss and ff corners of the model and loop benches (section 6).
 
 Every figure that a deck prints is checked by name, so a failed .meas stops the bench. The bench also fails on taps out of order, a band whose frequency does not rise with vset, a ring faster than the time step allows (50 steps a cycle), a pump current of the wrong sign, a cycle off its nominal error, a filter that does not fit and a waveform that has not settled. The arithmetic is tested by `make test-benches`.
 
@@ -99,3 +101,9 @@ The spare bias output ib_ugb is open in pll_top. With it open, the operating poi
 The pump gain of a code moved by up to 4% between decks that differ only in a node that carries no current in that code (12.7 and 13.2 uA at code 0, tt, clean and with the planted fault), which is the integration error at a relative tolerance of 1e-4. Tighter tolerances took four times as long. The least-squares fit over five errors keeps the step from code to code within 1.21 to 1.30 at tt.
 
 The pfd_jitter deck feeds the pump from an ideal 10 uA sink, so the bias noise is not in sigma cp. Random jitter and the in-band floor are estimates from .noise and slopes, because ngspice devices are silent in transient. The ring settles for 12 ns after each ramp, which left its frequency 0.2 to 0.4% below the value settled over 100 ns at tt (loop bring-up notes, section 7). The regulator step is taken in band 4 only.
+
+## 6 Kept runs
+
+The loop, power and model benches of one corner characterise the same blocks with the same decks, the loop13 bench repeats the tt ones, two ends of the hold bench equal a corner, and the power bench repeats the loop bench's chain operating point and open-loop run. Every ngspice run of the benches goes through pllbench.Run.ngspice, which keeps a run that ended cleanly under build/cache/ngspice and takes it again when the same deck is run with the same inputs (benches/lib/deckcache.py). The key is the deck with the project's root taken out, the corner header, .spiceinit, every other file the deck includes, and those subcircuits of cells.spice that the deck instantiates, followed down the hierarchy; comment lines are left out. A planted fault in one cell therefore runs again every deck that holds that cell, and takes the others. A deck is kept only if every file that it writes is named plainly by wrdata or write, and it then restores its log and those files. A bench that needs a run that another bench is making waits on that run's lock. Each run taken from the cache is listed in kept_runs.txt in the run folder, so a run folder says which of its logs were simulated there. ngspice runs one thread with the header's fixed seed, so a kept run is the run that would be made again; `make clean` empties the cache.
+
+Shown on the benches alone: after the model bench at ss, the hold bench at ss took all fourteen decks of its hot end (taps, pump, gain, filter, regulator and the eight ring bands) from the cache and simulated only its cold end.
