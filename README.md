@@ -13,30 +13,30 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit fc38dc8 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores); where a row's figures did not change from the run of e711686 the run still gave them again. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit b3d87a7 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | met |
 | range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | met |
 | band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | met |
-| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.77 MHz (tt 1.98, ss 1.85) | ff | model | met |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.05 MHz (tt 2.04, ss 2.02) | ff | model | met |
-| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 68.5) | ss | model | met |
-| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.59 ps (tt 6.31, ff 6.01) | ss, N = 12 | model on noise runs of the extracted ring | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.86 MHz (tt 1.98, ff 1.92) | ss | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | met |
+| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | met |
+| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs of the extracted ring | met |
 | supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | met |
-| lock_time, cold start to lock, worst N | at most 20 us | 14.60 us (tt 13.78, ss 14.04) | ff | model with the logic | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | met |
 | monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
 | power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | met |
 | lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
 | lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 11.7% (ss 6.0, ff 7.6) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 10.6% (ss 6.5, ff 4.0) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
 | logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | extracted, loop13 bench | met |
 | vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted | met |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 41.3 mV (tt 90.5, ss 60.8) | ff | extracted and model, hold bench; ff from the run of fc38dc8 (4 ns ramps), tt and ss from `signoff sim signoff/pll.toml hold` on commit 49b68dc (10 ns ramps) | met |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
@@ -46,23 +46,23 @@ The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in t
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` run by the layout work, not in the run named above | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of b3d87a7 (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| jitter_stretch | 9 ps rms | 7.59 ps (tt 6.31, ff 6.01), met | ss (model, estimate) |
+| jitter_stretch | 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss (model, estimate) |
 | supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.81 GHz/V | ff, -40 C (extracted) |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.41 MHz (tt 3.29, ff 3.20) | ss (model) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff (model) |
 | l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
 | floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss (schematic) |
-| floor_simulated, N = 16 (estimate) | | -103.90 dBc/Hz (tt -106.00, ff -108.03) | ss (model) |
-| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.637), missed | ss (model; ff from the run of fc38dc8, tt and ss from the hold runs on 49b68dc) |
-| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.836 MHz (ss 2.622, ff 2.719), missed | tt (model; as above) |
+| floor_simulated, N = 16 (estimate) | | -103.92 dBc/Hz (tt -106.00, ff -108.05) | ss (model) |
+| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss (model) |
+| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The run of fc38dc8 did not end in SIGNOFF OPEN. The hold bench gave no figure at tt and ss, because its ring decks at -40 C (a 4 ns ramp at tt, the ring's start at ss) slowed band 7 until the frequency no longer rose with vset (loop bring-up notes, section 7). The ramps are now 10 ns and the hold bench reads its first level at 100 ns; the hold rows below come from runs of the hold bench alone on that change, named in the table, and the other rows were not run again on it. The run also took too long: the spec check of pll.toml ended 86 minutes after the start of .ci/run on 8 cores, the three planted faults were caught in 1982 s after it, and .ci/run stopped there after 119 minutes, and the whole .ci/run would take well over the 120 minutes that CI allows, since the 10 ns ramps lengthen every ring sweep by a quarter. CI time is therefore the open item of this revision (loop bring-up notes, section 8).
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of b3d87a7 took 48 minutes on 8 cores: the spec check of pll.toml 2422 s, the three planted faults 372 s after it, and the drawn pll_vco's configuration beside them. Repeated decks are simulated once a run and taken again by every bench that runs them (characterisation notes, section 6; loop bring-up notes, section 8).
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 

@@ -9,13 +9,13 @@ The following table gives the rms jitter of each source alone at tt, ss and ff.
 
 | Source | tt (ps rms) | ss (ps rms) | ff (ps rms) |
 |---|---:|---:|---:|
-| ring | 3.03 | 3.53 | 3.08 |
-| regulator | 2.98 | 3.48 | 2.90 |
-| resistor | 3.10 | 3.49 | 3.07 |
-| pump | 2.34 | 3.16 | 1.92 |
-| floor | 2.80 | 3.42 | 1.98 |
-| reference | 0.30 | 0.30 | 0.27 |
-| total (jitter_rms_ps) | 6.41 | 7.65 | 5.91 |
+| ring | 3.18 | 3.65 | 2.93 |
+| regulator | 2.88 | 3.41 | 3.01 |
+| resistor | 2.99 | 3.42 | 3.20 |
+| pump | 2.25 | 3.08 | 2.01 |
+| floor | 2.70 | 3.36 | 2.06 |
+| reference | 0.29 | 0.29 | 0.28 |
+| total (jitter_rms_ps) | 6.31 | 7.58 | 6.02 |
 
 ## 2 Runs
 
@@ -23,6 +23,6 @@ The following table names the characterisation run behind each corner and its wo
 
 | Corner | Worst N | Characterisation run |
 |---|---:|---|
-| tt | 16 | written by benches/model.py in the whole sign-off run of commit e711686, corner tt, run folder build/signoff/pll/spec/model/tt, pll_vco extracted from its layout, other cells schematic with estimated wire loads |
-| ss | 12 | written by benches/model.py in the whole sign-off run of commit e711686, corner ss, run folder build/signoff/pll/spec/model/ss, pll_vco extracted from its layout, other cells schematic with estimated wire loads |
-| ff | 12 | written by benches/model.py in the whole sign-off run of commit e711686, corner ff, run folder build/signoff/pll/spec/model/ff, pll_vco extracted from its layout, other cells schematic with estimated wire loads |
+| tt | 16 | written by benches/model.py in the whole sign-off run of commit b3d87a7, corner tt, run folder build/signoff/pll/spec/model/tt, pll_vco extracted from its layout, other cells schematic with estimated wire loads |
+| ss | 12 | written by benches/model.py in the whole sign-off run of commit b3d87a7, corner ss, run folder build/signoff/pll/spec/model/ss, pll_vco extracted from its layout, other cells schematic with estimated wire loads |
+| ff | 12 | written by benches/model.py in the whole sign-off run of commit b3d87a7, corner ff, run folder build/signoff/pll/spec/model/ff, pll_vco extracted from its layout, other cells schematic with estimated wire loads |

@@ -179,3 +179,17 @@ The whole run of commit fc38dc8 (.ci/run on a clean clone with an empty HOME, 8 
 | loop13, tt | 15:40 | about 16:13 | 39.6 |
 
 The machine ran 10 to 15 processes on its 8 cores for most of the run, and the CPU minutes of a bench were 1.5 to 2 times those of the same bench alone (model 12 to 16 alone). The loop13 and hold benches started last and ran with the machine half idle at the end. Their rows now lead the project rows, and the two configurations run side by side in .ci/run, but the work itself has to shrink: every characterisation (eleven a run, and two a hold corner) repeats the ring sweep, which is 1.5 times as long since the 10 ns ramps, and the loop13 bench repeats the tt characterisation of the loop bench. The faults add the model bench at three corners. These are the parts to cut next.
+
+The cut was made by simulating each repeated deck once a run (characterisation notes, section 6). Every ngspice run of the benches is kept under a key of its deck and everything the deck reads, and a bench that runs the same deck again takes the kept run. The characterisation decks were made the same for every corner and both ends of the hold bench, with 1 Tohm shunts on every node (the hold bench alone had them before) and the first ring level at 100 ns below 0 C only (before, at both ends of the hold bench). The hot end of the hold bench at ss and its cold end at ff are then the ss and ff corners of the model and loop benches, the loop13, power and loop benches take the model bench's decks at tt, and the power bench takes the loop bench's chain operating point and open-loop runs. A planted fault in one cell runs again only the decks that hold that cell.
+
+The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores) was green and took 48 minutes, from 19:17 to 20:05. The spec check of pll.toml took 2422 s and ended SIGNOFF OPEN, the three faults were caught in 372 s (1982 s before), and pll_vco.toml ended SIGNOFF PASS beside them. The CPU minutes that the benches printed are given in the following table; a bench counts only the decks that it simulated itself, so the first bench to reach a deck carries its cost.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model | 16.2 | 15.9 | 21.7 |
+| loop | 16.8 | 16.1 | 25.2 |
+| supply | 18.1 | 17.8 | 19.1 |
+| hold | 35.9 | 18.5 | 14.8 |
+| loop13 | 12.5 | | |
+
+The hold bench at tt is now the longest, with both of its ends at temperatures that no other bench runs, and it starts late, because signoff starts the benches in the order of their rows and the hold rows follow the locked rows.
