@@ -358,6 +358,6 @@ gave the cases below.
        notes, section 7). The loop gives vctrl at most about 26 mV/ns, for
        the width of a pump pulse, while a 4 ns ramp of 106 mV already
        slowed the ring at tt, -40 C, so the margin is small.
-     - ring decks of the hold bench at -40 C (10 ns ramps, first level at
-       100 ns); the characterisation's regulator step after the ring has
-       started. No bench checks a large vctrl move at cold.
+     - ring decks of every characterisation below 0 C (10 ns ramps, first
+       level at 100 ns); the characterisation's regulator step after the
+       ring has started. No bench checks a large vctrl move at cold.

@@ -147,7 +147,7 @@ The ring deck now drives vctrl from a source, with pll_cal on its closed-loop se
 
 The same 50 ps steps failed the hold bench at ff: at -40 C band 7 gave 936.9, 792.1, 1445.3, 1511.8 and 1400.3 MHz at the five levels, and the bench stopped because the frequency did not rise with vset. The saved amplifier nodes show why. A 105 mV step of vset in 50 ps unbalanced pll_ea's pair fully, its output o1 fell from 0.87 to 0.07 V, and the 160 uA of the tail, drawn through the 1.9 pF Miller capacitor, pulled the gate down against the 80 uA of the gate drive's load: the gate fell from 1.51 to 1.22 V and vring from 0.83 to 0.64 V for 10 ns before it turned round. With the ladder the step had been smoothed over about 10 ns. The steepest slope that the loop itself gives vctrl is the pump current on C2, 59 uA on 2.3 pF at code 7, about 26 mV/ns, so each step of the ring deck was first made a 4 ns ramp (27 mV/ns for the widest step, 105 mV at ff, -40 C) followed by 12 ns of settling and the 4 ns window; the band 7 deck at ff, -40 C then tracked vset with no dip (vring 0.833, 0.941, 0.988, 1.038 and 1.150 V at the five levels). In the whole run of fc38dc8 the 4 ns ramp to vacc_hi (106 mV) still slowed band 7 at tt, -40 C in the hold bench: its period grew from 0.84 to 1.56 ns, and the bench stopped because the frequency did not rise with vset. A ramp of 8 ns to the same level at ss, -40 C gave no dip. The ramps are now 10 ns (about 10 mV/ns), and every level after the first gets 22 ns, the ramp and 12 ns of settling, before its 4 ns window. A band now runs 120 ns, against 80 ns with the ladder.
 
-The ramped decks failed once more in the same whole run, in the hold bench at ss: at -40 C band 7 started from its operating point at 534 MHz, its period then stretched to 4.6, 7.1 and 8.3 ns between 13 and 33 ns, and the ring was back at speed only about 50 ns after the start, so the second level had too few edges in its window. A deck with 8 ns ramps started the same way, so the ramps were not the cause. This is the start-up dip of vring at ss, -40 C that the characterisation's regulator step already waits for (characterisation notes), and it comes from pll_ea's slew (regulator noise notes, section 7). The hold bench, whose cold end is at -40 C, now reads its first ring level at 100 ns and the later ones 20 ns apart as before; the other benches run at 27, 105 and -40 C at tt, ss and ff, where the ring starts within the 16 ns. Runs of the hold bench alone on this change (`signoff sim signoff/pll.toml hold`, commit 49b68dc) gave hold_margin 90.5 mV at tt and 60.8 mV at ss, with band 7 at -40 C rising through every level. The stretch rows moved with the new tables: the least crossover after the swing is 1.451 MHz at tt and 1.268 MHz at ss (1.724 and 1.758 MHz before), below the 1.5 MHz aim, and the greatest 2.836 and 2.622 MHz.
+The ramped decks failed once more in the same whole run, in the hold bench at ss: at -40 C band 7 started from its operating point at 534 MHz, its period then stretched to 4.6, 7.1 and 8.3 ns between 13 and 33 ns, and the ring was back at speed only about 50 ns after the start, so the second level had too few edges in its window. A deck with 8 ns ramps started the same way, so the ramps were not the cause. This is the start-up dip of vring at ss, -40 C that the characterisation's regulator step already waits for (characterisation notes), and it comes from pll_ea's slew (regulator noise notes, section 7). The hold bench, whose cold end is at -40 C, then read its first ring level at 100 ns at both ends and the later ones 26 ns apart as before; since commit b3d87a7 every characterisation reads its first level at 100 ns below 0 C and at 16 ns above, so the ff corner (-40 C) of the loop and model benches waits as well (section 8). Runs of the hold bench alone on this change (`signoff sim signoff/pll.toml hold`, commit 49b68dc) gave hold_margin 90.5 mV at tt and 60.8 mV at ss, with band 7 at -40 C rising through every level. The stretch rows moved with the new tables: the least crossover after the swing is 1.451 MHz at tt and 1.268 MHz at ss (1.724 and 1.758 MHz before), below the 1.5 MHz aim, and the greatest 2.836 and 2.622 MHz.
 
 In the whole sign-off run of commit fc38dc8, with the ramped steps, the loop bench gave the figures in the following table (extracted pll_vco, the other cells from their schematics).
 
