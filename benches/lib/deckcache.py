@@ -137,6 +137,8 @@ def key(folder, deck, root):
         if parsed is None:
             return None
         bodies, top = parsed
+        if any(INCLUDE.match(line) for line in top):
+            return None
         parts.append("\n".join(top))
         for name in sorted(used_cells(lines + project, bodies)):
             parts.append("\n".join(bodies[name]))

@@ -91,6 +91,11 @@ class Key(Folder):
                  .replace(".ends\n", "", 1))
         self.assertIsNone(self.key())
 
+    def test_netlist_that_includes_a_file_is_not_kept(self):
+        self.put("cells.spice", ".include extra.sp\n" + CELLS)
+        self.put("extra.sp", "* extra\n")
+        self.assertIsNone(self.key())
+
     def test_missing_include_is_not_kept(self):
         self.assertIsNone(self.key(DECK.replace(".include cells.spice", ".include absent.sp")))
 
