@@ -40,7 +40,7 @@ The table below gives every row of the specification and the project's own rows 
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
-| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none in this run | | | unmet in CI: the flow bench (`make flow`) is not yet in signoff/pll.toml; in its own run it gave 0.919 ns, 0.101 ns and 0 violations (flow notes, section 4) |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench, `signoff sim signoff/pll.toml flow` (flow notes, section 4) | met |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
 

@@ -4,7 +4,7 @@
 
 pll_ctrl is taken from RTL to a routed and filled layout by the stock OpenROAD-flow-scripts flow on ihp-sg13g2, with the configuration, SDC and hooks in flow/. Synthesis reads rtl/*.sv through the read_slang frontend built into Yosys and flattens the design. The flow loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell together, so placement, the clock tree and every repair see both corners. The SDC applies 5% early and late derates on cells and nets at both corners.
 
-In this revision the bench is not yet a bench of signoff/pll.toml, so CI does not run it and its three rows stay on the pending list. It runs by `make flow`, and the figures below come from a run in which it was a bench of that configuration (section 4). `signoff sim signoff/pll.toml flow` with the bench listed runs benches/flow.py. The bench starts the flow on 2 cores in a fresh run folder (build/flow, or flow/ under the sign-off folder) and reads the flow's own reports: the worst setup and hold paths of every path group at each corner after parasitic extraction, the DRC report of the detailed router and the antenna report. It prints the three figures in the following table. A failed flow step, a missing report or a report line that cannot be read stops the bench with an error. The route and antenna counts must also agree with the router's and the checker's own counts in the route log.
+The bench is the command bench flow of signoff/pll.toml, with no corners of its own, so every whole run of CI routes pll_ctrl again. `make flow` runs it outside sign-off. The bench starts the flow on 2 cores in a fresh run folder (build/flow, or flow/ under the sign-off folder) and reads the flow's own reports: the worst setup and hold paths of every path group at each corner after parasitic extraction, the DRC report of the detailed router and the antenna report. It prints the three figures in the following table. A failed flow step, a missing report or a report line that cannot be read stops the bench with an error. The route and antenna counts must also agree with the router's and the checker's own counts in the route log.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -55,7 +55,7 @@ SYNTH_ARGS is left at its default, since the 20 ns period leaves wide margins.
 
 ## 4 Results
 
-The figures below come from the routed netlist of the stock flow, from one run of `signoff sim signoff/pll.toml flow --out build/coord/flow` on commit a6d7d5d (run folder build/coord/flow/spec/flow/tt/flow). The worst path of each corner is given in the following table.
+The figures below come from the routed netlist of the stock flow, from one run of `signoff sim signoff/pll.toml flow --out build/coord/flow` on commit a6d7d5d (run folder build/coord/flow/spec/flow/tt/flow). A second run on the configuration that lists the bench gave the same slacks and counts (823 s on 2 cores beside a whole CI run). The worst path of each corner is given in the following table.
 
 | Check | Slow | Fast | Worst path |
 |---|---|---|---|
