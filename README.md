@@ -95,7 +95,7 @@ The commands are listed in the following table.
 | `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
 | `make plots` | remakes the PNG plots in doc/plots |
 
-The register map of pll_ctrl and the use of the monitor are in doc/register-map.md.
+The register map of pll_ctrl and the use of the monitor are in doc/register-map.md. The datasheet, doc/datasheet.md, gives the pins, operating conditions, results with their runs, power by block and area. Its power split and area come from benches/power_split.py and benches/area.py, which run outside CI.
 
 ## 3 Layout of the project
 
@@ -109,5 +109,5 @@ The folders are listed in the following table.
 | layout/ | klayout.db script of the drawn pll_vco and its plot |
 | model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | register map, design review table, design notes and plots |
+| doc/ | datasheet, register map, design review table, design notes and plots |
 | tests/ | test inputs (cases/), the logic's reset test and synthesis check (logic/) and planted faults (faults/) |

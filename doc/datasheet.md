@@ -1,0 +1,384 @@
+# Clock PLL, 600 to 800 MHz from 50 MHz, IHP SG13G2
+
+## 1 Description
+
+The PLL synthesises the 600 to 800 MHz clock of a wide stacked-memory PHY from a 50 MHz reference, with N = 12 to 16, on IHP SG13G2 with sg13_lv devices on the 1.2 V rail (vdd) and sg13_hv devices on the 2.5 V rail (vaux). It is a type-II, third-order charge-pump loop with a bandwidth of about 2 MHz. The filter voltage vctrl sets the supply vring of a three-stage inverter ring through an NMOS source-follower regulator whose drain is on vaux, so ripple on the busy vdd rail reaches the ring only through small paths. The regulator holds vring at vset plus the gate-source voltage of an NMOS replica of the ring devices, which cancels the threshold spread to first order. A 3-bit capacitor bank per ring node selects one of eight bands, a 3-bit geometric pump trim sets the loop gain, and a divide-by-8 tap (mon8) feeds a frequency monitor.
+
+The analog part, pll_top, is hand-written SPICE. The calibration and control logic, pll_ctrl, is SystemVerilog and runs on the reference clock. After enable it powers the loop up, finds the band by counting mon8 at vmid, trims the pump from counts at two trim taps, closes the loop, asserts lock and detects its loss, and compares the output against 32N every 256 reference cycles.
+
+The signal path is shown below.
+
+```
+ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (vaux) -vring-> RING(bank) -> OUTBUF -> clk_out
+        ^                                                                                          |
+        +---- div <- COUNT(M, A) <- PRESC 4/5 <-------------------------------- clk_loc -----------+
+                                                          DIV8 <----------------- clk_loc ;  mon8 -> pll_ctrl
+```
+
+The cells of pll_top are listed in the following table.
+
+| Cell | Contents | Rails |
+|---|---|---|
+| pll_bias | beta multiplier with start-up, four 10 uA sinks | vdd, vaux |
+| pll_pfd | tri-state PFD with delayed NOR reset, input buffers | vdd |
+| pll_cp | current-steering pump, unity-gain buffer on the dump node, trim Icp = 12 uA x 1.25^code | vdd |
+| pll_lf | rppd R = 4.9 kohm in series with cap_cmim C1 = 198 pF, shunt C2 = 2.3 pF | none |
+| pll_cal | tap ladder, trim taps, vset source select and clamp, filter precharge buffer | vdd |
+| pll_ea | error amplifier, threshold replica, gate drive | vaux |
+| pll_vco | hv NMOS pass device, 9.6 pF vring decoupling, ring, band capacitors and their drivers | vaux, vdd |
+| pll_outbuf | AC-coupled self-biased input stage, tapered chain to clk_out, side branch to clk_loc | vdd |
+| pll_presc | TSPC 4/5 dual-modulus prescaler | vdd |
+| pll_count | program counter M, swallow counter A, retimed output | vdd |
+| pll_div8 | TSPC divide-by-8 for the monitor | vdd |
+
+## 2 Pins
+
+### 2.1 pll_top
+
+The ports of pll_top are listed in the following table. Each control input is a 1.2 V CMOS level from pll_ctrl, which changes it on reference edges and holds it static in lock.
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd | supply | | 1.2 V core rail |
+| vaux | supply | | 2.5 V rail of the pass device, error amplifier and gate drive |
+| vss | ground | | common ground and substrate |
+| ref | input | reference, 50 MHz | reference clock, compared with div on its rising edge |
+| pd | input | static | high turns the bias currents off and pulls the pass gate to vss |
+| hold | input | static | high holds both PFD flip-flops in reset, so the pump is off |
+| pre | input | static | high lets the precharge buffer drive vctrl to vmid |
+| s2 s1 s0 | input | static | vset source (000 vctrl, 001 vacc_lo, 010 vmid, 011 vacc_hi, 100 vtrim_lo, 101 vtrim_hi) |
+| b2 b1 b0 | input | static | band 0 to 7, a higher band runs faster |
+| t2 t1 t0 | input | static | pump code 0 to 7 |
+| m2 m1 m0 | input | static | program count M (3 or 4) |
+| a1 a0 | input | static | swallow count A (0 to 3) |
+| rst | input | static | high resets both counters |
+| clk_out | output | VCO | 600 to 800 MHz clock into the spine's 0.5 pF |
+| mon8 | output | VCO / 8 | local clock divided by 8, to pll_ctrl |
+
+### 2.2 pll_ctrl
+
+The ports of pll_ctrl are listed in the following table. The loop outputs, pd to div_rst, join the pll_top pins of the same name (sel[2:0] to s2 s1 s0, band to b2 b1 b0, trim to t2 t1 t0, div_rst to rst), and clk is the same clock as ref.
+
+| Port | Direction | Width | Domain | Meaning |
+|---|---|---|---|---|
+| clk | input | 1 | reference | 50 MHz reference clock |
+| rst_n | input | 1 | asynchronous | low clears the logic, released through two flip-flops on clk |
+| mon8 | input | 1 | mon8 | clocks only a Gray-coded counter, which crosses to clk through two flip-flops |
+| bus_we | input | 1 | clk | write strobe, taken on the rising edge of clk |
+| bus_addr | input | 4 | clk | register address |
+| bus_wdata | input | 16 | clk | write data |
+| bus_rdata | output | 16 | clk | registered read data, valid one cycle after the address |
+| lock | output | 1 | clk | high while the loop is locked |
+| pd, hold, pre | output | 1 each | clk | loop power-down, PFD hold and filter precharge |
+| sel | output | 3 | clk | vset source |
+| band | output | 3 | clk | band |
+| trim | output | 3 | clk | pump code |
+| m | output | 3 | clk | program count M |
+| a | output | 2 | clk | swallow count A |
+| div_rst | output | 1 | clk | counter reset, high whenever hold is high |
+
+The flow reserves 6 ns (30% of the reference period) outside pll_ctrl for each bus input and output, counted from the mean clock arrival at its registers (flow notes, section 2).
+
+## 3 Operating conditions
+
+The conditions of the specification are listed in the following table. The rows of section 4 are checked at the corners of section 12, which lie at the ends of these ranges.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.14 | 1.20 | 1.26 | V |
+| vaux | 2.375 | 2.500 | 2.625 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Reference frequency | | 50 | | MHz |
+| Division ratio N | 12 | | 16 | |
+| Output frequency | 600 | | 800 | MHz |
+| clk_out load | | 0.5 | | pF |
+
+N is a pulse-swallow count, N = 4M + A, with a 4/5 prescaler. The settings are given in the following table.
+
+| N | M | A | Output (MHz) |
+|---|---|---|---|
+| 12 | 3 | 0 | 600 |
+| 13 | 3 | 1 | 650 |
+| 14 | 3 | 2 | 700 |
+| 15 | 3 | 3 | 750 |
+| 16 | 4 | 0 | 800 |
+
+The benches drive ref with 100 ps edges through 100 ohm and the control pins through 1 kohm. The jitter estimate assumes a reference with a white phase-noise floor of -150 dBc/Hz.
+
+## 4 Results
+
+### 4.1 Runs
+
+The figures of this datasheet come from the runs in the following table. pll_vco is simulated from its extracted layout and the other cells from their schematics with estimated wire loads, in all transistor benches of those runs.
+
+| Run | Commit | What was run |
+|---|---|---|
+| CI b3d87a7 | b3d87a7 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 48 minutes. `signoff run signoff/pll.toml` ended SIGNOFF OPEN and `signoff run signoff/pll_vco.toml` ended SIGNOFF PASS |
+| flow a6d7d5d | a6d7d5d | `signoff sim signoff/pll.toml flow` with the flow bench listed in the configuration, run folder build/coord/flow |
+| split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
+| area | 7507148, cells as in b3d87a7 | `benches/area.py` on cells/*.sp |
+
+The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by the transistor characterisation that the same bench makes with the extracted pll_vco. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
+
+### 4.2 Rows of the specification
+
+The rows of the specification and the project rows are listed in the following table. A worst figure is the worst over the three corners of section 12 and, where a row asks for it, over -40 and 105 C and both supply ends at each corner, and over N = 12 to 16 for the model rows. The figures of the other corners are given in parentheses.
+
+| Row | Limit | Worst figure | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | CI b3d87a7 |
+| range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | CI b3d87a7 |
+| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | CI b3d87a7 |
+| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.86 MHz (tt 1.98, ff 1.92) | ss | model | CI b3d87a7 |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | CI b3d87a7 |
+| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | CI b3d87a7 |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs, extracted ring | CI b3d87a7 |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | CI b3d87a7 |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | not yet measured | | | |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | CI b3d87a7 |
+| lock_time, cold start to lock | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | CI b3d87a7 |
+| monitor_error, abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | CI b3d87a7 |
+| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at all corners | | model with the logic | CI b3d87a7 |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI b3d87a7 |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | CI b3d87a7 |
+| model_agreement, after a 1 ns phase step | at most 20% | 10.6% (ss 6.5, ff 4.0) | tt | extracted and model, loop bench | CI b3d87a7 |
+| logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | CI b3d87a7 |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI b3d87a7 |
+| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | flow a6d7d5d |
+| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | flow a6d7d5d |
+| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | flow a6d7d5d |
+| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI b3d87a7 |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | CI b3d87a7 |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted, ea_off bench | CI b3d87a7 |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted, ea_off bench | CI b3d87a7 |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI b3d87a7 |
+
+All rows with a figure meet their limits. The sign-off of pll.toml in CI b3d87a7 ended SIGNOFF OPEN because the flow was not yet a bench of that configuration and the pump spur bench is not built, so ref_spur and the three flow rows stood on the pending list. The flow rows above come from the flow's own run (flow notes, section 4).
+
+The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
+
+| Row | Limit | Worst figure | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI b3d87a7 |
+
+### 4.3 Printed rows
+
+The stretch rows and the rows printed for the design gate nothing. Their figures are given in the following table.
+
+| Row | Aim | Figure | At | Source | Run |
+|---|---|---|---|---|---|
+| jitter_stretch (estimate) | at most 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss | model | CI b3d87a7 |
+| supply_jitter_stretch | at most 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss | extracted | CI b3d87a7 |
+| kvco, greatest VCO gain in the window | | 2.81 GHz/V | ff, -40 C | extracted | CI b3d87a7 |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff | model | CI b3d87a7 |
+| l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss | schematic | CI b3d87a7 |
+| floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss | schematic | CI b3d87a7 |
+| floor_simulated, N = 16 (estimate) | | -103.92 dBc/Hz (tt -106.00, ff -108.05) | ss | model | CI b3d87a7 |
+| hold_bandwidth_low, least crossover after the temperature swing (project row) | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss | model | CI b3d87a7 |
+| hold_bandwidth_high, greatest crossover after the temperature swing (project row) | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt | model | CI b3d87a7 |
+
+### 4.4 Definitions
+
+The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. A band covers the frequencies between the acceptance taps vacc_lo and vacc_hi (0.375 and 0.625 vdd). model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step. The power row is the mean over 20 locked reference cycles of the whole pll_top at N = 16, and it does not include pll_ctrl.
+
+The integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle. The regulator's noise comes from .noise with the real pll_bias, and the pump's from .noise with both switches on. The model sums them with the filter resistor, the PFD, pump and divider floor and the assumed reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16.
+
+## 5 Tuning, lock and cold start
+
+The plots of this section are made by `make plots`. They come from earlier runs than the figures of section 4, and each sentence names its run.
+
+The tuning curves over the five taps of pll_cal at tt come from the schematic bench of the first landing (`benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi`, schematic). They predate the drawn pll_vco and its 150 fF fixed load, so the band frequencies differ from the osc rows of section 4.
+
+![Tuning curves at tt](plots/tuning.png)
+
+The lock transient after a 1 ns reference step at N = 16 comes from `benches/loop.py --corner tt` with the model's calibration, on the schematic of a revision before pll_vco was drawn. The model's response from the same start is set against it in the second plot, from the same run.
+
+![Transistor loop after a 1 ns reference step at tt](plots/lock.png)
+
+![Model against the transistor loop after the step at tt](plots/agreement.png)
+
+The cold start shows pll_ctrl in the loop model at N = 16, from enable through power-up, band search, acceptance, trim and acquisition to lock (`pllmodel cold`, model). It was run on the tt characterisation of the schematic cells with C1 at 198 pF, the version of tests/cases/char_tt.txt that preceded the drawn pll_vco.
+
+![Cold start of pll_ctrl in the loop model at tt](plots/cold_start.png)
+
+## 6 Phase noise
+
+The closed-loop phase noise of each source at tt (N = 16) and ss (N = 12), the worst N of each corner, is shown below. It was made by `make plots` from the characterisations that the model bench wrote in CI b3d87a7 (model, estimate).
+
+![Phase noise by source at tt and ss, model estimate](plots/phase_noise.png)
+
+The rms jitter of each source alone, from 10 kHz to 25 MHz at the worst N of each corner, is given in the following table (jitter contributors, section 1). Each figure is an estimate from the model on the noise runs of CI b3d87a7. The sources add in power.
+
+| Source | tt, N = 16 (ps rms) | ss, N = 12 (ps rms) | ff, N = 12 (ps rms) |
+|---|---:|---:|---:|
+| ring | 3.18 | 3.65 | 2.93 |
+| regulator | 2.88 | 3.41 | 3.01 |
+| filter resistor | 2.99 | 3.42 | 3.20 |
+| pump | 2.25 | 3.08 | 2.01 |
+| PFD, pump and divider floor | 2.70 | 3.36 | 2.06 |
+| reference (-150 dBc/Hz assumed) | 0.29 | 0.29 | 0.28 |
+| total (jitter row) | 6.31 | 7.58 | 6.02 |
+
+No source dominates. The ring leads at tt and ss, and the resistor at ff.
+
+The PFD, pump and divider are treated as a timing-jitter source. Each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth. The two floors at N = 16 are compared in the following table (CI b3d87a7, estimates).
+
+| Corner | L1Hz (dBc/Hz) | floor_predicted (dBc/Hz, schematic) | floor_simulated (dBc/Hz, model) | Simulated less predicted (dB) |
+|---|---:|---:|---:|---:|
+| tt | -207.61 | -106.54 | -106.00 | 0.54 |
+| ss | -205.73 | -104.65 | -103.92 | 0.73 |
+| ff | -209.72 | -108.64 | -108.05 | 0.59 |
+
+The simulated floor lies 0.5 to 0.7 dB above the prediction at all three corners.
+
+## 7 Supply rejection
+
+The supply bench applies a 12 mV peak, 20 MHz sine to vdd while the PLL runs at 700 MHz (N = 14), with vaux, the reference and the control pins clean. The PFD is held, and vctrl starts on the filter at the lock point with no source on it, so ripple that reaches it through the pump and pll_cal stays in the run. pll_bias runs from the rippled vdd. The figure is the peak-to-peak time-interval error of the rising edges of clk_out about their least-squares line, over ten ripple periods after 40 ns. The bench's figures are given in the following table (extracted, supply bench, CI b3d87a7).
+
+| Corner | supply_jitter (ps pk-pk) |
+|---|---:|
+| tt | 19.05 |
+| ss | 23.58 |
+| ff | 17.85 |
+
+The row (30 ps) is met at all corners and the stretch row (20 ps) is missed at ss. At ss the 20 MHz component of vset, vctrl and vring was 0.263, 0.237 and 0.338 mV, which puts vring 31 dB below the ripple on vdd (`signoff sim signoff/pll.toml supply --corner ss`, extracted, supply notes, section 6).
+
+The coupling paths were measured at ss by moving one block at a time onto a clean vdd in copies of the bench's deck, each compared edge by edge with a run without ripple over 40 to 200 ns (supply notes, section 3). These runs preceded the settling of the band capacitor plates, and they are given in the following table (extracted).
+
+| Block on a clean vdd | Ripple jitter (ps pk-pk) | vset ripple (mV) | vring ripple (mV) |
+|---|---:|---:|---:|
+| none | 19.72 | 0.262 | 0.334 |
+| pll_cal | 17.54 | 0.126 | 0.209 |
+| pll_outbuf | 8.53 | 0.262 | 0.335 |
+| pll_vco band drivers | 21.08 | 0.261 | 0.333 |
+| pll_pfd and pll_cp | 18.45 | 0.159 | 0.239 |
+| pll_bias | 18.89 | 0.238 | 0.217 |
+
+The output buffer is the largest path, at about 11 ps. The paths do not add, because their errors differ in phase.
+
+## 8 Reference spur
+
+The pump bench with the trimmed pump, mismatch samples and the measured Kvco is being built, and the ref_spur row has no figure yet.
+
+## 9 Power
+
+The power bench runs the whole pll_top locked at N = 16 (800 MHz) at tt, with band and code from the model's calibration, and averages the current of each rail over 20 reference cycles. clk_out drives 0.5 pF. The power by rail is given in the following table.
+
+| Rail | Power (mW) | Run |
+|---|---:|---|
+| vdd | 1.348 | split tt |
+| vaux | 2.989 | split tt |
+| total | 4.337 | split tt |
+| total, power row | 4.34 | CI b3d87a7 |
+
+The split run reruns the power bench's locked deck with a 0 V source in series with each supply pin of each cell, in a copy of pll_top's instances. The model's calibration gave band 5 and code 3, the loop held lock over all 24 cycles of the run, and the rail total agrees with the power row of CI b3d87a7. The power by cell over the same 20 cycles is given in the following table (split tt, extracted pll_vco, schematic elsewhere).
+
+| Cell | vdd (uA) | vaux (uA) | Power (mW) | Share (%) |
+|---|---:|---:|---:|---:|
+| pll_vco | 0.0 | 926.5 | 2.316 | 53.4 |
+| pll_outbuf | 889.5 | | 1.067 | 24.6 |
+| pll_ea | | 268.9 | 0.672 | 15.5 |
+| pll_cp | 128.8 | | 0.155 | 3.6 |
+| pll_cal | 35.6 | | 0.043 | 1.0 |
+| pll_bias | 20.5 | 0.0 | 0.025 | 0.6 |
+| pll_presc | 18.3 | | 0.022 | 0.5 |
+| pll_div8 | 11.5 | | 0.014 | 0.3 |
+| pll_pfd | 9.7 | | 0.012 | 0.3 |
+| pll_count | 9.7 | | 0.012 | 0.3 |
+| rails | 1123.6 | 1195.4 | 4.337 | |
+
+pll_vco draws the ring current from vaux through the pass device, and with vring near 1 V more than half of its power is dropped across that device. Its vdd pin feeds only the static band drivers. The output buffer takes a quarter of the total, about half of which charges the spine's 0.5 pF at 800 MHz.
+
+The cells add up to each rail within 0.0001%, and the script fails when they differ by more than 1%. pll_ctrl is not in these figures. The flow's power report gives 4.04 mW at the slow corner and 6.20 mW at the fast one (flow a6d7d5d), an estimate from OpenSTA's default switching activity with mon8 at its 244.4 MHz bound, not from a simulation of the logic.
+
+## 10 Area
+
+The area of each part is given in the following table. The drawn pll_vco and the logic are measured, and the other cells are the sum of their device areas (W x L x m of each MOS, resistor body and cap_cmim in the schematics). That sum is an estimate and a lower bound, because wiring and spacing are not in it.
+
+| Part | Area (um2) | Source | Run |
+|---|---:|---|---|
+| pll_vco, drawn (132.3 x 85.1 um) | 11,259 | extracted layout, pll_vco.area_um2 | pll_vco configuration (layout notes, section 4) |
+| pll_ctrl, core (369.6 x 366.7 um) | 135,518 | routed, flow | flow a6d7d5d |
+| other cells of pll_top, device area | 164,497 | schematic, estimate | area |
+| total | 311,274 | estimate | |
+
+The logic's placed cells take 58,447 um2, 43% of its core. The device area of each schematic cell is given in the following table (area).
+
+| Cell | MOS (um2) | Resistor (um2) | cap_cmim (um2) | Total (um2) |
+|---|---:|---:|---:|---:|
+| pll_lf | 0.0 | 18.8 | 133,075.2 | 133,094.0 |
+| pll_ea | 598.8 | 1,011.0 | 26,120.0 | 27,729.8 |
+| pll_cp | 958.5 | 0.0 | 676.0 | 1,634.5 |
+| pll_bias | 280.0 | 47.0 | 676.0 | 1,003.0 |
+| pll_cal | 392.1 | 228.8 | 324.0 | 945.0 |
+| pll_outbuf | 17.2 | 20.0 | 36.0 | 73.2 |
+| pll_count | 7.3 | 0.0 | 0.0 | 7.3 |
+| pll_pfd | 6.0 | 0.0 | 0.0 | 6.0 |
+| pll_presc | 2.6 | 0.0 | 0.0 | 2.6 |
+| pll_div8 | 1.8 | 0.0 | 0.0 | 1.8 |
+| total | | | | 164,497.2 |
+
+The filter capacitor C1 is 80% of the estimate and the sense-filter capacitors of pll_ea most of the rest. For scale, the same sum for pll_vco gives 7,374 um2 against its drawn 11,259 um2.
+
+## 11 Registers and monitor
+
+pll_ctrl has a register block with a 4-bit address and 16-bit data on the reference clock, summarised in the following table. The fields, the sequence and the lock rules are given in the pll_ctrl register map (sections 2 to 5).
+
+| Address | Name | Contents | Reset | Access |
+|---|---|---|---|---|
+| 0x0 | CONTROL | enable (0), restart (1), manual_band (2), manual_trim (3), N (12:8) | 0x0E00 | read/write |
+| 0x1 | STATUS | lock (0), lock_lost (1), no_clock (2), cal_fail (3), monitor_fault (4), band (7:5), trim (10:8), state (15:12) | 0x0380 | read, write 1 to clear |
+| 0x2 | MONITOR | count (11:0), valid (15) | 0x0000 | read |
+| 0x3 | TOLERANCE | largest accepted distance of the count from 32N (7:0) | 0x0004 | read/write |
+| 0x4 | GAIN | trim constant G, unsigned Q8.8 counts | 0x07B2 | read/write |
+| 0x5 | MANUAL | band (2:0), trim code (6:4) | 0x0034 | read/write |
+| 0x6 | TRIM_DIFFERENCE | count difference of the last trim (11:0) | 0x0000 | read |
+
+Addresses 7 to 15 read as zero. Writes in the first two reference cycles after rst_n rises are lost. N outside 12 to 16 is held at the nearer end.
+
+In normal use, N is written with enable set, and lock is asserted about 14 us later (lock_time row). Any change of N clears lock, holds the loop and recalibrates from the band search. A loss of lock sets lock_lost, and four bad 32-cycle windows in a row recalibrate. If no steady count is seen within 1024 cycles of power-up, no_clock is set, and if no band passes acceptance after a repeated search, cal_fail is set and lock is never asserted.
+
+The monitor counts mon8 edges over back-to-back windows of 256 reference cycles (5.12 us) and compares the count with 32N. A window restarts at lock and at any change of band, trim, N or vset source. A controller must use MONITOR only when valid is set, which means that the whole window lay in lock. The first valid count is ready 256 cycles after lock. In lock the count reads within 2 of 32N, so the default tolerance of 4 counts passes a locked output and flags one 2% off target (7.7 counts at N = 12). A valid count further from 32N than TOLERANCE sets monitor_fault, clears lock and recalibrates.
+
+## 12 Verification
+
+### 12.1 Corners
+
+The sign-off benches run at the three corners in the following table, except the logic and flow benches, on which no analog corner bears. The osc rows are also run at -40 and 105 C at each corner, and vring_max at both temperature ends and both vdd ends.
+
+| Corner | MOS | vdd (V) | vaux (V) | Temperature (C) | R, C, HBT |
+|---|---|---:|---:|---:|---|
+| tt | tt | 1.20 | 2.500 | 27 | typical |
+| ss | ss | 1.14 | 2.375 | 105 | wcs |
+| ff | ff | 1.26 | 2.625 | -40 | bcs |
+
+The flow times pll_ctrl at the standard-cell library's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
+
+### 12.2 Continuous integration
+
+CI builds everything from source and runs `signoff run` on both configurations side by side, then `make test`. signoff/pll.toml holds all rows of section 4 except ring_top, and signoff/pll_vco.toml holds DRC, LVS, extraction and ring_top of the drawn pll_vco. `make test` lints and synthesises the logic, runs the Icarus reset test, the bench library tests and the C++ tests of the measurements and the model.
+
+Each configuration carries planted faults, which are patches applied to a copy of the project and must be caught. They are listed in the following table.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| pfd_short_reset | pll.toml | PFD reset delay stages removed | `make check-deadzone`, which reports a dead zone in the PFD transfer |
+| logic_n_change_keeps_lock | pll.toml | lock kept through a change of N | row logic_bench |
+| pump_trim_leg_open | pll.toml | extra leg of the t1 trim stage left open | row bandwidth_low (model) |
+| vco_bank_cap_open_layout | pll_vco.toml | bank capacitor Xc02 cut from its switch in the layout | LVS |
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) have not yet been run. The power split and area of sections 9 and 10 are outside CI.
+
+### 12.3 Run time
+
+The whole .ci/run of b3d87a7 took 48 minutes on 8 cores. The spec check of pll.toml took 2422 s and the three faults of pll.toml 372 s after it, while pll_vco.toml ran beside them. A deck that several benches run is simulated once and taken again by the others, so a bench counts the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table (loop bring-up notes, section 8).
+
+| Bench | tt | ss | ff |
+|---|---:|---:|---:|
+| model | 16.2 | 15.9 | 21.7 |
+| loop | 16.8 | 16.1 | 25.2 |
+| supply | 18.1 | 17.8 | 19.1 |
+| hold | 35.9 | 18.5 | 14.8 |
+| loop13 | 12.5 | | |
+
+The split run of section 9 took 25.6 CPU minutes, of which the characterisation of the corner took 12.5, with at most two ngspice processes at once.
