@@ -92,6 +92,7 @@ The commands are listed in the following table.
 | `make layout` | draws pll_vco with layout/pll_vco.py in KLayout, and `make layout-plot` renders doc/plots/layout.png |
 | `signoff run signoff/pll_vco.toml` | DRC, LVS and extraction of the drawn pll_vco, and its row ring_top on the extracted netlist |
 | `make lint`, `make synth-check`, `make reset-test` | Verilator lint with -Wall, Yosys synthesis with the latch check, Icarus reset test |
+| `make flow` | the flow bench alone: pll_ctrl through the stock OpenROAD flow, with its slacks and route violations |
 | `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
 | `make plots` | remakes the PNG plots in doc/plots |
 
@@ -105,7 +106,8 @@ The folders are listed in the following table.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and pll_top joining them |
 | rtl/ | pll_ctrl in SystemVerilog, one module a file |
-| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, supply, logic, vring_max, ea_off, and ring for pll_vco), the characterisation and noise library, block benches and behavioural stand-ins |
+| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, supply, logic, flow, vring_max, ea_off, and ring for pll_vco), the characterisation, noise and kept-run library, block benches and behavioural stand-ins |
+| flow/ | configuration, SDC and hooks of the OpenROAD flow of pll_ctrl |
 | layout/ | klayout.db script of the drawn pll_vco and its plot |
 | model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
