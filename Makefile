@@ -42,6 +42,15 @@ check-deadzone:
 	$(PYTHON) benches/check_deadzone $(CORNER)
 
 # ---------------------------------------------------------------------------
+# crossing corners, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: build
+	signoff extract signoff/pll_vco.toml pll_vco
+	$(PYTHON) benches/crossings.py --extracted build/extracted/pll_vco.spice
+
+# ---------------------------------------------------------------------------
 # logic flow
 # ---------------------------------------------------------------------------
 .PHONY: flow

@@ -33,11 +33,15 @@ def fail(message):
 
 
 def header_text(corner, temp=None):
-    c = CORNERS[corner]
+    return corner_header(corner, CORNERS[corner], temp)
+
+
+def corner_header(name, c, temp=None):
+    """Header of a corner given as a row of the CORNERS table."""
     rc = c["rc"]
     temp = c["temp"] if temp is None else temp
     lines = [
-        "* %s temp=%s" % (corner, temp),
+        "* %s temp=%s" % (name, temp),
         ".lib %s/cornerMOSlv.lib mos_%s" % (MODELS, c["process"]),
         ".lib %s/cornerMOShv.lib mos_%s" % (MODELS, c["process"]),
         ".lib %s/cornerRES.lib res_%s" % (MODELS, rc),

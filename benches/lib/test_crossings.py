@@ -1,0 +1,135 @@
+# ---------------------------------------------------------------------------
+# test_crossings.py    crossing headers and their verdicts
+# ---------------------------------------------------------------------------
+import contextlib
+import io
+import os
+import sys
+import unittest
+
+LIB = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
+sys.path.insert(0, LIB)
+sys.path.insert(0, os.path.dirname(LIB))
+from benchtest import FailureExpected
+import crossings
+import pllbench
+
+
+class Failing(FailureExpected):
+    def assertFails(self, function, *args):
+        with contextlib.redirect_stderr(io.StringIO()):
+            super().assertFails(function, *args)
+
+
+# ---------------------------------------------------------------------------
+# Headers
+# ---------------------------------------------------------------------------
+class Header(Failing):
+    def lines(self, name):
+        return crossings.crossing_header(name).splitlines()
+
+    def libs(self, name):
+        return [line.split()[1:] for line in self.lines(name) if line.startswith(".lib")]
+
+    def assertCorner(self, name, mos, passive, temp, vdd, vaux):
+        expected = [[os.path.join(pllbench.MODELS, "cornerMOSlv.lib"), "mos_" + mos],
+                    [os.path.join(pllbench.MODELS, "cornerMOShv.lib"), "mos_" + mos],
+                    [os.path.join(pllbench.MODELS, "cornerRES.lib"), "res_" + passive],
+                    [os.path.join(pllbench.MODELS, "cornerCAP.lib"), "cap_" + passive],
+                    [os.path.join(pllbench.MODELS, "cornerHBT.lib"), "hbt_" + passive],
+                    [os.path.join(pllbench.MODELS, "cornerDIO.lib"), "dio_" + mos]]
+        self.assertEqual(self.libs(name), expected)
+        lines = self.lines(name)
+        self.assertIn(".temp %s" % temp, lines)
+        self.assertIn(".param vdd=%s" % vdd, lines)
+        self.assertIn(".param vaux=%s" % vaux, lines)
+
+    def test_slow_cold(self):
+        self.assertCorner("slow_cold", "ss", "wcs", -40, 1.14, 2.375)
+
+    def test_fast_hot_at_low_supply(self):
+        self.assertCorner("fast_hot_low", "ff", "bcs", 105, 1.14, 2.375)
+
+    def test_passives_against_transistors(self):
+        self.assertCorner("ss_bcs", "ss", "bcs", 105, 1.14, 2.375)
+        self.assertCorner("ff_wcs", "ff", "wcs", -40, 1.26, 2.625)
+
+    def test_ci_corners_keep_their_header(self):
+        for name, row in pllbench.CORNERS.items():
+            self.assertEqual(pllbench.header_text(name), pllbench.corner_header(name, row))
+        self.assertIn(".temp 105", pllbench.header_text("ss").splitlines())
+
+    def test_unknown_crossing_fails(self):
+        self.assertFails(crossings.crossing_header, "nokit")
+
+    def test_section_missing_from_the_kit_fails(self):
+        crossings.CROSSINGS["nokit"] = dict(crossings.SLOW, process="nokit")
+        self.addCleanup(crossings.CROSSINGS.pop, "nokit")
+        self.assertFails(crossings.crossing_header, "nokit")
+
+    def test_missing_library_fails(self):
+        self.assertFails(crossings.lib_sections, os.path.join(CASES, "nokit.lib"))
+
+
+# ---------------------------------------------------------------------------
+# Derived figures and verdicts
+# ---------------------------------------------------------------------------
+CAL = {"vacc_lo": 0.45, "vmid": 0.60, "vacc_hi": 0.75, "vtrim_lo": 0.54, "vtrim_hi": 0.66,
+       "vset_001": 0.45, "vset_010": 0.60, "vset_011": 0.75, "vset_100": 0.54,
+       "vset_101": 0.66, "vset_110": 0.60, "vset_111": 0.60, "vclamp_ref": 0.775,
+       "settle_ctl_lo_ns": 20, "settle_lo_hi_ns": 30, "settle_trim_ns": 25, "settle_mid_ctl_ns": 2}
+
+
+class Derived(unittest.TestCase):
+    def test_worst_select_error_in_both_orders(self):
+        first = dict(CAL, vset_001=0.448, vset_101=0.6605)
+        second = dict(CAL, vset_001=0.4495, vset_101=0.658)
+        self.assertAlmostEqual(crossings.derived("cal", first)["select_error_mv"], 2.0, places=6)
+        self.assertAlmostEqual(crossings.derived("cal", second)["select_error_mv"], 2.0, places=6)
+
+    def test_clamp_headroom_sign(self):
+        self.assertAlmostEqual(crossings.derived("cal", CAL)["clamp_headroom_mv"], 25.0, places=6)
+        low = dict(CAL, vclamp_ref=0.74)
+        self.assertAlmostEqual(crossings.derived("cal", low)["clamp_headroom_mv"], -10.0, places=6)
+
+    def test_slowest_settling_in_both_orders(self):
+        self.assertEqual(crossings.derived("cal", CAL)["select_settle_ns"], 30)
+        late = dict(CAL, settle_ctl_lo_ns=30, settle_lo_hi_ns=20)
+        self.assertEqual(crossings.derived("cal", late)["select_settle_ns"], 30)
+
+    def test_reset_margin_sign(self):
+        found = crossings.derived("deadzone", {"reset_pulse_ps": 300, "pump_switch_ps": 100})
+        self.assertEqual(found["reset_margin_ps"], 200)
+
+    def test_missing_input_leaves_no_figure(self):
+        found = dict(CAL)
+        del found["vset_100"]
+        self.assertNotIn("select_error_mv", crossings.derived("cal", found))
+
+
+class Verdict(Failing):
+    ROWS = [("b", "low", 10, None, ""), ("b", "high", None, 30, ""), ("b", "both", 1, 2, "")]
+
+    def verdicts(self, found):
+        return [v for _, _, v in crossings.judge(found, self.ROWS)]
+
+    def test_limits(self):
+        self.assertEqual(self.verdicts({"low": 10, "high": 30, "both": 1.5}), ["met"] * 3)
+        self.assertEqual(self.verdicts({"low": 5, "high": 60, "both": 3}), ["missed"] * 3)
+        self.assertEqual(self.verdicts({"low": 20, "high": 15, "both": 0.5}), ["met", "met", "missed"])
+
+    def test_missing_figure_is_not_met(self):
+        self.assertEqual(self.verdicts({"low": 20}), ["met", "no figure", "no figure"])
+
+    def test_status(self):
+        self.assertEqual(crossings.read_status(os.path.join(CASES, "crossings_status.txt")), (0, 0.42))
+        self.assertIsNone(crossings.read_status(os.path.join(CASES, "nokit_status.txt")))
+        self.assertFails(crossings.read_status, os.path.join(CASES, "crossings_status_garbled.txt"))
+
+    def test_deadzone_bounds_read_from_the_check(self):
+        self.assertEqual(crossings.deadzone_bounds(), [0.8, 1.25])
+
+
+if __name__ == "__main__":
+    unittest.main()
