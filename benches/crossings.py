@@ -160,7 +160,8 @@ def limit_rows():
         ("osc",       "cover_low_mhz",        None,  600,   "specification, frequency coverage"),
         ("osc",       "cover_high_mhz",       800,   None,  "specification, frequency coverage"),
         ("osc",       "overlap_pct",          10,    None,  "specification, band overlap"),
-        ("regulator", "ea_bw_mhz",            40,    None,  "plan, regulator bandwidth"),
+        ("regulator", "ea_bw_mhz",            40,    None,  "plan, regulator closed-loop bandwidth"),
+        ("regulator", "ea_ugf_min_mhz",       40,    None,  "plan, regulator crossover"),
         ("regulator", "ea_pm_deg",            60,    None,  "plan, regulator phase margin"),
         ("regulator", "gate_spare_v",         0.15,  None,  "plan, gate drive headroom"),
         ("div_clamp", "clamp_errors",         None,  0,     "plan, dividers at the clamp frequency"),
@@ -181,6 +182,10 @@ def derived(bench, found):
     found = dict(found)
     if bench == "deadzone" and "reset_pulse_ps" in found and "pump_switch_ps" in found:
         found["reset_margin_ps"] = found["reset_pulse_ps"] - found["pump_switch_ps"]
+    if bench == "regulator":
+        crossovers = [value for key, value in found.items() if re.match(r"ea_ugf_mhz_b\d+$", key)]
+        if crossovers:
+            found["ea_ugf_min_mhz"] = min(crossovers)
     if bench == "cal":
         pairs = [("vset_" + code, tap) for code, tap in sorted(CAL_SOURCES.items())]
         if all(a in found and b in found for a, b in pairs):

@@ -102,6 +102,13 @@ class Derived(unittest.TestCase):
         found = crossings.derived("deadzone", {"reset_pulse_ps": 300, "pump_switch_ps": 100})
         self.assertEqual(found["reset_margin_ps"], 200)
 
+    def test_least_crossover_in_both_orders(self):
+        first = {"ea_ugf_mhz_b0": 37.0, "ea_ugf_mhz_b7": 68.5, "ea_ugf_mhz": 99.0}
+        second = {"ea_ugf_mhz_b0": 68.5, "ea_ugf_mhz_b7": 37.0}
+        self.assertEqual(crossings.derived("regulator", first)["ea_ugf_min_mhz"], 37.0)
+        self.assertEqual(crossings.derived("regulator", second)["ea_ugf_min_mhz"], 37.0)
+        self.assertNotIn("ea_ugf_min_mhz", crossings.derived("regulator", {"ea_pm_deg": 60}))
+
     def test_missing_input_leaves_no_figure(self):
         found = dict(CAL)
         del found["vset_100"]
