@@ -93,6 +93,7 @@ The commands are listed in the following table.
 | `signoff run signoff/pll_vco.toml` | DRC, LVS and extraction of the drawn pll_vco, and its row ring_top on the extracted netlist |
 | `make lint`, `make synth-check`, `make reset-test` | Verilator lint with -Wall, Yosys synthesis with the latch check, Icarus reset test |
 | `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
+| `make crossings` | extracts pll_vco and runs the block benches and the supply bench at the four crossing corners, outside CI (crossing notes) |
 | `make plots` | remakes the PNG plots in doc/plots |
 
 The register map of pll_ctrl and the use of the monitor are in doc/register-map.md. The datasheet, doc/datasheet.md, gives the pins, operating conditions, results with their runs, power by block and area. Its power split and area come from benches/power_split.py and benches/area.py, which run outside CI.

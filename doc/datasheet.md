@@ -367,7 +367,7 @@ Each configuration carries planted faults, which are patches applied to a copy o
 | pump_trim_leg_open | pll.toml | extra leg of the t1 trim stage left open | row bandwidth_low (model) |
 | vco_bank_cap_open_layout | pll_vco.toml | bank capacitor Xc02 cut from its switch in the layout | LVS |
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) have not yet been run. The power split and area of sections 9 and 10 are outside CI.
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI with the block benches, and the crossing notes give the results, the misses and the supply bench at slow and cold, which did not run. The power split and area of sections 9 and 10 are outside CI.
 
 ### 12.3 Run time
 

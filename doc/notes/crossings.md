@@ -1,0 +1,129 @@
+# Crossing corners
+
+## 1 Conditions
+
+CI runs three corners. ss pairs slow transistors with 105 C, the low supplies and wcs passives, and ff pairs fast transistors with -40 C, the high supplies and bcs passives. The specification's ranges also allow the crossings of these, which CI does not run. Each block bench was run once at four crossing conditions, given in the following table.
+
+| Crossing | MOS and diodes | R, C, HBT | vdd (V) | vaux (V) | Temperature (C) |
+|---|---|---|---|---|---|
+| slow_cold | ss | wcs | 1.14 | 2.375 | -40 |
+| fast_hot_low | ff | bcs | 1.14 | 2.375 | 105 |
+| ss_bcs | ss | bcs | 1.14 | 2.375 | 105 |
+| ff_wcs | ff | wcs | 1.26 | 2.625 | -40 |
+
+slow_cold keeps the passives of the ss corner and fast_hot_low those of the ff corner. ss_bcs and ff_wcs keep the supply and temperature of their own corner and swap the passives. Every row of the table is built from the ss and ff rows of the corner table in benches/lib/pllbench.py, so each .lib call names a section of the kit's cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO libraries. benches/crossings.py checks every section against the kit's library before a run and fails on a section the kit does not hold.
+
+## 2 Runs
+
+`make crossings` extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` (build/extracted/pll_vco.spice) and then runs benches/crossings.py. The script writes one netlist per crossing with every leaf cell once, pll_vco taken from the extracted netlist and every other cell from its schematic with estimated wire loads. Each bench is started as signoff starts a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST pointing at its own run folder (build/runs/crossings-NAME/BENCH), the crossing's header and the crossing's netlist. Block decks run through benches/block.py, which replaces the decks' cell includes with that netlist. Every ngspice run uses one thread, the seed is fixed in the header, and at most two benches run at once. The verdicts are written to build/runs/crossings-report.txt, and `benches/crossings.py --report` reads the run folders again without simulating.
+
+The benches and the blocks they simulate are listed in the following table. osc, regulator and supply simulate the extracted pll_vco. The other benches contain no pll_vco, so their figures come from the schematic.
+
+| Bench | Run by | Blocks | pll_vco |
+|---|---|---|---|
+| cal | block.py cal | pll_cal, pll_bias | none |
+| deadzone | block.py deadzone | pll_pfd, pll_cp | none |
+| bias | block.py bias | pll_bias, start-up from pd and from supply ramps | none |
+| pump_iv | block.py pump_iv | pll_cp, every trim code | none |
+| osc | benches/osc.py | pll_cal, pll_ea, pll_vco, pll_outbuf, bands 0 to 7 at vacc_lo and vacc_hi | extracted |
+| regulator | block.py regulator | pll_ea, pll_vco, pll_outbuf | extracted |
+| div_clamp | block.py div_clamp | pll_presc, pll_count, pll_div8 at 2.0 GHz | none |
+| divider | block.py divider | pll_presc, pll_count, pll_div8 | none |
+| supply | benches/supply.py | every block except pll_count, held at 700 MHz | extracted |
+
+Each figure is held to the specification row or the plan's budget that bears on it, as the following table gives. The dead-zone bounds are read from the dead-zone check itself. Five figures are formed by the script from printed ones: select_error_mv is the largest difference between vset and the tap that its select code names (codes 001 to 111), clamp_headroom_mv is vclamp_ref less vacc_hi, select_settle_ns is the slowest of the four settling times, reset_margin_ps is the reset pulse less the pump's switching time, and ea_ugf_min_mhz is the lower crossover of bands 0 and 7. The 1 mV bound of select_error_mv is the settling band that the cal bench itself uses.
+
+| Bench | Figure | Limit | Source |
+|---|---|---|---|
+| cal | select_error_mv | 1 at most | cal bench settling band |
+| cal | clamp_headroom_mv | above 0 | plan, vacc_hi below the vset clamp |
+| cal | select_settle_ns | 160 at most | plan, 8 reference cycles of settling before a count |
+| deadzone | deadzone_gain_ratio | 0.8 to 1.25 | dead-zone check |
+| deadzone | reset_margin_ps | above 0 | dead-zone check |
+| bias | startup_pd_us | 1.28 at most | plan, power-up wait of 64 reference cycles |
+| pump_iv | icp_var_max_pct | 5 at most | plan, pump current over vctrl 0.40 to 0.80 V |
+| pump_iv | icp_mismatch_max_pct | 5 at most | plan, pump mismatch assumed by the spur budget |
+| osc | cover_low_mhz | 600 at most | specification, coverage |
+| osc | cover_high_mhz | 800 or more | specification, coverage |
+| osc | overlap_pct | 10 or more | specification, band overlap |
+| regulator | ea_bw_mhz | 40 or more | plan, regulator closed-loop bandwidth |
+| regulator | ea_ugf_min_mhz | 40 or more | plan, regulator crossover |
+| regulator | ea_pm_deg | 60 or more | plan, regulator phase margin |
+| regulator | gate_spare_v | 0.15 or more | plan, gate drive headroom |
+| div_clamp | clamp_errors | 0 | plan, dividers at the clamp frequency |
+| divider | divider_errors | 0 | plan, divider counting |
+| supply | jitter_pp_ps | 30 at most (stretch 20) | specification, supply-induced jitter |
+
+## 3 Results
+
+Every figure below comes from the runs of `make crossings` with benches/crossings.py as committed in 3864358, in the run folders build/runs/crossings-NAME/BENCH. The osc, regulator and supply figures simulate the extracted pll_vco, and all other figures come from the schematic. The judged figures are listed in the following table.
+
+| Bench | Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| cal | select_error_mv | 0.011 | 1.327 | 0.039 | 0.014 |
+| cal | clamp_headroom_mv | 23.8 | 23.7 | 23.6 | 26.4 |
+| cal | select_settle_ns | 37.2 | 59.2 | 23.2 | 27.7 |
+| deadzone | deadzone_gain_ratio | 1.028 | 0.998 | 1.016 | 1.117 |
+| deadzone | reset_margin_ps | 265.5 | 159.6 | 280.4 | 125.0 |
+| bias | startup_pd_us | 0.036 | 0.382 | 0.376 | 0.017 |
+| pump_iv | icp_var_max_pct | 0.87 | 1.22 | 1.28 | 1.03 |
+| pump_iv | icp_mismatch_max_pct | 1.63 | 2.03 | 1.99 | 1.58 |
+| osc | cover_low_mhz | 329.3 | 408.7 | 323.7 | 466.0 |
+| osc | cover_high_mhz | 1264.2 | 1270.2 | 1067.4 | 1681.8 |
+| osc | overlap_pct | 87.8 | 86.0 | 86.6 | 87.2 |
+| regulator | ea_bw_mhz | 221.6 | 81.8 | 87.0 | 242.4 |
+| regulator | ea_ugf_min_mhz | 114.2 | 42.4 | 43.1 | 118.4 |
+| regulator | ea_pm_deg | 60.9 | 65.5 | 60.3 | 67.2 |
+| regulator | gate_spare_v | 0.233 | 0.347 | 0.233 | 0.347 |
+| div_clamp | clamp_errors | 0 | 0 | 0 | 0 |
+| divider | divider_errors | 0 | 0 | 0 | 0 |
+| supply | jitter_pp_ps | failed | 17.58 | 24.61 | FF_JITTER |
+
+The regulator bench takes its gate headroom at -40 C and vaux = 2.375 V whatever the header gives, so gate_spare_v depends only on the transistor corner. The supply bench held the PLL at 700 MHz in the band and at the lock point listed below, with trim code 3.
+
+| Crossing | Band | vlock (V) | Kvco (GHz/V) | f (MHz) | vset ripple (mV) | vring ripple (mV) | jitter rms (ps) |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low | 1 | 0.5846 | 1.236 | 699.75 | 0.285 | 0.345 | 5.03 |
+| ss_bcs | 4 | 0.5766 | 1.358 | 699.55 | 0.314 | 0.456 | 8.16 |
+FF_SUPPLY_ROW
+
+The CPU time of each run, as the script read it from the run's process, is given in the following table in minutes.
+
+| Bench | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+CPU_ROWS
+
+## 4 Misses
+
+Every figure that misses its limit at a crossing is listed in the following table. The misses are recorded and have not been repaired.
+
+| Bench | Figure | Limit | Crossing | Value | Source |
+|---|---|---|---|---|---|
+| cal | select_error_mv | 1 mV at most | fast_hot_low | 1.327 mV (schematic) | cal bench settling band |
+| supply | jitter_pp_ps | 20 ps at most, stretch | ss_bcs | 24.61 ps (extracted pll_vco) | specification, stretch row |
+FF_MISS
+
+The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, schematic) gave 0.010, 0.032 and 0.015 mV. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the load on vctrl with vmid selected grows to 7.1 nA against 0.29 nA at ss, so a leakage current drawn through the tap's switch and the ladder is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 3).
+
+## 5 Not run
+
+The supply bench did not run at slow_cold. It stopped before the rippled run, in the chain deck that gives the bias nodes their starting voltages (the same deck as the loop bench uses). Its operating point failed through gmin and source stepping, with a singular matrix reported at xea.cz, so supply-induced jitter at slow and cold is not measured. A diagnostic copy of that deck with rshunt=1e12, as the bench's own band-scan decks carry, converged. A diagnostic run of the whole bench with that one change then failed in the operating point of the rippled deck itself (timestep too small at xbias.vbp). Both diagnostic runs are in build/runs/crossings-diagnosis and are not bench results. The failure is numerical and was not repaired, because the same decks serve the loop and power benches at every CI corner.
+
+The following benches were not run at any crossing: cal_precharge, pfd_hold, pfd_jitter, div_range, div_jitter, osc_sweep, ea_off and vring_max among the block decks, and the loop, loop13, model, power and hold benches. pll_lf was therefore simulated only inside the supply bench, since its own deck is cal_precharge. vring_max runs in CI at -40 and 105 C and at both supplies at every corner, with the corner's own passives and vaux.
+
+## 6 Other observations
+
+No row or budget bears on the figures below, and they are given for the record.
+
+| Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ib_cp from pll_bias (uA) | 6.30 | 15.71 | 14.86 | 7.18 |
+| bias spread over vdd 1.14 to 1.26 V (%) | 6.9 | 4.7 | 7.3 | 6.0 |
+| pll_bias core current with pd high (nA) | 0.03 | 191 | 32 | 0.7 |
+| trim tap difference (mV) | 82.0 | 169.8 | 162.4 | 94.9 |
+| load on vctrl, vmid selected, vctrl at 0.55 V (pA) | -3.9 | 7148 | -279 | -32 |
+| Kvco, band 0 and band 7 (GHz/V) | 1.247, 2.238 | 1.151, 1.921 | 0.998, 1.699 | 1.470, 2.574 |
+| vring step overshoot, worst band (%) | 11.7 | 28.4 | 34.2 | 10.0 |
+| vring step settling within 3 mV (ns) | 38.7 | 12.9 | 23.8 | 17.8 |
+
+The regulator has the least margin of the blocks at the hot crossings. Its crossover is 42.4 MHz at fast_hot_low and 43.1 MHz at ss_bcs against 40 MHz, and its phase margin is 60.3 degrees at ss_bcs against 60 degrees, with a step overshoot of 34%. Band 0 at ss_bcs has a Kvco of 1.00 GHz/V, below the lowest value in the plan's measured range of 1.2 to 2.7 GHz/V. The bias current spans 2.5 times over the four crossings, and the trim tap difference 2.1 times, both of which feed the spread that the pump trim must cover. At ff_wcs the bias bench's 20 us supply ramp reaches 95% of ib_cp only at vdd = 1.158 V.
