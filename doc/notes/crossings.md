@@ -56,7 +56,7 @@ Each figure is held to the specification row or the plan's budget that bears on 
 
 ## 3 Results
 
-Every figure below comes from the runs of `make crossings` with benches/crossings.py as committed in 3864358, in the run folders build/runs/crossings-NAME/BENCH. The osc, regulator and supply figures simulate the extracted pll_vco, and all other figures come from the schematic. The judged figures are listed in the following table.
+Every figure below comes from one run of benches/crossings.py (the code of commit 3864358) after `signoff extract signoff/pll_vco.toml pll_vco`, in the run folders build/runs/crossings-NAME/BENCH. The osc, regulator and supply figures simulate the extracted pll_vco, and all other figures come from the schematic. The judged figures are listed in the following table.
 
 | Bench | Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from the runs of `make crossings` with benches/crossing
 | regulator | gate_spare_v | 0.233 | 0.347 | 0.233 | 0.347 |
 | div_clamp | clamp_errors | 0 | 0 | 0 | 0 |
 | divider | divider_errors | 0 | 0 | 0 | 0 |
-| supply | jitter_pp_ps | failed | 17.58 | 24.61 | FF_JITTER |
+| supply | jitter_pp_ps | failed | 17.58 | 24.61 | 16.95 |
 
 The regulator bench takes its gate headroom at -40 C and vaux = 2.375 V whatever the header gives, so gate_spare_v depends only on the transistor corner. The supply bench held the PLL at 700 MHz in the band and at the lock point listed below, with trim code 3.
 
@@ -85,13 +85,23 @@ The regulator bench takes its gate headroom at -40 C and vaux = 2.375 V whatever
 |---|---|---|---|---|---|---|---|
 | fast_hot_low | 1 | 0.5846 | 1.236 | 699.75 | 0.285 | 0.345 | 5.03 |
 | ss_bcs | 4 | 0.5766 | 1.358 | 699.55 | 0.314 | 0.456 | 8.16 |
-FF_SUPPLY_ROW
+| ff_wcs | 1 | 0.6239 | 1.560 | 701.55 | 0.236 | 0.284 | 4.66 |
 
 The CPU time of each run, as the script read it from the run's process, is given in the following table in minutes.
 
 | Bench | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-CPU_ROWS
+| cal | 0.21 | 0.26 | 0.24 | 0.24 |
+| deadzone | 0.44 | 0.47 | 0.43 | 0.38 |
+| bias | 0.13 | 0.12 | 0.12 | 0.13 |
+| pump_iv | 0.05 | 0.05 | 0.03 | 0.05 |
+| osc | 2.30 | 2.08 | 2.07 | 2.65 |
+| regulator | 0.60 | 0.53 | 0.55 | 0.58 |
+| div_clamp | 0.51 | 0.51 | 0.45 | 0.44 |
+| divider | 1.36 | 2.48 | 1.16 | 1.45 |
+| supply | 2.27 (failed) | 9.93 | 9.99 | 10.27 |
+
+The runs took 55.5 CPU minutes in all. The diagnostic runs of sections 4 and 5 were not timed.
 
 ## 4 Misses
 
@@ -101,9 +111,8 @@ Every figure that misses its limit at a crossing is listed in the following tabl
 |---|---|---|---|---|---|
 | cal | select_error_mv | 1 mV at most | fast_hot_low | 1.327 mV (schematic) | cal bench settling band |
 | supply | jitter_pp_ps | 20 ps at most, stretch | ss_bcs | 24.61 ps (extracted pll_vco) | specification, stretch row |
-FF_MISS
 
-The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, schematic) gave 0.010, 0.032 and 0.015 mV. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the load on vctrl with vmid selected grows to 7.1 nA against 0.29 nA at ss, so a leakage current drawn through the tap's switch and the ladder is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 3).
+The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the closed-loop load on vctrl at 0.55 V grows to 7.1 nA against 0.29 nA at ss, so leakage of the clamp shunt on vset is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 6).
 
 ## 5 Not run
 
@@ -121,7 +130,7 @@ No row or budget bears on the figures below, and they are given for the record.
 | bias spread over vdd 1.14 to 1.26 V (%) | 6.9 | 4.7 | 7.3 | 6.0 |
 | pll_bias core current with pd high (nA) | 0.03 | 191 | 32 | 0.7 |
 | trim tap difference (mV) | 82.0 | 169.8 | 162.4 | 94.9 |
-| load on vctrl, vmid selected, vctrl at 0.55 V (pA) | -3.9 | 7148 | -279 | -32 |
+| load on vctrl in closed loop, pre low, vctrl at 0.55 V (pA) | -3.9 | 7148 | -279 | -32 |
 | Kvco, band 0 and band 7 (GHz/V) | 1.247, 2.238 | 1.151, 1.921 | 0.998, 1.699 | 1.470, 2.574 |
 | vring step overshoot, worst band (%) | 11.7 | 28.4 | 34.2 | 10.0 |
 | vring step settling within 3 mV (ns) | 38.7 | 12.9 | 23.8 | 17.8 |
