@@ -16,6 +16,7 @@ import pllbench
 
 ROOT      = pllbench.ROOT
 PYTHON    = sys.executable
+RUNS      = os.path.join(ROOT, "build", "runs")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "pll_vco.spice")
 SLOTS     = 2
 
@@ -86,7 +87,7 @@ def cells_netlist(extracted):
 # ---------------------------------------------------------------------------
 def prepare(name, extracted):
     """Crossing folder with its header and cells; returns the two paths."""
-    folder = os.path.join(ROOT, "build", "runs", "crossings-" + name)
+    folder = os.path.join(RUNS, "crossings-" + name)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "cells.source.spice")
@@ -215,18 +216,22 @@ def read_status(path):
     """Exit code and CPU minutes of a finished run, or None when it has not run."""
     if not os.path.exists(path):
         return None
-    found = pllbench.figures(open(path).read())
+    with open(path) as f:
+        found = pllbench.figures(f.read())
     if "exit" not in found or "cpu_minutes" not in found:
         pllbench.fail("%s is garbled" % path)
     return int(found["exit"]), found["cpu_minutes"]
 
 
-def report(crossings, benches):
-    """Every row at every crossing as run, not run, met or missed."""
+def report(crossings, benches, runs=RUNS):
+    """Every row at every crossing as run, not run, met or missed.
+
+    Returns the lines and the number of runs and rows that are not met.
+    """
     rows = limit_rows()
-    lines, total = [], 0.0
+    lines, total, open_items = [], 0.0, 0
     for name in crossings:
-        folder = os.path.join(ROOT, "build", "runs", "crossings-" + name)
+        folder = os.path.join(runs, "crossings-" + name)
         for bench, _ in BENCHES:
             if bench not in benches:
                 continue
@@ -234,21 +239,26 @@ def report(crossings, benches):
             status = read_status(os.path.join(run_folder, "status.txt"))
             if status is None:
                 lines.append("%-12s %-10s not run" % (name, bench))
+                open_items += 1
                 continue
             code, minutes = status
             total += minutes
             if code != 0:
                 lines.append("%-12s %-10s failed, exit %d (%.2f CPU minutes)" % (name, bench, code, minutes))
+                open_items += 1
                 continue
-            found = derived(bench, pllbench.figures(open(os.path.join(run_folder, "figures.txt")).read()))
+            with open(os.path.join(run_folder, "figures.txt")) as f:
+                found = derived(bench, pllbench.figures(f.read()))
             lines.append("%-12s %-10s ran, %.2f CPU minutes" % (name, bench, minutes))
             for row, value, verdict in judge(found, [r for r in rows if r[0] == bench]):
+                # a stretch row is printed and gates nothing
+                open_items += verdict != "met" and "stretch" not in row[4]
                 shown = "-" if value is None else "%.6g" % value
                 limit = " ".join(s for s in ("min %g" % row[2] if row[2] is not None else "",
                                              "max %g" % row[3] if row[3] is not None else "") if s)
                 lines.append("    %-22s %-12s %-16s %-9s %s" % (row[1], shown, limit, verdict, row[4]))
     lines.append("cpu_minutes = %.2f" % total)
-    return lines
+    return lines, open_items
 
 
 def main():
@@ -269,10 +279,12 @@ def main():
 
     if not args.report:
         run_all(crossings, benches, args.extracted)
-    lines = report(crossings, benches)
-    with open(os.path.join(ROOT, "build", "runs", "crossings-report.txt"), "w") as f:
+    lines, open_items = report(crossings, benches)
+    with open(os.path.join(RUNS, "crossings-report.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if open_items:
+        pllbench.fail("%d runs or rows at the crossings are failed, not run or missed" % open_items)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 LIB = os.path.dirname(os.path.abspath(__file__))
@@ -136,6 +138,47 @@ class Verdict(Failing):
 
     def test_deadzone_bounds_read_from_the_check(self):
         self.assertEqual(crossings.deadzone_bounds(), [0.8, 1.25])
+
+
+class Report(Failing):
+    def runs(self, cal_status):
+        runs = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, runs)
+        cal = os.path.join(runs, "crossings-slow_cold", "cal")
+        deadzone = os.path.join(runs, "crossings-slow_cold", "deadzone")
+        os.makedirs(cal)
+        os.makedirs(deadzone)
+        shutil.copy(os.path.join(CASES, "crossings_cal_figures.txt"), os.path.join(cal, "figures.txt"))
+        shutil.copy(os.path.join(CASES, cal_status), os.path.join(cal, "status.txt"))
+        with open(os.path.join(deadzone, "status.txt"), "w") as f:
+            f.write("exit = 1\ncpu_minutes = 0.1\n")
+        return runs
+
+    def test_failed_missed_and_not_run_are_counted(self):
+        lines, open_items = crossings.report(["slow_cold"], ["cal", "deadzone", "bias"],
+                                             self.runs("crossings_status.txt"))
+        text = "\n".join(lines)
+        self.assertRegex(text, r"select_error_mv\s+2\s+max 1\s+missed")
+        self.assertRegex(text, r"select_settle_ns\s+30\s+max 160\s+met")
+        self.assertIn("deadzone   failed, exit 1", text)
+        self.assertIn("bias       not run", text)
+        self.assertEqual(open_items, 3)
+        self.assertEqual(lines[-1], "cpu_minutes = 0.52")
+
+    def test_stretch_miss_is_printed_and_not_counted(self):
+        runs = self.runs("crossings_status.txt")
+        supply = os.path.join(runs, "crossings-slow_cold", "supply")
+        os.makedirs(supply)
+        with open(os.path.join(supply, "status.txt"), "w") as f:
+            f.write("exit = 0\ncpu_minutes = 10\n")
+        with open(os.path.join(supply, "figures.txt"), "w") as f:
+            f.write("jitter_pp_ps = 24.6\n")
+        lines, open_items = crossings.report(["slow_cold"], ["supply"], runs)
+        self.assertEqual(open_items, 0)
+        self.assertRegex("\n".join(lines), r"jitter_pp_ps\s+24.6\s+max 20\s+missed\s+specification, stretch")
+
+    def test_garbled_status_fails(self):
+        self.assertFails(crossings.report, ["slow_cold"], ["cal"], self.runs("crossings_status_garbled.txt"))
 
 
 if __name__ == "__main__":
