@@ -102,6 +102,12 @@ def run_bench(crossing, folder, header, netlist, bench, command):
     """One bench in its own folder; returns exit code and CPU minutes."""
     run_folder = os.path.join(folder, bench)
     os.makedirs(run_folder, exist_ok=True)
+
+    # An earlier run's status must not stand for a run that is cut short.
+    status_path = os.path.join(run_folder, "status.txt")
+    if os.path.exists(status_path):
+        os.remove(status_path)
+
     env = dict(os.environ, SIGNOFF_DIR=run_folder, SIGNOFF_HEADER=header,
                SIGNOFF_NETLIST=netlist, SIGNOFF_CORNER=crossing)
     with open(os.path.join(run_folder, "figures.txt"), "w") as out, \
@@ -111,7 +117,7 @@ def run_bench(crossing, folder, header, netlist, bench, command):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     minutes = (usage.ru_utime + usage.ru_stime) / 60
-    with open(os.path.join(run_folder, "status.txt"), "w") as f:
+    with open(status_path, "w") as f:
         f.write("exit = %d\ncpu_minutes = %.2f\n" % (process.returncode, minutes))
     return process.returncode, minutes
 
