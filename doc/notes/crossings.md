@@ -122,7 +122,7 @@ The following benches were not run at any crossing: cal_precharge, pfd_hold, pfd
 
 ## 6 Other observations
 
-No row or budget bears on the figures below, and they are given for the record.
+No row or budget bears on the figures below, and they are given for the record. They come from the same runs, the Kvco and vring step figures with the extracted pll_vco (osc and regulator benches) and the others from the schematic (bias and cal benches).
 
 | Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
