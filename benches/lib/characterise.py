@@ -260,7 +260,8 @@ def segment_end(k, first=RING_START):
     return first + k * (RING_SETTLE + RING_MEASURE)
 
 
-def ring_deck(vdd, band, step, levels, first=RING_START):
+def ring_deck(vdd, band, step, levels, first=RING_START, taps=TAPS, name=None,
+              options="method=trap noopiter"):
     """One band, vctrl ramped through the tap levels in ascending order in one transient.
 
     pll_cal passes vctrl (closed-loop select), driven by a source, because
@@ -274,40 +275,43 @@ def ring_deck(vdd, band, step, levels, first=RING_START):
     a 4 ns ramp still slowed the ring at tt, -40 C (loop bring-up notes,
     section 7).
     """
+    name = name or "ring_b%d" % band
     edge = RING_RAMP
     points = []
-    for k, tap in enumerate(TAPS):
+    for k, tap in enumerate(taps):
         start = segment_end(k - 1, first) if k else 0.0
         value = "%.5f" % levels[tap]
         if not points:
             points.append((0.0, value))
         else:
             points += [(start, points[-1][1]), (start + edge, value)]
-    stop = segment_end(len(TAPS) - 1, first)
-    return (deck_head("ring frequency against vset, band %d at the five tap levels" % band)
+    stop = segment_end(len(taps) - 1, first)
+    where = "the five tap levels" if list(taps) == TAPS else ", ".join(taps)
+    return (deck_head("ring frequency against vset, band %d at %s" % (band, where))
             + chain_lines()
             + "* vctrl at the tap levels through the closed-loop select\n"
             + "v_vc    vctrl 0 %s\n\n" % pwl(points)
             + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3) + select_pins("vctrl")
             + "\n* the default start gave a point the transient could not leave at ff, -40 C, band 5\n"
-            + ".options method=trap noopiter\n"
+            + ".options %s\n" % options
             + ".control\nsave v(clk_out) v(vset)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
-            + "set wr_singlescale\nset wr_vecnames\nwrdata ring_b%d.txt v(clk_out) v(vset)\n" % band
+            + "set wr_singlescale\nset wr_vecnames\nwrdata %s.txt v(clk_out) v(vset)\n" % name
             + ".endc\n.end\n")
 
 
-def ring_band(run, band, fmax, levels, first=RING_START):
-    """(vset, frequency) at the five tap levels of one band, the time step set for fmax."""
+def ring_band(run, band, fmax, levels, first=RING_START, taps=TAPS, name=None,
+              options="method=trap noopiter"):
+    """(vset, frequency) at the tap levels of one band, the time step set for fmax."""
     step = 1.0 / (STEPS_CYCLE * fmax)
-    name = "ring_b%d" % band
-    write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first))
+    name = name or "ring_b%d" % band
+    write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first, taps, name, options))
     run.ngspice(name + ".sp")
     path = os.path.join(run.folder, name + ".txt")
     wave = read_columns(path)
     edges = [t for key, t in edges_of(path, "v(clk_out)", run) if key == "edge"]
     points = []
-    for k, tap in enumerate(TAPS):
+    for k, tap in enumerate(taps):
         stop = segment_end(k, first)
 
         # at least one whole period, which reaches back past the window below 500 MHz
@@ -411,15 +415,37 @@ def pump_at(records, code, vctrl):
 # ---------------------------------------------------------------------------
 # PFD and pump charge against phase error
 # ---------------------------------------------------------------------------
-def gain_deck(vdd, vhold, delay, codes, errors):
+def divider_points(errors, delay):
+    """Divider source points, one cycle an error; div rises as the source falls."""
     period = 1.0 / FREF
     edge = 40e-12
-    cycles = len(errors)
     points = [(0.0, "{vdd}")]
     for k, error in enumerate(errors):
         rise = GAIN_LEAD + k * period + error - delay
         points += [(rise, "{vdd}"), (rise + edge, "0"),
                    (rise + period / 2, "0"), (rise + period / 2 + edge, "{vdd}")]
+    return points
+
+
+def clock_lines(points):
+    """Reference pulse through 100 ohm, and div from a copy of the last stages of pll_count."""
+    return ("* reference, 100 ps edges through 100 ohm as in the loop bench\n"
+            + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % (GAIN_LEAD - 50e-12)
+            + "r_ref   ref_src ref 100\n\n"
+            + "* divider output of pll_count, its od stage copied as an inverter\n"
+            + "v_ds    div_src 0 %s\n" % pwl(points)
+            + "xmd1p   od    div_src vdd vdd sg13_lv_pmos w=1.0u l=0.13u\n"
+            + "xmd1n   od    div_src 0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
+            + "xmd2p   odb   od      vdd vdd sg13_lv_pmos w=0.8u l=0.13u\n"
+            + "xmd2n   odb   od      0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
+            + "xmd3p   div   odb     vdd vdd sg13_lv_pmos w=3.2u l=0.13u\n"
+            + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n")
+
+
+def gain_deck(vdd, vhold, delay, codes, errors):
+    period = 1.0 / FREF
+    cycles = len(errors)
+    points = divider_points(errors, delay)
     stop = GAIN_LEAD + cycles * period - GAIN_LEAD / 2
     vh = vdd / 2
     lines = []
@@ -455,17 +481,7 @@ def gain_deck(vdd, vhold, delay, codes, errors):
             + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
             + "cw_div   div   0 30f $ 150 um, counters to PFD\n"
             + "v_vc    vctrl 0 %.4f\n\n" % vhold
-            + "* reference, 100 ps edges through 100 ohm as in the loop bench\n"
-            + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % (GAIN_LEAD - 50e-12)
-            + "r_ref   ref_src ref 100\n\n"
-            + "* divider output of pll_count, its od stage copied as an inverter\n"
-            + "v_ds    div_src 0 %s\n" % pwl(points)
-            + "xmd1p   od    div_src vdd vdd sg13_lv_pmos w=1.0u l=0.13u\n"
-            + "xmd1n   od    div_src 0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
-            + "xmd2p   odb   od      vdd vdd sg13_lv_pmos w=0.8u l=0.13u\n"
-            + "xmd2n   odb   od      0   0   sg13_lv_nmos w=0.4u l=0.13u\n"
-            + "xmd3p   div   odb     vdd vdd sg13_lv_pmos w=3.2u l=0.13u\n"
-            + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n"
+            + clock_lines(points)
             + "* control pins\n" + pin("hold", "0") + code_pins("t", 0, 3)
             + "\n.options method=trap reltol=1e-4\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")

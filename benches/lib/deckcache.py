@@ -21,7 +21,9 @@ import os
 import re
 import shutil
 
-VERSION = "deckcache 1"
+VERSION = "deckcache 2"
+# the log of a kept run, whatever the name of the deck that made it
+KEPT_LOG = "ngspice.log.kept"
 OUTPUT  = re.compile(r"^\s*(wrdata|write)\s+(\S+)", re.I | re.M)
 # commands that write files other than through wrdata and write
 OTHER_OUTPUT = re.compile(r"^\s*(wrs2p|hardcopy|gnuplot|fprint|wrnodev|snsave|"
@@ -170,8 +172,9 @@ class Cache:
         with open(entry + ".lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             if os.path.exists(os.path.join(entry, "done")):
-                for name in names + [log_name]:
+                for name in names:
                     shutil.copyfile(os.path.join(entry, name), os.path.join(folder, name))
+                shutil.copyfile(os.path.join(entry, KEPT_LOG), os.path.join(folder, log_name))
                 return True
             for name in names:
                 if os.path.exists(os.path.join(folder, name)):
@@ -179,9 +182,9 @@ class Cache:
             simulate()
             shutil.rmtree(entry, ignore_errors=True)
             os.makedirs(entry)
-            for name in names + [log_name]:
+            for name, kept in [(name, name) for name in names] + [(log_name, KEPT_LOG)]:
                 if os.path.exists(os.path.join(folder, name)):
-                    shutil.copyfile(os.path.join(folder, name), os.path.join(entry, name))
+                    shutil.copyfile(os.path.join(folder, name), os.path.join(entry, kept))
                 else:
                     return False
             with open(os.path.join(entry, "done"), "w") as f:

@@ -53,6 +53,15 @@ class RingDeck(FailureExpected):
         self.assertAlmostEqual(times[-1] / (characterise.segment_end(3, 100e-9) + characterise.RING_RAMP), 1,
                                places=9)
 
+    def test_two_levels_under_their_own_name(self):
+        text = characterise.ring_deck(1.2, 5, 8e-12, self.LEVELS, taps=["vtrim_lo", "vtrim_hi"],
+                                      name="kvco_b5", options="method=trap noopiter gmin=1e-15")
+        line = next(l for l in text.splitlines() if l.startswith("v_vc"))
+        values = [float(v) for v in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+        self.assertEqual(values[1::2], [0.54, 0.54, 0.66])
+        self.assertIn("wrdata kvco_b5.txt", text)
+        self.assertIn(".options method=trap noopiter gmin=1e-15\n", text)
+
     def test_missing_level_fails(self):
         levels = dict(self.LEVELS)
         del levels["vmid"]

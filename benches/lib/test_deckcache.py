@@ -137,6 +137,13 @@ class Cache(Folder):
         self.assertEqual(self.read("deck.log"), "t1 = 1\n")
         self.assertIn("0 1", self.read("out.txt"))
 
+    def test_same_deck_under_another_name_takes_the_run_with_its_own_log(self):
+        self.cache.run(self.folder, "deck.sp", "deck.log", self.simulate(1))
+        self.put("other.sp", DECK)
+        self.assertTrue(self.cache.run(self.folder, "other.sp", "other.log", self.simulate(2)))
+        self.assertEqual(self.calls, 1)
+        self.assertEqual(self.read("other.log"), "t1 = 1\n")
+
     def test_changed_deck_runs_again(self):
         self.cache.run(self.folder, "deck.sp", "deck.log", self.simulate(1))
         self.put("deck.sp", DECK.replace("v1 n1 0 1", "v1 n1 0 2"))

@@ -1,0 +1,274 @@
+# ---------------------------------------------------------------------------
+# test_spur.py    known answers for the reference spur arithmetic
+# ---------------------------------------------------------------------------
+import cmath
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benchtest import FailureExpected
+import pump
+import spur
+
+FREF   = 50e6
+PERIOD = 1 / FREF
+
+
+def samples(function, start=0.0, stop=6 * PERIOD):
+    """Uneven time points, 200 to 400 a period, as a transient with a 100 ps limit gives them."""
+    times, t, k = [], start, 0
+    while t < stop:
+        times.append(t)
+        t += PERIOD / (200 + 200 * (k % 7) / 6)
+        k += 1
+    times.append(stop)
+    return times, [function(t) for t in times]
+
+
+# ---------------------------------------------------------------------------
+# tone
+# ---------------------------------------------------------------------------
+class Tone(FailureExpected):
+    def measure(self, function, start=PERIOD, count=4):
+        times, values = samples(function)
+        return spur.tone(times, values, FREF, start, count)
+
+    def test_known_amplitude_and_phase(self):
+        phasor, drift = self.measure(lambda t: 0.6 + 10e-6 * math.cos(2 * math.pi * FREF * t + 0.7))
+        self.assertAlmostEqual(abs(phasor) / 10e-6, 1, delta=2e-3)
+        self.assertAlmostEqual(cmath.phase(phasor), 0.7, delta=2e-3)
+        self.assertAlmostEqual(drift, 0, delta=1e-10)
+
+    def test_twice_the_amplitude_reads_twice(self):
+        single, _ = self.measure(lambda t: 5e-6 * math.sin(2 * math.pi * FREF * t))
+        double, _ = self.measure(lambda t: 10e-6 * math.sin(2 * math.pi * FREF * t))
+        self.assertAlmostEqual(abs(single) / 5e-6, 1, delta=2e-3)
+        self.assertAlmostEqual(abs(double) / abs(single), 2, delta=1e-3)
+
+    def test_harmonics_and_level_do_not_count(self):
+        def wave(t):
+            w = 2 * math.pi * FREF * t
+            return 0.6 + 1e-3 * math.cos(2 * w) + 5e-4 * math.sin(3 * w + 0.3) + 3e-6 * math.cos(w)
+        phasor, _ = self.measure(wave)
+        self.assertAlmostEqual(abs(phasor) / 3e-6, 1, delta=1e-2)
+
+    def test_another_frequency_alone_reads_nothing(self):
+        phasor, _ = self.measure(lambda t: 1e-3 * math.cos(2 * math.pi * 2 * FREF * t))
+        self.assertLess(abs(phasor), 1e-8)
+
+    def test_drift_is_removed_and_reported(self):
+        slope = 0.5e-6 / PERIOD
+        phasor, drift = self.measure(
+            lambda t: 0.6 + slope * t + 2e-6 * math.cos(2 * math.pi * FREF * t))
+        self.assertAlmostEqual(abs(phasor) / 2e-6, 1, delta=1e-2)
+        self.assertAlmostEqual(drift / 0.5e-6, 1, delta=1e-3)
+
+    def test_falling_drift_keeps_its_sign(self):
+        _, drift = self.measure(lambda t: 0.6 - 0.5e-6 * t / PERIOD)
+        self.assertAlmostEqual(drift / -0.5e-6, 1, delta=1e-3)
+
+    def test_window_past_the_waveform_fails(self):
+        self.assertFails(self.measure, lambda t: 0.6, 3 * PERIOD, 4)
+
+    def test_missing_and_garbled_columns_fail(self):
+        times, values = samples(lambda t: 0.6)
+        self.assertFails(spur.tone, [], [], FREF, PERIOD, 2)
+        self.assertFails(spur.tone, times, values[:-1], FREF, PERIOD, 2)
+        self.assertFails(spur.tone, times, values[:5] + [float("nan")] + values[6:], FREF, PERIOD, 2)
+        self.assertFails(spur.tone, times[::-1], values, FREF, PERIOD, 2)
+
+    def test_sparse_samples_fail(self):
+        times = [k * PERIOD / 10 for k in range(61)]
+        self.assertFails(spur.tone, times, [0.6] * len(times), FREF, PERIOD, 2)
+
+
+# ---------------------------------------------------------------------------
+# spur, lock point, secant and balance
+# ---------------------------------------------------------------------------
+class Spur(FailureExpected):
+    def test_known_sideband(self):
+        # beta = 1.8 GHz/V x 10 uV / 50 MHz = 3.6e-4, sideband beta / 2
+        self.assertAlmostEqual(spur.spur_dbc(1.8e9, 10e-6, FREF), 20 * math.log10(1.8e-4), places=9)
+        self.assertAlmostEqual(spur.spur_dbc(1.8e9, 10e-6, FREF), -74.89, places=2)
+
+    def test_twice_the_ripple_is_six_db_up(self):
+        step = spur.spur_dbc(1.8e9, 20e-6, FREF) - spur.spur_dbc(1.8e9, 10e-6, FREF)
+        self.assertAlmostEqual(step, 20 * math.log10(2), places=9)
+
+    def test_no_ripple_or_no_gain_fails(self):
+        self.assertFails(spur.spur_dbc, 1.8e9, 0.0, FREF)
+        self.assertFails(spur.spur_dbc, -1.8e9, 10e-6, FREF)
+        self.assertFails(spur.spur_dbc, 1.8e9, float("nan"), FREF)
+
+    def test_wide_modulation_fails(self):
+        self.assertFails(spur.spur_dbc, 1.8e9, 10e-3, FREF)
+
+
+class LockPoint(FailureExpected):
+    def test_chord_in_both_orders(self):
+        points = [(0.54, 700e6), (0.66, 916e6)]
+        for order in (points, points[::-1]):
+            vset, kvco = spur.lock_point(order, 800e6)
+            self.assertAlmostEqual(kvco / 1.8e9, 1, places=9)
+            self.assertAlmostEqual(vset, 0.54 + 100e6 / 1.8e9, places=9)
+
+    def test_target_outside_the_band_fails(self):
+        self.assertFails(spur.lock_point, [(0.54, 820e6), (0.66, 1030e6)], 800e6)
+
+    def test_falling_band_or_one_point_fails(self):
+        self.assertFails(spur.lock_point, [(0.54, 916e6), (0.66, 700e6)], 800e6)
+        self.assertFails(spur.lock_point, [(0.54, 700e6)], 800e6)
+
+
+class Balance(FailureExpected):
+    def entry(self, offset, drift, phasor):
+        return dict(offset=offset, drift=drift, phasor=phasor)
+
+    def test_zero_drift_between_two_runs_in_both_orders(self):
+        low = self.entry(16e-12, -0.3e-6, complex(6e-6, -9e-6))
+        high = self.entry(21e-12, 0.2e-6, complex(-14e-6, -8e-6))
+        for first, second in ((low, high), (high, low)):
+            offset, phasor, _ = spur.balanced(first, second)
+            self.assertAlmostEqual(offset / 19e-12, 1, places=9)
+            self.assertAlmostEqual(abs(phasor - complex(-6e-6, -8.4e-6)), 0, places=15)
+
+    def test_balance_outside_the_runs_is_extrapolated(self):
+        offset, _, share = spur.balanced(self.entry(10e-12, -0.9e-6, 0j), self.entry(12e-12, -0.6e-6, 0j))
+        self.assertAlmostEqual(offset / 16e-12, 1, places=9)
+        self.assertAlmostEqual(share, 3, places=9)
+
+    def test_equal_drift_or_missing_key_fails(self):
+        self.assertFails(spur.balanced, self.entry(1e-12, 0.1e-6, 0j), self.entry(2e-12, 0.1e-6, 0j))
+        self.assertFails(spur.balanced, dict(offset=1e-12, drift=0.1e-6), self.entry(2e-12, 0.2e-6, 0j))
+
+    def test_secant(self):
+        self.assertAlmostEqual(spur.secant(10e-12, -2e-16, 30e-12, 3e-16) / 18e-12, 1, places=9)
+        self.assertFails(spur.secant, 10e-12, 1e-16, 10e-12, 2e-16)
+
+
+class NearestPair(FailureExpected):
+    def entry(self, offset, drift):
+        return dict(offset=offset, drift=drift, phasor=0j)
+
+    def test_nearest_on_each_side_in_both_orders(self):
+        runs = [self.entry(10e-12, -0.9e-6), self.entry(18e-12, -0.1e-6),
+                self.entry(22e-12, 0.3e-6), self.entry(30e-12, 1.5e-6)]
+        for order in (runs, runs[::-1]):
+            first, second, sides = spur.nearest_pair(order)
+            self.assertEqual((first["offset"], second["offset"], sides), (18e-12, 22e-12, True))
+
+    def test_one_side_takes_the_two_least_drifts(self):
+        runs = [self.entry(30e-12, 1.5e-6), self.entry(22e-12, 0.3e-6), self.entry(25e-12, 0.6e-6)]
+        first, second, sides = spur.nearest_pair(runs)
+        self.assertEqual((first["offset"], second["offset"], sides), (22e-12, 25e-12, False))
+
+    def test_one_run_fails(self):
+        self.assertFails(spur.nearest_pair, [self.entry(20e-12, 0.1e-6)])
+
+
+class NextRun(FailureExpected):
+    def entry(self, offset, drift, phasor=0j):
+        return dict(offset=offset, drift=drift, phasor=phasor, ctrl=phasor)
+
+    def next(self, runs):
+        return spur.balance_or_next(runs, 0.02e-6, 6e-12, 0.25, 0.5e-12, 30e-12)
+
+    def test_run_within_the_tolerance_is_the_balance(self):
+        balance, target = self.next([self.entry(12e-12, 0.3e-6), self.entry(9.9e-12, 0.01e-6, 5e-6j)])
+        self.assertIsNone(target)
+        self.assertEqual((balance["offset"], balance["phasor"]), (9.9e-12, 5e-6j))
+
+    def test_narrow_bracket_is_read_between_its_runs(self):
+        balance, target = self.next([self.entry(24e-12, 0.3e-6, 3e-6), self.entry(20e-12, -0.1e-6, -1e-6)])
+        self.assertIsNone(target)
+        self.assertAlmostEqual(balance["offset"] / 21e-12, 1, places=9)
+        self.assertAlmostEqual(abs(balance["phasor"]), 0, places=15)
+
+    def test_one_side_steps_past_the_secant_zero(self):
+        # runs at 36 and 44 ps above the balance, secant zero 34 ps
+        _, target = self.next([self.entry(44e-12, 1.0e-6), self.entry(36e-12, 0.2e-6)])
+        self.assertAlmostEqual(target / 33.5e-12, 1, places=9)
+        _, target = self.next([self.entry(4e-12, -1.0e-6), self.entry(12e-12, -0.2e-6)])
+        self.assertAlmostEqual(target / 14.5e-12, 1, places=9)
+
+    def test_wide_bracket_steps_to_its_zero(self):
+        _, target = self.next([self.entry(10e-12, -0.4e-6), self.entry(20e-12, 0.6e-6)])
+        self.assertAlmostEqual(target / 14e-12, 1, places=9)
+
+    def test_falling_pair_takes_the_slope_of_the_widest_pair(self):
+        # 0.1 uV/ps from the runs at 15 and 35 ps, stepped 25% past 15 ps from 16 ps
+        runs = [self.entry(15e-12, 0.12e-6), self.entry(16e-12, 0.1e-6), self.entry(35e-12, 2.12e-6)]
+        _, target = self.next(runs)
+        self.assertAlmostEqual(target / 14.75e-12, 1, places=9)
+
+    def test_drift_that_never_rises_fails(self):
+        self.assertFails(self.next, [self.entry(10e-12, 0.4e-6), self.entry(20e-12, 0.2e-6)])
+
+    def test_step_is_held_between_its_least_and_its_limit(self):
+        _, target = self.next([self.entry(10.1e-12, 0.03e-6), self.entry(12e-12, 1.0e-6)])
+        self.assertAlmostEqual(target / 9.6e-12, 1, places=9)
+        _, target = self.next([self.entry(0.0, -4.0e-6), self.entry(1e-12, -3.9e-6)])
+        self.assertAlmostEqual(target / 31e-12, 1, places=9)
+
+
+class Worst(FailureExpected):
+    def test_highest_spur_in_both_orders(self):
+        results = [dict(code=2, spur=-76.5), dict(code=4, spur=-74.9)]
+        self.assertEqual(spur.worst(results, "spur")["code"], 4)
+        self.assertEqual(spur.worst(results[::-1], "spur")["code"], 4)
+
+    def test_nothing_to_pick_fails(self):
+        self.assertFails(spur.worst, [], "spur")
+
+
+# ---------------------------------------------------------------------------
+# balance search of the bench on made-up closed runs
+# ---------------------------------------------------------------------------
+class Search(FailureExpected):
+    NULL = 19e-12
+    SHAPE = complex(-3e-6, -8.5e-6)
+
+    def setUp(self):
+        self.saved = pump.closed
+        self.addCleanup(setattr, pump, "closed", self.saved)
+        self.calls = []
+
+        def closed(run, vlock, delay, code, programmed, tag):
+            offset = programmed + 2e-12
+            self.calls.append(tag)
+            return dict(programmed=programmed, offset=offset, drift=1e5 * (offset - self.NULL),
+                        phasor=self.SHAPE + 4e6 * (offset - self.NULL), ctrl=self.SHAPE)
+        pump.closed = closed
+
+    def test_start_near_the_balance_takes_two_runs(self):
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, (2e-12, 18e-12))
+        self.assertEqual(self.calls, ["1", "2"])
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+        self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
+        self.assertAlmostEqual(result["shift"] / 2e-12, 1, places=9)
+
+    def test_first_code_steps_toward_its_drift(self):
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, None)
+        self.assertEqual(self.calls, ["1", "2", "3"])
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+
+    def test_far_start_is_bracketed_then_narrowed(self):
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, (2e-12, 5e-12))
+        self.assertEqual(self.calls, ["1", "2", "3", "4"])
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+        self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
+        self.assertEqual(result["runs"], 4)
+
+    def test_runs_that_never_balance_fail(self):
+        def flat(run, vlock, delay, code, programmed, tag):
+            return dict(programmed=programmed, offset=programmed, drift=1e-7 + 1e-3 * programmed,
+                        phasor=0j, ctrl=0j)
+        pump.closed = flat
+        self.assertFails(pump.locked_ripple, None, 0.56, 160e-12, 3, (0.0, 18e-12))
+
+
+if __name__ == "__main__":
+    unittest.main()

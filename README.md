@@ -39,7 +39,7 @@ The table below gives every row of the specification and the project's own rows 
 | hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | none | | | unmet, no pump spur bench |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -73.20 dBc (tt -73.39, ss -73.89), worst of 6 samples and codes 2 to 4 | ff, sample 4, code 2 | schematic pump and filter, extracted ring for Kvco, pump bench in `signoff sim` at each corner, not yet in a whole run (reference-spur notes, section 4) | met |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | none in this run | | | unmet in CI: the flow bench (`make flow`) is not yet in signoff/pll.toml; in its own run it gave 0.919 ns, 0.101 ns and 0 violations (flow notes, section 4) |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
@@ -105,7 +105,7 @@ The folders are listed in the following table.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and pll_top joining them |
 | rtl/ | pll_ctrl in SystemVerilog, one module a file |
-| benches/ | sign-off benches (osc, loop, loop13, power, model, hold, supply, logic, vring_max, ea_off, and ring for pll_vco), the characterisation and noise library, block benches and behavioural stand-ins |
+| benches/ | sign-off benches (osc, loop, loop13, power, pump, model, hold, supply, logic, vring_max, ea_off, and ring for pll_vco), the characterisation and noise library, block benches and behavioural stand-ins |
 | layout/ | klayout.db script of the drawn pll_vco and its plot |
 | model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,84 @@
+# Reference spur
+
+## 1 Design
+
+The reference spur is measured by the command bench `pump` (benches/pump.py) with the PFD, the trimmed pump and the filter at lock. pll_pfd, pll_cp with its real pll_bias, pll_lf and pll_cal are simulated on transistors, with the wire loads of pll_top on vctrl (30 fF) and div (30 fF), and on vset the 10 fF wire and a 10 fF cap_cmim for the gate of pll_ea, as in the precharge deck. pll_cal passes vctrl to vset through its closed-loop select. The reference is a pulse with 100 ps edges through 100 ohm and div comes through a copy of the last three stages of pll_count, as in the pump gain deck of the characterisation. The loop is closed on the filter only. ref and div are both 50 MHz sources, offset by the locked static phase offset, so the filter charges as it does in lock and the ripple on vctrl and vset is that of the pump.
+
+The spur is taken from the 50 MHz part of the ripple on vset through the gain from vset to the output frequency, which the same command measures on the ring. For a small phase deviation the output is the carrier less A0 phi(t) sin(w0 t) (the dissertation on low-phase-noise PLL synthesizers, Section 2.2.1, equation 2.4). A ripple of peak amplitude A_vset at fref moves the frequency by Kvco A_vset, so phi(t) has the peak beta = Kvco A_vset / fref, and each sideband at fref from the carrier holds beta / 2 of the carrier:
+
+spur_dbc = 20 lg(Kvco A_vset / (2 fref))
+
+The dissertation uses this expansion for phase noise and does not treat reference spurs itself. The form holds while beta is small, and the bench fails above beta = 0.2.
+
+## 2 Method
+
+### 2.1 Band, lock level and Kvco
+
+The band is the one that pll_ctrl picks for N = 16 in the loop model at each corner, taken from the characterisations of the whole sign-off run of b3d87a7 (band 5 at tt, 7 at ss and 0 at ff). The bench runs the taps deck of the characterisation, and then one ring transient in that band with vctrl driven through the closed-loop select to vtrim_lo and then to vtrim_hi. The transient is the characterisation's ring deck reduced to these two levels, with the same first level (16 ns, or 100 ns below 0 C), 10 ns ramp and 12 ns settling. Kvco is the chord between the two points, and the lock level vlock is where the chord reaches 800 MHz. The bench fails when 800 MHz does not lie between the two points, so a band that no longer serves N = 16 near vmid is caught. The chord is the gain that the trim counts, and it is the gain that the loop bench prints as kvco_ghz_v. The ring deck runs with gmin at 1e-15, because with mismatch at ff the default gmin left its operating point unsolved and ngspice's transient operating point then ran for over eight minutes without an end (sample 4 of an earlier run at ff).
+
+### 2.2 Locked static phase offset
+
+In lock, the net charge that the pump delivers in a reference cycle is zero, leakage included. The bench finds the offset at which this holds with the loop closed on the filter, where the drift of the C1 node (xlf.vz) from one cycle to the next is the net charge of a cycle over C1 + C2, with the leakage of the pump, pll_cal and the filter in it.
+
+Each closed run starts with vctrl and the C1 node at vlock by .ic and with hold high until 2 ns, so the PFD starts in reset and no charge precedes the first reference edge. It runs two settling cycles and two measured cycles. The delay of the divider copy is measured first with the pump gain deck at zero error, so that a programmed offset lands within a fraction of a picosecond of the offset measured at the PFD inputs (ref and div at half vdd). The search for each code follows the rules below.
+
+- Code 2 starts at 20 ps, and its second run lies 12 ps from the first on the side to which the first run's drift points. Codes 3 and 4 start with two runs 2.5 ps either side of the balance of the code before.
+- A run whose drift is within 0.05 uV a cycle (about 15 aC, or 0.6 ps at 25 uA) is the balance.
+- Two runs at most 6 ps apart on either side of zero drift give the balance on the straight line between them, and the offset and the phasors are read on that line.
+- Otherwise the next run goes to the zero of the secant through the two runs nearest the balance. While both lie on one side it goes 25% past that zero, because the charge rises faster than linearly with the offset near the balance and a secant from one side falls short. A step is at least 0.5 ps and at most 30 ps.
+- Six closed runs are allowed for each code, and the bench fails after the sixth.
+
+The balance matters because a net charge q in every cycle adds a 50 MHz current of 2 q fref. 60 aC gives about 8 uV on vctrl, which is as much as the balanced pump gives.
+
+An earlier form of the bench estimated the offset with vctrl held at vlock by a source, from the charge of a cycle integrated over the source current. That current is solved only to about 3 nA (reltol 1e-4 of a 30 uA pulse), which is about 60 aC over a cycle, and in a run of that form at ff the estimate lay up to 27 ps from the balance of the closed runs. It was dropped.
+
+### 2.3 Ripple and spur
+
+The 50 MHz phasor of vset and of vctrl is a single-bin transform over the two measured periods, started in the quiet middle of a cycle. The waveform is taken as straight between the time points of the run and integrated exactly against the complex exponential, so every harmonic of 50 MHz and any constant fall outside the bin. The line through the means of the two periods is removed first, so a residual drift does not leak into the bin. The arithmetic is in benches/lib/spur.py and is tested by `make test-benches` (benches/lib/test_spur.py).
+
+### 2.4 Trim codes
+
+The trim picks one code for N = 16 at each corner: code 3 at tt, 2 at ss and 4 at ff in the loop model on the characterisations of b3d87a7, with ideal codes of 2.77, 2.21 and 3.67. The bench runs codes 2, 3 and 4 at every corner and reports the worst. A code outside this set would need the trim's product of Kvco, Iunit and R to move by at least 0.71 of a step (17%) from its value at a corner, against about 1% from mismatch and 5% from the trim's count error. Codes 0, 1 and 5 to 7 are not run, because each code costs two to five closed runs and the trim does not pick them for N = 16.
+
+## 3 Mismatch and kept runs
+
+The row ref_spur has six mismatch samples at each corner. signoff runs the command once for each sample, with a corner header that loads the kit's mismatch sections (mos_tt_mismatch and so on) and sets `.option seed` to the number of the sample. The header is part of the key of every kept run (characterisation notes, section 6), so no sample can take the run of another, and a sample repeated with the same seed takes its own earlier runs. In every run folder of the runs in section 4, kept_runs.txt is absent, which shows that each sample simulated all of its decks.
+
+The locked offset shows that mismatch acts. At tt it ranged over 42 ps across the six samples (offset_c2_ps from -2.87 to 39.33 ps), while Kvco moved by 0.6%. Which devices set the spread was not traced.
+
+## 4 Results
+
+Every figure below comes from `signoff sim signoff/pll.toml pump --corner C -j 2 --out build/coord/pump_C` at tt, ss and ff on this revision, six mismatch samples a corner, with an empty store of kept runs (run folders build/coord/pump_C/spec/pump/C_sample_K). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. The row ref_spur was met at every corner.
+
+The worst sample of each corner is given in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst sample | 4 | 1 | 4 |
+| spur_dbc | -73.39 | -73.89 | -73.20 |
+| code | 2 | 2 | 2 |
+| offset_ps, at the balance | 26.48 | -11.00 | 30.24 |
+| band | 5 | 7 | 0 |
+| kvco_ghz_v | 1.742 | 1.587 | 1.675 |
+| vlock_v | 0.5875 | 0.5843 | 0.6352 |
+| vset_ripple_uv, peak at 50 MHz | 12.28 | 12.73 | 13.07 |
+
+The spread over the six samples is given in the next table, each entry as the least and the greatest value.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spur_c2_dbc | -78.03 to -73.39 | -90.40 to -73.89 | -76.54 to -73.20 |
+| spur_c3_dbc | -80.15 to -74.16 | -95.39 to -74.87 | -77.24 to -73.78 |
+| spur_c4_dbc | -84.59 to -75.10 | -94.48 to -77.16 | -78.33 to -74.32 |
+| offset_c2_ps | -2.87 to 39.33 | -11.00 to 35.43 | 3.23 to 40.89 |
+| kvco_ghz_v | 1.741 to 1.751 | 1.577 to 1.587 | 1.673 to 1.683 |
+| closed runs, three codes together | 7 to 9 | 7 to 9 | 6 to 11 |
+| cpu_minutes, one run | 0.91 to 1.22 | 1.01 to 1.23 | 1.29 to 1.75 |
+
+Code 2 gives the worst spur in 16 of the 18 samples, and code 4 in samples 2 and 3 at ss. The spur lies 41 dB or more inside the specification's -32 dBc. At ff the taps and ring decks take 0.70 to 0.85 CPU minutes of each run, against 0.27 to 0.36 at tt and ss, because the first ring level lasts 100 ns below 0 C. Each corner took 3.3 to 8.4 minutes of wall time with two ngspice processes on a shared machine.
+
+The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`, run folder build/runs/pump-tt) takes the schematic pll_vco from cells/ and no mismatch. It gave -74.41 dBc at code 2, an offset of 20.94 ps and Kvco of 1.812 GHz/V in 0.86 CPU minutes.
+
+## 5 Limitations
+
+The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The band and the trim codes are taken from the model runs of b3d87a7 and are not searched in the bench, which checks only that the band reaches 800 MHz between the trim taps. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
