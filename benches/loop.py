@@ -162,7 +162,8 @@ def chain_deck(band, source, vdd):
         + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
         + "* control pins\n"
         + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
-        + "\n.options method=trap\n"
+        + "\n* 1 Tohm on every node: at ss, -40 C, 1.14 V the operating point was singular at xea.cz\n"
+        + ".options method=trap rshunt=1e12\n"
         + ".control\nop\nprint all\n.endc\n.end\n")
 
 

@@ -26,8 +26,7 @@ RIPPLE_PEAK    = 12e-3
 RIPPLE_HZ      = 20e6
 RIPPLE_PERIODS = 10
 MAX_STEP       = 7e-12        # 204 steps a cycle at 700 MHz
-SETTLE         = 40e-9        # ring start, buffer bias and regulator
-STOP           = SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
+SETTLE         = 40e-9        # ring start, buffer bias and regulator, 84 ns more below 0 C
 FREQ_TOL       = 0.01         # lock point against 700 MHz
 CLK_LOAD       = 0.5e-12
 
@@ -131,15 +130,19 @@ def band_taps(run, band, f_vmid):
 
     A step of vset inside one transient took over 10 ns to settle in the ring
     frequency, while a start from the operating point settles by TAP_STOP.
+    Below 0 C the start takes longer (the ring's period still fell from 1.69
+    to 1.43 ns over the first 24 ns at ss, -40 C, 1.14 V), so the run is
+    lengthened as the characterisation's first ring level is.
     """
     step = 1.0 / (SCAN_STEPS * 1.5 * f_vmid)
+    stop = TAP_STOP + characterise.first_level(run) - characterise.RING_START
     points = []
     for tap in TAPS:
         name = "taps_b%d_%s" % (band, tap)
-        run.deck(name + ".sp", chain_deck("band %d at %s" % (band, tap), [band], [tap], (TAP_STOP, 0.0),
-                                          step, TAP_STOP, name + ".txt", run.vdd))
+        run.deck(name + ".sp", chain_deck("band %d at %s" % (band, tap), [band], [tap], (stop, 0.0),
+                                          step, stop, name + ".txt", run.vdd))
         run.ngspice(name + ".sp")
-        points += segment_points(run, name, [(0.0, TAP_STOP)], TAP_MEASURE)
+        points += segment_points(run, name, [(0.0, stop)], TAP_MEASURE)
     if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
         pllbench.fail("band %d frequency does not rise with vset: %s" % (band, points))
     return points
@@ -223,7 +226,18 @@ def plate_levels(run, band, vlock):
     return ".ic " + " ".join("v(xvco.%s)=%.4f" % (name, level) for name in plates) + "\n"
 
 
-def supply_deck(band, vctrl, nodeset, plates, wave, saves):
+def window(run):
+    """Start and end of the measured part of the rippled run.
+
+    Below 0 C the ring's start takes as much longer as the characterisation's
+    first ring level does: at ss, -40 C, 1.14 V the edges 40 to 60 ns after
+    the start still lay up to 8.6 ns off the line through the later ones.
+    """
+    settle = SETTLE + characterise.first_level(run) - characterise.RING_START
+    return settle, settle + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
+
+
+def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
     return (
         "* vdd ripple of 12 mV at 20 MHz, band %d, vctrl %.5f V\n" % (band, vctrl)
         + ".include header.spice\n.include cells.spice\n\n"
@@ -269,18 +283,19 @@ def supply_deck(band, vctrl, nodeset, plates, wave, saves):
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
         + "\n* off band plates at their settled level\n" + plates
         + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"
-        + "* the default gmin left the whole-PLL operating point at ff, -40 C unsolved\n"
-        + ".options method=trap gmin=1e-15\n"
+        + "* the default gmin left the whole-PLL operating point at ff, -40 C unsolved, and\n"
+        + "* without 1 Tohm on every node it failed at ss, -40 C, 1.14 V (xbias.vbp)\n"
+        + ".options method=trap gmin=1e-15 rshunt=1e12\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
-        + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, STOP, MAX_STEP)
+        + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, stop, MAX_STEP)
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
 
 
-def tone_mv(path, signal):
-    found = pllbench.pllmeas("tone", path, signal, "--freq", RIPPLE_HZ, "--from", SETTLE, "--to", STOP)
+def tone_mv(path, signal, settle, stop):
+    found = pllbench.pllmeas("tone", path, signal, "--freq", RIPPLE_HZ, "--from", settle, "--to", stop)
     if "amplitude" not in found or found.get("periods", 0) < RIPPLE_PERIODS:
         pllbench.fail("pllmeas tone gave no %d-period ripple on %s" % (RIPPLE_PERIODS, signal))
     return found["amplitude"] * 1e3, found["mean"]
@@ -310,10 +325,11 @@ def main():
     # rippled run
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
-    run.deck("supply.sp", supply_deck(band, vlock, nodeset, plates, "supply.txt", saves))
+    settle, stop = window(run)
+    run.deck("supply.sp", supply_deck(band, vlock, nodeset, plates, "supply.txt", saves, stop))
     run.ngspice("supply.sp")
     path = os.path.join(run.folder, "supply.txt")
-    tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", SETTLE,
+    tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", settle,
                            "--series", os.path.join(run.folder, "tie.txt"))
     for name in ("edges", "period_s", "tie_pp_s"):
         if name not in tie:
@@ -325,9 +341,9 @@ def main():
     if abs(f_mhz * 1e6 / TARGET_HZ - 1) > FREQ_TOL:
         pllbench.fail("the held PLL ran at %.2f MHz, more than %.0f%% from %.0f MHz"
                       % (f_mhz, FREQ_TOL * 100, TARGET_HZ / 1e6))
-    vset_mv, vset_mean = tone_mv(path, "v(vset)")
-    vctrl_mv, vctrl_mean = tone_mv(path, "v(vctrl)")
-    vring_mv, vring_mean = tone_mv(path, "v(vring)")
+    vset_mv, vset_mean = tone_mv(path, "v(vset)", settle, stop)
+    vctrl_mv, vctrl_mean = tone_mv(path, "v(vctrl)", settle, stop)
+    vring_mv, vring_mean = tone_mv(path, "v(vring)", settle, stop)
 
     # figures
     print("jitter_pp_ps = %.2f" % (tie["tie_pp_s"] * 1e12))
