@@ -56,7 +56,7 @@ Each figure is held to the specification row or the plan's budget that bears on 
 
 ## 3 Results
 
-Every figure below comes from one run of benches/crossings.py (the code of commit 3864358) after `signoff extract signoff/pll_vco.toml pll_vco`, in the run folders build/runs/crossings-NAME/BENCH. The osc, regulator and supply figures simulate the extracted pll_vco, and all other figures come from the schematic. The judged figures are listed in the following table.
+Every figure below except the supply bench at slow_cold (section 5) comes from one run of benches/crossings.py (the code of commit 3864358) after `signoff extract signoff/pll_vco.toml pll_vco`, in the run folders build/runs/crossings-NAME/BENCH. The osc, regulator and supply figures simulate the extracted pll_vco, and all other figures come from the schematic. The judged figures are listed in the following table.
 
 | Bench | Figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -77,12 +77,13 @@ Every figure below comes from one run of benches/crossings.py (the code of commi
 | regulator | gate_spare_v | 0.233 | 0.347 | 0.233 | 0.347 |
 | div_clamp | clamp_errors | 0 | 0 | 0 | 0 |
 | divider | divider_errors | 0 | 0 | 0 | 0 |
-| supply | jitter_pp_ps | failed | 17.58 | 24.61 | 16.95 |
+| supply | jitter_pp_ps | 29.02 | 17.58 | 24.61 | 16.95 |
 
 The regulator bench takes its gate headroom at -40 C and vaux = 2.375 V whatever the header gives, so gate_spare_v depends only on the transistor corner. The supply bench held the PLL at 700 MHz in the band and at the lock point listed below, with trim code 3.
 
 | Crossing | Band | vlock (V) | Kvco (GHz/V) | f (MHz) | vset ripple (mV) | vring ripple (mV) | jitter rms (ps) |
 |---|---|---|---|---|---|---|---|
+| slow_cold | 5 | 0.5745 | 1.818 | 701.33 | 0.350 | 0.416 | 9.63 |
 | fast_hot_low | 1 | 0.5846 | 1.236 | 699.75 | 0.285 | 0.345 | 5.03 |
 | ss_bcs | 4 | 0.5766 | 1.358 | 699.55 | 0.314 | 0.456 | 8.16 |
 | ff_wcs | 1 | 0.6239 | 1.560 | 701.55 | 0.236 | 0.284 | 4.66 |
@@ -99,7 +100,7 @@ The CPU time of each run, as the script read it from the run's process, is given
 | regulator | 0.60 | 0.53 | 0.55 | 0.58 |
 | div_clamp | 0.51 | 0.51 | 0.45 | 0.44 |
 | divider | 1.36 | 2.48 | 1.16 | 1.45 |
-| supply | 2.27 (failed) | 9.93 | 9.99 | 10.27 |
+| supply | 9.40 | 9.93 | 9.99 | 10.27 |
 
 The runs took 55.5 CPU minutes in all. The diagnostic runs of sections 4 and 5 were not timed.
 
@@ -111,12 +112,13 @@ Every figure that misses its limit at a crossing is listed in the following tabl
 |---|---|---|---|---|---|
 | cal | select_error_mv | 1 mV at most | fast_hot_low | 1.327 mV (schematic) | cal bench settling band |
 | supply | jitter_pp_ps | 20 ps at most, stretch | ss_bcs | 24.61 ps (extracted pll_vco) | specification, stretch row |
+| supply | jitter_pp_ps | 20 ps at most, stretch | slow_cold | 29.02 ps (extracted pll_vco) | specification, stretch row |
 
 The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the closed-loop load on vctrl at 0.55 V grows to 7.1 nA against 0.29 nA at ss, so leakage of the clamp shunt on vset is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 6).
 
-## 5 Not run
+## 5 Not run, and the repair at slow and cold
 
-The supply bench did not run at slow_cold. It stopped before the rippled run, in the chain deck that gives the bias nodes their starting voltages (the same deck as the loop bench uses). Its operating point failed through gmin and source stepping, with a singular matrix reported at xea.cz, so supply-induced jitter at slow and cold is not measured. A diagnostic copy of that deck with rshunt=1e12, as the bench's own band-scan decks carry, converged. A diagnostic run of the whole bench with that one change then failed in the operating point of the rippled deck itself (timestep too small at xbias.vbp). Both diagnostic runs are in build/runs/crossings-diagnosis and are not bench results. The failure is numerical and was not repaired, because the same decks serve the loop and power benches at every CI corner.
+The supply bench did not run at slow_cold in the run above. It stopped in the chain deck that gives the bias nodes their starting voltages (the same deck as the loop bench uses), whose operating point failed through gmin and source stepping with a singular matrix at xea.cz. With 1 Tohm on every node of that deck, the operating point of the rippled deck failed next (timestep too small at xbias.vbp). Both decks now carry 1 Tohm shunts, as the characterisation's decks do (commit 83d7817). The bench then ran, but held the PLL at 719.4 MHz, more than 1% from 700 MHz: the ring's period still fell from 1.69 to 1.43 ns over the 24 ns of each tap run, so the lock point was read on a ring that had not reached speed. The edges 40 to 60 ns after the start of the rippled run also lay up to 8.6 ns off the line through the later ones (jitter_pp_ps = 9450). Below 0 C the tap runs and the settling before the measured window are therefore 84 ns longer, as the characterisation's first ring level is. The supply figure of section 3 comes from the run of benches/crossings.py with that change (`--crossings slow_cold --benches supply`, run folder build/runs/crossings-slow_cold/supply). The ff corner of CI is at -40 C as well, so its supply run carries the same change.
 
 The following benches were not run at any crossing: cal_precharge, pfd_hold, pfd_jitter, div_range, div_jitter, osc_sweep, ea_off and vring_max among the block decks, and the loop, loop13, model, power and hold benches. pll_lf was therefore simulated only inside the supply bench, since its own deck is cal_precharge. vring_max runs in CI at -40 and 105 C and at both supplies at every corner, with the corner's own passives and vaux.
 
