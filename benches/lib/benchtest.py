@@ -1,9 +1,20 @@
 # ---------------------------------------------------------------------------
 # benchtest.py    shared base of the bench library tests
 # ---------------------------------------------------------------------------
+import contextlib
+import io
 import os
 import tempfile
 import unittest
+
+CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                     "tests", "cases")
+
+
+def case(name):
+    """Text of a test input in tests/cases."""
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
 
 
 class FailureExpected(unittest.TestCase):
@@ -19,3 +30,11 @@ class FailureExpected(unittest.TestCase):
             f.write(text)
         self.addCleanup(os.remove, path)
         return path
+
+
+class QuietFailure(FailureExpected):
+    """FailureExpected with the bench's error message kept off the test output."""
+
+    def assertFails(self, function, *args):
+        with contextlib.redirect_stderr(io.StringIO()):
+            super().assertFails(function, *args)

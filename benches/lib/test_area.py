@@ -1,28 +1,18 @@
 # ---------------------------------------------------------------------------
 # test_area.py    known answers for the device area sum
 # ---------------------------------------------------------------------------
-import contextlib
-import io
 import os
 import sys
 
 LIB = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import FailureExpected
+from benchtest import CASES, QuietFailure, case
 import area
 
 
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
 
-
-class Area(FailureExpected):
-    def assertFails(self, function, *args):
-        with contextlib.redirect_stderr(io.StringIO()):
-            super().assertFails(function, *args)
+class Area(QuietFailure):
 
     def known(self, text=None):
         text = case("area_known.sp") if text is None else text

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_crossings.py    crossing headers and their verdicts
 # ---------------------------------------------------------------------------
-import contextlib
-import io
 import os
 import shutil
 import sys
@@ -10,18 +8,11 @@ import tempfile
 import unittest
 
 LIB = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import FailureExpected
+from benchtest import CASES, QuietFailure as Failing, case
 import crossings
 import pllbench
-
-
-class Failing(FailureExpected):
-    def assertFails(self, function, *args):
-        with contextlib.redirect_stderr(io.StringIO()):
-            super().assertFails(function, *args)
 
 
 # ---------------------------------------------------------------------------

@@ -1,33 +1,19 @@
 # ---------------------------------------------------------------------------
 # test_flow.py    known answers for the flow bench's report parsing
 # ---------------------------------------------------------------------------
-import contextlib
-import io
 import os
 import sys
 
 LIB = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import FailureExpected
+from benchtest import CASES, QuietFailure as Failing, case
 import flow
-
-
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
 
 
 def reversed_paths(text):
     blocks = ["Startpoint:" + block for block in text.split("Startpoint:")[1:]]
     return "".join(reversed(blocks))
-
-
-class Failing(FailureExpected):
-    def assertFails(self, function, *args):
-        with contextlib.redirect_stderr(io.StringIO()):
-            super().assertFails(function, *args)
 
 
 # ---------------------------------------------------------------------------

@@ -1,32 +1,18 @@
 # ---------------------------------------------------------------------------
 # test_power_split.py    known answers for the power split by block
 # ---------------------------------------------------------------------------
-import contextlib
-import io
 import os
 import sys
 
 LIB = os.path.dirname(os.path.abspath(__file__))
-CASES = os.path.join(os.path.dirname(os.path.dirname(LIB)), "tests", "cases")
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import FailureExpected
+from benchtest import CASES, QuietFailure as Failing, case
 import pllbench
 import power_split
 
 SUPPLIES = [("one", "one_cell", "vdd"), ("one", "one_cell", "vaux"), ("two", "two_cell", "vdd")]
 VOLTS = {"vdd": 1.2, "vaux": 2.5}
-
-
-def case(name):
-    with open(os.path.join(CASES, name)) as f:
-        return f.read()
-
-
-class Failing(FailureExpected):
-    def assertFails(self, function, *args):
-        with contextlib.redirect_stderr(io.StringIO()):
-            super().assertFails(function, *args)
 
 
 # ---------------------------------------------------------------------------
