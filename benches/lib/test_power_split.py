@@ -7,7 +7,7 @@ import sys
 LIB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import CASES, QuietFailure as Failing, case
+from benchtest import QuietFailure as Failing, case
 import pllbench
 import power_split
 
