@@ -19,6 +19,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 RUNS = os.path.join(ROOT, "build", "runs")
 
+# the loop bench's folder, and the run and cells it holds, for lock and agreement
+LOOP_RUN   = os.environ.get("PLL_LOOP_RUN", os.path.join(RUNS, "loop-tt"))
+LOOP_LABEL = os.environ.get("PLL_LOOP_LABEL", "benches/loop.py --corner tt, schematic")
+
 
 def fail(message):
     sys.stderr.write("error: %s\n" % message)
@@ -105,7 +109,7 @@ def pump():
 
 # lock transient
 def lock():
-    folder = os.path.join(RUNS, "loop-tt")
+    folder = LOOP_RUN
     series = os.path.join(folder, "phase_error.txt")
     wave = os.path.join(folder, "closed.txt")
     for path in (series, wave):
@@ -126,8 +130,8 @@ def lock():
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Transistor loop after a 1 ns reference step, N = 16, schematic, tt\n"
-                  "run: benches/loop.py --corner tt", fontsize=8)
+    top.set_title("Transistor loop after a 1 ns reference step, N = 16, tt\n"
+                  "run: %s" % LOOP_LABEL, fontsize=8)
     save(figure, "lock.png")
 
 
@@ -175,7 +179,7 @@ def columns_commented(path):
 
 # model against the transistor loop
 def agreement():
-    folder = os.path.join(RUNS, "loop-tt")
+    folder = LOOP_RUN
     paths = [os.path.join(folder, n) for n in ("phase_error.txt", "model_phase_error.txt")]
     for path in paths:
         if not os.path.exists(path):
@@ -184,14 +188,14 @@ def agreement():
     start = transistor[0][0]
     plt.figure(figsize=(6, 3.6))
     plt.plot([(t - start) * 1e9 for t in transistor[0]], [e * 1e12 for e in transistor[1]],
-             "o-", ms=3, label="transistors (schematic)")
+             "o-", ms=3, label="transistors")
     plt.plot([t * 1e9 for t in model[0]], [e * 1e12 for e in model[1]],
              "s--", ms=3, label="loop model")
     plt.axhspan(-100, 100, color="0.9")
     plt.xlabel("time after the step (ns)")
     plt.ylabel("phase error t_div - t_ref (ps)")
     finish("agreement.png", "Model against the transistor loop after a 1 ns step, N = 16, tt\n"
-           "run: benches/loop.py --corner tt")
+           "run: %s" % LOOP_LABEL)
 
 
 # phase noise by source from the loop model

@@ -13,7 +13,7 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit b3d87a7 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF OPEN. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Rows marked unmet have no bench yet and are listed in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit 83d7817 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF PASS. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Every row is met, and signoff/pending is empty.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -24,14 +24,14 @@ The table below gives every row of the specification and the project's own rows 
 | bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | met |
 | phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | met |
 | jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs of the extracted ring | met |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | met |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49) | ss | extracted, supply bench | met |
 | lock_time, cold start to lock, worst N | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | met |
 | monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
 | power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | met |
 | lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
 | lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 10.6% (ss 6.5, ff 4.0) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 10.2% (ss 6.5, ff 3.8) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
 | logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | extracted, loop13 bench | met |
@@ -39,21 +39,21 @@ The table below gives every row of the specification and the project's own rows 
 | hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | -73.20 dBc (tt -73.39, ss -73.89), worst of 6 samples and codes 2 to 4 | ff, sample 4, code 2 | schematic pump and filter, extracted ring for Kvco, pump bench in `signoff sim` at each corner, not yet in a whole run (reference-spur notes, section 4) | met |
-| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench, `signoff sim signoff/pll.toml flow` (flow notes, section 4) | met |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -73.20 dBc (tt -73.39, ss -73.89), worst of 6 samples and codes 2 to 4 | ff, sample 4, code 2 | schematic pump and filter, extracted ring for Kvco, pump bench (reference-spur notes, section 4) | met |
+| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench (flow notes, section 4) | met |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of b3d87a7 (SIGNOFF PASS) | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 83d7817 (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
 | jitter_stretch | 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss (model, estimate) |
-| supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss (extracted) |
+| supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49), missed | ss (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.81 GHz/V | ff, -40 C (extracted) |
 | bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff (model) |
 | l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
@@ -62,13 +62,13 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss (model) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of b3d87a7 took 48 minutes on 8 cores: the spec check of pll.toml 2422 s, the three planted faults 372 s after it, and the drawn pll_vco's configuration beside them. Repeated decks are simulated once a run and taken again by every bench that runs them (characterisation notes, section 6; loop bring-up notes, section 8).
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of 83d7817 took 31 minutes on 8 cores: the spec check of pll.toml 1553 s, the three planted faults 236 s after it, and the drawn pll_vco's configuration beside them. Repeated decks are simulated once a run and taken again by every bench that runs them (characterisation notes, section 6; loop bring-up notes, section 8).
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
 The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
 
-The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from `benches/loop.py --corner tt` on the schematic of an earlier revision, before pll_vco was drawn, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
+The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
 ![Model against the transistor loop after the step at tt](doc/plots/agreement.png)

@@ -113,7 +113,8 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 
 | Run | Commit | What was run |
 |---|---|---|
-| CI b3d87a7 | b3d87a7 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 48 minutes. `signoff run signoff/pll.toml` ended SIGNOFF OPEN and `signoff run signoff/pll_vco.toml` ended SIGNOFF PASS |
+| CI 83d7817 | 83d7817 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 31 minutes. `signoff run signoff/pll.toml` (with the flow and pump benches) and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS |
+| CI b3d87a7 | b3d87a7 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 48 minutes. `signoff run signoff/pll.toml` ended SIGNOFF OPEN and `signoff run signoff/pll_vco.toml` ended SIGNOFF PASS  Its model bench wrote the characterisations behind section 6; CI 83d7817 gave the same noise and model figures |
 | flow a6d7d5d | a6d7d5d | `signoff sim signoff/pll.toml flow` with the flow bench listed in the configuration, run folder build/coord/flow |
 | split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
 | area | 7507148, cells as in b3d87a7 | `benches/area.py` on cells/*.sp |
@@ -126,40 +127,40 @@ The rows of the specification and the project rows are listed in the following t
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | CI b3d87a7 |
-| range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | CI b3d87a7 |
-| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | CI b3d87a7 |
-| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.86 MHz (tt 1.98, ff 1.92) | ss | model | CI b3d87a7 |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | CI b3d87a7 |
-| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | CI b3d87a7 |
-| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs, extracted ring | CI b3d87a7 |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85) | ss | extracted, supply bench | CI b3d87a7 |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | not yet measured | | | |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | CI b3d87a7 |
-| lock_time, cold start to lock | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | CI b3d87a7 |
-| monitor_error, abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | CI b3d87a7 |
-| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at all corners | | model with the logic | CI b3d87a7 |
-| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI b3d87a7 |
-| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | CI b3d87a7 |
-| model_agreement, after a 1 ns phase step | at most 20% | 10.6% (ss 6.5, ff 4.0) | tt | extracted and model, loop bench | CI b3d87a7 |
-| logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | CI b3d87a7 |
-| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI b3d87a7 |
-| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | flow a6d7d5d |
-| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | flow a6d7d5d |
-| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | flow a6d7d5d |
-| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI b3d87a7 |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | CI b3d87a7 |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted, ea_off bench | CI b3d87a7 |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted, ea_off bench | CI b3d87a7 |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI b3d87a7 |
+| range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | CI 83d7817 |
+| range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | CI 83d7817 |
+| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | CI 83d7817 |
+| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.86 MHz (tt 1.98, ff 1.92) | ss | model | CI 83d7817 |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | CI 83d7817 |
+| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | CI 83d7817 |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs, extracted ring | CI 83d7817 |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49) | ss | extracted, supply bench | CI 83d7817 |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -73.20 dBc (tt -73.39, ss -73.89), worst of 6 samples and codes 2 to 4 | ff, sample 4, code 2 | schematic pump and filter, Kvco of the extracted ring, pump bench | CI 83d7817 |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | CI 83d7817 |
+| lock_time, cold start to lock | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | CI 83d7817 |
+| monitor_error, abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | CI 83d7817 |
+| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at all corners | | model with the logic | CI 83d7817 |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI 83d7817 |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | CI 83d7817 |
+| model_agreement, after a 1 ns phase step | at most 20% | 10.2% (ss 6.5, ff 3.8) | tt | extracted and model, loop bench | CI 83d7817 |
+| logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | CI 83d7817 |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI 83d7817 |
+| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | CI 83d7817 |
+| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | CI 83d7817 |
+| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | CI 83d7817 |
+| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI 83d7817 |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | CI 83d7817 |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted, ea_off bench | CI 83d7817 |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted, ea_off bench | CI 83d7817 |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI 83d7817 |
 
-All rows with a figure meet their limits. The sign-off of pll.toml in CI b3d87a7 ended SIGNOFF OPEN because the flow was not yet a bench of that configuration and the pump spur bench is not built, so ref_spur and the three flow rows stood on the pending list. The flow rows above come from the flow's own run (flow notes, section 4).
+Every row meets its limit, and the sign-off of pll.toml in CI 83d7817 ended SIGNOFF PASS with nothing on the pending list.
 
 The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI b3d87a7 |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI 83d7817 |
 
 ### 4.3 Printed rows
 
@@ -167,15 +168,15 @@ The stretch rows and the rows printed for the design gate nothing. Their figures
 
 | Row | Aim | Figure | At | Source | Run |
 |---|---|---|---|---|---|
-| jitter_stretch (estimate) | at most 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss | model | CI b3d87a7 |
-| supply_jitter_stretch | at most 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.85), missed | ss | extracted | CI b3d87a7 |
-| kvco, greatest VCO gain in the window | | 2.81 GHz/V | ff, -40 C | extracted | CI b3d87a7 |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff | model | CI b3d87a7 |
-| l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss | schematic | CI b3d87a7 |
-| floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss | schematic | CI b3d87a7 |
-| floor_simulated, N = 16 (estimate) | | -103.92 dBc/Hz (tt -106.00, ff -108.05) | ss | model | CI b3d87a7 |
-| hold_bandwidth_low, least crossover after the temperature swing (project row) | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss | model | CI b3d87a7 |
-| hold_bandwidth_high, greatest crossover after the temperature swing (project row) | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt | model | CI b3d87a7 |
+| jitter_stretch (estimate) | at most 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss | model | CI 83d7817 |
+| supply_jitter_stretch | at most 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49), missed | ss | extracted | CI 83d7817 |
+| kvco, greatest VCO gain in the window | | 2.81 GHz/V | ff, -40 C | extracted | CI 83d7817 |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff | model | CI 83d7817 |
+| l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss | schematic | CI 83d7817 |
+| floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss | schematic | CI 83d7817 |
+| floor_simulated, N = 16 (estimate) | | -103.92 dBc/Hz (tt -106.00, ff -108.05) | ss | model | CI 83d7817 |
+| hold_bandwidth_low, least crossover after the temperature swing (project row) | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss | model | CI 83d7817 |
+| hold_bandwidth_high, greatest crossover after the temperature swing (project row) | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt | model | CI 83d7817 |
 
 ### 4.4 Definitions
 
@@ -185,13 +186,13 @@ The integrated jitter is an estimate, because ngspice has no periodic noise anal
 
 ## 5 Tuning, lock and cold start
 
-The plots of this section are made by `make plots`. They come from earlier runs than the figures of section 4, and each sentence names its run.
+The plots of this section are made by `make plots`, and each sentence names its run. The tuning curves and the cold start come from earlier runs than the figures of section 4.
 
 The tuning curves over the five taps of pll_cal at tt come from the schematic bench of the first landing (`benches/osc.py --corner tt --taps lo,tlo,mid,thi,hi`, schematic). They predate the drawn pll_vco and its 150 fF fixed load, so the band frequencies differ from the osc rows of section 4.
 
 ![Tuning curves at tt](plots/tuning.png)
 
-The lock transient after a 1 ns reference step at N = 16 comes from `benches/loop.py --corner tt` with the model's calibration, on the schematic of a revision before pll_vco was drawn. The model's response from the same start is set against it in the second plot, from the same run.
+The lock transient after a 1 ns reference step at N = 16 comes from the loop bench at tt in CI 83d7817, with the model's calibration and the extracted pll_vco. The model's response from the same start is set against it in the second plot, from the same run (model_error_pct = 10.2).
 
 ![Transistor loop after a 1 ns reference step at tt](plots/lock.png)
 
@@ -239,7 +240,7 @@ The supply bench applies a 12 mV peak, 20 MHz sine to vdd while the PLL runs at 
 |---|---:|
 | tt | 19.05 |
 | ss | 23.58 |
-| ff | 17.85 |
+| ff | 17.49 |
 
 The row (30 ps) is met at all corners and the stretch row (20 ps) is missed at ss. At ss the 20 MHz component of vset, vctrl and vring was 0.263, 0.237 and 0.338 mV, which puts vring 31 dB below the ripple on vdd (`signoff sim signoff/pll.toml supply --corner ss`, extracted, supply notes, section 6).
 
@@ -258,7 +259,15 @@ The output buffer is the largest path, at about 11 ps. The paths do not add, bec
 
 ## 8 Reference spur
 
-The pump bench with the trimmed pump, mismatch samples and the measured Kvco is being built, and the ref_spur row has no figure yet.
+The pump bench holds the PFD, the trimmed pump with its real pll_bias, the filter and pll_cal at the locked static phase offset, which it finds from the filter's drift in closed runs, leakage included. It runs trim codes 2 to 4 in the band that the logic picks for N = 16, measures Kvco on the extracted ring in the same command, and takes the spur as 20 lg(Kvco A_vset / (2 fref)) from the 50 MHz part A_vset of the ripple on vset (reference-spur notes). Six mismatch samples run at each corner. The worst sample of each corner in CI 83d7817 is given in the following table.
+
+| Corner | spur (dBc) | Sample | Code | Static offset (ps) |
+|---|---:|---:|---:|---:|
+| tt | -73.39 | 4 | 2 | 26.48 |
+| ss | -73.89 | 1 | 2 | -11.00 |
+| ff | -73.20 | 4 | 2 | 30.24 |
+
+The spur lies 41 dB inside the -32 dBc of the specification. Kvco is the static gain from vset, and the regulator's roll-off at 50 MHz is not counted, so the figure is pessimistic.
 
 ## 9 Power
 
@@ -269,7 +278,7 @@ The power bench runs the whole pll_top locked at N = 16 (800 MHz) at tt, with ba
 | vdd | 1.348 | split tt |
 | vaux | 2.989 | split tt |
 | total | 4.337 | split tt |
-| total, power row | 4.34 | CI b3d87a7 |
+| total, power row | 4.34 | CI 83d7817 |
 
 The split run reruns the power bench's locked deck with a 0 V source in series with each supply pin of each cell, in a copy of pll_top's instances. The model's calibration gave band 5 and code 3, the loop held lock over all 24 cycles of the run, and the rail total agrees with the power row of CI b3d87a7. The power by cell over the same 20 cycles is given in the following table (split tt, extracted pll_vco, schematic elsewhere).
 
@@ -367,18 +376,18 @@ Each configuration carries planted faults, which are patches applied to a copy o
 | pump_trim_leg_open | pll.toml | extra leg of the t1 trim stage left open | row bandwidth_low (model) |
 | vco_bank_cap_open_layout | pll_vco.toml | bank capacitor Xc02 cut from its switch in the layout | LVS |
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI with the block benches, and the crossing notes give the results, the misses and the supply bench at slow and cold, which did not run. The power split and area of sections 9 and 10 are outside CI.
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI with the block benches, and the crossing notes give the results, the misses and the supply bench at slow and cold, which ran after a repair of its start at -40 C and gave 29.02 ps pk-pk. The power split and area of sections 9 and 10 are outside CI.
 
 ### 12.3 Run time
 
-The whole .ci/run of b3d87a7 took 48 minutes on 8 cores. The spec check of pll.toml took 2422 s and the three faults of pll.toml 372 s after it, while pll_vco.toml ran beside them. A deck that several benches run is simulated once and taken again by the others, so a bench counts the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table (loop bring-up notes, section 8).
+The whole .ci/run of 83d7817 took 31 minutes on 8 cores. The spec check of pll.toml took 1553 s and the three faults of pll.toml 236 s after it, while pll_vco.toml ran beside them. A deck that several benches run is simulated once and taken again by the others, so a bench counts the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table. The 18 pump runs took 0.9 to 1.8 CPU minutes each, and the flow 399 s on 2 cores.
 
 | Bench | tt | ss | ff |
 |---|---:|---:|---:|
-| model | 16.2 | 15.9 | 21.7 |
-| loop | 16.8 | 16.1 | 25.2 |
-| supply | 18.1 | 17.8 | 19.1 |
-| hold | 35.9 | 18.5 | 14.8 |
-| loop13 | 12.5 | | |
+| model | 9.9 | 8.8 | 17.5 |
+| loop | 6.9 | 8.4 | 9.4 |
+| supply | 9.6 | 9.4 | 12.7 |
+| hold | 20.7 | 10.9 | 8.3 |
+| loop13 | 7.7 | | |
 
 The split run of section 9 took 25.6 CPU minutes, of which the characterisation of the corner took 12.5, with at most two ngspice processes at once.

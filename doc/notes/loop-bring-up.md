@@ -193,3 +193,5 @@ The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores
 | loop13 | 12.5 | | |
 
 The hold bench at tt is now the longest, with both of its ends at temperatures that no other bench runs, and it starts late, because signoff starts the benches in the order of their rows and the hold rows follow the locked rows.
+
+The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the pump bench added to pll.toml and the supply bench's cold windows, was green in 31 minutes on an otherwise idle machine (21:51 to 22:22): the spec check took 1553 s and ended SIGNOFF PASS, and the faults took 236 s. The benches printed 6.9 to 9.4 CPU minutes for the loop bench, 8.8 to 17.5 for the model bench, 9.4 to 12.7 for the supply bench and 8.3 to 20.7 for the hold bench, since the decks that the supply bench now shares with the loop bench (the chain operating point) were also taken from kept runs and fewer processes competed for the cores.

@@ -77,6 +77,8 @@ The spread over the six samples is given in the next table, each entry as the le
 
 Code 2 gives the worst spur in 16 of the 18 samples, and code 4 in samples 2 and 3 at ss. The spur lies 41 dB or more inside the specification's -32 dBc. At ff the taps and ring decks take 0.70 to 0.85 CPU minutes of each run, against 0.27 to 0.36 at tt and ss, because the first ring level lasts 100 ns below 0 C. Each corner took 3.3 to 8.4 minutes of wall time with two ngspice processes on a shared machine.
 
+The whole sign-off run of commit 83d7817 (.ci/run on a clean clone) gave the same worst samples and figures at every corner.
+
 The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`, run folder build/runs/pump-tt) takes the schematic pll_vco from cells/ and no mismatch. It gave -74.41 dBc at code 2, an offset of 20.94 ps and Kvco of 1.812 GHz/V in 0.86 CPU minutes.
 
 ## 5 Limitations
