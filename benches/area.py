@@ -9,7 +9,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-import deckcache
+import netlist
 import pllbench
 
 KINDS = {
@@ -61,7 +61,7 @@ def device_area(fields, where):
 
 def subcircuit_lines(text, source):
     """Lines of every subcircuit in a netlist, by cell name."""
-    parsed = deckcache.subcircuits(text)
+    parsed = netlist.subcircuits(text)
     if parsed is None:
         pllbench.fail("%s: a .subckt is not closed, or an .ends has none open" % source)
     bodies, top = parsed

@@ -9,7 +9,7 @@ import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-import deckcache
+import netlist
 import loop
 import pllbench
 import power
@@ -27,7 +27,7 @@ SPLIT_CELL    = "pll_top_split"
 def cell_ports(text):
     """Port lists of the subcircuits in a netlist, by name."""
     ports = {}
-    for line in deckcache.joined_lines(text):
+    for line in netlist.joined_lines(text):
         fields = line.split("$")[0].split()
         if fields and fields[0].lower() == ".subckt":
             if len(fields) < 2:
@@ -42,7 +42,7 @@ def split_top(top_text, ports):
     Returns the subcircuit text and the (instance, cell, rail) of each pin,
     in the order of the new ports.
     """
-    parsed = deckcache.subcircuits(top_text)
+    parsed = netlist.subcircuits(top_text)
     if parsed is None or TOP_CELL not in parsed[0]:
         pllbench.fail("no whole .subckt %s in the netlist" % TOP_CELL)
     lines = parsed[0][TOP_CELL]

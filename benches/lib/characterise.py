@@ -173,9 +173,6 @@ def write_deck(run, name, text):
 
     The chain decks lost their operating point at -40 C without the shunt
     (gmin and source stepping both failed); it draws under 1.3 pA a node.
-    Every corner and both ends of the hold bench take the same decks, so
-    that a deck of a loop corner and of a hold end at the same temperature
-    is one run (deckcache.py).
     """
     if SHUNT not in text:
         text = text.replace(".include cells.spice\n", ".include cells.spice\n" + SHUNT, 1)

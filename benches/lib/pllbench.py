@@ -6,8 +6,6 @@ import re
 import subprocess
 import sys
 
-import deckcache
-
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -20,8 +18,6 @@ CORNERS = {
     "ss": dict(process="ss", vdd=1.14, vaux=2.375, temp=105, rc="wcs"),
     "ff": dict(process="ff", vdd=1.26, vaux=2.625, temp=-40, rc="bcs"),
 }
-
-CACHE = deckcache.Cache(os.path.join(ROOT, "build", "cache", "ngspice"), ROOT)
 
 LEAF_CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_cal", "pll_ea",
               "pll_vco", "pll_outbuf", "pll_presc", "pll_count", "pll_div8"]
@@ -103,25 +99,12 @@ class Run:
         return path
 
     def ngspice(self, deck_name, timeout=None):
-        """Run one deck, one thread, or take its kept run; return the figures it printed.
-
-        A kept run (deckcache.py) is taken when the deck and everything it
-        reads are unchanged; each one taken is listed in the folder's
-        kept_runs.txt.
-        """
-        log_name = os.path.splitext(deck_name)[0] + ".log"
-        log = os.path.join(self.folder, log_name)
-
-        def simulate():
-            with open(log, "w") as out:
-                code = subprocess.call(["ngspice", "-b", deck_name], cwd=self.folder,
-                                       stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
-            checked_log(code, deck_name, log)
-
-        if CACHE.run(self.folder, deck_name, log_name, simulate):
-            with open(os.path.join(self.folder, "kept_runs.txt"), "a") as f:
-                f.write("%s: kept run taken, not simulated again\n" % deck_name)
-        return figures(checked_log(0, deck_name, log))
+        """Run one deck in this folder, one thread; return the figures it printed."""
+        log = os.path.join(self.folder, os.path.splitext(deck_name)[0] + ".log")
+        with open(log, "w") as out:
+            code = subprocess.call(["ngspice", "-b", deck_name], cwd=self.folder,
+                                   stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        return figures(checked_log(code, deck_name, log))
 
 
 def checked_log(code, deck_name, log):
