@@ -10,8 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOGIC_BENCH = os.path.join(ROOT, "build", "bin", "logic_bench")
 RESET_TEST = os.path.join(ROOT, "tests", "logic", "reset_test.sh")
-CHARACTERISATIONS = [os.path.join(ROOT, "tests", "cases", "char_tt.txt"),
-                     os.path.join(ROOT, "tests", "cases", "char_synthetic.txt")]
+CHARACTERISATION = os.path.join(ROOT, "tests", "cases", "char_tt.txt")
 TIMEOUT_S = 600
 
 CHECK_LINE = re.compile(r"^check (\S+) (pass|fail)( .*)?$")
@@ -65,19 +64,25 @@ def unknown_outputs():
     env = dict(os.environ)
     if "SIGNOFF_DIR" in env:
         env["RESET_BUILD"] = os.path.join(env["SIGNOFF_DIR"], "reset-test")
-    counts = [int(m.group(1)) for m in map(UNKNOWN_LINE.match, run(["bash", RESET_TEST], env)) if m]
+    counts = []
+    for line in run(["bash", RESET_TEST], env):
+        if line.split("=")[0].strip() != "unknown_outputs":
+            continue
+        match = UNKNOWN_LINE.match(line)
+        if not match:
+            fail("unparsed line from the reset test: %r" % line)
+        counts.append(int(match.group(1)))
     if len(counts) != 1:
         fail("the reset test printed %d unknown_outputs lines" % len(counts))
     return counts[0]
 
 
 def main():
-    characterisation = next((path for path in CHARACTERISATIONS if os.path.exists(path)), None)
-    if characterisation is None:
-        fail("no characterisation file in tests/cases")
-    print("# characterisation %s" % os.path.relpath(characterisation, ROOT))
+    if not os.path.exists(CHARACTERISATION):
+        fail("the measured characterisation %s is missing" % CHARACTERISATION)
+    print("# characterisation %s" % os.path.relpath(CHARACTERISATION, ROOT))
 
-    failures = logic_failures(characterisation)
+    failures = logic_failures(CHARACTERISATION)
     unknown = unknown_outputs()
     print("failures = %d" % failures)
     print("unknown_outputs = %d" % unknown)

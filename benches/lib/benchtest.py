@@ -18,9 +18,9 @@ def case(name):
 
 
 class FailureExpected(unittest.TestCase):
-    def assertFails(self, function, *args):
+    def assertFails(self, function, *args, **keywords):
         with self.assertRaises(SystemExit) as caught:
-            function(*args)
+            function(*args, **keywords)
         self.assertNotEqual(caught.exception.code, 0)
 
     def write(self, text):
@@ -31,10 +31,16 @@ class FailureExpected(unittest.TestCase):
         self.addCleanup(os.remove, path)
         return path
 
+    def executable(self, script):
+        """Temporary shell script standing in for a tool, removed after the test."""
+        path = self.write("#!/bin/sh\n" + script)
+        os.chmod(path, 0o755)
+        return path
+
 
 class QuietFailure(FailureExpected):
     """FailureExpected with the bench's error message kept off the test output."""
 
-    def assertFails(self, function, *args):
+    def assertFails(self, function, *args, **keywords):
         with contextlib.redirect_stderr(io.StringIO()):
-            super().assertFails(function, *args)
+            super().assertFails(function, *args, **keywords)

@@ -104,7 +104,16 @@ class Run:
         with open(log, "w") as out:
             code = subprocess.call(["ngspice", "-b", deck_name], cwd=self.folder,
                                    stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
-        return figures(checked_log(code, deck_name, log))
+        return figures(checked_log(code, deck_name, log), log)
+
+
+def temperature(run):
+    """Temperature of a run folder's corner header in C."""
+    text = open(os.path.join(run.folder, "header.spice")).read()
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.M)
+    if not match:
+        fail("the corner header gives no .temp")
+    return float(match.group(1))
 
 
 def checked_log(code, deck_name, log):
@@ -137,23 +146,69 @@ def signoff_run(default_folder, corner="tt", temp=None):
     return Run(default_folder, corner, temp)
 
 
-def figures(text):
-    """Lines 'name = number' as a dict; the last value of a name wins."""
-    found = {}
-    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
-        try:
-            found[m.group(1)] = float(m.group(2))
-        except ValueError:
-            pass
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(?!=)\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def figure_pairs(text, source="output"):
+    """Lines 'name = number' as (name, value) pairs in their order.
+
+    A line that starts as 'name =' must go on with a plain number, so a
+    garbled figure (nan, a failed .meas, a cut line) fails instead of being
+    left out. Text after the number, such as the targ= and trig= of a .meas,
+    is allowed.
+    """
+    pairs = []
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        fields = match.group(2).split()
+        if not fields or not NUMBER.match(fields[0]):
+            fail("%s has a figure line that does not parse: %r" % (source, line.strip()))
+        pairs.append((match.group(1), float(fields[0])))
+    return pairs
+
+
+def figures(text, source="output"):
+    """Figures as a dict; the last value of a name wins."""
+    return dict(figure_pairs(text, source))
+
+
+# ---------------------------------------------------------------------------
+# Measurement tool and loop model
+# ---------------------------------------------------------------------------
+PLLMEAS  = os.path.join(ROOT, "build", "bin", "pllmeas")
+PLLMODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
+
+
+def tool_output(exe, *args):
+    """Standard output of pllmeas or pllmodel, failing on a missing tool or a failed exit."""
+    command = "%s %s" % (os.path.basename(exe), " ".join(map(str, args)))
+    if not os.path.exists(exe):
+        fail("%s is missing: run make build first" % exe)
+    try:
+        result = subprocess.run([exe] + [str(a) for a in args], capture_output=True, text=True)
+    except OSError as error:
+        fail("%s could not start: %s" % (command, error))
+    if result.returncode != 0:
+        fail("%s exited %d: %s" % (command, result.returncode, result.stderr.strip()))
+    return result.stdout
+
+
+def tool_figures(exe, *args, expect=()):
+    """Figures of one command, every name in expect present."""
+    command = "%s %s" % (os.path.basename(exe), " ".join(map(str, args)))
+    found = figures(tool_output(exe, *args), command)
+    missing = [name for name in expect if name not in found]
+    if missing:
+        fail("%s printed no %s" % (command, ", ".join(missing)))
     return found
 
 
-def pllmeas(*args):
-    """The C++ measurement tool; returns its 'name = number' figures."""
-    exe = os.path.join(ROOT, "build", "bin", "pllmeas")
-    if not os.path.exists(exe):
-        fail("%s is missing: run make first" % exe)
-    result = subprocess.run([exe] + [str(a) for a in args], capture_output=True, text=True)
-    if result.returncode != 0:
-        fail("pllmeas %s failed: %s" % (" ".join(map(str, args)), result.stderr.strip()))
-    return figures(result.stdout)
+def pllmeas(*args, expect=()):
+    return tool_figures(PLLMEAS, *args, expect=expect)
+
+
+def pllmodel(*args, expect=()):
+    return tool_figures(PLLMODEL, *args, expect=expect)

@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# test_pllbench.py    figure lines and the tool and model calls
+# ---------------------------------------------------------------------------
+import os
+import sys
+import unittest.mock
+
+LIB = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, LIB)
+from benchtest import QuietFailure as Failing
+import pllbench
+
+MEAS_LOG = """
+Circuit: ring band 3
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+tperiod             =  1.614040e-09 targ=  1.711550e-08 trig=  1.550146e-08
+ring_mhz = 619.58
+xbias.vbp = 0.7342
+No. of Data Rows : 1203
+Total analysis time (seconds) = 0.052
+Stack = 0 bytes.
+"""
+
+
+# ---------------------------------------------------------------------------
+# Figure lines
+# ---------------------------------------------------------------------------
+class Figures(Failing):
+    def test_ngspice_log(self):
+        found = pllbench.figures(MEAS_LOG)
+        self.assertAlmostEqual(found["tperiod"], 1.61404e-9)
+        self.assertAlmostEqual(found["ring_mhz"], 619.58)
+        self.assertAlmostEqual(found["xbias.vbp"], 0.7342)
+        self.assertNotIn("TEMP", found)
+        self.assertNotIn("targ", found)
+
+    def test_pairs_keep_order_and_repeats(self):
+        text = "edge = 2e-9\nedge = 1e-9\ncount = 2\n"
+        self.assertEqual(pllbench.figure_pairs(text), [("edge", 2e-9), ("edge", 1e-9), ("count", 2.0)])
+        self.assertEqual(pllbench.figures(text)["edge"], 1e-9)
+
+    def test_signs_and_exponents(self):
+        found = pllbench.figures("a = -1.5e-3\nb = +.25\nc = 7\nd = 3.E+2\n")
+        self.assertEqual((found["a"], found["b"], found["c"], found["d"]), (-1.5e-3, 0.25, 7.0, 300.0))
+
+    def test_other_lines_are_not_figures(self):
+        self.assertEqual(pllbench.figures("# a = b\n.param vdd = 1.2\nif x == 1\nv(out) = 0.6\n"), {})
+
+    def test_garbled_lines_fail(self):
+        for line in ("bw_min_mhz = nan", "bw_min_mhz = inf", "bw_min_mhz = -inf", "tperiod = failed",
+                     "bw_min_mhz =", "bw_min_mhz = 1.9.3", "bw_min_mhz = 1.9x", "bw_min_mhz = $&bw",
+                     "xbias.vbp = e"):
+            self.assertFails(pllbench.figures, "ring_mhz = 619.58\n%s\n" % line)
+            self.assertFails(pllbench.figure_pairs, "%s\nring_mhz = 619.58\n" % line)
+
+
+# ---------------------------------------------------------------------------
+# Tool and model calls
+# ---------------------------------------------------------------------------
+class Tools(Failing):
+    def tool(self, script):
+        return unittest.mock.patch.object(pllbench, "PLLMODEL", self.executable(script))
+
+    def test_figures_and_arguments(self):
+        with self.tool('echo "band = 5"\necho "code = 3"\necho "args = $#"\n'):
+            found = pllbench.pllmodel("calibrate", "char.txt", "--n", 14, expect=("band", "code"))
+        self.assertEqual(found, {"band": 5.0, "code": 3.0, "args": 4.0})
+
+    def test_missing_figure_fails(self):
+        with self.tool('echo "band = 5"\n'):
+            self.assertFails(pllbench.pllmodel, "calibrate", expect=("band", "code"))
+
+    def test_failed_exit_fails(self):
+        with self.tool('echo "band = 5"\necho "code = 3"\necho "no lock" >&2\nexit 1\n'):
+            self.assertFails(pllbench.pllmodel, "calibrate", expect=("band",))
+
+    def test_garbled_line_fails(self):
+        with self.tool('echo "band = 5"\necho "code = nan"\n'):
+            self.assertFails(pllbench.pllmodel, "calibrate", expect=("band",))
+
+    def test_missing_tool_fails(self):
+        with unittest.mock.patch.object(pllbench, "PLLMODEL", "/nonexistent/pllmodel"):
+            self.assertFails(pllbench.pllmodel, "figures", "char.txt")
+        with unittest.mock.patch.object(pllbench, "PLLMEAS", "/nonexistent/pllmeas"):
+            self.assertFails(pllbench.pllmeas, "freq", "wave.txt", "v(clk_out)")
+
+    def test_pllmeas_takes_the_same_checks(self):
+        with unittest.mock.patch.object(pllbench, "PLLMEAS", self.executable('echo "freq_hz = 7e8"\n')):
+            self.assertEqual(pllbench.pllmeas("freq", expect=("freq_hz",)), {"freq_hz": 7e8})
+            self.assertFails(pllbench.pllmeas, "freq", expect=("period_s",))
