@@ -25,6 +25,7 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS_LOG = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations")
 ANTENNA_NET = re.compile(r"^Net: \S")
 ANTENNA_DETAIL = re.compile(r"^\s+(Pin: |Layer: |Partial area ratio: |Cumulative area ratio: |Required ratio: )")
+COMMENT = re.compile(r"^# ")
 
 
 def fail(message):
@@ -46,6 +47,8 @@ def worst_slack(text, name):
     """Least slack over the paths of one report_checks report."""
     slacks = []
     for line in text.splitlines():
+        if COMMENT.match(line):
+            continue
         match = SLACK_LINE.match(line)
         if match:
             value = float(match.group(1))
@@ -65,6 +68,8 @@ def counted_entries(report, log, name, entry, detail, count, what):
     """Entries of a report whose other lines are all details, checked against the log's last count."""
     entries = 0
     for line in report.splitlines():
+        if COMMENT.match(line):
+            continue
         if entry.match(line):
             entries += 1
         elif line.strip() and not detail.match(line):

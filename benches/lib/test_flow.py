@@ -76,3 +76,45 @@ class Route(Failing):
         self.assertFails(flow.antenna_violations, case("flow_antenna_garbled.txt"), case("flow_route.txt"), "case")
         self.assertFails(flow.antenna_violations, "", case("flow_route.txt"), "case")
         self.assertFails(flow.antenna_violations, case("flow_antenna.txt"), "", "case")
+
+
+# ---------------------------------------------------------------------------
+# Origin lines of the test inputs
+# ---------------------------------------------------------------------------
+def without_origin(text):
+    return text.split("\n", 1)[1]
+
+
+class Origin(Failing):
+    NAMES = ["flow_slack.rpt", "flow_slack_violated.rpt", "flow_slack_garbled.rpt", "flow_slack_none.rpt",
+             "flow_drc.rpt", "flow_drc_garbled.rpt", "flow_route.txt", "flow_antenna.txt",
+             "flow_antenna_garbled.txt"]
+
+    def test_every_input_names_its_origin(self):
+        for name in self.NAMES:
+            first = case(name).splitlines()[0]
+            self.assertTrue(first.startswith("# ") and len(first) > 40, name)
+
+    def test_origin_line_changes_no_result(self):
+        for name in ("flow_slack.rpt", "flow_slack_violated.rpt"):
+            self.assertEqual(flow.worst_slack(case(name), "case"),
+                             flow.worst_slack(without_origin(case(name)), "case"))
+        log = case("flow_route.txt")
+        self.assertEqual(flow.route_violations(without_origin(case("flow_drc.rpt")), without_origin(log), "case"),
+                         flow.route_violations(case("flow_drc.rpt"), log, "case"))
+        self.assertEqual(flow.antenna_violations(without_origin(case("flow_antenna.txt")), log, "case"),
+                         flow.antenna_violations(case("flow_antenna.txt"), log, "case"))
+
+    def test_garbled_inputs_fail_without_their_origin_line(self):
+        self.assertFails(flow.worst_slack, without_origin(case("flow_slack_garbled.rpt")), "case")
+        self.assertFails(flow.worst_slack, without_origin(case("flow_slack_none.rpt")), "case")
+        self.assertFails(flow.route_violations, without_origin(case("flow_drc_garbled.rpt")),
+                         case("flow_route.txt"), "case")
+
+    def test_only_a_comment_line_is_skipped(self):
+        report = case("flow_drc.rpt").replace("# reader", "#reader", 1)
+        self.assertFails(flow.route_violations, report, case("flow_route.txt"), "case")
+        report = case("flow_slack.rpt") + "# 1.0000   slack (MET)\n"
+        self.assertAlmostEqual(flow.worst_slack(report, "case"), 1.3113)
+        report = case("flow_slack.rpt") + " # -1.0000   slack (VIOLATED)\n"
+        self.assertFails(flow.worst_slack, report, "case")
