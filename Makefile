@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
-# Makefile    build, tests, block benches and signoff
+# Makefile    build, tests and block benches
 # ---------------------------------------------------------------------------
 PYTHON  ?= /usr/bin/python3
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all build test signoff clean
+.PHONY: all build test clean
 
 all: build
 
@@ -16,9 +16,6 @@ include layout/layout.mk
 # block benches, one run folder each
 bench-%: build
 	$(PYTHON) benches/run_deck benches/blocks/$*.sp --corner $(CORNER)
-
-signoff: build
-	signoff run signoff/pll.toml
 
 clean:
 	rm -rf $(BUILD)
