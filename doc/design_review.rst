@@ -8,8 +8,8 @@ Design review
 1 Findings on the plan
 ----------------------
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. Each finding below was fixed in revision 2 of the
+The plan was reviewed before any design work, with only the specification
+and the plan as input. Each finding below was fixed in revision 2 of the
 architecture. The last column names the run that covers it, and says plainly
 where that run belongs to later work.
 
@@ -30,8 +30,8 @@ where that run belongs to later work.
      - A band is usable exactly from vacc_lo to vacc_hi, and the osc bench
        measures over the taps that pll_cal gives.
      - osc bench (range_low, range_high, band_overlap) at every corner and
-       both temperatures. Model cold start at N = 12 and 16 comes with the
-       model (pending).
+       both temperatures; model bench row lock_time, the cold start at every
+       N from 12 to 16 at every corner.
    * - R2
      - The ring at 0.45 to 0.80 V, against a 0.50 V threshold, gives Kvco of
        3 to 5.6 GHz/V and 17 to 32 ps of jitter.
@@ -115,8 +115,9 @@ where that run belongs to later work.
      - At ss and -40 C the vdd-referenced vmid sat at the ring's threshold.
      - blocks rows at a crossing
      - Covered by R2, since the ring's overdrive follows vset.
-     - crossing run of the osc bench at ss, -40 C (outside CI, with the
-       corner work; pending).
+     - osc bench at the slow_cold crossing (ss, wcs, 1.14 V, -40 C), run
+       outside CI by `make crossings`: 329.3 to 1264.2 MHz covered, 87.8%
+       overlap (crossing notes, section 3).
 
 2 Second review of the plan
 ---------------------------
@@ -179,8 +180,9 @@ was checked with the shortest run that shows it.
        count window clears lock.
      - blocks the monitor row
      - A valid monitor fault clears lock and starts recalibration.
-     - logic bench check monitor_fault with the output held 2.5% off; model
-       bench row monitor_missed (2% each way at every N).
+     - logic bench checks monitor_fault_high and monitor_fault_low with the
+       output held 2.5% off; model bench row monitor_missed (2% each way at
+       every N).
 
 3 Review of the first landing
 -----------------------------
@@ -326,7 +328,9 @@ gave the cases below.
      - degrades margin
      - vring_max runs at both temperatures and both supply ends at every
        corner. The crossings add bias start-up and the dead-zone check.
-     - row vring_max; crossings (pending, not run in this revision).
+     - row vring_max; `make crossings` at four crossings outside CI, with
+       bias start-up and the dead-zone bench among its runs (crossing notes,
+       sections 2 and 3).
    * - P5
      - A signed monitor error fails whenever the monitor reads low, and the
        monitor case did not say how the output is held off target.
@@ -361,3 +365,139 @@ gave the cases below.
      - ring decks of every characterisation below 0 C (10 ns ramps, first
        level at 100 ns); the characterisation's regulator step after the
        ring has started. No bench checks a large vctrl move at cold.
+
+5 Review of the built specification
+------------------------------------
+
+The project as built after calibration, the drawn ring, the flow and the spur
+was read as at a design review, together with a clean-clone CI run and short
+block runs at the temperature ends. The findings and their fixes are listed
+below. The last column names the run that covers each one, or says what still
+holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The regulator's error amplifier can move vring against vset. At ss,
+       -40 C, 1.14/2.375 V on the real bias (ib_ea 6.05 uA), a code-7 pump
+       pulse of 10 ns (57 uA) raised vset by 141 mV while vring fell from
+       0.99 to 0.72 V and then rang to 1.27 V, so the ring lost about four
+       cycles when the pump asked it to advance. The gate drive (8 x ib)
+       sources only half of what the 16 x ib tail pulls through the Miller
+       capacitor. The benches hide it with 10 ns vset ramps and longer waits
+       below 0 C.
+     - Gate drive at least twice the tail current, or a smaller tail with the
+       pair kept wide, with the compensation set again on every band. The
+       cold waits leave the benches once the cause is gone.
+     - Open. pll_ea is not yet repaired, and the project row (vring at most
+       10 mV the wrong way on a code-7, 10 ns pump pulse at every corner and
+       both temperature ends) is not yet run. The ring decks still ramp vset
+       over 10 ns and wait longer below 0 C.
+   * - D2
+     - The crossover leaves 1.5 to 2.5 MHz when the temperature swings in
+       lock (1.268 MHz at ss and 2.848 MHz at tt after the swing). ib_cp is
+       a beta-multiplier copy that rises 1.8 times from -40 to 105 C at ss
+       (6.30 to 11.31 uA), while Kvco at the lock point falls, and the logic
+       trims again only after a loss of lock or a monitor fault.
+     - Feed the pump from a current whose product with Kvco stays flat over
+       temperature, so that Icp x Kvco drifts by no more than the trim's
+       leftover window.
+     - Open. The pump still takes its current from the beta multiplier, so
+       hold_bandwidth_low and hold_bandwidth_high stay printed rows that miss
+       (1.268 and 2.848 MHz in CI 83d7817) and do not yet gate.
+   * - D3
+     - The osc, regulator and pump-IV benches and the PFD jitter deck fed
+       their blocks from ideal 10 uA sinks, while pll_bias gives 6.05 uA at
+       ss, -40 C and 15.9 uA at ff, 105 C, 1.14 V. At ss, -40 C and
+       vset = 0.57 V this moved vring from 1.0246 to 0.9897 V (about 10% in
+       frequency) and the regulator's phase margin from 61 to 76 deg.
+     - Every sign-off bench takes its bias from pll_bias with its real loads,
+       and pll_bias joins the osc bench's cells.
+     - osc, regulator, pump_iv and pfd_jitter figures at every corner and
+       temperature end on pll_bias, in `signoff run signoff/pll.toml`.
+   * - D4
+     - pll_bias's output ib_ugb was open in pll_top, and the benches patched
+       the open node three ways (a PMOS diode in the characterisation,
+       10 kohm to vdd and a .nodeset of the whole bias in the loop decks), so
+       the decks that feed the model did not simulate pll_top's netlist.
+     - ib_ugb feeds the pump's buffer or the leg is deleted, and every patch
+       is removed.
+     - The loop and characterisation decks instantiate pll_top and pll_bias
+       unchanged, in the loop, model and hold benches at every corner.
+   * - D5
+     - Every transistor loop run starts within 0.1% of the target frequency,
+       with .ic on the counters, clk_loc, vctrl and vz, a current kick into
+       the ring, gmin 1e-15 and 1 Tohm shunts. The hand-off from the trim
+       taps to vctrl, acquisition and a start of the swallow counters from a
+       real reset never ran on transistors, and the model's lock time was
+       never compared with the circuit's.
+     - One transistor run from the logic's hand-off (vset on the trim tap,
+       filter precharged to vmid, hold falling, only the reset as initial
+       state) at a cold slow corner, compared with the model from the same
+       start.
+     - `make handoff`, outside CI: transistor acquisition against the model
+       from the same start, recorded with its run.
+   * - D6
+     - Supply-induced jitter has 3% margin at the slow, cold crossing
+       (29.02 ps against 30 ps). The largest path is the output buffer's
+       self-biased first stage on vdd, about 11 ps.
+     - Supply the buffer's first stages from a filtered or regulated rail,
+       and quote the crossing as the worst figure.
+     - Open. The buffer's first stages still run on vdd, and the slow_cold
+       supply run of `make crossings` gave 29.02 ps (crossing notes,
+       section 5).
+   * - D7
+     - CI signs model_agreement at N = 16 only. One transistor run at another
+       N and corner gave 23.6% against 20%, the model settling faster than
+       the transistors. The charge per cycle of the closed run, uneven pump
+       gain steps between codes, a static offset of the opposite sign and
+       Kvco between the ring table's taps were left open.
+     - Trace each to its cause and mend the model or the characterisation
+       there.
+     - `make agreement`, outside CI: model_agreement at every N from 12 to 16
+       at tt, ss and ff as a table, with every miss listed.
+   * - A1
+     - Benches shared results. Every ngspice run was kept under a key of its
+       deck and taken again by any bench that ran the same deck, and the key
+       left out the kit's model files, the compiled device models, the
+       simulator and data files read by relative path.
+     - The kept runs are removed. Every bench simulates every deck it needs
+       in its own run folder, and CI's time is met by shorter decks.
+     - Done in commit 34a0f6a. The whole .ci/run without any shared run and
+       its time are given in the CI time notes.
+   * - A2
+     - The crossings script judged specification rows with limits typed
+       again under a copied sign-off environment.
+     - The script prints figures only.
+     - `make crossings`, which prints the figures of every crossing and
+       judges no row.
+   * - A3
+     - The spur bench took band and codes from a table read off an earlier
+       model run, and the supply bench fixed the trim code.
+     - Both benches find band and code themselves in their own run.
+     - pump and supply benches at every corner in
+       `signoff run signoff/pll.toml`.
+   * - A4
+     - Quiet fallbacks: the logic bench used a synthetic characterisation
+       when the measured one was missing, a garbled figure line was skipped,
+       and CI printed the pending list only when sign-off passed.
+     - A missing or garbled input fails, and CI prints the pending list
+       before the verdict's exit.
+     - Bench library tests with missing and garbled inputs: the logic
+       bench's characterisation, checks and reset count, figure lines of
+       ngspice and of pllmeas and pllmodel, and the order and pending list
+       of .ci/run (`make test`).
+   * - A5
+     - Documents claimed what was not done: the datasheet said that
+       `make test` runs the reset test, this table called two items pending
+       after they had run, the README said that each bench made the
+       characterisation it used while runs were shared, and two notes said
+       that a person did the work.
+     - Correct each sentence.
+     - Read at review.

@@ -13,7 +13,7 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit 83d7817 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF PASS. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the same bench makes. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Every row is met, and signoff/pending is empty.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit 83d7817 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF PASS. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the model bench simulates in its own run folder, and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Every row was met in that run, with nothing on the pending list. The pending list now holds the layouts of pll_presc and pll_cp, which are not drawn yet.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss (model) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of 83d7817 took 31 minutes on 8 cores: the spec check of pll.toml 1553 s, the three planted faults 236 s after it, and the drawn pll_vco's configuration beside them. Repeated decks are simulated once a run and taken again by every bench that runs them (characterisation notes, section 6; loop bring-up notes, section 8).
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of 83d7817 took 31 minutes on 8 cores: the spec check of pll.toml 1553 s, the three planted faults 236 s after it, and the drawn pll_vco's configuration beside them. In that run a deck that several benches ran was simulated once and its results were taken by the others (the loop, loop13 and power benches took the model bench's characterisation). Every bench now simulates every deck it needs in its own run folder, and CI's time is met by shorter decks, whose figures are given in the CI time notes.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
@@ -88,7 +88,7 @@ The commands are listed in the following table.
 |---|---|
 | `make build` | builds pllmeas, the Verilated pll_ctrl, the loop model pllmodel and the logic bench, and draws build/gds/pll_vco.gds |
 | `make test` | lints and synthesises the logic (no latch), runs the bench library tests and the C++ tests of the measurements and the model |
-| `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
+| `signoff run signoff/pll.toml` | after `make build`, every bench at every corner, the stretch rows and the planted faults, as CI runs it |
 | `make layout` | draws pll_vco with layout/pll_vco.py in KLayout, and `make layout-plot` renders doc/plots/layout.png |
 | `signoff run signoff/pll_vco.toml` | DRC, LVS and extraction of the drawn pll_vco, and its row ring_top on the extracted netlist |
 | `make lint`, `make synth-check`, `make reset-test` | Verilator lint with -Wall, Yosys synthesis with the latch check, Icarus reset test |
@@ -107,7 +107,7 @@ The folders are listed in the following table.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and pll_top joining them |
 | rtl/ | pll_ctrl in SystemVerilog, one module a file |
-| benches/ | sign-off benches (osc, loop, loop13, power, pump, model, hold, supply, logic, flow, vring_max, ea_off, and ring for pll_vco), the characterisation, noise and kept-run library, block benches and behavioural stand-ins |
+| benches/ | sign-off benches (osc, loop, loop13, power, pump, model, hold, supply, logic, flow, vring_max, ea_off, and ring for pll_vco), the characterisation and noise library, block benches and behavioural stand-ins |
 | flow/ | configuration, SDC and hooks of the OpenROAD flow of pll_ctrl |
 | layout/ | klayout.db script of the drawn pll_vco and its plot |
 | model/ | C++ measurement tool pllmeas, loop model pllmodel, logic bench and their tests |

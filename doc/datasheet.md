@@ -119,7 +119,7 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 | split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
 | area | 7507148, cells as in b3d87a7 | `benches/area.py` on cells/*.sp |
 
-The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by the transistor characterisation that the same bench makes with the extracted pll_vco. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
+The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder. In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches used the model bench's characterisation. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
 
 ### 4.2 Rows of the specification
 
@@ -365,7 +365,7 @@ The flow times pll_ctrl at the standard-cell library's slow (1.08 V, 125 C) and 
 
 ### 12.2 Continuous integration
 
-CI builds everything from source and runs `signoff run` on both configurations side by side, then `make test`. signoff/pll.toml holds all rows of section 4 except ring_top, and signoff/pll_vco.toml holds DRC, LVS, extraction and ring_top of the drawn pll_vco. `make test` lints and synthesises the logic, runs the Icarus reset test, the bench library tests and the C++ tests of the measurements and the model.
+CI builds everything from source, runs `signoff run` on both configurations side by side, prints the pending list whatever their verdicts, and runs `make test` once both have passed. signoff/pll.toml holds all rows of section 4 except ring_top, and signoff/pll_vco.toml holds DRC, LVS, extraction and ring_top of the drawn pll_vco. `make test` lints and synthesises the logic and runs the bench library tests and the C++ tests of the measurements and the model. The Icarus reset test runs in the logic bench under sign-off (row logic_reset), and `make reset-test` runs it alone.
 
 Each configuration carries planted faults, which are patches applied to a copy of the project and must be caught. They are listed in the following table.
 
@@ -380,7 +380,7 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ### 12.3 Run time
 
-The whole .ci/run of 83d7817 took 31 minutes on 8 cores. The spec check of pll.toml took 1553 s and the three faults of pll.toml 236 s after it, while pll_vco.toml ran beside them. A deck that several benches run is simulated once and taken again by the others, so a bench counts the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table. The 18 pump runs took 0.9 to 1.8 CPU minutes each, and the flow 399 s on 2 cores.
+The whole .ci/run of 83d7817 took 31 minutes on 8 cores. The spec check of pll.toml took 1553 s and the three faults of pll.toml 236 s after it, while pll_vco.toml ran beside them. In that run a deck that several benches ran was simulated once and its results were taken by the others, so a bench counted the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table. Every bench now simulates every deck it needs in its own run folder, and CI's time is met by shorter decks (CI time notes). The 18 pump runs took 0.9 to 1.8 CPU minutes each, and the flow 399 s on 2 cores.
 
 | Bench | tt | ss | ff |
 |---|---:|---:|---:|

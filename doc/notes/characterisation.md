@@ -102,8 +102,6 @@ The pump gain of a code moved by up to 4% between decks that differ only in a no
 
 The pfd_jitter deck feeds the pump from an ideal 10 uA sink, so the bias noise is not in sigma cp. Random jitter and the in-band floor are estimates from .noise and slopes, because ngspice devices are silent in transient. The ring settles for 12 ns after each ramp, which left its frequency 0.2 to 0.4% below the value settled over 100 ns at tt (loop bring-up notes, section 7). The regulator step is taken in band 4 only.
 
-## 6 Kept runs
+## 6 Run folders
 
-The loop, power and model benches of one corner characterise the same blocks with the same decks, the loop13 bench repeats the tt ones, two ends of the hold bench equal a corner, and the power bench repeats the loop bench's chain operating point and open-loop run. Every ngspice run of the benches goes through pllbench.Run.ngspice, which keeps a run that ended cleanly under build/cache/ngspice and takes it again when the same deck is run with the same inputs (benches/lib/deckcache.py). The key is the deck with the project's root taken out, the corner header, .spiceinit, every other file the deck includes, and those subcircuits of cells.spice that the deck instantiates, followed down the hierarchy; comment lines are left out. A planted fault in one cell therefore runs again every deck that holds that cell, and takes the others. A deck is kept only if every file that it writes is named plainly by wrdata or write, and it then restores its log and those files. The log is kept under one name in the cache, because the deck's name is not part of the key, so the same deck under another name takes the run and gets the log under its own name. A bench that needs a run that another bench is making waits on that run's lock. Each run taken from the cache is listed in kept_runs.txt in the run folder, so a run folder says which of its logs were simulated there. ngspice runs one thread with the header's fixed seed, so a kept run is the run that would be made again; `make clean` empties the cache.
-
-Shown on the benches alone: after the model bench at ss, the hold bench at ss took all fourteen decks of its hot end (taps, pump, gain, filter, regulator and the eight ring bands) from the cache and simulated only its cold end.
+The loop, power and model benches of one corner characterise the same blocks with the same decks, the loop13 bench repeats the tt ones, and the hold bench runs them at both of its temperature ends. Every bench simulates every deck it needs in its own run folder, and no bench reads another bench's folder or build/ outside its own folder, apart from the model binaries in build/bin and the drawn GDS. A planted fault therefore runs every deck of the benches it reaches. CI's time is met by shorter decks, and the CPU time of each bench is given in the CI time notes.

@@ -15,7 +15,7 @@ slow_cold keeps the passives of the ss corner and fast_hot_low those of the ff c
 
 ## 2 Runs
 
-`make crossings` extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` (build/extracted/pll_vco.spice) and then runs benches/crossings.py. The script writes one netlist per crossing with every leaf cell once, pll_vco taken from the extracted netlist and every other cell from its schematic with estimated wire loads. Each bench is started as signoff starts a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST pointing at its own run folder (build/runs/crossings-NAME/BENCH), the crossing's header and the crossing's netlist. Block decks run through benches/block.py, which replaces the decks' cell includes with that netlist. Every ngspice run uses one thread, the seed is fixed in the header, and at most two benches run at once. The verdicts are written to build/runs/crossings-report.txt, and `benches/crossings.py --report` reads the run folders again without simulating. The script exits non-zero while any run has failed or not run, or any row other than a stretch row is missed, so `make crossings` fails on the design of this revision. A deck whose text and inputs are unchanged is taken from its kept run and not simulated again, and each one taken is listed in the folder's kept_runs.txt. A second `make crossings` after the runs below took 3.3 CPU minutes, simulated the regulator, pump_iv and the failing slow_cold supply decks again, and printed the same figures.
+`make crossings` extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` (build/extracted/pll_vco.spice) and then runs benches/crossings.py. The script writes one netlist per crossing with every leaf cell once, pll_vco taken from the extracted netlist and every other cell from its schematic with estimated wire loads. Each bench is started as signoff starts a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST pointing at its own run folder (build/runs/crossings-NAME/BENCH), the crossing's header and the crossing's netlist. Block decks run through benches/block.py, which replaces the decks' cell includes with that netlist. Every ngspice run uses one thread, the seed is fixed in the header, and at most two benches run at once. The verdicts are written to build/runs/crossings-report.txt, and `benches/crossings.py --report` reads the run folders again without simulating. The script exits non-zero while any run has failed or not run, or any row other than a stretch row is missed, so `make crossings` fails on the design of this revision. Every bench simulates every deck it needs in its own run folder, so a second `make crossings` runs every deck again.
 
 The benches and the blocks they simulate are listed in the following table. osc, regulator and supply simulate the extracted pll_vco. The other benches contain no pll_vco, so their figures come from the schematic.
 

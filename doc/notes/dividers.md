@@ -77,7 +77,7 @@ The stages and their jitter at tt are given in the following table (div_jitter b
 
 This gives L1Hz = 20 lg(2 pi sigma) = -228.8 dBc/Hz, inside the architecture's -215 dBc/Hz for the PFD, pump and dividers together. ngspice devices are silent in transient, so these figures are estimates from .noise and slopes, not simulated jitter.
 
-Note the following limits of the estimate. The noise is computed on replicas of each stage (benches/blocks/div_stages.sp) with the sizes of the cells and the gates that each stage drives, because the cells' inputs are internal nodes and .noise does not converge on the TSPC cells. The replica sizes must be kept equal to the cells by hand. The dynamic stages are taken as inverters formed by the devices that conduct during the edge. A stage held at its switching point amplifies its own noise by its full gain, so the figure is closer to an upper bound than to the noise at a moving crossing. The prescaler's clocked stage that drives q2 has no static switching point, because its pull-up is off during the edge, so it is left out. Flicker noise below 1 MHz is not included.
+Note the following limits of the estimate. The noise is computed on replicas of each stage (benches/blocks/div_stages.sp) with the sizes of the cells and the gates that each stage drives, because the cells' inputs are internal nodes and .noise does not converge on the TSPC cells. No check ties the replica sizes to the cells, so a change of a cell must be made in its replica as well. The dynamic stages are taken as inverters formed by the devices that conduct during the edge. A stage held at its switching point amplifies its own noise by its full gain, so the figure is closer to an upper bound than to the noise at a moving crossing. The prescaler's clocked stage that drives q2 has no static switching point, because its pull-up is off during the edge, so it is left out. Flicker noise below 1 MHz is not included.
 
 ## 4 Corners
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-pll_vco is drawn by the klayout.db script layout/pll_vco.py from the kit's SG13_dev PCells (nmos, pmos, nmosHV, cmim, via_stack), with every wire placed by hand. `make layout` writes build/gds/pll_vco.gds, and `make build` runs it as well so that the sign-off configurations always find the GDS. The block measures 132.3 x 85.1 um. The floorplan is shown in doc/plots/layout.png, rendered by layout/plot_layout.py (`make layout-plot`).
+pll_vco is drawn by the klayout.db script layout/pll_vco.py from the kit's SG13_dev PCells (nmos, pmos, nmosHV, cmim, via_stack), with every wire given by its coordinates in the script. `make layout` writes build/gds/pll_vco.gds, and `make build` runs it as well so that the sign-off configurations always find the GDS. The block measures 132.3 x 85.1 um. The floorplan is shown in doc/plots/layout.png, rendered by layout/plot_layout.py (`make layout-plot`).
 
 The pass device sits at the bottom left in its isolated p-well. The ring is placed directly above it, with its PMOS row next to the pass source, so vring reaches the ring through four short Metal2 straps. The three stages are identical and sit side by side at a pitch of 5.2 um. Each stage has its PMOS upright and its NMOS mirrored onto a shared drain bar, with the gate strap on the left. Every ring node has its own Metal3 track that runs the full width of the bank, and each stage taps its input and output tracks. Every node therefore sees the same wire, whatever stage drives it. The vring tie (n+ tap in the ring's NWell) runs under the PMOS row and the vss tie (p+ tap) over the NMOS row.
 

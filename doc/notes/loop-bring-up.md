@@ -180,9 +180,9 @@ The whole run of commit fc38dc8 (.ci/run on a clean clone with an empty HOME, 8 
 
 The machine ran 10 to 15 processes on its 8 cores for most of the run, and the CPU minutes of a bench were 1.5 to 2 times those of the same bench alone (model 12 to 16 alone). The loop13 and hold benches started last and ran with the machine half idle at the end. Their rows now lead the project rows, and the two configurations run side by side in .ci/run, but the work itself has to shrink: every characterisation (eleven a run, and two a hold corner) repeats the ring sweep, which is 1.5 times as long since the 10 ns ramps, and the loop13 bench repeats the tt characterisation of the loop bench. The faults add the model bench at three corners. These are the parts to cut next.
 
-The cut was made by simulating each repeated deck once a run (characterisation notes, section 6). Every ngspice run of the benches is kept under a key of its deck and everything the deck reads, and a bench that runs the same deck again takes the kept run. The characterisation decks were made the same for every corner and both ends of the hold bench, with 1 Tohm shunts on every node (the hold bench alone had them before) and the first ring level at 100 ns below 0 C only (before, at both ends of the hold bench). The hot end of the hold bench at ss and its cold end at ff are then the ss and ff corners of the model and loop benches, the loop13, power and loop benches take the model bench's decks at tt, and the power bench takes the loop bench's chain operating point and open-loop runs. A planted fault in one cell runs again only the decks that hold that cell.
+The characterisation decks were made the same for every corner and both ends of the hold bench, with 1 Tohm shunts on every node (the hold bench alone had them before) and the first ring level at 100 ns below 0 C only (before, at both ends of the hold bench). In the two runs below, a deck that several benches ran was simulated once a run and its results were taken by the other benches. That sharing has been removed, because nothing showed that a shared run was the run that the other bench would have made (its key left out the kit's model files, the compiled device models and the simulator). Every bench now simulates every deck it needs in its own run folder, and CI's time is met by shorter decks (CI time notes).
 
-The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores) was green and took 48 minutes, from 19:17 to 20:05. The spec check of pll.toml took 2422 s and ended SIGNOFF OPEN, the three faults were caught in 372 s (1982 s before), and pll_vco.toml ended SIGNOFF PASS beside them. The CPU minutes that the benches printed are given in the following table; a bench counts only the decks that it simulated itself, so the first bench to reach a deck carries its cost.
+The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores) was green and took 48 minutes, from 19:17 to 20:05. The spec check of pll.toml took 2422 s and ended SIGNOFF OPEN, the three faults were caught in 372 s (1982 s before), and pll_vco.toml ended SIGNOFF PASS beside them. The CPU minutes that the benches printed are given in the following table. A bench counted only the decks that it simulated itself, so the first bench to reach a shared deck carried its cost.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -194,4 +194,4 @@ The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores
 
 The hold bench at tt is now the longest, with both of its ends at temperatures that no other bench runs, and it starts late, because signoff starts the benches in the order of their rows and the hold rows follow the locked rows.
 
-The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the pump bench added to pll.toml and the supply bench's cold windows, was green in 31 minutes on an otherwise idle machine (21:51 to 22:22): the spec check took 1553 s and ended SIGNOFF PASS, and the faults took 236 s. The benches printed 6.9 to 9.4 CPU minutes for the loop bench, 8.8 to 17.5 for the model bench, 9.4 to 12.7 for the supply bench and 8.3 to 20.7 for the hold bench, since the decks that the supply bench now shares with the loop bench (the chain operating point) were also taken from kept runs and fewer processes competed for the cores.
+The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the pump bench added to pll.toml and the supply bench's cold windows, was green in 31 minutes on an otherwise idle machine (21:51 to 22:22): the spec check took 1553 s and ended SIGNOFF PASS, and the faults took 236 s. The benches printed 6.9 to 9.4 CPU minutes for the loop bench, 8.8 to 17.5 for the model bench, 9.4 to 12.7 for the supply bench and 8.3 to 20.7 for the hold bench. These figures leave out the decks that each bench took from another (the supply bench took the loop bench's chain operating point), so they do not hold for the benches of this revision, whose CPU time is given in the CI time notes.

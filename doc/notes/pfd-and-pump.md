@@ -71,7 +71,7 @@ The deadzone bench runs in about 60 CPU seconds, pfd_hold in 4 and pfd_jitter in
 
 ## 4 Edge jitter
 
-pfd_jitter estimates the jitter of the PFD and pump from .noise and slopes, as in the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7. ngspice devices are silent in transient, so these are estimates and no random jitter was simulated. Each logic stage on the signal path is repeated in the deck with the sizes of the cell, its input held at its switching point by a DC source (found by a DC sweep to half supply) and its next stage attached as load. Its output noise is integrated from 1 MHz to 100 GHz and divided by the slope of the same node in pll_pfd, taken from 40% to 60% of vdd in a transient at zero error. The replicas must be kept in step with the cell by hand. The keeper of the flip-flop replica has its gates held at vss, because qu is still low at the crossing and a closed keeper loop latches the DC sweep.
+pfd_jitter estimates the jitter of the PFD and pump from .noise and slopes, as in the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7. ngspice devices are silent in transient, so these are estimates and no random jitter was simulated. Each logic stage on the signal path is repeated in the deck with the sizes of the cell, its input held at its switching point by a DC source (found by a DC sweep to half supply) and its next stage attached as load. Its output noise is integrated from 1 MHz to 100 GHz and divided by the slope of the same node in pll_pfd, taken from 40% to 60% of vdd in a transient at zero error. No check ties the replicas to the cell, so a change of the cell must be made in the replicas as well. The keeper of the flip-flop replica has its gates held at vss, because qu is still low at the crossing and a closed keeper loop latches the DC sweep.
 
 The pump's share follows Section 4.6.2. A pump that is on for tau in every period T gives an average noise density of S_on tau / T, and referring this to the input with the gain Icp / 2 pi gives
 

@@ -40,15 +40,15 @@ The 50 MHz phasor of vset and of vctrl is a single-bin transform over the two me
 
 The trim picks one code for N = 16 at each corner: code 3 at tt, 2 at ss and 4 at ff in the loop model on the characterisations of b3d87a7, with ideal codes of 2.77, 2.21 and 3.67. The bench runs codes 2, 3 and 4 at every corner and reports the worst. A code outside this set would need the trim's product of Kvco, Iunit and R to move by at least 0.71 of a step (17%) from its value at a corner, against about 1% from mismatch and 5% from the trim's count error. Codes 0, 1 and 5 to 7 are not run, because each code costs two to five closed runs and the trim does not pick them for N = 16.
 
-## 3 Mismatch and kept runs
+## 3 Mismatch
 
-The row ref_spur has six mismatch samples at each corner. signoff runs the command once for each sample, with a corner header that loads the kit's mismatch sections (mos_tt_mismatch and so on) and sets `.option seed` to the number of the sample. The header is part of the key of every kept run (characterisation notes, section 6), so no sample can take the run of another, and a sample repeated with the same seed takes its own earlier runs. In every run folder of the runs in section 4, kept_runs.txt is absent, which shows that each sample simulated all of its decks.
+The row ref_spur has six mismatch samples at each corner. signoff runs the command once for each sample, with a corner header that loads the kit's mismatch sections (mos_tt_mismatch and so on) and sets `.option seed` to the number of the sample. Every sample simulates every deck it needs in its own run folder, so no sample takes a result from another.
 
 The locked offset shows that mismatch acts. At tt it ranged over 42 ps across the six samples (offset_c2_ps from -2.87 to 39.33 ps), while Kvco moved by 0.6%. Which devices set the spread was not traced.
 
 ## 4 Results
 
-Every figure below comes from `signoff sim signoff/pll.toml pump --corner C -j 2 --out build/coord/pump_C` at tt, ss and ff on this revision, six mismatch samples a corner, with an empty store of kept runs (run folders build/coord/pump_C/spec/pump/C_sample_K). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. The row ref_spur was met at every corner.
+Every figure below comes from `signoff sim signoff/pll.toml pump --corner C -j 2 --out build/coord/pump_C` at tt, ss and ff on this revision, six mismatch samples a corner, each of which simulated all of its decks (run folders build/coord/pump_C/spec/pump/C_sample_K). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. The row ref_spur was met at every corner.
 
 The worst sample of each corner is given in the following table.
 

@@ -10,10 +10,10 @@ The outcome of each case is listed below.
 |---|---|---|
 | 1, band trimmed at one temperature end loses lock at the other | held, open | osc bench at tt, -40 C and 105 C |
 | 2, vring clamp inside the calibration window | held, fixed in the regulator, clamp level checked by row vring_max | osc_sweep crossing at ss, -40 C, vdd 1.26 V |
-| 3, a change of N keeps the old band and trim | not built | logic (pending) |
+| 3, a change of N keeps the old band and trim | held, fixed in the logic | logic bench checks n_change_12_16 and n_change_16_12 |
 | 4, pass gate floats when the bias is off | held, fixed | ea_off bench, rows vring_unbiased and vring_vaux_first |
-| 5, supply bench without pll_bias | not built | supply bench (pending) |
-| 6, lock kept on an output several percent off | not built | logic and model (pending) |
+| 5, supply bench without pll_bias | held, fixed in the supply bench | supply bench, pll_bias on the rippled vdd |
+| 6, lock kept on an output several percent off | held, fixed in the logic | logic bench checks monitor_fault_high and monitor_fault_low, model bench row monitor_missed |
 
 ## 2 Temperature hold (case 1)
 
@@ -39,7 +39,7 @@ pll_ea senses ib itself. A weak PMOS pull-up on vaux works against a mirror of i
 
 ## 5 Cases carried into later parts (3, 5, 6)
 
-The rules below are written into the pending list under the part that will hold them.
+The rules below were carried into the parts that hold them, and the checks named in section 1 cover them.
 
 | Case | Rule |
 |---|---|
