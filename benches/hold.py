@@ -4,10 +4,8 @@
 # ---------------------------------------------------------------------------
 import argparse
 import concurrent.futures
-import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -18,7 +16,6 @@ ENDS       = [("cold", -40.0), ("hot", 105.0)]
 DIVIDES    = [12, 16]
 FREF       = 50e6
 TOLERANCE  = 0.05
-PLLMODEL   = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
 
 # ---------------------------------------------------------------------------
@@ -194,20 +191,8 @@ def margin(vset, points, window):
 # ---------------------------------------------------------------------------
 # Model
 # ---------------------------------------------------------------------------
-def model(*args):
-    if not os.path.exists(PLLMODEL):
-        pllbench.fail("%s is missing: run make build first" % PLLMODEL)
-    result = subprocess.run([PLLMODEL] + [str(a) for a in args], capture_output=True, text=True)
-    if result.returncode != 0:
-        pllbench.fail("pllmodel %s failed: %s" % (" ".join(map(str, args)), result.stderr.strip()))
-    return result.stdout
-
-
-def need(text, names, command):
-    found = pllbench.figures(text)
-    for name in names:
-        if name not in found or not math.isfinite(found[name]):
-            pllbench.fail("pllmodel %s printed no %s" % (command, name))
+def model(names, *args):
+    found = pllbench.pllmodel(*args, expect=names)
     return [found[name] for name in names]
 
 
@@ -217,8 +202,7 @@ def need(text, names, command):
 def hold_case(divide, cal, run):
     """Calibrate at one end, freeze band and code, and lock at the other."""
     (cal_name, cal_path, _), (run_name, run_path, run_records) = cal, run
-    band, code, vlock = need(model("calibrate", cal_path, "--n", divide),
-                             ["band", "code", "vlock_v"], "calibrate")
+    band, code, vlock = model(["band", "code", "vlock_v"], "calibrate", cal_path, "--n", divide)
     band, code = int(round(band)), int(round(code))
 
     points = band_points(run_records, band)
@@ -229,8 +213,8 @@ def hold_case(divide, cal, run):
     window = compliance(pump_rows(run_records, code), vmid[0])
     value = margin(vset, points, window)
 
-    hold_band, hold_code, bw, pm = need(model("hold", cal_path, run_path, "--n", divide),
-                                        ["band", "code", "bw_after_mhz", "pm_after_deg"], "hold")
+    hold_band, hold_code, bw, pm = model(["band", "code", "bw_after_mhz", "pm_after_deg"],
+                                         "hold", cal_path, run_path, "--n", divide)
     if (int(round(hold_band)), int(round(hold_code))) != (band, code):
         pllbench.fail("pllmodel hold picked band %d code %d, calibrate band %d code %d"
                       % (hold_band, hold_code, band, code))

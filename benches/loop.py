@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -14,8 +13,6 @@ import characterise
 import pllbench
 
 ROOT = pllbench.ROOT
-PLLMEAS = os.path.join(ROOT, "build", "bin", "pllmeas")
-PLLMODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
 
 # ---------------------------------------------------------------------------
 # Loop constants
@@ -41,34 +38,8 @@ SOURCE_SETS = {
 # ---------------------------------------------------------------------------
 # Measurement tool and model
 # ---------------------------------------------------------------------------
-def tool(exe, *args):
-    """Run pllmeas or pllmodel; return its name = number lines as (name, value) pairs."""
-    name = os.path.basename(exe)
-    if not os.path.exists(exe):
-        pllbench.fail("%s is missing: run make build first" % exe)
-    result = subprocess.run([exe] + [str(a) for a in args], capture_output=True, text=True)
-    if result.returncode != 0:
-        pllbench.fail("%s %s failed: %s" % (name, " ".join(map(str, args)), result.stderr.strip()))
-    pairs = []
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
-        pairs.append((m.group(1), float(m.group(2))))
-    return pairs
-
-
-def pllmeas(*args):
-    return tool(PLLMEAS, *args)
-
-
-def measure(*args):
-    return dict(pllmeas(*args))
-
-
-def model(*args, expect=()):
-    found = dict(tool(PLLMODEL, *args))
-    missing = [name for name in expect if name not in found]
-    if missing:
-        pllbench.fail("pllmodel %s printed no %s" % (args[0], ", ".join(missing)))
-    return found
+measure = pllbench.pllmeas
+model = pllbench.pllmodel
 
 
 def cpu_seconds():
@@ -262,7 +233,8 @@ def open_loop(run, setup, tag):
     path = os.path.join(run.folder, wave)
     freq = measure("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
                    "--from", HOLD_CYCLES / FREF / 2)["freq_hz"]
-    edges = [v for k, v in pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
+    edges = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2)
+             if k == "edge"]
     return freq, edges
 
 

@@ -4,8 +4,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -15,7 +13,6 @@ import pllbench
 
 FREF = characterise.FREF
 N_FLOOR = 16
-PLLMODEL = os.path.join(pllbench.ROOT, "build", "bin", "pllmodel")
 
 MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_max_mhz", "lock_time_us",
                  "monitor_error_counts", "monitor_missed", "floor_simulated_dbc", "jitter_rms_ps"]
@@ -51,27 +48,6 @@ def print_blocks(notes):
     print("regulator_settle_ns = %.2f" % (notes["regulator"]["settle_s"] * 1e9))
 
 
-def run_model(path):
-    """pllmodel figures on the file, its lines passed on as they come."""
-    if not os.path.exists(PLLMODEL):
-        pllbench.fail("%s is missing, so the model figures were not run" % PLLMODEL)
-    process = subprocess.Popen([PLLMODEL, "figures", path], stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True)
-    found = set()
-    for line in process.stdout:
-        sys.stdout.write(line)
-        sys.stdout.flush()
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*[-+0-9.eE]+\s*$", line)
-        if match:
-            found.add(match.group(1))
-    error = process.stderr.read()
-    if process.wait() != 0:
-        pllbench.fail("pllmodel figures %s failed: %s" % (path, error.strip()))
-    missing = [name for name in MODEL_FIGURES if name not in found]
-    if missing:
-        pllbench.fail("pllmodel printed no %s" % ", ".join(missing))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
@@ -82,7 +58,10 @@ def main():
                                args.corner)
 
     # characterisation file
-    records, notes = characterise.characterise(run, corner, with_noise=True)
+    records, notes = characterise.characterise(run, corner)
+    ring_records = [record[1:] for record in records if record[0] == "ring"]
+    noise_records, notes["noise"] = noise.records(run, ring_records, FREF)
+    records += noise_records
     path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
         "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
         "pll_vco extracted from its layout, other cells schematic with estimated wire loads",
@@ -92,7 +71,7 @@ def main():
     noise.print_figures(notes["noise"])
     print("cpu_minutes = %.2f" % characterise.cpu_minutes())
 
-    run_model(path)
+    pllbench.pllmodel("figures", path, expect=MODEL_FIGURES, echo=True)
 
 
 if __name__ == "__main__":

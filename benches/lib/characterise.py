@@ -5,9 +5,7 @@ import concurrent.futures
 import math
 import os
 import resource
-import subprocess
 
-import noise
 import pllbench
 
 FREF       = 50e6
@@ -187,7 +185,7 @@ def first_level(run):
     Below 0 C the ring's start from its operating point pulls vring down for
     about 50 ns at ss, -40 C (pll_ea's slew, regulator noise notes, section 7).
     """
-    return RING_COLD if noise.temperature(run) < 0 else RING_START
+    return RING_COLD if pllbench.temperature(run) < 0 else RING_START
 
 
 def pwl(points):
@@ -714,21 +712,7 @@ def step_response(samples, at, stop, size):
 
 def edges_of(path, signal, run):
     """Rising threshold crossings from pllmeas, as (name, time) pairs."""
-    exe = os.path.join(pllbench.ROOT, "build", "bin", "pllmeas")
-    if not os.path.exists(exe):
-        pllbench.fail("%s is missing: run make first" % exe)
-    result = subprocess.run([exe, "edges", path, signal, "--vth", str(run.vdd / 2)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pllbench.fail("pllmeas edges failed: %s" % result.stderr.strip())
-    pairs = []
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        try:
-            pairs.append((name.strip(), float(value)))
-        except ValueError:
-            pllbench.fail("pllmeas edges printed '%s'" % line)
-    return pairs
+    return pllbench.pllmeas_pairs("edges", path, signal, "--vth", run.vdd / 2)
 
 
 # ---------------------------------------------------------------------------
@@ -750,11 +734,12 @@ def sigmas(run):
 # ---------------------------------------------------------------------------
 # Whole characterisation
 # ---------------------------------------------------------------------------
-def characterise(run, corner, report=print, workers=2, with_noise=False):
-    """Every record of the characterisation file for this run's corner, and the details.
+def characterise(run, corner, report=print, workers=2):
+    """Every record of the characterisation file for this run's corner but noise, and the details.
 
     The ring sweep is the longest part, so with two workers it runs beside
-    the other decks. The noise runs are needed only by pllmodel figures.
+    the other decks. The noise records, needed only by pllmodel figures, are
+    added by the model bench.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         tap_values = taps(run)
@@ -770,9 +755,6 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
         report("# sigma done, %.2f CPU minutes" % cpu_minutes())
         ring_records = ring_future.result()
         report("# ring done, %.2f CPU minutes" % cpu_minutes())
-    noise_records, noise_notes = [], None
-    if with_noise:
-        noise_records, noise_notes = noise.records(run, ring_records, FREF, report)
 
     records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
     records += [("tap", name, tap_values[name]) for name in TAPS + ["vclamp"]]
@@ -784,10 +766,8 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
     records += [("precharge", t, v) for t, v in charge["points"]]
     records += [("regulator", t, fraction) for t, fraction in step["points"]]
     records += [("sigma", name, value) for name, value in jitter]
-    records += noise_records
 
-    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values,
-                 noise=noise_notes)
+    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values)
     return records, notes
 
 

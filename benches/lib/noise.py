@@ -82,14 +82,6 @@ def lock_point(ring_records, frequency):
     pllbench.fail("band %d does not reach %.1f MHz" % (band, frequency / 1e6))
 
 
-def temperature(run):
-    text = open(os.path.join(run.folder, "header.spice")).read()
-    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.M)
-    if not match:
-        pllbench.fail("the corner header gives no .temp")
-    return float(match.group(1))
-
-
 # ---------------------------------------------------------------------------
 # Ring decks
 # ---------------------------------------------------------------------------
@@ -605,7 +597,7 @@ def records(run, ring_records, fref, report=print):
     minutes = characterise.cpu_minutes() - start
     report("# noise done, %.2f CPU minutes" % characterise.cpu_minutes())
 
-    result = [("temperature", temperature(run))]
+    result = [("temperature", pllbench.temperature(run))]
     result += [("ring_noise", carrier, f, s) for f, s in zip(OFFSETS, spectrum)]
     result += [("vset_noise", f, v) for f, v in vset_pairs]
     result += [("pump_noise", f, a) for f, a in pump_pairs]

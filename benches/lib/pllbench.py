@@ -150,18 +150,20 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(?!=)\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
-def figure_pairs(text, source="output"):
+def figure_pairs(text, source="output", only_figures=False):
     """Lines 'name = number' as (name, value) pairs in their order.
 
     A line that starts as 'name =' must go on with a plain number, so a
     garbled figure (nan, a failed .meas, a cut line) fails instead of being
     left out. Text after the number, such as the targ= and trig= of a .meas,
-    is allowed.
+    is allowed. With only_figures, any other line that is not blank fails too.
     """
     pairs = []
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if not match:
+            if only_figures and line.strip():
+                fail("%s printed a line that is not a figure: %r" % (source, line.strip()))
             continue
         fields = match.group(2).split()
         if not fields or not NUMBER.match(fields[0]):
@@ -196,13 +198,23 @@ def tool_output(exe, *args):
     return result.stdout
 
 
-def tool_figures(exe, *args, expect=()):
-    """Figures of one command, every name in expect present."""
+def tool_pairs(exe, *args):
+    """Figures of one command in their order; every line it prints must be one."""
     command = "%s %s" % (os.path.basename(exe), " ".join(map(str, args)))
-    found = figures(tool_output(exe, *args), command)
+    return figure_pairs(tool_output(exe, *args), command, only_figures=True)
+
+
+def tool_figures(exe, *args, expect=(), echo=False):
+    """Figures of one command, every name in expect present; echo prints them as given."""
+    command = "%s %s" % (os.path.basename(exe), " ".join(map(str, args)))
+    text = tool_output(exe, *args)
+    found = dict(figure_pairs(text, command, only_figures=True))
     missing = [name for name in expect if name not in found]
     if missing:
         fail("%s printed no %s" % (command, ", ".join(missing)))
+    if echo:
+        sys.stdout.write(text)
+        sys.stdout.flush()
     return found
 
 
@@ -210,5 +222,9 @@ def pllmeas(*args, expect=()):
     return tool_figures(PLLMEAS, *args, expect=expect)
 
 
-def pllmodel(*args, expect=()):
-    return tool_figures(PLLMODEL, *args, expect=expect)
+def pllmeas_pairs(*args):
+    return tool_pairs(PLLMEAS, *args)
+
+
+def pllmodel(*args, expect=(), echo=False):
+    return tool_figures(PLLMODEL, *args, expect=expect, echo=echo)

@@ -2,14 +2,17 @@
 # ---------------------------------------------------------------------------
 # test_hold.py    known answers for the hold bench's measurements
 # ---------------------------------------------------------------------------
-import contextlib
-import io
 import os
 import sys
 import unittest
+import unittest.mock
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+LIB = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, LIB)
+sys.path.insert(0, os.path.dirname(LIB))
+from benchtest import QuietFailure as Failing
 import hold
+import pllbench
 
 
 def ring(band, points):
@@ -25,13 +28,6 @@ def flat_pump(code, low_edge, high_edge):
         down = 18e-6 * (1 - max(0.0, low_edge - v))
         rows.append(("pump", code, v, up, down))
     return rows
-
-
-class Failing(unittest.TestCase):
-    def assertFails(self, call, *args):
-        with contextlib.redirect_stderr(io.StringIO()):
-            with self.assertRaises(SystemExit):
-                call(*args)
 
 
 # ---------------------------------------------------------------------------
@@ -134,12 +130,22 @@ class Inputs(Failing):
     def test_header_without_temperature_fails(self):
         self.assertFails(hold.header_at, "* tt\n.param vdd=1.2\n", 105)
 
+    def model(self, text):
+        script = "cat <<'EOF'\n%sEOF\n" % text
+        return unittest.mock.patch.object(pllbench, "PLLMODEL", self.executable(script))
+
+    def test_model_figures_in_order(self):
+        with self.model("code = 4\nvlock_v = 0.61\nband = 3\n"):
+            self.assertEqual(hold.model(["band", "code", "vlock_v"], "calibrate", "char.txt", "--n", 12),
+                             [3.0, 4.0, 0.61])
+
     def test_missing_model_figure_fails(self):
-        self.assertFails(hold.need, "band = 3\ncode = 4\n", ["band", "code", "vlock_v"], "calibrate")
+        with self.model("band = 3\ncode = 4\n"):
+            self.assertFails(hold.model, ["band", "code", "vlock_v"], "calibrate", "char.txt")
 
     def test_garbled_model_figure_fails(self):
-        self.assertFails(hold.need, "band = 3\ncode = 4\nvlock_v = O.61\n", ["band", "code", "vlock_v"],
-                         "calibrate")
+        with self.model("band = 3\ncode = 4\nvlock_v = O.61\n"):
+            self.assertFails(hold.model, ["band", "code", "vlock_v"], "calibrate", "char.txt")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_pllbench.py    figure lines and the tool and model calls
 # ---------------------------------------------------------------------------
+import contextlib
+import io
 import os
 import sys
 import unittest.mock
@@ -89,3 +91,31 @@ class Tools(Failing):
         with unittest.mock.patch.object(pllbench, "PLLMEAS", self.executable('echo "freq_hz = 7e8"\n')):
             self.assertEqual(pllbench.pllmeas("freq", expect=("freq_hz",)), {"freq_hz": 7e8})
             self.assertFails(pllbench.pllmeas, "freq", expect=("period_s",))
+
+    def test_line_that_is_no_figure_fails(self):
+        with self.tool('echo "band = 5"\necho "code 3"\n'):
+            self.assertFails(pllbench.pllmodel, "calibrate")
+        with self.tool('echo "band = 5"\necho\n'):
+            self.assertEqual(pllbench.pllmodel("calibrate"), {"band": 5.0})
+        self.assertEqual(pllbench.figures("band = 5\ncode 3\n"), {"band": 5.0})
+        self.assertFails(pllbench.figure_pairs, "band = 5\ncode 3\n", "case", True)
+
+    def test_echo_prints_the_output_as_given(self):
+        printed = io.StringIO()
+        with self.tool('echo "bw_min_mhz = 1.98600"\necho "pm_min_deg = 67.7"\n'), \
+                contextlib.redirect_stdout(printed):
+            found = pllbench.pllmodel("figures", "char.txt", expect=("bw_min_mhz",), echo=True)
+        self.assertEqual(printed.getvalue(), "bw_min_mhz = 1.98600\npm_min_deg = 67.7\n")
+        self.assertEqual(found["pm_min_deg"], 67.7)
+
+    def test_nothing_echoed_on_a_missing_figure(self):
+        printed = io.StringIO()
+        with self.tool('echo "pm_min_deg = 67.7"\n'), contextlib.redirect_stdout(printed):
+            self.assertFails(pllbench.pllmodel, "figures", expect=("bw_min_mhz",), echo=True)
+        self.assertEqual(printed.getvalue(), "")
+
+    def test_pairs_keep_every_edge(self):
+        script = 'echo "edge = 1.5e-9"\necho "edge = 2.5e-9"\necho "edge = 3.5e-9"\n'
+        with unittest.mock.patch.object(pllbench, "PLLMEAS", self.executable(script)):
+            edges = [t for name, t in pllbench.pllmeas_pairs("edges", "wave.txt", "v(div)") if name == "edge"]
+        self.assertEqual(edges, [1.5e-9, 2.5e-9, 3.5e-9])
