@@ -7,7 +7,6 @@
 # pllmodel itself on the files in build/noise-char and also rewrites
 # doc/noise-contributors.md.
 import os
-import subprocess
 import sys
 import textwrap
 
@@ -18,6 +17,9 @@ import matplotlib.pyplot as plt
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 RUNS = os.path.join(ROOT, "build", "runs")
+
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import pllbench
 
 # the loop bench's folder, and the run and cells it holds, for lock and agreement
 LOOP_RUN   = os.environ.get("PLL_LOOP_RUN", os.path.join(RUNS, "loop-tt"))
@@ -30,15 +32,8 @@ def fail(message):
 
 
 def figures(path):
-    found = {}
-    for line in open(path):
-        parts = line.split("=")
-        if len(parts) == 2:
-            try:
-                found[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                pass
-    return found
+    with open(path) as f:
+        return pllbench.figures(f.read(), path)
 
 
 def columns(path, skip_header):
@@ -200,7 +195,6 @@ def agreement():
 
 # phase noise by source from the loop model
 NOISE_CHAR    = os.environ.get("PLL_NOISE_CHAR", os.path.join(ROOT, "build", "noise-char"))
-PLLMODEL      = os.path.join(ROOT, "build", "bin", "pllmodel")
 SOURCES       = ["ring", "regulator", "resistor", "pump", "floor", "reference"]
 NOISE_CORNERS = ["tt", "ss"]
 TABLE_CORNERS = ["tt", "ss", "ff"]
@@ -208,18 +202,7 @@ CONTRIBUTORS  = os.path.join(ROOT, "doc", "noise-contributors.md")
 
 
 def run_model(arguments):
-    if not os.path.exists(PLLMODEL):
-        fail("%s is missing, run make build" % PLLMODEL)
-    result = subprocess.run([PLLMODEL] + arguments, capture_output=True, text=True)
-    if result.returncode != 0:
-        fail("pllmodel %s failed: %s" % (" ".join(arguments), result.stderr.strip()))
-    found = {}
-    for line in result.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            fail("pllmodel printed an unreadable line '%s'" % line)
-        found[parts[0].strip()] = float(parts[1])
-    return found
+    return pllbench.pllmodel(*arguments)
 
 
 def noise_run(corner):
