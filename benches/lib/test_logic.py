@@ -4,7 +4,10 @@
 import contextlib
 import io
 import os
+import subprocess
 import sys
+import tempfile
+import unittest
 import unittest.mock
 
 LIB = os.path.dirname(os.path.abspath(__file__))
@@ -94,3 +97,25 @@ class ResetTest(Failing):
     def test_missing_script_fails(self):
         with unittest.mock.patch.object(logic, "RESET_TEST", "/nonexistent/reset_test.sh"):
             self.assertFails(logic.unknown_outputs)
+
+
+class ResetScript(unittest.TestCase):
+    """The reset test script's reading of the testbench log."""
+
+    def read_log(self, text):
+        with open(logic.RESET_TEST) as f:
+            script = f.read()
+        block = script[script.index("# The figure counts"):]
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "reset.log"), "w") as f:
+                f.write(text)
+            return subprocess.run(["bash", "-c", 'build="%s"\n%s' % (folder, block)],
+                                  capture_output=True, text=True)
+
+    def test_count_passed_on(self):
+        result = self.read_log("VCD info\nunknown_outputs = 0\n")
+        self.assertEqual((result.returncode, result.stdout), (0, "unknown_outputs = 0\n"))
+
+    def test_garbled_missing_or_repeated_count_fails(self):
+        for text in ("unknown_outputs = x\n", "unknown_outputs = 0\nunknown_outputs = 0\n", "done\n", ""):
+            self.assertNotEqual(self.read_log(text).returncode, 0, text)

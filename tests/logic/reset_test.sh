@@ -18,9 +18,13 @@ sources=("$rtl_dir"/*.sv)
 iverilog -g2012 -o "$build/reset.vvp" "${sources[@]}" tests/logic/reset_tb.sv
 vvp -n "$build/reset.vvp" > "$build/reset.log"
 
-# The figure counts only when the bench finished and printed it.
-line=$(grep -E '^unknown_outputs = [0-9]+$' "$build/reset.log") || {
+# The figure counts only when the bench finished and printed it once.
+line=$(grep -E '^unknown_outputs' "$build/reset.log") || {
     echo "reset test: no unknown_outputs line in $build/reset.log" >&2
+    exit 1
+}
+[[ "$line" =~ ^unknown_outputs\ =\ [0-9]+$ ]] || {
+    echo "reset test: unparsed unknown_outputs line in $build/reset.log: $line" >&2
     exit 1
 }
 echo "$line"
