@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# pllbench.py    run folders, corner headers and ngspice calls
+# pllbench.py    run folders, ngspice, pllmeas and pllmodel calls
 # ---------------------------------------------------------------------------
 import os
 import re
