@@ -146,6 +146,9 @@ def signoff_run(default_folder, corner="tt", temp=None):
     return Run(default_folder, corner, temp)
 
 
+# ---------------------------------------------------------------------------
+# Figure lines
+# ---------------------------------------------------------------------------
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(?!=)\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
