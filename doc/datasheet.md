@@ -119,7 +119,7 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 | split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
 | area | 7507148, cells as in b3d87a7 | `benches/area.py` on cells/*.sp |
 
-The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder. In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches used the model bench's characterisation. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
+The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder. In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches shared the model bench's characterisation decks and the hold bench's ends shared the corners' runs. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
 
 ### 4.2 Rows of the specification
 
