@@ -64,7 +64,7 @@ def main():
     records += noise_records
     path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
         "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
-        "pll_vco extracted from its layout, other cells schematic with estimated wire loads",
+        "%s, other cells schematic with estimated wire loads" % pllbench.vco_source(run),
         "noise records are estimates from kick sensitivities and .noise, since ngspice devices are silent in transient"])
     print_floor(records)
     print_blocks(notes)

@@ -107,6 +107,19 @@ class Run:
         return figures(checked_log(code, deck_name, log), log)
 
 
+def vco_source(run):
+    """How the run's cells give pll_vco, for the notes that a bench writes."""
+    with open(os.path.join(run.folder, "cells.spice")) as f:
+        text = f.read()
+    if not re.search(r"^\.subckt\s+pll_vco\s", text, re.M | re.I):
+        fail("the run's cells hold no pll_vco")
+    extracted = re.search(r"^\*\s*pll_vco, extracted\b", text, re.M)
+    schematic = re.search(r"^\*\s*pll_vco\.sp\s", text, re.M)
+    if bool(extracted) == bool(schematic):
+        fail("the run's cells do not tell whether pll_vco is extracted or schematic")
+    return "pll_vco extracted from its layout" if extracted else "pll_vco schematic"
+
+
 def temperature(run):
     """Temperature of a run folder's corner header in C."""
     text = open(os.path.join(run.folder, "header.spice")).read()

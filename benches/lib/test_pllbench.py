@@ -4,7 +4,9 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 import unittest.mock
 
 LIB = os.path.dirname(os.path.abspath(__file__))
@@ -119,3 +121,29 @@ class Tools(Failing):
         with unittest.mock.patch.object(pllbench, "PLLMEAS", self.executable(script)):
             edges = [t for name, t in pllbench.pllmeas_pairs("edges", "wave.txt", "v(div)") if name == "edge"]
         self.assertEqual(edges, [1.5e-9, 2.5e-9, 3.5e-9])
+
+
+# ---------------------------------------------------------------------------
+# Source of pll_vco
+# ---------------------------------------------------------------------------
+class VcoSource(Failing):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def cells(self, text):
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(text)
+        return pllbench.vco_source(unittest.mock.Mock(folder=self.folder))
+
+    def test_extracted_and_schematic(self):
+        extracted = "* pll_vco, extracted by Magic\n.subckt pll_vco vaux vdd vss\n.ends pll_vco\n"
+        schematic = "* pll_vco.sp    pass device and ring\n.subckt pll_vco vaux vdd vss\n.ends pll_vco\n"
+        self.assertEqual(self.cells(extracted), "pll_vco extracted from its layout")
+        self.assertEqual(self.cells(schematic), "pll_vco schematic")
+
+    def test_missing_cell_or_unknown_source_fails(self):
+        self.assertFails(self.cells, "* pll_vco, extracted by Magic\n.subckt pll_ea vaux vss\n.ends\n")
+        self.assertFails(self.cells, "* pll_vco\n.subckt pll_vco vaux vdd vss\n.ends pll_vco\n")
+        self.assertFails(self.cells, "* pll_vco.sp    ring\n* pll_vco, extracted by Magic\n"
+                                     ".subckt pll_vco vaux vdd vss\n.ends pll_vco\n")
