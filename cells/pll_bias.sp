@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pll_bias.sp    beta-multiplier reference with start-up and sinks
 * ---------------------------------------------------------------------------
-.subckt pll_bias vdd vaux vss pd ib_cp ib_ugb ib_cal ib_ea
+.subckt pll_bias vdd vaux vss pd ib_cp ib_cal ib_ea
 
 * ---------------------------------------------------------------------------
 * core
@@ -42,8 +42,9 @@ xmppd   vbp      pdb      vdd      vdd      sg13_lv_pmos w=1u l=0.13u       $ tu
 * ---------------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------------
+* The pump's dump buffer has no sink of its own. pll_cp mirrors the buffer's
+* tail from its ib diode, so the tail follows the pump current it absorbs.
 xmo_cp  ib_cp    vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ copies of xmn1, drain near 0.5 V like the diode
-xmo_ugb ib_ugb   vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
 xmo_cal ib_cal   vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
 
 * The hv cascode gate sits on vdd, so the lv sink below it sees about

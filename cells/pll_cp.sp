@@ -71,7 +71,7 @@ XMsdd  dump  dnb sn  vss sg13_lv_nmos w=4u l=0.13u ng=2
 * ===========================================================================
 * dump buffer
 * ===========================================================================
-XMpb   nbt  ib   vdd vdd sg13_lv_pmos w=4u  l=2u ng=4    $ 2.5 uA
+XMpb   nbt  ib   vdd vdd sg13_lv_pmos w=4u  l=2u ng=4    $ 2.5 uA from the pump's own diode, so the tail tracks Icp
 XMnbd  nbt  nbt  vss vss sg13_lv_nmos w=4u  l=1u ng=2
 XMnt   tail nbt  vss vss sg13_lv_nmos w=112u l=1u ng=56  $ 70 uA, above the 57 uA that one switch can unbalance
 

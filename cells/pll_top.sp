@@ -5,7 +5,7 @@
 + m0 m1 m2 a0 a1 rst clk_out mon8
 
 * bias
-xbias   vdd vaux vss pd ib_cp ib_ugb ib_cal ib_ea pll_bias
+xbias   vdd vaux vss pd ib_cp ib_cal ib_ea pll_bias
 
 * phase detector, pump, filter
 xpfd    vdd vss ref div hold up upb dn dnb pll_pfd
