@@ -133,60 +133,6 @@ def tran_line(stop, fmax):
 
 
 # ---------------------------------------------------------------------------
-# Operating point seed
-# ---------------------------------------------------------------------------
-def chain_deck(band, source, vdd):
-    return (
-        "* regulator and ring chain, band %d, source %s\n" % (band, source)
-        + ".include header.spice\n.include cells.spice\n\n"
-        + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
-        + "* bias, calibration, regulator, ring, buffer\n"
-        + "xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias\n"
-        + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
-        + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
-        + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
-        + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
-        + "* next stages\n"
-        + "xpresc  vdd 0 clk_loc 0 pout pll_presc\n"
-        + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
-        + "r_ibcp  ib_cp vdd 10k\nr_ibugb ib_ugb vdd 10k\n"
-        + "c_out   clk_out 0 %g\n" % CLK_LOAD
-        + "cw_vctrl vctrl 0 30f $ 150 um, as in pll_top\n"
-        + "cw_vset  vset  0 10f $ 50 um, as in pll_top\n"
-        + "cw_gate  gate  0 10f $ 50 um, as in pll_top\n"
-        + "cw_vring vring 0 20f $ 100 um, as in pll_top\n"
-        + "cw_clk   clk_loc 0 40f $ 200 um, as in pll_top\n"
-        + "cw_pout  pout 0 10f $ 50 um, as in pll_top\n"
-        + "cw_ph0   ph0  0 10f $ 50 um, as in pll_top\n\n"
-        + "* filter side of pll_cal held at vmid\n"
-        + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
-        + "* control pins\n"
-        + pin("pd", "0") + pin("pre", "0") + source_pins(source) + code_pins("b", band, 3)
-        + "\n* 1 Tohm on every node: at ss, -40 C, 1.14 V the operating point was singular at xea.cz\n"
-        + ".options method=trap rshunt=1e12\n"
-        + ".control\nop\nprint all\n.endc\n.end\n")
-
-
-def operating_nodeset(run):
-    """Bias node voltages from the chain's operating point.
-
-    The whole PLL's operating point does not converge by itself at ff, -40 C,
-    although pll_bias starts from a supply ramp in its own bench, so its decks
-    are seeded with the voltages that the smaller chain finds for the same
-    instances. Seeding the amplifier's nodes as well made the transient's operating point fail
-    beside the .ic on vctrl, so only the bias is seeded.
-    """
-    run.deck("chain_op.sp", chain_deck(4, "vmid", run.vdd))
-    log = os.path.join(run.folder, "chain_op.log")
-    run.ngspice("chain_op.sp")
-    nodes = re.findall(r"^(xbias\.\w+) = ([-+0-9.eE]+)\s*$", open(log).read(), re.M)
-    if not nodes:
-        pllbench.fail("the chain's operating point gave no bias node (see %s)" % log)
-    entries = ["v(xdut.%s)=%s" % (name, value) for name, value in nodes]
-    return ".nodeset " + "\n+ ".join(" ".join(entries[k:k + 4]) for k in range(0, len(entries), 4))
-
-
-# ---------------------------------------------------------------------------
 # Whole PLL
 # ---------------------------------------------------------------------------
 def divider_program(n):
@@ -238,13 +184,10 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("b", setup["band"], 3) + code_pins("t", setup["code"], 3)
         + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
-        + "\n* operating point seed from the chain\n" + setup["nodeset"] + "\n"
-        + "\n* preset near lock, counter in its reset state, clock low, ring kick\n"
+        + "\n* preset near lock, counter in its reset state, clock low\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + counter_state(setup)
-        + "i_kick  0 xdut.ph0 pulse(0 100u 5n 50p 50p 100p 1)\n\n"
-        + "* the default gmin left the operating point at ff, -40 C unsolved\n"
-        + ".options method=trap gmin=1e-15\n"
+        + "\n.options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
         + tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
@@ -338,8 +281,7 @@ def lock_setup(run, n=N_DIV, behavioural=frozenset(), corner="tt"):
     print("# calibrated: band %d, code %d, vlock %.4f V, Kvco %.3f GHz/V"
           % (band, code, vctrl, kvco / 1e9))
     setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, vlock=vctrl, kvco=kvco,
-                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural,
-                 nodeset=operating_nodeset(run))
+                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural)
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")

@@ -15,7 +15,7 @@ SETTLE = 10e-9
 STOP = 35e-9
 
 DECK = """\
-* osc bench: pll_cal, pll_ea, pll_vco, pll_outbuf
+* osc bench: pll_bias, pll_cal, pll_ea, pll_vco, pll_outbuf
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -31,9 +31,11 @@ DECK = """\
 vdd  vdd  0 {vdd}
 vaux vaux 0 {vaux}
 
-* bias sinks standing in for pll_bias
-icalb ib_cal 0 10u
-ieab  ib_ea  0 10u
+* bias, pump input diode on ib_cp
+xbias vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias
+vpd   pd_s 0 0
+rpd   pd_s pd 1k
+xl_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=16u l=2u ng=16
 
 * control pins through 1 kohm
 vpre pre_s 0 0

@@ -10,7 +10,6 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
-import loop
 import pllbench
 
 ROOT = pllbench.ROOT
@@ -196,11 +195,6 @@ def find_lock(run):
 # ---------------------------------------------------------------------------
 # Rippled PLL, pump held off
 # ---------------------------------------------------------------------------
-def operating_nodeset(run):
-    """Bias node voltages from the open chain's operating point, as the loop decks use."""
-    return loop.operating_nodeset(run).replace("v(xdut.", "v(")
-
-
 def plate_levels(run, band, vlock):
     """.ic line for the bottom plates of the band capacitors whose switches are off.
 
@@ -237,7 +231,7 @@ def window(run):
     return settle, settle + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
 
 
-def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
+def supply_deck(band, vctrl, plates, wave, saves, stop):
     return (
         "* vdd ripple of 12 mV at 20 MHz, band %d, vctrl %.5f V\n" % (band, vctrl)
         + ".include header.spice\n.include cells.spice\n\n"
@@ -245,7 +239,7 @@ def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
         + "v_vdd   vdd  0 sin({vdd} %g %g 0 0 0)\n" % (RIPPLE_PEAK, RIPPLE_HZ)
         + "v_vaux  vaux 0 {vaux}\n\n"
         + "* bias, phase detector held, pump, filter\n"
-        + "xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias\n"
+        + "xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias\n"
         + "xpfd    vdd 0 ref div hold up upb dn dnb pll_pfd\n"
         + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
         + "xlf     vctrl 0 pll_lf\n\n"
@@ -278,7 +272,6 @@ def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
         + characterise.pin("hold", "{vdd}") + characterise.pin("div", "0")
         + characterise.pin("mc", "0") + characterise.select_pins("vctrl")
         + characterise.code_pins("b", band, 3) + characterise.code_pins("t", TRIM_CODE, 3)
-        + "\n* operating point seed from the chain\n" + nodeset + "\n"
         + "\n* filter at the lock point, clock low for the operating point, ring kick\n"
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
         + "\n* off band plates at their settled level\n" + plates
@@ -319,14 +312,13 @@ def main():
     if args.lock_only:
         print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
         return
-    nodeset = operating_nodeset(run)
     cpu_setup = cpu_seconds() - cpu_start
 
     # rippled run
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
     settle, stop = window(run)
-    run.deck("supply.sp", supply_deck(band, vlock, nodeset, plates, "supply.txt", saves, stop))
+    run.deck("supply.sp", supply_deck(band, vlock, plates, "supply.txt", saves, stop))
     run.ngspice("supply.sp")
     path = os.path.join(run.folder, "supply.txt")
     tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", settle,

@@ -14,9 +14,9 @@ vcal    vdd_cal 0  {vdd}
 vhv     vaux    0  {vaux}
 rpd     vss_pd  pd 1k
 vpd     vss_pd  0  0
-xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
-xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u
-xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=4u l=1u
+xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias
+xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=16u l=2u ng=16  $ input diode of pll_cp
+xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=8u  l=1u        $ input diode of pll_ea
 vmcp    n_cp  ib_cp  0
 vmea    n_ea  ib_ea  0
 cw_ib   ib_cal 0 40f                  $ 200 um from pll_bias

@@ -15,11 +15,16 @@ vcal    vdd_cal 0  {vdd}
 vhv     vaux    0  {vaux}
 rpd     vss_pd  pd 1k
 vpd     vss_pd  0  0
-xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
-xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u
-xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=4u l=1u
+xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias
+xlcp    n_cp  n_cp  vdd  vdd  sg13_lv_pmos w=16u l=2u ng=16  $ input diode of pll_cp
+xlea    n_ea  n_ea  vaux vaux sg13_hv_pmos w=8u  l=1u        $ input diode of pll_ea
 vmcp    n_cp  ib_cp  0
 vmea    n_ea  ib_ea  0
+
+* copy B has a reference of its own
+xbiasb  vdd vaux 0 pd ib_cpb ib_calb ib_eab pll_bias
+xlcpb   ib_cpb ib_cpb vdd  vdd  sg13_lv_pmos w=16u l=2u ng=16
+xleab   ib_eab ib_eab vaux vaux sg13_hv_pmos w=8u  l=1u
 
 * ---------------------------------------------------------------------------
 * controls
@@ -44,7 +49,7 @@ xlfa    vctrl_a 0 pll_lf
 * ---------------------------------------------------------------------------
 * copy B, filter starting at 1.0 V
 * ---------------------------------------------------------------------------
-xcalb   vdd_cal 0 ib_ugb pre lo s1 lo vctrl_b vset_b pll_cal
+xcalb   vdd_cal 0 ib_calb pre lo s1 lo vctrl_b vset_b pll_cal
 xcea_b  vset_b 0 cap_cmim w=2.6u l=2.6u
 cw_b    vctrl_b 0 30f                       $ 150 um, pump to filter and pll_cal
 

@@ -1,5 +1,6 @@
 * deadzone    PFD and pump charge per comparison against small phase errors
 .include header.spice
+.include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_pfd.sp
 .include $ROOT/cells/pll_cp.sp
 
@@ -18,7 +19,11 @@ XMp2 out mid vdd vdd sg13_lv_pmos w=2u   l=0.13u
 * ---------------------------------------------------------------------------
 Vdd   vdd  0   {vdd}
 Vss   vss  0   0
-Iib   ib   vss 10u                    $ stands in for the pll_bias sink
+Vaux  vaux 0   {vaux}
+Xbias vdd vaux vss vss ib ib_cal ib_ea pll_bias
+Xl_cal1 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xl_cal2 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=8u l=1u
 Vhold0 hold vss 0
 Vt0   t0   vss 0                      $ code 4, centre of the trim
 Vt1   t1   vss 0

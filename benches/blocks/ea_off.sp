@@ -1,5 +1,6 @@
 ea_off: vring with ib absent, and vaux ramping while vdd is off
 .include header.spice
+.include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_ea.sp
 .include $ROOT/cells/pll_vco.sp
 .include $ROOT/cells/pll_outbuf.sp
@@ -14,7 +15,12 @@ vvdd   vdd  0 dc {vsup}
 vvaux  vaux 0 dc {vaux} pwl(0 0 100n {vaux})
 vtap   vtap 0 dc {0.5*vsup}
 rtap   vtap vset 5k                      $ tap ladder source resistance
-iib    ib 0 0                            $ pll_bias powered down, no ib_ea
+* pll_bias powered down, pd on vdd
+xbias  vdd vaux 0 pd ib_cp ib_cal ib pll_bias
+rpd    vdd pd 1k
+xl_cp   ib_cp  ib_cp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16
+xl_cal1 ib_cal ib_cal vdd vdd sg13_lv_pmos w=8u l=4u
+xl_cal2 ib_cal ib_cal vdd vdd sg13_lv_pmos w=8u l=4u
 
 vb0    b0_drv 0 0
 vb1    b1_drv 0 0

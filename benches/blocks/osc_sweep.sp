@@ -1,5 +1,6 @@
 osc_sweep: bands across the calibration taps, regulator, ring and buffer
 .include header.spice
+.include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_ea.sp
 .include $ROOT/cells/pll_vco.sp
 .include $ROOT/cells/pll_outbuf.sp
@@ -31,7 +32,13 @@ vtap  vtap 0 pwl(0 {vacc_lo}
 +     {4*tpoint} {vtrim_hi} {4*tpoint+0.5n} {vacc_hi})
 rtap  vtap vset 5k                       $ tap ladder source resistance
 
-iib   ib 0 10u                           $ stands in for the ib_ea sink of pll_bias
+* bias, input diodes of pll_cp and pll_cal on the outputs this bench does not hold
+xbias vdd vaux_ea 0 pd ib_cp ib_cal ib pll_bias
+vpd   pd_s 0 0
+rpd   pd_s pd 1k
+xl_cp   ib_cp  ib_cp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16
+xl_cal1 ib_cal ib_cal vdd vdd sg13_lv_pmos w=8u l=4u
+xl_cal2 ib_cal ib_cal vdd vdd sg13_lv_pmos w=8u l=4u
 
 vb0   b0_drv 0 0
 vb1   b1_drv 0 0

@@ -1,5 +1,6 @@
 * pfd_jitter    edge jitter of the PFD stages and the pump from .noise
 .include header.spice
+.include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_pfd.sp
 .include $ROOT/cells/pll_cp.sp
 
@@ -118,7 +119,11 @@ cw_9  o9  vss 4f                      $ 20 um, PFD to pump
 * ---------------------------------------------------------------------------
 * PFD and pump in transient, zero phase error
 * ---------------------------------------------------------------------------
-Iib   ib   vss 10u                    $ stands in for the pll_bias sink
+Vaux  vaux 0   {vaux}
+Xbias vdd vaux vss vss ib ib_cal ib_ea pll_bias
+Xl_cal1 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xl_cal2 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=8u l=1u
 Vhold hold vss 0
 Vt0   t0   vss 0                      $ code 4, centre of the trim
 Vt1   t1   vss 0
@@ -140,7 +145,10 @@ Vctl  vctrl 0 0.6
 * ---------------------------------------------------------------------------
 * pump held on for .noise, output current sensed
 * ---------------------------------------------------------------------------
-Iibn  ibn  vss 10u
+Xbiasn vdd vaux vss vss ibn ibn_cal ibn_ea pll_bias
+Xln_cal1 ibn_cal ibn_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xln_cal2 ibn_cal ibn_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xln_ea   ibn_ea  ibn_ea  vaux vaux sg13_hv_pmos w=8u l=1u
 Vupn  upn  0   {vdd}
 Vupbn upbn 0   0
 Vdnn  dnn  0   {vdd}

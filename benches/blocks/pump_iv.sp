@@ -1,5 +1,6 @@
 * pump_iv    pump up and down current against vctrl, every trim code
 .include header.spice
+.include $ROOT/cells/pll_bias.sp
 .include $ROOT/cells/pll_cp.sp
 
 * ---------------------------------------------------------------------------
@@ -29,8 +30,15 @@ Rt2   t2_s  t2  1k
 * ---------------------------------------------------------------------------
 * devices under test, outputs held
 * ---------------------------------------------------------------------------
-Iib_up   ib_up   vss 10u              $ each copy gets its own pll_bias sink
-Iib_dn   ib_dn   vss 10u
+Vaux  vaux  0   {vaux}
+Xbup  vdd vaux vss vss ib_up up_cal up_ea pll_bias    $ each copy has its own reference
+Xlu_cal1 up_cal up_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xlu_cal2 up_cal up_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xlu_ea   up_ea  up_ea  vaux vaux sg13_hv_pmos w=8u l=1u
+Xbdn  vdd vaux vss vss ib_dn dn_cal dn_ea pll_bias
+Xld_cal1 dn_cal dn_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xld_cal2 dn_cal dn_cal vdd  vdd  sg13_lv_pmos w=8u l=4u
+Xld_ea   dn_ea  dn_ea  vaux vaux sg13_hv_pmos w=8u l=1u
 Xup   vdd vss hi lo lo hi t0 t1 t2 ib_up vctrl_up pll_cp
 Xdn   vdd vss lo hi hi lo t0 t1 t2 ib_dn vctrl_dn pll_cp
 Vhold held  0        0.6

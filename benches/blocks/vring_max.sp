@@ -16,11 +16,9 @@ vvdd    vdd     0  {vdd}
 vvaux   vaux    0  {vaux}
 rpd     vss_pd  pd 1k
 vpd     vss_pd  0  0
-xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias
-xlcp    n_cp  n_cp  vdd vdd sg13_lv_pmos w=4u l=2u      $ pump bias input
-xlugb   n_ugb n_ugb vdd vdd sg13_lv_pmos w=4u l=2u      $ pump buffer bias input
+xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias
+xlcp    n_cp  n_cp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16  $ input diode of pll_cp
 vmcp    n_cp  ib_cp  0
-vmugb   n_ugb ib_ugb 0
 cw_ib   ib_cal 0 40f                                    $ 200 um from pll_bias
 cw_ibea ib_ea  0 40f                                    $ 200 um from pll_bias
 

@@ -141,22 +141,18 @@ def select_pins(source):
 
 
 def bias_lines(fed):
-    """pll_bias with every output that no block of the deck takes on a diode load.
-
-    The spare ib_ugb is loaded as well, although it is open in pll_top,
-    because an open sink left the operating point unsolved at ff, -40 C.
-    """
-    lines = ["xbias   vdd vaux 0 pd ib_cp ib_ugb ib_cal ib_ea pll_bias",
+    """pll_bias, with the input diode of its consumer on every output that no block of the deck takes."""
+    lines = ["xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias",
              pin("pd", "0").rstrip()]
     loads = {
-        "ib_ugb": "xl_ugb  ib_ugb ib_ugb vdd  vdd  sg13_lv_pmos w=4u l=2u",
-        "ib_cp":  "xl_cp   ib_cp  ib_cp  vdd  vdd  sg13_lv_pmos w=4u l=2u",
-        "ib_cal": "xl_cal  ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=4u l=2u",
-        "ib_ea":  "xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=4u l=1u",
+        "ib_cp":  ["xl_cp   ib_cp  ib_cp  vdd  vdd  sg13_lv_pmos w=16u l=2u ng=16 $ pll_cp input"],
+        "ib_cal": ["xl_cal1 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u $ pll_cal input, two units",
+                   "xl_cal2 ib_cal ib_cal vdd  vdd  sg13_lv_pmos w=8u l=4u"],
+        "ib_ea":  ["xl_ea   ib_ea  ib_ea  vaux vaux sg13_hv_pmos w=8u l=1u $ pll_ea input"],
     }
-    for port, line in loads.items():
+    for port, load in loads.items():
         if port not in fed:
-            lines.append(line)
+            lines += load
     return "\n".join(lines) + "\n"
 
 
@@ -165,20 +161,17 @@ def deck_head(title):
             "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n" % title)
 
 
-SHUNT = ".option rshunt=1e12\n"
-
-
 def write_deck(run, name, text):
-    """A characterisation deck in the run folder, every node shunted by 1 Tohm.
-
-    The chain decks lost their operating point at -40 C without the shunt
-    (gmin and source stepping both failed); it draws under 1.3 pA a node.
-    """
-    if SHUNT not in text:
-        text = text.replace(".include cells.spice\n", ".include cells.spice\n" + SHUNT, 1)
-    if SHUNT not in text:
+    """A characterisation deck in the run folder, on the run's corner and cells."""
+    if ".include cells.spice\n" not in text:
         pllbench.fail("deck %s includes no cells.spice" % name)
     return run.deck(name, text)
+
+
+# A direct Newton start from zero runs pll_cal's select logic to NaN, because
+# the kit's OSDI models have no voltage limiting, so decks that hold pll_cal
+# start from gmin stepping (bias and calibration notes, section 5).
+NO_DIRECT = ".options noopiter\n"
 
 
 def first_level(run):
@@ -208,11 +201,13 @@ def taps(run):
             + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n\n"
             + "* The pump at code 7 pushes vctrl into the clamp. The push is swept up\n"
             + "* from zero, because a plain operating point at ss, -40 C settles with\n"
-            + "* vctrl above vdd and the clamp amplifier cut off.\n"
+            + "* vctrl above vdd and the clamp amplifier cut off. Steps of 19 uA gave a\n"
+            + "* singular Newton step in pll_cal's ladder at ff, -40 C, and 3 uA steps do not.\n"
             + "i_push  0 vctrl 57u\n\n"
-            + ".control\ndc i_push 0 57u 19u\n"
-            + "".join("let tap_%s = v(xcal.%s)[3]\n" % (t, t) for t in TAPS)
-            + "let tap_vclamp = v(vset)[3]\nlet tap_vclamp_ref = v(xcal.vclamp)[3]\n"
+            + NO_DIRECT
+            + ".control\ndc i_push 0 57u 3u\n"
+            + "".join("let tap_%s = v(xcal.%s)[19]\n" % (t, t) for t in TAPS)
+            + "let tap_vclamp = v(vset)[19]\nlet tap_vclamp_ref = v(xcal.vclamp)[19]\n"
             + "print " + " ".join("tap_" + t for t in TAPS + ["vclamp", "vclamp_ref"]) + "\n"
             + ".endc\n.end\n")
     write_deck(run, "taps.sp", text)
@@ -249,8 +244,7 @@ def chain_lines():
             + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
             + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
             + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
-            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
-            + "* ring kick\ni_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n")
+            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n")
 
 
 def segment_end(k, first=RING_START):
@@ -619,8 +613,7 @@ def precharge(run):
             + pin("up", "0") + pin("upb", "{vdd}") + pin("dn", "0") + pin("dnb", "{vdd}")
             + pin("pre", pwl([(0, "0"), (PRECHARGE_AT, "0"), (PRECHARGE_AT + 50e-12, "{vdd}")]))
             + "\n.ic v(vctrl)=0 v(xlf.vz)=0\n"
-            + "* The filter has no DC path while pre is low: the 1 Tohm shunts give it one.\n"
-            + ".options method=trap\n"
+            + ".options method=trap\n" + NO_DIRECT
             + ".control\nsave v(vctrl)\n"
             + "tran 2n %.6g 0 10n\n" % PRECHARGE_STOP
             + "set wr_singlescale\nset wr_vecnames\nwrdata precharge.txt v(vctrl)\n"
@@ -678,7 +671,7 @@ def regulator(run, vmid):
             + "v_vc    vctrl 0 %s\n\n" % source
             + "* control pins\n" + pin("pre", "0") + select_pins("vctrl")
             + code_pins("b", REGULATOR_BAND, 3)
-            + "\n.options method=trap\n"
+            + "\n.options method=trap\n" + NO_DIRECT
             + ".control\nsave v(vring) v(ph0)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata regulator.txt v(vring) v(ph0)\n"

@@ -191,6 +191,37 @@ class Files(FailureExpected):
         self.assertEqual(lines[3].split(), ["ring", "3", "0.6", "6.5e+08"])
 
 
+class BiasLines(FailureExpected):
+    def test_ports_follow_the_cell(self):
+        cell = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells", "pll_bias.sp")
+        ports = next(l for l in open(cell) if l.startswith(".subckt")).split()[2:]
+        line = characterise.bias_lines([]).splitlines()[0].split()
+        self.assertEqual(line[-1], "pll_bias")
+        self.assertEqual(len(line[1:-1]), len(ports))
+
+    def test_loads_only_on_outputs_not_fed(self):
+        text = characterise.bias_lines(["ib_cal", "ib_ea"])
+        self.assertIn("xl_cp ", text)
+        self.assertNotIn("xl_cal", text)
+        self.assertNotIn("xl_ea", text)
+        text = characterise.bias_lines(["ib_cp"])
+        self.assertNotIn("xl_cp ", text)
+        self.assertEqual(text.count("xl_cal"), 2)
+        self.assertIn("xl_ea ", text)
+
+    def test_loads_are_the_input_diodes(self):
+        loads = {l.split()[0]: l for l in characterise.bias_lines([]).splitlines() if l.startswith("xl_")}
+        self.assertIn("w=16u l=2u ng=16", loads["xl_cp"])
+        self.assertIn("w=8u l=4u", loads["xl_cal1"])
+        self.assertIn("sg13_hv_pmos w=8u l=1u", loads["xl_ea"])
+        self.assertTrue(loads["xl_ea"].split()[3] == "vaux")
+
+    def test_no_kick_in_the_ring_deck(self):
+        text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
+        self.assertNotIn("i_kick", text)
+        self.assertNotIn("rshunt", text)
+
+
 class DeckShunt(FailureExpected):
     class Folder:
         def __init__(self, folder):
@@ -209,14 +240,12 @@ class DeckShunt(FailureExpected):
         with open(os.path.join(self.run.folder, "header.spice"), "w") as f:
             f.write(text)
 
-    def test_one_shunt_after_the_cells(self):
+    def test_deck_written_as_given(self):
         text = characterise.deck_head("t") + "r1 a 0 1k\n.end\n"
         path = characterise.write_deck(self.run, "a.sp", text)
         written = open(path).read()
-        self.assertEqual(written.count(characterise.SHUNT), 1)
-        self.assertLess(written.index(".include cells.spice"), written.index(characterise.SHUNT))
-        again = characterise.write_deck(self.run, "b.sp", written)
-        self.assertEqual(open(again).read(), written)
+        self.assertEqual(written, text)
+        self.assertNotIn("rshunt", written)
 
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
