@@ -63,6 +63,11 @@ rload   vring 0 1e12
 .ic v(ph1)=0
 .options method=trap
 
+* With pll_bias in the deck, the direct Newton start of the closed-loop AC
+* point ran to a singular matrix at xea.rf1, a numerical path of the kit's
+* unlimited OSDI models, so the operating points start from gmin stepping.
+.options noopiter
+
 * ---------------------------------------------------------------------------
 * step response, loop gain and closed-loop bandwidth per band
 * ---------------------------------------------------------------------------
