@@ -244,7 +244,11 @@ def chain_lines():
             + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
             + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
             + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
-            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n")
+            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+            + "* The ring rests at its balance point after the operating point, and\n"
+            + "* without this 10 fC kick band 4 at tt first switched after 15 ns,\n"
+            + "* too late for the first level (loop bring-up notes, section 9).\n"
+            + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n")
 
 
 def segment_end(k, first=RING_START):

@@ -216,9 +216,11 @@ class BiasLines(FailureExpected):
         self.assertIn("sg13_hv_pmos w=8u l=1u", loads["xl_ea"])
         self.assertTrue(loads["xl_ea"].split()[3] == "vaux")
 
-    def test_no_kick_in_the_ring_deck(self):
+    def test_one_kick_and_no_shunt_in_the_ring_deck(self):
         text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
-        self.assertNotIn("i_kick", text)
+        kicks = [l for l in text.splitlines() if l.startswith("i_")]
+        self.assertEqual(len(kicks), 1)
+        self.assertEqual(kicks[0].split()[1:3], ["0", "ph0"])
         self.assertNotIn("rshunt", text)
 
 
