@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. Every output is a copy of the unit diode that sinks from its port. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
+pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. It has three outputs (ib_cp, ib_cal and ib_ea), each a copy of the unit diode that sinks from its port. The pump's dump buffer has no output of its own, because pll_cp mirrors the buffer's tail from its own ib diode and the tail must follow the pump current that it absorbs. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
 
 Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. With pd high the start node, vbn and every mirror gate are pulled to vss and vbp to vdd, so the core and all outputs carry no current.
 
@@ -27,30 +27,32 @@ The select codes are listed in the following table.
 
 The bias outputs and the loads that their benches present are given below.
 
-| Port | Sink device | Bench load |
+| Port | Sink device | Consumer's input diode, also the bench load |
 |---|---|---|
-| ib_cp, ib_ugb, ib_cal | sg13_lv_nmos 4/4 um | diode lv PMOS 4/2 um to vdd |
-| ib_ea | sg13_lv_nmos 4/4 um under sg13_hv_nmos 10/0.45 um | diode hv PMOS 4/1 um to vaux |
+| ib_cp | sg13_lv_nmos 4/4 um | pll_cp, lv PMOS 16/2 um in 16 fingers to vdd |
+| ib_cal | sg13_lv_nmos 4/4 um | pll_cal, two lv PMOS 8/4 um to vdd, about 0.61 V at tt |
+| ib_ea | sg13_lv_nmos 4/4 um under sg13_hv_nmos 10/0.45 um | pll_ea, hv PMOS 8/1 um to vaux |
 
-pll_cal presents two 8/4 um lv PMOS diodes to vdd at ib, which sit at about 0.61 V at tt.
+Every bench, block bench and characterisation deck takes its bias currents from pll_bias. An output whose consumer is not in a deck is loaded with that consumer's input diode from the table.
 
 ## 3 Results
 
-All figures below come from the schematic. The bias figures were printed by `/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner tt`, with `--temp -40` and `--temp 105` added for the other columns.
+All figures below come from the schematic. The bias figures were printed by `/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner tt` on commit a3292a3, with `--temp -40` and `--temp 105` added for the other columns. The bench loads each output with its consumer's input diode (section 2).
 
 | Figure | tt, -40 C | tt, 27 C | tt, 105 C |
 |---|---|---|---|
-| ib_cp, ib_ugb, ib_cal (uA) | 7.69 | 10.08 | 13.61 |
-| ib_ea (uA) | 7.47 | 9.97 | 13.64 |
-| spread over vdd 1.14 to 1.26 V, ib_cp (%) | 6.3 | 5.5 | 5.0 |
+| ib_cp (uA) | 7.93 | 10.40 | 14.08 |
+| ib_cal (uA) | 7.82 | 10.26 | 13.88 |
+| ib_ea (uA) | 7.48 | 9.97 | 13.65 |
+| spread over vdd 1.14 to 1.26 V, ib_cp (%) | 6.0 | 5.1 | 4.5 |
 | leakage per output with pd high (nA) | 0.03 | 1.0 | 18 |
 | core power from vdd (uW) | 18.7 | 24.6 | 33.5 |
-| power with the four output currents (uW) | 65 | 86 | 117 |
-| start-up after pd falls, to 95 % (us) | 0.02 | 0.23 | 0.37 |
-| start-up with a 1 us vdd ramp, to 95 % (us) | 1.07 | 1.11 | 1.18 |
-| vdd at which a 20 us ramp reaches 95 % (V) | 1.11 | 1.10 | 1.09 |
+| power with the three output currents (uW) | 56 | 74 | 101 |
+| start-up after pd falls, to 95 % (us) | 0.02 | 0.21 | 0.35 |
+| start-up with a 1 us vdd ramp, to 95 % (us) | 1.05 | 1.08 | 1.15 |
+| vdd at which a 20 us ramp reaches 95 % (V) | 1.11 | 1.09 | 1.08 |
 
-The same bench gives 11.3 uA at ss and 9.4 uA at ff, with a supply spread of 5.4 % and 5.8 %.
+The same bench gives 11.74 uA at ss and 9.67 uA at ff on ib_cp, with a supply spread of 4.8 % and 5.5 %. The first version of the cell had a fourth output, ib_ugb, which no block used, and the bench then loaded every output with a 4/2 um diode. It gave 10.08 uA at tt and 86 uW with four output currents.
 
 The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm with C2 on the source side of the ammeter. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
 
@@ -144,3 +146,20 @@ The cal bench was run again after the clamp reference moved to 15.5 ladder units
 | power from vdd with pre low (uW) | 42 | 45 |
 
 Every select code gives its source at both corners. Note that the clamp reference at ss now lies below 0.75 V, so the bench's 0.75 V point is inside the clamp there, and the shunt draws 103 nA from vctrl. The same point was 0.9 nA with the old reference. vacc_hi (0.713 V) stays 24 mV below the reference. A negative load means that current flows out of pll_cal into vctrl.
+
+## 7 Real bias in every bench
+
+The osc, regulator, osc_sweep, pump_iv, deadzone and pfd_jitter benches first fed their blocks from ideal 10 uA sinks, and the ea_off bench from a zero source, while pll_bias gives 7.9 to 14.1 uA from -40 to 105 C at tt. The amplifier's Voff is the gate-source voltage of its replica at that current, so vring at a given vset, and with it the ring's range and the regulator's loop, followed the ideal sink and not the circuit at the temperature ends. Every bench now holds pll_bias with the input diodes of section 2 on the outputs whose consumers it does not hold, and the osc and ea_off benches list pll_bias in their cells. The pump_iv and pfd_jitter benches give each pump copy a pll_bias of its own, as pll_top does.
+
+The osc bench was run with `signoff sim signoff/pll.toml osc --corner C -j 1` at tt, ss and ff, on commit 34a0f6a with the ideal sinks and on commit a3292a3 with pll_bias, with the extracted pll_vco and the other cells from their schematics. Each cell of the following table gives the figure before and after.
+
+| Corner, temperature | range_low (MHz) | range_high (MHz) | band_overlap (%) | kvco (GHz/V) |
+|---|---|---|---|---|
+| tt, -40 C | 417.1 to 388.0 | 1522.6 to 1470.4 | 88.15 to 88.86 | 2.513 to 2.513 |
+| tt, 105 C | 356.2 to 394.4 | 1169.7 to 1235.2 | 85.57 to 84.22 | 1.723 to 1.717 |
+| ss, -40 C | 329.3 to 287.3 | 1264.2 to 1184.2 | 87.81 to 89.12 | 2.238 to 2.232 |
+| ss, 105 C | 280.5 to 293.0 | 972.2 to 995.2 | 85.32 to 84.76 | 1.550 to 1.550 |
+| ff, -40 C | 539.8 to 530.1 | 1843.5 to 1827.3 | 88.41 to 88.59 | 2.809 to 2.811 |
+| ff, 105 C | 458.5 to 532.1 | 1409.6 to 1526.7 | 85.80 to 83.76 | 1.908 to 1.884 |
+
+The bias current falls in the cold and rises in the heat, so Voff does the same, and the ring's frequency at a tap now moves less with temperature than it did on the ideal sink. At ss, -40 C the band 4 taps gave vring of 0.8431 and 1.1304 V against 0.8794 and 1.1670 V before (396 and 873 MHz against 453 and 935 MHz). range_low now has its least margin at ff, 105 C, with 532.1 MHz against the row's 600 MHz, and range_high at ss, 105 C with 995.2 MHz against 800 MHz. Every row of the osc bench is still met at every corner, and Kvco moved by less than 1.3 %.

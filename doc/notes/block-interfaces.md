@@ -21,9 +21,8 @@ pll_bias sinks each output current through an NMOS mirror drain. The consumer pr
 | ib_cp | 10 uA | sg13_lv_nmos | pll_cp ib, the pump's unit reference |
 | ib_cal | 10 uA | sg13_lv_nmos | pll_cal ib, trim taps and precharge buffer |
 | ib_ea | 10 uA | sg13_hv_nmos, drain up to vaux | pll_ea ib, diode-connected sg13_hv_pmos at vaux |
-| ib_ugb | 10 uA | sg13_lv_nmos | spare in this revision, because pll_cp biases its buffer from its own ib |
 
-With pd high every output current is zero. A bench stands in for pll_bias with an ideal 10 uA sink only outside cells/.
+pll_cp mirrors the tail of its dump buffer from its own ib diode, so pll_bias has no output for the buffer. With pd high every output current is zero. Every bench takes its bias currents from pll_bias, and an output whose consumer is not in a bench is loaded with that consumer's input diode (bias and calibration notes, section 2).
 
 ## 3 Loop signals
 

@@ -4,7 +4,7 @@
 
 The model bench (benches/model.py) measures the blocks of one corner with short transistor decks, writes the characterisation file char.txt into its run folder and runs `pllmodel figures` on it. The decks are written by benches/lib/characterise.py into the run folder. Under sign-off they include the corner header and the netlist that signoff supplies, so the corner and the cells are those of the run.
 
-Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the diode PMOS of the bias bench. Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
+Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the input diode of their consumer. No deck has a node shunt, a ring kick or a seeded bias (loop bring-up notes, section 9). Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
 
 ## 2 Measurements
 
@@ -19,7 +19,7 @@ Each record of the file comes from the deck and method given in the following ta
 | filter | filter.sp | admittance of pll_lf at 1 kHz, 1 MHz and 300 MHz |
 | precharge | precharge.sp | pll_cal with vmid selected, pll_lf starting at 0 V and the idle pump at code 3 on vctrl, pre rising at 0.2 us |
 | regulator | regulator.sp | the ring chain in band 4 with vctrl stepped by 20 mV about vmid through the closed-loop switch of pll_cal |
-| sigma | pfd_jitter.sp, div_jitter.sp | the block decks of the same names, unchanged |
+| sigma | pfd_jitter.sp, div_jitter.sp | the block decks of the same names, unchanged, each pump with its own pll_bias |
 | temperature, ring_noise, vset_noise, pump_noise | noise decks of benches/lib/noise.py and benches/lib/regnoise.py | written by the model bench only (ring noise and regulator noise notes) |
 
 The noise records cost about 3 CPU minutes more a corner, so the loop, hold and power benches, which need no noise, leave them out. pll_vco is simulated from its extraction in every deck. The ring decks start their operating point from gmin stepping (noopiter), because the default start left band 5 at ff, -40 C at a point that the transient could not leave.
@@ -32,7 +32,7 @@ The filter values are fitted to the three admittances. The 1 kHz point gives C1 
 
 The precharge points are spaced geometrically from 10 ns to 1.1 times the time after which vctrl stays within 1 mV of its final value, with 24 points in all. The run lasts 30 us, and vctrl must not move by more than 1 mV over its last 2 us. The regulator record samples vring at every rising crossing of ph0, where the ring's ripple repeats, and normalises it by the mean over the 10 ns before the step and the mean over the last 10 ns of the run.
 
-Every deck of the characterisation shunts each node with 1 Tohm (under 1.3 pA a node at 1.3 V), because the chain decks lost their operating point at -40 C without it. The hold bench used to add the shunt to its own decks only; now every corner and both ends of the hold bench take the same decks, so that the hot end of the hold bench at ss and its cold end at ff are the same runs as the ss and ff corners of the model and loop benches (section 6).
+The decks that hold pll_cal start their operating point from gmin stepping (noopiter), because a direct Newton start from zero runs its select logic to NaN (bias and calibration notes, section 5). The taps deck sweeps the clamp push in 3 uA steps, because 19 uA steps gave a singular Newton step in the ladder at ff, -40 C. The decks used to shunt every node with 1 Tohm, which was needed only while ib_ugb was open (loop bring-up notes, section 9).
 
 Every figure that a deck prints is checked by name, so a failed .meas stops the bench. The bench also fails on taps out of order, a band whose frequency does not rise with vset, a ring faster than the time step allows (50 steps a cycle), a pump current of the wrong sign, a cycle off its nominal error, a filter that does not fit and a waveform that has not settled. The arithmetic is tested by `make test-benches`.
 
@@ -96,11 +96,11 @@ The extra leg of the t2 stage was tried first. It leaves codes 0 to 3 untouched,
 
 The bench takes 7 to 11 CPU minutes a corner against the 8 aimed at, the most at ff. The ring sweep alone takes 3 to 5, because every band runs 80 ns (120 ns since the ramps) at 50 steps per cycle of a faster band, and band 7 at 2.5 GHz, above the frequency that the ring reaches with vset at the clamp at ff, -40 C. The jitter decks take about 1.6 minutes and are unchanged.
 
-The spare bias output ib_ugb is open in pll_top. With it open, the operating point of the ring deck did not converge at ff, -40 C, and it converged at once with the diode load of the bias bench on ib_ugb. The whole-PLL decks of the loop and power benches, which need a seeded operating point at ff, may have the same cause.
+The first pll_bias had a spare output, ib_ugb, which was open in pll_top. With it open, the operating point of the ring deck did not converge at ff, -40 C, and it converged at once with a diode load on ib_ugb. The output was removed from the cell, and every deck now converges without that load (loop bring-up notes, section 9).
 
 The pump gain of a code moved by up to 4% between decks that differ only in a node that carries no current in that code (12.7 and 13.2 uA at code 0, tt, clean and with the planted fault), which is the integration error at a relative tolerance of 1e-4. Tighter tolerances took four times as long. The least-squares fit over five errors keeps the step from code to code within 1.21 to 1.30 at tt.
 
-The pfd_jitter deck feeds the pump from an ideal 10 uA sink, so the bias noise is not in sigma cp. Random jitter and the in-band floor are estimates from .noise and slopes, because ngspice devices are silent in transient. The ring settles for 12 ns after each ramp, which left its frequency 0.2 to 0.4% below the value settled over 100 ns at tt (loop bring-up notes, section 7). The regulator step is taken in band 4 only.
+The pfd_jitter deck feeds each pump from its own pll_bias, so the bias noise is in sigma cp. Random jitter and the in-band floor are estimates from .noise and slopes, because ngspice devices are silent in transient. The ring settles for 12 ns after each ramp, which left its frequency 0.2 to 0.4% below the value settled over 100 ns at tt (loop bring-up notes, section 7). The regulator step is taken in band 4 only.
 
 ## 6 Kept runs
 

@@ -16,7 +16,7 @@ The stand-ins in benches/behavioural/ keep the subcircuit names and ports of the
 
 | Cell | Behaviour |
 |---|---|
-| pll_bias | four 10 uA sinks, off when pd is high |
+| pll_bias | three 10 uA sinks, off when pd is high |
 | pll_pfd | tri-state PFD in XSPICE gates, about 300 ps reset pulse, held in reset by hold |
 | pll_cp | Icp = 12 uA x 1.25^code x (ib current / 10 uA), sourced or sunk while up or dn is high |
 | pll_lf | R = 5.72 kohm, C1 = 97.4 pF, C2 = 2.03 pF, with the R-C1 node named vz |
@@ -108,15 +108,15 @@ Two earlier whole-transistor states failed, and both are kept here. With C1 at 1
 
 ## 5 Failures and fixes
 
-The first behavioural runs failed on "singular matrix" warnings, which pllbench treats as errors. The unused bias output ib_ugb in pll_top is a floating current sink, and the quadrature core of the VCO stand-in has no DC path. Each stand-in output now has a 1 Gohm leak to vss.
+The first behavioural runs failed on "singular matrix" warnings, which pllbench treats as errors. The unused bias output ib_ugb in pll_top was a floating current sink (the output has since been removed, section 9), and the quadrature core of the VCO stand-in has no DC path. Each stand-in output now has a 1 Gohm leak to vss.
 
 The quadrature core of the VCO stand-in rests at zero amplitude in the operating point. A 1 ns current pulse inside the stand-in starts it.
 
 The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run then covered 60 and later 40 cycles after the step; it now covers 34 (section 4), and a rerun is made only when that is not enough.
 
-With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring is now started only by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well.
+With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring was then started by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well. The pulse has since been removed (section 9).
 
-At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The failure is the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
+At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The seed and the gmin setting were removed once ib_ugb had left pll_bias (section 9). The failure was the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
 
 The whole PLL could not start with a swallow count above zero. At N = 13 (tt) and N = 15 (ss) its operating point failed through every gmin and source step, and the transient then stopped at its first time point with 'Timestep too small' at xdut.div. With A = 0 the swallow decode of pll_count holds gt high, so mc is a constant low. With A above zero mc follows the count, so the counters, mc, the prescaler and pout close a static loop. In the operating point clk_loc rests at the ring's midpoint and every TSPC stage in that loop is half on, so the loop has gain and the solver finds no point. The cells are not at fault, because in operation the stages are clocked and every counter state enters the count within four pout cycles. The whole-PLL decks of the loop and power benches now set the count that rst loads (c = 1, with c0 at vdd and c1 and c2 at 0) by .ic, which holds only for the operating point. rst is high for the first 10 ns, so the first pout edges load the same state. The behavioural pll_count has no such nodes and gets no .ic. In 3 ns test runs from the deck's own start the operating point then converged at tt for every N from 12 to 16 (9 to 19 CPU seconds, against a failure after 8 CPU minutes at N = 13 before) and at ss for N = 15.
 

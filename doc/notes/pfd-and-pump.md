@@ -77,9 +77,9 @@ The pump's share follows Section 4.6.2. A pump that is on for tau in every perio
 
 sigma_cp^2 = S_on tau / Icp^2
 
-where S_on is the one-sided output noise current density with both halves on, taken from .noise at 1 MHz with vctrl held at 0.6 V, tau is the mean of the up and dn widths at zero error, and Icp is the mean of the DC up and down currents. The worked example in Section 4.7.1 quotes 1.2 ps for gm = 3 mS, tau = 3 ns and Icp = 1 mA, while this expression gives 0.32 ps for those values. The equation itself did not survive the text copy of the dissertation, so the difference could not be resolved. The ib source in the bench is ideal and therefore noiseless, so the noise of pll_bias is not included.
+where S_on is the one-sided output noise current density with both halves on, taken from .noise at 1 MHz with vctrl held at 0.6 V, tau is the mean of the up and dn widths at zero error, and Icp is the mean of the DC up and down currents. The worked example in Section 4.7.1 quotes 1.2 ps for gm = 3 mS, tau = 3 ns and Icp = 1 mA, while this expression gives 0.32 ps for those values. The equation itself did not survive the text copy of the dissertation, so the difference could not be resolved. Each pump in the bench has its own pll_bias, loaded on its other outputs with the input diodes of pll_cal and pll_ea, so the noise of the bias is included.
 
-The figures printed by `make bench-pfd_jitter` at tt (build/runs/pfd_jitter-tt) are listed below, each side in signal order.
+The figures printed by `make bench-pfd_jitter` at tt (build/runs/pfd_jitter-tt) with an ideal, noiseless 10 uA sink on ib are listed below, each side in signal order. The stage figures did not change with the real bias (section 10).
 
 | Stage (ref side) | sigma (fs) | Stage (div side) | sigma (fs) |
 |---|---|---|---|
@@ -133,7 +133,7 @@ The deadzone bench has been run at tt, ss and ff for codes 2 and 4, and pump_iv 
 
 ## 9 Pump bench at ss and ff
 
-The pump bench was run once at each outer corner with `make bench-pump_iv CORNER=ss` and `CORNER=ff` (run folders build/runs/pump_iv-ss and pump_iv-ff). The bench holds the pump at vdd = 1.14 V with an ideal 10 uA sink on ib at every corner, so only the models and the temperature change. All figures come from the schematic and are given in the following table.
+The pump bench was run once at each outer corner with `make bench-pump_iv CORNER=ss` and `CORNER=ff` (run folders build/runs/pump_iv-ss and pump_iv-ff). The bench then held the pump at vdd = 1.14 V with an ideal 10 uA sink on ib at every corner, so only the models and the temperature changed. It now takes ib from pll_bias (section 10). All figures come from the schematic and are given in the following table.
 
 | Figure | ss, 105 C | ff, -40 C |
 |---|---|---|
@@ -144,3 +144,22 @@ The pump bench was run once at each outer corner with `make bench-pump_iv CORNER
 | icp_mismatch_max_pct, up against down | 1.99 | 1.58 |
 
 Both corners hold the current within 5% over the compliance window. With pll_bias in place of the ideal sink the currents follow the bias, as the characterisation notes give.
+
+## 10 Pump benches on pll_bias
+
+The pump_iv, deadzone and pfd_jitter benches now take ib from pll_bias, one bias for each pump copy, with the input diodes of pll_cal and pll_ea on its other outputs. The pump_iv bench runs its bias at the pump's 1.14 V. The figures below were printed by `benches/run_deck benches/blocks/NAME.sp --corner tt` on commit 34a0f6a with the ideal 10 uA sink and on commit a3292a3 with pll_bias, and come from the schematic.
+
+| Figure | Ideal sink | pll_bias |
+|---|---|---|
+| Icp at vctrl = 0.6 V, code 0 (uA) | 11.82 | 11.98 |
+| Icp at vctrl = 0.6 V, code 7 (uA) | 54.03 | 54.73 |
+| icp_var_max_pct | 0.93 | 0.94 |
+| icp_mismatch_max_pct | 1.47 | 1.48 |
+| step ratio, least and largest | 1.232, 1.266 | 1.232, 1.266 |
+| sigma_pfd_fs | 578.4 | 578.3 |
+| sigma_cp_fs | 6573 | 6939 |
+| cp_noise_pa_rthz, both halves on, 1 MHz | 10.57 | 11.61 |
+| cp_icp_ua | 28.56 | 29.73 |
+| cp_on_ps | 315.7 | 315.6 |
+
+The bias adds its own noise to the pump's output, 10 % in density, and the pump's sigma rises by 5.6 % to 6.94 ps. The model bench takes sigma_cp from the same deck at its corner, so its jitter figures include the bias noise. The deadzone bench was not rerun.
