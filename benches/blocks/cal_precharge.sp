@@ -58,10 +58,9 @@ xlfb    vctrl_b 0 pll_lf
 * the pump is idle during calibration, so the filter starts where it was left
 .ic v(vctrl_a)=0 v(xlfa.vz)=0 v(vctrl_b)=1.0 v(xlfb.vz)=1.0
 
-* The filter node floats at DC while pre is low, which leaves the first
-* operating point singular. A 1 Tohm shunt on every node removes that and
-* draws under 1 pA.
-.option rshunt=1e12
+* direct Newton from zero runs pll_cal's select logic to NaN (no voltage
+* limiting in the kit's OSDI models), so the operating point starts from gmin
+.option noopiter
 
 * output resistance probe, zero during the transient
 iprobe  0 vctrl_a dc 0

@@ -106,7 +106,7 @@ The reference sits 0.021 vdd (24 mV at ss) above vacc_hi. At ss the shunt alread
 
 The precharge buffer first did nothing with pre high. The PMOS that parks the mirror while pre is low had its gate on preb, so it shorted the mirror to vdd exactly while the buffer was meant to run. Its gate was moved to pre.
 
-The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench sets rshunt to 1 Tohm, which draws under 1 pA.
+The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench then set rshunt to 1 Tohm. With the filter nodes given by .ic and the operating point started from gmin stepping (noopiter), the bench converges without the shunt, and at tt, ss and ff it gives the same settling times to 10 ns, the same final errors to 0.1 uV and the same output resistance to 0.2 % as with it (`benches/run_deck benches/blocks/cal_precharge.sp --corner C` on commits 34a0f6a and 17db613 with the shunt removed). The shunt was removed.
 
 The osc bench stopped on ngspice's 'singular matrix' warning at two crossings, ff transistors at 105 C and 1.14 V and ss transistors at 105 C, both with bcs passives. The warning named nodes of the tap ladder (for example n.xcal.xrl14.nr1#i2, an internal node of one rppd unit). The ladder was not the cause. pll_cal alone with the same header gives the warning, and with gmin and source stepping switched off its direct Newton iteration ends with every node at NaN. The select decoder alone (input inverters, buffers and one nand3, no resistor) does the same, while pll_cal with ideal drives on the switch gates, and the 1 Tohm node shunt that the cal bench then used, converges directly. The kit's PSP and r3_cmc models are compiled without Newton voltage limiting, so the first steps from the all-zero start through the decoder run to voltages at which the device models return NaN, and the factorisation then reports a pivot in the ladder. A 1 Tohm shunt on one of many unrelated nodes (lad1, vclamp or preb, for example) removed the warning, as expected of a numerical path and not of a floating node. The osc, vring_max and cal decks now set noopiter, so the operating point starts from gmin stepping, with source stepping behind it. This converged at both crossings and at every corner run since, and the osc figures at the crossings are listed below. A deck with a node held only by capacitors still prints the warning and fails, so a real singular circuit is still caught. The rshunt of the cal bench, which had been added against the same warning, was removed.
 

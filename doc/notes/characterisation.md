@@ -4,7 +4,7 @@
 
 The model bench (benches/model.py) measures the blocks of one corner with short transistor decks, writes the characterisation file char.txt into its run folder and runs `pllmodel figures` on it. The decks are written by benches/lib/characterise.py into the run folder. Under sign-off they include the corner header and the netlist that signoff supplies, so the corner and the cells are those of the run.
 
-Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the input diode of their consumer. No deck has a node shunt, a ring kick or a seeded bias (loop bring-up notes, section 9). Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
+Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the input diode of their consumer. No deck has a node shunt or a seeded bias, and the ring decks start the ring with one 10 fC kick (loop bring-up notes, section 9). Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
 
 ## 2 Measurements
 

@@ -114,7 +114,7 @@ The quadrature core of the VCO stand-in rests at zero amplitude in the operating
 
 The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run then covered 60 and later 40 cycles after the step; it now covers 34 (section 4), and a rerun is made only when that is not enough.
 
-With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring was then started by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well. The pulse has since been removed (section 9).
+With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring was then started by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well. The pulse has since been removed from the whole-PLL decks (section 9).
 
 At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The seed and the gmin setting were removed once ib_ugb had left pll_bias (section 9). The failure was the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
 
