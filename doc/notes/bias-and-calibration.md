@@ -106,7 +106,7 @@ The reference sits 0.021 vdd (24 mV at ss) above vacc_hi. At ss the shunt alread
 
 The precharge buffer first did nothing with pre high. The PMOS that parks the mirror while pre is low had its gate on preb, so it shorted the mirror to vdd exactly while the buffer was meant to run. Its gate was moved to pre.
 
-The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench then set rshunt to 1 Tohm. With the filter nodes given by .ic and the operating point started from gmin stepping (noopiter), the bench converges without the shunt, and at tt, ss and ff it gives the same settling times to 10 ns, the same final errors to 0.1 uV and the same output resistance to 0.2 % as with it (`benches/run_deck benches/blocks/cal_precharge.sp --corner C` on commits 34a0f6a and 17db613 with the shunt removed). The shunt was removed.
+The first operating point of the precharge bench was singular, because the filter node has no DC path while pre is low. The bench then set rshunt to 1 Tohm. With the filter nodes given by .ic and the operating point started from gmin stepping (noopiter), the bench converges without the shunt, and at tt, ss and ff it gives the same settling times to 10 ns, the same final errors to 0.1 uV and the same output resistance to 0.2 % as with it (`benches/run_deck benches/blocks/cal_precharge.sp --corner C` on commit 34a0f6a with the shunt and on commit ac09ba8 without it). The shunt was removed.
 
 The osc bench stopped on ngspice's 'singular matrix' warning at two crossings, ff transistors at 105 C and 1.14 V and ss transistors at 105 C, both with bcs passives. The warning named nodes of the tap ladder (for example n.xcal.xrl14.nr1#i2, an internal node of one rppd unit). The ladder was not the cause. pll_cal alone with the same header gives the warning, and with gmin and source stepping switched off its direct Newton iteration ends with every node at NaN. The select decoder alone (input inverters, buffers and one nand3, no resistor) does the same, while pll_cal with ideal drives on the switch gates, and the 1 Tohm node shunt that the cal bench then used, converges directly. The kit's PSP and r3_cmc models are compiled without Newton voltage limiting, so the first steps from the all-zero start through the decoder run to voltages at which the device models return NaN, and the factorisation then reports a pivot in the ladder. A 1 Tohm shunt on one of many unrelated nodes (lad1, vclamp or preb, for example) removed the warning, as expected of a numerical path and not of a floating node. The osc, vring_max and cal decks now set noopiter, so the operating point starts from gmin stepping, with source stepping behind it. This converged at both crossings and at every corner run since, and the osc figures at the crossings are listed below. A deck with a node held only by capacitors still prints the warning and fails, so a real singular circuit is still caught. The rshunt of the cal bench, which had been added against the same warning, was removed.
 
@@ -163,3 +163,7 @@ The osc bench was run with `signoff sim signoff/pll.toml osc --corner C -j 1` at
 | ff, 105 C | 458.5 to 532.1 | 1409.6 to 1526.7 | 85.80 to 83.76 | 1.908 to 1.884 |
 
 The bias current falls in the cold and rises in the heat, so Voff does the same, and the ring's frequency at a tap now moves less with temperature than it did on the ideal sink. At ss, -40 C the band 4 taps gave vring of 0.8431 and 1.1304 V against 0.8794 and 1.1670 V before (396 and 873 MHz against 453 and 935 MHz). range_low now has its least margin at ff, 105 C, with 532.1 MHz against the row's 600 MHz, and range_high at ss, 105 C with 995.2 MHz against 800 MHz. Every row of the osc bench is still met at every corner, and Kvco moved by less than 1.3 %.
+
+The regulator on the real bias is described in the oscillator notes (section 12), the pump benches in the PFD and pump notes (section 10), and the model and loop benches, with the deck aids that were removed, in the loop bring-up notes (section 9). At ss, -40 C the phase margin of the regulator rose from 61.4 to 76.0 degrees and its crossover fell from 113.6 to 47.8 MHz. The pump's sigma rose by 5.6 %, because the bias noise now reaches the pump. No row of the benches that were run misses with the real bias.
+
+The osc bench was run at tt, ss and ff, the regulator bench at tt, ss, ff and ss at -40 C, the pump_iv, pfd_jitter, deadzone, bias, ea_off and vring_max benches at tt, the cal_precharge bench at every corner, the model bench at ff and the loop bench at tt. The osc_sweep, cal, supply, power, hold and pump benches, the loop bench at ss and ff and the loop13 bench were not run on the real bias in this revision.

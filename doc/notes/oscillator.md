@@ -162,3 +162,19 @@ The crossover at ss is 37 MHz, below the 40 MHz that the architecture asks of th
 ## 11 Drawn ring and repaired regulator
 
 pll_vco is now drawn (layout notes), and every bench of signoff/pll.toml simulates its extracted netlist. The fixed load was cut from 170 to 150 fF to pay for the drawn node wiring of 22 to 24 fF. The amplifier of pll_ea was scaled to a 160 uA tail with a 160 x 0.5 um pair and a 1.9 pF Miller capacitor, and its sense input was filtered, to meet the regulator's noise budget (regulator noise notes). The oscillator, ring and regulator figures after both changes are given there and in the layout notes.
+
+## 12 Regulator and coverage on the real bias
+
+The regulator, osc_sweep and ea_off benches now take ib from pll_bias, as the osc bench does, with the input diodes of pll_cp and pll_cal on the other outputs (bias and calibration notes, section 7). The amplifier's tail, its gate drive and the replica all follow the bias, which gives 6 uA at ss, -40 C and 14 uA at tt, 105 C. The regulator bench was run with `benches/run_deck benches/blocks/regulator.sp --corner C` (and `--temp -40` at ss) on commit 34a0f6a with the ideal 10 uA sink and on commit 61e6b85 with pll_bias. All figures come from the schematic, and each cell gives the figure before and after.
+
+| Figure | tt, 27 C | ss, 105 C | ss, -40 C | ff, -40 C |
+|---|---|---|---|---|
+| crossover, band 0 (MHz) | 61.6 to 61.4 | 40.7 to 46.6 | 113.6 to 47.8 | 80.8 to 72.7 |
+| phase margin, worst band (deg) | 76.9 to 76.9 | 77.9 to 80.3 | 61.4 to 76.0 | 73.9 to 73.4 |
+| closed-loop -3 dB, worst band (MHz) | 156.7 to 156.0 | 83.9 to 115.9 | 220.8 to 123.9 | 197.3 to 175.1 |
+| vring settling within 3 mV, worst band (ns) | 14.1 to 14.1 | 14.3 to 13.7 | 38.8 to 31.7 | 11.6 to 12.1 |
+| vring at vmid, band 0 (V) | 0.998 to 0.998 | 0.994 to 1.008 | 1.025 to 0.990 | 1.001 to 0.995 |
+
+At ss, -40 C the lower bias current lowers Voff by 35 mV and the amplifier's gm with it, so the crossover falls to 47.8 MHz and the phase margin rises by 15 degrees. The least crossover of the four cases is now 46.6 MHz at ss, 105 C, above the 40 MHz that the architecture asks of the regulator. The regulator bench needed noopiter once pll_bias was in the deck (loop bring-up notes, section 9).
+
+The ea_off bench now holds pll_bias with pd on vdd, so ib_ea carries the leakage of the powered-down bias and, while vdd is off, nothing. At tt (`signoff sim signoff/pll.toml ea_off --corner tt`) vring_unbiased went from 1.01 to 0.11 mV and vring_vaux_first from 35.8 to 35.7 mV, and the vring_max bench gave 1.2759 V at tt before and after, at 105 C and 1.26 V.
