@@ -184,7 +184,8 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("b", setup["band"], 3) + code_pins("t", setup["code"], 3)
         + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
-        + "\n* preset near lock, counter in its reset state, clock low\n"
+        + "\n* The preset stands for the precharge and band search, which are not simulated.\n"
+        + "* The count and the low clock hold for the operating point only (loop bring-up notes, section 5).\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + counter_state(setup)
         + "\n.options method=trap\n"

@@ -57,6 +57,7 @@ cspine clk_out 0 0.5p
 cloc   clk_loc 0 30f
 cw_loc clk_loc 0 40f    $ 200 um, buffer to both dividers
 
+* start the ring away from its balance point, where a silent ring rests
 .ic v(ph0)=0
 .control
 set wr_singlescale

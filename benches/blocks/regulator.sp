@@ -60,6 +60,7 @@ chold1  ph1   0 1e-21
 chold2  ph2   0 1e-21
 rload   vring 0 1e12
 
+* start the ring away from its balance point, where a silent ring rests
 .ic v(ph1)=0
 .options method=trap
 

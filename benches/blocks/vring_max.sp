@@ -56,6 +56,7 @@ cw_clk_loc  clk_loc 0 40f                $ 200 um, buffer to both dividers
 cl_div      clk_loc 0 30f                $ pll_presc and pll_div8 clock inputs
 cl_spine    clk_out 0 0.5p               $ clock spine input
 
+* start the ring away from its balance point, where a silent ring rests
 .ic v(ph1)=0
 .options method=trap
 
