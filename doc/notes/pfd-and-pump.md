@@ -162,4 +162,4 @@ The pump_iv, deadzone and pfd_jitter benches now take ib from pll_bias, one bias
 | cp_icp_ua | 28.56 | 29.73 |
 | cp_on_ps | 315.7 | 315.6 |
 
-The bias adds its own noise to the pump's output, 10 % in density, and the pump's sigma rises by 5.6 % to 6.94 ps. The model bench takes sigma_cp from the same deck at its corner, so its jitter figures include the bias noise. The deadzone bench was not rerun.
+The bias adds its own noise to the pump's output, 10 % in density, and the pump's sigma rises by 5.6 % to 6.94 ps. The model bench takes sigma_cp from the same deck at its corner, so its jitter figures include the bias noise. `make check-deadzone` at tt on commit a3292a3 gave deadzone_gain_ratio = 1.048, a reset pulse of 283 ps and a switching time of 91 ps, as with the ideal sink. With the planted fault pfd_short_reset applied to a copy of the same commit it gave 1.380, 67.5 ps and 91.1 ps and stopped with "dead zone in PFD transfer", so the fault is still caught. The deadzone bench was not run at ss and ff, and pump_iv and pfd_jitter only at tt.
