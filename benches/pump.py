@@ -85,7 +85,7 @@ def ripple_deck(vdd, vlock, delay, error, code, name):
             + characterise.code_pins("t", code, 3)
             + "\n* filter at the lock level, released at the start\n"
             + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vlock, vlock)
-            + ".options method=trap reltol=1e-4\n"
+            + ".options method=trap reltol=1e-4\n" + characterise.NO_DIRECT
             + ".control\nsave v(vset) v(vctrl) v(xlf.vz) v(ref) v(div)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (RIPPLE_STEP / 10, stop, RIPPLE_STEP)
             + "meas tran tr_last when v(ref)=%.4f rise=1 from=%.6g\n" % (vh, last - 2e-9)

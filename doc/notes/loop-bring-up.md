@@ -226,12 +226,13 @@ Each aid that remains in a deck and the reason the circuit or the simulator need
 | ring and regulator decks of the characterisation, chain decks of the supply bench | 10 fC current kick into ph0 at 1 ns | The ring rests at its balance point after the operating point, because ngspice devices are silent. Without the kick, band 4 at tt first switched after 15 ns, so its first level (16 ns) held fewer than two edges and the loop bench at tt stopped (`signoff sim signoff/pll.toml loop --corner tt` on commit 61e6b85, which had no kick). |
 | whole-PLL decks of the loop and power benches | .ic of vctrl and vz at the preset | The bench starts at the lock point that the model's calibration gives, in place of the precharge and band search, which it does not simulate. |
 | whole-PLL decks | .ic of the count that rst loads and of clk_loc at 0 V, for the operating point only | A mid-rail clock leaves the TSPC stages of the divider loop half on, and the solver finds no point (section 5). rst is held high for the first 10 ns and loads the same count. |
-| taps, ring, regulator and precharge decks, osc, vring_max, cal, cal_precharge and regulator benches | noopiter | A direct Newton start from zero runs pll_cal's select logic to NaN, because the kit's OSDI models have no voltage limiting (bias and calibration notes, section 5). The regulator bench, with pll_bias in it, stopped on a singular matrix at xea.rf1 in its closed-loop AC point at tt on commit a3292a3. |
+| taps, ring, regulator and precharge decks, ripple decks of the pump bench, osc, vring_max, cal, cal_precharge and regulator benches | noopiter | A direct Newton start from zero runs pll_cal's select logic to NaN, because the kit's OSDI models have no voltage limiting (bias and calibration notes, section 5). The regulator bench, with pll_bias in it, stopped on a singular matrix at xea.rf1 in its closed-loop AC point at tt on commit a3292a3. |
 | taps deck | clamp push swept in 3 uA steps | With 19 uA steps the Newton step from the first point was singular in pll_cal's ladder at ff, -40 C. |
 | precharge deck and cal_precharge bench | .ic of the filter nodes | the start of the measured precharge |
 | osc bench | .ic v(ph0)=0 for the operating point | starts the ring away from its balance point, as the kick does in the chain decks |
 | regulator, osc_sweep and vring_max benches | .ic v(ph1)=0 for the operating point | the same |
 | rippled deck of the supply bench | kick, gmin of 1e-15 and a 1 Tohm node shunt | not tried without in this revision |
 | chain decks of the supply bench | 1 Tohm node shunt | not tried without in this revision |
+| Kvco decks of the pump bench | gmin of 1e-15 | With mismatch at ff, -40 C the default gmin left the operating point unsolved. Not tried without in this revision. |
 
 No deck holds pd high through the operating point, because the bias needs 0.21 us at tt after pd falls (bias and calibration notes, section 3), which every deck would have to add to its run.
