@@ -200,24 +200,24 @@ The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the 
 
 pll_bias first had a fourth output, ib_ugb, which no block used, so it was an open sink in pll_top. The benches covered it in three ways. The characterisation loaded it with a PMOS diode, the loop decks tied ib_cp and ib_ugb to vdd through 10 kohm in a chain deck and seeded the whole PLL with a .nodeset of every bias node from that deck's operating point, and the supply bench took the same seed. The decks that feed the model therefore did not simulate the netlist of pll_top. The output was removed from pll_bias, because pll_cp mirrors its dump buffer's tail from its own ib diode, and the three patches left the decks. The 1 Tohm node shunt of the characterisation and of the chain deck, the gmin of 1e-15 and the ring kick of the whole-PLL decks were removed with them.
 
-A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit 61e6b85 (model) and 501846c (loop). Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
+A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit 358475d (model) and 501846c (loop). Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
 
 | Figure | Before | After |
 |---|---|---|
-| model bench, ff: bw_min_mhz, bw_max_mhz | 1.918, 2.172 | 1.922, 2.181 |
+| model bench, ff: bw_min_mhz, bw_max_mhz | 1.918, 2.172 | 1.920, 2.181 |
 | model bench, ff: pm_min_deg | 67.95 | 67.91 |
 | model bench, ff: jitter_rms_ps (estimate) | 6.02 | 6.11 |
 | model bench, ff: sigma_cp_fs, sigma_pfd_fs (estimate) | 5173, 382 | 5754, 382 |
 | model bench, ff: l1hz_dbc (estimate) | -209.72 | -208.80 |
-| model bench, ff: lock_time_us, monitor_error_counts, monitor_missed | 14.6, 1, 0 | 14.6, 1, 0 |
-| model bench, ff: CPU minutes | 21.3 | 18.3 |
+| model bench, ff: lock_time_us, monitor_error_counts, monitor_missed | 14.6, 1, 0 | 14.6, 0, 0 |
+| model bench, ff: CPU minutes | 21.3 | 20.1 |
 | loop bench, tt: lock_cycles | 27 | 27 |
 | loop bench, tt: model_error_pct (worst cycle) | 10.2 (5) | 14.0 (5) |
 | loop bench, tt: band, code, Kvco at the lock point (GHz/V) | 5, 3, 1.750 | 5, 3, 1.750 |
 | loop bench, tt: settle_time_ns, final_error_ps | 140, -37.8 | 140, -37.6 |
 | loop bench, tt: CPU minutes | 21.3 | 22.6 |
 
-Every row of both benches is met before and after. The transistor phase error of the loop bench stayed within 3.3 ps of its earlier value at each of its 34 cycles, and the band, code, preset and lock point did not change. model_error_pct rose from 10.2 to 14.0 %, because the model now runs faster after the step. The pump gain of code 3 in the characterisation moved from 24.30 to 24.80 uA, although the pump current of the DC sweep is unchanged to 0.01 %. That is the integration scatter of the gain deck at a relative tolerance of 1e-4, which reaches 4 % between decks that differ only in a node that carries no current (characterisation notes, section 5), and the loads on the unused bias outputs changed here. The model bench's jitter rose by 0.09 ps at ff, because the pfd_jitter deck now holds the bias noise (PFD and pump notes, section 10). The model run of 61e6b85 had no kick in its ring decks, which at ff, -40 C run a first level of 100 ns.
+Every row of both benches is met before and after. The transistor phase error of the loop bench stayed within 3.3 ps of its earlier value at each of its 34 cycles, and the band, code, preset and lock point did not change. model_error_pct rose from 10.2 to 14.0 %, because the model now runs faster after the step. The pump gain of code 3 in the characterisation moved from 24.30 to 24.80 uA, although the pump current of the DC sweep is unchanged to 0.01 %. That is the integration scatter of the gain deck at a relative tolerance of 1e-4, which reaches 4 % between decks that differ only in a node that carries no current (characterisation notes, section 5), and the loads on the unused bias outputs changed here. The model bench's jitter rose by 0.09 ps at ff, because the pfd_jitter deck now holds the bias noise (PFD and pump notes, section 10). An earlier run of the model bench on commit 61e6b85, whose ring decks had no kick, gave the same figures within 0.002 MHz and 0.001 ps, with monitor_error_counts = 1.
 
 Each aid that remains in a deck and the reason the circuit or the simulator needs it are listed in the following table.
 

@@ -165,7 +165,7 @@ pll_vco is now drawn (layout notes), and every bench of signoff/pll.toml simulat
 
 ## 12 Regulator and coverage on the real bias
 
-The regulator, osc_sweep and ea_off benches now take ib from pll_bias, as the osc bench does, with the input diodes of pll_cp and pll_cal on the other outputs (bias and calibration notes, section 7). The amplifier's tail, its gate drive and the replica all follow the bias, which gives 6 uA at ss, -40 C and 14 uA at tt, 105 C. The regulator bench was run with `benches/run_deck benches/blocks/regulator.sp --corner C` (and `--temp -40` at ss) on commit 34a0f6a with the ideal 10 uA sink and on commit 61e6b85 with pll_bias. All figures come from the schematic, and each cell gives the figure before and after.
+The regulator, osc_sweep and ea_off benches now take ib from pll_bias, as the osc bench does, with the input diodes of pll_cp and pll_cal on the other outputs (bias and calibration notes, section 7). The amplifier's tail, its gate drive and the replica all follow the bias, which sinks 6.05 uA from ib_ea at ss, -40 C and 16.6 uA at ff, 105 C (`benches/run_deck benches/blocks/bias.sp --corner ss --temp -40` and `--corner ff --temp 105` on commit a3292a3). The regulator bench was run with `benches/run_deck benches/blocks/regulator.sp --corner C` (and `--temp -40` at ss) on commit 34a0f6a with the ideal 10 uA sink and on commit 61e6b85 with pll_bias. All figures come from the schematic, and each cell gives the figure before and after.
 
 | Figure | tt, 27 C | ss, 105 C | ss, -40 C | ff, -40 C |
 |---|---|---|---|---|
