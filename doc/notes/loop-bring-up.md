@@ -200,7 +200,7 @@ The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the 
 
 pll_bias first had a fourth output, ib_ugb, which no block used, so it was an open sink in pll_top. The benches covered it in three ways. The characterisation loaded it with a PMOS diode, the loop decks tied ib_cp and ib_ugb to vdd through 10 kohm in a chain deck and seeded the whole PLL with a .nodeset of every bias node from that deck's operating point, and the supply bench took the same seed. The decks that feed the model therefore did not simulate the netlist of pll_top. The output was removed from pll_bias, because pll_cp mirrors its dump buffer's tail from its own ib diode, and the three patches left the decks. The 1 Tohm node shunt of the characterisation and of the chain deck, the gmin of 1e-15 and the ring kick of the whole-PLL decks were removed with them.
 
-A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit 358475d (model) and 501846c (loop). Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
+A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit ac09ba8 (model) and 501846c (loop). Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
 
 | Figure | Before | After |
 |---|---|---|
