@@ -195,6 +195,19 @@ def find_lock(run):
 # ---------------------------------------------------------------------------
 # Rippled PLL, pump held off
 # ---------------------------------------------------------------------------
+def chain_operating_point(run):
+    """Operating point of the open chain in band 4 at vmid, whose vring and vset plate_levels reads."""
+    text = (characterise.deck_head("regulator and ring chain, band 4 at vmid, operating point")
+            + characterise.chain_lines()
+            + "* filter side of pll_cal held at vmid\n"
+            + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (run.vdd / 2)
+            + "* control pins\n" + characterise.pin("pre", "0") + characterise.select_pins("vmid")
+            + characterise.code_pins("b", 4, 3) + "\n" + characterise.NO_DIRECT
+            + ".control\nop\nprint vring vset\n.endc\n.end\n")
+    characterise.write_deck(run, "chain_op.sp", text)
+    run.ngspice("chain_op.sp")
+
+
 def plate_levels(run, band, vlock):
     """.ic line for the bottom plates of the band capacitors whose switches are off.
 
@@ -312,6 +325,7 @@ def main():
     if args.lock_only:
         print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
         return
+    chain_operating_point(run)
     cpu_setup = cpu_seconds() - cpu_start
 
     # rippled run

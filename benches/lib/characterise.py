@@ -161,9 +161,20 @@ def deck_head(title):
             "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n" % title)
 
 
+SHUNT = ".option rshunt=1e12\n"
+
+
 def write_deck(run, name, text):
-    """A characterisation deck in the run folder, on the run's corner and cells."""
-    if ".include cells.spice\n" not in text:
+    """A characterisation deck in the run folder, every node shunted by 1 Tohm.
+
+    Without the shunt the taps deck at ss, -40 C, 1.14 V reached its second
+    point only through source stepping, with singular steps in pll_cal's
+    ladder, and the chain's operating point failed every gmin and source step.
+    It draws under 1.3 pA a node.
+    """
+    if SHUNT not in text:
+        text = text.replace(".include cells.spice\n", ".include cells.spice\n" + SHUNT, 1)
+    if SHUNT not in text:
         pllbench.fail("deck %s includes no cells.spice" % name)
     return run.deck(name, text)
 

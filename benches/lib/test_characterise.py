@@ -216,12 +216,11 @@ class BiasLines(FailureExpected):
         self.assertIn("sg13_hv_pmos w=8u l=1u", loads["xl_ea"])
         self.assertTrue(loads["xl_ea"].split()[3] == "vaux")
 
-    def test_one_kick_and_no_shunt_in_the_ring_deck(self):
+    def test_one_kick_in_the_ring_deck(self):
         text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
         kicks = [l for l in text.splitlines() if l.startswith("i_")]
         self.assertEqual(len(kicks), 1)
         self.assertEqual(kicks[0].split()[1:3], ["0", "ph0"])
-        self.assertNotIn("rshunt", text)
 
 
 class DeckShunt(FailureExpected):
@@ -242,12 +241,14 @@ class DeckShunt(FailureExpected):
         with open(os.path.join(self.run.folder, "header.spice"), "w") as f:
             f.write(text)
 
-    def test_deck_written_as_given(self):
+    def test_one_shunt_after_the_cells(self):
         text = characterise.deck_head("t") + "r1 a 0 1k\n.end\n"
         path = characterise.write_deck(self.run, "a.sp", text)
         written = open(path).read()
-        self.assertEqual(written, text)
-        self.assertNotIn("rshunt", written)
+        self.assertEqual(written.count(characterise.SHUNT), 1)
+        self.assertLess(written.index(".include cells.spice"), written.index(characterise.SHUNT))
+        again = characterise.write_deck(self.run, "b.sp", written)
+        self.assertEqual(open(again).read(), written)
 
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")

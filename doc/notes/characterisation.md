@@ -4,7 +4,7 @@
 
 The model bench (benches/model.py) measures the blocks of one corner with short transistor decks, writes the characterisation file char.txt into its run folder and runs `pllmodel figures` on it. The decks are written by benches/lib/characterise.py into the run folder. Under sign-off they include the corner header and the netlist that signoff supplies, so the corner and the cells are those of the run.
 
-Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the input diode of their consumer. No deck has a node shunt or a seeded bias, and the ring decks start the ring with one 10 fC kick (loop bring-up notes, section 9). Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
+Every deck feeds its blocks from a real pll_bias and loads them as pll_top does, with the wire capacitors of pll_top, 0.5 pF on clk_out and the prescaler and pll_div8 on clk_loc. Bias outputs that no block of a deck takes are loaded with the input diode of their consumer. No deck has a seeded bias, every node is shunted by 1 Tohm, and the ring decks start the ring with one 10 fC kick (loop bring-up notes, section 9). Control pins are driven through 1 kohm. Two decks run at a time: the ring sweep on one side, everything else on the other.
 
 ## 2 Measurements
 
@@ -32,7 +32,7 @@ The filter values are fitted to the three admittances. The 1 kHz point gives C1 
 
 The precharge points are spaced geometrically from 10 ns to 1.1 times the time after which vctrl stays within 1 mV of its final value, with 24 points in all. The run lasts 30 us, and vctrl must not move by more than 1 mV over its last 2 us. The regulator record samples vring at every rising crossing of ph0, where the ring's ripple repeats, and normalises it by the mean over the 10 ns before the step and the mean over the last 10 ns of the run.
 
-The decks that hold pll_cal start their operating point from gmin stepping (noopiter), because a direct Newton start from zero runs its select logic to NaN (bias and calibration notes, section 5). The taps deck sweeps the clamp push in 3 uA steps, because 19 uA steps gave a singular Newton step in the ladder at ff, -40 C. The decks used to shunt every node with 1 Tohm, which was needed only while ib_ugb was open (loop bring-up notes, section 9).
+The decks that hold pll_cal start their operating point from gmin stepping (noopiter), because a direct Newton start from zero runs its select logic to NaN (bias and calibration notes, section 5). The taps deck sweeps the clamp push in 3 uA steps, because 19 uA steps gave a singular Newton step in the ladder at ff, -40 C. Every deck shunts each node with 1 Tohm (under 1.3 pA a node at 1.3 V). Without it, the taps deck at ss, -40 C, 1.14 V reached its second point only through source stepping, with singular steps in the ladder, and the chain's operating point failed every gmin and source step (loop bring-up notes, section 9).
 
 Every figure that a deck prints is checked by name, so a failed .meas stops the bench. The bench also fails on taps out of order, a band whose frequency does not rise with vset, a ring faster than the time step allows (50 steps a cycle), a pump current of the wrong sign, a cycle off its nominal error, a filter that does not fit and a waveform that has not settled. The arithmetic is tested by `make test-benches`.
 

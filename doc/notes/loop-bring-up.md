@@ -198,9 +198,9 @@ The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the 
 
 ## 9 Operating point without seeds
 
-pll_bias first had a fourth output, ib_ugb, which no block used, so it was an open sink in pll_top. The benches covered it in three ways. The characterisation loaded it with a PMOS diode, the loop decks tied ib_cp and ib_ugb to vdd through 10 kohm in a chain deck and seeded the whole PLL with a .nodeset of every bias node from that deck's operating point, and the supply bench took the same seed. The decks that feed the model therefore did not simulate the netlist of pll_top. The output was removed from pll_bias, because pll_cp mirrors its dump buffer's tail from its own ib diode, and the three patches left the decks. The 1 Tohm node shunt of the characterisation and of the chain deck, the gmin of 1e-15 and the ring kick of the whole-PLL decks were removed with them.
+pll_bias first had a fourth output, ib_ugb, which no block used, so it was an open sink in pll_top. The benches covered it in three ways. The characterisation loaded it with a PMOS diode, the loop decks tied ib_cp and ib_ugb to vdd through 10 kohm in a chain deck and seeded the whole PLL with a .nodeset of every bias node from that deck's operating point, and the supply bench took the same seed. The decks that feed the model therefore did not simulate the netlist of pll_top. The output was removed from pll_bias, because pll_cp mirrors its dump buffer's tail from its own ib diode, and the three patches left the decks. The gmin of 1e-15 and the ring kick of the whole-PLL decks were removed with them. The 1 Tohm node shunt of the characterisation was removed as well, and then restored, because the cold end at ss needs it (last table).
 
-A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit ac09ba8 (model) and 501846c (loop). Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
+A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit ac09ba8 (model) and 501846c (loop). Both ran without the characterisation's node shunt, which draws under 1.3 pA a node. Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
 
 | Figure | Before | After |
 |---|---|---|
@@ -224,6 +224,7 @@ Each aid that remains in a deck and the reason the circuit or the simulator need
 | Deck | Aid | Reason |
 |---|---|---|
 | ring and regulator decks of the characterisation, chain decks of the supply bench | 10 fC current kick into ph0 at 1 ns | The ring rests at its balance point after the operating point, because ngspice devices are silent. Without the kick, band 4 at tt first switched after 15 ns, so its first level (16 ns) held fewer than two edges and the loop bench at tt stopped (`signoff sim signoff/pll.toml loop --corner tt` on commit 61e6b85, which had no kick). |
+| every characterisation deck, and the chain operating point of the supply bench | 1 Tohm node shunt | Without it, at ss, -40 C, 1.14 V the taps deck reached its second point only through source stepping, with singular steps in pll_cal's ladder, and the chain's operating point failed every gmin and source step (scratch runs of the taps deck and of the supply bench's chain deck on commit b4d432b). With it both converge at once, and the whole-PLL decks at ff, -40 C and ss, 105 C converge without it. |
 | whole-PLL decks of the loop and power benches | .ic of vctrl and vz at the preset | The bench starts at the lock point that the model's calibration gives, in place of the precharge and band search, which it does not simulate. |
 | whole-PLL decks | .ic of the count that rst loads and of clk_loc at 0 V, for the operating point only | A mid-rail clock leaves the TSPC stages of the divider loop half on, and the solver finds no point (section 5). rst is held high for the first 10 ns and loads the same count. |
 | taps, ring, regulator and precharge decks, ripple decks of the pump bench, osc, vring_max, cal, cal_precharge and regulator benches | noopiter | A direct Newton start from zero runs pll_cal's select logic to NaN, because the kit's OSDI models have no voltage limiting (bias and calibration notes, section 5). The regulator bench, with pll_bias in it, stopped on a singular matrix at xea.rf1 in its closed-loop AC point at tt on commit a3292a3. |
@@ -232,7 +233,7 @@ Each aid that remains in a deck and the reason the circuit or the simulator need
 | osc bench | .ic v(ph0)=0 for the operating point | starts the ring away from its balance point, as the kick does in the chain decks |
 | regulator, osc_sweep and vring_max benches | .ic v(ph1)=0 for the operating point | the same |
 | rippled deck of the supply bench | kick, gmin of 1e-15 and a 1 Tohm node shunt | not tried without in this revision |
-| chain decks of the supply bench | 1 Tohm node shunt | not tried without in this revision |
+| band-scan decks of the supply bench | their own 1 Tohm node shunt | The rppd internal nodes made the operating point singular at ss with the extracted ring. Not tried without in this revision. |
 | Kvco decks of the pump bench | gmin of 1e-15 | With mismatch at ff, -40 C the default gmin left the operating point unsolved. Not tried without in this revision. |
 
 No deck holds pd high through the operating point, because the bias needs 0.21 us at tt after pd falls (bias and calibration notes, section 3), which every deck would have to add to its run.
