@@ -212,8 +212,8 @@ def taps(run):
             + "cw_vset  vset  0 10f $ 50 um, pll_cal to pll_ea\n\n"
             + "* The pump at code 7 pushes vctrl into the clamp. The push is swept up\n"
             + "* from zero, because a plain operating point at ss, -40 C settles with\n"
-            + "* vctrl above vdd and the clamp amplifier cut off. Steps of 19 uA gave a\n"
-            + "* singular Newton step in pll_cal's ladder at ff, -40 C, and 3 uA steps do not.\n"
+            + "* vctrl above vdd and the clamp amplifier cut off. Without the node shunt,\n"
+            + "* steps of 19 uA gave a singular Newton step in pll_cal's ladder at ff, -40 C.\n"
             + "i_push  0 vctrl 57u\n\n"
             + NO_DIRECT
             + ".control\ndc i_push 0 57u 3u\n"

@@ -224,11 +224,11 @@ Each aid that remains in a deck and the reason the circuit or the simulator need
 | Deck | Aid | Reason |
 |---|---|---|
 | ring and regulator decks of the characterisation, chain decks of the supply bench | 10 fC current kick into ph0 at 1 ns | The ring rests at its balance point after the operating point, because ngspice devices are silent. Without the kick, band 4 at tt first switched after 15 ns, so its first level (16 ns) held fewer than two edges and the loop bench at tt stopped (`signoff sim signoff/pll.toml loop --corner tt` on commit 61e6b85, which had no kick). |
-| every characterisation deck, and the chain operating point of the supply bench | 1 Tohm node shunt | Without it, at ss, -40 C, 1.14 V the taps deck reached its second point only through source stepping, with singular steps in pll_cal's ladder, and the chain's operating point failed every gmin and source step (scratch runs of the taps deck and of the supply bench's chain deck on commit b4d432b). With it both converge at once, and the whole-PLL decks at ff, -40 C and ss, 105 C converge without it. |
+| every characterisation deck, and the chain operating point of the supply bench | 1 Tohm node shunt | Without it, at ss, -40 C, 1.14 V the taps deck reached its second point only through source stepping, with singular steps in pll_cal's ladder, and the chain's operating point failed every gmin and source step (scratch runs of both decks without the shunt, on the cells and decks of commit a54f7f7). With it both converge at once, and the whole-PLL decks at ff, -40 C and ss, 105 C converge without it. |
 | whole-PLL decks of the loop and power benches | .ic of vctrl and vz at the preset | The bench starts at the lock point that the model's calibration gives, in place of the precharge and band search, which it does not simulate. |
 | whole-PLL decks | .ic of the count that rst loads and of clk_loc at 0 V, for the operating point only | A mid-rail clock leaves the TSPC stages of the divider loop half on, and the solver finds no point (section 5). rst is held high for the first 10 ns and loads the same count. |
 | taps, ring, regulator and precharge decks, ripple decks of the pump bench, osc, vring_max, cal, cal_precharge and regulator benches | noopiter | A direct Newton start from zero runs pll_cal's select logic to NaN, because the kit's OSDI models have no voltage limiting (bias and calibration notes, section 5). The regulator bench, with pll_bias in it, stopped on a singular matrix at xea.rf1 in its closed-loop AC point at tt on commit a3292a3. |
-| taps deck | clamp push swept in 3 uA steps | With 19 uA steps the Newton step from the first point was singular in pll_cal's ladder at ff, -40 C. |
+| taps deck | clamp push swept in 3 uA steps | Without the node shunt and with 19 uA steps, the Newton step from the first point was singular in pll_cal's ladder at ff, -40 C. |
 | precharge deck and cal_precharge bench | .ic of the filter nodes | the start of the measured precharge |
 | osc bench | .ic v(ph0)=0 for the operating point | starts the ring away from its balance point, as the kick does in the chain decks |
 | regulator, osc_sweep and vring_max benches | .ic v(ph1)=0 for the operating point | the same |
