@@ -191,6 +191,38 @@ class Files(FailureExpected):
         self.assertEqual(lines[3].split(), ["ring", "3", "0.6", "6.5e+08"])
 
 
+class BiasLines(FailureExpected):
+    def test_ports_follow_the_cell(self):
+        cell = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells", "pll_bias.sp")
+        ports = next(l for l in open(cell) if l.startswith(".subckt")).split()[2:]
+        line = characterise.bias_lines([]).splitlines()[0].split()
+        self.assertEqual(line[-1], "pll_bias")
+        self.assertEqual(len(line[1:-1]), len(ports))
+
+    def test_loads_only_on_outputs_not_fed(self):
+        text = characterise.bias_lines(["ib_cal", "ib_ea"])
+        self.assertIn("xl_cp ", text)
+        self.assertNotIn("xl_cal", text)
+        self.assertNotIn("xl_ea", text)
+        text = characterise.bias_lines(["ib_cp"])
+        self.assertNotIn("xl_cp ", text)
+        self.assertEqual(text.count("xl_cal"), 2)
+        self.assertIn("xl_ea ", text)
+
+    def test_loads_are_the_input_diodes(self):
+        loads = {l.split()[0]: l for l in characterise.bias_lines([]).splitlines() if l.startswith("xl_")}
+        self.assertIn("w=16u l=2u ng=16", loads["xl_cp"])
+        self.assertIn("w=8u l=4u", loads["xl_cal1"])
+        self.assertIn("sg13_hv_pmos w=8u l=1u", loads["xl_ea"])
+        self.assertTrue(loads["xl_ea"].split()[3] == "vaux")
+
+    def test_one_kick_in_the_ring_deck(self):
+        text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
+        kicks = [l for l in text.splitlines() if l.startswith("i_")]
+        self.assertEqual(len(kicks), 1)
+        self.assertEqual(kicks[0].split()[1:3], ["0", "ph0"])
+
+
 class DeckShunt(FailureExpected):
     class Folder:
         def __init__(self, folder):

@@ -16,7 +16,7 @@ The stand-ins in benches/behavioural/ keep the subcircuit names and ports of the
 
 | Cell | Behaviour |
 |---|---|
-| pll_bias | four 10 uA sinks, off when pd is high |
+| pll_bias | three 10 uA sinks, off when pd is high |
 | pll_pfd | tri-state PFD in XSPICE gates, about 300 ps reset pulse, held in reset by hold |
 | pll_cp | Icp = 12 uA x 1.25^code x (ib current / 10 uA), sourced or sunk while up or dn is high |
 | pll_lf | R = 5.72 kohm, C1 = 97.4 pF, C2 = 2.03 pF, with the R-C1 node named vz |
@@ -108,15 +108,15 @@ Two earlier whole-transistor states failed, and both are kept here. With C1 at 1
 
 ## 5 Failures and fixes
 
-The first behavioural runs failed on "singular matrix" warnings, which pllbench treats as errors. The unused bias output ib_ugb in pll_top is a floating current sink, and the quadrature core of the VCO stand-in has no DC path. Each stand-in output now has a 1 Gohm leak to vss.
+The first behavioural runs failed on "singular matrix" warnings, which pllbench treats as errors. The unused bias output ib_ugb in pll_top was a floating current sink (the output has since been removed, section 9), and the quadrature core of the VCO stand-in has no DC path. Each stand-in output now has a 1 Gohm leak to vss.
 
 The quadrature core of the VCO stand-in rests at zero amplitude in the operating point. A 1 ns current pulse inside the stand-in starts it.
 
 The first closed-loop runs were sized for the behavioural settling (45 and then 34 cycles after the step), and the transistor loops needed a second, longer run, which doubled their CPU time. The first run then covered 60 and later 40 cycles after the step; it now covers 34 (section 4), and a rerun is made only when that is not enough.
 
-With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring is now started only by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well.
+With the cells of this revision, `.ic v(xdut.ph0)=0` made the operating point of the whole PLL fail ("timestep too small" at xdut.xbias.ns), although the chain decks accepted it. The ring was then started by a 100 uA, 100 ps current pulse into ph0 at 5 ns, in the chain decks as well. The pulse has since been removed from the whole-PLL decks (section 9).
 
-At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The failure is the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
+At ff, -40 C the operating point of the whole PLL failed at xdut.xbias.vbp, although the chain decks converged. Seeding the bias nodes from the chain's operating point (.nodeset) was not enough on its own, and seeding the amplifier's nodes as well made the transient's operating point fail at tt beside the .ic on vctrl. A node shunt (`rshunt=1e12`) solved ff but left tt in a pseudo-transient operating point that had not finished after 15 minutes. The whole-PLL decks now seed only the bias nodes and set `gmin=1e-15` in place of the default 1e-12, which solved the operating point at tt, ss and ff in short test runs of 3 ns. The seed and the gmin setting were removed once ib_ugb had left pll_bias (section 9). The failure was the solver's, not the circuit's: the bias bench at ff, -40 C (`make bench-bias CORNER=ff`) starts pll_bias from a 20 us supply ramp, reaching 95% of its current at vdd = 1.155 V, and within 26 ns of pd falling.
 
 The whole PLL could not start with a swallow count above zero. At N = 13 (tt) and N = 15 (ss) its operating point failed through every gmin and source step, and the transient then stopped at its first time point with 'Timestep too small' at xdut.div. With A = 0 the swallow decode of pll_count holds gt high, so mc is a constant low. With A above zero mc follows the count, so the counters, mc, the prescaler and pout close a static loop. In the operating point clk_loc rests at the ring's midpoint and every TSPC stage in that loop is half on, so the loop has gain and the solver finds no point. The cells are not at fault, because in operation the stages are clocked and every counter state enters the count within four pout cycles. The whole-PLL decks of the loop and power benches now set the count that rst loads (c = 1, with c0 at vdd and c1 and c2 at 0) by .ic, which holds only for the operating point. rst is high for the first 10 ns, so the first pout edges load the same state. The behavioural pll_count has no such nodes and gets no .ic. In 3 ns test runs from the deck's own start the operating point then converged at tt for every N from 12 to 16 (9 to 19 CPU seconds, against a failure after 8 CPU minutes at N = 13 before) and at ss for N = 15.
 
@@ -195,3 +195,45 @@ The whole .ci/run of commit b3d87a7 on a clean clone with an empty HOME (8 cores
 The hold bench at tt is now the longest, with both of its ends at temperatures that no other bench runs, and it starts late, because signoff starts the benches in the order of their rows and the hold rows follow the locked rows.
 
 The whole .ci/run of commit 83d7817, with the flow bench and the 18 runs of the pump bench added to pll.toml and the supply bench's cold windows, was green in 31 minutes on an otherwise idle machine (21:51 to 22:22): the spec check took 1553 s and ended SIGNOFF PASS, and the faults took 236 s. The benches printed 6.9 to 9.4 CPU minutes for the loop bench, 8.8 to 17.5 for the model bench, 9.4 to 12.7 for the supply bench and 8.3 to 20.7 for the hold bench. These figures leave out the decks that each bench took from another (the supply bench took the loop bench's chain operating point), so they do not hold for the benches of this revision, whose CPU time is given in the CI time notes.
+
+## 9 Operating point without seeds
+
+pll_bias first had a fourth output, ib_ugb, which no block used, so it was an open sink in pll_top. The benches covered it in three ways. The characterisation loaded it with a PMOS diode, the loop decks tied ib_cp and ib_ugb to vdd through 10 kohm in a chain deck and seeded the whole PLL with a .nodeset of every bias node from that deck's operating point, and the supply bench took the same seed. The decks that feed the model therefore did not simulate the netlist of pll_top. The output was removed from pll_bias, because pll_cp mirrors its dump buffer's tail from its own ib diode, and the three patches left the decks. The gmin of 1e-15 and the ring kick of the whole-PLL decks were removed with them. The 1 Tohm node shunt of the characterisation was removed as well, and then restored, because the cold end at ss needs it (last table).
+
+A scratch run of the whole-PLL deck of loop.py at ff, -40 C (band 4, code 3, vctrl at vdd/2, 20 ns) converged without any of them in 17 CPU seconds, and its ring started by itself at 6.3 ns. The model bench at ff (`signoff sim signoff/pll.toml model --corner ff -j 1`) and the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt -j 1`) then ran through every deck. They were run on commit 34a0f6a with the seeds and the open output, and without them on commit ac09ba8 (model) and 501846c (loop). Both ran without the characterisation's node shunt, which draws under 1.3 pA a node. Both use the extracted pll_vco and the other cells from their schematics, and the jitter figures are estimates from simulated sensitivities and device noise. The figures are given in the following table.
+
+| Figure | Before | After |
+|---|---|---|
+| model bench, ff: bw_min_mhz, bw_max_mhz | 1.918, 2.172 | 1.920, 2.181 |
+| model bench, ff: pm_min_deg | 67.95 | 67.91 |
+| model bench, ff: jitter_rms_ps (estimate) | 6.02 | 6.11 |
+| model bench, ff: sigma_cp_fs, sigma_pfd_fs (estimate) | 5173, 382 | 5754, 382 |
+| model bench, ff: l1hz_dbc (estimate) | -209.72 | -208.80 |
+| model bench, ff: lock_time_us, monitor_error_counts, monitor_missed | 14.6, 1, 0 | 14.6, 0, 0 |
+| model bench, ff: CPU minutes | 21.3 | 20.1 |
+| loop bench, tt: lock_cycles | 27 | 27 |
+| loop bench, tt: model_error_pct (worst cycle) | 10.2 (5) | 14.0 (5) |
+| loop bench, tt: band, code, Kvco at the lock point (GHz/V) | 5, 3, 1.750 | 5, 3, 1.750 |
+| loop bench, tt: settle_time_ns, final_error_ps | 140, -37.8 | 140, -37.6 |
+| loop bench, tt: CPU minutes | 21.3 | 22.6 |
+
+Every row of both benches is met before and after. The transistor phase error of the loop bench stayed within 3.3 ps of its earlier value at each of its 34 cycles, and the band, code, preset and lock point did not change. model_error_pct rose from 10.2 to 14.0 %, because the model now runs faster after the step. The pump gain of code 3 in the characterisation moved from 24.30 to 24.80 uA, although the pump current of the DC sweep is unchanged to 0.01 %. That is the integration scatter of the gain deck at a relative tolerance of 1e-4, which reaches 4 % between decks that differ only in a node that carries no current (characterisation notes, section 5), and the loads on the unused bias outputs changed here. The model bench's jitter rose by 0.09 ps at ff, because the pfd_jitter deck now holds the bias noise (PFD and pump notes, section 10). An earlier run of the model bench on commit 61e6b85, whose ring decks had no kick, gave the same figures within 0.002 MHz and 0.001 ps, with monitor_error_counts = 1.
+
+Each aid that remains in a deck and the reason the circuit or the simulator needs it are listed in the following table.
+
+| Deck | Aid | Reason |
+|---|---|---|
+| ring and regulator decks of the characterisation, chain decks of the supply bench | 10 fC current kick into ph0 at 1 ns | The ring rests at its balance point after the operating point, because ngspice devices are silent. Without the kick, band 4 at tt first switched after 15 ns, so its first level (16 ns) held fewer than two edges and the loop bench at tt stopped (`signoff sim signoff/pll.toml loop --corner tt` on commit 61e6b85, which had no kick). |
+| every characterisation deck, and the chain operating point of the supply bench | 1 Tohm node shunt | Without it, at ss, -40 C, 1.14 V the taps deck reached its second point only through source stepping, with singular steps in pll_cal's ladder, and the chain's operating point failed every gmin and source step (scratch runs of both decks without the shunt, on the cells and decks of commit a54f7f7). With it both converge at once, and the whole-PLL decks at ff, -40 C and ss, 105 C converge without it. |
+| whole-PLL decks of the loop and power benches | .ic of vctrl and vz at the preset | The bench starts at the lock point that the model's calibration gives, in place of the precharge and band search, which it does not simulate. |
+| whole-PLL decks | .ic of the count that rst loads and of clk_loc at 0 V, for the operating point only | A mid-rail clock leaves the TSPC stages of the divider loop half on, and the solver finds no point (section 5). rst is held high for the first 10 ns and loads the same count. |
+| taps, ring, regulator and precharge decks, ripple decks of the pump bench, osc, vring_max, cal, cal_precharge and regulator benches | noopiter | A direct Newton start from zero runs pll_cal's select logic to NaN, because the kit's OSDI models have no voltage limiting (bias and calibration notes, section 5). The regulator bench, with pll_bias in it, stopped on a singular matrix at xea.rf1 in its closed-loop AC point at tt on commit a3292a3. |
+| taps deck | clamp push swept in 3 uA steps | Without the node shunt and with 19 uA steps, the Newton step from the first point was singular in pll_cal's ladder at ff, -40 C. |
+| precharge deck and cal_precharge bench | .ic of the filter nodes | the start of the measured precharge |
+| osc bench | .ic v(ph0)=0 for the operating point | starts the ring away from its balance point, as the kick does in the chain decks |
+| regulator, osc_sweep and vring_max benches | .ic v(ph1)=0 for the operating point | the same |
+| rippled deck of the supply bench | kick, gmin of 1e-15 and a 1 Tohm node shunt | not tried without in this revision |
+| band-scan decks of the supply bench | their own 1 Tohm node shunt | The rppd internal nodes made the operating point singular at ss with the extracted ring. Not tried without in this revision. |
+| Kvco decks of the pump bench | gmin of 1e-15 | With mismatch at ff, -40 C the default gmin left the operating point unsolved. Not tried without in this revision. |
+
+No deck holds pd high through the operating point, because the bias needs 0.21 us at tt after pd falls (bias and calibration notes, section 3), which every deck would have to add to its run.
