@@ -6,23 +6,22 @@ import argparse
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
 import pllbench
 import spur
+import supply
 
 FREF     = characterise.FREF
 PERIOD   = 1.0 / FREF
 N_DIV    = 16
 TARGET   = N_DIV * FREF
 
-# band and trim codes for N = 16
-# Both are what pll_ctrl picks in the loop model at each corner (band 5 and
-# code 3 at tt, 7 and 2 at ss, 0 and 4 at ff). The ideal codes, 2.77, 2.21
-# and 3.67, lie at least 0.71 of a step (17% of the trim product) from a
-# code outside this set, which mismatch does not reach.
-BAND_N16 = {"tt": 5, "ss": 7, "ff": 0}
-CODES    = [2, 3, 4]
+# trim codes in the order they run
+# Code 2 runs first because FIRST_OFFSET and FIRST_SPAN were set on it, and
+# every later code starts from the balance of a neighbour that has run.
+CODE_ORDER = [2, 1, 0, 3, 4, 5, 6, 7]
 
 # ring deck for Kvco, between the trim taps
 # With mismatch at ff, -40 C the default gmin left the operating point of the
@@ -102,6 +101,10 @@ def ripple_deck(vdd, vlock, delay, error, code, name):
 def kvco(run, band, taps):
     points = characterise.ring_band(run, band, KVCO_FMAX, taps, characterise.first_level(run),
                                     KVCO_TAPS, "kvco_b%d" % band, KVCO_OPTIONS)
+    low, high = sorted(f for _, f in points)
+    if not low <= TARGET <= high:
+        pllbench.fail("%.0f MHz lies outside band %d between its trim taps (%.1f to %.1f MHz)"
+                      % (TARGET / 1e6, band, low / 1e6, high / 1e6))
     vlock, gain = spur.lock_point(points, TARGET)
     return dict(points=points, vlock=vlock, kvco=gain)
 
@@ -117,9 +120,9 @@ def divider_delay(run, vlock):
     """
     name = "delay.sp"
     characterise.write_deck(run, name, characterise.gain_deck(run.vdd, vlock, characterise.DIV_DELAY,
-                                                              CODES[:1], [0.0, 0.0]))
+                                                              CODE_ORDER[:1], [0.0, 0.0]))
     found = run.ngspice(name)
-    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % CODES[0]], name)[0]
+    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % CODE_ORDER[0]], name)[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider copy's delay of %.3g s is out of range" % delay)
     return delay
@@ -183,6 +186,14 @@ def locked_ripple(run, vlock, delay, code, start):
                 shift=last["offset"] - last["programmed"])
 
 
+def neighbour_start(results, code):
+    """(shift, offset) of the latest run code next to code, or None before any."""
+    near = [entry for entry in results if abs(entry["code"] - code) == 1]
+    if not near:
+        return None
+    return near[-1]["shift"], near[-1]["offset"]
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -191,30 +202,33 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     args = parser.parse_args()
 
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if corner not in BAND_N16:
-        pllbench.fail("no band for N = %d is known at corner %s" % (N_DIV, corner))
-    band = BAND_N16[corner]
     run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "pump-" + args.corner),
                                args.corner)
+
+    # band for N = 16, as the band search picks it at vmid
+    frequencies = supply.band_scan(run)
+    band = supply.nearest_band(frequencies, TARGET)
+    print("# bands at vmid (MHz): %s, %.2f CPU minutes"
+          % (" ".join("%.1f" % (f / 1e6) for f in frequencies), characterise.cpu_minutes()))
 
     taps = characterise.taps(run)
     ring = kvco(run, band, taps)
     print("# band %d, vlock %.4f V, Kvco %.3f GHz/V, %.2f CPU minutes"
           % (band, ring["vlock"], ring["kvco"] / 1e9, characterise.cpu_minutes()))
 
+    # every trim code, so the worst bounds the trim's pick
     delay = divider_delay(run, ring["vlock"])
-    results, start = [], None
-    for code in CODES:
-        result = locked_ripple(run, ring["vlock"], delay, code, start)
+    results = []
+    for code in CODE_ORDER:
+        result = locked_ripple(run, ring["vlock"], delay, code, neighbour_start(results, code))
         result["spur"] = spur.spur_dbc(ring["kvco"], result["amplitude"], FREF)
         results.append(result)
-        start = (result["shift"], result["offset"])
         print("# code %d: balance at %.2f ps (share %.2f, %d closed runs), vset %.3f uV, "
               "vctrl %.3f uV, spur %.2f dBc, %.2f CPU minutes"
               % (code, result["offset"] * 1e12, result["share"], result["runs"],
                  result["amplitude"] * 1e6, result["ctrl_amplitude"] * 1e6, result["spur"],
                  characterise.cpu_minutes()))
+    results.sort(key=lambda entry: entry["code"])
     top = spur.worst(results, "spur")
 
     for result in results:
@@ -225,6 +239,7 @@ def main():
     print("offset_ps = %.3f" % (top["offset"] * 1e12))
     print("code = %d" % top["code"])
     print("band = %d" % band)
+    print("band_vmid_mhz = %.2f" % (frequencies[band] / 1e6))
     print("vlock_v = %.4f" % ring["vlock"])
     print("kvco_ghz_v = %.4f" % (ring["kvco"] / 1e9))
     print("vset_ripple_uv = %.4f" % (top["amplitude"] * 1e6))

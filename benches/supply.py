@@ -3,6 +3,7 @@
 # supply.py    supply-ripple jitter of the PLL held at 700 MHz
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
 import resource
@@ -21,7 +22,6 @@ ROOT = pllbench.ROOT
 FREF           = 50e6
 N_DIV          = 14
 TARGET_HZ      = N_DIV * FREF
-TRIM_CODE      = 3            # fixed, the model's code at tt and ss for N = 16
 RIPPLE_PEAK    = 12e-3
 RIPPLE_HZ      = 20e6
 RIPPLE_PERIODS = 10
@@ -41,6 +41,12 @@ SCAN_STEPS     = 50
 TAPS           = ["vacc_lo", "vmid", "vacc_hi"]
 TAP_STOP       = 24e-9
 TAP_MEASURE    = 4e-9
+
+# trim code from the loop gain at the lock point
+TRIM_STEP      = 1.25
+TRIM_WINDOW    = 128          # reference cycles of each trim count
+MON_DIVIDE     = 8
+REGISTERS      = os.path.join(ROOT, "rtl", "pll_registers.sv")
 
 
 def cpu_seconds():
@@ -108,12 +114,18 @@ def segment_points(run, name, segments, measure):
 
 
 def band_scan(run):
-    """Frequency of every band at vmid."""
+    """Frequency of every band at vmid.
+
+    Below 0 C band 0 runs as much longer as the characterisation's first
+    ring level does, because the ring's start from its operating point is
+    slower there (band_taps).
+    """
     bands = list(range(8))
-    ends = [SCAN_START + k * SCAN_SEGMENT for k in range(len(bands))]
+    first = SCAN_START + characterise.first_level(run) - characterise.RING_START
+    ends = [first + k * SCAN_SEGMENT for k in range(len(bands))]
     step = 1.0 / (SCAN_STEPS * SCAN_FMAX)
     run.deck("scan.sp", chain_deck("band scan at vmid", bands, ["vmid"] * len(bands),
-                                   (SCAN_START, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd))
+                                   (first, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd))
     run.ngspice("scan.sp")
     points = segment_points(run, "scan", zip([0.0] + ends[:-1], ends), SCAN_MEASURE)
     frequencies = [f for _, f in points]
@@ -123,6 +135,13 @@ def band_scan(run):
     if frequencies[-1] > SCAN_FMAX:
         pllbench.fail("band 7 ran above the %.0f MHz that the scan step allows" % (SCAN_FMAX / 1e6))
     return frequencies
+
+
+def nearest_band(frequencies, target):
+    """Band whose frequency at vmid is nearest target, the lower one on a tie, as pll_ctrl picks."""
+    if len(frequencies) != 8 or not all(f > 0 for f in frequencies):
+        pllbench.fail("the band scan gave %d frequencies, not eight positive ones" % len(frequencies))
+    return min(range(8), key=lambda band: (abs(frequencies[band] - target), band))
 
 
 def band_taps(run, band, f_vmid):
@@ -178,7 +197,7 @@ def find_lock(run):
     """Band nearest 700 MHz at vmid, and the vset of 700 MHz inside it."""
     frequencies = band_scan(run)
     print("# bands at vmid (MHz): %s" % " ".join("%.1f" % (f / 1e6) for f in frequencies))
-    band = min(range(8), key=lambda b: abs(frequencies[b] - TARGET_HZ))
+    band = nearest_band(frequencies, TARGET_HZ)
     tried = []
     while band not in tried and 0 <= band <= 7:
         tried.append(band)
@@ -187,10 +206,74 @@ def find_lock(run):
                                                        for v, f in points)))
         found = lock_point(points, TARGET_HZ)
         if found:
-            return band, found[0], found[1], frequencies
+            return band, found[0], found[1], points
         band += 1 if points[-1][1] < TARGET_HZ else -1
     pllbench.fail("no band holds %.0f MHz between vacc_lo and vacc_hi (tried %s)"
                   % (TARGET_HZ / 1e6, ", ".join(map(str, tried))))
+
+
+# ---------------------------------------------------------------------------
+# Trim code
+# ---------------------------------------------------------------------------
+def gain_counts(path=REGISTERS):
+    """Reset value of the trim constant G in counts of one trim window (UQ8.8)."""
+    if not os.path.exists(path):
+        pllbench.fail("%s is missing" % path)
+    with open(path) as f:
+        found = re.findall(r"\bGAIN_DEFAULT\s*=\s*16'd(\d+)\b", f.read())
+    if len(found) != 1:
+        pllbench.fail("%s gives no single GAIN_DEFAULT" % path)
+    return int(found[0]) / 256.0
+
+
+def trim_target(unit_current, trim_span, gain, divide, fref=FREF):
+    """Loop gain (A Hz/V) that the trim aims at, as the sequencer's count comparison sets it.
+
+    The sequencer picks the code whose 1.25^code x dcount is nearest G x N,
+    dcount being the mon8 count difference between the trim taps over 128
+    cycles, Kvco x span x 128 / (8 fref). It takes the pump as unit x
+    1.25^code, so the product pump current x Kvco that it aims at is
+    unit x G x N x 8 fref / (128 x span).
+    """
+    if not (unit_current > 0 and trim_span > 0 and gain > 0 and divide > 0):
+        pllbench.fail("the trim target needs a positive unit current, trim span, G and N")
+    return unit_current * gain * divide * MON_DIVIDE * fref / (TRIM_WINDOW * trim_span)
+
+
+def nearest_code(currents, kvco, target):
+    """(code, ratio) of the code whose current x kvco is nearest target in log, the lower on a tie."""
+    if sorted(currents) != list(range(8)):
+        pllbench.fail("the pump gave currents for codes %s, not 0 to 7" % sorted(currents))
+    if not (kvco > 0 and target > 0) or min(currents.values()) <= 0:
+        pllbench.fail("the loop gain needs positive currents, Kvco and target")
+    code = min(range(8), key=lambda c: (abs(math.log(currents[c] * kvco / target)), c))
+    return code, currents[code] * kvco / target
+
+
+def logic_code(count_difference, gain, divide):
+    """The sequencer's own code from its trim count difference: thresholds 1.25^(k + 0.5)."""
+    if not count_difference > 0:
+        pllbench.fail("the trim taps gave a count difference of %.4g" % count_difference)
+    return sum(1 for k in range(7) if count_difference * TRIM_STEP ** (k + 0.5) < gain * divide)
+
+
+def trim_code(run, points, vlock, kvco):
+    """Trim code at the lock point, from the pump's DC currents and the trim taps of this run.
+
+    Returns the code, the ratio of its loop gain to the target, the code that
+    the sequencer's count comparison gives on the band's quadratic, and the
+    currents.
+    """
+    levels = characterise.taps(run)
+    records = characterise.pump(run)
+    currents = {code: characterise.pump_at(records, code, vlock) for code in characterise.CODES}
+    span = levels["vtrim_hi"] - levels["vtrim_lo"]
+    gain = gain_counts()
+    code, ratio = nearest_code(currents, kvco,
+                               trim_target(currents[0], span, gain, N_DIV))
+    difference = ((quadratic(points, levels["vtrim_hi"]) - quadratic(points, levels["vtrim_lo"]))
+                  * TRIM_WINDOW / (MON_DIVIDE * FREF))
+    return code, ratio, logic_code(difference, gain, N_DIV), currents
 
 
 # ---------------------------------------------------------------------------
@@ -237,9 +320,9 @@ def window(run):
     return settle, settle + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
 
 
-def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
+def supply_deck(band, code, vctrl, nodeset, plates, wave, saves, stop):
     return (
-        "* vdd ripple of 12 mV at 20 MHz, band %d, vctrl %.5f V\n" % (band, vctrl)
+        "* vdd ripple of 12 mV at 20 MHz, band %d, code %d, vctrl %.5f V\n" % (band, code, vctrl)
         + ".include header.spice\n.include cells.spice\n\n"
         + "* supplies, ripple on vdd alone\n"
         + "v_vdd   vdd  0 sin({vdd} %g %g 0 0 0)\n" % (RIPPLE_PEAK, RIPPLE_HZ)
@@ -277,7 +360,7 @@ def supply_deck(band, vctrl, nodeset, plates, wave, saves, stop):
         + characterise.pin("pd", "0") + characterise.pin("pre", "0")
         + characterise.pin("hold", "{vdd}") + characterise.pin("div", "0")
         + characterise.pin("mc", "0") + characterise.select_pins("vctrl")
-        + characterise.code_pins("b", band, 3) + characterise.code_pins("t", TRIM_CODE, 3)
+        + characterise.code_pins("b", band, 3) + characterise.code_pins("t", code, 3)
         + "\n* operating point seed from the chain\n" + nodeset + "\n"
         + "\n* filter at the lock point, clock low for the operating point, ring kick\n"
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
@@ -314,8 +397,13 @@ def main():
     cpu_start = cpu_seconds()
 
     # band and lock point
-    band, vlock, kvco, frequencies = find_lock(run)
+    band, vlock, kvco, points = find_lock(run)
     print("# lock point: band %d, vset %.4f V, Kvco %.3f GHz/V" % (band, vlock, kvco / 1e9))
+    code, ratio, logic, currents = trim_code(run, points, vlock, kvco)
+    print("# pump at %.4f V (uA): %s" % (vlock, " ".join("%.2f" % (currents[c] * 1e6)
+                                                       for c in sorted(currents))))
+    print("# code %d, loop gain %.3f of the trim target, sequencer's count comparison %d"
+          % (code, ratio, logic))
     if args.lock_only:
         print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
         return
@@ -326,7 +414,7 @@ def main():
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
     settle, stop = window(run)
-    run.deck("supply.sp", supply_deck(band, vlock, nodeset, plates, "supply.txt", saves, stop))
+    run.deck("supply.sp", supply_deck(band, code, vlock, nodeset, plates, "supply.txt", saves, stop))
     run.ngspice("supply.sp")
     path = os.path.join(run.folder, "supply.txt")
     tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", settle,
@@ -358,7 +446,9 @@ def main():
     print("vctrl_v = %.4f" % vctrl_mean)
     print("vring_v = %.4f" % vring_mean)
     print("band = %d" % band)
-    print("code = %d" % TRIM_CODE)
+    print("code = %d" % code)
+    print("logic_code = %d" % logic)
+    print("loop_gain_ratio = %.4f" % ratio)
     print("vlock_v = %.4f" % vlock)
     print("kvco_ghz_v = %.4f" % (kvco / 1e9))
     print("cpu_setup_min = %.2f" % (cpu_setup / 60))

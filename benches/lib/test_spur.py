@@ -225,6 +225,29 @@ class Worst(FailureExpected):
 
 
 # ---------------------------------------------------------------------------
+# code order and starts
+# ---------------------------------------------------------------------------
+class Codes(unittest.TestCase):
+    def test_every_code_runs_once(self):
+        self.assertEqual(sorted(pump.CODE_ORDER), list(range(8)))
+
+    def test_each_later_code_has_a_neighbour_before_it(self):
+        done = []
+        for code in pump.CODE_ORDER:
+            start = pump.neighbour_start(done, code)
+            self.assertEqual(start is None, not done)
+            done.append(dict(code=code, shift=0.0, offset=0.0))
+
+    def test_start_is_the_latest_neighbour(self):
+        done = [dict(code=2, shift=1e-12, offset=10e-12), dict(code=5, shift=9e-12, offset=90e-12),
+                dict(code=4, shift=3e-12, offset=30e-12)]
+        self.assertEqual(pump.neighbour_start(done, 3), (3e-12, 30e-12))
+        self.assertEqual(pump.neighbour_start(done[:2], 3), (1e-12, 10e-12))
+        self.assertEqual(pump.neighbour_start(done, 1), (1e-12, 10e-12))
+        self.assertIsNone(pump.neighbour_start(done, 0))
+
+
+# ---------------------------------------------------------------------------
 # balance search of the bench on made-up closed runs
 # ---------------------------------------------------------------------------
 class Search(FailureExpected):

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_supply.py    band and trim code choice of the supply bench
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benchtest import QuietFailure as Failing
+import supply
+
+BANDS = [420e6, 500e6, 580e6, 660e6, 740e6, 820e6, 900e6, 980e6]
+
+
+# ---------------------------------------------------------------------------
+# Band
+# ---------------------------------------------------------------------------
+class Band(Failing):
+    def test_nearest_band(self):
+        self.assertEqual(supply.nearest_band(BANDS, 700e6 + 1e6), 4)
+        self.assertEqual(supply.nearest_band(BANDS, 800e6), 5)
+        self.assertEqual(supply.nearest_band(BANDS, 300e6), 0)
+        self.assertEqual(supply.nearest_band(BANDS, 1.2e9), 7)
+
+    def test_tie_takes_the_lower_band(self):
+        self.assertEqual(supply.nearest_band(BANDS, 700e6), 3)
+
+    def test_short_or_garbled_scan_fails(self):
+        self.assertFails(supply.nearest_band, BANDS[:7], 700e6)
+        self.assertFails(supply.nearest_band, BANDS[:7] + [0.0], 700e6)
+
+
+# ---------------------------------------------------------------------------
+# Trim code
+# ---------------------------------------------------------------------------
+def geometric(unit, step=1.25):
+    return {code: unit * step ** code for code in range(8)}
+
+
+class Target(Failing):
+    def test_known_target(self):
+        # 7.6953125 counts x 14 x 8 x 50 MHz / (128 x 0.12 V), times 10 uA
+        target = supply.trim_target(10e-6, 0.12, 1970 / 256, 14)
+        self.assertAlmostEqual(target / (10e-6 * 1970 / 256 * 14 * 400e6 / 15.36), 1, places=12)
+        self.assertAlmostEqual(target / 28.05e3, 1, delta=1e-3)
+
+    def test_target_halves_with_twice_the_span(self):
+        narrow = supply.trim_target(10e-6, 0.10, 7.7, 14)
+        wide = supply.trim_target(10e-6, 0.20, 7.7, 14)
+        self.assertAlmostEqual(narrow / wide, 2, places=12)
+
+    def test_non_positive_input_fails(self):
+        self.assertFails(supply.trim_target, 0.0, 0.12, 7.7, 14)
+        self.assertFails(supply.trim_target, 10e-6, -0.12, 7.7, 14)
+
+    def test_gain_read_from_the_registers(self):
+        self.assertEqual(supply.gain_counts(), 1970 / 256)
+
+    def test_registers_without_the_gain_fail(self):
+        self.assertFails(supply.gain_counts, os.path.join(os.path.dirname(supply.REGISTERS), "nokit.sv"))
+        self.assertFails(supply.gain_counts, os.path.join(supply.ROOT, "rtl", "pll_sequencer.sv"))
+
+
+class NearestCode(Failing):
+    def test_known_code(self):
+        currents = geometric(10e-6)
+        target = currents[3] * 1.5e9
+        code, ratio = supply.nearest_code(currents, 1.5e9, target)
+        self.assertEqual(code, 3)
+        self.assertAlmostEqual(ratio, 1, places=12)
+
+    def test_nearest_in_log_on_both_sides(self):
+        currents = geometric(10e-6)
+        below = currents[3] * 1.5e9 * 1.25 ** 0.45
+        above = currents[3] * 1.5e9 * 1.25 ** 0.55
+        self.assertEqual(supply.nearest_code(currents, 1.5e9, below)[0], 3)
+        self.assertEqual(supply.nearest_code(currents, 1.5e9, above)[0], 4)
+
+    def test_same_pick_in_both_orders(self):
+        currents = geometric(10e-6)
+        backward = dict(reversed(list(currents.items())))
+        target = currents[5] * 2e9 * 1.1
+        self.assertEqual(supply.nearest_code(currents, 2e9, target),
+                         supply.nearest_code(backward, 2e9, target))
+
+    def test_missing_or_negative_current_fails(self):
+        currents = geometric(10e-6)
+        del currents[7]
+        self.assertFails(supply.nearest_code, currents, 1.5e9, 1e5)
+        negative = geometric(10e-6)
+        negative[2] = -1e-6
+        self.assertFails(supply.nearest_code, negative, 1.5e9, 1e5)
+
+
+class LogicCode(Failing):
+    def test_thresholds_between_codes(self):
+        target = 7.6953125 * 14
+        for code in range(8):
+            centre = target / 1.25 ** code
+            self.assertEqual(supply.logic_code(centre, 7.6953125, 14), code)
+        self.assertEqual(supply.logic_code(target / 1.25 ** 2.49, 7.6953125, 14), 2)
+        self.assertEqual(supply.logic_code(target / 1.25 ** 2.51, 7.6953125, 14), 3)
+
+    def test_ends_hold_at_zero_and_seven(self):
+        self.assertEqual(supply.logic_code(1e6, 7.7, 14), 0)
+        self.assertEqual(supply.logic_code(1e-3, 7.7, 14), 7)
+
+    def test_no_difference_fails(self):
+        self.assertFails(supply.logic_code, 0.0, 7.7, 14)
+
+
+if __name__ == "__main__":
+    unittest.main()
