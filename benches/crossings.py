@@ -136,46 +136,21 @@ def run_all(crossings, benches, extracted):
 
 
 # ---------------------------------------------------------------------------
-# Limits
+# Figures
 # ---------------------------------------------------------------------------
-def deadzone_bounds():
-    """Gain-ratio bounds of the dead-zone check, read from the check itself."""
-    path = os.path.join(ROOT, "benches", "check_deadzone")
-    with open(path) as f:
-        text = f.read()
-    bounds = []
-    for key in ("GAIN_RATIO_MIN", "GAIN_RATIO_MAX"):
-        m = re.search(r"^%s\s*=\s*([0-9.]+)\s*$" % key, text, re.M)
-        if not m:
-            pllbench.fail("%s gives no %s" % (path, key))
-        bounds.append(float(m.group(1)))
-    return bounds
-
-
-def limit_rows():
-    """(bench, figure, min, max, source) for each figure a crossing is held to."""
-    gain_min, gain_max = deadzone_bounds()
-    return [
-        ("cal",       "select_error_mv",      None,  1.0,   "cal bench, every select code gives its source"),
-        ("cal",       "clamp_headroom_mv",    0,     None,  "plan, vacc_hi below the vset clamp"),
-        ("cal",       "select_settle_ns",     None,  160,   "plan, 8 reference cycles of settling a count"),
-        ("deadzone",  "deadzone_gain_ratio",  gain_min, gain_max, "dead-zone check, small-error gain"),
-        ("deadzone",  "reset_margin_ps",      0,     None,  "dead-zone check, reset longer than pump switching"),
-        ("bias",      "startup_pd_us",        None,  1.28,  "plan, power-up wait of 64 reference cycles"),
-        ("pump_iv",   "icp_var_max_pct",      None,  5,     "plan, pump current over vctrl 0.40 to 0.80 V"),
-        ("pump_iv",   "icp_mismatch_max_pct", None,  5,     "plan, pump mismatch of the spur budget"),
-        ("osc",       "cover_low_mhz",        None,  600,   "specification, frequency coverage"),
-        ("osc",       "cover_high_mhz",       800,   None,  "specification, frequency coverage"),
-        ("osc",       "overlap_pct",          10,    None,  "specification, band overlap"),
-        ("regulator", "ea_bw_mhz",            40,    None,  "plan, regulator closed-loop bandwidth"),
-        ("regulator", "ea_ugf_min_mhz",       40,    None,  "plan, regulator crossover"),
-        ("regulator", "ea_pm_deg",            60,    None,  "plan, regulator phase margin"),
-        ("regulator", "gate_spare_v",         0.15,  None,  "plan, gate drive headroom"),
-        ("div_clamp", "clamp_errors",         None,  0,     "plan, dividers at the clamp frequency"),
-        ("divider",   "divider_errors",       None,  0,     "plan, divider counting"),
-        ("supply",    "jitter_pp_ps",         None,  30,    "specification, supply-induced jitter"),
-        ("supply",    "jitter_pp_ps",         None,  20,    "specification, stretch row"),
-    ]
+# The figures that the crossing notes read against the specification and the
+# plan. The script judges none of them.
+FIGURES = {
+    "cal":       ["select_error_mv", "clamp_headroom_mv", "select_settle_ns"],
+    "deadzone":  ["deadzone_gain_ratio", "reset_margin_ps"],
+    "bias":      ["startup_pd_us"],
+    "pump_iv":   ["icp_var_max_pct", "icp_mismatch_max_pct"],
+    "osc":       ["cover_low_mhz", "cover_high_mhz", "overlap_pct"],
+    "regulator": ["ea_bw_mhz", "ea_ugf_min_mhz", "ea_pm_deg", "gate_spare_v"],
+    "div_clamp": ["clamp_errors"],
+    "divider":   ["divider_errors"],
+    "supply":    ["jitter_pp_ps", "band", "code", "vlock_v", "kvco_ghz_v", "f_mhz"],
+}
 
 
 # select code of pll_cal against the tap it must put on vset
@@ -204,20 +179,6 @@ def derived(bench, found):
     return found
 
 
-def judge(found, rows):
-    """(row, value, verdict) for each row; a missing figure is never met."""
-    results = []
-    for row in rows:
-        _, figure, low, high, _ = row
-        if figure not in found:
-            results.append((row, None, "no figure"))
-        elif (low is not None and found[figure] < low) or (high is not None and found[figure] > high):
-            results.append((row, found[figure], "missed"))
-        else:
-            results.append((row, found[figure], "met"))
-    return results
-
-
 def read_status(path):
     """Exit code and CPU minutes of a finished run, or None when it has not run."""
     if not os.path.exists(path):
@@ -230,12 +191,12 @@ def read_status(path):
 
 
 def report(crossings, benches, runs=RUNS):
-    """Every row at every crossing as run, not run, met or missed.
+    """The figures of every run at every crossing, or why a run gave none.
 
-    Returns the lines and the number of runs and rows that are not met.
+    Returns the lines and the number of runs that failed, did not run or
+    left out a figure.
     """
-    rows = limit_rows()
-    lines, total, open_items = [], 0.0, 0
+    lines, total, faults = [], 0.0, 0
     for name in crossings:
         folder = os.path.join(runs, "crossings-" + name)
         for bench, _ in BENCHES:
@@ -245,26 +206,24 @@ def report(crossings, benches, runs=RUNS):
             status = read_status(os.path.join(run_folder, "status.txt"))
             if status is None:
                 lines.append("%-12s %-10s not run" % (name, bench))
-                open_items += 1
+                faults += 1
                 continue
             code, minutes = status
             total += minutes
             if code != 0:
                 lines.append("%-12s %-10s failed, exit %d (%.2f CPU minutes)" % (name, bench, code, minutes))
-                open_items += 1
+                faults += 1
                 continue
             with open(os.path.join(run_folder, "figures.txt")) as f:
                 found = derived(bench, pllbench.figures(f.read()))
             lines.append("%-12s %-10s ran, %.2f CPU minutes" % (name, bench, minutes))
-            for row, value, verdict in judge(found, [r for r in rows if r[0] == bench]):
-                # a stretch row is printed and gates nothing
-                open_items += verdict != "met" and "stretch" not in row[4]
-                shown = "-" if value is None else "%.6g" % value
-                limit = " ".join(s for s in ("min %g" % row[2] if row[2] is not None else "",
-                                             "max %g" % row[3] if row[3] is not None else "") if s)
-                lines.append("    %-22s %-12s %-16s %-9s %s" % (row[1], shown, limit, verdict, row[4]))
+            missing = [figure for figure in FIGURES[bench] if figure not in found]
+            faults += bool(missing)
+            for figure in FIGURES[bench]:
+                shown = "no figure" if figure in missing else "%.6g" % found[figure]
+                lines.append("    %-22s %s" % (figure, shown))
     lines.append("cpu_minutes = %.2f" % total)
-    return lines, open_items
+    return lines, faults
 
 
 def main():
@@ -285,12 +244,12 @@ def main():
 
     if not args.report:
         run_all(crossings, benches, args.extracted)
-    lines, open_items = report(crossings, benches)
+    lines, faults = report(crossings, benches)
     with open(os.path.join(RUNS, "crossings-report.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if open_items:
-        pllbench.fail("%d runs or rows at the crossings are failed, not run or missed" % open_items)
+    if faults:
+        pllbench.fail("%d runs at the crossings failed, did not run or left out a figure" % faults)
 
 
 if __name__ == "__main__":

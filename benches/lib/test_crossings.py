@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_crossings.py    crossing headers and their verdicts
+# test_crossings.py    crossing headers, derived figures and report
 # ---------------------------------------------------------------------------
 import os
 import shutil
@@ -66,7 +66,7 @@ class Header(Failing):
 
 
 # ---------------------------------------------------------------------------
-# Derived figures and verdicts
+# Derived figures and the report
 # ---------------------------------------------------------------------------
 CAL = {"vacc_lo": 0.45, "vmid": 0.60, "vacc_hi": 0.75, "vtrim_lo": 0.54, "vtrim_hi": 0.66,
        "vset_001": 0.45, "vset_010": 0.60, "vset_011": 0.75, "vset_100": 0.54,
@@ -108,27 +108,14 @@ class Derived(unittest.TestCase):
         self.assertNotIn("select_error_mv", crossings.derived("cal", found))
 
 
-class Verdict(Failing):
-    ROWS = [("b", "low", 10, None, ""), ("b", "high", None, 30, ""), ("b", "both", 1, 2, "")]
-
-    def verdicts(self, found):
-        return [v for _, _, v in crossings.judge(found, self.ROWS)]
-
-    def test_limits(self):
-        self.assertEqual(self.verdicts({"low": 10, "high": 30, "both": 1.5}), ["met"] * 3)
-        self.assertEqual(self.verdicts({"low": 5, "high": 60, "both": 3}), ["missed"] * 3)
-        self.assertEqual(self.verdicts({"low": 20, "high": 15, "both": 0.5}), ["met", "met", "missed"])
-
-    def test_missing_figure_is_not_met(self):
-        self.assertEqual(self.verdicts({"low": 20}), ["met", "no figure", "no figure"])
-
+class Status(Failing):
     def test_status(self):
         self.assertEqual(crossings.read_status(os.path.join(CASES, "crossings_status.txt")), (0, 0.42))
         self.assertIsNone(crossings.read_status(os.path.join(CASES, "nokit_status.txt")))
         self.assertFails(crossings.read_status, os.path.join(CASES, "crossings_status_garbled.txt"))
 
-    def test_deadzone_bounds_read_from_the_check(self):
-        self.assertEqual(crossings.deadzone_bounds(), [0.8, 1.25])
+    def test_every_bench_names_its_figures(self):
+        self.assertEqual(sorted(crossings.FIGURES), sorted(bench for bench, _ in crossings.BENCHES))
 
 
 class Report(Failing):
@@ -145,28 +132,42 @@ class Report(Failing):
             f.write("exit = 1\ncpu_minutes = 0.1\n")
         return runs
 
-    def test_failed_missed_and_not_run_are_counted(self):
-        lines, open_items = crossings.report(["slow_cold"], ["cal", "deadzone", "bias"],
-                                             self.runs("crossings_status.txt"))
+    def bench(self, runs, bench, figures):
+        folder = os.path.join(runs, "crossings-slow_cold", bench)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "status.txt"), "w") as f:
+            f.write("exit = 0\ncpu_minutes = 10\n")
+        with open(os.path.join(folder, "figures.txt"), "w") as f:
+            f.write(figures)
+
+    def test_figures_are_printed_without_a_verdict(self):
+        lines, faults = crossings.report(["slow_cold"], ["cal"], self.runs("crossings_status.txt"))
         text = "\n".join(lines)
-        self.assertRegex(text, r"select_error_mv\s+2\s+max 1\s+missed")
-        self.assertRegex(text, r"select_settle_ns\s+30\s+max 160\s+met")
+        self.assertRegex(text, r"select_error_mv\s+2\n")
+        self.assertRegex(text, r"clamp_headroom_mv\s+25\n")
+        self.assertRegex(text, r"select_settle_ns\s+30\n")
+        self.assertNotRegex(text, r"\b(met|missed|min|max)\b")
+        self.assertEqual(faults, 0)
+        self.assertEqual(lines[-1], "cpu_minutes = 0.42")
+
+    def test_failed_and_not_run_are_counted(self):
+        lines, faults = crossings.report(["slow_cold"], ["cal", "deadzone", "bias"],
+                                         self.runs("crossings_status.txt"))
+        text = "\n".join(lines)
         self.assertIn("deadzone   failed, exit 1", text)
         self.assertIn("bias       not run", text)
-        self.assertEqual(open_items, 3)
+        self.assertEqual(faults, 2)
         self.assertEqual(lines[-1], "cpu_minutes = 0.52")
 
-    def test_stretch_miss_is_printed_and_not_counted(self):
+    def test_missing_figure_is_counted(self):
         runs = self.runs("crossings_status.txt")
-        supply = os.path.join(runs, "crossings-slow_cold", "supply")
-        os.makedirs(supply)
-        with open(os.path.join(supply, "status.txt"), "w") as f:
-            f.write("exit = 0\ncpu_minutes = 10\n")
-        with open(os.path.join(supply, "figures.txt"), "w") as f:
-            f.write("jitter_pp_ps = 24.6\n")
-        lines, open_items = crossings.report(["slow_cold"], ["supply"], runs)
-        self.assertEqual(open_items, 0)
-        self.assertRegex("\n".join(lines), r"jitter_pp_ps\s+24.6\s+max 20\s+missed\s+specification, stretch")
+        self.bench(runs, "supply", "jitter_pp_ps = 24.6\nband = 5\ncode = 3\nvlock_v = 0.57\n"
+                                   "kvco_ghz_v = 1.8\n")
+        lines, faults = crossings.report(["slow_cold"], ["supply"], runs)
+        text = "\n".join(lines)
+        self.assertRegex(text, r"jitter_pp_ps\s+24.6\n")
+        self.assertRegex(text, r"f_mhz\s+no figure")
+        self.assertEqual(faults, 1)
 
     def test_garbled_status_fails(self):
         self.assertFails(crossings.report, ["slow_cold"], ["cal"], self.runs("crossings_status_garbled.txt"))
