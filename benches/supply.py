@@ -194,7 +194,7 @@ def lock_point(points, target):
 
 
 def find_lock(run):
-    """Band nearest 700 MHz at vmid, and the vset of 700 MHz inside it."""
+    """Band nearest 700 MHz at vmid, vset of 700 MHz inside it, Kvco there and the band's taps."""
     frequencies = band_scan(run)
     print("# bands at vmid (MHz): %s" % " ".join("%.1f" % (f / 1e6) for f in frequencies))
     band = nearest_band(frequencies, TARGET_HZ)

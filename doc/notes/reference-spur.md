@@ -14,7 +14,9 @@ The dissertation uses this expansion for phase noise and does not treat referenc
 
 ### 2.1 Band, lock level and Kvco
 
-The band is the one that pll_ctrl picks for N = 16 in the loop model at each corner, taken from the characterisations of the whole sign-off run of b3d87a7 (band 5 at tt, 7 at ss and 0 at ff). The bench runs the taps deck of the characterisation, and then one ring transient in that band with vctrl driven through the closed-loop select to vtrim_lo and then to vtrim_hi. The transient is the characterisation's ring deck reduced to these two levels, with the same first level (16 ns, or 100 ns below 0 C), 10 ns ramp and 12 ns settling. Kvco is the chord between the two points, and the lock level vlock is where the chord reaches 800 MHz. The bench fails when 800 MHz does not lie between the two points, so a band that no longer serves N = 16 near vmid is caught. The chord is the gain that the trim counts, and it is the gain that the loop bench prints as kvco_ghz_v. The ring deck runs with gmin at 1e-15, because with mismatch at ff the default gmin left its operating point unsolved and ngspice's transient operating point then ran for over eight minutes without an end (sample 4 of an earlier run at ff).
+The band is found by the bench itself with the band scan of the supply bench (supply notes, section 1), imported from benches/supply.py. One transient of the open chain of pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the dividers as load holds vset at vmid and steps the band from 0 to 7. The band whose frequency at vmid is nearest 800 MHz is taken, the lower one on a tie, which is the pair comparison that pll_ctrl makes at the end of its band search. Below 0 C the first segment of the scan is lengthened by 84 ns, as the characterisation's first ring level is, because the ring's start from its operating point is slower there.
+
+The bench then runs the taps deck of the characterisation, and one ring transient in that band with vctrl driven through the closed-loop select to vtrim_lo and then to vtrim_hi. The transient is the characterisation's ring deck reduced to these two levels, with the same first level (16 ns, or 100 ns below 0 C), 10 ns ramp and 12 ns settling. Kvco is the chord between the two points, and the lock level vlock is where the chord reaches 800 MHz. The bench fails with the band and both frequencies when 800 MHz does not lie between the two points. It does not try a neighbour band, since a band that holds 800 MHz near vmid only outside its trim taps is a design fault of the bands. The chord is the gain that the trim counts, and it is the gain that the loop bench prints as kvco_ghz_v. The ring deck runs with gmin at 1e-15, because with mismatch at ff the default gmin left its operating point unsolved and ngspice's transient operating point then ran for over eight minutes without an end (sample 4 of an earlier run at ff).
 
 ### 2.2 Locked static phase offset
 
@@ -22,7 +24,7 @@ In lock, the net charge that the pump delivers in a reference cycle is zero, lea
 
 Each closed run starts with vctrl and the C1 node at vlock by .ic and with hold high until 2 ns, so the PFD starts in reset and no charge precedes the first reference edge. It runs two settling cycles and two measured cycles. The delay of the divider copy is measured first with the pump gain deck at zero error, so that a programmed offset lands within a fraction of a picosecond of the offset measured at the PFD inputs (ref and div at half vdd). The search for each code follows the rules below.
 
-- Code 2 starts at 20 ps, and its second run lies 12 ps from the first on the side to which the first run's drift points. Codes 3 and 4 start with two runs 2.5 ps either side of the balance of the code before.
+- Code 2 runs first. It starts at 20 ps, and its second run lies 12 ps from the first on the side to which the first run's drift points. The other codes run in the order 1, 0, 3, 4, 5, 6, 7, and each starts with two runs 2.5 ps either side of the balance of the neighbouring code that ran last.
 - A run whose drift is within 0.05 uV a cycle (about 15 aC, or 0.6 ps at 25 uA) is the balance.
 - Two runs at most 6 ps apart on either side of zero drift give the balance on the straight line between them, and the offset and the phasors are read on that line.
 - Otherwise the next run goes to the zero of the secant through the two runs nearest the balance. While both lie on one side it goes 25% past that zero, because the charge rises faster than linearly with the offset near the balance and a secant from one side falls short. A step is at least 0.5 ps and at most 30 ps.
@@ -38,11 +40,11 @@ The 50 MHz phasor of vset and of vctrl is a single-bin transform over the two me
 
 ### 2.4 Trim codes
 
-The trim picks one code for N = 16 at each corner: code 3 at tt, 2 at ss and 4 at ff in the loop model on the characterisations of b3d87a7, with ideal codes of 2.77, 2.21 and 3.67. The bench runs codes 2, 3 and 4 at every corner and reports the worst. A code outside this set would need the trim's product of Kvco, Iunit and R to move by at least 0.71 of a step (17%) from its value at a corner, against about 1% from mismatch and 5% from the trim's count error. Codes 0, 1 and 5 to 7 are not run, because each code costs two to five closed runs and the trim does not pick them for N = 16.
+The bench runs every trim code from 0 to 7 in the band it found and reports the worst spur of the eight. The worst code bounds the spur at whatever code the trim picks, so the figure does not rest on the trim's choice, which moves with the corner, the count error and mismatch. The spur falls as the code rises (section 4), so the low codes, which the trim picks for N = 16 only where the loop gain is high, set the figure.
 
-## 3 Mismatch and kept runs
+## 3 Mismatch
 
-The row ref_spur has six mismatch samples at each corner. signoff runs the command once for each sample, with a corner header that loads the kit's mismatch sections (mos_tt_mismatch and so on) and sets `.option seed` to the number of the sample. The header is part of the key of every kept run (characterisation notes, section 6), so no sample can take the run of another, and a sample repeated with the same seed takes its own earlier runs. In every run folder of the runs in section 4, kept_runs.txt is absent, which shows that each sample simulated all of its decks.
+The row ref_spur has six mismatch samples at each corner. signoff runs the command once for each sample, with a corner header that loads the kit's mismatch sections (mos_tt_mismatch and so on) and sets `.option seed` to the number of the sample. Each sample simulates every deck of the bench in its own run folder, the band scan included, so mismatch also acts on the band that the bench finds.
 
 The locked offset shows that mismatch acts. At tt it ranged over 42 ps across the six samples (offset_c2_ps from -2.87 to 39.33 ps), while Kvco moved by 0.6%. Which devices set the spread was not traced.
 
@@ -83,4 +85,4 @@ The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`,
 
 ## 5 Limitations
 
-The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The band and the trim codes are taken from the model runs of b3d87a7 and are not searched in the bench, which checks only that the band reaches 800 MHz between the trim taps. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
+The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.

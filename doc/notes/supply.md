@@ -4,17 +4,26 @@
 
 The supply bench (benches/supply.py, bench `supply` in signoff/pll.toml) measures the jitter that a 12 mV peak, 20 MHz sine on vdd puts on clk_out while the PLL is held at 700 MHz (N = 14). vaux, the 50 MHz reference and the control pins are clean. The row is supply_jitter (30 ps pk-pk at most, stretch 20 ps), and the ss corner is the one of record.
 
-The rippled deck holds pll_bias, pll_pfd, pll_cp, pll_lf, pll_cal, pll_ea, pll_vco, pll_outbuf, pll_presc and pll_div8 on transistors, joined as in pll_top and with its wire loads. pll_bias runs from the rippled vdd and feeds every bias port. The PFD is held by hold high, so the pump is off, and vctrl and the filter's inner node start from .ic at the lock point. No source holds vctrl, so ripple that reaches it through the pump's switches and through pll_cal is kept in the run. pll_count is left out to save run time. The divider load is the prescaler (mc low) and pll_div8, both clocked by clk_loc, with 10 fF on pout for the counter clock inputs, and the PFD's div input rests low through 1 kohm. The pump trim code is fixed at 3.
+The rippled deck holds pll_bias, pll_pfd, pll_cp, pll_lf, pll_cal, pll_ea, pll_vco, pll_outbuf, pll_presc and pll_div8 on transistors, joined as in pll_top and with its wire loads. pll_bias runs from the rippled vdd and feeds every bias port. The PFD is held by hold high, so the pump is off, and vctrl and the filter's inner node start from .ic at the lock point. No source holds vctrl, so ripple that reaches it through the pump's switches and through pll_cal is kept in the run. pll_count is left out to save run time. The divider load is the prescaler (mc low) and pll_div8, both clocked by clk_loc, with 10 fF on pout for the counter clock inputs, and the PFD's div input rests low through 1 kohm. The pump trim code is chosen by the bench at the lock point, as described below.
 
 The lock point is found on the open chain of pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the dividers as load, in the steps listed below. Every chain run uses 50 steps a cycle.
 
 | Step | Run | Result |
 |---|---|---|
-| band scan | one transient at vmid, band 0 for 20 ns, then bands 1 to 7 for 9 ns each, frequency over the last 4 ns (at least two periods) | the band whose frequency at vmid is nearest 700 MHz |
-| taps | three transients of 24 ns in that band, at vacc_lo, vmid and vacc_hi, each from its own operating point | three points of vset and frequency |
+| band scan | one transient at vmid, band 0 for 20 ns (104 ns below 0 C), then bands 1 to 7 for 9 ns each, frequency over the last 4 ns (at least two periods) | the band whose frequency at vmid is nearest 700 MHz, the lower one on a tie |
+| taps | three transients of 24 ns (108 ns below 0 C) in that band, at vacc_lo, vmid and vacc_hi, each from its own operating point | three points of vset and frequency |
 | lock point | quadratic through the three points, solved for 700 MHz | vset of the lock point and Kvco there |
+| trim taps | the taps deck of the characterisation (DC) | vtrim_lo and vtrim_hi |
+| pump | the pump deck of the characterisation, every code, DC sweep of vctrl in 50 mV steps | up and down current of every code at the sweep point nearest the lock point |
+| trim code | loop gain of every code against the trim's target | the code whose loop gain is nearest the target |
 
 When 700 MHz lies outside the band's taps, the neighbour band is tried. vctrl is then preset to the vset found, because the closed-loop switch of pll_cal carries no DC current.
+
+The trim code is the one whose loop gain, the pump current (mean of up and down) times Kvco at the lock point, is nearest in ratio to the target that the sequencer aims at, the lower code on a tie. The sequencer counts mon8 over 128 reference cycles at vtrim_lo and at vtrim_hi, and takes the code whose 1.25^code times the count difference is nearest G x N, G being the reset value of the trim constant in the register block (1970, or 7.695 counts, read from rtl/pll_registers.sv by the bench). It takes the pump as the code 0 current times 1.25^code, so the loop gain that it aims at is
+
+target = I0 x G x N x 8 fref / (128 x (vtrim_hi - vtrim_lo))
+
+with I0 the code 0 current. The bench prints the code that the sequencer's own comparison gives on the band's quadratic as logic_code, and the ratio of the chosen code's loop gain to the target as loop_gain_ratio. The loop gain is taken in place of a sweep of the codes, because the pump is held off in the rippled run, so the code moves only the pump's load and leakage on vctrl, while a second code would double the rippled run of about 17 CPU minutes.
 
 The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 550 ns. Every measurement starts at 40 ns, by which the regulator and the buffer bias have settled, and covers ten whole ripple periods. A slower creep of the ring frequency at ss is described in section 3. The figures that the bench prints are listed in the following table.
 
@@ -25,6 +34,7 @@ The rippled run uses the trap method with a largest step of 7 ps (204 steps per 
 | f_mhz | frequency of the fitted line |
 | vset_ripple_mv, vctrl_ripple_mv, vring_ripple_mv | peak amplitude of the 20 MHz component, fitted together with a mean and a slope |
 | band, vlock_v, kvco_ghz_v | lock point from the chain |
+| code, logic_code, loop_gain_ratio | trim code in the rippled run, the sequencer's code, and the loop gain of the first against the target |
 | cpu_setup_min, cpu_minutes | CPU time of the lock-point search and of the whole bench |
 
 The least-squares line removes the frequency offset from 700 MHz and any linear phase drift. `pllmeas tie` finds the edges and fits the line, and `pllmeas tone` fits the ripple. The bench fails on any failed ngspice run, on an interval between edges more than half a period from the fitted one (a missed or extra edge), on edges that span fewer than ten ripple periods, and on a held frequency more than 1% from 700 MHz.
