@@ -103,3 +103,21 @@ The creep comes from the band capacitors whose switches are off. Their bottom pl
 Started by .ic at 0.1, 0.25 and 0.4 V, the off plates of band 6 crept by 109, 22 and less than 1 kHz over 50 to 240 ns. At 0.4 V the plate swings from -0.04 to 0.92 V, so its switch's junction barely conducts, which is the settled state in lock. The bench now starts every off plate at 0.4 vring (vring from the chain's operating point, moved to the lock point's vset) by .ic for the operating point only. The ring frequency at a band change settles the same way in the PLL, where the loop follows it.
 
 With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remains the largest path, at about 11 ps against the 5 ps of the budget, and is not repaired in this revision.
+
+## 7 Band and trim code chosen by the bench
+
+The bench chose its band and trim code as section 1 gives them in `signoff sim signoff/pll.toml supply --corner tt -j 1 --out build/coord/supply-tt` on commit db9b243 (extracted pll_vco, schematic elsewhere). The run is compared in the following table with the whole sign-off run of commit 83d7817 (`signoff run signoff/pll.toml`), whose bench fixed the code at 3. The band scan at tt is the same deck in both, and the band of the earlier run was not printed in its summary.
+
+| Figure | 83d7817, code fixed | db9b243, code chosen |
+|---|---|---|
+| jitter_pp_ps | 19.05 | 19.05 |
+| band | not printed | 3 (694.2 MHz at vmid) |
+| code | 3 | 3 |
+| logic_code | | 3 |
+| loop_gain_ratio | | 1.008 |
+| vlock_v | | 0.6013 |
+| kvco_ghz_v | | 1.491 |
+| cpu_setup_min | | 1.19 |
+| cpu_minutes | | 11.44 |
+
+The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for codes 0 to 7 at the sweep point of 0.60 V, steps of 1.23 to 1.27. Code 3 lies within 1% of the target, and the sequencer's own comparison gives the same code, so the rippled deck and its figure are unchanged at tt. The taps and pump decks took about 4 s of wall time together (the times of their files in the run folder). ss and ff were not run with this revision.
