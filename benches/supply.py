@@ -36,6 +36,7 @@ SCAN_SEGMENT   = 9e-9
 SCAN_MEASURE   = 4e-9
 SCAN_FMAX      = 1.6e9        # above band 7 at vmid, ff, -40 C
 SCAN_STEPS     = 50
+SCAN_OPTIONS   = "method=trap noopiter gmin=1e-15 rshunt=1e12"
 
 # lock point in the chosen band, one short transient a tap
 TAPS           = ["vacc_lo", "vmid", "vacc_hi"]
@@ -68,7 +69,8 @@ def stepped(times_values, edge=50e-12):
 # ---------------------------------------------------------------------------
 # Ring frequency in the open chain
 # ---------------------------------------------------------------------------
-def chain_deck(title, bands, sources, segment, step, stop, wave, vdd):
+def chain_deck(title, bands, sources, segment, step, stop, wave, vdd,
+               options="method=trap rshunt=1e12"):
     """Bias, calibration, regulator, ring and buffer with pll_top's loads, pins stepped per segment."""
     starts = [0.0] + [segment[0] + (k - 1) * segment[1] for k in range(1, len(bands))]
     band_bits = {"b%d" % k: stepped([(t, "%g" % (vdd * ((b >> k) & 1))) for t, b in zip(starts, bands)])
@@ -86,7 +88,7 @@ def chain_deck(title, bands, sources, segment, step, stop, wave, vdd):
             + "".join(characterise.pin(name, wave_text) for name, wave_text in select_bits.items())
             + "\n* A mid-rail clk_loc left the operating point at vacc_hi unsolved (band 3, tt),\n"
             + "* and the rppd internal nodes made it singular at ss with the extracted ring.\n"
-            + ".ic v(clk_loc)=0\n.options method=trap rshunt=1e12\n"
+            + ".ic v(clk_loc)=0\n.options %s\n" % options
             + ".control\nsave v(clk_out) v(vset)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata %s v(clk_out) v(vset)\n" % wave
@@ -118,14 +120,18 @@ def band_scan(run):
 
     Below 0 C band 0 runs as much longer as the characterisation's first
     ring level does, because the ring's start from its operating point is
-    slower there (band_taps).
+    slower there (band_taps). With mismatch at ff, -40 C the operating point
+    failed through gmin and source stepping and ngspice's transient operating
+    point ran for over eleven minutes, so the scan starts with gmin stepping
+    down to 1e-15, as the pump bench's ring deck does.
     """
     bands = list(range(8))
     first = SCAN_START + characterise.first_level(run) - characterise.RING_START
     ends = [first + k * SCAN_SEGMENT for k in range(len(bands))]
     step = 1.0 / (SCAN_STEPS * SCAN_FMAX)
     run.deck("scan.sp", chain_deck("band scan at vmid", bands, ["vmid"] * len(bands),
-                                   (first, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd))
+                                   (first, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd,
+                                   SCAN_OPTIONS))
     run.ngspice("scan.sp")
     points = segment_points(run, "scan", zip([0.0] + ends[:-1], ends), SCAN_MEASURE)
     frequencies = [f for _, f in points]
