@@ -40,7 +40,7 @@ The 50 MHz phasor of vset and of vctrl is a single-bin transform over the two me
 
 ### 2.4 Trim codes
 
-The bench runs every trim code from 0 to 7 in the band it found and reports the worst spur of the eight. The worst code bounds the spur at whatever code the trim picks, so the figure does not rest on the trim's choice, which moves with the corner, the count error and mismatch. The spur falls as the code rises (section 4), so the low codes, which the trim picks for N = 16 only where the loop gain is high, set the figure.
+The bench runs every trim code from 0 to 7 in the band it found and reports the worst spur of the eight. The worst code bounds the spur at whatever code the trim picks, so the figure does not rest on the trim's choice, which moves with the corner, the count error and mismatch. In the runs of section 4 the worst code was 0 or 7, outside the codes 2 to 4 that the trim picks for N = 16 at the three corners.
 
 ## 3 Mismatch
 
@@ -50,39 +50,54 @@ The locked offset shows that mismatch acts. At tt it ranged over 42 ps across th
 
 ## 4 Results
 
-Every figure below comes from `signoff sim signoff/pll.toml pump --corner C -j 2 --out build/coord/pump_C` at tt, ss and ff on this revision, six mismatch samples a corner, with an empty store of kept runs (run folders build/coord/pump_C/spec/pump/C_sample_K). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. The row ref_spur was met at every corner.
+Every figure below comes from `signoff sim signoff/pll.toml pump --corner C -j 1 --out build/coord/pump-C` at tt, ss and ff, six mismatch samples a corner (run folders build/coord/pump-C/spec/pump/C_sample_K). The bench before the change is that of commit 34a0f6a, with the band from the table of the model runs and codes 2 to 4. The bench after it has its own band scan and runs codes 0 to 7. It is that of commit db9b243 at tt and ss and of commit c9c524e at ff, which differs only in the scan's gmin stepping (section 6). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and the band scan and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. Each sample simulated every deck in its own run folder. The row ref_spur was met at every corner before and after the change.
 
 The worst sample of each corner is given in the following table.
 
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| worst sample | 4 | 4 | 1 | 2 | 4 | 4 |
+| spur_dbc | -73.39 | -72.05 | -73.89 | -64.39 | -73.20 | -71.99 |
+| code | 2 | 0 | 2 | 7 | 2 | 0 |
+| band | 5 | 5 | 7 | 7 | 0 | 0 |
+| offset_ps, at the balance | 26.48 | 31.42 | -11.00 | 36.57 | 30.24 | 38.32 |
+| kvco_ghz_v | 1.742 | 1.742 | 1.587 | 1.577 | 1.675 | 1.675 |
+| vlock_v | 0.5875 | 0.5875 | 0.5843 | 0.5945 | 0.6352 | 0.6352 |
+| vset_ripple_uv, peak at 50 MHz | 12.28 | 14.33 | 12.73 | 38.23 | 13.07 | 15.02 |
+
+The spread over the six samples after the change is given in the next table, each entry as the least and the greatest value.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst sample | 4 | 1 | 4 |
-| spur_dbc | -73.39 | -73.89 | -73.20 |
-| code | 2 | 2 | 2 |
-| offset_ps, at the balance | 26.48 | -11.00 | 30.24 |
-| band | 5 | 7 | 0 |
-| kvco_ghz_v | 1.742 | 1.587 | 1.675 |
-| vlock_v | 0.5875 | 0.5843 | 0.6352 |
-| vset_ripple_uv, peak at 50 MHz | 12.28 | 12.73 | 13.07 |
-
-The spread over the six samples is given in the next table, each entry as the least and the greatest value.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
+| spur_c0_dbc | -75.36 to -72.05 | -79.05 to -72.77 | -75.50 to -71.99 |
+| spur_c1_dbc | -76.36 to -72.65 | -82.04 to -73.19 | -76.01 to -72.70 |
 | spur_c2_dbc | -78.03 to -73.39 | -90.40 to -73.89 | -76.54 to -73.20 |
 | spur_c3_dbc | -80.15 to -74.16 | -95.39 to -74.87 | -77.24 to -73.78 |
-| spur_c4_dbc | -84.59 to -75.10 | -94.48 to -77.16 | -78.33 to -74.32 |
-| offset_c2_ps | -2.87 to 39.33 | -11.00 to 35.43 | 3.23 to 40.89 |
-| kvco_ghz_v | 1.741 to 1.751 | 1.577 to 1.587 | 1.673 to 1.683 |
-| closed runs, three codes together | 7 to 9 | 7 to 9 | 6 to 11 |
-| cpu_minutes, one run | 0.91 to 1.22 | 1.01 to 1.23 | 1.29 to 1.75 |
+| spur_c4_dbc | -84.59 to -75.22 | -94.48 to -77.16 | -78.33 to -74.32 |
+| spur_c5_dbc | -97.02 to -76.07 | -93.93 to -72.60 | -79.80 to -74.97 |
+| spur_c6_dbc | -92.97 to -77.54 | -94.07 to -67.79 | -82.81 to -75.70 |
+| spur_c7_dbc | -88.77 to -75.78 | -81.75 to -64.39 | -88.74 to -77.28 |
+| offset_c2_ps | -3.47 to 39.33 | -11.00 to 35.43 | 3.23 to 40.89 |
+| band | 4, 5 | 7 | 0 |
+| band_vmid_mhz | 766.8 to 829.1 | 768.3 to 784.9 | 784.8 to 799.5 |
+| kvco_ghz_v | 1.610 to 1.751 | 1.577 to 1.587 | 1.673 to 1.683 |
+| worst code | 0 | 0, 7 | 0 |
+| closed runs, eight codes together | 17 to 22 | 18 to 21 | 17 to 24 |
+| cpu_minutes, one run, before | 0.93 to 1.27 | 0.89 to 1.10 | 1.48 to 2.00 |
+| cpu_minutes, one run, after | 2.42 to 3.07 | 2.78 to 3.48 | 3.73 to 5.01 |
 
-Code 2 gives the worst spur in 16 of the 18 samples, and code 4 in samples 2 and 3 at ss. The spur lies 41 dB or more inside the specification's -32 dBc. At ff the taps and ring decks take 0.70 to 0.85 CPU minutes of each run, against 0.27 to 0.36 at tt and ss, because the first ring level lasts 100 ns below 0 C. Each corner took 3.3 to 8.4 minutes of wall time with two ngspice processes on a shared machine.
+At tt and ff code 0 gave the worst spur in every sample, and at ss code 7 did in five samples and code 0 in sample 1. At tt and ff the ripple at the balance falls as the code rises. At ss it is least near codes 2 and 3 and grows towards both ends of the trim: in sample 2 it rises from 1.9 uV at code 2 to 38.2 uV at code 7, while the balance moves from 25.3 to 36.6 ps. In the loop model on the characterisations of b3d87a7 the trim picks codes 3, 2 and 4 for N = 16 at tt, ss and ff, so the worst code lies outside the trim's pick at every corner and the figure bounds the spur from above. The worst figure, -64.39 dBc at ss, sample 2, code 7, lies 32 dB inside the specification's -32 dBc, against 41 dB with codes 2 to 4.
 
-The whole sign-off run of commit 83d7817 (.ci/run on a clean clone) gave the same worst samples and figures at every corner.
+Every sample at ss and ff found the band of the former table, 7 at ss and 0 at ff. At tt five samples found band 5 and sample 1 found band 4. 800 MHz lies near the middle of bands 4 and 5 at vmid there (766.8 and 837.6 MHz in sample 1), and mismatch moved every band by up to about 2% between samples. Band 4 gave a Kvco of 1.610 GHz/V against 1.741 to 1.751 GHz/V in band 5.
 
-The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`, run folder build/runs/pump-tt) takes the schematic pll_vco from cells/ and no mismatch. It gave -74.41 dBc at code 2, an offset of 20.94 ps and Kvco of 1.812 GHz/V in 0.86 CPU minutes.
+One run took 2.42 to 3.07 CPU minutes at tt, 2.78 to 3.48 at ss and 3.73 to 5.01 at ff, against 0.93 to 1.27, 0.89 to 1.10 and 1.48 to 2.00 before, on the same shared machine. The band scan takes 0.56 to 0.90 CPU minutes of a run at tt and ss and 1.22 to 1.77 at ff, where band 0 runs 84 ns longer, and the five further codes raise the closed runs of a run from 6 to 11 to 17 to 24. The 18 runs took 61.3 CPU minutes in all, against 22.2 before, so the bench adds about 39 CPU minutes to a whole sign-off run. Spread over 8 cores that is about 5 minutes of wall time, which was estimated and not measured in a whole run. Each corner took 1061 s (tt), 1119 s (ss) and 1592 s (ff) of wall time with one ngspice process.
+
+The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`, run folder build/runs/pump-tt) takes the schematic pll_vco from cells/ and no mismatch. With the bench of db9b243 it found band 4 (784.7 MHz at vmid) and gave -73.84 dBc at code 0, an offset of 19.50 ps and a Kvco of 1.652 GHz/V in 2.55 CPU minutes. The bench before the change gave -74.41 dBc at code 2 in band 5, with an offset of 20.94 ps and a Kvco of 1.812 GHz/V, in 0.86 CPU minutes.
 
 ## 5 Limitations
 
-The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
+The band is the nearest to 800 MHz at vmid by the scan's frequencies, while pll_ctrl compares counts of mon8 over 16 reference cycles, which resolve 25 MHz. Where 800 MHz lies near the middle of two bands, as at tt, the logic can take either band, and the bench covers only the one it finds in each sample. The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
+
+## 6 Failures and fixes
+
+The first runs of the band scan at ff, -40 C with mismatch did not end. The operating point of the scan's chain deck failed through gmin and source stepping, and ngspice's transient operating point then ran for more than eleven CPU minutes in sample 2 before the run was stopped. The supply bench's scan had not met this, because the supply bench runs without mismatch. The scan now starts with gmin stepping down to 1e-15 (noopiter), as the pump bench's ring deck does, and the operating point of the same deck was then found by dynamic gmin stepping within seconds.
