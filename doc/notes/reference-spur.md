@@ -96,7 +96,7 @@ The bench alone without signoff (`/usr/bin/python3 benches/pump.py --corner tt`,
 
 ## 5 Limitations
 
-The band is the nearest to 800 MHz at vmid by the scan's frequencies, while pll_ctrl compares counts of mon8 over 16 reference cycles, which resolve 25 MHz. Where 800 MHz lies near the middle of two bands, as at tt, the logic can take either band, and the bench covers only the one it finds in each sample. The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 41 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
+The band is the nearest to 800 MHz at vmid by the scan's frequencies, while pll_ctrl compares counts of mon8 over 16 reference cycles, which resolve 25 MHz. Where 800 MHz lies near the middle of two bands, as at tt, the logic can take either band, and the bench covers only the one it finds in each sample. The lock level and Kvco come from a chord between the trim taps, so vlock can sit a few mV from the point on the curve, which moves the pump current by well under 1%. Kvco is the static gain from vset to frequency. How the regulator passes a 50 MHz ripple on to vring was not measured, so a peak in its response would add to the figure, against a margin of 32 dB. vset is loaded with a capacitor in place of pll_ea's input, and more load would only filter the ripple further. The drift of a closed run carries a numerical error of about 0.05 uV a cycle, which moves the balance by about half a picosecond and the ripple by about 1 uV. The ring and the pump decks at a corner run one after the other, so the bench takes its whole CPU time on one ngspice thread.
 
 ## 6 Failures and fixes
 
