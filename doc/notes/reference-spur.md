@@ -100,4 +100,4 @@ The band is the nearest to 800 MHz at vmid by the scan's frequencies, while pll_
 
 ## 6 Failures and fixes
 
-The first runs of the band scan at ff, -40 C with mismatch did not end. The operating point of the scan's chain deck failed through gmin and source stepping, and ngspice's transient operating point then ran for more than eleven CPU minutes in sample 2 before the run was stopped. The supply bench's scan had not met this, because the supply bench runs without mismatch. The scan now starts with gmin stepping down to 1e-15 (noopiter), as the pump bench's ring deck does, and the operating point of the same deck was then found by dynamic gmin stepping within seconds.
+The first runs of the band scan at ff, -40 C with mismatch did not end. The operating point of the scan's chain deck failed through gmin and source stepping, and ngspice's transient operating point then ran for more than eleven CPU minutes in sample 2 before the run was stopped. The supply bench's scan had not met this, because the supply bench runs without mismatch. The scan now starts with gmin stepping down to 1e-15 (noopiter), as the pump bench's ring deck does, and the operating point of the same deck was then found by dynamic gmin stepping within seconds. At tt the supply bench's scan with the new options (`signoff sim signoff/pll.toml supply --corner tt -j 1 --out build/coord/supply-tt-c9c524e`, commit c9c524e, extracted pll_vco) gave every band's frequency at vmid to within 0.1 MHz of the run of db9b243, so the tt and ss figures of section 4, made before the change, were not run again.

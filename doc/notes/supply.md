@@ -120,4 +120,4 @@ The bench chose its band and trim code as section 1 gives them in `signoff sim s
 | cpu_setup_min | | 1.19 |
 | cpu_minutes | | 11.44 |
 
-The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for codes 0 to 7 at the sweep point of 0.60 V, steps of 1.23 to 1.27. Code 3 lies within 1% of the target, and the sequencer's own comparison gives the same code, so the rippled deck and its figure are unchanged at tt. The taps and pump decks took about 4 s of wall time together (the times of their files in the run folder). ss and ff were not run with this revision. The band scan's gmin stepping (reference-spur notes, section 6) came after this run, and the supply bench was not run again with it.
+The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for codes 0 to 7 at the sweep point of 0.60 V, steps of 1.23 to 1.27. Code 3 lies within 1% of the target, and the sequencer's own comparison gives the same code, so the rippled deck and its figure are unchanged at tt. The taps and pump decks took about 4 s of wall time together (the times of their files in the run folder). The band scan's gmin stepping (reference-spur notes, section 6) came after this run. The same command on commit c9c524e, which has it (run folder build/coord/supply-tt-c9c524e), gave the same band frequencies to 0.1 MHz, the same band, code and lock point, and jitter_pp_ps = 19.05 again. ss and ff were not run with these revisions.
