@@ -10,7 +10,7 @@ import unittest
 LIB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import CASES, QuietFailure as Failing, case
+from benchtest import CASES, QuietFailure as Failing
 import crossings
 import pllbench
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_supply.py    band and trim code choice of the supply bench
 # ---------------------------------------------------------------------------
-import math
 import os
 import sys
 import unittest
