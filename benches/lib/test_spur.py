@@ -247,6 +247,25 @@ class Codes(unittest.TestCase):
         self.assertIsNone(pump.neighbour_start(done, 0))
 
 
+class BandCheck(FailureExpected):
+    def kvco(self, points):
+        saved = (pump.characterise.ring_band, pump.characterise.first_level)
+        self.addCleanup(setattr, pump.characterise, "ring_band", saved[0])
+        self.addCleanup(setattr, pump.characterise, "first_level", saved[1])
+        pump.characterise.ring_band = lambda *args: points
+        pump.characterise.first_level = lambda run: 16e-9
+        return pump.kvco(None, 5, {})
+
+    def test_lock_level_inside_the_trim_taps(self):
+        ring = self.kvco([(0.54, 700e6), (0.66, 900e6)])
+        self.assertAlmostEqual(ring["vlock"], 0.60, places=9)
+        self.assertAlmostEqual(ring["kvco"] / 1e9, 1.6667, places=3)
+
+    def test_target_outside_the_trim_taps_fails(self):
+        self.assertFails(self.kvco, [(0.54, 810e6), (0.66, 990e6)])
+        self.assertFails(self.kvco, [(0.54, 610e6), (0.66, 790e6)])
+
+
 # ---------------------------------------------------------------------------
 # balance search of the bench on made-up closed runs
 # ---------------------------------------------------------------------------
