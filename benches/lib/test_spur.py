@@ -225,6 +225,48 @@ class Worst(FailureExpected):
 
 
 # ---------------------------------------------------------------------------
+# code order and starts
+# ---------------------------------------------------------------------------
+class Codes(unittest.TestCase):
+    def test_every_code_runs_once(self):
+        self.assertEqual(sorted(pump.CODE_ORDER), list(range(8)))
+
+    def test_each_later_code_has_a_neighbour_before_it(self):
+        done = []
+        for code in pump.CODE_ORDER:
+            start = pump.neighbour_start(done, code)
+            self.assertEqual(start is None, not done)
+            done.append(dict(code=code, shift=0.0, offset=0.0))
+
+    def test_start_is_the_latest_neighbour(self):
+        done = [dict(code=2, shift=1e-12, offset=10e-12), dict(code=5, shift=9e-12, offset=90e-12),
+                dict(code=4, shift=3e-12, offset=30e-12)]
+        self.assertEqual(pump.neighbour_start(done, 3), (3e-12, 30e-12))
+        self.assertEqual(pump.neighbour_start(done[:2], 3), (1e-12, 10e-12))
+        self.assertEqual(pump.neighbour_start(done, 1), (1e-12, 10e-12))
+        self.assertIsNone(pump.neighbour_start(done, 0))
+
+
+class BandCheck(FailureExpected):
+    def kvco(self, points):
+        saved = (pump.characterise.ring_band, pump.characterise.first_level)
+        self.addCleanup(setattr, pump.characterise, "ring_band", saved[0])
+        self.addCleanup(setattr, pump.characterise, "first_level", saved[1])
+        pump.characterise.ring_band = lambda *args: points
+        pump.characterise.first_level = lambda run: 16e-9
+        return pump.kvco(None, 5, {})
+
+    def test_lock_level_inside_the_trim_taps(self):
+        ring = self.kvco([(0.54, 700e6), (0.66, 900e6)])
+        self.assertAlmostEqual(ring["vlock"], 0.60, places=9)
+        self.assertAlmostEqual(ring["kvco"] / 1e9, 1.6667, places=3)
+
+    def test_target_outside_the_trim_taps_fails(self):
+        self.assertFails(self.kvco, [(0.54, 810e6), (0.66, 990e6)])
+        self.assertFails(self.kvco, [(0.54, 610e6), (0.66, 790e6)])
+
+
+# ---------------------------------------------------------------------------
 # balance search of the bench on made-up closed runs
 # ---------------------------------------------------------------------------
 class Search(FailureExpected):
