@@ -32,6 +32,8 @@ const char* const usage_text =
     "  pllmodel figures CHAR [--seed S]\n"
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
+    "  pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] --cycles K\n"
+    "                   --series OUT\n"
     "  pllmodel cold CHAR --n N --trace OUT\n"
     "  pllmodel noise CHAR --n N --out FILE\n"
     "  pllmodel hold CHAR_CAL CHAR_RUN --n N [--band B --code C]\n";
@@ -339,6 +341,95 @@ int run_step(const CommandLine& line)
     return 0;
 }
 
+// ---------------------------------------------------------------------------
+// handoff
+// ---------------------------------------------------------------------------
+
+// Held pins until the first reference edge, the closed loop from it on, as
+// the logic leaves ACQUIRE's first cycle.
+class HandoffController : public Controller {
+public:
+    HandoffController(const ControlPins& held, const ControlPins& closed) : pins_(held), closed_(closed) {}
+
+    void        clock(bool level) override { if (level) pins_ = closed_; }
+    void        mon8(bool) override {}
+    void        reset(bool) override {}
+    void        drive_bus(bool, unsigned, unsigned) override {}
+    unsigned    read_data() const override { return 0; }
+    ControlPins pins() const override { return pins_; }
+
+private:
+    ControlPins pins_;
+    ControlPins closed_;
+};
+
+int source_select(const std::string& name)
+{
+    const char* const names[] = {"vctrl", "vacc_lo", "vmid", "vacc_hi", "vtrim_lo", "vtrim_hi"};
+    for (int select = 0; select < 6; ++select)
+        if (name == names[select])
+            return select;
+    throw MeasureError("--tap must be one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi, got '" + name + "'");
+}
+
+int run_handoff(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.positional(0));
+    const int divide   = int(line.integer("n", divide_low, divide_high));
+    const int band     = int(line.integer("band", 0, band_count - 1));
+    const int code     = int(line.integer("code", 0, code_count - 1));
+    const double vctrl = line.number("vctrl");
+    const int tap      = source_select(line.text("tap"));
+    const long cycles  = line.integer("cycles", 2, 1000000);
+    const std::string path = line.text("series");
+    program_pulse_swallow(divide, 4);
+
+    // held: hold and div_rst high, the filter kept, vset on the tap
+    const ControlPins closed = closed_loop_pins(divide, band, code);
+    ControlPins held = closed;
+    held.hold    = true;
+    held.div_rst = true;
+    held.sel     = tap;
+
+    LoopModel model(cell, std::make_unique<HandoffController>(held, closed));
+    model.preset(vctrl);
+    const double vset_held = model.vset();
+    model.run_cycles(1);
+    const double handoff = model.time();
+    if (line.has("first-divider")) {
+        const double first = line.number("first-divider");
+        if (!(first > 0.0 && first < 2.0 / cell.fref))
+            throw MeasureError("--first-divider must lie within two reference periods of hold falling");
+        model.align_divider(handoff + first, model.vco_frequency());
+    }
+    model.run_cycles(cycles + 1);
+
+    const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
+    std::ofstream series(path);
+    if (!series)
+        throw MeasureError("cannot write " + path);
+    long written = 0;
+    char row[80];
+    for (const auto& cycle : phase.cycles) {
+        if (written == cycles)
+            break;
+        if (cycle.reference_time <= handoff + 0.5 / cell.fref || !cycle.paired)
+            continue;
+        std::snprintf(row, sizeof row, "%.9e %.6e\n", cycle.reference_time - handoff, cycle.error);
+        series << row;
+        ++written;
+    }
+    if (!series || written == 0)
+        throw MeasureError("cannot write " + path);
+
+    Figures figures;
+    figures.add("cycles", double(written));
+    figures.add("vset_held_v", vset_held);
+    figures.add("final_error_s", phase.cycles.back().error);
+    figures.print();
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -364,6 +455,9 @@ int main(int argc, char** argv)
         if (command == "step")
             return run_step(model_command(arguments, {"n", "band", "code", "vctrl", "f-open", "step", "cycles",
                                                       "series"}));
+        if (command == "handoff")
+            return run_handoff(model_command(arguments, {"n", "band", "code", "vctrl", "tap", "first-divider",
+                                                         "cycles", "series"}));
         std::fprintf(stderr, "pllmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
         return 1;
     } catch (const std::exception& error) {

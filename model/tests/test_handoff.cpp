@@ -1,0 +1,96 @@
+// ---------------------------------------------------------------------------
+// test_handoff.cpp    pllmodel handoff on the synthetic corner
+// ---------------------------------------------------------------------------
+#include "harness.hpp"
+#include "test_paths.hpp"
+#include "tool_run.hpp"
+
+#include <sstream>
+#include <unistd.h>
+#include <vector>
+
+namespace {
+
+std::string scratch(const std::string& name)
+{
+    return test_paths().scratch + "/" + std::to_string(getpid()) + "_handoff_" + name;
+}
+
+harness::ToolRun run_handoff(const std::vector<std::string>& options)
+{
+    std::vector<std::string> arguments = {"handoff", test_paths().cases + "/char_synthetic.txt",
+                                          "--n", "16", "--band", "4", "--code", "4"};
+    arguments.insert(arguments.end(), options.begin(), options.end());
+    return harness::run_tool(test_paths().pllmodel, arguments, scratch("run"));
+}
+
+struct Series {
+    std::vector<double> times;
+    std::vector<double> errors;
+};
+
+Series read_series(const std::string& path)
+{
+    Series series;
+    std::istringstream lines(harness::read_text(path));
+    double time, error;
+    while (lines >> time >> error) {
+        series.times.push_back(time);
+        series.errors.push_back(error);
+    }
+    return series;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Acquisition from the precharge
+// ---------------------------------------------------------------------------
+
+TEST(handoff_acquires_from_vmid)
+{
+    const std::string path = scratch("vmid.txt");
+    const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--cycles", "400", "--series", path});
+    CHECK(run.status == 0);
+    CHECK_NEAR(run.figure("cycles"), 400, 0);
+    CHECK_NEAR(run.figure("vset_held_v"), 0.60, 1e-9);
+
+    const auto series = read_series(path);
+    CHECK(series.errors.size() == 400);
+    CHECK_NEAR(series.times.front(), 20e-9, 1e-15);
+    CHECK_NEAR(series.times[1] - series.times[0], 20e-9, 1e-15);
+    CHECK(std::fabs(series.errors.back()) < 100e-12);
+}
+
+TEST(handoff_first_divider_sets_the_start_phase)
+{
+    // first divider edge 5 ns after hold falls: it lags the next reference edge
+    // by about 5 ns; at 15 ns it leads by about 5 ns
+    const std::string path = scratch("divider.txt");
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "5e-9", "--cycles", "5",
+                       "--series", path}).status == 0);
+    const double late = read_series(path).errors.front();
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "15e-9", "--cycles", "5",
+                       "--series", path}).status == 0);
+    const double early = read_series(path).errors.front();
+    CHECK_NEAR(late, 5e-9, 1.5e-9);
+    CHECK_NEAR(early, -5e-9, 1.5e-9);
+}
+
+TEST(handoff_tap_holds_vset)
+{
+    const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vtrim_hi", "--cycles", "5",
+                                  "--series", scratch("tap.txt")});
+    CHECK(run.status == 0);
+    CHECK(std::fabs(run.figure("vset_held_v") - 0.60) > 0.02);
+}
+
+TEST(handoff_bad_input_fails)
+{
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vtrim", "--cycles", "5", "--series", scratch("s.txt")}),
+                "--tap must be one of");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--first-divider", "0", "--cycles", "5",
+                             "--series", scratch("s.txt")}),
+                "--first-divider must lie");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--cycles", "5"}), "--series is required");
+}
