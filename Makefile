@@ -51,6 +51,15 @@ crossings: build
 	$(PYTHON) benches/crossings.py --extracted build/extracted/pll_vco.spice
 
 # ---------------------------------------------------------------------------
+# hand-off to lock on transistors, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: handoff
+
+handoff: build
+	signoff extract signoff/pll_vco.toml pll_vco
+	$(PYTHON) benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold
+
+# ---------------------------------------------------------------------------
 # logic flow
 # ---------------------------------------------------------------------------
 .PHONY: flow

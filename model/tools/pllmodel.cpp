@@ -409,6 +409,7 @@ int run_handoff(const CommandLine& line)
     if (!series)
         throw MeasureError("cannot write " + path);
     long written = 0;
+    double last_error = 0.0;
     char row[80];
     for (const auto& cycle : phase.cycles) {
         if (written == cycles)
@@ -417,6 +418,7 @@ int run_handoff(const CommandLine& line)
             continue;
         std::snprintf(row, sizeof row, "%.9e %.6e\n", cycle.reference_time - handoff, cycle.error);
         series << row;
+        last_error = cycle.error;
         ++written;
     }
     if (!series || written == 0)
@@ -425,7 +427,7 @@ int run_handoff(const CommandLine& line)
     Figures figures;
     figures.add("cycles", double(written));
     figures.add("vset_held_v", vset_held);
-    figures.add("final_error_s", phase.cycles.back().error);
+    figures.add("final_error_s", last_error);
     figures.print();
     return 0;
 }

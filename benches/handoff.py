@@ -1,0 +1,401 @@
+#!/usr/bin/python3
+# ---------------------------------------------------------------------------
+# handoff.py    whole PLL from the logic's hand-off to lock
+# ---------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
+import crossings
+import loop
+import pllbench
+
+ROOT      = pllbench.ROOT
+RUNS      = os.path.join(ROOT, "build", "runs")
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "pll_vco.spice")
+
+# ---------------------------------------------------------------------------
+# Hand-off constants
+# ---------------------------------------------------------------------------
+FREF          = loop.FREF
+PERIOD        = 1.0 / FREF
+N_DIV         = loop.N_DIV
+LOCK_TOL      = loop.LOCK_TOL
+HELD_CYCLES   = loop.HELD_CYCLES
+TRIM_START    = 3          # trim pins from reset until the trim code is loaded
+REF_DELAY     = 10e-9      # first reference rising edge
+START_CYCLES  = 8          # ring start and regulator settling on vtrim_hi before the trim ends
+CODE_CYCLES   = 7          # trim code steps on vmid, then one cycle on vctrl before hold falls
+PIN_DELAY     = 200e-12    # logic clock to pin
+PIN_EDGE      = 50e-12
+SPARE_CYCLES  = 25         # after the model's lock point
+STOP_CAP      = 4.5e-6     # after hold falls, about an hour of one core
+MODEL_CYCLES  = 1000
+CASES         = ("slow_cold", "tt")
+
+SELECT = {"vctrl": (0, 0, 0), "vmid": (0, 1, 0), "vtrim_hi": (1, 0, 1)}
+
+
+# ---------------------------------------------------------------------------
+# Lock point
+# ---------------------------------------------------------------------------
+def read_series(path):
+    """(reference time, phase error) rows of a phase-error series."""
+    if not os.path.exists(path):
+        pllbench.fail("no phase-error series %s" % path)
+    rows = []
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                rows.append((float(fields[0]), float(fields[1])))
+            except ValueError:
+                pllbench.fail("%s:%d is not a time and an error: %s" % (path, number, line.strip()))
+    if not rows:
+        pllbench.fail("%s holds no phase error" % path)
+    return rows
+
+
+def lock_point(path, tolerance=LOCK_TOL, held=HELD_CYCLES, period=PERIOD):
+    """Reference edge that begins the first run of held cycles inside tolerance.
+
+    An unpaired cycle is missing from the series and breaks the run, so a gap
+    of more than 1.5 periods ends it.
+    """
+    rows = read_series(path)
+    start, count, previous = None, 0, None
+    for time, error in rows:
+        if previous is not None and time - previous > 1.5 * period:
+            count = 0
+        previous = time
+        if abs(error) <= tolerance:
+            if count == 0:
+                start = time
+            count += 1
+            if count >= held:
+                return start
+        else:
+            count = 0
+    pllbench.fail("%s never stays within %.0f ps for %d cycles (last error %.0f ps)"
+                  % (path, tolerance * 1e12, held, rows[-1][1] * 1e12))
+
+
+# ---------------------------------------------------------------------------
+# Run folder of a case
+# ---------------------------------------------------------------------------
+def case_header(case):
+    if case in pllbench.CORNERS:
+        return pllbench.header_text(case)
+    return crossings.crossing_header(case)
+
+
+def case_run(case, extracted):
+    """build/runs/handoff-CASE with its header and cells, pll_vco extracted when given."""
+    folder = os.path.join(RUNS, "handoff-" + case)
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.source.spice")
+    netlist = os.path.join(folder, "cells.source.spice")
+    with open(header, "w") as f:
+        f.write(case_header(case))
+    with open(netlist, "w") as f:
+        f.write(crossings.cells_netlist(extracted) if extracted else loop.build_cells([], set()))
+    return pllbench.Run(folder, header=header, netlist=netlist)
+
+
+def char_taps(path):
+    taps = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^tap\s+(\w+)\s+([-+0-9.eE]+)\s*$", line)
+            if m:
+                taps[m.group(1)] = float(m.group(2))
+    missing = [name for name in ("vmid", "vtrim_hi") if name not in taps]
+    if missing:
+        pllbench.fail("%s gives no tap %s" % (path, ", ".join(missing)))
+    return taps
+
+
+def precharge_end(path):
+    """Last point of the characterised precharge, the filter state the logic leaves."""
+    points = []
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^precharge\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", line)
+            if m:
+                points.append((float(m.group(1)), float(m.group(2))))
+    if not points:
+        pllbench.fail("%s gives no precharge point" % path)
+    return max(points)[1]
+
+
+# ---------------------------------------------------------------------------
+# Pin sequence of the logic
+# ---------------------------------------------------------------------------
+def edge_time(index):
+    """Reference edge index, counted from the first trim-code cycle (e0)."""
+    return REF_DELAY + (START_CYCLES + index) * PERIOD
+
+
+def stepped(name, levels, node=None):
+    """A pin through 1 kohm, stepping at reference edges."""
+    points = ["0 %s" % loop.logic(levels[0][1])]
+    for (_, before), (index, after) in zip(levels, levels[1:]):
+        at = edge_time(index) + PIN_DELAY
+        points.append("%.6g %s" % (at, loop.logic(before)))
+        points.append("%.6g %s" % (at + PIN_EDGE, loop.logic(after)))
+    return loop.pin(name, "pwl(%s)" % " ".join(points), node)
+
+
+def select_pins():
+    """vtrim_hi through the operating point, vmid from e0, vctrl from the last code cycle."""
+    order = [(None, "vtrim_hi"), (0, "vmid"), (CODE_CYCLES, "vctrl")]
+    text = ""
+    for bit, name in ((0, "s0"), (1, "s1"), (2, "s2")):
+        levels = [(index, SELECT[source][2 - bit]) for index, source in order]
+        text += stepped(name, levels)
+    return text
+
+
+def trim_pins(code):
+    text = ""
+    for k in range(3):
+        levels = [(None, (TRIM_START >> k) & 1), (CODE_CYCLES, (code >> k) & 1)]
+        text += stepped("t%d" % k, levels)
+    return text
+
+
+def handoff_deck(setup, stop, wave, saves):
+    m_count, a_swallow = loop.divider_program(setup["n"])
+    released = [(None, 1), (CODE_CYCLES + 1, 0)]
+    return (
+        "* whole PLL from the hand-off, band %d, code %d\n" % (setup["band"], setup["code"])
+        + ".include header.spice\n.include cells.spice\n"
+        + ".include $ROOT/cells/pll_top.sp\n\n"
+        + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
+        + "xdut    vdd vaux 0 ref pd hold pre s0 s1 s2 b0 b1 b2 t0 t1 t2\n"
+        + "+       m0 m1 m2 a0 a1 rst clk_out mon8 pll_top\n"
+        + "c_out   clk_out 0 %g\n" % loop.CLK_LOAD
+        + "c_mon8  mon8 0 10f\n\n"
+        + "* reference, 100 ps edges through 100 ohm\n"
+        + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % REF_DELAY
+        + "r_ref   ref_src ref 100\n\n"
+        + "* logic pins from the end of the trim windows\n"
+        + "* Reset, hold and precharge are held through the operating point, and\n"
+        + "* are the only initial state the run has.\n"
+        + loop.pin("pd", "0") + select_pins() + trim_pins(setup["code"])
+        + loop.code_pins("b", setup["band"], 3)
+        + loop.code_pins("m", m_count, 3) + loop.code_pins("a", a_swallow, 2)
+        + stepped("hold", released) + stepped("pre", released) + stepped("rst", released)
+        + setup.get("shunt", "")
+        + "\n.options method=trap\n"
+        + ".control\n"
+        + "save %s\n" % " ".join(saves)
+        + loop.tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
+        + "set wr_singlescale\nset wr_vecnames\n"
+        + "wrdata %s %s\n" % (wave, " ".join(saves))
+        + ".endc\n.end\n")
+
+
+def hold_edge():
+    """The reference edge on which hold, pre and rst fall, taken as the start."""
+    return edge_time(CODE_CYCLES + 1)
+
+
+SAVES = ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)", "v(xdut.gate)",
+         "v(clk_out)"]
+
+# At ss, -40 C the operating point of the whole PLL diverges through every gmin
+# and source step without node shunts, so a case can be given them on request.
+SHUNT = ("\n* 1 Tohm on every node: the operating point has no solution here without it\n"
+         ".options rshunt=1e12\n")
+
+
+# ---------------------------------------------------------------------------
+# Model from the hand-off
+# ---------------------------------------------------------------------------
+def model_lock(run, setup, vctrl, tag, first_divider=None):
+    """Model run from hold falling; returns the series path and its lock time."""
+    series = os.path.join(run.folder, tag + "_phase_error.txt")
+    args = ["handoff", setup["char"], "--n", setup["n"], "--band", setup["band"],
+            "--code", setup["code"], "--vctrl", "%.6f" % vctrl, "--tap", "vctrl",
+            "--cycles", setup["model_cycles"], "--series", series]
+    if first_divider is not None:
+        args += ["--first-divider", "%.6e" % first_divider]
+    loop.model(*args, expect=("cycles",))
+    return series, lock_point(series)
+
+
+# ---------------------------------------------------------------------------
+# Case set-up
+# ---------------------------------------------------------------------------
+def prepare(case, extracted, band=None, code=None):
+    """Run folder, characterisation, the logic's band and code, and the model's lock time."""
+    run = case_run(case, extracted)
+    setup = dict(case=case, run=run, n=N_DIV, model_cycles=MODEL_CYCLES)
+    if band is not None:
+        setup.update(band=band, code=code, char=None)
+        return setup
+
+    cpu_start = loop.cpu_seconds()
+    char, _ = loop.characterisation(run, case)
+    found = loop.model("calibrate", char, "--n", N_DIV, expect=("band", "code", "lock_time_us"))
+    taps = char_taps(char)
+    setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
+                 cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
+                 cpu_char=loop.cpu_seconds() - cpu_start)
+    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first")
+    print("# %s: band %d, code %d, vtrim_hi %.4f V, vmid %.4f V, model lock %.3f us"
+          % (case, setup["band"], setup["code"], taps["vtrim_hi"], taps["vmid"],
+             setup["model_first"] * 1e6), flush=True)
+    return setup
+
+
+def stop_time(setup, probe):
+    if probe is not None:
+        return probe
+    return hold_edge() + min(setup["model_first"] + SPARE_CYCLES * PERIOD, STOP_CAP)
+
+
+def transistor(setup, stop):
+    """The whole PLL deck of the case, one ngspice process; returns its CPU seconds."""
+    run = setup["run"]
+    run.deck("handoff.sp", handoff_deck(setup, stop, "handoff.txt", SAVES))
+    log = os.path.join(run.folder, "handoff.log")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", "handoff.sp"], cwd=run.folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    pllbench.checked_log(process.returncode, "handoff.sp", log)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ---------------------------------------------------------------------------
+# Figures of a case
+# ---------------------------------------------------------------------------
+def hand_off_state(run, start):
+    """vctrl and vset at hold falling, and the first divider edge after it."""
+    path = os.path.join(run.folder, "handoff.txt")
+    wave = characterise.read_columns(path)
+    for name in SAVES:
+        if name not in wave:
+            pllbench.fail("%s holds no %s" % (path, name))
+    vctrl = characterise.interpolate(wave["time"], wave["v(xdut.vctrl)"], start)
+    vset = characterise.interpolate(wave["time"], wave["v(xdut.vset)"], start)
+    edges = [v for k, v in loop.pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2)
+             if k == "edge" and v > start]
+    if not edges:
+        pllbench.fail("no divider edge after hold falls in %s" % path)
+    return vctrl, vset, edges[0] - start
+
+
+def report(setup, cpu_run):
+    run = setup["run"]
+    start = hold_edge()
+    path = os.path.join(run.folder, "handoff.txt")
+    vctrl, vset, first_divider = hand_off_state(run, start)
+    series = os.path.join(run.folder, "phase_error.txt")
+    phase = loop.measure("phase", path, "v(ref)", "v(xdut.div)", "--vth", run.vdd / 2,
+                         "--from", start + 1e-9, "--tol", LOCK_TOL, "--series", series)
+
+    # model from the transistor's filter state and first divider edge
+    model_series, model_lock_s = model_lock(run, setup, vctrl, "model", first_divider)
+
+    figures = [("band", setup["band"]), ("code", setup["code"]),
+               ("vtrim_hi_v", setup["taps"]["vtrim_hi"]), ("vmid_v", setup["taps"]["vmid"]),
+               ("vctrl_handoff_v", vctrl), ("vset_handoff_v", vset),
+               ("first_divider_ns", first_divider * 1e9),
+               ("model_lock_us", model_lock_s * 1e6),
+               ("model_cold_lock_us", setup["cold_lock_us"]),
+               ("final_error_ps", phase["final_error_s"] * 1e12),
+               ("peak_error_ps", phase["peak_error_s"] * 1e12),
+               ("lock_cycles_at_end", phase["lock_cycles"]),
+               ("cpu_char_min", setup["cpu_char"] / 60), ("cpu_run_min", cpu_run / 60)]
+    for name, value in figures:
+        print("%s_%s = %.6g" % (setup["case"], name, value), flush=True)
+
+    lock_s = lock_point(series) - start
+    print("%s_transistor_lock_us = %.6g" % (setup["case"], lock_s * 1e6))
+    print("%s_lock_difference_pct = %.6g" % (setup["case"], (model_lock_s - lock_s) / lock_s * 100),
+          flush=True)
+
+
+def probe_report(setup):
+    """Ring start, regulator and divider of a short run, no lock required."""
+    run = setup["run"]
+    path = os.path.join(run.folder, "handoff.txt")
+    wave = characterise.read_columns(path)
+    times = wave["time"]
+    for at in [edge_time(k) for k in (-START_CYCLES, -4, 0, 3, CODE_CYCLES, CODE_CYCLES + 1)] + [times[-1]]:
+        print("# %.1f ns: vctrl %.4f vset %.4f vring %.4f" % (
+            at * 1e9, *(characterise.interpolate(times, wave[n], min(at, times[-1]))
+                        for n in ("v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)"))))
+    clock = [v for k, v in loop.pllmeas("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
+    divider = [v for k, v in loop.pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
+    print("# first clk_out edge %.2f ns, %d edges" % (clock[0] * 1e9 if clock else -1, len(clock)))
+    print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
+
+
+def finish(setup, probe):
+    """Transistor run and figures of one case; False when either fails."""
+    try:
+        cpu_run = transistor(setup, stop_time(setup, probe))
+        if probe is None:
+            report(setup, cpu_run)
+        else:
+            probe_report(setup)
+    except SystemExit:
+        return False
+    return True
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cases", default=",".join(CASES))
+    parser.add_argument("--extracted", default=None, metavar="SPICE", help="pll_vco from signoff extract")
+    parser.add_argument("--probe", type=float, default=None, metavar="NS", help="short run, no lock")
+    parser.add_argument("--band", type=int, default=None, help="probe only, skips the characterisation")
+    parser.add_argument("--code", type=int, default=None)
+    parser.add_argument("--shunt", default="", metavar="CASE,CASE", help="cases run with 1 Tohm node shunts")
+    args = parser.parse_args()
+    cases = args.cases.split(",")
+    for case in cases:
+        if case not in pllbench.CORNERS and case not in crossings.CROSSINGS:
+            pllbench.fail("no corner or crossing %s" % case)
+    if args.band is not None and (args.probe is None or args.code is None):
+        pllbench.fail("--band is for a probe and needs --code")
+    print("# pll_vco %s" % ("extracted, " + args.extracted if args.extracted else "schematic"))
+
+    # characterisations one after another, each with two ngspice workers
+    setups = [prepare(case, args.extracted, args.band, args.code) for case in cases]
+    shunted = set(name for name in args.shunt.split(",") if name)
+    if shunted - set(cases):
+        pllbench.fail("--shunt names a case that is not run: %s" % ", ".join(sorted(shunted - set(cases))))
+    for setup in setups:
+        if setup["case"] in shunted:
+            setup["shunt"] = SHUNT
+            print("# %s runs with 1 Tohm node shunts" % setup["case"])
+
+    # whole-PLL runs side by side
+    probe = None if args.probe is None else args.probe * 1e-9
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda setup: finish(setup, probe), setups))
+    failed = [setup["case"] for setup, passed in zip(setups, results) if not passed]
+    if failed:
+        pllbench.fail("no lock figures at %s" % ", ".join(failed))
+
+if __name__ == "__main__":
+    main()

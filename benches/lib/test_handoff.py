@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# test_handoff.py    lock point of the hand-off bench
+# ---------------------------------------------------------------------------
+import os
+import sys
+import unittest
+
+LIB = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, LIB)
+sys.path.insert(0, os.path.dirname(LIB))
+from benchtest import QuietFailure as Failing
+import handoff
+
+PERIOD = 20e-9
+
+
+def series(errors, skip=()):
+    """Series text of one error a reference cycle, cycles in skip left unpaired."""
+    return "".join("%.9e %.6e\n" % (k * PERIOD, e) for k, e in enumerate(errors) if k not in skip)
+
+
+class LockPoint(Failing):
+    def test_known_lock_cycle(self):
+        # slewing, a short run inside, a blip, then lock from cycle 17
+        errors = [(-1) ** k * 1e-9 for k in range(10)] + [150e-12] + [90e-12] * 5 + [120e-12]
+        errors += [-60e-12, 95e-12] + [40e-12] * 30
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 17 * PERIOD, delta=1e-15)
+
+    def test_sign_does_not_matter(self):
+        errors = [2e-9] * 5 + [-99e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 5 * PERIOD, delta=1e-15)
+        errors = [-2e-9] * 5 + [99e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 5 * PERIOD, delta=1e-15)
+
+    def test_held_count_is_exact(self):
+        errors = [1e-9] * 3 + [10e-12] * 19 + [1e-9] + [10e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 23 * PERIOD, delta=1e-15)
+
+    def test_unpaired_cycle_breaks_the_run(self):
+        errors = [1e-9] * 2 + [10e-12] * 40
+        path = self.write(series(errors, skip={12}))
+        self.assertAlmostEqual(handoff.lock_point(path), 13 * PERIOD, delta=1e-15)
+
+    def test_never_locks_fails(self):
+        errors = ([10e-12] * 19 + [101e-12]) * 5
+        self.assertFails(handoff.lock_point, self.write(series(errors)))
+
+    def test_missing_file_fails(self):
+        self.assertFails(handoff.lock_point, os.path.join(LIB, "no_such_series.txt"))
+
+    def test_garbled_or_empty_fails(self):
+        self.assertFails(handoff.lock_point, self.write("2.0e-08 1.0e-11\n4.0e-08 l.0e-11\n"))
+        self.assertFails(handoff.lock_point, self.write("2.0e-08\n"))
+        self.assertFails(handoff.lock_point, self.write("# no rows\n"))
+
+
+class Pins(unittest.TestCase):
+    def test_select_follows_the_logic(self):
+        text = handoff.select_pins()
+        e0 = handoff.edge_time(0) + handoff.PIN_DELAY
+        e7 = handoff.edge_time(handoff.CODE_CYCLES) + handoff.PIN_DELAY
+        # s2 s1 s0 = 101 (vtrim_hi), 010 (vmid) from e0, 000 (vctrl) from e7
+        self.assertIn("v_s0  s0_src 0 pwl(0 {vdd} %.6g {vdd} %.6g 0 %.6g 0 %.6g 0)"
+                      % (e0, e0 + handoff.PIN_EDGE, e7, e7 + handoff.PIN_EDGE), text)
+        self.assertIn("v_s1  s1_src 0 pwl(0 0 %.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0)"
+                      % (e0, e0 + handoff.PIN_EDGE, e7, e7 + handoff.PIN_EDGE), text)
+
+    def test_hold_falls_one_cycle_after_vctrl(self):
+        self.assertAlmostEqual(handoff.hold_edge() - handoff.edge_time(handoff.CODE_CYCLES), PERIOD,
+                               delta=1e-15)
+
+
+if __name__ == "__main__":
+    unittest.main()
