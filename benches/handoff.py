@@ -23,21 +23,22 @@ EXTRACTED = os.path.join(ROOT, "build", "extracted", "pll_vco.spice")
 # ---------------------------------------------------------------------------
 # Hand-off constants
 # ---------------------------------------------------------------------------
-FREF          = loop.FREF
-PERIOD        = 1.0 / FREF
-N_DIV         = loop.N_DIV
-LOCK_TOL      = loop.LOCK_TOL
-HELD_CYCLES   = loop.HELD_CYCLES
-TRIM_START    = 3          # trim pins from reset until the trim code is loaded
-REF_DELAY     = 10e-9      # first reference rising edge
-START_CYCLES  = 8          # ring start and regulator settling on vtrim_hi before the trim ends
-CODE_CYCLES   = 7          # trim code steps on vmid, then one cycle on vctrl before hold falls
-PIN_DELAY     = 200e-12    # logic clock to pin
-PIN_EDGE      = 50e-12
-SPARE_CYCLES  = 25         # after the model's lock point
-STOP_CAP      = 4.5e-6     # after hold falls, about an hour of one core
-MODEL_CYCLES  = 1000
-CASES         = ("slow_cold", "tt")
+FREF             = loop.FREF
+PERIOD           = 1.0 / FREF
+N_DIV            = loop.N_DIV
+LOCK_TOL         = loop.LOCK_TOL
+HELD_CYCLES      = loop.HELD_CYCLES
+TRIM_START       = 3           # trim pins from reset until the trim code is loaded
+REF_DELAY        = 10e-9       # first reference rising edge
+START_CYCLES     = 8           # ring start and regulator settling on vtrim_hi before the trim ends
+CODE_CYCLES      = 7           # trim code steps on vmid, then one cycle on vctrl before hold falls
+PIN_DELAY        = 200e-12     # logic clock to pin
+PIN_EDGE         = 50e-12
+REGULATOR_WINDOW = 2e-9        # about two ring cycles
+SPARE_CYCLES     = 25          # after the model's lock point
+STOP_CAP         = 4.5e-6      # after hold falls, about an hour of one core
+MODEL_CYCLES     = 1000
+CASES            = ("slow_cold", "tt")
 
 SELECT = {"vctrl": (0, 0, 0), "vmid": (0, 1, 0), "vtrim_hi": (1, 0, 1)}
 
@@ -109,6 +110,17 @@ def case_run(case, extracted):
         f.write(case_header(case))
     with open(netlist, "w") as f:
         f.write(crossings.cells_netlist(extracted) if extracted else loop.build_cells([], set()))
+    return pllbench.Run(folder, header=header, netlist=netlist)
+
+
+def kept_run(case):
+    """The case's folder as its last run left it, header and cells unchanged."""
+    folder = os.path.join(RUNS, "handoff-" + case)
+    header = os.path.join(folder, "header.spice")
+    netlist = os.path.join(folder, "cells.spice")
+    for path in (header, netlist):
+        if not os.path.exists(path):
+            pllbench.fail("%s is missing: the case has not been run" % path)
     return pllbench.Run(folder, header=header, netlist=netlist)
 
 
@@ -238,16 +250,24 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
 # ---------------------------------------------------------------------------
 # Case set-up
 # ---------------------------------------------------------------------------
-def prepare(case, extracted, band=None, code=None):
+def prepare(case, extracted, band=None, code=None, simulate=True):
     """Run folder, characterisation, the logic's band and code, and the model's lock time."""
-    run = case_run(case, extracted)
+    if simulate:
+        run = case_run(case, extracted)
+    else:
+        run = kept_run(case)
     setup = dict(case=case, run=run, n=N_DIV, model_cycles=MODEL_CYCLES)
     if band is not None:
         setup.update(band=band, code=code, char=None)
         return setup
 
     cpu_start = loop.cpu_seconds()
-    char, _ = loop.characterisation(run, case)
+    if simulate:
+        char, _ = loop.characterisation(run, case)
+    else:
+        char = os.path.join(run.folder, "char", "char.txt")
+        if not os.path.exists(char):
+            pllbench.fail("%s is missing: the case has not been run" % char)
     found = loop.model("calibrate", char, "--n", N_DIV, expect=("band", "code", "lock_time_us"))
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
@@ -299,6 +319,47 @@ def hand_off_state(run, start):
     return vctrl, vset, edges[0] - start
 
 
+def window_means(times, values, start, stop, width):
+    """Time-weighted means of a sampled signal over consecutive windows of width."""
+    count = int((stop - start) / width)
+    sums, spans = [0.0] * count, [0.0] * count
+    for k in range(1, len(times)):
+        t0, t1 = max(times[k - 1], start), min(times[k], start + count * width)
+        if t1 <= t0:
+            continue
+        index = min(int((0.5 * (t0 + t1) - start) / width), count - 1)
+        sums[index] += 0.5 * (values[k - 1] + values[k]) * (t1 - t0)
+        spans[index] += t1 - t0
+    if any(span < 0.9 * width for span in spans):
+        pllbench.fail("no samples over part of %.4g to %.4g s" % (start, stop))
+    return [s / span for s, span in zip(sums, spans)]
+
+
+def regulator_figures(run):
+    """Offset of vring over vset before the trim ends, and its largest excursions after each step."""
+    wave = characterise.read_columns(os.path.join(run.folder, "handoff.txt"))
+    times = wave["time"]
+    offset = [r - s for r, s in zip(wave["v(xdut.vring)"], wave["v(xdut.vset)"])]
+    e0, start, end = edge_time(0), hold_edge(), times[-1]
+    settled = characterise.mean_between(times, offset, e0 - 3 * PERIOD, e0)
+    after_trim = window_means(times, offset, e0, e0 + 5 * PERIOD, REGULATOR_WINDOW)
+    after_hold = window_means(times, offset, start, end, REGULATOR_WINDOW)
+    closed = [(t, v) for t, v in zip(times, wave["v(xdut.vctrl)"]) if t > start]
+    low, high = min(closed, key=lambda p: p[1]), max(closed, key=lambda p: p[1])
+    gate = max(v for t, v in zip(times, wave["v(xdut.gate)"]) if t > start)
+    return [("offset_settled_v", settled),
+            ("offset_step_trim_mv", max(abs(v - settled) for v in after_trim) * 1e3),
+            ("offset_step_closed_mv", max(abs(v - settled) for v in after_hold) * 1e3),
+            ("vctrl_min_v", low[1]), ("vctrl_min_us", (low[0] - start) * 1e6),
+            ("vctrl_max_v", high[1]), ("gate_max_v", gate)]
+
+
+def cycle_slips(path):
+    """Steps of more than half a period between successive errors of a series."""
+    rows = read_series(path)
+    return sum(1 for (_, a), (_, b) in zip(rows, rows[1:]) if abs(b - a) > 0.5 * PERIOD)
+
+
 def report(setup, cpu_run):
     run = setup["run"]
     start = hold_edge()
@@ -320,7 +381,10 @@ def report(setup, cpu_run):
                ("final_error_ps", phase["final_error_s"] * 1e12),
                ("peak_error_ps", phase["peak_error_s"] * 1e12),
                ("lock_cycles_at_end", phase["lock_cycles"]),
-               ("cpu_char_min", setup["cpu_char"] / 60), ("cpu_run_min", cpu_run / 60)]
+               ("slips", cycle_slips(series)), ("model_slips", cycle_slips(model_series))]
+    figures += regulator_figures(run)
+    if cpu_run is not None:
+        figures += [("cpu_char_min", setup["cpu_char"] / 60), ("cpu_run_min", cpu_run / 60)]
     for name, value in figures:
         print("%s_%s = %.6g" % (setup["case"], name, value), flush=True)
 
@@ -346,10 +410,10 @@ def probe_report(setup):
     print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
 
 
-def finish(setup, probe):
+def finish(setup, probe, simulate=True):
     """Transistor run and figures of one case; False when either fails."""
     try:
-        cpu_run = transistor(setup, stop_time(setup, probe))
+        cpu_run = transistor(setup, stop_time(setup, probe)) if simulate else None
         if probe is None:
             report(setup, cpu_run)
         else:
@@ -370,6 +434,7 @@ def main():
     parser.add_argument("--band", type=int, default=None, help="probe only, skips the characterisation")
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--shunt", default="", metavar="CASE,CASE", help="cases run with 1 Tohm node shunts")
+    parser.add_argument("--report", action="store_true", help="read the runs made so far, run no ngspice")
     args = parser.parse_args()
     cases = args.cases.split(",")
     for case in cases:
@@ -380,7 +445,9 @@ def main():
     print("# pll_vco %s" % ("extracted, " + args.extracted if args.extracted else "schematic"))
 
     # characterisations one after another, each with two ngspice workers
-    setups = [prepare(case, args.extracted, args.band, args.code) for case in cases]
+    if args.report and args.probe is not None:
+        pllbench.fail("--report reads full runs, not a probe")
+    setups = [prepare(case, args.extracted, args.band, args.code, not args.report) for case in cases]
     shunted = set(name for name in args.shunt.split(",") if name)
     if shunted - set(cases):
         pllbench.fail("--shunt names a case that is not run: %s" % ", ".join(sorted(shunted - set(cases))))
@@ -392,7 +459,7 @@ def main():
     # whole-PLL runs side by side
     probe = None if args.probe is None else args.probe * 1e-9
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda setup: finish(setup, probe), setups))
+        results = list(pool.map(lambda setup: finish(setup, probe, not args.report), setups))
     failed = [setup["case"] for setup, passed in zip(setups, results) if not passed]
     if failed:
         pllbench.fail("no lock figures at %s" % ", ".join(failed))

@@ -2,7 +2,10 @@
 # test_handoff.py    lock point of the hand-off bench
 # ---------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
+import types
 import unittest
 
 LIB = os.path.dirname(os.path.abspath(__file__))
@@ -52,6 +55,60 @@ class LockPoint(Failing):
         self.assertFails(handoff.lock_point, self.write("2.0e-08 1.0e-11\n4.0e-08 l.0e-11\n"))
         self.assertFails(handoff.lock_point, self.write("2.0e-08\n"))
         self.assertFails(handoff.lock_point, self.write("# no rows\n"))
+
+
+class Slips(Failing):
+    def test_slips_counted_both_ways(self):
+        errors = [-9e-9, -9.8e-9, 9.9e-9, 9e-9, 1e-9, -9.9e-9, 9.9e-9, 0.0]
+        self.assertEqual(handoff.cycle_slips(self.write(series(errors))), 3)
+
+    def test_no_slip_in_a_smooth_series(self):
+        errors = [5e-9 - k * 0.4e-9 for k in range(25)]
+        self.assertEqual(handoff.cycle_slips(self.write(series(errors))), 0)
+
+
+class Regulator(Failing):
+    def wave(self, rows):
+        names = ["time", "v(xdut.vset)", "v(xdut.vring)", "v(xdut.vctrl)", "v(xdut.gate)"]
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "handoff.txt"), "w") as f:
+            f.write(" ".join(names) + "\n")
+            for row in rows:
+                f.write(" ".join("%.9e" % v for v in row) + "\n")
+        return types.SimpleNamespace(folder=folder)
+
+    def rows(self, trim_bump, closed_dip):
+        e0, start = handoff.edge_time(0), handoff.hold_edge()
+        rows = []
+        for k in range(int((start + 200e-9) / 0.1e-9) + 1):
+            t = k * 0.1e-9
+            vring = 1.0
+            if e0 + 4e-9 <= t < e0 + 10e-9:
+                vring += trim_bump
+            if start + 50e-9 <= t < start + 60e-9:
+                vring += closed_dip
+            vctrl = 0.6 - 0.1 * max(0.0, 1 - abs(t - start - 100e-9) / 50e-9)
+            gate = 1.9 if start + 20e-9 <= t < start + 30e-9 else 1.8
+            rows.append((t, 0.6, vring, vctrl, gate))
+        return rows
+
+    def test_known_excursions(self):
+        found = dict(handoff.regulator_figures(self.wave(self.rows(20e-3, -30e-3))))
+        self.assertAlmostEqual(found["offset_settled_v"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(found["offset_step_trim_mv"], 20.0, delta=0.1)
+        self.assertAlmostEqual(found["offset_step_closed_mv"], 30.0, delta=0.1)
+        self.assertAlmostEqual(found["vctrl_min_v"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(found["vctrl_min_us"], 0.1, delta=1e-3)
+        self.assertAlmostEqual(found["gate_max_v"], 1.9, delta=1e-6)
+
+    def test_steps_are_kept_apart(self):
+        found = dict(handoff.regulator_figures(self.wave(self.rows(-40e-3, 10e-3))))
+        self.assertAlmostEqual(found["offset_step_trim_mv"], 40.0, delta=0.1)
+        self.assertAlmostEqual(found["offset_step_closed_mv"], 10.0, delta=0.1)
+
+    def test_missing_wave_fails(self):
+        self.assertFails(handoff.regulator_figures, types.SimpleNamespace(folder=tempfile.gettempdir() + "/none"))
 
 
 class Pins(unittest.TestCase):
