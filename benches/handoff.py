@@ -36,7 +36,8 @@ PIN_DELAY        = 200e-12     # logic clock to pin
 PIN_EDGE         = 50e-12
 REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
-STOP_CAP         = 4.5e-6      # after hold falls, about an hour of one core
+STOP_CAP         = 5e-6        # after hold falls, about an hour of one core
+FIRST_DIVIDER    = 1e-9        # counters' first edge after rst falls, within a prescaler cycle
 MODEL_CYCLES     = 1000
 CASES            = ("slow_cold", "tt")
 
@@ -250,7 +251,7 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
 # ---------------------------------------------------------------------------
 # Case set-up
 # ---------------------------------------------------------------------------
-def prepare(case, extracted, band=None, code=None, simulate=True):
+def prepare(case, extracted, band=None, code=None, simulate=True, kept_char=False):
     """Run folder, characterisation, the logic's band and code, and the model's lock time."""
     if simulate:
         run = case_run(case, extracted)
@@ -262,7 +263,7 @@ def prepare(case, extracted, band=None, code=None, simulate=True):
         return setup
 
     cpu_start = loop.cpu_seconds()
-    if simulate:
+    if simulate and not kept_char:
         char, _ = loop.characterisation(run, case)
     else:
         char = os.path.join(run.folder, "char", "char.txt")
@@ -272,8 +273,11 @@ def prepare(case, extracted, band=None, code=None, simulate=True):
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
-                 cpu_char=loop.cpu_seconds() - cpu_start)
-    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first")
+                 cpu_char=None if kept_char else loop.cpu_seconds() - cpu_start)
+    # The counters give their first edge within a prescaler cycle of rst falling
+    # (0.93 ns in a short run at tt), not N VCO cycles later as the model's own
+    # release does, and the stop time is set from a model run that starts so.
+    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first", FIRST_DIVIDER)
     print("# %s: band %d, code %d, vtrim_hi %.4f V, vmid %.4f V, model lock %.3f us"
           % (case, setup["band"], setup["code"], taps["vtrim_hi"], taps["vmid"],
              setup["model_first"] * 1e6), flush=True)
@@ -383,8 +387,10 @@ def report(setup, cpu_run):
                ("lock_cycles_at_end", phase["lock_cycles"]),
                ("slips", cycle_slips(series)), ("model_slips", cycle_slips(model_series))]
     figures += regulator_figures(run)
+    if setup["cpu_char"] is not None:
+        figures.append(("cpu_char_min", setup["cpu_char"] / 60))
     if cpu_run is not None:
-        figures += [("cpu_char_min", setup["cpu_char"] / 60), ("cpu_run_min", cpu_run / 60)]
+        figures.append(("cpu_run_min", cpu_run / 60))
     for name, value in figures:
         print("%s_%s = %.6g" % (setup["case"], name, value), flush=True)
 
@@ -435,6 +441,8 @@ def main():
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--shunt", default="", metavar="CASE,CASE", help="cases run with 1 Tohm node shunts")
     parser.add_argument("--report", action="store_true", help="read the runs made so far, run no ngspice")
+    parser.add_argument("--kept-char", action="store_true",
+                        help="take each case's characterisation from its folder's last run")
     args = parser.parse_args()
     cases = args.cases.split(",")
     for case in cases:
@@ -447,7 +455,8 @@ def main():
     # characterisations one after another, each with two ngspice workers
     if args.report and args.probe is not None:
         pllbench.fail("--report reads full runs, not a probe")
-    setups = [prepare(case, args.extracted, args.band, args.code, not args.report) for case in cases]
+    setups = [prepare(case, args.extracted, args.band, args.code, not args.report, args.kept_char)
+              for case in cases]
     shunted = set(name for name in args.shunt.split(",") if name)
     if shunted - set(cases):
         pllbench.fail("--shunt names a case that is not run: %s" % ", ".join(sorted(shunted - set(cases))))
