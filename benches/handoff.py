@@ -36,7 +36,7 @@ PIN_DELAY        = 200e-12     # logic clock to pin
 PIN_EDGE         = 50e-12
 REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
-STOP_CAP         = 5e-6        # after hold falls, about an hour of one core
+STOP_CAP         = 6e-6        # after hold falls, about 70 CPU minutes
 FIRST_DIVIDER    = 1e-9        # counters' first edge after rst falls, within a prescaler cycle
 MODEL_CYCLES     = 1000
 CASES            = ("slow_cold", "tt")
@@ -241,7 +241,7 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
     series = os.path.join(run.folder, tag + "_phase_error.txt")
     args = ["handoff", setup["char"], "--n", setup["n"], "--band", setup["band"],
             "--code", setup["code"], "--vctrl", "%.6f" % vctrl, "--tap", "vctrl",
-            "--cycles", setup["model_cycles"], "--series", series]
+            "--hold-delay", PIN_DELAY + 0.5 * PIN_EDGE, "--cycles", setup["model_cycles"], "--series", series]
     if first_divider is not None:
         args += ["--first-divider", "%.6e" % first_divider]
     loop.model(*args, expect=("cycles",))
@@ -273,7 +273,7 @@ def prepare(case, extracted, band=None, code=None, simulate=True, kept_char=Fals
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
-                 cpu_char=None if kept_char else loop.cpu_seconds() - cpu_start)
+                 cpu_char=loop.cpu_seconds() - cpu_start if simulate and not kept_char else None)
     # The counters give their first edge within a prescaler cycle of rst falling
     # (0.93 ns in a short run at tt), not N VCO cycles later as the model's own
     # release does, and the stop time is set from a model run that starts so.
@@ -450,7 +450,10 @@ def main():
             pllbench.fail("no corner or crossing %s" % case)
     if args.band is not None and (args.probe is None or args.code is None):
         pllbench.fail("--band is for a probe and needs --code")
-    print("# pll_vco %s" % ("extracted, " + args.extracted if args.extracted else "schematic"))
+    if args.report:
+        print("# cells as each folder's last run gave them")
+    else:
+        print("# pll_vco %s" % ("extracted, " + args.extracted if args.extracted else "schematic"))
 
     # characterisations one after another, each with two ngspice workers
     if args.report and args.probe is not None:

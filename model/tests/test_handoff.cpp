@@ -77,6 +77,21 @@ TEST(handoff_first_divider_sets_the_start_phase)
     CHECK_NEAR(early, -5e-9, 1.5e-9);
 }
 
+TEST(handoff_hold_delay_misses_the_handoff_edge)
+{
+    // the divider's first edge 1 ns after hold falls: counted against the
+    // hand-off edge it gives a short pulse, missed it leaves the divider ahead
+    // of the next reference edge, whose down pulse slows the ring
+    const std::string path = scratch("delay.txt");
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "1e-9", "--cycles", "3",
+                       "--series", path}).status == 0);
+    const auto counted = read_series(path);
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "1e-9", "--hold-delay", "2e-10",
+                       "--cycles", "3", "--series", path}).status == 0);
+    const auto missed = read_series(path);
+    CHECK(missed.errors.front() > counted.errors.front() + 2e-9);
+}
+
 TEST(handoff_tap_holds_vset)
 {
     const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vtrim_hi", "--cycles", "5",
@@ -92,5 +107,8 @@ TEST(handoff_bad_input_fails)
     CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--first-divider", "0", "--cycles", "5",
                              "--series", scratch("s.txt")}),
                 "--first-divider must lie");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--hold-delay", "-1e-10", "--cycles", "5",
+                             "--series", scratch("s.txt")}),
+                "--hold-delay must lie");
     CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--cycles", "5"}), "--series is required");
 }

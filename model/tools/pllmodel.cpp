@@ -32,8 +32,8 @@ const char* const usage_text =
     "  pllmodel figures CHAR [--seed S]\n"
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
-    "  pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] --cycles K\n"
-    "                   --series OUT\n"
+    "  pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S]\n"
+    "                   [--hold-delay S] --cycles K --series OUT\n"
     "  pllmodel cold CHAR --n N --trace OUT\n"
     "  pllmodel noise CHAR --n N --out FILE\n"
     "  pllmodel hold CHAR_CAL CHAR_RUN --n N [--band B --code C]\n";
@@ -402,6 +402,17 @@ int run_handoff(const CommandLine& line)
             throw MeasureError("--first-divider must lie within two reference periods of hold falling");
         model.align_divider(handoff + first, model.vco_frequency());
     }
+
+    // The PFD stays held for the logic's clock-to-pin delay, so the reference
+    // edge on which hold falls is missed as it is on transistors.
+    const double hold_delay = line.has("hold-delay") ? line.number("hold-delay") : 0.0;
+    if (!(hold_delay >= 0.0 && hold_delay < 0.5 / cell.fref))
+        throw MeasureError("--hold-delay must lie within half a reference period");
+    if (hold_delay > 0.0) {
+        model.hold_pfd(true);
+        model.run_for(hold_delay);
+        model.hold_pfd(false);
+    }
     model.run_cycles(cycles + 1);
 
     const auto phase = measure_phase(model.reference_edges(), model.divider_edges());
@@ -459,7 +470,7 @@ int main(int argc, char** argv)
                                                       "series"}));
         if (command == "handoff")
             return run_handoff(model_command(arguments, {"n", "band", "code", "vctrl", "tap", "first-divider",
-                                                         "cycles", "series"}));
+                                                         "hold-delay", "cycles", "series"}));
         std::fprintf(stderr, "pllmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
         return 1;
     } catch (const std::exception& error) {

@@ -126,7 +126,7 @@ The commands are listed in the following table. Every figure is printed as a `na
 | `pllmodel figures CHAR [--seed S]` | the figures of section 10 |
 | `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
 | `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
-| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v and final_error_s |
+| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v and final_error_s |
 | `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
 | `pllmodel noise CHAR --n N --out FILE` | in FILE the offset and L(f) in dBc/Hz of each source and of the total, 30 points a decade over 10 kHz to 25 MHz, then band, code, jitter_ps and the shares of section 10 at that N |
 
@@ -134,7 +134,7 @@ A cold start resets the logic for four cycles, releases it for four, and writes 
 
 `step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
 
-`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which hold and div_rst fall and vset moves to vctrl. The divider then gives its first edge N VCO cycles after that edge, or S after it when `--first-divider` is given (0 < S < 2 reference periods). In OUT the time is counted from the edge on which hold falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period.
+`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which hold and div_rst fall and vset moves to vctrl. The divider then gives its first edge N VCO cycles after that edge, or S after it when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than half a period), as the logic's clock-to-pin delay does, so the reference edge on which hold falls is missed as it is on transistors. In OUT the time is counted from the edge on which hold falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period.
 
 ## 10 Model figures
 
