@@ -1,0 +1,97 @@
+# Hand-off to lock
+
+## 1 Design
+
+The logic closes the loop in two steps after the last trim window. On the reference edge that ends the window at vtrim_hi (e0 below), it moves vset to vmid and spends seven cycles on the trim-code thresholds. On e7 it loads the code, moves the source to vctrl and enters ACQUIRE. hold, pre and div_rst are registered from the state, so they fall together one cycle later, on e8. The filter has been precharged to vmid by the pll_cal buffer since power-up, so when hold falls vset has followed vctrl at the precharge level for one cycle, after seven cycles on vmid. The pins around the hand-off are listed in the following table (sequencer RTL, states TRIM, TRIM_CODE and ACQUIRE).
+
+| Reference edge | s2 s1 s0 | Source on vset | Trim code | hold, pre, div_rst |
+|---|---|---|---|---|
+| before e0 | 101 | vtrim_hi | 3, the reset value | high |
+| e0 | 010 | vmid | 3 | high |
+| e7 | 000 | vctrl, at the precharge level | the calibrated code | high |
+| e8 | 000 | vctrl | the calibrated code | low |
+
+The loop bench starts its closed run near the lock point with a 1 ns phase step (loop bring-up notes). The hand-off bench instead starts where the logic leaves the loop, so acquisition from vmid, the first divider edges after the counters leave reset and the regulator's response to the source steps are all simulated on transistors.
+
+## 2 Bench
+
+benches/handoff.py runs one case a corner, each in its own run folder build/runs/handoff-CASE. A case first characterises its corner with benches/lib/characterise.py (no noise runs) in the folder char, and `pllmodel calibrate` gives the band and code that the Verilated logic picks in the model. The characterisations run one after the other with two ngspice workers each, and the whole-PLL runs of both cases then run side by side, one ngspice process each.
+
+The deck instantiates pll_top unchanged, with 0.5 pF on clk_out and 10 fF on mon8. The reference is a 50 MHz pulse with 100 ps edges through 100 ohm, first rising at 10 ns. Every control pin is driven through 1 kohm, and each pin that the logic moves steps 200 ps after its reference edge with a 50 ps edge. e0 is the ninth reference edge (170 ns), so the ring starts and the regulator settles on vtrim_hi for eight cycles first. hold falls on e8 at 330 ns, and every time below is counted from that edge. N is 16 (M = 4, A = 0).
+
+The operating point is taken with the pins in their state before e0, so rst, hold and pre are high, the pump is idle and the precharge buffer holds the filter. No node has an .ic or a .nodeset, no current pulse starts the ring, and gmin is left at its default. At tt the ring starts by itself from the operating point (first clk_out edge at 7.5 ns). The time step is at most 1/(50 x 816 MHz).
+
+The model runs the same start with `pllmodel handoff`. Both filter nodes are preset to a given vctrl, the regulator starts settled on the given source, and hold and div_rst fall on the first reference edge, with the PFD held for a further 225 ps (the logic's pin delay to the middle of the pin edge). A first run from the end of the characterised precharge, with the first divider edge 1 ns after hold falls, sets the stop time of the transistor run to the model's lock point plus 25 reference cycles, cut at 6 us after hold falls. The run that is compared starts from the transistor's vctrl at hold falling and from its first divider edge after hold falls (`--first-divider`), with vctrl as the source, since the logic has selected vctrl one cycle before.
+
+The phase error is t_div - t_ref at each reference edge after hold falls (`pllmeas phase`, rising edges at vdd/2, an edge without a divider edge within half a period left out). The lock point is the first reference edge from which the error stays within 100 ps for 20 consecutive reference cycles, and a missing cycle breaks the run. A series that never does so fails the bench, as does a missing or garbled series. The lock difference is (t_model - t_transistor) / t_transistor. The lock point is tested in benches/lib/test_handoff.py, and the model command in model/tests/test_handoff.cpp.
+
+## 3 Runs
+
+The tt case was run by `make handoff` on commit 8bd2208, which extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` and then runs `benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold`. In that commit the stop time came from the model's own divider release, which puts the first divider edge N VCO cycles after hold falls. The counters give it within a prescaler cycle instead (section 5.2), and from that start the model locked about 0.5 us later at slow_cold (4.36 against 3.88 us), so the slow_cold run of that command would have ended before the 20 held cycles. It was stopped at 1.6 us, and slow_cold was run again by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold --kept-char` on commit 996b4e8, with the stop time at 4.86 us after hold falls. `--kept-char` takes the characterisation that the first command had made in the same folder, so the band, code and model are those of the first run.
+
+The figures of section 4 were then read from both run folders by `benches/handoff.py --report` on commit 8ae7ced, which runs no ngspice, calibrates again from each folder's char.txt, repeats both model runs with the hand-off timing of section 5.2, and reads the regulator figures and cycle slips from the saved waveform. The deck that commit writes differs from the two runs only in its stop time.
+
+pll_vco is simulated from its extracted layout (build/extracted/pll_vco.spice), and every other cell from its schematic with the wire loads of pll_top. The cases are listed in the following table.
+
+| Case | MOS and diodes | R, C, HBT | vdd (V) | vaux (V) | Temperature (C) | Run folder |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | wcs | 1.14 | 2.375 | -40 | build/runs/handoff-slow_cold |
+| tt | tt | typ | 1.20 | 2.500 | 27 | build/runs/handoff-tt |
+
+The slow_cold header is the crossing header of benches/crossings.py. Both runs shared the 8 cores with other work at a load of about 18.
+
+## 4 Results
+
+The figures of both cases are listed in the following table. Lock times are counted from the reference edge on which hold falls. Every transistor figure comes from the schematic cells with the extracted pll_vco, and the model figures from `pllmodel handoff` on the case's own characterisation.
+
+| Figure | slow_cold | tt |
+|---|---|---|
+| band, code | 6, 4 | 5, 3 |
+| vtrim_hi, vmid from the characterisation (V) | 0.6085, 0.5679 | 0.6571, 0.5975 |
+| vctrl at hold falling (V) | SC_VCTRL | 0.5994 |
+| vset at hold falling (V) | SC_VSET | 0.6000 |
+| first divider edge after hold falls (ns) | SC_FIRST | 0.93 |
+| lowest vctrl after hold falls (V), at (us) | SC_VMIN | 0.4910, 0.040 |
+| vring - vset before e0 (V) | SC_OFF | 0.3981 |
+| largest move of vring - vset in 2 ns windows after e0 (mV) | SC_OFFTRIM | 16.1 |
+| the same after hold falls (mV) | SC_OFFCLOSED | 15.3 |
+| highest gate voltage after hold falls (V) | SC_GATE | 1.768 |
+| cycle slips, transistor and model | SC_SLIPS | 1, 1 |
+| transistor lock (us) | SC_TLOCK | 2.100 |
+| model lock (us) | SC_MLOCK | 1.880 |
+| model against transistor | SC_DIFF | -10.5% |
+| cycles within 100 ps at the end of the run | SC_HELD | 87 |
+| model's cold start to the lock flag (us) | 13.98 | 13.78 |
+| CPU minutes, characterisation and whole-PLL run | SC_CPU | 10.1, 44.6 |
+
+At tt the counters' first edge comes 0.93 ns after hold falls, so the PFD sees the divider almost a period ahead of the next reference edge and pumps down for about 19 ns. vctrl falls by 108 mV through R within 40 ns and the ring slows, the divider falls behind by up to 9.5 ns and slips one cycle at 80 ns, and the error then decays with the filter zero's slow tail: -2.1 ns at 0.22 us, -0.67 ns at 0.62 us and -0.12 ns at 2.02 us. The model follows the same path (one slip, -1.7 ns, -0.46 ns and -0.08 ns at the same times), but its tail is about 30% smaller over the whole decay, so it reaches 100 ps 0.22 us earlier. vctrl ends at 0.5830 V against the model's lock point of 0.5849 V.
+
+The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vring - vset moves by at most 16 mV and settles within about 30 ns, and during acquisition it stays within 15 mV of its settled value.
+
+## 5 Failures
+
+### 5.1 Operating point at slow_cold
+
+At ss, -40 C, 1.14 V the operating point of the whole PLL has no solution in ngspice without node shunts. Dynamic and true gmin stepping, source stepping and the pseudo-transient operating point all fail, the last with 'timestep too small', and the node voltages end as NaN. The same happened with each of the changes below, each tried on the deck with band 5 and code 3 and nothing else changed. Those marked diagnostic are not allowed in the bench and were run only to find the cause.
+
+| Change | Result |
+|---|---|
+| gmin 1e-15, or noopiter, or both | fails |
+| KLU solver | fails, singular matrix reported at xdut.xea.tmr and xdut.xcal.vclamp |
+| pd held high through the operating point | fails |
+| every bank bit set (band 7), so no bank plate floats | fails |
+| .ic or .nodeset of clk_loc at 0 V (diagnostic) | fails |
+| .nodeset of every node from the shunted solution | fails |
+| pll_bias and pll_top without the ib_ugb output (diagnostic copies) | fails |
+| supply-ramped pseudo-transient operating point (`optran 0 0 0 10n 20u 2u`) | stopped after 4 CPU minutes, since it simulates the ring's start |
+| 1 Tohm on every node (`rshunt=1e12`) | converges by source stepping in a few CPU seconds |
+
+The blocks were then added one at a time in operating-point decks at slow_cold. pll_bias, pll_cal with pll_lf, pll_ea, pll_vco (extracted) and pll_outbuf converge together, and so does pll_pfd beside them. Adding pll_cp, idle and on the filter node that the precharge buffer drives, makes the operating point fail. The same pump converges when vctrl is driven from a source at the precharge level. The cause therefore lies between the idle pump's dump buffer and the precharged filter node at -40 C, and it was not traced further. The characterisation's decks carry the same shunts at every corner, and so do the supply bench's decks (crossing notes, section 5).
+
+The slow_cold case is therefore run with `--shunt slow_cold`, which adds `.options rshunt=1e12` to its deck and nothing else. This is the one way in which that run departs from a start from the reset alone. The shunts draw at most about 1.3 pA a node. The tt case runs without them.
+
+### 5.2 The first divider edge and the model's hand-off edge
+
+pll_count leaves reset on the first pout edge after rst falls, so its first output edge comes within a prescaler cycle (0.93 ns at tt), not N VCO cycles after hold falls. The reference edge on which hold falls reaches the PFD about 100 ps before hold does, through the 200 ps pin delay, and is missed. The divider edge is therefore the first event that the PFD sees, and the loop starts with a down pulse of nearly a whole reference period (section 4).
+
+The first model command released hold exactly on the reference edge. Its PFD shift then delayed that reference edge past the release, so the model counted it against the early divider edge, gave a pulse of under 1 ns, and started without the long down pulse. It reached lock at tt in 2.92 us, 39% later than the transistors, and had no cycle slip. `pllmodel handoff --hold-delay` now keeps the PFD held for the logic's pin delay (225 ps to the middle of the pin edge), which misses that edge as the circuit does, and the model's slip, its first errors (+2.8 and +7.0 ns against +2.0 and +5.9 ns) and its lock time then follow the transistors. The stop time of the first command was taken from the model's own release as well (3.88 us at slow_cold), and that is why slow_cold was run again (section 3).
