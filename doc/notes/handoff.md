@@ -48,25 +48,27 @@ The figures of both cases are listed in the following table. Lock times are coun
 |---|---|---|
 | band, code | 6, 4 | 5, 3 |
 | vtrim_hi, vmid from the characterisation (V) | 0.6085, 0.5679 | 0.6571, 0.5975 |
-| vctrl at hold falling (V) | SC_VCTRL | 0.5994 |
-| vset at hold falling (V) | SC_VSET | 0.6000 |
-| first divider edge after hold falls (ns) | SC_FIRST | 0.93 |
-| lowest vctrl after hold falls (V), at (us) | SC_VMIN | 0.4910, 0.040 |
-| vring - vset before e0 (V) | SC_OFF | 0.3981 |
-| largest move of vring - vset in 2 ns windows after e0 (mV) | SC_OFFTRIM | 16.1 |
-| the same after hold falls (mV) | SC_OFFCLOSED | 15.3 |
-| highest gate voltage after hold falls (V) | SC_GATE | 1.768 |
-| cycle slips, transistor and model | SC_SLIPS | 1, 1 |
-| transistor lock (us) | SC_TLOCK | 2.100 |
-| model lock (us) | SC_MLOCK | 1.880 |
-| model against transistor | SC_DIFF | -10.5% |
-| cycles within 100 ps at the end of the run | SC_HELD | 87 |
+| vctrl at hold falling (V) | 0.5682 | 0.5994 |
+| vset at hold falling (V) | 0.5687 | 0.6000 |
+| first divider edge after hold falls (ns) | 3.39 | 0.93 |
+| lowest vctrl after hold falls (V), at (us) | 0.4922, 0.041 | 0.4910, 0.040 |
+| vring - vset before e0 (V) | 0.4201 | 0.3981 |
+| largest move of vring - vset in 2 ns windows after e0 (mV) | 6.5 | 16.1 |
+| the same after hold falls (mV) | 17.5 | 15.3 |
+| highest gate voltage after hold falls (V) | 1.868 | 1.768 |
+| cycle slips, transistor and model | 1, 1 | 1, 1 |
+| transistor lock (us) | not reached in the run (section 5.3) | 2.100 |
+| model lock (us) | 4.660 | 1.880 |
+| model against transistor | none | -10.5% |
+| cycles within 100 ps at the end of the run | 14 | 87 |
 | model's cold start to the lock flag (us) | 13.98 | 13.78 |
-| CPU minutes, characterisation and whole-PLL run | SC_CPU | 10.1, 44.6 |
+| CPU minutes, characterisation and whole-PLL run | 12.4, 51.1 | 10.1, 44.6 |
 
 At tt the counters' first edge comes 0.93 ns after hold falls, so the PFD sees the divider almost a period ahead of the next reference edge and pumps down for about 19 ns. vctrl falls by 108 mV through R within 40 ns and the ring slows, the divider falls behind by up to 9.5 ns and slips one cycle at 80 ns, and the error then decays with the filter zero's slow tail: -2.1 ns at 0.22 us, -0.67 ns at 0.62 us and -0.12 ns at 2.02 us. The model follows the same path (one slip, -1.7 ns, -0.46 ns and -0.08 ns at the same times), but its tail is about 30% smaller over the whole decay, so it reaches 100 ps 0.22 us earlier. vctrl ends at 0.5830 V against the model's lock point of 0.5849 V.
 
-The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vring - vset moves by at most 16 mV and settles within about 30 ns, and during acquisition it stays within 15 mV of its settled value.
+At slow_cold the first divider edge comes 3.39 ns after hold falls, and the start is the same: a down pulse of about 17 ns, vctrl 76 mV low at 41 ns, one slip, and then a tail that turns positive and peaks at +4.2 ns at 0.42 us, since the loop undershoots before it settles. The error decays from +2.4 ns at 1.02 us to +0.96 ns at 2.02 us and +0.16 ns at 4.02 us. The model's series lies within 30 ps of the transistors' at every one of these times (+2.43, +0.97 and +0.17 ns), with one slip as well. The transistor error first came within 100 ps at 4.58 us and stayed there for the last 14 cycles of the run, falling to 80 ps, so the 20 held cycles were not reached before the run ended at 4.86 us (section 5.3). vctrl ends at 0.5849 V against the model's lock point of 0.5866 V.
+
+The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vring - vset moves by at most 16 mV and settles within about 30 ns, and during acquisition it stays within 15 mV of its settled value. At slow_cold vring - vset moves by at most 6.5 mV after the same step and by 17.5 mV during acquisition, and the gate reaches 1.87 V against vaux = 2.375 V. In the first 50 ns after hold falls, the down pulses move vset by up to 70 mV, and vring follows in the same direction except for moves of 1 to 4 mV between 2 ns windows. The slew of the error amplifier that the design review reports for a 10 ns code-7 pulse did not break acquisition here, at code 4, and the model with its first-order regulator tracks the transistor error to within 30 ps.
 
 ## 5 Failures
 
@@ -92,6 +94,10 @@ The slow_cold case is therefore run with `--shunt slow_cold`, which adds `.optio
 
 ### 5.2 The first divider edge and the model's hand-off edge
 
-pll_count leaves reset on the first pout edge after rst falls, so its first output edge comes within a prescaler cycle (0.93 ns at tt), not N VCO cycles after hold falls. The reference edge on which hold falls reaches the PFD about 100 ps before hold does, through the 200 ps pin delay, and is missed. The divider edge is therefore the first event that the PFD sees, and the loop starts with a down pulse of nearly a whole reference period (section 4).
+pll_count leaves reset on the first pout edge after rst falls, so its first output edge comes within a prescaler cycle (0.93 ns at tt), not N VCO cycles after hold falls. The reference edge on which hold falls reaches the PFD before hold does, since the pin moves 200 ps after that edge, and is missed. The divider edge is therefore the first event that the PFD sees, and the loop starts with a down pulse of nearly a whole reference period (section 4).
 
 The first model command released hold exactly on the reference edge. Its PFD shift then delayed that reference edge past the release, so the model counted it against the early divider edge, gave a pulse of under 1 ns, and started without the long down pulse. It reached lock at tt in 2.92 us, 39% later than the transistors, and had no cycle slip. `pllmodel handoff --hold-delay` now keeps the PFD held for the logic's pin delay (225 ps to the middle of the pin edge), which misses that edge as the circuit does, and the model's slip, its first errors (+2.8 and +7.0 ns against +2.0 and +5.9 ns) and its lock time then follow the transistors. The stop time of the first command was taken from the model's own release as well (3.88 us at slow_cold), and that is why slow_cold was run again (section 3).
+
+### 5.3 slow_cold stopped before the held cycles
+
+The slow_cold run of commit 996b4e8 took its stop time from the model before the hand-off edge was corrected (4.36 us to lock, plus 25 cycles), while the corrected model locks at 4.66 us from the transistor's start. The transistor error entered 100 ps at 4.58 us and held for the 14 cycles that remained, so the bench printed no lock time for slow_cold and exited non-zero. If the error stays inside for 6 more cycles, as its steady fall from 102 to 80 ps over the last 16 cycles suggests, the lock point is 4.58 us, 1.7% before the model's, but the run does not show it. The bench now sets the stop time from the corrected model (4.74 us plus 25 cycles at slow_cold) and cuts it at 6 us. The slow_cold case was not run again with that stop time; at the measured 10.5 CPU minutes a simulated microsecond it takes about 57 CPU minutes.
