@@ -351,11 +351,19 @@ def regulator_figures(run):
     closed = [(t, v) for t, v in zip(times, wave["v(xdut.vctrl)"]) if t > start]
     low, high = min(closed, key=lambda p: p[1]), max(closed, key=lambda p: p[1])
     gate = max(v for t, v in zip(times, wave["v(xdut.gate)"]) if t > start)
+
+    # vring moving against vset between windows, first 100 ns of the closed loop
+    vset = window_means(times, wave["v(xdut.vset)"], start, start + 100e-9, REGULATOR_WINDOW)
+    vring = window_means(times, wave["v(xdut.vring)"], start, start + 100e-9, REGULATOR_WINDOW)
+    moves = [(b - a, d - c) for a, b, c, d in zip(vset, vset[1:], vring, vring[1:])]
+    against = max([abs(ring) for source, ring in moves if source * ring < 0] or [0.0])
     return [("offset_settled_v", settled),
             ("offset_step_trim_mv", max(abs(v - settled) for v in after_trim) * 1e3),
             ("offset_step_closed_mv", max(abs(v - settled) for v in after_hold) * 1e3),
             ("vctrl_min_v", low[1]), ("vctrl_min_us", (low[0] - start) * 1e6),
-            ("vctrl_max_v", high[1]), ("gate_max_v", gate)]
+            ("vctrl_max_v", high[1]), ("gate_max_v", gate),
+            ("vset_move_max_mv", max(abs(source) for source, _ in moves) * 1e3),
+            ("vring_against_mv", against * 1e3)]
 
 
 def cycle_slips(path):

@@ -78,7 +78,7 @@ class Regulator(Failing):
                 f.write(" ".join("%.9e" % v for v in row) + "\n")
         return types.SimpleNamespace(folder=folder)
 
-    def rows(self, trim_bump, closed_dip):
+    def rows(self, trim_bump, closed_dip, against=None):
         e0, start = handoff.edge_time(0), handoff.hold_edge()
         rows = []
         for k in range(int((start + 200e-9) / 0.1e-9) + 1):
@@ -90,7 +90,11 @@ class Regulator(Failing):
                 vring += closed_dip
             vctrl = 0.6 - 0.1 * max(0.0, 1 - abs(t - start - 100e-9) / 50e-9)
             gate = 1.9 if start + 20e-9 <= t < start + 30e-9 else 1.8
-            rows.append((t, 0.6, vring, vctrl, gate))
+            vset = 0.6
+            if against is not None and t >= start + 70e-9:
+                vset -= 0.02
+                vring += against if t < start + 74e-9 else -0.02
+            rows.append((t, vset, vring, vctrl, gate))
         return rows
 
     def test_known_excursions(self):
@@ -101,6 +105,16 @@ class Regulator(Failing):
         self.assertAlmostEqual(found["vctrl_min_v"], 0.5, delta=1e-6)
         self.assertAlmostEqual(found["vctrl_min_us"], 0.1, delta=1e-3)
         self.assertAlmostEqual(found["gate_max_v"], 1.9, delta=1e-6)
+        self.assertAlmostEqual(found["vset_move_max_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(found["vring_against_mv"], 0.0, delta=1e-6)
+
+    def test_ring_against_vset(self):
+        # vset falls 20 mV while vring first rises 3 mV, then follows
+        found = dict(handoff.regulator_figures(self.wave(self.rows(0.0, 0.0, 3e-3))))
+        self.assertAlmostEqual(found["vset_move_max_mv"], 20.0, delta=0.6)
+        self.assertAlmostEqual(found["vring_against_mv"], 3.0, delta=0.3)
+        found = dict(handoff.regulator_figures(self.wave(self.rows(0.0, 0.0, -3e-3))))
+        self.assertAlmostEqual(found["vring_against_mv"], 0.0, delta=1e-6)
 
     def test_steps_are_kept_apart(self):
         found = dict(handoff.regulator_figures(self.wave(self.rows(-40e-3, 10e-3))))
