@@ -11,7 +11,7 @@ The logic closes the loop in two steps after the last trim window. On the refere
 | e7 | 000 | vctrl, at the precharge level | the calibrated code | high |
 | e8 | 000 | vctrl | the calibrated code | low |
 
-The loop bench starts its closed run near the lock point with a 1 ns phase step (loop bring-up notes). The hand-off bench instead starts where the logic leaves the loop, so acquisition from vmid, the first divider edges after the counters leave reset and the regulator's response to the source steps are all simulated on transistors.
+The loop bench starts its closed run near the lock point with a 1 ns phase step (loop bring-up notes). The hand-off bench instead starts where the logic leaves the loop, so acquisition from vmid, the first divider edges after the counters leave reset and the regulator's response to the source steps are all simulated on transistors. Both cases run at N = 16, where A = 0, so the swallow count is held at zero and its start from reset is not exercised.
 
 ## 2 Bench
 
@@ -29,7 +29,7 @@ The phase error is t_div - t_ref at each reference edge after hold falls (`pllme
 
 The tt case was run by `make handoff` on commit 8bd2208, which extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` and then runs `benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold`. In that commit the stop time came from the model's own divider release, which puts the first divider edge N VCO cycles after hold falls. The counters give it within a prescaler cycle instead (section 5.2), and from that start the model locked about 0.5 us later at slow_cold (4.36 against 3.88 us), so the slow_cold run of that command would have ended before the 20 held cycles. It was stopped at 1.6 us, and slow_cold was run again by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold --kept-char` on commit 996b4e8, with the stop time at 4.86 us after hold falls. `--kept-char` takes the characterisation that the first command had made in the same folder, so the band, code and model are those of the first run.
 
-The figures of section 4 were then read from both run folders by `benches/handoff.py --report` on commit 8ae7ced, which runs no ngspice, calibrates again from each folder's char.txt, repeats both model runs with the hand-off timing of section 5.2, and reads the regulator figures and cycle slips from the saved waveform. The deck that commit writes differs from the two runs only in its stop time.
+The figures of section 4 were then read from both run folders by `benches/handoff.py --report` on commit 431c4c0, which runs no ngspice, calibrates again from each folder's char.txt, repeats both model runs with the hand-off timing of section 5.2, and reads the regulator figures and cycle slips from the saved waveform. The deck that commit writes differs from the two runs only in its stop time.
 
 pll_vco is simulated from its extracted layout (build/extracted/pll_vco.spice), and every other cell from its schematic with the wire loads of pll_top. The cases are listed in the following table.
 
@@ -38,7 +38,7 @@ pll_vco is simulated from its extracted layout (build/extracted/pll_vco.spice), 
 | slow_cold | ss | wcs | 1.14 | 2.375 | -40 | build/runs/handoff-slow_cold |
 | tt | tt | typ | 1.20 | 2.500 | 27 | build/runs/handoff-tt |
 
-The slow_cold header is the crossing header of benches/crossings.py. Both runs shared the 8 cores with other work at a load of about 18.
+The slow_cold header is the crossing header of benches/crossings.py. The phase errors quoted at given times in section 4 are read from each folder's phase_error.txt (transistors) and model_phase_error.txt (model), and the final vctrl from its saved waveform. Both runs shared the 8 cores with other work at a load of about 18.
 
 ## 4 Results
 
@@ -56,6 +56,7 @@ The figures of both cases are listed in the following table. Lock times are coun
 | largest move of vring - vset in 2 ns windows after e0 (mV) | 6.5 | 16.1 |
 | the same after hold falls (mV) | 17.5 | 15.3 |
 | highest gate voltage after hold falls (V) | 1.868 | 1.768 |
+| largest move of vset, and of vring against it, between 2 ns windows in the first 100 ns (mV) | 15.2, 5.0 | 15.4, 4.9 |
 | cycle slips, transistor and model | 1, 1 | 1, 1 |
 | transistor lock (us) | not reached in the run (section 5.3) | 2.100 |
 | model lock (us) | 4.660 | 1.880 |
@@ -66,9 +67,9 @@ The figures of both cases are listed in the following table. Lock times are coun
 
 At tt the counters' first edge comes 0.93 ns after hold falls, so the PFD sees the divider almost a period ahead of the next reference edge and pumps down for about 19 ns. vctrl falls by 108 mV through R within 40 ns and the ring slows, the divider falls behind by up to 9.5 ns and slips one cycle at 80 ns, and the error then decays with the filter zero's slow tail: -2.1 ns at 0.22 us, -0.67 ns at 0.62 us and -0.12 ns at 2.02 us. The model follows the same path (one slip, -1.7 ns, -0.46 ns and -0.08 ns at the same times), but its tail is about 30% smaller over the whole decay, so it reaches 100 ps 0.22 us earlier. vctrl ends at 0.5830 V against the model's lock point of 0.5849 V.
 
-At slow_cold the first divider edge comes 3.39 ns after hold falls, and the start is the same: a down pulse of about 17 ns, vctrl 76 mV low at 41 ns, one slip, and then a tail that turns positive and peaks at +4.2 ns at 0.42 us, since the loop undershoots before it settles. The error decays from +2.4 ns at 1.02 us to +0.96 ns at 2.02 us and +0.16 ns at 4.02 us. The model's series lies within 30 ps of the transistors' at every one of these times (+2.43, +0.97 and +0.17 ns), with one slip as well. The transistor error first came within 100 ps at 4.58 us and stayed there for the last 14 cycles of the run, falling to 80 ps, so the 20 held cycles were not reached before the run ended at 4.86 us (section 5.3). vctrl ends at 0.5849 V against the model's lock point of 0.5866 V.
+At slow_cold the first divider edge comes 3.39 ns after hold falls, and the start is the same: a down pulse of about 17 ns, vctrl 76 mV low at 41 ns, one slip, and then an overshoot to +4.35 ns at 0.32 us. The error decays from +2.4 ns at 1.02 us to +0.96 ns at 2.02 us and +0.16 ns at 4.02 us. The model's series lies within 30 ps of the transistors' at every one of these times (+2.43, +0.97 and +0.17 ns), with one slip as well. The transistor error first came within 100 ps at 4.58 us and stayed there for the last 14 cycles of the run, falling to 80 ps, so the 20 held cycles were not reached before the run ended at 4.86 us (section 5.3). vctrl ends at 0.5849 V against the model's lock point of 0.5866 V.
 
-The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vring - vset moves by at most 16 mV and settles within about 30 ns, and during acquisition it stays within 15 mV of its settled value. At slow_cold vring - vset moves by at most 6.5 mV after the same step and by 17.5 mV during acquisition, and the gate reaches 1.87 V against vaux = 2.375 V. In the first 50 ns after hold falls, the down pulses move vset by up to 70 mV, and vring follows in the same direction except for moves of 1 to 4 mV between 2 ns windows. The slew of the error amplifier that the design review reports for a 10 ns code-7 pulse did not break acquisition here, at code 4, and the model with its first-order regulator tracks the transistor error to within 30 ps.
+The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vring - vset moves by at most 16 mV and settles within about 30 ns, and during acquisition it stays within 15 mV of its settled value. At slow_cold vring - vset moves by at most 6.5 mV after the same step and by 17.5 mV during acquisition, and the gate reaches 1.87 V against vaux = 2.375 V. Between successive 2 ns windows in the first 100 ns after hold falls, vset moves by up to 15.2 mV at slow_cold and 15.4 mV at tt, and vring moves against it by at most 5.0 and 4.9 mV. The slew of the error amplifier that the design review reports for a 10 ns code-7 pulse did not break acquisition here, at code 4, and the model with its first-order regulator tracks the transistor error to within 30 ps.
 
 ## 5 Failures
 
@@ -100,4 +101,4 @@ The first model command released hold exactly on the reference edge. Its PFD shi
 
 ### 5.3 slow_cold stopped before the held cycles
 
-The slow_cold run of commit 996b4e8 took its stop time from the model before the hand-off edge was corrected (4.36 us to lock, plus 25 cycles), while the corrected model locks at 4.66 us from the transistor's start. The transistor error entered 100 ps at 4.58 us and held for the 14 cycles that remained, so the bench printed no lock time for slow_cold and exited non-zero. If the error stays inside for 6 more cycles, as its steady fall from 102 to 80 ps over the last 16 cycles suggests, the lock point is 4.58 us, 1.7% before the model's, but the run does not show it. The bench now sets the stop time from the corrected model (4.74 us plus 25 cycles at slow_cold) and cuts it at 6 us. The slow_cold case was not run again with that stop time; at the measured 10.5 CPU minutes a simulated microsecond it takes about 57 CPU minutes.
+The slow_cold run of commit 996b4e8 took its stop time from the model before the hand-off edge was corrected (4.36 us to lock, plus 25 cycles), while the corrected model locks at 4.66 us from the transistor's start. The transistor error entered 100 ps at 4.58 us and held for the 14 cycles that remained, so the bench printed no lock time for slow_cold and exited non-zero. If the error stays inside for 6 more cycles, as its steady fall from 102 to 80 ps over the last 16 cycles suggests, the lock point is 4.58 us, 1.7% before the model's, but the run does not show it. The bench now sets the stop time from the corrected model (4.74 us plus 25 cycles at slow_cold) and cuts it at 6 us. The slow_cold case was not run again with that stop time. At the measured rate (51.1 CPU minutes for 5.19 us) it would take about 55 CPU minutes.
