@@ -19,7 +19,7 @@ benches/handoff.py runs one case a corner, each in its own run folder build/runs
 
 The deck instantiates pll_top unchanged, with 0.5 pF on clk_out and 10 fF on mon8. The reference is a 50 MHz pulse with 100 ps edges through 100 ohm, first rising at 10 ns. Every control pin is driven through 1 kohm, and each pin that the logic moves steps 200 ps after its reference edge with a 50 ps edge. e0 is the ninth reference edge (170 ns), so the ring starts and the regulator settles on vtrim_hi for eight cycles first. hold falls on e8 at 330 ns, and every time below is counted from that edge. N is 16 (M = 4, A = 0).
 
-The operating point is taken with the pins in their state before e0, so rst, hold and pre are high, the pump is idle and the precharge buffer holds the filter. No node has an .ic or a .nodeset, no current pulse starts the ring, and gmin is left at its default. At tt the ring starts by itself from the operating point (first clk_out edge at 7.5 ns). The time step is at most 1/(50 x 816 MHz).
+The operating point is taken with the pins in their state before e0, so rst, hold and pre are high, the pump is idle and the precharge buffer holds the filter. No node has an .ic or a .nodeset, no current pulse starts the ring, and gmin is left at its default. The ring starts by itself from the operating point (first clk_out edge at 7.5 ns at tt and 9.3 ns at slow_cold). The time step is at most 1/(50 x 816 MHz).
 
 The model runs the same start with `pllmodel handoff`. Both filter nodes are preset to a given vctrl, the regulator starts settled on the given source, and hold and div_rst fall on the first reference edge, with the PFD held for a further 225 ps (the logic's pin delay to the middle of the pin edge). A first run from the end of the characterised precharge, with the first divider edge 1 ns after hold falls, sets the stop time of the transistor run to the model's lock point plus 25 reference cycles, cut at 6 us after hold falls. The run that is compared starts from the transistor's vctrl at hold falling and from its first divider edge after hold falls (`--first-divider`), with vctrl as the source, since the logic has selected vctrl one cycle before.
 
@@ -75,11 +75,12 @@ The regulator follows vset at tt. After the 59 mV step from vtrim_hi to vmid, vr
 
 ### 5.1 Operating point at slow_cold
 
-At ss, -40 C, 1.14 V the operating point of the whole PLL has no solution in ngspice without node shunts. Dynamic and true gmin stepping, source stepping and the pseudo-transient operating point all fail, the last with 'timestep too small', and the node voltages end as NaN. The same happened with each of the changes below, each tried on the deck with band 5 and code 3 and nothing else changed. Those marked diagnostic are not allowed in the bench and were run only to find the cause.
+At ss, -40 C, 1.14 V the operating point of the whole PLL has no solution in ngspice without node shunts. Dynamic and true gmin stepping, source stepping and the pseudo-transient operating point all fail, the last with 'timestep too small', and the node voltages end as NaN. The changes below were each tried on the deck with band 5 and code 3, one at a time. Those marked diagnostic are not allowed in the bench and were run only to find the cause.
 
 | Change | Result |
 |---|---|
-| gmin 1e-15, or noopiter, or both | fails |
+| gmin 1e-15 | fails |
+| noopiter, alone or with gmin 1e-15 | gmin and source stepping fail, and the pseudo-transient was stopped after about 2 CPU minutes |
 | KLU solver | fails, singular matrix reported at xdut.xea.tmr and xdut.xcal.vclamp |
 | pd held high through the operating point | fails |
 | every bank bit set (band 7), so no bank plate floats | fails |
@@ -89,7 +90,7 @@ At ss, -40 C, 1.14 V the operating point of the whole PLL has no solution in ngs
 | supply-ramped pseudo-transient operating point (`optran 0 0 0 10n 20u 2u`) | stopped after 4 CPU minutes, since it simulates the ring's start |
 | 1 Tohm on every node (`rshunt=1e12`) | converges by source stepping in a few CPU seconds |
 
-The blocks were then added one at a time in operating-point decks at slow_cold. pll_bias, pll_cal with pll_lf, pll_ea, pll_vco (extracted) and pll_outbuf converge together, and so does pll_pfd beside them. Adding pll_cp, idle and on the filter node that the precharge buffer drives, makes the operating point fail. The same pump converges when vctrl is driven from a source at the precharge level. The cause therefore lies between the idle pump's dump buffer and the precharged filter node at -40 C, and it was not traced further. The characterisation's decks carry the same shunts at every corner, and so do the supply bench's decks (crossing notes, section 5).
+The blocks were then added one at a time in operating-point decks at slow_cold. pll_bias, pll_cal with pll_lf, pll_ea, pll_vco (extracted) and pll_outbuf converge together, and so does pll_pfd beside them. Adding pll_cp, idle and on the filter node that the precharge buffer drives, makes the operating point fail. A deck of pll_bias and pll_cp alone, with vctrl driven from a source at the precharge level, converges. The cause therefore lies between the idle pump's dump buffer and the precharged filter node at -40 C, and it was not traced further. The characterisation's decks carry the same shunts at every corner, and so do the supply bench's decks (crossing notes, section 5).
 
 The slow_cold case is therefore run with `--shunt slow_cold`, which adds `.options rshunt=1e12` to its deck and nothing else. This is the one way in which that run departs from a start from the reset alone. The shunts draw at most about 1.3 pA a node. The tt case runs without them.
 
