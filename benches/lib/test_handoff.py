@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# test_handoff.py    lock point of the hand-off bench
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import sys
+import tempfile
+import types
+import unittest
+
+LIB = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, LIB)
+sys.path.insert(0, os.path.dirname(LIB))
+from benchtest import QuietFailure as Failing
+import handoff
+
+PERIOD = 20e-9
+
+
+def series(errors, skip=()):
+    """Series text of one error a reference cycle, cycles in skip left unpaired."""
+    return "".join("%.9e %.6e\n" % (k * PERIOD, e) for k, e in enumerate(errors) if k not in skip)
+
+
+class LockPoint(Failing):
+    def test_known_lock_cycle(self):
+        # slewing, a short run inside, a blip, then lock from cycle 17
+        errors = [(-1) ** k * 1e-9 for k in range(10)] + [150e-12] + [90e-12] * 5 + [120e-12]
+        errors += [-60e-12, 95e-12] + [40e-12] * 30
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 17 * PERIOD, delta=1e-15)
+
+    def test_sign_does_not_matter(self):
+        errors = [2e-9] * 5 + [-99e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 5 * PERIOD, delta=1e-15)
+        errors = [-2e-9] * 5 + [99e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 5 * PERIOD, delta=1e-15)
+
+    def test_held_count_is_exact(self):
+        errors = [1e-9] * 3 + [10e-12] * 19 + [1e-9] + [10e-12] * 20
+        self.assertAlmostEqual(handoff.lock_point(self.write(series(errors))), 23 * PERIOD, delta=1e-15)
+
+    def test_unpaired_cycle_breaks_the_run(self):
+        errors = [1e-9] * 2 + [10e-12] * 40
+        path = self.write(series(errors, skip={12}))
+        self.assertAlmostEqual(handoff.lock_point(path), 13 * PERIOD, delta=1e-15)
+
+    def test_never_locks_fails(self):
+        errors = ([10e-12] * 19 + [101e-12]) * 5
+        self.assertFails(handoff.lock_point, self.write(series(errors)))
+
+    def test_missing_file_fails(self):
+        self.assertFails(handoff.lock_point, os.path.join(LIB, "no_such_series.txt"))
+
+    def test_garbled_or_empty_fails(self):
+        self.assertFails(handoff.lock_point, self.write("2.0e-08 1.0e-11\n4.0e-08 l.0e-11\n"))
+        self.assertFails(handoff.lock_point, self.write("2.0e-08\n"))
+        self.assertFails(handoff.lock_point, self.write("# no rows\n"))
+
+
+class Slips(Failing):
+    def test_slips_counted_both_ways(self):
+        errors = [-9e-9, -9.8e-9, 9.9e-9, 9e-9, 1e-9, -9.9e-9, 9.9e-9, 0.0]
+        self.assertEqual(handoff.cycle_slips(self.write(series(errors))), 3)
+
+    def test_no_slip_in_a_smooth_series(self):
+        errors = [5e-9 - k * 0.4e-9 for k in range(25)]
+        self.assertEqual(handoff.cycle_slips(self.write(series(errors))), 0)
+
+
+class Regulator(Failing):
+    def wave(self, rows):
+        names = ["time", "v(xdut.vset)", "v(xdut.vring)", "v(xdut.vctrl)", "v(xdut.gate)"]
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "handoff.txt"), "w") as f:
+            f.write(" ".join(names) + "\n")
+            for row in rows:
+                f.write(" ".join("%.9e" % v for v in row) + "\n")
+        return types.SimpleNamespace(folder=folder)
+
+    def rows(self, trim_bump, closed_dip, against=None):
+        e0, start = handoff.edge_time(0), handoff.hold_edge()
+        rows = []
+        for k in range(int((start + 200e-9) / 0.1e-9) + 1):
+            t = k * 0.1e-9
+            vring = 1.0
+            if e0 + 4e-9 <= t < e0 + 10e-9:
+                vring += trim_bump
+            if start + 50e-9 <= t < start + 60e-9:
+                vring += closed_dip
+            vctrl = 0.6 - 0.1 * max(0.0, 1 - abs(t - start - 100e-9) / 50e-9)
+            gate = 1.9 if start + 20e-9 <= t < start + 30e-9 else 1.8
+            vset = 0.6
+            if against is not None and t >= start + 70e-9:
+                vset -= 0.02
+                vring += against if t < start + 74e-9 else -0.02
+            rows.append((t, vset, vring, vctrl, gate))
+        return rows
+
+    def test_known_excursions(self):
+        found = dict(handoff.regulator_figures(self.wave(self.rows(20e-3, -30e-3))))
+        self.assertAlmostEqual(found["offset_settled_v"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(found["offset_step_trim_mv"], 20.0, delta=0.1)
+        self.assertAlmostEqual(found["offset_step_closed_mv"], 30.0, delta=0.1)
+        self.assertAlmostEqual(found["vctrl_min_v"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(found["vctrl_min_us"], 0.1, delta=1e-3)
+        self.assertAlmostEqual(found["gate_max_v"], 1.9, delta=1e-6)
+        self.assertAlmostEqual(found["vset_move_max_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(found["vring_against_mv"], 0.0, delta=1e-6)
+
+    def test_ring_against_vset(self):
+        # vset falls 20 mV while vring first rises 3 mV, then follows
+        found = dict(handoff.regulator_figures(self.wave(self.rows(0.0, 0.0, 3e-3))))
+        self.assertAlmostEqual(found["vset_move_max_mv"], 20.0, delta=0.6)
+        self.assertAlmostEqual(found["vring_against_mv"], 3.0, delta=0.3)
+        found = dict(handoff.regulator_figures(self.wave(self.rows(0.0, 0.0, -3e-3))))
+        self.assertAlmostEqual(found["vring_against_mv"], 0.0, delta=1e-6)
+
+    def test_steps_are_kept_apart(self):
+        found = dict(handoff.regulator_figures(self.wave(self.rows(-40e-3, 10e-3))))
+        self.assertAlmostEqual(found["offset_step_trim_mv"], 40.0, delta=0.1)
+        self.assertAlmostEqual(found["offset_step_closed_mv"], 10.0, delta=0.1)
+
+    def test_missing_wave_fails(self):
+        self.assertFails(handoff.regulator_figures, types.SimpleNamespace(folder=tempfile.gettempdir() + "/none"))
+
+
+class Pins(unittest.TestCase):
+    def test_select_follows_the_logic(self):
+        text = handoff.select_pins()
+        e0 = handoff.edge_time(0) + handoff.PIN_DELAY
+        e7 = handoff.edge_time(handoff.CODE_CYCLES) + handoff.PIN_DELAY
+        # s2 s1 s0 = 101 (vtrim_hi), 010 (vmid) from e0, 000 (vctrl) from e7
+        self.assertIn("v_s0  s0_src 0 pwl(0 {vdd} %.6g {vdd} %.6g 0 %.6g 0 %.6g 0)"
+                      % (e0, e0 + handoff.PIN_EDGE, e7, e7 + handoff.PIN_EDGE), text)
+        self.assertIn("v_s1  s1_src 0 pwl(0 0 %.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0)"
+                      % (e0, e0 + handoff.PIN_EDGE, e7, e7 + handoff.PIN_EDGE), text)
+
+    def test_hold_falls_one_cycle_after_vctrl(self):
+        self.assertAlmostEqual(handoff.hold_edge() - handoff.edge_time(handoff.CODE_CYCLES), PERIOD,
+                               delta=1e-15)
+
+
+if __name__ == "__main__":
+    unittest.main()
