@@ -114,7 +114,7 @@ def case_run(case, extracted):
     return pllbench.Run(folder, header=header, netlist=netlist)
 
 
-def kept_run(case):
+def last_run(case):
     """The case's folder as its last run left it, header and cells unchanged."""
     folder = os.path.join(RUNS, "handoff-" + case)
     header = os.path.join(folder, "header.spice")
@@ -251,19 +251,19 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
 # ---------------------------------------------------------------------------
 # Case set-up
 # ---------------------------------------------------------------------------
-def prepare(case, extracted, band=None, code=None, simulate=True, kept_char=False):
+def prepare(case, extracted, band=None, code=None, simulate=True):
     """Run folder, characterisation, the logic's band and code, and the model's lock time."""
     if simulate:
         run = case_run(case, extracted)
     else:
-        run = kept_run(case)
+        run = last_run(case)
     setup = dict(case=case, run=run, n=N_DIV, model_cycles=MODEL_CYCLES)
     if band is not None:
         setup.update(band=band, code=code, char=None)
         return setup
 
     cpu_start = loop.cpu_seconds()
-    if simulate and not kept_char:
+    if simulate:
         char, _ = loop.characterisation(run, case)
     else:
         char = os.path.join(run.folder, "char", "char.txt")
@@ -273,7 +273,7 @@ def prepare(case, extracted, band=None, code=None, simulate=True, kept_char=Fals
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
-                 cpu_char=loop.cpu_seconds() - cpu_start if simulate and not kept_char else None)
+                 cpu_char=loop.cpu_seconds() - cpu_start if simulate else None)
     # The counters give their first edge within a prescaler cycle of rst falling
     # (0.93 ns in a short run at tt), not N VCO cycles later as the model's own
     # release does, and the stop time is set from a model run that starts so.
@@ -449,8 +449,6 @@ def main():
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--shunt", default="", metavar="CASE,CASE", help="cases run with 1 Tohm node shunts")
     parser.add_argument("--report", action="store_true", help="read the runs made so far, run no ngspice")
-    parser.add_argument("--kept-char", action="store_true",
-                        help="take each case's characterisation from its folder's last run")
     args = parser.parse_args()
     cases = args.cases.split(",")
     for case in cases:
@@ -466,7 +464,7 @@ def main():
     # characterisations one after another, each with two ngspice workers
     if args.report and args.probe is not None:
         pllbench.fail("--report reads full runs, not a probe")
-    setups = [prepare(case, args.extracted, args.band, args.code, not args.report, args.kept_char)
+    setups = [prepare(case, args.extracted, args.band, args.code, not args.report)
               for case in cases]
     shunted = set(name for name in args.shunt.split(",") if name)
     if shunted - set(cases):
