@@ -21,3 +21,4 @@ if not found:
     pllbench.fail("%s printed no figure" % args.name)
 for key, value in found.items():
     print("%s = %.6g" % (key, value))
+print("cpu_minutes = %.2f" % pllbench.cpu_minutes())

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -149,6 +150,8 @@ def main():
     print("setup_slack_ns = %.4f" % min(setup))
     print("hold_slack_ns = %.4f" % min(hold))
     print("violations = %d" % (drc + antenna))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print("cpu_minutes = %.2f" % (sum(u.ru_utime + u.ru_stime for u in usage) / 60))
 
 
 if __name__ == "__main__":

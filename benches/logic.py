@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -81,6 +82,8 @@ def main():
     unknown = unknown_outputs()
     print("failures = %d" % failures)
     print("unknown_outputs = %d" % unknown)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print("cpu_minutes = %.2f" % (sum(u.ru_utime + u.ru_stime for u in usage) / 60))
 
 
 if __name__ == "__main__":

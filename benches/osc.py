@@ -150,6 +150,7 @@ def main():
         f.write("# band v_lo v_hi f_lo_hz f_hi_hz\n" + "\n".join(table) + "\n")
     for key, value in pllbench.pllmeas("bands", path).items():
         print("%s = %.4f" % (key, value))
+    print("cpu_minutes = %.2f" % pllbench.cpu_minutes())
 
 
 if __name__ == "__main__":

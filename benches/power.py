@@ -55,6 +55,7 @@ def main():
     print("vdd_mw = %.3f" % vdd_mw)
     print("vaux_mw = %.3f" % vaux_mw)
     print("total_mw = %.3f" % (vdd_mw + vaux_mw))
+    print("cpu_minutes = %.2f" % pllbench.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -21,6 +22,15 @@ CORNERS = {
 
 LEAF_CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_cal", "pll_ea",
               "pll_vco", "pll_outbuf", "pll_presc", "pll_count", "pll_div8"]
+
+
+def cpu_minutes():
+    """CPU of this process and of every child it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def fail(message):
