@@ -34,6 +34,9 @@ RING_RAMP     = 10e-9      # about 10 mV/ns, which pll_ea follows at -40 C
 RING_MEASURE  = 4e-9
 RING_FMAX     = 2.5e9      # above band 7 with vset at the clamp, ff, -40 C
 STEPS_CYCLE   = 50
+TOP_STEPS     = 20         # band 7's top scan, a bound only
+TOP_MARGIN    = 1.05       # over the top scan, which reads low at 20 steps a cycle
+BOUND_MARGIN  = 1.03       # over the period extrapolated from the two bands above
 
 # pump sweep
 PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
@@ -297,65 +300,108 @@ def ring_deck(vdd, band, step, levels, first=RING_START, taps=TAPS, name=None,
             + ".endc\n.end\n")
 
 
-def ring_band(run, band, fmax, levels, first=RING_START, taps=TAPS, name=None,
-              options="method=trap noopiter"):
-    """(vset, frequency) at the tap levels of one band, the time step set for fmax."""
-    step = 1.0 / (STEPS_CYCLE * fmax)
-    name = name or "ring_b%d" % band
-    write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first, taps, name, options))
-    run.ngspice(name + ".sp")
-    path = os.path.join(run.folder, name + ".txt")
+def segment_points(run, path, count, first=RING_START, what="segment"):
+    """(mean vset, frequency) at the end of each of count segments of a ring wave."""
     wave = read_columns(path)
     edges = [t for key, t in edges_of(path, "v(clk_out)", run) if key == "edge"]
     points = []
-    for k, tap in enumerate(taps):
+    for k in range(count):
         stop = segment_end(k, first)
 
         # at least one whole period, which reaches back past the window below 500 MHz
         before = [t for t in edges if t < stop]
         if len(before) < 2:
-            pllbench.fail("band %d at %s gave fewer than two edges" % (band, tap))
+            pllbench.fail("%s %d gave fewer than two edges" % (what, k))
         start = min(stop - RING_MEASURE, before[-2] - 1e-12)
         if start < stop - RING_MEASURE - RING_SETTLE / 3:
-            pllbench.fail("band %d at %s runs too slowly for its segment" % (band, tap))
+            pllbench.fail("%s %d runs too slowly for its segment" % (what, k))
         freq = pllbench.pllmeas("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
                                 "--from", start, "--to", stop)
         if "freq_hz" not in freq:
-            pllbench.fail("pllmeas freq gave no frequency for band %d at %s" % (band, tap))
+            pllbench.fail("pllmeas freq gave no frequency for %s %d" % (what, k))
         points.append((mean_between(wave["time"], wave["v(vset)"], start, stop), freq["freq_hz"]))
+    return points
+
+
+def ring_points(run, band, fmax, levels, first=RING_START, taps=TAPS, name=None,
+                options="method=trap noopiter", steps=STEPS_CYCLE):
+    """(vset, frequency) at the tap levels of one band, steps a cycle at fmax."""
+    step = 1.0 / (steps * fmax)
+    name = name or "ring_b%d" % band
+    write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first, taps, name, options))
+    run.ngspice(name + ".sp")
+    points = segment_points(run, os.path.join(run.folder, name + ".txt"), len(taps), first,
+                            "band %d level" % band)
     if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
         pllbench.fail("band %d frequency does not rise with vset" % band)
+    return points
+
+
+def ring_band(run, band, fmax, levels, first=RING_START, taps=TAPS, name=None,
+              options="method=trap noopiter"):
+    """(vset, frequency) at the tap levels of one band, the time step set for fmax."""
+    points = ring_points(run, band, fmax, levels, first, taps, name, options)
     if points[-1][1] > fmax:
         pllbench.fail("band %d ran at %.0f MHz, above the %.0f MHz its time step allows"
                       % (band, points[-1][1] / 1e6, fmax / 1e6))
     return points
 
 
+def band_bound(tops, band):
+    """Highest frequency that band can reach, from the tops of the bands above it.
+
+    The period falls nearly in a line with the bank code, so it is extrapolated
+    from the two nearest bands above and given BOUND_MARGIN. The top of the
+    nearest band above is never exceeded, because no band is faster than it.
+    """
+    above = sorted(b for b in tops if b > band)[:2]
+    if not above:
+        pllbench.fail("band %d has no measured band above it" % band)
+    nearest = tops[above[0]]
+    if len(above) < 2:
+        return nearest
+    near, far = 1.0 / nearest, 1.0 / tops[above[1]]
+    if not far < near:
+        pllbench.fail("band %d runs no slower than band %d" % (above[0], above[1]))
+    period = near + (above[0] - band) * (near - far) / (above[1] - above[0])
+    return min(nearest, BOUND_MARGIN / period)
+
+
+def bounded_band(run, band, bound, levels, first):
+    """One band at the step for bound, run again at its own top if it ran faster."""
+    points = ring_points(run, band, bound, levels, first)
+    if points[-1][1] > bound:
+        bound = BOUND_MARGIN * points[-1][1]
+        points = ring_band(run, band, bound, levels, first)
+    return points
+
+
 def ring(run, levels, first=None):
     """Records (band, vset, frequency) over every band and tap level.
 
-    Each band runs with the time step of a band above it, because no band is
-    faster than the one above it (ring_band fails if one is). The fastest
-    band runs first, with the step for RING_FMAX; the others then run in two
-    chains side by side, the odd bands and the even ones, each band with the
-    step of the band two above it (band 7 for bands 6 and 5).
+    Band 7 runs first at the step for its own top, which a short coarse run
+    at vacc_hi gives. The other bands then run in two chains side by side,
+    the odd bands and the even ones, each band at the step for the bound
+    that band_bound gives from the bands of its chain and band 7.
     """
     if first is None:
         first = first_level(run)
-    top = {7: ring_band(run, 7, RING_FMAX, levels, first)}
+    scan = ring_points(run, 7, RING_FMAX, levels, first, ["vacc_hi"], "ring_top", steps=TOP_STEPS)
+    points = {7: bounded_band(run, 7, TOP_MARGIN * scan[0][1], levels, first)}
 
     def chain(bands):
+        tops = {7: points[7][-1][1]}
         for band in bands:
-            bound = top[min(band + 2, 7)][-1][1]
-            top[band] = ring_band(run, band, bound, levels, first)
+            points[band] = bounded_band(run, band, band_bound(tops, band), levels, first)
+            tops[band] = points[band][-1][1]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         chains = [pool.submit(chain, [5, 3, 1]), pool.submit(chain, [6, 4, 2, 0])]
         for future in chains:
             future.result()
-    if sorted(top) != list(BANDS):
-        pllbench.fail("the ring sweep missed bands %s" % sorted(set(BANDS) - set(top)))
-    return sorted((band, vset, freq) for band, points in top.items() for vset, freq in points)
+    if sorted(points) != list(BANDS):
+        pllbench.fail("the ring sweep missed bands %s" % sorted(set(BANDS) - set(points)))
+    return sorted((band, vset, freq) for band, rows in points.items() for vset, freq in rows)
 
 
 # ---------------------------------------------------------------------------

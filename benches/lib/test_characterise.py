@@ -69,6 +69,33 @@ class RingDeck(FailureExpected):
             characterise.ring_deck(1.2, 5, 8e-12, levels)
 
 
+class BandBound(FailureExpected):
+    TOPS = {7: 1 / 0.754e-9, 6: 1 / 0.835e-9, 5: 1 / 0.919e-9}
+
+    def test_period_extrapolated_from_two_nearest_above(self):
+        bound = characterise.band_bound({7: self.TOPS[7], 6: self.TOPS[6]}, 4)
+        self.assertAlmostEqual(bound * 0.997e-9 / characterise.BOUND_MARGIN, 1, places=9)
+
+    def test_nearest_two_in_either_order(self):
+        forward = characterise.band_bound(dict(self.TOPS), 3)
+        backward = characterise.band_bound(dict(reversed(list(self.TOPS.items()))), 3)
+        self.assertEqual(forward, backward)
+        self.assertAlmostEqual(forward * (0.919e-9 + 2 * 0.084e-9) / characterise.BOUND_MARGIN, 1,
+                               places=9)
+
+    def test_one_band_above_gives_its_top(self):
+        self.assertEqual(characterise.band_bound({7: 1.3e9}, 6), 1.3e9)
+
+    def test_never_above_the_nearest_top(self):
+        self.assertEqual(characterise.band_bound({7: 1.000e9, 6: 0.999e9}, 5), 0.999e9)
+
+    def test_no_band_above_fails(self):
+        self.assertFails(characterise.band_bound, {3: 1e9}, 5)
+
+    def test_band_above_no_slower_fails(self):
+        self.assertFails(characterise.band_bound, {7: 1.0e9, 6: 1.1e9}, 5)
+
+
 class FilterFit(FailureExpected):
     def samples(self, r, c1, c2):
         return [(f, characterise.filter_admittance(r, c1, c2, f)) for f in characterise.FILTER_FREQS]
