@@ -380,23 +380,25 @@ def ring(run, levels, first=None):
     """Records (band, vset, frequency) over every band and tap level.
 
     Band 7 runs first at the step for its own top, which a short coarse run
-    at vacc_hi gives. The other bands then run in two chains side by side,
-    the odd bands and the even ones, each band at the step for the bound
-    that band_bound gives from the bands of its chain and band 7.
+    at vacc_hi gives, and band 6 at the step for band 7's top. The other
+    bands then run in two chains side by side, the odd bands and the even
+    ones, each band at the step for the bound that band_bound gives from
+    bands 7 and 6 and the bands before it in its chain.
     """
     if first is None:
         first = first_level(run)
     scan = ring_points(run, 7, RING_FMAX, levels, first, ["vacc_hi"], "ring_top", steps=TOP_STEPS)
     points = {7: bounded_band(run, 7, TOP_MARGIN * scan[0][1], levels, first)}
+    points[6] = bounded_band(run, 6, band_bound({7: points[7][-1][1]}, 6), levels, first)
 
     def chain(bands):
-        tops = {7: points[7][-1][1]}
+        tops = {band: points[band][-1][1] for band in (7, 6)}
         for band in bands:
             points[band] = bounded_band(run, band, band_bound(tops, band), levels, first)
             tops[band] = points[band][-1][1]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        chains = [pool.submit(chain, [5, 3, 1]), pool.submit(chain, [6, 4, 2, 0])]
+        chains = [pool.submit(chain, [5, 3, 1]), pool.submit(chain, [4, 2, 0])]
         for future in chains:
             future.result()
     if sorted(points) != list(BANDS):
