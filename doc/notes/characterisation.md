@@ -13,7 +13,7 @@ Each record of the file comes from the deck and method given in the following ta
 | Record | Deck | Method |
 |---|---|---|
 | tap | taps.sp | .op of pll_bias and pll_cal. vclamp is vset with 000 selected and 57 uA (the pump at code 7) pushed into vctrl. |
-| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, or at 100 ns below 0 C, after the ring's start-up dip at -40 C (regulator noise notes, section 7), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
+| ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, or at 100 ns below 0 C, after the ring's start-up dip at -40 C (regulator noise notes, section 7), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Bands 7 and 6 run first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
 | pump | pump.sp | DC sweep of a held vctrl from 0.30 to 0.90 V in 50 mV steps, up alone and dn alone, every code, at the corner's vdd. |
 | pump_gain, pfd | gain_delay.sp, gain.sp | pll_pfd driving pll_cp, vctrl held at vmid. The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |
 | filter | filter.sp | admittance of pll_lf at 1 kHz, 1 MHz and 300 MHz |
@@ -24,7 +24,7 @@ Each record of the file comes from the deck and method given in the following ta
 
 The noise records cost about 3 CPU minutes more a corner, so the loop, hold and power benches, which need no noise, leave them out. pll_vco is simulated from its extraction in every deck. The ring decks start their operating point from gmin stepping (noopiter), because the default start left band 5 at ff, -40 C at a point that the transient could not leave.
 
-The ring bands run from band 7 down. Each band's time step gives 50 steps a cycle at the highest frequency of the band above it, which no band exceeds, and band 7 is given a bound of 2.5 GHz.
+The ring bands run from band 7 down, each at 50 steps a cycle of a bound just above its own top: band 7's from a short coarse run at vacc_hi, and every other band's extrapolated from the bands above it (CI time notes, section 3.2).
 
 The pump gain deck runs six reference cycles per code. The first settles at zero error, and the others put t_div - t_ref at -200, -100, 0, +100 and +200 ps, measured at half vdd on ref and div. A one-cycle deck first measures the delay of the divider stages at the corner, so that every cycle lands within 10 ps of its nominal error. The charge of a cycle is the integral of the current into the held vctrl over the whole 20 ns, so the pump's leakage is included. The record is the least-squares slope over the five errors, because the difference of the two 100 ps points alone scattered by several percent from code to code with the time step. The static offset (pfd offset_s) is the zero crossing of that line through the charge of the zero-error cycle, averaged over the codes. pfd reset_s is the time that up and dn are both above half vdd in the zero-error cycle, averaged over the codes.
 

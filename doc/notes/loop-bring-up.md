@@ -98,7 +98,7 @@ The bench with the model's calibration was run with N = 16 at every corner, by `
 
 The preset was refined once at tt and ss. At ff the model's vlock_v gave 800.55 MHz, inside 0.1%, so it was used as it was.
 
-The power bench starts from the same calibration and decks. At tt (`signoff sim signoff/pll.toml power --corner tt`) it chose band 5 and code 3, held lock over all 24 cycles and gave total_mw = 4.134 (1.349 mW from vdd and 2.784 mW from vaux). It now characterises the corner as well, so it costs about 8 CPU minutes more than before.
+The power bench starts from the same calibration and decks. At tt (`signoff sim signoff/pll.toml power --corner tt`) it chose band 5 and code 3, held lock over all 24 cycles and gave total_mw = 4.134 (1.349 mW from vdd and 2.784 mW from vaux). It now finds its band, code and preset from short ring runs of its own instead of a characterisation (CI time notes, section 3).
 
 At tt the model settles slightly faster than the transistors over the first cycles. The largest share there falls at cycle 5, where the transistor error is about 220 ps and the model's is 20 to 30 ps smaller. A first N = 13 run with the former chain search (band 2, code 3, f_open 649.72 MHz) had also held 25 cycles.
 
