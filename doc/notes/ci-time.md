@@ -1,0 +1,132 @@
+# CI time
+
+## 1 Design
+
+Every sign-off bench simulates each deck that it needs in its own run folder, on pll_top and pll_bias as the cells give them, and nothing is kept from one bench or one run to the next. The time of .ci/run is therefore the time of the decks themselves, and it is cut only by shorter decks. Every bench prints cpu_minutes, the CPU of its own process and of every child that it waited for (resource.getrusage), so ngspice, pllmeas, pllmodel and the flow's tools are all counted.
+
+signoff starts the benches of the spec check in the order of their first rows, and the rows of the included limits file come before those of pll.toml. The benches therefore start as osc, model, supply, pump, power, loop, logic and flow, and then loop13, hold, ea_off and vring_max. The hold bench, whose ends at -40 and 105 C no other bench runs, starts near the end, so its longest corner sets the tail of the spec check. The planted faults run after the spec check, and pump_trim_leg_open runs the model bench at every corner again.
+
+## 2 Run before the cuts
+
+The whole spec check was run once with the kept runs gone, `signoff run signoff/pll.toml -j 4` on commit 3a94984 (the benches of 34a0f6a, every one printing its CPU minutes), started at 01:28 on a machine that six users shared, with 12 to 16 ngspice processes on its 8 cores for most of the run. Each bench ran with the extracted pll_vco and the other cells from their schematics. The CPU minutes that the benches printed are given in the following table, with the bench's wall time in parentheses.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc, at -40 and 105 C | 2.09, 1.90 (2, 2) | 2.02, 1.82 (2, 2) | 2.41, 2.20 (5, 5) |
+| model | 11.05 (18) | 9.68 (15) | 21.77 (37) |
+| supply | 12.66 (38) | 12.89 (35) | 17.84 (47) |
+| pump, six samples | 8.15 (2 to 3 each) | 8.33 (3 to 4 each) | 13.86 (4 to 7 each) |
+| power | 21.87 (45) | | |
+| loop | 23.75 (49) | 21.36 (45) | __LOOPFF__ |
+| logic | 0.01 | | |
+
+The loop bench at tt spent 11.86 of its CPU minutes on the characterisation, 3.09 on the chain's operating point and the two open-loop runs and 8.79 on the closed run, and at ss 10.12, 2.89 and 8.35. The benches of the table took __SUM__ CPU minutes. The flow, loop13, hold, ea_off and vring_max benches and the three faults had not ended when this note was written (03:50, after 142 minutes), so their CPU minutes, the wall time of the spec check and of the faults, and the verdict of the run are not given here.
+
+Every figure that the finished benches printed equals the README's figure at the README's resolution: range_low 539.8 MHz, range_high 972.2 MHz, band_overlap 85.3%, bandwidth_low 1.86 MHz (tt 1.98, ff 1.92), bandwidth_high 2.17 MHz (tt 2.03, ss 2.02), phase_margin 66.3 deg (tt 67.7, ff 67.9), jitter 7.58 ps (tt 6.31, ff 6.02), supply_jitter 23.58 ps (tt 19.05, ff 17.49), lock_time 14.60 us (tt 13.78, ss 14.02), monitor_error 1 count (tt 0, ss 0), monitor_missed 0, power 4.34 mW (4.337), lock_typical 27, lock_corners 26 at ss, model_agreement 10.2% at tt (ss 6.5), logic_bench and logic_reset 0, ref_spur -73.20 dBc (tt -73.39, ss -73.89), kvco 2.81 GHz/V, and the stretch figures of the model bench. The kept runs therefore changed no figure of these benches.
+
+The loop, power and model benches of one corner each characterise the same blocks, and the hold bench characterises both ends of the temperature range at its corner. Every characterisation holds the jitter decks (about 1.6 CPU minutes at tt alone), which only the model bench's figures use, because `pllmodel` reads no file without its sigma records. The ring sweep is the longest part of each, and at ff most of it is the 100 ns that every band waits at its first level below 0 C. On a loaded machine the CPU minutes of a bench are 1.5 to 2 times those of the same bench alone, so the deterministic measure of a deck's work used below is the number of time points that ngspice reports.
+
+## 3 Cuts
+
+### 3.1 Power bench
+
+The power row needs only the locked 800 MHz point at tt, and the bench no longer characterises the corner. It finds the band and the preset from its own short runs of the ring chain (pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the prescaler and pll_div8 as load), in the steps listed below.
+
+| Step | Run | Result |
+|---|---|---|
+| 1 | taps deck of the characterisation | vacc_lo to vacc_hi, the trim taps and vmid |
+| 2 | one transient with vctrl at vmid and the bank stepped from band 0 to band 7, each band read at the end of its 26 ns segment (the first ends at 16 ns, or 100 ns below 0 C) | frequency of every band at vmid |
+| 3 | band | the highest band at or below 800 MHz at vmid, or the one above it where that is nearer, the pair on which the logic's search ends |
+| 4 | one ring deck of that band at vtrim_lo, vmid and vtrim_hi | vset for 800 MHz on the segment about it, its slope, and the trim code that `pllmeas trim` gives from the difference at the trim taps with GAIN_DEFAULT of pll_ctrl |
+| 5 | the loop bench's chain operating point and open-loop runs | divider edges and f_open, the preset moved once when f_open is more than 0.1% off |
+| 6 | the locked run, unchanged | supply currents averaged over 20 reference cycles after 4 more, with the loop held within 100 ps over all of them |
+
+The scan runs at 50 steps a cycle of 1 GHz, so the bands on either side of 800 MHz are read at the tools' resolution, and a band above 1 GHz gets at least 36 steps, which is enough to place it far above the target. The bench fails if the band it picks runs above 1 GHz at vmid. The trim deck runs at 50 steps a cycle of 1.3 times the band's frequency at vmid and fails if vtrim_hi runs faster.
+
+The bench at tt (`signoff sim signoff/pll.toml power --corner tt -j 1` on commit f5147ea, extracted pll_vco, the other cells from their schematics) read 561.0 to 1012.2 MHz from band 0 to band 7 at vmid and picked band 5 and code 3, the band and code that the model's calibration gave at N = 16 in the model bench of section 2. The first open-loop run was within 0.1% of 800 MHz, and the loop held lock over all 24 cycles of the locked run. The bench gave total_mw = 4.337 (1.348 mW from vdd and 2.988 mW from vaux), against 4.34 mW in the README, and took 10.07 CPU minutes on the loaded machine. Its ngspice runs made the numbers of time points listed below.
+
+| Run | Circuit | Time points |
+|---|---|---|
+| scan | ring chain | 10,220 |
+| trim_b5 | ring chain | 3,771 |
+| open | whole PLL | 6,139 |
+| power | whole PLL | 25,936 |
+
+The characterisation that the bench no longer makes held about 61,000 time points of ring chain at tt, 10,000 of the regulator deck and the jitter, pump, gain and precharge decks. What remains is mostly the locked run, whose length is set by the hold period, the 4 cycles of margin and the 20 averaged cycles, all unchanged.
+
+### 3.2 Ring sweep
+
+The ring sweep (benches/lib/characterise.py, function ring) runs one transient a band through the five tap levels. Band 7 used to run at the step for 2.5 GHz, the clamp's frequency at ff, -40 C, and every other band at the step for the top of the band two above it. A band now runs at the step for a bound close to its own top, as follows.
+
+1. A short run of band 7 at vacc_hi alone, at 20 steps a cycle of 2.5 GHz and with the first level's length, reads the band's top. Band 7 then runs at the step for 1.05 times that frequency.
+2. Band 6 runs next at the step for band 7's top. The other bands then run in two chains side by side, bands 5, 3 and 1 and bands 4, 2 and 0. Each band's bound is the top extrapolated from the two nearest bands above it among bands 7 and 6 and those already run in its chain, with the period taken as linear in the bank code, times 1.03. It is never above the top of the nearest band above.
+3. A band that runs faster than its bound is run again at 1.03 times the top that it reached, and fails if it is still faster. No band has needed that in the runs below.
+
+Every band still gets at least 50 steps a cycle at its top level, and the levels, ramps, windows and the first level's 100 ns below 0 C are unchanged. In the model bench at ff of section 2 the period fell by 54.3 to 59.0 ps from one band to the next, and the extrapolation without margin came within -0.1 to +0.5% of the measured tops, so a margin is needed. Running band 6 alone before the chains keeps five bands in a row on the longest path, as before, after the short top run.
+
+The model bench at ff on commit 94d3134 (`signoff sim signoff/pll.toml model --corner ff -j 1`) ran the sweep in the time points listed below, against the model bench at ff in the run of section 2.
+
+| Run | Before | After |
+|---|---|---|
+| ring_top | | 5,622 |
+| band 7 | 25,544 | 19,619 |
+| band 6 | 18,700 | 18,700 |
+| band 5 | 18,692 | 16,213 |
+| band 4 | 17,067 | 15,022 |
+| band 3 | 15,660 | 13,853 |
+| band 2 | 14,492 | 12,981 |
+| band 1 | 13,419 | 12,158 |
+| band 0 | 12,549 | 11,473 |
+| sweep | 136,123 | 125,641 |
+
+The sweep at ff is therefore 7.7% shorter. Most of it is still the 100 ns first level of each band, which the cut leaves as it is. With the tops of section 2 the same bounds give 18% fewer time points at tt and 24% at ss, where band 7 had run at 1.9 and 2.5 times the step that its top needs. No band ran faster than its bound. Every ring point moved by 0.04% or less, the most at band 7's vacc_hi (1810.23 to 1809.52 MHz), and band 6, whose step did not change, gave the same points. The bench then ran past its 45-minute guard on the loaded machine during the noise runs, so it printed no model figures. The model figures of the new ring table were taken instead with `pllmodel figures` on the ff characterisation file of section 2 with only its ring records replaced by those of the new sweep (section 4).
+
+### 3.3 Hold bench
+
+The hold bench calibrates at each end and locks at the other, for both directions and N = 12 and 16. Each end is therefore the calibration end of one case, and `pllmodel calibrate` and `pllmodel hold` read the whole characterisation file of the end, every band with at least five ring points and every pump and pump-gain code. The far end of one case can't be cut to the chosen band and pump current without dropping the other direction, which the hold_margin row covers. The bench keeps both full characterisations and gains only the shorter ring sweep.
+
+### 3.4 Parts not cut
+
+The loop bench's setup was not cut. Its open-loop run is 7 reference cycles of the whole PLL (about 6,100 time points at N = 16) against about 790 ns for the closed run, and it places the reference on the divider's edges, so the phase step depends on it. A second open-loop run is made only when the first is more than 0.1% off.
+
+The jitter decks stay in every characterisation, although only the model bench's figures read the sigma records, because `pllmodel` reads no characterisation file without them. The first ring level at 100 ns below 0 C and the regulator deck's 100 ns wait stay as well, since they are tied to the slew of pll_ea (regulator noise notes, section 7).
+
+## 4 Figures before and after
+
+The row figures measured before and after the cuts are given in the following table. The ff model figures after the ring cut come from `pllmodel figures` on the ff characterisation file of the run of section 2 with its ring records taken from the new sweep, so they show the ring cut alone on otherwise equal records (model, extracted pll_vco).
+
+| Row | Corner | Before | After | Source of after |
+|---|---|---|---|---|
+| power (mW) | tt | 4.34 (README) | 4.337 | power bench, section 3.1 |
+| bandwidth_low (MHz) | ff | 1.918 | 1.912 | model on the new ring table |
+| bandwidth_high (MHz) | ff | 2.172 | 2.173 | model on the new ring table |
+| phase_margin (deg) | ff | 67.95 | 67.95 | model on the new ring table |
+| jitter (ps, estimate) | ff | 6.025 | 6.026 | model on the new ring table |
+| lock_time (us) | ff | 14.6 | 14.6 | model on the new ring table |
+| monitor_error (counts) | ff | 1 | 0 | model on the new ring table |
+| monitor_missed | ff | 0 | 0 | model on the new ring table |
+| bandwidth_3db (MHz) | ff | 3.456 | 3.456 | model on the new ring table |
+| floor_simulated (dBc/Hz, estimate) | ff | -108.05 | -108.05 | model on the new ring table |
+
+bandwidth_low at ff moved by 6 kHz (0.3%) at N = 15. The model's Kvco is the slope of the ring curve at the lock point, and a 0.02% move of neighbouring points 50 to 60 mV apart moves it by 0.3% (1.679 to 1.674 GHz/V). The move is below the 0.01 MHz to which the README gives the row, and ff is not the row's worst corner. monitor_error at ff fell from 1 count to 0 at N = 15, a move of one step of the integer count, which is the row's resolution. It was not traced further. The row's worst would then be 0 at every corner, against 1 count in the README, and it stays within its 3 counts. No other row moved at ff, and the other corners and benches were not run again with the cuts.
+
+## 5 Budget
+
+The savings expected over a whole run are estimated in the following table, in CPU minutes of the loaded machine of section 2. The ring sweep is taken as 60% of a characterisation below 0 C and 45% above, and its saving as the drop in time points of section 3.2.
+
+| Cut | Characterisations or runs | Saving each | Saving |
+|---|---|---|---|
+| ring sweep at -40 C | 6 (model and loop at ff, the three cold ends of the hold bench, model at ff in pump_trim_leg_open) | about 0.9 | about 5.5 |
+| ring sweep at 27 and 105 C | 10 (model and loop at tt and ss, loop13, the three hot ends of the hold bench, model at tt and ss in pump_trim_leg_open) | about 0.8 | about 8 |
+| power bench | 1 | 11.8 (21.87 to 10.07) | 11.8 |
+| total | | | about 25 |
+
+The cuts therefore save about 25 CPU minutes a run. The benches of section 2 that had ended took about 220 CPU minutes, and the loop13 and hold benches and the faults add about as much again as the loop and model benches, so the saving is under a tenth of a whole run, and a run that took 60 minutes is expected to take about 55. That is well above the 40 minutes asked of .ci/run, and the cuts of this revision do not meet it. The parts that could meet it are listed below with their expected savings, and none of them is made here.
+
+| Part | Expected saving (CPU minutes a run) | Condition |
+|---|---|---|
+| first ring level at 16 ns below 0 C, as above it | about 30 (the sweep at -40 C falls from 204 to 120 ns a band, in 6 sweeps) | pll_ea's start-up slew repaired (regulator noise notes, section 7) |
+| jitter decks only in the model bench | about 15 (7 characterisations of the loop, loop13 and hold benches) | `pllmodel` reading a file without sigma records for calibrate and hold |
+| hold bench started earlier | none in CPU, up to the length of one hold corner in wall time | signoff starting benches in another order than their first rows |
+
+CPU time also grows with the load. The benches of section 2 took 1.5 to 2 times their CPU alone, with .ci/run starting 8 benches at once, most of them with two or three ngspice runs side by side.
