@@ -19,12 +19,13 @@ The whole spec check was run once with the kept runs gone, `signoff run signoff/
 | power | 21.87 (45) | | |
 | loop | 23.75 (49) | 21.36 (45) | __LOOPFF__ |
 | logic | 0.01 | | |
+| flow | 9.21 (12) | | |
 
-The loop bench at tt spent 11.86 of its CPU minutes on the characterisation, 3.09 on the chain's operating point and the two open-loop runs and 8.79 on the closed run, and at ss 10.12, 2.89 and 8.35. The benches of the table took __SUM__ CPU minutes. The flow, loop13, hold, ea_off and vring_max benches and the three faults had not ended when this note was written (03:50, after 142 minutes), so their CPU minutes, the wall time of the spec check and of the faults, and the verdict of the run are not given here.
+The loop bench at tt spent 11.86 of its CPU minutes on the characterisation, 3.09 on the chain's operating point and the two open-loop runs and 8.79 on the closed run, and at ss 10.12, 2.89 and 8.35. The benches of the table took __SUM__ CPU minutes. The loop bench at ff, the loop13, hold, ea_off and vring_max benches and the three faults had not ended when this note was written (03:50, after 142 minutes), so their CPU minutes, the wall time of the spec check and of the faults, and the verdict of the run are not given here.
 
-Every figure that the finished benches printed equals the README's figure at the README's resolution: range_low 539.8 MHz, range_high 972.2 MHz, band_overlap 85.3%, bandwidth_low 1.86 MHz (tt 1.98, ff 1.92), bandwidth_high 2.17 MHz (tt 2.03, ss 2.02), phase_margin 66.3 deg (tt 67.7, ff 67.9), jitter 7.58 ps (tt 6.31, ff 6.02), supply_jitter 23.58 ps (tt 19.05, ff 17.49), lock_time 14.60 us (tt 13.78, ss 14.02), monitor_error 1 count (tt 0, ss 0), monitor_missed 0, power 4.34 mW (4.337), lock_typical 27, lock_corners 26 at ss, model_agreement 10.2% at tt (ss 6.5), logic_bench and logic_reset 0, ref_spur -73.20 dBc (tt -73.39, ss -73.89), kvco 2.81 GHz/V, and the stretch figures of the model bench. The kept runs therefore changed no figure of these benches.
+Every figure that the finished benches printed equals the README's figure at the README's resolution: range_low 539.8 MHz, range_high 972.2 MHz, band_overlap 85.3%, bandwidth_low 1.86 MHz (tt 1.98, ff 1.92), bandwidth_high 2.17 MHz (tt 2.03, ss 2.02), phase_margin 66.3 deg (tt 67.7, ff 67.9), jitter 7.58 ps (tt 6.31, ff 6.02), supply_jitter 23.58 ps (tt 19.05, ff 17.49), lock_time 14.60 us (tt 13.78, ss 14.02), monitor_error 1 count (tt 0, ss 0), monitor_missed 0, power 4.34 mW (4.337), lock_typical 27, lock_corners 26 at ss, model_agreement 10.2% at tt (ss 6.5), logic_bench and logic_reset 0, setup_slack 0.919 ns, hold_slack 0.101 ns, route_violations 0, ref_spur -73.20 dBc (tt -73.39, ss -73.89), kvco 2.81 GHz/V, and the stretch figures of the model bench. The kept runs therefore changed no figure of these benches.
 
-The loop, power and model benches of one corner each characterise the same blocks, and the hold bench characterises both ends of the temperature range at its corner. Every characterisation holds the jitter decks (about 1.6 CPU minutes at tt alone), which only the model bench's figures use, because `pllmodel` reads no file without its sigma records. The ring sweep is the longest part of each, and at ff most of it is the 100 ns that every band waits at its first level below 0 C. On a loaded machine the CPU minutes of a bench are 1.5 to 2 times those of the same bench alone, so the deterministic measure of a deck's work used below is the number of time points that ngspice reports.
+The loop, power and model benches of one corner each characterise the same blocks, and the hold bench characterises both ends of the temperature range at its corner. Every characterisation holds the jitter decks (about 1.6 CPU minutes at tt alone), which only the model bench's figures use, because `pllmodel` reads no file without its sigma records. The ring sweep is the longest part of each, and at ff most of it is the 100 ns that every band waits at its first level below 0 C. On a loaded machine the CPU minutes of a bench are 1.5 to 2 times those of the same bench alone (loop bring-up notes, section 8), so the measure of a deck's work used below is the number of time points that ngspice reports, which the load does not change.
 
 ## 3 Cuts
 
@@ -97,7 +98,7 @@ The row figures measured before and after the cuts are given in the following ta
 
 | Row | Corner | Before | After | Source of after |
 |---|---|---|---|---|
-| power (mW) | tt | 4.34 (README) | 4.337 | power bench, section 3.1 |
+| power (mW) | tt | 4.337 | 4.337 | power bench, section 3.1 |
 | bandwidth_low (MHz) | ff | 1.918 | 1.912 | model on the new ring table |
 | bandwidth_high (MHz) | ff | 2.172 | 2.173 | model on the new ring table |
 | phase_margin (deg) | ff | 67.95 | 67.95 | model on the new ring table |
@@ -121,7 +122,7 @@ The savings expected over a whole run are estimated in the following table, in C
 | power bench | 1 | 11.8 (21.87 to 10.07) | 11.8 |
 | total | | | about 25 |
 
-The cuts therefore save about 25 CPU minutes a run. The benches of section 2 that had ended took about 220 CPU minutes, and the loop13 and hold benches and the faults add about as much again as the loop and model benches, so the saving is under a tenth of a whole run, and a run that took 60 minutes is expected to take about 55. That is well above the 40 minutes asked of .ci/run, and the cuts of this revision do not meet it. The parts that could meet it are listed below with their expected savings, and none of them is made here.
+The cuts therefore save about 25 CPU minutes a run. The benches of section 2 that had ended took 205 CPU minutes, before the loop bench at ff, the loop13 and hold benches and the faults, which hold eleven more characterisations. The saving is therefore under a tenth of a whole run, and .ci/run stays far above 40 minutes on 8 cores. The parts that could meet it are listed below with their expected savings, and none of them is made here.
 
 | Part | Expected saving (CPU minutes a run) | Condition |
 |---|---|---|
@@ -129,4 +130,4 @@ The cuts therefore save about 25 CPU minutes a run. The benches of section 2 tha
 | jitter decks only in the model bench | about 15 (7 characterisations of the loop, loop13 and hold benches) | `pllmodel` reading a file without sigma records for calibrate and hold |
 | hold bench started earlier | none in CPU, up to the length of one hold corner in wall time | signoff starting benches in another order than their first rows |
 
-CPU time also grows with the load. The benches of section 2 took 1.5 to 2 times their CPU alone, with .ci/run starting 8 benches at once, most of them with two or three ngspice runs side by side.
+CPU time also grows with the load. With .ci/run starting 8 benches at once, most of them with two or three ngspice runs side by side, the benches took 1.5 to 2 times their CPU alone (loop bring-up notes, section 8).
