@@ -25,7 +25,7 @@ The whole spec check was run once with the kept runs gone, `signoff run signoff/
 | ea_off | 0.08 | 0.07 | 0.07 |
 | vring_max, four runs a corner | 1.77 | 1.40 | 1.34 |
 
-The loop bench at tt spent 11.86 of its CPU minutes on the characterisation, 3.09 on the chain's operating point and the two open-loop runs and 8.79 on the closed run, at ss 10.12, 2.89 and 8.35, and at ff 21.54, 3.64 and 9.44. The benches of the table took 351 CPU minutes. The spec check passed all 26 of its items in 8816 s of wall time, with four benches at a time on the shared machine. The three faults had not ended when this note was written (03:58), so their CPU minutes and wall time and the run's verdict are not given here.
+The loop bench at tt spent 11.86 of its CPU minutes on the characterisation, 3.09 on the chain's operating point and the two open-loop runs and 8.79 on the closed run, at ss 10.12, 2.89 and 8.35, and at ff 21.54, 3.64 and 9.44. The benches of the table took 351 CPU minutes. The spec check passed all 26 of its items in 8816 s of wall time, with four benches at a time on the shared machine. The three faults had not ended when this note was written (03:57), so their CPU minutes and wall time and the run's verdict are not given here.
 
 Every figure that the spec check printed equals the README's figure at the README's resolution: range_low 539.8 MHz, range_high 972.2 MHz, band_overlap 85.3%, bandwidth_low 1.86 MHz (tt 1.98, ff 1.92), bandwidth_high 2.17 MHz (tt 2.03, ss 2.02), phase_margin 66.3 deg (tt 67.7, ff 67.9), jitter 7.58 ps (tt 6.31, ff 6.02), supply_jitter 23.58 ps (tt 19.05, ff 17.49), lock_time 14.60 us (tt 13.78, ss 14.02), monitor_error 1 count (tt 0, ss 0), monitor_missed 0, power 4.34 mW (4.337), lock_typical 27, lock_corners 26 at ss (ff 27), model_agreement 10.2% at tt (ss 6.5, ff 3.8), logic_bench and logic_reset 0, setup_slack 0.919 ns, hold_slack 0.101 ns, route_violations 0, hold_margin 43.5 mV at ff (tt 90.4, ss 60.7), lock_n13 27, vring_max 1.288 V, vring_unbiased 3.1 mV, vring_vaux_first 37.5 mV, ref_spur -73.20 dBc (tt -73.39, ss -73.89), kvco 2.81 GHz/V, and the stretch figures of the model and hold benches (hold_bandwidth_low 1.268 MHz at ss, tt 1.451 and ff 1.663, hold_bandwidth_high 2.848 MHz at tt, ss 2.623 and ff 2.716). The kept runs therefore changed no figure of these benches.
 
