@@ -51,6 +51,15 @@ crossings: build
 	$(PYTHON) benches/crossings.py --extracted build/extracted/pll_vco.spice
 
 # ---------------------------------------------------------------------------
+# model agreement over N and corner, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: agreement
+
+agreement: build
+	signoff extract signoff/pll_vco.toml pll_vco
+	$(PYTHON) benches/agreement.py $(AGREEMENT)
+
+# ---------------------------------------------------------------------------
 # logic flow
 # ---------------------------------------------------------------------------
 .PHONY: flow

@@ -269,8 +269,8 @@ def open_loop(run, setup, tag):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-def run_folder(name, cells, behavioural, corner):
-    """The sign-off run folder, or build/runs/NAME-CORNER with its own cells."""
+def run_folder(name, cells, behavioural, corner, out=None):
+    """The sign-off run folder, or OUT (build/runs/NAME-CORNER by default) with its own cells."""
     unknown = behavioural - set(pllbench.LEAF_CELLS)
     if unknown:
         pllbench.fail("not a leaf cell: %s" % ", ".join(sorted(unknown)))
@@ -279,7 +279,7 @@ def run_folder(name, cells, behavioural, corner):
     transistor = [n[4:] for n in pllbench.LEAF_CELLS if n not in behavioural]
     tag = ("-behavioural" if not transistor else
            "-t-" + "-".join(transistor) if behavioural else "")
-    folder = os.path.join(ROOT, "build", "runs", "%s-%s%s" % (name, corner, tag))
+    folder = out or os.path.join(ROOT, "build", "runs", "%s-%s%s" % (name, corner, tag))
     os.makedirs(folder, exist_ok=True)
     netlist = os.path.join(folder, "cells.source.spice")
     with open(netlist, "w") as f:
@@ -360,12 +360,13 @@ def main():
     parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE")
     parser.add_argument("--behavioural", default="", metavar="NAME,NAME")
     parser.add_argument("--n", type=int, default=N_DIV, help="division ratio, 12 to 16")
+    parser.add_argument("--out", metavar="FOLDER", help="run folder outside sign-off")
     args = parser.parse_args()
 
     behavioural = set(n.strip() for n in args.behavioural.split(",") if n.strip())
     divider_program(args.n)
     name = "loop" if args.n == N_DIV else "loop%d" % args.n
-    run = run_folder(name, args.cells, behavioural, args.corner)
+    run = run_folder(name, args.cells, behavioural, args.corner, args.out)
     cpu_start = cpu_seconds()
 
     # band, code, preset and divider edges
