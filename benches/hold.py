@@ -70,8 +70,8 @@ def characterise_end(run, corner):
         # below 0 C the first level is read at 100 ns (characterise.first_level)
         ring_future = pool.submit(characterise.ring, run, taps)
         pump_rows = characterise.pump(run)
-        gain = characterise.pump_gain(run, taps["vmid"])
         values = characterise.loop_filter(run)
+        gain = characterise.pump_gain(run, taps["vmid"], values)
         step = characterise.regulator(run, taps["vmid"])
         ring_rows = ring_future.result()
 
@@ -83,6 +83,7 @@ def characterise_end(run, corner):
 
     for code, slope in zip(characterise.CODES, gain["slopes"]):
         records.append(("pump_gain", code, slope))
+    records += characterise.gain_wide_records(gain)
     records.append(("pfd", "reset_s", gain["reset"]))
     records.append(("pfd", "offset_s", gain["offset"]))
 

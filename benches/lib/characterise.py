@@ -40,9 +40,13 @@ PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
 
 # PFD and pump charge per cycle
 GAIN_ERRORS   = [0.0, -200e-12, -100e-12, 0.0, 100e-12, 200e-12]   # first cycle settles
+GAIN_WIDE     = [-1000e-12, -700e-12, -400e-12, 400e-12, 700e-12, 1000e-12]
 GAIN_LEAD     = 5e-9
 GAIN_STEP     = 100e-12
 DIV_DELAY     = 160e-12    # source to div crossing at tt, measured again at each corner
+WIRE_VCTRL    = 30e-15
+BREAK_MAX     = 400e-12    # the narrow gain ends before the smallest wide error
+GAIN_SETTLE   = 2          # zero-error cycles added before the first measured one
 
 # filter fit frequencies
 FILTER_FREQS  = [1e3, 1e6, 300e6]
@@ -439,7 +443,8 @@ def clock_lines(points):
             + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n")
 
 
-def gain_deck(vdd, vhold, delay, codes, errors):
+def gain_deck(vdd, vhold, delay, codes, errors, load=None):
+    """PFD and pump over cycles of set error, vctrl held, or on pll_lf when load gives its values."""
     period = 1.0 / FREF
     cycles = len(errors)
     points = divider_points(errors, delay)
@@ -453,9 +458,16 @@ def gain_deck(vdd, vhold, delay, codes, errors):
         for k in range(1, cycles):
             t_ref = GAIN_LEAD + k * period
             tag = "c%d_k%d" % (code, k)
+            start, stop_q = t_ref - period / 4, t_ref + 3 * period / 4
+            if load is None:
+                lines.append("meas tran q_%s integ i(v_vc) from=%.6g to=%.6g" % (tag, start, stop_q))
+            else:
+                lines += ["meas tran %s_%s find v(%s) at=%.6g" % (name, tag, node, at)
+                          for name, node, at in (("za", "xlf.vz", start), ("zb", "xlf.vz", stop_q),
+                                                 ("va", "vctrl", start), ("vb", "vctrl", stop_q))]
+                lines.append("let q_%s = %.6g * (zb_%s - za_%s) + %.6g * (vb_%s - va_%s)"
+                             % (tag, load["c1_f"], tag, tag, load["c2_f"] + WIRE_VCTRL, tag, tag))
             lines += [
-                "meas tran q_%s integ i(v_vc) from=%.6g to=%.6g" % (tag, t_ref - period / 4,
-                                                                   t_ref + 3 * period / 4),
                 "meas tran tr_%s when v(ref)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
                 "meas tran td_%s when v(div)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
                 "echo \"q_%s = $&q_%s\"" % (tag, tag),
@@ -471,13 +483,15 @@ def gain_deck(vdd, vhold, delay, codes, errors):
                     "let ov_%s = min(uf_%s, df_%s) - max(ur_%s, dr_%s)" % ((tag,) * 5),
                     "echo \"overlap_%s = $&ov_%s\"" % (tag, tag),
                 ]
+    held = ("v_vc    vctrl 0 %.4f\n\n" % vhold if load is None else
+            "xlf     vctrl 0 pll_lf\n.ic v(vctrl)=%.4f v(xlf.vz)=%.4f\n\n" % (vhold, vhold))
     text = (deck_head("PFD and pump charge per reference cycle against phase error")
             + "* bias, PFD, pump\n" + bias_lines(["ib_cp"])
             + "xpfd    vdd 0 ref div hold up upb dn dnb pll_pfd\n"
             + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
-            + "cw_vctrl vctrl 0 30f $ 150 um, pump to filter and pll_cal\n"
+            + "cw_vctrl vctrl 0 %g $ 150 um, pump to filter and pll_cal\n" % WIRE_VCTRL
             + "cw_div   div   0 30f $ 150 um, counters to PFD\n"
-            + "v_vc    vctrl 0 %.4f\n\n" % vhold
+            + held
             + clock_lines(points)
             + "* control pins\n" + pin("hold", "0") + code_pins("t", 0, 3)
             + "\n.options method=trap reltol=1e-4\n"
@@ -496,13 +510,55 @@ def fit_slope(x, y):
     return sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
 
 
-def pump_gain(run, vhold):
-    """Slope of charge per cycle against t_div - t_ref per code, static offset and reset overlap.
+def fit_wide(errors, charges):
+    """Slope and excess charge of q = slope t + excess sign(t), least squares."""
+    signs = [1.0 if t > 0 else -1.0 for t in errors]
+    if len(errors) < 2 or len(set(signs)) < 2 or len(errors) != len(charges):
+        pllbench.fail("the wide fit needs errors of both signs")
+    stt = sum(t * t for t in errors)
+    sts = sum(t * g for t, g in zip(errors, signs))
+    sss = float(len(errors))
+    sqt = sum(q * t for q, t in zip(charges, errors))
+    sqs = sum(q * g for q, g in zip(charges, signs))
+    det = stt * sss - sts * sts
+    if det <= 0:
+        pllbench.fail("the wide fit is singular")
+    return (sqt * sss - sqs * sts) / det, (stt * sqs - sts * sqt) / det
 
-    The slope is the least-squares line through every error from -200 to
-    +200 ps, since a two-point difference scattered by several percent
-    between codes with the time step.
+
+def pump_break(narrow, wide, excess):
+    """Single-sided time at which the narrow line meets the wide one, within 0 to BREAK_MAX."""
+    if narrow <= wide or excess <= 0:
+        return 0.0
+    return min(excess / (narrow - wide), BREAK_MAX)
+
+
+def gain_cycles(found, code, errors, first, deck):
+    """Charge and measured error of every cycle from first on, each within 10 ps of its nominal."""
+    charge, error = {}, {}
+    for k in range(first, len(errors)):
+        tag = "c%d_k%d" % (code, k)
+        charge[k], error[k] = need(found, ["q_" + tag, "dt_" + tag], deck)
+        if abs(error[k] - errors[k]) > 10e-12:
+            pllbench.fail("code %d cycle %d of %s ran at %.1f ps, not %.0f ps"
+                          % (code, k, deck, error[k] * 1e12, errors[k] * 1e12))
+    return charge, error
+
+
+def pump_gain(run, vhold, filter_values=None):
+    """Charge per cycle against t_div - t_ref per code, static offset and reset overlap.
+
+    The narrow slope is the least-squares line through the errors from -200
+    to +200 ps with vctrl held, since a two-point difference scattered by
+    several percent between codes with the time step. The offset and the
+    reset overlap come from the same deck, whose source takes the charge
+    exactly. The wide slope and the excess charge of each single-sided
+    pulse come from a second deck with the pump on pll_lf, over errors of
+    0.4 to 1 ns: held at a fixed vctrl, the pump gave 3 to 6% more charge
+    there than on the filter, the loss that the closed loop showed.
     """
+    values = filter_values or loop_filter(run)
+
     # delay of the divider buffer at this corner, from one cycle at zero error
     write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
     found = run.ngspice("gain_delay.sp")
@@ -510,34 +566,46 @@ def pump_gain(run, vhold):
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
 
-    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, GAIN_ERRORS))
-    found = run.ngspice("gain.sp")
-    slopes, offsets, overlaps, detail = [], [], [], []
-    zero = GAIN_ERRORS.index(0.0, 1)
+    # the first cycles after the start carried up to 1 fC of their own, so both decks wait longer
+    lead = GAIN_SETTLE
+    held_errors = [0.0] * lead + GAIN_ERRORS
+    wide_errors = [0.0] * (lead + 2) + GAIN_WIDE
+    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors))
+    write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors, values))
+    held = run.ngspice("gain.sp")
+    wide_found = run.ngspice("gain_wide.sp")
+
+    slopes, wides, excesses, breaks, offsets, overlaps, detail = [], [], [], [], [], [], []
+    zero = lead + GAIN_ERRORS.index(0.0, 1)
+    narrow_cycles = range(lead + 1, len(held_errors))
+    wide_zero = lead + 1
+    wide_cycles = range(lead + 2, len(wide_errors))
     for code in CODES:
-        charge, error = {}, {}
-        for k in range(1, len(GAIN_ERRORS)):
-            tag = "c%d_k%d" % (code, k)
-            charge[k], error[k] = need(found, ["q_" + tag, "dt_" + tag], "gain.sp")
-            if abs(error[k] - GAIN_ERRORS[k]) > 10e-12:
-                pllbench.fail("code %d cycle %d ran at %.1f ps, not %.0f ps"
-                              % (code, k, error[k] * 1e12, GAIN_ERRORS[k] * 1e12))
-        near = [k for k in charge if abs(GAIN_ERRORS[k]) == 100e-12]
+        charge, error = gain_cycles(held, code, held_errors, lead + 1, "gain.sp")
+        near = [k for k in narrow_cycles if abs(held_errors[k]) == 100e-12]
         low, high = sorted(near, key=lambda k: error[k])
         narrow = (charge[high] - charge[low]) / (error[high] - error[low])
-        slope = fit_slope([error[k] for k in charge], [charge[k] for k in charge])
-        if slope <= 0 or narrow <= 0:
+        slope = fit_slope([error[k] for k in narrow_cycles], [charge[k] for k in narrow_cycles])
+
+        on_filter, filter_error = gain_cycles(wide_found, code, wide_errors, wide_zero, "gain_wide.sp")
+        wide, excess = fit_wide([filter_error[k] for k in wide_cycles],
+                                [on_filter[k] - on_filter[wide_zero] for k in wide_cycles])
+        if slope <= 0 or narrow <= 0 or wide <= 0:
             pllbench.fail("code %d: charge does not rise with t_div - t_ref" % code)
         offset = error[zero] - charge[zero] / slope
-        overlap = need(found, ["overlap_c%d_k%d" % (code, zero)], "gain.sp")[0]
+        overlap = need(held, ["overlap_c%d_k%d" % (code, zero)], "gain.sp")[0]
         if not 0 < overlap < 2e-9:
             pllbench.fail("code %d: up and dn overlap of %.3g s at zero error" % (code, overlap))
         slopes.append(slope)
+        wides.append(wide)
+        excesses.append(excess)
+        breaks.append(pump_break(slope, wide, excess))
         offsets.append(offset)
         overlaps.append(overlap)
         detail.append((code, slope, narrow, charge[zero], offset, overlap))
-    return dict(slopes=slopes, offset=sum(offsets) / len(offsets),
-                reset=sum(overlaps) / len(overlaps), detail=detail)
+    return dict(slopes=slopes, wide=wides, excess=excesses, breaks=breaks,
+                offset=sum(offsets) / len(offsets), reset=sum(overlaps) / len(overlaps),
+                detail=detail)
 
 
 # ---------------------------------------------------------------------------
@@ -760,9 +828,9 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
         tap_values = taps(run)
         ring_future = pool.submit(ring, run, tap_values)
         pump_records = pump(run)
-        gain = pump_gain(run, tap_values["vmid"])
-        report("# pump done, %.2f CPU minutes" % cpu_minutes())
         values = loop_filter(run)
+        gain = pump_gain(run, tap_values["vmid"], values)
+        report("# pump done, %.2f CPU minutes" % cpu_minutes())
         charge = precharge(run)
         step = regulator(run, tap_values["vmid"])
         report("# precharge and regulator done, %.2f CPU minutes" % cpu_minutes())
@@ -779,6 +847,7 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
     records += [("ring",) + point for point in ring_records]
     records += [("pump",) + row for row in pump_records]
     records += [("pump_gain", code, slope) for code, slope in zip(CODES, gain["slopes"])]
+    records += gain_wide_records(gain)
     records += [("pfd", "reset_s", gain["reset"]), ("pfd", "offset_s", gain["offset"])]
     records += [("filter", name, values[name]) for name in ("r_ohm", "c1_f", "c2_f")]
     records += [("precharge", t, v) for t, v in charge["points"]]
@@ -789,6 +858,11 @@ def characterise(run, corner, report=print, workers=2, with_noise=False):
     notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values,
                  noise=noise_notes)
     return records, notes
+
+
+def gain_wide_records(gain):
+    return [("pump_wide", code, wide, after)
+            for code, wide, after in zip(CODES, gain["wide"], gain["breaks"])]
 
 
 def format_record(record):

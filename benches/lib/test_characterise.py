@@ -111,6 +111,46 @@ class Slope(FailureExpected):
         self.assertFails(characterise.fit_slope, [1.0, 1.0], [2.0, 3.0])
 
 
+class WideFit(FailureExpected):
+    ERRORS = [-1e-9, -7e-10, -4e-10, 4e-10, 7e-10, 1e-9]
+
+    def charges(self, slope, excess):
+        return [slope * t + excess * (1 if t > 0 else -1) for t in self.ERRORS]
+
+    def test_known_slope_and_excess(self):
+        slope, excess = characterise.fit_wide(self.ERRORS, self.charges(22e-6, 0.3e-15))
+        self.assertAlmostEqual(slope / 22e-6, 1.0, places=9)
+        self.assertAlmostEqual(excess / 0.3e-15, 1.0, places=6)
+
+    def test_excess_keeps_its_sign(self):
+        _, excess = characterise.fit_wide(self.ERRORS, self.charges(22e-6, -0.3e-15))
+        self.assertLess(excess, 0)
+
+    def test_one_sign_fails(self):
+        self.assertFails(characterise.fit_wide, [4e-10, 7e-10], [9e-15, 15e-15])
+
+    def test_break_where_the_lines_meet(self):
+        self.assertAlmostEqual(characterise.pump_break(25e-6, 22e-6, 0.3e-15) / 100e-12, 1.0)
+
+    def test_break_bounded(self):
+        self.assertEqual(characterise.pump_break(25e-6, 24.9e-6, 0.3e-15), characterise.BREAK_MAX)
+        self.assertEqual(characterise.pump_break(22e-6, 25e-6, 0.3e-15), 0.0)
+        self.assertEqual(characterise.pump_break(25e-6, 22e-6, -0.3e-15), 0.0)
+
+
+class GainDeck(FailureExpected):
+    def test_held_source_or_filter(self):
+        held = characterise.gain_deck(1.2, 0.6, 160e-12, [3], [0.0, 1e-9])
+        self.assertIn("v_vc    vctrl 0 0.6000", held)
+        self.assertIn("integ i(v_vc)", held)
+        on_filter = characterise.gain_deck(1.2, 0.6, 160e-12, [3], [0.0, 1e-9],
+                                           dict(c1_f=200e-12, c2_f=2.3e-12))
+        self.assertNotIn("v_vc", on_filter)
+        self.assertIn("xlf     vctrl 0 pll_lf", on_filter)
+        self.assertIn("let q_c3_k1 = 2e-10 * (zb_c3_k1 - za_c3_k1) + 2.33e-12 * (vb_c3_k1 - va_c3_k1)",
+                      on_filter)
+
+
 class StepResponse(FailureExpected):
     def samples(self, size, tau):
         period, at = 1.3e-9, 20e-9

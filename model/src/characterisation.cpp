@@ -289,7 +289,7 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
     std::map<std::string, double> taps, pfd, filter;
     std::array<Points, band_count> ring;
     std::array<Points, code_count> pump;
-    std::array<bool, code_count> gain_seen{};
+    std::array<bool, code_count> gain_seen{}, wide_seen{};
     Points precharge, regulator, ring_noise, vset_noise, pump_noise;
     std::set<std::string> seen;
     bool corner_seen = false, fref_seen = false, vdd_seen = false;
@@ -360,6 +360,16 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
             if (!(result.pump_gain[code] > 0.0))
                 reader.fail("pump_gain must be positive");
             gain_seen[code] = true;
+        } else if (keyword == "pump_wide") {
+            reader.expect_fields(fields, 4);
+            const int code = reader.index(fields[1], code_count, "code");
+            result.pump_wide[code]  = reader.number(fields[2]);
+            result.pump_break[code] = reader.number(fields[3]);
+            if (!(result.pump_wide[code] > 0.0))
+                reader.fail("pump_wide slope must be positive");
+            if (!(result.pump_break[code] >= 0.0 && result.pump_break[code] < pump_break_max))
+                reader.fail("pump_wide break must lie from 0 to " + std::to_string(pump_break_max) + " s");
+            wide_seen[code] = true;
         } else if (keyword == "precharge" || keyword == "regulator") {
             reader.expect_fields(fields, 3);
             auto& points = keyword == "precharge" ? precharge : regulator;
@@ -405,7 +415,7 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
         // records that hold one value
         const bool single = keyword == "corner" || keyword == "fref" || keyword == "vdd" || keyword == "tap" ||
                             keyword == "pfd" || keyword == "filter" || keyword == "pump_gain" ||
-                            keyword == "temperature";
+                            keyword == "pump_wide" || keyword == "temperature";
         const std::string key = fields.size() == 2 ? keyword : keyword + " " + fields[1];
         if (single && !seen.insert(key).second)
             reader.fail("record '" + key + "' given twice");
@@ -430,6 +440,8 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
             reader.missing("pump record of code " + std::to_string(code));
         if (!gain_seen[code])
             reader.missing("pump_gain record of code " + std::to_string(code));
+        if (!wide_seen[code])
+            reader.missing("pump_wide record of code " + std::to_string(code));
     }
     if (precharge.x.size() < 2) reader.missing("precharge points (at least 2)");
     if (regulator.x.size() < 2) reader.missing("regulator points (at least 2)");

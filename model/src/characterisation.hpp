@@ -89,7 +89,9 @@ struct Characterisation {
     std::array<MonotoneCurve, band_count> ring;       // Hz against vset
     std::array<LinearCurve, code_count>   pump_up;    // A against vctrl
     std::array<LinearCurve, code_count>   pump_down;
-    std::array<double, code_count>        pump_gain{};
+    std::array<double, code_count>        pump_gain{};    // charge over t_err near zero error
+    std::array<double, code_count>        pump_wide{};    // the same beyond pump_break
+    std::array<double, code_count>        pump_break{};   // single-sided time at which it changes
 
     double pfd_reset  = 0.0;
     double pfd_offset = 0.0;
@@ -113,6 +115,8 @@ struct Characterisation {
     double tap_voltage(int select) const;   // sel pins of pll_cal, 0 is vctrl
     double sigma_total() const;
 };
+
+constexpr double pump_break_max = 1e-9;
 
 Characterisation read_characterisation(std::istream& input, const std::string& source);
 Characterisation read_characterisation_file(const std::string& path);

@@ -60,6 +60,7 @@ LoopModel::LoopModel(const Characterisation& cell, std::unique_ptr<Controller> c
             throw MeasureError(cell.source + ": pump current of code " + std::to_string(code) +
                                " is not positive at vmid");
         pump_scale_[code] = cell.pump_gain[code] / (0.5 * (up + down));
+        wide_scale_[code] = cell.pump_wide[code] / (0.5 * (up + down));
 
         const double overlap_charge = (up - down) * cell.pfd_reset;
         const double intrinsic = overlap_charge > 0.0 ? -overlap_charge / (pump_scale_[code] * down)
@@ -155,7 +156,35 @@ double LoopModel::pump_current() const
     const double down = cell_.pump_down[code].value(filter_.v2);
     if (up_ && down_)
         return up - down;
-    return up_ ? pump_scale(code) * up : -pump_scale(code) * down;
+    const double scale = narrow_ ? pump_scale(code) : wide_scale_[code];
+    return up_ ? scale * up : -scale * down;
+}
+
+void LoopModel::clear_pfd()
+{
+    up_ = down_ = narrow_ = false;
+    pfd_reset_at_   = -1.0;
+    pump_break_at_  = -1.0;
+}
+
+// A side that opens alone starts on the narrow gain and passes to the wide one
+// at the break, so that the charge follows both fits of the gain deck.
+void LoopModel::pfd_input(bool reference)
+{
+    bool& side  = reference ? up_ : down_;
+    bool& other = reference ? down_ : up_;
+    const bool opened = !side;
+    side = true;
+    if (other) {
+        narrow_ = false;
+        pump_break_at_ = -1.0;
+        if (pfd_reset_at_ < 0.0)
+            pfd_reset_at_ = time_ + cell_.pfd_reset;
+    } else if (opened) {
+        const double wide_after = cell_.pump_break[pins_.trim];
+        narrow_ = wide_after > 0.0;
+        pump_break_at_ = narrow_ ? time_ + wide_after : -1.0;
+    }
 }
 
 LoopModel::Step LoopModel::integrate(double duration) const
@@ -208,10 +237,8 @@ void LoopModel::update_pins()
 
     if (next.pre && !pins_.pre)
         precharge_start_ = time_ - cell_.precharge.first_reach(filter_.v2);
-    if (next.pd || next.hold) {
-        up_ = down_ = false;
-        pfd_reset_at_ = -1.0;
-    }
+    if (next.pd || next.hold)
+        clear_pfd();
     pins_ = next;
     if (pins_.sel > 5)
         throw MeasureError("pll_cal has no source " + std::to_string(pins_.sel));
@@ -290,6 +317,8 @@ void LoopModel::advance(double end, const Condition* done)
             consider(*std::min_element(pending_divider_.begin(), pending_divider_.end()), Event::pfd_divider);
         if (pfd_reset_at_ >= 0.0)
             consider(pfd_reset_at_, Event::pfd_reset);
+        if (pump_break_at_ >= 0.0)
+            consider(pump_break_at_, Event::pump_break);
         consider(next_clock_rise_, Event::clock_rise);
         consider(next_clock_fall_, Event::clock_fall);
         event_time = std::max(event_time, time_);
@@ -342,16 +371,16 @@ void LoopModel::advance(double end, const Condition* done)
         case Event::pfd_divider: {
             auto& queue = event == Event::pfd_reference ? pending_reference_ : pending_divider_;
             queue.erase(std::min_element(queue.begin(), queue.end()));
-            if (pfd_active) {
-                (event == Event::pfd_reference ? up_ : down_) = true;
-                if (up_ && down_ && pfd_reset_at_ < 0.0)
-                    pfd_reset_at_ = time_ + cell_.pfd_reset;
-            }
+            if (pfd_active)
+                pfd_input(event == Event::pfd_reference);
             break;
         }
         case Event::pfd_reset:
-            up_ = down_ = false;
-            pfd_reset_at_ = -1.0;
+            clear_pfd();
+            break;
+        case Event::pump_break:
+            narrow_ = false;
+            pump_break_at_ = -1.0;
             break;
         case Event::clock_rise:
             clock_rise();
@@ -363,10 +392,8 @@ void LoopModel::advance(double end, const Condition* done)
         case Event::none:
             break;
         }
-        if (pfd_held_ || pins_.hold || pins_.pd) {
-            up_ = down_ = false;
-            pfd_reset_at_ = -1.0;
-        }
+        if (pfd_held_ || pins_.hold || pins_.pd)
+            clear_pfd();
         current_ = pump_current();
         settle_instant_nodes();
     }

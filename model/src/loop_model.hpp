@@ -86,7 +86,7 @@ private:
         double phase = 0.0;
     };
 
-    enum class Event { none, clock_rise, clock_fall, pfd_reference, pfd_divider, pfd_reset };
+    enum class Event { none, clock_rise, clock_fall, pfd_reference, pfd_divider, pfd_reset, pump_break };
 
     void   advance(double end, const Condition* done);
     Step   integrate(double duration) const;
@@ -95,6 +95,8 @@ private:
     double pump_current() const;
     double pump_scale(int code) const;
     double pfd_shift(int code) const;
+    void   clear_pfd();
+    void   pfd_input(bool reference);
     void   update_pins();
     void   settle_instant_nodes();
     void   clock_rise();
@@ -125,6 +127,8 @@ private:
     double pfd_reset_at_ = -1.0;
     bool   up_ = false;
     bool   down_ = false;
+    bool   narrow_ = false;          // single-sided pulse still before its break
+    double pump_break_at_ = -1.0;
     double current_ = 0.0;
 
     // scenarios
@@ -147,6 +151,7 @@ private:
     const Condition* condition_ = nullptr;
 
     std::array<double, code_count> pump_scale_{};
+    std::array<double, code_count> wide_scale_{};
     std::array<double, code_count> pfd_shift_{};
 };
 

@@ -109,6 +109,8 @@ CHAR_RING_VSET    = [0.30, 0.45, 0.54, 0.60, 0.66, 0.75, 0.90]
 CHAR_PUMP_UNIT    = 12e-6
 CHAR_PUMP_VCTRL   = [0.3, 0.6, 0.9]
 CHAR_GAIN_EXCESS  = 1.06
+CHAR_WIDE_SHARE   = 0.94         # slope beyond the break, as a share of the pump current
+CHAR_PUMP_BREAK   = 150e-12
 CHAR_PRECHARGE_TAU = 1.4e-6
 CHAR_REGULATOR_TAU = 4e-9
 
@@ -141,6 +143,9 @@ def char_case(folder):
     for code in range(8):
         gain = CHAR_GAIN_EXCESS * CHAR_PUMP_UNIT * 1.25 ** code
         lines.append(f"pump_gain {code} {gain:.6e}")
+    for code in range(8):
+        wide = CHAR_WIDE_SHARE * CHAR_PUMP_UNIT * 1.25 ** code
+        lines.append(f"pump_wide {code} {wide:.6e} {CHAR_PUMP_BREAK:.3e}")
     lines += ["pfd      reset_s   3.0e-10",
               "pfd      offset_s  1.0e-12",
               "filter   r_ohm  4900",

@@ -21,8 +21,11 @@ Characterisation straight_cell(double pump_amps, double kvco, double v_700)
     Characterisation cell = read_characterisation_file(test_paths().cases + "/char_synthetic.txt");
     cell.c2_f = 0.0;
     cell.regulator_tau = 0.0;
-    for (int code = 0; code < code_count; ++code)
-        cell.pump_gain[code] = pump_amps;
+    for (int code = 0; code < code_count; ++code) {
+        cell.pump_gain[code]  = pump_amps;
+        cell.pump_wide[code]  = pump_amps;
+        cell.pump_break[code] = 0.0;
+    }
     for (int band = 0; band < band_count; ++band)
         cell.ring[band] = MonotoneCurve({v_700 - 0.3, v_700, v_700 + 0.3},
                                         {700e6 - 0.3 * kvco, 700e6, 700e6 + 0.3 * kvco});

@@ -59,7 +59,9 @@ Characterisation linear_cell(double pump_amps, double kvco, double c2)
     for (int code = 0; code < code_count; ++code) {
         cell.pump_up[code]   = LinearCurve({0.0, 1.2}, {pump_amps, pump_amps});
         cell.pump_down[code] = LinearCurve({0.0, 1.2}, {pump_amps, pump_amps});
-        cell.pump_gain[code] = pump_amps;
+        cell.pump_gain[code]  = pump_amps;
+        cell.pump_wide[code]  = pump_amps;
+        cell.pump_break[code] = 0.0;
     }
     for (int band = 0; band < band_count; ++band)
         cell.ring[band] = MonotoneCurve({0.3, 0.6, 0.9}, {700e6 - 0.3 * kvco, 700e6, 700e6 + 0.3 * kvco});
@@ -98,6 +100,8 @@ TEST(char_synthetic_reads)
     CHECK_NEAR(cell.ring[0].inverse(600e6), 0.6 + (600.0 / 540.0 - 1) / 2.2, 1e-9);
     CHECK_NEAR(cell.pump_up[3].value(0.7), 12e-6 * 1.953125, 1e-12);
     CHECK_NEAR(cell.pump_gain[0], 12.72e-6, 1e-12);
+    CHECK_NEAR(cell.pump_wide[0], 11.28e-6, 1e-12);
+    CHECK_NEAR(cell.pump_break[7], 150e-12, 1e-18);
     CHECK_NEAR(cell.r_ohm, 4900, 0);
     CHECK_NEAR(cell.regulator_tau, 4e-9, 0.05e-9);
     CHECK_NEAR(cell.sigma_total(), std::sqrt(578e-15 * 578e-15 + 6573e-15 * 6573e-15 + 300e-15 * 300e-15), 1e-18);
@@ -106,6 +110,7 @@ TEST(char_synthetic_reads)
 TEST(char_missing_record_fails)
 {
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "pump_gain 5"); }), "pump_gain record of code 5");
+    CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "pump_wide 2"); }), "pump_wide record of code 2");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "filter   c1_f"); }), "filter c1_f");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "ring     6"); }), "band 6");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "sigma"); }), "sigma");
@@ -123,6 +128,9 @@ TEST(char_garbled_record_fails)
     CHECK_THROWS(edited(all, "filter r_ohm\n"), "takes 2 values");
     CHECK_THROWS(edited(all, "filter r_ohm 5000\n"), "record 'filter r_ohm' given twice");
     CHECK_THROWS(edited(all, "pump_gain 3 2e-5\n"), "given twice");
+    CHECK_THROWS(edited(all, "pump_wide 3 2e-5 1e-10\n"), "given twice");
+    CHECK_THROWS(edited(all, "pump_wide 3 2e-5\n"), "takes 3 values");
+    CHECK_THROWS(edited(all, "pump_wide 3 2e-5 -1e-10\n"), "break must lie");
 
     // the message names the line
     std::istringstream lines(synthetic_text());
@@ -339,6 +347,7 @@ TEST(pump_charges_with_the_error_sign)
 {
     // div lagging pumps vctrl up, div leading pumps it down
     const auto cell = synthetic();
+    const double beyond = cell.pump_break[0] * cell.pump_gain[0];
     for (double step : {2e-9, -2e-9}) {
         auto pins = closed_pins(14);
         LoopModel model(cell, std::make_unique<ManualController>(pins));
@@ -348,7 +357,30 @@ TEST(pump_charges_with_the_error_sign)
         model.run_for(25e-9);
         const auto& filter = model.filter();
         const double charge = cell.c1_f * (filter.v1 - 0.6) + cell.c2_f * (filter.v2 - 0.6);
-        CHECK_NEAR(charge, step * cell.pump_gain[0], 0.02 * std::fabs(step * cell.pump_gain[0]));
+        const double expected = std::copysign(beyond + (std::fabs(step) - cell.pump_break[0]) * cell.pump_wide[0], step);
+        CHECK_NEAR(charge, expected, 0.005 * std::fabs(expected));
+    }
+}
+
+TEST(pump_gain_narrow_before_the_break)
+{
+    // 100 ps lies inside the 150 ps break, so the narrow gain alone applies
+    const auto cell = synthetic();
+    for (double step : {100e-12, -100e-12, 1e-9, -1e-9}) {
+        auto pins = closed_pins(14);
+        LoopModel model(cell, std::make_unique<ManualController>(pins));
+        model.preset(0.6);
+        model.force_vco_frequency(700e6);
+        model.align_divider(0.5 / cell.fref + step, 700e6);
+        model.run_for(25e-9);
+        const auto& filter = model.filter();
+        const double charge = cell.c1_f * (filter.v1 - 0.6) + cell.c2_f * (filter.v2 - 0.6);
+        const double size = std::fabs(step);
+        const double expected = size < cell.pump_break[0]
+            ? size * cell.pump_gain[0]
+            : cell.pump_break[0] * cell.pump_gain[0] + (size - cell.pump_break[0]) * cell.pump_wide[0];
+        CHECK_NEAR(std::fabs(charge), expected, 0.01 * expected);
+        CHECK((charge > 0) == (step > 0));
     }
 }
 
