@@ -43,6 +43,7 @@ GAIN_ERRORS   = [0.0, -200e-12, -100e-12, 0.0, 100e-12, 200e-12]   # first cycle
 GAIN_WIDE     = [-1000e-12, -700e-12, -400e-12, 400e-12, 700e-12, 1000e-12]
 GAIN_LEAD     = 5e-9
 GAIN_STEP     = 100e-12
+GAIN_FINE     = 20e-12     # 100 ps moved the -200 ps cycle by up to 10% at ff, unevenly between codes
 DIV_DELAY     = 160e-12    # source to div crossing at tt, measured again at each corner
 WIRE_VCTRL    = 30e-15
 BREAK_MAX     = 400e-12    # the narrow gain ends before the smallest wide error
@@ -443,7 +444,7 @@ def clock_lines(points):
             + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n")
 
 
-def gain_deck(vdd, vhold, delay, codes, errors, load=None):
+def gain_deck(vdd, vhold, delay, codes, errors, load=None, step=GAIN_STEP):
     """PFD and pump over cycles of set error, vctrl held, or on pll_lf when load gives its values."""
     period = 1.0 / FREF
     cycles = len(errors)
@@ -454,7 +455,7 @@ def gain_deck(vdd, vhold, delay, codes, errors, load=None):
     for code in codes:
         for k in range(3):
             lines.append("alter v_t%d dc = %g" % (k, vdd * ((code >> k) & 1)))
-        lines.append("tran %.4g %.6g 0 %.4g" % (GAIN_STEP / 10, stop, GAIN_STEP))
+        lines.append("tran %.4g %.6g 0 %.4g" % (step / 10, stop, step))
         for k in range(1, cycles):
             t_ref = GAIN_LEAD + k * period
             tag = "c%d_k%d" % (code, k)
@@ -570,7 +571,8 @@ def pump_gain(run, vhold, filter_values=None):
     lead = GAIN_SETTLE
     held_errors = [0.0] * lead + GAIN_ERRORS
     wide_errors = [0.0] * (lead + 2) + GAIN_WIDE
-    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors))
+    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors,
+                                         step=GAIN_FINE))
     write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors, values))
     held = run.ngspice("gain.sp")
     wide_found = run.ngspice("gain_wide.sp")
