@@ -26,14 +26,27 @@ FIGURES = ["model_error_pct", "model_worst_cycle", "lock_cycles", "band", "code"
 # ---------------------------------------------------------------------------
 # Limits of the rows
 # ---------------------------------------------------------------------------
-def limits():
+def limits(path=os.path.join(ROOT, "signoff", "pll.limits.toml")):
     """Greatest model error and least held cycles, from the locked limits file."""
-    with open(os.path.join(ROOT, "signoff", "pll.limits.toml"), "rb") as f:
-        rows = {row["name"]: row for row in tomllib.load(f).get("spec", [])}
+    try:
+        with open(path, "rb") as f:
+            rows = {row.get("name"): row for row in tomllib.load(f).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        pllbench.fail("cannot read %s: %s" % (path, error))
     for name, key in (("model_agreement", "max"), ("lock_corners", "min")):
         if key not in rows.get(name, {}):
-            pllbench.fail("pll.limits.toml has no %s of row %s" % (key, name))
+            pllbench.fail("%s has no %s of row %s" % (path, key, name))
     return rows["model_agreement"]["max"], rows["lock_corners"]["min"]
+
+
+def verdict(found, worst, held):
+    """met or miss of one case's figures against both limits."""
+    missing = [name for name in ("model_error_pct", "lock_cycles") if name not in found]
+    if missing:
+        pllbench.fail("the case printed no %s" % ", ".join(missing))
+    if found["model_error_pct"] > worst or found["lock_cycles"] < held:
+        return "miss"
+    return "met"
 
 
 # ---------------------------------------------------------------------------
@@ -139,12 +152,11 @@ def main():
                 failed.append(case)
                 row = "%-9s %-14s did not run (see %s/loop.log)" % (case, revision, case)
             else:
-                verdict = ("miss" if found["model_error_pct"] > worst or found["lock_cycles"] < held
-                           else "met")
-                if verdict == "miss":
+                judged = verdict(found, worst, held)
+                if judged == "miss":
                     missed.append(case)
                 row = "%-9s %-14s " % (case, revision) + " ".join(
-                    "%s=%g" % (name, found[name]) for name in FIGURES) + " " + verdict
+                    "%s=%g" % (name, found[name]) for name in FIGURES) + " " + judged
             print(row, flush=True)
             with open(table, "a") as f:
                 f.write(row + "\n")
