@@ -76,7 +76,7 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | PFD | tri-state: ref sets up, div sets dn, both set clears both after reset_s; hold, pd or a held PFD keeps both low |
 | Static offset | the PFD sees div shifted so that the net charge per cycle is zero at t_err = offset_s, mismatch of the overlap included |
 | Pump | up alone gives k Iup(code, vctrl), dn alone -k Idn(code, vctrl), both give Iup - Idn; linear in vctrl between the measured points and flat outside them |
-| Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at vmid), so that dQ/dt_err per cycle equals the measured pump_gain |
+| Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at vmid) for the first break of a pulse that opens alone, then the same with the wide slope of pump_wide, so that dQ/dt_err per cycle follows both measured lines |
 | Filter | R in series with C1, C2 shunt, solved exactly for a constant current between events |
 | Precharge | while pre is high vctrl (and the C1 node) follows the measured curve, started at the point of the curve that equals vctrl when pre rises (0 V at power-up) |
 | pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
@@ -100,7 +100,8 @@ The file holds one record a line, a keyword followed by numbers in SI units. A `
 | tap | vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi or vclamp, then V | each name once |
 | ring | band 0 to 7, vset (V), frequency (Hz) | at least 5 points every band, frequency rising with vset |
 | pump | code 0 to 7, vctrl (V), Iup (A), Idn (A) | at least one point every code |
-| pump_gain | code, charge per cycle over t_err (A) | every code |
+| pump_gain | code, charge per cycle over t_err near zero error (A) | every code |
+| pump_wide | code, the same slope beyond the break (A), single-sided time of the break (s, 0 to 1 ns) | every code |
 | pfd | reset_s or offset_s, then s | both |
 | filter | r_ohm, c1_f or c2_f, then the value | all three |
 | precharge | time after pre rises (s), vctrl (V) | at least 2 points |
@@ -204,6 +205,6 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 
 ## 12 Model tests
 
-The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain x 2 ns with the sign of the error. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
 
 The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.

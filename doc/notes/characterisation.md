@@ -15,7 +15,7 @@ Each record of the file comes from the deck and method given in the following ta
 | tap | taps.sp | .op of pll_bias and pll_cal. vclamp is vset with 000 selected and 57 uA (the pump at code 7) pushed into vctrl. |
 | ring | ring_b0.sp to ring_b7.sp | one transient a band through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, or at 100 ns below 0 C, after the ring's start-up dip at -40 C (regulator noise notes, section 7), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. Band 7 runs first, then the odd and the even bands side by side. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
 | pump | pump.sp | DC sweep of a held vctrl from 0.30 to 0.90 V in 50 mV steps, up alone and dn alone, every code, at the corner's vdd. |
-| pump_gain, pfd | gain_delay.sp, gain.sp | pll_pfd driving pll_cp, vctrl held at vmid. The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |
+| pump_gain, pump_wide, pfd | gain_delay.sp, gain.sp, gain_wide.sp | pll_pfd driving pll_cp, vctrl held at vmid in gain.sp and on pll_lf in gain_wide.sp (agreement notes, section 2). The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |
 | filter | filter.sp | admittance of pll_lf at 1 kHz, 1 MHz and 300 MHz |
 | precharge | precharge.sp | pll_cal with vmid selected, pll_lf starting at 0 V and the idle pump at code 3 on vctrl, pre rising at 0.2 us |
 | regulator | regulator.sp | the ring chain in band 4 with vctrl stepped by 20 mV about vmid through the closed-loop switch of pll_cal |
@@ -26,7 +26,7 @@ The noise records cost about 3 CPU minutes more a corner, so the loop, hold and 
 
 The ring bands run from band 7 down. Each band's time step gives 50 steps a cycle at the highest frequency of the band above it, which no band exceeds, and band 7 is given a bound of 2.5 GHz.
 
-The pump gain deck runs six reference cycles per code. The first settles at zero error, and the others put t_div - t_ref at -200, -100, 0, +100 and +200 ps, measured at half vdd on ref and div. A one-cycle deck first measures the delay of the divider stages at the corner, so that every cycle lands within 10 ps of its nominal error. The charge of a cycle is the integral of the current into the held vctrl over the whole 20 ns, so the pump's leakage is included. The record is the least-squares slope over the five errors, because the difference of the two 100 ps points alone scattered by several percent from code to code with the time step. The static offset (pfd offset_s) is the zero crossing of that line through the charge of the zero-error cycle, averaged over the codes. pfd reset_s is the time that up and dn are both above half vdd in the zero-error cycle, averaged over the codes.
+The pump gain deck runs eight reference cycles per code with a 20 ps step limit. The first three settle at zero error, and the others put t_div - t_ref at -200, -100, 0, +100 and +200 ps, measured at half vdd on ref and div. A one-cycle deck first measures the delay of the divider stages at the corner, so that every cycle lands within 10 ps of its nominal error. The charge of a cycle is the integral of the current into the held vctrl over the whole 20 ns, so the pump's leakage is included. The record is the least-squares slope over the five errors, because the difference of the two 100 ps points alone scattered by several percent from code to code with the time step. The static offset (pfd offset_s) is the zero crossing of that line through the charge of the zero-error cycle, averaged over the codes. pfd reset_s is the time that up and dn are both above half vdd in the zero-error cycle, averaged over the codes. The wide deck (gain_wide.sp) drives pll_lf from the same PFD and pump and runs four settling cycles at zero error, the last of them measured, then errors of -1, -0.7, -0.4, +0.4, +0.7 and +1 ns with a 100 ps step limit. The charge of a cycle is read from vctrl and the C1 node with the fitted filter values. pump_wide holds the least-squares slope of q = g t + q_excess sign(t) over those errors and the break q_excess / (pump_gain - g), bounded to 0 to 400 ps.
 
 The filter values are fitted to the three admittances. The 1 kHz point gives C1 + C2, the 300 MHz point C2 and 1/R, and the 1 MHz point R and C1 once C2 is removed. Each pass refines one branch with the others, and the fit must reproduce all three admittances within 2%.
 
