@@ -1,0 +1,84 @@
+# Model agreement over N and corner
+
+## 1 Design
+
+The loop bench compares the loop model with the transistor loop after a 1 ns phase step (loop bring-up notes, section 1), and sign-off judges the row model_agreement at N = 16 on every corner. The agreement bench (benches/agreement.py, `make agreement`) runs the same loop bench at every N from 12 to 16 at tt, ss and ff outside CI. Each case has its own run folder (build/agreement/nN-CORNER) with its own characterisation, and pll_vco is taken from its extraction as sign-off gives it. The bench bounds its simulators to a count (`--processes`, 2 by default), because the characterisation runs its ring chains beside its other decks, and it appends one row a case to build/agreement/agreement.txt as each case ends. A case whose model_error_pct exceeds the limit of model_agreement, or whose lock_cycles falls below that of lock_corners, is a miss. Both limits are read from the locked limits file. A case that does not run is listed as such, and the bench then exits non-zero.
+
+The first run at N = 14, tt, before any change (`benches/loop.py --corner tt --n 14`, commit 34a0f6a, schematic cells, run folder build/runs/loop14-tt) gave model_error_pct = 10.7 at cycle 5 and lock_cycles = 27, with the model ahead of the transistors by 20 to 30 ps over cycles 2 to 6. The four open points of the earlier runs were traced on that run and with short decks at one corner, and each is described below with its cause and fix.
+
+## 2 Charge per cycle on the filter
+
+The pump gain deck held vctrl on an ideal source and took the charge as the integral of its current. In the loop the pump drives pll_lf, and vctrl rises by about 10 mV on C2 during a 1 ns pulse. A trace deck made from the gain deck at tt, code 3, with vctrl at vmid (0.5975 V), ran the same cycles once held and once with the pump on pll_lf through a 0 V source used as an ammeter (commit 34a0f6a, schematic). The charges over t_div - t_ref are given in the following table.
+
+| Error (ps) | Held (uA) | On pll_lf (uA) |
+|---|---|---|
+| +1000 | 23.00 | 21.64 |
+| +700 | 22.88 | 22.06 |
+| +400 | 22.56 | 21.73 |
+| -400 | 24.40 | 23.62 |
+| -700 | 23.66 | 22.91 |
+| -1000 | 23.44 | 22.79 |
+
+On the filter the pump delivers 4 to 6% less charge for late divider edges and about 3% less for early ones, while the zero-error charge is the same (-0.265 and -0.266 fC). The closed run at N = 14 shows the same loss. Its charge per cycle, taken from vctrl with the filter's R-C1 branch integrated from the fitted values, was 22.2 to 23.0 uA times the error over the first five cycles (1000 to 320 ps), against 24.30 uA for the pump_gain of code 3 in that run's characterisation. The model scaled the whole single-sided pulse by that small-error gain, so its loop gain over the first cycles of the step was 6 to 9% too high, and it settled faster.
+
+The gain deck now runs twice. The held deck gives the narrow slope (pump_gain), the static offset and the reset overlap as before. A second deck drives pll_lf as pll_top does and takes the charge of each cycle from the voltages of vctrl and the C1 node with the fitted filter values, over errors of plus and minus 0.4, 0.7 and 1 ns. A least-squares fit of q = g_wide t + q_excess sign(t) gives the wide slope and the excess charge of a single-sided pulse, and the break at which the two lines meet is q_excess / (pump_gain - g_wide), bounded to 0 to 400 ps. Each code gets the record `pump_wide CODE SLOPE BREAK` (A and s). The model passes the narrow scale for the first BREAK of a pulse that opens alone and the wide scale after it, so the charge per cycle follows the narrow line near zero error and the wide line beyond the break. At tt the wide slope came out 0.957 to 0.968 times the DC current of each code and the break 67 to 121 ps (commit 10aecd8 with 100 ps steps in the held deck).
+
+The zero-error charge read from the filter's node voltages (-0.42 fC at code 3) differs from the held deck's integral (-0.27 fC) by about the resolution of the fitted capacitances, and with it the model's tail at N = 14 moved 6 ps away from the transistors'. The offset is therefore still taken from the held deck, whose source takes the charge exactly, and at zero error vctrl hardly moves.
+
+## 3 Steps of pump gain between codes
+
+The narrow slope of the held deck stepped unevenly between codes where the DC currents step by 1.23 to 1.27. Two causes were found. The first measured cycle (-200 ps) followed a single settling cycle, and the first cycles after the start carried up to 1 fC of their own. Both decks now wait two more cycles at zero error. The larger cause was the time step. The held deck at ff was run for codes 1 to 4 with a step limit of 100 ps and of 20 ps (commit 10aecd8, schematic), with the results given below.
+
+| Figure | 100 ps | 20 ps |
+|---|---|---|
+| step of pump_gain, code 1 to 2 | 1.308 | 1.236 |
+| code 2 to 3 | 1.225 | 1.227 |
+| code 3 to 4 | 1.170 | 1.257 |
+| charge at -200 ps, code 2 (fC) | -4.542 | -4.088 |
+| charge at -200 ps, code 4 (fC) | -5.803 | -6.226 |
+
+With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and the slope of codes 2 and 3 sat 10% above the DC current against 1.5 to 7% for the others. The held deck now runs with a 20 ps limit, which doubles its time (about 1 CPU minute at ff). The wide deck keeps 100 ps, because its errors are 2 to 5 times larger and its slopes stepped by 1.23 to 1.27 at both limits.
+
+## 4 Static offset and the settled error
+
+The characterised static offset is +12.3 ps at tt, while the transistor runs end at -36 to -38 ps. The end of the run is not the static point. At N = 14 the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. The charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, where the held gain deck predicts -0.265 fC + 24.3 uA x (-54 ps) = -1.58 fC. The pump therefore works on its characterised line, and the loop is still in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33), so the offset needs no change. The static offset of +12 ps is reached only some microseconds after the step, beyond the length of the closed run.
+
+## 5 Kvco between the ring table's taps
+
+The ring table holds five points a band at the tap levels, and the model reads the slope at the lock point from the monotone cubic between them. The lock band at N = 14, tt (band 3, lock point 0.5876 V) was run again with five levels 15 mV apart about the lock point, once with the table's timing and once with 72 ns of settling after each ramp (commit 34a0f6a, schematic). The results are given below.
+
+| Figure | Value |
+|---|---|
+| cubic slope at 0.5876 V, from the table | 1.522 GHz/V |
+| secant over 0.5726 to 0.6026 V, table timing | 1.526 GHz/V |
+| same, 72 ns settling | 1.530 GHz/V |
+| two open-loop runs of the bench, 0.58623 and 0.58756 V | 1.533 GHz/V |
+| frequency at 0.5876 V, table cubic and 15 mV levels | 700.06, 702.04 MHz |
+
+The table's slope lies 0.3 to 0.7% below the local slope, and its frequency 0.28% low, because each tap level follows a ramp of 60 to 90 mV. The step model takes the measured f_open for the frequency, so only the slope enters the loop gain, and 0.7% is well inside the agreement. No change was made.
+
+## 6 Model after the change
+
+The model was run again on the transistor series of the N = 14 run with the gain records of the new decks (pump_gain, pump_wide and break from the tt decks of commit 10aecd8, the offset of that run), by `pllmodel step` and `pllmeas agreement` as the bench runs them. model_error_pct fell from 10.7 to 1.9. The largest difference over the compared cycles moved to cycle 2 (614.0 against 625.9 ps). Over cycles 6 to 12, which the metric does not compare, the model error now lies 7 to 12 ps above the transistors', where it lay between 15 ps below and 3 ps above before, so the model now settles slightly slower through the zero crossing. The cause of that difference is not traced.
+
+The model bench was run at tt after the change (`benches/agreement.py --model-bench --corner tt --processes 1`, commit d0f8d53, pll_vco extracted, run folder build/agreement/model-tt), and its characterisation file is now tests/cases/char_tt.txt. Its rows are given in the following table beside the tt figures of the whole run of 83d7817, as the project's README gives them. Every row stays met.
+
+| Row | Figure | Before (83d7817) | After (d0f8d53) |
+|---|---|---|---|
+| bandwidth_low | bw_min_mhz | 1.98 | 2.03 |
+| bandwidth_high | bw_max_mhz | 2.03 | 2.08 |
+| phase_margin | pm_min_deg | 67.7 | 67.4 |
+| jitter (estimate) | jitter_rms_ps | 6.31 | 6.26 |
+| lock_time | lock_time_us | 13.78 | 13.78 |
+| monitor_error | monitor_error_counts | 0 | 0 |
+| monitor_missed | monitor_missed | 0 | 0 |
+
+The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump gain (24.89 against 24.30 uA at code 3). With the finer steps the static offset reads 18.0 ps at tt (12.3 ps before). The wide slopes came out 0.957 to 0.968 times the DC current of each code and the breaks 68 to 96 ps in the same run. The ss and ff corners of the model bench were not run after the change.
+
+## 7 Agreement over N and corner
+
+The cases were run by `make agreement` in parts (`benches/agreement.py --n 12 14 --corner tt ss --processes 1` and `--n 12 14 --corner ff --processes 1` side by side, each with one simulator), on commit d0f8d53, with pll_vco extracted and the other cells from their schematics. Every figure in the table below comes from those runs.
+
+| Case | model_error_pct (cycle) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
+|---|---|---|---|---|---|---|
+| N = 12, tt | 2.3 (5) | 27 | 1, 3 | 1.294 | -35.2 | 20.1 |
