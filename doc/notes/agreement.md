@@ -77,7 +77,7 @@ The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump 
 
 ## 7 Agreement over N and corner
 
-The cases were run by `make agreement` in parts (`benches/agreement.py --n 12 14 --corner tt ss --processes 1` and `--n 12 14 --corner ff --processes 1` side by side, each with one simulator), on commit d0f8d53, with pll_vco extracted and the other cells from their schematics. Every figure in the table below comes from those runs.
+`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs.
 
 | Case | model_error_pct (cycle) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
 |---|---|---|---|---|---|---|
