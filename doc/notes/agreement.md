@@ -77,8 +77,10 @@ The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump 
 
 ## 7 Agreement over N and corner
 
-`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs.
+`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs. The column of the narrow gain alone repeats each case's model offline on its own transistor series and characterisation, with pump_wide set to pump_gain and no break (`pllmodel step`, then `pllmeas agreement`), which is the model before the change.
 
-| Case | model_error_pct (cycle) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
-|---|---|---|---|---|---|---|
-| N = 12, tt | 2.3 (5) | 27 | 1, 3 | 1.294 | -35.2 | 20.1 |
+| Case | model_error_pct (cycle) | narrow gain alone (%) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| N = 12, tt | 2.3 (5) | 14.0 | 27 | 1, 3 | 1.294 | -35.2 | 20.1 |
+| N = 12, ff | 0.8 (2) | 15.6 | 24 | 0, 2 | 1.652 | -2.6 | 31.5 |
+| N = 14, tt | 4.4 (5) | 11.9 | 27 | 3, 3 | 1.488 | -44.3 | 23.7 |
