@@ -77,7 +77,7 @@ The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump 
 
 ## 7 Agreement over N and corner
 
-`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs. The column of the narrow gain alone repeats each case's model offline on its own transistor series and characterisation, with pump_wide set to pump_gain and no break (`pllmodel step`, then `pllmeas agreement`), which is the model before the change.
+`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs. The column of the narrow gain alone repeats each case's model offline on its own transistor series and characterisation, with pump_wide set to pump_gain and no break (`pllmodel step`, then `pllmeas agreement`), which is the model without the wide slope.
 
 | Case | model_error_pct (cycle) | narrow gain alone (%) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|
@@ -89,4 +89,10 @@ The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump 
 
 ## 8 Remaining difference
 
-With the wide slope the model follows the transistors within 2% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 15 ps at tt (cycle 7 at N = 12, cycle 10 at N = 14), 21 ps at ss and 3 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. The charge per cycle at those errors agrees with the two fitted lines, so the cause lies elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
+With the wide slope the model follows the transistors within 2% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 15 ps at tt (cycle 7 at N = 12, cycle 10 at N = 14), 21 ps at ss and 3 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. In the N = 14 run of section 1 the closed run's charge per cycle at 140 and 81 ps (3.10 and 1.77 fC) lay within 4% of the two fitted lines, so the cause is likely elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
+
+## 9 Cost and cases not run
+
+The held gain deck now runs eight cycles a code with a 20 ps step limit, and the wide deck fourteen cycles a code, so each characterisation costs about 2 CPU minutes more at tt than the single held deck of six cycles (an estimate from the deck lengths and the step-limit runs of section 3, not a timed run), and more at ff. Every bench that characterises a corner pays it, the loop bench in CI among them.
+
+The cases not listed in the table of section 7 did not run, for lack of time: N = 13, 15 and 16 at ss and ff, and N = 16 at tt. The rows of the model bench were checked at tt only, and no whole sign-off run was made after the change.
