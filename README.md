@@ -95,6 +95,7 @@ The commands are listed in the following table.
 | `make flow` | the flow bench alone: pll_ctrl through the stock OpenROAD flow, with its slacks and route violations |
 | `make bench-NAME CORNER=tt` | one block bench benches/blocks/NAME.sp in its own folder under build/runs |
 | `make crossings` | extracts pll_vco and runs the block benches and the supply bench at the four crossing corners, outside CI (crossing notes) |
+| `make agreement` | extracts pll_vco and runs the loop bench at every N from 12 to 16 at tt, ss and ff, one run folder a case, outside CI (agreement notes); `AGREEMENT="--n 12 14 --corner tt"` runs some cases |
 | `make plots` | remakes the PNG plots in doc/plots |
 
 The register map of pll_ctrl and the use of the monitor are in doc/register-map.md. The datasheet, doc/datasheet.md, gives the pins, operating conditions, results with their runs, power by block and area. Its power split and area come from benches/power_split.py and benches/area.py, which run outside CI.
