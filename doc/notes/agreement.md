@@ -4,7 +4,7 @@
 
 The loop bench compares the loop model with the transistor loop after a 1 ns phase step (loop bring-up notes, section 1), and sign-off judges the row model_agreement at N = 16 on every corner. The agreement bench (benches/agreement.py, `make agreement`) runs the same loop bench at every N from 12 to 16 at tt, ss and ff outside CI. Each case has its own run folder (build/agreement/nN-CORNER) with its own characterisation, and pll_vco is taken from its extraction as sign-off gives it. The bench bounds its simulators to a count (`--processes`, 2 by default), because the characterisation runs its ring chains beside its other decks, and it appends one row a case to build/agreement/agreement.txt as each case ends. A case whose model_error_pct exceeds the limit of model_agreement, or whose lock_cycles falls below that of lock_corners, is a miss. Both limits are read from the locked limits file. A case that does not run is listed as such, and the bench then exits non-zero.
 
-The first run at N = 14, tt, before any change (`benches/loop.py --corner tt --n 14`, commit 34a0f6a, schematic cells, run folder build/runs/loop14-tt) gave model_error_pct = 10.7 at cycle 5 and lock_cycles = 27, with the model ahead of the transistors by 20 to 30 ps over cycles 2 to 6. The four open points of the earlier runs were traced on that run and with short decks at one corner, and each is described below with its cause and fix.
+The first run at N = 14, tt, before any change (`benches/loop.py --corner tt --n 14`, commit 34a0f6a, schematic cells, run folder build/runs/loop14-tt) gave model_error_pct = 10.7 at cycle 5 and lock_cycles = 27, with the model error 15 to 35 ps below the transistors' over cycles 1 to 6. The four open points of the earlier runs were traced on that run and with short decks at one corner, and each is described below with its cause and fix.
 
 ## 2 Charge per cycle on the filter
 
@@ -23,11 +23,11 @@ On the filter the pump delivers 4 to 6% less charge for late divider edges and a
 
 The gain deck now runs twice. The held deck gives the narrow slope (pump_gain), the static offset and the reset overlap as before. A second deck drives pll_lf as pll_top does and takes the charge of each cycle from the voltages of vctrl and the C1 node with the fitted filter values, over errors of plus and minus 0.4, 0.7 and 1 ns. A least-squares fit of q = g_wide t + q_excess sign(t) gives the wide slope and the excess charge of a single-sided pulse, and the break at which the two lines meet is q_excess / (pump_gain - g_wide), bounded to 0 to 400 ps. Each code gets the record `pump_wide CODE SLOPE BREAK` (A and s). The model passes the narrow scale for the first BREAK of a pulse that opens alone and the wide scale after it, so the charge per cycle follows the narrow line near zero error and the wide line beyond the break. At tt the wide slope came out 0.957 to 0.968 times the DC current of each code and the break 67 to 121 ps (commit 10aecd8 with 100 ps steps in the held deck).
 
-The zero-error charge read from the filter's node voltages (-0.42 fC at code 3) differs from the held deck's integral (-0.27 fC) by about the resolution of the fitted capacitances, and with it the model's tail at N = 14 moved 6 ps away from the transistors'. The offset is therefore still taken from the held deck, whose source takes the charge exactly, and at zero error vctrl hardly moves.
+The zero-error charge read from the filter's node voltages (-0.42 fC at code 3) differed from the held deck's integral with 100 ps steps (-0.27 fC). With the 20 ps steps of section 3 the held deck gives an offset of 18.0 ps at tt, about -0.45 fC at code 3, close to the filter's reading. The offset and the reset overlap are taken from the held deck, whose source takes the charge exactly.
 
 ## 3 Steps of pump gain between codes
 
-The narrow slope of the held deck stepped unevenly between codes where the DC currents step by 1.23 to 1.27. Two causes were found. The first measured cycle (-200 ps) followed a single settling cycle, and the first cycles after the start carried up to 1 fC of their own. Both decks now wait two more cycles at zero error. The larger cause was the time step. The held deck at ff was run for codes 1 to 4 with a step limit of 100 ps and of 20 ps (commit 10aecd8, schematic), with the results given below.
+The narrow slope of the held deck stepped unevenly between codes where the DC currents step by 1.23 to 1.27. Two causes were found. The first measured cycle (-200 ps) followed a single settling cycle. The first cycle after the start carried 0.8 fC of its own on the filter and 0.05 fC in the held deck at tt, so both decks now wait two more cycles at zero error, which moved the narrow slope by up to 3.4% (code 0 at tt). The larger cause was the time step. The held deck at ff was run for codes 1 to 4 with a step limit of 100 ps and of 20 ps (commit 10aecd8, schematic), with the results given below.
 
 | Figure | 100 ps | 20 ps |
 |---|---|---|
@@ -37,11 +37,11 @@ The narrow slope of the held deck stepped unevenly between codes where the DC cu
 | charge at -200 ps, code 2 (fC) | -4.542 | -4.088 |
 | charge at -200 ps, code 4 (fC) | -5.803 | -6.226 |
 
-With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and the slope of codes 2 and 3 sat 10% above the DC current against 1.5 to 7% for the others. The held deck now runs with a 20 ps limit, which doubles its time (about 1 CPU minute at ff). The wide deck keeps 100 ps, because its errors are 2 to 5 times larger and its slopes stepped by 1.23 to 1.27 at both limits.
+With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and the slope of codes 2 and 3 sat 10% above the DC current against 1.5 to 7% for the others. The held deck now runs with a 20 ps limit, which about doubles its time (64 against 34 s of wall time for the four codes at ff). The wide deck keeps 100 ps, because its errors are 2 to 5 times larger and its slopes stepped by 1.23 to 1.27 at ff with that limit.
 
 ## 4 Static offset and the settled error
 
-The characterised static offset is +12.3 ps at tt, while the transistor runs end at -36 to -38 ps. The end of the run is not the static point. At N = 14 the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. The charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, where the held gain deck predicts -0.265 fC + 24.3 uA x (-54 ps) = -1.58 fC. The pump therefore works on its characterised line, and the loop is still in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33), so the offset needs no change. The static offset of +12 ps is reached only some microseconds after the step, beyond the length of the closed run.
+The characterised static offset was +12.3 ps at tt (18.0 ps with the finer steps of section 3), while the transistor runs end at -35 to -44 ps. The end of the run is not the static point. At N = 14 (the run of section 1) the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. Its charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, so the pump still removed charge every cycle, and the loop was in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The held gain deck of that run predicts -1.58 fC there (-0.265 fC + 24.3 uA x -54 ps), and the deck with 20 ps steps -1.80 fC. The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33). After the change the model's error at cycle 20 lies 4 to 12 ps above the transistors' at tt and ss and 4 ps below at N = 14, ff, but 25 ps below at N = 12, ff, where the transistor tail is only -6 ps. The offset was not changed. The static point is reached only some microseconds after the step, beyond the closed run.
 
 ## 5 Kvco between the ring table's taps
 
