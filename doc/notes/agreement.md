@@ -41,7 +41,7 @@ With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and 
 
 ## 4 Static offset and the settled error
 
-The characterised static offset was +12.3 ps at tt (18.0 ps with the finer steps of section 3), while the transistor runs end at -35 to -44 ps. The end of the run is not the static point. At N = 14 (the run of section 1) the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. Its charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, so the pump still removed charge every cycle, and the loop was in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The held gain deck of that run predicts -1.58 fC there (-0.265 fC + 24.3 uA x -54 ps), and the deck with 20 ps steps -1.80 fC. The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33). After the change the model's error at cycle 20 lies 4 to 12 ps above the transistors' at tt and ss and 4 ps below at N = 14, ff, but 25 ps below at N = 12, ff, where the transistor tail is only -6 ps. The offset was not changed. The static point is reached only some microseconds after the step, beyond the closed run.
+The characterised static offset was +12.3 ps at tt (18.0 ps with the finer steps of section 3), while the transistor runs end at -35 to -44 ps. The end of the run is not the static point. At N = 14 (the run of section 1) the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. Its charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, so the pump still removed charge every cycle, and the loop was in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The held gain deck of that run predicts -1.58 fC there (-0.265 fC + 24.3 uA x -54 ps), and the deck with 20 ps steps -1.80 fC. The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33). After the change the model's error at cycle 20 lies 5 to 13 ps above the transistors' at tt and ss and 4 ps below at N = 14, ff, but 25 ps below at N = 12, ff, where the transistor tail is only -6 ps. The offset was not changed. The static point is reached only some microseconds after the step, beyond the closed run.
 
 ## 5 Kvco between the ring table's taps
 
@@ -50,12 +50,12 @@ The ring table holds five points a band at the tap levels, and the model reads t
 | Figure | Value |
 |---|---|
 | cubic slope at 0.5876 V, from the table | 1.522 GHz/V |
-| secant over 0.5726 to 0.6026 V, table timing | 1.526 GHz/V |
+| secant over 0.5726 to 0.6026 V, 15 mV levels with the table's timing | 1.526 GHz/V |
 | same, 72 ns settling | 1.530 GHz/V |
 | two open-loop runs of the bench, 0.58623 and 0.58756 V | 1.533 GHz/V |
 | frequency at 0.5876 V, table cubic and 15 mV levels | 700.06, 702.04 MHz |
 
-The table's slope lies 0.3 to 0.7% below the local slope, and its frequency 0.28% low, because each tap level follows a ramp of 60 to 90 mV. The step model takes the measured f_open for the frequency, so only the slope enters the loop gain, and 0.7% is well inside the agreement. No change was made.
+The table's slope lies 0.3 to 0.7% below the local slope, and its frequency 0.28% low, probably because each tap level follows a ramp of 60 to 90 mV where the trace's levels follow 15 mV. The trace was made on the schematic ring at tt only. The step model takes the measured f_open for the frequency, so only the slope enters the loop gain, and 0.7% is well inside the agreement. No change was made.
 
 ## 6 Model after the change
 
@@ -73,7 +73,7 @@ The model bench was run at tt after the change (`benches/agreement.py --model-be
 | monitor_error | monitor_error_counts | 0 | 0 |
 | monitor_missed | monitor_missed | 0 | 0 |
 
-The crossover rises by about 2.5% because the 20 ps steps raise the narrow pump gain (24.89 against 24.30 uA at code 3). With the finer steps the static offset reads 18.0 ps at tt (12.3 ps before). The wide slopes came out 0.957 to 0.968 times the DC current of each code and the breaks 68 to 96 ps in the same run. The ss and ff corners of the model bench were not run after the change.
+The crossover rises by about 2.5% because the 20 ps steps and the settling cycles raise the narrow pump gain (24.89 against 24.30 uA at code 3). With the finer steps the static offset reads 18.0 ps at tt (12.3 ps before). The wide slopes came out 0.957 to 0.968 times the DC current of each code and the breaks 68 to 96 ps in the same run. The ss and ff corners of the model bench were not run after the change.
 
 ## 7 Agreement over N and corner
 
