@@ -72,7 +72,7 @@ The model figures of the same runs are given in the next table.
 | monitor_missed | 0 | 0 | 0 |
 | floor_simulated_dbc | -106.0 | -104.1 | -108.1 |
 
-The pump gain sits 1 to 6% above the DC current of its code at tt and ss, as the PFD and pump notes found with the deadzone bench, and up to 16% above it at ff (code 2), where the scatter from code to code is largest. The static offset is positive, so the loop settles with the divider edge a little late, and it is largest at ff. The whole transistor loop at tt settled at -18 ps (loop values notes, section 5), on the other side of zero, and the difference was not traced. The model bench printed no jitter_rms_ps, so the jitter rows are not measured by this revision.
+The pump gain sits 1 to 6% above the DC current of its code at tt and ss, as the PFD and pump notes found with the deadzone bench, and up to 16% above it at ff (code 2), where the scatter from code to code is largest. That scatter came from the 100 ps step limit of the held deck (agreement notes, section 3). The static offset is positive, so the loop settles with the divider edge a little late, and it is largest at ff. The whole transistor loop at tt ended its run at -18 ps (loop values notes, section 5), on the other side of zero, because the run ends in the slow tail of the step response and not at the static point (agreement notes, section 4). The model bench printed no jitter_rms_ps, so the jitter rows are not measured by this revision.
 
 ## 4 Planted fault
 
