@@ -86,6 +86,7 @@ The crossover rises by about 2.5% because the 20 ps steps and the settling cycle
 | N = 14, tt | 4.4 (5) | 11.9 | 27 | 3, 3 | 1.488 | -44.3 | 23.7 |
 | N = 12, ss | 8.5 (5) | 5.6 | 27 | 5, 2 | 1.277 | -37.3 | 19.5 |
 | N = 14, ff | 1.8 (1) | 10.8 | 26 | 0, 3 | 1.652 | -34.4 | 32.1 |
+| N = 14, ss | 3.6 (5) | 6.5 | 27 | 6, 2 | 1.398 | -46.7 | 19.6 |
 
 ## 8 Remaining difference
 
