@@ -82,15 +82,15 @@ The crossover rises by about 2.5% because the 20 ps steps and the settling cycle
 | Case | model_error_pct (cycle) | narrow gain alone (%) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|
 | N = 12, tt | 2.3 (5) | 14.0 | 27 | 1, 3 | 1.294 | -35.2 | 20.1 |
-| N = 12, ff | 0.8 (2) | 15.6 | 24 | 0, 2 | 1.652 | -2.6 | 31.5 |
 | N = 14, tt | 4.4 (5) | 11.9 | 27 | 3, 3 | 1.488 | -44.3 | 23.7 |
 | N = 12, ss | 8.5 (5) | 5.6 | 27 | 5, 2 | 1.277 | -37.3 | 19.5 |
-| N = 14, ff | 1.8 (1) | 10.8 | 26 | 0, 3 | 1.652 | -34.4 | 32.1 |
 | N = 14, ss | 3.6 (5) | 6.5 | 27 | 6, 2 | 1.398 | -46.7 | 19.6 |
+| N = 12, ff | 0.8 (2) | 15.6 | 24 | 0, 2 | 1.652 | -2.6 | 31.5 |
+| N = 14, ff | 1.8 (1) | 10.8 | 26 | 0, 3 | 1.652 | -34.4 | 32.1 |
 
 ## 8 Remaining difference
 
-With the wide slope the model follows the transistors within 2% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 15 ps at tt (cycle 7 at N = 12, cycle 10 at N = 14), 21 ps at ss and 3 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. In the N = 14 run of section 1 the closed run's charge per cycle at 140 and 81 ps (3.10 and 1.77 fC) lay within 4% of the two fitted lines, so the cause is likely elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
+With the wide slope the model follows the transistors within 2% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 15 ps at tt (cycle 7 at N = 12, cycle 10 at N = 14), 21 ps at ss and 6 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. In the N = 14 run of section 1 the closed run's charge per cycle at 140 and 81 ps (3.10 and 1.77 fC) lay within 4% of the two fitted lines, so the cause is likely elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
 
 ## 9 Cost and cases not run
 
