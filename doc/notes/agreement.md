@@ -41,7 +41,7 @@ With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and 
 
 ## 4 Static offset and the settled error
 
-The characterised static offset was +12.3 ps at tt (18.0 ps with the finer steps of section 3), while the transistor runs end at -35 to -44 ps. The end of the run is not the static point. At N = 14 (the run of section 1) the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. Its charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, so the pump still removed charge every cycle, and the loop was in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The held gain deck of that run predicts -1.58 fC there (-0.265 fC + 24.3 uA x -54 ps), and the deck with 20 ps steps -1.80 fC. The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33). After the change the model's error at cycle 20 lies 5 to 13 ps above the transistors' at tt and ss and 4 ps below at N = 14, ff, but 25 ps below at N = 12, ff, where the transistor tail is only -6 ps. The offset was not changed. The static point is reached only some microseconds after the step, beyond the closed run.
+The characterised static offset was +12.3 ps at tt (18.0 ps with the finer steps of section 3), while the transistor runs end at -35 to -44 ps. The end of the run is not the static point. At N = 14 (the run of section 1) the transistor error reached -54.6 ps at cycle 20 and was still returning by about 1 ps a cycle at cycle 33, with vctrl falling by 7 to 8 uV a cycle. Its charge per cycle over cycles 16 to 25 was -1.58 fC at -54 ps, so the pump still removed charge every cycle, and the loop was in the slow tail of the type-II response, which decays with about R C1 (0.97 us). The held gain deck of that run predicts -1.58 fC there (-0.265 fC + 24.3 uA x -54 ps), and the deck with 20 ps steps -1.80 fC. The model gives the same tail from the same start (-50.0 ps at cycle 18 and -35.7 ps at cycle 33). After the change the model's error at cycle 20 lies 5 to 20 ps above the transistors' at tt and ss and 4 ps below at N = 14, ff, but 25 ps below at N = 12, ff, where the transistor tail is only -6 ps. The offset was not changed. The static point is reached only some microseconds after the step, beyond the closed run.
 
 ## 5 Kvco between the ring table's taps
 
