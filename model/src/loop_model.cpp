@@ -163,8 +163,8 @@ double LoopModel::pump_current() const
 void LoopModel::clear_pfd()
 {
     up_ = down_ = narrow_ = false;
-    pfd_reset_at_   = -1.0;
-    pump_break_at_  = -1.0;
+    pfd_reset_at_  = -1.0;
+    pump_break_at_ = -1.0;
 }
 
 // A side that opens alone starts on the narrow gain and passes to the wide one
