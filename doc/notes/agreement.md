@@ -77,11 +77,12 @@ The crossover rises by about 2.5% because the 20 ps steps and the settling cycle
 
 ## 7 Agreement over N and corner
 
-`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`: `benches/agreement.py --n 12 14 --corner tt ss --processes 1` on commit d0f8d53, then `--n 12 14 --corner ff`, `--n 15 --corner tt` and `--n 16 --corner ss` with the same option on later commits whose benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs. The column of the narrow gain alone repeats each case's model offline on its own transistor series and characterisation, with pump_wide set to pump_gain and no break (`pllmodel step`, then `pllmeas agreement`), which is the model without the wide slope.
+`make agreement` extracts pll_vco and runs every case in turn. For the time available the cases were run instead by the agreement bench in parts, two at a time with one simulator each, after `signoff extract signoff/pll_vco.toml pll_vco`. `benches/agreement.py --n 12 14 --corner tt ss --processes 1` ran on commit d0f8d53, and `--n 12 14 --corner ff`, `--n 15 --corner tt`, `--n 13 --corner tt` and `--n 16 --corner tt` with the same option on commits 690aa9a (with two documents edited and not yet committed), a8e88b3, 61e4758 and e9cf2da, which change only tests, documents and the bench's verdict, so their benches, characterisation and model are those of d0f8d53. The table gives each case as it ended, with pll_vco extracted and the other cells from their schematics, so every figure comes from those runs. No case missed. The column of the narrow gain alone repeats each case's model offline on its own transistor series and characterisation, with pump_wide set to pump_gain and no break (`pllmodel step`, then `pllmeas agreement`), which is the model without the wide slope.
 
 | Case | model_error_pct (cycle) | narrow gain alone (%) | lock_cycles | band, code | Kvco (GHz/V) | final_error_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|
 | N = 12, tt | 2.3 (5) | 14.0 | 27 | 1, 3 | 1.294 | -35.2 | 20.1 |
+| N = 13, tt | 3.8 (5) | 12.5 | 27 | 2, 3 | 1.383 | -36.3 | 22.8 |
 | N = 14, tt | 4.4 (5) | 11.9 | 27 | 3, 3 | 1.488 | -44.3 | 23.7 |
 | N = 15, tt | 3.8 (5) | 12.7 | 27 | 4, 3 | 1.610 | -35.1 | 24.7 |
 | N = 12, ss | 8.5 (5) | 5.6 | 27 | 5, 2 | 1.277 | -37.3 | 19.5 |
@@ -97,4 +98,4 @@ With the wide slope the model follows the transistors within 2% over the first f
 
 The held gain deck now runs eight cycles a code with a 20 ps step limit, and the wide deck fourteen cycles a code, so each characterisation costs about 2 CPU minutes more at tt than the single held deck of six cycles (an estimate from the deck lengths and the step-limit runs of section 3, not a timed run), and more at ff. Every bench that characterises a corner pays it, the loop bench in CI among them.
 
-The cases not listed in the table of section 7 did not run, for lack of time: N = 13, 15 and 16 at ss and ff, and N = 16 at tt. The rows of the model bench were checked at tt only, and no whole sign-off run was made after the change.
+The cases not listed in the table of section 7 did not run, for lack of time: N = 13, 15 and 16 at ss and ff. The rows of the model bench were checked at tt only, and no whole sign-off run was made after the change.
