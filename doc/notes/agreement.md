@@ -96,6 +96,6 @@ With the wide slope the model follows the transistors within 2% over the first f
 
 ## 9 Cost and cases not run
 
-The held gain deck now runs eight cycles a code with a 20 ps step limit, and the wide deck fourteen cycles a code, so each characterisation costs about 1.9 CPU minutes more at tt than the single held deck of six cycles. The decks of the N = 12, tt case, run alone again under /usr/bin/time on the shared machine, took 95 s (held) and 54 s (wide) against 39 s for the former held deck. ff costs more, since its held deck took about twice the time of tt in section 3. Every bench that characterises a corner pays it, the loop bench in CI among them.
+The held gain deck now runs eight cycles a code with a 20 ps step limit, and the wide deck fourteen cycles a code, so each characterisation costs about 1.9 CPU minutes more at tt than the single held deck of six cycles. The decks of the N = 12, tt case, run alone again under /usr/bin/time on the shared machine, took 95 s (held) and 54 s (wide) against 39 s for the former held deck. The decks were not timed at ss and ff. Every bench that characterises a corner pays it, the loop bench in CI among them.
 
 The cases not listed in the table of section 7 did not run, for lack of time: N = 13, 15 and 16 at ss and ff. The rows of the model bench were checked at tt only, and no whole sign-off run was made after the change.
