@@ -92,7 +92,7 @@ The crossover rises by about 2.5% because the 20 ps steps and the settling cycle
 
 ## 8 Remaining difference
 
-With the wide slope the model follows the transistors within 2% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 15 ps at tt (cycle 7 at N = 12, cycle 10 at N = 14), 21 ps at ss and 6 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. In the N = 14 run of section 1 the closed run's charge per cycle at 140 and 81 ps (3.10 and 1.77 fC) lay within 4% of the two fitted lines, so the cause is likely elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
+With the wide slope the model follows the transistors within 2.1% over the first four cycles of every case run. From about cycle 4 on, where the error has fallen below 300 ps, the model error lies above the transistors' by up to 17 ps at tt, 21 ps at ss and 6 ps at ff, so the model is now slightly slower through the zero crossing. At ss this sets the worst cycle (8.5% at cycle 5 of N = 12), where the narrow gain alone gave 5.6%. In the N = 14 run of section 1 the closed run's charge per cycle at 140 and 81 ps (3.10 and 1.77 fC) lay within 4% of the two fitted lines, so the cause is likely elsewhere in the loop (the regulator lag, the loop delay or the ring's response to the fast part of vctrl are candidates), and it was not traced.
 
 ## 9 Cost and cases not run
 
