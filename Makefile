@@ -57,6 +57,15 @@ handoff: build
 	$(PYTHON) benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold
 
 # ---------------------------------------------------------------------------
+# model agreement over N and corner, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: agreement
+
+agreement: build
+	signoff extract signoff/pll_vco.toml pll_vco
+	$(PYTHON) benches/agreement.py $(AGREEMENT)
+
+# ---------------------------------------------------------------------------
 # logic flow
 # ---------------------------------------------------------------------------
 .PHONY: flow
