@@ -7,7 +7,6 @@ import contextlib
 import os
 import subprocess
 import sys
-import threading
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -47,25 +46,6 @@ def verdict(found, worst, held):
     if found["model_error_pct"] > worst or found["lock_cycles"] < held:
         return "miss"
     return "met"
-
-
-# ---------------------------------------------------------------------------
-# Process bound
-# ---------------------------------------------------------------------------
-def bound_ngspice(count):
-    """Every ngspice run of this process waits for one of count slots.
-
-    The characterisation runs its ring chains beside its other decks, so one
-    loop case alone starts up to three simulators at a time.
-    """
-    slots = threading.BoundedSemaphore(count)
-    plain = pllbench.Run.ngspice
-
-    def ngspice(self, deck_name, timeout=None):
-        with slots:
-            return plain(self, deck_name, timeout)
-
-    pllbench.Run.ngspice = ngspice
 
 
 # ---------------------------------------------------------------------------
@@ -134,7 +114,7 @@ def main():
     for n in args.n:
         loop.divider_program(n)
     worst, held = limits()
-    bound_ngspice(args.processes)
+    pllbench.limit_ngspice(args.processes)
     if args.model_bench:
         model_bench(os.path.join(args.out, "model-" + args.corner[0]), args.corner[0], args.extracted)
         return

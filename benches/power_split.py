@@ -5,7 +5,6 @@
 import argparse
 import os
 import sys
-import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -158,21 +157,6 @@ def report(rails, blocks, volts):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def limit_ngspice(slots):
-    """Hold every ngspice run of this process to a number of slots.
-
-    The characterisation runs its two ring chains beside the other decks,
-    three processes at once, and the machine is shared.
-    """
-    gate = threading.Semaphore(slots)
-    simulate = pllbench.Run.ngspice
-
-    def limited(self, deck_name, timeout=None):
-        with gate:
-            return simulate(self, deck_name, timeout)
-
-    pllbench.Run.ngspice = limited
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -180,7 +164,7 @@ def main():
     parser.add_argument("--cells", nargs="+", default=[], metavar="SOURCE",
                         help="netlists taken in place of cells/, such as the extracted pll_vco")
     args = parser.parse_args()
-    limit_ngspice(NGSPICE_SLOTS)
+    pllbench.limit_ngspice(NGSPICE_SLOTS)
     cpu_start = loop.cpu_seconds()
 
     # split copy of pll_top

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -137,6 +138,22 @@ def temperature(run):
     if not match:
         fail("the corner header gives no .temp")
     return float(match.group(1))
+
+
+def limit_ngspice(count):
+    """Every ngspice run of this process waits for one of count slots.
+
+    The characterisation runs its two ring chains beside its other decks, so
+    one bench alone starts up to three simulators at a time.
+    """
+    slots = threading.BoundedSemaphore(count)
+    plain = Run.ngspice
+
+    def ngspice(self, deck_name, timeout=None):
+        with slots:
+            return plain(self, deck_name, timeout)
+
+    Run.ngspice = ngspice
 
 
 def checked_log(code, deck_name, log):

@@ -7,6 +7,8 @@ import os
 import shutil
 import sys
 import tempfile
+import threading
+import time
 import unittest.mock
 
 LIB = os.path.dirname(os.path.abspath(__file__))
@@ -147,3 +149,28 @@ class VcoSource(Failing):
         self.assertFails(self.cells, "* pll_vco\n.subckt pll_vco vaux vdd vss\n.ends pll_vco\n")
         self.assertFails(self.cells, "* pll_vco.sp    ring\n* pll_vco, extracted by Magic\n"
                                      ".subckt pll_vco vaux vdd vss\n.ends pll_vco\n")
+
+
+class NgspiceSlots(unittest.TestCase):
+    def test_runs_wait_for_a_slot(self):
+        busy, most, lock = [0], [0], threading.Lock()
+
+        def fake(self, deck_name, timeout=None):
+            with lock:
+                busy[0] += 1
+                most[0] = max(most[0], busy[0])
+            time.sleep(0.02)
+            with lock:
+                busy[0] -= 1
+            return {"deck": deck_name}
+
+        with unittest.mock.patch.object(pllbench.Run, "ngspice", fake):
+            pllbench.limit_ngspice(2)
+            threads = [threading.Thread(target=pllbench.Run.ngspice, args=(None, "d%d.sp" % k))
+                       for k in range(6)]
+            for thread in threads:
+                thread.start()
+            for thread in threads:
+                thread.join()
+            self.assertEqual(most[0], 2)
+            self.assertEqual(pllbench.Run.ngspice(None, "x.sp"), {"deck": "x.sp"})
