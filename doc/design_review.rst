@@ -460,8 +460,13 @@ holds it open.
        Kvco between the ring table's taps were left open.
      - Trace each to its cause and mend the model or the characterisation
        there.
-     - `make agreement`, outside CI: model_agreement at every N from 12 to 16
-       at tt, ss and ff as a table, with every miss listed.
+     - Partly covered. The pump gain is now measured on the real filter as
+       well (a wide slope beyond the small errors), which closed the charge
+       per cycle, and a finer step evened the gain steps between codes; the
+       offset and Kvco were traced and left (agreement notes). `make
+       agreement`, outside CI, ran 9 of the 15 cases (N = 12 to 16 at tt,
+       N = 12 and 14 at ss and ff), all within 8.5%. N = 13, 15 and 16 at ss
+       and ff have not run, so the table is still open.
    * - A1
      - Benches shared results. Every ngspice run was kept under a key of its
        deck and taken again by any bench that ran the same deck, and the key
