@@ -316,7 +316,7 @@ def hand_off_state(run, start):
             pllbench.fail("%s holds no %s" % (path, name))
     vctrl = characterise.interpolate(wave["time"], wave["v(xdut.vctrl)"], start)
     vset = characterise.interpolate(wave["time"], wave["v(xdut.vset)"], start)
-    edges = [v for k, v in loop.pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2)
+    edges = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2)
              if k == "edge" and v > start]
     if not edges:
         pllbench.fail("no divider edge after hold falls in %s" % path)
@@ -418,8 +418,8 @@ def probe_report(setup):
         print("# %.1f ns: vctrl %.4f vset %.4f vring %.4f" % (
             at * 1e9, *(characterise.interpolate(times, wave[n], min(at, times[-1]))
                         for n in ("v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)"))))
-    clock = [v for k, v in loop.pllmeas("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
-    divider = [v for k, v in loop.pllmeas("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
+    clock = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
+    divider = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
     print("# first clk_out edge %.2f ns, %d edges" % (clock[0] * 1e9 if clock else -1, len(clock)))
     print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
 

@@ -441,8 +441,11 @@ holds it open.
        filter precharged to vmid, hold falling, only the reset as initial
        state) at a cold slow corner, compared with the model from the same
        start.
-     - `make handoff`, outside CI: transistor acquisition against the model
-       from the same start, recorded with its run.
+     - `make handoff`, outside CI (hand-off notes): from hold falling the
+       transistors locked in 2.10 us at tt (model 1.88 us) and 4.58 us at
+       slow_cold (model 4.68 us). Still open: the slow_cold operating point
+       needs the 1 Tohm node shunts, and both cases run N = 16, so the
+       swallow counter's start from reset is not yet exercised.
    * - D6
      - Supply-induced jitter has 3% margin at the slow, cold crossing
        (29.02 ps against 30 ps). The largest path is the output buffer's

@@ -27,7 +27,7 @@ The phase error is t_div - t_ref at each reference edge after hold falls (`pllme
 
 ## 3 Runs
 
-The tt case was run by `make handoff` on commit 8bd2208, which extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` and then runs `benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold`. In that commit the stop time came from the model's own divider release, which puts the first divider edge N VCO cycles after hold falls. The counters give it within a prescaler cycle instead (section 5.2), and from that start the model locked about 0.5 us later at slow_cold (4.36 against 3.88 us), so the slow_cold run of that command would have ended before the 20 held cycles. It was stopped at 1.6 us, and slow_cold was run again by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold --kept-char` on commit 996b4e8, with the stop time at 4.86 us after hold falls. `--kept-char` takes the characterisation that the first command had made in the same folder, so the band, code and model are those of the first run.
+The tt case was run by `make handoff` on commit 8bd2208, which extracts pll_vco with `signoff extract signoff/pll_vco.toml pll_vco` and then runs `benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold`. In that commit the stop time came from the model's own divider release, which puts the first divider edge N VCO cycles after hold falls. The counters give it within a prescaler cycle instead (section 5.2), and from that start the model locked about 0.5 us later at slow_cold (4.36 against 3.88 us), so the slow_cold run of that command would have ended before the 20 held cycles. It was stopped at 1.6 us, and slow_cold was run again by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold --kept-char` on commit 996b4e8, with the stop time at 4.86 us after hold falls. That run took the characterisation that the first command had made in the same folder, through an option that has since been removed, so every case now characterises its own corner in its own run. Section 6 gives a complete slow_cold run of a later commit.
 
 The figures of section 4 were then read from both run folders by `benches/handoff.py --report` on commit 431c4c0, which runs no ngspice, calibrates again from each folder's char.txt, repeats both model runs with the hand-off timing of section 5.2, and reads the regulator figures and cycle slips from the saved waveform. The deck that commit writes differs from the two runs only in its stop time.
 
@@ -103,3 +103,22 @@ The first model command released hold exactly on the reference edge. Its PFD shi
 ### 5.3 slow_cold stopped before the held cycles
 
 The slow_cold run of commit 996b4e8 took its stop time from the model before the hand-off edge was corrected (4.36 us to lock, plus 25 cycles), while the corrected model locks at 4.66 us from the transistor's start. The transistor error entered 100 ps at 4.58 us and held for the 14 cycles that remained, so the bench printed no lock time for slow_cold and exited non-zero. If the error stays inside for 6 more cycles, as its steady fall from 102 to 80 ps over the last 16 cycles suggests, the lock point is 4.58 us, 1.7% before the model's, but the run does not show it. The bench now sets the stop time from the corrected model (4.74 us plus 25 cycles at slow_cold) and cuts it at 6 us. The slow_cold case was not run again with that stop time. At the measured rate (51.1 CPU minutes for 5.19 us) it would take about 55 CPU minutes.
+
+## 6 slow_cold on the real bias
+
+slow_cold was run again, whole, by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold` on commit 59bd136, which holds pll_bias without its unused output and the decks without bias seeds (loop bring-up notes, section 9), and the model of that commit without the wide pump gain (agreement notes). Its figures were read by `benches/handoff.py --report --cases slow_cold` on the next commit, because the run's report step stopped on a renamed pllmeas helper after the simulation had ended. The run characterised its own corner, and its operating point needed the 1 Tohm node shunts as before (section 5). pll_vco is extracted and every other cell schematic. The figures are given in the following table.
+
+| Figure | slow_cold |
+|---|---|
+| band, code | 6, 4 |
+| vctrl, vset at hold falling (V) | 0.5682, 0.5682 |
+| first divider edge after hold falls (ns) | 2.00 |
+| cycle slips, transistor and model | 1, 1 |
+| lowest vctrl after hold falls (V), at (us) | 0.4878, 0.041 |
+| largest move of vring against vset in the first 100 ns (mV) | 5.4 |
+| transistor lock (us) | 4.580 |
+| model lock (us) | 4.680 |
+| model against transistor | +2.2% |
+| cycles held within 100 ps at the end of the run | 33 |
+
+The transistors lock 4.58 us after hold falls, 0.10 us before the model. The regulator did not break acquisition at code 4, with vring moving at most 5.4 mV against vset.
