@@ -137,7 +137,7 @@ def lock_setup(run):
     print("# band %d, code %d, vset %.4f V, Kvco %.3f GHz/V" % (band, code, vctrl, kvco / 1e9))
 
     setup = dict(n=N_DIV, vdd=run.vdd, band=band, code=code, vctrl=vctrl, kvco=kvco,
-                 counter_ic=True, nodeset=loop.operating_nodeset(run))
+                 counter_ic=True)
 
     # open loop, preset refined once
     f_open, edges = loop.open_loop(run, setup, "open")
