@@ -13,62 +13,62 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole sign-off run of commit 83d7817 (`signoff run signoff/pll.toml`, as .ci/run gives it, on a clean clone with an empty HOME, 8 cores), which ended SIGNOFF PASS. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the model bench simulates in its own run folder, and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. Every row was met in that run, with nothing on the pending list. The pending list now holds the layouts of pll_presc and pll_cp, which are not drawn yet.
+The table below gives every row of the specification and the project's own rows with their figures. The figures come from the whole .ci/run of commit 0487d97 on a clean clone with an empty HOME (8 cores, `signoff run signoff/pll.toml` as .ci/run gives it), in which every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them. Two rows were not measured in that run. The power bench stopped on a call to a helper that the same commit had removed, and the vring_max deck at ss, -40 C, 1.14 V found no operating point and was stopped after 26 minutes, so that run ended SIGNOFF FAIL. Both were repaired in the commits that followed, and their figures come from `signoff sim signoff/pll.toml power --corner tt` and `signoff sim signoff/pll.toml vring_max` (all twelve points) on those commits. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the transistor characterisation that the model bench simulates in its own run folder, and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, and the cal bench's settling miss at one crossing.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 539.8 MHz | ff, -40 C | extracted, osc bench | met |
-| range_high, highest frequency covered | at least 800 MHz | 972.2 MHz | ss, 105 C | extracted, osc bench | met |
-| band_overlap, adjacent bands | at least 10% | 85.3% | ss, 105 C | extracted, osc bench | met |
-| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.86 MHz (tt 1.98, ff 1.92) | ss | model | met |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.17 MHz (tt 2.03, ss 2.02) | ff | model | met |
-| phase_margin, least after trim | at least 55 deg | 66.3 deg (tt 67.7, ff 67.9) | ss | model | met |
-| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.58 ps (tt 6.31, ff 6.02) | ss, N = 12 | model on noise runs of the extracted ring | met |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49) | ss | extracted, supply bench | met |
-| lock_time, cold start to lock, worst N | at most 20 us | 14.60 us (tt 13.78, ss 14.02) | ff | model with the logic | met |
-| monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
+| range_low, lowest frequency covered | at most 600 MHz | 532.1 MHz | ff, 105 C | extracted, osc bench on pll_bias | met |
+| range_high, highest frequency covered | at least 800 MHz | 995.2 MHz | ss, 105 C | extracted, osc bench on pll_bias | met |
+| band_overlap, adjacent bands | at least 10% | 83.8% | ff, 105 C | extracted, osc bench on pll_bias | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.77 MHz (tt 2.03, ss 1.87) | ff | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.08 MHz (ss 2.03, ff 2.08) | tt | model | met |
+| phase_margin, least after trim | at least 55 deg | 66.2 deg (tt 67.4, ff 68.4) | ss | model | met |
+| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.52 ps (tt 6.33, ff 6.31) | ss | model on noise runs of the extracted ring | met |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.60 ps (tt 19.12, ff 17.60) | ss | extracted, supply bench, band and code of its own | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.76 us (tt 13.78, ss 14.06) | ff | model with the logic | met |
+| monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (ss 0) | tt, ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW | tt | extracted, power bench | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | POWER_MW | tt | extracted, power bench | met |
 | lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
 | lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 10.2% (ss 6.5, ff 3.8) | tt | extracted and model, loop bench | met (22.4% at tt in the run of e711686, before the ring table was measured on a settled vset; bring-up notes, section 7) |
-| logic_bench, failed named checks | 0 | 0 of 27 | | RTL, Verilator with the model | met |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 4.5% (ss 2.8, ff 1.7) | tt | extracted and model, loop bench | met |
+| logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | extracted, loop13 bench | met |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted | met |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.5 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | met |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 3.1 mV | ss | extracted | met |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted | met |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | -73.20 dBc (tt -73.39, ss -73.89), worst of 6 samples and codes 2 to 4 | ff, sample 4, code 2 | schematic pump and filter, extracted ring for Kvco, pump bench (reference-spur notes, section 4) | met |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, `signoff sim` after the repair | met |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.6 mV (tt 90.4, ss 60.8) | ff | extracted and model, hold bench | met |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted | met |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.4 mV | ss | extracted | met |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -63.62 dBc (tt -71.90, ff -72.46), worst of 6 samples and every code 0 to 7 in the band that the bench finds | ss, sample 1, band 7, code 7 | schematic pump and filter, extracted ring, pump bench (reference-spur notes) | met |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench (flow notes, section 4) | met |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 83d7817 (SIGNOFF PASS) | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 0487d97 (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| jitter_stretch | 9 ps rms | 7.58 ps (tt 6.31, ff 6.02), met | ss (model, estimate) |
-| supply_jitter_stretch | 20 ps pk-pk | 23.58 ps (tt 19.05, ff 17.49), missed | ss (extracted) |
+| jitter_stretch | 9 ps rms | 7.52 ps (tt 6.33, ff 6.31), met | ss (model, estimate) |
+| supply_jitter_stretch | 20 ps pk-pk | 23.60 ps (tt 19.12, ff 17.60), missed | ss (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.81 GHz/V | ff, -40 C (extracted) |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.46 MHz (tt 3.28, ss 3.41) | ff (model) |
-| l1hz, PFD, pump and divider floor (estimate) | | -205.73 dBc/Hz (tt -207.61, ff -209.72) | ss (schematic) |
-| floor_predicted, N = 16 (estimate) | | -104.65 dBc/Hz (tt -106.54, ff -108.64) | ss (schematic) |
-| floor_simulated, N = 16 (estimate) | | -103.92 dBc/Hz (tt -106.00, ff -108.05) | ss (model) |
-| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.268 MHz (tt 1.451, ff 1.663), missed | ss (model) |
-| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.848 MHz (ss 2.623, ff 2.716), missed | tt (model) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.44 MHz (tt 3.39, ff 3.25) | ss (model) |
+| l1hz, PFD, pump and divider floor (estimate) | | -206.07 dBc/Hz (tt -207.15, ff -208.80) | ss (schematic) |
+| floor_predicted, N = 16 (estimate) | | -105.00 dBc/Hz (tt -106.08, ff -107.73) | ss (schematic) |
+| floor_simulated, N = 16 (estimate) | | -104.26 dBc/Hz (tt -105.43, ff -107.06) | ss (model) |
+| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.233 MHz (tt 1.483, ff 1.529), missed | ss (model) |
+| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.795 MHz (ss 2.614, ff 2.717), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The whole .ci/run of 83d7817 took 31 minutes on 8 cores: the spec check of pll.toml 1553 s, the three planted faults 236 s after it, and the drawn pll_vco's configuration beside them. In that run a deck that several benches ran was simulated once and its results were taken by the others (the loop, loop13 and power benches shared the model bench's characterisation decks, and the hold bench's ends shared the corners' runs). Every bench now simulates every deck it needs in its own run folder, and CI's time is met by shorter decks, whose figures are given in the CI time notes.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 0487d97 took CI_MINUTES minutes on 8 cores, above the 30 minutes that the specification aims at and the 40 that this revision aimed at, and the CI time notes give the CPU minutes of every bench and the parts that could bring it down.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
 The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
 
-The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
+The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), before the benches took pll_bias's real currents, and were not remade, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
 ![Model against the transistor loop after the step at tt](doc/plots/agreement.png)

@@ -19,7 +19,7 @@ The cells of pll_top are listed in the following table.
 
 | Cell | Contents | Rails |
 |---|---|---|
-| pll_bias | beta multiplier with start-up, four 10 uA sinks | vdd, vaux |
+| pll_bias | beta multiplier with start-up, three 10 uA sinks | vdd, vaux |
 | pll_pfd | tri-state PFD with delayed NOR reset, input buffers | vdd |
 | pll_cp | current-steering pump, unity-gain buffer on the dump node, trim Icp = 12 uA x 1.25^code | vdd |
 | pll_lf | rppd R = 4.9 kohm in series with cap_cmim C1 = 198 pF, shunt C2 = 2.3 pF | none |
@@ -154,7 +154,7 @@ The rows of the specification and the project rows are listed in the following t
 | vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.5 mV | ss | extracted, ea_off bench | CI 83d7817 |
 | vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI 83d7817 |
 
-Every row meets its limit, and the sign-off of pll.toml in CI 83d7817 ended SIGNOFF PASS with nothing on the pending list.
+Every row meets its limit, and the sign-off of pll.toml in CI 83d7817 ended SIGNOFF PASS with nothing on the pending list. In that run several benches took decks that another bench had simulated, and several benches fed their blocks from ideal 10 uA sinks. The benches now share no run and take their bias from pll_bias. The figures of the whole run of 0487d97 on that footing are given in section 1 of the README, and this datasheet's tables have not yet been remade from it (the largest change is ref_spur, now -63.62 dBc at ss over every trim code).
 
 The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
 

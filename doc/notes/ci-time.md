@@ -135,3 +135,23 @@ The cuts therefore save about 25 CPU minutes a run. The spec check of section 2 
 | hold bench started earlier | none in CPU, up to the length of one hold corner in wall time | signoff starting benches in another order than their first rows |
 
 CPU time also grows with the load. With .ci/run starting 8 benches at once, most of them with two or three ngspice runs side by side, the benches took 1.5 to 2 times their CPU alone (loop bring-up notes, section 8).
+
+## 6 Whole run after the cuts
+
+The whole .ci/run of commit 0487d97 was made on a clean clone with an empty HOME on 8 cores, beside one outside-CI hand-off run (one ngspice process). That commit holds the cuts of section 3 together with the benches on pll_bias's real currents, the spur bench's own band scan over every trim code and the pump's wide gain deck in every characterisation. The CPU minutes that each bench printed are given in the following table.
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| osc (-40 C, 105 C) | 2.84, 2.57 | 2.70, 2.51 | 2.97, 2.70 | 16.3 |
+| model | 12.98 | 11.63 | 22.64 | 47.2 |
+| loop | 26.70 | 23.91 | 39.99 | 90.6 |
+| loop13 | 25.04 | | | 25.0 |
+| hold | 33.99 | 29.52 | 40.13 | 103.6 |
+| supply | 11.10 | 10.93 | 15.44 | 37.5 |
+| pump, 6 samples | 17.08 | 16.29 | 26.20 | 59.6 |
+| vring_max, 4 points a corner | 1.92 | 1.22 (3 points) | 1.73 | 4.9 |
+| ea_off | 0.11 | 0.11 | 0.10 | 0.3 |
+| flow | 9.44 | | | 9.4 |
+| logic | 0.01 | | | 0.0 |
+
+The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took POWER_CPU CPU minutes at tt alone after its repair. The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. CI_WALL
