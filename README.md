@@ -28,7 +28,7 @@ The table below gives every row of the specification and the project's own rows 
 | lock_time, cold start to lock, worst N | at most 20 us | 14.76 us (tt 13.78, ss 14.06) | ff | model with the logic | met |
 | monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (ss 0) | tt, ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
-| power, both rails, locked at 800 MHz | at most 14 mW | POWER_MW | tt | extracted, power bench | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW (1.35 vdd, 2.99 vaux), band 5, code 3 | tt | extracted, power bench | met |
 | lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
 | lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
 | model_agreement, model against transistors after a 1 ns step | at most 20% | 4.5% (ss 2.8, ff 1.7) | tt | extracted and model, loop bench | met |

@@ -154,4 +154,4 @@ The whole .ci/run of commit 0487d97 was made on a clean clone with an empty HOME
 | flow | 9.44 | | | 9.4 |
 | logic | 0.01 | | | 0.0 |
 
-The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took POWER_CPU CPU minutes at tt alone after its repair. The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. CI_WALL
+The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took 9.59 CPU minutes at tt after its repair, run alone by `signoff sim signoff/pll.toml power --corner tt` (total_mw 4.337, as before the cut). The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. CI_WALL
