@@ -62,7 +62,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.233 MHz (tt 1.483, ff 1.529), missed | ss (model) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.795 MHz (ss 2.614, ff 2.717), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 0487d97 took CI_MINUTES minutes on 8 cores, above the 30 minutes that the specification aims at and the 40 that this revision aimed at, and the CI time notes give the CPU minutes of every bench and the parts that could bring it down.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 0487d97 took 90 minutes on 8 cores (04:07 to 05:37, with one outside-CI run beside it), of which the spec check took 4212 s and the three faults 1165 s after it. Every bench but the stopped vring_max point had ended 63 minutes after the start. That is far above the 30 minutes that the specification aims at and the 40 that this revision aimed at, and the CI time notes give the CPU minutes of every bench and the parts that could bring it down.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 

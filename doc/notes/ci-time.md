@@ -154,4 +154,4 @@ The whole .ci/run of commit 0487d97 was made on a clean clone with an empty HOME
 | flow | 9.44 | | | 9.4 |
 | logic | 0.01 | | | 0.0 |
 
-The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took 9.59 CPU minutes at tt after its repair, run alone by `signoff sim signoff/pll.toml power --corner tt` (total_mw 4.337, as before the cut). The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. CI_WALL
+The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took 9.59 CPU minutes at tt after its repair, run alone by `signoff sim signoff/pll.toml power --corner tt` (total_mw 4.337, as before the cut). The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. The whole .ci/run took 90 minutes (04:07 to 05:37). The spec check took 4212 s, and its last bench other than the stopped vring_max point (loop at ff) ended at 05:10, 63 minutes after the start. The three faults took 1165 s after it, most of it the model bench at every corner in pump_trim_leg_open. The 40 minutes aimed at are therefore missed by more than a factor of two, and the parts listed in section 5 are still the ones that can close the gap.
