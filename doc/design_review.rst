@@ -477,8 +477,9 @@ holds it open.
        simulator and data files read by relative path.
      - The kept runs are removed. Every bench simulates every deck it needs
        in its own run folder, and CI's time is met by shorter decks.
-     - Done in commit 34a0f6a. The whole .ci/run without any shared run and
-       its time are given in the CI time notes.
+     - The kept runs were removed in commit 34a0f6a, and no bench takes a
+       run from another. CI's time is still open: the whole .ci/run of
+       0487d97 took 90 minutes against the 40 aimed at (CI time notes).
    * - A2
      - The crossings script judged specification rows with limits typed
        again under a copied sign-off environment.
