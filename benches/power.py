@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import characterise
 import loop
 import pllbench
+import supply
 
 N_DIV          = 16
 AVERAGE_CYCLES = 20
@@ -20,9 +20,6 @@ EXTRA_CYCLES   = 4
 SCAN_FMAX      = 1.25 * N_DIV * loop.FREF    # 50 steps a cycle up to 1 GHz
 TRIM_BOUND     = 1.3                          # vtrim_hi against vmid, Kvco up to 2.8 GHz/V
 TRIM_TAPS      = ["vtrim_lo", "vmid", "vtrim_hi"]
-TRIM_WINDOW    = 128                          # reference cycles of each trim count
-MON_DIVIDE     = 8
-RTL            = os.path.join(pllbench.ROOT, "rtl", "pll_ctrl.sv")
 
 
 # ---------------------------------------------------------------------------
@@ -86,20 +83,10 @@ def pick_band(freqs, target):
 # ---------------------------------------------------------------------------
 # Trim code from the trim taps
 # ---------------------------------------------------------------------------
-def gain_default(path=RTL):
-    """GAIN_DEFAULT of pll_ctrl in counts, UQ8.8."""
-    if not os.path.exists(path):
-        pllbench.fail("%s is missing" % path)
-    found = re.findall(r"GAIN_DEFAULT\s*=\s*16'd(\d+)", open(path).read())
-    if len(found) != 1:
-        pllbench.fail("%s gives %d GAIN_DEFAULT values, expected one" % (path, len(found)))
-    return int(found[0]) / 256.0
-
-
 def trim_code(points, divide):
     """The logic's trim code from the frequencies at vtrim_lo and vtrim_hi."""
     difference = points[-1][1] - points[0][1]
-    gain_hz = gain_default() * MON_DIVIDE * loop.FREF / TRIM_WINDOW
+    gain_hz = supply.gain_counts() * supply.MON_DIVIDE * loop.FREF / supply.TRIM_WINDOW
     found = pllbench.pllmeas("trim", "--dfreq", difference, "--n", divide, "--g", gain_hz)
     if "code" not in found:
         pllbench.fail("pllmeas trim printed no code")

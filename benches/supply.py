@@ -46,7 +46,7 @@ TAP_MEASURE    = 4e-9
 TRIM_STEP      = 1.25
 TRIM_WINDOW    = 128          # reference cycles of each trim count
 MON_DIVIDE     = 8
-REGISTERS      = os.path.join(ROOT, "rtl", "pll_registers.sv")
+RTL_TOP        = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 
 
 def cpu_seconds():
@@ -220,8 +220,11 @@ def find_lock(run):
 # ---------------------------------------------------------------------------
 # Trim code
 # ---------------------------------------------------------------------------
-def gain_counts(path=REGISTERS):
-    """Reset value of the trim constant G in counts of one trim window (UQ8.8)."""
+def gain_counts(path=RTL_TOP):
+    """Reset value of the trim constant G in counts of one trim window (UQ8.8).
+
+    It is read from pll_ctrl, whose parameter sets the register block's.
+    """
     if not os.path.exists(path):
         pllbench.fail("%s is missing" % path)
     with open(path) as f:

@@ -36,18 +36,16 @@ class PickBand(QuietFailure):
 
 
 class Trim(QuietFailure):
-    def test_gain_default_read_from_the_rtl(self):
-        self.assertAlmostEqual(power.gain_default(), 1970 / 256.0, places=9)
-
     def test_missing_or_doubled_gain_fails(self):
         path = self.write("parameter logic [15:0] GAIN_DEFAULT = 16'd1970\n"
                           "parameter logic [15:0] GAIN_DEFAULT = 16'd1970\n")
-        self.assertFails(power.gain_default, path)
-        self.assertFails(power.gain_default, self.write("module pll_ctrl;\nendmodule\n"))
-        self.assertFails(power.gain_default, path + ".absent")
+        self.assertFails(power.supply.gain_counts, path)
+        self.assertFails(power.supply.gain_counts, self.write("module pll_ctrl;\nendmodule\n"))
+        self.assertFails(power.supply.gain_counts, path + ".absent")
 
     def test_code_rises_as_the_tap_difference_falls(self):
-        gain_hz = power.gain_default() * power.MON_DIVIDE * power.loop.FREF / power.TRIM_WINDOW
+        gain_hz = (power.supply.gain_counts() * power.supply.MON_DIVIDE * power.loop.FREF
+                   / power.supply.TRIM_WINDOW)
         wide = [(0.54, 700e6), (0.60, 800e6), (0.66, 700e6 + 16 * gain_hz)]
         narrow = [(0.54, 700e6), (0.60, 800e6), (0.66, 700e6 + 16 * gain_hz / 1.25 ** 3)]
         self.assertEqual(power.trim_code(wide, 16), 0)

@@ -58,7 +58,7 @@ class Target(Failing):
         self.assertEqual(supply.gain_counts(), 1970 / 256)
 
     def test_registers_without_the_gain_fail(self):
-        self.assertFails(supply.gain_counts, os.path.join(os.path.dirname(supply.REGISTERS), "nokit.sv"))
+        self.assertFails(supply.gain_counts, os.path.join(os.path.dirname(supply.RTL_TOP), "nokit.sv"))
         self.assertFails(supply.gain_counts, os.path.join(supply.ROOT, "rtl", "pll_sequencer.sv"))
 
 
