@@ -237,3 +237,12 @@ Each aid that remains in a deck and the reason the circuit or the simulator need
 | Kvco decks of the pump bench | gmin of 1e-15 | With mismatch at ff, -40 C the default gmin left the operating point unsolved. Not tried without in this revision. |
 
 No deck holds pd high through the operating point, because the bias needs 0.21 us at tt after pd falls (bias and calibration notes, section 3), which every deck would have to add to its run.
+
+## 10 Failures of the whole run of 0487d97
+
+Two rows gave no figure in the whole .ci/run of commit 0487d97, and both are repaired.
+
+| Bench | Failure | Cause | Fix |
+|---|---|---|---|
+| power | exit 1 with AttributeError on loop.operating_nodeset | The power bench without a characterisation and the removal of the bias seed were made side by side, and the bench still called the seed's helper. | The whole-PLL deck of the power bench finds its operating point on pll_bias alone, as the loop bench's does, so the call went. `signoff sim signoff/pll.toml power --corner tt` then gave 4.337 mW with 24 cycles held (extracted pll_vco). |
+| vring_max | no operating point at ss, -40 C, 1.14 V, ngspice stopped after 26 minutes in its transient operating point | On pll_bias without the former diode loads the chain's operating point failed every gmin and source step, as the characterisation's chain decks do at that corner (section 9). | The deck takes the same 1 Tohm node shunt as the characterisation, with the reason beside it. `signoff sim signoff/pll.toml vring_max` then gave 1.195 V at that point and 1.288 V worst (ff, 105 C, 1.26 V, extracted pll_vco). |
