@@ -3,19 +3,23 @@
 # osc.py    band coverage, overlap and Kvco over the acceptance taps
 # ---------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
 import pllbench
 
-# select codes of pll_cal (s2 s1 s0)
-TAPS = {"lo": (0, 0, 1), "mid": (0, 1, 0), "hi": (0, 1, 1), "tlo": (1, 0, 0), "thi": (1, 0, 1)}
-SETTLE = 10e-9
-STOP = 35e-9
+# select codes of pll_cal (s2 s1 s0), from the highest tap down
+TAPS = {"hi": (0, 1, 1), "thi": (1, 0, 1), "mid": (0, 1, 0), "tlo": (1, 0, 0), "lo": (0, 0, 1)}
+SETTLE      = 10e-9
+WINDOW      = 25e-9
+STEPS_CYCLE = characterise.STEPS_CYCLE
+FMAX        = characterise.RING_FMAX
 
 DECK = """\
-* osc bench: pll_bias, pll_cal, pll_ea, pll_vco, pll_outbuf
+* osc bench: pll_bias, pll_cal, pll_ea, pll_vco, pll_outbuf, band %(band)d at %(tap)s
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -62,32 +66,38 @@ cw_loc clk_loc 0 40f    $ 200 um, buffer to both dividers
 .control
 set wr_singlescale
 set wr_vecnames
-%(runs)s
+tran %(step).4g %(stop).6g 0 %(step).4g
+wrdata %(name)s.txt v(clk_loc) v(vset) v(vring)
 quit
 .endc
 .end
 """
 
 
-def pin_lines(vdd):
+def pin_lines(vdd, band, tap):
+    values = dict(("b%d" % k, (band >> k) & 1) for k in range(3))
+    values.update(zip(("s2", "s1", "s0"), TAPS[tap]))
     lines = []
     for name in ("s0", "s1", "s2", "b0", "b1", "b2"):
-        lines.append("v%s %s_s 0 0" % (name, name))
+        lines.append("v%s %s_s 0 %g" % (name, name, values[name] * vdd))
         lines.append("r%s %s_s %s 1k" % (name, name, name))
     return "\n".join(lines)
 
 
-def run_lines(points, vdd):
-    lines = []
-    for band, tap in points:
-        bits = [(band >> k) & 1 for k in range(3)]
-        s2, s1, s0 = TAPS[tap]
-        for name, value in (("b0", bits[0]), ("b1", bits[1]), ("b2", bits[2]),
-                            ("s0", s0), ("s1", s1), ("s2", s2)):
-            lines.append("alter v%s dc = %g" % (name, value * vdd))
-        lines.append("tran 20p %g 0 20p" % STOP)
-        lines.append("wrdata osc_b%d_%s.txt v(clk_loc) v(vset) v(vring)" % (band, tap))
-    return "\n".join(lines)
+def reading_start(run):
+    """Start of the frequency window after the ring starts from its operating point.
+
+    Below 0 C the start pulls vring down for about 50 ns (pll_ea's slew), so
+    the window opens where the characterisation's first level ends.
+    """
+    return characterise.RING_COLD if pllbench.temperature(run) < 0 else SETTLE
+
+
+def point_deck(run, band, tap, bound, start):
+    """One band at one tap, STEPS_CYCLE steps a cycle up to bound."""
+    step = 1.0 / (STEPS_CYCLE * bound)
+    return DECK % {"band": band, "tap": tap, "pins": pin_lines(run.vdd, band, tap),
+                   "step": step, "stop": start + WINDOW, "name": "osc_b%d_%s" % (band, tap)}
 
 
 def mean_column(path, column, start):
@@ -108,6 +118,55 @@ def mean_column(path, column, start):
     return total / count
 
 
+def measure(run, band, tap, bound, start):
+    """(vset, frequency, vring) of one band at one tap, the step set for bound."""
+    name = "osc_b%d_%s" % (band, tap)
+    run.deck(name + ".sp", point_deck(run, band, tap, bound, start))
+    run.ngspice(name + ".sp")
+    path = os.path.join(run.folder, name + ".txt")
+    freq = pllbench.pllmeas("freq", path, "v(clk_loc)", "--vth", run.vdd / 2, "--from", start,
+                            expect=("freq_hz",))["freq_hz"]
+    return mean_column(path, "v(vset)", start), freq, mean_column(path, "v(vring)", start)
+
+
+def bounded(measure_point, band, tap, bound):
+    """A point at the step for bound, run again at its own frequency if it ran faster."""
+    point = measure_point(band, tap, bound)
+    if point[1] > bound:
+        bound = characterise.BOUND_MARGIN * point[1]
+        point = measure_point(band, tap, bound)
+        if point[1] > bound:
+            pllbench.fail("band %d at %s ran at %.0f MHz, above the %.0f MHz its time step allows"
+                          % (band, tap, point[1] / 1e6, bound / 1e6))
+    return point
+
+
+def sweep(measure_point, bands, taps):
+    """Every band at every tap, each point at the step for a bound on its own frequency.
+
+    The top band at hi runs first at the step for FMAX. The other taps of that
+    band are bounded by its frequency at hi, and each lower band by the bands
+    above it at the same tap (characterise.band_bound). Each tap is a chain of
+    its own, and two chains run side by side.
+    """
+    order = sorted(bands, reverse=True)
+    top = order[0]
+    points = {(top, "hi"): bounded(measure_point, top, "hi", FMAX)}
+
+    def chain(tap):
+        tops = {}
+        for band in order:
+            if (band, tap) not in points:
+                bound = characterise.band_bound(tops, band) if tops else points[(top, "hi")][1]
+                points[(band, tap)] = bounded(measure_point, band, tap, bound)
+            tops[band] = points[(band, tap)][1]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(chain, tap) for tap in taps]:
+            future.result()
+    return points
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
@@ -124,27 +183,24 @@ def main():
     taps = args.taps.split(",")
     if "lo" not in taps or "hi" not in taps or not set(taps) <= set(TAPS):
         pllbench.fail("--taps must hold lo and hi, from %s" % ",".join(TAPS))
-    points = [(b, t) for b in bands for t in taps]
-    run.deck("osc.sp", DECK % {"pins": pin_lines(run.vdd), "runs": run_lines(points, run.vdd)})
-    run.ngspice("osc.sp")
+    if not set(bands) <= set(characterise.BANDS) or len(set(bands)) != len(bands):
+        pllbench.fail("--bands must list bands 0 to 7 once each")
 
     # frequency and vset per band and tap
-    vth = run.vdd / 2
+    start = reading_start(run)
+    points = sweep(lambda band, tap, bound: measure(run, band, tap, bound, start), bands, taps)
+
     table = []
     for band in bands:
-        result = {}
         for tap in taps:
-            path = os.path.join(run.folder, "osc_b%d_%s.txt" % (band, tap))
-            freq = pllbench.pllmeas("freq", path, "v(clk_loc)", "--vth", vth, "--from", SETTLE)
-            result[tap] = (mean_column(path, "v(vset)", SETTLE), freq["freq_hz"],
-                           mean_column(path, "v(vring)", SETTLE))
-            print("f_b%d_%s_mhz = %.2f" % (band, tap, freq["freq_hz"] / 1e6))
-            print("vset_b%d_%s = %.4f" % (band, tap, result[tap][0]))
-            print("vring_b%d_%s = %.4f" % (band, tap, result[tap][2]))
-        (v_lo, f_lo, _), (v_hi, f_hi, _) = result["lo"], result["hi"]
+            vset, freq, vring = points[(band, tap)]
+            print("f_b%d_%s_mhz = %.2f" % (band, tap, freq / 1e6))
+            print("vset_b%d_%s = %.4f" % (band, tap, vset))
+            print("vring_b%d_%s = %.4f" % (band, tap, vring))
+        (v_lo, f_lo, _), (v_hi, f_hi, _) = points[(band, "lo")], points[(band, "hi")]
         print("kvco_b%d_ghz_v = %.3f" % (band, (f_hi - f_lo) / (v_hi - v_lo) / 1e9))
-        if "tlo" in result and "thi" in result:
-            (v_tlo, f_tlo, _), (v_thi, f_thi, _) = result["tlo"], result["thi"]
+        if "tlo" in taps and "thi" in taps:
+            (v_tlo, f_tlo, _), (v_thi, f_thi, _) = points[(band, "tlo")], points[(band, "thi")]
             print("kvco_trim_b%d_ghz_v = %.3f" % (band, (f_thi - f_tlo) / (v_thi - v_tlo) / 1e9))
         table.append("%d %.6f %.6f %.6e %.6e" % (band, v_lo, v_hi, f_lo, f_hi))
 
