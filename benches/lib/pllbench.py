@@ -1,12 +1,17 @@
 # ---------------------------------------------------------------------------
 # pllbench.py    run folders, ngspice, pllmeas and pllmodel calls
 # ---------------------------------------------------------------------------
+import contextlib
+import errno
+import fcntl
 import os
+import random
 import re
 import resource
 import subprocess
 import sys
 import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -112,7 +117,7 @@ class Run:
     def ngspice(self, deck_name, timeout=None):
         """Run one deck in this folder, one thread; return the figures it printed."""
         log = os.path.join(self.folder, os.path.splitext(deck_name)[0] + ".log")
-        with open(log, "w") as out:
+        with ngspice_slot(), open(log, "w") as out:
             code = subprocess.call(["ngspice", "-b", deck_name], cwd=self.folder,
                                    stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
         return figures(checked_log(code, deck_name, log), log)
@@ -140,11 +145,86 @@ def temperature(run):
     return float(match.group(1))
 
 
+# ---------------------------------------------------------------------------
+# Machine-wide ngspice slots
+# ---------------------------------------------------------------------------
+SLOT_FOLDER = "pll-ngspice-slots"
+SLOT_POLL   = (0.1, 0.3)      # seconds between tries while every slot is taken
+
+
+def slot_folder():
+    """Folder of the slot lock files, under TMPDIR, made here if missing."""
+    parent = os.environ.get("TMPDIR") or "/tmp"
+    folder = os.path.join(parent, SLOT_FOLDER)
+    try:
+        os.mkdir(folder)
+        os.chmod(folder, 0o1777)
+    except FileExistsError:
+        pass
+    except OSError as error:
+        fail("cannot make the ngspice slot folder %s: %s" % (folder, error.strerror))
+    if not os.path.isdir(folder):
+        fail("ngspice slot folder %s is not a folder" % folder)
+    return folder
+
+
+def slot_count():
+    """Number of slots, the processing units that nproc gives."""
+    try:
+        result = subprocess.run(["nproc"], capture_output=True, text=True)
+    except OSError as error:
+        fail("nproc could not start: %s" % error)
+    text = result.stdout.strip()
+    if result.returncode != 0 or not text.isdigit() or int(text) < 1:
+        fail("nproc gave no processor count (exit %d, %r)" % (result.returncode, text))
+    return int(text)
+
+
+def try_slot(path):
+    """Open file descriptor holding the lock of one slot, or None if another holds it."""
+    try:
+        handle = os.open(path, os.O_RDONLY | os.O_CREAT, 0o666)
+    except OSError as error:
+        fail("cannot open ngspice slot %s: %s" % (path, error.strerror))
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return handle
+    except OSError as error:
+        os.close(handle)
+        if error.errno in (errno.EWOULDBLOCK, errno.EAGAIN):
+            return None
+        fail("cannot lock ngspice slot %s: %s" % (path, error.strerror))
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """One of nproc slots shared by every process on the machine, waited for.
+
+    A slot is a lock file, so a slot held by a process that dies is freed
+    with it. Waiting has no time limit, since the bench's own guard bounds it.
+    """
+    folder = slot_folder()
+    paths = [os.path.join(folder, "slot-%d" % k) for k in range(slot_count())]
+    handle = None
+    while handle is None:
+        for path in paths:
+            handle = try_slot(path)
+            if handle is not None:
+                break
+        else:
+            time.sleep(random.uniform(*SLOT_POLL))
+    try:
+        yield
+    finally:
+        os.close(handle)
+
+
 def limit_ngspice(count):
-    """Every ngspice run of this process waits for one of count slots.
+    """Every ngspice run of this process waits for one of count slots of its own.
 
     The characterisation runs its two ring chains beside its other decks, so
-    one bench alone starts up to three simulators at a time.
+    one bench alone starts up to three simulators at a time. The machine-wide
+    slots of ngspice_slot still apply within this limit.
     """
     slots = threading.BoundedSemaphore(count)
     plain = Run.ngspice
@@ -158,7 +238,8 @@ def limit_ngspice(count):
 
 def checked_log(code, deck_name, log):
     """The text of an ngspice log, failing on a non-zero exit or a reported error."""
-    text = open(log).read()
+    with open(log) as f:
+        text = f.read()
     if code != 0:
         fail("ngspice exited %d on %s (see %s)" % (code, deck_name, log))
     for bad in ("Error:", "error:", "Timestep too small", "singular matrix"):

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_pllbench.py    figure lines and the tool and model calls
+# test_pllbench.py    figure lines, tool calls and ngspice slots
 # ---------------------------------------------------------------------------
 import contextlib
+import errno
 import io
 import os
 import shutil
+import subprocess
 import sys
 import tempfile
 import threading
@@ -174,3 +176,175 @@ class NgspiceSlots(unittest.TestCase):
                 thread.join()
             self.assertEqual(most[0], 2)
             self.assertEqual(pllbench.Run.ngspice(None, "x.sp"), {"deck": "x.sp"})
+
+
+# ---------------------------------------------------------------------------
+# Machine-wide ngspice slots
+# ---------------------------------------------------------------------------
+STAND_IN = """#!/bin/sh
+touch "%(marks)s/run-$$"
+ls "%(marks)s" | grep -c '^run-' >> "%(counts)s"
+sleep 0.2
+rm "%(marks)s/run-$$"
+echo "ring_mhz = 619.58"
+"""
+
+PROCESS = """
+import sys, threading, types
+sys.path.insert(0, %(lib)r)
+import pllbench
+found = []
+run = types.SimpleNamespace(folder=%(folder)r)
+threads = [threading.Thread(target=lambda k=k: found.append(pllbench.Run.ngspice(run, "p%(index)d_%%d.sp" %% k)))
+           for k in range(4)]
+for thread in threads:
+    thread.start()
+for thread in threads:
+    thread.join()
+print(sorted(set(f["ring_mhz"] for f in found)), len(found))
+"""
+
+
+class MachineSlots(Failing):
+    SLOTS = 3
+
+    def setUp(self):
+        self.base = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.base)
+        self.bin = os.path.join(self.base, "bin")
+        self.marks = os.path.join(self.base, "marks")
+        self.counts = os.path.join(self.base, "counts")
+        self.folder = os.path.join(self.base, "run")
+        self.tmp = os.path.join(self.base, "tmp")
+        for folder in (self.bin, self.marks, self.folder, self.tmp):
+            os.mkdir(folder)
+        self.tool("ngspice", STAND_IN % {"marks": self.marks, "counts": self.counts})
+        self.tool("nproc", "#!/bin/sh\necho %d\n" % self.SLOTS)
+        environment = {"PATH": self.bin + os.pathsep + os.environ["PATH"], "TMPDIR": self.tmp}
+        patch = unittest.mock.patch.dict(os.environ, environment)
+        patch.start()
+        self.addCleanup(patch.stop)
+
+    def tool(self, name, script):
+        path = os.path.join(self.bin, name)
+        with open(path, "w") as f:
+            f.write(script)
+        os.chmod(path, 0o755)
+
+    def run_decks(self, names):
+        run = unittest.mock.Mock(folder=self.folder)
+        found = {}
+        threads = [threading.Thread(target=lambda name=name: found.update({name: pllbench.Run.ngspice(run, name)}))
+                   for name in names]
+        for thread in threads:
+            thread.start()
+        return threads, found
+
+    def most_at_once(self):
+        with open(self.counts) as f:
+            return max(int(line) for line in f)
+
+    # count
+    def test_count_read_from_nproc(self):
+        self.assertEqual(pllbench.slot_count(), 3)
+        self.tool("nproc", "#!/bin/sh\necho 12\n")
+        self.assertEqual(pllbench.slot_count(), 12)
+
+    def test_garbled_or_missing_nproc_fails(self):
+        for script in ("echo eight", "echo 0", "echo", "echo 4; exit 1", "echo -3"):
+            self.tool("nproc", "#!/bin/sh\n%s\n" % script)
+            self.assertFails(pllbench.slot_count)
+        with unittest.mock.patch.dict(os.environ, {"PATH": self.marks}):
+            self.assertFails(pllbench.slot_count)
+
+    # concurrency
+    def test_threads_never_exceed_the_slots(self):
+        threads, found = self.run_decks(["d%d.sp" % k for k in range(12)])
+        for thread in threads:
+            thread.join()
+        self.assertEqual(len(found), 12)
+        self.assertEqual({f["ring_mhz"] for f in found.values()}, {619.58})
+        self.assertEqual(self.most_at_once(), self.SLOTS)
+
+    def test_processes_never_exceed_the_slots(self):
+        processes = [subprocess.Popen([sys.executable, "-c", PROCESS % {"lib": LIB, "folder": self.folder,
+                                                                        "index": k}],
+                                      stdout=subprocess.PIPE, text=True)
+                     for k in range(3)]
+        threads, found = self.run_decks(["t%d.sp" % k for k in range(4)])
+        outputs = [process.communicate()[0] for process in processes]
+        for thread in threads:
+            thread.join()
+        self.assertEqual([process.returncode for process in processes], [0, 0, 0])
+        self.assertEqual(outputs, ["[619.58] 4\n"] * 3)
+        self.assertEqual(len(found), 4)
+        self.assertEqual(self.most_at_once(), self.SLOTS)
+
+    def test_in_process_limit_still_applies(self):
+        plain = pllbench.Run.ngspice
+        self.addCleanup(setattr, pllbench.Run, "ngspice", plain)
+        pllbench.limit_ngspice(2)
+        threads, found = self.run_decks(["d%d.sp" % k for k in range(6)])
+        for thread in threads:
+            thread.join()
+        self.assertEqual(len(found), 6)
+        self.assertEqual(self.most_at_once(), 2)
+
+    def test_waiting_run_does_not_fail(self):
+        folder = pllbench.slot_folder()
+        held = [pllbench.try_slot(os.path.join(folder, "slot-%d" % k)) for k in range(self.SLOTS)]
+        self.assertNotIn(None, held)
+        threads, found = self.run_decks(["late.sp"])
+        time.sleep(0.6)
+        self.assertTrue(threads[0].is_alive())
+        self.assertFalse(os.path.exists(self.counts))
+        os.close(held.pop())
+        threads[0].join(10)
+        self.assertFalse(threads[0].is_alive())
+        self.assertEqual(found, {"late.sp": {"ring_mhz": 619.58}})
+        self.assertEqual(self.most_at_once(), 1)
+        for handle in held:
+            os.close(handle)
+
+    def test_slot_taken_by_another_is_skipped(self):
+        path = os.path.join(pllbench.slot_folder(), "slot-0")
+        handle = pllbench.try_slot(path)
+        self.addCleanup(os.close, handle)
+        self.assertIsNone(pllbench.try_slot(path))
+        other = pllbench.try_slot(os.path.join(pllbench.slot_folder(), "slot-1"))
+        self.assertIsNotNone(other)
+        os.close(other)
+
+    # folder and lock failures
+    def test_missing_tmpdir_fails(self):
+        with unittest.mock.patch.dict(os.environ, {"TMPDIR": os.path.join(self.base, "missing")}):
+            self.assertFails(pllbench.slot_folder)
+            self.assertFails(pllbench.Run.ngspice, unittest.mock.Mock(folder=self.folder), "d.sp")
+        self.assertFalse(os.path.exists(self.counts))
+
+    def test_unwritable_folder_fails(self):
+        # /proc refuses a new folder even to root, which file modes do not
+        with unittest.mock.patch.dict(os.environ, {"TMPDIR": "/proc"}):
+            self.assertFails(pllbench.slot_folder)
+            self.assertFails(pllbench.Run.ngspice, unittest.mock.Mock(folder=self.folder), "d.sp")
+        self.assertFalse(os.path.exists(self.counts))
+
+    def test_folder_that_is_a_file_fails(self):
+        with open(os.path.join(self.tmp, pllbench.SLOT_FOLDER), "w") as f:
+            f.write("")
+        self.assertFails(pllbench.slot_folder)
+
+    def test_slot_that_cannot_be_opened_fails(self):
+        os.symlink("/proc/no-such-slot", os.path.join(pllbench.slot_folder(), "slot-0"))
+        self.assertFails(pllbench.Run.ngspice, unittest.mock.Mock(folder=self.folder), "d.sp")
+        self.assertFalse(os.path.exists(self.counts))
+
+    def test_lock_error_fails(self):
+        error = OSError(errno.ENOLCK, "No locks available")
+        with unittest.mock.patch.object(pllbench.fcntl, "flock", side_effect=error):
+            self.assertFails(pllbench.Run.ngspice, unittest.mock.Mock(folder=self.folder), "d.sp")
+        self.assertFalse(os.path.exists(self.counts))
+
+    def test_folder_is_under_tmpdir(self):
+        self.assertEqual(pllbench.slot_folder(), os.path.join(self.tmp, pllbench.SLOT_FOLDER))
+        self.assertTrue(os.path.isdir(os.path.join(self.tmp, pllbench.SLOT_FOLDER)))
