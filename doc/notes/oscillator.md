@@ -178,3 +178,48 @@ The regulator, osc_sweep and ea_off benches now take ib from pll_bias, as the os
 At ss, -40 C the lower bias current lowers Voff by 35 mV and the amplifier's gm with it, so the crossover falls to 47.8 MHz and the phase margin rises by 15 degrees. The least crossover of the four cases is now 46.6 MHz at ss, 105 C, above the 40 MHz that the architecture asks of the regulator. The regulator bench needed noopiter once pll_bias was in the deck (loop bring-up notes, section 9).
 
 The ea_off bench now holds pll_bias with pd on vdd, so ib_ea carries the leakage of the powered-down bias and, while vdd is off, nothing. At tt (`signoff sim signoff/pll.toml ea_off --corner tt`) vring_unbiased went from 1.01 to 0.11 mV and vring_vaux_first from 35.8 to 35.7 mV, and the vring_max bench gave 1.2759 V at tt before and after, at 105 C and 1.26 V.
+
+## 13 Time step and start of the osc bench
+
+The osc bench gives range_low, range_high, band_overlap and the stretch figure kvco. Each band at each tap is a transient of its own from the operating point, with pll_cal's select on that tap. The frequency is the mean period of the rising crossings of clk_loc at vdd/2 in a 25 ns window, and vset and vring are the means over the same window. The window opens 10 ns after the start at 0 C and above. Below 0 C it opens at 100 ns, where the characterisation's first ring level ends (RING_COLD), because the start-up dip of vring lasts about 80 ns at ss, -40 C (regulator noise notes, section 7). The earlier window from 10 to 35 ns lay inside that dip at every cold corner.
+
+Each point now runs at 50 steps a cycle of a bound on its own frequency, and in a deck of its own. The bounds are listed below.
+
+| Point | Bound |
+|---|---|
+| band 7 at vacc_hi | 2.5 GHz, above band 7 with vset at the clamp at ff, -40 C (RING_FMAX) |
+| band 7 at a lower tap | band 7's frequency at vacc_hi |
+| band 6 | band 7's frequency at the same tap |
+| bands 5 to 0 | the period extrapolated from the two nearest bands above at the same tap, times 1.03, and never above the nearest band above (band_bound of the characterisation) |
+
+A point that runs faster than its bound is run again at 1.03 times its own frequency, and the bench fails if it is still faster. No point needed a second run below, and the least was 51.4 steps a cycle. The taps run as two chains side by side, so the bench starts up to two simulators. The earlier bench ran every point at a fixed 20 ps, which gave band 7 at vacc_hi 27.4 steps a cycle at ff, -40 C, 32.7 at ff, 105 C and 34.0 at tt, -40 C.
+
+The figures before and after the change are given in the following table. They come from `signoff sim signoff/pll.toml osc --corner ff` (both temperatures) and `signoff sim signoff/pll.toml osc --corner tt --at temp=-40`, on commit e96cecf before and on commit ee4cc55 after, with pll_vco extracted and the other cells from their schematics. The time points are the data rows that ngspice reported, summed over the bench's transients. The CPU minutes are those that the bench printed on the shared machine, which carried other work, so they vary with its load.
+
+| Figure | ff, -40 C | ff, 105 C | tt, -40 C |
+|---|---|---|---|
+| cover_low_mhz | 530.0966 to 530.9274 | 532.0822 to 531.6621 | 388.0080 to 389.3916 |
+| cover_high_mhz | 1827.2820 to 1835.6370 | 1526.7050 to 1530.3430 | 1470.3620 to 1476.3330 |
+| overlap_pct | 88.5935 to 88.5692 | 83.7639 to 83.7194 | 88.8633 to 88.8209 |
+| kvco_max_ghz_v | 2.8106 to 2.8272 | 1.8841 to 1.8942 | 2.5125 to 2.5208 |
+| cpu_minutes | 2.04 to 7.77 | 1.82 to 2.07 | 1.87 to 6.27 |
+| time points | 29,727 to 123,119 | 29,121 to 31,055 | 28,975 to 99,371 |
+
+Every figure moved by more than the 0.0001 to which the bench prints it. At 105 C only the step changed. At -40 C the two causes were separated by reading the new runs over the earlier window as well (10 to 35 ns with the new steps, the same means and `pllmeas freq` and `pllmeas bands`), and the results are given in the following table.
+
+| Figure | Corner | Before | New step, earlier window | After |
+|---|---|---|---|---|
+| cover_low_mhz | ff, -40 C | 530.0966 | 529.8122 | 530.9274 |
+| cover_high_mhz | ff, -40 C | 1827.2820 | 1832.9850 | 1835.6370 |
+| overlap_pct | ff, -40 C | 88.5935 | 88.5831 | 88.5692 |
+| kvco_max_ghz_v | ff, -40 C | 2.8106 | 2.8271 | 2.8272 |
+| cover_low_mhz | tt, -40 C | 388.0080 | 387.7263 | 389.3916 |
+| cover_high_mhz | tt, -40 C | 1470.3620 | 1473.1120 | 1476.3330 |
+| overlap_pct | tt, -40 C | 88.8633 | 88.8449 | 88.8209 |
+| kvco_max_ghz_v | tt, -40 C | 2.5125 | 2.5210 | 2.5208 |
+
+The trap method reads an oscillator's frequency lower the fewer steps a cycle it takes. cover_high is band 7 at vacc_hi, which went from about 30 to between 68 and 85 steps a cycle, and it rose by 0.31% at ff, -40 C, 0.24% at ff, 105 C and 0.19% at tt, -40 C. kvco_max is band 7's slope and rose with it, by 0.3 to 0.6%. cover_low is band 0 at vacc_lo, which had 94 to 129 steps a cycle at 20 ps and now has 51.5. It fell by 0.05% at ff, -40 C, 0.08% at ff, 105 C and 0.07% at tt, -40 C, which is of the order of the error that remains at 50 steps a cycle.
+
+The later window raised every frequency at -40 C. cover_low rose by 0.21% at ff and 0.43% at tt, and cover_high by 0.14% and 0.22%. The dip held vset low as well, by 0.6 mV at vacc_lo and 0.8 mV at vacc_hi at ff, so the differences of frequency and of vset across band 7 both grew by 0.07% and kvco_max did not move. A window from 60 ns gave the same frequencies as the window from 100 ns within 0.06% in the bands that were checked (0, 3, 6 and 7 at ff, 0 and 7 at tt), but the dip is longer at ss, and ss was not run. overlap_pct moved by 0.02 to 0.04 points because both ends of every band moved by nearly the same share. The README's rows come from the whole run of 0487d97 and were not changed. At ff, 105 C the new figures would give range_low 531.7 MHz and band_overlap 83.7% in its table, against 532.1 MHz and 83.8%.
+
+The cold bench costs 3.4 to 4.1 times its earlier time points, because each of its 16 transients now runs 125 ns instead of 35, and the 100 ns before the window is 80% of it. At 105 C the bench costs 7% more at ff, since band 7 at vacc_hi now runs at the step for 2.5 GHz and bands whose tops lie below 1 GHz run coarser than 20 ps. The runs above suggest about 13 more CPU minutes a whole run, an estimate in which ss at -40 C is scaled from tt and ff. A repaired start-up slew of pll_ea would let the cold window open at 10 ns again (CI time notes, section 5).
