@@ -155,3 +155,20 @@ The whole .ci/run of commit 0487d97 was made on a clean clone with an empty HOME
 | logic | 0.01 | | | 0.0 |
 
 The rows took 394.5 CPU minutes without the power bench and one vring_max point, which did not measure in that run (README, section 1). The power bench took 9.59 CPU minutes at tt after its repair, run alone by `signoff sim signoff/pll.toml power --corner tt` (total_mw 4.337, as before the cut). The run therefore costs more than the run of section 2 (351 CPU minutes), although the power bench and the ring sweep were cut. The spur bench's sweep of every code adds about 37 CPU minutes (reference-spur notes), and the wide gain deck about 2 a characterisation (agreement notes). The loop and hold benches at ff are the longest single benches at 40 CPU minutes each, because their ring sweep keeps its 100 ns first level below 0 C. The whole .ci/run took 90 minutes (04:07 to 05:37). The spec check took 4212 s, and its last bench other than the stopped vring_max point (loop at ff) ended at 05:10, 63 minutes after the start. The three faults took 1165 s after it, most of it the model bench at every corner in pump_trim_leg_open. The 40 minutes aimed at are therefore missed by more than a factor of two, and the parts listed in section 5 are still the ones that can close the gap.
+
+## 7 Simulators and cores
+
+In the whole run of section 6, .ci/run started the runs of signoff/pll.toml and signoff/pll_vco.toml side by side, each with `-j $(nproc)`, and a bench of pll.toml starts up to three ngspice runs of its own. Between 16 and 24 simulators therefore shared 8 cores, which cost 1.5 to 2 times the CPU of each bench alone. The number of simulators is now held at nproc by slots that every ngspice run of pllbench takes.
+
+A slot is a lock file (slot-0 to slot-N, with N one less than nproc) in the folder pll-ngspice-slots under TMPDIR. pllbench.Run.ngspice tries every slot with a non-blocking flock, waits 0.1 to 0.3 s when all are taken, and tries again, holding its slot until ngspice exits. A wait has no limit of its own, so a bench that waits does not fail, and only its `minutes` guard bounds it. A folder that can't be made, a slot file that can't be opened and a lock that fails for any other reason than being held all stop the bench. A lock is freed by the kernel when its process ends, so a killed bench leaves no slot taken. pllbench.limit_ngspice still caps the runs of one process below that, for the agreement and power-split scripts.
+
+The ring bench of pll_vco.toml is a plain deck that signoff simulates itself, outside pllbench. .ci/run therefore takes two slots for each configuration other than pll.toml before any run starts (slot-7 and slot-6 on 8 cores), starts that configuration with `-j 2`, and leaves the locks to its run alone, so they are freed when it ends. pll.toml then runs with `-j $(nproc)`. The limits of each run are listed in the following table.
+
+| Run | Jobs | ngspice processes at most |
+|---|---|---|
+| signoff/pll_vco.toml | 2 | 2, in the two slots held for it |
+| signoff/pll.toml | nproc | nproc less two while pll_vco.toml runs, then nproc |
+
+The job count of pll.toml stays at nproc, so the long benches start as early as before and the slots, not the jobs, limit the simulators. It is not raised above nproc, because a bench's guard counts the time that it waits for slots, and with more benches than slots every bench would get less than one core on average. Every script outside CI that runs its decks through pllbench (agreement, power split, crossings, the block benches of `make bench-NAME`) takes the same slots, so a machine shared by several users of the project runs at most nproc simulators from all of them. The hand-off script starts its whole-PLL deck itself and takes no slot.
+
+The slots and the .ci/run block are covered by the bench library tests, with a stand-in for ngspice that counts the runs alive at once, and a stand-in for signoff that reports which slots are held. No whole run was made with the slots, so their effect on the CPU minutes of section 6 and on the wall time of .ci/run is not measured.
