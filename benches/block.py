@@ -7,18 +7,32 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import opcheck
 import pllbench
 
+# ---------------------------------------------------------------------------
+# Operating point of each deck
+# ---------------------------------------------------------------------------
+# deck         probe                                              bias    preset (V)
+OPERATING = {
+    "ea_off":    (opcheck.Probe(control="vset", ib_ea="ib"),      "down", lambda run: run.vdd / 2),
+    "vring_max": (opcheck.Probe(control="vctrl"),                 "live", lambda run: run.vdd),
+}
+
 parser = argparse.ArgumentParser()
-parser.add_argument("name", help="deck benches/blocks/NAME.sp")
+parser.add_argument("name", choices=sorted(OPERATING), help="deck benches/blocks/NAME.sp")
 parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
 args = parser.parse_args()
 
 run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "block-%s-%s"
                                         % (args.name, args.corner)), args.corner)
-found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", pllbench.block_deck(args.name))))
-if not found:
+probe, state, preset = OPERATING[args.name]
+deck = opcheck.with_lines(pllbench.block_deck(args.name), probe)
+found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", deck)))
+probe.check(found, preset(run), state, source=args.name)
+if not set(found) - {probe.figure(key) for key in probe.nodes}:
     pllbench.fail("%s printed no figure" % args.name)
+
 for key, value in found.items():
     print("%s = %.6g" % (key, value))
 print("cpu_minutes = %.2f" % pllbench.cpu_minutes())

@@ -40,16 +40,18 @@ class Probe:
     With top=None pll_bias is the instance xbias at top level, as
     characterise.bias_lines writes it. With top="xdut" every node but the
     rails lies inside that pll_top instance. control is the node that the
-    deck presets (vctrl or vset), and renamed gives a deck's own names.
+    deck presets (vctrl or vset, or None where the deck sets neither), and
+    renamed gives a deck's own names.
     """
 
     def __init__(self, top=None, control="vctrl", **renamed):
-        if control not in ("vctrl", "vset"):
-            pllbench.fail("opcheck: control must be vctrl or vset, not %r" % control)
+        if control not in ("vctrl", "vset", None):
+            pllbench.fail("opcheck: control must be vctrl, vset or None, not %r" % control)
         self.control = control
         nodes = dict(vbp="xbias.vbp", vbn="xbias.vbn", ns="xbias.ns",
                      ib_cp="ib_cp", ib_cal="ib_cal", ib_ea="ib_ea")
-        nodes[control] = control
+        if control:
+            nodes[control] = control
         unknown = set(renamed) - set(nodes) - {"vdd", "vaux"}
         if unknown:
             pllbench.fail("opcheck: no node %s to rename" % ", ".join(sorted(unknown)))
@@ -60,26 +62,38 @@ class Probe:
         self.nodes.update(nodes)
 
     @staticmethod
-    def figure(key):
-        return "op_%s_v" % key
+    def figure(key, tag=""):
+        return "op_%s%s_v" % (tag + "_" if tag else "", key)
 
-    def lines(self, analysis="tran"):
-        """Control lines placed right after the op or tran whose first point they read."""
-        if analysis not in ("op", "tran"):
-            pllbench.fail("opcheck: analysis must be op or tran, not %r" % analysis)
-        index = "[0]" if analysis == "tran" else ""
+    def figures(self, tag=""):
+        return [self.figure(key, tag) for key in self.nodes]
+
+    def saves(self):
+        """Vectors to add to a deck's save line, which would otherwise drop them."""
+        return " ".join("v(%s)" % node for node in self.nodes.values())
+
+    def lines(self, analysis="tran", tag=""):
+        """Control lines placed right after the op, tran or dc whose first point they read.
+
+        A deck that runs several analyses gives each its own tag.
+        """
+        if analysis not in ("op", "tran", "dc"):
+            pllbench.fail("opcheck: analysis must be op, tran or dc, not %r" % analysis)
+        if tag and not re.match(r"^\w+$", tag):
+            pllbench.fail("opcheck: tag %r is not a plain name" % tag)
+        index = "" if analysis == "op" else "[0]"
         text = ""
         for key, node in self.nodes.items():
-            text += "let %s = v(%s)%s\n" % (self.figure(key), node, index)
-        for key in self.nodes:
-            text += 'echo "%s = $&%s"\n' % (self.figure(key), self.figure(key))
+            text += "let %s = v(%s)%s\n" % (self.figure(key, tag), node, index)
+        for name in self.figures(tag):
+            text += 'echo "%s = $&%s"\n' % (name, name)
         return text
 
-    def values(self, found, source="deck"):
+    def values(self, found, source="deck", tag=""):
         """Node voltages by key, failing on a missing or non-finite figure."""
         values = {}
         for key, node in self.nodes.items():
-            name = self.figure(key)
+            name = self.figure(key, tag)
             if name not in found:
                 pllbench.fail("%s printed no operating point figure %s (%s)" % (source, name, node))
             value = found[name]
@@ -88,48 +102,49 @@ class Probe:
             values[key] = float(value)
         return values
 
-    def check(self, found, preset, state="live", tolerance=TOLERANCE, source="deck"):
+    def check(self, found, preset=None, state="live", tolerance=TOLERANCE, source="deck", tag=""):
         """Fail unless the printed figures show the bias state and the control voltage at its preset."""
         if state not in STATES:
             pllbench.fail("opcheck: state must be live or down, not %r" % state)
-        values = self.values(found, source)
-        if not (isinstance(preset, (int, float)) and math.isfinite(preset)):
+        if self.control and not (isinstance(preset, (int, float)) and math.isfinite(preset)):
             pllbench.fail("opcheck: preset of %s is %r" % (self.control, preset))
+        if not self.control and preset is not None:
+            pllbench.fail("opcheck: a preset was given to a probe without a control node")
+        values = self.values(found, source, tag)
 
         errors = []
         for key, rail, live, down in CHECKS:
             node = self.nodes[key]
+            what = "%s = %.4f V" % (node, values[key])
+            figure = values[key]
             if rail:
                 figure = values[rail] - values[key]
-                what = "%s - %s = %.4f V" % (self.nodes[rail], node, figure)
-            else:
-                figure = values[key]
-                what = "%s = %.4f V" % (node, figure)
+                what = "%s - %s = %.4f V (%s)" % (self.nodes[rail], node, figure, what)
             if state == "live" and not live[0] <= figure <= live[1]:
-                errors.append("%s (%s = %.4f V), outside %.2f to %.2f V of a live bias"
-                              % (what, node, values[key], live[0], live[1]))
+                errors.append("%s, outside %.2f to %.2f V of a live bias" % (what, live[0], live[1]))
             if state == "down" and not figure <= down:
-                errors.append("%s (%s = %.4f V), above the %.2f V of a bias held down"
-                              % (what, node, values[key], down))
+                errors.append("%s, above the %.2f V of a bias held down" % (what, down))
 
-        control = values[self.control]
-        if abs(control - preset) > tolerance:
-            errors.append("%s = %.4f V, %.1f mV from its preset %.4f V, more than %.1f mV"
-                          % (self.nodes[self.control], control, (control - preset) * 1e3,
-                             preset, tolerance * 1e3))
+        if self.control:
+            control = values[self.control]
+            if abs(control - preset) > tolerance:
+                errors.append("%s = %.4f V, %.1f mV from its preset %.4f V, more than %.1f mV"
+                              % (self.nodes[self.control], control, (control - preset) * 1e3,
+                                 preset, tolerance * 1e3))
         if errors:
-            pllbench.fail("%s: operating point rejected: %s" % (source, "; ".join(errors)))
+            where = "%s (%s)" % (source, tag) if tag else source
+            pllbench.fail("%s: operating point rejected: %s" % (where, "; ".join(errors)))
         return values
 
 
 # ---------------------------------------------------------------------------
 # Fixed decks
 # ---------------------------------------------------------------------------
-ANALYSIS = re.compile(r"^\s*(op|tran)\b", re.I)
+ANALYSIS = re.compile(r"^\s*(op|tran|dc)\b", re.I)
 
 
 def with_lines(deck, probe):
-    """A deck with the probe's lines after the first op or tran of its .control block."""
+    """A deck with the probe's lines after the first op, tran or dc of its .control block."""
     lines = deck.splitlines(True)
     inside = False
     for index, line in enumerate(lines):
@@ -138,6 +153,8 @@ def with_lines(deck, probe):
             inside = True
         elif word.startswith(".endc"):
             inside = False
+        elif inside and re.match(r"^save\b", word):
+            lines[index] = line.rstrip("\n") + " " + probe.saves() + "\n"
         elif inside:
             match = ANALYSIS.match(line)
             if match:
@@ -145,7 +162,7 @@ def with_lines(deck, probe):
                     line += "\n"
                 return "".join(lines[:index] + [line, probe.lines(match.group(1).lower())]
                                + lines[index + 1:])
-    pllbench.fail("opcheck: the deck has no op or tran in a .control block")
+    pllbench.fail("opcheck: the deck has no op, tran or dc in a .control block")
 
 
 # ---------------------------------------------------------------------------
@@ -155,7 +172,10 @@ TEMPS   = (-40, 27, 105)
 SUPPLY  = {"low": (1.14, 2.375), "high": (1.26, 2.625)}
 BAND    = 5
 CODE    = 3
-SOLVER  = ".options rshunt=1e12 noopiter\n"
+
+# Each deck is tried with the node shunt of the characterisation, then with
+# gmin stepping first as well, and a point that neither solves is reported.
+SOLVERS = ("rshunt=1e12", "rshunt=1e12 noopiter")
 
 
 def pin(name, level, node=None):
@@ -168,11 +188,11 @@ def code_pins(prefix, value, width):
                    for k in range(width))
 
 
-def blocks_deck(state, vctrl):
+def blocks_deck(state, vctrl, options):
     pd = "{vdd}" if state == "down" else "0"
     return (
         "* opcheck survey, blocks at top level, bias %s\n" % state
-        + ".include header.spice\n.include cells.spice\n" + SOLVER + "\n"
+        + ".include header.spice\n.include cells.spice\n.options %s\n\n" % options
         + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
         + "xbias   vdd vaux 0 pd ib_cp ib_cal ib_ea pll_bias\n" + pin("pd", pd)
         + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
@@ -189,12 +209,12 @@ def blocks_deck(state, vctrl):
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vctrl, vctrl))
 
 
-def top_deck(state, vctrl):
+def top_deck(state, vctrl, options):
     pd = "{vdd}" if state == "down" else "0"
     return (
         "* opcheck survey, pll_top, bias %s\n" % state
         + ".include header.spice\n.include cells.spice\n.include $ROOT/cells/pll_top.sp\n"
-        + SOLVER + "\n"
+        + ".options %s\n\n" % options
         + "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n"
         + "xdut    vdd vaux 0 ref pd hold pre s0 s1 s2 b0 b1 b2 t0 t1 t2\n"
         + "+       m0 m1 m2 a0 a1 rst clk_out mon8 pll_top\n"
@@ -223,11 +243,19 @@ def survey_point(folder, corner, temp, supply, kind, state):
     run = pllbench.Run(os.path.join(folder, name), header=header)
     make, probe = DECKS[kind]
     vctrl = setting["vdd"] / 2
-    deck = "%s_%s.sp" % (kind, state)
-    run.deck(deck, make(state, vctrl) + "\n.control\ntran 1p 10p\n" + probe.lines("tran")
-             + ".endc\n.end\n")
-    values = probe.values(run.ngspice(deck), "%s %s" % (name, deck))
-    return dict(corner=corner, temp=temp, supply=supply, kind=kind, state=state, values=values)
+    result = dict(corner=corner, temp=temp, supply=supply, kind=kind, state=state,
+                  values=None, solver="none")
+    for number, options in enumerate(SOLVERS):
+        deck = "%s_%s_%d.sp" % (kind, state, number)
+        run.deck(deck, make(state, vctrl, options) + "\n.control\ntran 1p 10p\n"
+                 + probe.lines("tran") + ".endc\n.end\n")
+        try:
+            result["values"] = probe.values(run.ngspice(deck), "%s %s" % (name, deck))
+        except SystemExit:
+            continue
+        result["solver"] = options
+        break
+    return result
 
 
 def figure_of(values, key, rail):
@@ -251,17 +279,21 @@ def survey(arguments=None):
 
     keys = [key for key, _, _, _ in CHECKS] + ["control"]
     print("%-6s %5s %-5s %-7s %-5s " % ("corner", "temp", "vdd", "deck", "bias")
-          + " ".join("%8s" % key for key in keys))
+          + " ".join("%8s" % key for key in keys) + "  solver")
     for result in results:
         values = result["values"]
+        head = "%-6s %5g %-5s %-7s %-5s " % (result["corner"], result["temp"], result["supply"],
+                                             result["kind"], result["state"])
+        if values is None:
+            print(head + "no operating point")
+            continue
         row = [figure_of(values, key, rail) for key, rail, _, _ in CHECKS]
         row.append(values[DECKS[result["kind"]][1].control] - SUPPLY[result["supply"]][0] / 2)
-        print("%-6s %5g %-5s %-7s %-5s " % (result["corner"], result["temp"], result["supply"],
-                                            result["kind"], result["state"])
-              + " ".join("%8.4f" % value for value in row))
+        print(head + " ".join("%8.4f" % value for value in row) + "  " + result["solver"])
     for state in args.states:
         for key, rail, live, down in CHECKS:
-            seen = [figure_of(r["values"], key, rail) for r in results if r["state"] == state]
+            seen = [figure_of(r["values"], key, rail) for r in results
+                    if r["state"] == state and r["values"]]
             if seen:
                 print("%s %s: %.4f to %.4f V" % (state, key, min(seen), max(seen)))
     print("cpu_minutes = %.2f" % pllbench.cpu_minutes())
