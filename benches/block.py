@@ -20,17 +20,22 @@ OPERATING = {
 }
 
 parser = argparse.ArgumentParser()
-parser.add_argument("name", choices=sorted(OPERATING), help="deck benches/blocks/NAME.sp")
+parser.add_argument("name", help="deck benches/blocks/NAME.sp")
 parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
 args = parser.parse_args()
 
 run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "block-%s-%s"
                                         % (args.name, args.corner)), args.corner)
-probe, state, preset = OPERATING[args.name]
-deck = opcheck.with_lines(pllbench.block_deck(args.name), probe)
+deck = pllbench.block_deck(args.name)
+if args.name in OPERATING:
+    probe, state, preset = OPERATING[args.name]
+    deck = opcheck.with_lines(deck, probe)
 found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", deck)))
-probe.check(found, preset(run), state, source=args.name)
-if not set(found) - {probe.figure(key) for key in probe.nodes}:
+measured = found
+if args.name in OPERATING:
+    probe.check(found, preset(run), state, source=args.name)
+    measured = set(found) - set(probe.figures())
+if not measured:
     pllbench.fail("%s printed no figure" % args.name)
 
 for key, value in found.items():

@@ -177,6 +177,9 @@ CODE    = 3
 # gmin stepping first as well, and a point that neither solves is reported.
 SOLVERS = ("rshunt=1e12", "rshunt=1e12 noopiter")
 
+# passives of the other process end, as the crossing corners take them
+SWAPPED = {"wcs": "bcs", "bcs": "wcs", "typ": "typ"}
+
 
 def pin(name, level, node=None):
     node = node or name
@@ -232,10 +235,13 @@ def top_deck(state, vctrl, options):
 DECKS = {"blocks": (blocks_deck, Probe()), "top": (top_deck, Probe(top="xdut"))}
 
 
-def survey_point(folder, corner, temp, supply, kind, state):
+def survey_point(folder, corner, temp, supply, kind, state, swap_rc=False):
     setting = dict(pllbench.CORNERS[corner])
     setting["vdd"], setting["vaux"] = SUPPLY[supply]
     name = "%s_%g_%s" % (corner, temp, supply)
+    if swap_rc:
+        setting["rc"] = SWAPPED[setting["rc"]]
+        name += "_" + setting["rc"]
     os.makedirs(os.path.join(folder, name), exist_ok=True)
     header = os.path.join(folder, name, "corner.spice")
     with open(header, "w") as f:
@@ -268,6 +274,7 @@ def survey(arguments=None):
     parser.add_argument("--temps", nargs="+", type=float, default=TEMPS)
     parser.add_argument("--kinds", nargs="+", default=sorted(DECKS), choices=sorted(DECKS))
     parser.add_argument("--states", nargs="+", default=STATES, choices=STATES)
+    parser.add_argument("--swap-rc", action="store_true", help="resistors and capacitors of the other end")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=os.path.join(pllbench.ROOT, "build", "runs", "opcheck-survey"))
     args = parser.parse_args(arguments)
@@ -275,7 +282,7 @@ def survey(arguments=None):
     points = [(corner, temp, supply, kind, state) for corner in args.corners for temp in args.temps
               for supply in SUPPLY for kind in args.kinds for state in args.states]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda point: survey_point(args.out, *point), points))
+        results = list(pool.map(lambda point: survey_point(args.out, *point, args.swap_rc), points))
 
     keys = [key for key, _, _, _ in CHECKS] + ["control"]
     print("%-6s %5s %-5s %-7s %-5s " % ("corner", "temp", "vdd", "deck", "bias")
