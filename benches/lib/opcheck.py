@@ -13,19 +13,19 @@ import pllbench
 # ---------------------------------------------------------------------------
 # Ranges
 # ---------------------------------------------------------------------------
-# Each figure is a node voltage taken from a rail, so one range holds at both
-# supply ends. Live ranges hold every point of the survey at tt, ss and ff,
-# -40 to 105 C and both supply ends with margin. Down limits hold pll_bias
-# with pd high, where only leakage flows.
+# Each figure is a node voltage taken from its rail, so one range holds at
+# both supply ends. The live ranges hold every true point of the survey with
+# at least 60 mV to spare (ns, a current through rs, with 27%). The down
+# limits hold pll_bias with pd high, where only leakage flows.
 #
-# figure    node     rail    live (V)        down, at most (V)
+# figure     rail    live (V)        down, at most (V)
 CHECKS = [
-    ("vbp",    "vdd",  (0.45, 0.75),   0.10),
-    ("vbn",    None,   (0.33, 0.58),   0.05),
-    ("ns",     None,   (0.08, 0.17),   0.01),
-    ("ib_cp",  "vdd",  (0.37, 0.63),   0.30),
-    ("ib_cal", "vdd",  (0.45, 0.73),   0.30),
-    ("ib_ea",  "vaux", (0.75, 1.10),   0.45),
+    ("vbp",    "vdd",  (0.43, 0.78),   0.05),
+    ("vbn",    None,   (0.30, 0.64),   0.05),
+    ("ns",     None,   (0.06, 0.24),   0.01),
+    ("ib_cp",  "vdd",  (0.37, 0.64),   0.25),
+    ("ib_cal", "vdd",  (0.44, 0.77),   0.25),
+    ("ib_ea",  "vaux", (0.77, 1.09),   0.55),
 ]
 TOLERANCE = 0.010          # control voltage against its preset
 STATES = ("live", "down")

@@ -9,20 +9,20 @@ import unittest
 
 LIB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, LIB)
-from benchtest import QuietFailure as Failing
+from benchtest import QuietFailure as Failing, case
 import opcheck
 import pllbench
 
-# tt, 27 C, vdd 1.14 V, blocks at top level (survey of the bias notes)
+# tt, 27 C, vdd 1.14 V, blocks at top level (tests/cases/opcheck_live_tt.log)
 LIVE = {
     "op_vdd_v":    1.14,
     "op_vaux_v":   2.375,
-    "op_vbp_v":    0.5524,
-    "op_vbn_v":    0.4427,
-    "op_ns_v":     0.1185,
-    "op_ib_cp_v":  0.6408,
-    "op_ib_cal_v": 0.5525,
-    "op_ib_ea_v":  1.4587,
+    "op_vbp_v":    0.552354,
+    "op_vbn_v":    0.442705,
+    "op_ns_v":     0.118452,
+    "op_ib_cp_v":  0.640798,
+    "op_ib_cal_v": 0.552507,
+    "op_ib_ea_v":  1.45867,
     "op_vctrl_v":  0.57,
 }
 PRESET = 0.57
@@ -49,7 +49,7 @@ class Check(Failing):
 
     def test_true_point_passes(self):
         values = self.probe.check(LIVE, PRESET)
-        self.assertAlmostEqual(values["vbp"], 0.5524)
+        self.assertAlmostEqual(values["vbp"], 0.552354)
         self.assertAlmostEqual(values["vctrl"], 0.57)
 
     def test_true_point_through_the_log_passes(self):
@@ -60,11 +60,24 @@ class Check(Failing):
         self.assertFails(self.probe.check, dict(LIVE, op_vbp_v=0.0), PRESET)
         self.assertFails(self.probe.check, dict(LIVE, op_vctrl_v=0.244), PRESET)
 
+    def test_survey_logs(self):
+        live = pllbench.figures(case("opcheck_live_tt.log"))
+        self.assertEqual(live, LIVE)
+        self.probe.check(live, PRESET)
+
+        # ngspice's transient operating point ended with vctrl far from its .ic
+        probe = opcheck.Probe(top="xdut")
+        stuck = pllbench.figures(case("opcheck_transient_op.log"))
+        self.assertAlmostEqual(stuck["op_vctrl_v"], 0.241835)
+        self.assertFails(probe.check, stuck, PRESET, "down")
+        self.assertFails(probe.check, stuck, PRESET, "live")
+        probe.check(dict(stuck, op_vctrl_v=PRESET), PRESET, "down")
+
     def test_message_names_node_value_and_range(self):
         message = self.message(dict(LIVE, op_vbp_v=0.0))
         self.assertIn("xbias.vbp = 0.0000 V", message)
         self.assertIn("vdd - xbias.vbp = 1.1400 V", message)
-        self.assertIn("outside 0.45 to 0.75 V", message)
+        self.assertIn("outside 0.43 to 0.78 V", message)
         message = self.message(dict(LIVE, op_vctrl_v=0.244))
         self.assertIn("vctrl = 0.2440 V", message)
         self.assertIn("-326.0 mV from its preset 0.5700 V", message)
@@ -77,7 +90,7 @@ class Check(Failing):
 
     def test_garbled_figure_fails(self):
         for line in ("op_vbn_v = nan", "op_vbn_v =", "op_vbn_v = $&op_vbn_v", "op_vbn_v = 0.4.4"):
-            log = text(LIVE).replace("op_vbn_v = 0.4427", line)
+            log = text(LIVE).replace("op_vbn_v = 0.442705", line)
             self.assertIn(line, log)
             self.assertFails(lambda: self.probe.check(pllbench.figures(log), PRESET))
         for value in (float("nan"), float("inf"), None, "0.44"):
@@ -105,8 +118,13 @@ class Check(Failing):
 
     def test_half_and_double_current_fail(self):
         for factor in (0.5, 2.0):
-            self.assertFails(self.probe.check, dict(LIVE, op_ns_v=LIVE["op_ns_v"] * factor), PRESET)
             self.assertFails(self.probe.check, dict(LIVE, op_vbn_v=LIVE["op_vbn_v"] * factor), PRESET)
+
+        # The true current spans more than 2:1 from -40 to 105 C, so the
+        # drop on rs is tried at the coldest and the hottest true point.
+        for ns, factor in ((0.0823, 0.5), (0.1820, 2.0)):
+            self.probe.check(dict(LIVE, op_ns_v=ns), PRESET)
+            self.assertFails(self.probe.check, dict(LIVE, op_ns_v=ns * factor), PRESET)
 
     def test_rail_taken_from_the_figures(self):
         shifted = dict(LIVE)
