@@ -167,3 +167,53 @@ The bias current falls in the cold and rises in the heat, so Voff does the same,
 The regulator on the real bias is described in the oscillator notes (section 12), the pump benches in the PFD and pump notes (section 10), and the model and loop benches, with the deck aids that were removed, in the loop bring-up notes (section 9). At ss, -40 C the phase margin of the regulator rose from 61.4 to 76.0 degrees and its crossover fell from 113.6 to 47.8 MHz. The pump's sigma rose by 5.6 %, because the bias noise now reaches the pump. No row of the benches that were run misses with the real bias.
 
 The osc bench was run at tt, ss and ff, the regulator bench at tt, ss, ff and ss at -40 C, the pump_iv, pfd_jitter, deadzone, bias, ea_off and vring_max benches at tt, the cal_precharge bench at every corner, the model bench at ff and the loop bench at tt. The osc_sweep, cal, supply, power, hold and pump benches, the loop bench at ss and ff and the loop13 bench were not run on the real bias in this revision.
+
+## 8 Operating point check
+
+A bench must not measure on a dead bias. When the operating point fails through gmin and source stepping, ngspice falls back to a transient operating point, which can end in a false state and still exit with code 0. The benches therefore read the bias and the control voltage at the start of their analysis and stop before they measure unless both are in range. benches/lib/opcheck.py gives the deck lines and the check.
+
+A Probe names the nodes for one kind of deck. Probe() takes the blocks at top level with pll_bias as xbias (as characterise.bias_lines writes it), Probe(top="xdut") takes a deck of pll_top, and keyword arguments rename nodes that a deck names differently (ib_ea="ib" in the ea_off deck). probe.lines("tran") is placed right after a tran, dc or op command (with "op" after an op) and prints the first point of every node as op_NAME_v. probe.check(found, preset, state) then fails with the node, its value and its range. A deck with a save line must add probe.saves() to it, and a deck with several analyses gives each its own tag.
+
+The check compares each node with its rail, so one range holds at both supply ends. The internal nodes of pll_bias give the core's own current, and the consumers' input diodes (the port nodes ib_cp, ib_cal and ib_ea) give each output current as a gate voltage. The ranges are given in the following table.
+
+| Figure | Live bias (V) | Bias held down by pd, at most (V) |
+|---|---|---|
+| vdd - vbp, core PMOS diode | 0.43 to 0.78 | 0.05 |
+| vbn, NMOS unit diode | 0.30 to 0.64 | 0.05 |
+| ns, drop on the 12 kohm rs | 0.06 to 0.24 | 0.01 |
+| vdd - ib_cp, pll_cp input diode | 0.37 to 0.64 | 0.25 |
+| vaux - ib_ea, pll_ea input diode | 0.77 to 1.09 | 0.55 |
+| vdd - ib_cal, pll_cal input diode | 0.44 to 0.77 | 0.25 |
+
+The control voltage that the deck presets (vctrl, or vset where the deck drives vset) must lie within 10 mV of its preset. The false state of the whole PLL (vbp = 0 V, vctrl = 0.244 V) fails on vdd - vbp and on vctrl.
+
+### 8.1 Survey of the true operating points
+
+The ranges come from `python3 benches/lib/opcheck.py` on commit b1093e2, and from `python3 benches/lib/opcheck.py --corners ss ff --kinds blocks --swap-rc` on commit 6b02b44 for the ss and ff transistors with the passives of the other end. Each point is a short transient (10 ps) whose first point is the operating point, at tt, ss and ff, -40, 27 and 105 C, with vdd and vaux both at 1.14 and 2.375 V and both at 1.26 and 2.625 V. Each point has two decks, one with the blocks at top level (pll_bias, pll_cp idle at code 3, pll_lf, pll_cal with vctrl selected and pre low, pll_ea, pll_vco in band 5 and pll_outbuf) and one of pll_top with the pins of the loop bench, both with vctrl preset to vdd/2 by .ic. Each deck was run with pd low and with pd high. Every cell is schematic, pll_vco included, which does not bear on the bias. The decks carry the 1 Tohm node shunt of the characterisation, and every point converged with it (3.7 CPU minutes in all). The two decks gave the same figures to 0.1 mV wherever both found the true state. The spread of each live figure over temperature and supply is given in the following table.
+
+| Figure (V) | tt | ss | ff | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| vdd - vbp | 0.560 to 0.627 | 0.592 to 0.653 | 0.527 to 0.603 | 0.622 to 0.709 | 0.498 to 0.549 |
+| vbn | 0.414 to 0.504 | 0.439 to 0.518 | 0.392 to 0.496 | 0.465 to 0.576 | 0.367 to 0.440 |
+| ns | 0.087 to 0.172 | 0.082 to 0.162 | 0.092 to 0.182 | 0.091 to 0.182 | 0.084 to 0.163 |
+| vdd - ib_cp | 0.493 to 0.508 | 0.531 to 0.542 | 0.453 to 0.474 | 0.550 to 0.579 | 0.433 to 0.440 |
+| vdd - ib_cal | 0.561 to 0.626 | 0.592 to 0.651 | 0.530 to 0.603 | 0.620 to 0.704 | 0.502 to 0.552 |
+| vaux - ib_ea | 0.916 to 0.930 | 0.946 to 0.963 | 0.881 to 0.907 | 0.989 to 1.020 | 0.838 to 0.855 |
+
+Every live range leaves at least 60 mV beyond the survey's extremes. ns is a current through rs, and its range leaves 27 % below the coldest point and 32 % above the hottest. The true current rises by more than 2:1 from -40 to 105 C, so a halved or doubled current is caught by ns only near the ends of the temperature range, while vbn catches it at every point. With pd high, vdd - vbp and vbn stayed below 1 mV and ns below 2.3 mV, and the consumer diodes rose to at most 0.158 V (ib_cp), 0.174 V (ib_cal) and 0.451 V (ib_ea) on leakage. Each down limit sits between these and the live range.
+
+The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, which is the failure of the review's false state. The check rejects this run (tests/cases/opcheck_transient_op.log). The same deck with pd low converged by gmin stepping at both supply ends.
+
+### 8.2 Benches with the check
+
+block.py adds the lines to the ea_off and vring_max decks after their first analysis and checks the figures before it prints any. The ea_off deck holds pll_bias down by pd and drives vset to vdd/2 through 5 kohm, so its op is checked against the down limits with vset at vdd/2. The vring_max deck is checked against the live ranges with vctrl at vdd. The other block decks that crossings.py runs through block.py are not checked. The runs are listed in the following table (commit 7ffd56c, pll_vco extracted and every other cell schematic).
+
+| Command | Points | Operating point | Row figure |
+|---|---|---|---|
+| `signoff sim signoff/pll.toml ea_off --corner tt` | tt | passed, vset 0.600 V, vbn 0.2 uV | vring_ib0_v 0.11 mV, vring_ramp_max_v 35.7 mV |
+| `signoff sim signoff/pll.toml vring_max --corner tt -j 2` | tt, -40 and 105 C, 1.14 and 1.26 V | passed at every point | 1.1715 to 1.2759 V, worst at 105 C, 1.26 V |
+| `signoff sim signoff/pll.toml vring_max --corner ss -j 2` | ss, -40 and 105 C, 1.14 and 1.26 V | passed at every point | 1.195 to 1.2825 V, worst at 105 C, 1.26 V |
+
+Two planted faults were run once with `python3 benches/block.py NAME --corner tt` and were not committed. With vctrl held at 0.9 vdd, the vring_max deck printed vring_max_v = 1.191 V, inside the row, and the bench failed with "vctrl = 1.0800 V, -120.0 mV from its preset 1.2000 V". With pd tied low, the ea_off deck failed on all six bias figures.
+
+The survey moved vaux with vdd, while signoff's vdd points keep vaux at the corner's value. The vring_max runs above cover that mix at tt and ss. The osc, loop, model, power, supply, pump and hold benches do not carry the check yet.
