@@ -172,7 +172,7 @@ The osc bench was run at tt, ss and ff, the regulator bench at tt, ss, ff and ss
 
 A bench must not measure on a dead bias. When the operating point fails through gmin and source stepping, ngspice falls back to a transient operating point, which can end in a false state and still exit with code 0. The benches therefore read the bias and the control voltage at the start of their analysis and stop before they measure unless both are in range. benches/lib/opcheck.py gives the deck lines and the check.
 
-A Probe names the nodes for one kind of deck. Probe() takes the blocks at top level with pll_bias as xbias (as characterise.bias_lines writes it), Probe(top="xdut") takes a deck of pll_top, and keyword arguments rename nodes that a deck names differently (ib_ea="ib" in the ea_off deck). probe.lines("tran") is placed right after a tran, dc or op command (with "op" after an op) and prints the first point of every node as op_NAME_v. probe.check(found, preset, state) then fails with the node, its value and its range. A deck with a save line must add probe.saves() to it, and a deck with several analyses gives each its own tag.
+A Probe names the nodes for one kind of deck. Probe() takes the blocks at top level with pll_bias as xbias (as characterise.bias_lines writes it), Probe(top="xdut") takes a deck of pll_top, and keyword arguments rename nodes that a deck names differently (ib_ea="ib" in the ea_off deck). probe.lines(ANALYSIS) is placed right after the deck's tran, dc or op command, with ANALYSIS naming that command, and prints the first point of every node as op_NAME_v. probe.check(found, preset, state) then fails with the node, its value and its range. A deck with a save line must add probe.saves() to it, and a deck with several analyses gives each its own tag.
 
 The check compares each node with its rail, so one range holds at both supply ends. The internal nodes of pll_bias give the core's own current, and the consumers' input diodes (the port nodes ib_cp, ib_cal and ib_ea) give each output current as a gate voltage. The ranges are given in the following table.
 
@@ -182,10 +182,10 @@ The check compares each node with its rail, so one range holds at both supply en
 | vbn, NMOS unit diode | 0.30 to 0.64 | 0.05 |
 | ns, drop on the 12 kohm rs | 0.06 to 0.24 | 0.01 |
 | vdd - ib_cp, pll_cp input diode | 0.37 to 0.64 | 0.25 |
-| vaux - ib_ea, pll_ea input diode | 0.77 to 1.09 | 0.55 |
 | vdd - ib_cal, pll_cal input diode | 0.44 to 0.77 | 0.25 |
+| vaux - ib_ea, pll_ea input diode | 0.77 to 1.09 | 0.55 |
 
-The control voltage that the deck presets (vctrl, or vset where the deck drives vset) must lie within 10 mV of its preset. The false state of the whole PLL (vbp = 0 V, vctrl = 0.244 V) fails on vdd - vbp and on vctrl.
+The control voltage that the deck presets (vctrl, or vset where the deck drives vset) must lie within 10 mV of its preset. The false state that a whole-PLL deck has returned (vbp = 0 V, vctrl = 0.244 V) fails on vdd - vbp and on vctrl.
 
 ### 8.1 Survey of the true operating points
 
@@ -202,7 +202,7 @@ The ranges come from `python3 benches/lib/opcheck.py` on commit b1093e2, and fro
 
 Every live range leaves at least 60 mV beyond the survey's extremes. ns is a current through rs, and its range leaves 27 % below the coldest point and 32 % above the hottest. The true current rises by more than 2:1 from -40 to 105 C, so a halved or doubled current is caught by ns only near the ends of the temperature range, while vbn catches it at every point. With pd high, vdd - vbp and vbn stayed below 1 mV and ns below 2.3 mV, and the consumer diodes rose to at most 0.158 V (ib_cp), 0.174 V (ib_cal) and 0.451 V (ib_ea) on leakage. Each down limit sits between these and the live range.
 
-The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, which is the failure of the review's false state. The check rejects this run (tests/cases/opcheck_transient_op.log). The same deck with pd low converged by gmin stepping at both supply ends.
+The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, close to the 0.244 V of the false state above. The check rejects this run (tests/cases/opcheck_transient_op.log). The same deck with pd low converged by gmin stepping at both supply ends.
 
 ### 8.2 Benches with the check
 
