@@ -143,7 +143,7 @@ class Probe:
 ANALYSIS = re.compile(r"^\s*(op|tran|dc)\b", re.I)
 
 
-def with_lines(deck, probe):
+def with_lines(deck, probe, tag=""):
     """A deck with the probe's lines after the first op, tran or dc of its .control block."""
     lines = deck.splitlines(True)
     inside = False
@@ -160,7 +160,7 @@ def with_lines(deck, probe):
             if match:
                 if not line.endswith("\n"):
                     line += "\n"
-                return "".join(lines[:index] + [line, probe.lines(match.group(1).lower())]
+                return "".join(lines[:index] + [line, probe.lines(match.group(1).lower(), tag)]
                                + lines[index + 1:])
     pllbench.fail("opcheck: the deck has no op, tran or dc in a .control block")
 

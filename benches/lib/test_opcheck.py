@@ -215,6 +215,23 @@ class Decks(Failing):
         deck = opcheck.with_lines(DECK.replace("tran 8p", "op\ntran 8p"), opcheck.Probe())
         self.assertIn("op\nlet op_vdd_v = v(vdd)\n", deck)
 
+    def test_two_probes_in_one_deck(self):
+        second = opcheck.Probe(vbp="xbiasn.vbp", vbn="xbiasn.vbn", ns="xbiasn.ns", ib_cp="ibn",
+                               vctrl="vctrln")
+        deck = opcheck.with_lines(opcheck.with_lines(DECK, opcheck.Probe()), second, "noise")
+        self.assertIn("let op_noise_vbp_v = v(xbiasn.vbp)[0]\n", deck)
+        self.assertIn("let op_noise_vctrl_v = v(vctrln)[0]\n", deck)
+        self.assertIn("let op_vbp_v = v(xbias.vbp)[0]\n", deck)
+        found = dict(LIVE, **{name.replace("op_", "op_noise_"): value for name, value in LIVE.items()})
+        second.check(found, PRESET, tag="noise")
+        self.assertFails(second.check, dict(found, op_noise_vbp_v=0.0), PRESET, tag="noise")
+        self.assertFails(second.check, LIVE, PRESET, tag="noise")
+
+    def test_save_line_keeps_the_probe_nodes(self):
+        deck = opcheck.with_lines(DECK.replace(".control\n", ".control\nsave v(vring)\n"), opcheck.Probe())
+        self.assertIn("save v(vring) v(vdd) v(vaux) v(xbias.vbp)", deck)
+        self.assertIn(" v(vctrl)\n", deck)
+
     def test_deck_without_analysis_fails(self):
         self.assertFails(opcheck.with_lines, "title\n.control\nprint v(a)\n.endc\n.end\n", opcheck.Probe())
         self.assertFails(opcheck.with_lines, "title\ntran 1n 10n\n.end\n", opcheck.Probe())

@@ -204,6 +204,8 @@ Every live range leaves at least 60 mV beyond the survey's extremes. ns is a cur
 
 The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, close to the 0.244 V of the false state above. The check rejects this run (tests/cases/opcheck_transient_op.log). The same deck with pd low converged by gmin stepping at both supply ends.
 
+An .ic holds a node only for the operating point of a transient. The blocks deck of tt, 27 C, 1.14 V with its tran replaced by a dc sweep (a scratch copy, not committed) found the true bias, but vctrl floated to 0.2165 V against the .ic of 0.57 V, and the check rejected it. A deck that reads its operating point from an op or a dc analysis must therefore preset vctrl from a source.
+
 ### 8.2 Benches with the check
 
 block.py adds the lines to the ea_off and vring_max decks after their first analysis and checks the figures before it prints any. The ea_off deck holds pll_bias down by pd and drives vset to vdd/2 through 5 kohm, so its op is checked against the down limits with vset at vdd/2. The vring_max deck is checked against the live ranges with vctrl at vdd. The other block decks that crossings.py runs through block.py are not checked. The runs are listed in the following table (commit 7ffd56c, pll_vco extracted and every other cell schematic).
