@@ -208,7 +208,7 @@ An .ic holds a node only for the operating point of a transient. The blocks deck
 
 ### 8.2 Benches with the check
 
-block.py adds the lines to the ea_off and vring_max decks after their first analysis and checks the figures before it prints any. The ea_off deck holds pll_bias down by pd and drives vset to vdd/2 through 5 kohm, so its op is checked against the down limits with vset at vdd/2. The vring_max deck is checked against the live ranges with vctrl at vdd. The other block decks that crossings.py runs through block.py are not checked. The runs are listed in the following table (commit 7ffd56c, pll_vco extracted and every other cell schematic).
+block.py adds the lines to the ea_off and vring_max decks after their first analysis and checks the figures before it prints any. The ea_off deck holds pll_bias down by pd and drives vset to vdd/2 through 5 kohm, so its op is checked against the down limits with vset at vdd/2. The vring_max deck is checked against the live ranges with vctrl at vdd. The other block decks that crossings.py runs through block.py are not checked. The runs are listed in the following table (commit 7ffd56c, pll_vco extracted and every other cell schematic). The tt runs of ea_off and vring_max gave the same figures again on commit 7df5223.
 
 | Command | Points | Operating point | Row figure |
 |---|---|---|---|
