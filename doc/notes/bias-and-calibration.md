@@ -189,7 +189,7 @@ The control voltage that the deck presets (vctrl, or vset where the deck drives 
 
 ### 8.1 Survey of the true operating points
 
-The ranges come from `python3 benches/lib/opcheck.py` on commit b1093e2, and from `python3 benches/lib/opcheck.py --corners ss ff --kinds blocks --swap-rc` on commit 6b02b44 for the ss and ff transistors with the passives of the other end. Each point is a short transient (10 ps) whose first point is the operating point, at tt, ss and ff, -40, 27 and 105 C, with vdd and vaux both at 1.14 and 2.375 V and both at 1.26 and 2.625 V. Each point has two decks, one with the blocks at top level (pll_bias, pll_cp idle at code 3, pll_lf, pll_cal with vctrl selected and pre low, pll_ea, pll_vco in band 5 and pll_outbuf) and one of pll_top with the pins of the loop bench, both with vctrl preset to vdd/2 by .ic. Each deck was run with pd low and with pd high. Every cell is schematic, pll_vco included, which does not bear on the bias. The decks carry the 1 Tohm node shunt of the characterisation, and every point converged with it (3.7 CPU minutes in all). The two decks gave the same figures to 0.1 mV wherever both found the true state. The spread of each live figure over temperature and supply is given in the following table.
+The ranges come from `python3 benches/lib/opcheck.py` on commit b1093e2, and from `python3 benches/lib/opcheck.py --corners ss ff --kinds blocks --swap-rc` on commit 6b02b44 for the ss and ff transistors with the passives of the other end. Each point is a short transient (10 ps) whose first point is the operating point, at tt, ss and ff, -40, 27 and 105 C, with vdd and vaux both at 1.14 and 2.375 V and both at 1.26 and 2.625 V. Each point has two decks, one with the blocks at top level (pll_bias, pll_cp idle at code 3, pll_lf, pll_cal with vctrl selected and pre low, pll_ea, pll_vco in band 5 and pll_outbuf) and one of pll_top with the pins of the loop bench, both with vctrl preset to vdd/2 by .ic. Each deck was run with pd low and with pd high. Every cell is schematic, pll_vco included, which does not bear on the bias. The decks carry the 1 Tohm node shunt of the characterisation, and the survey took 3.7 CPU minutes. Every deck found its operating point by gmin stepping, except the live blocks decks of ss with bcs passives at -40 C and the pll_top deck with pd high at tt, 105 C, 1.14 V, which needed source stepping, and the two decks described below. The two decks gave the same figures to 0.1 mV wherever both found the true state. The spread of each live figure over temperature and supply is given in the following table.
 
 | Figure (V) | tt | ss | ff | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
