@@ -13,7 +13,7 @@ from benchtest import QuietFailure as Failing, case
 import opcheck
 import pllbench
 
-# tt, 27 C, vdd 1.14 V, blocks at top level (tests/cases/opcheck_live_tt.log)
+# tt, 27 C, vdd 1.14 V, blocks at top level (tests/cases/opcheck_live_tt.txt)
 LIVE = {
     "op_vdd_v":    1.14,
     "op_vaux_v":   2.375,
@@ -61,13 +61,13 @@ class Check(Failing):
         self.assertFails(self.probe.check, dict(LIVE, op_vctrl_v=0.244), PRESET)
 
     def test_survey_logs(self):
-        live = pllbench.figures(case("opcheck_live_tt.log"))
+        live = pllbench.figures(case("opcheck_live_tt.txt"))
         self.assertEqual(live, LIVE)
         self.probe.check(live, PRESET)
 
         # ngspice's transient operating point ended with vctrl far from its .ic
         probe = opcheck.Probe(top="xdut")
-        stuck = pllbench.figures(case("opcheck_transient_op.log"))
+        stuck = pllbench.figures(case("opcheck_transient_op.txt"))
         self.assertAlmostEqual(stuck["op_vctrl_v"], 0.241835)
         self.assertFails(probe.check, stuck, PRESET, "down")
         self.assertFails(probe.check, stuck, PRESET, "live")

@@ -202,7 +202,7 @@ The ranges come from `python3 benches/lib/opcheck.py` on commit b1093e2, and fro
 
 Every live range leaves at least 60 mV beyond the survey's extremes. ns is a current through rs, and its range leaves 27 % below the coldest point and 32 % above the hottest. The true current rises by more than 2:1 from -40 to 105 C, so a halved or doubled current is caught by ns only near the ends of the temperature range, while vbn catches it at every point. With pd high, vdd - vbp and vbn stayed below 1 mV and ns below 2.3 mV, and the consumer diodes rose to at most 0.158 V (ib_cp), 0.174 V (ib_cal) and 0.451 V (ib_ea) on leakage. Each down limit sits between these and the live range.
 
-The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, close to the 0.244 V of the false state above. The check rejects this run (tests/cases/opcheck_transient_op.log). The same deck with pd low converged by gmin stepping at both supply ends.
+The pll_top deck with pd high at ff, -40 C found no operating point at either supply end. Gmin and source stepping failed, the transient operating point "finished successfully", and the run exited with code 0. vctrl then stood at 0.242 V instead of its .ic of 0.57 and 0.63 V, close to the 0.244 V of the false state above. The check rejects this run (tests/cases/opcheck_transient_op.txt). The same deck with pd low converged by gmin stepping at both supply ends.
 
 An .ic holds a node only for the operating point of a transient. The blocks deck of tt, 27 C, 1.14 V with its tran replaced by a dc sweep (a scratch copy, not committed) found the true bias, but vctrl floated to 0.2165 V against the .ic of 0.57 V, and the check rejected it. A deck that reads its operating point from an op or a dc analysis must therefore preset vctrl from a source.
 
