@@ -7,7 +7,17 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import opcheck
 import pllbench
+
+# ---------------------------------------------------------------------------
+# Operating point of each deck
+# ---------------------------------------------------------------------------
+# deck         probe                                              bias    preset (V)
+OPERATING = {
+    "ea_off":    (opcheck.Probe(control="vset", ib_ea="ib"),      "down", lambda run: run.vdd / 2),
+    "vring_max": (opcheck.Probe(control="vctrl"),                 "live", lambda run: run.vdd),
+}
 
 parser = argparse.ArgumentParser()
 parser.add_argument("name", help="deck benches/blocks/NAME.sp")
@@ -16,9 +26,18 @@ args = parser.parse_args()
 
 run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "block-%s-%s"
                                         % (args.name, args.corner)), args.corner)
-found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", pllbench.block_deck(args.name))))
-if not found:
+deck = pllbench.block_deck(args.name)
+if args.name in OPERATING:
+    probe, state, preset = OPERATING[args.name]
+    deck = opcheck.with_lines(deck, probe)
+found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", deck)))
+measured = found
+if args.name in OPERATING:
+    probe.check(found, preset(run), state, source=args.name)
+    measured = set(found) - set(probe.figures())
+if not measured:
     pllbench.fail("%s printed no figure" % args.name)
+
 for key, value in found.items():
     print("%s = %.6g" % (key, value))
 print("cpu_minutes = %.2f" % pllbench.cpu_minutes())
