@@ -18,10 +18,17 @@ PERIOD   = 1.0 / FREF
 N_DIV    = 16
 TARGET   = N_DIV * FREF
 
-# trim codes in the order they run
-# Code 2 runs first because FIRST_OFFSET and FIRST_SPAN were set on it, and
-# every later code starts from the balance of a neighbour that has run.
-CODE_ORDER = [2, 1, 0, 3, 4, 5, 6, 7]
+# trim codes
+# The ends and the middle of the trim are always simulated, and every other
+# code whose estimate from them comes within MARGIN_DB of the worst simulated
+# spur is simulated as well. Code switching inside one transient is no
+# cheaper, because the trim mirrors of pll_cp take about 16 reference cycles
+# to settle after a switch.
+CODES      = range(8)
+FIT_CODES  = [0, 4, 7]
+TRIM_STEP  = 1.25
+MARGIN_DB  = 1.0
+DELAY_CODE = 2
 
 # ring deck for Kvco, between the trim taps
 # With mismatch at ff, -40 C the default gmin left the operating point of the
@@ -120,9 +127,9 @@ def divider_delay(run, vlock):
     """
     name = "delay.sp"
     characterise.write_deck(run, name, characterise.gain_deck(run.vdd, vlock, characterise.DIV_DELAY,
-                                                              CODE_ORDER[:1], [0.0, 0.0]))
+                                                              [DELAY_CODE], [0.0, 0.0]))
     found = run.ngspice(name)
-    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % CODE_ORDER[0]], name)[0]
+    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % DELAY_CODE], name)[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider copy's delay of %.3g s is out of range" % delay)
     return delay
@@ -155,7 +162,8 @@ def locked_ripple(run, vlock, delay, code, start):
     drift of the C1 node (xlf.vz) of a closed run gives that charge. The first
     code starts with two runs 12 ps apart, the second on the side to which
     the first one's drift points, and every later code with two runs about
-    the balance of the code before, start being (shift, offset) of that code.
+    the balance of the nearest code run before, start being (shift, offset)
+    of that code.
     spur.balance_or_next then sets each further run, with at most CLOSED_RUNS
     runs a code. Offsets are measured at the PFD inputs, and shift is the
     measured less the programmed offset.
@@ -181,17 +189,39 @@ def locked_ripple(run, vlock, delay, code, start):
     if abs(balance["offset"]) > OFFSET_LIMIT:
         pllbench.fail("code %d: closed offset of %.1f ps" % (code, balance["offset"] * 1e12))
     last = runs[-1]
-    return dict(code=code, offset=balance["offset"], amplitude=abs(balance["phasor"]),
+    return dict(code=code, offset=balance["offset"], phasor=balance["phasor"],
+                amplitude=abs(balance["phasor"]),
                 ctrl_amplitude=abs(balance["ctrl"]), share=balance["share"], runs=len(runs),
                 shift=last["offset"] - last["programmed"])
 
 
-def neighbour_start(results, code):
-    """(shift, offset) of the latest run code next to code, or None before any."""
-    near = [entry for entry in results if abs(entry["code"] - code) == 1]
-    if not near:
+def nearest_start(results, code):
+    """(shift, offset) of the run code nearest to code, the latest on a tie, or None before any."""
+    if not results:
         return None
+    distance = min(abs(entry["code"] - code) for entry in results)
+    near = [entry for entry in results if abs(entry["code"] - code) == distance]
     return near[-1]["shift"], near[-1]["offset"]
+
+
+def sweep(simulate):
+    """Every simulated code's result, and the estimated phasor of every code.
+
+    simulate(code, results) gives the result of one code from those before.
+    FIT_CODES run first and set the estimates, then spur.next_code picks the
+    further codes one at a time.
+    """
+    results = []
+    for code in FIT_CODES:
+        results.append(simulate(code, results))
+    estimates = spur.trim_estimates({entry["code"]: entry["phasor"] for entry in results},
+                                    TRIM_STEP, CODES)
+    while True:
+        code = spur.next_code({k: abs(estimates[k]) for k in CODES},
+                              {entry["code"]: entry["amplitude"] for entry in results}, MARGIN_DB)
+        if code is None:
+            return results, estimates
+        results.append(simulate(code, results))
 
 
 # ---------------------------------------------------------------------------
@@ -216,18 +246,20 @@ def main():
     print("# band %d, vlock %.4f V, Kvco %.3f GHz/V, %.2f CPU minutes"
           % (band, ring["vlock"], ring["kvco"] / 1e9, characterise.cpu_minutes()))
 
-    # every trim code, so the worst bounds the trim's pick
+    # ends and middle of the trim, then any code estimated near the worst
     delay = divider_delay(run, ring["vlock"])
-    results = []
-    for code in CODE_ORDER:
-        result = locked_ripple(run, ring["vlock"], delay, code, neighbour_start(results, code))
+
+    def simulate(code, results):
+        result = locked_ripple(run, ring["vlock"], delay, code, nearest_start(results, code))
         result["spur"] = spur.spur_dbc(ring["kvco"], result["amplitude"], FREF)
-        results.append(result)
         print("# code %d: balance at %.2f ps (share %.2f, %d closed runs), vset %.3f uV, "
               "vctrl %.3f uV, spur %.2f dBc, %.2f CPU minutes"
               % (code, result["offset"] * 1e12, result["share"], result["runs"],
                  result["amplitude"] * 1e6, result["ctrl_amplitude"] * 1e6, result["spur"],
                  characterise.cpu_minutes()))
+        return result
+
+    results, estimates = sweep(simulate)
     results.sort(key=lambda entry: entry["code"])
     top = spur.worst(results, "spur")
 
@@ -235,6 +267,9 @@ def main():
         print("spur_c%d_dbc = %.2f" % (result["code"], result["spur"]))
         print("offset_c%d_ps = %.3f" % (result["code"], result["offset"] * 1e12))
         print("closed_runs_c%d = %d" % (result["code"], result["runs"]))
+    for k in CODES:
+        print("estimate_c%d_dbc = %.2f" % (k, spur.spur_dbc(ring["kvco"], abs(estimates[k]), FREF)))
+    print("codes_simulated = %d" % len(results))
     print("spur_dbc = %.2f" % top["spur"])
     print("offset_ps = %.3f" % (top["offset"] * 1e12))
     print("code = %d" % top["code"])

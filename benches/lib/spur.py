@@ -215,3 +215,61 @@ def worst(results, key):
         if entry[key] > best[key]:
             best = entry
     return best
+
+
+# ---------------------------------------------------------------------------
+# Codes between the simulated ones
+# ---------------------------------------------------------------------------
+def quadratic(points, x):
+    """Lagrange quadratic through three (x, value) points at x; values may be complex."""
+    if len(points) != 3:
+        pllbench.fail("a quadratic needs three points, got %d" % len(points))
+    for xk, yk in points:
+        if not (math.isfinite(xk) and math.isfinite(abs(yk))):
+            pllbench.fail("a quadratic point (%r, %r) is not finite" % (xk, yk))
+    if len(set(xk for xk, _ in points)) != 3:
+        pllbench.fail("a quadratic needs three distinct abscissae")
+    total = 0j
+    for k, (xk, yk) in enumerate(points):
+        weight = 1.0
+        for j, (xj, _) in enumerate(points):
+            if j != k:
+                weight *= (x - xj) / (xk - xj)
+        total += weight * yk
+    return total
+
+
+def trim_estimates(phasors, step, codes):
+    """vset phasor at the balance of every code, from the simulated ones.
+
+    phasors maps three simulated codes to their phasors. The pump current of
+    a code is step^code, and the phasor is taken as a quadratic in it.
+    """
+    if len(phasors) != 3:
+        pllbench.fail("the trim estimate needs three simulated codes, got %d" % len(phasors))
+    if not step > 1:
+        pllbench.fail("the trim step must be above 1, got %r" % step)
+    points = [(step ** code, phasor) for code, phasor in sorted(phasors.items())]
+    return {code: quadratic(points, step ** code) for code in codes}
+
+
+def next_code(estimates, simulated, margin_db):
+    """The code to simulate next, or None.
+
+    estimates and simulated map codes to ripple amplitudes. A code that is
+    not simulated yet is due when its estimate comes within margin_db of the
+    worst simulated amplitude, and the highest estimate goes first, the
+    lower code on a tie.
+    """
+    if not simulated:
+        pllbench.fail("no simulated code to compare the estimates with")
+    for table in (estimates, simulated):
+        for code, amplitude in table.items():
+            if not (math.isfinite(amplitude) and amplitude >= 0):
+                pllbench.fail("code %s has the amplitude %r" % (code, amplitude))
+    floor = max(simulated.values()) * 10 ** (-margin_db / 20)
+    due = [code for code, amplitude in estimates.items()
+           if code not in simulated and amplitude >= floor]
+    if not due:
+        return None
+    return min(due, key=lambda code: (-estimates[code], code))

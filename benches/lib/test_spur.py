@@ -225,26 +225,127 @@ class Worst(FailureExpected):
 
 
 # ---------------------------------------------------------------------------
+# estimates between the simulated codes
+# ---------------------------------------------------------------------------
+class Quadratic(FailureExpected):
+    def curve(self, x):
+        return complex(2 - 3 * x + 0.5 * x * x, 1 + 0.25 * x * x)
+
+    def test_known_curve_in_both_orders(self):
+        points = [(1.0, self.curve(1.0)), (2.5, self.curve(2.5)), (4.0, self.curve(4.0))]
+        for order in (points, points[::-1]):
+            for x in (1.5, 3.2, 5.0):
+                self.assertAlmostEqual(abs(spur.quadratic(order, x) - self.curve(x)), 0, places=12)
+
+    def test_points_repeated_missing_or_garbled_fail(self):
+        self.assertFails(spur.quadratic, [(1.0, 1j), (2.0, 2j)], 1.5)
+        self.assertFails(spur.quadratic, [(1.0, 1j), (1.0, 2j), (3.0, 0j)], 1.5)
+        self.assertFails(spur.quadratic, [(1.0, 1j), (2.0, complex(float("nan"), 0)), (3.0, 0j)], 1.5)
+        self.assertFails(spur.quadratic, [(1.0, 1j), (float("inf"), 2j), (3.0, 0j)], 1.5)
+
+
+class TrimEstimates(FailureExpected):
+    def test_affine_in_the_pump_current_is_exact(self):
+        # 12 uV at code 0 falling by 3 uV for each unit of 1.25^code
+        def phasor(code):
+            return complex(15e-6 - 3e-6 * 1.25 ** code, 2e-6)
+        estimates = spur.trim_estimates({k: phasor(k) for k in (7, 0, 4)}, 1.25, range(8))
+        for code in range(8):
+            self.assertAlmostEqual(abs(estimates[code] - phasor(code)) * 1e6, 0, places=9)
+        self.assertAlmostEqual(abs(estimates[2]) * 1e6, abs(complex(10.3125, 2)), places=9)
+
+    def test_two_codes_or_a_flat_step_fail(self):
+        self.assertFails(spur.trim_estimates, {0: 1e-6, 7: 2e-6}, 1.25, range(8))
+        self.assertFails(spur.trim_estimates, {0: 1e-6, 4: 3e-6, 7: 2e-6}, 1.0, range(8))
+
+
+class NextCode(FailureExpected):
+    def test_highest_estimate_within_the_margin_in_both_orders(self):
+        estimates = {1: 9.5e-6, 2: 9.0e-6, 3: 8.0e-6, 5: 11e-6, 6: 4e-6}
+        simulated = {0: 10e-6, 4: 3e-6, 7: 6e-6}
+        self.assertEqual(spur.next_code(estimates, simulated, 1.0), 5)
+        reverse = dict(reversed(list(estimates.items())))
+        self.assertEqual(spur.next_code(reverse, dict(reversed(list(simulated.items()))), 1.0), 5)
+
+    def test_simulated_codes_are_never_picked_again(self):
+        estimates = {0: 20e-6, 1: 9.5e-6, 4: 30e-6, 7: 30e-6}
+        simulated = {0: 10e-6, 4: 3e-6, 7: 6e-6}
+        self.assertEqual(spur.next_code(estimates, simulated, 1.0), 1)
+
+    def test_margin_is_in_db_of_amplitude(self):
+        # 1 dB below 10 uV is 8.913 uV
+        simulated = {0: 10e-6}
+        self.assertEqual(spur.next_code({2: 8.92e-6}, simulated, 1.0), 2)
+        self.assertIsNone(spur.next_code({2: 8.90e-6}, simulated, 1.0))
+        self.assertEqual(spur.next_code({2: 5.1e-6}, simulated, 6.0), 2)
+
+    def test_equal_estimates_take_the_lower_code(self):
+        self.assertEqual(spur.next_code({6: 9.5e-6, 2: 9.5e-6}, {0: 10e-6}, 1.0), 2)
+
+    def test_nothing_simulated_or_garbled_amplitude_fails(self):
+        self.assertFails(spur.next_code, {2: 9e-6}, {}, 1.0)
+        self.assertFails(spur.next_code, {2: float("nan")}, {0: 10e-6}, 1.0)
+        self.assertFails(spur.next_code, {2: 9e-6}, {0: -10e-6}, 1.0)
+
+
+# ---------------------------------------------------------------------------
 # code order and starts
 # ---------------------------------------------------------------------------
 class Codes(unittest.TestCase):
-    def test_every_code_runs_once(self):
-        self.assertEqual(sorted(pump.CODE_ORDER), list(range(8)))
+    def test_fit_codes_are_the_ends_and_a_middle_code(self):
+        self.assertEqual(sorted(pump.FIT_CODES), [0, 4, 7])
+        self.assertEqual(list(pump.CODES), list(range(8)))
 
-    def test_each_later_code_has_a_neighbour_before_it(self):
-        done = []
-        for code in pump.CODE_ORDER:
-            start = pump.neighbour_start(done, code)
-            self.assertEqual(start is None, not done)
-            done.append(dict(code=code, shift=0.0, offset=0.0))
+    def test_first_code_has_no_start(self):
+        self.assertIsNone(pump.nearest_start([], 0))
 
-    def test_start_is_the_latest_neighbour(self):
-        done = [dict(code=2, shift=1e-12, offset=10e-12), dict(code=5, shift=9e-12, offset=90e-12),
-                dict(code=4, shift=3e-12, offset=30e-12)]
-        self.assertEqual(pump.neighbour_start(done, 3), (3e-12, 30e-12))
-        self.assertEqual(pump.neighbour_start(done[:2], 3), (1e-12, 10e-12))
-        self.assertEqual(pump.neighbour_start(done, 1), (1e-12, 10e-12))
-        self.assertIsNone(pump.neighbour_start(done, 0))
+    def test_start_is_the_nearest_code_the_latest_on_a_tie(self):
+        done = [dict(code=0, shift=1e-12, offset=10e-12), dict(code=4, shift=3e-12, offset=30e-12),
+                dict(code=7, shift=9e-12, offset=90e-12)]
+        self.assertEqual(pump.nearest_start(done[:1], 4), (1e-12, 10e-12))
+        self.assertEqual(pump.nearest_start(done[:2], 7), (3e-12, 30e-12))
+        self.assertEqual(pump.nearest_start(done, 1), (1e-12, 10e-12))
+        self.assertEqual(pump.nearest_start(done, 6), (9e-12, 90e-12))
+        self.assertEqual(pump.nearest_start(done, 2), (3e-12, 30e-12))
+        self.assertEqual(pump.nearest_start(done[::-1], 2), (1e-12, 10e-12))
+
+
+class Sweep(unittest.TestCase):
+    """The sweep on made-up balances, amplitude in uV against the code."""
+
+    def run_sweep(self, profile):
+        calls = []
+
+        def simulate(code, results):
+            calls.append(code)
+            phasor = complex(profile[code], 0) * 1e-6
+            return dict(code=code, phasor=phasor, amplitude=abs(phasor))
+        results, estimates = pump.sweep(simulate)
+        return calls, results, estimates
+
+    def test_convex_profile_runs_the_fit_codes_alone(self):
+        # 12 - 9 s + 2 s^2 uV with s = 1.25^code: 5 at code 0, least near code 4
+        profile = [12 - 9 * 1.25 ** k + 2 * 1.25 ** (2 * k) for k in range(8)]
+        calls, results, estimates = self.run_sweep(profile)
+        self.assertEqual(calls, [0, 4, 7])
+        self.assertEqual(spur.worst(results, "amplitude")["code"], 7)
+        self.assertAlmostEqual(abs(estimates[2]) * 1e6, profile[2], places=9)
+
+    def test_codes_near_the_worst_are_simulated(self):
+        # flat near code 0, the estimate of code 1 within 1 dB of it
+        profile = [14.1, 14.0, 13.8, 13.6, 13.3, 12.8, 11.9, 10.6]
+        calls, results, _ = self.run_sweep(profile)
+        self.assertEqual(calls[:3], [0, 4, 7])
+        self.assertIn(1, calls)
+        self.assertNotIn(6, calls)
+        self.assertEqual(spur.worst(results, "amplitude")["code"], 0)
+
+    def test_interior_peak_is_found_and_is_the_worst(self):
+        # 12 - (s - 1.25^3)^2 uV, highest at code 3 and shown by code 4 above both ends
+        profile = [12 - (1.25 ** k - 1.25 ** 3) ** 2 for k in range(8)]
+        calls, results, _ = self.run_sweep(profile)
+        self.assertEqual(sorted(calls), [0, 1, 2, 3, 4, 5, 7])
+        self.assertEqual(spur.worst(results, "amplitude")["code"], 3)
 
 
 class BandCheck(FailureExpected):
