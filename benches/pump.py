@@ -3,6 +3,7 @@
 # pump.py    reference spur of the trimmed pump at lock
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 
@@ -48,6 +49,7 @@ SETTLE_CYCLES  = 2
 MEASURE_CYCLES = 2
 BRACKET_SPAN   = 6e-12
 DRIFT_TOL      = 0.05e-6
+SINGLE_TOL     = 0.25e-6
 OVERSHOOT      = 0.25
 LEAST_STEP     = 0.5e-12
 STEP_LIMIT     = 30e-12
@@ -155,53 +157,69 @@ def closed(run, vlock, delay, code, programmed, tag):
     return dict(programmed=programmed, offset=offset, phasor=phasor, ctrl=ctrl, drift=drift)
 
 
-def locked_ripple(run, vlock, delay, code, start):
+def locked_ripple(run, vlock, delay, code, near):
     """Locked static phase offset, and the vset and vctrl phasors there.
 
     In lock the net charge of a cycle is zero, leakage included, and the
-    drift of the C1 node (xlf.vz) of a closed run gives that charge. The first
-    code starts with two runs 12 ps apart, the second on the side to which
-    the first one's drift points, and every later code with two runs about
-    the balance of the nearest code run before, start being (shift, offset)
-    of that code.
+    drift of the C1 node (xlf.vz) of a closed run gives that charge. near is
+    the result of the nearest code run before, or None for the first code.
+    The first code starts with two runs 12 ps apart, the second on the side
+    to which the first one's drift points. A later code starts with one run
+    at the balance of near, which is the balance itself when its drift is
+    within SINGLE_TOL, read with the charge gain of near. Otherwise, or where
+    near has no gain, the code goes on as the first one does, from two runs.
     spur.balance_or_next then sets each further run, with at most CLOSED_RUNS
     runs a code. Offsets are measured at the PFD inputs, and shift is the
     measured less the programmed offset.
     """
-    if start is None:
+    gain = None
+    if near is None:
         first = closed(run, vlock, delay, code, FIRST_OFFSET, "1")
         side = -1 if first["drift"] > 0 else 1
         runs = [first, closed(run, vlock, delay, code, FIRST_OFFSET + side * FIRST_SPAN, "2")]
+    elif near.get("gain") is None:
+        centre = near["offset"] - near["shift"]
+        runs = [closed(run, vlock, delay, code, centre - PROBE_SPAN, "1"),
+                closed(run, vlock, delay, code, centre + PROBE_SPAN, "2")]
     else:
-        shift, centre = start
-        runs = [closed(run, vlock, delay, code, centre - shift - PROBE_SPAN, "1"),
-                closed(run, vlock, delay, code, centre - shift + PROBE_SPAN, "2")]
-    while True:
-        balance, target = spur.balance_or_next(runs, DRIFT_TOL, BRACKET_SPAN, OVERSHOOT,
-                                               LEAST_STEP, STEP_LIMIT)
-        if balance:
-            break
-        if len(runs) == CLOSED_RUNS:
-            pllbench.fail("code %d: %d closed runs found no balance" % (code, len(runs)))
-        nearest = min(runs, key=lambda entry: abs(entry["offset"] - target))
-        programmed = nearest["programmed"] + target - nearest["offset"]
-        runs.append(closed(run, vlock, delay, code, programmed, str(len(runs) + 1)))
+        gain = spur.scaled_gain(near["gain"], TRIM_STEP ** (code - near["code"]))
+        first = closed(run, vlock, delay, code, near["offset"] - near["shift"], "1")
+        runs = [first]
+        if abs(first["drift"]) > SINGLE_TOL:
+            step = -first["drift"] / gain["slope"]
+            size = min(max(abs(step), LEAST_STEP), STEP_LIMIT)
+            runs.append(closed(run, vlock, delay, code,
+                               first["programmed"] + math.copysign(size, step), "2"))
+
+    if len(runs) == 1:
+        balance = spur.single_balance(runs[0], gain)
+    else:
+        while True:
+            balance, target = spur.balance_or_next(runs, DRIFT_TOL, BRACKET_SPAN, OVERSHOOT,
+                                                   LEAST_STEP, STEP_LIMIT)
+            if balance:
+                break
+            if len(runs) == CLOSED_RUNS:
+                pllbench.fail("code %d: %d closed runs found no balance" % (code, len(runs)))
+            nearest = min(runs, key=lambda entry: abs(entry["offset"] - target))
+            programmed = nearest["programmed"] + target - nearest["offset"]
+            runs.append(closed(run, vlock, delay, code, programmed, str(len(runs) + 1)))
+        gain = spur.charge_gain(runs)
     if abs(balance["offset"]) > OFFSET_LIMIT:
         pllbench.fail("code %d: closed offset of %.1f ps" % (code, balance["offset"] * 1e12))
     last = runs[-1]
     return dict(code=code, offset=balance["offset"], phasor=balance["phasor"],
                 amplitude=abs(balance["phasor"]),
                 ctrl_amplitude=abs(balance["ctrl"]), share=balance["share"], runs=len(runs),
-                shift=last["offset"] - last["programmed"])
+                shift=last["offset"] - last["programmed"], gain=gain)
 
 
-def nearest_start(results, code):
-    """(shift, offset) of the run code nearest to code, the latest on a tie, or None before any."""
+def nearest(results, code):
+    """The result of the run code nearest to code, the latest on a tie, or None before any."""
     if not results:
         return None
     distance = min(abs(entry["code"] - code) for entry in results)
-    near = [entry for entry in results if abs(entry["code"] - code) == distance]
-    return near[-1]["shift"], near[-1]["offset"]
+    return [entry for entry in results if abs(entry["code"] - code) == distance][-1]
 
 
 def sweep(simulate):
@@ -250,7 +268,7 @@ def main():
     delay = divider_delay(run, ring["vlock"])
 
     def simulate(code, results):
-        result = locked_ripple(run, ring["vlock"], delay, code, nearest_start(results, code))
+        result = locked_ripple(run, ring["vlock"], delay, code, nearest(results, code))
         result["spur"] = spur.spur_dbc(ring["kvco"], result["amplitude"], FREF)
         print("# code %d: balance at %.2f ps (share %.2f, %d closed runs), vset %.3f uV, "
               "vctrl %.3f uV, spur %.2f dBc, %.2f CPU minutes"

@@ -206,6 +206,44 @@ def balance_or_next(runs, drift_tol, span, overshoot, least_step, step_limit):
     return None, nearest["offset"] + math.copysign(size, step)
 
 
+def charge_gain(runs):
+    """Charge gain of a code from the two closed runs nearest its balance.
+
+    vset and ctrl are the change of each phasor per unit of drift, which the
+    filter and pll_cal set and the trim code hardly moves. slope is the
+    drift per unit of offset, which follows the pump current.
+    """
+    first, second, _ = nearest_pair(runs)
+    span = second["drift"] - first["drift"]
+    if span == 0 or second["offset"] == first["offset"]:
+        pllbench.fail("two closed runs alike give no charge gain")
+    slope = span / (second["offset"] - first["offset"])
+    if slope <= 0:
+        pllbench.fail("the drift does not rise with the offset (%.4g V/s)" % slope)
+    return dict(vset=(second["phasor"] - first["phasor"]) / span,
+                ctrl=(second["ctrl"] - first["ctrl"]) / span, slope=slope)
+
+
+def scaled_gain(gain, current_ratio):
+    """The charge gain of a code with current_ratio times the pump current of gain's code."""
+    if not current_ratio > 0:
+        pllbench.fail("a pump current ratio of %r" % current_ratio)
+    return dict(gain, slope=gain["slope"] * current_ratio)
+
+
+def single_balance(run, gain):
+    """The balance from one closed run, its phasors moved to zero drift along gain."""
+    for key in ("offset", "drift", "phasor", "ctrl"):
+        if key not in run:
+            pllbench.fail("a closed run gave no %s" % key)
+    if gain is None or not gain.get("slope", 0) > 0:
+        pllbench.fail("one closed run needs the charge gain of a nearby code")
+    drift = run["drift"]
+    return dict(offset=run["offset"] - drift / gain["slope"],
+                phasor=run["phasor"] - gain["vset"] * drift,
+                ctrl=run["ctrl"] - gain["ctrl"] * drift, share=0.0)
+
+
 def worst(results, key):
     """The entry of results with the highest key, the first one on a tie."""
     if not results:

@@ -297,17 +297,16 @@ class Codes(unittest.TestCase):
         self.assertEqual(list(pump.CODES), list(range(8)))
 
     def test_first_code_has_no_start(self):
-        self.assertIsNone(pump.nearest_start([], 0))
+        self.assertIsNone(pump.nearest([], 0))
 
     def test_start_is_the_nearest_code_the_latest_on_a_tie(self):
-        done = [dict(code=0, shift=1e-12, offset=10e-12), dict(code=4, shift=3e-12, offset=30e-12),
-                dict(code=7, shift=9e-12, offset=90e-12)]
-        self.assertEqual(pump.nearest_start(done[:1], 4), (1e-12, 10e-12))
-        self.assertEqual(pump.nearest_start(done[:2], 7), (3e-12, 30e-12))
-        self.assertEqual(pump.nearest_start(done, 1), (1e-12, 10e-12))
-        self.assertEqual(pump.nearest_start(done, 6), (9e-12, 90e-12))
-        self.assertEqual(pump.nearest_start(done, 2), (3e-12, 30e-12))
-        self.assertEqual(pump.nearest_start(done[::-1], 2), (1e-12, 10e-12))
+        done = [dict(code=0, offset=10e-12), dict(code=4, offset=30e-12), dict(code=7, offset=90e-12)]
+        self.assertEqual(pump.nearest(done[:1], 4)["code"], 0)
+        self.assertEqual(pump.nearest(done[:2], 7)["code"], 4)
+        self.assertEqual(pump.nearest(done, 1)["code"], 0)
+        self.assertEqual(pump.nearest(done, 6)["code"], 7)
+        self.assertEqual(pump.nearest(done, 2)["code"], 4)
+        self.assertEqual(pump.nearest(done[::-1], 2)["code"], 0)
 
 
 class Sweep(unittest.TestCase):
@@ -373,12 +372,14 @@ class BandCheck(FailureExpected):
 class Search(FailureExpected):
     NULL = 19e-12
     SHAPE = complex(-3e-6, -8.5e-6)
+    GAIN = dict(vset=40.0, ctrl=0.0, slope=1e5)
 
     def setUp(self):
         self.saved = pump.closed
         self.addCleanup(setattr, pump, "closed", self.saved)
         self.calls = []
 
+        # drift 0.1 uV/ps and vset 40 V/V of drift about the balance, measured 2 ps late
         def closed(run, vlock, delay, code, programmed, tag):
             offset = programmed + 2e-12
             self.calls.append(tag)
@@ -386,12 +387,17 @@ class Search(FailureExpected):
                         phasor=self.SHAPE + 4e6 * (offset - self.NULL), ctrl=self.SHAPE)
         pump.closed = closed
 
+    def near(self, offset, gain=None, code=3):
+        return dict(code=code, shift=2e-12, offset=offset, gain=gain)
+
     def test_start_near_the_balance_takes_two_runs(self):
-        result = pump.locked_ripple(None, 0.56, 160e-12, 3, (2e-12, 18e-12))
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(18e-12))
         self.assertEqual(self.calls, ["1", "2"])
         self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
         self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
         self.assertAlmostEqual(result["shift"] / 2e-12, 1, places=9)
+        self.assertAlmostEqual(result["gain"]["vset"], 40, places=6)
+        self.assertAlmostEqual(result["gain"]["slope"] / 1e5, 1, places=9)
 
     def test_first_code_steps_toward_its_drift(self):
         result = pump.locked_ripple(None, 0.56, 160e-12, 3, None)
@@ -399,18 +405,77 @@ class Search(FailureExpected):
         self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
 
     def test_far_start_is_bracketed_then_narrowed(self):
-        result = pump.locked_ripple(None, 0.56, 160e-12, 3, (2e-12, 5e-12))
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(5e-12))
         self.assertEqual(self.calls, ["1", "2", "3", "4"])
         self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
         self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
         self.assertEqual(result["runs"], 4)
+
+    def test_one_run_within_the_tolerance_is_read_along_the_gain(self):
+        # 1.5 ps past the balance: 0.15 uV of drift and 6 uV off in vset
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(20.5e-12, self.GAIN))
+        self.assertEqual(self.calls, ["1"])
+        self.assertEqual(result["runs"], 1)
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+        self.assertAlmostEqual(abs(result["phasor"] - self.SHAPE), 0, places=15)
+
+    def test_slope_of_a_neighbour_scales_with_the_pump_current(self):
+        # near is code 2, so the slope is read as 1.25e5 and the offset 0.3 ps short of the 1.5 ps
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(20.5e-12, self.GAIN, code=2))
+        self.assertEqual(result["runs"], 1)
+        self.assertAlmostEqual(result["offset"] / (self.NULL + 0.3e-12), 1, places=9)
+
+    def test_one_run_past_the_tolerance_aims_its_second_at_the_balance(self):
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(25e-12, self.GAIN))
+        self.assertEqual(self.calls, ["1", "2"])
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+        self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
 
     def test_runs_that_never_balance_fail(self):
         def flat(run, vlock, delay, code, programmed, tag):
             return dict(programmed=programmed, offset=programmed, drift=1e-7 + 1e-3 * programmed,
                         phasor=0j, ctrl=0j)
         pump.closed = flat
-        self.assertFails(pump.locked_ripple, None, 0.56, 160e-12, 3, (0.0, 18e-12))
+        self.assertFails(pump.locked_ripple, None, 0.56, 160e-12, 3, self.near(18e-12))
+
+
+class ChargeGain(FailureExpected):
+    def entry(self, offset, drift, phasor, ctrl=0j):
+        return dict(offset=offset, drift=drift, phasor=phasor, ctrl=ctrl)
+
+    def test_known_gain_in_both_orders(self):
+        runs = [self.entry(16e-12, -0.3e-6, complex(6e-6, -9e-6), 2e-6),
+                self.entry(21e-12, 0.2e-6, complex(-14e-6, -8e-6), -3e-6),
+                self.entry(40e-12, 2.0e-6, 0j)]
+        for order in (runs, runs[::-1]):
+            gain = spur.charge_gain(order)
+            self.assertAlmostEqual(abs(gain["vset"] - complex(-40, 2)), 0, places=9)
+            self.assertAlmostEqual(abs(gain["ctrl"] + 10), 0, places=9)
+            self.assertAlmostEqual(gain["slope"] / 1e5, 1, places=9)
+
+    def test_falling_or_flat_drift_fails(self):
+        self.assertFails(spur.charge_gain, [self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, -0.2e-6, 0j)])
+        self.assertFails(spur.charge_gain, [self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, 0.3e-6, 0j)])
+
+    def test_scaled_slope(self):
+        gain = spur.scaled_gain(dict(vset=-24 + 0j, ctrl=-24 + 0j, slope=1e5), 1.25 ** 3)
+        self.assertAlmostEqual(gain["slope"] / 1.953125e5, 1, places=12)
+        self.assertEqual(gain["vset"], -24)
+        self.assertFails(spur.scaled_gain, gain, 0.0)
+
+    def test_single_balance_known_answer(self):
+        run = self.entry(21e-12, 0.2e-6, complex(-14e-6, -8e-6), 5e-6)
+        balance = spur.single_balance(run, dict(vset=complex(-40, 2), ctrl=10.0, slope=1e5))
+        self.assertAlmostEqual(balance["offset"] / 19e-12, 1, places=9)
+        self.assertAlmostEqual(abs(balance["phasor"] - complex(-6e-6, -8.4e-6)), 0, places=15)
+        self.assertAlmostEqual(abs(balance["ctrl"] - 3e-6), 0, places=15)
+
+    def test_single_balance_without_gain_or_drift_fails(self):
+        run = self.entry(21e-12, 0.2e-6, 0j)
+        self.assertFails(spur.single_balance, run, None)
+        self.assertFails(spur.single_balance, run, dict(vset=1.0, ctrl=1.0, slope=0.0))
+        self.assertFails(spur.single_balance, dict(offset=21e-12, phasor=0j, ctrl=0j),
+                         dict(vset=1.0, ctrl=1.0, slope=1e5))
 
 
 if __name__ == "__main__":
