@@ -20,11 +20,9 @@ N_DIV    = 16
 TARGET   = N_DIV * FREF
 
 # trim codes
-# The ends and the middle of the trim are always simulated, and every other
-# code whose estimate from them comes within MARGIN_DB of the worst simulated
-# spur is simulated as well. Code switching inside one transient is no
-# cheaper, because the trim mirrors of pll_cp take about 16 reference cycles
-# to settle after a switch.
+# Codes are not switched inside one transient, because the trim mirrors of
+# pll_cp take 15 to 17 reference cycles to settle after a switch, against
+# two for a closed run that starts from its own operating point.
 CODES      = range(8)
 FIT_CODES  = [0, 4, 7]
 TRIM_STEP  = 1.25
@@ -41,7 +39,7 @@ KVCO_FMAX    = 1.2e9
 KVCO_OPTIONS = "method=trap noopiter gmin=1e-15"
 
 # closed runs: the first code starts at FIRST_OFFSET and FIRST_SPAN from it,
-# every later code about the balance of the code before
+# every later code from the balance of the nearest code run before
 FIRST_OFFSET   = 20e-12
 FIRST_SPAN     = 12e-12
 PROBE_SPAN     = 2.5e-12
