@@ -163,12 +163,13 @@ def locked_ripple(run, vlock, delay, code, near):
     the result of the nearest code run before, or None for the first code.
     The first code starts with two runs 12 ps apart, the second on the side
     to which the first one's drift points. A later code starts with one run
-    at the balance of near, which is the balance itself when its drift is
-    within SINGLE_TOL, read with the charge gain of near. Otherwise, or where
-    near has no gain, the code goes on as the first one does, from two runs.
-    spur.balance_or_next then sets each further run, with at most CLOSED_RUNS
-    runs a code. Offsets are measured at the PFD inputs, and shift is the
-    measured less the programmed offset.
+    at the balance of near, and with two about it where near has no charge
+    gain. spur.balance_or_next then gives the balance or sets the next run,
+    with at most CLOSED_RUNS runs a code. Before a further run, the run of
+    least drift is taken as the balance when that drift is within SINGLE_TOL,
+    its phasors moved to zero drift along the code's own charge gain, or
+    along near's while the code has one run. Offsets are measured at the PFD
+    inputs, and shift is the measured less the programmed offset.
     """
     gain = None
     if near is None:
@@ -181,28 +182,29 @@ def locked_ripple(run, vlock, delay, code, near):
                 closed(run, vlock, delay, code, centre + PROBE_SPAN, "2")]
     else:
         gain = spur.scaled_gain(near["gain"], TRIM_STEP ** (code - near["code"]))
-        first = closed(run, vlock, delay, code, near["offset"] - near["shift"], "1")
-        runs = [first]
-        if abs(first["drift"]) > SINGLE_TOL:
-            step = -first["drift"] / gain["slope"]
-            size = min(max(abs(step), LEAST_STEP), STEP_LIMIT)
-            runs.append(closed(run, vlock, delay, code,
-                               first["programmed"] + math.copysign(size, step), "2"))
+        runs = [closed(run, vlock, delay, code, near["offset"] - near["shift"], "1")]
 
-    if len(runs) == 1:
-        balance = spur.single_balance(runs[0], gain)
-    else:
-        while True:
+    while True:
+        if len(runs) > 1:
             balance, target = spur.balance_or_next(runs, DRIFT_TOL, BRACKET_SPAN, OVERSHOOT,
                                                    LEAST_STEP, STEP_LIMIT)
             if balance:
                 break
-            if len(runs) == CLOSED_RUNS:
-                pllbench.fail("code %d: %d closed runs found no balance" % (code, len(runs)))
-            nearest = min(runs, key=lambda entry: abs(entry["offset"] - target))
-            programmed = nearest["programmed"] + target - nearest["offset"]
-            runs.append(closed(run, vlock, delay, code, programmed, str(len(runs) + 1)))
-        gain = spur.charge_gain(runs)
+            gain = spur.charge_gain(runs) or gain
+        least = min(runs, key=lambda entry: abs(entry["drift"]))
+        if gain is not None and abs(least["drift"]) <= SINGLE_TOL:
+            balance = spur.single_balance(least, gain)
+            break
+        if len(runs) == CLOSED_RUNS:
+            pllbench.fail("code %d: %d closed runs found no balance" % (code, len(runs)))
+        if len(runs) == 1:
+            step = -least["drift"] / gain["slope"]
+            target = least["offset"] + math.copysign(min(max(abs(step), LEAST_STEP), STEP_LIMIT), step)
+        nearest = min(runs, key=lambda entry: abs(entry["offset"] - target))
+        programmed = nearest["programmed"] + target - nearest["offset"]
+        runs.append(closed(run, vlock, delay, code, programmed, str(len(runs) + 1)))
+    if len(runs) > 1:
+        gain = spur.charge_gain(runs) or gain
     if abs(balance["offset"]) > OFFSET_LIMIT:
         pllbench.fail("code %d: closed offset of %.1f ps" % (code, balance["offset"] * 1e12))
     last = runs[-1]

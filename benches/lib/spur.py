@@ -207,21 +207,24 @@ def balance_or_next(runs, drift_tol, span, overshoot, least_step, step_limit):
 
 
 def charge_gain(runs):
-    """Charge gain of a code from the two closed runs nearest its balance.
+    """Charge gain of a code from the two closed runs nearest its balance, or None.
 
     vset and ctrl are the change of each phasor per unit of drift, which the
     filter and pll_cal set and the trim code hardly moves. slope is the
-    drift per unit of offset, which follows the pump current.
+    drift per unit of offset, which follows the pump current. None is
+    returned where the drift of the two runs does not rise with the offset.
     """
     first, second, _ = nearest_pair(runs)
+    for run in (first, second):
+        for key in ("offset", "drift", "phasor", "ctrl"):
+            if key not in run:
+                pllbench.fail("a closed run gave no %s" % key)
     span = second["drift"] - first["drift"]
-    if span == 0 or second["offset"] == first["offset"]:
-        pllbench.fail("two closed runs alike give no charge gain")
-    slope = span / (second["offset"] - first["offset"])
-    if slope <= 0:
-        pllbench.fail("the drift does not rise with the offset (%.4g V/s)" % slope)
+    if second["offset"] == first["offset"] or span / (second["offset"] - first["offset"]) <= 0:
+        return None
     return dict(vset=(second["phasor"] - first["phasor"]) / span,
-                ctrl=(second["ctrl"] - first["ctrl"]) / span, slope=slope)
+                ctrl=(second["ctrl"] - first["ctrl"]) / span,
+                slope=span / (second["offset"] - first["offset"]))
 
 
 def scaled_gain(gain, current_ratio):

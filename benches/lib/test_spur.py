@@ -431,6 +431,14 @@ class Search(FailureExpected):
         self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
         self.assertAlmostEqual(result["amplitude"] / abs(self.SHAPE), 1, places=9)
 
+    def test_one_sided_pair_within_the_tolerance_is_read_along_its_own_gain(self):
+        # probes 1.5 and 6.5 ps past the balance
+        result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(23e-12))
+        self.assertEqual(self.calls, ["1", "2"])
+        self.assertAlmostEqual(result["offset"] / self.NULL, 1, places=9)
+        self.assertAlmostEqual(abs(result["phasor"] - self.SHAPE), 0, places=15)
+        self.assertAlmostEqual(result["gain"]["slope"] / 1e5, 1, places=9)
+
     def test_runs_that_never_balance_fail(self):
         def flat(run, vlock, delay, code, programmed, tag):
             return dict(programmed=programmed, offset=programmed, drift=1e-7 + 1e-3 * programmed,
@@ -453,9 +461,14 @@ class ChargeGain(FailureExpected):
             self.assertAlmostEqual(abs(gain["ctrl"] + 10), 0, places=9)
             self.assertAlmostEqual(gain["slope"] / 1e5, 1, places=9)
 
-    def test_falling_or_flat_drift_fails(self):
-        self.assertFails(spur.charge_gain, [self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, -0.2e-6, 0j)])
-        self.assertFails(spur.charge_gain, [self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, 0.3e-6, 0j)])
+    def test_falling_or_flat_drift_gives_no_gain(self):
+        self.assertIsNone(spur.charge_gain([self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, -0.2e-6, 0j)]))
+        self.assertIsNone(spur.charge_gain([self.entry(16e-12, 0.3e-6, 0j), self.entry(21e-12, 0.3e-6, 0j)]))
+
+    def test_one_run_or_a_missing_key_fails(self):
+        self.assertFails(spur.charge_gain, [self.entry(16e-12, 0.3e-6, 0j)])
+        self.assertFails(spur.charge_gain, [self.entry(16e-12, -0.3e-6, 0j),
+                                            dict(offset=21e-12, drift=0.2e-6, phasor=0j)])
 
     def test_scaled_slope(self):
         gain = spur.scaled_gain(dict(vset=-24 + 0j, ctrl=-24 + 0j, slope=1e5), 1.25 ** 3)
