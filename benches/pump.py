@@ -39,7 +39,7 @@ KVCO_FMAX    = 1.2e9
 KVCO_OPTIONS = "method=trap noopiter gmin=1e-15"
 
 # closed runs: the first code starts at FIRST_OFFSET and FIRST_SPAN from it,
-# every later code from the balance of the nearest code run before
+# every later code from the balances of the codes run before
 FIRST_OFFSET   = 20e-12
 FIRST_SPAN     = 12e-12
 PROBE_SPAN     = 2.5e-12
@@ -155,34 +155,32 @@ def closed(run, vlock, delay, code, programmed, tag):
     return dict(programmed=programmed, offset=offset, phasor=phasor, ctrl=ctrl, drift=drift)
 
 
-def locked_ripple(run, vlock, delay, code, near):
+def locked_ripple(run, vlock, delay, code, begin):
     """Locked static phase offset, and the vset and vctrl phasors there.
 
     In lock the net charge of a cycle is zero, leakage included, and the
-    drift of the C1 node (xlf.vz) of a closed run gives that charge. near is
-    the result of the nearest code run before, or None for the first code.
-    The first code starts with two runs 12 ps apart, the second on the side
-    to which the first one's drift points. A later code starts with one run
-    at the balance of near, and with two about it where near has no charge
-    gain. spur.balance_or_next then gives the balance or sets the next run,
+    drift of the C1 node (xlf.vz) of a closed run gives that charge. begin is
+    the start that start() gives, or None for the first code. The first code
+    starts with two runs 12 ps apart, the second on the side to which the
+    first one's drift points. A later code starts with one run at the offset
+    of begin, and with two about it where begin has no charge gain. spur.balance_or_next then gives the balance or sets the next run,
     with at most CLOSED_RUNS runs a code. Before a further run, the run of
     least drift is taken as the balance when that drift is within SINGLE_TOL,
     its phasors moved to zero drift along the code's own charge gain, or
-    along near's while the code has one run. Offsets are measured at the PFD
+    along begin's while the code has one run. Offsets are measured at the PFD
     inputs, and shift is the measured less the programmed offset.
     """
     gain = None
-    if near is None:
+    if begin is None:
         first = closed(run, vlock, delay, code, FIRST_OFFSET, "1")
         side = -1 if first["drift"] > 0 else 1
         runs = [first, closed(run, vlock, delay, code, FIRST_OFFSET + side * FIRST_SPAN, "2")]
-    elif near.get("gain") is None:
-        centre = near["offset"] - near["shift"]
-        runs = [closed(run, vlock, delay, code, centre - PROBE_SPAN, "1"),
-                closed(run, vlock, delay, code, centre + PROBE_SPAN, "2")]
+    elif begin["gain"] is None:
+        runs = [closed(run, vlock, delay, code, begin["programmed"] - PROBE_SPAN, "1"),
+                closed(run, vlock, delay, code, begin["programmed"] + PROBE_SPAN, "2")]
     else:
-        gain = spur.scaled_gain(near["gain"], TRIM_STEP ** (code - near["code"]))
-        runs = [closed(run, vlock, delay, code, near["offset"] - near["shift"], "1")]
+        gain = spur.scaled_gain(begin["gain"], TRIM_STEP ** (code - begin["code"]))
+        runs = [closed(run, vlock, delay, code, begin["programmed"], "1")]
 
     while True:
         if len(runs) > 1:
@@ -214,12 +212,28 @@ def locked_ripple(run, vlock, delay, code, near):
                 shift=last["offset"] - last["programmed"], gain=gain)
 
 
-def nearest(results, code):
-    """The result of the run code nearest to code, the latest on a tie, or None before any."""
+def start(results, code):
+    """Programmed offset and charge gain for the first run of code, or None before any code.
+
+    The offset is the programmed balance of the nearest code run before, or
+    the straight line between the nearest codes on either side where both
+    have run. The gain is the nearest code's, the latest one on a tie.
+    """
     if not results:
         return None
     distance = min(abs(entry["code"] - code) for entry in results)
-    return [entry for entry in results if abs(entry["code"] - code) == distance][-1]
+    near = [entry for entry in results if abs(entry["code"] - code) == distance][-1]
+    below = [entry for entry in results if entry["code"] < code]
+    above = [entry for entry in results if entry["code"] > code]
+    if below and above:
+        low = max(below, key=lambda entry: entry["code"])
+        high = min(above, key=lambda entry: entry["code"])
+        share = (code - low["code"]) / (high["code"] - low["code"])
+        programmed = ((1 - share) * (low["offset"] - low["shift"])
+                      + share * (high["offset"] - high["shift"]))
+    else:
+        programmed = near["offset"] - near["shift"]
+    return dict(programmed=programmed, code=near["code"], gain=near.get("gain"))
 
 
 def sweep(simulate):
@@ -268,7 +282,7 @@ def main():
     delay = divider_delay(run, ring["vlock"])
 
     def simulate(code, results):
-        result = locked_ripple(run, ring["vlock"], delay, code, nearest(results, code))
+        result = locked_ripple(run, ring["vlock"], delay, code, start(results, code))
         result["spur"] = spur.spur_dbc(ring["kvco"], result["amplitude"], FREF)
         print("# code %d: balance at %.2f ps (share %.2f, %d closed runs), vset %.3f uV, "
               "vctrl %.3f uV, spur %.2f dBc, %.2f CPU minutes"

@@ -297,16 +297,31 @@ class Codes(unittest.TestCase):
         self.assertEqual(list(pump.CODES), list(range(8)))
 
     def test_first_code_has_no_start(self):
-        self.assertIsNone(pump.nearest([], 0))
+        self.assertIsNone(pump.start([], 0))
 
     def test_start_is_the_nearest_code_the_latest_on_a_tie(self):
-        done = [dict(code=0, offset=10e-12), dict(code=4, offset=30e-12), dict(code=7, offset=90e-12)]
-        self.assertEqual(pump.nearest(done[:1], 4)["code"], 0)
-        self.assertEqual(pump.nearest(done[:2], 7)["code"], 4)
-        self.assertEqual(pump.nearest(done, 1)["code"], 0)
-        self.assertEqual(pump.nearest(done, 6)["code"], 7)
-        self.assertEqual(pump.nearest(done, 2)["code"], 4)
-        self.assertEqual(pump.nearest(done[::-1], 2)["code"], 0)
+        gains = [dict(slope=k) for k in range(3)]
+        done = [dict(code=0, shift=1e-12, offset=11e-12, gain=gains[0]),
+                dict(code=4, shift=-2e-12, offset=28e-12, gain=gains[1])]
+        begin = pump.start(done[:1], 4)
+        self.assertEqual((begin["code"], begin["gain"]), (0, gains[0]))
+        self.assertAlmostEqual(begin["programmed"] / 10e-12, 1, places=9)
+        begin = pump.start(done, 7)
+        self.assertEqual((begin["code"], begin["gain"]), (4, gains[1]))
+        self.assertAlmostEqual(begin["programmed"] / 30e-12, 1, places=9)
+        self.assertEqual(pump.start(done, 2)["code"], 4)
+        self.assertEqual(pump.start(done[::-1], 2)["code"], 0)
+
+    def test_start_between_two_codes_is_on_their_line(self):
+        # programmed balances 10 ps at code 0 and 30 ps at code 4, whichever ran first
+        done = [dict(code=0, shift=1e-12, offset=11e-12, gain=None),
+                dict(code=4, shift=-2e-12, offset=28e-12, gain=None),
+                dict(code=7, shift=0.0, offset=90e-12, gain=None)]
+        for order in (done, done[::-1]):
+            self.assertAlmostEqual(pump.start(order, 1)["programmed"] / 15e-12, 1, places=9)
+            self.assertAlmostEqual(pump.start(order, 3)["programmed"] / 25e-12, 1, places=9)
+            self.assertAlmostEqual(pump.start(order, 6)["programmed"] / 70e-12, 1, places=9)
+        self.assertIsNone(pump.start(done, 6)["gain"])
 
 
 class Sweep(unittest.TestCase):
@@ -388,7 +403,8 @@ class Search(FailureExpected):
         pump.closed = closed
 
     def near(self, offset, gain=None, code=3):
-        return dict(code=code, shift=2e-12, offset=offset, gain=gain)
+        """The start that pump.start gives after a code whose measured balance is offset."""
+        return dict(programmed=offset - 2e-12, code=code, gain=gain)
 
     def test_start_near_the_balance_takes_two_runs(self):
         result = pump.locked_ripple(None, 0.56, 160e-12, 3, self.near(18e-12))
