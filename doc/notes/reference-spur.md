@@ -24,14 +24,14 @@ In lock, the net charge that the pump delivers in a reference cycle is zero, lea
 
 Each closed run starts with vctrl and the C1 node at vlock by .ic and with hold high until 2 ns, so the PFD starts in reset and no charge precedes the first reference edge. It runs two settling cycles and two measured cycles. The delay of the divider copy is measured first with the pump gain deck at zero error, so that a programmed offset lands within a fraction of a picosecond of the offset measured at the PFD inputs (ref and div at half vdd). The search for each code follows the rules below.
 
-- Code 0 runs first. It starts at 20 ps, and its second run lies 12 ps from the first on the side to which the first run's drift points. Every later code starts with one run at the balance of the nearest code already run (the latest one on a tie), corrected by that code's difference of measured and programmed offset.
+- Code 0 runs first. It starts at 20 ps, and its second run lies 12 ps from the first on the side to which the first run's drift points. Every later code starts with one run at the balance of the nearest code already run (the latest one on a tie), or on the straight line between the balances of the nearest codes on either side where both have run. Each balance is taken as programmed, that is, less its code's difference of measured and programmed offset.
 - A run whose drift is within 0.05 uV a cycle (about 15 aC, or 0.6 ps at 25 uA) is the balance.
 - Two runs at most 6 ps apart on either side of zero drift give the balance on the straight line between them, and the offset and the phasors are read on that line.
 - Otherwise the run of least drift is the balance when its drift is within 0.25 uV a cycle. Its phasors are moved to zero drift along the charge gain, and its offset along the drift slope, both described below.
 - Otherwise a later code's second run goes to the zero that the nearest code's drift slope gives, scaled by 1.25 a code. Every further run goes to the zero of the secant through the two runs nearest the balance. While both lie on one side it goes 25% past that zero, because the charge rises faster than linearly with the offset near the balance and a secant from one side falls short. A step is at least 0.5 ps and at most 30 ps.
 - Six closed runs are allowed for each code, and the bench fails after the sixth.
 
-The charge gain is the change of the vset (and vctrl) phasor per unit of drift, taken from the two runs of the code nearest its balance, or from the nearest code while the code has one run. The drift slope is the drift per picosecond of offset from the same two runs, and it follows the pump current. A net charge changes the phasor linearly through the filter, so the gain hardly depends on the code. Over every code of tt samples 1 and 2 of the runs before this change (section 4.1) its magnitude lay between 23.4 and 25.3 and its angle between -3.13 and -3.04 rad, against about 26 from 2 fref (C1 + C2) |Z(fref)| with the filter's own values. Between codes 0 and 7 of one sample the gain differed by up to 2.1, so a run at 0.25 uV read with the gain of another code is off by at most about 0.5 uV. A run accepted under the 0.05 uV rule without a correction can be off by 1.2 uV (24 times 0.05 uV).
+The charge gain is the change of the vset (and vctrl) phasor per unit of drift, taken from the two runs of the code nearest its balance, or from the nearest code while the code has one run. The drift slope is the drift per picosecond of offset from the same two runs, and it follows the pump current. A net charge changes the phasor linearly through the filter, so the gain hardly depends on the code. Over every code of tt, samples 1 and 2, in the runs of the bench of e96cecf (section 4.1), its magnitude lay between 23.4 and 25.3 and its angle between -3.13 and -3.04 rad, against about 26 from 2 fref (C1 + C2) |Z(fref)| with the filter's own values. Between codes 0 and 7 of one sample the gain differed by up to 2.1, so a run at 0.25 uV read with the gain of another code is off by at most about 0.5 uV. A run accepted under the 0.05 uV rule without a correction can be off by 1.2 uV (24 times 0.05 uV).
 
 The balance matters because a net charge q in every cycle adds a 50 MHz current of 2 q fref. 60 aC gives about 8 uV on vctrl, which is as much as the balanced pump gives.
 
@@ -101,14 +101,13 @@ The spur of every code is given in the next table in dBc. An entry in parenthese
 | ff 2 before | -73.00 | -73.47 | -73.71 | -73.89 | -74.02 | -74.20 | -74.29 | -74.56 |
 | ff 2 after | -73.10 | -73.46 | -73.86 | -73.90 | -74.04 | (-74.29) | (-74.46) | -74.44 |
 
-The worst code was the same in every sample, and the worst spur moved by 0.12 dB at most (ss, sample 1, 41.89 against 41.29 uV). No simulated code moved by more than 0.5 dB. The largest move, 0.47 dB at tt, sample 1, code 4, is 0.20 uV on a ripple of 3.6 uV, well within the 1.2 uV that the 0.05 uV drift tolerance allows either bench (section 2.2). Two estimates lie more than 0.5 dB from the spur that the bench before the change simulated at the same code. They are code 5 at tt, sample 1 (-90.88 against -94.03 dBc, 1.64 against 1.14 uV) and code 6 at ff, sample 1 (0.54 dB). The error of the estimate is about the same in microvolts at every code, so it is largest in decibels where the ripple is smallest, and both codes lie more than 7 dB below the worst of their samples.
+The worst code was the same in every sample, and the worst spur moved by 0.12 dB at most (ss, sample 1, 41.89 against 41.29 uV). There code 7 started from the balance of code 4 rather than of code 6, so its closed runs fell at other offsets and its balance was read on the line between another pair of runs (45.37 against 45.10 ps). No simulated code moved by more than 0.5 dB. The largest move, 0.47 dB at tt, sample 1, code 4, is 0.20 uV on a ripple of 3.6 uV, well within the 1.2 uV that the 0.05 uV drift tolerance allows either bench (section 2.2). Two estimates lie more than 0.5 dB from the spur that the bench before the change simulated at the same code. They are code 5 at tt, sample 1 (-90.88 against -94.03 dBc, 1.64 against 1.14 uV) and code 6 at ff, sample 1 (0.54 dB). The error of the estimate is about the same in microvolts at every code, so it is largest in decibels where the ripple is smallest, and both codes lie more than 7 dB below the worst of their samples.
 
 The bench alone at tt without signoff (`/usr/bin/python3 benches/pump.py --corner tt`, schematic pll_vco, no mismatch) found band 4 in both forms. It gave -73.84 dBc at code 0 with 17 closed runs in 2.06 CPU minutes before the change, and -73.88 dBc at code 0 with codes 0, 1, 2, 4 and 7 simulated and 8 closed runs in 1.43 CPU minutes after it.
 
 The six samples took 15.85 CPU minutes before the change and 12.16 after it. The closed runs, which took 9.13 CPU minutes before, took 4.86 after, and the band scan, taps and Kvco decks, which were not changed, now take more than half of each run (0.74 to 0.90 CPU minutes at tt and ss and 1.92 to 2.10 at ff). Scaled by the same ratio per corner, the 59.6 CPU minutes of the whole run of 0487d97 would fall to about 46, which was estimated and not measured in a whole run.
 
 ### 4.2 Every code against codes 2 to 4
-
 
 Every figure of this section comes from `signoff sim signoff/pll.toml pump --corner C -j 1 --out build/coord/pump-C` at tt, ss and ff, six mismatch samples a corner (run folders build/coord/pump-C/spec/pump/C_sample_K). The bench before the change is that of commit 34a0f6a, with the band from the table of the model runs and codes 2 to 4. The bench after it has its own band scan and runs codes 0 to 7. It is that of commit db9b243 at tt and ss and of commit c9c524e at ff, which differs only in the scan's gmin stepping (section 6). PFD, pump, filter, pll_cal and pll_bias come from the schematic with estimated wire loads, and the band scan and Kvco from the extracted pll_vco, which signoff gives the bench because it holds that cell. Each sample simulated every deck in its own run folder. The row ref_spur was met at every corner before and after the change.
 
