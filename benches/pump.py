@@ -160,14 +160,15 @@ def locked_ripple(run, vlock, delay, code, begin):
 
     In lock the net charge of a cycle is zero, leakage included, and the
     drift of the C1 node (xlf.vz) of a closed run gives that charge. begin is
-    the start that start() gives, or None for the first code. The first code
-    starts with two runs 12 ps apart, the second on the side to which the
-    first one's drift points. A later code starts with one run at the offset
-    of begin, and with two about it where begin has no charge gain. spur.balance_or_next then gives the balance or sets the next run,
-    with at most CLOSED_RUNS runs a code. Before a further run, the run of
-    least drift is taken as the balance when that drift is within SINGLE_TOL,
-    its phasors moved to zero drift along the code's own charge gain, or
-    along begin's while the code has one run. Offsets are measured at the PFD
+    what start() gives, or None for the first code. The first code starts
+    with two runs 12 ps apart, the second on the side to which the first
+    one's drift points. A later code starts with one run at the offset of
+    begin, or with two about it where begin has no charge gain.
+    spur.balance_or_next then gives the balance or sets the next run, with
+    at most CLOSED_RUNS runs a code. Before a further run, the run of least
+    drift is taken as the balance when that drift is within SINGLE_TOL, its
+    phasors moved to zero drift along the code's own charge gain, or along
+    begin's while the code has one run. Offsets are measured at the PFD
     inputs, and shift is the measured less the programmed offset.
     """
     gain = None
