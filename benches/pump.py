@@ -3,6 +3,7 @@
 # pump.py    reference spur of the trimmed pump at lock
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 
@@ -18,10 +19,15 @@ PERIOD   = 1.0 / FREF
 N_DIV    = 16
 TARGET   = N_DIV * FREF
 
-# trim codes in the order they run
-# Code 2 runs first because FIRST_OFFSET and FIRST_SPAN were set on it, and
-# every later code starts from the balance of a neighbour that has run.
-CODE_ORDER = [2, 1, 0, 3, 4, 5, 6, 7]
+# trim codes
+# Codes are not switched inside one transient, because the trim mirrors of
+# pll_cp take 15 to 17 reference cycles to settle after a switch, against
+# two for a closed run that starts from its own operating point.
+CODES      = range(8)
+FIT_CODES  = [0, 4, 7]
+TRIM_STEP  = 1.25
+MARGIN_DB  = 1.0
+DELAY_CODE = 2
 
 # ring deck for Kvco, between the trim taps
 # With mismatch at ff, -40 C the default gmin left the operating point of the
@@ -33,7 +39,7 @@ KVCO_FMAX    = 1.2e9
 KVCO_OPTIONS = "method=trap noopiter gmin=1e-15"
 
 # closed runs: the first code starts at FIRST_OFFSET and FIRST_SPAN from it,
-# every later code about the balance of the code before
+# every later code from the balances of the codes run before
 FIRST_OFFSET   = 20e-12
 FIRST_SPAN     = 12e-12
 PROBE_SPAN     = 2.5e-12
@@ -41,6 +47,7 @@ SETTLE_CYCLES  = 2
 MEASURE_CYCLES = 2
 BRACKET_SPAN   = 6e-12
 DRIFT_TOL      = 0.05e-6
+SINGLE_TOL     = 0.25e-6
 OVERSHOOT      = 0.25
 LEAST_STEP     = 0.5e-12
 STEP_LIMIT     = 30e-12
@@ -120,9 +127,9 @@ def divider_delay(run, vlock):
     """
     name = "delay.sp"
     characterise.write_deck(run, name, characterise.gain_deck(run.vdd, vlock, characterise.DIV_DELAY,
-                                                              CODE_ORDER[:1], [0.0, 0.0]))
+                                                              [DELAY_CODE], [0.0, 0.0]))
     found = run.ngspice(name)
-    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % CODE_ORDER[0]], name)[0]
+    delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % DELAY_CODE], name)[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider copy's delay of %.3g s is out of range" % delay)
     return delay
@@ -148,50 +155,106 @@ def closed(run, vlock, delay, code, programmed, tag):
     return dict(programmed=programmed, offset=offset, phasor=phasor, ctrl=ctrl, drift=drift)
 
 
-def locked_ripple(run, vlock, delay, code, start):
+def locked_ripple(run, vlock, delay, code, begin):
     """Locked static phase offset, and the vset and vctrl phasors there.
 
     In lock the net charge of a cycle is zero, leakage included, and the
-    drift of the C1 node (xlf.vz) of a closed run gives that charge. The first
-    code starts with two runs 12 ps apart, the second on the side to which
-    the first one's drift points, and every later code with two runs about
-    the balance of the code before, start being (shift, offset) of that code.
-    spur.balance_or_next then sets each further run, with at most CLOSED_RUNS
-    runs a code. Offsets are measured at the PFD inputs, and shift is the
-    measured less the programmed offset.
+    drift of the C1 node (xlf.vz) of a closed run gives that charge. begin is
+    what start() gives, or None for the first code. The first code starts
+    with two runs 12 ps apart, the second on the side to which the first
+    one's drift points. A later code starts with one run at the offset of
+    begin, or with two about it where begin has no charge gain.
+    spur.balance_or_next then gives the balance or sets the next run, with
+    at most CLOSED_RUNS runs a code. Before a further run, the run of least
+    drift is taken as the balance when that drift is within SINGLE_TOL, its
+    phasors moved to zero drift along the code's own charge gain, or along
+    begin's while the code has one run. Offsets are measured at the PFD
+    inputs, and shift is the measured less the programmed offset.
     """
-    if start is None:
+    gain = None
+    if begin is None:
         first = closed(run, vlock, delay, code, FIRST_OFFSET, "1")
         side = -1 if first["drift"] > 0 else 1
         runs = [first, closed(run, vlock, delay, code, FIRST_OFFSET + side * FIRST_SPAN, "2")]
+    elif begin["gain"] is None:
+        runs = [closed(run, vlock, delay, code, begin["programmed"] - PROBE_SPAN, "1"),
+                closed(run, vlock, delay, code, begin["programmed"] + PROBE_SPAN, "2")]
     else:
-        shift, centre = start
-        runs = [closed(run, vlock, delay, code, centre - shift - PROBE_SPAN, "1"),
-                closed(run, vlock, delay, code, centre - shift + PROBE_SPAN, "2")]
+        gain = spur.scaled_gain(begin["gain"], TRIM_STEP ** (code - begin["code"]))
+        runs = [closed(run, vlock, delay, code, begin["programmed"], "1")]
+
     while True:
-        balance, target = spur.balance_or_next(runs, DRIFT_TOL, BRACKET_SPAN, OVERSHOOT,
-                                               LEAST_STEP, STEP_LIMIT)
-        if balance:
+        if len(runs) > 1:
+            balance, target = spur.balance_or_next(runs, DRIFT_TOL, BRACKET_SPAN, OVERSHOOT,
+                                                   LEAST_STEP, STEP_LIMIT)
+            if balance:
+                break
+            gain = spur.charge_gain(runs) or gain
+        least = min(runs, key=lambda entry: abs(entry["drift"]))
+        if gain is not None and abs(least["drift"]) <= SINGLE_TOL:
+            balance = spur.single_balance(least, gain)
             break
         if len(runs) == CLOSED_RUNS:
             pllbench.fail("code %d: %d closed runs found no balance" % (code, len(runs)))
+        if len(runs) == 1:
+            step = -least["drift"] / gain["slope"]
+            target = least["offset"] + math.copysign(min(max(abs(step), LEAST_STEP), STEP_LIMIT), step)
         nearest = min(runs, key=lambda entry: abs(entry["offset"] - target))
         programmed = nearest["programmed"] + target - nearest["offset"]
         runs.append(closed(run, vlock, delay, code, programmed, str(len(runs) + 1)))
+    if len(runs) > 1:
+        gain = spur.charge_gain(runs) or gain
     if abs(balance["offset"]) > OFFSET_LIMIT:
         pllbench.fail("code %d: closed offset of %.1f ps" % (code, balance["offset"] * 1e12))
     last = runs[-1]
-    return dict(code=code, offset=balance["offset"], amplitude=abs(balance["phasor"]),
+    return dict(code=code, offset=balance["offset"], phasor=balance["phasor"],
+                amplitude=abs(balance["phasor"]),
                 ctrl_amplitude=abs(balance["ctrl"]), share=balance["share"], runs=len(runs),
-                shift=last["offset"] - last["programmed"])
+                shift=last["offset"] - last["programmed"], gain=gain)
 
 
-def neighbour_start(results, code):
-    """(shift, offset) of the latest run code next to code, or None before any."""
-    near = [entry for entry in results if abs(entry["code"] - code) == 1]
-    if not near:
+def start(results, code):
+    """Programmed offset and charge gain for the first run of code, or None before any code.
+
+    The offset is the programmed balance of the nearest code run before, or
+    the straight line between the nearest codes on either side where both
+    have run. The gain is the nearest code's, the latest one on a tie.
+    """
+    if not results:
         return None
-    return near[-1]["shift"], near[-1]["offset"]
+    distance = min(abs(entry["code"] - code) for entry in results)
+    near = [entry for entry in results if abs(entry["code"] - code) == distance][-1]
+    below = [entry for entry in results if entry["code"] < code]
+    above = [entry for entry in results if entry["code"] > code]
+    if below and above:
+        low = max(below, key=lambda entry: entry["code"])
+        high = min(above, key=lambda entry: entry["code"])
+        share = (code - low["code"]) / (high["code"] - low["code"])
+        programmed = ((1 - share) * (low["offset"] - low["shift"])
+                      + share * (high["offset"] - high["shift"]))
+    else:
+        programmed = near["offset"] - near["shift"]
+    return dict(programmed=programmed, code=near["code"], gain=near.get("gain"))
+
+
+def sweep(simulate):
+    """Every simulated code's result, and the estimated phasor of every code.
+
+    simulate(code, results) gives the result of one code from those before.
+    FIT_CODES run first and set the estimates, then spur.next_code picks the
+    further codes one at a time.
+    """
+    results = []
+    for code in FIT_CODES:
+        results.append(simulate(code, results))
+    estimates = spur.trim_estimates({entry["code"]: entry["phasor"] for entry in results},
+                                    TRIM_STEP, CODES)
+    while True:
+        code = spur.next_code({k: abs(estimates[k]) for k in CODES},
+                              {entry["code"]: entry["amplitude"] for entry in results}, MARGIN_DB)
+        if code is None:
+            return results, estimates
+        results.append(simulate(code, results))
 
 
 # ---------------------------------------------------------------------------
@@ -216,18 +279,20 @@ def main():
     print("# band %d, vlock %.4f V, Kvco %.3f GHz/V, %.2f CPU minutes"
           % (band, ring["vlock"], ring["kvco"] / 1e9, characterise.cpu_minutes()))
 
-    # every trim code, so the worst bounds the trim's pick
+    # ends and middle of the trim, then any code estimated near the worst
     delay = divider_delay(run, ring["vlock"])
-    results = []
-    for code in CODE_ORDER:
-        result = locked_ripple(run, ring["vlock"], delay, code, neighbour_start(results, code))
+
+    def simulate(code, results):
+        result = locked_ripple(run, ring["vlock"], delay, code, start(results, code))
         result["spur"] = spur.spur_dbc(ring["kvco"], result["amplitude"], FREF)
-        results.append(result)
         print("# code %d: balance at %.2f ps (share %.2f, %d closed runs), vset %.3f uV, "
               "vctrl %.3f uV, spur %.2f dBc, %.2f CPU minutes"
               % (code, result["offset"] * 1e12, result["share"], result["runs"],
                  result["amplitude"] * 1e6, result["ctrl_amplitude"] * 1e6, result["spur"],
                  characterise.cpu_minutes()))
+        return result
+
+    results, estimates = sweep(simulate)
     results.sort(key=lambda entry: entry["code"])
     top = spur.worst(results, "spur")
 
@@ -235,6 +300,9 @@ def main():
         print("spur_c%d_dbc = %.2f" % (result["code"], result["spur"]))
         print("offset_c%d_ps = %.3f" % (result["code"], result["offset"] * 1e12))
         print("closed_runs_c%d = %d" % (result["code"], result["runs"]))
+    for k in CODES:
+        print("estimate_c%d_dbc = %.2f" % (k, spur.spur_dbc(ring["kvco"], abs(estimates[k]), FREF)))
+    print("codes_simulated = %d" % len(results))
     print("spur_dbc = %.2f" % top["spur"])
     print("offset_ps = %.3f" % (top["offset"] * 1e12))
     print("code = %d" % top["code"])

@@ -206,6 +206,47 @@ def balance_or_next(runs, drift_tol, span, overshoot, least_step, step_limit):
     return None, nearest["offset"] + math.copysign(size, step)
 
 
+def charge_gain(runs):
+    """Charge gain of a code from the two closed runs nearest its balance, or None.
+
+    vset and ctrl are the change of each phasor per unit of drift, which the
+    filter and pll_cal set and the trim code hardly moves. slope is the
+    drift per unit of offset, which follows the pump current. None is
+    returned where the drift of the two runs does not rise with the offset.
+    """
+    first, second, _ = nearest_pair(runs)
+    for run in (first, second):
+        for key in ("offset", "drift", "phasor", "ctrl"):
+            if key not in run:
+                pllbench.fail("a closed run gave no %s" % key)
+    span = second["drift"] - first["drift"]
+    if second["offset"] == first["offset"] or span / (second["offset"] - first["offset"]) <= 0:
+        return None
+    return dict(vset=(second["phasor"] - first["phasor"]) / span,
+                ctrl=(second["ctrl"] - first["ctrl"]) / span,
+                slope=span / (second["offset"] - first["offset"]))
+
+
+def scaled_gain(gain, current_ratio):
+    """The charge gain of a code with current_ratio times the pump current of gain's code."""
+    if not current_ratio > 0:
+        pllbench.fail("a pump current ratio of %r" % current_ratio)
+    return dict(gain, slope=gain["slope"] * current_ratio)
+
+
+def single_balance(run, gain):
+    """The balance from one closed run, its phasors moved to zero drift along gain."""
+    for key in ("offset", "drift", "phasor", "ctrl"):
+        if key not in run:
+            pllbench.fail("a closed run gave no %s" % key)
+    if gain is None or not gain.get("slope", 0) > 0:
+        pllbench.fail("one closed run needs the charge gain of a nearby code")
+    drift = run["drift"]
+    return dict(offset=run["offset"] - drift / gain["slope"],
+                phasor=run["phasor"] - gain["vset"] * drift,
+                ctrl=run["ctrl"] - gain["ctrl"] * drift, share=0.0)
+
+
 def worst(results, key):
     """The entry of results with the highest key, the first one on a tie."""
     if not results:
@@ -215,3 +256,61 @@ def worst(results, key):
         if entry[key] > best[key]:
             best = entry
     return best
+
+
+# ---------------------------------------------------------------------------
+# Codes between the simulated ones
+# ---------------------------------------------------------------------------
+def quadratic(points, x):
+    """Lagrange quadratic through three (x, value) points at x; values may be complex."""
+    if len(points) != 3:
+        pllbench.fail("a quadratic needs three points, got %d" % len(points))
+    for xk, yk in points:
+        if not (math.isfinite(xk) and math.isfinite(abs(yk))):
+            pllbench.fail("a quadratic point (%r, %r) is not finite" % (xk, yk))
+    if len(set(xk for xk, _ in points)) != 3:
+        pllbench.fail("a quadratic needs three distinct abscissae")
+    total = 0j
+    for k, (xk, yk) in enumerate(points):
+        weight = 1.0
+        for j, (xj, _) in enumerate(points):
+            if j != k:
+                weight *= (x - xj) / (xk - xj)
+        total += weight * yk
+    return total
+
+
+def trim_estimates(phasors, step, codes):
+    """vset phasor at the balance of every code, from the simulated ones.
+
+    phasors maps three simulated codes to their phasors. The pump current of
+    a code is step^code, and the phasor is taken as a quadratic in it.
+    """
+    if len(phasors) != 3:
+        pllbench.fail("the trim estimate needs three simulated codes, got %d" % len(phasors))
+    if not step > 1:
+        pllbench.fail("the trim step must be above 1, got %r" % step)
+    points = [(step ** code, phasor) for code, phasor in sorted(phasors.items())]
+    return {code: quadratic(points, step ** code) for code in codes}
+
+
+def next_code(estimates, simulated, margin_db):
+    """The code to simulate next, or None.
+
+    estimates and simulated map codes to ripple amplitudes. A code that is
+    not simulated yet is due when its estimate comes within margin_db of the
+    worst simulated amplitude, and the highest estimate goes first, the
+    lower code on a tie.
+    """
+    if not simulated:
+        pllbench.fail("no simulated code to compare the estimates with")
+    for table in (estimates, simulated):
+        for code, amplitude in table.items():
+            if not (math.isfinite(amplitude) and amplitude >= 0):
+                pllbench.fail("code %s has the amplitude %r" % (code, amplitude))
+    floor = max(simulated.values()) * 10 ** (-margin_db / 20)
+    due = [code for code, amplitude in estimates.items()
+           if code not in simulated and amplitude >= floor]
+    if not due:
+        return None
+    return min(due, key=lambda code: (-estimates[code], code))
