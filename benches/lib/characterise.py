@@ -4,7 +4,10 @@
 import concurrent.futures
 import math
 import os
+import re
 import resource
+import statistics
+import subprocess
 
 import pllbench
 
@@ -36,6 +39,11 @@ TOP_STEPS     = 20         # band 7's top scan, a bound only
 TOP_MARGIN    = 1.05       # over the top scan, which reads low at 20 steps a cycle
 BOUND_MARGIN  = 1.03       # over the period extrapolated from the two bands above
 
+# band scan at vmid and single-band curves
+SCAN_FMAX     = 1.6e9      # above band 7 at vmid, ff, -40 C
+CURVE_TOP     = 1.4        # vacc_hi against vmid, 1.31 to 1.33 at tt
+VMID_MATCH    = 1e-3       # pllmodel search's f_vmid against the scan
+
 # pump sweep
 PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
 
@@ -43,7 +51,7 @@ PUMP_VCTRL    = [0.30 + 0.05 * k for k in range(13)]
 GAIN_ERRORS   = [0.0, -200e-12, -100e-12, 0.0, 100e-12, 200e-12]   # first cycle settles
 GAIN_WIDE     = [-1000e-12, -700e-12, -400e-12, 400e-12, 700e-12, 1000e-12]
 GAIN_LEAD     = 5e-9
-GAIN_STEP     = 100e-12
+GAIN_STEP     = 100e-12    # the delay deck only
 GAIN_FINE     = 20e-12     # 100 ps moved the -200 ps cycle by up to 10% at ff, unevenly between codes
 DIV_DELAY     = 160e-12    # source to div crossing at tt, measured again at each corner
 WIRE_VCTRL    = 30e-15
@@ -379,12 +387,17 @@ def band_bound(tops, band):
     return min(nearest, BOUND_MARGIN / period)
 
 
-def bounded_band(run, band, bound, levels, first):
-    """One band at the step for bound, run again at its own top if it ran faster."""
+def band_curve(run, band, levels, bound, first=None):
+    """(vset, frequency) of one band at the five tap levels, in one transient.
+
+    The band runs at the step for bound, and again at BOUND_MARGIN over its
+    own top where it ran faster.
+    """
+    if first is None:
+        first = first_level(run)
     points = ring_points(run, band, bound, levels, first)
     if points[-1][1] > bound:
-        bound = BOUND_MARGIN * points[-1][1]
-        points = ring_band(run, band, bound, levels, first)
+        points = ring_band(run, band, BOUND_MARGIN * points[-1][1], levels, first)
     return points
 
 
@@ -400,13 +413,13 @@ def ring(run, levels, first=None):
     if first is None:
         first = first_level(run)
     scan = ring_points(run, 7, RING_FMAX, levels, first, ["vacc_hi"], "ring_top", steps=TOP_STEPS)
-    points = {7: bounded_band(run, 7, TOP_MARGIN * scan[0][1], levels, first)}
-    points[6] = bounded_band(run, 6, band_bound({7: points[7][-1][1]}, 6), levels, first)
+    points = {7: band_curve(run, 7, levels, TOP_MARGIN * scan[0][1], first)}
+    points[6] = band_curve(run, 6, levels, band_bound({7: points[7][-1][1]}, 6), first)
 
     def chain(bands):
         tops = {band: points[band][-1][1] for band in (7, 6)}
         for band in bands:
-            points[band] = bounded_band(run, band, band_bound(tops, band), levels, first)
+            points[band] = band_curve(run, band, levels, band_bound(tops, band), first)
             tops[band] = points[band][-1][1]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -416,6 +429,164 @@ def ring(run, levels, first=None):
     if sorted(points) != list(BANDS):
         pllbench.fail("the ring sweep missed bands %s" % sorted(set(BANDS) - set(points)))
     return sorted((band, vset, freq) for band, rows in points.items() for vset, freq in rows)
+
+
+# ---------------------------------------------------------------------------
+# Band scan at vmid
+# ---------------------------------------------------------------------------
+def scan_deck(step, levels, first):
+    """Every band in one transient, vctrl at vmid, the bank stepped up at each segment end."""
+    bands = list(BANDS)
+    stop = segment_end(len(bands) - 1, first)
+    pins = ""
+    for bit in range(3):
+        points = [(0.0, level(bands[0] >> bit & 1))]
+        for k in range(1, len(bands)):
+            start = segment_end(k - 1, first)
+            points += [(start, points[-1][1]), (start + 50e-12, level(bands[k] >> bit & 1))]
+        pins += pin("b%d" % bit, pwl(points))
+    return (deck_head("ring frequency at vmid, bands 0 to 7 in one transient")
+            + chain_lines()
+            + "* vctrl at vmid through the closed-loop select\n"
+            + "v_vc    vctrl 0 %.5f\n\n" % levels["vmid"]
+            + "* control pins\n" + pin("pre", "0") + pins + select_pins("vctrl")
+            + "\n.options method=trap noopiter\n"
+            + ".control\nsave v(clk_out) v(vset)\n"
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
+            + "set wr_singlescale\nset wr_vecnames\nwrdata scan.txt v(clk_out) v(vset)\n"
+            + ".endc\n.end\n")
+
+
+def scan_points(run, bound, levels, first):
+    step = 1.0 / (STEPS_CYCLE * bound)
+    write_deck(run, "scan.sp", scan_deck(step, levels, first))
+    run.ngspice("scan.sp")
+    return segment_points(run, os.path.join(run.folder, "scan.txt"), len(BANDS), first, "band")
+
+
+def scan(run, levels, first=None):
+    """{band: (vset, frequency)} of every band at vmid, from one transient.
+
+    Band 7 is read at STEPS_CYCLE steps a cycle of SCAN_FMAX, and the scan
+    runs again at BOUND_MARGIN over band 7 where band 7 ran faster.
+    """
+    if first is None:
+        first = first_level(run)
+    points = scan_points(run, SCAN_FMAX, levels, first)
+    if points[-1][1] > SCAN_FMAX:
+        bound = BOUND_MARGIN * points[-1][1]
+        points = scan_points(run, bound, levels, first)
+        if points[-1][1] > bound:
+            pllbench.fail("band 7 ran at %.0f MHz at vmid, above the %.0f MHz its time step allows"
+                          % (points[-1][1] / 1e6, bound / 1e6))
+    return checked_scan(dict(zip(BANDS, points)), levels["vmid"])
+
+
+def checked_scan(scanned, vmid):
+    """The scan, failing on a missing band, vset off vmid or a frequency that falls with the band."""
+    if sorted(scanned) != list(BANDS):
+        pllbench.fail("the scan holds bands %s, not 0 to 7" % sorted(scanned))
+    for band, (vset, freq) in sorted(scanned.items()):
+        if abs(vset - vmid) > 1e-3:
+            pllbench.fail("band %d was scanned at vset = %.4f V, not vmid (%.4f V)" % (band, vset, vmid))
+        if not freq > 0:
+            pllbench.fail("band %d gave %g Hz in the scan" % (band, freq))
+    freqs = [scanned[band][1] for band in BANDS]
+    if any(f1 <= f0 for f0, f1 in zip(freqs, freqs[1:])):
+        pllbench.fail("the band scan at vmid does not rise with the band: %s MHz"
+                      % ", ".join("%.1f" % (f / 1e6) for f in freqs))
+    return scanned
+
+
+def curve_bound(scanned, band):
+    """Time-step bound of a band's curve from its frequency at vmid."""
+    return CURVE_TOP * scanned[band][1]
+
+
+# ---------------------------------------------------------------------------
+# Band search and lock point
+# ---------------------------------------------------------------------------
+def head_records(corner, vdd, levels):
+    return ([("corner", corner), ("fref", FREF), ("vdd", vdd)]
+            + [("tap", name, levels[name]) for name in TAPS + ["vclamp"]])
+
+
+def ring_records(scanned, curves):
+    """Ring records: a band's curve where it has one, else its scan point at vmid.
+
+    A scan point is never added to a band with a curve, because it lies
+    within a fraction of a millivolt of the curve's vmid point at another
+    frequency, which the model takes as a falling curve.
+    """
+    records = []
+    for band in BANDS:
+        if band in curves:
+            records += [("ring", band, vset, freq) for vset, freq in curves[band]]
+        elif band in scanned:
+            records.append(("ring", band) + tuple(scanned[band]))
+        else:
+            pllbench.fail("band %d has neither a curve nor a scan point" % band)
+    return records
+
+
+def search(run, corner, levels, scanned, n):
+    """Band that pll_ctrl's band search hands to its acceptance test at N, from the scan alone."""
+    path = write(os.path.join(run.folder, "search.txt"),
+                 head_records(corner, run.vdd, levels) + ring_records(scanned, {}),
+                 ["taps and band scan for pllmodel search, corner %s" % corner])
+    found = pllbench.pllmodel("search", path, "--n", n, expect=("band", "f_vmid_mhz"))
+    return searched_band(found, scanned, n)
+
+
+def searched_band(found, scanned, n):
+    """The band of a pllmodel search, checked against the scan's frequency at vmid."""
+    band = found["band"]
+    if band != int(band) or int(band) not in scanned:
+        pllbench.fail("pllmodel search gave band %g at N = %d" % (band, n))
+    band = int(band)
+    expected = scanned[band][1] / 1e6
+    if abs(found["f_vmid_mhz"] / expected - 1) > VMID_MATCH:
+        pllbench.fail("pllmodel search gave %.2f MHz for band %d at vmid, the scan %.2f MHz"
+                      % (found["f_vmid_mhz"], band, expected))
+    return band
+
+
+def lock_point(points, target):
+    """vset at which a curve gives target, on the segment about it."""
+    points = sorted(points)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if not (v1 > v0 and f1 > f0):
+            pllbench.fail("the curve does not rise with vset near %.4f V" % v1)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if f0 <= target <= f1:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    pllbench.fail("%.1f MHz lies outside the curve (%.1f to %.1f MHz)"
+                  % (target / 1e6, points[0][1] / 1e6, points[-1][1] / 1e6))
+
+
+class Search:
+    """Bands that pllmodel search picks at each N, and one pump-gain level for them.
+
+    bands and gain_vctrl are the arguments of characterise. The level is the
+    median over N of the lock points, each on the curve of its own band.
+    """
+
+    def __init__(self, run, corner, divides):
+        self.run, self.corner, self.divides = run, corner, list(divides)
+        self.picks, self.locks = {}, {}
+
+    def bands(self, levels, scanned):
+        for n in self.divides:
+            self.picks[n] = search(self.run, self.corner, levels, scanned, n)
+        return sorted(set(self.picks.values()))
+
+    def gain_vctrl(self, levels, curves):
+        for n in self.divides:
+            band = self.picks[n]
+            if band not in curves:
+                pllbench.fail("band %d of N = %d has no curve" % (band, n))
+            self.locks[n] = lock_point(curves[band], n * FREF)
+        return statistics.median(self.locks.values())
 
 
 # ---------------------------------------------------------------------------
@@ -499,13 +670,14 @@ def clock_lines(points):
             + "xmd3n   div   odb     0   0   sg13_lv_nmos w=1.6u l=0.13u\n\n")
 
 
-def gain_deck(vdd, vhold, delay, codes, errors, load=None, step=GAIN_STEP):
-    """PFD and pump over cycles of set error, vctrl held, or on pll_lf when load gives its values."""
+def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP):
+    """PFD and pump over cycles of set error, into a held vctrl or through an ammeter into pll_lf."""
     period = 1.0 / FREF
     cycles = len(errors)
     points = divider_points(errors, delay)
     stop = GAIN_LEAD + cycles * period - GAIN_LEAD / 2
     vh = vdd / 2
+    meter = "v_am" if on_filter else "v_vc"
     lines = []
     for code in codes:
         for k in range(3):
@@ -515,15 +687,8 @@ def gain_deck(vdd, vhold, delay, codes, errors, load=None, step=GAIN_STEP):
             t_ref = GAIN_LEAD + k * period
             tag = "c%d_k%d" % (code, k)
             start, stop_q = t_ref - period / 4, t_ref + 3 * period / 4
-            if load is None:
-                lines.append("meas tran q_%s integ i(v_vc) from=%.6g to=%.6g" % (tag, start, stop_q))
-            else:
-                lines += ["meas tran %s_%s find v(%s) at=%.6g" % (name, tag, node, at)
-                          for name, node, at in (("za", "xlf.vz", start), ("zb", "xlf.vz", stop_q),
-                                                 ("va", "vctrl", start), ("vb", "vctrl", stop_q))]
-                lines.append("let q_%s = %.6g * (zb_%s - za_%s) + %.6g * (vb_%s - va_%s)"
-                             % (tag, load["c1_f"], tag, tag, load["c2_f"] + WIRE_VCTRL, tag, tag))
             lines += [
+                "meas tran q_%s integ i(%s) from=%.6g to=%.6g" % (tag, meter, start, stop_q),
                 "meas tran tr_%s when v(ref)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
                 "meas tran td_%s when v(div)=%.4f rise=1 from=%.6g" % (tag, vh, t_ref - 2e-9),
                 "echo \"q_%s = $&q_%s\"" % (tag, tag),
@@ -539,15 +704,22 @@ def gain_deck(vdd, vhold, delay, codes, errors, load=None, step=GAIN_STEP):
                     "let ov_%s = min(uf_%s, df_%s) - max(ur_%s, dr_%s)" % ((tag,) * 5),
                     "echo \"overlap_%s = $&ov_%s\"" % (tag, tag),
                 ]
-    held = ("v_vc    vctrl 0 %.4f\n\n" % vhold if load is None else
-            "xlf     vctrl 0 pll_lf\n.ic v(vctrl)=%.4f v(xlf.vz)=%.4f\n\n" % (vhold, vhold))
+    if on_filter:
+        # The ammeter counts the charge into the filter and the vctrl wire, as the loop
+        # sees it. The node-voltage sum read through the fitted R, C1 and C2 is not used.
+        output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp cp_out pll_cp\n"
+                  + "v_am    cp_out vctrl 0\n"
+                  + "xlf     vctrl 0 pll_lf\n"
+                  + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vhold, vhold))
+    else:
+        output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+                  + "v_vc    vctrl 0 %.5f\n" % vhold)
     text = (deck_head("PFD and pump charge per reference cycle against phase error")
             + "* bias, PFD, pump\n" + bias_lines(["ib_cp"])
             + "xpfd    vdd 0 ref div hold up upb dn dnb pll_pfd\n"
-            + "xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
+            + output
             + "cw_vctrl vctrl 0 %g $ 150 um, pump to filter and pll_cal\n" % WIRE_VCTRL
-            + "cw_div   div   0 30f $ 150 um, counters to PFD\n"
-            + held
+            + "cw_div   div   0 30f $ 150 um, counters to PFD\n\n"
             + clock_lines(points)
             + "* control pins\n" + pin("hold", "0") + code_pins("t", 0, 3)
             + "\n.options method=trap reltol=1e-4\n"
@@ -601,37 +773,39 @@ def gain_cycles(found, code, errors, first, deck):
     return charge, error
 
 
-def pump_gain(run, vhold, filter_values=None):
-    """Charge per cycle against t_div - t_ref per code, static offset and reset overlap.
+def pump_gain(run, vhold, pool=None):
+    """Charge per cycle against t_div - t_ref per code, static offset and reset overlap, at vhold.
 
-    The narrow slope is the least-squares line through the errors from -200
-    to +200 ps with vctrl held, since a two-point difference scattered by
-    several percent between codes with the time step. The offset and the
-    reset overlap come from the same deck, whose source takes the charge
-    exactly. The wide slope and the excess charge of each single-sided
-    pulse come from a second deck with the pump on pll_lf, over errors of
-    0.4 to 1 ns: held at a fixed vctrl, the pump gave 3 to 6% more charge
-    there than on the filter, the loss that the closed loop showed.
+    Both decks hold vctrl at vhold, the lock point of the band in use, and
+    run at a 20 ps step. The held deck gives the narrow slope, the offset
+    and the reset overlap. The wide deck drives pll_lf through an ammeter
+    over errors of 0.4 to 1 ns, where a held vctrl gave 3 to 6% more charge
+    than the filter takes. With a pool, both decks run on it side by side.
     """
-    values = filter_values or loop_filter(run)
-
-    # delay of the divider buffer at this corner, from one cycle at zero error
     write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
-    found = run.ngspice("gain_delay.sp")
+    found = simulate(run, ["gain_delay.sp"], pool)[0]
     delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
 
     # the first cycles after the start carried up to 1 fC of their own, so both decks wait longer
-    lead = GAIN_SETTLE
-    held_errors = [0.0] * lead + GAIN_ERRORS
-    wide_errors = [0.0] * (lead + 2) + GAIN_WIDE
-    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors,
-                                         step=GAIN_FINE))
-    write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors, values))
-    held = run.ngspice("gain.sp")
-    wide_found = run.ngspice("gain_wide.sp")
+    held_errors, wide_errors = gain_errors()
+    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors, step=GAIN_FINE))
+    write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors,
+                                              on_filter=True, step=GAIN_FINE))
+    held, wide = simulate(run, ["gain.sp", "gain_wide.sp"], pool)
+    return gain_figures(held, wide)
 
+
+def gain_errors():
+    """Nominal errors of every cycle of the held and the wide deck."""
+    return [0.0] * GAIN_SETTLE + GAIN_ERRORS, [0.0] * (GAIN_SETTLE + 2) + GAIN_WIDE
+
+
+def gain_figures(held, wide_found):
+    """Slopes, break, offset and overlap per code from the figures of both gain decks."""
+    held_errors, wide_errors = gain_errors()
+    lead = GAIN_SETTLE
     slopes, wides, excesses, breaks, offsets, overlaps, detail = [], [], [], [], [], [], []
     zero = lead + GAIN_ERRORS.index(0.0, 1)
     narrow_cycles = range(lead + 1, len(held_errors))
@@ -860,47 +1034,149 @@ def sigmas(run):
 # ---------------------------------------------------------------------------
 # Whole characterisation
 # ---------------------------------------------------------------------------
-def characterise(run, corner, report=print, workers=2):
-    """Every record of the characterisation file for this run's corner but noise, and the details.
+def simulate(run, names, pool=None):
+    """Figures of the named decks, on the pool side by side when one is given."""
+    if pool is None:
+        return [run.ngspice(name) for name in names]
+    futures = [pool.submit(run.ngspice, name) for name in names]
+    return [future.result() for future in futures]
 
-    The ring sweep is the longest part, so with two workers it runs beside
-    the other decks. The noise records, needed only by pllmodel figures, are
-    added by the model bench.
-    """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        tap_values = taps(run)
-        ring_future = pool.submit(ring, run, tap_values)
-        pump_records = pump(run)
-        values = loop_filter(run)
-        gain = pump_gain(run, tap_values["vmid"], values)
-        report("# pump done, %.2f CPU minutes" % cpu_minutes())
-        charge = precharge(run)
-        step = regulator(run, tap_values["vmid"])
-        report("# precharge and regulator done, %.2f CPU minutes" % cpu_minutes())
-        jitter = sigmas(run)
+
+def side_decks(run, levels, jitter, report=print):
+    """Pump, filter, precharge, regulator and, with jitter, the sigma decks, one after another."""
+    result = dict(pump=pump(run), filter=loop_filter(run))
+    report("# pump and filter done, %.2f CPU minutes" % cpu_minutes())
+    result.update(precharge=precharge(run), regulator=regulator(run, levels["vmid"]))
+    report("# precharge and regulator done, %.2f CPU minutes" % cpu_minutes())
+    result["sigma"] = sigmas(run) if jitter else []
+    if jitter:
         report("# sigma done, %.2f CPU minutes" % cpu_minutes())
-        ring_records = ring_future.result()
-        report("# ring done, %.2f CPU minutes" % cpu_minutes())
+    return result
 
-    records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
-    records += [("tap", name, tap_values[name]) for name in TAPS + ["vclamp"]]
-    records += [("ring",) + point for point in ring_records]
-    records += [("pump",) + row for row in pump_records]
-    records += [("pump_gain", code, slope) for code, slope in zip(CODES, gain["slopes"])]
-    records += gain_wide_records(gain)
-    records += [("pfd", "reset_s", gain["reset"]), ("pfd", "offset_s", gain["offset"])]
-    records += [("filter", name, values[name]) for name in ("r_ohm", "c1_f", "c2_f")]
-    records += [("precharge", t, v) for t, v in charge["points"]]
-    records += [("regulator", t, fraction) for t, fraction in step["points"]]
-    records += [("sigma", name, value) for name, value in jitter]
 
-    notes = dict(gain=gain, filter=values, precharge=charge, regulator=step, taps=tap_values)
+def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=None,
+                 scanned=None, report=print, workers=2):
+    """Records of the characterisation file but noise, and the details behind them.
+
+    bands lists the bands whose full curve is simulated (every band when
+    None), or is a function of the taps and the scan that returns them.
+    gain_vctrl is the level at which both gain decks hold vctrl (vmid when
+    None), or a function of the taps and the curves that returns it. Taps
+    and scan are simulated unless given. The sigma decks run only with
+    jitter. No more than workers simulators run at once: one worker takes
+    pump, filter, precharge, regulator and sigma in turn, and the scan,
+    curves and gain decks take the others.
+    """
+    levels = levels or taps(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        scan_future = pool.submit(scan, run, levels) if scanned is None else None
+        side_future = pool.submit(side_decks, run, levels, jitter, report)
+        if scan_future:
+            scanned = scan_future.result()
+        scanned = checked_scan(scanned, levels["vmid"])
+        report("# scan done, %.2f CPU minutes" % cpu_minutes())
+
+        chosen = list(BANDS) if bands is None else bands(levels, scanned) if callable(bands) else bands
+        chosen = sorted(set(chosen))
+        if not chosen or not set(chosen) <= set(BANDS):
+            pllbench.fail("no curve can be made of bands %s" % chosen)
+        futures = {band: pool.submit(band_curve, run, band, levels, curve_bound(scanned, band))
+                   for band in chosen}
+        curves = {band: future.result() for band, future in futures.items()}
+        report("# curves of bands %s done, %.2f CPU minutes"
+               % (" ".join(map(str, chosen)), cpu_minutes()))
+
+        if gain_vctrl is None:
+            vhold = levels["vmid"]
+        else:
+            vhold = gain_vctrl(levels, curves) if callable(gain_vctrl) else gain_vctrl
+        if not levels["vacc_lo"] <= vhold <= levels["vacc_hi"]:
+            pllbench.fail("gain_vctrl %.4f V lies outside vacc_lo to vacc_hi (%.4f to %.4f V)"
+                          % (vhold, levels["vacc_lo"], levels["vacc_hi"]))
+        gain = pump_gain(run, vhold, pool)
+        report("# gain decks at %.4f V done, %.2f CPU minutes" % (vhold, cpu_minutes()))
+        side = side_future.result()
+
+    records = head_records(corner, run.vdd, levels)
+    records += ring_records(scanned, curves)
+    records += [("pump",) + row for row in side["pump"]]
+    records += gain_records(gain, vhold)
+    records += [("filter", name, side["filter"][name]) for name in ("r_ohm", "c1_f", "c2_f")]
+    records += [("precharge", t, v) for t, v in side["precharge"]["points"]]
+    records += [("regulator", t, fraction) for t, fraction in side["regulator"]["points"]]
+    records += [("sigma", name, value) for name, value in side["sigma"]]
+
+    notes = dict(taps=levels, scan=scanned, curves=curves, gain=gain, gain_vctrl=vhold,
+                 filter=side["filter"], precharge=side["precharge"], regulator=side["regulator"])
     return records, notes
 
 
 def gain_wide_records(gain):
     return [("pump_wide", code, wide, after)
             for code, wide, after in zip(CODES, gain["wide"], gain["breaks"])]
+
+
+def gain_records(gain, vhold):
+    """pump_gain, pump_wide, pfd and gain_vctrl records of gain decks held at vhold."""
+    return ([("pump_gain", code, slope) for code, slope in zip(CODES, gain["slopes"])]
+            + gain_wide_records(gain)
+            + [("pfd", "reset_s", gain["reset"]), ("pfd", "offset_s", gain["offset"]),
+               ("gain_vctrl", vhold)])
+
+
+def replace_records(records, names, new):
+    """records with every record named in names removed and new put where the first of them was."""
+    places = [k for k, record in enumerate(records) if record[0] in names]
+    if not places:
+        pllbench.fail("no %s records to replace" % " or ".join(names))
+    kept = [record for record in records if record[0] not in names]
+    first = places[0]
+    return kept[:first] + list(new) + kept[first:]
+
+
+# ---------------------------------------------------------------------------
+# Model runs on a partial characterisation
+# ---------------------------------------------------------------------------
+MISSING_CURVE = re.compile(r"\bband (\d+) has no ring curve\b")
+
+
+def model_or_band(*args, expect=()):
+    """pllmodel's figures, or the band whose curve it lacks; any other failure stops the bench."""
+    command = "pllmodel %s" % " ".join(map(str, args))
+    if not os.path.exists(pllbench.PLLMODEL):
+        pllbench.fail("%s is missing: run make build first" % pllbench.PLLMODEL)
+    result = subprocess.run([pllbench.PLLMODEL] + [str(a) for a in args],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        match = MISSING_CURVE.search(result.stderr)
+        if match:
+            return None, int(match.group(1))
+        pllbench.fail("%s exited %d: %s" % (command, result.returncode, result.stderr.strip()))
+    found = dict(pllbench.figure_pairs(result.stdout, command, only_figures=True))
+    missing = [name for name in expect if name not in found]
+    if missing:
+        pllbench.fail("%s printed no %s" % (command, ", ".join(missing)))
+    return found, None
+
+
+def complete(run, records, notes, path, comments, args, expect=(), report=print):
+    """pllmodel ARGS on the file at path, after adding the curve of every band it asks for.
+
+    Returns the figures and the records as last written. A band asked for
+    twice, or more asks than bands, stops the bench.
+    """
+    for _ in BANDS:
+        write(path, records, comments)
+        found, band = model_or_band(*args, expect=expect)
+        if band is None:
+            return found, records
+        if band in notes["curves"] or band not in notes["scan"]:
+            pllbench.fail("pllmodel %s asks for the curve of band %d, which it was given"
+                          % (args[0], band))
+        report("# pllmodel %s needs band %d, whose curve is added" % (args[0], band))
+        notes["curves"][band] = band_curve(run, band, notes["taps"], curve_bound(notes["scan"], band))
+        records = replace_records(records, ["ring"], ring_records(notes["scan"], notes["curves"]))
+    pllbench.fail("pllmodel %s asked for more curves than there are bands" % args[0])
 
 
 def format_record(record):

@@ -166,16 +166,410 @@ class WideFit(FailureExpected):
 
 
 class GainDeck(FailureExpected):
-    def test_held_source_or_filter(self):
-        held = characterise.gain_deck(1.2, 0.6, 160e-12, [3], [0.0, 1e-9])
-        self.assertIn("v_vc    vctrl 0 0.6000", held)
-        self.assertIn("integ i(v_vc)", held)
-        on_filter = characterise.gain_deck(1.2, 0.6, 160e-12, [3], [0.0, 1e-9],
-                                           dict(c1_f=200e-12, c2_f=2.3e-12))
-        self.assertNotIn("v_vc", on_filter)
-        self.assertIn("xlf     vctrl 0 pll_lf", on_filter)
-        self.assertIn("let q_c3_k1 = 2e-10 * (zb_c3_k1 - za_c3_k1) + 2.33e-12 * (vb_c3_k1 - va_c3_k1)",
-                      on_filter)
+    def test_held_source(self):
+        held = characterise.gain_deck(1.2, 0.5849, 160e-12, [3], [0.0, 1e-9], step=20e-12)
+        self.assertIn("v_vc    vctrl 0 0.58490\n", held)
+        self.assertIn("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n", held)
+        self.assertIn("meas tran q_c3_k1 integ i(v_vc) from=", held)
+        self.assertIn("tran 2e-12 ", held)
+        self.assertNotIn("pll_lf", held)
+
+    def test_ammeter_between_pump_and_filter(self):
+        wide = characterise.gain_deck(1.2, 0.5849, 160e-12, [3], [0.0, 1e-9], on_filter=True,
+                                      step=20e-12)
+        self.assertIn("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp cp_out pll_cp\n", wide)
+        self.assertIn("v_am    cp_out vctrl 0\n", wide)
+        self.assertIn("xlf     vctrl 0 pll_lf\n", wide)
+        self.assertIn(".ic v(vctrl)=0.58490 v(xlf.vz)=0.58490\n", wide)
+        self.assertIn("meas tran q_c3_k1 integ i(v_am) from=", wide)
+        self.assertNotIn("v_vc", wide)
+        self.assertNotIn("let q_", wide)
+        self.assertIn("tran 2e-12 ", wide)
+
+    def test_charge_window_is_one_period_about_the_edge(self):
+        text = characterise.gain_deck(1.2, 0.6, 160e-12, [3], [0.0, 0.0, 1e-9], on_filter=True)
+        line = next(l for l in text.splitlines() if l.startswith("meas tran q_c3_k2"))
+        start = float(line.split("from=")[1].split()[0])
+        stop = float(line.split("to=")[1].split()[0])
+        t_ref = characterise.GAIN_LEAD + 2 / characterise.FREF
+        self.assertAlmostEqual(start * characterise.FREF, t_ref * characterise.FREF - 0.25, places=6)
+        self.assertAlmostEqual((stop - start) * characterise.FREF, 1, places=6)
+
+
+class GainFigures(FailureExpected):
+    """Figures of both gain decks made from known lines, as ngspice would print them."""
+
+    def found(self, held_line, wide_line, codes=characterise.CODES, skew=0.0):
+        held_errors, wide_errors = characterise.gain_errors()
+        held, wide = {}, {}
+        for code in codes:
+            scale = 1.25 ** code
+            for k, error in enumerate(held_errors):
+                tag = "c%d_k%d" % (code, k)
+                held["q_" + tag] = scale * held_line(error)
+                held["dt_" + tag] = error + skew
+                if error == 0.0:
+                    held["overlap_" + tag] = 250e-12
+            for k, error in enumerate(wide_errors):
+                tag = "c%d_k%d" % (code, k)
+                wide["q_" + tag] = scale * wide_line(error)
+                wide["dt_" + tag] = error
+        return held, wide
+
+    def test_known_slopes_break_and_offset(self):
+        gain, offset = 20e-6, 18e-12
+        wide_slope, excess = 19e-6, 0.2e-15
+        held, wide = self.found(lambda t: gain * (t - offset),
+                                lambda t: wide_slope * t + excess * (t > 0) - excess * (t < 0) - 0.4e-15)
+        result = characterise.gain_figures(held, wide)
+        for code in characterise.CODES:
+            scale = 1.25 ** code
+            self.assertAlmostEqual(result["slopes"][code] / (gain * scale), 1, places=9)
+            self.assertAlmostEqual(result["wide"][code] / (wide_slope * scale), 1, places=9)
+            self.assertAlmostEqual(result["breaks"][code] / (excess / (gain - wide_slope)), 1, places=6)
+        self.assertAlmostEqual(result["offset"] / offset, 1, places=6)
+        self.assertAlmostEqual(result["reset"], 250e-12)
+
+    def test_wide_slope_taken_from_the_ammeter_charge_not_the_held_one(self):
+        held, wide = self.found(lambda t: 20e-6 * t, lambda t: 15e-6 * t)
+        result = characterise.gain_figures(held, wide)
+        self.assertAlmostEqual(result["wide"][0] / 15e-6, 1, places=9)
+        self.assertAlmostEqual(result["slopes"][0] / 20e-6, 1, places=9)
+        self.assertLess(result["breaks"][0], 1e-15)
+
+    def test_charge_of_the_wrong_sign_fails(self):
+        held, wide = self.found(lambda t: 20e-6 * t, lambda t: -19e-6 * t)
+        self.assertFails(characterise.gain_figures, held, wide)
+        held, wide = self.found(lambda t: -20e-6 * t, lambda t: 19e-6 * t)
+        self.assertFails(characterise.gain_figures, held, wide)
+
+    def test_missing_charge_fails(self):
+        held, wide = self.found(lambda t: 20e-6 * t, lambda t: 19e-6 * t)
+        del wide["q_c5_k%d" % (len(characterise.gain_errors()[1]) - 1)]
+        self.assertFails(characterise.gain_figures, held, wide)
+
+    def test_cycle_off_its_error_fails(self):
+        held, wide = self.found(lambda t: 20e-6 * t, lambda t: 19e-6 * t, skew=15e-12)
+        self.assertFails(characterise.gain_figures, held, wide)
+
+    def test_non_finite_charge_fails(self):
+        held, wide = self.found(lambda t: 20e-6 * t, lambda t: 19e-6 * t)
+        held["q_c2_k4"] = float("nan")
+        self.assertFails(characterise.gain_figures, held, wide)
+
+
+class ScanDeck(FailureExpected):
+    def bank(self, text, bit):
+        line = next(l for l in text.splitlines() if l.startswith("v_b%d " % bit))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        return [(float(values[k]), values[k + 1]) for k in range(0, len(values), 2)]
+
+    def test_bank_steps_up_one_band_a_segment(self):
+        text = characterise.scan_deck(12.5e-12, RingDeck.LEVELS, characterise.RING_START)
+        for k in range(1, 8):
+            t = characterise.segment_end(k - 1) + 1e-9
+            code = 0
+            for bit in range(3):
+                points = self.bank(text, bit)
+                value = [v for time, v in points if time <= t][-1]
+                code |= (value == "{vdd}") << bit
+            self.assertEqual(code, k)
+        self.assertIn("tran 1.25e-11 %.6g 0 1.25e-11" % characterise.segment_end(7), text)
+
+    def test_vctrl_at_vmid_through_the_closed_loop_select(self):
+        text = characterise.scan_deck(12.5e-12, RingDeck.LEVELS, characterise.RING_START)
+        self.assertIn("v_vc    vctrl 0 0.60000\n", text)
+        for name in ("s0", "s1", "s2"):
+            self.assertIn("v_%s  %s_src 0 0\n" % (name, name), text)
+
+
+SCAN = {band: (0.5975, 560e6 + 64e6 * band) for band in range(8)}
+
+
+class Scan(FailureExpected):
+    def test_good_scan_passes(self):
+        self.assertEqual(characterise.checked_scan(dict(SCAN), 0.5975), SCAN)
+
+    def test_falling_band_fails(self):
+        scanned = dict(SCAN)
+        scanned[4], scanned[5] = scanned[5], scanned[4]
+        self.assertFails(characterise.checked_scan, scanned, 0.5975)
+
+    def test_missing_band_fails(self):
+        scanned = dict(SCAN)
+        del scanned[6]
+        self.assertFails(characterise.checked_scan, scanned, 0.5975)
+
+    def test_vset_off_vmid_fails(self):
+        scanned = dict(SCAN)
+        scanned[2] = (0.6000, scanned[2][1])
+        self.assertFails(characterise.checked_scan, scanned, 0.5975)
+
+    def test_curve_bound_follows_the_band(self):
+        self.assertAlmostEqual(characterise.curve_bound(SCAN, 7), characterise.CURVE_TOP * 1008e6)
+
+
+CURVE = [(0.448, 5.12e8), (0.537, 6.55e8), (0.5975, 7.53e8), (0.657, 8.49e8), (0.748, 9.95e8)]
+
+
+class Records(FailureExpected):
+    def test_curve_replaces_the_scan_point(self):
+        records = characterise.ring_records(SCAN, {4: CURVE})
+        rows = [r for r in records if r[1] == 4]
+        self.assertEqual(rows, [("ring", 4) + point for point in CURVE])
+        self.assertEqual([r for r in records if r[1] == 3], [("ring", 3) + SCAN[3]])
+        self.assertEqual(len(records), 7 + len(CURVE))
+        self.assertEqual([r[1] for r in records], sorted(r[1] for r in records))
+
+    def test_band_without_either_fails(self):
+        scanned = dict(SCAN)
+        del scanned[0]
+        self.assertFails(characterise.ring_records, scanned, {4: CURVE})
+
+    def test_gain_records_name_their_level(self):
+        gain = dict(slopes=[1e-5] * 8, wide=[9e-6] * 8, breaks=[8e-11] * 8, reset=2.7e-10,
+                    offset=1.8e-11)
+        records = characterise.gain_records(gain, 0.5849)
+        self.assertEqual(records[-1], ("gain_vctrl", 0.5849))
+        self.assertEqual(len([r for r in records if r[0] == "pump_wide"]), 8)
+
+    def test_replace_keeps_the_place(self):
+        records = [("corner", "tt"), ("ring", 0, 0.6, 5e8), ("ring", 1, 0.6, 6e8), ("pump", 0, 0.6, 1, 1)]
+        replaced = characterise.replace_records(records, ["ring"], [("ring", 1, 0.5, 5.5e8)])
+        self.assertEqual(replaced, [("corner", "tt"), ("ring", 1, 0.5, 5.5e8), ("pump", 0, 0.6, 1, 1)])
+
+    def test_replace_of_absent_records_fails(self):
+        self.assertFails(characterise.replace_records, [("corner", "tt")], ["ring"], [])
+
+
+class SearchedBand(FailureExpected):
+    def test_band_and_its_vmid_frequency(self):
+        self.assertEqual(characterise.searched_band({"band": 3.0, "f_vmid_mhz": 752.0}, SCAN, 15), 3)
+
+    def test_frequency_of_another_band_fails(self):
+        self.assertFails(characterise.searched_band, {"band": 3.0, "f_vmid_mhz": 816.0}, SCAN, 15)
+
+    def test_band_out_of_range_or_fractional_fails(self):
+        self.assertFails(characterise.searched_band, {"band": 8.0, "f_vmid_mhz": 1072.0}, SCAN, 16)
+        self.assertFails(characterise.searched_band, {"band": 2.5, "f_vmid_mhz": 720.0}, SCAN, 14)
+
+
+class LockPoint(FailureExpected):
+    def test_on_the_segment_about_the_target(self):
+        vset = characterise.lock_point(CURVE, 800e6)
+        self.assertAlmostEqual(vset, 0.5975 + (800e6 - 7.53e8) / (8.49e8 - 7.53e8) * (0.657 - 0.5975))
+
+    def test_at_a_point_and_in_either_order(self):
+        self.assertAlmostEqual(characterise.lock_point(CURVE, 6.55e8), 0.537)
+        self.assertEqual(characterise.lock_point(list(reversed(CURVE)), 700e6),
+                         characterise.lock_point(CURVE, 700e6))
+
+    def test_outside_the_curve_fails(self):
+        self.assertFails(characterise.lock_point, CURVE, 1.0e9)
+        self.assertFails(characterise.lock_point, CURVE, 5.0e8)
+
+    def test_falling_curve_fails(self):
+        bad = list(CURVE)
+        bad[2] = (0.5975, 6.0e8)
+        self.assertFails(characterise.lock_point, bad, 700e6)
+
+
+class SearchLevel(FailureExpected):
+    def curves(self):
+        # band b gives (13 + b) x 50 MHz at 0.58 + 0.01 b V
+        return {b: [(0.45, 5e8 + 5e7 * b), (0.58 + 0.01 * b, (13 + b) * 5e7), (0.75, 1.2e9 + 5e7 * b)]
+                for b in range(8)}
+
+    def test_median_over_n(self):
+        plan = characterise.Search(None, "tt", [12, 13, 14, 15, 16])
+        plan.picks = {12: 0, 13: 0, 14: 1, 15: 2, 16: 3}
+        level = plan.gain_vctrl(None, self.curves())
+        self.assertAlmostEqual(plan.locks[13], 0.58)
+        self.assertAlmostEqual(plan.locks[16], 0.61)
+        self.assertAlmostEqual(level, 0.59)
+
+    def test_same_level_in_either_order_of_n(self):
+        forward = characterise.Search(None, "tt", [12, 14, 16])
+        backward = characterise.Search(None, "tt", [16, 14, 12])
+        for plan in (forward, backward):
+            plan.picks = {12: 0, 14: 1, 16: 3}
+        self.assertEqual(forward.gain_vctrl(None, self.curves()),
+                         backward.gain_vctrl(None, self.curves()))
+
+    def test_band_without_curve_fails(self):
+        plan = characterise.Search(None, "tt", [14])
+        plan.picks = {14: 1}
+        curves = self.curves()
+        del curves[1]
+        self.assertFails(plan.gain_vctrl, None, curves)
+
+
+class Patched(FailureExpected):
+    """Functions of characterise replaced for one test."""
+
+    def patch(self, **replacements):
+        for name, value in replacements.items():
+            self.addCleanup(setattr, characterise, name, getattr(characterise, name))
+            setattr(characterise, name, value)
+
+    def patch_model(self, script):
+        self.addCleanup(setattr, characterise.pllbench, "PLLMODEL", characterise.pllbench.PLLMODEL)
+        characterise.pllbench.PLLMODEL = self.executable(script)
+
+
+class Run:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+LEVELS = dict(RingDeck.LEVELS, vmid=0.5975, vclamp=0.78)
+
+
+class Characterise(Patched):
+    def setUp(self):
+        self.asked = []
+        self.patch(band_curve=lambda run, band, levels, bound: self.asked.append((band, bound)) or CURVE,
+                   pump_gain=lambda run, vhold, pool=None: self.gain(vhold),
+                   side_decks=lambda run, levels, jitter, report=print: dict(
+                       pump=[(c, 0.6, 1e-5, 1e-5) for c in range(8)],
+                       filter=dict(r_ohm=4900.0, c1_f=2e-10, c2_f=2.3e-12),
+                       precharge=dict(points=[(0.0, 0.0), (1e-6, 0.6)]),
+                       regulator=dict(points=[(0.0, 0.0), (5e-9, 1.0)]),
+                       sigma=[("pfd", 5e-16)] if jitter else []))
+        self.held = []
+
+    def gain(self, vhold):
+        self.held.append(vhold)
+        return dict(slopes=[1e-5] * 8, wide=[9e-6] * 8, breaks=[8e-11] * 8, reset=2.7e-10, offset=1.8e-11)
+
+    def run_it(self, **keywords):
+        return characterise.characterise(Run(tempfile.gettempdir()), "tt", levels=LEVELS,
+                                         scanned=dict(SCAN), report=lambda text: None, **keywords)
+
+    def test_every_band_and_vmid_by_default(self):
+        records, notes = self.run_it()
+        self.assertEqual(sorted(band for band, _ in self.asked), list(range(8)))
+        self.assertEqual(self.held, [LEVELS["vmid"]])
+        self.assertIn(("gain_vctrl", LEVELS["vmid"]), records)
+        self.assertEqual(len([r for r in records if r[0] == "ring"]), 8 * len(CURVE))
+
+    def test_chosen_bands_and_level(self):
+        seen = {}
+
+        def bands(levels, scanned):
+            seen["scan"] = scanned
+            return [5, 3, 5]
+
+        def level(levels, curves):
+            seen["curves"] = sorted(curves)
+            return 0.5849
+
+        records, notes = self.run_it(bands=bands, gain_vctrl=level)
+        self.assertEqual(seen["scan"], SCAN)
+        self.assertEqual(seen["curves"], [3, 5])
+        self.assertEqual(sorted(self.asked), [(3, characterise.curve_bound(SCAN, 3)),
+                                              (5, characterise.curve_bound(SCAN, 5))])
+        self.assertEqual(self.held, [0.5849])
+        self.assertEqual([r for r in records if r[0] == "gain_vctrl"], [("gain_vctrl", 0.5849)])
+        rings = [r for r in records if r[0] == "ring"]
+        self.assertEqual(len(rings), 6 + 2 * len(CURVE))
+
+    def test_sigma_only_with_jitter(self):
+        records, _ = self.run_it(bands=[4])
+        self.assertFalse([r for r in records if r[0] == "sigma"])
+        records, _ = self.run_it(bands=[4], jitter=True)
+        self.assertEqual([r for r in records if r[0] == "sigma"], [("sigma", "pfd", 5e-16)])
+
+    def test_level_outside_the_window_fails(self):
+        self.assertFails(self.run_it, bands=[4], gain_vctrl=0.80)
+        self.assertFails(self.run_it, bands=[4], gain_vctrl=0.40)
+
+    def test_no_band_or_a_band_out_of_range_fails(self):
+        self.assertFails(self.run_it, bands=[])
+        self.assertFails(self.run_it, bands=[8])
+
+
+class SideDecks(Patched):
+    def test_sigma_decks_only_with_jitter(self):
+        calls = []
+        self.patch(pump=lambda run: calls.append("pump") or [],
+                   loop_filter=lambda run: calls.append("filter") or {},
+                   precharge=lambda run: calls.append("precharge") or {},
+                   regulator=lambda run, vmid: calls.append("regulator") or {},
+                   sigmas=lambda run: calls.append("sigma") or [("pfd", 1e-15)])
+        plain = characterise.side_decks(None, LEVELS, False, lambda text: None)
+        self.assertEqual(calls, ["pump", "filter", "precharge", "regulator"])
+        self.assertEqual(plain["sigma"], [])
+        del calls[:]
+        with_jitter = characterise.side_decks(None, LEVELS, True, lambda text: None)
+        self.assertEqual(calls[-1], "sigma")
+        self.assertEqual(with_jitter["sigma"], [("pfd", 1e-15)])
+
+
+class Complete(Patched):
+    # a stand-in for pllmodel that wants five ring points in band 2
+    MODEL = ("n=$(grep -c '^ring  *2 ' \"$2\")\n"
+             "if [ \"$n\" -lt 5 ]; then\n"
+             "  echo \"$2: band 2 has no ring curve (points at 0.5975 V only), needed at vset = 0.6512 V\" >&2\n"
+             "  exit 1\nfi\necho 'band = 2'\necho 'code = 3'\n")
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.path = os.path.join(self.folder, "char.txt")
+        self.added = []
+        self.patch(band_curve=lambda run, band, levels, bound: self.added.append(band) or CURVE)
+
+    def start(self, curves):
+        records = [("corner", "tt")] + characterise.ring_records(SCAN, curves) + [("gain_vctrl", 0.6)]
+        return records, dict(taps=LEVELS, scan=dict(SCAN), curves=dict(curves))
+
+    def test_missing_band_is_added_once(self):
+        self.patch_model(self.MODEL)
+        records, notes = self.start({4: CURVE})
+        found, records = characterise.complete(Run(self.folder), records, notes, self.path, [],
+                                               ["calibrate", self.path, "--n", 13], ("band", "code"),
+                                               report=lambda text: None)
+        self.assertEqual(self.added, [2])
+        self.assertEqual(found["band"], 2)
+        self.assertEqual(len([r for r in records if r[:2] == ("ring", 2)]), len(CURVE))
+        self.assertEqual(records[-1], ("gain_vctrl", 0.6))
+        written = open(self.path).read()
+        self.assertEqual(written.count("\nring       2 "), len(CURVE))
+
+    def test_nothing_added_when_the_band_is_there(self):
+        self.patch_model(self.MODEL)
+        records, notes = self.start({2: CURVE})
+        found, _ = characterise.complete(Run(self.folder), records, notes, self.path, [],
+                                         ["calibrate", self.path], ("band",), report=lambda text: None)
+        self.assertEqual(self.added, [])
+        self.assertEqual(found["code"], 3)
+
+    def test_asking_again_for_a_given_band_fails(self):
+        self.patch_model("echo 'char.txt: band 2 has no ring curve (points at 0.5975 V only)' >&2\nexit 1\n")
+        records, notes = self.start({2: CURVE})
+        self.assertFails(characterise.complete, Run(self.folder), records, notes, self.path, [],
+                         ["calibrate", self.path], report=lambda text: None)
+
+    def test_other_failure_fails(self):
+        self.patch_model("echo 'char.txt: missing gain_vctrl record' >&2\nexit 1\n")
+        records, notes = self.start({2: CURVE})
+        self.assertFails(characterise.complete, Run(self.folder), records, notes, self.path, [],
+                         ["calibrate", self.path], report=lambda text: None)
+        self.assertEqual(self.added, [])
+
+    def test_garbled_or_short_output_fails(self):
+        self.patch_model("echo 'band = two'\n")
+        self.assertFails(characterise.model_or_band, "calibrate", self.path)
+        self.patch_model("echo 'code = 3'\n")
+        self.assertFails(characterise.model_or_band, "calibrate", self.path, expect=("band",))
+
+    def test_missing_tool_fails(self):
+        self.addCleanup(setattr, characterise.pllbench, "PLLMODEL", characterise.pllbench.PLLMODEL)
+        characterise.pllbench.PLLMODEL = os.path.join(self.folder, "absent")
+        self.assertFails(characterise.model_or_band, "calibrate", self.path)
 
 
 class StepResponse(FailureExpected):
