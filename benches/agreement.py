@@ -19,7 +19,7 @@ EXTRACTED = os.path.join(ROOT, "build", "extracted", "pll_vco.spice")
 DIVIDES = [12, 13, 14, 15, 16]
 CORNERS = ["tt", "ss", "ff"]
 FIGURES = ["model_error_pct", "model_worst_cycle", "lock_cycles", "band", "code",
-           "kvco_ghz_v", "final_error_ps", "cpu_minutes"]
+           "kvco_ghz_v", "gain_vctrl_v", "curve_bands", "final_error_ps", "cpu_minutes"]
 
 
 # ---------------------------------------------------------------------------

@@ -212,19 +212,38 @@ def reference_delay(edge):
 # ---------------------------------------------------------------------------
 # Start from the model's calibration
 # ---------------------------------------------------------------------------
-def characterisation(run, corner):
-    """The corner's characterisation file, made in its own folder of the run."""
+def characterisation(run, corner, n=N_DIV):
+    """The corner's partial characterisation in its own folder of the run, and the calibration at N.
+
+    Only the band that pllmodel search picks gets its full curve, and both
+    gain decks hold vctrl at its lock point. A band that the calibration
+    needs beyond it is added, and when the logic settles in another band
+    the gain decks run again at that band's lock point.
+    """
     folder = os.path.join(run.folder, "char")
     char_run = pllbench.Run(folder, header=os.path.join(run.folder, "header.spice"),
                             netlist=os.path.join(run.folder, "cells.spice"))
-    records, _ = characterise.characterise(char_run, corner)
+    plan = characterise.Search(char_run, corner, [n])
+    records, notes = characterise.characterise(char_run, corner, bands=plan.bands,
+                                               gain_vctrl=plan.gain_vctrl)
     path = os.path.join(folder, "char.txt")
-    characterise.write(path, records, ["written by benches/loop.py, corner %s" % corner])
-    rings = {}
-    for record in records:
-        if record[0] == "ring":
-            rings.setdefault(record[1], []).append((record[2], record[3]))
-    return path, {band: sorted(points) for band, points in rings.items()}
+    comments = ["written by benches/loop.py, corner %s, N = %d" % (corner, n)]
+    calibrate = ["calibrate", path, "--n", n]
+    expect = ("band", "code", "vlock_v")
+    found, records = characterise.complete(char_run, records, notes, path, comments, calibrate, expect)
+
+    band = int(found["band"])
+    if band != plan.picks[n]:
+        vhold = characterise.lock_point(notes["curves"][band], n * FREF)
+        print("# the logic settled in band %d, not the searched band %d: gain decks again at %.4f V"
+              % (band, plan.picks[n], vhold))
+        notes["gain"], notes["gain_vctrl"] = characterise.pump_gain(char_run, vhold), vhold
+        records = characterise.replace_records(records, ["pump_gain", "pump_wide", "pfd", "gain_vctrl"],
+                                               characterise.gain_records(notes["gain"], vhold))
+        found, records = characterise.complete(char_run, records, notes, path, comments, calibrate,
+                                               expect)
+    notes.update(search_band=plan.picks[n], calibration=found)
+    return path, notes
 
 
 def local_kvco(points, vset):
@@ -246,15 +265,17 @@ def lock_setup(run, n=N_DIV, behavioural=frozenset(), corner="tt"):
     """Band, code and preset from the model's calibration, then the divider edges with the loop open."""
     target = n * FREF
     cpu_start = cpu_seconds()
-    char, rings = characterisation(run, corner)
+    char, notes = characterisation(run, corner, n)
     cpu_char = cpu_seconds() - cpu_start
-    found = model("calibrate", char, "--n", n, expect=("band", "code", "vlock_v"))
+    found = notes["calibration"]
     band, code, vctrl = int(found["band"]), int(found["code"]), found["vlock_v"]
-    kvco = local_kvco(rings.get(band, []), vctrl)
+    kvco = local_kvco(notes["curves"].get(band, []), vctrl)
     print("# calibrated: band %d, code %d, vlock %.4f V, Kvco %.3f GHz/V"
           % (band, code, vctrl, kvco / 1e9))
     setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, vlock=vctrl, kvco=kvco,
-                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural)
+                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural,
+                 search_band=notes["search_band"], gain_vctrl=notes["gain_vctrl"],
+                 curve_bands=sorted(notes["curves"]))
 
     # open loop, preset refined once
     f_open, edges = open_loop(run, setup, "open")
@@ -334,6 +355,9 @@ def main():
     print("n = %d" % args.n)
     print("band = %d" % band)
     print("code = %d" % code)
+    print("search_band = %d" % setup["search_band"])
+    print("curve_bands = %d" % len(setup["curve_bands"]))
+    print("gain_vctrl_v = %.4f" % setup["gain_vctrl"])
     print("kvco_ghz_v = %.4f" % (kvco / 1e9))
     print("vlock_model_v = %.4f" % setup["vlock"])
     print("vctrl_preset_v = %.4f" % vctrl)

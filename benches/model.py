@@ -11,8 +11,9 @@ import characterise
 import noise
 import pllbench
 
-FREF = characterise.FREF
+FREF    = characterise.FREF
 N_FLOOR = 16
+DIVIDES = [12, 13, 14, 15, 16]
 
 MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_max_mhz", "lock_time_us",
                  "monitor_error_counts", "monitor_missed", "floor_simulated_dbc", "jitter_rms_ps"]
@@ -57,15 +58,38 @@ def main():
     run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "model-" + args.corner),
                                args.corner)
 
-    # characterisation file
-    records, notes = characterise.characterise(run, corner)
-    ring_records = [record[1:] for record in records if record[0] == "ring"]
-    noise_records, notes["noise"] = noise.records(run, ring_records, FREF)
-    records += noise_records
-    path = characterise.write(os.path.join(run.folder, "char.txt"), records, [
+    # taps, scan, the searched bands' curves, blocks and jitter decks
+    plan = characterise.Search(run, corner, DIVIDES)
+    records, notes = characterise.characterise(run, corner, bands=plan.bands, jitter=True,
+                                               gain_vctrl=plan.gain_vctrl)
+    path = os.path.join(run.folder, "char.txt")
+    comments = [
         "written by benches/model.py, corner %s, run folder %s" % (corner, run.folder),
         "%s, other cells schematic with estimated wire loads" % pllbench.vco_source(run),
-        "noise records are estimates from kick sensitivities and .noise, since ngspice devices are silent in transient"])
+        "full ring curves of bands %s, the other bands at vmid from the scan"
+        % " ".join(map(str, sorted(notes["curves"]))),
+        "pump gain decks at gain_vctrl, the median over N = %d to %d of the lock points"
+        % (DIVIDES[0], DIVIDES[-1])]
+
+    # any further band that the loop figures need
+    _, records = characterise.complete(run, records, notes, path, comments,
+                                       ["figures", path, "--loop-only"])
+    comments[2] = ("full ring curves of bands %s, the other bands at vmid from the scan"
+                   % " ".join(map(str, sorted(notes["curves"]))))
+
+    # noise on the bands with a curve
+    curved = [record[1:] for record in records if record[0] == "ring" and record[1] in notes["curves"]]
+    noise_records, notes["noise"] = noise.records(run, curved, FREF)
+    records += noise_records
+    comments.append("noise records are estimates from kick sensitivities and .noise, "
+                    "since ngspice devices are silent in transient")
+    characterise.write(path, records, comments)
+
+    for n in DIVIDES:
+        print("search_band_n%d = %d" % (n, plan.picks[n]))
+        print("search_vlock_n%d_v = %.4f" % (n, plan.locks[n]))
+    print("curve_bands = %d" % len(notes["curves"]))
+    print("gain_vctrl_v = %.4f" % notes["gain_vctrl"])
     print_floor(records)
     print_blocks(notes)
     noise.print_figures(notes["noise"])

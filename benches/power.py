@@ -17,80 +17,27 @@ import supply
 N_DIV          = 16
 AVERAGE_CYCLES = 20
 EXTRA_CYCLES   = 4
-SCAN_FMAX      = 1.25 * N_DIV * loop.FREF    # 50 steps a cycle up to 1 GHz
-TRIM_BOUND     = 1.3                          # vtrim_hi against vmid, Kvco up to 2.8 GHz/V
-TRIM_TAPS      = ["vtrim_lo", "vmid", "vtrim_hi"]
-
-
-# ---------------------------------------------------------------------------
-# Band scan at vmid
-# ---------------------------------------------------------------------------
-def scan_deck(run, step, levels, first):
-    """Every band in one transient, vctrl at vmid, the bank stepped up at each segment end."""
-    bands = list(characterise.BANDS)
-    stop = characterise.segment_end(len(bands) - 1, first)
-    pins = ""
-    for bit in range(3):
-        points = [(0.0, characterise.level(bands[0] >> bit & 1))]
-        for k in range(1, len(bands)):
-            start = characterise.segment_end(k - 1, first)
-            points += [(start, points[-1][1]),
-                       (start + 50e-12, characterise.level(bands[k] >> bit & 1))]
-        pins += characterise.pin("b%d" % bit, characterise.pwl(points))
-    return (characterise.deck_head("ring frequency at vmid, bands 0 to 7 in one transient")
-            + characterise.chain_lines()
-            + "* vctrl at vmid through the closed-loop select\n"
-            + "v_vc    vctrl 0 %.5f\n\n" % levels["vmid"]
-            + "* control pins\n" + characterise.pin("pre", "0") + pins
-            + characterise.select_pins("vctrl")
-            + "\n.options method=trap noopiter\n"
-            + ".control\nsave v(clk_out) v(vset)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
-            + "set wr_singlescale\nset wr_vecnames\nwrdata scan.txt v(clk_out) v(vset)\n"
-            + ".endc\n.end\n")
-
-
-def scan_bands(run, levels, first):
-    """Frequency of every band at vmid, from a slow band to a fast one."""
-    characterise.write_deck(run, "scan.sp", scan_deck(run, 1.0 / (characterise.STEPS_CYCLE * SCAN_FMAX),
-                                                      levels, first))
-    run.ngspice("scan.sp")
-    points = characterise.segment_points(run, os.path.join(run.folder, "scan.txt"),
-                                         len(characterise.BANDS), first, "band")
-    freqs = [f for _, f in points]
-    if any(f1 <= f0 for f0, f1 in zip(freqs, freqs[1:])):
-        pllbench.fail("the band scan at vmid does not rise with the band: %s"
-                      % ", ".join("%.0f" % (f / 1e6) for f in freqs))
-    return freqs
-
-
-def pick_band(freqs, target):
-    """The highest band at or below target at vmid, or the one above it if that is nearer.
-
-    The calibration's search ends on this pair, and counts of 16 cycles
-    then take the one whose count is nearer 2N.
-    """
-    below = [band for band, f in enumerate(freqs) if f <= target]
-    low = below[-1] if below else 0
-    high = min(low + 1, len(freqs) - 1)
-    band = high if abs(freqs[high] - target) < abs(freqs[low] - target) else low
-    if freqs[band] > SCAN_FMAX:
-        pllbench.fail("band %d runs at %.0f MHz at vmid, above the scan's time step"
-                      % (band, freqs[band] / 1e6))
-    return band
 
 
 # ---------------------------------------------------------------------------
 # Trim code from the trim taps
 # ---------------------------------------------------------------------------
-def trim_code(points, divide):
-    """The logic's trim code from the frequencies at vtrim_lo and vtrim_hi."""
-    difference = points[-1][1] - points[0][1]
+def trim_code(points, levels, divide):
+    """The logic's trim code from the band's frequencies at vtrim_lo and vtrim_hi."""
+    difference = tap_frequency(points, levels["vtrim_hi"]) - tap_frequency(points, levels["vtrim_lo"])
     gain_hz = supply.gain_counts() * supply.MON_DIVIDE * loop.FREF / supply.TRIM_WINDOW
     found = pllbench.pllmeas("trim", "--dfreq", difference, "--n", divide, "--g", gain_hz)
     if "code" not in found:
         pllbench.fail("pllmeas trim printed no code")
     return int(found["code"])
+
+
+def tap_frequency(points, vset):
+    """Frequency of the curve point taken at a tap level, within 1 mV of it."""
+    near = min(points, key=lambda point: abs(point[0] - vset))
+    if abs(near[0] - vset) > 1e-3:
+        pllbench.fail("the curve has no point within 1 mV of %.4f V" % vset)
+    return near[1]
 
 
 def lock_vset(points, target):
@@ -105,19 +52,17 @@ def lock_vset(points, target):
 # ---------------------------------------------------------------------------
 # Locked point
 # ---------------------------------------------------------------------------
-def lock_setup(run):
-    """Band, code and preset from the bench's own ring runs, then the divider edges open-loop."""
+def lock_setup(run, corner):
+    """Band, code and preset from the shared scan and the searched band's curve, then the divider edges."""
     target = N_DIV * loop.FREF
-    first = characterise.first_level(run)
     levels = characterise.taps(run)
-    freqs = scan_bands(run, levels, first)
-    for band, freq in enumerate(freqs):
+    scanned = characterise.scan(run, levels)
+    for band, (_, freq) in sorted(scanned.items()):
         print("# band %d at vmid %.1f MHz" % (band, freq / 1e6))
-    band = pick_band(freqs, target)
+    band = characterise.search(run, corner, levels, scanned, N_DIV)
+    points = characterise.band_curve(run, band, levels, characterise.curve_bound(scanned, band))
 
-    points = characterise.ring_band(run, band, TRIM_BOUND * freqs[band], levels, first,
-                                    taps=TRIM_TAPS, name="trim_b%d" % band)
-    code = trim_code(points, N_DIV)
+    code = trim_code(points, levels, N_DIV)
     vctrl, kvco = lock_vset(points, target)
     if not math.isfinite(vctrl) or kvco <= 0:
         pllbench.fail("band %d gives no lock point at %.0f MHz" % (band, target / 1e6))
@@ -143,7 +88,7 @@ def main():
     args = parser.parse_args()
 
     run = loop.run_folder("power", [], set(), args.corner)
-    setup, first_ref = lock_setup(run)
+    setup, first_ref = lock_setup(run, os.environ.get("SIGNOFF_CORNER", args.corner))
 
     # locked run, reference on the divider edges
     ref_delay = loop.reference_delay(first_ref)

@@ -29,19 +29,6 @@ SETTLE         = 40e-9        # ring start, buffer bias and regulator, 84 ns mor
 FREQ_TOL       = 0.01         # lock point against 700 MHz
 CLK_LOAD       = 0.5e-12
 
-# band scan at vmid, one transient over every band
-SCAN_START     = 20e-9        # the start from the operating point is the slowest segment
-SCAN_SEGMENT   = 9e-9
-SCAN_MEASURE   = 4e-9
-SCAN_FMAX      = 1.6e9        # above band 7 at vmid, ff, -40 C
-SCAN_STEPS     = 50
-SCAN_OPTIONS   = "method=trap noopiter gmin=1e-15 rshunt=1e12"
-
-# lock point in the chosen band, one short transient a tap
-TAPS           = ["vacc_lo", "vmid", "vacc_hi"]
-TAP_STOP       = 24e-9
-TAP_MEASURE    = 4e-9
-
 # trim code from the loop gain at the lock point
 TRIM_STEP      = 1.25
 TRIM_WINDOW    = 128          # reference cycles of each trim count
@@ -54,94 +41,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def stepped(times_values, edge=50e-12):
-    """A pwl of levels that change at the given times."""
-    points = []
-    for time, value in times_values:
-        if not points:
-            points.append((0.0, value))
-        elif points[-1][1] != value:
-            points += [(time, points[-1][1]), (time + edge, value)]
-    return characterise.pwl(points)
-
-
 # ---------------------------------------------------------------------------
-# Ring frequency in the open chain
+# Band and lock point
 # ---------------------------------------------------------------------------
-def chain_deck(title, bands, sources, segment, step, stop, wave, vdd,
-               options="method=trap rshunt=1e12"):
-    """Bias, calibration, regulator, ring and buffer with pll_top's loads, pins stepped per segment."""
-    starts = [0.0] + [segment[0] + (k - 1) * segment[1] for k in range(1, len(bands))]
-    band_bits = {"b%d" % k: stepped([(t, "%g" % (vdd * ((b >> k) & 1))) for t, b in zip(starts, bands)])
-                 for k in range(3)}
-    select_bits = {}
-    for position, name in enumerate(("s2", "s1", "s0")):
-        select_bits[name] = stepped([(t, "%g" % (vdd * characterise.SELECT[s][position]))
-                                     for t, s in zip(starts, sources)])
-    return (characterise.deck_head(title)
-            + characterise.chain_lines()
-            + "* filter side of pll_cal held at vmid\n"
-            + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (vdd / 2)
-            + "* control pins\n" + characterise.pin("pre", "0")
-            + "".join(characterise.pin(name, wave_text) for name, wave_text in band_bits.items())
-            + "".join(characterise.pin(name, wave_text) for name, wave_text in select_bits.items())
-            + "\n* A mid-rail clk_loc left the operating point at vacc_hi unsolved (band 3, tt),\n"
-            + "* and the rppd internal nodes made it singular at ss with the extracted ring.\n"
-            + ".ic v(clk_loc)=0\n.options %s\n" % options
-            + ".control\nsave v(clk_out) v(vset)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
-            + "set wr_singlescale\nset wr_vecnames\nwrdata %s v(clk_out) v(vset)\n" % wave
-            + ".endc\n.end\n")
-
-
-def segment_points(run, name, segments, measure):
-    """(vset, frequency) over the last part of every (start, end) segment, two whole periods at least."""
-    path = os.path.join(run.folder, name + ".txt")
-    wave = characterise.read_columns(path)
-    edges = [t for key, t in characterise.edges_of(path, "v(clk_out)", run) if key == "edge"]
-    points = []
-    for begin, end in segments:
-        before = [t for t in edges if begin < t <= end]
-        if len(before) < 3:
-            pllbench.fail("%s: fewer than three edges in the segment ending at %.4g s" % (name, end))
-        start = min(end - measure, before[-3] - 1e-12)
-        if start < begin + 2e-9:
-            pllbench.fail("%s: the ring runs too slowly for the segment ending at %.4g s" % (name, end))
-        inside = [t for t in before if t >= start]
-        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
-        vset = characterise.mean_between(wave["time"], wave["v(vset)"], inside[0], inside[-1])
-        points.append((vset, frequency))
-    return points
-
-
-def band_scan(run):
-    """Frequency of every band at vmid.
-
-    Below 0 C band 0 runs as much longer as the characterisation's first
-    ring level does, because the ring's start from its operating point is
-    slower there (band_taps). With mismatch at ff, -40 C the operating point
-    failed through gmin and source stepping and ngspice's transient operating
-    point ran for over eleven minutes, so the scan starts with gmin stepping
-    down to 1e-15, as the pump bench's ring deck does.
-    """
-    bands = list(range(8))
-    first = SCAN_START + characterise.first_level(run) - characterise.RING_START
-    ends = [first + k * SCAN_SEGMENT for k in range(len(bands))]
-    step = 1.0 / (SCAN_STEPS * SCAN_FMAX)
-    run.deck("scan.sp", chain_deck("band scan at vmid", bands, ["vmid"] * len(bands),
-                                   (first, SCAN_SEGMENT), step, ends[-1], "scan.txt", run.vdd,
-                                   SCAN_OPTIONS))
-    run.ngspice("scan.sp")
-    points = segment_points(run, "scan", zip([0.0] + ends[:-1], ends), SCAN_MEASURE)
-    frequencies = [f for _, f in points]
-    if any(f1 <= f0 for f0, f1 in zip(frequencies, frequencies[1:])):
-        pllbench.fail("band frequencies at vmid do not rise with the band: %s"
-                      % ", ".join("%.1f" % (f / 1e6) for f in frequencies))
-    if frequencies[-1] > SCAN_FMAX:
-        pllbench.fail("band 7 ran above the %.0f MHz that the scan step allows" % (SCAN_FMAX / 1e6))
-    return frequencies
-
-
 def nearest_band(frequencies, target):
     """Band whose frequency at vmid is nearest target, the lower one on a tie, as pll_ctrl picks."""
     if len(frequencies) != 8 or not all(f > 0 for f in frequencies):
@@ -149,27 +51,14 @@ def nearest_band(frequencies, target):
     return min(range(8), key=lambda band: (abs(frequencies[band] - target), band))
 
 
-def band_taps(run, band, f_vmid):
-    """(vset, frequency) at vacc_lo, vmid and vacc_hi of one band, each from its own operating point.
+def band_scan(run, options="method=trap noopiter gmin=1e-15"):
+    """Frequency of every band at vmid, from the shared scan, for the pump bench.
 
-    A step of vset inside one transient took over 10 ns to settle in the ring
-    frequency, while a start from the operating point settles by TAP_STOP.
-    Below 0 C the start takes longer (the ring's period still fell from 1.69
-    to 1.43 ns over the first 24 ns at ss, -40 C, 1.14 V), so the run is
-    lengthened as the characterisation's first ring level is.
+    The pump bench's mismatch samples at ff, -40 C failed their operating
+    point through gmin and source stepping, so gmin steps down to 1e-15.
     """
-    step = 1.0 / (SCAN_STEPS * 1.5 * f_vmid)
-    stop = TAP_STOP + characterise.first_level(run) - characterise.RING_START
-    points = []
-    for tap in TAPS:
-        name = "taps_b%d_%s" % (band, tap)
-        run.deck(name + ".sp", chain_deck("band %d at %s" % (band, tap), [band], [tap], (stop, 0.0),
-                                          step, stop, name + ".txt", run.vdd))
-        run.ngspice(name + ".sp")
-        points += segment_points(run, name, [(0.0, stop)], TAP_MEASURE)
-    if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
-        pllbench.fail("band %d frequency does not rise with vset: %s" % (band, points))
-    return points
+    scanned = characterise.scan(run, characterise.taps(run), options=options)
+    return [scanned[band][1] for band in characterise.BANDS]
 
 
 def quadratic(points, v):
@@ -180,35 +69,60 @@ def quadratic(points, v):
             + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
 
 
+def nearest_three(points, value, column):
+    """The three neighbouring points centred on the one nearest value in column (0 vset, 1 frequency)."""
+    points = sorted(points)
+    if len(points) < 3:
+        pllbench.fail("a band curve needs three points or more, not %d" % len(points))
+    centre = min(range(len(points)), key=lambda k: abs(points[k][column] - value))
+    first = min(max(centre - 1, 0), len(points) - 3)
+    return points[first:first + 3]
+
+
+def frequency_at(points, vset):
+    """Frequency on the quadratic through the three curve points about vset."""
+    points = sorted(points)
+    if not points[0][0] - 1e-3 <= vset <= points[-1][0] + 1e-3:
+        pllbench.fail("%.4f V lies outside the curve (%.4f to %.4f V)" % (vset, points[0][0], points[-1][0]))
+    return quadratic(nearest_three(points, vset, 0), vset)
+
+
 def lock_point(points, target):
-    """vset of target on the quadratic through the taps, by bisection, and the local slope."""
-    low, high = points[0][0], points[-1][0]
-    if not quadratic(points, low) <= target <= quadratic(points, high):
+    """vset of target on the quadratic through the three curve points about it, and the local slope."""
+    points = sorted(points)
+    if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
+        pllbench.fail("the band's frequency does not rise with vset: %s" % points)
+    if not points[0][1] <= target <= points[-1][1]:
+        return None
+    three = nearest_three(points, target, 1)
+    low, high = three[0][0], three[-1][0]
+    if not quadratic(three, low) <= target <= quadratic(three, high):
         return None
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if quadratic(points, middle) < target:
+        if quadratic(three, middle) < target:
             low = middle
         else:
             high = middle
     vset = 0.5 * (low + high)
-    slope = (quadratic(points, vset + 1e-3) - quadratic(points, vset - 1e-3)) / 2e-3
+    slope = (quadratic(three, vset + 1e-3) - quadratic(three, vset - 1e-3)) / 2e-3
     if slope <= 0:
         pllbench.fail("Kvco at %.4f V is not positive" % vset)
     return vset, slope
 
 
-def find_lock(run):
-    """Band nearest 700 MHz at vmid, vset of 700 MHz inside it, Kvco there and the band's taps."""
-    frequencies = band_scan(run)
+def find_lock(run, levels):
+    """Band nearest 700 MHz at vmid, vset of 700 MHz inside it, Kvco there and the band's curve."""
+    scanned = characterise.scan(run, levels)
+    frequencies = [scanned[band][1] for band in range(8)]
     print("# bands at vmid (MHz): %s" % " ".join("%.1f" % (f / 1e6) for f in frequencies))
     band = nearest_band(frequencies, TARGET_HZ)
     tried = []
     while band not in tried and 0 <= band <= 7:
         tried.append(band)
-        points = band_taps(run, band, frequencies[band])
-        print("# band %d taps: %s" % (band, ", ".join("%.4f V %.1f MHz" % (v, f / 1e6)
-                                                       for v, f in points)))
+        points = characterise.band_curve(run, band, levels, characterise.curve_bound(scanned, band))
+        print("# band %d curve: %s" % (band, ", ".join("%.4f V %.1f MHz" % (v, f / 1e6)
+                                                        for v, f in points)))
         found = lock_point(points, TARGET_HZ)
         if found:
             return band, found[0], found[1], points
@@ -265,21 +179,20 @@ def logic_code(count_difference, gain, divide):
     return sum(1 for k in range(7) if count_difference * TRIM_STEP ** (k + 0.5) < gain * divide)
 
 
-def trim_code(run, points, vlock, kvco):
+def trim_code(run, levels, points, vlock, kvco):
     """Trim code at the lock point, from the pump's DC currents and the trim taps of this run.
 
     Returns the code, the ratio of its loop gain to the target, the code that
-    the sequencer's count comparison gives on the band's quadratic, and the
+    the sequencer's count comparison gives on the band's curve, and the
     currents.
     """
-    levels = characterise.taps(run)
     records = characterise.pump(run)
     currents = {code: characterise.pump_at(records, code, vlock) for code in characterise.CODES}
     span = levels["vtrim_hi"] - levels["vtrim_lo"]
     gain = gain_counts()
     code, ratio = nearest_code(currents, kvco,
                                trim_target(currents[0], span, gain, N_DIV))
-    difference = ((quadratic(points, levels["vtrim_hi"]) - quadratic(points, levels["vtrim_lo"]))
+    difference = ((frequency_at(points, levels["vtrim_hi"]) - frequency_at(points, levels["vtrim_lo"]))
                   * TRIM_WINDOW / (MON_DIVIDE * FREF))
     return code, ratio, logic_code(difference, gain, N_DIV), currents
 
@@ -412,9 +325,10 @@ def main():
     cpu_start = cpu_seconds()
 
     # band and lock point
-    band, vlock, kvco, points = find_lock(run)
+    levels = characterise.taps(run)
+    band, vlock, kvco, points = find_lock(run, levels)
     print("# lock point: band %d, vset %.4f V, Kvco %.3f GHz/V" % (band, vlock, kvco / 1e9))
-    code, ratio, logic, currents = trim_code(run, points, vlock, kvco)
+    code, ratio, logic, currents = trim_code(run, levels, points, vlock, kvco)
     print("# pump at %.4f V (uA): %s" % (vlock, " ".join("%.2f" % (currents[c] * 1e6)
                                                        for c in sorted(currents))))
     print("# code %d, loop gain %.3f of the trim target, sequencer's count comparison %d"

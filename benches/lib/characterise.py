@@ -434,7 +434,7 @@ def ring(run, levels, first=None):
 # ---------------------------------------------------------------------------
 # Band scan at vmid
 # ---------------------------------------------------------------------------
-def scan_deck(step, levels, first):
+def scan_deck(step, levels, first, options="method=trap noopiter"):
     """Every band in one transient, vctrl at vmid, the bank stepped up at each segment end."""
     bands = list(BANDS)
     stop = segment_end(len(bands) - 1, first)
@@ -450,21 +450,21 @@ def scan_deck(step, levels, first):
             + "* vctrl at vmid through the closed-loop select\n"
             + "v_vc    vctrl 0 %.5f\n\n" % levels["vmid"]
             + "* control pins\n" + pin("pre", "0") + pins + select_pins("vctrl")
-            + "\n.options method=trap noopiter\n"
+            + "\n.options %s\n" % options
             + ".control\nsave v(clk_out) v(vset)\n"
             + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
             + "set wr_singlescale\nset wr_vecnames\nwrdata scan.txt v(clk_out) v(vset)\n"
             + ".endc\n.end\n")
 
 
-def scan_points(run, bound, levels, first):
+def scan_points(run, bound, levels, first, options):
     step = 1.0 / (STEPS_CYCLE * bound)
-    write_deck(run, "scan.sp", scan_deck(step, levels, first))
+    write_deck(run, "scan.sp", scan_deck(step, levels, first, options))
     run.ngspice("scan.sp")
     return segment_points(run, os.path.join(run.folder, "scan.txt"), len(BANDS), first, "band")
 
 
-def scan(run, levels, first=None):
+def scan(run, levels, first=None, options="method=trap noopiter"):
     """{band: (vset, frequency)} of every band at vmid, from one transient.
 
     Band 7 is read at STEPS_CYCLE steps a cycle of SCAN_FMAX, and the scan
@@ -472,10 +472,10 @@ def scan(run, levels, first=None):
     """
     if first is None:
         first = first_level(run)
-    points = scan_points(run, SCAN_FMAX, levels, first)
+    points = scan_points(run, SCAN_FMAX, levels, first, options)
     if points[-1][1] > SCAN_FMAX:
         bound = BOUND_MARGIN * points[-1][1]
-        points = scan_points(run, bound, levels, first)
+        points = scan_points(run, bound, levels, first, options)
         if points[-1][1] > bound:
             pllbench.fail("band 7 ran at %.0f MHz at vmid, above the %.0f MHz its time step allows"
                           % (points[-1][1] / 1e6, bound / 1e6))

@@ -13,28 +13,6 @@ import power
 TARGET = 800e6
 
 
-class PickBand(QuietFailure):
-    FREQS = [560e6, 610e6, 660e6, 720e6, 790e6, 850e6, 930e6, 1010e6]
-
-    def test_nearer_of_the_pair_about_target(self):
-        self.assertEqual(power.pick_band(self.FREQS, TARGET), 4)
-        above = list(self.FREQS)
-        above[4] = 740e6
-        self.assertEqual(power.pick_band(above, TARGET), 5)
-
-    def test_band_at_target_passes(self):
-        freqs = list(self.FREQS)
-        freqs[5] = TARGET
-        self.assertEqual(power.pick_band(freqs, TARGET), 5)
-
-    def test_ends_saturate(self):
-        self.assertEqual(power.pick_band([820e6, 870e6, 930e6], TARGET), 0)
-        self.assertEqual(power.pick_band([f - 300e6 for f in self.FREQS], TARGET), 7)
-
-    def test_band_beyond_the_scan_step_fails(self):
-        self.assertFails(power.pick_band, [1.2e9, 1.3e9], 1.1e9)
-
-
 class Trim(QuietFailure):
     def test_missing_or_doubled_gain_fails(self):
         path = self.write("parameter logic [15:0] GAIN_DEFAULT = 16'd1970\n"
@@ -46,10 +24,22 @@ class Trim(QuietFailure):
     def test_code_rises_as_the_tap_difference_falls(self):
         gain_hz = (power.supply.gain_counts() * power.supply.MON_DIVIDE * power.loop.FREF
                    / power.supply.TRIM_WINDOW)
-        wide = [(0.54, 700e6), (0.60, 800e6), (0.66, 700e6 + 16 * gain_hz)]
-        narrow = [(0.54, 700e6), (0.60, 800e6), (0.66, 700e6 + 16 * gain_hz / 1.25 ** 3)]
-        self.assertEqual(power.trim_code(wide, 16), 0)
-        self.assertEqual(power.trim_code(narrow, 16), 3)
+        levels = {"vtrim_lo": 0.5370, "vtrim_hi": 0.6571}
+        wide = [(0.4481, 600e6), (0.5372, 700e6), (0.5975, 800e6), (0.6569, 700e6 + 16 * gain_hz),
+                (0.7482, 1.1e9)]
+        narrow = list(wide)
+        narrow[3] = (0.6569, 700e6 + 16 * gain_hz / 1.25 ** 3)
+        self.assertEqual(power.trim_code(wide, levels, 16), 0)
+        self.assertEqual(power.trim_code(narrow, levels, 16), 3)
+
+    def test_points_taken_at_the_taps_in_either_order(self):
+        points = [(0.4481, 600e6), (0.5372, 700e6), (0.5975, 800e6), (0.6569, 900e6)]
+        self.assertEqual(power.tap_frequency(points, 0.5370), 700e6)
+        self.assertEqual(power.tap_frequency(list(reversed(points)), 0.6571), 900e6)
+
+    def test_no_point_at_a_tap_fails(self):
+        points = [(0.4481, 600e6), (0.5975, 800e6)]
+        self.assertFails(power.tap_frequency, points, 0.5370)
 
 
 class LockVset(QuietFailure):

@@ -32,6 +32,46 @@ class Band(Failing):
 
 
 # ---------------------------------------------------------------------------
+# Lock point on the band's curve
+# ---------------------------------------------------------------------------
+def parabola(v):
+    return 700e6 + 1.5e9 * (v - 0.6) + 2e9 * (v - 0.6) ** 2
+
+
+CURVE = [(v, parabola(v)) for v in (0.448, 0.537, 0.5975, 0.657, 0.748)]
+
+
+class LockPoint(Failing):
+    def test_known_vset_and_slope(self):
+        vset, slope = supply.lock_point(CURVE, 700e6)
+        self.assertAlmostEqual(vset, 0.6, places=9)
+        self.assertAlmostEqual(slope / 1.5e9, 1, places=6)
+
+    def test_either_order_of_points(self):
+        self.assertEqual(supply.lock_point(list(reversed(CURVE)), 760e6), supply.lock_point(CURVE, 760e6))
+
+    def test_target_near_either_end(self):
+        for v in (0.46, 0.74):
+            self.assertAlmostEqual(supply.lock_point(CURVE, parabola(v))[0], v, places=9)
+
+    def test_outside_the_band_gives_none(self):
+        self.assertIsNone(supply.lock_point(CURVE, 1.2e9))
+        self.assertIsNone(supply.lock_point(CURVE, 400e6))
+
+    def test_falling_curve_fails(self):
+        bad = list(CURVE)
+        bad[3] = (0.657, 600e6)
+        self.assertFails(supply.lock_point, bad, 700e6)
+
+    def test_frequency_at_the_trim_taps(self):
+        for v in (0.537, 0.5371, 0.657, 0.6569):
+            self.assertAlmostEqual(supply.frequency_at(CURVE, v) / parabola(v), 1, places=12)
+
+    def test_frequency_off_the_curve_fails(self):
+        self.assertFails(supply.frequency_at, CURVE, 0.80)
+
+
+# ---------------------------------------------------------------------------
 # Trim code
 # ---------------------------------------------------------------------------
 def geometric(unit, step=1.25):
