@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <numeric>
 #include <set>
@@ -187,6 +188,78 @@ double NoiseSpectrum::value(double offset_hz) const
 double NoiseSpectrum::first_offset() const { return std::exp(offset_.front()); }
 double NoiseSpectrum::last_offset() const { return std::exp(offset_.back()); }
 
+// ---------------------------------------------------------------------------
+// Ring bands
+// ---------------------------------------------------------------------------
+
+RingBand::RingBand(int band, std::vector<double> vset, std::vector<double> hz, std::string source)
+    : band_(band), source_(std::move(source)), vset_(std::move(vset)), hz_(std::move(hz))
+{
+    const std::string name = "band " + std::to_string(band_);
+    if (vset_.empty())
+        throw MeasureError(name + " has no ring points");
+    sort_points(vset_, hz_);
+    for (size_t k = 1; k < vset_.size(); ++k) {
+        if (!(vset_[k] > vset_[k - 1]))
+            throw MeasureError(name + " has two ring points at vset = " + std::to_string(vset_[k]) + " V");
+        if (!(hz_[k] > hz_[k - 1]))
+            throw MeasureError("ring frequency of " + name + " does not rise with vset");
+    }
+    if (vset_.size() >= ring_curve_points)
+        curve_ = MonotoneCurve(vset_, hz_);
+}
+
+void RingBand::no_curve(const std::string& need) const
+{
+    std::string points;
+    char text[24];
+    for (double vset : vset_) {
+        std::snprintf(text, sizeof text, "%s%.4f", points.empty() ? "" : ", ", vset);
+        points += text;
+    }
+    throw MeasureError((source_.empty() ? "" : source_ + ": ") + "band " + std::to_string(band_) +
+                       " has no ring curve (points at " + (points.empty() ? "none" : points + " V") +
+                       " only), needed " + need);
+}
+
+double RingBand::value(double vset) const
+{
+    if (has_curve())
+        return curve_.value(vset);
+
+    size_t nearest = vset_.size();
+    for (size_t k = 0; k < vset_.size(); ++k)
+        if (std::fabs(vset - vset_[k]) <= ring_point_reach &&
+            (nearest == vset_.size() || std::fabs(vset - vset_[k]) < std::fabs(vset - vset_[nearest])))
+            nearest = k;
+    if (nearest == vset_.size()) {
+        char need[48];
+        std::snprintf(need, sizeof need, "at vset = %.4f V", vset);
+        no_curve(need);
+    }
+    return hz_[nearest];
+}
+
+double RingBand::slope(double vset) const
+{
+    if (!has_curve()) {
+        char need[56];
+        std::snprintf(need, sizeof need, "for its Kvco at vset = %.4f V", vset);
+        no_curve(need);
+    }
+    return curve_.slope(vset);
+}
+
+double RingBand::inverse(double hz) const
+{
+    if (!has_curve()) {
+        char need[56];
+        std::snprintf(need, sizeof need, "for its vset at %.4g MHz", hz / 1e6);
+        no_curve(need);
+    }
+    return curve_.inverse(hz);
+}
+
 double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction)
 {
     std::vector<double> t = time, f = fraction;
@@ -280,7 +353,7 @@ private:
 
 }  // namespace
 
-Characterisation read_characterisation(std::istream& input, const std::string& source)
+Characterisation read_characterisation(std::istream& input, const std::string& source, Required required)
 {
     Characterisation result;
     result.source = source;
@@ -292,7 +365,7 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
     std::array<bool, code_count> gain_seen{}, wide_seen{};
     Points precharge, regulator, ring_noise, vset_noise, pump_noise;
     std::set<std::string> seen;
-    bool corner_seen = false, fref_seen = false, vdd_seen = false;
+    bool corner_seen = false, fref_seen = false, vdd_seen = false, gain_vctrl_seen = false;
 
     const std::map<std::string, std::vector<std::string>> names = {
         {"tap", {"vacc_lo", "vmid", "vacc_hi", "vtrim_lo", "vtrim_hi", "vclamp"}},
@@ -334,6 +407,12 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
             reader.expect_fields(fields, 2);
             result.vdd = reader.number(fields[1]);
             vdd_seen   = true;
+        } else if (keyword == "gain_vctrl") {
+            reader.expect_fields(fields, 2);
+            result.gain_vctrl = reader.number(fields[1]);
+            if (!(result.gain_vctrl > 0.0))
+                reader.fail("gain_vctrl must be positive");
+            gain_vctrl_seen = true;
         } else if (keyword == "tap" || keyword == "pfd" || keyword == "filter") {
             reader.expect_fields(fields, 3);
             named(keyword, fields[1]);
@@ -415,26 +494,43 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
         // records that hold one value
         const bool single = keyword == "corner" || keyword == "fref" || keyword == "vdd" || keyword == "tap" ||
                             keyword == "pfd" || keyword == "filter" || keyword == "pump_gain" ||
-                            keyword == "pump_wide" || keyword == "temperature";
+                            keyword == "pump_wide" || keyword == "gain_vctrl" || keyword == "temperature";
         const std::string key = fields.size() == 2 ? keyword : keyword + " " + fields[1];
         if (single && !seen.insert(key).second)
             reader.fail("record '" + key + "' given twice");
     }
 
-    // completeness
+    // records every command needs
     if (!corner_seen) reader.missing("record 'corner'");
     if (!fref_seen)   reader.missing("record 'fref'");
     if (!vdd_seen)    reader.missing("record 'vdd'");
-    for (const auto& group : names) {
-        const auto& table = group.first == "tap" ? taps : group.first == "pfd" ? pfd : filter;
-        for (const auto& name : group.second)
-            if (!table.count(name))
-                reader.missing("record '" + group.first + " " + name + "'");
-    }
+    for (const auto& name : names.at("tap"))
+        if (!taps.count(name))
+            reader.missing("record 'tap " + name + "'");
     for (int band = 0; band < band_count; ++band)
-        if (ring[band].x.size() < 5)
-            reader.missing("ring points of band " + std::to_string(band) + " (at least 5, got " +
-                           std::to_string(ring[band].x.size()) + ")");
+        if (ring[band].x.empty())
+            reader.missing("ring points of band " + std::to_string(band) + " (at least 1)");
+
+    result.taps = {taps["vacc_lo"], taps["vmid"], taps["vacc_hi"], taps["vtrim_lo"], taps["vtrim_hi"],
+                   taps["vclamp"]};
+    if (!(result.fref > 0.0))
+        throw MeasureError(source + ": fref must be positive");
+    try {
+        for (int band = 0; band < band_count; ++band)
+            result.ring[band] = RingBand(band, ring[band].x, ring[band].y, source);
+    } catch (const MeasureError& error) {
+        throw MeasureError(source + ": " + error.what());
+    }
+    if (required == Required::search)
+        return result;
+
+    // records of the loop blocks
+    for (const auto& group : {"pfd", "filter"}) {
+        const auto& table = std::string(group) == "pfd" ? pfd : filter;
+        for (const auto& name : names.at(group))
+            if (!table.count(name))
+                reader.missing("record '" + std::string(group) + " " + name + "'");
+    }
     for (int code = 0; code < code_count; ++code) {
         if (pump[code].x.empty())
             reader.missing("pump record of code " + std::to_string(code));
@@ -443,35 +539,29 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
         if (!wide_seen[code])
             reader.missing("pump_wide record of code " + std::to_string(code));
     }
+    if (!gain_vctrl_seen)       reader.missing("record 'gain_vctrl'");
     if (precharge.x.size() < 2) reader.missing("precharge points (at least 2)");
     if (regulator.x.size() < 2) reader.missing("regulator points (at least 2)");
-    if (result.sigma.empty())   reader.missing("sigma records");
 
-    // values
-    result.taps = {taps["vacc_lo"], taps["vmid"], taps["vacc_hi"], taps["vtrim_lo"], taps["vtrim_hi"],
-                   taps["vclamp"]};
     result.pfd_reset  = pfd["reset_s"];
     result.pfd_offset = pfd["offset_s"];
     result.r_ohm = filter["r_ohm"];
     result.c1_f  = filter["c1_f"];
     result.c2_f  = filter["c2_f"];
-    if (!(result.fref > 0.0) || !(result.r_ohm > 0.0) || !(result.c1_f > 0.0) || !(result.c2_f >= 0.0) ||
-        !(result.pfd_reset >= 0.0))
-        throw MeasureError(source + ": fref, filter and reset values must be positive");
+    if (!(result.r_ohm > 0.0) || !(result.c1_f > 0.0) || !(result.c2_f >= 0.0) || !(result.pfd_reset >= 0.0))
+        throw MeasureError(source + ": filter and reset values must be positive");
 
     try {
-        for (int band = 0; band < band_count; ++band) {
-            result.ring[band] = MonotoneCurve(ring[band].x, ring[band].y);
-            const auto& points = ring[band];
-            for (size_t k = 0; k < points.x.size(); ++k)
-                for (size_t j = 0; j < points.x.size(); ++j)
-                    if (points.x[j] > points.x[k] && !(points.y[j] > points.y[k]))
-                        throw MeasureError("ring frequency of band " + std::to_string(band) +
-                                           " does not rise with vset");
-        }
         for (int code = 0; code < code_count; ++code) {
             result.pump_up[code]   = LinearCurve(pump[code].x, pump[code].y);
             result.pump_down[code] = LinearCurve(pump[code].x, pump[code].z);
+            const auto& curve = result.pump_up[code];
+            if (result.gain_vctrl < curve.first_x() || result.gain_vctrl > curve.last_x()) {
+                char text[160];
+                std::snprintf(text, sizeof text, "gain_vctrl %.4g V lies outside the pump records of code %d "
+                              "(%.4g to %.4g V)", result.gain_vctrl, code, curve.first_x(), curve.last_x());
+                throw MeasureError(text);
+            }
         }
         result.precharge     = LinearCurve(precharge.x, precharge.y);
         result.regulator_tau = step_response_area(regulator.x, regulator.y);
@@ -481,20 +571,23 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
     } catch (const MeasureError& error) {
         throw MeasureError(source + ": " + error.what());
     }
+    result.loop_blocks = true;
     return result;
 }
 
-Characterisation read_characterisation_file(const std::string& path)
+Characterisation read_characterisation_file(const std::string& path, Required required)
 {
     std::ifstream file(path);
     if (!file)
         throw MeasureError("cannot open characterisation file " + path);
-    return read_characterisation(file, path);
+    return read_characterisation(file, path, required);
 }
 
-void require_noise_records(const Characterisation& cell, double low_hz, double high_hz)
+void require_jitter_records(const Characterisation& cell, double low_hz, double high_hz)
 {
     auto missing = [&](const std::string& what) { throw MeasureError(cell.source + ": missing " + what); };
+    if (cell.sigma.empty())
+        missing("sigma records");
     if (!cell.temperature_seen)
         missing("record 'temperature'");
 

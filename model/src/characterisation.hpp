@@ -70,6 +70,33 @@ private:
     std::vector<double> log_density_;
 };
 
+// Frequency against vset of one band. From ring_curve_points points up the band
+// has a monotone curve, below that only its points, each valid within
+// ring_point_reach of its own vset.
+constexpr std::size_t ring_curve_points = 5;
+constexpr double      ring_point_reach  = 1e-3;   // V
+
+class RingBand {
+public:
+    RingBand() = default;
+    RingBand(int band, std::vector<double> vset, std::vector<double> hz, std::string source = "");
+
+    bool   has_curve() const { return !curve_.empty(); }
+    double value(double vset) const;
+    double slope(double vset) const;
+    double inverse(double hz) const;
+    const std::vector<double>& points() const { return vset_; }
+
+private:
+    [[noreturn]] void no_curve(const std::string& need) const;
+
+    int                 band_ = 0;
+    std::string         source_;
+    std::vector<double> vset_;
+    std::vector<double> hz_;
+    MonotoneCurve       curve_;
+};
+
 struct Taps {
     double vacc_lo  = 0.0;
     double vmid     = 0.0;
@@ -79,19 +106,25 @@ struct Taps {
     double vclamp   = 0.0;
 };
 
+// What a command reads. A search run needs only the corner, taps and ring
+// points, and ignores every other record.
+enum class Required { search, loop };
+
 struct Characterisation {
     std::string source;
+    bool        loop_blocks = false;   // pump, gain, pfd, filter, precharge and regulator read
     std::string corner;
     double fref = 0.0;
     double vdd  = 0.0;
     Taps   taps;
 
-    std::array<MonotoneCurve, band_count> ring;       // Hz against vset
+    std::array<RingBand, band_count>      ring;       // Hz against vset
     std::array<LinearCurve, code_count>   pump_up;    // A against vctrl
     std::array<LinearCurve, code_count>   pump_down;
     std::array<double, code_count>        pump_gain{};    // charge over t_err near zero error
     std::array<double, code_count>        pump_wide{};    // the same beyond pump_break
     std::array<double, code_count>        pump_break{};   // single-sided time at which it changes
+    double gain_vctrl = 0.0;   // vctrl of the pump_gain and pump_wide decks
 
     double pfd_reset  = 0.0;
     double pfd_offset = 0.0;
@@ -104,7 +137,7 @@ struct Characterisation {
 
     std::map<std::string, double> sigma;
 
-    // noise records, checked by require_noise_records
+    // jitter records, checked by require_jitter_records
     bool          temperature_seen = false;
     double        temperature_c    = 0.0;
     double        ring_carrier_hz  = 0.0;
@@ -118,13 +151,14 @@ struct Characterisation {
 
 constexpr double pump_break_max = 1e-9;
 
-Characterisation read_characterisation(std::istream& input, const std::string& source);
-Characterisation read_characterisation_file(const std::string& path);
+Characterisation read_characterisation(std::istream& input, const std::string& source,
+                                       Required required = Required::loop);
+Characterisation read_characterisation_file(const std::string& path, Required required = Required::loop);
 
-// The noise records are needed only by the jitter figures, so other commands
-// still run on files written before them.
+// The sigma and noise records are needed only by the jitter figures, so the
+// other commands run on files without them.
 constexpr std::size_t noise_points_min = 20;
-void require_noise_records(const Characterisation& cell, double low_hz, double high_hz);
+void require_jitter_records(const Characterisation& cell, double low_hz, double high_hz);
 
 // Area above a 0 to 1 step response, from t = 0.
 double step_response_area(const std::vector<double>& time, const std::vector<double>& fraction);

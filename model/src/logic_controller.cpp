@@ -25,6 +25,14 @@ public:
         logic_->eval();
         logic_->rst_n = 0;
         logic_->eval();
+
+        // Verilator starts every register at 0, and the sequencer's reset comes
+        // through the synchroniser on clk, so one clock in reset puts the pins at
+        // their reset values before the model's first edge.
+        logic_->clk = 1;
+        logic_->eval();
+        logic_->clk = 0;
+        logic_->eval();
     }
 
     ~LogicController() override { logic_->final(); }

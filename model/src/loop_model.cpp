@@ -52,13 +52,13 @@ LoopModel::LoopModel(const Characterisation& cell, std::unique_ptr<Controller> c
     filter_.c1_f  = cell.c1_f;
     filter_.c2_f  = cell.c2_f;
 
-    // gain scale and offset shift per code at vmid
-    for (int code = 0; code < code_count; ++code) {
-        const double up   = cell.pump_up[code].value(cell.taps.vmid);
-        const double down = cell.pump_down[code].value(cell.taps.vmid);
+    // gain scale and offset shift per code, both from the gain decks at gain_vctrl
+    for (int code = 0; code < code_count && cell.loop_blocks; ++code) {
+        const double up   = cell.pump_up[code].value(cell.gain_vctrl);
+        const double down = cell.pump_down[code].value(cell.gain_vctrl);
         if (!(up > 0.0) || !(down > 0.0))
             throw MeasureError(cell.source + ": pump current of code " + std::to_string(code) +
-                               " is not positive at vmid");
+                               " is not positive at gain_vctrl");
         pump_scale_[code] = cell.pump_gain[code] / (0.5 * (up + down));
         wide_scale_[code] = cell.pump_wide[code] / (0.5 * (up + down));
 
@@ -150,6 +150,8 @@ double LoopModel::pump_current() const
 {
     if (!up_ && !down_)
         return 0.0;
+    if (!cell_.loop_blocks)
+        throw MeasureError(cell_.source + ": the pump is needed, and a search run reads no pump records");
 
     const int code   = pins_.trim;
     const double up   = cell_.pump_up[code].value(filter_.v2);
@@ -189,12 +191,13 @@ void LoopModel::pfd_input(bool reference)
 
 LoopModel::Step LoopModel::integrate(double duration) const
 {
+    // A search run reads no filter or precharge, so vctrl stays where it is.
     Step step;
     step.filter = filter_;
-    if (pins_.pre) {
+    if (cell_.loop_blocks && pins_.pre) {
         const double v = cell_.precharge.value(time_ + duration - precharge_start_);
         step.filter.v1 = step.filter.v2 = v;
-    } else {
+    } else if (cell_.loop_blocks) {
         step.filter.advance(current_, duration);
     }
 
@@ -235,7 +238,7 @@ void LoopModel::update_pins()
 {
     const ControlPins next = controller_->pins();
 
-    if (next.pre && !pins_.pre)
+    if (next.pre && !pins_.pre && cell_.loop_blocks)
         precharge_start_ = time_ - cell_.precharge.first_reach(filter_.v2);
     if (next.pd || next.hold)
         clear_pfd();

@@ -64,7 +64,7 @@ std::complex<double> resistor_to_control(const LoopParameters& loop, double freq
 
 NoiseConditions noise_conditions(const Characterisation& cell)
 {
-    require_noise_records(cell, jitter_low_hz, jitter_high_hz);
+    require_jitter_records(cell, jitter_low_hz, jitter_high_hz);
 
     NoiseConditions conditions;
     conditions.temperature_c   = cell.temperature_c;

@@ -89,6 +89,30 @@ void enable_logic(LoopModel& model, int divide)
 unsigned read_status(LoopModel& model) { return model.read_register(reg::status); }
 
 // ---------------------------------------------------------------------------
+// Band search
+// ---------------------------------------------------------------------------
+
+// The run stops on the clock edge on which sel leaves vmid, before the ring is
+// evaluated anywhere else, so a band known only at vmid is enough. Of all
+// states only the acceptance test selects vacc_lo.
+int search_band(LoopModel& model, int divide)
+{
+    constexpr int vmid_source    = 2;
+    constexpr int vacc_lo_source = 1;
+
+    enable_logic(model, divide);
+    const bool left = model.run_until([](const LoopModel& m) { return m.pins().sel != vmid_source; },
+                                      cold_timeout_s);
+    if (!left)
+        throw MeasureError("the logic did not leave its band search within " +
+                           std::to_string(int(cold_timeout_s * 1e6)) + " us at N = " + std::to_string(divide));
+    if (model.pins().sel != vacc_lo_source)
+        throw MeasureError("the logic left its band search with sel = " + std::to_string(model.pins().sel) +
+                           ", not vacc_lo");
+    return model.pins().band;
+}
+
+// ---------------------------------------------------------------------------
 // Cold start
 // ---------------------------------------------------------------------------
 

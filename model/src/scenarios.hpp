@@ -27,6 +27,10 @@ ControlPins closed_loop_pins(int divide, int band, int code);
 void     enable_logic(LoopModel& model, int divide);
 unsigned read_status(LoopModel& model);
 
+// Enable at divide and run until the logic hands a band to its acceptance
+// test. Returns that band.
+int search_band(LoopModel& model, int divide);
+
 struct ColdStart {
     bool   locked        = false;
     double enable_time   = 0.0;

@@ -111,6 +111,7 @@ CHAR_PUMP_VCTRL   = [0.3, 0.6, 0.9]
 CHAR_GAIN_EXCESS  = 1.06
 CHAR_WIDE_SHARE   = 0.94         # slope beyond the break, as a share of the pump current
 CHAR_PUMP_BREAK   = 150e-12
+CHAR_GAIN_VCTRL   = 0.60         # gain decks held at vmid
 CHAR_PRECHARGE_TAU = 1.4e-6
 CHAR_REGULATOR_TAU = 4e-9
 
@@ -146,6 +147,7 @@ def char_case(folder):
     for code in range(8):
         wide = CHAR_WIDE_SHARE * CHAR_PUMP_UNIT * 1.25 ** code
         lines.append(f"pump_wide {code} {wide:.6e} {CHAR_PUMP_BREAK:.3e}")
+    lines.append(f"gain_vctrl {CHAR_GAIN_VCTRL:.4f}")
     lines += ["pfd      reset_s   3.0e-10",
               "pfd      offset_s  1.0e-12",
               "filter   r_ohm  4900",

@@ -26,9 +26,14 @@ Characterisation straight_cell(double pump_amps, double kvco, double v_700)
         cell.pump_wide[code]  = pump_amps;
         cell.pump_break[code] = 0.0;
     }
-    for (int band = 0; band < band_count; ++band)
-        cell.ring[band] = MonotoneCurve({v_700 - 0.3, v_700, v_700 + 0.3},
-                                        {700e6 - 0.3 * kvco, 700e6, 700e6 + 0.3 * kvco});
+    for (int band = 0; band < band_count; ++band) {
+        std::vector<double> vset, hz;
+        for (double away : {-0.3, -0.15, 0.0, 0.15, 0.3}) {
+            vset.push_back(v_700 + away);
+            hz.push_back(700e6 + away * kvco);
+        }
+        cell.ring[band] = RingBand(band, vset, hz);
+    }
     return cell;
 }
 

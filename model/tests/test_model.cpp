@@ -64,7 +64,9 @@ Characterisation linear_cell(double pump_amps, double kvco, double c2)
         cell.pump_break[code] = 0.0;
     }
     for (int band = 0; band < band_count; ++band)
-        cell.ring[band] = MonotoneCurve({0.3, 0.6, 0.9}, {700e6 - 0.3 * kvco, 700e6, 700e6 + 0.3 * kvco});
+        cell.ring[band] = RingBand(band, {0.3, 0.45, 0.6, 0.75, 0.9},
+                                   {700e6 - 0.3 * kvco, 700e6 - 0.15 * kvco, 700e6, 700e6 + 0.15 * kvco,
+                                    700e6 + 0.3 * kvco});
     return cell;
 }
 

@@ -29,7 +29,8 @@ namespace {
 
 const char* const usage_text =
     "usage:\n"
-    "  pllmodel figures CHAR [--seed S]\n"
+    "  pllmodel figures CHAR [--seed S] [--loop-only]\n"
+    "  pllmodel search CHAR --n N\n"
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
     "  pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S]\n"
@@ -47,9 +48,10 @@ constexpr std::uint64_t default_seed = 20261;
 // Command line
 // ---------------------------------------------------------------------------
 
-CommandLine model_command(const std::vector<std::string>& arguments, const std::set<std::string>& options)
+CommandLine model_command(const std::vector<std::string>& arguments, const std::set<std::string>& options,
+                          const std::set<std::string>& flags = {})
 {
-    CommandLine line(arguments, options);
+    CommandLine line(arguments, options, flags);
     if (line.positional_count() != 1)
         throw MeasureError("expected one characterisation file, got " + std::to_string(line.positional_count()) +
                            " arguments");
@@ -80,7 +82,11 @@ std::string suffix(int divide) { return "_n" + std::to_string(divide); }
 int run_figures(const CommandLine& line)
 {
     const auto cell = read_characterisation_file(line.positional(0));
-    require_noise_records(cell, jitter_low_hz, jitter_high_hz);
+    const bool jitter_figures = !line.flag("loop-only");
+    if (jitter_figures)
+        require_jitter_records(cell, jitter_low_hz, jitter_high_hz);
+    if (line.has("seed") && !jitter_figures)
+        throw MeasureError("--seed sets the noise floor run, which --loop-only leaves out");
     std::uint64_t seed = default_seed;
     if (line.has("seed"))
         seed = std::uint64_t(line.integer("seed", 0, 2147483647));
@@ -99,7 +105,8 @@ int run_figures(const CommandLine& line)
         const auto point = operating_point(cell, divide, start.band, start.code);
         const auto loop = analyse_loop(loop_parameters(cell, divide, point));
         const double ideal = ideal_code(cell, divide, start.band, bandwidth_target_hz);
-        const auto jitter = integrate_jitter(cell, loop_parameters(cell, divide, point));
+        const auto jitter = jitter_figures ? integrate_jitter(cell, loop_parameters(cell, divide, point))
+                                           : JitterSummary{};
 
         const auto monitor = check_monitor(*model, divide);
         const int monitor_error = monitor.valid_windows == 8 ? monitor.worst_error : 32 * divide;
@@ -118,7 +125,8 @@ int run_figures(const CommandLine& line)
         figures.add("bw" + tag + "_mhz", loop.crossover_hz / 1e6);
         figures.add("pm" + tag + "_deg", loop.phase_margin_deg);
         figures.add("bw3db" + tag + "_mhz", loop.closed_3db_hz / 1e6);
-        figures.add("jitter" + tag + "_ps", jitter.total_s * 1e12);
+        if (jitter_figures)
+            figures.add("jitter" + tag + "_ps", jitter.total_s * 1e12);
         figures.add("lock_flag" + tag + "_us", start.flag_time * 1e6);
         figures.add("lock_time" + tag + "_us", start.lock_time * 1e6);
         figures.add("locked" + tag, start.locked ? 1 : 0);
@@ -143,7 +151,6 @@ int run_figures(const CommandLine& line)
         }
     }
 
-    const auto floor = noise_floor(cell, divide_high, floor_band, floor_code, floor_crossover, seed);
     const double gain_counts = std::exp(gain_log_sum / (divide_high - divide_low + 1));
 
     figures.add("bw_min_mhz", bw_min / 1e6);
@@ -151,15 +158,20 @@ int run_figures(const CommandLine& line)
     figures.add("pm_min_deg", pm_min);
     figures.add("bw3db_max_mhz", bw3db_max / 1e6);
     figures.add("lock_time_us", lock_worst * 1e6);
-    figures.add("jitter_rms_ps", jitter_worst.total_s * 1e12);
-    for (int source = 0; source < source_count; ++source)
-        figures.add(std::string("jitter_") + source_names[source] + "_ps", jitter_worst.source_s[source] * 1e12);
+    if (jitter_figures) {
+        figures.add("jitter_rms_ps", jitter_worst.total_s * 1e12);
+        for (int source = 0; source < source_count; ++source)
+            figures.add(std::string("jitter_") + source_names[source] + "_ps", jitter_worst.source_s[source] * 1e12);
+    }
     figures.add("monitor_error_counts", monitor_worst);
     figures.add("monitor_missed", monitor_missed);
-    figures.add("floor_simulated_dbc", floor.simulated_dbc);
-    figures.add("floor_predicted_dbc", floor.predicted_dbc);
-    figures.add("floor_band_low_khz", floor.band_low_hz / 1e3);
-    figures.add("floor_band_high_khz", floor.band_high_hz / 1e3);
+    if (jitter_figures) {
+        const auto floor = noise_floor(cell, divide_high, floor_band, floor_code, floor_crossover, seed);
+        figures.add("floor_simulated_dbc", floor.simulated_dbc);
+        figures.add("floor_predicted_dbc", floor.predicted_dbc);
+        figures.add("floor_band_low_khz", floor.band_low_hz / 1e3);
+        figures.add("floor_band_high_khz", floor.band_high_hz / 1e3);
+    }
     figures.add("g_recentred", reg::gain_from_counts(gain_counts));
     figures.add("g_recentred_counts", gain_counts);
     figures.print();
@@ -167,8 +179,23 @@ int run_figures(const CommandLine& line)
 }
 
 // ---------------------------------------------------------------------------
-// calibrate and cold
+// search, calibrate and cold
 // ---------------------------------------------------------------------------
+
+int run_search(const CommandLine& line)
+{
+    const auto cell = read_characterisation_file(line.positional(0), Required::search);
+    const int divide = int(line.integer("n", divide_low, divide_high));
+
+    auto model = make_logic_model(cell);
+    const int band = search_band(*model, divide);
+
+    Figures figures;
+    figures.add("band", band);
+    figures.add("f_vmid_mhz", cell.ring[band].value(cell.taps.vmid) / 1e6);
+    figures.print();
+    return 0;
+}
 
 int run_calibrate(const CommandLine& line)
 {
@@ -234,7 +261,7 @@ int run_cold(const CommandLine& line)
 int run_noise(const CommandLine& line)
 {
     const auto cell = read_characterisation_file(line.positional(0));
-    require_noise_records(cell, jitter_low_hz, jitter_high_hz);
+    require_jitter_records(cell, jitter_low_hz, jitter_high_hz);
     const int divide = int(line.integer("n", divide_low, divide_high));
     const std::string path = line.text("out");
 
@@ -456,7 +483,9 @@ int main(int argc, char** argv)
 
     try {
         if (command == "figures")
-            return run_figures(model_command(arguments, {"seed"}));
+            return run_figures(model_command(arguments, {"seed"}, {"loop-only"}));
+        if (command == "search")
+            return run_search(model_command(arguments, {"n"}));
         if (command == "calibrate")
             return run_calibrate(model_command(arguments, {"n"}));
         if (command == "cold")
