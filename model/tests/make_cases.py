@@ -176,6 +176,58 @@ def char_case(folder):
         out.write("\n".join(lines) + "\n")
 
 
+# tt characterisation reduced to what a calibration needs: every band at the
+# vmid tap, and the whole curve only of the bands that `pllmodel search` gives
+# for N = 12 to 16 on char_tt.txt
+SEARCH_BANDS_TT = [1, 2, 3, 4, 5]
+
+
+def monotone_cubic(xs, ys, at):
+    """Fritsch-Carlson curve through sorted points, as the loop model draws it."""
+    count = len(xs)
+    secant = [(ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) for k in range(count - 1)]
+    slope = [secant[0]] + [0.0] * (count - 2) + [secant[-1]]
+    for k in range(1, count - 1):
+        if secant[k - 1] * secant[k] <= 0:
+            continue
+        w1 = 2 * (xs[k + 1] - xs[k]) + (xs[k] - xs[k - 1])
+        w2 = (xs[k + 1] - xs[k]) + 2 * (xs[k] - xs[k - 1])
+        slope[k] = (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k])
+    if not xs[0] < at < xs[-1]:
+        raise ValueError(f"{at} V lies outside the curve")
+
+    k = max(index for index in range(count - 1) if xs[index] <= at)
+    h = xs[k + 1] - xs[k]
+    t = (at - xs[k]) / h
+    return ((1 + 2 * t) * (1 - t) ** 2 * ys[k] + t * (1 - t) ** 2 * h * slope[k]
+            + t * t * (3 - 2 * t) * ys[k + 1] + t * t * (t - 1) * h * slope[k + 1])
+
+
+def search_bands_case(folder):
+    lines = (folder / "char_tt.txt").read_text().splitlines()
+    vmid = next(float(line.split()[2]) for line in lines if line.split()[:2] == ["tap", "vmid"])
+    points = {}
+    for line in lines:
+        fields = line.split("#")[0].split()
+        if fields and fields[0] == "ring":
+            points.setdefault(int(fields[1]), []).append((float(fields[2]), float(fields[3])))
+
+    kept = [HEADER.rstrip("\n"),
+            "# char_tt.txt with the curves of bands 1 to 5 only, every other band at the vmid tap"]
+    reduced = set()
+    for line in lines:
+        fields = line.split("#")[0].split()
+        band = int(fields[1]) if fields and fields[0] == "ring" else None
+        if band is None or band in SEARCH_BANDS_TT:
+            kept.append(line)
+        elif band not in reduced:
+            vset, hz = zip(*sorted(points[band]))
+            kept.append(f"ring       {band} {vmid:.4f} {monotone_cubic(vset, hz, vmid):.6g}")
+            reduced.add(band)
+    with open(folder / "char_tt_search_bands.txt", "w") as out:
+        out.write("\n".join(kept) + "\n")
+
+
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
     folder.mkdir(parents=True, exist_ok=True)
@@ -184,6 +236,7 @@ def main():
     garbled_case(folder)
     band_cases(folder)
     char_case(folder)
+    search_bands_case(folder)
 
 
 if __name__ == "__main__":

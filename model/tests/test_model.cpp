@@ -115,7 +115,7 @@ TEST(char_missing_record_fails)
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "pump_wide 2"); }), "pump_wide record of code 2");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "filter   c1_f"); }), "filter c1_f");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "ring     6"); }), "band 6");
-    CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "sigma"); }), "sigma");
+    CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "gain_vctrl"); }), "record 'gain_vctrl'");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "tap      vclamp"); }), "edited.txt: missing");
 }
 
