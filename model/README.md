@@ -76,12 +76,12 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | PFD | tri-state: ref sets up, div sets dn, both set clears both after reset_s; hold, pd or a held PFD keeps both low |
 | Static offset | the PFD sees div shifted so that the net charge per cycle is zero at t_err = offset_s, mismatch of the overlap included |
 | Pump | up alone gives k Iup(code, vctrl), dn alone -k Idn(code, vctrl), both give Iup - Idn; linear in vctrl between the measured points and flat outside them |
-| Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at vmid) for the first break of a pulse that opens alone, then the same with the wide slope of pump_wide, so that dQ/dt_err per cycle follows both measured lines |
+| Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at gain_vctrl) for the first break of a pulse that opens alone, then the same with the wide slope of pump_wide, so that dQ/dt_err per cycle follows both measured lines |
 | Filter | R in series with C1, C2 shunt, solved exactly for a constant current between events |
 | Precharge | while pre is high vctrl (and the C1 node) follows the measured curve, started at the point of the curve that equals vctrl when pre rises (0 V at power-up) |
 | pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
 | Regulator | first-order lag of vset with tau equal to the area above the measured step response, tau = integral of (1 - step) dt |
-| Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes |
+| Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes, for a band with at least 5 points (a band with fewer gives only the frequency of a point within 1 mV, section 8) |
 | Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high, counting restarts at release |
 | mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
 
@@ -91,32 +91,39 @@ The pump current is evaluated at the start of each pump interval and held for it
 
 ## 8 Characterisation file
 
-The file holds one record a line, a keyword followed by numbers in SI units. A `#` starts a comment, and blank lines are skipped. The records are listed in the following table, and every one of them must be present.
+The file holds one record a line, a keyword followed by numbers in SI units. A `#` starts a comment, and blank lines are skipped. The records are listed in the following table. Which of them a command needs is given in the last column and in section 9.
 
 | Record | Values | Required |
 |---|---|---|
 | corner | name | once |
 | fref, vdd | Hz, V | once each |
 | tap | vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi or vclamp, then V | each name once |
-| ring | band 0 to 7, vset (V), frequency (Hz) | at least 5 points every band, frequency rising with vset |
-| pump | code 0 to 7, vctrl (V), Iup (A), Idn (A) | at least one point every code |
-| pump_gain | code, charge per cycle over t_err near zero error (A) | every code |
-| pump_wide | code, the same slope beyond the break (A), single-sided time of the break (s, 0 to 1 ns) | every code |
-| pfd | reset_s or offset_s, then s | both |
-| filter | r_ohm, c1_f or c2_f, then the value | all three |
-| precharge | time after pre rises (s), vctrl (V) | at least 2 points |
-| regulator | time (s), step response from 0 to 1 | at least 2 points |
-| sigma | stage name, edge jitter (s) | at least one |
+| ring | band 0 to 7, vset (V), frequency (Hz) | at least 1 point every band, frequency rising with vset |
+| pump | code 0 to 7, vctrl (V), Iup (A), Idn (A) | at least one point every code, except for `search` |
+| pump_gain | code, charge per cycle over t_err near zero error (A) | every code, except for `search` |
+| pump_wide | code, the same slope beyond the break (A), single-sided time of the break (s, 0 to 1 ns) | every code, except for `search` |
+| gain_vctrl | vctrl at which pump_gain, pump_wide and the pfd records were measured (V) | once, inside the vctrl span of every code's pump records, except for `search` |
+| pfd | reset_s or offset_s, then s | both, except for `search` |
+| filter | r_ohm, c1_f or c2_f, then the value | all three, except for `search` |
+| precharge | time after pre rises (s), vctrl (V) | at least 2 points, except for `search` |
+| regulator | time (s), step response from 0 to 1 | at least 2 points, except for `search` |
+| sigma | stage name, edge jitter (s) | at least one, for `figures` and `noise` |
 | temperature | the corner's temperature (C) | once, for `figures` and `noise` |
 | ring_noise | carrier (Hz), offset (Hz), free-running one-sided S_phi (rad^2/Hz) | at least 20 offsets over 10 kHz to 25 MHz, one carrier, for `figures` and `noise` |
 | vset_noise | offset (Hz), regulator and bias noise referred to vset (V/sqrt(Hz)) | as ring_noise, without the carrier |
 | pump_noise | offset (Hz), pump noise current with up and dn both on (A/sqrt(Hz)) | as vset_noise |
 
-The four noise records are checked only by `figures` and `noise`, so `calibrate`, `cold`, `step` and `hold` still read a file written before them. Noise densities are interpolated in log-log between their offsets.
+A band with 5 or more ring points has a curve. A band with 1 to 4 points has none and holds only its points, normally one at vmid from the transient that scans every band. The model gives such a band's frequency only within 1 mV of one of its points, as the frequency of the nearest point. Anywhere else, and wherever the band's slope or the vset of a frequency is needed (Kvco, the lock point), the command fails and names the band, its points and the need, for example `char.txt: band 3 has no ring curve (points at 0.6021 V only), needed at vset = 0.6512 V`. The band search of the logic runs at vmid only, so the scan point is enough for every band that it merely passes. The band handed to the acceptance test and every band that the logic then uses need a curve, because acceptance, trim and the closed loop move vset away from vmid.
 
-An unknown keyword or name, a wrong number of values, an unreadable number, a single-valued record given twice, a band or code out of range, a missing record or a falling ring curve makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
+The pump records give the shape of the pump current over vctrl, and the gain decks give the slope of charge against t_err at gain_vctrl. Each code's measured gain is therefore divided by the pump's mean DC current at gain_vctrl, and the model applies that ratio to the DC current wherever vctrl lies. The static offset is referred to the pump's mismatch at gain_vctrl for the same reason. A file measured at vmid gives gain_vctrl equal to its vmid tap.
 
-tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns. Its noise follows the jitter budget of the architecture: the ring at -100 dBc/Hz at 1 MHz from a 700 MHz carrier with a 300 kHz flicker corner, vset noise of 8 nV/sqrt(Hz) white and 25 at 100 kHz, a pump noise of 2 pA/sqrt(Hz) with a 1 MHz flicker corner, and 27 C.
+`search` ignores every record but corner, fref, vdd, tap and ring, so it runs on a file with the taps and the scan alone. Records that it ignores must still be well formed. The sigma and the four noise records are checked only by `figures` (not with `--loop-only`) and `noise`, so every other command reads a file without them. Noise densities are interpolated in log-log between their offsets.
+
+An unknown keyword or name, a wrong number of values, an unreadable number, a single-valued record given twice, a band or code out of range, a missing record, a repeated ring point or a ring frequency that does not rise with vset makes pllmodel fail. The message names the file, and the line where there is one, for example `char.txt:41: cannot read '49OO' as a number` or `char.txt: missing pump_gain record of code 5`.
+
+tests/cases/char_synthetic.txt is written by model/tests/make_cases.py. Its bands are straight lines through vmid (540 to 1000 MHz at vmid, Kvco 2.2 times the vmid frequency per volt), its pump is 12 uA x 1.25^code, flat over vctrl, with a small-signal gain 6% above it and gain_vctrl at vmid, its precharge is an exponential towards vmid with 1.4 us, and its regulator an exponential with 4 ns. Its noise follows the jitter budget of the architecture: the ring at -100 dBc/Hz at 1 MHz from a 700 MHz carrier with a 300 kHz flicker corner, vset noise of 8 nV/sqrt(Hz) white and 25 at 100 kHz, a pump noise of 2 pA/sqrt(Hz) with a 1 MHz flicker corner, and 27 C.
+
+tests/cases/char_tt.txt comes from the model bench at tt (its first lines name the run). Its gain_vctrl record was added after that run and equals its vmid tap, at which the gain deck held vctrl. tests/cases/char_tt_search_bands.txt is written by make_cases.py from it. It keeps the curves of bands 1 to 5, which `pllmodel search` gives for N = 12 to 16, and reduces every other band to one point at the vmid tap, taken from its curve.
 
 ## 9 pllmodel commands
 
@@ -124,14 +131,25 @@ The commands are listed in the following table. Every figure is printed as a `na
 
 | Command | Output |
 |---|---|
-| `pllmodel figures CHAR [--seed S]` | the figures of section 10 |
+| `pllmodel figures CHAR [--seed S] [--loop-only]` | the figures of section 10, without the floor and jitter figures with `--loop-only` |
+| `pllmodel search CHAR --n N` | band and f_vmid_mhz, the band that the logic's search hands to its acceptance test and that band's frequency at vmid |
 | `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
 | `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
 | `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v and final_error_s |
 | `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
 | `pllmodel noise CHAR --n N --out FILE` | in FILE the offset and L(f) in dBc/Hz of each source and of the total, 30 points a decade over 10 kHz to 25 MHz, then band, code, jitter_ps and the shares of section 10 at that N |
 
+The records that each command needs are given in the following table.
+
+| Command | Records |
+|---|---|
+| `search` | corner, fref, vdd, tap, and ring with at least one point every band |
+| `calibrate`, `cold`, `step`, `handoff`, `hold`, `figures --loop-only` | every record but sigma and the noise records, with a curve for every band that the run moves away from its points |
+| `figures`, `noise` | every record |
+
 A cold start resets the logic for four cycles, releases it for four, and writes enable and N into the control register. Times are taken from that write. vlock_v is the vctrl at which the chosen band gives N fref.
+
+`search` runs the same cold start and stops on the reference edge on which the logic leaves its band search, before the ring has run anywhere but at vmid. It prints the band that the search hands to the acceptance test. Acceptance can still move to a neighbouring band when 2N does not lie between the counts at vacc_lo and vacc_hi, so `calibrate` then fails and names the neighbour that needs a curve. `--seed` sets only the floor run, so it is rejected with `--loop-only`.
 
 `step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
 
@@ -163,14 +181,15 @@ with Kvco in Hz/V, so 2 pi Kvco/s is the VCO phase gain. The loop bandwidth is t
 | floor_simulated_dbc, floor_predicted_dbc | in-band phase noise of the model at N = 16, and 20 lg(2 pi sigma) + 20 lg N + 10 lg fref |
 | floor_band_low_khz, floor_band_high_khz | the offsets over which the simulated floor is read |
 | g_recentred, g_recentred_counts | the trim constant G that centres the chosen bandwidth on 1.94 MHz, in register units (UQ8.8) and in counts |
-
 | jitter_nN_ps | integrated jitter at N, 10 kHz to 25 MHz |
 | jitter_rms_ps | the worst over N |
 | jitter_ring_ps, jitter_regulator_ps, jitter_resistor_ps, jitter_pump_ps, jitter_floor_ps, jitter_reference_ps | each source alone at the worst N |
 
+`figures --loop-only` prints every figure of the table but floor_* and jitter_*, with the same values, and neither reads nor needs the sigma and noise records.
+
 The lock time of a cold start runs on after the flag, in steps of 5 us and for at most 40 us, until t_err has stayed inside 100 ps for 5 us. The time reported is the later of the flag and the last entry into the window, so a phase error that leaves the window after the flag lengthens the lock time.
 
-The monitor is read once every 256 reference cycles, starting at the first valid count after lock, so every window is read once. After the eight windows the PFD is held, so the pump is silent, and the ring is forced 2% above the target. A shift counts as missed when the monitor fault is not set within 768 cycles (the window in progress and two whole windows). The ring and PFD are then released, the loop relocks, and the same is done 2% below.
+The monitor is read once every 256 reference cycles, starting at the first valid count after lock, so every window is read once. After the eight windows the PFD is held, so the pump is silent, and the ring is forced 2% above the target. A shift counts as missed when the monitor fault is not set within 768 cycles (the window in progress and two whole windows). The ring and PFD are then released, the loop relocks, and the same is done 2% below. The fault restarts the band search at band 4 while vring still relaxes from the lock point towards vmid. The ring stays forced until the fault is read, about one reference cycle later, and on tests/cases/char_tt.txt vring has then come within 0.02 mV of vmid, so band 4 needs only its vmid point there. With a slower regulator or a lock point far from vmid it can still lie more than 1 mV away, and `figures` then fails naming band 4.
 
 The floor is simulated at N = 16 with the band and code of the cold start, the pins held and vctrl preset at vlock. The sigma records are summed in power and added to the time at which the PFD sees each reference edge, from std::mt19937_64 seeded with --seed (20261 by default). After 4000 cycles to settle, t_div - t_ref is recorded over 32768 reference cycles. Its one-sided spectrum is taken with a Hann window, converted to output phase with (2 pi N fref)^2, and halved to give L(f). floor_simulated_dbc is the mean of L(f) from one thirtieth to one sixth of the crossover, where the closed loop passes the input jitter at N times with little peaking. Five seeds on the synthetic file spread by about 1.1 dB, so the figure is an estimate within about 0.5 dB. The floor is an estimate from the block jitter records, not a noise simulation of the loop.
 
@@ -197,6 +216,7 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 |---|---|
 | `make_logic_model(cell)` | model with the logic reset and released, not yet enabled |
 | `enable_logic`, `cold_start`, `read_status` | write enable and N, run a cold start (section 10), read the status register |
+| `search_band(model, divide)` | enable and run to the end of the band search, returning the band handed to acceptance |
 | `write_register`, `read_register` | one bus access on the next reference edge, one cycle each |
 | `run_for`, `run_cycles`, `run_until` | advance by a time, by reference cycles, or until a condition tested on every reference edge |
 | `pins`, `lock`, `vctrl`, `vset`, `vco_frequency` | present state |
@@ -209,5 +229,7 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 ## 12 Model tests
 
 The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+
+The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged.
 
 The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.
