@@ -9,7 +9,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchtest import FailureExpected
+from benchtest import FailureExpected, case
 import characterise
 
 
@@ -570,6 +570,52 @@ class Complete(Patched):
         self.addCleanup(setattr, characterise.pllbench, "PLLMODEL", characterise.pllbench.PLLMODEL)
         characterise.pllbench.PLLMODEL = os.path.join(self.folder, "absent")
         self.assertFails(characterise.model_or_band, "calibrate", self.path)
+
+
+class RealModel(Patched):
+    """characterise's search and completion against the built pllmodel on the tt case."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.records = []
+        for line in case("char_tt_search_bands.txt").splitlines():
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            values = [fields[0]] + [v if v.isalpha() or "_" in v else float(v) for v in fields[1:]]
+            if fields[0] == "ring":
+                values[1] = int(values[1])
+            self.records.append(tuple(values))
+        self.levels = {r[1]: r[2] for r in self.records if r[0] == "tap"}
+        bands = {}
+        for record in self.records:
+            if record[0] == "ring":
+                bands.setdefault(record[1], []).append(record[2:])
+        self.curves = {band: points for band, points in bands.items() if len(points) >= 5}
+        self.scanned = {band: min(points, key=lambda p: abs(p[0] - self.levels["vmid"]))
+                        for band, points in bands.items()}
+
+    def test_search_gives_bands_one_to_five(self):
+        plan = characterise.Search(Run(self.folder), "tt", [16, 12, 14])
+        self.assertEqual(plan.bands(self.levels, self.scanned), [1, 3, 5])
+        self.assertEqual(plan.picks, {12: 1, 14: 3, 16: 5})
+        written = open(os.path.join(self.folder, "search.txt")).read()
+        self.assertEqual(written.count("\nring "), 8)
+        self.assertNotIn("pump", written)
+
+    def test_missing_curve_of_the_calibrated_band_is_added(self):
+        curves = {band: points for band, points in self.curves.items() if band != 1}
+        records = characterise.replace_records(self.records, ["ring"],
+                                               characterise.ring_records(self.scanned, curves))
+        notes = dict(taps=self.levels, scan=self.scanned, curves=curves)
+        self.patch(band_curve=lambda run, band, levels, bound: self.curves[band])
+        path = os.path.join(self.folder, "char.txt")
+        found, records = characterise.complete(Run(self.folder), records, notes, path, [],
+                                               ["calibrate", path, "--n", 12], ("band", "code"),
+                                               report=lambda text: None)
+        self.assertEqual((found["band"], found["code"]), (1, 3))
+        self.assertEqual(sorted(notes["curves"]), [1, 2, 3, 4, 5])
 
 
 class StepResponse(FailureExpected):
