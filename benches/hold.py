@@ -12,10 +12,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import characterise
 import pllbench
 
-ENDS       = [("cold", -40.0), ("hot", 105.0)]
-DIVIDES    = [12, 16]
-FREF       = 50e6
-TOLERANCE  = 0.05
+ENDS          = [("cold", -40.0), ("hot", 105.0)]
+DIVIDES       = [12, 16]
+FREF          = 50e6
+TOLERANCE     = 0.05
+SIMULATORS    = 2
+CURVE_POINTS  = len(characterise.TAPS)
 
 
 # ---------------------------------------------------------------------------
@@ -48,65 +50,110 @@ def end_run(corner, name, temp):
 # ---------------------------------------------------------------------------
 # Characterisation of one end
 # ---------------------------------------------------------------------------
-def characterise_end(run, corner):
-    """Records of the characterisation file at one end of the range.
+class End:
+    """One end of the range: run folder, characterisation and the logic's picks at each N."""
 
-    Taps, ring, pump, pump gain, filter and regulator are measured at each
-    end. Precharge and edge jitter bear on neither the band and code that the
-    calibration picks nor the loop gain, so shared_records measures them at
-    the first end only.
+    def __init__(self, name, temp, run, corner):
+        self.name, self.temp, self.run, self.corner = name, temp, run, corner
+        self.path = os.path.join(run.folder, "char.txt")
+        self.search = characterise.Search(run, corner, DIVIDES)
+        self.records, self.notes, self.picks = [], {}, {}
+
+    def report(self, text):
+        print("# %s: %s" % (self.name, text.lstrip("# ")), flush=True)
+
+    def comments(self):
+        return [
+            "written by benches/hold.py, corner %s at %g C, run folder %s"
+            % (self.corner, self.temp, self.run.folder),
+            "%s, other cells schematic with estimated wire loads" % pllbench.vco_source(self.run),
+            "full ring curves of bands %s, the other bands at vmid from the scan"
+            % " ".join(map(str, sorted(self.notes["curves"]))),
+            "pump gain decks at gain_vctrl, the mean of the lock points of N = %s in their searched bands"
+            % " and ".join(map(str, DIVIDES)),
+            "no sigma records, since neither calibrate nor hold reads them"]
+
+
+def characterise_end(end):
+    """Taps, scan, the searched bands' curves and the blocks at one end, then its calibrations."""
+    end.records, end.notes = characterise.characterise(end.run, end.corner, bands=end.search.bands,
+                                                       gain_vctrl=end.search.gain_vctrl,
+                                                       report=end.report)
+    calibrate(end)
+
+
+def pick(found, divide):
+    """Band, code and lock point of one calibration, failing on a band or code that is no index."""
+    band, code = found["band"], found["code"]
+    if band != int(band) or int(band) not in characterise.BANDS:
+        pllbench.fail("pllmodel calibrate gave band %g at N = %d" % (band, divide))
+    if code != int(code) or int(code) not in characterise.CODES:
+        pllbench.fail("pllmodel calibrate gave code %g at N = %d" % (code, divide))
+    return int(band), int(code), found["vlock_v"]
+
+
+def calibrate(end):
+    """The logic's cold start at every N, adding each curve that a calibration asks for."""
+    for divide in DIVIDES:
+        found, end.records = characterise.complete(
+            end.run, end.records, end.notes, end.path, end.comments(),
+            ["calibrate", end.path, "--n", divide], ("band", "code", "vlock_v"), end.report)
+        end.picks[divide] = pick(found, divide)
+
+
+def missing_curves(curves, picks):
+    """Bands picked at the other end whose curve this end lacks, in ascending order."""
+    return sorted(set(band for band, _, _ in picks.values()) - set(curves))
+
+
+def add_curves(end, bands):
+    """The full curves of bands at this end, in place of their scan points."""
+    for band in bands:
+        if band not in end.notes["scan"]:
+            pllbench.fail("band %d has no scan point at the %s end" % (band, end.name))
+        end.report("band %d picked at the other end, its curve is added" % band)
+        end.notes["curves"][band] = characterise.band_curve(
+            end.run, band, end.notes["taps"], characterise.curve_bound(end.notes["scan"], band))
+    end.records = characterise.replace_records(
+        end.records, ["ring"], characterise.ring_records(end.notes["scan"], end.notes["curves"]))
+    characterise.write(end.path, end.records, end.comments())
+
+
+def share_bands(ends, pool):
+    """Give each end the curves of the bands picked at the other, until no calibration moves.
+
+    A curve that replaces a scan point moves that band's frequency at vmid by
+    a little, so the calibrations are run again after every addition.
     """
-    records = [("corner", corner), ("fref", FREF), ("vdd", run.vdd)]
-
-    taps = characterise.taps(run)
-    for name in characterise.TAPS + ["vclamp"]:
-        records.append(("tap", name, taps[name]))
-
-    # the ring sweep, the longest part, beside the other decks
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        # below 0 C the first level is read at 100 ns (characterise.first_level)
-        ring_future = pool.submit(characterise.ring, run, taps)
-        pump_rows = characterise.pump(run)
-        values = characterise.loop_filter(run)
-        gain = characterise.pump_gain(run, taps["vmid"], values)
-        step = characterise.regulator(run, taps["vmid"])
-        ring_rows = ring_future.result()
-
-    for band, vset, freq in ring_rows:
-        records.append(("ring", band, vset, freq))
-
-    for code, vctrl, up, down in pump_rows:
-        records.append(("pump", code, vctrl, up, down))
-
-    for code, slope in zip(characterise.CODES, gain["slopes"]):
-        records.append(("pump_gain", code, slope))
-    records += characterise.gain_wide_records(gain)
-    records.append(("pfd", "reset_s", gain["reset"]))
-    records.append(("pfd", "offset_s", gain["offset"]))
-
-    for name in ("r_ohm", "c1_f", "c2_f"):
-        records.append(("filter", name, values[name]))
-
-    for t, fraction in step["points"]:
-        records.append(("regulator", t, fraction))
-    return records
-
-
-def shared_records(run):
-    """Precharge and edge-jitter records, measured once for both ends."""
-    shared = [("precharge", t, v) for t, v in characterise.precharge(run)["points"]]
-    shared += [("sigma", name, value) for name, value in characterise.sigmas(run)]
-    return shared
+    for _ in characterise.BANDS:
+        wanted = [(end, missing_curves(end.notes["curves"], other.picks))
+                  for end, other in zip(ends, ends[::-1])]
+        if not any(bands for _, bands in wanted):
+            return
+        for future in [pool.submit(add_curves, end, bands) for end, bands in wanted if bands]:
+            future.result()
+        for future in [pool.submit(calibrate, end) for end in ends]:
+            future.result()
+    pllbench.fail("the two ends kept asking for more curves than there are bands")
 
 
 # ---------------------------------------------------------------------------
 # Lock point and compliance
 # ---------------------------------------------------------------------------
-def band_points(records, band):
+def single(records, *key):
+    """The value of the one record that starts with key, failing on none or several."""
+    found = [r[len(key)] for r in records if r[:len(key)] == key and len(r) == len(key) + 1]
+    if len(found) != 1:
+        pllbench.fail("the characterisation holds %d %s records, expected one"
+                      % (len(found), " ".join(map(str, key))))
+    return found[0]
+
+
+def band_points(records, band, least=2):
     """(vset, frequency) of one band, rising in vset; fails on a bad table."""
     points = sorted((r[2], r[3]) for r in records if r[0] == "ring" and r[1] == band)
-    if len(points) < 2:
-        pllbench.fail("band %d has %d ring points, at least two are needed" % (band, len(points)))
+    if len(points) < least:
+        pllbench.fail("band %d has %d ring points, at least %d are needed" % (band, len(points), least))
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
         if not (v1 > v0 and f1 > f0):
             pllbench.fail("band %d frequency does not rise with vset near %.4f V" % (band, v1))
@@ -142,6 +189,15 @@ def pump_rows(records, code):
     return rows
 
 
+def pump_current(rows, vctrl):
+    """Up and down current at vctrl, linear between sweep points."""
+    if not rows[0][0] <= vctrl <= rows[-1][0]:
+        pllbench.fail("vctrl %.4f V lies outside the pump sweep" % vctrl)
+    k = next(k for k in range(1, len(rows)) if rows[k][0] >= vctrl)
+    share = (vctrl - rows[k - 1][0]) / (rows[k][0] - rows[k - 1][0])
+    return tuple(rows[k - 1][c] + share * (rows[k][c] - rows[k - 1][c]) for c in (1, 2))
+
+
 def compliance(rows, vmid, tolerance=TOLERANCE):
     """vctrl range around vmid over which up and down stay within tolerance of their vmid values.
 
@@ -152,14 +208,7 @@ def compliance(rows, vmid, tolerance=TOLERANCE):
     vctrl = [r[0] for r in rows]
     if not vctrl[0] < vmid < vctrl[-1]:
         pllbench.fail("vmid %.4f V lies outside the pump sweep" % vmid)
-
-    def at(column, v):
-        for k in range(1, len(rows)):
-            if rows[k][0] >= v:
-                share = (v - rows[k - 1][0]) / (rows[k][0] - rows[k - 1][0])
-                return rows[k - 1][column] + share * (rows[k][column] - rows[k - 1][column])
-
-    reference = (at(1, vmid), at(2, vmid))
+    reference = pump_current(rows, vmid)
 
     def deviation(k):
         return max(abs(rows[k][c] / reference[c - 1] - 1) for c in (1, 2))
@@ -189,6 +238,12 @@ def margin(vset, points, window):
     return min(vset - lower, upper - vset, vset - points[0][0], points[-1][0] - vset)
 
 
+def pump_change(rows, vset, vgain):
+    """Change of the mean pump current from the gain decks' vctrl to the lock point, as a fraction."""
+    at_lock, at_gain = sum(pump_current(rows, vset)), sum(pump_current(rows, vgain))
+    return at_lock / at_gain - 1
+
+
 # ---------------------------------------------------------------------------
 # Model
 # ---------------------------------------------------------------------------
@@ -201,26 +256,28 @@ def model(names, *args):
 # Cases
 # ---------------------------------------------------------------------------
 def hold_case(divide, cal, run):
-    """Calibrate at one end, freeze band and code, and lock at the other."""
-    (cal_name, cal_path, _), (run_name, run_path, run_records) = cal, run
-    band, code, vlock = model(["band", "code", "vlock_v"], "calibrate", cal_path, "--n", divide)
-    band, code = int(round(band)), int(round(code))
+    """Band and code of the calibration end, frozen, and the lock at the other end."""
+    band, code, vlock = cal.picks[divide]
 
-    points = band_points(run_records, band)
+    # the far end must hold the band's own curve, whose ends bound the margin
+    points = band_points(run.records, band, CURVE_POINTS)
     vset, inside = lock_point(points, divide * FREF)
-    vmid = [r[2] for r in run_records if r[0] == "tap" and r[1] == "vmid"]
-    if len(vmid) != 1:
-        pllbench.fail("%s characterisation holds %d vmid taps" % (run_name, len(vmid)))
-    window = compliance(pump_rows(run_records, code), vmid[0])
+    rows = pump_rows(run.records, code)
+    window = compliance(rows, single(run.records, "tap", "vmid"))
     value = margin(vset, points, window)
 
+    # A lock point past the pump sweep already has a negative margin, so the
+    # current there is read at the sweep's end rather than stopping the bench.
+    inside_sweep = min(max(vset, rows[0][0]), rows[-1][0])
+    change = pump_change(rows, inside_sweep, single(run.records, "gain_vctrl"))
+
     hold_band, hold_code, bw, pm = model(["band", "code", "bw_after_mhz", "pm_after_deg"],
-                                         "hold", cal_path, run_path, "--n", divide)
-    if (int(round(hold_band)), int(round(hold_code))) != (band, code):
-        pllbench.fail("pllmodel hold picked band %d code %d, calibrate band %d code %d"
+                                         "hold", cal.path, run.path, "--n", divide)
+    if (hold_band, hold_code) != (band, code):
+        pllbench.fail("pllmodel hold picked band %g code %g, calibrate band %d code %d"
                       % (hold_band, hold_code, band, code))
 
-    tag = "n%d_%s_%s" % (divide, cal_name, run_name)
+    tag = "n%d_%s_%s" % (divide, cal.name, run.name)
     print("band_%s = %d" % (tag, band))
     print("code_%s = %d" % (tag, code))
     print("vlock_cal_%s_v = %.4f" % (tag, vlock))
@@ -229,9 +286,27 @@ def hold_case(divide, cal, run):
     print("compliance_low_%s_v = %.4f" % (tag, window[0]))
     print("compliance_high_%s_v = %.4f" % (tag, window[1]))
     print("margin_%s_mv = %.1f" % (tag, value * 1e3))
+    print("pump_change_%s_pct = %.2f" % (tag, change * 100))
     print("bw_after_%s_mhz = %.3f" % (tag, bw))
     print("pm_after_%s_deg = %.1f" % (tag, pm))
     return value, bw
+
+
+def summary(cases):
+    """Least margin and the least and greatest crossover over the cases."""
+    if not cases:
+        pllbench.fail("no hold case was run")
+    margins, bandwidths = zip(*cases)
+    return min(margins), min(bandwidths), max(bandwidths)
+
+
+def print_end(end):
+    for divide in DIVIDES:
+        print("search_band_n%d_%s = %d" % (divide, end.name, end.search.picks[divide]))
+    print("curve_bands_%s = %d" % (end.name, len(end.notes["curves"])))
+    print("gain_vctrl_%s_v = %.4f" % (end.name, end.notes["gain_vctrl"]))
+    print("precharge_settle_%s_us = %.3f" % (end.name, end.notes["precharge"]["settle_s"] * 1e6))
+    print("precharge_final_%s_v = %.4f" % (end.name, end.notes["precharge"]["final_v"]))
 
 
 def main():
@@ -239,34 +314,30 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    pllbench.limit_ngspice(SIMULATORS)
 
-    # both ends side by side, each in its own folder, and the shared decks beside them
-    runs = [(name, temp, end_run(corner, name, temp)) for name, temp in ENDS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
-        shared_future = pool.submit(shared_records, runs[0][2])
-        end_futures = [pool.submit(characterise_end, run, "%s_%s" % (corner, name))
-                       for name, temp, run in runs]
-        shared = shared_future.result()
-        ends = []
-        for (name, temp, run), future in zip(runs, end_futures):
-            comments = ["written by benches/hold.py, %s at %g C" % (corner, temp)]
-            if run is not runs[0][2]:
-                comments.append("precharge and sigma records taken at %g C" % ENDS[0][1])
-            path = characterise.write(os.path.join(run.folder, "char.txt"),
-                                      future.result() + shared, comments)
-            ends.append((name, path, future.result() + shared))
-    print("# both ends characterised, %.2f CPU minutes" % characterise.cpu_minutes())
+    # both ends side by side, each in its own folder
+    ends = [End(name, temp, end_run(corner, name, temp), "%s_%s" % (corner, name))
+            for name, temp in ENDS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        for future in [pool.submit(characterise_end, end) for end in ends]:
+            future.result()
+        print("# both ends characterised and calibrated, %.2f CPU minutes" % characterise.cpu_minutes())
 
-    margins, bandwidths = [], []
+        # curves of the bands picked at the other end
+        share_bands(ends, pool)
+    for end in ends:
+        print_end(end)
+
+    cases = []
     for divide in DIVIDES:
-        for cal, run in ((ends[0], ends[1]), (ends[1], ends[0])):
-            value, bw = hold_case(divide, cal, run)
-            margins.append(value)
-            bandwidths.append(bw)
+        for cal, run in (ends, ends[::-1]):
+            cases.append(hold_case(divide, cal, run))
 
-    print("margin_min_mv = %.1f" % (min(margins) * 1e3))
-    print("bw_after_min_mhz = %.3f" % min(bandwidths))
-    print("bw_after_max_mhz = %.3f" % max(bandwidths))
+    margin_min, bw_min, bw_max = summary(cases)
+    print("margin_min_mv = %.1f" % (margin_min * 1e3))
+    print("bw_after_min_mhz = %.3f" % bw_min)
+    print("bw_after_max_mhz = %.3f" % bw_max)
     print("cpu_minutes = %.2f" % characterise.cpu_minutes())
 
 
