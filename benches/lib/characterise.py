@@ -40,8 +40,9 @@ TOP_MARGIN    = 1.05       # over the top scan, which reads low at 20 steps a cy
 BOUND_MARGIN  = 1.03       # over the period extrapolated from the two bands above
 
 # band scan at vmid and single-band curves
-SCAN_FMAX     = 1.6e9      # above band 7 at vmid, ff, -40 C
-CURVE_TOP     = 1.4        # vacc_hi against vmid, 1.31 to 1.33 at tt
+SCAN_FMAX     = 1.45e9     # band 7 runs at 1376 MHz at vmid, ff, -40 C
+SCAN_SEGMENT  = 12e-9      # 8 ns after the bank steps, then the window; 26 ns read within 0.012%
+CURVE_TOP     = 1.38       # vacc_hi against vmid, 1.31 to 1.33 at tt
 VMID_MATCH    = 1e-3       # pllmodel search's f_vmid against the scan
 
 # pump sweep
@@ -276,8 +277,8 @@ def chain_lines():
             + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n")
 
 
-def segment_end(k, first=RING_START):
-    return first + k * (RING_SETTLE + RING_MEASURE)
+def segment_end(k, first=RING_START, segment=RING_SETTLE + RING_MEASURE):
+    return first + k * segment
 
 
 def ring_deck(vdd, band, step, levels, first=RING_START, taps=TAPS, name=None,
@@ -320,20 +321,21 @@ def ring_deck(vdd, band, step, levels, first=RING_START, taps=TAPS, name=None,
             + ".endc\n.end\n")
 
 
-def segment_points(run, path, count, first=RING_START, what="segment"):
+def segment_points(run, path, count, first=RING_START, what="segment",
+                   segment=RING_SETTLE + RING_MEASURE):
     """(mean vset, frequency) at the end of each of count segments of a ring wave."""
     wave = read_columns(path)
     edges = [t for key, t in edges_of(path, "v(clk_out)", run) if key == "edge"]
     points = []
     for k in range(count):
-        stop = segment_end(k, first)
+        stop = segment_end(k, first, segment)
 
         # at least one whole period, which reaches back past the window below 500 MHz
         before = [t for t in edges if t < stop]
         if len(before) < 2:
             pllbench.fail("%s %d gave fewer than two edges" % (what, k))
         start = min(stop - RING_MEASURE, before[-2] - 1e-12)
-        if start < stop - RING_MEASURE - RING_SETTLE / 3:
+        if start < stop - RING_MEASURE - (segment - RING_MEASURE) / 3:
             pllbench.fail("%s %d runs too slowly for its segment" % (what, k))
         freq = pllbench.pllmeas("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
                                 "--from", start, "--to", stop)
@@ -434,15 +436,15 @@ def ring(run, levels, first=None):
 # ---------------------------------------------------------------------------
 # Band scan at vmid
 # ---------------------------------------------------------------------------
-def scan_deck(step, levels, first, options="method=trap noopiter"):
+def scan_deck(step, levels, first, options="method=trap noopiter", segment=SCAN_SEGMENT):
     """Every band in one transient, vctrl at vmid, the bank stepped up at each segment end."""
     bands = list(BANDS)
-    stop = segment_end(len(bands) - 1, first)
+    stop = segment_end(len(bands) - 1, first, segment)
     pins = ""
     for bit in range(3):
         points = [(0.0, level(bands[0] >> bit & 1))]
         for k in range(1, len(bands)):
-            start = segment_end(k - 1, first)
+            start = segment_end(k - 1, first, segment)
             points += [(start, points[-1][1]), (start + 50e-12, level(bands[k] >> bit & 1))]
         pins += pin("b%d" % bit, pwl(points))
     return (deck_head("ring frequency at vmid, bands 0 to 7 in one transient")
@@ -457,11 +459,13 @@ def scan_deck(step, levels, first, options="method=trap noopiter"):
             + ".endc\n.end\n")
 
 
-def scan_points(run, bound, levels, first, options):
+def scan_points(run, bound, levels, first, options, segment=None):
+    segment = segment or SCAN_SEGMENT
     step = 1.0 / (STEPS_CYCLE * bound)
-    write_deck(run, "scan.sp", scan_deck(step, levels, first, options))
+    write_deck(run, "scan.sp", scan_deck(step, levels, first, options, segment))
     run.ngspice("scan.sp")
-    return segment_points(run, os.path.join(run.folder, "scan.txt"), len(BANDS), first, "band")
+    return segment_points(run, os.path.join(run.folder, "scan.txt"), len(BANDS), first, "band",
+                          segment)
 
 
 def scan(run, levels, first=None, options="method=trap noopiter"):
@@ -1083,7 +1087,7 @@ def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=
         futures = {band: pool.submit(band_curve, run, band, levels, curve_bound(scanned, band))
                    for band in chosen}
         curves = {band: future.result() for band, future in futures.items()}
-        report("# curves of bands %s done, %.2f CPU minutes"
+        report("# curves done (bands %s), %.2f CPU minutes"
                % (" ".join(map(str, chosen)), cpu_minutes()))
 
         if gain_vctrl is None:

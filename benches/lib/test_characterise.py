@@ -266,15 +266,22 @@ class ScanDeck(FailureExpected):
 
     def test_bank_steps_up_one_band_a_segment(self):
         text = characterise.scan_deck(12.5e-12, RingDeck.LEVELS, characterise.RING_START)
+        segment = characterise.SCAN_SEGMENT
         for k in range(1, 8):
-            t = characterise.segment_end(k - 1) + 1e-9
+            t = characterise.segment_end(k - 1, segment=segment) + 1e-9
             code = 0
             for bit in range(3):
                 points = self.bank(text, bit)
                 value = [v for time, v in points if time <= t][-1]
                 code |= (value == "{vdd}") << bit
             self.assertEqual(code, k)
-        self.assertIn("tran 1.25e-11 %.6g 0 1.25e-11" % characterise.segment_end(7), text)
+        self.assertIn("tran 1.25e-11 %.6g 0 1.25e-11" % characterise.segment_end(7, segment=segment), text)
+
+    def test_bank_held_until_each_segment_ends(self):
+        text = characterise.scan_deck(12.5e-12, RingDeck.LEVELS, 100e-9, segment=12e-9)
+        times = [t for t, _ in self.bank(text, 0)[1:]]
+        self.assertAlmostEqual(times[0] / 100e-9, 1, places=9)
+        self.assertAlmostEqual((times[2] - times[0]) / 12e-9, 1, places=9)
 
     def test_vctrl_at_vmid_through_the_closed_loop_select(self):
         text = characterise.scan_deck(12.5e-12, RingDeck.LEVELS, characterise.RING_START)
