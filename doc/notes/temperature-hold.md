@@ -18,17 +18,30 @@ Narrower replicas drift further but raise Voff at 27 C, which lifts every band a
 
 ## 2 Bench
 
-The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each corner's process, supply and passives. It characterises the blocks at -40 C and at 105 C in two run folders, with the corner header copied and only its temperature line changed. Taps, ring table, pump, pump gain, filter and regulator are measured at both ends. Precharge and edge jitter are measured at the cold end only and written into both files, since they bear on neither the band and code nor the loop gain. For N = 12 and 16 and both directions it then performs the steps below.
+The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each corner's process, supply and passives. It characterises the blocks at -40 C and at 105 C in two run folders side by side, with the corner header copied and only its temperature line changed. Each end simulates only what the cases read, and the decks of one end are listed in the following table.
 
-1. `pllmodel calibrate` runs the logic's cold start on the calibration end and gives the band and code.
-2. With band and code frozen, the lock point vset is found in the other end's ring table by linear interpolation for N x 50 MHz.
+| Part | Decks |
+|---|---|
+| taps | pll_cal taps and clamp level |
+| band scan | every band at vmid in one transient |
+| ring curves | the five tap levels of the bands that `pllmodel search` gives at N = 12 and 16, of any band that the calibration then settles in, and of the bands picked at the other end |
+| blocks | pump sweep, both gain decks at gain_vctrl, filter, precharge and regulator step |
+
+The sigma decks are not run, because neither `pllmodel calibrate` nor `pllmodel hold` reads sigma records. Each end measures its own precharge. At most two simulators run at once over both ends (pllbench.limit_ngspice).
+
+At each end `pllmodel calibrate` gives the band, code and lock point at N = 12 and 16, and a band that the logic settles in beyond the searched one gets its curve first. Each end then receives the curves that it lacks of the bands picked at the other end, and both ends are calibrated again, since a curve in place of a scan point moves that band's frequency at vmid a little. This is repeated until no curve is added. For N = 12 and 16 and both directions the bench then performs the steps below.
+
+1. Band and code are those of the calibration end.
+2. With band and code frozen, the lock point vset is found in the other end's curve of that band by linear interpolation for N x 50 MHz. The bench fails if that end holds fewer than five points of the band.
 3. The pump's compliance at that end is the vctrl range around vmid over which both the up and down currents of the frozen code stay within 5% of their value at vmid. It is cut at the ends of the pump sweep (0.30 and 0.90 V) when the currents stay inside.
 4. The margin is the distance from the lock point to the nearer of the compliance edges and the band's outermost measured points (vacc_lo and vacc_hi of that end). A lock point outside the measured points is a failure to lock and gives a negative margin.
-5. `pllmodel hold` gives the crossover and phase margin of the loop at the other end with the frozen band and code.
+5. `pllmodel hold` gives the crossover and phase margin of the loop at the other end with the frozen band and code, and must pick the same band and code as the calibration.
 
-The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin and the crossover and phase margin after the swing, and then margin_min_mv, bw_after_min_mhz and bw_after_max_mhz. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
+The gain decks of each end hold vctrl at the mean of the lock points of N = 12 and 16 in their searched bands (Search.gain_vctrl of the characterisation library). The level is known as soon as the end's own curves are, so the gain decks run beside the other decks of that end. The lock points after the swing, which the rows read, are known only after both ends are calibrated, and each calibration needs its own end's gain records, so gain decks at those points would have to run a second time. The model carries the gain from gain_vctrl to the lock point by the pump's DC current, and the bench prints that change of current for every case (pump_change). At tt it is at most 0.02% over the 40 to 55 mV between the two (section 4).
 
-At every corner and at both ends the pump stayed within 5% over the whole sweep, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case, not the pump. One bench run takes 17.4 CPU minutes at tt, 15.2 at ss and 19.8 at ff, most of it in the two ring sweeps, against the 15 minutes aimed at.
+The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin, the pump change and the crossover and phase margin after the swing. It prints per end the searched bands, the number of curves, gain_vctrl and the precharge's settling time and final vctrl, and then margin_min_mv, bw_after_min_mhz, bw_after_max_mhz and cpu_minutes. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
+
+At every corner and at both ends the pump stayed within 5% over the whole sweep, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case, not the pump.
 
 ## 3 Results
 
