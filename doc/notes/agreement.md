@@ -37,7 +37,7 @@ The narrow slope of the held deck stepped unevenly between codes where the DC cu
 | charge at -200 ps, code 2 (fC) | -4.542 | -4.088 |
 | charge at -200 ps, code 4 (fC) | -5.803 | -6.226 |
 
-With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and the slope of codes 2 and 3 sat 10% above the DC current against 1.5 to 7% for the others. The held deck now runs with a 20 ps limit, which about doubles its time (64 against 34 s of wall time for the four codes at ff). The wide deck keeps 100 ps, because its errors are 2 to 5 times larger and its slopes stepped by 1.23 to 1.27 at ff with that limit.
+With 100 ps steps the -200 ps cycle alone moved by up to 10% between codes, and the slope of codes 2 and 3 sat 10% above the DC current against 1.5 to 7% for the others. The held deck now runs with a 20 ps limit, which about doubles its time (64 against 34 s of wall time for the four codes at ff). The wide deck kept 100 ps at first, because its errors are 2 to 5 times larger and its slopes stepped by 1.23 to 1.27 at ff with that limit. It now runs at 20 ps as well (section 10).
 
 ## 4 Static offset and the settled error
 
@@ -100,3 +100,25 @@ With the wide slope the model follows the transistors within 2.1% over the first
 The held gain deck now runs eight cycles a code with a 20 ps step limit, and the wide deck fourteen cycles a code, so each characterisation costs about 1.9 CPU minutes more at tt than the single held deck of six cycles. The decks of the N = 12, tt case, run alone again under /usr/bin/time on the shared machine, took 95 s (held) and 54 s (wide) against 39 s for the former held deck. The decks were not timed at ss and ff. Every bench that characterises a corner pays it, the loop bench in CI among them.
 
 The cases not listed in the table of section 7 did not run, for lack of time: N = 13, 15 and 16 at ss and ff. The rows of the model bench were checked at tt only, and no whole sign-off run was made after the change.
+
+## 10 Gain decks at the lock point
+
+The wide deck's break was a small difference of two decks run at different steps and read at vmid only, while the loop runs at the lock point of its band. Both gain decks now run with a 20 ps step limit and hold vctrl at gain_vctrl, the lock point of the band in use, and the wide deck takes its charge from a 0 V source between the pump's output and pll_lf, integrated over each cycle as the held deck integrates its source (characterisation notes, sections 2 and 4). The offset and the reset overlap still come from the held deck.
+
+The loop bench at N = 16, tt was run before and after the change (characterisation notes, section 5, commits e96cecf and 4cfd6c7, pll_vco extracted). Its gain records of code 3, which the logic picks there, are given in the following table.
+
+| Figure | Before (vmid, 0.5975 V) | After (lock point, 0.5849 V) |
+|---|---|---|
+| pump_gain (uA) | 24.89 | 24.94 |
+| wide slope (uA) | 22.62 | 22.62 |
+| break (ps) | 70.7 | 88.0 |
+| breaks of every code (ps) | 68 to 98 | 85 to 98 |
+| pfd offset_s (ps) | 18.0 | 19.4 |
+| model_error_pct | 4.5 | 4.3 |
+| lock_cycles | 27 | 27 |
+
+The wide slopes moved by 0.35% or less at every code, so the ammeter and the filter's node voltages agree on the slope. The break changed because the excess charge of a single-sided pulse is now read at the 20 ps step, and it now varies less from code to code. The new gain records alone, put into the before characterisation, take model_error_pct from 4.54 to 4.35% on the before transistor series.
+
+The wide deck at 20 ps took 117.8 s of CPU at tt, run alone on the shared machine, against 55.9 s for the same deck at 100 ps. Its charge at +0.7 ns, code 3, differed by 1.2% between the two steps.
+
+The agreement over N = 12 to 16 at tt, ss and ff was not run again after the change, so the table of section 7 still gives the decks of d0f8d53. The case of N = 12 at ss, where the wide slope made the agreement worse (8.5 against 5.6% with the narrow slope alone), was not run.
