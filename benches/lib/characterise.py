@@ -709,8 +709,7 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
                     "echo \"overlap_%s = $&ov_%s\"" % (tag, tag),
                 ]
     if on_filter:
-        # The ammeter counts the charge into the filter and the vctrl wire, as the loop
-        # sees it. The node-voltage sum read through the fitted R, C1 and C2 is not used.
+        # The ammeter counts the charge into the filter and the vctrl wire, as the loop sees it.
         output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp cp_out pll_cp\n"
                   + "v_am    cp_out vctrl 0\n"
                   + "xlf     vctrl 0 pll_lf\n"
