@@ -37,7 +37,7 @@ At each end `pllmodel calibrate` gives the band, code and lock point at N = 12 a
 4. The margin is the distance from the lock point to the nearer of the compliance edges and the band's outermost measured points (vacc_lo and vacc_hi of that end). A lock point outside the measured points is a failure to lock and gives a negative margin.
 5. `pllmodel hold` gives the crossover and phase margin of the loop at the other end with the frozen band and code, and must pick the same band and code as the calibration.
 
-The gain decks of each end hold vctrl at the mean of the lock points of N = 12 and 16 in their searched bands (Search.gain_vctrl of the characterisation library). The level is known as soon as the end's own curves are, so the gain decks run beside the other decks of that end. The lock points after the swing, which the rows read, are known only after both ends are calibrated, and each calibration needs its own end's gain records, so gain decks at those points would have to run a second time. The model carries the gain from gain_vctrl to the lock point by the pump's DC current, and the bench prints that change of current for every case (pump_change). At tt it is at most 0.02% over the 40 to 55 mV between the two (section 4).
+The gain decks of each end hold vctrl at the mean of the lock points of N = 12 and 16 in their searched bands (Search.gain_vctrl of the characterisation library). The level is known as soon as the end's own curves are, so the gain decks run beside the other decks of that end. The lock points after the swing, which the rows read, are known only after both ends are calibrated, and each calibration needs its own end's gain records, so gain decks at those points would have to run a second time. The lock points after the swing lay 1 to 109 mV from their end's level at tt and ff. The model carries the gain from gain_vctrl to the lock point by the pump's DC current, which changed by at most 0.04% over that span (pump_change, printed for every case). The small-signal gain moves more than the DC current, by 0.55% for code 2 over 52 mV at ff, -40 C (section 4.1), so the level is placed among the lock points of its own end rather than at vmid.
 
 The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin, the pump change and the crossover and phase margin after the swing. It prints per end the searched bands, the number of curves, gain_vctrl and the precharge's settling time and final vctrl, and then margin_min_mv, bw_after_min_mhz, bw_after_max_mhz and cpu_minutes. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
 
@@ -45,7 +45,7 @@ At every corner and at both ends the pump stayed within 5% over the whole sweep,
 
 ## 3 Results
 
-All figures come from the schematic with estimated wire loads. The first-replica run at tt was made outside sign-off (`benches/hold.py --corner tt`). It printed its margins by an earlier rule that ignored the band's measured ends, and its char files were analysed again with the rule of section 2. The runs with the 3/1.5 um replica are `signoff sim signoff/pll.toml hold --corner tt`, `--corner ss` and `--corner ff` with the committed cells (run folders build/signoff/h6-hold-tt, h6-hold-ss and h6-hold-ff).
+These runs characterised every band at both ends, before the bench was cut to what its cases read (section 4). All figures come from the schematic with estimated wire loads. The first-replica run at tt was made outside sign-off (`benches/hold.py --corner tt`). It printed its margins by an earlier rule that ignored the band's measured ends, and its char files were analysed again with the rule of section 2. The runs with the 3/1.5 um replica are `signoff sim signoff/pll.toml hold --corner tt`, `--corner ss` and `--corner ff` with the committed cells (run folders build/signoff/h6-hold-tt, h6-hold-ss and h6-hold-ff).
 
 The cases at tt are listed below, first replica against the 3/1.5 um replica.
 
@@ -95,7 +95,87 @@ The osc rows were run again with the 3/1.5 um replica at every corner (`signoff 
 | ff | -40 | 527.7 | 1780.8 | 88.4 | 2.69 |
 | ff | 105 | 448.6 | 1363.4 | 85.8 | 1.83 |
 
-## 4 Repair attempts
+## 4 Partial characterisation
+
+The bench of section 2 was run against the bench that swept every band at both ends and took precharge and sigma from -40 C into both files. Both were run with `signoff sim signoff/pll.toml hold --corner tt` and `--corner ff`, before on commit e96cecf and after on commits 83f4871 (tt) and 99ec16f (ff), which differ only in documents and one comment. Every run used the extracted pll_vco and the other cells from their schematics with estimated wire loads, and every figure is from the model on those characterisations. The bench of e96cecf starts up to seven simulators at once, so its runs were limited to two at a time by a wrapper around ngspice on the PATH, which changes no figure. The cases at tt are listed below.
+
+| N | Calibrated at | Run | Band, code | Margin (mV) | Crossover after (MHz) | Phase margin after (deg) |
+|---|---|---|---|---|---|---|
+| 12 | -40 C | e96cecf | 0, 4 | 90.4 | 2.795 | 62.4 |
+| 12 | -40 C | 83f4871 | 0, 3 | 90.4 | 2.253 | 66.3 |
+| 12 | 105 C | e96cecf | 1, 2 | 124.5 | 1.483 | 70.7 |
+| 12 | 105 C | 83f4871 | 1, 2 | 124.5 | 1.485 | 70.7 |
+| 16 | -40 C | e96cecf | 4, 3 | 95.0 | 2.248 | 66.3 |
+| 16 | -40 C | 83f4871 | 4, 4 | 95.1 | 2.788 | 62.4 |
+| 16 | 105 C | e96cecf | 5, 2 | 110.8 | 1.505 | 70.6 |
+| 16 | 105 C | 83f4871 | 5, 2 | 110.8 | 1.505 | 70.6 |
+
+The cases at ff are listed below.
+
+| N | Calibrated at | Run | Band, code | Margin (mV) | Crossover after (MHz) | Phase margin after (deg) |
+|---|---|---|---|---|---|---|
+| 12 | -40 C | e96cecf | 0, 2 | 61.8 | 2.551 | 65.8 |
+| 12 | -40 C | 99ec16f | 0, 2 | 61.7 | 2.555 | 65.8 |
+| 12 | 105 C | e96cecf | 0, 2 | 43.6 | 1.766 | 69.8 |
+| 12 | 105 C | 99ec16f | 0, 2 | 43.6 | 1.776 | 69.8 |
+| 16 | -40 C | e96cecf | 0, 4 | 77.3 | 2.717 | 64.8 |
+| 16 | -40 C | 99ec16f | 0, 4 | 77.4 | 2.718 | 64.8 |
+| 16 | 105 C | e96cecf | 2, 2 | 105.0 | 1.529 | 70.6 |
+| 16 | 105 C | 99ec16f | 2, 2 | 105.0 | 1.536 | 70.6 |
+
+The summary figures and the cost of each run are listed below. The wall times were taken on a machine shared with other work.
+
+| Corner | Run | margin_min_mv | bw_after_min_mhz | bw_after_max_mhz | cpu_minutes | Wall time (min) |
+|---|---|---|---|---|---|---|
+| tt | e96cecf | 90.4 | 1.483 | 2.795 | 21.79 | 11.1 |
+| tt | 83f4871 | 90.4 | 1.485 | 2.788 | 17.28 | 9.3 |
+| ff | e96cecf | 43.6 | 1.529 | 2.717 | 29.01 | 14.6 |
+| ff | 99ec16f | 43.6 | 1.536 | 2.718 | 16.69 | 9.2 |
+
+The row hold_margin keeps its figure at both corners. The stretch row hold_bandwidth_low, met at ff before, stays met, and hold_bandwidth_high stays missed at both.
+
+### 4.1 Bands and levels
+
+The ends simulated the curves listed below. At ff the searched band 1 of N = 16 at 105 C was not the band that the calibration settled in, so `pllmodel calibrate` asked for band 2, which was added.
+
+| Corner | End | Searched bands (N = 12, 16) | Curves | gain_vctrl (V) | vmid (V) |
+|---|---|---|---|---|---|
+| tt | -40 C | 0, 4 | 0, 1, 4, 5 | 0.5962 | 0.5964 |
+| tt | 105 C | 1, 5 | 0, 1, 4, 5 | 0.6119 | 0.5990 |
+| ff | -40 C | 0, 0 | 0, 2 | 0.5723 | 0.6248 |
+| ff | 105 C | 0, 1 | 0, 1, 2 | 0.5983 | 0.6268 |
+
+The pump's DC current changed by at most 0.04% between gain_vctrl and any lock point after the swing at both corners (pump_change). Its small-signal gain moves further. The gain decks of the ff cold end, run again at vmid on the same folder's header and cells, gave pump_gain within 0.03% of e96cecf's for every code, and code 2 at 0.5723 V lies 0.55% above its value at vmid. The level therefore matters at ff, and the lock points of the searched bands bring the decks close to where the loop runs.
+
+The time points of the decks at ff are listed below. The wide gain deck now drives pll_lf through an ammeter at a 20 ps step (characterisation notes, section 4), which costs 3.4 times the time points of the former deck and is now the largest deck of each end.
+
+| End | Run | Ring decks | Gain decks | Sigma decks | Other decks | Total |
+|---|---|---|---|---|---|---|
+| -40 C | e96cecf | 125,625 | 94,372 | 16,556 | 13,424 | 249,977 |
+| -40 C | 99ec16f | 38,204 | 154,925 | 0 | 13,424 | 206,553 |
+| 105 C | e96cecf | 60,361 | 93,510 | 0 | 10,251 | 164,122 |
+| 105 C | 99ec16f | 26,904 | 153,711 | 0 | 13,284 | 193,899 |
+
+### 4.2 Precharge at 105 C
+
+The 105 C file of e96cecf carried the precharge records of -40 C. Each end now runs its own precharge deck, and the two waveforms are compared at tt in the following table (from the precharge records of the tt runs).
+
+| Records of the 105 C file | Settling time (us) | Final vctrl (V) | vctrl 0.3 us after pre (V) |
+|---|---|---|---|
+| e96cecf, measured at -40 C | 8.345 | 0.5986 | 0.224 |
+| 83f4871, measured at 105 C | 8.092 | 0.6009 | 0.365 |
+
+No figure of the bench depends on the records. With the -40 C records put into the 105 C file of 83f4871, `pllmodel calibrate` at N = 12 and 16 and `pllmodel hold` of both 105 C cases give the same band, code, lock point, lock time (13.78 us) and crossover and phase margin as with the file's own records.
+
+### 4.3 Moves
+
+At tt the calibration at -40 C picks code 3 at N = 12 and code 4 at N = 16, where e96cecf picked code 4 and code 3. Both bands lie within a third of a count of the logic's threshold between the two codes. The count difference at the trim taps is 42.03 counts in band 0 against a threshold of 42.29 at N = 12, and 56.04 in band 4 against 56.39 at N = 16, so the integer difference of 42 or 43 (56 or 57) follows the phase of mon8 at the start of the trim windows. That phase moved because the bands which the search passes without a curve (band 2 at N = 12, band 6 at N = 16) now hold their scan points, which lie 0.3 to 0.5% above the vmid points of the curves (characterisation notes, section 8). With the ring records of e96cecf's -40 C file put into the branch's file, the model picks e96cecf's codes again, and with only bands 0 and 4 taken from e96cecf it picks the branch's. The crossover after the swing follows the code, so bw_after_max_mhz moves from N = 12 to N = 16 (2.795 to 2.788 MHz). With the codes of e96cecf given to `pllmodel hold` (--band, --code), the branch's files give 2.797 and 2.246 MHz against 2.795 and 2.248 MHz.
+
+The crossover of N = 12 calibrated at 105 C rose from 1.483 to 1.485 MHz at tt. The gain records of e96cecf in the branch's files give 1.485 MHz as well, so the move comes from the curve of band 1 at -40 C. Its time step now follows the scan (22.34 against 22.33 ps), its points moved by up to 0.01%, and the slope about the lock point rose by 0.1%.
+
+At ff three of the four crossovers after the swing rose by 0.17 to 0.55%, most in the cases calibrated at 105 C (1.766 to 1.776 MHz at N = 12 and 1.529 to 1.536 MHz at N = 16). With the -40 C gain decks run again at vmid, those two cases give 1.766 and 1.528 MHz, so the move is the gain of code 2 at 0.5723 V against 0.6248 V. The case of N = 12 calibrated at -40 C (2.551 to 2.555 MHz) follows mostly from the gain of code 2 at 0.5983 V at 105 C, 0.14% above e96cecf's at vmid, and with e96cecf's gain records the branch's files give 2.552 MHz. The other figures moved by no more than one step of their printed resolution.
+
+## 5 Repair attempts
 
 Each attempt on the hold_margin row is recorded below.
 
@@ -103,7 +183,7 @@ Each attempt on the hold_margin row is recorded below.
 |---|---|---|---|---|
 | 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt before (outside sign-off), hold at tt, ss and ff after (signoff sim), osc at tt, ss and ff | margin_min_mv -25.4 at tt | 75.3 at tt, 96.4 at ss, 51.4 at ff |
 
-## 5 Loop-gain drift
+## 6 Loop-gain drift
 
 The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.76 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.53 MHz at tt). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the char files of the tt sign-off run gives the crossover before and after the swing listed below.
 
@@ -116,7 +196,7 @@ The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is 
 
 A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.73 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold case at N = 16 better (1.56 to 1.86 MHz). The pump bias change was not made.
 
-## 6 Notes
+## 7 Notes
 
 The ring sweep lost its operating point at -40 C at tt (dynamic gmin, true gmin and source stepping all failed). With a 1 Tohm shunt on every node (rshunt), as the taps deck already had, it converges. The bias and calibration notes trace the same symptom in pll_cal to the first Newton steps from the all-zero start rather than to a floating node. The hold bench adds the shunt to every deck it writes, where it draws under 1 pA.
 
