@@ -122,8 +122,8 @@ def add_curves(end, bands):
 def share_bands(ends, pool):
     """Give each end the curves of the bands picked at the other, until no calibration moves.
 
-    A curve that replaces a scan point moves that band's frequency at vmid by
-    a little, so the calibrations are run again after every addition.
+    A curve that replaces a scan point moves that band's frequency at vmid a
+    little, so the calibrations are run again after every addition.
     """
     for _ in characterise.BANDS:
         wanted = [(end, missing_curves(end.notes["curves"], other.picks))
