@@ -111,6 +111,21 @@ def lock_point(points, target):
     return vset, slope
 
 
+def scaled_to_scan(points, vmid, f_vmid):
+    """The curve scaled so that it gives the scan's frequency at vmid.
+
+    A curve reads vmid 12 ns after a ramp, 0.3 to 0.5% below the scan, which
+    holds vset for the whole run, and the held PLL at tt then ran at 703.2
+    MHz instead of 700.
+    """
+    if not f_vmid > 0:
+        pllbench.fail("the scan gave %g Hz at vmid" % f_vmid)
+    scale = f_vmid / frequency_at(points, vmid)
+    if abs(scale - 1) > 0.02:
+        pllbench.fail("the curve reads %.2f%% off the scan at vmid" % ((1 / scale - 1) * 100))
+    return [(vset, freq * scale) for vset, freq in points], scale
+
+
 def find_lock(run, levels):
     """Band nearest 700 MHz at vmid, vset of 700 MHz inside it, Kvco there and the band's curve."""
     scanned = characterise.scan(run, levels)
@@ -120,9 +135,10 @@ def find_lock(run, levels):
     tried = []
     while band not in tried and 0 <= band <= 7:
         tried.append(band)
-        points = characterise.band_curve(run, band, levels, characterise.curve_bound(scanned, band))
-        print("# band %d curve: %s" % (band, ", ".join("%.4f V %.1f MHz" % (v, f / 1e6)
-                                                        for v, f in points)))
+        measured = characterise.band_curve(run, band, levels, characterise.curve_bound(scanned, band))
+        points, scale = scaled_to_scan(measured, levels["vmid"], scanned[band][1])
+        print("# band %d curve, scaled by %.5f to the scan: %s"
+              % (band, scale, ", ".join("%.4f V %.1f MHz" % (v, f / 1e6) for v, f in points)))
         found = lock_point(points, TARGET_HZ)
         if found:
             return band, found[0], found[1], points

@@ -71,6 +71,23 @@ class LockPoint(Failing):
         self.assertFails(supply.frequency_at, CURVE, 0.80)
 
 
+class ScaledToScan(Failing):
+    def test_curve_meets_the_scan_at_vmid(self):
+        scaled, scale = supply.scaled_to_scan(CURVE, 0.5975, parabola(0.5975) * 1.004)
+        self.assertAlmostEqual(scale, 1.004, places=12)
+        self.assertAlmostEqual(supply.frequency_at(scaled, 0.5975) / (parabola(0.5975) * 1.004), 1,
+                               places=12)
+        self.assertEqual([v for v, _ in scaled], [v for v, _ in CURVE])
+
+    def test_lock_point_moves_down_when_the_scan_reads_higher(self):
+        scaled, _ = supply.scaled_to_scan(CURVE, 0.5975, parabola(0.5975) * 1.004)
+        self.assertLess(supply.lock_point(scaled, 700e6)[0], supply.lock_point(CURVE, 700e6)[0])
+
+    def test_scan_far_off_the_curve_fails(self):
+        self.assertFails(supply.scaled_to_scan, CURVE, 0.5975, parabola(0.5975) * 1.03)
+        self.assertFails(supply.scaled_to_scan, CURVE, 0.5975, 0.0)
+
+
 # ---------------------------------------------------------------------------
 # Trim code
 # ---------------------------------------------------------------------------
