@@ -64,7 +64,9 @@ Characterisation linear_cell(double pump_amps, double kvco, double c2)
         cell.pump_break[code] = 0.0;
     }
     for (int band = 0; band < band_count; ++band)
-        cell.ring[band] = MonotoneCurve({0.3, 0.6, 0.9}, {700e6 - 0.3 * kvco, 700e6, 700e6 + 0.3 * kvco});
+        cell.ring[band] = RingBand(band, {0.3, 0.45, 0.6, 0.75, 0.9},
+                                   {700e6 - 0.3 * kvco, 700e6 - 0.15 * kvco, 700e6, 700e6 + 0.15 * kvco,
+                                    700e6 + 0.3 * kvco});
     return cell;
 }
 
@@ -113,7 +115,7 @@ TEST(char_missing_record_fails)
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "pump_wide 2"); }), "pump_wide record of code 2");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "filter   c1_f"); }), "filter c1_f");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "ring     6"); }), "band 6");
-    CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "sigma"); }), "sigma");
+    CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "gain_vctrl"); }), "record 'gain_vctrl'");
     CHECK_THROWS(edited([](const std::string& l) { return !starts(l, "tap      vclamp"); }), "edited.txt: missing");
 }
 
