@@ -52,7 +52,7 @@ The model can then still need a band that the search did not name, where accepta
 | power | the band that `pllmodel search` gives for N = 16 | none (no model figure) | no |
 | supply | the band nearest 700 MHz in the scan, or its neighbour where 700 MHz lies outside it | none | no |
 
-The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap. Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench still runs the full sweep of every band and holds the gain decks at vmid.
+The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap, after it has scaled the curve so that it gives the scan's frequency at vmid. Without that scaling its held PLL ran at 703.2 MHz at tt, because the curve reads vmid 0.4% low (section 8). Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench still runs the full sweep of every band and holds the gain decks at vmid.
 
 ## 4 Pump gain at the lock point
 
@@ -120,7 +120,21 @@ The loop bench's characterisation took 3.0 CPU minutes less. The model bench too
 | ring_b5, five levels | | 7,026 |
 | open, open2 | 6,125 | 6,120, 6,121 |
 
-The other corners, the supply bench and loop13 were not run after the change.
+The supply bench, run as `signoff sim signoff/pll.toml supply --corner tt -j 1` on e96cecf and on a88f25d, gave the figures in the next table.
+
+| Figure | Before | After |
+|---|---|---|
+| jitter_pp_ps | 19.12 | 19.13 |
+| f_mhz | 700.047 | 700.273 |
+| band, code | 3, 3 | 3, 3 |
+| vlock_v | 0.6013 | 0.6014 |
+| kvco_ghz_v | 1.4907 | 1.4930 |
+| cpu_minutes | 9.74 | 9.38 |
+
+jitter_pp_ps moved by its printed resolution. The held frequency lies 0.04% above 700 MHz, against 0.007% before, because the lock point now comes from the five-level curve scaled at vmid instead of three decks that each start at their level.
+
+The loop bench at N = 13 (loop13) was run after the change only, in the same way as the loop bench on a88f25d. It gave lock_cycles = 27, model_error_pct = 4.1, band 2, code 3 and gain_vctrl = 0.6043 V in 13.10 CPU minutes, 5.78 of them in its characterisation.
+The ss and ff corners were not run after the change.
 
 ## 6 Results of the schematic runs
 
