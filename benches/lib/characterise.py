@@ -519,8 +519,9 @@ def ring_records(scanned, curves):
     """Ring records: a band's curve where it has one, else its scan point at vmid.
 
     A scan point is never added to a band with a curve, because it lies
-    within a fraction of a millivolt of the curve's vmid point at another
-    frequency, which the model takes as a falling curve.
+    within a fraction of a millivolt of the curve's vmid point at a frequency
+    0.3 to 0.5% higher, which the model would read as a falling curve or as
+    a slope many times too steep.
     """
     records = []
     for band in BANDS:

@@ -41,7 +41,7 @@ Every figure that a deck prints is checked by name, so a failed .meas stops the 
 
 ## 3 Partial characterisation
 
-The taps deck and the scan come first. Their records (corner, fref, vdd, tap and one ring point a band) form search.txt, on which `pllmodel search` runs the cold start of the logic until it leaves its band search and prints the band that it hands to the acceptance test, with that band's frequency at vmid. The bench fails when that frequency differs from the scan's by more than 0.1%. The bands so named get their full curve, and a band with a curve carries no scan point, because the two points at vmid lie a fraction of a millivolt apart at frequencies 0.3 to 0.5% apart, which the model takes as a falling curve.
+The taps deck and the scan come first. Their records (corner, fref, vdd, tap and one ring point a band) form search.txt, on which `pllmodel search` runs the cold start of the logic until it leaves its band search and prints the band that it hands to the acceptance test, with that band's frequency at vmid. The bench fails when that frequency differs from the scan's by more than 0.1%. The bands so named get their full curve, and a band with a curve carries no scan point, because the two points at vmid lie a fraction of a millivolt apart at frequencies 0.3 to 0.5% apart, which the model would read as a falling curve or as a slope many times too steep.
 
 The model can then still need a band that the search did not name, where acceptance moves to a neighbour or the monitor's test restarts the search (model README, section 8). Each bench therefore runs its first model command on the partial file and reads the failure. When pllmodel names a band that has no ring curve, that band's curve is simulated, the file is written again and the command is repeated. Any other failure, or a band named twice, stops the bench. The simulated ring decks of each bench are listed in the following table.
 
@@ -134,6 +134,7 @@ The supply bench, run as `signoff sim signoff/pll.toml supply --corner tt -j 1` 
 jitter_pp_ps moved by its printed resolution. The held frequency lies 0.04% above 700 MHz, against 0.007% before, because the lock point now comes from the five-level curve scaled at vmid instead of three decks that each start at their level.
 
 The loop bench at N = 13 (loop13) was run after the change only, in the same way as the loop bench on a88f25d. It gave lock_cycles = 27, model_error_pct = 4.1, band 2, code 3 and gain_vctrl = 0.6043 V in 13.10 CPU minutes, 5.78 of them in its characterisation.
+
 The ss and ff corners were not run after the change.
 
 ## 6 Results of the schematic runs
