@@ -52,7 +52,7 @@ The model can then still need a band that the search did not name, where accepta
 | power | the band that `pllmodel search` gives for N = 16 | none (no model figure) | no |
 | supply | the band nearest 700 MHz in the scan, or its neighbour where 700 MHz lies outside it | none | no |
 
-The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap, after it has scaled the curve so that it gives the scan's frequency at vmid. Without that scaling its held PLL ran at 703.2 MHz at tt, because the curve reads vmid 0.4% low (section 8). Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench still runs the full sweep of every band and holds the gain decks at vmid.
+The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap, after it has scaled the curve so that it gives the scan's frequency at vmid. Without that scaling its held PLL ran at 703.2 MHz at tt, because the curve reads vmid 0.4% low (section 8). Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench still runs the full sweep of every band.
 
 ## 4 Pump gain at the lock point
 
