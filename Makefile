@@ -31,12 +31,16 @@ test-benches:
 	$(PYTHON) -m unittest discover -s benches/lib -p "test_*.py"
 
 # ---------------------------------------------------------------------------
-# dead-zone check
+# dead-zone and loop gain checks
 # ---------------------------------------------------------------------------
-.PHONY: check-deadzone
+.PHONY: check-deadzone check-bandwidth
 
 check-deadzone:
 	$(PYTHON) benches/check_deadzone $(CORNER)
+
+# loop gain rows of the model bench without its noise runs
+check-bandwidth:
+	$(PYTHON) benches/check_bandwidth $(CORNER)
 
 # ---------------------------------------------------------------------------
 # crossing corners, outside CI

@@ -52,6 +52,8 @@ def print_blocks(notes):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
+    parser.add_argument("--loop-only", action="store_true",
+                        help="the loop figures alone, without the jitter and noise decks")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -60,7 +62,7 @@ def main():
 
     # taps, scan, the searched bands' curves, blocks and jitter decks
     plan = characterise.Search(run, corner, DIVIDES)
-    records, notes = characterise.characterise(run, corner, bands=plan.bands, jitter=True,
+    records, notes = characterise.characterise(run, corner, bands=plan.bands, jitter=not args.loop_only,
                                                gain_vctrl=plan.gain_vctrl)
     path = os.path.join(run.folder, "char.txt")
     comments = [
@@ -72,8 +74,14 @@ def main():
         % (DIVIDES[0], DIVIDES[-1])]
 
     # any further band that the loop figures need
-    _, records = characterise.complete(run, records, notes, path, comments,
-                                       ["figures", path, "--loop-only"])
+    loop_figures, records = characterise.complete(run, records, notes, path, comments,
+                                                  ["figures", path, "--loop-only"])
+    if args.loop_only:
+        print_blocks(notes)
+        print("cpu_minutes = %.2f" % characterise.cpu_minutes())
+        for name, value in loop_figures.items():
+            print("%s = %.6g" % (name, value))
+        return
     comments[2] = ("full ring curves of bands %s, the other bands at vmid from the scan"
                    % " ".join(map(str, sorted(notes["curves"]))))
 
