@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import opcheck
 import pllbench
 
 ROOT = pllbench.ROOT
@@ -28,6 +29,8 @@ HELD_CYCLES   = 20
 PRESET_TOL    = 0.001      # a 0.24% preset left a 73 ps tail at the end of the first closed run
 STEPS_CYCLE   = 50
 CLK_LOAD      = 0.5e-12
+
+TOP = opcheck.Probe(top="xdut")
 
 SOURCE_SETS = {
     "vctrl": (0, 0, 0), "vacc_lo": (0, 0, 1), "vmid": (0, 1, 0),
@@ -135,6 +138,7 @@ def counter_state(setup):
 
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
     vctrl = setup["vctrl"]
+    probe = setup.get("opcheck", True)
     m_count, a_swallow = divider_program(setup["n"])
     hold = ("{vdd}" if hold_fall is None else
             "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (hold_fall, hold_fall + 50e-12))
@@ -161,11 +165,19 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + counter_state(setup)
         + "\n.options method=trap\n"
         + ".control\n"
-        + "save %s\n" % " ".join(saves)
+        + "save %s\n" % " ".join(saves + ([TOP.saves()] if probe else []))
         + tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
+        + (TOP.lines("tran") if probe else "")
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
+
+
+def check_bias(found, setup, deck):
+    """The operating point of a whole-PLL deck, vctrl at its preset, unless pll_bias is behavioural."""
+    if setup.get("opcheck", True):
+        TOP.check(found, setup["vctrl"], source=deck)
+    return found
 
 
 def open_loop(run, setup, tag):
@@ -173,7 +185,7 @@ def open_loop(run, setup, tag):
     stop = (HOLD_CYCLES + 2) / FREF
     wave = tag + ".txt"
     run.deck(tag + ".sp", loop_deck(setup, stop, None, 5e-9, wave, ["v(xdut.div)", "v(clk_out)"]))
-    run.ngspice(tag + ".sp")
+    check_bias(run.ngspice(tag + ".sp"), setup, tag + ".sp")
     path = os.path.join(run.folder, wave)
     freq = measure("freq", path, "v(clk_out)", "--vth", run.vdd / 2,
                    "--from", HOLD_CYCLES / FREF / 2)["freq_hz"]
@@ -274,6 +286,7 @@ def lock_setup(run, n=N_DIV, behavioural=frozenset(), corner="tt"):
           % (band, code, vctrl, kvco / 1e9))
     setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, vlock=vctrl, kvco=kvco,
                  char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural,
+                 opcheck="pll_bias" not in behavioural,
                  search_band=notes["search_band"], gain_vctrl=notes["gain_vctrl"],
                  curve_bands=sorted(notes["curves"]))
 
@@ -319,7 +332,7 @@ def main():
     for attempt in range(2):
         run.deck("closed.sp", loop_deck(setup, stop, hold_fall, ref_delay, "closed.txt",
                                         ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)"]))
-        run.ngspice("closed.sp")
+        check_bias(run.ngspice("closed.sp"), setup, "closed.sp")
         path = os.path.join(run.folder, "closed.txt")
         phase = measure("phase", path, "v(ref)", "v(xdut.div)", "--vth", run.vdd / 2,
                         "--from", first_ref - 2e-9, "--tol", LOCK_TOL,

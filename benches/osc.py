@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import opcheck
 import pllbench
 
 # select codes of pll_cal (s2 s1 s0), from the highest tap down
@@ -17,6 +18,7 @@ SETTLE      = 10e-9
 WINDOW      = 25e-9
 STEPS_CYCLE = characterise.STEPS_CYCLE
 FMAX        = characterise.RING_FMAX
+BIAS        = opcheck.Probe()
 
 DECK = """\
 * osc bench: pll_bias, pll_cal, pll_ea, pll_vco, pll_outbuf, band %(band)d at %(tap)s
@@ -67,7 +69,7 @@ cw_loc clk_loc 0 40f    $ 200 um, buffer to both dividers
 set wr_singlescale
 set wr_vecnames
 tran %(step).4g %(stop).6g 0 %(step).4g
-wrdata %(name)s.txt v(clk_loc) v(vset) v(vring)
+%(probe)swrdata %(name)s.txt v(clk_loc) v(vset) v(vring)
 quit
 .endc
 .end
@@ -97,7 +99,8 @@ def point_deck(run, band, tap, bound, start):
     """One band at one tap, STEPS_CYCLE steps a cycle up to bound."""
     step = 1.0 / (STEPS_CYCLE * bound)
     return DECK % {"band": band, "tap": tap, "pins": pin_lines(run.vdd, band, tap),
-                   "step": step, "stop": start + WINDOW, "name": "osc_b%d_%s" % (band, tap)}
+                   "step": step, "stop": start + WINDOW, "name": "osc_b%d_%s" % (band, tap),
+                   "probe": BIAS.lines("tran")}
 
 
 def mean_column(path, column, start):
@@ -122,7 +125,7 @@ def measure(run, band, tap, bound, start):
     """(vset, frequency, vring) of one band at one tap, the step set for bound."""
     name = "osc_b%d_%s" % (band, tap)
     run.deck(name + ".sp", point_deck(run, band, tap, bound, start))
-    run.ngspice(name + ".sp")
+    BIAS.check(run.ngspice(name + ".sp"), run.vdd / 2, source=name + ".sp")
     path = os.path.join(run.folder, name + ".txt")
     freq = pllbench.pllmeas("freq", path, "v(clk_loc)", "--vth", run.vdd / 2, "--from", start,
                             expect=("freq_hz",))["freq_hz"]

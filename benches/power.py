@@ -69,7 +69,7 @@ def lock_setup(run, corner):
     print("# band %d, code %d, vset %.4f V, Kvco %.3f GHz/V" % (band, code, vctrl, kvco / 1e9))
 
     setup = dict(n=N_DIV, vdd=run.vdd, band=band, code=code, vctrl=vctrl, kvco=kvco,
-                 counter_ic=True)
+                 counter_ic=True, opcheck=True)
 
     # open loop, preset refined once
     f_open, edges = loop.open_loop(run, setup, "open")
@@ -100,7 +100,7 @@ def main():
                 "meas tran i_vaux avg i(v_vaux) from=%.6g to=%.6g\n" % (start, stop, start, stop))
     deck = deck.replace("set wr_singlescale", measures + "set wr_singlescale", 1)
     run.deck("power.sp", deck)
-    found = run.ngspice("power.sp")
+    found = loop.check_bias(run.ngspice("power.sp"), setup, "power.sp")
     for name in ("i_vdd", "i_vaux"):
         if name not in found:
             pllbench.fail("power run measured no %s" % name)

@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import opcheck
 import pllbench
 import spur
 import supply
@@ -38,6 +39,10 @@ KVCO_TAPS    = ["vtrim_lo", "vtrim_hi"]
 KVCO_FMAX    = 1.2e9
 KVCO_OPTIONS = "method=trap noopiter gmin=1e-15"
 
+# The band scan's operating point at ff, -40 C with mismatch failed every
+# gmin and source step, so the scan steps gmin down to 1e-15 as well.
+SCAN_OPTIONS = "method=trap noopiter gmin=1e-15"
+
 # closed runs: the first code starts at FIRST_OFFSET and FIRST_SPAN from it,
 # every later code from the balances of the codes run before
 FIRST_OFFSET   = 20e-12
@@ -55,6 +60,7 @@ CLOSED_RUNS    = 6
 OFFSET_LIMIT   = 150e-12
 RIPPLE_STEP    = 100e-12
 HOLD_FALL      = 2e-9
+BIAS           = opcheck.Probe()
 
 
 # ---------------------------------------------------------------------------
@@ -92,8 +98,8 @@ def ripple_deck(vdd, vlock, delay, error, code, name):
             + "\n* filter at the lock level, released at the start\n"
             + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vlock, vlock)
             + ".options method=trap reltol=1e-4\n" + characterise.NO_DIRECT
-            + ".control\nsave v(vset) v(vctrl) v(xlf.vz) v(ref) v(div)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (RIPPLE_STEP / 10, stop, RIPPLE_STEP)
+            + ".control\nsave v(vset) v(vctrl) v(xlf.vz) v(ref) v(div) %s\n" % BIAS.saves()
+            + "tran %.4g %.6g 0 %.4g\n" % (RIPPLE_STEP / 10, stop, RIPPLE_STEP) + BIAS.lines("tran")
             + "meas tran tr_last when v(ref)=%.4f rise=1 from=%.6g\n" % (vh, last - 2e-9)
             + "meas tran td_last when v(div)=%.4f rise=1 from=%.6g\n" % (vh, last - 2e-9)
             + "let dt_last = td_last - tr_last\necho \"dt_last = $&dt_last\"\n"
@@ -128,7 +134,7 @@ def divider_delay(run, vlock):
     name = "delay.sp"
     characterise.write_deck(run, name, characterise.gain_deck(run.vdd, vlock, characterise.DIV_DELAY,
                                                               [DELAY_CODE], [0.0, 0.0]))
-    found = run.ngspice(name)
+    found = characterise.check_gain(run.ngspice(name), [DELAY_CODE], vlock, name)
     delay = characterise.DIV_DELAY + characterise.need(found, ["dt_c%d_k1" % DELAY_CODE], name)[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider copy's delay of %.3g s is out of range" % delay)
@@ -141,6 +147,7 @@ def closed(run, vlock, delay, code, programmed, tag):
     characterise.write_deck(run, name + ".sp",
                             ripple_deck(run.vdd, vlock, delay, programmed, code, name))
     found = run.ngspice(name + ".sp")
+    BIAS.check(found, vlock, source=name + ".sp")
     offset = characterise.need(found, ["dt_last"], name + ".sp")[0]
     wave = characterise.read_columns(os.path.join(run.folder, name + ".txt"))
     for column in ("time", "v(vset)", "v(vctrl)", "v(xlf.vz)"):
@@ -269,12 +276,13 @@ def main():
                                args.corner)
 
     # band for N = 16, as the band search picks it at vmid
-    frequencies = supply.band_scan(run)
+    taps = characterise.taps(run)
+    scanned = characterise.scan(run, taps, options=SCAN_OPTIONS)
+    frequencies = [scanned[band][1] for band in characterise.BANDS]
     band = supply.nearest_band(frequencies, TARGET)
     print("# bands at vmid (MHz): %s, %.2f CPU minutes"
           % (" ".join("%.1f" % (f / 1e6) for f in frequencies), characterise.cpu_minutes()))
 
-    taps = characterise.taps(run)
     ring = kvco(run, band, taps)
     print("# band %d, vlock %.4f V, Kvco %.3f GHz/V, %.2f CPU minutes"
           % (band, ring["vlock"], ring["kvco"] / 1e9, characterise.cpu_minutes()))

@@ -11,6 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import characterise
+import opcheck
 import pllbench
 
 ROOT = pllbench.ROOT
@@ -28,6 +29,7 @@ MAX_STEP       = 7e-12        # 204 steps a cycle at 700 MHz
 SETTLE         = 40e-9        # ring start, buffer bias and regulator, 84 ns more below 0 C
 FREQ_TOL       = 0.01         # lock point against 700 MHz
 CLK_LOAD       = 0.5e-12
+BIAS           = opcheck.Probe()
 
 # trim code from the loop gain at the lock point
 TRIM_STEP      = 1.25
@@ -49,16 +51,6 @@ def nearest_band(frequencies, target):
     if len(frequencies) != 8 or not all(f > 0 for f in frequencies):
         pllbench.fail("the band scan gave %d frequencies, not eight positive ones" % len(frequencies))
     return min(range(8), key=lambda band: (abs(frequencies[band] - target), band))
-
-
-def band_scan(run, options="method=trap noopiter gmin=1e-15"):
-    """Frequency of every band at vmid, from the shared scan, for the pump bench.
-
-    The pump bench's mismatch samples at ff, -40 C failed their operating
-    point through gmin and source stepping, so gmin steps down to 1e-15.
-    """
-    scanned = characterise.scan(run, characterise.taps(run), options=options)
-    return [scanned[band][1] for band in characterise.BANDS]
 
 
 def quadratic(points, v):
@@ -224,9 +216,9 @@ def chain_operating_point(run):
             + "v_vc    vc_src 0 %.4f\nr_vc    vc_src vctrl 1k\n\n" % (run.vdd / 2)
             + "* control pins\n" + characterise.pin("pre", "0") + characterise.select_pins("vmid")
             + characterise.code_pins("b", 4, 3) + "\n" + characterise.NO_DIRECT
-            + ".control\nop\nprint vring vset\n.endc\n.end\n")
+            + ".control\nop\n" + BIAS.lines("op") + "print vring vset\n.endc\n.end\n")
     characterise.write_deck(run, "chain_op.sp", text)
-    run.ngspice("chain_op.sp")
+    BIAS.check(run.ngspice("chain_op.sp"), run.vdd / 2, source="chain_op.sp")
 
 
 def plate_levels(run, band, vlock):
@@ -314,8 +306,8 @@ def supply_deck(band, code, vctrl, plates, wave, saves, stop):
         + "* without 1 Tohm on every node it failed at ss, -40 C, 1.14 V (xbias.vbp)\n"
         + ".options method=trap gmin=1e-15 rshunt=1e12\n"
         + ".control\n"
-        + "save %s\n" % " ".join(saves)
-        + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, stop, MAX_STEP)
+        + "save %s %s\n" % (" ".join(saves), BIAS.saves())
+        + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, stop, MAX_STEP) + BIAS.lines("tran")
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
@@ -360,7 +352,7 @@ def main():
     plates = plate_levels(run, band, vlock)
     settle, stop = window(run)
     run.deck("supply.sp", supply_deck(band, code, vlock, plates, "supply.txt", saves, stop))
-    run.ngspice("supply.sp")
+    BIAS.check(run.ngspice("supply.sp"), vlock, source="supply.sp")
     path = os.path.join(run.folder, "supply.txt")
     tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", settle,
                            "--series", os.path.join(run.folder, "tie.txt"))

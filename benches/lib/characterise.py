@@ -9,6 +9,7 @@ import resource
 import statistics
 import subprocess
 
+import opcheck
 import pllbench
 
 FREF       = 50e6
@@ -79,6 +80,24 @@ REGULATOR_FMAX   = 1.5e9      # band 4 near vmid, ff, -40 C
 SIGMA_DECKS = [
     ("pfd_jitter", [("pfd", "sigma_pfd_fs"), ("cp", "sigma_cp_fs")]),
     ("div_jitter", [("div", "sigma_div_fs")]),
+]
+
+# ---------------------------------------------------------------------------
+# Operating point probes
+# ---------------------------------------------------------------------------
+# The taps deck leaves vctrl to the closed-loop select until the push, so it
+# has no control preset. The ring chain decks drive vctrl from a source and
+# are checked on vset, which shows pll_cal passing it.
+BIAS = opcheck.Probe(control=None)
+RING = opcheck.Probe(control="vset")
+PUMP = opcheck.Probe()
+
+# pfd_jitter holds a bias of its own for each pump copy, both at 0.6 V
+JITTER_VCTRL = 0.6
+JITTER_PROBES = [
+    ("", opcheck.Probe(ib_cp="ib")),
+    ("noise", opcheck.Probe(vbp="xbiasn.vbp", vbn="xbiasn.vbn", ns="xbiasn.ns", ib_cp="ibn",
+                            ib_cal="ibn_cal", ib_ea="ibn_ea", vctrl="vctrln")),
 ]
 
 
@@ -231,13 +250,14 @@ def taps(run):
             + "* steps of 19 uA gave a singular Newton step in pll_cal's ladder at ff, -40 C.\n"
             + "i_push  0 vctrl 57u\n\n"
             + NO_DIRECT
-            + ".control\ndc i_push 0 57u 3u\n"
+            + ".control\ndc i_push 0 57u 3u\n" + BIAS.lines("dc")
             + "".join("let tap_%s = v(xcal.%s)[19]\n" % (t, t) for t in TAPS)
             + "let tap_vclamp = v(vset)[19]\nlet tap_vclamp_ref = v(xcal.vclamp)[19]\n"
             + "print " + " ".join("tap_" + t for t in TAPS + ["vclamp", "vclamp_ref"]) + "\n"
             + ".endc\n.end\n")
     write_deck(run, "taps.sp", text)
     found = run.ngspice("taps.sp")
+    BIAS.check(found, None, source="taps.sp")
     names = TAPS + ["vclamp"]
     values = need(found, ["tap_" + t for t in names], "taps.sp")
     result = dict(zip(names, values))
@@ -315,8 +335,8 @@ def ring_deck(vdd, band, step, levels, first=RING_START, taps=TAPS, name=None,
             + "* control pins\n" + pin("pre", "0") + code_pins("b", band, 3) + select_pins("vctrl")
             + "\n* the default start gave a point the transient could not leave at ff, -40 C, band 5\n"
             + ".options %s\n" % options
-            + ".control\nsave v(clk_out) v(vset)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
+            + ".control\nsave v(clk_out) v(vset) %s\n" % RING.saves()
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step) + RING.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata %s.txt v(clk_out) v(vset)\n" % name
             + ".endc\n.end\n")
 
@@ -351,7 +371,7 @@ def ring_points(run, band, fmax, levels, first=RING_START, taps=TAPS, name=None,
     step = 1.0 / (steps * fmax)
     name = name or "ring_b%d" % band
     write_deck(run, name + ".sp", ring_deck(run.vdd, band, step, levels, first, taps, name, options))
-    run.ngspice(name + ".sp")
+    RING.check(run.ngspice(name + ".sp"), levels[taps[0]], source=name + ".sp")
     points = segment_points(run, os.path.join(run.folder, name + ".txt"), len(taps), first,
                             "band %d level" % band)
     if any(f1 <= f0 or v1 <= v0 for (v0, f0), (v1, f1) in zip(points, points[1:])):
@@ -453,8 +473,8 @@ def scan_deck(step, levels, first, options="method=trap noopiter", segment=SCAN_
             + "v_vc    vctrl 0 %.5f\n\n" % levels["vmid"]
             + "* control pins\n" + pin("pre", "0") + pins + select_pins("vctrl")
             + "\n.options %s\n" % options
-            + ".control\nsave v(clk_out) v(vset)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step)
+            + ".control\nsave v(clk_out) v(vset) %s\n" % RING.saves()
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step) + RING.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata scan.txt v(clk_out) v(vset)\n"
             + ".endc\n.end\n")
 
@@ -463,7 +483,7 @@ def scan_points(run, bound, levels, first, options, segment=None):
     segment = segment or SCAN_SEGMENT
     step = 1.0 / (STEPS_CYCLE * bound)
     write_deck(run, "scan.sp", scan_deck(step, levels, first, options, segment))
-    run.ngspice("scan.sp")
+    RING.check(run.ngspice("scan.sp"), levels["vmid"], source="scan.sp")
     return segment_points(run, os.path.join(run.folder, "scan.txt"), len(BANDS), first, "band",
                           segment)
 
@@ -608,6 +628,7 @@ def pump(run):
                       "alter v_dn dc = %g" % (run.vdd * dn), "alter v_dnb dc = %g" % (run.vdd * (1 - dn)),
                       "dc v_vc %.3f %.3f %.3f" % (PUMP_VCTRL[0], PUMP_VCTRL[-1] + 1e-6,
                                                   PUMP_VCTRL[1] - PUMP_VCTRL[0]),
+                      PUMP.lines("dc", pump_tag(code, side)).rstrip("\n"),
                       "wrdata pump_c%d_%s.txt i(v_vc)" % (code, side)]
     text = (deck_head("pump current against vctrl, every trim code")
             + "* bias and pump\n" + bias_lines(["ib_cp"])
@@ -620,7 +641,10 @@ def pump(run):
             + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(lines) + "\n.endc\n.end\n")
     write_deck(run, "pump.sp", text)
-    run.ngspice("pump.sp")
+    found = run.ngspice("pump.sp")
+    for code in CODES:
+        for side in ("up", "dn"):
+            PUMP.check(found, PUMP_VCTRL[0], source="pump.sp", tag=pump_tag(code, side))
     records = []
     for code in CODES:
         currents = {}
@@ -636,6 +660,10 @@ def pump(run):
         for k, vctrl in enumerate(PUMP_VCTRL):
             records.append((code, vctrl, currents["up"][k], currents["dn"][k]))
     return records
+
+
+def pump_tag(code, side):
+    return "c%d_%s" % (code, side)
 
 
 def pump_at(records, code, vctrl):
@@ -688,6 +716,7 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
         for k in range(3):
             lines.append("alter v_t%d dc = %g" % (k, vdd * ((code >> k) & 1)))
         lines.append("tran %.4g %.6g 0 %.4g" % (step / 10, stop, step))
+        lines.append(PUMP.lines("tran", gain_tag(code)).rstrip("\n"))
         for k in range(1, cycles):
             t_ref = GAIN_LEAD + k * period
             tag = "c%d_k%d" % (code, k)
@@ -729,6 +758,17 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
             + "\n.options method=trap reltol=1e-4\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return text
+
+
+def gain_tag(code):
+    return "c%d" % code
+
+
+def check_gain(found, codes, vhold, deck):
+    """The operating point of every code's transient in a gain deck, vctrl at vhold."""
+    for code in codes:
+        PUMP.check(found, vhold, source=deck, tag=gain_tag(code))
+    return found
 
 
 def fit_slope(x, y):
@@ -787,7 +827,7 @@ def pump_gain(run, vhold, pool=None):
     than the filter takes. With a pool, both decks run on it side by side.
     """
     write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
-    found = simulate(run, ["gain_delay.sp"], pool)[0]
+    found = check_gain(simulate(run, ["gain_delay.sp"], pool)[0], [3], vhold, "gain_delay.sp")
     delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
@@ -798,6 +838,8 @@ def pump_gain(run, vhold, pool=None):
     write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors,
                                               on_filter=True, step=GAIN_FINE))
     held, wide = simulate(run, ["gain.sp", "gain_wide.sp"], pool)
+    check_gain(held, CODES, vhold, "gain.sp")
+    check_gain(wide, CODES, vhold, "gain_wide.sp")
     return gain_figures(held, wide)
 
 
@@ -923,12 +965,12 @@ def precharge(run):
             + pin("pre", pwl([(0, "0"), (PRECHARGE_AT, "0"), (PRECHARGE_AT + 50e-12, "{vdd}")]))
             + "\n.ic v(vctrl)=0 v(xlf.vz)=0\n"
             + ".options method=trap\n" + NO_DIRECT
-            + ".control\nsave v(vctrl)\n"
-            + "tran 2n %.6g 0 10n\n" % PRECHARGE_STOP
+            + ".control\nsave v(vctrl) %s\n" % PUMP.saves()
+            + "tran 2n %.6g 0 10n\n" % PRECHARGE_STOP + PUMP.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata precharge.txt v(vctrl)\n"
             + ".endc\n.end\n")
     write_deck(run, "precharge.sp", text)
-    run.ngspice("precharge.sp")
+    PUMP.check(run.ngspice("precharge.sp"), 0.0, source="precharge.sp")
     wave = read_columns(os.path.join(run.folder, "precharge.txt"))
     times = [t - PRECHARGE_AT for t in wave["time"]]
     return settling(times, wave["v(vctrl)"], PRECHARGE_TOL, PRECHARGE_POINTS)
@@ -981,12 +1023,12 @@ def regulator(run, vmid):
             + "* control pins\n" + pin("pre", "0") + select_pins("vctrl")
             + code_pins("b", REGULATOR_BAND, 3)
             + "\n.options method=trap\n" + NO_DIRECT
-            + ".control\nsave v(vring) v(ph0)\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step)
+            + ".control\nsave v(vring) v(ph0) %s\n" % RING.saves()
+            + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step) + RING.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata regulator.txt v(vring) v(ph0)\n"
             + ".endc\n.end\n")
     write_deck(run, "regulator.sp", text)
-    run.ngspice("regulator.sp")
+    RING.check(run.ngspice("regulator.sp"), low, source="regulator.sp")
     path = os.path.join(run.folder, "regulator.txt")
     wave = read_columns(path)
 
@@ -1026,7 +1068,13 @@ def sigmas(run):
     """Edge jitter of PFD, pump and dividers in seconds, from the jitter decks."""
     result = []
     for deck, figures in SIGMA_DECKS:
-        found = run.ngspice(os.path.basename(write_deck(run, deck + ".sp", pllbench.block_deck(deck))))
+        text = pllbench.block_deck(deck)
+        probes = JITTER_PROBES if deck == "pfd_jitter" else []
+        for tag, probe in probes:
+            text = opcheck.with_lines(text, probe, tag)
+        found = run.ngspice(os.path.basename(write_deck(run, deck + ".sp", text)))
+        for tag, probe in probes:
+            probe.check(found, JITTER_VCTRL, source=deck + ".sp", tag=tag)
         for name, figure in figures:
             value = need(found, [figure], deck)[0]
             if value <= 0:

@@ -539,6 +539,7 @@ def pump_noise(run, vctrl, code):
             + "\n* KLU breaks .noise, so the deck keeps the sparse solver.\n"
             + ".options sparse\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + "op\n" + characterise.PUMP.lines("op")
             + "noise v(sense) v_in dec 5 %g %g\n" % (OFFSETS[0], OFFSETS[-1])
             + "setplot noise1\nwrdata noise_pump.txt onoise_spectrum\n"
             + ".endc\n.end\n")
@@ -546,7 +547,7 @@ def pump_noise(run, vctrl, code):
     if os.path.exists(path):
         os.remove(path)
     run.deck("noise_pump.sp", text)
-    run.ngspice("noise_pump.sp")
+    characterise.PUMP.check(run.ngspice("noise_pump.sp"), vctrl, source="noise_pump.sp")
     columns = characterise.read_columns(path)
     if "onoise_spectrum" not in columns or len(columns["onoise_spectrum"]) != len(OFFSETS):
         pllbench.fail("%s does not hold the pump noise at %d offsets" % (path, len(OFFSETS)))

@@ -118,7 +118,7 @@ def ring_load(run, vset, band):
             + characterise.code_pins("b", band, 3)
             + "\n.options method=trap\n"
             + ".control\n"
-            + "tran %.4g %.6g 0 %.4g\n" % (step, LOAD_STOP, step)
+            + "tran %.4g %.6g 0 %.4g\n" % (step, LOAD_STOP, step) + characterise.RING.lines("tran")
             + "meas tran i_ring avg i(v_vaux_ring) from=%g to=%g\n" % (LOAD_START, LOAD_STOP)
             + "meas tran v_ring avg v(vring) from=%g to=%g\n" % (LOAD_START, LOAD_STOP)
             + "meas tran t_first when v(ph0)=%g rise=1 from=%g\n" % (half, LOAD_START)
@@ -131,6 +131,7 @@ def ring_load(run, vset, band):
             + ".endc\n.end\n")
     run.deck("regnoise_load.sp", text)
     found = run.ngspice("regnoise_load.sp")
+    characterise.RING.check(found, vset, source="regnoise_load.sp")
     current_ma, vring, mhz = characterise.need(found, ["ring_ma", "ring_v", "ring_mhz"],
                                                "regnoise_load.sp")
     if not LOAD_FMIN < mhz * 1e6 < LOAD_FMAX:
@@ -159,7 +160,8 @@ def noise_deck(run, vset, current, vring, start, stop):
             + "* KLU breaks .noise, so the deck keeps the sparse solver.\n"
             + ".options sparse\n"
             + ".control\n"
-            + "op\nlet vring_op = v(vring)\necho \"vring_op = $&vring_op\"\n"
+            + "op\n" + characterise.RING.lines("op")
+            + "let vring_op = v(vring)\necho \"vring_op = $&vring_op\"\n"
             + "ac %s\n" % sweep
             + "let gain = mag(v(vring))\n"
             + "set wr_singlescale\nset wr_vecnames\n"
@@ -227,6 +229,7 @@ def vset_noise(run, frequencies, band=NOISE_BAND, vset=None, details=None):
         if os.path.exists(path):
             os.remove(path)
     found = run.ngspice("regnoise.sp")
+    characterise.RING.check(found, vset, source="regnoise.sp")
     vring_op = characterise.need(found, ["vring_op"], "regnoise.sp")[0]
     if abs(vring_op - vring) > VRING_AGREE:
         pllbench.fail("noise deck settles vring at %.4f V, the running ring at %.4f V"
@@ -263,15 +266,19 @@ def start_up(run, band=NOISE_BAND, vset=None):
             + "g_ring  vring 0 vring 0 %.6g\n" % (current / vring)
             + "v_vset  vset 0 %.5f\n\n" % vset
             + ".options method=trap\n"
-            + ".control\nsave v(vring)\n"
+            + ".control\nsave v(vring) %s\n" % characterise.RING.saves()
             + "tran %g %g 0 %g\n" % (START_STEP, START_STOP, START_STEP)
+            + characterise.RING.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata regnoise_start.txt v(vring)\n"
             + ".endc\n.end\n")
     path = os.path.join(run.folder, "regnoise_start.txt")
     if os.path.exists(path):
         os.remove(path)
     run.deck("regnoise_start.sp", text)
-    run.ngspice("regnoise_start.sp")
+
+    # pd is high at t = 0, so the first point must show the bias held down
+    characterise.RING.check(run.ngspice("regnoise_start.sp"), vset, state="down",
+                            source="regnoise_start.sp")
     wave = characterise.read_columns(path)
     return settle_time(wave["time"], wave["v(vring)"], START_PD, START_TOL)
 
