@@ -7,6 +7,9 @@ import os
 import tempfile
 import unittest
 
+import opcheck
+import pllbench
+
 CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                      "tests", "cases")
 
@@ -15,6 +18,41 @@ def case(name):
     """Text of a test input in tests/cases."""
     with open(os.path.join(CASES, name)) as f:
         return f.read()
+
+
+# ---------------------------------------------------------------------------
+# Operating point figures and a stand-in for ngspice
+# ---------------------------------------------------------------------------
+# true point at tt, 27 C, vdd 1.14 V, vctrl 0.57 V
+LIVE = pllbench.figures(case("opcheck_live_tt.txt"))
+
+
+def bias_figures(tag="", control="vctrl", preset=0.57, **changed):
+    """Figures of a live bias as a probe prints them, with some node voltages changed."""
+    found = {}
+    for name, value in LIVE.items():
+        key = name[len("op_"):-len("_v")]
+        if key == "vctrl":
+            if not control:
+                continue
+            key, value = control, preset
+        found[opcheck.Probe.figure(key, tag)] = changed.get(key, value)
+    return found
+
+
+class StandInRun:
+    """A run folder whose ngspice prints set figures, one dict for every deck or one a deck name."""
+    vdd = 1.14
+
+    def __init__(self, folder, found, by_deck=False):
+        self.folder, self.found, self.by_deck, self.decks = folder, found, by_deck, {}
+
+    def deck(self, name, text):
+        self.decks[name] = text
+        return os.path.join(self.folder, name)
+
+    def ngspice(self, name):
+        return dict(self.found[name] if self.by_deck else self.found)
 
 
 class FailureExpected(unittest.TestCase):
@@ -30,6 +68,13 @@ class FailureExpected(unittest.TestCase):
             f.write(text)
         self.addCleanup(os.remove, path)
         return path
+
+    def message(self, function, *args, **keywords):
+        """The error that a call which must fail writes."""
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr):
+            FailureExpected.assertFails(self, function, *args, **keywords)
+        return stderr.getvalue()
 
     def executable(self, script):
         """Temporary shell script standing in for a tool, removed after the test."""

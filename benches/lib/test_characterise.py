@@ -3,14 +3,17 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import re
 import shutil
 import sys
 import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchtest import FailureExpected, case
+from benchtest import FailureExpected, StandInRun, bias_figures, case
 import characterise
+import opcheck
+import pllbench
 
 
 class RingDeck(FailureExpected):
@@ -778,6 +781,110 @@ class DeckShunt(FailureExpected):
     def test_header_without_temperature_fails(self):
         self.header(".param vdd=1.2\n")
         self.assertFails(characterise.first_level, self.run)
+
+
+# ---------------------------------------------------------------------------
+# Operating point of the decks
+# ---------------------------------------------------------------------------
+TAP_FIGURES = dict(tap_vacc_lo=0.43, tap_vtrim_lo=0.51, tap_vmid=0.57, tap_vtrim_hi=0.63,
+                   tap_vacc_hi=0.71, tap_vclamp=0.74)
+
+
+class OperatingPoint(FailureExpected):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_taps_read_the_bias_after_the_sweep(self):
+        run = StandInRun(self.folder, dict(TAP_FIGURES, **bias_figures(control=None)))
+        self.assertAlmostEqual(characterise.taps(run)["vmid"], 0.57)
+        self.assertIn("dc i_push 0 57u 3u\nlet op_vdd_v = v(vdd)[0]\n", run.decks["taps.sp"])
+        self.assertNotIn("op_vctrl_v", run.decks["taps.sp"])
+
+    def test_taps_on_a_dead_bias_fail(self):
+        run = StandInRun(self.folder, dict(TAP_FIGURES, **bias_figures(control=None, vbp=0.0)))
+        self.assertIn("taps.sp: operating point rejected", self.message(characterise.taps, run))
+        del run.found["op_ns_v"]
+        self.assertIn("op_ns_v", self.message(characterise.taps, run))
+
+    def test_ring_deck_saves_and_reads_the_bias(self):
+        text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
+        lines = text.splitlines()
+        tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+        self.assertEqual(lines[tran + 1], "let op_vdd_v = v(vdd)[0]")
+        self.assertIn("let op_vset_v = v(vset)[0]", lines)
+        self.assertNotIn("op_vctrl_v", text)
+        save = next(line for line in lines if line.startswith("save "))
+        self.assertIn("v(xbias.vbp)", save)
+        self.assertIn("v(ib_ea)", save)
+        wrdata = next(line for line in lines if line.startswith("wrdata "))
+        self.assertNotIn("xbias", wrdata)
+
+    def test_ring_preset_is_the_first_level(self):
+        levels = dict(RingDeck.LEVELS)
+        run = StandInRun(self.folder, bias_figures(control="vset", preset=levels["vtrim_lo"]))
+        run.folder = os.path.join(self.folder, "absent")
+        taps = ["vtrim_lo", "vtrim_hi"]
+        message = self.message(characterise.ring_points, run, 5, 1e9, levels, taps=taps, name="kvco")
+        self.assertNotIn("operating point", message)
+        self.assertIn("was not written", message)
+        message = self.message(characterise.ring_points, run, 5, 1e9, levels, name="ring_b5")
+        self.assertIn("ring_b5.sp: operating point rejected", message)
+        self.assertIn("from its preset 0.4500 V", message)
+
+    def test_scan_deck_reads_the_bias(self):
+        text = characterise.scan_deck(10e-12, RingDeck.LEVELS, 16e-9)
+        self.assertRegex(text, r"\ntran [^\n]+\nlet op_vdd_v = v\(vdd\)\[0\]\n")
+        self.assertIn("v(xbias.ns)", next(l for l in text.splitlines() if l.startswith("save ")))
+
+    def test_gain_deck_reads_each_code(self):
+        text = characterise.gain_deck(1.2, 0.6, 160e-12, [2, 5], [0.0, 0.0])
+        blocks = re.split(r"^tran .*$", text, flags=re.M)
+        self.assertEqual(len(blocks), 3)
+        self.assertTrue(blocks[1].startswith("\nlet op_c2_vdd_v = v(vdd)[0]\n"))
+        self.assertIn("let op_c2_vctrl_v = v(vctrl)[0]\n", blocks[1])
+        self.assertNotIn("op_c5_", blocks[1])
+        self.assertTrue(blocks[2].startswith("\nlet op_c5_vdd_v = v(vdd)[0]\n"))
+
+    def test_gain_check_of_every_code(self):
+        found = {}
+        for code in characterise.CODES:
+            found.update(bias_figures("c%d" % code, preset=0.6))
+        characterise.check_gain(found, characterise.CODES, 0.6, "gain.sp")
+        self.assertFails(characterise.check_gain, found, characterise.CODES, 0.62, "gain.sp")
+        shifted = dict(found, op_c6_vctrl_v=0.58)
+        self.assertIn("gain.sp (c6)", self.message(characterise.check_gain, shifted,
+                                                   characterise.CODES, 0.6, "gain.sp"))
+        missing = dict(found)
+        del missing["op_c0_ib_cp_v"]
+        self.assertFails(characterise.check_gain, missing, characterise.CODES, 0.6, "gain.sp")
+        characterise.check_gain(missing, [3], 0.6, "gain_delay.sp")
+
+    def test_pump_sweep_checked_for_every_code_and_side(self):
+        found = {}
+        for code in characterise.CODES:
+            for side in ("up", "dn"):
+                found.update(bias_figures("c%d_%s" % (code, side), preset=characterise.PUMP_VCTRL[0]))
+        del found["op_c7_dn_vbn_v"]
+        run = StandInRun(self.folder, found)
+        self.assertIn("printed no operating point figure op_c7_dn_vbn_v",
+                      self.message(characterise.pump, run))
+        text = run.decks["pump.sp"]
+        self.assertEqual(text.count("let op_"), 16 * 9)
+        self.assertIn("\nlet op_c0_up_vdd_v = v(vdd)[0]\n", text)
+
+    def test_jitter_presets_follow_the_block_deck(self):
+        text = pllbench.block_deck("pfd_jitter").lower()
+        self.assertRegex(text, r"\nvctl\s+vctrl\s+0\s+%g\n" % characterise.JITTER_VCTRL)
+        self.assertRegex(text, r"\nvn\s+vctrln\s+0\s+dc\s+%g\s" % characterise.JITTER_VCTRL)
+        for tag, probe in characterise.JITTER_PROBES:
+            for node in probe.nodes.values():
+                if "." in node:
+                    self.assertRegex(text, r"\n%s\s" % node.split(".")[0])
+                else:
+                    self.assertRegex(text, r"\s%s\s" % node)
+            deck = opcheck.with_lines(text, probe, tag)
+            self.assertIn("\nop\n", deck)
 
 
 if __name__ == "__main__":

@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchtest import FailureExpected
+from benchtest import FailureExpected, StandInRun, bias_figures
 import noise
 
 PERIOD = 1.4e-9
@@ -254,6 +256,23 @@ class Files(FailureExpected):
         bad[4] = (bad[4][0], float("nan"))
         self.assertFails(noise.check_pairs, "vset_noise", bad)
 
+
+class PumpOperatingPoint(FailureExpected):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_op_read_before_the_noise(self):
+        run = StandInRun(self.folder, bias_figures(preset=0.6))
+        self.assertNotIn("operating point", self.message(noise.pump_noise, run, 0.6, 3))
+        text = run.decks["noise_pump.sp"]
+        self.assertLess(text.index("\nop\nlet op_vdd_v = v(vdd)\n"), text.index("\nnoise "))
+
+    def test_dead_bias_or_vctrl_off_its_preset_fails(self):
+        run = StandInRun(self.folder, bias_figures(preset=0.6, vbn=0.0))
+        self.assertIn("noise_pump.sp: operating point rejected", self.message(noise.pump_noise, run, 0.6, 3))
+        run = StandInRun(self.folder, bias_figures(preset=0.6))
+        self.assertIn("from its preset 0.6500 V", self.message(noise.pump_noise, run, 0.65, 3))
 
 if __name__ == "__main__":
     unittest.main()

@@ -12,7 +12,7 @@ import unittest
 LIB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(LIB))
 sys.path.insert(0, LIB)
-from benchtest import QuietFailure
+from benchtest import QuietFailure, StandInRun, bias_figures
 import characterise
 import osc
 
@@ -138,6 +138,29 @@ class Deck(unittest.TestCase):
 
     def test_title_line_first(self):
         self.assertTrue(self.deck(3, "mid").startswith("* osc bench"))
+
+    def test_bias_read_after_the_tran(self):
+        text = self.deck(3, "lo")
+        self.assertRegex(text, r"\ntran [^\n]+\nlet op_vdd_v = v\(vdd\)\[0\]\n")
+        self.assertIn("let op_vctrl_v = v(vctrl)[0]\n", text)
+        self.assertLess(text.index("op_ib_ea_v"), text.index("wrdata "))
+
+
+class OperatingPoint(QuietFailure):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_dead_bias_stops_the_point(self):
+        run = StandInRun(self.folder, bias_figures(vbp=0.0))
+        message = self.message(osc.measure, run, 4, "lo", 1e9, osc.SETTLE)
+        self.assertIn("osc_b4_lo.sp: operating point rejected", message)
+
+    def test_vctrl_held_at_half_vdd(self):
+        run = StandInRun(self.folder, bias_figures(preset=0.57))
+        self.assertNotIn("operating point", self.message(osc.measure, run, 4, "lo", 1e9, osc.SETTLE))
+        run = StandInRun(self.folder, bias_figures(preset=0.60))
+        self.assertIn("from its preset 0.5700 V", self.message(osc.measure, run, 4, "lo", 1e9, osc.SETTLE))
 
 
 class MeanColumn(QuietFailure):

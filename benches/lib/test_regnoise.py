@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchtest import FailureExpected
+from benchtest import FailureExpected, StandInRun, bias_figures
 import regnoise
 
 VCO = """
@@ -127,6 +129,45 @@ class PassDevice(FailureExpected):
         self.assertFails(regnoise.pass_lines, VCO.replace(".ends pll_vco", ""))
         self.assertFails(regnoise.pass_lines, "")
 
+
+RING_LOAD = dict(ring_ma=1.2, ring_v=0.95, ring_mhz=700.0)
+
+# pd high, leakage only
+DOWN = dict(vbp=1.14, vbn=0.0, ns=0.0001, ib_cp=1.0144, ib_cal=0.9893, ib_ea=1.993)
+
+
+class OperatingPoint(FailureExpected):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(VCO)
+
+    def test_ring_load_on_a_live_bias(self):
+        run = StandInRun(self.folder, dict(RING_LOAD, **bias_figures(control="vset", preset=0.6)))
+        self.assertEqual(regnoise.ring_load(run, 0.6, 4), (1.2e-3, 0.95, 700e6))
+        self.assertRegex(run.decks["regnoise_load.sp"], r"\ntran [^\n]+\nlet op_vdd_v = v\(vdd\)\[0\]\n")
+
+    def test_ring_load_on_a_dead_bias_fails(self):
+        run = StandInRun(self.folder, dict(RING_LOAD, **bias_figures(control="vset", preset=0.6, ns=0.0)))
+        self.assertIn("regnoise_load.sp: operating point rejected",
+                      self.message(regnoise.ring_load, run, 0.6, 4))
+
+    def test_noise_deck_reads_the_op(self):
+        run = StandInRun(self.folder, {})
+        text = regnoise.noise_deck(run, 0.6, 1.2e-3, 0.95, 1e4, 1e7)
+        self.assertIn("\nop\nlet op_vdd_v = v(vdd)\n", text)
+        self.assertIn("let op_vset_v = v(vset)\n", text)
+
+    def test_start_up_begins_with_the_bias_held_down(self):
+        load = dict(RING_LOAD, **bias_figures(control="vset", preset=0.6))
+        live = {"regnoise_load.sp": load, "regnoise_start.sp": load}
+        run = StandInRun(self.folder, live, by_deck=True)
+        self.assertIn("regnoise_start.sp: operating point rejected", self.message(regnoise.start_up, run, vset=0.6))
+        self.assertIn("save v(vring) v(vdd)", run.decks["regnoise_start.sp"])
+        down = dict(live, **{"regnoise_start.sp": bias_figures(control="vset", preset=0.6, **DOWN)})
+        run = StandInRun(self.folder, down, by_deck=True)
+        self.assertNotIn("operating point", self.message(regnoise.start_up, run, vset=0.6))
 
 if __name__ == "__main__":
     unittest.main()

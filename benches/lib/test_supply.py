@@ -2,12 +2,14 @@
 # test_supply.py    band and trim code choice of the supply bench
 # ---------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benchtest import QuietFailure as Failing
+from benchtest import QuietFailure as Failing, StandInRun, bias_figures
 import supply
 
 BANDS = [420e6, 500e6, 580e6, 660e6, 740e6, 820e6, 900e6, 980e6]
@@ -166,6 +168,29 @@ class LogicCode(Failing):
     def test_no_difference_fails(self):
         self.assertFails(supply.logic_code, 0.0, 7.7, 14)
 
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+class OperatingPoint(Failing):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_chain_op_with_vctrl_at_half_vdd(self):
+        run = StandInRun(self.folder, bias_figures(preset=0.57))
+        supply.chain_operating_point(run)
+        self.assertIn("\nop\nlet op_vdd_v = v(vdd)\n", run.decks["chain_op.sp"])
+        run = StandInRun(self.folder, bias_figures(preset=0.57, ib_cal=0.9))
+        self.assertIn("chain_op.sp: operating point rejected", self.message(supply.chain_operating_point, run))
+
+    def test_rippled_deck_reads_the_bias_at_its_start(self):
+        text = supply.supply_deck(3, 3, 0.6, "", "supply.txt", ["v(clk_out)", "v(vset)"], 250e-9)
+        lines = text.splitlines()
+        tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+        self.assertEqual(lines[tran + 1], "let op_vdd_v = v(vdd)[0]")
+        self.assertIn("v(xbias.vbp)", lines[tran - 1])
+        self.assertIn("wrdata supply.txt v(clk_out) v(vset)", lines)
 
 if __name__ == "__main__":
     unittest.main()
