@@ -169,9 +169,16 @@ def slot_folder():
 
 
 def slot_count():
-    """Number of slots, the processing units that nproc gives."""
+    """Number of slots, the processing units that nproc gives.
+
+    signoff starts the benches with OMP_NUM_THREADS=1, which nproc obeys, so
+    the OpenMP limits are taken out of its environment. With them the pool
+    held one slot and every bench waited for one simulator at a time.
+    """
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("OMP_NUM_THREADS", "OMP_THREAD_LIMIT")}
     try:
-        result = subprocess.run(["nproc"], capture_output=True, text=True)
+        result = subprocess.run(["nproc"], capture_output=True, text=True, env=environment)
     except OSError as error:
         fail("nproc could not start: %s" % error)
     text = result.stdout.strip()

@@ -250,6 +250,11 @@ class MachineSlots(Failing):
         self.tool("nproc", "#!/bin/sh\necho 12\n")
         self.assertEqual(pllbench.slot_count(), 12)
 
+    def test_count_ignores_the_openmp_limit(self):
+        self.tool("nproc", '#!/bin/sh\necho "${OMP_NUM_THREADS:-12}"\n')
+        with unittest.mock.patch.dict(os.environ, {"OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}):
+            self.assertEqual(pllbench.slot_count(), 12)
+
     def test_garbled_or_missing_nproc_fails(self):
         for script in ("echo eight", "echo 0", "echo", "echo 4; exit 1", "echo -3"):
             self.tool("nproc", "#!/bin/sh\n%s\n" % script)
