@@ -740,10 +740,15 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
                 ]
     if on_filter:
         # The ammeter counts the charge into the filter and the vctrl wire, as the loop sees it.
+        # vctrl is held at vhold through 1 Mohm, whose time constant with C1 is
+        # about 0.2 ms. With .ic alone the operating point at ff, -40 C failed
+        # every gmin and source step, and the transient fallback left vctrl at
+        # 0.234 V in place of 0.573 V.
         output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp cp_out pll_cp\n"
                   + "v_am    cp_out vctrl 0\n"
                   + "xlf     vctrl 0 pll_lf\n"
-                  + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vhold, vhold))
+                  + "v_vhold vhold 0 %.5f\n" % vhold
+                  + "r_vhold vhold vctrl 1meg\n")
     else:
         output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp vctrl pll_cp\n"
                   + "v_vc    vctrl 0 %.5f\n" % vhold)
