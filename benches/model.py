@@ -54,6 +54,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(pllbench.CORNERS))
     parser.add_argument("--loop-only", action="store_true",
                         help="the loop figures alone, without the jitter and noise decks")
+    parser.add_argument("--workers", type=int, default=2, help="simulators at once in the characterisation")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -63,6 +64,7 @@ def main():
     # taps, scan, the searched bands' curves, blocks and jitter decks
     plan = characterise.Search(run, corner, DIVIDES)
     records, notes = characterise.characterise(run, corner, bands=plan.bands, jitter=not args.loop_only,
+                                               workers=args.workers,
                                                gain_vctrl=plan.gain_vctrl)
     path = os.path.join(run.folder, "char.txt")
     comments = [
