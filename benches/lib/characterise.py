@@ -755,7 +755,12 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
             + "cw_div   div   0 30f $ 150 um, counters to PFD\n\n"
             + clock_lines(points)
             + "* control pins\n" + pin("hold", "0") + code_pins("t", 0, 3)
-            + "\n.options method=trap reltol=1e-4\n"
+            + "\n* With hold low the PFD can also rest with up latched on. At tt, -40 C the\n"
+            + "* wide deck's operating point failed gmin and source stepping, and ngspice's\n"
+            + "* transient operating point ended there with vctrl at 0.75 to 1.18 V, so both\n"
+            + "* flip-flops start reset.\n"
+            + ".ic v(xpfd.qu)=0 v(xpfd.qd)=0\n"
+            + ".options method=trap reltol=1e-4\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     return text
 

@@ -846,6 +846,16 @@ class OperatingPoint(FailureExpected):
         self.assertNotIn("op_c5_", blocks[1])
         self.assertTrue(blocks[2].startswith("\nlet op_c5_vdd_v = v(vdd)[0]\n"))
 
+    def test_gain_deck_starts_with_the_pfd_reset(self):
+        cell = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells",
+                                 "pll_pfd.sp")).read()
+        for on_filter in (False, True):
+            text = characterise.gain_deck(1.2, 0.6, 160e-12, [2], [0.0, 0.0], on_filter=on_filter)
+            self.assertIn("\n.ic v(xpfd.qu)=0 v(xpfd.qd)=0\n", text)
+            self.assertIn("xpfd    vdd 0 ref div hold ", text)
+        for node in ("qu", "qd"):
+            self.assertRegex(cell, r"\nXM\w+\s+%s\s" % node)
+
     def test_gain_check_of_every_code(self):
         found = {}
         for code in characterise.CODES:
