@@ -218,4 +218,59 @@ block.py adds the lines to the ea_off and vring_max decks after their first anal
 
 Two planted faults were run once with `python3 benches/block.py NAME --corner tt` and were not committed. With vctrl held at 0.9 vdd, the vring_max deck printed vring_max_v = 1.191 V, inside the row, and the bench failed with "vctrl = 1.0800 V, -120.0 mV from its preset 1.2000 V". With pd tied low, the ea_off deck failed on all six bias figures.
 
-The survey moved vaux with vdd, while signoff's vdd points keep vaux at the corner's value. The vring_max runs above cover that mix at tt and ss. The osc, loop, model, power, supply, pump and hold benches do not carry the check yet.
+The survey moved vaux with vdd, while signoff's vdd points keep vaux at the corner's value. The vring_max runs above cover that mix at tt and ss.
+
+### 8.3 Decks of the other benches
+
+Every other sign-off bench that simulates pll_bias (osc, loop, loop13, power, supply, pump, model and hold) checks each such deck before it reads a figure from it. The decks of the characterisation library (benches/lib/characterise.py, noise.py and regnoise.py) are checked inside the library, so the model and hold benches, and the taps, scan, curve and pump decks that the other benches take from it, need no check of their own. The decks and their checks are given in the following table. All are checked against the live ranges except regnoise_start.sp.
+
+| Deck | Benches | Probe | Lines after | Control node and preset |
+|---|---|---|---|---|
+| taps.sp | every bench but osc | blocks | dc, first point (no push) | none |
+| scan.sp | loop, loop13, power, supply, pump, model, hold | blocks | tran | vset at vmid |
+| ring_bB.sp, kvco_bB.sp | loop, loop13, power, supply, pump, model, hold | blocks | tran | vset at the first level of the deck |
+| pump.sp | loop, loop13, supply, model, hold | blocks | each of the 16 dc sweeps (tag cK_up, cK_dn) | vctrl at 0.30 V |
+| gain_delay.sp, gain.sp, gain_wide.sp | loop, loop13, model, hold | blocks | each code's tran (tag cK) | vctrl at gain_vctrl |
+| precharge.sp | loop, loop13, model, hold | blocks | tran | vctrl at 0 V |
+| regulator.sp | loop, loop13, model, hold | blocks | tran | vset at vmid - 10 mV |
+| pfd_jitter.sp | model | both pll_bias copies (tag noise for xbiasn) | op | vctrl and vctrln at 0.6 V |
+| noise_pump.sp | model | blocks | an op placed before the .noise | vctrl at the lock point |
+| regnoise_load.sp | model | blocks | tran | vset at the lock point |
+| regnoise.sp | model | blocks | op | vset at the lock point |
+| regnoise_start.sp | regnoise.py --start-up, outside sign-off | blocks, held down | tran | vset |
+| open.sp, open2.sp, closed.sp, power.sp | loop, loop13, power | pll_top | tran | xdut.vctrl at the preset of the run |
+| chain_op.sp | supply | blocks | op | vctrl at vdd/2 |
+| supply.sp | supply | blocks | tran | vctrl at vlock |
+| delay.sp, ripple_cK_N.sp | pump | blocks | tran | vctrl at vlock |
+| osc_bB_TAP.sp | osc | blocks | tran | vctrl at vdd/2 |
+
+The taps deck is read at the first point of its sweep, before any push, where vctrl is held only by pll_cal, so it has no control preset. The ring chain decks drive vctrl from a source and are checked on vset, which shows that pll_cal passes it. Every deck that reads its operating point from an op or a dc drives its control node from a source (section 8.1). The pfd_jitter deck takes its lines from opcheck.with_lines when the model bench writes it, so benches/blocks/pfd_jitter.sp is unchanged. filter.sp, div_jitter.sp and the ring noise decks hold no pll_bias and are not checked. The loop bench leaves the probe out where pll_bias is given as its behavioural stand-in (--behavioural, outside sign-off), because that cell has none of the internal nodes.
+
+The pump bench now calls the characterisation's scan itself, with gmin stepped down to 1e-15 as before, in place of the wrapper in the supply bench, which was removed. The taps deck, which the wrapper and the bench had each run, is run once.
+
+### 8.4 False operating point of the gain decks
+
+The first hold run at tt with the check stopped on the cold end's wide gain deck: "gain_wide.sp (c0): operating point rejected: vctrl = 0.7527 V, 156.4 mV from its preset 0.5962 V". For codes 0 and 4 the operating point at -40 C had failed gmin and source stepping, and ngspice's transient operating point had ended with vctrl at 0.7527 and 1.1846 V against the .ic of 0.5962 V, with the bias live. The same deck without the probe lines (a scratch copy of the run folder) printed qu = 1.2 V and up = 1.2 V at its first point. With hold low and no clock edge yet, the PFD has a stable state with up latched on, and the pump drove the filter into it. Main has the same decks, so its cold-end records at tt carried these runs. The pump_wide slope of code 4 read 12.92 uA against 20.70 uA, and its break 0 against 69.5 ps.
+
+The held deck gain.sp had the same fallback for codes 1, 5 and 6 at -40 C, where vctrl is held by a source and the check passes. At 27 C (the loop bench's folder) every operating point converged by gmin stepping, but the first one of the wide deck, run alone, showed dn latched on (qd = 1.2 V).
+
+The gain decks now set both flip-flops reset by .ic (v(xpfd.qu) = v(xpfd.qd) = 0), which holds only for the operating point. Both cold decks then converged by gmin stepping for every code, with vctrl at its preset. The records of the codes that had converged before moved by little, as listed below for the same folder at -40 C and for the loop bench's folder at 27 C (each deck run again in a scratch copy of its run folder).
+
+| Record | tt, -40 C, before | tt, -40 C, after | tt, 27 C, before | tt, 27 C, after |
+|---|---|---|---|---|
+| pump_gain, code 0 (uA) | 10.1103 | 10.1104 | 13.5389 | 13.5550 |
+| pump_gain, code 7 (uA) | 43.8820 | 43.8820 | 59.1158 | 59.1307 |
+| pump_wide, code 0 (uA, ps) | 8.5322, 37.2 | 8.4885, 96.5 | 11.8980, 87.3 | 11.8943, 86.7 |
+| pump_wide, code 4 (uA, ps) | 12.9233, 0.0 | 20.7003, 69.5 | 28.6426, 89.0 | 28.6425, 88.1 |
+| pfd offset_s (ps) | 22.083 | 22.103 | 19.384 | 19.515 |
+| pfd reset_s (ps) | 261.07 | 261.07 | 273.84 | 273.84 |
+
+The benches that read the gain decks (loop, loop13, model, hold and the pump bench's delay deck) were therefore run again after the change (section 8.5).
+
+### 8.5 Runs at tt
+
+FIGURES
+
+### 8.6 Planted false operating point
+
+PLANT
