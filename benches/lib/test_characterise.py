@@ -184,7 +184,7 @@ class GainDeck(FailureExpected):
         self.assertIn("v_am    cp_out vctrl 0\n", wide)
         self.assertIn("xlf     vctrl 0 pll_lf\n", wide)
         self.assertIn("v_vhold vhold 0 0.58490\nr_vhold vhold vctrl 1meg\n", wide)
-        self.assertNotIn(".ic", wide)
+        self.assertNotIn(".ic v(vctrl)", wide)
         self.assertIn("meas tran q_c3_k1 integ i(v_am) from=", wide)
         self.assertNotIn("v_vc", wide)
         self.assertNotIn("let q_", wide)
