@@ -291,6 +291,23 @@ double Characterisation::tap_voltage(int select) const
     }
 }
 
+bool Characterisation::has_gain(int code) const
+{
+    return code >= 0 && code < code_count && pump_gain[code] > 0.0 && pump_wide[code] > 0.0;
+}
+
+void Characterisation::require_gain(int code) const
+{
+    if (has_gain(code))
+        return;
+    std::string given;
+    for (int other = 0; other < code_count; ++other)
+        if (has_gain(other))
+            given += (given.empty() ? "" : " ") + std::to_string(other);
+    throw MeasureError((source.empty() ? "" : source + ": ") + "code " + std::to_string(code) +
+                       " has no pump gain records (given for codes " + given + ")");
+}
+
 double Characterisation::sigma_total() const
 {
     std::vector<double> values;
@@ -531,14 +548,20 @@ Characterisation read_characterisation(std::istream& input, const std::string& s
             if (!table.count(name))
                 reader.missing("record '" + std::string(group) + " " + name + "'");
     }
+    // The gain decks may cover only the codes that the loop uses; a code has
+    // both its gain records or neither, and at least one code has them.
+    bool any_gain = false;
     for (int code = 0; code < code_count; ++code) {
         if (pump[code].x.empty())
             reader.missing("pump record of code " + std::to_string(code));
-        if (!gain_seen[code])
-            reader.missing("pump_gain record of code " + std::to_string(code));
-        if (!wide_seen[code])
+        if (gain_seen[code] && !wide_seen[code])
             reader.missing("pump_wide record of code " + std::to_string(code));
+        if (wide_seen[code] && !gain_seen[code])
+            reader.missing("pump_gain record of code " + std::to_string(code));
+        any_gain = any_gain || gain_seen[code];
     }
+    if (!any_gain)
+        reader.missing("pump_gain and pump_wide records (at least one code)");
     if (!gain_vctrl_seen)       reader.missing("record 'gain_vctrl'");
     if (precharge.x.size() < 2) reader.missing("precharge points (at least 2)");
     if (regulator.x.size() < 2) reader.missing("regulator points (at least 2)");

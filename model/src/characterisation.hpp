@@ -121,8 +121,8 @@ struct Characterisation {
     std::array<RingBand, band_count>      ring;       // Hz against vset
     std::array<LinearCurve, code_count>   pump_up;    // A against vctrl
     std::array<LinearCurve, code_count>   pump_down;
-    std::array<double, code_count>        pump_gain{};    // charge over t_err near zero error
-    std::array<double, code_count>        pump_wide{};    // the same beyond pump_break
+    std::array<double, code_count>        pump_gain{};    // charge over t_err near zero error, 0 if not given
+    std::array<double, code_count>        pump_wide{};    // the same beyond pump_break, 0 if not given
     std::array<double, code_count>        pump_break{};   // single-sided time at which it changes
     double gain_vctrl = 0.0;   // vctrl of the pump_gain and pump_wide decks
 
@@ -146,6 +146,8 @@ struct Characterisation {
     NoiseSpectrum pump_noise;   // A/sqrt(Hz) with up and dn both on
 
     double tap_voltage(int select) const;   // sel pins of pll_cal, 0 is vctrl
+    bool   has_gain(int code) const;        // pump_gain and pump_wide records of the code read
+    void   require_gain(int code) const;    // fails, naming the code, where it has none
     double sigma_total() const;
 };
 

@@ -88,8 +88,14 @@ LoopFigures analyse_loop(const LoopParameters& loop)
 
 double pump_gain_at(const Characterisation& cell, double code)
 {
-    // geometric between codes, end ratios carried outside 0 to 7
+    // a whole code reads its own gain; geometric between codes, end ratios carried outside 0 to 7
+    if (code == std::floor(code) && code >= 0 && code < code_count) {
+        cell.require_gain(int(code));
+        return cell.pump_gain[int(code)];
+    }
     const int low = std::max(0, std::min(code_count - 2, int(std::floor(code))));
+    cell.require_gain(low);
+    cell.require_gain(low + 1);
     const double ratio = cell.pump_gain[low + 1] / cell.pump_gain[low];
     return cell.pump_gain[low] * std::pow(ratio, code - low);
 }

@@ -52,8 +52,11 @@ LoopModel::LoopModel(const Characterisation& cell, std::unique_ptr<Controller> c
     filter_.c1_f  = cell.c1_f;
     filter_.c2_f  = cell.c2_f;
 
-    // gain scale and offset shift per code, both from the gain decks at gain_vctrl
+    // gain scale and offset shift per code, both from the gain decks at gain_vctrl;
+    // a code without gain records keeps none and fails where it is used
     for (int code = 0; code < code_count && cell.loop_blocks; ++code) {
+        if (!cell.has_gain(code))
+            continue;
         const double up   = cell.pump_up[code].value(cell.gain_vctrl);
         const double down = cell.pump_down[code].value(cell.gain_vctrl);
         if (!(up > 0.0) || !(down > 0.0))
@@ -77,8 +80,25 @@ LoopModel::LoopModel(const Characterisation& cell, std::unique_ptr<Controller> c
     vring_ = vset_of(filter_.v2);
 }
 
-double LoopModel::pump_scale(int code) const { return pump_scale_.at(code); }
-double LoopModel::pfd_shift(int code) const { return pfd_shift_.at(code); }
+double LoopModel::pump_scale(int code) const
+{
+    cell_.require_gain(code);
+    return pump_scale_.at(code);
+}
+
+double LoopModel::wide_scale(int code) const
+{
+    cell_.require_gain(code);
+    return wide_scale_.at(code);
+}
+
+double LoopModel::pfd_shift(int code) const
+{
+    // a search run reads no gain records and keeps no shift
+    if (cell_.loop_blocks)
+        cell_.require_gain(code);
+    return pfd_shift_.at(code);
+}
 
 void LoopModel::set_ring_table(double factor, double offset_hz)
 {
@@ -158,7 +178,7 @@ double LoopModel::pump_current() const
     const double down = cell_.pump_down[code].value(filter_.v2);
     if (up_ && down_)
         return up - down;
-    const double scale = narrow_ ? pump_scale(code) : wide_scale_[code];
+    const double scale = narrow_ ? pump_scale(code) : wide_scale(code);
     return up_ ? scale * up : -scale * down;
 }
 
@@ -183,6 +203,7 @@ void LoopModel::pfd_input(bool reference)
         if (pfd_reset_at_ < 0.0)
             pfd_reset_at_ = time_ + cell_.pfd_reset;
     } else if (opened) {
+        cell_.require_gain(pins_.trim);
         const double wide_after = cell_.pump_break[pins_.trim];
         narrow_ = wide_after > 0.0;
         pump_break_at_ = narrow_ ? time_ + wide_after : -1.0;

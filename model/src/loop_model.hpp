@@ -94,6 +94,7 @@ private:
     double vset_of(double vctrl) const;
     double pump_current() const;
     double pump_scale(int code) const;
+    double wide_scale(int code) const;
     double pfd_shift(int code) const;
     void   clear_pfd();
     void   pfd_input(bool reference);

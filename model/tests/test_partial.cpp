@@ -7,6 +7,7 @@
 
 #include "characterisation.hpp"
 #include "controller.hpp"
+#include "loop_analysis.hpp"
 #include "loop_model.hpp"
 
 #include <fstream>
@@ -394,4 +395,87 @@ TEST(tt_search_bands_give_the_whole_figures)
     CHECK(whole.figures.size() > 90);
     for (const auto& figure : whole.figures)
         CHECK_NEAR(reduced.figure(figure.first), figure.second, 0);
+}
+
+// ---------------------------------------------------------------------------
+// Gain records of some codes only
+// ---------------------------------------------------------------------------
+
+// The tt file with the pump_gain and pump_wide records of the codes given only.
+std::string tt_gain_codes(const std::vector<int>& codes)
+{
+    std::istringstream lines(harness::read_text(tt_file()));
+    std::string text;
+    for (std::string line; std::getline(lines, line);) {
+        bool keep = true;
+        if (starts(line, "pump_gain") || starts(line, "pump_wide")) {
+            std::istringstream fields(line);
+            std::string keyword;
+            int code = -1;
+            fields >> keyword >> code;
+            keep = false;
+            for (int given : codes)
+                keep = keep || code == given;
+        }
+        if (keep)
+            text += line + "\n";
+    }
+    return text;
+}
+
+TEST(char_gain_of_some_codes_reads)
+{
+    const auto whole = read_text(harness::read_text(tt_file()));
+    const auto cell = read_text(tt_gain_codes({3, 5}));
+    CHECK(cell.has_gain(3) && cell.has_gain(5));
+    CHECK(!cell.has_gain(0) && !cell.has_gain(4) && !cell.has_gain(7));
+    CHECK(!cell.has_gain(-1) && !cell.has_gain(8));
+
+    // a whole code reads its own record, equal to the whole file's
+    CHECK_NEAR(pump_gain_at(cell, 3), whole.pump_gain[3], 0);
+    CHECK_NEAR(pump_gain_at(cell, 5), whole.pump_gain[5], 0);
+    CHECK_NEAR(pump_gain_at(whole, 7), whole.pump_gain[7], 1e-18);
+
+    // any code or neighbour without records fails, naming it and the codes given
+    CHECK_THROWS(pump_gain_at(cell, 4), "partial.txt: code 4 has no pump gain records (given for codes 3 5)");
+    CHECK_THROWS(pump_gain_at(cell, 3.5), "code 4 has no pump gain records");
+    CHECK_THROWS(pump_gain_at(cell, 2.5), "code 2 has no pump gain records");
+    CHECK_THROWS(ideal_code(cell, 16, 5, 1.94e6), "has no pump gain records");
+}
+
+TEST(char_gain_records_missing_or_unpaired_fail)
+{
+    CHECK_THROWS(read_text(tt_gain_codes({})), "partial.txt: missing pump_gain and pump_wide records (at least one code)");
+    CHECK_THROWS(read_text(tt_gain_codes({3}) + "pump_gain  6 2e-5\n"), "missing pump_wide record of code 6");
+    CHECK_THROWS(read_text(tt_gain_codes({3}) + "pump_wide  1 2e-5 1e-10\n"), "missing pump_gain record of code 1");
+    CHECK_THROWS(read_text(tt_gain_codes({3}) + "pump_gain  3 2.O5e-5\n"), "cannot read '2.O5e-5'");
+}
+
+TEST(commands_on_the_codes_the_loop_uses)
+{
+    // every N calibrates to code 3 at tt, so its records alone give the same loop figures
+    const auto file = write_scratch("code3.txt", tt_gain_codes({3}));
+    const auto whole = run_pllmodel({"figures", tt_file(), "--loop-only"});
+    const auto reduced = run_pllmodel({"figures", file, "--loop-only"});
+    CHECK(whole.status == 0 && reduced.status == 0);
+    for (int divide = 12; divide <= 16; ++divide)
+        CHECK_NEAR(reduced.figure("code_n" + std::to_string(divide)), 3, 0);
+    std::size_t compared = 0;
+    for (const auto& figure : whole.figures) {
+        const bool interpolated = starts(figure.first, "ideal_code") || starts(figure.first, "g_recentred");
+        CHECK(reduced.count(figure.first) == (interpolated ? 0u : 1u));
+        if (!interpolated) {
+            CHECK_NEAR(reduced.figure(figure.first), figure.second, 0);
+            ++compared;
+        }
+    }
+    CHECK(compared == reduced.figures.size());
+    CHECK(compared == 77);   // 14 for each divide ratio and 7 over all of them
+
+    // a file whose only code is another one fails, naming the code the logic starts on
+    const auto other = write_scratch("code5.txt", tt_gain_codes({5}));
+    CHECK_FAILS(run_pllmodel({"calibrate", other, "--n", "16"}), "code5.txt: code 3 has no pump gain records (given for codes 5)");
+    CHECK_FAILS(run_pllmodel({"hold", file, other, "--n", "16", "--band", "5", "--code", "3"}),
+                "code5.txt: code 3 has no pump gain records");
+    CHECK(run_pllmodel({"hold", file, file, "--n", "16", "--band", "5", "--code", "3"}).status == 0);
 }

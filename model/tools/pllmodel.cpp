@@ -91,6 +91,12 @@ int run_figures(const CommandLine& line)
     if (line.has("seed"))
         seed = std::uint64_t(line.integer("seed", 0, 2147483647));
 
+    // The continuous code and the trim constant interpolate between codes, so
+    // they are printed only when every code has its gain records.
+    bool every_code = true;
+    for (int code = 0; code < code_count; ++code)
+        every_code = every_code && cell.has_gain(code);
+
     Figures figures;
     double bw_min = 1e300, bw_max = 0.0, pm_min = 1e300, bw3db_max = 0.0, lock_worst = 0.0;
     int monitor_worst = 0, monitor_missed = 0;
@@ -104,7 +110,7 @@ int run_figures(const CommandLine& line)
         const auto start = cold_start(*model, divide);
         const auto point = operating_point(cell, divide, start.band, start.code);
         const auto loop = analyse_loop(loop_parameters(cell, divide, point));
-        const double ideal = ideal_code(cell, divide, start.band, bandwidth_target_hz);
+        const double ideal = every_code ? ideal_code(cell, divide, start.band, bandwidth_target_hz) : 0.0;
         const auto jitter = jitter_figures ? integrate_jitter(cell, loop_parameters(cell, divide, point))
                                            : JitterSummary{};
 
@@ -119,7 +125,8 @@ int run_figures(const CommandLine& line)
         const std::string tag = suffix(divide);
         figures.add("band" + tag, start.band);
         figures.add("code" + tag, start.code);
-        figures.add("ideal_code" + tag, ideal);
+        if (every_code)
+            figures.add("ideal_code" + tag, ideal);
         figures.add("vlock" + tag + "_v", point.vlock);
         figures.add("kvco" + tag + "_ghz_v", point.kvco / 1e9);
         figures.add("bw" + tag + "_mhz", loop.crossover_hz / 1e6);
@@ -172,8 +179,10 @@ int run_figures(const CommandLine& line)
         figures.add("floor_band_low_khz", floor.band_low_hz / 1e3);
         figures.add("floor_band_high_khz", floor.band_high_hz / 1e3);
     }
-    figures.add("g_recentred", reg::gain_from_counts(gain_counts));
-    figures.add("g_recentred_counts", gain_counts);
+    if (every_code) {
+        figures.add("g_recentred", reg::gain_from_counts(gain_counts));
+        figures.add("g_recentred_counts", gain_counts);
+    }
     figures.print();
     return 0;
 }
