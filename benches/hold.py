@@ -69,8 +69,9 @@ class End:
             "%s, other cells schematic with estimated wire loads" % pllbench.vco_source(self.run),
             "full ring curves of bands %s, the other bands at vmid from the scan"
             % " ".join(map(str, sorted(self.notes["curves"]))),
-            "pump gain decks at gain_vctrl, the mean of the lock points of N = %s in their searched bands"
-            % " and ".join(map(str, DIVIDES)),
+            "pump gain decks at gain_vctrl, the mean of the lock points of N = %s in their searched bands,"
+            " for the codes that either end's calibration uses (%s)"
+            % (" and ".join(map(str, DIVIDES)), " ".join(map(str, self.notes["gain"]["codes"]))),
             "no sigma records, since neither calibrate nor hold reads them"]
 
 
@@ -106,35 +107,47 @@ def missing_curves(curves, picks):
     return sorted(set(band for band, _, _ in picks.values()) - set(curves))
 
 
-def add_curves(end, bands):
-    """The full curves of bands at this end, in place of their scan points."""
+def missing_codes(gain, picks):
+    """Trim codes picked at the other end whose gain decks this end lacks, in ascending order."""
+    return sorted(set(code for _, code, _ in picks.values()) - set(gain["codes"]))
+
+
+def add_picks(end, bands, codes):
+    """The full curves of bands at this end, in place of their scan points, and the gain of codes."""
     for band in bands:
         if band not in end.notes["scan"]:
             pllbench.fail("band %d has no scan point at the %s end" % (band, end.name))
         end.report("band %d picked at the other end, its curve is added" % band)
         end.notes["curves"][band] = characterise.band_curve(
             end.run, band, end.notes["taps"], characterise.curve_bound(end.notes["scan"], band))
-    end.records = characterise.replace_records(
-        end.records, ["ring"], characterise.ring_records(end.notes["scan"], end.notes["curves"]))
+    if bands:
+        end.records = characterise.replace_records(
+            end.records, ["ring"], characterise.ring_records(end.notes["scan"], end.notes["curves"]))
+    if codes:
+        end.report("codes %s picked at the other end, their gain decks are added"
+                   % " ".join(map(str, codes)))
+        end.records = characterise.add_gain_codes(end.run, end.records, end.notes, codes)
     characterise.write(end.path, end.records, end.comments())
 
 
 def share_bands(ends, pool):
-    """Give each end the curves of the bands picked at the other, until no calibration moves.
+    """Give each end the curves and gain codes picked at the other, until no calibration moves.
 
     A curve that replaces a scan point moves that band's frequency at vmid a
     little, so the calibrations are run again after every addition.
     """
-    for _ in characterise.BANDS:
-        wanted = [(end, missing_curves(end.notes["curves"], other.picks))
+    for _ in range(len(characterise.BANDS) + len(characterise.CODES)):
+        wanted = [(end, missing_curves(end.notes["curves"], other.picks),
+                   missing_codes(end.notes["gain"], other.picks))
                   for end, other in zip(ends, ends[::-1])]
-        if not any(bands for _, bands in wanted):
+        if not any(bands or codes for _, bands, codes in wanted):
             return
-        for future in [pool.submit(add_curves, end, bands) for end, bands in wanted if bands]:
+        for future in [pool.submit(add_picks, end, bands, codes)
+                       for end, bands, codes in wanted if bands or codes]:
             future.result()
         for future in [pool.submit(calibrate, end) for end in ends]:
             future.result()
-    pllbench.fail("the two ends kept asking for more curves than there are bands")
+    pllbench.fail("the two ends kept asking for more curves and codes than there are")
 
 
 # ---------------------------------------------------------------------------
@@ -305,6 +318,7 @@ def print_end(end):
         print("search_band_n%d_%s = %d" % (divide, end.name, end.search.picks[divide]))
     print("curve_bands_%s = %d" % (end.name, len(end.notes["curves"])))
     print("gain_vctrl_%s_v = %.4f" % (end.name, end.notes["gain_vctrl"]))
+    print("gain_codes_%s = %d" % (end.name, len(end.notes["gain"]["codes"])))
     print("precharge_settle_%s_us = %.3f" % (end.name, end.notes["precharge"]["settle_s"] * 1e6))
     print("precharge_final_%s_v = %.4f" % (end.name, end.notes["precharge"]["final_v"]))
 

@@ -228,9 +228,10 @@ def characterisation(run, corner, n=N_DIV):
     """The corner's partial characterisation in its own folder of the run, and the calibration at N.
 
     Only the band that pllmodel search picks gets its full curve, and both
-    gain decks hold vctrl at its lock point. A band that the calibration
-    needs beyond it is added, and when the logic settles in another band
-    the gain decks run again at that band's lock point.
+    gain decks hold vctrl at its lock point. A band or trim code that the
+    calibration needs beyond them is added, and when the logic settles in
+    another band the gain decks of the same codes run again at that band's
+    lock point.
     """
     folder = os.path.join(run.folder, "char")
     char_run = pllbench.Run(folder, header=os.path.join(run.folder, "header.spice"),
@@ -249,7 +250,9 @@ def characterisation(run, corner, n=N_DIV):
         vhold = characterise.lock_point(notes["curves"][band], n * FREF)
         print("# the logic settled in band %d, not the searched band %d: gain decks again at %.4f V"
               % (band, plan.picks[n], vhold))
-        notes["gain"], notes["gain_vctrl"] = characterise.pump_gain(char_run, vhold), vhold
+        gain = notes["gain"]
+        notes["gain"] = characterise.pump_gain(char_run, vhold, codes=gain["codes"], delay=gain["delay"])
+        notes["gain_vctrl"] = vhold
         records = characterise.replace_records(records, ["pump_gain", "pump_wide", "pfd", "gain_vctrl"],
                                                characterise.gain_records(notes["gain"], vhold))
         found, records = characterise.complete(char_run, records, notes, path, comments, calibrate,

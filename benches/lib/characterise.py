@@ -56,6 +56,7 @@ GAIN_LEAD     = 5e-9
 GAIN_STEP     = 100e-12    # the delay deck only
 GAIN_FINE     = 20e-12     # 100 ps moved the -200 ps cycle by up to 10% at ff, unevenly between codes
 DIV_DELAY     = 160e-12    # source to div crossing at tt, measured again at each corner
+GAIN_FIRST    = [3]        # pll_registers' reset trim code, on which every model run starts
 WIRE_VCTRL    = 30e-15
 BREAK_MAX     = 400e-12    # the narrow gain ends before the smallest wide error
 GAIN_SETTLE   = 2          # zero-error cycles added before the first measured one
@@ -827,30 +828,65 @@ def gain_cycles(found, code, errors, first, deck):
     return charge, error
 
 
-def pump_gain(run, vhold, pool=None):
-    """Charge per cycle against t_div - t_ref per code, static offset and reset overlap, at vhold.
+def pump_gain(run, vhold, pool=None, codes=GAIN_FIRST, delay=None):
+    """Charge per cycle against t_div - t_ref for the codes given, offset and reset overlap, at vhold.
 
     Both decks hold vctrl at vhold, the lock point of the band in use, and
-    run at a 20 ps step. The held deck gives the narrow slope, the offset
-    and the reset overlap. The wide deck drives pll_lf through an ammeter
-    over errors of 0.4 to 1 ns, where a held vctrl gave 3 to 6% more charge
-    than the filter takes. With a pool, both decks run on it side by side.
+    run at a 20 ps step, one deck of each kind a code. The held deck gives
+    the narrow slope, the offset and the reset overlap. The wide deck drives
+    pll_lf through an ammeter over errors of 0.4 to 1 ns, where a held vctrl
+    gave 3 to 6% more charge than the filter takes. The divider buffer delay
+    is measured first unless given. With a pool, the decks run on it side by
+    side.
     """
-    write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
-    found = check_gain(simulate(run, ["gain_delay.sp"], pool)[0], [3], vhold, "gain_delay.sp")
-    delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
+    codes = sorted(set(codes))
+    if not codes or not set(codes) <= set(CODES):
+        pllbench.fail("no gain decks can be made of codes %s" % codes)
+    if delay is None:
+        write_deck(run, "gain_delay.sp", gain_deck(run.vdd, vhold, DIV_DELAY, [3], [0.0, 0.0]))
+        found = check_gain(simulate(run, ["gain_delay.sp"], pool)[0], [3], vhold, "gain_delay.sp")
+        delay = DIV_DELAY + need(found, ["dt_c3_k1"], "gain_delay.sp")[0]
     if not 0 < delay < 1e-9:
         pllbench.fail("the divider buffer delay of %.3g s is out of range" % delay)
 
     # the first cycles after the start carried up to 1 fC of their own, so both decks wait longer
     held_errors, wide_errors = gain_errors()
-    write_deck(run, "gain.sp", gain_deck(run.vdd, vhold, delay, CODES, held_errors, step=GAIN_FINE))
-    write_deck(run, "gain_wide.sp", gain_deck(run.vdd, vhold, delay, CODES, wide_errors,
-                                              on_filter=True, step=GAIN_FINE))
-    held, wide = simulate(run, ["gain.sp", "gain_wide.sp"], pool)
-    check_gain(held, CODES, vhold, "gain.sp")
-    check_gain(wide, CODES, vhold, "gain_wide.sp")
-    return gain_figures(held, wide)
+    names = []
+    for code in codes:
+        held_name, wide_name = gain_names(code)
+        write_deck(run, held_name, gain_deck(run.vdd, vhold, delay, [code], held_errors, step=GAIN_FINE))
+        write_deck(run, wide_name, gain_deck(run.vdd, vhold, delay, [code], wide_errors,
+                                             on_filter=True, step=GAIN_FINE))
+        names += [held_name, wide_name]
+    results = simulate(run, names, pool)
+    held, wide = {}, {}
+    for code, held_found, wide_found in zip(codes, results[0::2], results[1::2]):
+        held_name, wide_name = gain_names(code)
+        held.update(check_gain(held_found, [code], vhold, held_name))
+        wide.update(check_gain(wide_found, [code], vhold, wide_name))
+    gain = gain_figures(held, wide, codes)
+    gain["delay"] = delay
+    return gain
+
+
+def gain_names(code):
+    """The held and the wide gain deck of one code."""
+    return "gain_c%d.sp" % code, "gain_wide_c%d.sp" % code
+
+
+def merge_gain(gain, added):
+    """The figures of two gain runs at one vctrl, per code, with offset and reset over every code."""
+    if set(gain["codes"]) & set(added["codes"]):
+        pllbench.fail("codes %s have gain figures already" % sorted(set(gain["codes"]) & set(added["codes"])))
+    per_code = {}
+    for part in (gain, added):
+        for k, code in enumerate(part["codes"]):
+            per_code[code] = [part[key][k] for key in GAIN_LISTS]
+    codes = sorted(per_code)
+    merged = {key: [per_code[code][j] for code in codes] for j, key in enumerate(GAIN_LISTS)}
+    merged.update(codes=codes, delay=gain["delay"],
+                  offset=sum(merged["offsets"]) / len(codes), reset=sum(merged["overlaps"]) / len(codes))
+    return merged
 
 
 def gain_errors():
@@ -858,8 +894,14 @@ def gain_errors():
     return [0.0] * GAIN_SETTLE + GAIN_ERRORS, [0.0] * (GAIN_SETTLE + 2) + GAIN_WIDE
 
 
-def gain_figures(held, wide_found):
-    """Slopes, break, offset and overlap per code from the figures of both gain decks."""
+GAIN_LISTS = ("slopes", "wide", "excess", "breaks", "offsets", "overlaps", "detail")
+
+
+def gain_figures(held, wide_found, codes=CODES):
+    """Slopes, break, offset and overlap per code from the figures of both gain decks.
+
+    Each list follows codes. offset and reset are the means over these codes.
+    """
     held_errors, wide_errors = gain_errors()
     lead = GAIN_SETTLE
     slopes, wides, excesses, breaks, offsets, overlaps, detail = [], [], [], [], [], [], []
@@ -867,20 +909,24 @@ def gain_figures(held, wide_found):
     narrow_cycles = range(lead + 1, len(held_errors))
     wide_zero = lead + 1
     wide_cycles = range(lead + 2, len(wide_errors))
-    for code in CODES:
-        charge, error = gain_cycles(held, code, held_errors, lead + 1, "gain.sp")
+    codes = list(codes)
+    if not codes:
+        pllbench.fail("the gain figures need at least one code")
+    for code in codes:
+        held_name, wide_name = gain_names(code)
+        charge, error = gain_cycles(held, code, held_errors, lead + 1, held_name)
         near = [k for k in narrow_cycles if abs(held_errors[k]) == 100e-12]
         low, high = sorted(near, key=lambda k: error[k])
         narrow = (charge[high] - charge[low]) / (error[high] - error[low])
         slope = fit_slope([error[k] for k in narrow_cycles], [charge[k] for k in narrow_cycles])
 
-        on_filter, filter_error = gain_cycles(wide_found, code, wide_errors, wide_zero, "gain_wide.sp")
+        on_filter, filter_error = gain_cycles(wide_found, code, wide_errors, wide_zero, wide_name)
         wide, excess = fit_wide([filter_error[k] for k in wide_cycles],
                                 [on_filter[k] - on_filter[wide_zero] for k in wide_cycles])
         if slope <= 0 or narrow <= 0 or wide <= 0:
             pllbench.fail("code %d: charge does not rise with t_div - t_ref" % code)
         offset = error[zero] - charge[zero] / slope
-        overlap = need(held, ["overlap_c%d_k%d" % (code, zero)], "gain.sp")[0]
+        overlap = need(held, ["overlap_c%d_k%d" % (code, zero)], held_name)[0]
         if not 0 < overlap < 2e-9:
             pllbench.fail("code %d: up and dn overlap of %.3g s at zero error" % (code, overlap))
         slopes.append(slope)
@@ -890,7 +936,8 @@ def gain_figures(held, wide_found):
         offsets.append(offset)
         overlaps.append(overlap)
         detail.append((code, slope, narrow, charge[zero], offset, overlap))
-    return dict(slopes=slopes, wide=wides, excess=excesses, breaks=breaks,
+    return dict(codes=codes, slopes=slopes, wide=wides, excess=excesses, breaks=breaks,
+                offsets=offsets, overlaps=overlaps,
                 offset=sum(offsets) / len(offsets), reset=sum(overlaps) / len(overlaps),
                 detail=detail)
 
@@ -1117,7 +1164,7 @@ def side_decks(run, levels, jitter, report=print):
 
 
 def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=None,
-                 scanned=None, report=print, workers=2):
+                 scanned=None, report=print, workers=2, gain_codes=GAIN_FIRST):
     """Records of the characterisation file but noise, and the details behind them.
 
     bands lists the bands whose full curve is simulated (every band when
@@ -1125,9 +1172,10 @@ def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=
     gain_vctrl is the level at which both gain decks hold vctrl (vmid when
     None), or a function of the taps and the curves that returns it. Taps
     and scan are simulated unless given. The sigma decks run only with
-    jitter. No more than workers simulators run at once: one worker takes
-    pump, filter, precharge, regulator and sigma in turn, and the scan,
-    curves and gain decks take the others.
+    jitter. The gain decks run for gain_codes, and complete adds any other
+    code that a model run uses. No more than workers simulators run at once:
+    one worker takes pump, filter, precharge, regulator and sigma in turn,
+    and the scan, curves and gain decks take the others.
     """
     levels = levels or taps(run)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -1155,8 +1203,9 @@ def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=
         if not levels["vacc_lo"] <= vhold <= levels["vacc_hi"]:
             pllbench.fail("gain_vctrl %.4f V lies outside vacc_lo to vacc_hi (%.4f to %.4f V)"
                           % (vhold, levels["vacc_lo"], levels["vacc_hi"]))
-        gain = pump_gain(run, vhold, pool)
-        report("# gain decks at %.4f V done, %.2f CPU minutes" % (vhold, cpu_minutes()))
+        gain = pump_gain(run, vhold, pool, gain_codes)
+        report("# gain decks at %.4f V done (codes %s), %.2f CPU minutes"
+               % (vhold, " ".join(map(str, gain["codes"])), cpu_minutes()))
         side = side_future.result()
 
     records = head_records(corner, run.vdd, levels)
@@ -1175,12 +1224,12 @@ def characterise(run, corner, bands=None, jitter=False, gain_vctrl=None, levels=
 
 def gain_wide_records(gain):
     return [("pump_wide", code, wide, after)
-            for code, wide, after in zip(CODES, gain["wide"], gain["breaks"])]
+            for code, wide, after in zip(gain["codes"], gain["wide"], gain["breaks"])]
 
 
 def gain_records(gain, vhold):
     """pump_gain, pump_wide, pfd and gain_vctrl records of gain decks held at vhold."""
-    return ([("pump_gain", code, slope) for code, slope in zip(CODES, gain["slopes"])]
+    return ([("pump_gain", code, slope) for code, slope in zip(gain["codes"], gain["slopes"])]
             + gain_wide_records(gain)
             + [("pfd", "reset_s", gain["reset"]), ("pfd", "offset_s", gain["offset"]),
                ("gain_vctrl", vhold)])
@@ -1200,19 +1249,24 @@ def replace_records(records, names, new):
 # Model runs on a partial characterisation
 # ---------------------------------------------------------------------------
 MISSING_CURVE = re.compile(r"\bband (\d+) has no ring curve\b")
+MISSING_GAIN = re.compile(r"\bcode (\d+) has no pump gain records\b")
 
 
-def model_or_band(*args, expect=()):
-    """pllmodel's figures, or the band whose curve it lacks; any other failure stops the bench."""
+def model_or_missing(*args, expect=()):
+    """pllmodel's figures and None, or None and what it lacks: ("band", B) or ("code", C).
+
+    Any other failure stops the bench.
+    """
     command = "pllmodel %s" % " ".join(map(str, args))
     if not os.path.exists(pllbench.PLLMODEL):
         pllbench.fail("%s is missing: run make build first" % pllbench.PLLMODEL)
     result = subprocess.run([pllbench.PLLMODEL] + [str(a) for a in args],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        match = MISSING_CURVE.search(result.stderr)
-        if match:
-            return None, int(match.group(1))
+        for kind, pattern in (("band", MISSING_CURVE), ("code", MISSING_GAIN)):
+            match = pattern.search(result.stderr)
+            if match:
+                return None, (kind, int(match.group(1)))
         pllbench.fail("%s exited %d: %s" % (command, result.returncode, result.stderr.strip()))
     found = dict(pllbench.figure_pairs(result.stdout, command, only_figures=True))
     missing = [name for name in expect if name not in found]
@@ -1221,24 +1275,41 @@ def model_or_band(*args, expect=()):
     return found, None
 
 
-def complete(run, records, notes, path, comments, args, expect=(), report=print):
-    """pllmodel ARGS on the file at path, after adding the curve of every band it asks for.
+def add_gain_codes(run, records, notes, codes, pool=None):
+    """Records with the gain decks of further codes at the level of the first ones."""
+    gain = notes["gain"]
+    added = pump_gain(run, notes["gain_vctrl"], pool, codes, delay=gain["delay"])
+    notes["gain"] = merge_gain(gain, added)
+    return replace_records(records, ["pump_gain", "pump_wide", "pfd", "gain_vctrl"],
+                           gain_records(notes["gain"], notes["gain_vctrl"]))
 
-    Returns the figures and the records as last written. A band asked for
-    twice, or more asks than bands, stops the bench.
+
+def complete(run, records, notes, path, comments, args, expect=(), report=print):
+    """pllmodel ARGS on the file at path, after adding each band curve and gain code it asks for.
+
+    Returns the figures and the records as last written. A band or code
+    asked for twice, or more asks than bands and codes, stops the bench.
     """
-    for _ in BANDS:
+    for _ in range(len(BANDS) + len(CODES)):
         write(path, records, comments)
-        found, band = model_or_band(*args, expect=expect)
-        if band is None:
+        found, lack = model_or_missing(*args, expect=expect)
+        if lack is None:
             return found, records
-        if band in notes["curves"] or band not in notes["scan"]:
+        kind, index = lack
+        if kind == "code":
+            if index in notes["gain"]["codes"] or index not in CODES:
+                pllbench.fail("pllmodel %s asks for the gain of code %d, which it was given"
+                              % (args[0], index))
+            report("# pllmodel %s needs code %d, whose gain decks are added" % (args[0], index))
+            records = add_gain_codes(run, records, notes, [index])
+            continue
+        if index in notes["curves"] or index not in notes["scan"]:
             pllbench.fail("pllmodel %s asks for the curve of band %d, which it was given"
-                          % (args[0], band))
-        report("# pllmodel %s needs band %d, whose curve is added" % (args[0], band))
-        notes["curves"][band] = band_curve(run, band, notes["taps"], curve_bound(notes["scan"], band))
+                          % (args[0], index))
+        report("# pllmodel %s needs band %d, whose curve is added" % (args[0], index))
+        notes["curves"][index] = band_curve(run, index, notes["taps"], curve_bound(notes["scan"], index))
         records = replace_records(records, ["ring"], ring_records(notes["scan"], notes["curves"]))
-    pllbench.fail("pllmodel %s asked for more curves than there are bands" % args[0])
+    pllbench.fail("pllmodel %s asked for more curves and codes than there are" % args[0])
 
 
 def format_record(record):

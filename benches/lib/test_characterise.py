@@ -234,6 +234,34 @@ class GainFigures(FailureExpected):
         self.assertAlmostEqual(result["offset"] / offset, 1, places=6)
         self.assertAlmostEqual(result["reset"], 250e-12)
 
+    def test_one_held_and_one_wide_deck_a_code(self):
+        gain, wide_slope = 20e-6, 19e-6
+        held, wide = self.found(lambda t: gain * (t - 18e-12), lambda t: wide_slope * t, codes=[2, 6])
+        found = {}
+        for code in (2, 6):
+            tag = "c%d" % code
+            held_name, wide_name = characterise.gain_names(code)
+            found[held_name] = dict(bias_figures(tag, preset=0.6),
+                                    **{k: v for k, v in held.items() if k.split("_")[1] == tag})
+            found[wide_name] = dict(bias_figures(tag, preset=0.6),
+                                    **{k: v for k, v in wide.items() if k.split("_")[1] == tag})
+        run = StandInRun(tempfile.gettempdir(), found, by_deck=True)
+        result = characterise.pump_gain(run, 0.6, codes=[6, 2], delay=150e-12)
+        self.assertEqual(sorted(run.decks), ["gain_c2.sp", "gain_c6.sp", "gain_wide_c2.sp", "gain_wide_c6.sp"])
+        self.assertIn("alter v_t1 dc = 1.14\n", run.decks["gain_c2.sp"])
+        self.assertNotIn("alter v_t1 dc = 0\n", run.decks["gain_c2.sp"])
+        self.assertIn("v_am", run.decks["gain_wide_c6.sp"])
+        self.assertEqual(result["codes"], [2, 6])
+        self.assertAlmostEqual(result["slopes"][1] / (gain * 1.25 ** 6), 1, places=9)
+        self.assertAlmostEqual(result["wide"][0] / (wide_slope * 1.25 ** 2), 1, places=9)
+        self.assertEqual(result["delay"], 150e-12)
+
+        # a deck whose operating point left its preset fails, and so does an unknown code
+        found["gain_wide_c6.sp"]["op_c6_vctrl_v"] = 0.2
+        self.assertFails(characterise.pump_gain, run, 0.6, codes=[2, 6], delay=150e-12)
+        self.assertFails(characterise.pump_gain, run, 0.6, codes=[8], delay=150e-12)
+        self.assertFails(characterise.pump_gain, run, 0.6, codes=[], delay=150e-12)
+
     def test_wide_slope_taken_from_the_ammeter_charge_not_the_held_one(self):
         held, wide = self.found(lambda t: 20e-6 * t, lambda t: 15e-6 * t)
         result = characterise.gain_figures(held, wide)
@@ -338,11 +366,12 @@ class Records(FailureExpected):
         self.assertFails(characterise.ring_records, scanned, {4: CURVE})
 
     def test_gain_records_name_their_level(self):
-        gain = dict(slopes=[1e-5] * 8, wide=[9e-6] * 8, breaks=[8e-11] * 8, reset=2.7e-10,
-                    offset=1.8e-11)
+        gain = dict(codes=[1, 3], slopes=[1e-5, 2e-5], wide=[9e-6, 1.8e-5], breaks=[8e-11, 7e-11],
+                    reset=2.7e-10, offset=1.8e-11)
         records = characterise.gain_records(gain, 0.5849)
         self.assertEqual(records[-1], ("gain_vctrl", 0.5849))
-        self.assertEqual(len([r for r in records if r[0] == "pump_wide"]), 8)
+        self.assertEqual(records[:4], [("pump_gain", 1, 1e-5), ("pump_gain", 3, 2e-5),
+                                       ("pump_wide", 1, 9e-6, 8e-11), ("pump_wide", 3, 1.8e-5, 7e-11)])
 
     def test_replace_keeps_the_place(self):
         records = [("corner", "tt"), ("ring", 0, 0.6, 5e8), ("ring", 1, 0.6, 6e8), ("pump", 0, 0.6, 1, 1)]
@@ -442,7 +471,7 @@ class Characterise(Patched):
     def setUp(self):
         self.asked = []
         self.patch(band_curve=lambda run, band, levels, bound: self.asked.append((band, bound)) or CURVE,
-                   pump_gain=lambda run, vhold, pool=None: self.gain(vhold),
+                   pump_gain=lambda run, vhold, pool=None, codes=None: self.gain(vhold, codes),
                    side_decks=lambda run, levels, jitter, report=print: dict(
                        pump=[(c, 0.6, 1e-5, 1e-5) for c in range(8)],
                        filter=dict(r_ohm=4900.0, c1_f=2e-10, c2_f=2.3e-12),
@@ -451,9 +480,12 @@ class Characterise(Patched):
                        sigma=[("pfd", 5e-16)] if jitter else []))
         self.held = []
 
-    def gain(self, vhold):
+    def gain(self, vhold, codes):
         self.held.append(vhold)
-        return dict(slopes=[1e-5] * 8, wide=[9e-6] * 8, breaks=[8e-11] * 8, reset=2.7e-10, offset=1.8e-11)
+        self.codes = codes
+        count = len(codes)
+        return dict(codes=list(codes), slopes=[1e-5] * count, wide=[9e-6] * count, breaks=[8e-11] * count,
+                    reset=2.7e-10, offset=1.8e-11)
 
     def run_it(self, **keywords):
         return characterise.characterise(Run(tempfile.gettempdir()), "tt", levels=LEVELS,
@@ -465,6 +497,15 @@ class Characterise(Patched):
         self.assertEqual(self.held, [LEVELS["vmid"]])
         self.assertIn(("gain_vctrl", LEVELS["vmid"]), records)
         self.assertEqual(len([r for r in records if r[0] == "ring"]), 8 * len(CURVE))
+        self.assertEqual(self.codes, [3])
+        self.assertEqual([r[:2] for r in records if r[0].startswith("pump")],
+                         [("pump", c) for c in range(8)] + [("pump_gain", 3), ("pump_wide", 3)])
+
+    def test_gain_codes_asked_for(self):
+        records, notes = self.run_it(bands=[4], gain_codes=[2, 6])
+        self.assertEqual(self.codes, [2, 6])
+        self.assertEqual([r[:2] for r in records if r[0] in ("pump_gain", "pump_wide")],
+                         [("pump_gain", 2), ("pump_gain", 6), ("pump_wide", 2), ("pump_wide", 6)])
 
     def test_chosen_bands_and_level(self):
         seen = {}
@@ -519,6 +560,35 @@ class SideDecks(Patched):
         self.assertEqual(with_jitter["sigma"], [("pfd", 1e-15)])
 
 
+def gain_of(codes, slope, offset=2e-11, overlap=2.5e-10):
+    """Gain figures of the codes given, each with the same slope, offset and overlap."""
+    count = len(codes)
+    return dict(codes=list(codes), slopes=[slope] * count, wide=[0.9 * slope] * count,
+                excess=[1e-16] * count, breaks=[8e-11] * count, offsets=[offset] * count,
+                overlaps=[overlap] * count, detail=[(c, slope, slope, 0.0, offset, overlap) for c in codes],
+                offset=offset, reset=overlap, delay=150e-12)
+
+
+GAIN_3 = gain_of([3], 1e-5)
+
+
+class MergeGain(FailureExpected):
+    def test_codes_in_order_and_means_over_all(self):
+        low = gain_of([4, 1], 1e-5, offset=10e-12, overlap=200e-12)
+        high = gain_of([6], 3e-5, offset=40e-12, overlap=290e-12)
+        for first, second in ((low, high), (high, low)):
+            merged = characterise.merge_gain(first, second)
+            self.assertEqual(merged["codes"], [1, 4, 6])
+            self.assertEqual(merged["slopes"], [1e-5, 1e-5, 3e-5])
+            self.assertAlmostEqual(merged["offset"], 20e-12, places=18)
+            self.assertAlmostEqual(merged["reset"], 230e-12, places=18)
+            self.assertEqual(merged["delay"], 150e-12)
+            self.assertEqual([d[0] for d in merged["detail"]], [1, 4, 6])
+
+    def test_a_code_given_twice_fails(self):
+        self.assertFails(characterise.merge_gain, gain_of([2, 3], 1e-5), gain_of([3], 2e-5))
+
+
 class Complete(Patched):
     # a stand-in for pllmodel that wants five ring points in band 2
     MODEL = ("n=$(grep -c '^ring  *2 ' \"$2\")\n"
@@ -571,16 +641,55 @@ class Complete(Patched):
                          ["calibrate", self.path], report=lambda text: None)
         self.assertEqual(self.added, [])
 
+    # a stand-in for pllmodel that wants the gain of code 5
+    CODE_MODEL = ("if ! grep -q '^pump_gain  *5 ' \"$2\"; then\n"
+                  "  echo \"pllmodel: $2: code 5 has no pump gain records (given for codes 3)\" >&2\n"
+                  "  exit 1\nfi\necho 'band = 2'\necho 'code = 5'\n")
+
+    def gain_start(self):
+        gain = characterise.merge_gain(GAIN_3, dict(codes=[], **{k: [] for k in characterise.GAIN_LISTS}))
+        records = ([("corner", "tt")] + characterise.ring_records(SCAN, {2: CURVE})
+                   + characterise.gain_records(gain, 0.6))
+        notes = dict(taps=LEVELS, scan=dict(SCAN), curves={2: CURVE}, gain=gain, gain_vctrl=0.6)
+        return records, notes
+
+    def test_missing_code_is_added_once(self):
+        self.patch_model(self.CODE_MODEL)
+        asked = []
+
+        def gain(run, vhold, pool=None, codes=None, delay=None):
+            asked.append((vhold, codes, delay))
+            return gain_of(codes, 2e-5)
+        self.patch(pump_gain=gain)
+        records, notes = self.gain_start()
+        found, records = characterise.complete(Run(self.folder), records, notes, self.path, [],
+                                               ["calibrate", self.path, "--n", 16], ("band", "code"),
+                                               report=lambda text: None)
+        self.assertEqual(asked, [(0.6, [5], 150e-12)])
+        self.assertEqual((found["band"], found["code"]), (2, 5))
+        self.assertEqual(notes["gain"]["codes"], [3, 5])
+        self.assertEqual([r for r in records if r[0] == "pump_gain"], [("pump_gain", 3, 1e-5), ("pump_gain", 5, 2e-5)])
+        self.assertEqual(len([r for r in records if r[0] == "pfd"]), 2)
+        self.assertEqual(records[-1], ("gain_vctrl", 0.6))
+        self.assertEqual(self.added, [])
+        self.assertEqual(open(self.path).read().count("\npump_wide  "), 2)
+
+    def test_asking_again_for_a_given_code_fails(self):
+        self.patch_model("echo 'char.txt: code 3 has no pump gain records (given for codes 3)' >&2\nexit 1\n")
+        records, notes = self.gain_start()
+        self.assertFails(characterise.complete, Run(self.folder), records, notes, self.path, [],
+                         ["calibrate", self.path], report=lambda text: None)
+
     def test_garbled_or_short_output_fails(self):
         self.patch_model("echo 'band = two'\n")
-        self.assertFails(characterise.model_or_band, "calibrate", self.path)
+        self.assertFails(characterise.model_or_missing, "calibrate", self.path)
         self.patch_model("echo 'code = 3'\n")
-        self.assertFails(characterise.model_or_band, "calibrate", self.path, expect=("band",))
+        self.assertFails(characterise.model_or_missing, "calibrate", self.path, expect=("band",))
 
     def test_missing_tool_fails(self):
         self.addCleanup(setattr, characterise.pllbench, "PLLMODEL", characterise.pllbench.PLLMODEL)
         characterise.pllbench.PLLMODEL = os.path.join(self.folder, "absent")
-        self.assertFails(characterise.model_or_band, "calibrate", self.path)
+        self.assertFails(characterise.model_or_missing, "calibrate", self.path)
 
 
 class RealModel(Patched):

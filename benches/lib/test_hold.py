@@ -252,7 +252,7 @@ class AddCurves(Failing):
             f.write("* pll_vco.sp schematic\n.subckt pll_vco a b\n.ends\n")
         run = types.SimpleNamespace(folder=self.folder, vdd=1.2)
         self.end = hold.End("hot", 105.0, run, "tt_hot")
-        self.end.notes = dict(taps=LEVELS, scan=dict(SCAN), curves={2: CURVE})
+        self.end.notes = dict(taps=LEVELS, scan=dict(SCAN), curves={2: CURVE}, gain=dict(codes=[3]))
         self.end.records = ([("corner", "tt_hot")] + characterise.ring_records(SCAN, {2: CURVE})
                             + [("gain_vctrl", 0.6)])
         self.asked = []
@@ -266,7 +266,7 @@ class AddCurves(Failing):
 
     def test_curve_replaces_the_scan_point(self):
         with contextlib.redirect_stdout(io.StringIO()):
-            hold.add_curves(self.end, [5])
+            hold.add_picks(self.end, [5], [])
         self.assertEqual(self.asked, [(5, characterise.curve_bound(SCAN, 5))])
         self.assertEqual(hold.band_points(self.end.records, 5, 5), [(v, f * 1.5) for v, f in CURVE])
         self.assertEqual(len(hold.band_points(self.end.records, 2, 5)), 5)
@@ -277,31 +277,48 @@ class AddCurves(Failing):
         self.assertEqual(written.count("\nring       5 "), 5)
         self.assertIn("full ring curves of bands 2 5,", written)
 
+    def test_codes_add_their_gain_records(self):
+        asked = []
+
+        def add(run, records, notes, codes):
+            asked.append(codes)
+            return records + [("pump_gain", code, 2e-5) for code in codes]
+        with unittest.mock.patch.object(characterise, "add_gain_codes", add), \
+                contextlib.redirect_stdout(io.StringIO()) as printed:
+            hold.add_picks(self.end, [], [2, 6])
+        self.assertEqual((asked, self.asked), ([[2, 6]], []))
+        self.assertEqual(self.end.records[-2:], [("pump_gain", 2, 2e-5), ("pump_gain", 6, 2e-5)])
+        self.assertIn("codes 2 6 picked at the other end", printed.getvalue())
+        with open(self.end.path) as f:
+            self.assertEqual(f.read().count("\npump_gain  "), 2)
+
     def test_band_without_a_scan_point_fails(self):
         del self.end.notes["scan"][6]
         with contextlib.redirect_stdout(io.StringIO()):
-            self.assertFails(hold.add_curves, self.end, [6])
+            self.assertFails(hold.add_picks, self.end, [6], [])
         self.assertEqual(self.asked, [])
 
 
 class ShareBands(Failing):
-    def end(self, name, curves, picks):
-        return types.SimpleNamespace(name=name, notes=dict(curves=dict.fromkeys(curves, CURVE)),
+    def end(self, name, curves, picks, codes=(2, 3, 4)):
+        return types.SimpleNamespace(name=name, notes=dict(curves=dict.fromkeys(curves, CURVE),
+                                                           gain=dict(codes=list(codes))),
                                      picks=dict(picks))
 
     def share(self, ends, moves=None):
         """share_bands with curves added at once and calibrate moving picks as moves gives."""
         added, calibrated = [], []
 
-        def add(end, bands):
-            added.append((end.name, bands))
+        def add(end, bands, codes):
+            added.append((end.name, bands) + ((codes,) if codes else ()))
             end.notes["curves"].update(dict.fromkeys(bands, CURVE))
+            end.notes["gain"]["codes"] = sorted(end.notes["gain"]["codes"] + codes)
 
         def calibrate(end):
             calibrated.append(end.name)
             end.picks.update((moves or {}).pop(end.name, {}))
 
-        with unittest.mock.patch.object(hold, "add_curves", add), \
+        with unittest.mock.patch.object(hold, "add_picks", add), \
                 unittest.mock.patch.object(hold, "calibrate", calibrate), \
                 concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             hold.share_bands(ends, pool)
@@ -332,10 +349,23 @@ class ShareBands(Failing):
         self.assertEqual(added, [("cold", [2]), ("cold", [5])])
         self.assertEqual(calibrated, ["cold", "cold", "hot", "hot"])
 
+    def test_each_end_gets_the_other_ends_codes(self):
+        cold = self.end("cold", [1, 5], {12: (1, 3, 0.6), 16: (5, 4, 0.6)}, codes=[3, 4])
+        hot = self.end("hot", [1, 5], {12: (1, 2, 0.6), 16: (5, 3, 0.6)}, codes=[2, 3])
+        added, calibrated = self.share([cold, hot])
+        self.assertEqual(added, [("cold", [], [2]), ("hot", [], [4])])
+        self.assertEqual(calibrated, ["cold", "hot"])
+        self.assertEqual((cold.notes["gain"]["codes"], hot.notes["gain"]["codes"]), ([2, 3, 4], [2, 3, 4]))
+
+    def test_missing_codes_in_order_and_once(self):
+        picks = {12: (1, 5, 0.6), 13: (2, 2, 0.6), 16: (5, 5, 0.6)}
+        self.assertEqual(hold.missing_codes(dict(codes=[3]), picks), [2, 5])
+        self.assertEqual(hold.missing_codes(dict(codes=[2, 3, 5]), picks), [])
+
     def test_a_band_that_is_never_added_fails(self):
         cold = self.end("cold", [0], {12: (0, 4, 0.61), 16: (0, 4, 0.61)})
         hot = self.end("hot", [2], {12: (2, 2, 0.60), 16: (2, 3, 0.62)})
-        with unittest.mock.patch.object(hold, "add_curves", lambda end, bands: None), \
+        with unittest.mock.patch.object(hold, "add_picks", lambda end, bands, codes: None), \
                 unittest.mock.patch.object(hold, "calibrate", lambda end: None), \
                 concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             self.assertFails(hold.share_bands, [cold, hot], pool)
@@ -428,7 +458,7 @@ class RealModel(Failing):
         end = hold.End(name, 27.0, types.SimpleNamespace(folder=folder, vdd=1.2), "tt")
         kept = {band: self.curves[band] for band in curves}
         end.notes = dict(taps={r[1]: r[2] for r in self.records if r[0] == "tap"},
-                         scan=dict(self.scan), curves=kept)
+                         scan=dict(self.scan), curves=kept, gain=dict(codes=list(characterise.CODES)))
         end.records = characterise.replace_records(self.records, ["ring"],
                                                    characterise.ring_records(self.scan, kept))
         characterise.write(end.path, end.records, end.comments())
