@@ -742,7 +742,7 @@ def gain_deck(vdd, vhold, delay, codes, errors, on_filter=False, step=GAIN_STEP)
     if on_filter:
         # The ammeter counts the charge into the filter and the vctrl wire, as the loop sees it.
         # vctrl is held at vhold through 1 Mohm, whose time constant with C1 is
-        # about 0.2 ms. With .ic alone the operating point at ff, -40 C failed
+        # about 0.3 ms. With .ic alone the operating point at ff, -40 C failed
         # every gmin and source step, and the transient fallback left vctrl at
         # 0.234 V in place of 0.573 V.
         output = ("xcp     vdd 0 up upb dn dnb t0 t1 t2 ib_cp cp_out pll_cp\n"

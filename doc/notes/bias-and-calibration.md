@@ -269,8 +269,28 @@ The benches that read the gain decks (loop, loop13, model, hold and the pump ben
 
 ### 8.5 Runs at tt
 
-FIGURES
+The benches that read the gain decks were run again on commit 2f22eb5, which holds both changes to the wide deck: vctrl held through 1 Mohm from a source in place of an .ic on vctrl (section 8.7) and the PFD reset by .ic. Each was one bench at one corner, with pll_vco extracted and every other cell schematic, beside one other run of the same kind.
+
+| Command | Operating points | Figures |
+|---|---|---|
+| `signoff sim signoff/pll.toml hold --corner tt -j 4` | every deck passed its check at both ends | hold_margin 90.4 mV, hold_bandwidth_low 1.485 MHz, hold_bandwidth_high 2.788 MHz (both stretch rows, missed as before) |
+| `signoff sim signoff/pll.toml model --corner ff -j 4` | every deck passed, vctrl 0.57279 V in every code of the held and wide decks against gain_vctrl 0.5728 V | bandwidth_low 1.775 MHz, bandwidth_high 2.084 MHz, phase_margin 68.40 deg, jitter 6.30 ps (estimate), lock_time 14.7 us, monitor_error 0, monitor_missed 0 |
+
+The hold figures equal those of the run before the change to the .ic at the figures' resolution. The whole CI run of commit affed3f, which had the 1 Mohm hold but not the PFD reset, stopped the hold bench at tt on "gain_wide.sp (c0): operating point rejected: vctrl = 0.0025 V, -593.7 mV from its preset 0.5962 V": with the ammeter path in place, the PFD had come up with dn latched on, and the pump had pulled the filter to ground through the 1 Mohm hold. The PFD reset by .ic removes both latched states.
 
 ### 8.6 Planted false operating point
 
-PLANT
+No fault was planted for this check in the product: the check is exercised by the bench library tests, which give opcheck a false operating point written from a real run (tests/cases/opcheck_transient_op.txt, vbp at 0 V and vctrl at 0.242 V) and a live one, and by the gain-deck tests, which give each code's deck a vctrl off its preset. The false states that the check has caught in real runs are listed below. Each made the bench fail with the node, its value and its range, and none reached a row.
+
+| Run | Deck | State caught | Cause, fix |
+|---|---|---|---|
+| pll_top deck of the survey, pd high, ff, -40 C | pll_top | vctrl 0.242 V against 0.57 and 0.63 V | transient fallback of ngspice; the decks that read an op preset vctrl from a source (section 8.1) |
+| hold at tt, first run with the check | gain_wide.sp, codes 0 and 4, -40 C | vctrl 0.7527 and 1.1846 V against 0.5962 V | PFD latched with up on; both flip-flops reset by .ic (section 8.4) |
+| model and loop at ff, whole CI of 51baf5c | gain_wide.sp, ff, -40 C | vctrl 0.234 V against 0.573 V | .ic on vctrl alone failed every gmin and source step; vctrl held through 1 Mohm (section 8.7) |
+| hold at tt, whole CI of affed3f | gain_wide.sp, code 0 | vctrl 0.0025 V against 0.5962 V | PFD latched with dn on; both flip-flops reset by .ic (section 8.5) |
+
+The records that the wide decks gave at ff, -40 C before the 1 Mohm hold were therefore measured at a vctrl of 0.234 V, and the figures that earlier runs built on them are not quoted anywhere as current.
+
+### 8.7 Wide deck held through 1 Mohm
+
+The wide gain deck drives pll_lf through an ammeter, so vctrl can't come from a source. It was first set by an .ic, which holds a node only for a transient's operating point. At ff, -40 C that operating point failed every gmin and source step, and the transient fallback left vctrl at 0.234 V. vctrl is now held at gain_vctrl by a source through 1 Mohm, whose time constant with C1 (304 pF) is about 0.3 ms, against a deck of about 0.2 us. By an estimate from the deck's size rather than a run, vctrl moves by under 1 mV in the deck, so the hold carries under 1 nA, about 20 aC in one 20 ns window against 8 to 40 fC of pump charge over the wide errors, or under 0.3%. At ff the operating point then converged by gmin stepping with vctrl at 0.57276 V.
