@@ -100,8 +100,8 @@ The file holds one record a line, a keyword followed by numbers in SI units. A `
 | tap | vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi or vclamp, then V | each name once |
 | ring | band 0 to 7, vset (V), frequency (Hz) | at least 1 point every band, frequency rising with vset |
 | pump | code 0 to 7, vctrl (V), Iup (A), Idn (A) | at least one point every code, except for `search` |
-| pump_gain | code, charge per cycle over t_err near zero error (A) | every code, except for `search` |
-| pump_wide | code, the same slope beyond the break (A), single-sided time of the break (s, 0 to 1 ns) | every code, except for `search` |
+| pump_gain | code, charge per cycle over t_err near zero error (A) | at least one code, with its pump_wide; a code used without them fails (section 8), except for `search` |
+| pump_wide | code, the same slope beyond the break (A), single-sided time of the break (s, 0 to 1 ns) | every code that has pump_gain, and no other, except for `search` |
 | gain_vctrl | vctrl at which pump_gain, pump_wide and the pfd records were measured (V) | once, inside the vctrl span of every code's pump records, except for `search` |
 | pfd | reset_s or offset_s, then s | both, except for `search` |
 | filter | r_ohm, c1_f or c2_f, then the value | all three, except for `search` |
@@ -116,6 +116,8 @@ The file holds one record a line, a keyword followed by numbers in SI units. A `
 A band with 5 or more ring points has a curve. A band with 1 to 4 points has none and holds only its points, normally one at vmid from the transient that scans every band. The model gives such a band's frequency only within 1 mV of one of its points, as the frequency of the nearest point. Anywhere else, and wherever the band's slope or the vset of a frequency is needed (Kvco, the lock point), the command fails and names the band, its points and the need, for example `char.txt: band 3 has no ring curve (points at 0.6021 V only), needed at vset = 0.6512 V`. The band search of the logic runs at vmid only, so the scan point is enough for every band that it merely passes. The band handed to the acceptance test and every band that the logic then uses need a curve, because acceptance, trim and the closed loop move vset away from vmid.
 
 The pump records give the shape of the pump current over vctrl, and the gain decks give the slope of charge against t_err at gain_vctrl. Each code's measured gain is therefore divided by the pump's mean DC current at gain_vctrl, and the model applies that ratio to the DC current wherever vctrl lies. The static offset is referred to the pump's mismatch at gain_vctrl for the same reason. A file measured at vmid gives gain_vctrl equal to its vmid tap.
+
+The gain decks may cover only some codes, since each costs a held and a wide transient and the loop uses one or two. A code with no pump_gain and pump_wide records is refused wherever its gain, its wide slope, its break or its offset shift is needed: the pump current of a pulse at that trim code, the reference shift of the PFD at the code the logic holds (the reset code 3 from the first edge), a loop figure at that code, or the neighbours of a fractional code. The message names the code and the codes given, for example `char.txt: code 4 has no pump gain records (given for codes 3)`. ideal_code and the g_recentred figures interpolate between every code, so `figures` prints them only when every code has its records. The pfd records are then the means over the codes given.
 
 `search` ignores every record but corner, fref, vdd, tap and ring, so it runs on a file with the taps and the scan alone. Records that it ignores must still be well formed. The sigma and the four noise records are checked only by `figures` (not with `--loop-only`) and `noise`, so every other command reads a file without them. Noise densities are interpolated in log-log between their offsets.
 
@@ -168,7 +170,7 @@ with Kvco in Hz/V, so 2 pi Kvco/s is the VCO phase gain. The loop bandwidth is t
 |---|---|
 | bw_nN_mhz, pm_nN_deg, bw3db_nN_mhz | crossover, phase margin and closed-loop -3 dB at N |
 | band_nN, code_nN | the logic's choice at N |
-| ideal_code_nN | the continuous code that puts the crossover on 1.94 MHz in that band, with pump_gain interpolated geometrically between codes |
+| ideal_code_nN | the continuous code that puts the crossover on 1.94 MHz in that band, with pump_gain interpolated geometrically between codes; printed only when every code has its gain records |
 | vlock_nN_v, kvco_nN_ghz_v | lock point and Kvco at N |
 | bw_min_mhz, bw_max_mhz, pm_min_deg, bw3db_max_mhz | extremes over N |
 | lock_flag_nN_us | enable to the lock flag |
@@ -180,7 +182,7 @@ with Kvco in Hz/V, so 2 pi Kvco/s is the VCO phase gain. The loop bandwidth is t
 | monitor_missed | the sum of both over N |
 | floor_simulated_dbc, floor_predicted_dbc | in-band phase noise of the model at N = 16, and 20 lg(2 pi sigma) + 20 lg N + 10 lg fref |
 | floor_band_low_khz, floor_band_high_khz | the offsets over which the simulated floor is read |
-| g_recentred, g_recentred_counts | the trim constant G that centres the chosen bandwidth on 1.94 MHz, in register units (UQ8.8) and in counts |
+| g_recentred, g_recentred_counts | the trim constant G that centres the chosen bandwidth on 1.94 MHz, in register units (UQ8.8) and in counts; printed only when every code has its gain records |
 | jitter_nN_ps | integrated jitter at N, 10 kHz to 25 MHz |
 | jitter_rms_ps | the worst over N |
 | jitter_ring_ps, jitter_regulator_ps, jitter_resistor_ps, jitter_pump_ps, jitter_floor_ps, jitter_reference_ps | each source alone at the worst N |
@@ -230,6 +232,6 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 
 The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
 
-The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged.
+The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of code 3 alone, the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, and `hold` must fail on it as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
 
 The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.
