@@ -52,13 +52,27 @@ The model can then still need a band that the search did not name, where accepta
 | power | the band that `pllmodel search` gives for N = 16 | none (no model figure) | no |
 | supply | the band nearest 700 MHz in the scan, or its neighbour where 700 MHz lies outside it | none | no |
 
-The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap, after it has scaled the curve so that it gives the scan's frequency at vmid. Without that scaling its held PLL ran at 703.2 MHz at tt, because the curve reads vmid 0.4% low (section 8). Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench still runs the full sweep of every band.
+The power bench takes the trim code from the curve's points at vtrim_lo and vtrim_hi with `pllmeas trim`, and the lock point from the segment of the curve about 800 MHz. The supply bench takes both from the quadratic through the three curve points nearest the target or the tap, after it has scaled the curve so that it gives the scan's frequency at vmid. Without that scaling its held PLL ran at 703.2 MHz at tt, because the curve reads vmid 0.4% low (section 8). Neither runs the pump-gain, filter, precharge or regulator decks of the characterisation, and the supply bench runs the pump's DC sweep for its trim code. The hold bench characterises each end in the same way, with the bands that the search names at that end for N = 12 and 16, and adds at each end the curves and trim codes picked at the other (temperature-hold notes).
 
 ## 4 Pump gain at the lock point
 
 The gain decks hold vctrl at gain_vctrl, which is written as a record of that name. The model divides each code's gain by the pump's DC current at gain_vctrl and applies that ratio to the DC current at its own lock point (model README, section 8). The loop bench holds the decks at the lock point of its band, the vset at which that band's curve gives N x 50 MHz, found on the segment of the curve about it. When the calibration settles in another band than the search named, the gain decks run again at that band's lock point and calibrate is repeated.
 
 The model bench serves N = 12 to 16 from one file, in five bands, and takes the median of the five lock points. The search puts each N in the band whose vmid frequency lies nearest N x 50 MHz, so every lock point lies within half a band step of vmid. The median is one of the measured lock points and lies near the middle of them, so the gain records are measured on the pump's real operating point for one N and the DC-current ratio that carries them to the others stays within the narrow spread. At tt the lock points were 0.6002, 0.6043, 0.6034, 0.5959 and 0.5849 V for N = 12 to 16, so gain_vctrl = 0.6002 V, 2.7 mV above vmid and at most 15.3 mV from any lock point.
+
+### 4.1 Gain decks of the codes in use
+
+Each code has its own held deck (gain_cK.sp) and wide deck (gain_wide_cK.sp), each with one transient, and the decks of a characterisation run side by side on its workers. The divider delay deck (gain_delay.sp) runs once. A characterisation first runs the decks of code 3 alone, the reset value of pll_registers' trim, on which every cold start of the model begins (the PFD's reference shift is read at the code that the logic holds from the first edge). When a model command then needs another code, pllmodel fails naming it (model README, section 8), its two decks run at the same gain_vctrl with the same divider delay, the file is written again and the command is repeated, as for a missing band curve. The hold bench also adds at each end the codes that the other end's calibration picked, since `pllmodel hold` reads the far end's gain at the near end's code.
+
+pfd offset_s and reset_s are the means over the codes simulated, where they were the means over all eight. With a single transient a deck, each code starts from its own operating point in a deck of its own, where the eight-code deck started each code's operating point from the last solution of the code before it; both find the same point to the deck's tolerance, as the hold runs below show. The effect of both changes was measured as follows.
+
+| Run | Before (all eight codes, one deck of each kind) | After (codes in use) |
+|---|---|---|
+| `make check-bandwidth` at tt, commit 2f22eb5 and cac0c1c | bw_min 2.023 MHz, bw_max 2.080 MHz, pm 67.45 deg; 4 min 30 s wall | bw_min 2.024 MHz, bw_max 2.080 MHz, pm 67.45 deg (code 3 only); 3 min 2 s wall |
+| the same with the pump_trim_leg_open patch | bw_min 1.35 MHz, caught | bw_min 1.351 MHz, caught ("bandwidth_low missed") |
+| `signoff sim signoff/pll.toml hold --corner tt -j 4` | every figure as listed under the after column | margins 90.4, 124.5, 95.1 and 110.8 mV; crossovers after the swing 2.253, 1.485, 2.788 and 1.505 MHz (codes 2, 3 and 4 at each end) |
+
+bandwidth_low at tt moved by 1 kHz, within the row's resolution of 0.01 MHz. The cause was not traced: the two runs differ in the held deck of code 3, which now starts from its own operating point, and in the commits between them, which changed the wide deck's hold and reset. The hold bench's figures did not move at their resolution. Its CPU minutes cannot be compared from these two runs, because the second ran beside an agreement run of five processes and its steps before the gain decks took 1.6 to 1.8 times as long as in the first; the whole CI run gives the comparison (CI time notes, section 8).
 
 ## 5 Figures before and after
 
