@@ -68,7 +68,7 @@ pfd offset_s and reset_s are the means over the codes simulated, where they were
 
 | Run | Before (all eight codes, one deck of each kind) | After (codes in use) |
 |---|---|---|
-| `make check-bandwidth` at tt, commit 2f22eb5 and cac0c1c | bw_min 2.023 MHz, bw_max 2.080 MHz, pm 67.45 deg; 4 min 30 s wall | bw_min 2.024 MHz, bw_max 2.080 MHz, pm 67.45 deg (code 3 only); 3 min 2 s wall |
+| `make check-bandwidth` at tt, commit 2f22eb5 and cac0c1c | bw_min 2.023 MHz, bw_max 2.080 MHz, pm 67.45 deg; 4 min 30 s wall with four workers | bw_min 2.024 MHz, bw_max 2.080 MHz, pm 67.45 deg (code 3 only); 3 min 2 s wall with eight workers, beside an agreement run of four processes |
 | the same with the pump_trim_leg_open patch | bw_min 1.35 MHz, caught | bw_min 1.351 MHz, caught ("bandwidth_low missed") |
 | `signoff sim signoff/pll.toml hold --corner tt -j 4` | every figure as listed under the after column | margins 90.4, 124.5, 95.1 and 110.8 mV; crossovers after the swing 2.253, 1.485, 2.788 and 1.505 MHz (codes 2, 3 and 4 at each end) |
 
