@@ -163,10 +163,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + "* The count and the low clock hold for the operating point only (loop bring-up notes, section 5).\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + counter_state(setup)
-        + "\n* 1 Tohm on every node, as in the characterisation: without it the open-loop deck\n"
-        + "* at ss, N = 13 (band 5, code 2) failed every gmin and source step with every node\n"
-        + "* at NaN. It draws about 1 pA a node.\n"
-        + ".options method=trap rshunt=1e12\n"
+        + "\n.options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves + ([TOP.saves()] if probe else []))
         + tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"

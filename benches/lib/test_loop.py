@@ -37,10 +37,6 @@ class Deck(unittest.TestCase):
         self.assertIn("v(xdut.ib_ea)", save)
         self.assertEqual(wrdata, "wrdata open.txt v(xdut.div) v(clk_out)")
 
-    def test_every_node_shunted(self):
-        self.assertIn("\n.options method=trap rshunt=1e12\n", deck())
-        self.assertIn("\n.options method=trap rshunt=1e12\n", deck(n=13, opcheck=False))
-
     def test_no_probe_on_a_behavioural_bias(self):
         text = deck(opcheck=False)
         self.assertNotIn("op_", text)
