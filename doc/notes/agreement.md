@@ -122,3 +122,23 @@ The wide slopes moved by 0.35% or less at every code, so the ammeter and the fil
 The wide deck at 20 ps took 117.8 s of CPU at tt, run alone on the shared machine, against 55.9 s for the same deck at 100 ps. Its charge at +0.7 ns, code 3, differed by 1.2% between the two steps.
 
 The agreement over N = 12 to 16 at tt, ss and ff was not run again after the change, so the table of section 7 still gives the decks of d0f8d53. The case of N = 12 at ss, where the wide slope made the agreement worse (8.5 against 5.6% with the narrow slope alone), was not run.
+
+## 11 Every N and corner on the landed benches
+
+`make agreement` was run for all fifteen cases on commit 2a82fef, each case as its own `benches/agreement.py --n N --corner C --processes 2` in its own output folder, eight cases at a time under the ngspice slots, with pll_vco extracted and every other cell schematic. Each case is the loop bench at that N and corner: its own partial characterisation (gain decks at the lock point, 20 ps step, the wide deck on the ammeter, only the trim codes that the calibration uses), the open-loop runs and the closed run after a 1 ns step, and the model from the same start. The later commits change only the pending list and the documents. The table below supersedes those of sections 7 and 10, and it replaces the cases of section 9 that had not run.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | 1.6% (27 cycles, band 1, code 3) | 5.4% (27, band 5, code 2) | 3.6% (25, band 0, code 2) |
+| 13 | 3.9% (27, band 2, code 3) | did not run (see below) | 2.1% (28, band 0, code 3) |
+| 14 | 1.9% (27, band 3, code 3) | 2.3% (27, band 6, code 2) | 3.3% (26, band 0, code 3) |
+| 15 | 3.4% (27, band 4, code 3) | 5.9% (27, band 7, code 2) | 3.5% (26, band 0, code 3) |
+| 16 | 4.1% (27, band 5, code 3) | 2.4% (26, band 7, code 2) | 3.6% (27, band 0, code 4) |
+
+Each figure is model_error_pct, the largest difference of the model's and the transistors' phase errors as a share of the transistors' error over the cycles where that error is at least 20% of the step, with the reference cycles held within 100 ps in parentheses. Fourteen cases ran, every one within 6% and every one held 25 cycles or more, against 20% and 20 cycles. The worst is N = 15 at ss (5.9%, at cycle 5). Each case took 11.7 to 16.4 CPU minutes.
+
+N = 13 at ss gave no figure. Its open-loop deck of the whole PLL (band 5, code 2, vctrl preset 0.5956 V) failed dynamic gmin, true gmin and source stepping, and the transient operating point stopped with every node at NaN ("timestep too small", trouble at the output buffer's node o2). The case also failed on commit fc183f5, before the changes of this section. It is listed in signoff/pending under its own key.
+
+One attempt was made on it. With 1 Tohm on every node of the loop decks (.options rshunt=1e12, as in the characterisation), the same deck converged by gmin stepping with vbp at 0.4928 V and vctrl at its preset, and the case gave 2.3% and 26 cycles (commit 31ceb83). But with the shunt the open-loop decks of N = 12 at tt (its second run, open2) and of N = 16 at ff, which converge without it, failed in the same way, and N = 16 at ff is the loop bench's sign-off case. The shunt was therefore taken out again, and the operating point of the whole-PLL deck was left as a finding: it converges or not with small changes of the deck, and its cause was not traced. A .nodeset of the bias from a blocks deck, or a start from a ramped supply, are the candidates that were not tried.
+
+The tt cases of N = 12 to 15 were also run on commit 2f22eb5, with the gain decks of all eight codes in one held and one wide deck, before only the codes in use were simulated. They gave 1.8, 4.1, 2.1 and 3.6% against 1.6, 3.9, 1.9 and 3.4% here, with the same lock cycles, band, code, Kvco and gain_vctrl. The model now reads the PFD's static offset of code 3 alone, where it read the mean over eight codes (characterisation notes, section 4.1), and each case moved by 0.2 points.
