@@ -169,6 +169,89 @@ The ring bench of pll_vco.toml is a plain deck that signoff simulates itself, ou
 | signoff/pll_vco.toml | 2 | 2, in the two slots held for it |
 | signoff/pll.toml | nproc | nproc less two while pll_vco.toml runs, then nproc |
 
-The job count of pll.toml stays at nproc, so the long benches start as early as before and the slots, not the jobs, limit the simulators. It is not raised above nproc, because a bench's guard counts the time that it waits for slots, and with more benches than slots every bench would get less than one core on average. Every script outside CI that runs its decks through pllbench (agreement, power split, crossings, the block benches of `make bench-NAME`) takes the same slots, so a machine shared by several users of the project runs at most nproc simulators from all of them. The hand-off script starts its whole-PLL deck itself and takes no slot.
+The job count of pll.toml was first left at nproc. signoff sets OMP_NUM_THREADS=1 for its benches, and nproc then gave one slot, so the slot count is now read with `env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc`. pll.toml now runs with twice as many jobs as cores (section 8), so that more benches wait for slots at once and the long ones start earlier; a bench's guard counts the time that it waits. Every script outside CI that runs its decks through pllbench (agreement, power split, crossings, the block benches of `make bench-NAME`) takes the same slots, so a machine shared by several users of the project runs at most nproc simulators from all of them. The hand-off script starts its whole-PLL deck itself and takes no slot.
 
 The slots and the .ci/run block are covered by the bench library tests, with a stand-in for ngspice that counts the runs alive at once, and a stand-in for signoff that reports which slots are held. No whole run was made with the slots, so their effect on the CPU minutes of section 6 and on the wall time of .ci/run is not measured.
+
+## 8 Sign-off in 30 minutes
+
+### 8.1 Changes
+
+Each bench now simulates only what its rows read. The changes are listed below with the notes that give their runs.
+
+| Change | Benches | Notes |
+|---|---|---|
+| every band at vmid in one scan transient, a full curve only for the bands that the logic uses, the model failing on a band it lacks and the bench adding its curve | model, loop, loop13, power, supply, hold | characterisation notes, section 3 |
+| sigma decks in the model bench alone | loop, loop13, hold | characterisation notes, section 1 |
+| both gain decks at 20 ps, at the lock point, the wide one on an ammeter into pll_lf | model, loop, loop13, hold | characterisation notes, section 4 |
+| gain decks only for the trim codes that the model's runs use, one deck of each kind a code, side by side | model, loop, loop13, hold, check-bandwidth | characterisation notes, section 4.1 |
+| each hold end characterised alone, with the curves and codes picked at the other | hold | temperature-hold notes, section 4 |
+| spur codes 0, 4 and 7 simulated, and any code whose quadratic estimate lies within 1 dB of the worst | pump | reference-spur notes |
+| pump_trim_leg_open caught by `make check-bandwidth` (the model bench's loop rows at tt without its noise decks) in place of the whole model bench at every corner | faults | section 8.3 |
+| ngspice runs held to nproc by slots, pll.toml with twice as many jobs as cores | .ci/run | section 7 |
+| every band and tap of the osc bench its own deck at 50 steps a cycle of its bound, read after 100 ns below 0 C | osc | oscillator notes, section 13 |
+| the operating point of every deck that holds pll_bias checked before a figure is read | every bench | bias and calibration notes, section 8 |
+
+The osc change and the operating-point checks add CPU; the others remove it.
+
+### 8.2 Whole run
+
+The whole .ci/run of commit bc01afc was made on a clean clone with an empty HOME on 8 cores with nothing else running, from 22:26 to 23:13 (2798 s). Both configurations ended SIGNOFF PASS, the spec check of pll.toml passed its 26 items in 2495 s, its three faults in 219 s, and pll_vco.toml ended in about 100 s beside it. The lock check was not applicable in that clone, which has no lock folder beside it. The CPU minutes that each bench printed are given in the following table, beside those of the run of section 6 (commit 0487d97).
+
+| Bench | tt | ss | ff | Sum | Sum in section 6 |
+|---|---|---|---|---|---|
+| osc (-40 C, 105 C) | 8.74, 2.46 | 6.72, 2.02 | 10.24, 2.51 | 32.7 | 16.3 |
+| model | 9.37 | 8.60 | 10.33 | 28.3 | 47.2 |
+| loop | 15.61 | 16.36 | 17.18 | 49.2 | 90.6 |
+| loop13 | 14.11 | | | 14.1 | 25.0 |
+| hold | 17.89 | 20.32 | 16.00 | 54.2 | 103.6 |
+| supply | 12.92 | 12.18 | 15.97 | 41.1 | 37.5 |
+| pump, 6 samples | 13.17 | 12.96 | 23.63 | 49.8 | 59.6 |
+| power | 12.53 | | | 12.5 | 9.6 (run alone) |
+| vring_max, 4 points a corner | 1.92 | 1.79 | 2.16 | 5.9 | 4.9 |
+| ea_off | 0.10 | 0.11 | 0.12 | 0.3 | 0.3 |
+| flow | 10.79 | | | 10.8 | 9.4 |
+| logic | 0.01 | | | 0.0 | 0.0 |
+
+The rows took 298.8 CPU minutes against 404 in section 6 (394.5 and the power bench), and the faults 219 s of wall time against 1165 s. The loop bench spent 3.75 CPU minutes on its characterisation at tt (section 2: 11.86), 3.95 on the open-loop runs and 7.91 on the closed run. Every characterisation ran the gain decks of code 3 first, and the model asked for code 2 or 4 in nine of them. The benches whose decks did not change took more CPU than in section 6 (supply 41.1 against 37.5, flow 10.8 against 9.4, power 12.5 against 9.6 alone), because 8 simulators ran on 8 cores for most of the run; the CPU minutes of this table are therefore those of a loaded machine, as in section 6.
+
+The spec check started its benches in the order of section 1. The first 16 jobs (osc, model, supply and four pump samples) took the slots from the start, and the loop, loop13 and hold benches started 1038 to 1198 s after it. They then ran 17 to 24 minutes each among the other benches, and loop at ff ended last, at 2494 s. The run therefore missed the 40 minutes of this revision by 7 minutes, and the 30 aimed at by 17. At 298.8 CPU minutes on 8 cores the rows alone need at least 37 minutes of wall time, so no order of the benches can bring .ci/run under 40 minutes with these decks. The parts that remain are:
+
+| Part | Expected saving | Condition |
+|---|---|---|
+| first ring level at 16 ns below 0 C and the regulator deck's 100 ns wait, in the osc bench and every characterisation | about 25 CPU minutes (the osc bench at -40 C took 25.7 of its 32.7) | pll_ea's slew repaired (design review, D1) |
+| the long benches started first, by a slot that a bench of the loop or hold takes before the others | about 5 minutes of wall time (the tail after the last short bench) | a priority among the waiting benches, since signoff starts benches in the order of their first rows |
+| supply bench's decks | not estimated | its decks were not examined in this revision |
+
+### 8.3 Faults
+
+pump_trim_leg_open opens the switch of the t1 leg of pll_cp, which moves bandwidth_low. It ran the whole model bench at every corner, and it now runs `make check-bandwidth`: the model bench at tt with `--loop-only`, on pll_vco extracted by `signoff extract` into its own folder, judging bandwidth_low, bandwidth_high and phase_margin against the locked limits. The clean check gave bw_min 2.024 MHz, bw_max 2.080 MHz and pm 67.45 deg, and the patched copy bw_min 1.351 MHz, which the check reports as "bandwidth_low missed" (characterisation notes, section 4.1). At tt every N calibrates to code 3, which holds the t1 leg, so the fault is caught at the code in use.
+
+### 8.4 Figures before and after
+
+Every row of the run of section 8.2 is compared here with the README's figures of the run of commit 0487d97 (section 6), with the power and vring_max figures of the commits that repaired them.
+
+| Row | Before | After | Moved by more than the resolution |
+|---|---|---|---|
+| range_low | 532.1 MHz (ff, 105 C) | 531.7 MHz | yes, 0.4 MHz: the osc bench's own decks (oscillator notes, section 13) |
+| range_high | 995.2 MHz (ss, 105 C) | 996.1 MHz | yes, 0.9 MHz: as range_low |
+| band_overlap | 83.8% | 83.7% | yes, 0.1 point: as range_low |
+| bandwidth_low | 1.77 MHz (ff) | 1.78 MHz (tt 2.02, ss 1.86) | yes, 0.01 MHz: the curve of the searched band in place of the eight-band sweep, and the gain decks at the lock point (characterisation notes, section 5) |
+| bandwidth_high | 2.08 MHz (ff) | 2.08 MHz (tt 2.08, ss 2.02) | no |
+| phase_margin | 66.2 deg (ss) | 66.4 deg (tt 67.4, ff 68.4) | yes, 0.2 deg: as bandwidth_low |
+| jitter (estimate) | 7.52 ps (ss) | 7.53 ps (tt 6.33, ff 6.30) | no, 0.01 ps |
+| supply_jitter | 23.60 ps (ss) | 23.70 ps (tt 19.13, ff 17.62) | yes, 0.1 ps: the supply bench scales its curve to the scan at vmid (characterisation notes, section 3) |
+| lock_time | 14.76 us (ff) | 14.70 us (tt 13.78, ss 14.04) | yes, 0.06 us: as bandwidth_low |
+| monitor_error | 1 count (tt, ff) | 0 counts at every corner | yes, one count, the row's step (section 4) |
+| power | 4.34 mW | 4.337 mW | no |
+| lock_typical, lock_corners | 27, 26 (ss) | 27, 26 (ss) | no |
+| model_agreement | 4.5% (tt) | 4.1% (tt, ss 2.4, ff 3.6) | yes: gain decks at the lock point and the PFD offset of the code in use (agreement notes, sections 10 and 11) |
+| lock_n13 | 27 | 27 | no |
+| hold_margin | 43.6 mV (ff) | 43.6 mV (tt 90.4, ss 60.7) | no |
+| ref_spur | -63.62 dBc (ss, sample 1, code 7) | -63.72 dBc (ss, sample 1) | yes, 0.1 dB: the spur bench's decks (reference-spur notes) |
+| vring_max | 1.288 V | 1.288 V | no |
+| vring_unbiased, vring_vaux_first | 0.5 mV, 37.4 mV | 0.5 mV, 37.4 mV | no |
+| setup_slack, hold_slack, route_violations | 0.919 ns, 0.101 ns, 0 | 0.919 ns, 0.101 ns, 0 | no |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | no |
+| hold_bandwidth_low, stretch | 1.233 MHz (ss) | 1.226 MHz (tt 1.485, ff 1.536) | yes, 7 kHz: each hold end characterised alone |
+| hold_bandwidth_high, stretch | 2.795 MHz (tt) | 2.788 MHz (ss 2.620, ff 2.716) | yes, 7 kHz: as hold_bandwidth_low |
