@@ -213,7 +213,7 @@ The whole .ci/run of commit bc01afc was made on a clean clone with an empty HOME
 | flow | 10.79 | | | 10.8 | 9.4 |
 | logic | 0.01 | | | 0.0 | 0.0 |
 
-The rows took 298.8 CPU minutes against 404 in section 6 (394.5 and the power bench), and the faults 219 s of wall time against 1165 s. The loop bench spent 3.75 CPU minutes on its characterisation at tt (section 2: 11.86), 3.95 on the open-loop runs and 7.91 on the closed run. Every characterisation ran the gain decks of code 3 first, and the model asked for code 2 or 4 in nine of them. The benches whose decks did not change took more CPU than in section 6 (supply 41.1 against 37.5, flow 10.8 against 9.4, power 12.5 against 9.6 alone), because 8 simulators ran on 8 cores for most of the run; the CPU minutes of this table are therefore those of a loaded machine, as in section 6.
+The rows took 298.8 CPU minutes against 404 in section 6 (394.5 and the power bench), and the faults 219 s of wall time against 1165 s. The loop bench spent 3.75 CPU minutes on its characterisation at tt (section 2: 11.86), 3.95 on the open-loop runs and 7.91 on the closed run. Every characterisation ran the gain decks of code 3 first, and the model then asked for code 2 or 4 in most of them (12 additions over 13 characterisations). The benches whose decks did not change took more CPU than in section 6 (supply 41.1 against 37.5, flow 10.8 against 9.4, power 12.5 against 9.6 alone), because 8 simulators ran on 8 cores for most of the run; the CPU minutes of this table are therefore those of a loaded machine, as in section 6.
 
 The spec check started its benches in the order of section 1. The first 16 jobs (osc, model, supply and four pump samples) took the slots from the start, and the loop, loop13 and hold benches started 1038 to 1198 s after it. They then ran 17 to 24 minutes each among the other benches, and loop at ff ended last, at 2494 s. The run therefore missed the 40 minutes of this revision by 7 minutes, and the 30 aimed at by 17. At 298.8 CPU minutes on 8 cores the rows alone need at least 37 minutes of wall time, so no order of the benches can bring .ci/run under 40 minutes with these decks. The parts that remain are:
 
@@ -236,22 +236,22 @@ Every row of the run of section 8.2 is compared here with the README's figures o
 | range_low | 532.1 MHz (ff, 105 C) | 531.7 MHz | yes, 0.4 MHz: the osc bench's own decks (oscillator notes, section 13) |
 | range_high | 995.2 MHz (ss, 105 C) | 996.1 MHz | yes, 0.9 MHz: as range_low |
 | band_overlap | 83.8% | 83.7% | yes, 0.1 point: as range_low |
-| bandwidth_low | 1.77 MHz (ff) | 1.78 MHz (tt 2.02, ss 1.86) | yes, 0.01 MHz: the curve of the searched band in place of the eight-band sweep, and the gain decks at the lock point (characterisation notes, section 5) |
-| bandwidth_high | 2.08 MHz (ff) | 2.08 MHz (tt 2.08, ss 2.02) | no |
-| phase_margin | 66.2 deg (ss) | 66.4 deg (tt 67.4, ff 68.4) | yes, 0.2 deg: as bandwidth_low |
+| bandwidth_low | 1.77 MHz (ff) | 1.78 MHz (tt 2.02, ss 1.86) | yes, 0.01 MHz, in the rounding of 1.775 MHz; not traced at ff (at tt the partial characterisation moved it by 0.09%, characterisation notes, section 5) |
+| bandwidth_high | 2.08 MHz (tt) | 2.08 MHz (tt 2.08, ss 2.02) | no |
+| phase_margin | 66.2 deg (ss) | 66.4 deg (tt 67.4, ff 68.4) | yes, 0.2 deg at ss; not traced |
 | jitter (estimate) | 7.52 ps (ss) | 7.53 ps (tt 6.33, ff 6.30) | no, 0.01 ps |
-| supply_jitter | 23.60 ps (ss) | 23.70 ps (tt 19.13, ff 17.62) | yes, 0.1 ps: the supply bench scales its curve to the scan at vmid (characterisation notes, section 3) |
-| lock_time | 14.76 us (ff) | 14.70 us (tt 13.78, ss 14.04) | yes, 0.06 us: as bandwidth_low |
+| supply_jitter | 23.60 ps (ss) | 23.70 ps (tt 19.13, ff 17.62) | yes, 0.1 ps at ss; not traced (the supply bench now takes its band and code from a scaled curve, characterisation notes, section 3) |
+| lock_time | 14.76 us (ff) | 14.70 us (tt 13.78, ss 14.04) | yes, 0.06 us at ff; not traced |
 | monitor_error | 1 count (tt, ff) | 0 counts at every corner | yes, one count, the row's step (section 4) |
 | power | 4.34 mW | 4.337 mW | no |
 | lock_typical, lock_corners | 27, 26 (ss) | 27, 26 (ss) | no |
 | model_agreement | 4.5% (tt) | 4.1% (tt, ss 2.4, ff 3.6) | yes: gain decks at the lock point and the PFD offset of the code in use (agreement notes, sections 10 and 11) |
 | lock_n13 | 27 | 27 | no |
 | hold_margin | 43.6 mV (ff) | 43.6 mV (tt 90.4, ss 60.7) | no |
-| ref_spur | -63.62 dBc (ss, sample 1, code 7) | -63.72 dBc (ss, sample 1) | yes, 0.1 dB: the spur bench's decks (reference-spur notes) |
+| ref_spur | -63.62 dBc (ss, sample 1, code 7) | -63.72 dBc (ss, sample 1) | yes, 0.1 dB; not traced (the spur bench's own run of its cheaper sweep gave -63.74 dBc, reference-spur notes) |
 | vring_max | 1.288 V | 1.288 V | no |
 | vring_unbiased, vring_vaux_first | 0.5 mV, 37.4 mV | 0.5 mV, 37.4 mV | no |
 | setup_slack, hold_slack, route_violations | 0.919 ns, 0.101 ns, 0 | 0.919 ns, 0.101 ns, 0 | no |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no |
-| hold_bandwidth_low, stretch | 1.233 MHz (ss) | 1.226 MHz (tt 1.485, ff 1.536) | yes, 7 kHz: each hold end characterised alone |
-| hold_bandwidth_high, stretch | 2.795 MHz (tt) | 2.788 MHz (ss 2.620, ff 2.716) | yes, 7 kHz: as hold_bandwidth_low |
+| hold_bandwidth_low, stretch | 1.233 MHz (ss) | 1.226 MHz (tt 1.485, ff 1.536) | yes, 7 kHz at ss; not traced |
+| hold_bandwidth_high, stretch | 2.795 MHz (tt) | 2.788 MHz (ss 2.620, ff 2.716) | yes, 7 kHz at tt; not traced |
