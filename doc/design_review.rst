@@ -510,3 +510,87 @@ holds it open.
        that a person did the work.
      - Correct each sentence.
      - Read at review.
+
+6 Review of the stand-alone benches
+-----------------------------------
+
+The sign-off after the benches stood alone was read again, with its clean-clone
+CI runs and its cost. The findings H1 to H6 and the faults found in the benches
+themselves are listed below, with the run that covers each one or what holds it
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - Every closure of the loop begins with a cycle slip: hold and div_rst
+       fall on the same reference edge, so the PFD's first pair is a long
+       down pulse, which the model's cold start never sees.
+     - Release the divider so that the first pair of edges belongs together,
+       and use the circuit's release in every model command.
+     - Open. The release is unchanged, and no run of this section covers it.
+   * - H2
+     - The hand-off runs cover N = 16 only, at tt and slow_cold only.
+     - Run N = 13 or 15 as well at more cases.
+     - Open. `make handoff` was not run again.
+   * - H3
+     - ngspice's transient fallback can return a false state with exit code
+       0, so a deck could simulate a dead bias and print figures.
+     - Every bench checks its operating point before it measures.
+     - Done for the check: every sign-off bench checks every deck that holds
+       pll_bias (bias and calibration notes, section 8), the library tests
+       give the check a false state from a real run, and the check has
+       caught four false states in real runs, among them the gain decks'
+       latched PFD at tt and their vctrl at 0.234 V at ff (section 8.6 of
+       those notes). Still open: the cause in pll_cal's ladder was not
+       traced, and no power-up deck of the whole PLL from zero rails runs at
+       every corner.
+   * - H4
+     - The wide pump-gain records were not sound.
+     - Both gain decks at 20 ps, the charge from an ammeter on pll_lf, at the
+       lock point of the band in use; the agreement at every N and corner.
+     - Done for the decks; the table is open on one case. `make agreement`
+       (outside CI) ran all fifteen cases of N = 12 to 16 at tt, ss and ff on
+       commit 2a82fef: fourteen within 6% and 25 held cycles or more, and
+       N = 13 at ss gave no figure, its open-loop deck finding no operating
+       point (agreement notes, section 11; signoff/pending).
+   * - H5
+     - The README's table was not from one passing run.
+     - Quote one whole clean-clone run that ends SIGNOFF PASS.
+     - Done. The README's table and the datasheet quote the whole clean-clone
+       .ci/run of bc01afc, which ended SIGNOFF PASS for both configurations;
+       the commits after it change documents only.
+   * - H6
+     - The sign-off cost 61 minutes on an idle 8-core machine.
+     - Each bench characterises what its rows read, the spur sweep and the
+       fault on the cheapest bench, no more simulators than cores.
+     - Open. The rows now take 298.8 CPU minutes and the faults 219 s (404
+       CPU minutes and 1165 s before), and the clean-clone .ci/run of
+       bc01afc took 47 minutes on 8 cores with nothing else running, 7 over
+       the 40 aimed at (CI time notes, section 8). The first ring level at
+       100 ns below 0 C waits for D1's repair.
+   * - H7
+     - The osc bench's 20 ps step gave about 28 steps a cycle at 1.81 GHz,
+       and at -40 C it read inside pll_ea's start-up dip; the hold bench's
+       hot end carried precharge and sigma records measured at -40 C; the
+       model README claimed that calibrate, cold, step and hold read files
+       without noise records.
+     - Each band and tap its own deck at 50 steps a cycle of its bound, read
+       after 100 ns below 0 C; each hold end its own precharge; the README
+       mended.
+     - Oscillator notes, section 13 (cover_high at ff, -40 C 1827.3 to
+       1835.6 MHz), temperature-hold notes, section 4, and model README,
+       sections 7 to 12.
+   * - H8
+     - The open-loop deck of the whole PLL at ss, N = 13 (band 5, code 2)
+       found no operating point, every node at NaN after gmin and source
+       stepping, so that agreement case never ran.
+     - 1 Tohm on every node of the loop decks, as in the characterisation.
+     - The same deck with the shunt converged by gmin stepping (vbp
+       0.4928 V, vctrl at its preset); the agreement case of N = 13 at ss
+       in the table of the agreement notes.
