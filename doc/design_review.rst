@@ -590,7 +590,10 @@ open.
      - The open-loop deck of the whole PLL at ss, N = 13 (band 5, code 2)
        found no operating point, every node at NaN after gmin and source
        stepping, so that agreement case never ran.
-     - 1 Tohm on every node of the loop decks, as in the characterisation.
-     - The same deck with the shunt converged by gmin stepping (vbp
-       0.4928 V, vctrl at its preset); the agreement case of N = 13 at ss
-       in the table of the agreement notes.
+     - Not found. 1 Tohm on every node of the loop decks, as in the
+       characterisation, let this deck converge (2.3%, 26 cycles) but made
+       the open-loop decks of N = 12 at tt and N = 16 at ff fail in the
+       same way, so it was taken out again.
+     - Open, in signoff/pending (agreement-n13-ss). The cause was not
+       traced; a .nodeset of the bias or a ramped supply were not tried
+       (agreement notes, section 11).
