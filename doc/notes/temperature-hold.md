@@ -175,6 +175,8 @@ The crossover of N = 12 calibrated at 105 C rose from 1.483 to 1.485 MHz at tt. 
 
 At ff three of the four crossovers after the swing rose by 0.17 to 0.55%, most in the cases calibrated at 105 C (1.766 to 1.776 MHz at N = 12 and 1.529 to 1.536 MHz at N = 16). With the -40 C gain decks run again at vmid, those two cases give 1.766 and 1.528 MHz, so the move is the gain of code 2 at 0.5723 V against 0.6248 V. The case of N = 12 calibrated at -40 C (2.551 to 2.555 MHz) follows mostly from the gain of code 2 at 0.5983 V at 105 C, 0.14% above e96cecf's at vmid, and with e96cecf's gain records the branch's files give 2.552 MHz. The other figures moved by no more than one step of their printed resolution.
 
+The gain decks of each end now run for the trim codes in use only: code 3 first, each code that a calibration at that end asks for, and each code picked at the other end, since `pllmodel hold` reads the far end's gain at the near end's code (characterisation notes, section 4.1). `signoff sim signoff/pll.toml hold --corner tt -j 4` on commit cac0c1c simulated codes 2, 3 and 4 at each end and printed the same margins and crossovers after the swing as with all eight codes (90.4, 124.5, 95.1 and 110.8 mV; 2.253, 1.485, 2.788 and 1.505 MHz).
+
 ## 5 Repair attempts
 
 Each attempt on the hold_margin row is recorded below.
