@@ -884,9 +884,15 @@ def merge_gain(gain, added):
             per_code[code] = [part[key][k] for key in GAIN_LISTS]
     codes = sorted(per_code)
     merged = {key: [per_code[code][j] for code in codes] for j, key in enumerate(GAIN_LISTS)}
-    merged.update(codes=codes, delay=gain["delay"],
-                  offset=sum(merged["offsets"]) / len(codes), reset=sum(merged["overlaps"]) / len(codes))
-    return merged
+    merged.update(codes=codes, delay=gain["delay"])
+    return with_means(merged)
+
+
+def with_means(gain):
+    """gain with offset and reset, the means of its per-code offsets and overlaps."""
+    gain.update(offset=sum(gain["offsets"]) / len(gain["offsets"]),
+                reset=sum(gain["overlaps"]) / len(gain["overlaps"]))
+    return gain
 
 
 def gain_errors():
@@ -936,10 +942,8 @@ def gain_figures(held, wide_found, codes=CODES):
         offsets.append(offset)
         overlaps.append(overlap)
         detail.append((code, slope, narrow, charge[zero], offset, overlap))
-    return dict(codes=codes, slopes=slopes, wide=wides, excess=excesses, breaks=breaks,
-                offsets=offsets, overlaps=overlaps,
-                offset=sum(offsets) / len(offsets), reset=sum(overlaps) / len(overlaps),
-                detail=detail)
+    return with_means(dict(codes=codes, slopes=slopes, wide=wides, excess=excesses, breaks=breaks,
+                           offsets=offsets, overlaps=overlaps, detail=detail))
 
 
 # ---------------------------------------------------------------------------
@@ -1275,10 +1279,14 @@ def model_or_missing(*args, expect=()):
     return found, None
 
 
-def add_gain_codes(run, records, notes, codes, pool=None):
-    """Records with the gain decks of further codes at the level of the first ones."""
+def add_gain_codes(run, records, notes, codes):
+    """Records with the gain decks of further codes at the level of the first ones.
+
+    The held and the wide deck of each code run side by side.
+    """
     gain = notes["gain"]
-    added = pump_gain(run, notes["gain_vctrl"], pool, codes, delay=gain["delay"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        added = pump_gain(run, notes["gain_vctrl"], pool, codes, delay=gain["delay"])
     notes["gain"] = merge_gain(gain, added)
     return replace_records(records, ["pump_gain", "pump_wide", "pfd", "gain_vctrl"],
                            gain_records(notes["gain"], notes["gain_vctrl"]))

@@ -658,14 +658,14 @@ class Complete(Patched):
         asked = []
 
         def gain(run, vhold, pool=None, codes=None, delay=None):
-            asked.append((vhold, codes, delay))
+            asked.append((vhold, codes, delay, pool is not None))
             return gain_of(codes, 2e-5)
         self.patch(pump_gain=gain)
         records, notes = self.gain_start()
         found, records = characterise.complete(Run(self.folder), records, notes, self.path, [],
                                                ["calibrate", self.path, "--n", 16], ("band", "code"),
                                                report=lambda text: None)
-        self.assertEqual(asked, [(0.6, [5], 150e-12)])
+        self.assertEqual(asked, [(0.6, [5], 150e-12, True)])
         self.assertEqual((found["band"], found["code"]), (2, 5))
         self.assertEqual(notes["gain"]["codes"], [3, 5])
         self.assertEqual([r for r in records if r[0] == "pump_gain"], [("pump_gain", 3, 1e-5), ("pump_gain", 5, 2e-5)])
