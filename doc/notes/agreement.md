@@ -125,7 +125,7 @@ The agreement over N = 12 to 16 at tt, ss and ff was not run again after the cha
 
 ## 11 Every N and corner on the landed benches
 
-`make agreement` was run for all fifteen cases on commit 2a82fef, each case as its own `benches/agreement.py --n N --corner C --processes 2` in its own output folder, eight cases at a time under the ngspice slots, with pll_vco extracted and every other cell schematic. Each case is the loop bench at that N and corner: its own partial characterisation (gain decks at the lock point, 20 ps step, the wide deck on the ammeter, only the trim codes that the calibration uses), the open-loop runs and the closed run after a 1 ns step, and the model from the same start. The later commits change only the pending list and the documents. The table below supersedes those of sections 7 and 10, and it replaces the cases of section 9 that had not run.
+`make agreement` was run for all fifteen cases on commit 2a82fef, each case as its own `benches/agreement.py --n N --corner C --processes 2` in its own output folder, eight cases at a time under the ngspice slots, with pll_vco extracted and every other cell schematic. Each case is the loop bench at that N and corner: its own partial characterisation (gain decks at the lock point, 20 ps step, the wide deck on the ammeter, only the trim codes that the calibration uses), the open-loop runs and the closed run after a 1 ns step, and the model from the same start. The later commits change the pending list, the documents, and the scheduling of an added code's held and wide gain decks, which now run side by side; no deck and no figure's computation changed. The table below supersedes those of sections 7 and 10, and it replaces the cases of section 9 that had not run.
 
 | N | tt | ss | ff |
 |---|---|---|---|
