@@ -563,16 +563,16 @@ open.
      - The README's table was not from one passing run.
      - Quote one whole clean-clone run that ends SIGNOFF PASS.
      - Done. The README's table and the datasheet quote the whole clean-clone
-       .ci/run of bc01afc, which ended SIGNOFF PASS for both configurations;
+       .ci/run of 32afba9, which ended SIGNOFF PASS for both configurations;
        the commits after it change documents only.
    * - H6
      - The sign-off cost 61 minutes on an idle 8-core machine.
      - Each bench characterises what its rows read, the spur sweep and the
        fault on the cheapest bench, no more simulators than cores.
-     - Open. The rows now take 298.8 CPU minutes and the faults 219 s (404
-       CPU minutes and 1165 s before), and the clean-clone .ci/run of
-       bc01afc took 47 minutes on 8 cores with nothing else running, 7 over
-       the 40 aimed at (CI time notes, section 8). The first ring level at
+     - Open. The rows now take 256 to 299 CPU minutes and the faults 205 to
+       219 s (404 CPU minutes and 1165 s before), and the clean-clone
+       .ci/run of 32afba9 took 41 minutes on 8 cores with nothing else
+       running, 1 over the 40 aimed at (CI time notes, section 8). The first ring level at
        100 ns below 0 C waits for D1's repair.
    * - H7
      - The osc bench's 20 ps step gave about 28 steps a cycle at 1.81 GHz,

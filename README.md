@@ -13,7 +13,7 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit bc01afc on a clean clone with an empty HOME (8 cores, nothing else running, 22:26 to 23:13, 2798 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS; the later commits change only documents. The lock check was not applicable in that clone, which has no lock folder beside it. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the cal bench's settling miss at one crossing, and the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11).
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 32afba9 on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 23:20 to 00:02, 2473 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included; the later commits change only documents. An earlier whole run of commit bc01afc gave every row figure equal to these. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the cal bench's settling miss at one crossing, and the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11).
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in t
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of bc01afc (SIGNOFF PASS) | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 32afba9 (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
@@ -62,7 +62,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.226 MHz (tt 1.485, ff 1.536), missed | ss (model) |
 | hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.788 MHz (ss 2.620, ff 2.716), missed | tt (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of bc01afc took 2798 s (47 minutes) on 8 cores with nothing else running: 2495 s for the spec check, whose rows took 298.8 CPU minutes, and 219 s for the three faults after it. That meets the landing's 120 minutes but misses the 40 minutes aimed at by 7 and the specification's 30 by 17; the CI time notes, section 8, give the CPU minutes of every bench and the parts that remain.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 32afba9 took 2473 s (41 minutes) on 8 cores with nothing else running: 2181 s for the spec check, whose rows took 256.4 CPU minutes, and 205 s for the three faults after it. That meets the landing's 120 minutes but misses the 40 minutes aimed at by 1 and the specification's 30 by 11; the CI time notes, section 8, give the CPU minutes of every bench and the parts that remain.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 

@@ -113,14 +113,14 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 
 | Run | Commit | What was run |
 |---|---|---|
-| CI bc01afc | bc01afc | .ci/run on a clean clone with an empty HOME, 8 cores, nothing else running, green in 47 minutes (2798 s). `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS; the lock check was not applicable in that clone. Every bench simulated its own decks on pll_bias's real currents and checked each deck's operating point |
+| CI 32afba9 | 32afba9 | .ci/run on a clean clone beside the project's shared folder with an empty HOME, 8 cores, nothing else running, green in 41 minutes (2473 s). `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. An earlier run of bc01afc gave every row figure equal to these Every bench simulated its own decks on pll_bias's real currents and checked each deck's operating point |
 | CI 83d7817 | 83d7817 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 31 minutes. `signoff run signoff/pll.toml` (with the flow and pump benches) and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS |
 | CI b3d87a7 | b3d87a7 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 48 minutes. `signoff run signoff/pll.toml` ended SIGNOFF OPEN and `signoff run signoff/pll_vco.toml` ended SIGNOFF PASS  Its model bench wrote the characterisations behind section 6; CI 83d7817 gave the same noise and model figures |
 | flow a6d7d5d | a6d7d5d | `signoff sim signoff/pll.toml flow` with the flow bench listed in the configuration, run folder build/coord/flow |
 | split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
 | area | 7507148, cells as in b3d87a7 | `benches/area.py` on cells/*.sp |
 
-The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder, partial as the benches of CI bc01afc make it (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes in use). In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches shared the model bench's characterisation decks and the hold bench's ends shared the corners' runs. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
+The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder, partial as the benches of CI 32afba9 make it (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes in use). In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches shared the model bench's characterisation decks and the hold bench's ends shared the corners' runs. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
 
 ### 4.2 Rows of the specification
 
@@ -128,40 +128,40 @@ The rows of the specification and the project rows are listed in the following t
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 531.7 MHz | ff, 105 C | extracted, osc bench | CI bc01afc |
-| range_high, highest frequency covered | at least 800 MHz | 996.1 MHz | ss, 105 C | extracted, osc bench | CI bc01afc |
-| band_overlap, adjacent bands | at least 10% | 83.7% | ff, 105 C | extracted, osc bench | CI bc01afc |
-| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.78 MHz (tt 2.02, ss 1.86) | ff | model | CI bc01afc |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.08 MHz (tt 2.08, ss 2.02) | ff | model | CI bc01afc |
-| phase_margin, least after trim | at least 55 deg | 66.4 deg (tt 67.4, ff 68.4) | ss | model | CI bc01afc |
-| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.53 ps (tt 6.33, ff 6.30) | ss | model on noise runs, extracted ring | CI bc01afc |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62) | ss | extracted, supply bench | CI bc01afc |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | -63.72 dBc (tt -71.94, ff -72.47), worst of 6 samples over the trim codes | ss, sample 1 | schematic pump and filter, extracted ring, pump bench | CI bc01afc |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW (vdd 1.35, vaux 2.99), band 5, code 3 | tt | extracted, power bench | CI bc01afc |
-| lock_time, cold start to lock | at most 20 us | 14.70 us (tt 13.78, ss 14.04) | ff | model with the logic | CI bc01afc |
-| monitor_error, abs(count - 32N) in lock | at most 3 counts | 0 counts at every corner | | model with the logic | CI bc01afc |
-| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | CI bc01afc |
-| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI bc01afc |
-| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | CI bc01afc |
-| model_agreement, after a 1 ns phase step | at most 20% | 4.1% (ss 2.4, ff 3.6) | tt | extracted and model, loop bench | CI bc01afc |
-| logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | CI bc01afc |
-| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI bc01afc |
-| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | CI bc01afc |
-| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | CI bc01afc |
-| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | CI bc01afc |
-| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI bc01afc |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.6 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | CI bc01afc |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted, ea_off bench | CI bc01afc |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.4 mV | ss | extracted, ea_off bench | CI bc01afc |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI bc01afc |
+| range_low, lowest frequency covered | at most 600 MHz | 531.7 MHz | ff, 105 C | extracted, osc bench | CI 32afba9 |
+| range_high, highest frequency covered | at least 800 MHz | 996.1 MHz | ss, 105 C | extracted, osc bench | CI 32afba9 |
+| band_overlap, adjacent bands | at least 10% | 83.7% | ff, 105 C | extracted, osc bench | CI 32afba9 |
+| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.78 MHz (tt 2.02, ss 1.86) | ff | model | CI 32afba9 |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.08 MHz (tt 2.08, ss 2.02) | ff | model | CI 32afba9 |
+| phase_margin, least after trim | at least 55 deg | 66.4 deg (tt 67.4, ff 68.4) | ss | model | CI 32afba9 |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.53 ps (tt 6.33, ff 6.30) | ss | model on noise runs, extracted ring | CI 32afba9 |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62) | ss | extracted, supply bench | CI 32afba9 |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -63.72 dBc (tt -71.94, ff -72.47), worst of 6 samples over the trim codes | ss, sample 1 | schematic pump and filter, extracted ring, pump bench | CI 32afba9 |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW (vdd 1.35, vaux 2.99), band 5, code 3 | tt | extracted, power bench | CI 32afba9 |
+| lock_time, cold start to lock | at most 20 us | 14.70 us (tt 13.78, ss 14.04) | ff | model with the logic | CI 32afba9 |
+| monitor_error, abs(count - 32N) in lock | at most 3 counts | 0 counts at every corner | | model with the logic | CI 32afba9 |
+| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | CI 32afba9 |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI 32afba9 |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | CI 32afba9 |
+| model_agreement, after a 1 ns phase step | at most 20% | 4.1% (ss 2.4, ff 3.6) | tt | extracted and model, loop bench | CI 32afba9 |
+| logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | CI 32afba9 |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI 32afba9 |
+| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | CI 32afba9 |
+| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | CI 32afba9 |
+| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | CI 32afba9 |
+| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI 32afba9 |
+| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.6 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | CI 32afba9 |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted, ea_off bench | CI 32afba9 |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.4 mV | ss | extracted, ea_off bench | CI 32afba9 |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI 32afba9 |
 
-Every row meets its limit, and the sign-off of pll.toml in CI bc01afc ended SIGNOFF PASS. Its pending list holds the layouts of pll_presc and pll_cp, the cal bench's settling miss at one crossing and the model agreement case of N = 13 at ss, which gives no figure. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%.
+Every row meets its limit, and the sign-off of pll.toml in CI 32afba9 ended SIGNOFF PASS. Its pending list holds the layouts of pll_presc and pll_cp, the cal bench's settling miss at one crossing and the model agreement case of N = 13 at ss, which gives no figure. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%.
 
 The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI bc01afc |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI 32afba9 |
 
 ### 4.3 Printed rows
 
@@ -169,15 +169,15 @@ The stretch rows and the rows printed for the design gate nothing. Their figures
 
 | Row | Aim | Figure | At | Source | Run |
 |---|---|---|---|---|---|
-| jitter_stretch (estimate) | at most 9 ps rms | 7.53 ps (tt 6.33, ff 6.30), met | ss | model | CI bc01afc |
-| supply_jitter_stretch | at most 20 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62), missed | ss | extracted | CI bc01afc |
-| kvco, greatest VCO gain in the window | | 2.83 GHz/V | ff, -40 C | extracted | CI bc01afc |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.40 MHz (tt 3.39, ff 3.26) | ss | model | CI bc01afc |
-| l1hz, PFD, pump and divider floor (estimate) | | -206.07 dBc/Hz (tt -207.15, ff -208.80) | ss | schematic | CI bc01afc |
-| floor_predicted, N = 16 (estimate) | | -105.00 dBc/Hz (tt -106.08, ff -107.73) | ss | schematic | CI bc01afc |
-| floor_simulated, N = 16 (estimate) | | -104.24 dBc/Hz (tt -105.43, ff -107.06) | ss | model | CI bc01afc |
-| hold_bandwidth_low, least crossover after the temperature swing (project row) | at least 1.5 MHz | 1.226 MHz (tt 1.485, ff 1.536), missed | ss | model | CI bc01afc |
-| hold_bandwidth_high, greatest crossover after the temperature swing (project row) | at most 2.5 MHz | 2.788 MHz (ss 2.620, ff 2.716), missed | tt | model | CI bc01afc |
+| jitter_stretch (estimate) | at most 9 ps rms | 7.53 ps (tt 6.33, ff 6.30), met | ss | model | CI 32afba9 |
+| supply_jitter_stretch | at most 20 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62), missed | ss | extracted | CI 32afba9 |
+| kvco, greatest VCO gain in the window | | 2.83 GHz/V | ff, -40 C | extracted | CI 32afba9 |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.40 MHz (tt 3.39, ff 3.26) | ss | model | CI 32afba9 |
+| l1hz, PFD, pump and divider floor (estimate) | | -206.07 dBc/Hz (tt -207.15, ff -208.80) | ss | schematic | CI 32afba9 |
+| floor_predicted, N = 16 (estimate) | | -105.00 dBc/Hz (tt -106.08, ff -107.73) | ss | schematic | CI 32afba9 |
+| floor_simulated, N = 16 (estimate) | | -104.24 dBc/Hz (tt -105.43, ff -107.06) | ss | model | CI 32afba9 |
+| hold_bandwidth_low, least crossover after the temperature swing (project row) | at least 1.5 MHz | 1.226 MHz (tt 1.485, ff 1.536), missed | ss | model | CI 32afba9 |
+| hold_bandwidth_high, greatest crossover after the temperature swing (project row) | at most 2.5 MHz | 2.788 MHz (ss 2.620, ff 2.716), missed | tt | model | CI 32afba9 |
 
 ### 4.4 Definitions
 

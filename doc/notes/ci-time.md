@@ -223,6 +223,8 @@ The spec check started its benches in the order of section 1. The first 16 jobs 
 | the long benches started first, by a slot that a bench of the loop or hold takes before the others | about 5 minutes of wall time (the tail after the last short bench) | a priority among the waiting benches, since signoff starts benches in the order of their first rows |
 | supply bench's decks | not estimated | its decks were not examined in this revision |
 
+A second whole .ci/run, of commit 32afba9 (the added codes' two gain decks side by side, no deck changed), was made on a clean clone beside the project's shared folder with an empty HOME and nothing else running, from 23:20 to 00:02 (2473 s). Both configurations ended SIGNOFF PASS with their lock checks passed, the spec check took 2181 s and the faults 205 s, and every row figure equalled that of bc01afc. Its benches printed 256.4 CPU minutes: osc 31.1 (at -40 C 7.75, 7.01 and 9.83), model 27.4 (8.95, 8.36, 10.06), loop 40.9 (13.08, 12.52, 15.34), loop13 11.2, hold 43.0 (14.22, 16.39, 12.39), supply 36.6 (10.77, 11.39, 14.40), pump 43.7 (tt 12.08, ss 11.40, ff 20.19), power 9.8, vring_max 4.1, ea_off 0.3 and flow 8.4. The same decks therefore cost 14% less CPU than in the first run, which shows how much the CPU minutes depend on the machine's state; that run missed the 40 minutes by 1, and the rows alone still need at least 32 minutes on 8 cores.
+
 ### 8.3 Faults
 
 pump_trim_leg_open opens the switch of the t1 leg of pll_cp, which moves bandwidth_low. It ran the whole model bench at every corner, and it now runs `make check-bandwidth`: the model bench at tt with `--loop-only`, on pll_vco extracted by `signoff extract` into its own folder, judging bandwidth_low, bandwidth_high and phase_margin against the locked limits. The clean check gave bw_min 2.024 MHz, bw_max 2.080 MHz and pm 67.45 deg, and the patched copy bw_min 1.351 MHz, which the check reports as "bandwidth_low missed" (characterisation notes, section 4.1). At tt every N calibrates to code 3, which holds the t1 leg, so the fault is caught at the code in use.
