@@ -4,6 +4,7 @@
 import contextlib
 import errno
 import fcntl
+import itertools
 import os
 import random
 import re
@@ -148,8 +149,11 @@ def temperature(run):
 # ---------------------------------------------------------------------------
 # Machine-wide ngspice slots
 # ---------------------------------------------------------------------------
-SLOT_FOLDER = "pll-ngspice-slots"
-SLOT_POLL   = (0.1, 0.3)      # seconds between tries while every slot is taken
+SLOT_FOLDER   = "pll-ngspice-slots"
+SLOT_POLL     = (0.1, 0.3)    # seconds between tries while every slot is taken
+SLOT_PRIORITY = "PLL_SLOT_PRIORITY"
+WAITER        = re.compile(r"wait-(\d)-\d+-\d+-\d+")
+waiter_serial = itertools.count()
 
 
 def slot_folder():
@@ -203,23 +207,106 @@ def try_slot(path):
         fail("cannot lock ngspice slot %s: %s" % (path, error.strerror))
 
 
+def slot_priority():
+    """Priority of this process's waiting runs, 0 to 9 from PLL_SLOT_PRIORITY, 0 unset."""
+    text = os.environ.get(SLOT_PRIORITY, "0")
+    if not re.fullmatch(r"[0-9]", text):
+        fail("%s must be one digit, not %r" % (SLOT_PRIORITY, text))
+    return int(text)
+
+
+def announce(folder, level):
+    """Lock file that tells other waiters a run of this level waits.
+
+    The file is locked before it takes its name, so a named file that is not
+    locked belongs to a process that died.
+    """
+    name = "wait-%d-%d-%d-%d" % (level, os.getpid(), threading.get_ident(), next(waiter_serial))
+    path = os.path.join(folder, name)
+    draft = os.path.join(folder, "." + name)
+    try:
+        handle = os.open(draft, os.O_WRONLY | os.O_CREAT | os.O_TRUNC, 0o666)
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        os.rename(draft, path)
+    except OSError as error:
+        fail("cannot announce a waiting ngspice run in %s: %s" % (folder, error.strerror))
+    return handle, path
+
+
+def withdraw(waiter):
+    handle, path = waiter
+    try:
+        os.unlink(path)
+    except FileNotFoundError:
+        pass
+    except OSError as error:
+        fail("cannot remove %s: %s" % (path, error.strerror))
+    os.close(handle)
+
+
+def higher_waiting(folder, level):
+    """True if a live process waits for a slot at a priority above level."""
+    try:
+        names = os.listdir(folder)
+    except OSError as error:
+        fail("cannot list the ngspice slot folder %s: %s" % (folder, error.strerror))
+    for name in names:
+        match = WAITER.fullmatch(name)
+        if not match or int(match.group(1)) <= level:
+            continue
+        path = os.path.join(folder, name)
+        try:
+            handle = os.open(path, os.O_RDONLY)
+        except FileNotFoundError:
+            continue
+        except OSError as error:
+            fail("cannot open %s: %s" % (path, error.strerror))
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except OSError as error:
+            if error.errno in (errno.EWOULDBLOCK, errno.EAGAIN):
+                return True
+            fail("cannot test %s: %s" % (path, error.strerror))
+        finally:
+            os.close(handle)
+
+        # left by a process that died
+        try:
+            os.unlink(path)
+        except FileNotFoundError:
+            pass
+    return False
+
+
 @contextlib.contextmanager
 def ngspice_slot():
     """One of nproc slots shared by every process on the machine, waited for.
 
     A slot is a lock file, so a slot held by a process that dies is freed
-    with it. Waiting has no time limit, since the bench's own guard bounds it.
+    with it. A run takes a free slot only while no run of a higher priority
+    waits, so the long chains of a sign-off run are not held back behind
+    short benches that started with them. Waiting has no time limit, since
+    the bench's own guard bounds it.
     """
     folder = slot_folder()
     paths = [os.path.join(folder, "slot-%d" % k) for k in range(slot_count())]
+    level = slot_priority()
     handle = None
-    while handle is None:
-        for path in paths:
-            handle = try_slot(path)
-            if handle is not None:
-                break
-        else:
-            time.sleep(random.uniform(*SLOT_POLL))
+    waiter = None
+    try:
+        while handle is None:
+            if not higher_waiting(folder, level):
+                for path in paths:
+                    handle = try_slot(path)
+                    if handle is not None:
+                        break
+            if handle is None:
+                if waiter is None and level > 0:
+                    waiter = announce(folder, level)
+                time.sleep(random.uniform(*SLOT_POLL))
+    finally:
+        if waiter is not None:
+            withdraw(waiter)
     try:
         yield
     finally:

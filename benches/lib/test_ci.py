@@ -142,7 +142,7 @@ class Slots(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = result.stdout.splitlines()
         self.assertIn("pll_vco -j 2 taken: 2 3", lines)
-        self.assertIn("pll -j 8 taken: 2 3", lines)
+        self.assertIn("pll -j 64 taken: 2 3", lines)
         self.assertIn("after taken:", lines)
         self.assertEqual(lines[-1], "end")
 

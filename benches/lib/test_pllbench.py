@@ -182,6 +182,7 @@ class NgspiceSlots(unittest.TestCase):
 # Machine-wide ngspice slots
 # ---------------------------------------------------------------------------
 STAND_IN = """#!/bin/sh
+echo "$2" >> "%(marks)s/order"
 touch "%(marks)s/run-$$"
 ls "%(marks)s" | grep -c '^run-' >> "%(counts)s"
 sleep 0.2
@@ -205,7 +206,7 @@ print(sorted(set(f["ring_mhz"] for f in found)), len(found))
 """
 
 
-class MachineSlots(Failing):
+class SlotBench(Failing):
     SLOTS = 3
 
     def setUp(self):
@@ -243,6 +244,10 @@ class MachineSlots(Failing):
     def most_at_once(self):
         with open(self.counts) as f:
             return max(int(line) for line in f)
+
+
+
+class MachineSlots(SlotBench):
 
     # count
     def test_count_read_from_nproc(self):
@@ -353,3 +358,106 @@ class MachineSlots(Failing):
     def test_folder_is_under_tmpdir(self):
         self.assertEqual(pllbench.slot_folder(), os.path.join(self.tmp, pllbench.SLOT_FOLDER))
         self.assertTrue(os.path.isdir(os.path.join(self.tmp, pllbench.SLOT_FOLDER)))
+
+
+# ---------------------------------------------------------------------------
+# Priority among waiting runs
+# ---------------------------------------------------------------------------
+HIGH = """
+import sys, types
+sys.path.insert(0, %(lib)r)
+import pllbench
+print(pllbench.Run.ngspice(types.SimpleNamespace(folder=%(folder)r), "high.sp")["ring_mhz"])
+"""
+
+
+class SlotPriority(SlotBench):
+
+    def hold_every_slot(self):
+        folder = pllbench.slot_folder()
+        held = [pllbench.try_slot(os.path.join(folder, "slot-%d" % k)) for k in range(self.SLOTS)]
+        self.assertNotIn(None, held)
+        return held
+
+    def order(self):
+        with open(os.path.join(self.marks, "order")) as f:
+            return f.read().split()
+
+    # level
+    def test_level_read_from_the_environment(self):
+        self.assertEqual(pllbench.slot_priority(), 0)
+        for text, level in (("0", 0), ("2", 2), ("9", 9)):
+            with unittest.mock.patch.dict(os.environ, {pllbench.SLOT_PRIORITY: text}):
+                self.assertEqual(pllbench.slot_priority(), level)
+
+    def test_garbled_level_fails(self):
+        for text in ("", "x", "10", "-1", "2.0", " 2"):
+            with unittest.mock.patch.dict(os.environ, {pllbench.SLOT_PRIORITY: text}):
+                self.assertFails(pllbench.slot_priority)
+                self.assertFails(pllbench.Run.ngspice, unittest.mock.Mock(folder=self.folder), "d.sp")
+        self.assertFalse(os.path.exists(self.counts))
+
+    # waiters
+    def test_higher_waiter_holds_back_a_lower_run(self):
+        folder = pllbench.slot_folder()
+        waiter = pllbench.announce(folder, 2)
+        with unittest.mock.patch.dict(os.environ, {pllbench.SLOT_PRIORITY: "1"}):
+            threads, found = self.run_decks(["low.sp"])
+            time.sleep(0.6)
+            self.assertTrue(threads[0].is_alive())
+            self.assertFalse(os.path.exists(self.counts))
+            pllbench.withdraw(waiter)
+            threads[0].join(10)
+        self.assertFalse(threads[0].is_alive())
+        self.assertEqual(found, {"low.sp": {"ring_mhz": 619.58}})
+
+    def test_equal_or_lower_waiter_does_not(self):
+        folder = pllbench.slot_folder()
+        for level in (1, 0):
+            waiter = pllbench.announce(folder, level)
+            self.addCleanup(pllbench.withdraw, waiter)
+        with unittest.mock.patch.dict(os.environ, {pllbench.SLOT_PRIORITY: "1"}):
+            threads, found = self.run_decks(["same.sp"])
+            threads[0].join(10)
+        self.assertFalse(threads[0].is_alive())
+        self.assertEqual(found, {"same.sp": {"ring_mhz": 619.58}})
+
+    def test_dead_waiter_is_ignored_and_removed(self):
+        folder = pllbench.slot_folder()
+        stale = os.path.join(folder, "wait-5-1-1-1")
+        open(stale, "w").close()
+        self.assertFalse(pllbench.higher_waiting(folder, 0))
+        self.assertFalse(os.path.exists(stale))
+
+    def test_live_waiter_is_seen_only_from_below(self):
+        folder = pllbench.slot_folder()
+        waiter = pllbench.announce(folder, 3)
+        self.addCleanup(pllbench.withdraw, waiter)
+        self.assertTrue(pllbench.higher_waiting(folder, 2))
+        self.assertTrue(pllbench.higher_waiting(folder, 0))
+        self.assertFalse(pllbench.higher_waiting(folder, 3))
+        self.assertFalse(pllbench.higher_waiting(folder, 4))
+        self.assertTrue(os.path.exists(waiter[1]))
+
+    def test_withdrawn_waiter_leaves_no_file(self):
+        folder = pllbench.slot_folder()
+        pllbench.withdraw(pllbench.announce(folder, 2))
+        self.assertEqual([name for name in os.listdir(folder) if "wait" in name], [])
+
+    def test_freed_slot_goes_to_the_higher_run(self):
+        held = self.hold_every_slot()
+        threads, found = self.run_decks(["low%d.sp" % k for k in range(4)])
+        environment = dict(os.environ, **{pllbench.SLOT_PRIORITY: "2"})
+        high = subprocess.Popen([sys.executable, "-c", HIGH % {"lib": LIB, "folder": self.folder}],
+                                stdout=subprocess.PIPE, text=True, env=environment)
+        time.sleep(1.0)
+        os.close(held.pop())
+        output = high.communicate(timeout=20)[0]
+        for handle in held:
+            os.close(handle)
+        for thread in threads:
+            thread.join(20)
+        self.assertEqual((high.returncode, output), (0, "619.58\n"))
+        self.assertEqual(len(found), 4)
+        self.assertEqual(self.order()[0], "high.sp")
+        self.assertEqual(sorted(self.order()[1:]), ["low%d.sp" % k for k in range(4)])
