@@ -163,6 +163,12 @@ xmcnd   cn       cn       vss      vss      sg13_lv_nmos w=1u l=1u          $ 1 
 xmcno   cg       cn       vss      vss      sg13_lv_nmos w=1u l=1u          $ 1 um mirror for output gain
 xccg    cg       vss      cap_cmim w=18u l=18u                              $ 0.5 pF, keeps the clamp loop below the mirror poles
 
+* A tap on vset sits only 0.021 vdd under the clamp reference, where the ota
+* lifts cg by tens of mV and the shunt, hot and fast, draws tens of nA through
+* the tap. The shunt is needed only with vctrl selected, so cg is held at vss
+* while any other source drives vset.
+xmcoff  cg       sel0b    vss      vss      sg13_lv_nmos w=0.5u l=0.13u     $ minimum, holds the shunt off outside 000
+
 * The shunt is two short devices in series. Longer channels have lower
 * thresholds here and leaked nA into vctrl while the clamp was idle.
 xmsh1   vset     cg       shm      vss      sg13_lv_nmos w=8u l=0.13u ng=2  $ short channel for a high threshold

@@ -110,11 +110,26 @@ Every figure that misses its limit at a crossing, as read against the table of s
 
 | Bench | Figure | Limit | Crossing | Value | Source |
 |---|---|---|---|---|---|
-| cal | select_error_mv | 1 mV at most | fast_hot_low | 1.327 mV (schematic) | cal bench settling band |
+| cal | select_error_mv | 1 mV at most | fast_hot_low | 1.327 mV (schematic), repaired in section 4.1 | cal bench settling band |
 | supply | jitter_pp_ps | 20 ps at most, stretch | ss_bcs | 24.61 ps (extracted pll_vco) | specification, stretch row |
 | supply | jitter_pp_ps | 20 ps at most, stretch | slow_cold | 29.02 ps (extracted pll_vco) | specification, stretch row |
 
-The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the closed-loop load on vctrl at 0.55 V grows to 7.1 nA against 0.29 nA at ss, so leakage of the clamp shunt on vset is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The miss is held in the pending list as cal-select-fast-hot-low, because no CI corner runs this crossing and no bench row would otherwise show it. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 6).
+The cal miss is at code 011, where vset sat at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. The cal miss has since been traced and repaired (section 4.1). The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 6).
+
+### 4.1 Select error at fast_hot_low
+
+The clamp reference sits only 23.7 mV above vacc_hi at fast_hot_low. With vacc_hi on vset, the clamp's ota is near balance and lifts its output cg to 83 mV, and the two short shunt devices, fast and hot, then draw about 40 nA through the tap. Diagnostic copies of the deck at fast_hot_low (folders under /tmp, not kept) gave the following select errors at 011: 1.327 mV as built, 0.003 mV with the shunt removed, 0.222 mV with the shunt's gates tied to vss, 1.327 mV with the closed-loop switch removed and 1.327 mV with that switch at 0.5 um length. A bleed of 0.25 to 1 uA on cg (one long device from vbnc) brought the error only to 0.8 mV and moved the clamp level by up to 6 mV, since the ota gives well under 1 uA of output current over tens of mV.
+
+The shunt is needed only while vctrl is selected. pll_cal now holds cg at vss with a minimum device gated by sel0b, so every other source sees the shunt at zero gate drive. The cal bench after the change (the runs of commit that follows 63d3447, schematic) gives the figures below, against those of the same bench before.
+
+| Case | select_error_mv before | after | select_settle_ns before | after |
+|---|---|---|---|---|
+| slow_cold | 0.011 | 0.011 | 37.2 | 37.2 |
+| fast_hot_low | 1.327 | 0.313 | 59.2 | 22.5 |
+| ss_bcs | 0.039 | 0.010 | 23.2 | 24.0 |
+| ff_wcs | 0.010 | 0.014 | 27.7 | 29.7 |
+
+The closed-loop figures of the cal bench at tt, ss and ff are unchanged within their resolution (ishunt_ua 497.16, 463.30 and 525.47, clamp_err_075_mv -0.0001, -0.143 and 0), the load on vctrl at 0.55 V moved from 63 to 58 pA at tt and from -289 to -320 pA at ss, and `signoff sim signoff/pll.toml vring_max --corner ss,ff` gave 1.2883 V at ff, 105 C, 1.26 V, as in the last sign-off. cal-select-fast-hot-low has left the pending list.
 
 ## 5 Not run, and the repair at slow and cold
 
