@@ -120,7 +120,7 @@ The cal miss is at code 011, where vset sat at 0.71152 V against the 0.71285 V o
 
 The clamp reference sits only 23.7 mV above vacc_hi at fast_hot_low. With vacc_hi on vset, the clamp's ota is near balance and lifts its output cg to 83 mV, and the two short shunt devices, fast and hot, then draw about 40 nA through the tap. Diagnostic copies of the deck at fast_hot_low (folders under /tmp, not kept) gave the following select errors at 011: 1.327 mV as built, 0.003 mV with the shunt removed, 0.222 mV with the shunt's gates tied to vss, 1.327 mV with the closed-loop switch removed and 1.327 mV with that switch at 0.5 um length. A bleed of 0.25 to 1 uA on cg (one long device from vbnc) brought the error only to 0.8 mV and moved the clamp level by up to 6 mV, since the ota gives well under 1 uA of output current over tens of mV.
 
-The shunt is needed only while vctrl is selected. pll_cal now holds cg at vss with a minimum device gated by sel0b, so every other source sees the shunt at zero gate drive. The cal bench after the change (the runs of commit that follows 63d3447, schematic) gives the figures below, against those of the same bench before.
+The shunt is needed only while vctrl is selected. pll_cal now holds cg at vss with a minimum device gated by sel0b, so every other source sees the shunt at zero gate drive. The cal bench after the change (commit 0bf0b22, schematic) gives the figures below, against those of the same bench before.
 
 | Case | select_error_mv before | after | select_settle_ns before | after |
 |---|---|---|---|---|
