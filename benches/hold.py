@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import sys
@@ -13,7 +14,8 @@ import characterise
 import pllbench
 
 ENDS          = [("cold", -40.0), ("hot", 105.0)]
-DIVIDES       = [12, 16]
+SEARCHED      = [12, 16]
+DIVIDES       = [12, 13, 14, 15, 16]
 FREF          = 50e6
 TOLERANCE     = 0.05
 SIMULATORS    = 2
@@ -56,7 +58,7 @@ class End:
     def __init__(self, name, temp, run, corner):
         self.name, self.temp, self.run, self.corner = name, temp, run, corner
         self.path = os.path.join(run.folder, "char.txt")
-        self.search = characterise.Search(run, corner, DIVIDES)
+        self.search = characterise.Search(run, corner, SEARCHED)
         self.records, self.notes, self.picks = [], {}, {}
 
     def report(self, text):
@@ -71,7 +73,7 @@ class End:
             % " ".join(map(str, sorted(self.notes["curves"]))),
             "pump gain decks at gain_vctrl, the mean of the lock points of N = %s in their searched bands,"
             " for the codes that either end's calibration uses (%s)"
-            % (" and ".join(map(str, DIVIDES)), " ".join(map(str, self.notes["gain"]["codes"]))),
+            % (" and ".join(map(str, SEARCHED)), " ".join(map(str, self.notes["gain"]["codes"]))),
             "no sigma records, since neither calibrate nor hold reads them"]
 
 
@@ -284,8 +286,9 @@ def hold_case(divide, cal, run):
     inside_sweep = min(max(vset, rows[0][0]), rows[-1][0])
     change = pump_change(rows, inside_sweep, single(run.records, "gain_vctrl"))
 
-    hold_band, hold_code, bw, pm = model(["band", "code", "bw_after_mhz", "pm_after_deg"],
-                                         "hold", cal.path, run.path, "--n", divide)
+    hold_band, hold_code, before, bw, pm = model(
+        ["band", "code", "bw_before_mhz", "bw_after_mhz", "pm_after_deg"],
+        "hold", cal.path, run.path, "--n", divide)
     if (hold_band, hold_code) != (band, code):
         pllbench.fail("pllmodel hold picked band %g code %g, calibrate band %d code %d"
                       % (hold_band, hold_code, band, code))
@@ -300,21 +303,43 @@ def hold_case(divide, cal, run):
     print("compliance_high_%s_v = %.4f" % (tag, window[1]))
     print("margin_%s_mv = %.1f" % (tag, value * 1e3))
     print("pump_change_%s_pct = %.2f" % (tag, change * 100))
+    print("bw_before_%s_mhz = %.3f" % (tag, before))
     print("bw_after_%s_mhz = %.3f" % (tag, bw))
     print("pm_after_%s_deg = %.1f" % (tag, pm))
     return value, bw
 
 
-def summary(cases):
-    """Least margin and the least and greatest crossover over the cases."""
-    if not cases:
-        pllbench.fail("no hold case was run")
-    margins, bandwidths = zip(*cases)
+def case_keys(ends, divides=DIVIDES):
+    """(N, calibration end, far end) of every case, in the order they are run."""
+    return [(divide, cal, run) for divide in divides for cal, run in (ends, ends[::-1])]
+
+
+def summary(cases, expected):
+    """Least margin and the least and greatest crossover over every expected case.
+
+    cases maps (N, calibration end, far end) to (margin, crossover). A case
+    that is missing, unexpected or not a finite number fails, so a worst is
+    never taken over fewer N or directions than the rows name.
+    """
+    if not expected:
+        pllbench.fail("no hold case was asked for")
+    missing = [key for key in expected if key not in cases]
+    if missing:
+        pllbench.fail("hold cases missing: %s" % ", ".join("N = %d %s to %s" % key for key in missing))
+    extra = [key for key in cases if key not in expected]
+    if extra:
+        pllbench.fail("hold cases not asked for: %s" % ", ".join("N = %d %s to %s" % key for key in extra))
+    for key in expected:
+        if len(cases[key]) != 2 or not all(isinstance(v, (int, float)) and math.isfinite(v)
+                                           for v in cases[key]):
+            pllbench.fail("hold case N = %d %s to %s gave %r" % (key + (cases[key],)))
+    margins = [cases[key][0] for key in expected]
+    bandwidths = [cases[key][1] for key in expected]
     return min(margins), min(bandwidths), max(bandwidths)
 
 
 def print_end(end):
-    for divide in DIVIDES:
+    for divide in SEARCHED:
         print("search_band_n%d_%s = %d" % (divide, end.name, end.search.picks[divide]))
     print("curve_bands_%s = %d" % (end.name, len(end.notes["curves"])))
     print("gain_vctrl_%s_v = %.4f" % (end.name, end.notes["gain_vctrl"]))
@@ -343,12 +368,13 @@ def main():
     for end in ends:
         print_end(end)
 
-    cases = []
-    for divide in DIVIDES:
-        for cal, run in (ends, ends[::-1]):
-            cases.append(hold_case(divide, cal, run))
+    # every N in both directions, each a model step on the same two files
+    expected = case_keys([end.name for end in ends])
+    by_name = {end.name: end for end in ends}
+    cases = {(divide, cal, run): hold_case(divide, by_name[cal], by_name[run])
+             for divide, cal, run in expected}
 
-    margin_min, bw_min, bw_max = summary(cases)
+    margin_min, bw_min, bw_max = summary(cases, expected)
     print("margin_min_mv = %.1f" % (margin_min * 1e3))
     print("bw_after_min_mhz = %.3f" % bw_min)
     print("bw_after_max_mhz = %.3f" % bw_max)

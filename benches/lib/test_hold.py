@@ -207,19 +207,75 @@ class PumpCurrent(Failing):
 
 
 class Summary(Failing):
+    KEYS = [(12, "cold", "hot"), (12, "hot", "cold"), (16, "cold", "hot"), (16, "hot", "cold")]
+
+    def cases(self, values):
+        return dict(zip(self.KEYS, values))
+
     def test_extremes_in_either_order(self):
-        cases = [(0.080, 2.7), (0.050, 1.6), (0.120, 2.1)]
-        for order in (cases, cases[::-1]):
-            margin, low, high = hold.summary(order)
-            self.assertAlmostEqual(margin, 0.050)
-            self.assertAlmostEqual(low, 1.6)
-            self.assertAlmostEqual(high, 2.7)
+        values = [(0.080, 2.7), (0.050, 1.6), (0.120, 2.1), (0.090, 1.9)]
+        for order in (values, values[::-1]):
+            for expected in (self.KEYS, self.KEYS[::-1]):
+                margin, low, high = hold.summary(self.cases(order), expected)
+                self.assertAlmostEqual(margin, 0.050)
+                self.assertAlmostEqual(low, 1.6)
+                self.assertAlmostEqual(high, 2.7)
+
+    def test_worst_at_a_middle_divide(self):
+        keys = hold.case_keys(["cold", "hot"])
+        values = {key: (0.1, 2.0) for key in keys}
+        values[(14, "hot", "cold")] = (0.07, 1.4)
+        values[(13, "cold", "hot")] = (0.09, 2.6)
+        self.assertEqual(hold.summary(values, keys), (0.07, 1.4, 2.6))
 
     def test_negative_margin_is_the_least(self):
-        self.assertAlmostEqual(hold.summary([(0.030, 2.0), (-0.010, 2.0)])[0], -0.010)
+        values = [(0.030, 2.0), (-0.010, 2.0), (0.020, 2.0), (0.040, 2.0)]
+        self.assertAlmostEqual(hold.summary(self.cases(values), self.KEYS)[0], -0.010)
+
+    def test_every_divide_in_both_directions(self):
+        keys = hold.case_keys(["cold", "hot"])
+        self.assertEqual(len(keys), 10)
+        self.assertEqual(keys[:3], [(12, "cold", "hot"), (12, "hot", "cold"), (13, "cold", "hot")])
+        self.assertEqual(sorted(set(n for n, _, _ in keys)), [12, 13, 14, 15, 16])
 
     def test_no_case_fails(self):
-        self.assertFails(hold.summary, [])
+        self.assertFails(hold.summary, {}, self.KEYS)
+        self.assertFails(hold.summary, {}, [])
+
+    def test_missing_case_fails(self):
+        values = self.cases([(0.08, 2.0)] * 4)
+        del values[(16, "hot", "cold")]
+        self.assertFails(hold.summary, values, self.KEYS)
+
+    def test_unexpected_case_fails(self):
+        values = self.cases([(0.08, 2.0)] * 4)
+        values[(13, "cold", "hot")] = (0.08, 2.0)
+        self.assertFails(hold.summary, values, self.KEYS)
+
+    def test_garbled_case_fails(self):
+        for bad in ((0.08, float("nan")), (0.08, "2.0"), (float("inf"), 2.0), (0.08,)):
+            values = self.cases([(0.08, 2.0)] * 3 + [bad])
+            self.assertFails(hold.summary, values, self.KEYS)
+
+
+class EveryDivide(Failing):
+    def test_calibration_at_each_divide(self):
+        asked = []
+
+        def complete(run, records, notes, path, comments, args, expect, report):
+            asked.append(args[3])
+            return dict(band=args[3] - 11, code=3, vlock_v=0.6), records
+        end = types.SimpleNamespace(run=None, records=[], notes={}, path="char.txt",
+                                    comments=lambda: [], report=print, picks={})
+        with unittest.mock.patch.object(characterise, "complete", complete):
+            hold.calibrate(end)
+        self.assertEqual(asked, [12, 13, 14, 15, 16])
+        self.assertEqual(end.picks, {n: (n - 11, 3, 0.6) for n in range(12, 17)})
+
+    def test_gain_level_from_the_searched_divides_only(self):
+        run = types.SimpleNamespace(folder="unused")
+        end = hold.End("cold", -40.0, run, "tt_cold")
+        self.assertEqual(end.search.divides, [12, 16])
 
 
 # ---------------------------------------------------------------------------
@@ -377,7 +433,8 @@ class ShareBands(Failing):
 class HoldCase(Failing):
     # band 3 runs at 1 GHz/V + 100 MHz, so N = 12 locks at 0.50 V, 50 mV above vacc_lo
     BAND = [(0.45, 550e6), (0.53, 630e6), (0.60, 700e6), (0.67, 770e6), (0.75, 850e6)]
-    OUTPUT = "band = 3\ncode = 4\nvlock_cal_v = 0.61\nbw_after_mhz = 2.1\npm_after_deg = 66.0\n"
+    OUTPUT = ("band = 3\ncode = 4\nvlock_cal_v = 0.61\nbw_before_mhz = 1.8\nbw_after_mhz = 2.1\n"
+              "pm_after_deg = 66.0\n")
 
     def setUp(self):
         records = ([("tap", "vmid", 0.60), ("gain_vctrl", 0.775)] + ring(3, self.BAND)
@@ -402,6 +459,8 @@ class HoldCase(Failing):
         self.assertEqual(figures["margin_n12_cold_hot_mv"], 50.0)
         self.assertEqual(figures["pump_change_n12_cold_hot_pct"], 1.33)
         self.assertEqual(figures["locked_n12_cold_hot"], 1)
+        self.assertEqual(figures["bw_before_n12_cold_hot_mhz"], 1.8)
+        self.assertEqual(figures["bw_after_n12_cold_hot_mhz"], 2.1)
 
     def test_band_only_scanned_at_the_far_end_fails(self):
         self.cal.picks = {12: (2, 4, 0.61)}
@@ -468,9 +527,11 @@ class RealModel(Failing):
         end = self.end("cold", [5])
         with contextlib.redirect_stdout(io.StringIO()):
             hold.calibrate(end)
-        self.assertEqual({n: pick[:2] for n, pick in end.picks.items()}, {12: (1, 3), 16: (5, 3)})
+        self.assertEqual({n: pick[:2] for n, pick in end.picks.items()},
+                         {12: (1, 3), 13: (2, 3), 14: (3, 3), 15: (4, 3), 16: (5, 3)})
         self.assertAlmostEqual(end.picks[16][2], 0.5849, places=3)
-        self.assertEqual(sorted(end.notes["curves"]), [1, 5])
+        self.assertAlmostEqual(end.picks[13][2], 0.6043, places=3)
+        self.assertEqual(sorted(end.notes["curves"]), [1, 2, 3, 4, 5])
 
     def test_far_end_gets_the_band_and_its_margin(self):
         cold, hot = self.end("cold", [1, 5]), self.end("hot", [1])
@@ -481,7 +542,7 @@ class RealModel(Failing):
             hot.picks = dict(cold.picks)
             hold.share_bands([cold, hot], pool)
             value, bw = hold.hold_case(16, cold, hot)
-        self.assertEqual(sorted(hot.notes["curves"]), [1, 5])
+        self.assertEqual(sorted(hot.notes["curves"]), [1, 2, 3, 4, 5])
 
         # 800 MHz on band 5 between 0.536976 V (716.142 MHz) and 0.597513 V (822.09 MHz),
         # 136.7 mV above the band's lowest point at 0.448203 V, the pump flat within 5%
