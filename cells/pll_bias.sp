@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* pll_bias.sp    beta-multiplier reference with start-up and sinks
+* pll_bias.sp    two beta-multiplier references with start-up and sinks
 * ---------------------------------------------------------------------------
 .subckt pll_bias vdd vaux vss pd ib_cp ib_cal ib_ea
 
@@ -40,12 +40,41 @@ xmnpd   vbn      pd       vss      vss      sg13_lv_nmos w=1u l=0.13u       $ gr
 xmppd   vbp      pdb      vdd      vdd      sg13_lv_pmos w=1u l=0.13u       $ turns the pmos pair fully off
 
 * ---------------------------------------------------------------------------
+* pump core
+* ---------------------------------------------------------------------------
+* A second beta multiplier feeds ib_cp and ib_cal. Half of its source
+* resistance is rsil, whose +3100 ppm/K offsets part of the mobility term, so
+* the current rises 1.33 times from -40 to 105 C instead of 1.78. That is
+* close to the inverse of the fall of Kvco at the lock point, so the trimmed
+* loop gain holds over temperature. ib_ea stays on the first core, because
+* Voff and the regulator are set on its temperature curve.
+xmp1_pump   vbp_pump   vbp_pump   vdd        vdd  sg13_lv_pmos w=16u l=4u  $ matches xmp1
+xmp2_pump   vbn_pump   vbp_pump   vdd        vdd  sg13_lv_pmos w=16u l=4u  $ matches xmp2
+xmn1_pump   vbn_pump   vbn_pump   vss        vss  sg13_lv_nmos w=4u l=4u   $ unit diode
+xmn2a_pump  vbp_pump   vbn_pump   ns_pump    vss  sg13_lv_nmos w=4u l=4u   $ K = 4 unit devices
+xmn2b_pump  vbp_pump   vbn_pump   ns_pump    vss  sg13_lv_nmos w=4u l=4u   $ unit
+xmn2c_pump  vbp_pump   vbn_pump   ns_pump    vss  sg13_lv_nmos w=4u l=4u   $ unit
+xmn2d_pump  vbp_pump   vbn_pump   ns_pump    vss  sg13_lv_nmos w=4u l=4u   $ unit
+xrs_pump    ns_pump    nr_pump    vss        rppd w=1u l=24.4u               $ 6.4 kohm
+xrsil_pump  nr_pump    vss        vss        rsil w=0.5u l=426u              $ 5.9 kohm, folded in layout
+xcbn_pump   vbn_pump   vss        cap_cmim w=26u l=26u                       $ 1 pF, as on vbn
+
+xmps1_pump  start_pump pd         vdd        vdd  sg13_lv_pmos w=0.15u l=10u $ matches xmps1
+xmns1_pump  start_pump vbn_pump   vss        vss  sg13_lv_nmos w=1u l=1u     $ matches xmns1
+xmns2_pump  vbp_pump   start_pump vbn_pump   vss  sg13_lv_nmos w=1u l=0.5u   $ matches xmns2
+xmns3_pump  start_pump pd         vss        vss  sg13_lv_nmos w=0.5u l=0.13u $ matches xmns3
+xmnpd_pump  vbn_pump   pd         vss        vss  sg13_lv_nmos w=1u l=0.13u  $ matches xmnpd
+xmppd_pump  vbp_pump   pdb        vdd        vdd  sg13_lv_pmos w=1u l=0.13u  $ matches xmppd
+
+* ---------------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------------
 * The pump's dump buffer has no sink of its own. pll_cp mirrors the buffer's
 * tail from its ib diode, so the tail follows the pump current it absorbs.
-xmo_cp  ib_cp    vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ copies of xmn1, drain near 0.5 V like the diode
-xmo_cal ib_cal   vbn      vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1
+* ib_cal must come from the same core as ib_cp, because the trim counts
+* Kvco x Iunit x R at the taps and would otherwise correct the wrong current.
+xmo_cp  ib_cp    vbn_pump vss      vss      sg13_lv_nmos w=4u l=4u          $ copy of xmn1_pump, drain near 0.5 V like the diode
+xmo_cal ib_cal   vbn_pump vss      vss      sg13_lv_nmos w=4u l=4u          $ unit copy of xmn1_pump
 
 * The hv cascode gate sits on vdd, so the lv sink below it sees about
 * 0.5 V, close to the diode voltage, while ib_ea swings up to 2 V.
