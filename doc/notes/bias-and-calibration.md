@@ -2,9 +2,11 @@
 
 ## 1 Design
 
-pll_bias is a beta multiplier on sg13_lv devices. A unit NMOS diode (4/4 um) and four paralleled unit devices with a 12 kohm rppd source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. It has three outputs (ib_cp, ib_cal and ib_ea), each a copy of the unit diode that sinks from its port. The pump's dump buffer has no output of its own, because pll_cp mirrors the buffer's tail from its own ib diode and the tail must follow the pump current that it absorbs. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
+pll_bias holds two beta multipliers on sg13_lv devices. In each, a unit NMOS diode (4/4 um) and four paralleled unit devices with a source resistor set about 10 uA, and a 1:1 PMOS pair (16/4 um) closes the loop. The first core has a 12 kohm rppd source resistor and feeds ib_ea. The pump core feeds ib_cp and ib_cal, and its source resistor is 6.4 kohm of rppd in series with 5.9 kohm of rsil. Each output is a copy of its core's unit diode that sinks from its port. The pump's dump buffer has no output of its own, because pll_cp mirrors the buffer's tail from its own ib diode and the tail must follow the pump current that it absorbs. The ib_ea copy sits under an sg13_hv_nmos cascode whose gate is on vdd, so the lv sink sees the diode voltage (0.45 V) while ib_ea itself rises to about 1.5 V. The vaux port is not used inside the cell.
 
-Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. With pd high the start node, vbn and every mirror gate are pulled to vss and vbp to vdd, so the core and all outputs carry no current.
+The two cores differ only in their temperature behaviour. A beta multiplier on rppd alone rises 1.78 times from -40 to 105 C at tt, because the mobility falls and rppd is nearly flat (+170 ppm/K). rsil rises by +3100 ppm/K, so with half of the resistance in rsil the pump core rises 1.33 times. The loop gain is the pump current times Kvco at the lock point, and Kvco there falls to about 0.74 over the same range (temperature-hold notes, section 6), so the product now stays within a few percent. ib_cal must come from the same core as ib_cp, because the trim counts Kvco x Iunit x R at the trim taps and the code would otherwise correct a current that the pump does not carry. ib_ea stays on the first core, because Voff of the regulator's replica and the regulator's compensation were set on its current and temperature curve. The pump core was sized to give ib_cp within 1% of the first core's at 27 C at tt, so the trim constant and the loop values keep their centre.
+
+Start-up is a weak PMOS pull-up (0.15/10 um) on a start node, released by an NMOS on vbn once the core conducts, and an injector from vbp into vbn. The pump core has its own copy of the start-up and of the power-down devices. With pd high both start nodes, both vbn nodes and every mirror gate are pulled to vss and both vbp nodes to vdd, so the cores and all outputs carry no current.
 
 pll_cal holds the calibration sources for vset. A ladder of 24 rppd units (5 kohm each, 10 uA) gives vacc_lo, vmid and vacc_hi at 9, 12 and 15 units. The clamp reference vclamp splits unit 16 into two halves and sits at 15.5 units (0.646 of vdd). Each half is 4.6 um long rather than 4.75 um, because it carries two contacts of its own. The trim taps come from a 12 kohm rppd string on each side of vmid, fed at the top by a 5 uA PMOS copy of ib and drained at the bottom by a 5 uA NMOS copy. Their difference is therefore 2 x 5 uA x 12 kohm and follows Iunit x R over process and temperature. The string is the rppd type of the loop filter's resistor, 1 um wide.
 
@@ -29,30 +31,44 @@ The bias outputs and the loads that their benches present are given below.
 
 | Port | Sink device | Consumer's input diode, also the bench load |
 |---|---|---|
-| ib_cp | sg13_lv_nmos 4/4 um | pll_cp, lv PMOS 16/2 um in 16 fingers to vdd |
-| ib_cal | sg13_lv_nmos 4/4 um | pll_cal, two lv PMOS 8/4 um to vdd, about 0.61 V at tt |
-| ib_ea | sg13_lv_nmos 4/4 um under sg13_hv_nmos 10/0.45 um | pll_ea, hv PMOS 8/1 um to vaux |
+| ib_cp | sg13_lv_nmos 4/4 um on the pump core | pll_cp, lv PMOS 16/2 um in 16 fingers to vdd |
+| ib_cal | sg13_lv_nmos 4/4 um on the pump core | pll_cal, two lv PMOS 8/4 um to vdd, about 0.61 V at tt |
+| ib_ea | sg13_lv_nmos 4/4 um on the first core, under sg13_hv_nmos 10/0.45 um | pll_ea, hv PMOS 8/1 um to vaux |
 
 Every bench, block bench and characterisation deck takes its bias currents from pll_bias. An output whose consumer is not in a deck is loaded with that consumer's input diode from the table.
 
 ## 3 Results
 
-All figures below come from the schematic. The bias figures were printed by `/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner tt` on commit a3292a3, with `--temp -40` and `--temp 105` added for the other columns. The bench loads each output with its consumer's input diode (section 2).
+All figures below come from the schematic. The bias figures were printed by `/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner tt` on commit 8d5d621, with `--temp -40` and `--temp 105` added for the other columns. The bench loads each output with its consumer's input diode (section 2).
 
 | Figure | tt, -40 C | tt, 27 C | tt, 105 C |
 |---|---|---|---|
-| ib_cp (uA) | 7.93 | 10.40 | 14.08 |
-| ib_cal (uA) | 7.82 | 10.26 | 13.88 |
+| ib_cp (uA) | 9.16 | 10.47 | 12.21 |
+| ib_cal (uA) | 9.03 | 10.33 | 12.04 |
 | ib_ea (uA) | 7.48 | 9.97 | 13.65 |
-| spread over vdd 1.14 to 1.26 V, ib_cp (%) | 6.0 | 5.1 | 4.5 |
+| spread over vdd 1.14 to 1.26 V, ib_cp (%) | 5.9 | 5.1 | 4.5 |
 | leakage per output with pd high (nA) | 0.03 | 1.0 | 18 |
-| core power from vdd (uW) | 18.7 | 24.6 | 33.5 |
-| power with the three output currents (uW) | 56 | 74 | 101 |
-| start-up after pd falls, to 95 % (us) | 0.02 | 0.21 | 0.35 |
-| start-up with a 1 us vdd ramp, to 95 % (us) | 1.05 | 1.08 | 1.15 |
-| vdd at which a 20 us ramp reaches 95 % (V) | 1.11 | 1.09 | 1.08 |
+| power of both cores from vdd (uW) | 40.3 | 49.3 | 62.4 |
+| power with the three output currents (uW) | 81 | 99 | 126 |
+| start-up after pd falls, to 95 % (us) | 0.03 | 0.20 | 0.34 |
+| start-up with a 1 us vdd ramp, to 95 % (us) | 1.02 | 1.05 | 1.13 |
+| vdd at which a 20 us ramp reaches 95 % (V) | 1.10 | 1.09 | 1.08 |
 
-The same bench gives 11.74 uA at ss and 9.67 uA at ff on ib_cp, with a supply spread of 4.8 % and 5.5 %. The first version of the cell had a fourth output, ib_ugb, which no block used, and the bench then loaded every output with a 4/2 um diode. It gave 10.08 uA at tt and 86 uW with four output currents.
+The start-up rows are read on ib_cp, so they time the pump core. The output currents of both versions at every corner and temperature end are listed below, the first-core version from the same command on commit 687b314. ib_ea moved by less than 0.01% in every case.
+
+| Corner | Temp (C) | ib_cp, one core (uA) | ib_cp, pump core (uA) | ib_cal, one core (uA) | ib_cal, pump core (uA) |
+|---|---|---|---|---|---|
+| tt | -40 | 7.93 | 9.16 | 7.82 | 9.03 |
+| tt | 27 | 10.40 | 10.47 | 10.26 | 10.33 |
+| tt | 105 | 14.08 | 12.21 | 13.88 | 12.04 |
+| ss | -40 | 6.51 | 7.37 | 6.42 | 7.26 |
+| ss | 27 | 8.62 | 8.47 | 8.50 | 8.35 |
+| ss | 105 | 11.74 | 9.92 | 11.56 | 9.78 |
+| ff | -40 | 9.67 | 11.47 | 9.55 | 11.32 |
+| ff | 27 | 12.62 | 13.09 | 12.45 | 12.91 |
+| ff | 105 | 17.00 | 15.24 | 16.77 | 15.04 |
+
+The rise from -40 to 105 C is 1.33 times at tt, 1.35 at ss and 1.33 at ff with the pump core, against 1.78, 1.80 and 1.76 before. At 27 C the pump core gives 0.6% more than the first core at tt, 1.8% less at ss and 3.7% more at ff, because rsil and rppd have different process corners. The trim takes this spread up with the rest. The first core alone gave 24.6 uW of core power and 74 uW with the output currents at tt, 27 C, so the pump core costs about 25 uW there. The ranges of the operating point check (section 8) still hold, because ib_cp and ib_cal lie between the first core's values at the two ends at every corner.
 
 The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm with C2 on the source side of the ammeter. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
 
@@ -86,11 +102,11 @@ The filter is precharged to vmid from power-up until acquisition, alongside the 
 | output resistance (kohm) | 2.47 | 2.98 | 2.04 |
 | power from vdd with pre high (uW) | 102 | 101 | 104 |
 
-The slowest case, ss from 0 V, settles 1.8 us inside the 11.2 us. The bias start-up after pd falls (0.37 us at 105 C, see the first table) adds to it and still leaves 1.4 us. The output resistance stays well under 8 kohm, so the buffer was left unchanged. Most of the time is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R. These runs were made with C1 at 304 pF. C1 is now 198 pF (the loop values notes, section 6), and the precharge curve that the model bench measures with it gives a lock time of 14.46 us at ss against 18.5 us before; the cal_precharge bench was not rerun.
+The slowest case, ss from 0 V, settles 1.8 us inside the 11.2 us. The bias start-up after pd falls (0.37 us at ss, 105 C, section 3) adds to it and still leaves 1.4 us. The output resistance stays well under 8 kohm, so the buffer was left unchanged. Most of the time is the filter's own R C1 of 1.5 us, which the buffer cannot shorten because it drives vctrl through R. These runs were made with C1 at 304 pF. C1 is now 198 pF (the loop values notes, section 6), and the precharge curve that the model bench measures with it gives a lock time of 14.46 us at ss against 18.5 us before; the cal_precharge bench was not rerun.
 
 ## 4 Limitations
 
-The bias current rises with temperature, as a beta multiplier does (7.7 to 13.6 uA from -40 to 105 C at tt). The trim taps use the same current, so their difference tracks it. The spread of Kvco x Iunit x R that the trim must cover grows by this factor, which the loop model must take into account.
+The first core's current rises with temperature, as a beta multiplier does (7.5 to 13.6 uA from -40 to 105 C at tt on ib_ea). The pump core rises 1.33 times, so the trim tap difference, which follows ib_cal, rises by the same factor. The rsil share was chosen on tt alone, and its ratio at ss and ff came out within 1.5% of it. No mismatch run was made on the pump core, and the mismatch of rsil against rppd within it adds to the spread of its current at 27 C, which the trim covers.
 
 The bias current moves by about 5.5 % over the vdd range, mostly through the drain voltage of the K = 4 devices, which follows vdd. Doubling the core lengths only brought this from 6.7 % to 5.5 %. In a trial copy of the bias bench at tt, an lv cascode over the K = 4 devices brought the spread to 4.0 %, and further cascodes on the outputs to 2.2 %. The output cascodes raise the lowest usable port voltage by about 0.3 V, which leaves no margin at ss, where the bench's consumer diode sits at 0.32 V. The core cascode alone keeps only about 0.15 V across itself at ss and needs its own gate bias, so it was left out of this first cut as well.
 
