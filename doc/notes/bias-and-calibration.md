@@ -70,27 +70,29 @@ The start-up rows are read on ib_cp, so they time the pump core. The output curr
 
 The rise from -40 to 105 C is 1.33 times at tt, 1.35 at ss and 1.33 at ff with the pump core, against 1.78, 1.80 and 1.76 before. At 27 C the pump core gives 0.6% more than the first core at tt, 1.8% less at ss and 3.7% more at ff, because rsil and rppd have different process corners. The trim takes this spread up with the rest. The first core alone gave 24.6 uW of core power and 74 uW with the output currents at tt, 27 C, so the pump core costs about 25 uW there. The ranges of the operating point check (section 8) still hold, because ib_cp and ib_cal lie between the first core's values at the two ends at every corner.
 
-The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm with C2 on the source side of the ammeter. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp.
+The cal figures were printed by `benches/run_deck benches/blocks/cal.sp` at each corner on commit 8d5d621, with ib_cal from the pump core. The bench loads vset with 10 fF of wire and a 10 fF stand-in for the error amplifier's gate, and holds vctrl through 100 ohm with C2 on the source side of the ammeter. The load on vctrl is the average current into it while 000 is selected and pre is low, so it includes every switch on vset and the idle clamp. Each corner runs at its own temperature (tt 27 C, ss 105 C, ff -40 C).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vacc_lo (V) | 0.448 | 0.428 | 0.469 |
-| vmid (V) | 0.598 | 0.571 | 0.625 |
-| vacc_hi (V) | 0.748 | 0.713 | 0.784 |
-| vtrim_lo (V) | 0.537 | 0.497 | 0.573 |
-| vtrim_hi (V) | 0.657 | 0.646 | 0.675 |
-| trim difference (mV) | 120.2 | 149.0 | 101.3 |
-| clamp reference vclamp (V) | 0.773 | 0.737 | 0.810 |
-| vset with vctrl held at 1.0 V (V) | 0.787 | 0.754 | 0.822 |
-| shunt current in that case (uA) | 497 | 463 | 525 |
-| vset error with vctrl at 0.75 V (mV) | 0.0 | -0.14 | 0.0 |
-| slowest settling to 1 mV after a select change (ns) | 21 | 27 | 26 |
-| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 63 | 289 | 32 |
-| the same with vctrl at 0.75 V (pA) | 148 | 102600 | 109 |
+| vacc_lo (V) | 0.448 | 0.427 | 0.469 |
+| vmid (V) | 0.598 | 0.570 | 0.625 |
+| vacc_hi (V) | 0.748 | 0.712 | 0.784 |
+| vtrim_lo (V) | 0.537 | 0.506 | 0.564 |
+| vtrim_hi (V) | 0.658 | 0.633 | 0.684 |
+| trim difference (mV) | 120.9 | 126.6 | 119.4 |
+| clamp reference vclamp (V) | 0.773 | 0.736 | 0.810 |
+| vset with vctrl held at 1.0 V (V) | 0.787 | 0.753 | 0.822 |
+| shunt current in that case (uA) | 497 | 464 | 525 |
+| vset error with vctrl at 0.75 V (mV) | 0.0 | -0.09 | 0.0 |
+| slowest settling to 1 mV after a select change (ns) | 21 | 27 | 24 |
+| load on vctrl in closed loop with pre low, vctrl at 0.55 V (pA) | 63 | -294 | -30 |
+| the same with vctrl at 0.75 V (pA) | 148 | 61800 | 109 |
 | capacitance added to vctrl in closed loop, 1 MHz (fF) | 119 | 120 | 118 |
-| power from vdd with pre low (uW) | 43 | 42 | 45 |
+| power from vdd with pre low (uW) | 43 | 37 | 51 |
 
-Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.77 V at tt and at 0.74 V at ss. At ss a vctrl of 0.75 V lies 13 mV above the reference, so the shunt takes 103 nA there and holds vset 0.14 mV low. That row therefore shows the clamp acting and not the idle load. The table comes from runs made after the reference was moved to 15.5 units (section 5).
+Every code gives the expected source at every corner, and codes 110 and 111 give vmid. The clamp reference follows vdd, so the clamp acts at 0.77 V at tt and at 0.74 V at ss. At ss a vctrl of 0.75 V lies 14 mV above the reference, so the shunt takes 62 nA there and holds vset 0.09 mV low. That row therefore shows the clamp acting and not the idle load. The table comes from runs made after the reference was moved to 15.5 units (section 5).
+
+With ib_cal on the first core the same bench gave a trim difference of 120.2, 149.0 and 101.3 mV, because ss runs hot and ff cold. The pump core brings all three within 7% of each other. At tt the difference moved by 0.6% with the current, about a fortieth of a trim step. At ss and ff the load on vctrl at 0.55 V changed sign (289 and 32 pA before), and it stays under 0.3 nA. The shunt current at 0.75 V at ss fell from 103 to 62 nA, because the clamp amplifier's tail follows ib_cal.
 
 The filter is precharged to vmid from power-up until acquisition, alongside the band search and trim, which is about 560 reference cycles (11.2 us). The precharge must therefore bring vctrl within 10 mV of vmid in less than that at every corner. The figures below were printed by `benches/run_deck benches/blocks/cal_precharge.sp` at each corner (`make bench-cal_precharge CORNER=ss` and the same for tt and ff). The bench loads pll_cal with the pll_lf cell (4.9 kohm, 304 pF C1, 2.3 pF C2) and starts one copy at 0 V and one at 1.0 V, with pll_bias already running. The final error is the larger of the two copies at 13.9 us.
 

@@ -16,6 +16,8 @@ The amount that Voff rises with temperature sets how far the lock point moves. W
 
 Narrower replicas drift further but raise Voff at 27 C, which lifts every band and vring at the clamp. The 3/1.5 um device keeps Voff at 27 C within 5 mV of the first replica at tt. It lowers Voff by 12 to 38 mV when cold and raises it by 31 to 69 mV when hot at ss and ff. The vring_max bench with the new replica (`signoff sim signoff/pll.toml vring_max` at every corner, both temperatures and both supplies, run folder build/signoff/h5-vring_max) gave at most 1.288 V at ff, 105 C, 1.26 V, against 1.32 V, where the first replica had reached 1.301 V at ss, -40 C, 1.26 V. Its threshold tracks the ring's process spread less closely (26 mV from tt to ss at 27 C, against 41 mV for the first replica).
 
+The loop gain moves with temperature as well, through Kvco at the lock point and the pump current. The pump and the trim taps take their unit current from the pump core of pll_bias, which rises 1.33 times from -40 to 105 C, close to the inverse of the fall of Kvco, so the crossover that the trim sets at one end stays inside 1.5 to 2.5 MHz at the other (section 6).
+
 ## 2 Bench
 
 The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each corner's process, supply and passives. It characterises the blocks at -40 C and at 105 C in two run folders side by side, with the corner header copied and only its temperature line changed. Each end simulates only what the cases read, and the decks of one end are listed in the following table.
@@ -24,12 +26,12 @@ The hold bench (benches/hold.py, bench hold in signoff/pll.toml) runs at each co
 |---|---|
 | taps | pll_cal taps and clamp level |
 | band scan | every band at vmid in one transient |
-| ring curves | the five tap levels of the bands that `pllmodel search` gives at N = 12 and 16, of any band that the calibration then settles in, and of the bands picked at the other end |
+| ring curves | the five tap levels of the bands that `pllmodel search` gives at N = 12 and 16, of any band that the calibration at N = 12 to 16 then settles in, and of the bands picked at the other end |
 | blocks | pump sweep, both gain decks at gain_vctrl, filter, precharge and regulator step |
 
 The sigma decks are not run, because neither `pllmodel calibrate` nor `pllmodel hold` reads sigma records. Each end measures its own precharge. At most two simulators run at once over both ends (pllbench.limit_ngspice).
 
-At each end `pllmodel calibrate` gives the band, code and lock point at N = 12 and 16, and a band that the logic settles in beyond the searched one gets its curve first. Each end then receives the curves that it lacks of the bands picked at the other end, and both ends are calibrated again, since a curve in place of a scan point moves that band's frequency at vmid a little. This is repeated until no curve is added. For N = 12 and 16 and both directions the bench then performs the steps below.
+At each end `pllmodel calibrate` gives the band, code and lock point at every N from 12 to 16, and a band that the logic settles in beyond the searched ones gets its curve first, as a code that it picks gets its gain decks. Each end then receives the curves and gain codes that it lacks of the picks at the other end, and both ends are calibrated again, since a curve in place of a scan point moves that band's frequency at vmid a little. This is repeated until nothing is added. N = 13 to 15 therefore add model steps on the same two files and no decks beyond the curves and codes that they pick. For every N from 12 to 16 and both directions the bench then performs the steps below.
 
 1. Band and code are those of the calibration end.
 2. With band and code frozen, the lock point vset is found in the other end's curve of that band by linear interpolation for N x 50 MHz. The bench fails if that end holds fewer than five points of the band.
@@ -39,7 +41,7 @@ At each end `pllmodel calibrate` gives the band, code and lock point at N = 12 a
 
 The gain decks of each end hold vctrl at the mean of the lock points of N = 12 and 16 in their searched bands (Search.gain_vctrl of the characterisation library). The level is known as soon as the end's own curves are, so the gain decks run beside the other decks of that end. The lock points after the swing, which the rows read, are known only after both ends are calibrated, and each calibration needs its own end's gain records, so gain decks at those points would have to run a second time. The lock points after the swing lay 1 to 109 mV from their end's level at tt and ff. The model carries the gain from gain_vctrl to the lock point by the pump's DC current, which changed by at most 0.04% over that span (pump_change, printed for every case). The small-signal gain moves more than the DC current, by 0.55% for code 2 over 52 mV at ff, -40 C (section 4.1), so the level is placed among the lock points of its own end rather than at vmid.
 
-The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin, the pump change and the crossover and phase margin after the swing. It prints per end the searched bands, the number of curves, gain_vctrl and the precharge's settling time and final vctrl, and then margin_min_mv, bw_after_min_mhz, bw_after_max_mhz and cpu_minutes. Row hold_margin requires margin_min_mv of 0 or more, and the stretch rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
+The bench prints per case band, code, the lock point at both ends, the compliance edges, the margin, the pump change, the crossover before the swing, and the crossover and phase margin after it. It prints per end the searched bands, the number of curves, gain_vctrl and the precharge's settling time and final vctrl, and then margin_min_mv, bw_after_min_mhz, bw_after_max_mhz and cpu_minutes, each the worst over the ten cases. The summary fails when a case of any N or direction is missing or gives a figure that is not a finite number. Row hold_margin requires margin_min_mv of 0 or more, and rows hold_bandwidth_low and hold_bandwidth_high require 1.5 to 2.5 MHz after the swing.
 
 At every corner and at both ends the pump stayed within 5% over the whole sweep, so the band's measured points (vmid plus and minus 0.15 V) are the limit in every case, not the pump.
 
@@ -179,15 +181,18 @@ The gain decks of each end now run for the trim codes in use only: code 3 first,
 
 ## 5 Repair attempts
 
-Each attempt on the hold_margin row is recorded below.
+Each attempt on the hold rows is recorded below. Attempt 1 was aimed at hold_margin and attempt 2 at hold_bandwidth_low and hold_bandwidth_high.
 
 | No. | Change | Run | Before | After |
 |---|---|---|---|---|
 | 1 | pll_ea replica from 2.5/0.26 um to 3/1.5 um | hold at tt before (outside sign-off), hold at tt, ss and ff after (signoff sim), osc at tt, ss and ff | margin_min_mv -25.4 at tt | 75.3 at tt, 96.4 at ss, 51.4 at ff |
+| 2 | ib_cp and ib_cal from the pump core of pll_bias, half of its source resistance in rsil (sections 6.1 and 6.2) | `signoff sim signoff/pll.toml hold --corner tt` on 687b314 before, and at tt, ss and ff on 8d5d621 after; model at ss and ff after | bw_after 1.485 to 2.788 MHz at tt (N = 12 and 16) | bw_after 1.795 to 2.180 MHz at tt, 1.728 to 1.894 at ss, 1.905 to 2.317 at ff (N = 12 to 16); margin_min_mv 78.4, 59.7 and 43.4 |
+
+Both bandwidth rows are met at every corner after attempt 2, so they are no longer stretch rows.
 
 ## 6 Loop-gain drift
 
-The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is made cold, at 2.76 MHz hot at tt and 2.78 MHz at ff, so the stretch row hold_bandwidth_high is missed there. It is met at ss (2.18 MHz), and hold_bandwidth_low is met at all three corners (least 1.53 MHz at tt). The pump current follows the beta multiplier and rises 1.77 times from -40 to 105 C, while Kvco at the lock point falls to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rises by about 1.35 times as the part heats. `pllmodel hold` on the char files of the tt sign-off run gives the crossover before and after the swing listed below.
+With the pump on the beta multiplier of ib_ea, the crossover after the swing left the 1.5 to 2.5 MHz window when the trim was made cold, at 2.76 MHz hot at tt and 2.78 MHz at ff. The pump current rose 1.77 times from -40 to 105 C, while Kvco at the lock point fell to about 0.74 of its cold value (as the crossover ratios below imply), so the loop gain rose by about 1.35 times as the part heated. `pllmodel hold` on the char files of the tt sign-off run gives the crossover before and after the swing listed below.
 
 | N | Calibrated at | Crossover at calibration (MHz) | After the swing (MHz) | Ratio |
 |---|---|---|---|---|
@@ -196,7 +201,82 @@ The crossover after the swing leaves the 1.5 to 2.5 MHz window when the trim is 
 | 16 | -40 C | 2.03 | 2.73 | 1.34 |
 | 16 | 105 C | 2.47 | 1.86 | 0.75 |
 
-A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.73 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold case at N = 16 better (1.56 to 1.86 MHz). The pump bias change was not made.
+A drift of 1.35 times does not fit in the window's ratio of 1.67 together with the trim error, so the pump bias must follow 1/Kvco more closely. By the bias currents of section 1, taking half of the pump's unit current from the beta multiplier and half from an rppd-referenced source that is nearly flat with temperature would make Icp x Kvco nearly flat over the range. The trim taps in pll_cal must then carry the same mixture, because the trim counts Kvco x Iunit x R and the code would otherwise correct the wrong current. The new replica makes the cold-to-hot case slightly worse at N = 16 (2.46 to 2.73 MHz at tt), since Kvco at the hot lock point no longer falls as far, and the hot-to-cold case at N = 16 better (1.56 to 1.86 MHz).
+
+### 6.1 Pump core
+
+A near-zero-TC current alone would overshoot, since the product with Kvco would then fall to 0.74 as the part heats. The pump's unit current must instead rise by about 1/0.74 = 1.35 times from -40 to 105 C. pll_bias now holds a second beta multiplier, the pump core, whose source resistor is 6.4 kohm of rppd in series with 5.9 kohm of rsil, and ib_cp and ib_cal are copies of its diode (bias and calibration notes, section 1). The rsil share was picked from a sweep of the split at tt in a scratch deck of the core alone, and the bias deck then gave the rise listed below (`/usr/bin/python3 benches/run_deck benches/blocks/bias.sp --corner C --temp T` on 687b314 and on 8d5d621).
+
+| Corner | ib_cp at -40, 27, 105 C, one core (uA) | ib_cp at -40, 27, 105 C, pump core (uA) | Rise, one core | Rise, pump core |
+|---|---|---|---|---|
+| tt | 7.93, 10.40, 14.08 | 9.16, 10.47, 12.21 | 1.78 | 1.33 |
+| ss | 6.51, 8.62, 11.74 | 7.37, 8.47, 9.92 | 1.80 | 1.35 |
+| ff | 9.67, 12.62, 17.00 | 11.47, 13.09, 15.24 | 1.76 | 1.33 |
+
+ib_cal lies 1.3 to 1.5% below ib_cp at every point, as it did with one core, so the trim counts the current that the pump carries. At 27 C the pump core lies 0.6% above the first core at tt, so the trim constant (1970) and the loop values keep their centre. ib_ea did not change.
+
+The hold bench was run with `signoff sim signoff/pll.toml hold --corner tt` on commit 687b314 (before) and with the same command at tt, ss and ff on commit 8d5d621 (after), which holds the bench of section 2 with every N from 12 to 16. Every figure comes from the model on the two ends' characterisations, with pll_vco extracted from its layout and the other cells from their schematics with estimated wire loads. The run before gave the figures of the CI run of 32afba9 again at N = 12 and 16: margin_min_mv 90.4, bw_after_min_mhz 1.485 and bw_after_max_mhz 2.788, with crossovers before the swing of 1.700, 2.009, 2.117 and 2.033 MHz (N = 12 cold and hot, N = 16 cold and hot), 14.27 CPU minutes. The cases after the change are listed below.
+
+| Corner | N | Calibrated at | Band, code | Margin (mV) | Crossover at calibration (MHz) | After the swing (MHz) | Phase margin after (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | -40 C | 0, 3 | 89.6 | 1.959 | 1.964 | 68.2 |
+| tt | 12 | 105 C | 2, 2 | 97.1 | 1.853 | 1.795 | 69.1 |
+| tt | 13 | -40 C | 1, 3 | 80.7 | 1.929 | 1.923 | 68.4 |
+| tt | 13 | 105 C | 3, 3 | 98.1 | 2.220 | 2.180 | 66.7 |
+| tt | 14 | -40 C | 2, 3 | 78.4 | 1.921 | 1.910 | 68.5 |
+| tt | 14 | 105 C | 3, 3 | 126.6 | 2.072 | 2.054 | 67.5 |
+| tt | 15 | -40 C | 3, 3 | 82.3 | 1.925 | 1.916 | 68.5 |
+| tt | 15 | 105 C | 4, 3 | 120.1 | 2.101 | 2.079 | 67.4 |
+| tt | 16 | -40 C | 4, 3 | 94.3 | 1.957 | 1.956 | 68.2 |
+| tt | 16 | 105 C | 5, 3 | 110.5 | 2.133 | 2.107 | 67.2 |
+| ss | 12 | -40 C | 3, 3 | 62.6 | 1.643 | 1.779 | 68.2 |
+| ss | 12 | 105 C | 5, 3 | 92.9 | 2.104 | 1.894 | 67.0 |
+| ss | 13 | -40 C | 4, 3 | 67.6 | 1.658 | 1.792 | 68.1 |
+| ss | 13 | 105 C | 5, 3 | 121.2 | 1.971 | 1.747 | 68.1 |
+| ss | 14 | -40 C | 5, 3 | 77.3 | 1.664 | 1.814 | 67.9 |
+| ss | 14 | 105 C | 6, 3 | 109.5 | 2.006 | 1.784 | 67.8 |
+| ss | 15 | -40 C | 6, 3 | 95.8 | 1.685 | 1.866 | 67.5 |
+| ss | 15 | 105 C | 7, 3 | 93.1 | 2.043 | 1.858 | 67.3 |
+| ss | 16 | -40 C | 6, 3 | 59.7 | 1.617 | 1.734 | 68.5 |
+| ss | 16 | 105 C | 7, 3 | 116.2 | 1.934 | 1.728 | 68.3 |
+| ff | 12 | -40 C | 0, 2 | 62.7 | 2.087 | 2.317 | 67.2 |
+| ff | 12 | 105 C | 0, 2 | 43.4 | 2.317 | 2.087 | 68.4 |
+| ff | 13 | -40 C | 0, 2 | 105.8 | 1.939 | 2.069 | 68.5 |
+| ff | 13 | 105 C | 0, 2 | 73.7 | 2.069 | 1.939 | 69.1 |
+| ff | 14 | -40 C | 0, 2 | 149.4 | 1.823 | 1.905 | 69.3 |
+| ff | 14 | 105 C | 0, 3 | 103.8 | 2.294 | 2.228 | 67.7 |
+| ff | 15 | -40 C | 0, 3 | 121.3 | 2.096 | 2.133 | 68.2 |
+| ff | 15 | 105 C | 1, 3 | 106.2 | 2.272 | 2.211 | 67.7 |
+| ff | 16 | -40 C | 0, 3 | 76.8 | 1.961 | 1.969 | 69.0 |
+| ff | 16 | 105 C | 2, 3 | 104.7 | 2.274 | 2.210 | 67.8 |
+
+The summary figures are listed below.
+
+| Corner | Run | margin_min_mv | bw_after_min_mhz | bw_after_max_mhz | cpu_minutes |
+|---|---|---|---|---|---|
+| tt | 687b314, N = 12 and 16 | 90.4 | 1.485 | 2.788 | 14.27 |
+| tt | 8d5d621, N = 12 to 16 | 78.4 | 1.795 | 2.180 | 19.71 |
+| ss | 8d5d621, N = 12 to 16 | 59.7 | 1.728 | 1.894 | 15.73 |
+| ff | 8d5d621, N = 12 to 16 | 43.4 | 1.905 | 2.317 | 13.11 |
+
+The ratio of the crossover after the swing to the one at calibration now lies between 0.97 and 1.00 at tt, where it was 1.32 to 1.33 from cold to hot and 0.74 back before. At ss it is 1.07 to 1.11 from cold to hot and 0.89 to 0.91 back, because Kvco falls less there than at tt (to about 0.8 of its cold value, as the ratios imply), and at ff it is 1.00 to 1.11 and 0.90 to 0.97. The largest move at ff is N = 12 in band 0, whose lock point lies below vmid at both ends. The rest of the spread is the trim's own error, which the swing no longer adds to. The least crossover after the swing (1.728 MHz at ss, N = 16, calibrated at 105 C) keeps 15% above the row and the greatest (2.317 MHz at ff, N = 12, calibrated at -40 C) keeps 7% below it. Note that the calibration at ss, -40 C already sets 1.617 to 1.685 MHz before any swing, so the least margin of the window at ss lies in the trim at the cold end, not in the drift.
+
+The least margin to the band's measured ends fell from 90.4 to 78.4 mV at tt, because N = 14 calibrated cold sits in band 2 and locks about 70 mV above vmid when hot, 78 mV under the band's top measured point. hold_margin reads the worst over all ten cases, which is a stronger reading than over N = 12 and 16 alone. At ff it is 43.4 mV (43.6 mV before, CI run of 32afba9), again at N = 12 in band 0 below vmid. At tt the bench took 19.71 CPU minutes against 14.27 before, for the curves of bands 2 and 3 at both ends that N = 13 to 15 added. The CPU minutes of ss and ff were not compared with a run before the change.
+
+### 6.2 Loop rows at the corners
+
+The pump core moves the pump current at the corners' own temperatures before the trim: ss runs at 105 C, where ib_cp falls 15%, and ff at -40 C, where it rises 19%. The model bench was therefore run after the change with `signoff sim signoff/pll.toml model --corner ss` and `--corner ff` on commit 8d5d621, with its ngspice runs limited to two at a time by a wrapper on the PATH, which changes no figure. Every figure is from the model on the bench's own characterisation (pll_vco extracted, other cells schematic), and the jitter is an estimate. The figures before are those of the CI run of 32afba9.
+
+| Row | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| bandwidth_low (MHz) | 1.86 | 1.934 | 1.78 | 1.827 |
+| bandwidth_high (MHz) | 2.02 | 2.103 | 2.08 | 2.096 |
+| phase_margin (deg) | 66.4 | 65.69 | 68.4 | 68.34 |
+| jitter, estimate (ps rms) | 7.53 | 7.62 | 6.30 | 5.87 |
+| lock_time (us) | 14.04 | 14.0 | 14.70 | 14.5 |
+| monitor_error (counts) | 0 | 0 | 0 | 1 |
+
+Every specification row stays met. At ss the logic picks code 3 at every N, and the crossover spans 1.934 to 2.103 MHz. At ff it picks code 2 at N = 12 to 14 and code 3 at N = 15 and 16 in band 0, and the crossover spans 1.827 to 2.096 MHz. The PFD, pump and divider floor l1hz rose from -206.07 to -204.88 dBc/Hz at ss, where the pump current is lower (floor_simulated at N = 16 from -104.24 to -103.21 dBc/Hz), and fell from -208.80 to -209.84 dBc/Hz at ff. monitor_error read 1 count at N = 12 and 14 at ff, against 3 allowed, and this was not traced. The tt corner of the model bench was not run, because ib_cp at 27 C moved by 0.6%.
 
 ## 7 Notes
 
