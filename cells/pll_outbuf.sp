@@ -6,10 +6,10 @@
 * filtered rail of the first two stages
 * Their trip points follow their supply while the ring's edges are slow, so
 * they carried most of the buffer's share of the vdd ripple jitter. The corner
-* sits at 6 MHz, 3.4 times down at the 20 MHz of the supply bench. A larger
-* R slows the rail's settling from the operating point, whose current is
-* 25 to 30 uA below the running one, and bows the first 100 ns of edges.
-Xrf     vdd  vbuf vss rppd w=2u l=5.4u b=0                       $ 0.7 kohm, 50 to 120 mV drop at 70 to 175 uA
+* sits at 6 MHz, 3.5 times down at the 20 MHz of the supply bench. R is kept
+* low because the stages draw about 27 uA less at the operating point than
+* running (ss, 700 MHz), and a slower rail then bows the first edges of a run.
+Xrf     vdd  vbuf vss rppd w=2u l=5.4u b=0                       $ 0.73 kohm, 55 mV drop at 700 MHz (ss), 130 mV at 2 GHz (ff)
 Xcf1    vbuf vss  cap_cmim w=70u l=70u                           $ 7.4 pF, five give 37 pF
 Xcf2    vbuf vss  cap_cmim w=70u l=70u
 Xcf3    vbuf vss  cap_cmim w=70u l=70u
