@@ -102,7 +102,7 @@ The creep comes from the band capacitors whose switches are off. Their bottom pl
 
 Started by .ic at 0.1, 0.25 and 0.4 V, the off plates of band 6 crept by 109, 22 and less than 1 kHz over 50 to 240 ns. At 0.4 V the plate swings from -0.04 to 0.92 V, so its switch's junction barely conducts, which is the settled state in lock. The bench now starts every off plate at 0.4 vring (vring from the chain's operating point, moved to the lock point's vset) by .ic for the operating point only. The ring frequency at a band change settles the same way in the PLL, where the loop follows it.
 
-With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remains the largest path, at about 11 ps against the 5 ps of the budget, and is not repaired in this revision.
+With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remained the largest path, at about 11 ps against the 5 ps of the budget, until its first stages were moved to a filtered rail (section 8).
 
 ## 7 Band and trim code chosen by the bench
 
@@ -121,3 +121,47 @@ The bench chose its band and trim code as section 1 gives them in `signoff sim s
 | cpu_minutes | | 11.44 |
 
 The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for codes 0 to 7 at the sweep point of 0.60 V, steps of 1.23 to 1.27. Code 3 lies within 1% of the target, and the sequencer's own comparison gives the same code, so the rippled deck and its figure are unchanged at tt. The taps and pump decks took about 4 s of wall time together (the times of their files in the run folder). The band scan's gmin stepping (reference-spur notes, section 6) came after this run. The same command on commit c9c524e, which has it (run folder build/coord/supply-tt-c9c524e), gave the same band frequencies to 0.1 MHz, the same band, code and lock point, and jitter_pp_ps = 19.05 again. ss and ff were not run with these revisions.
+
+## 8 Filtered rail of the output buffer
+
+The first two stages of pll_outbuf, the self-biased input inverter and the 3/6 um inverter after it, run from vbuf, a rail inside the cell that a 0.73 kohm rppd and 37 pF of cap_cmim (five squares of 7.4 pF) take from vdd. The third stage, the clk_out driver and the clk_loc driver stay on vdd, so clk_out and the dividers keep their drive and levels. The filter's corner is 6 MHz, 3.5 times below the bench's ripple. The cell's ports are unchanged, so pll_top and every bench take the new cell as they are.
+
+The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sine of 0 to 1 V through 2 kohm in place of the ring tap, 0.5 pF on clk_out, the bench's 12 mV at 20 MHz on vdd, edges from 40 to 560 ns, build/exp). It is a design aid and no bench. The first stages were moved one by one to a clean supply, and the time-interval error of clk_out is given in the following table.
+
+| Stages on a clean supply | Error (ps pk-pk) |
+|---|---:|
+| none | 16.4 |
+| 1 | 12.1 |
+| 1 and 2 | 2.2 |
+| 1 to 3 | 4.1 |
+| 1 to 4 (clk_loc driver alone on vdd) | 0.1 |
+
+The second stage carries most of the error, because its input o1 has the slow edges of the class-A first stage and its trip point moves with its supply. The third stage and the clk_out driver partly cancel each other. Wider first stages (2/4 um) or a 25 kohm bias resistor changed the error by less than 2 ps, so filtering the supply of the first two stages was chosen.
+
+The stages draw 46 uA at the operating point and 73 uA while running at ss and 700 MHz, so the rail settles from its operating point after every start. The bench measures from 40 ns above 0 C, and a slow rail bows the first edges. The filter was chosen from the stand-in runs of the following table (ss, 700 MHz), read from 40 ns as the bench reads and from 200 ns.
+
+| R (kohm) | C (pF) | From 40 ns (ps pk-pk) | From 200 ns (ps pk-pk) |
+|---:|---:|---:|---:|
+| 0.5 | 37 | 5.9 | 5.8 |
+| 0.7 | 37 | 5.6 | 4.5 |
+| 0.5 | 52 | 5.1 | 4.3 |
+| 0.7 | 52 | 5.7 | 3.5 |
+| 1.0 | 37 | 8.4 | 3.6 |
+| 1.0 | 52 | 9.2 | 3.0 |
+| 2.0 | 37 | 23.5 | 4.1 |
+
+0.7 kohm and 37 pF gave the least error from 40 ns with the least capacitor. The rail sits at 1.086 V at ss and 700 MHz (stand-in) and at 1.130 V at ff, -40 C, 1.26 V and 2.03 GHz (clamp run below). o2 therefore swings to vbuf only, and the third stage's PMOS sees at most 0.13 V of gate drive while it is off.
+
+The supply bench was run before and after the change as listed in the following table (extracted pll_vco, schematic elsewhere). The before figure at ss comes from `signoff sim signoff/pll.toml supply --corner ss` on commit 687b314 (run folder build/base/build/signoff/supply-ss-before), and those at tt and ff from the whole CI run of 32afba9, whose circuit is the same. The after figures come from `signoff sim signoff/pll.toml supply --corner C --out build/signoff/supply-C` on commit 9afc94d. The band, code and lock point did not change at ss.
+
+| Figure | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| jitter_pp_ps | 23.70 | 12.96 | 19.13 | 12.34 | 17.62 | 13.57 |
+| jitter_rms_ps | 6.881 | 4.206 | | 4.039 | | 4.600 |
+| band, code | 6, 2 | 6, 2 | | 3, 3 | | 0, 3 |
+| f_mhz | 700.58 | 700.72 | | 700.30 | | 699.63 |
+| vset_ripple_mv | 0.2638 | 0.2638 | | 0.2577 | | 0.2561 |
+| vring_ripple_mv | 0.3428 | 0.3431 | | 0.3180 | | 0.3133 |
+| cpu_minutes | 10.68 | 11.34 | | 11.24 | | 13.00 |
+
+The row (30 ps) and the stretch row (20 ps) are met at every corner. At ss the figure fell by 10.7 ps, about the 11 ps that a clean vdd for the whole buffer removed in section 3. A fit of a 20 MHz sine, a mean and a slope to the error gives 5.91 ps peak at ss after the change (9.63 ps before), 5.67 ps at tt and 6.51 ps at ff, and the rest spans 1.44, 2.13 and 0.09 ps, so the rail's settling does not show in the bench. The regulator's ripple is unchanged, and the remaining error comes through vset, vring and the stages still on vdd.
