@@ -106,7 +106,7 @@ The runs took 55.5 CPU minutes in all. The diagnostic runs of sections 4 and 5 w
 
 ## 4 Misses
 
-Every figure that misses its limit at a crossing, as read against the table of section 2, is listed in the following table. The misses are recorded and have not been repaired.
+Every figure that missed its limit at a crossing in the runs of section 3, as read against the table of section 2, is listed in the following table. The supply misses were reduced by the output buffer's filtered rail (section 7), and the cal miss has not been repaired.
 
 | Bench | Figure | Limit | Crossing | Value | Source |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ Every figure that misses its limit at a crossing, as read against the table of s
 | supply | jitter_pp_ps | 20 ps at most, stretch | ss_bcs | 24.61 ps (extracted pll_vco) | specification, stretch row |
 | supply | jitter_pp_ps | 20 ps at most, stretch | slow_cold | 29.02 ps (extracted pll_vco) | specification, stretch row |
 
-The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the closed-loop load on vctrl at 0.55 V grows to 7.1 nA against 0.29 nA at ss, so leakage of the clamp shunt on vset is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The miss is held in the pending list as cal-select-fast-hot-low, because no CI corner runs this crossing and no bench row would otherwise show it. The stretch row gates nothing, and the ss corner misses it as well (supply notes, section 6).
+The cal miss is at code 011, where vset sits at 0.71152 V against the 0.71285 V of vacc_hi. The same bench at tt, ss and ff (`benches/run_deck benches/blocks/cal.sp --corner C`, run folders build/runs/cal-tt, cal-ss and cal-ff, schematic) gave 0.010, 0.032 and 0.015 mV. vacc_hi is taken from the operating point and vset_011 from the transient with code 011 selected, so the difference is the tap's droop under the load on vset. At fast_hot_low the clamp reference sits only 23.7 mV above vacc_hi, and the closed-loop load on vctrl at 0.55 V grows to 7.1 nA against 0.29 nA at ss, so leakage of the clamp shunt on vset is the likely cause. The cause was not traced. The error narrows the acceptance window of 285 mV by 1.3 mV. The miss is held in the pending list as cal-select-fast-hot-low, because no CI corner runs this crossing and no bench row would otherwise show it. The stretch row gates nothing. With the buffer's filtered rail it is met at ss_bcs and missed by 0.32 ps at slow_cold (section 7).
 
 ## 5 Not run, and the repair at slow and cold
 
@@ -138,3 +138,22 @@ No row or budget bears on the figures below, and they are given for the record. 
 | vring step settling within 3 mV (ns) | 38.7 | 12.9 | 23.8 | 17.8 |
 
 The regulator has the least margin of the blocks at the hot crossings. Its crossover is 42.4 MHz at fast_hot_low and 43.1 MHz at ss_bcs against 40 MHz, and its phase margin is 60.3 degrees at ss_bcs against 60 degrees, with a step overshoot of 34%. Band 0 at ss_bcs has a Kvco of 1.00 GHz/V, below the lowest value in the plan's measured range of 1.2 to 2.7 GHz/V. The bias current spans 2.5 times over the four crossings, and the trim tap difference 2.1 times, both of which feed the spread that the pump trim must cover. At ff_wcs the bias bench's 20 us supply ramp reaches 95% of ib_cp only at vdd = 1.158 V.
+
+## 7 Supply bench with the buffer's filtered rail
+
+The first two stages of pll_outbuf now run from a rail filtered by 0.73 kohm and 37 pF (supply notes, section 8). The supply bench was run again at the four crossings, one at a time, by `benches/crossings.py --crossings NAME --benches supply` on commit 19ad749 after `signoff extract signoff/pll_vco.toml pll_vco` (run folders build/runs/crossings-NAME/supply, extracted pll_vco, schematic elsewhere). The bench now chooses its trim code (supply notes, section 1), so the figures of section 3, made with code 3, are not a like-for-like before. The slow_cold case was therefore also run on commit 687b314, before the change, with the same command from a copy of that commit (build/base). The figures are listed in the following table.
+
+| Figure | slow_cold before | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---:|---:|---:|---:|---:|
+| jitter_pp_ps | 29.20 | 20.32 | 14.00 | 16.06 | 9.67 |
+| jitter_rms_ps | 9.663 | 6.658 | 3.541 | 5.515 | 3.317 |
+| band | 5 | 5 | 1 | 4 | 1 |
+| code (logic_code) | 4 (4) | 4 (4) | 2 (2) | 2 (2) | 4 (4) |
+| vlock_v | 0.5742 | 0.5742 | 0.5847 | 0.5773 | 0.6229 |
+| kvco_ghz_v | 1.801 | 1.800 | 1.221 | 1.322 | 1.571 |
+| f_mhz | 700.74 | 700.92 | 700.04 | 700.48 | 700.16 |
+| vset_ripple_mv | 0.350 | 0.350 | 0.286 | 0.315 | 0.235 |
+| vring_ripple_mv | 0.419 | 0.420 | 0.348 | 0.461 | 0.288 |
+| cpu_minutes | 11.45 | 12.50 | 9.82 | 9.77 | 12.85 |
+
+Every crossing meets the row (30 ps) with 9.7 ps or more to spare. The stretch aim of 20 ps is met at fast_hot_low, ss_bcs and ff_wcs and missed by 0.32 ps at slow_cold, which stays the worst case and is the figure to quote. A fit of a 20 MHz sine, a mean and a slope to the error at slow_cold gives 9.42 ps peak, and the rest spans 1.15 ps, so the remaining error is the ripple's own and not the rail's settling. The vset and vring ripple did not change, so the remainder comes through the regulator's paths and the buffer stages still on vdd. A larger filter capacitor is the next step (supply notes, section 8).

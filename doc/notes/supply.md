@@ -165,3 +165,23 @@ The supply bench was run before and after the change as listed in the following 
 | cpu_minutes | 10.68 | 11.34 | | 11.24 | | 13.00 |
 
 The row (30 ps) and the stretch row (20 ps) are met at every corner. At ss the figure fell by 10.7 ps, about the 11 ps that a clean vdd for the whole buffer removed in section 3. A fit of a 20 MHz sine, a mean and a slope to the error gives 5.91 ps peak at ss after the change (9.63 ps before), 5.67 ps at tt and 6.51 ps at ff, and the rest spans 1.44, 2.13 and 0.09 ps, so the rail's settling does not show in the bench. The regulator's ripple is unchanged, and the remaining error comes through vset, vring and the stages still on vdd.
+
+At the four crossings the bench gave 20.32 ps at slow_cold (29.20 ps before, same bench), 14.00 at fast_hot_low, 16.06 at ss_bcs and 9.67 at ff_wcs (crossing notes, section 7). slow_cold misses the stretch aim by 0.32 ps and stays the worst case.
+
+The other figures that pass through the buffer were checked after the change as listed in the following table (extracted pll_vco, schematic elsewhere). The osc bench ran as `signoff sim signoff/pll.toml osc --corner ff --at temp=-40` on commit 687b314 (from build/base) and on 19ad749. The power and loop benches ran as `signoff sim signoff/pll.toml power --corner tt` and `signoff sim signoff/pll.toml loop --corner tt` on 19ad749, and their before figures are those of the CI run of 32afba9.
+
+| Figure | Before | After |
+|---|---:|---:|
+| range_low, ff, -40 C (MHz) | 530.93 | 531.03 |
+| range_high, ff, -40 C (MHz) | 1835.64 | 1835.89 |
+| band_overlap, ff, -40 C (%) | 88.57 | 88.56 |
+| kvco, ff, -40 C (GHz/V) | 2.827 | 2.827 |
+| power, tt, band 5, code 3 (mW) | 4.34 | 4.33 (vdd 1.341, vaux 2.988) |
+| lock_typical and lock_corners, tt (cycles) | 27 | 27 |
+| model_agreement, tt (%) | 4.1 | 4 |
+
+The frequencies moved by at most 0.02%, about the resolution of the osc bench's 25 ns window, because the buffer's delay does not enter a frequency. The power fell slightly because the first two stages run 55 to 130 mV below vdd.
+
+A deck of band 7 with vctrl held at vdd, as the vring_max bench runs it, but with pll_presc and pll_div8 on clk_loc in place of their input capacitance (build/exp/clamp_check.sp, `benches/run_deck build/exp/clamp_check.sp --corner ff --temp -40`, ff, -40 C, 1.26 V, extracted pll_vco), checks the highest ring frequency. The ring ran at 2027.6 MHz, and pll_presc (mc low) and pll_div8 divided it by exactly 4 and 8 (506.92 and 253.46 MHz). clk_loc swung from -0.022 to 1.293 V and clk_out from -0.016 to 1.285 V, against -0.026 to 1.296 V and -0.019 to 1.287 V with the old buffer (build/exp/clamp_check_base.sp), and vbuf sat at 1.130 V. In the stand-in deck at ss and 700 MHz the 20 to 80% edges of clk_out on 0.5 pF took 76.6 ps rising and 68.3 ps falling, against 75.3 and 68.2 ps before, so clk_out keeps its drive.
+
+The filter adds 24,536 um2 of cap_cmim and 31 um2 of rppd to pll_outbuf, whose device area grows from 73 to 24,584 um2 (`python3 benches/area.py`). The device area of the cells other than pll_vco and pll_ctrl grows from 164,481 to 188,992 um2 (the same script on commit 687b314 and 19ad749).
