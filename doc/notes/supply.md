@@ -185,3 +185,5 @@ The frequencies moved by at most 0.02%, about the resolution of the osc bench's 
 A deck of band 7 with vctrl held at vdd, as the vring_max bench runs it, but with pll_presc and pll_div8 on clk_loc in place of their input capacitance (build/exp/clamp_check.sp, `benches/run_deck build/exp/clamp_check.sp --corner ff --temp -40`, ff, -40 C, 1.26 V, extracted pll_vco), checks the highest ring frequency. The ring ran at 2027.6 MHz, and pll_presc (mc low) and pll_div8 divided it by exactly 4 and 8 (506.92 and 253.46 MHz). clk_loc swung from -0.022 to 1.293 V and clk_out from -0.016 to 1.285 V, against -0.026 to 1.296 V and -0.019 to 1.287 V with the old buffer (build/exp/clamp_check_base.sp), and vbuf sat at 1.130 V. In the stand-in deck at ss and 700 MHz the 20 to 80% edges of clk_out on 0.5 pF took 76.6 ps rising and 68.3 ps falling, against 75.3 and 68.2 ps before, so clk_out keeps its drive.
 
 The filter adds 24,536 um2 of cap_cmim and 31 um2 of rppd to pll_outbuf, whose device area grows from 73 to 24,584 um2 (`python3 benches/area.py`). The device area of the cells other than pll_vco and pll_ctrl grows from 164,481 to 188,992 um2 (the same script on commit 687b314 and 19ad749).
+
+A filter of 52 pF (seven squares) with the same resistor was tried at slow_cold only, from a copy of commit 539aabe with two more squares (`benches/crossings.py --crossings slow_cold --benches supply` in build/var52). It gave 20.22 ps against 20.32 ps. The 20 MHz part of the error fell from 9.42 to 8.76 ps peak, but the rail's slower settling added a bow of 2.78 ps. The 37 pF filter was kept, and the rest of the slow_cold error must be sought in the third stage, the clk_out driver and the regulator's paths.
