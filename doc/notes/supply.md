@@ -186,6 +186,6 @@ A deck of band 7 with vctrl held at vdd, as the vring_max bench runs it, but wit
 
 The filter adds 24,536 um2 of cap_cmim and 31 um2 of rppd to pll_outbuf, whose device area grows from 73 to 24,584 um2 (`python3 benches/area.py`). The device area of the cells other than pll_vco and pll_ctrl grows from 164,481 to 188,992 um2 (the same script on commit 687b314 and 19ad749).
 
-A filter of 52 pF (seven squares) with the same resistor was tried at slow_cold only, from a copy of commit 539aabe with two more squares (`benches/crossings.py --crossings slow_cold --benches supply` in build/var52). It gave 20.22 ps against 20.32 ps. The 20 MHz part of the error fell from 9.42 to 8.76 ps peak, but the rail's slower settling added a bow of 2.78 ps. The 37 pF filter was kept, and the rest of the slow_cold error must be sought in the third stage, the clk_out driver and the regulator's paths.
+A filter of 52 pF (seven squares) with the same resistor was tried at slow_cold only, from a copy of the cells of 19ad749 with two more squares (`benches/crossings.py --crossings slow_cold --benches supply` in build/var52). It gave 20.22 ps against 20.32 ps. The 20 MHz part of the error fell from 9.42 to 8.76 ps peak, but the rail's slower settling added a bow of 2.78 ps. The 37 pF filter was kept, and the rest of the slow_cold error must be sought in the third stage, the clk_out driver and the regulator's paths.
 
-The power split was not remade. `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` on commit 539aabe calibrated band 5 and code 3 as the power bench did, but its locked run held lock for only 18 of the 20 cycles it averages, and the script failed. The same command on commit 687b314 (from build/base) held 24 cycles and gave the split of the datasheet again to the last digit (total 4.3366 mW, pll_outbuf 889.5 uA from vdd). The split deck's phase error sat at 515 ps for the first six reference cycles and then settled, so its reference was placed for a ring that started earlier. Short runs of both decks (build/exp/splitdiag, 20 ns) found the same operating point to the last printed digit, but the ring's first edge on ph0 came at 7.96 ns in the open-loop deck that places the reference and at 8.36 ns in the split deck. Moving the open-loop deck's first reference edge to that of the split deck did not move its ring start. The ring starts from its balance point with no kick, so the moment it starts depends on the round-off of each deck, and the 0 V ammeters of the split deck changed it once the buffer had its filter. Starting the ring in every whole-PLL deck from a defined state, as the vring_max bench does with `.ic v(ph1)=0`, would remove the dependence. That change lies in the loop bench's deck and was not made here.
+The power split was not remade. `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` with the cells of 19ad749 calibrated band 5 and code 3 as the power bench did, but its locked run held lock for only 18 of the 20 cycles it averages, and the script failed. The same command on commit 687b314 (from build/base) held 24 cycles and gave the split of the datasheet again to the last digit (total 4.3366 mW, pll_outbuf 889.5 uA from vdd). The split deck's phase error sat at 515 ps for the first six reference cycles and then settled, so its reference was placed for a ring that started earlier. Short runs of both decks (build/exp/splitdiag, 20 ns) found the same operating point to the last printed digit, but the ring's first edge on ph0 came at 7.96 ns in the open-loop deck that places the reference and at 8.36 ns in the split deck. Moving the open-loop deck's first reference edge to that of the split deck did not move its ring start. The ring starts from its balance point with no kick, so the moment it starts depends on the round-off of each deck, and the 0 V ammeters of the split deck changed it once the buffer had its filter. Starting the ring in every whole-PLL deck from a defined state, as the vring_max bench does with `.ic v(ph1)=0`, would remove the dependence. That change lies in the loop bench's deck and was not made here.
