@@ -126,7 +126,7 @@ The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for c
 
 The first two stages of pll_outbuf, the self-biased input inverter and the 3/6 um inverter after it, run from vbuf, a rail inside the cell that a 0.73 kohm rppd and 37 pF of cap_cmim (five squares of 7.4 pF) take from vdd. The third stage, the clk_out driver and the clk_loc driver stay on vdd, so clk_out and the dividers keep their drive and levels. The filter's corner is 6 MHz, 3.5 times below the bench's ripple. The cell's ports are unchanged, so pll_top and every bench take the new cell as they are.
 
-The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sine of 0 to 1 V through 2 kohm in place of the ring tap, 0.5 pF on clk_out, the bench's 12 mV at 20 MHz on vdd, edges from 40 to 560 ns, build/exp). It is a design aid and no bench. The first stages were moved one by one to a clean supply, and the time-interval error of clk_out is given in the following table.
+The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sine of 0 to 1 V through 2 kohm in place of the ring tap, 0.5 pF on clk_out, the bench's 12 mV at 20 MHz on vdd, edges from 40 to 560 ns, build/exp). It is a design aid and no bench, and its decks, like the clamp deck below, were kept only in the run folders and are not part of the project. The first stages were moved one by one to a clean supply, and the time-interval error of clk_out is given in the following table.
 
 | Stages on a clean supply | Error (ps pk-pk) |
 |---|---:|
