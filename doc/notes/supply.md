@@ -102,7 +102,7 @@ The creep comes from the band capacitors whose switches are off. Their bottom pl
 
 Started by .ic at 0.1, 0.25 and 0.4 V, the off plates of band 6 crept by 109, 22 and less than 1 kHz over 50 to 240 ns. At 0.4 V the plate swings from -0.04 to 0.92 V, so its switch's junction barely conducts, which is the settled state in lock. The bench now starts every off plate at 0.4 vring (vring from the chain's operating point, moved to the lock point's vset) by .ic for the operating point only. The ring frequency at a band change settles the same way in the PLL, where the loop follows it.
 
-With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remains the largest path, at about 11 ps against the 5 ps of the budget, and is not repaired in this revision.
+With the plates settled, the bench gave jitter_pp_ps = 23.58 at ss (`signoff sim signoff/pll.toml supply --corner ss --out build/coord/supply-ss`, extracted pll_vco, 17.4 CPU minutes), which meets the row (30 ps) and misses the stretch row (20 ps). The vset, vctrl and vring ripple are unchanged at 0.263, 0.237 and 0.338 mV. The output buffer remained the largest path, at about 11 ps against the 5 ps of the budget, until its first stages were moved to a filtered rail (section 8).
 
 ## 7 Band and trim code chosen by the bench
 
@@ -121,3 +121,71 @@ The bench chose its band and trim code as section 1 gives them in `signoff sim s
 | cpu_minutes | | 11.44 |
 
 The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for codes 0 to 7 at the sweep point of 0.60 V, steps of 1.23 to 1.27. Code 3 lies within 1% of the target, and the sequencer's own comparison gives the same code, so the rippled deck and its figure are unchanged at tt. The taps and pump decks took about 4 s of wall time together (the times of their files in the run folder). The band scan's gmin stepping (reference-spur notes, section 6) came after this run. The same command on commit c9c524e, which has it (run folder build/coord/supply-tt-c9c524e), gave the same band frequencies to 0.1 MHz, the same band, code and lock point, and jitter_pp_ps = 19.05 again. ss and ff were not run with these revisions.
+
+## 8 Filtered rail of the output buffer
+
+The first two stages of pll_outbuf, the self-biased input inverter and the 3/6 um inverter after it, run from vbuf, a rail inside the cell that a 0.73 kohm rppd and 37 pF of cap_cmim (five squares of 7.4 pF) take from vdd. The third stage, the clk_out driver and the clk_loc driver stay on vdd, so clk_out and the dividers keep their drive and levels. The filter's corner is 6 MHz, 3.5 times below the bench's ripple. The cell's ports are unchanged, so pll_top and every bench take the new cell as they are.
+
+The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sine of 0 to 1 V through 2 kohm in place of the ring tap, 0.5 pF on clk_out, the bench's 12 mV at 20 MHz on vdd, edges from 40 to 560 ns, build/exp). It is a design aid and no bench, and its decks, like the clamp deck below, were kept only in the run folders and are not part of the project. The first stages were moved one by one to a clean supply, and the time-interval error of clk_out is given in the following table.
+
+| Stages on a clean supply | Error (ps pk-pk) |
+|---|---:|
+| none | 16.4 |
+| 1 | 12.1 |
+| 1 and 2 | 2.2 |
+| 1 to 3 | 4.1 |
+| 1 to 4 (clk_loc driver alone on vdd) | 0.1 |
+
+The second stage carries most of the error, because its input o1 has the slow edges of the class-A first stage and its trip point moves with its supply. The third stage and the clk_out driver partly cancel each other. Wider first stages (2/4 um) or a 25 kohm bias resistor changed the error by less than 2 ps, so filtering the supply of the first two stages was chosen.
+
+The stages draw 46 uA at the operating point and 73 uA while running at ss and 700 MHz, so the rail settles from its operating point after every start. The bench measures from 40 ns above 0 C, and a slow rail bows the first edges. The filter was chosen from the stand-in runs of the following table (ss, 700 MHz), read from 40 ns as the bench reads and from 200 ns.
+
+| R (kohm) | C (pF) | From 40 ns (ps pk-pk) | From 200 ns (ps pk-pk) |
+|---:|---:|---:|---:|
+| 0.5 | 37 | 5.9 | 5.8 |
+| 0.7 | 37 | 5.6 | 4.5 |
+| 0.5 | 52 | 5.1 | 4.3 |
+| 0.7 | 52 | 5.7 | 3.5 |
+| 1.0 | 37 | 8.4 | 3.6 |
+| 1.0 | 52 | 9.2 | 3.0 |
+| 2.0 | 37 | 23.5 | 4.1 |
+
+0.7 kohm and 37 pF gave the least error from 40 ns with the least capacitor. The rail sits at 1.086 V at ss and 700 MHz (stand-in) and at 1.130 V at ff, -40 C, 1.26 V and 2.03 GHz (clamp run below). o2 therefore swings to vbuf only, and the third stage's PMOS sees at most 0.13 V of gate drive while it is off.
+
+The supply bench was run before and after the change as listed in the following table (extracted pll_vco, schematic elsewhere). The before figure at ss comes from `signoff sim signoff/pll.toml supply --corner ss` on commit 687b314 (run folder build/base/build/signoff/supply-ss-before), and those at tt and ff from the whole CI run of 32afba9, whose circuit is the same. The after figures come from `signoff sim signoff/pll.toml supply --corner C --out build/signoff/supply-C` on commit 9afc94d. The band, code and lock point did not change at ss.
+
+| Figure | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| jitter_pp_ps | 23.70 | 12.96 | 19.13 | 12.34 | 17.62 | 13.57 |
+| jitter_rms_ps | 6.881 | 4.206 | | 4.039 | | 4.600 |
+| band, code | 6, 2 | 6, 2 | | 3, 3 | | 0, 3 |
+| f_mhz | 700.58 | 700.72 | | 700.30 | | 699.63 |
+| vset_ripple_mv | 0.2638 | 0.2638 | | 0.2577 | | 0.2561 |
+| vring_ripple_mv | 0.3428 | 0.3431 | | 0.3180 | | 0.3133 |
+| cpu_minutes | 10.68 | 11.34 | | 11.24 | | 13.00 |
+
+The row (30 ps) and the stretch row (20 ps) are met at every corner. At ss the figure fell by 10.7 ps, about the 11 ps that a clean vdd for the whole buffer removed in section 3. A fit of a 20 MHz sine, a mean and a slope to the error gives 5.91 ps peak at ss after the change (9.63 ps before), 5.67 ps at tt and 6.51 ps at ff, and the rest spans 1.44, 2.13 and 0.09 ps, so the rail's settling does not show in the bench. The regulator's ripple is unchanged, and the remaining error comes through vset, vring and the stages still on vdd.
+
+At the four crossings the bench gave 20.32 ps at slow_cold (29.20 ps before, same bench), 14.00 at fast_hot_low, 16.06 at ss_bcs and 9.67 at ff_wcs (crossing notes, section 7). slow_cold misses the stretch aim by 0.32 ps and stays the worst case.
+
+The other figures that pass through the buffer were checked after the change as listed in the following table (extracted pll_vco, schematic elsewhere). The osc bench ran as `signoff sim signoff/pll.toml osc --corner ff --at temp=-40` on commit 687b314 (from build/base) and on 19ad749. The power and loop benches ran as `signoff sim signoff/pll.toml power --corner tt` and `signoff sim signoff/pll.toml loop --corner tt` on 19ad749, and their before figures are those of the CI run of 32afba9.
+
+| Figure | Before | After |
+|---|---:|---:|
+| range_low, ff, -40 C (MHz) | 530.93 | 531.03 |
+| range_high, ff, -40 C (MHz) | 1835.64 | 1835.89 |
+| band_overlap, ff, -40 C (%) | 88.57 | 88.56 |
+| kvco, ff, -40 C (GHz/V) | 2.827 | 2.827 |
+| power, tt, band 5, code 3 (mW) | 4.34 | 4.33 (vdd 1.341, vaux 2.988) |
+| lock_typical and lock_corners, tt (cycles) | 27 | 27 |
+| model_agreement, tt (%) | 4.1 | 4 |
+
+The frequencies moved by at most 0.02%, about the resolution of the osc bench's 25 ns window, because the buffer's delay does not enter a frequency. The power fell slightly because the first two stages run 55 to 130 mV below vdd.
+
+A deck of band 7 with vctrl held at vdd, as the vring_max bench runs it, but with pll_presc and pll_div8 on clk_loc in place of their input capacitance (build/exp/clamp_check.sp, `benches/run_deck build/exp/clamp_check.sp --corner ff --temp -40`, ff, -40 C, 1.26 V, extracted pll_vco), checks the highest ring frequency. The ring ran at 2027.6 MHz, and pll_presc (mc low) and pll_div8 divided it by exactly 4 and 8 (506.92 and 253.46 MHz). clk_loc swung from -0.022 to 1.293 V and clk_out from -0.016 to 1.285 V, against -0.026 to 1.296 V and -0.019 to 1.287 V with the old buffer (build/exp/clamp_check_base.sp), and vbuf sat at 1.130 V. In the stand-in deck at ss and 700 MHz the 20 to 80% edges of clk_out on 0.5 pF took 76.6 ps rising and 68.3 ps falling, against 75.3 and 68.2 ps before, so clk_out keeps its drive.
+
+The filter adds 24,536 um2 of cap_cmim and 31 um2 of rppd to pll_outbuf, whose device area grows from 73 to 24,584 um2 (`python3 benches/area.py`). The device area of the cells other than pll_vco and pll_ctrl grows from 164,481 to 188,992 um2 (the same script on commit 687b314 and 19ad749).
+
+A filter of 52 pF (seven squares) with the same resistor was tried at slow_cold only, from a copy of the cells of 19ad749 with two more squares (`benches/crossings.py --crossings slow_cold --benches supply` in build/var52). It gave 20.22 ps against 20.32 ps. The 20 MHz part of the error fell from 9.42 to 8.76 ps peak, but the rail's slower settling added a bow of 2.78 ps. The 37 pF filter was kept, and the rest of the slow_cold error must be sought in the third stage, the clk_out driver and the regulator's paths.
+
+The power split was not remade. `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` with the cells of 19ad749 calibrated band 5 and code 3 as the power bench did, but its locked run held lock for only 18 of the 20 cycles it averages, and the script failed. The same command on commit 687b314 (from build/base) held 24 cycles and gave the split of the datasheet again to the last digit (total 4.3366 mW, pll_outbuf 889.5 uA from vdd). The split deck's phase error sat at 515 ps for the first six reference cycles and then settled, so its reference was placed for a ring that started earlier. Short runs of both decks (build/exp/splitdiag, 20 ns) found the same operating point to the last printed digit, but the ring's first edge on ph0 came at 7.96 ns in the open-loop deck that places the reference and at 8.36 ns in the split deck. Moving the open-loop deck's first reference edge to that of the split deck did not move its ring start. The ring starts from its balance point with no kick, so the moment it starts depends on the round-off of each deck, and the 0 V ammeters of the split deck changed it once the buffer had its filter. Starting the ring in every whole-PLL deck from a defined state, as the vring_max bench does with `.ic v(ph1)=0`, would remove the dependence. That change lies in the loop bench's deck and was not made here.
