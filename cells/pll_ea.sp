@@ -69,10 +69,13 @@ Xrc4    vc   rc4  vss rppd w=0.5u l=96u
 Xrc5    rc4  vss  vss rppd w=0.5u l=96u                           $ 10 uA through 245 kohm
 
 * gate drive
-XMgd    gate o1   vss  vss  sg13_hv_nmos w=16u l=1u ng=2           $ same as the mirror, 80 uA at balance
-XMgl    gate ib   vaux vaux sg13_hv_pmos w=64u l=1u               $ 80 uA load, saturated to 0.2 V below vaux
-Xcc     o1   cz   cap_cmim w=36u   l=36u                          $ 1.9 pF Miller capacitor, scaled with the pair
-Xrz     cz   gate vss rppd w=0.5u l=6u                            $ 3.2 kohm, zero into the left half-plane
+* The second stage runs at twice the tail current. When vset jumps, the pair
+* pulls its whole tail out of o1 through Cc, and a load that cannot source
+* that much lets the gate, and vring, first move against vset.
+XMgd    gate o1   vss  vss  sg13_hv_nmos w=64u l=1u ng=8           $ four mirror units, 320 uA at balance
+XMgl    gate ib   vaux vaux sg13_hv_pmos w=256u l=1u ng=8          $ 320 uA load, twice the tail
+Xcc     o1   cz   cap_cmim w=36u   l=36u                          $ 1.9 pF Miller capacitor
+Xrz     cz   gate vss rppd w=0.5u l=3u                            $ 1.6 kohm, zero near 50 MHz
 
 * pull-down while ib is absent
 XMpu    det  vss  vaux vaux sg13_hv_pmos w=0.5u l=20u             $ weak pull-up, well under 1 uA

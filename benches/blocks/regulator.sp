@@ -79,7 +79,7 @@ let bw_min  = 1e12
 let pm_min  = 1e3
 let settle_max = 0
 
-foreach band 0 7
+foreach band 0 1 2 3 4 5 6 7
   let code = $band
   let bit2 = floor(code/4)
   let bit1 = floor(code/2) - 2*bit2
