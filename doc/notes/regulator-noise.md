@@ -123,3 +123,5 @@ The repair left the gate drive's load at 80 uA while the tail went to 160 uA. In
 The loop gives vctrl at most about 26 mV/ns (59 uA at code 7 on C2 of 2.3 pF), and only for the width of a pump pulse. A 4 ns ramp of the same step gave no dip at ff, -40 C but still slowed the ring at tt, -40 C, and an 8 ns ramp gave none at ss, -40 C, so the margin is small and a large fast move of vctrl at cold (in acquisition, say) can reach this region; the calibration's tap changes go through the ladder's resistance, which smooths them over about 10 ns. The characterisation's ring deck now ramps its steps (loop bring-up notes, section 7).
 
 One repair was tried on the same deck (build/coord/dbg/b7fix, not committed): the load and the gate driver at three times their width (240 uA). The dip was gone, but vring then rang at about 330 MHz with about 70 mV peak to peak, before and after the step, so the Miller capacitor and Rz need to be set again with the faster second stage. That work, with the amplifier's power budget (0.8 mW, exceeded at 240 uA), is not done in this revision, and pll_ea keeps the 80 uA load.
+
+The second stage was later raised to 32 x ib (320 uA at 10 uA of ib), twice the tail, with Rz set again to 1.6 kohm. The regulator slew notes give the change, its slew deck and its loop figures on every band, corner and temperature end.

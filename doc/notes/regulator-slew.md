@@ -1,0 +1,153 @@
+# Regulator slew (pll_ea)
+
+## 1 Design
+
+pll_ea is a two-stage Miller amplifier. The PMOS pair runs on a 16 x ib tail (160 uA at 10 uA of ib), and the second stage is the NMOS gate driver XMgd with the PMOS current source XMgl as its load. When vset rises fast, the pair steers its whole tail into the mirror, which pulls o1 down and draws that current out of the gate through Cc. Only XMgl can source it. With XMgl at 8 x ib, half of the tail, the gate and vring therefore first fell while vset rose (design review, item D1).
+
+The second stage now runs at 32 x ib, twice the tail, so the gate still rises while the pair slews. XMgd was widened four times with XMgl, so it carries the same current density and o1 rests at the mirror's gate voltage as before. The stronger second stage raised the loop's crossover to 162 MHz with the old Rz, because Rz then set a flat loop gain above the zero, so Rz was set again. The changed devices are listed in the following table.
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| XMgl | 64/1 um, 8 x ib | 256/1 um ng=8, 32 x ib | sources twice the tail |
+| XMgd | 16/1 um ng=2 | 64/1 um ng=8 | same density as the mirror, 32 x ib at balance |
+| Xrz | 3.2 kohm (0.5 x 6 um) | 1.6 kohm (0.5 x 3 um) | crossover and phase margin with the faster second stage |
+| Xcc | 1.9 pF | 1.9 pF | unchanged |
+
+The input pair, tail, mirror, replica, sense filter, clamp, start-up timer and pull-down are unchanged, so vring = vset + Voff, the clamp and the state with ib absent are as before. The regulator block deck gives the same clamp and headroom figures for both cells at ss, -40 C (vring 1.3724 V with vset at 1.25 V, clamp error 1.17 mV, gate headroom 0.233 V at 2.375 V).
+
+The amplifier's power from vaux rises by 24 x ib x vaux. The figures of the regulator block deck are given in section 3. At tt it draws 1.27 mW, about 0.6 mW more than before, so the PLL's total at the power row's operating point rises from 4.34 mW to about 4.9 mW, against the 14 mW of the specification. The 0.8 mW that the architecture's budget gives the amplifier is exceeded at every corner but ss, -40 C.
+
+## 2 Slew deck
+
+benches/blocks/ea_slew.sp holds pll_bias, pll_cp at code 7, pll_lf, pll_cal, pll_ea, pll_vco in band 0 and pll_outbuf, with the wire loads of pll_top and every block on its real bias. It runs one transient of 710 ns.
+
+```
+python3 benches/run_deck benches/blocks/ea_slew.sp --corner ss --temp -40
+```
+
+The ring starts from the operating point with vset on vtrim_lo and the precharge holding the filter at vmid. Seven events follow, 80 ns apart, and are listed in the following table.
+
+| Event | Time (ns) | What moves vset | Sense |
+|---|---|---|---|
+| e0 | 150 | select from vtrim_lo to vtrim_hi, as in the trim | up |
+| e1 | 230 | select back to vtrim_lo | down |
+| e2 | 310 | hand-off to vctrl, precharge off | up |
+| e3 | 390 | pll_cp up pulse, 10 ns | up |
+| e4 | 470 | pll_cp down pulse, 10 ns | down |
+| e5 | 550 | 57 uA current pulse into vctrl, 10 ns | up |
+| e6 | 630 | -57 uA current pulse, 10 ns | down |
+
+e5 and e6 repeat the case of the design review, whose pulse was the code-7 current at 10 uA of bias. pll_cp at code 7 gives about 28 uA at ss, -40 C, where pll_bias delivers 6.3 uA, so these two pulses are twice as hard as the pump there. pll_cp rests during them.
+
+vring is averaged over one ring period, so its ripple does not count as movement. For each event the deck prints the largest excursion of vset in its sense (slew_vset_mv_eN), the largest move of vring in the same sense (slew_vring_mv_eN), and the largest move of vring against it (slew_wrong_mv_eN), all from the means over the 10 ns before the event up to the next event. slew_wrong_mv is the worst over the events, and a negative figure means that vring never crossed its level before the event in the wrong sense. The design review asks for at most 10 mV.
+
+## 3 Results
+
+### 3.1 Slew
+
+The figures of the slew deck at ss, -40 C, 1.14 V and 2.375 V are given below, for the cell before the change (the committed cell of the previous revision, included in place of cells/pll_ea.sp) and after it. Each figure is in mV.
+
+| Event | vset before | vring before | wrong way before | vset after | vring after | wrong way after |
+|---|---|---|---|---|---|---|
+| e0, vtrim_lo to vtrim_hi | 90.8 | 89.1 | 0.0 | 88.0 | 86.5 | 0.0 |
+| e1, back to vtrim_lo | 89.6 | 88.7 | -0.5 | 88.1 | 87.2 | -0.3 |
+| e2, hand-off | 48.9 | 44.6 | -0.4 | 46.7 | 43.0 | 0.2 |
+| e3, pll_cp up | 81.2 | 74.8 | 0.2 | 81.3 | 63.5 | 0.2 |
+| e4, pll_cp down | 81.2 | 67.4 | -0.2 | 81.5 | 65.3 | -0.2 |
+| e5, 57 uA up | 128.7 | 379.9 | 260.7 | 148.7 | 115.8 | -0.3 |
+| e6, 57 uA down | 148.6 | 122.9 | -1.4 | 149.1 | 119.6 | -0.6 |
+
+The old cell repeats the design review's failure on the 57 uA pulse: vring fell 261 mV while vset rose, then overshot to 380 mV above its start. With the real pump and the real taps vset moves slowly enough at ss, -40 C (about 12 mV/ns for the pump, and the taps settle over about 10 ns through the ladder) that the old cell did not slew, so the failure needs about twice the pump's real current there. The new cell follows every event within 0.3 mV of its starting level in the wrong sense.
+
+The worst wrong-way figure of the new cell at each corner is given in the following table, from the same command with `--corner` and `--temp` changed.
+
+| Corner | Ring (MHz) | Largest vset move (mV) | slew_wrong_mv |
+|---|---|---|---|
+| ss, -40 C | 418 | 149.1 | 0.22 |
+| ss, 105 C | 360 | 165.3 | 0.28 |
+| tt, -40 C | 545 | 153.0 | 0.26 |
+| tt, 105 C | 473 | 208.3 | 0.17 |
+| ff, -40 C | 718 | 155.8 | 0.20 |
+| ff, 105 C | 624 | 260.8 | 0.15 |
+
+### 3.2 Regulator loop
+
+The regulator block deck (benches/blocks/regulator.sp) now runs every band from 0 to 7, where it ran bands 0 and 7 before. It opens the loop at the sense line with the ring held at its balance point and its average current drawn by a resistor, and reads the crossover and phase margin of the loop gain on the real pll_bias. The least crossover and phase margin over the eight bands, the closed-loop -3 dB frequency, the worst overshoot of a 60 mV step and the amplifier's power are listed below. The command was `python3 benches/run_deck benches/blocks/regulator.sp --corner C --temp T`, and the rows without a temperature ran at the corner's own (tt 27 C, ss 105 C, ff -40 C).
+
+| Corner | Crossover (MHz) | Phase margin (deg) | -3 dB (MHz) | Overshoot (%) | Power (mW) |
+|---|---|---|---|---|---|
+| ss, -40 C, before (bands 0 and 7) | 47.8 | 76.0 | 123.9 | 29.6 | 0.395 |
+| ss, -40 C | 50.6 | 91.5 | 50.3 | 5.2 | 0.737 |
+| ss, 105 C | 46.8 | 91.1 | 47.1 | 4.4 | 1.353 |
+| tt, -40 C | 61.5 | 90.3 | 64.3 | 4.4 | 0.957 |
+| tt, 27 C | 61.0 | 90.0 | 64.2 | 4.1 | 1.266 |
+| tt, 105 C | 56.5 | 89.9 | 59.3 | 4.0 | 1.723 |
+| ff, -40 C | 74.1 | 87.8 | 85.8 | 3.9 | 1.238 |
+| ff, 105 C | 67.9 | 87.5 | 77.5 | 3.7 | 2.198 |
+
+The crossover is at least 46.8 MHz and the phase margin at least 87.5 degrees on every band, corner and temperature, against the 40 MHz and 60 degrees of the regulator budget. The crossover varies by less than 0.3 MHz between bands, since every band draws about the same mean current. The loop gain falls at about 10 dB a decade near crossover, since the zero of Rz and Cc sits near 50 MHz. A smaller Rz (0.8 kohm) gave 40.9 MHz and 71 degrees at ss, -40 C, too close to the 40 MHz.
+
+The old cell overshot the deck's 60 mV step (a 0.5 ns edge through 5 kohm) by 29.6% at ss, -40 C, and the new cell overshoots it by 5.2%. The settling figure of the deck is not used here, because the ring's ripple on vring exceeds its 3 mV band in band 0 at ss, -40 C.
+
+## 4 Checks of the rows that pll_ea touches
+
+The sign-off benches whose rows pll_ea touches were run with the new cell, one bench at one corner at a time, with pll_vco from its extracted layout and the other cells from their schematics. The figures are given in the following table, beside those of the last whole run before the change (README, section 1).
+
+| Command | Figure after | Before |
+|---|---|---|
+| `signoff sim signoff/pll.toml ea_off --corner ss` | vring_unbiased 0.5 mV, vring_vaux_first 50.4 mV, both met (at most 0.2 V) | 0.5 mV, 37.4 mV |
+| `signoff sim signoff/pll.toml vring_max --corner ss --at temp=T --at vdd=V`, four runs | at most 1.2825 V at 105 C, 1.26 V (at most 1.32 V), Voff 0.421 to 0.430 V | 1.2825 V (regulator noise notes, section 4) |
+| `signoff sim signoff/pll.toml vring_max --corner ff --at temp=T --at vdd=V`, four runs | at most 1.2882 V at 105 C, 1.26 V, met, Voff 0.362 to 0.395 V | 1.288 V |
+
+vring_vaux_first rose by 13 mV, because the wider XMgl leaks more into the gate while vaux rises before vdd and ib is absent. It stays a quarter of its limit.
+
+The regulator noise was measured at ss with the command of the regulator noise notes, section 2 (`python3 benches/lib/regnoise.py --corner ss --folder build/runs/slew-after-ss --start-up`). The vset-referred noise in nV/sqrt(Hz) and the start-up time are listed below.
+
+| Cell | 10 kHz | 100 kHz | 1 MHz | 10 MHz | vring settled after pd (us) |
+|---|---|---|---|---|---|
+| before (regulator noise notes, section 3) | 124.1 | 19.9 | 9.9 | 9.6 | 1.11 |
+| after | 124.1 | 19.9 | 9.9 | 9.1 | 1.13 |
+
+The noise is unchanged below 1 MHz and 0.5 nV/sqrt(Hz) lower at 10 MHz, where the second stage's larger transconductance adds less. The jitter row was not run again. Its regulator share did not rise.
+
+## 5 Cold waits removed
+
+Below 0 C the benches waited for the start-up dip of vring that the old amplifier's slew caused (regulator noise notes, section 7). With the new cell these waits were removed, and every temperature now takes the start that the warm corners always had. The removals are listed in the following table.
+
+| Bench | Before | After |
+|---|---|---|
+| characterisation (benches/lib/characterise.py), every ring deck | first ring level ends at 100 ns below 0 C (RING_COLD) | 16 ns at every temperature (RING_START) |
+| osc (benches/osc.py) | frequency window opens at 100 ns below 0 C | 10 ns at every temperature (SETTLE) |
+| supply (benches/supply.py), rippled run and its curve | window opens at 124 ns below 0 C, and the curve's taps start 84 ns later | 40 ns, and the curve as at every other temperature |
+
+first_level in the characterisation now returns RING_START at every temperature. It is kept because the pump bench still calls it.
+
+### 5.1 osc at ss, -40 C
+
+`signoff sim signoff/pll.toml osc --corner ss --at temp=-40` was run on the new cell with the waits (commit e21acc0) and without them (commit 2aa2f6d), with pll_vco extracted and the other cells from their schematics. The time points are the data rows that ngspice reported, summed over the bench's transients, and the CPU minutes those that the bench printed on the shared machine.
+
+| Figure | With the wait | Without | Change |
+|---|---|---|---|
+| cover_low_mhz | 288.8149 | 287.7034 | -0.38% |
+| cover_high_mhz | 1189.3790 | 1187.3250 | -0.17% |
+| overlap_pct | 89.0722 | 89.0908 | +0.02 |
+| kvco_max_ghz_v | 2.2347 | 2.2363 | +0.07% |
+| cpu_minutes | 5.61 | 1.80 | -68% |
+| time points | 80,859 | 22,731 | -72% |
+| wall time | 3 min 40 s | 1 min 11 s | |
+
+The dip is gone. In band 0 at vacc_lo the least vring after the first 5 ns was 0.8405 V in both runs, 4 mV below its settled 0.8442 V, where the old cell pulled vring down by about 0.3 V for 80 ns. vring over the window differs by 0.4 to 0.7 mV between the runs.
+
+The figures are therefore not equal within the 0.0001 to which the bench prints them. Every frequency reads 0.17 to 0.38% lower from the earlier window, because vset is still settling on the tap after the ring starts. In band 0 at vacc_lo, vset averaged 0.42486 V from 10 to 35 ns and 0.42597 V from 100 to 125 ns, 1.1 mV higher, and it reached 0.42594 V from 35 to 50 ns. The same settling is found at 105 C, where the bench has always read from 10 ns: the same deck at ss, 105 C, run by hand for 125 ns in a copy of the run folder, gave 292.871 MHz from 10 to 35 ns, 293.045 MHz from 35 to 60 ns and 293.300 MHz from 100 to 125 ns, with vset 1.2 mV low in the first window. The offset thus belongs to the osc bench's 10 ns start at every temperature and not to pll_ea. A start of about 35 ns at every temperature would read the settled frequency within about 0.05%, and was not made here because it would change the warm figures of the range rows.
+
+SUPPLY
+
+## 6 Design notes
+
+The first second stage at 32 x ib kept Rz at 3.2 kohm. The loop gain then flattened above the zero at about 26 MHz near 0 dB, and the crossover moved to 162 MHz, where the follower's poles left 57.7 degrees at ss, -40 C. Rz now lies at 1.6 kohm, which keeps the flat part of the loop gain below 0 dB at ff.
+
+The first version of the slew deck computed the ring period before linearising the waves. ngspice keeps a vector in the plot in which it was made, so the period was lost in the linearised plot and every figure came out empty. The deck now carries the period across in a variable.
+
+The first events of the slew deck were the pump pulses and the tap changes alone. None of them moved vring the wrong way with the old cell at ss, -40 C, because pll_cp gives only about 28 uA there and the taps settle over about 10 ns. The 57 uA pulses were added so that the deck shows the design review's failure and its repair.
+
+The operating point of the slew deck failed every gmin and source step at ss, -40 C with pll_cal, pll_cp and the filter in the deck, as in vring_max. The same 1 Tohm shunts and the start from gmin stepping mend it.
