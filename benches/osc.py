@@ -86,6 +86,15 @@ def pin_lines(vdd, band, tap):
     return "\n".join(lines)
 
 
+def reading_start(run):
+    """Start of the frequency window after the ring starts from its operating point.
+
+    Below 0 C the start pulls vring down for about 50 ns (pll_ea's slew), so
+    the window opens where the characterisation's first level ends.
+    """
+    return characterise.RING_COLD if pllbench.temperature(run) < 0 else SETTLE
+
+
 def point_deck(run, band, tap, bound, start):
     """One band at one tap, STEPS_CYCLE steps a cycle up to bound."""
     step = 1.0 / (STEPS_CYCLE * bound)
@@ -181,7 +190,8 @@ def main():
         pllbench.fail("--bands must list bands 0 to 7 once each")
 
     # frequency and vset per band and tap
-    points = sweep(lambda band, tap, bound: measure(run, band, tap, bound, SETTLE), bands, taps)
+    start = reading_start(run)
+    points = sweep(lambda band, tap, bound: measure(run, band, tap, bound, start), bands, taps)
 
     table = []
     for band in bands:

@@ -26,7 +26,7 @@ RIPPLE_PEAK    = 12e-3
 RIPPLE_HZ      = 20e6
 RIPPLE_PERIODS = 10
 MAX_STEP       = 7e-12        # 204 steps a cycle at 700 MHz
-SETTLE         = 40e-9        # ring start, buffer bias and regulator
+SETTLE         = 40e-9        # ring start, buffer bias and regulator, 84 ns more below 0 C
 FREQ_TOL       = 0.01         # lock point against 700 MHz
 CLK_LOAD       = 0.5e-12
 BIAS           = opcheck.Probe()
@@ -247,8 +247,14 @@ def plate_levels(run, band, vlock):
 
 
 def window(run):
-    """Start and end of the measured part of the rippled run."""
-    return SETTLE, SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
+    """Start and end of the measured part of the rippled run.
+
+    Below 0 C the ring's start takes as much longer as the characterisation's
+    first ring level does: at ss, -40 C, 1.14 V the edges 40 to 60 ns after
+    the start still lay up to 8.6 ns off the line through the later ones.
+    """
+    settle = SETTLE + characterise.first_level(run) - characterise.RING_START
+    return settle, settle + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
 
 
 def supply_deck(band, code, vctrl, plates, wave, saves, stop):

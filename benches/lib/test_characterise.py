@@ -880,10 +880,17 @@ class DeckShunt(FailureExpected):
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
 
-    def test_first_level_same_at_every_temperature(self):
-        for line in (".temp -40\n", ".temp 27\n", ".temp 105\n"):
-            self.header(line)
-            self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
+    def test_first_level_later_only_below_zero(self):
+        self.header(".temp -40\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_COLD)
+        self.header(".temp 27\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
+        self.header(".temp 105\n")
+        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
+
+    def test_header_without_temperature_fails(self):
+        self.header(".param vdd=1.2\n")
+        self.assertFails(characterise.first_level, self.run)
 
 
 # ---------------------------------------------------------------------------
