@@ -89,8 +89,9 @@ def pin_lines(vdd, band, tap):
 def reading_start(run):
     """Start of the frequency window after the ring starts from its operating point.
 
-    Below 0 C the start pulls vring down for about 50 ns (pll_ea's slew), so
-    the window opens where the characterisation's first level ends.
+    Below 0 C the window opens where the characterisation's first level
+    ends. At 10 ns vset is still settling on its tap (regulator slew notes,
+    section 5).
     """
     return characterise.RING_COLD if pllbench.temperature(run) < 0 else SETTLE
 

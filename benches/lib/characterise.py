@@ -30,7 +30,7 @@ TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 
 # ring sweep, one transient a band
 RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
-RING_COLD     = 100e-9     # the same below 0 C, after the start-up dip of pll_ea at -40 C
+RING_COLD     = 100e-9     # the same below 0 C, regulator slew notes, section 5
 RING_SETTLE   = 22e-9      # a 10 ns ramp to the next tap level, then 12 ns
 RING_RAMP     = 10e-9      # about 10 mV/ns, which pll_ea follows at -40 C
 RING_MEASURE  = 4e-9
@@ -223,8 +223,8 @@ NO_DIRECT = ".options noopiter\n"
 def first_level(run):
     """End of the ring's first level: RING_COLD below 0 C, else RING_START.
 
-    Below 0 C the ring's start from its operating point pulls vring down for
-    about 50 ns at ss, -40 C (pll_ea's slew, regulator noise notes, section 7).
+    pll_ea no longer dips vring at the start, but below 0 C the figures
+    still move when the level is shortened (regulator slew notes, section 5).
     """
     return RING_COLD if pllbench.temperature(run) < 0 else RING_START
 

@@ -47,7 +47,7 @@ vring is averaged over one ring period, so its ripple does not count as movement
 
 The figures of the slew deck at ss, -40 C, 1.14 V and 2.375 V are given below, for the cell before the change (the committed cell of the previous revision, included in place of cells/pll_ea.sp) and after it. Each figure is in mV.
 
-| Event | vset before | vring before | wrong way before | vset after | vring after | wrong way after |
+| Event | vset, old cell | vring, old cell | wrong way, old cell | vset, new cell | vring, new cell | wrong way, new cell |
 |---|---|---|---|---|---|---|
 | e0, vtrim_lo to vtrim_hi | 90.8 | 89.1 | 0.0 | 88.0 | 86.5 | 0.0 |
 | e1, back to vtrim_lo | 89.6 | 88.7 | -0.5 | 88.1 | 87.2 | -0.3 |
@@ -57,7 +57,7 @@ The figures of the slew deck at ss, -40 C, 1.14 V and 2.375 V are given below, f
 | e5, 57 uA up | 128.7 | 379.9 | 260.7 | 148.7 | 115.8 | -0.3 |
 | e6, 57 uA down | 148.6 | 122.9 | -1.4 | 149.1 | 119.6 | -0.6 |
 
-The old cell repeats the design review's failure on the 57 uA pulse: vring fell 261 mV while vset rose, then overshot to 380 mV above its start. With the real pump and the real taps vset moves slowly enough at ss, -40 C (about 12 mV/ns for the pump, and the taps settle over about 10 ns through the ladder) that the old cell did not slew, so the failure needs about twice the pump's real current there. The new cell follows every event within 0.3 mV of its starting level in the wrong sense.
+The old cell repeats the design review's failure on the 57 uA pulse. vring fell 261 mV while vset rose, and then overshot to 380 mV above its start. With the real pump and the real taps vset moves slowly enough at ss, -40 C (about 12 mV/ns for the pump, and about 20 ns for vset to settle on a new tap) that the old cell did not slew, so the failure needs about twice the pump's real current there. The new cell follows every event within 0.3 mV of its starting level in the wrong sense.
 
 The worst wrong-way figure of the new cell at each corner is given in the following table, from the same command with `--corner` and `--temp` changed.
 
@@ -110,17 +110,17 @@ The regulator noise was measured at ss with the command of the regulator noise n
 
 The noise is unchanged below 1 MHz and 0.5 nV/sqrt(Hz) lower at 10 MHz, where the second stage's larger transconductance adds less. The jitter row was not run again. Its regulator share did not rise.
 
-## 5 Cold waits removed
+## 5 Cold waits
 
-Below 0 C the benches waited for the start-up dip of vring that the old amplifier's slew caused (regulator noise notes, section 7). With the new cell these waits were removed, and every temperature now takes the start that the warm corners always had. The removals are listed in the following table.
+Below 0 C the benches wait for the start-up dip of vring that the old amplifier's slew caused (regulator noise notes, section 7). The waits are listed in the following table.
 
-| Bench | Before | After |
+| Bench | Below 0 C | Above |
 |---|---|---|
-| characterisation (benches/lib/characterise.py), every ring deck | first ring level ends at 100 ns below 0 C (RING_COLD) | 16 ns at every temperature (RING_START) |
-| osc (benches/osc.py) | frequency window opens at 100 ns below 0 C | 10 ns at every temperature (SETTLE) |
-| supply (benches/supply.py), rippled run and its curve | window opens at 124 ns below 0 C, and the curve's taps start 84 ns later | 40 ns, and the curve as at every other temperature |
+| characterisation (benches/lib/characterise.py), every ring deck | first ring level ends at 100 ns (RING_COLD) | 16 ns (RING_START) |
+| osc (benches/osc.py) | frequency window opens at 100 ns | 10 ns (SETTLE) |
+| supply (benches/supply.py), rippled run and its curve | window opens at 124 ns, and the curve's taps start 84 ns later | 40 ns |
 
-first_level in the characterisation now returns RING_START at every temperature. It is kept because the pump bench still calls it.
+With the new cell the three waits were removed (commit 2aa2f6d) and the osc and supply benches were run with and without them. The dip is gone, but both benches' figures moved, so the removal was reverted and the waits are kept. The runs are described below.
 
 ### 5.1 osc at ss, -40 C
 
@@ -136,11 +136,29 @@ first_level in the characterisation now returns RING_START at every temperature.
 | time points | 80,859 | 22,731 | -72% |
 | wall time | 3 min 40 s | 1 min 11 s | |
 
-The dip is gone. In band 0 at vacc_lo the least vring after the first 5 ns was 0.8405 V in both runs, 4 mV below its settled 0.8442 V, where the old cell pulled vring down by about 0.3 V for 80 ns. vring over the window differs by 0.4 to 0.7 mV between the runs.
+The dip is gone. In band 0 at vacc_lo the least vring after the first 5 ns was 0.8405 V in both runs, 4 mV below its settled 0.8442 V. The old cell's start dipped vring by about 0.3 V for 80 ns at this corner (regulator noise notes, section 7). vring over the window differs by 0.4 to 0.7 mV between the runs.
 
-The figures are therefore not equal within the 0.0001 to which the bench prints them. Every frequency reads 0.17 to 0.38% lower from the earlier window, because vset is still settling on the tap after the ring starts. In band 0 at vacc_lo, vset averaged 0.42486 V from 10 to 35 ns and 0.42597 V from 100 to 125 ns, 1.1 mV higher, and it reached 0.42594 V from 35 to 50 ns. The same settling is found at 105 C, where the bench has always read from 10 ns: the same deck at ss, 105 C, run by hand for 125 ns in a copy of the run folder, gave 292.871 MHz from 10 to 35 ns, 293.045 MHz from 35 to 60 ns and 293.300 MHz from 100 to 125 ns, with vset 1.2 mV low in the first window. The offset thus belongs to the osc bench's 10 ns start at every temperature and not to pll_ea. A start of about 35 ns at every temperature would read the settled frequency within about 0.05%, and was not made here because it would change the warm figures of the range rows.
+The figures are not equal within the 0.0001 to which the bench prints them. Every frequency reads 0.17 to 0.38% lower from the earlier window, because vset is still settling on the tap after the ring starts. In band 0 at vacc_lo, vset averaged 0.42486 V from 10 to 35 ns and 0.42597 V from 100 to 125 ns, 1.1 mV higher, and it reached 0.42594 V from 35 to 50 ns. The same settling is found at 105 C, where the bench has always read from 10 ns. The same deck at ss, 105 C, run by hand for 125 ns in a copy of the run folder, gave 292.871 MHz from 10 to 35 ns, 293.045 MHz from 35 to 60 ns and 293.300 MHz from 100 to 125 ns, with vset 1.2 mV low in the first window. The offset thus belongs to the osc bench's 10 ns start at every temperature and not to pll_ea. A start of about 35 ns at every temperature would read the settled frequency within about 0.05% and would need about as much CPU as the present split. It was not made, because it changes the warm figures of the range rows as well.
 
-SUPPLY
+### 5.2 supply at ff, -40 C
+
+`signoff sim signoff/pll.toml supply --corner ff` was run on the new cell with the waits (the bench files of commit e21acc0) and without them (commit 2aa2f6d). The figures are given in the following table.
+
+| Figure | With the waits | Without |
+|---|---|---|
+| jitter_pp_ps | 16.16 | 19.15 |
+| jitter_rms_ps | 5.355 | 5.500 |
+| f_mhz | 700.003 | 702.093 |
+| vlock_v (V) | 0.5717 | 0.5729 |
+| cpu_minutes | 11.87 | 9.38 |
+| time points | 116,355 | 93,415 |
+| wall time | 11 min 54 s | 9 min 24 s |
+
+Without the waits the curve read the band lower, as the osc bench does, so the lock point came out 1.2 mV higher and the run held 702.1 MHz against 700.0 MHz. The peak-to-peak jitter rose by 3 ps. The two changes, the lock point and the earlier window, were not separated. The figure with the waits (16.16 ps) is below that of the old cell in the last whole run (17.62 ps at ff).
+
+### 5.3 What remains
+
+The waits cost about 3.8 CPU minutes in the osc bench at -40 C and 2.5 in the supply bench at ff, and the characterisation's 100 ns first level adds to every cold ring deck. They can leave the benches once the settling that they now hide is handled at every temperature, either by a common start long enough for the taps (about 35 ns in the osc bench) or by a faster settle of vset after the ring starts. Neither was done here.
 
 ## 6 Design notes
 
@@ -148,6 +166,6 @@ The first second stage at 32 x ib kept Rz at 3.2 kohm. The loop gain then flatte
 
 The first version of the slew deck computed the ring period before linearising the waves. ngspice keeps a vector in the plot in which it was made, so the period was lost in the linearised plot and every figure came out empty. The deck now carries the period across in a variable.
 
-The first events of the slew deck were the pump pulses and the tap changes alone. None of them moved vring the wrong way with the old cell at ss, -40 C, because pll_cp gives only about 28 uA there and the taps settle over about 10 ns. The 57 uA pulses were added so that the deck shows the design review's failure and its repair.
+The first events of the slew deck were the pump pulses and the tap changes alone. None of them moved vring the wrong way with the old cell at ss, -40 C, because pll_cp gives only about 28 uA there and vset takes about 20 ns to settle on a new tap. The 57 uA pulses were added so that the deck shows the design review's failure and its repair.
 
 The operating point of the slew deck failed every gmin and source step at ss, -40 C with pll_cal, pll_cp and the filter in the deck, as in vring_max. The same 1 Tohm shunts and the start from gmin stepping mend it.
