@@ -99,7 +99,7 @@ The sign-off benches whose rows pll_ea touches were run with the new cell, one b
 | `signoff sim signoff/pll.toml vring_max --corner ss --at temp=T --at vdd=V`, four runs | at most 1.2825 V at 105 C, 1.26 V (at most 1.32 V), Voff 0.421 to 0.430 V | 1.2825 V (regulator noise notes, section 4) |
 | `signoff sim signoff/pll.toml vring_max --corner ff --at temp=T --at vdd=V`, four runs | at most 1.2882 V at 105 C, 1.26 V, met, Voff 0.362 to 0.395 V | 1.288 V |
 
-vring_vaux_first rose by 13 mV, because the wider XMgl leaks more into the gate while vaux rises before vdd and ib is absent. It stays a quarter of its limit.
+vring_vaux_first rose by 13 mV, most likely because the four times wider XMgl passes more current into the gate while vaux rises before vdd and ib is absent. This was not traced. It stays at a quarter of its limit.
 
 The regulator noise was measured at ss with the command of the regulator noise notes, section 2 (`python3 benches/lib/regnoise.py --corner ss --folder build/runs/slew-after-ss --start-up`). The vset-referred noise in nV/sqrt(Hz) and the start-up time are listed below.
 
