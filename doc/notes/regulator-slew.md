@@ -108,7 +108,18 @@ The regulator noise was measured at ss with the command of the regulator noise n
 | before (regulator noise notes, section 3) | 124.1 | 19.9 | 9.9 | 9.6 | 1.11 |
 | after | 124.1 | 19.9 | 9.9 | 9.1 | 1.13 |
 
-The noise is unchanged below 1 MHz and 0.5 nV/sqrt(Hz) lower at 10 MHz, where the second stage's larger transconductance adds less. The jitter row was not run again. Its regulator share did not rise.
+The noise is unchanged below 1 MHz and 0.5 nV/sqrt(Hz) lower at 10 MHz, where the second stage's larger transconductance adds less. The model bench was then run at ss (`signoff sim signoff/pll.toml model --corner ss`, 6.77 CPU minutes), which characterises the blocks with the new cell and includes the regulator noise in the jitter estimate. Its rows at ss are given below, beside the whole run before the change (README, section 1).
+
+| Row | After | Before |
+|---|---|---|
+| jitter (estimate) | 7.50 ps | 7.53 ps |
+| bandwidth_low | 1.860 MHz | 1.86 MHz |
+| bandwidth_high | 2.009 MHz | 2.02 MHz |
+| phase_margin | 66.5 deg | 66.4 deg |
+| lock_time | 14.04 us | 14.04 us |
+| monitor_error, monitor_missed | 0, 0 | 0, 0 |
+
+The model bench was not run at tt or ff, and the loop, hold, power and pump benches were not run with the new cell.
 
 ## 5 Cold waits
 
