@@ -16,9 +16,9 @@ ea_slew: vring against vset on code-7 pump pulses and select steps, real bias
 * ---------------------------------------------------------------------------
 * As in the trim, the select moves from vtrim_lo to vtrim_hi and back. The
 * logic then hands off to vctrl, and the PFD gives one up and one down
-* pulse, each event 80 ns after the last. Two more pulses, of 57 uA from a
-* current source while pll_cp rests, repeat the design review's case: the
-* code-7 current at 10 uA of bias, twice what pll_cp gives at ss, -40 C.
+* pulse, each event 80 ns after the last. Two more pulses of 57 uA, from a
+* current source while pll_cp rests, repeat the design review's case. That
+* is the code-7 current at 10 uA of bias, twice what pll_cp gives at ss, -40 C.
 .param t_hi    = 150n
 .param t_lo    = 230n
 .param t_hand  = 310n
@@ -110,7 +110,7 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 * vring is averaged over one ring period, so its ripple does not count as
 * movement. Against an event whose vset rises, the wrong way is the fall of
 * that mean below its level over the 10 ns before the event, up to the next
-* event; for a falling vset it is the rise above that level.
+* event. For a falling vset it is the rise above that level.
 .control
 let vsup = @vvdd[dc]
 let half = vsup/2
