@@ -15,7 +15,7 @@ The second stage now runs at 32 x ib, twice the tail, so the gate still rises wh
 
 The input pair, tail, mirror, replica, sense filter, clamp, start-up timer and pull-down are unchanged, so vring = vset + Voff, the clamp and the state with ib absent are as before. The regulator block deck gives the same clamp and headroom figures for both cells at ss, -40 C (vring 1.3724 V with vset at 1.25 V, clamp error 1.17 mV, gate headroom 0.233 V at 2.375 V).
 
-The amplifier's power from vaux rises by 24 x ib x vaux. The figures of the regulator block deck are given in section 3. At tt it draws 1.27 mW, about 0.6 mW more than before, so the PLL's total at the power row's operating point rises from 4.34 mW to about 4.9 mW, against the 14 mW of the specification. The 0.8 mW that the architecture's budget gives the amplifier is exceeded at every corner but ss, -40 C.
+The amplifier's power from vaux rises by 24 x ib x vaux. The figures of the regulator block deck are given in section 3. At tt it draws 1.27 mW, about 0.6 mW more than before. `signoff sim signoff/pll.toml power --corner tt` gave 4.928 mW (1.348 mW from vdd, 3.579 mW from vaux, band 5, code 3) against 4.34 mW (1.35 and 2.99 mW) in the last whole run before the change, and the specification allows 14 mW. The 0.8 mW that the architecture's budget gives the amplifier is exceeded at every corner but ss, -40 C.
 
 ## 2 Slew deck
 
@@ -119,7 +119,7 @@ The noise is unchanged below 1 MHz and 0.5 nV/sqrt(Hz) lower at 10 MHz, where th
 | lock_time | 14.04 us | 14.04 us |
 | monitor_error, monitor_missed | 0, 0 | 0, 0 |
 
-The model bench was not run at tt or ff, and the loop, hold, power and pump benches were not run with the new cell.
+The model bench was not run at tt or ff, and the loop, loop13, hold, pump and osc (other than in section 5) benches were not run with the new cell.
 
 ## 5 Cold waits
 
