@@ -14,8 +14,8 @@ import ea_pulse
 import opcheck
 import pllbench
 
-SEGMENT     = 16e-9        # a band's time in the transient
-SETTLE      = 6e-9         # after the bank steps, before the current is read
+SEGMENT     = 12e-9        # a band's time in the transient
+SETTLE      = 4e-9         # after the bank steps, before the current is read
 CYCLES      = 2            # whole ring cycles read at the end of a segment, 5.7 ns at 350 MHz
 STEPS_CYCLE = characterise.STEPS_CYCLE
 FMAX        = characterise.SCAN_FMAX
@@ -47,30 +47,20 @@ def bank_pins(first):
 
 
 def ac_lines(band, vdd, running):
-    """One band's held-ring point, loop gain and closed-loop response.
+    """One band's loop gain on the held ring.
 
     rload draws what the running ring's mean current leaves above the held
     ring's, at the held ring's vring.
     """
     lines = ["* band %d" % band]
     lines += ["alter v_b%d dc = %g" % (bit, vdd * ((band >> bit) & 1)) for bit in range(3)]
-    lines += ["alter rload = 1e12", "op", BIAS.lines("op", "b%d" % band).rstrip("\n"),
-              "let i_bal = i(v_ring)", "let v_bal = v(vring)",
-              'echo "held_ma_b%d = $&i_bal"' % band,
-              'echo "held_vring_b%d = $&v_bal"' % band,
-              "let r_fill = v_bal/(%.6e - i_bal)" % running,
+    lines += ["let r_fill = $held_v/(%.6e - $held_i)" % running,
               "alter rload = r_fill",
               'echo "rload_b%d = $&r_fill"' % band,
-              "alter @v_inj[acmag] = 1", "alter @v_vc[acmag] = 0",
               "ac dec %d %g %g" % (AC_POINTS, AC_START, AC_STOP),
               "let loop_mag = mag(-v(vring)/v(vsense))",
               "let loop_ph = 180/pi*cph(-v(vring)/v(vsense))",
-              "wrdata reg_loop_b%d.txt loop_mag loop_ph" % band,
-              "alter @v_inj[acmag] = 0", "alter @v_vc[acmag] = 1",
-              "ac dec %d %g %g" % (AC_POINTS, AC_START, AC_STOP),
-              "let closed_mag = mag(v(vring)/v(vctrl))",
-              "wrdata reg_closed_b%d.txt closed_mag" % band,
-              "alter @v_vc[acmag] = 0"]
+              "wrdata reg_loop_b%d.txt loop_mag loop_ph" % band]
     return "\n".join(lines) + "\n"
 
 
@@ -122,10 +112,20 @@ def ring_deck(vmid, first, step):
 
 
 def ac_deck(vmid, vdd, first, currents):
-    """Loop gain and closed-loop response of every band on the held ring."""
+    """Loop gain of every band on the held ring.
+
+    The bank holds no DC path, so the held ring's operating point is the
+    same in every band and is solved once, in band 0.
+    """
     return (circuit("reg: regulator loop gain at vmid, bands 0 to 7", vmid, first)
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "alter chold0 = 1\nalter chold1 = 1\nalter chold2 = 1\n"
+            + "op\n" + BIAS.lines("op")
+            + "let i_bal = i(v_ring)\nlet v_bal = v(vring)\n"
+            + 'echo "held_a = $&i_bal"\necho "held_vring = $&v_bal"\n'
+            + "* kept as variables, since each ac run opens a plot of its own\n"
+            + 'set held_i = "$&i_bal"\nset held_v = "$&v_bal"\n'
+            + "alter @v_inj[acmag] = 1\n"
             + "".join(ac_lines(band, vdd, currents[band]) for band in characterise.BANDS)
             + ".endc\n.end\n")
 
@@ -187,20 +187,6 @@ def loop_margin(freqs, mags, phases, source="loop gain"):
     crossover = max(f for f, _, falling in found if falling)
     margin = min(180.0 + phase for _, phase, _ in found)
     return crossover, margin
-
-
-def closed_bandwidth(freqs, mags, source="closed-loop response"):
-    """First frequency at which a response falls 3 dB below its value at the lowest frequency."""
-    if len(freqs) != len(mags) or len(freqs) < 2:
-        pllbench.fail("%s: %d frequencies and %d gains" % (source, len(freqs), len(mags)))
-    if not all(math.isfinite(v) and v > 0 for v in mags):
-        pllbench.fail("%s holds a gain that is not a positive number" % source)
-    target = mags[0] / math.sqrt(2)
-    for k in range(1, len(freqs)):
-        if mags[k] < target:
-            g0, g1, gt = math.log(mags[k - 1]), math.log(mags[k]), math.log(target)
-            return log_point(freqs[k - 1], freqs[k], (g0 - gt) / (g0 - g1))
-    pllbench.fail("%s stays within 3 dB up to %.3g Hz" % (source, freqs[-1]))
 
 
 def read_sweep(path, names):
@@ -278,33 +264,28 @@ def main():
     # loop gain and closed loop on the held ring
     characterise.write_deck(run, "reg_ac.sp", ac_deck(vmid, run.vdd, first, currents))
     found = run.ngspice("reg_ac.sp")
-    crossover, margin, closed = {}, {}, {}
+    BIAS.check(found, vmid, source="reg_ac.sp")
+    held = characterise.need(found, ["held_a"], "reg_ac.sp")[0]
+    crossover, margin = {}, {}
     for band in characterise.BANDS:
-        BIAS.check(found, vmid, source="reg_ac.sp", tag="b%d" % band)
-        held, rload = characterise.need(found, ["held_ma_b%d" % band, "rload_b%d" % band], "reg_ac.sp")
-        if not rload > 0:
+        if not characterise.need(found, ["rload_b%d" % band], "reg_ac.sp")[0] > 0:
             pllbench.fail("band %d: the held ring draws %.3f mA, the running ring %.3f mA"
                           % (band, held * 1e3, currents[band] * 1e3))
         freqs, mags, phases = read_sweep(os.path.join(run.folder, "reg_loop_b%d.txt" % band),
                                          ["loop_mag", "loop_ph"])
         crossover[band], margin[band] = loop_margin(freqs, mags, phases, "band %d loop gain" % band)
-        freqs, mags = read_sweep(os.path.join(run.folder, "reg_closed_b%d.txt" % band), ["closed_mag"])
-        closed[band] = closed_bandwidth(freqs, mags, "band %d closed loop" % band)
         print("ring_mhz_b%d = %.1f" % (band, running[band][1] / 1e6))
         print("ring_ma_b%d = %.4f" % (band, currents[band] * 1e3))
-        print("held_ma_b%d = %.4f" % (band, held * 1e3))
         print("ugf_mhz_b%d = %.3f" % (band, crossover[band] / 1e6))
         print("pm_deg_b%d = %.2f" % (band, margin[band]))
-        print("bw_mhz_b%d = %.3f" % (band, closed[band] / 1e6))
+    print("held_ma = %.4f" % (held * 1e3))
 
     low_band, low = least(crossover)
     margin_band, margin_low = least(margin)
-    closed_band, closed_low = least(closed)
     print("# vset at vmid %.4f V, least crossover in band %d, least margin in band %d, %s"
           % (vmid, low_band, margin_band, pllbench.vco_source(run)))
     print("ugf_min_mhz = %.3f" % (low / 1e6))
     print("pm_min_deg = %.2f" % margin_low)
-    print("bw_min_mhz = %.3f" % (closed_low / 1e6))
     print("cpu_minutes = %.2f" % pllbench.cpu_minutes())
 
 

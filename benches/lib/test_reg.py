@@ -103,15 +103,6 @@ class LoopMargin(QuietFailure):
         self.assertFails(reg.loop_margin, FREQS, mags[:50] + [0.0] + mags[51:], phases)
 
 
-class ClosedLoop(QuietFailure):
-    def test_one_pole_bandwidth(self):
-        mags, _ = sweep(lambda f: 1 / (1 + 1j * f / 70e6))
-        self.assertAlmostEqual(reg.closed_bandwidth(FREQS, mags) / 70e6, 1, delta=0.003)
-
-    def test_flat_response_fails(self):
-        self.assertFails(reg.closed_bandwidth, FREQS, [1.0] * len(FREQS))
-
-
 class SweepFile(QuietFailure):
     def test_columns_read_by_name(self):
         mags, phases = sweep(two_pole(1000, 50e3, 80e6))
