@@ -18,6 +18,7 @@ BAND          = 0          # every band draws the same mean current, band 0 runs
 CODE          = 7
 PULSE         = 10e-9
 PIN_EDGE      = 50e-12
+FIRST         = 100e-9     # vset on a trim tap settles 75 ns after the start at ss, -40 C
 STEP_WINDOW   = 30e-9      # hand-off to the pulse
 PULSE_WINDOW  = 50e-9      # pulse start to the stop, 40 ns after the pulse
 BASELINE      = 5e-9       # before each event
@@ -81,7 +82,6 @@ def pin_lines(side, at):
 def deck(side, levels, first, step):
     tap, _, pulse, _ = SIDES[side]
     at = events(first)
-    vmid = levels["vmid"]
     return (characterise.deck_head("ea_pulse: hand-off from %s and a code-%d %s pulse, band %d"
                                    % (tap, CODE, pulse, BAND))
             + "* bias, every output to its block\n"
@@ -110,8 +110,8 @@ def deck(side, levels, first, step):
             + "* needs a kick to start (loop bring-up notes, section 9).\n"
             + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"
             + "* pins\n" + pin_lines(side, at)
-            + "\n* filter precharged to vmid, as the calibration leaves it\n"
-            + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f\n" % (vmid, vmid)
+            + "\n* The precharge holds the filter at vmid through the operating point. An\n"
+            + "* .ic on the filter as well left no operating point at ff, -40 C.\n"
             + ".options method=trap\n" + characterise.NO_DIRECT
             + ".control\nsave v(vset) v(vring) v(ph0) v(vctrl) %s\n" % BIAS.saves()
             + "tran %.4g %.6g 0 %.4g\n" % (step, at["stop"], step)
@@ -252,7 +252,7 @@ def main():
     run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "ea_pulse-" + tag),
                                args.corner, args.temp)
     levels = characterise.taps(run)
-    first = characterise.first_level(run)
+    first = FIRST
     at = events(first)
 
     def simulate(side, bound):
