@@ -1,0 +1,80 @@
+# Regulator benches (ea_pulse, reg)
+
+## 1 Benches
+
+Two command benches judge the regulator on the real pll_bias at every corner and at -40 and 105 C. ea_pulse measures how far vring moves against vset when vset moves fast, and reg reads the crossover and phase margin of the regulator's loop on every band. Their rows are listed in the following table.
+
+| Row | Figure | Limit | Conditions |
+|---|---|---|---|
+| ea_pulse | ea_pulse.against_mv | at most 10 mV | every corner at -40 and 105 C |
+| reg_bandwidth | reg.ugf_min_mhz | at least 40 MHz | every corner at -40 and 105 C, least of bands 0 to 7 |
+| reg_margin | reg.pm_min_deg | at least 60 deg | every corner at -40 and 105 C, least of bands 0 to 7 |
+
+Both benches hold pll_bias with every output loaded by its block or by that block's input diode, pll_cal, pll_ea, pll_vco as the configuration gives it (extracted from its layout under signoff), pll_outbuf, and pll_presc and pll_div8 as the load of clk_loc, with the wire loads of pll_top. Each deck starts from an operating point that opcheck accepts, with vset at its preset within 10 mV.
+
+## 2 ea_pulse
+
+### 2.1 Cases
+
+The bench runs two decks side by side, each in band 0 with the pump at code 7. Every band draws the same mean current from the pass device at vmid (section 3.2), so the slowest band is used for its longer time step. Each deck starts on a trim tap with the precharge on, as the trim leaves pll_cal, and the logic hands off to vctrl at 100 ns by taking every select pin and pre low through 1 kohm with 50 ps edges. 30 ns later the PFD's up or down input of pll_cp is held high for 10 ns, so the pump drives the real pll_lf, and the deck stops 50 ns after the pulse began. The four cases are listed in the following table.
+
+| Case | Deck | Event | Sense of vset |
+|---|---|---|---|
+| select_lo | lo | select 100 (vtrim_lo) to 000 (vctrl), pre falling | up |
+| up | lo | up pulse of 10 ns at code 7 | up |
+| select_hi | hi | select 101 (vtrim_hi) to 000 (vctrl), pre falling | down |
+| down | hi | down pulse of 10 ns at code 7 | down |
+
+The logic's own sequence passes through vmid for the seven trim-code cycles between vtrim_hi and vctrl (pll_sequencer), so the direct hand-off from a trim tap is a harder step than the logic makes. It moves vset by 45 to 95 mV within about 2 ns through the closed-loop switch.
+
+The first level is 100 ns at every temperature. vset sits on the tap through the ladder and a minimum switch, and after the start it settled about 75 ns later at ss, -40 C and had not settled by 16 ns at ss, 105 C. The time step is 20 ps, 50 steps a cycle at 1 GHz, which covers band 0 with vset 0.15 V above vacc_hi at ff, -40 C. A deck whose fastest ring cycle runs above that bound is run again at the step for 1.03 times its own fastest cycle, and fails if it runs faster still.
+
+### 2.2 Measurement
+
+The ring's ripple on vring is removed by taking the mean of vring over each ring cycle, between rising crossings of ph0 at vdd/2. A gap between crossings longer than 4 ns is no cycle, since the ring has stopped, and its own samples are kept so that a dip is not averaged away. For each case the bench takes the means of vset and of vring over the 5 ns before the event as their bases. The sense of the case is the sign of vset's largest excursion from its base up to the next event, and the move against it is the largest excursion of vring from its base in the opposite direction, or zero. against_mv is the largest move over the four cases.
+
+The bench fails on a missing or garbled wave file, on a ring that never ran, on a case whose vset moves less than 5 mV (a failed stimulus), and on vring moving more than 3 mV over a base window (a start that has not settled). It prints the move, vset's excursion and vring's drift over the base for every case, the fastest ring cycle of each deck and cpu_minutes. The measurement's tests are in benches/lib/test_ea_pulse.py.
+
+## 3 reg
+
+### 3.1 Loop gain
+
+The regulator's loop is broken at the sense line, as in the regulator block bench: a 0 V source with an AC magnitude of 1 lies between the sense port of pll_ea and vring, and the loop gain is -v(vring)/v(vsense). The ring's pass device is on the ring side, whose impedance is far below that of the sense input. vset is taken at vmid for every band, where the band search places the lock point, through pll_cal's closed-loop switch from a source on vctrl.
+
+A running ring has no small-signal model, so the bench uses the held ring of the regulator block bench. One transient steps the bank through bands 0 to 7 with vset at vmid (first level as in the characterisation, at least 40 ns, then 12 ns a band) and reads the pass device's mean current over the last two whole ring cycles of each band. In the AC deck, 1 F on every ring tap holds the ring at its balance point, whose current is solved once, and a resistor on vring draws the rest of each band's running current at the held vring. The loop gain is swept from 1 kHz to 10 GHz at 40 points a decade.
+
+The crossover is the highest frequency at which the loop gain falls through 1, interpolated on log-log axes, and the margin is 180 degrees plus the unwrapped phase there, the least over every crossing. A sweep whose gain starts at or below 1, ends at or above 1, or starts with a phase outside -120 to 45 degrees (a loop that is not negative feedback) fails. The bench prints each band's ring frequency and current, crossover and margin, the held ring's current, ugf_min_mhz, pm_min_deg and cpu_minutes. The tests, with a two-pole loop of known crossover and margin, are in benches/lib/test_reg.py.
+
+### 3.2 Ring current by band
+
+The ring's mean current at vmid differs by less than 1.5% between bands at every corner and temperature of section 4 (0.838 to 0.840 mA at ss, -40 C, 1.200 to 1.216 mA at ff, 105 C), because a faster band switches a smaller capacitance at a higher rate. The held ring's operating point does not depend on the band, so the loop gains of the eight bands differ only through that current, and the crossovers of the eight bands lie within 0.5% of each other.
+
+## 4 Figures before the repair of pll_ea
+
+The cells of commit 687b314 were run with the benches of commit c0a128f, one bench at one corner and temperature at a time, by `signoff sim signoff/pll.toml BENCH --corner C --at temp=T`. pll_vco was extracted from its layout, and every other block came from its schematic. The reg runs below 0 C were made with commit 19507b9, whose first level below 0 C is the same 100 ns. The figures of ea_pulse are given in the following table, in mV, each move followed by vset's excursion in parentheses.
+
+| Corner | select_lo | up | select_hi | down | against_mv | CPU (min) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 0.044 (49.4) | 0.055 (80.9) | 0 (-45.0) | 0 (-80.8) | 0.055 | 2.47 |
+| ss, 105 C | 0 (77.1) | 0 (163.0) | 0 (-77.7) | 0 (-161.8) | 0 | 2.02 |
+| tt, -40 C | 0.055 (51.9) | 0 (107.8) | 0 (-44.4) | 0 (-106.2) | 0.055 | 1.93 |
+| tt, 105 C | 0 (85.8) | 0 (207.5) | 0 (-81.0) | 0 (-205.4) | 0 | 2.12 |
+| ff, -40 C | 0 (58.5) | 0 (140.5) | 0 (-45.8) | 0 (-138.6) | 0 | 3.35 |
+| ff, 105 C | 0 (96.3) | 0 (260.3) | 0 (-85.8) | 0 (-258.5) | 0 | 1.96 |
+
+The row ea_pulse is met everywhere on the present cell. At ss, -40 C the code-7 pulse of the real pll_cp on the real bias moves vset by 81 mV, where the design review's case (D1) moved it by 141 mV with 57 uA from a 10 uA bias. The ring's own pump gives about half that current there, and vring follows vset within its cycle means in every case. At ff, -40 C the up pulse moves vset by 140 mV, close to the review's case, and vring still follows. The lo deck ran its fastest cycle at 1014 MHz at ff, -40 C, above the 1 GHz bound, and was run again at the finer step, which is why that run took 3.35 CPU minutes.
+
+The figures of reg are given in the following table. The least crossover and margin are the least over the eight bands.
+
+| Corner | ugf_min_mhz | pm_min_deg | ring current, bands 0 to 7 (mA) | CPU (min) |
+|---|---|---|---|---|
+| ss, -40 C | 46.24 | 74.97 | 0.838 to 0.840 | 1.76 |
+| ss, 105 C | 50.75 | 88.67 | 0.780 to 0.786 | 1.12 |
+| tt, -40 C | 69.31 | 86.12 | 1.022 to 1.025 | 1.55 |
+| tt, 105 C | 66.60 | 91.05 | 0.965 to 0.974 | 1.20 |
+| ff, -40 C | 96.45 | 87.09 | 1.258 to 1.266 | 1.85 |
+| ff, 105 C | 87.50 | 90.49 | 1.200 to 1.216 | 1.10 |
+
+reg_bandwidth and reg_margin are both met on the present cell, the least crossover being 46.24 MHz at ss, -40 C. The regulator block bench gave 47.8 MHz in band 0 at ss, -40 C on the real bias from the schematic ring (oscillator notes, section 12), which agrees within 4% with the extracted ring here. At ss, 105 C that bench gave 46.6 MHz on an earlier revision of pll_ea, and the 37 MHz of the oscillator notes, section 10, came from a 10 uA ideal sink.
+
+Band 0 was checked against band 7 once, at ff, -40 C from the schematic pll_vco, with a copy of the bench that differed only in its band and its 2 GHz time-step bound and was not kept: against_mv was 0.013 mV in band 0 and 0.024 mV in band 7, and vset moved by 140.6 mV on the up pulse in both.
