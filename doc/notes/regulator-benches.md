@@ -78,3 +78,45 @@ The figures of reg are given in the following table. The least crossover and mar
 reg_bandwidth and reg_margin are both met on the present cell, the least crossover being 46.24 MHz at ss, -40 C. The regulator block bench gave 47.8 MHz in band 0 at ss, -40 C on the real bias from the schematic ring (oscillator notes, section 12), which agrees within 4% with the extracted ring here. At ss, 105 C that bench gave 46.6 MHz on an earlier revision of pll_ea, and the 37 MHz of the oscillator notes, section 10, came from a 10 uA ideal sink.
 
 Band 0 was checked against band 7 once, at ff, -40 C from the schematic pll_vco, with a copy of the bench that differed only in its band and its 2 GHz time-step bound and was not kept: against_mv was 0.013 mV in band 0 and 0.024 mV in band 7, and vset moved by 140.6 mV on the up pulse in both.
+
+## 5 Figures after the repair of pll_ea
+
+pll_ea with the gate drive at twice the tail current and Rz at 1.6 kohm (commit e21acc0, regulator slew notes) was run with the benches of commit bd1b8be in the same way as in section 4. At that commit the characterisation's first level is 16 ns at every temperature, so reg reads band 0 at 40 ns. The figures of ea_pulse are given in the following table, in mV, each move followed by vset's excursion in parentheses.
+
+| Corner | select_lo | up | select_hi | down | against_mv | CPU (min) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 0 (46.6) | 0 (80.9) | 0 (-42.7) | 0 (-81.2) | 0 | 1.75 |
+| ss, 105 C | 0 (76.6) | 0 (162.6) | 0 (-76.7) | 0 (-163.3) | 0 | 1.72 |
+| tt, -40 C | 0.263 (52.0) | 0 (107.8) | 0 (-43.7) | 0 (-106.3) | 0.263 | 1.80 |
+| tt, 105 C | 0 (84.7) | 0 (207.0) | 0 (-80.9) | 0 (-206.9) | 0 | 1.82 |
+| ff, -40 C | 0.026 (58.2) | 0 (140.6) | 0 (-45.8) | 0 (-138.8) | 0.026 | 2.30 |
+| ff, 105 C | 0 (94.7) | 0 (260.2) | 0 (-85.7) | 0 (-260.4) | 0 | 1.88 |
+
+The row ea_pulse is met with the repaired cell as well, at most 0.263 mV at tt, -40 C. The figures of reg are given in the following table.
+
+| Corner | ugf_min_mhz | pm_min_deg | ring current, bands 0 to 7 (mA) | CPU (min) |
+|---|---|---|---|---|
+| ss, -40 C | 49.03 | 90.33 | 0.838 to 0.840 | 1.18 |
+| ss, 105 C | 49.71 | 98.52 | 0.780 to 0.786 | 1.25 |
+| tt, -40 C | 69.13 | 100.57 | 1.021 to 1.026 | 0.89 |
+| tt, 105 C | 62.73 | 101.08 | 0.965 to 0.975 | 1.08 |
+| ff, -40 C | 90.24 | 102.70 | 1.258 to 1.266 | 1.27 |
+| ff, 105 C | 79.64 | 101.85 | 1.200 to 1.216 | 1.08 |
+
+reg_bandwidth and reg_margin are met, the least crossover being 49.03 MHz at ss, -40 C and the least margin 90.33 degrees at the same point. The regulator block deck of the regulator slew notes gives crossovers lower by 3% at ss, -40 C and by up to 18% at ff (74.1 against 90.24 MHz at ff, -40 C), and margins lower by 1 to 15 degrees. reg run directly with the schematic pll_vco at ff, -40 C (`python3 benches/reg.py --corner ff --temp -40`) gave 90.15 MHz and 102.61 degrees, so the extraction of the ring does not cause the difference. The decks differ in how vset is driven (through pll_cal's closed-loop switch from a source on vctrl here, through 5 kohm from a source there) and in the load of clk_loc. The difference was not traced further.
+
+## 6 Run time
+
+The CPU minutes of both benches are given in sections 4 and 5. reg takes 0.9 to 1.9 CPU minutes a run, within the 2 minutes aimed at. ea_pulse takes 1.7 to 2.5 CPU minutes a run, and 3.35 where a deck runs again at a finer step, which misses the 1 minute aimed at. Each of its two decks runs 180 ns at 20 ps, and its first 100 ns go to the start on the trim tap. vset still took about 75 ns to settle on the tap at ss, -40 C with the repaired cell, so the first level was kept. The two decks run side by side, so a run takes about one minute of wall time.
+
+## 7 Design notes
+
+The lo deck of ea_pulse first held the filter at vmid by .ic as well as by the precharge. At ff, -40 C its operating point then failed every gmin and source step, and ngspice's transient operating point ran for more than 6 minutes before the run was stopped. The same deck without the .ic solved through source stepping in 8 s, since the precharge buffer holds vctrl at vmid in DC by itself, so the .ic was removed.
+
+With a first level of 16 ns at ss, 105 C, reg read band 0's current 2% below that of band 1 (0.771 against 0.787 mA) and its crossover 0.5% low, since band 0 is read right after the start. The first level is now at least 40 ns, after which bands 0 and 1 agree within 0.1%.
+
+When pll_cal switches vset from vctrl to a trim tap with the precharge on, vset overshot vtrim_hi by about 80 mV at ss, -40 C and had not settled 30 ns later, so each side of ea_pulse starts on its own tap in a deck of its own. The calibration waits 8 reference cycles before it counts, so this settling does not reach the logic's counts.
+
+## 8 Not run
+
+The PNG plot of vring and vset through the up pulse was not made, because neither /usr/bin/python3 nor $PYTHON_EXE has matplotlib on this machine. No whole `signoff run` was made with the new rows, and no fault was aimed at either bench. ea_pulse judges the pump pulses of the real pll_cp on the real bias only, so the design review's case of 57 uA at ss, -40 C (twice what pll_cp gives there) is not in its figure.
