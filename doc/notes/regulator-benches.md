@@ -25,7 +25,7 @@ The bench runs two decks side by side, each in band 0 with the pump at code 7. E
 | select_hi | hi | select 101 (vtrim_hi) to 000 (vctrl), pre falling | down |
 | down | hi | down pulse of 10 ns at code 7 | down |
 
-The logic's own sequence passes through vmid for the seven trim-code cycles between vtrim_hi and vctrl (pll_sequencer), so the direct hand-off from a trim tap is a harder step than the logic makes. It moves vset by 45 to 95 mV within about 2 ns through the closed-loop switch.
+The logic's own sequence passes through vmid for the seven trim-code cycles between vtrim_hi and vctrl (pll_sequencer), so the direct hand-off from a trim tap is a harder step than the logic makes. It moves vset by 43 to 96 mV within about 2 ns through the closed-loop switch.
 
 The first level is 100 ns at every temperature. vset sits on the tap through the ladder and a minimum switch, and after the start it settled about 75 ns later at ss, -40 C and had not settled by 16 ns at ss, 105 C. The time step is 20 ps, 50 steps a cycle at 1 GHz, which covers band 0 with vset 0.15 V above vacc_hi at ff, -40 C. A deck whose fastest ring cycle runs above that bound is run again at the step for 1.03 times its own fastest cycle, and fails if it runs faster still.
 
@@ -62,7 +62,7 @@ The cells of commit 687b314 were run with the benches of commit c0a128f, one ben
 | ff, -40 C | 0 (58.5) | 0 (140.5) | 0 (-45.8) | 0 (-138.6) | 0 | 3.35 |
 | ff, 105 C | 0 (96.3) | 0 (260.3) | 0 (-85.8) | 0 (-258.5) | 0 | 1.96 |
 
-The row ea_pulse is met everywhere on the present cell. At ss, -40 C the code-7 pulse of the real pll_cp on the real bias moves vset by 81 mV, where the design review's case (D1) moved it by 141 mV with 57 uA from a 10 uA bias. The ring's own pump gives about half that current there, and vring follows vset within its cycle means in every case. At ff, -40 C the up pulse moves vset by 140 mV, close to the review's case, and vring still follows. The lo deck ran its fastest cycle at 1014 MHz at ff, -40 C, above the 1 GHz bound, and was run again at the finer step, which is why that run took 3.35 CPU minutes.
+The row ea_pulse is met everywhere on the present cell. At ss, -40 C the code-7 pulse of the real pll_cp on the real bias moves vset by 81 mV, where the design review's case (D1) moved it by 141 mV with 57 uA from a 10 uA bias. pll_cp gives about half that current there, and the cycle means of vring follow vset in every case. At ff, -40 C the up pulse moves vset by 140 mV, close to the review's case, and vring still follows. The lo deck ran its fastest cycle at 1014 MHz at ff, -40 C, above the 1 GHz bound, and was run again at the finer step, which is why that run took 3.35 CPU minutes.
 
 The figures of reg are given in the following table. The least crossover and margin are the least over the eight bands.
 
@@ -103,7 +103,7 @@ The row ea_pulse is met with the repaired cell as well, at most 0.263 mV at tt, 
 | ff, -40 C | 90.24 | 102.70 | 1.258 to 1.266 | 1.27 |
 | ff, 105 C | 79.64 | 101.85 | 1.200 to 1.216 | 1.08 |
 
-reg_bandwidth and reg_margin are met, the least crossover being 49.03 MHz at ss, -40 C and the least margin 90.33 degrees at the same point. The regulator block deck of the regulator slew notes gives crossovers lower by 3% at ss, -40 C and by up to 18% at ff (74.1 against 90.24 MHz at ff, -40 C), and margins lower by 1 to 15 degrees. reg run directly with the schematic pll_vco at ff, -40 C (`python3 benches/reg.py --corner ff --temp -40`) gave 90.15 MHz and 102.61 degrees, so the extraction of the ring does not cause the difference. The decks differ in how vset is driven (through pll_cal's closed-loop switch from a source on vctrl here, through 5 kohm from a source there) and in the load of clk_loc. The difference was not traced further.
+reg_bandwidth and reg_margin are met, the least crossover being 49.03 MHz at ss, -40 C and the least margin 90.33 degrees at the same point. The regulator block deck of the regulator slew notes gives a crossover 3% higher and a margin 1.2 degrees higher at ss, -40 C, but crossovers 6 to 18% lower (74.1 against 90.24 MHz at ff, -40 C) and margins 7 to 15 degrees lower at the other points. reg run directly with the schematic pll_vco at ff, -40 C (`python3 benches/reg.py --corner ff --temp -40`) gave 90.15 MHz and 102.61 degrees, so the extraction of the ring does not cause the difference. The decks differ in how vset is driven (through pll_cal's closed-loop switch from a source on vctrl here, through 5 kohm from a source there) and in the load of clk_loc. The difference was not traced further.
 
 ## 6 Run time
 
@@ -115,7 +115,7 @@ The lo deck of ea_pulse first held the filter at vmid by .ic as well as by the p
 
 With a first level of 16 ns at ss, 105 C, reg read band 0's current 2% below that of band 1 (0.771 against 0.787 mA) and its crossover 0.5% low, since band 0 is read right after the start. The first level is now at least 40 ns, after which bands 0 and 1 agree within 0.1%.
 
-When pll_cal switches vset from vctrl to a trim tap with the precharge on, vset overshot vtrim_hi by about 80 mV at ss, -40 C and had not settled 30 ns later, so each side of ea_pulse starts on its own tap in a deck of its own. The calibration waits 8 reference cycles before it counts, so this settling does not reach the logic's counts.
+When pll_cal switches vset from vctrl to a trim tap with the precharge on, vset overshot vtrim_hi by about 90 mV at ss, -40 C and had not settled 30 ns later, so each side of ea_pulse starts on its own tap in a deck of its own. The calibration waits 8 reference cycles before it counts, so this settling does not reach the logic's counts.
 
 ## 8 Not run
 
