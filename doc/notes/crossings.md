@@ -171,4 +171,6 @@ The first two stages of pll_outbuf now run from a rail filtered by 0.73 kohm and
 | vring_ripple_mv | 0.419 | 0.420 | 0.348 | 0.461 | 0.288 |
 | cpu_minutes | 11.45 | 12.50 | 9.82 | 9.77 | 12.85 |
 
-Every crossing meets the row (30 ps) with 9.7 ps or more to spare. The stretch aim of 20 ps is met at fast_hot_low, ss_bcs and ff_wcs and missed by 0.32 ps at slow_cold, which stays the worst case and is the figure to quote. A fit of a 20 MHz sine, a mean and a slope to the error at slow_cold gives 9.42 ps peak, and the rest spans 1.15 ps, so the remaining error is the ripple's own and not the rail's settling. The vset and vring ripple did not change, so the remainder comes through the regulator's paths and the buffer stages still on vdd. A filter of 52 pF in place of 37 pF gave 20.22 ps here (supply notes, section 8), so a larger capacitor alone does not recover the aim. The paths were not separated at this crossing.
+Every crossing meets the row (30 ps) with 9.7 ps or more to spare. The stretch aim of 20 ps is met at fast_hot_low, ss_bcs and ff_wcs and missed by 0.32 ps at slow_cold, which stays the worst case and is the figure to quote. A fit of a 20 MHz sine, a mean and a slope to the error at slow_cold gives 9.42 ps peak, and the rest spans 1.15 ps, so the remaining error is the ripple's own and not the rail's settling. The vset and vring ripple did not change, so the remainder comes through the regulator's paths and the buffer stages still on vdd. A filter of 52 pF in place of 37 pF gave 20.22 ps here (supply notes, section 8), so a larger capacitor alone does not recover the aim.
+
+The paths were then separated at this crossing in copies of the bench's run folder (supply notes, section 8.1). The ring tap ph0 alone carries 14.86 ps and the buffer adds 5.65 ps in phase with it. Moving the third stage to the filtered rail gave 23.07 ps, and a second RC section gave 21.44 and 21.78 ps because the slower rail bows the first measured edges. The cell was left as it was, so slow_cold stays at 20.32 ps, and the largest remaining path is the regulator's, outside the buffer.

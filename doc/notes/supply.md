@@ -189,3 +189,24 @@ The filter adds 24,536 um2 of cap_cmim and 31 um2 of rppd to pll_outbuf, whose d
 A filter of 52 pF (seven squares) with the same resistor was tried at slow_cold only, from a copy of the cells of 19ad749 with two more squares (`benches/crossings.py --crossings slow_cold --benches supply` in build/var52). It gave 20.22 ps against 20.32 ps. The 20 MHz part of the error fell from 9.42 to 8.76 ps peak, but the rail's slower settling added a bow of 2.78 ps. The 37 pF filter was kept, and the rest of the slow_cold error must be sought in the third stage, the clk_out driver and the regulator's paths.
 
 The power split was not remade. `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` with the cells of 19ad749 calibrated band 5 and code 3 as the power bench did, but its locked run held lock for only 18 of the 20 cycles it averages, and the script failed. The same command on commit 687b314 (from build/base) held 24 cycles and gave the split of the datasheet again to the last digit (total 4.3366 mW, pll_outbuf 889.5 uA from vdd). The split deck's phase error sat at 515 ps for the first six reference cycles and then settled, so its reference was placed for a ring that started earlier. Short runs of both decks (build/exp/splitdiag, 20 ns) found the same operating point to the last printed digit, but the ring's first edge on ph0 came at 7.96 ns in the open-loop deck that places the reference and at 8.36 ns in the split deck. Moving the open-loop deck's first reference edge to that of the split deck did not move its ring start. The ring starts from its balance point with no kick, so the moment it starts depends on the round-off of each deck, and the 0 V ammeters of the split deck changed it once the buffer had its filter. Starting the ring in every whole-PLL deck from a defined state, as the vring_max bench does with `.ic v(ph1)=0`, would remove the dependence. That change lies in the loop bench's deck and was not made here.
+
+### 8.1 Second attempt at slow_cold
+
+The remaining paths at slow_cold were separated in copies of the supply bench's own run folder at that crossing (build/runs/crossings-slow_cold/supply, made by `benches/crossings.py --crossings slow_cold --benches supply` on commit 19ad749, extracted pll_vco, band 5, code 4). Each copy saves ph0, vbuf and o3 as well, and only the text of pll_outbuf in its cells.spice was changed. The decks ran as `ngspice -b supply.sp` in build/exp2 and, like the stand-in decks, are kept only in their run folders and are not part of the project. The unchanged copy gave 20.32 ps again, the bench's figure.
+
+The time-interval error of ph0 (at 0.497 V, half of vring) was measured from 124 ns as the bench measures clk_out, and the difference of the two series is the buffer's own delay error. A fit of a 20 MHz sine, a mean and a slope splits each series into the ripple's part and a rest. The results are listed in the following table (ps).
+
+| Deck | clk_out pk-pk | ph0 pk-pk | Buffer pk-pk | clk_out 20 MHz peak | ph0 20 MHz peak | Buffer 20 MHz peak | Buffer rest pk-pk |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| cell as on main | 20.32 | 14.86 | 5.65 | 9.42 | 6.87 | 2.57 | 0.53 |
+| third stage on vbuf | 23.07 | 14.85 | 8.57 | 10.39 | 6.87 | 3.72 | 1.70 |
+| two sections, 0.73 kohm and 14.8 pF, 0.73 kohm and 22.2 pF | 21.44 | 14.96 | 7.02 | 8.15 | 6.87 | 1.38 | 4.51 |
+| two sections, 0.73 kohm and 22.2 pF twice | 21.78 | 15.00 | 7.28 | 7.75 | 6.87 | 0.99 | 5.65 |
+
+The ring tap carries 14.9 ps of the 20.32 ps, so the largest path is the regulator's (vset and vring), which lies outside pll_outbuf. The buffer adds 5.65 ps, and its 20 MHz part lies within 10 degrees of the ring's (111 and 102 degrees), so the two add.
+
+The third stage on vbuf made the error worse. It draws enough to pull vbuf from 1.087 to 0.988 V, and its trip point on vdd had cancelled part of the clk_out driver's error, as in the stand-in deck of attempt 1.
+
+A second RC section cut the buffer's 20 MHz part by a factor of 1.9 to 2.6, but the rail settles more slowly after the start. Between 124 and 200 ns vbuf still fell by 2.3 mV (0.73 and 0.73 kohm, 37 pF in all) and 2.9 mV (44 pF), against 0.3 mV with the single section, and that bow added 4 to 5 ps to the rest. Both decks missed the aim by more than the cell as on main.
+
+The cell was therefore left as on main, and slow_cold stays at 20.32 ps against the 20 ps stretch aim. A deeper filter can only help once the rail starts at its running level, because the stages draw 27 uA less at the operating point than running and every slower rail then bows the first measured edges. The rest of the error must come out of the regulator's paths, which carry 6.87 ps peak at 20 MHz through the ring tap.
