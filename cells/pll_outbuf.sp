@@ -6,15 +6,20 @@
 * filtered rail of the first two stages
 * Their trip points follow their supply while the ring's edges are slow, so
 * they carried most of the buffer's share of the vdd ripple jitter. The corner
-* sits at 6 MHz, 3.5 times down at the 20 MHz of the supply bench. R is kept
+* sits at 4.3 MHz, 4.7 times down at the 20 MHz of the supply bench. R is kept
 * low because the stages draw about 27 uA less at the operating point than
 * running (ss, 700 MHz), and a slower rail then bows the first edges of a run.
-Xrf     vdd  vbuf vss rppd w=2u l=5.4u b=0                       $ 0.73 kohm, 55 mV drop at 700 MHz (ss), 130 mV at 2 GHz (ff)
-Xcf1    vbuf vss  cap_cmim w=70u l=70u                           $ 7.4 pF, five give 37 pF
+Xrf     vdd  vbuf vss rppd w=2u l=3.7u b=0                       $ 0.5 kohm, 37 mV drop at 700 MHz (ss)
+Xcf1    vbuf vss  cap_cmim w=70u l=70u                           $ 7.4 pF, ten give 74 pF
 Xcf2    vbuf vss  cap_cmim w=70u l=70u
 Xcf3    vbuf vss  cap_cmim w=70u l=70u
 Xcf4    vbuf vss  cap_cmim w=70u l=70u
 Xcf5    vbuf vss  cap_cmim w=70u l=70u
+Xcf6    vbuf vss  cap_cmim w=70u l=70u
+Xcf7    vbuf vss  cap_cmim w=70u l=70u
+Xcf8    vbuf vss  cap_cmim w=70u l=70u
+Xcf9    vbuf vss  cap_cmim w=70u l=70u
+Xcf10   vbuf vss  cap_cmim w=70u l=70u
 
 * AC-coupled, self-biased input stage
 Xcin    in   x1   cap_cmim w=6u l=6u                              $ 55 fF, ten times the stage input
@@ -23,7 +28,7 @@ XMn1    o1   x1   vss vss sg13_lv_nmos w=1u l=0.13u               $ small input,
 XMp1    o1   x1   vbuf vbuf sg13_lv_pmos w=2u l=0.13u
 
 * taper to the spine
-* o2 swings to vbuf only. The third stage's PMOS then sees at most 0.12 V of
+* o2 swings to vbuf only. The third stage's PMOS then sees about 0.1 V of
 * gate drive while off, which leaks little against its on current.
 XMn2    o2   o1   vss vss sg13_lv_nmos w=3u  l=0.13u              $ taper of 3
 XMp2    o2   o1   vbuf vbuf sg13_lv_pmos w=6u  l=0.13u
