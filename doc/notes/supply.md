@@ -124,7 +124,7 @@ The pump gave 12.41, 15.29, 19.06, 23.50, 29.73, 36.74, 45.89 and 56.70 uA for c
 
 ## 8 Filtered rail of the output buffer
 
-The first two stages of pll_outbuf, the self-biased input inverter and the 3/6 um inverter after it, run from vbuf, a rail inside the cell that a 0.73 kohm rppd and 37 pF of cap_cmim (five squares of 7.4 pF) take from vdd. The third stage, the clk_out driver and the clk_loc driver stay on vdd, so clk_out and the dividers keep their drive and levels. The filter's corner is 6 MHz, 3.5 times below the bench's ripple. The cell's ports are unchanged, so pll_top and every bench take the new cell as they are.
+The first two stages of pll_outbuf, the self-biased input inverter and the 3/6 um inverter after it, run from vbuf, a rail inside the cell that a 0.5 kohm rppd and 74 pF of cap_cmim (ten squares of 7.4 pF) take from vdd since the second attempt (section 8.1). The first attempt used 0.73 kohm and 37 pF. The third stage, the clk_out driver and the clk_loc driver stay on vdd, so clk_out and the dividers keep their drive and levels. That filter's corner was 6 MHz, 3.5 times below the bench's ripple. The cell's ports are unchanged, so pll_top and every bench take the new cell as they are.
 
 The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sine of 0 to 1 V through 2 kohm in place of the ring tap, 0.5 pF on clk_out, the bench's 12 mV at 20 MHz on vdd, edges from 40 to 560 ns, build/exp). It is a design aid and no bench, and its decks, like the clamp deck below, were kept only in the run folders and are not part of the project. The first stages were moved one by one to a clean supply, and the time-interval error of clk_out is given in the following table.
 
@@ -192,7 +192,7 @@ The power split was not remade. `nice benches/power_split.py --corner tt --cells
 
 ### 8.1 Second attempt at slow_cold
 
-The remaining paths at slow_cold were separated in copies of the supply bench's own run folder at that crossing (build/runs/crossings-slow_cold/supply, made by `benches/crossings.py --crossings slow_cold --benches supply` on commit 19ad749, extracted pll_vco, band 5, code 4). Each copy saves ph0, vbuf and o3 as well, and only the text of pll_outbuf in its cells.spice was changed. The decks ran as `ngspice -b supply.sp` in build/exp2 and, like the stand-in decks, are kept only in their run folders and are not part of the project. The unchanged copy gave 20.32 ps again, the bench's figure.
+The remaining paths at slow_cold were separated in copies of the supply bench's own run folder at that crossing (build/runs/crossings-slow_cold/supply, since moved to build/runs/crossings-slow_cold-37p, made by `benches/crossings.py --crossings slow_cold --benches supply` on commit 19ad749, extracted pll_vco, band 5, code 4). Each copy saves ph0, vbuf and o3 as well, and only the text of pll_outbuf in its cells.spice was changed. The decks ran as `ngspice -b supply.sp` in build/exp2 and, like the stand-in decks, are kept only in their run folders and are not part of the project. The unchanged copy gave 20.32 ps again, the bench's figure.
 
 The time-interval error of ph0 (at 0.497 V, half of vring) was measured from 124 ns as the bench measures clk_out, and the difference of the two series is the buffer's own delay error. A fit of a 20 MHz sine, a mean and a slope splits each series into the ripple's part and a rest. The results are listed in the following table (ps).
 
@@ -202,11 +202,28 @@ The time-interval error of ph0 (at 0.497 V, half of vring) was measured from 124
 | third stage on vbuf | 23.07 | 14.85 | 8.57 | 10.39 | 6.87 | 3.72 | 1.70 |
 | two sections, 0.73 kohm and 14.8 pF, 0.73 kohm and 22.2 pF | 21.44 | 14.96 | 7.02 | 8.15 | 6.87 | 1.38 | 4.51 |
 | two sections, 0.73 kohm and 22.2 pF twice | 21.78 | 15.00 | 7.28 | 7.75 | 6.87 | 0.99 | 5.65 |
+| 0.5 kohm and 74 pF | 19.47 | 14.92 | 4.99 | 8.67 | 6.87 | 1.84 | 1.47 |
+| two sections, 0.5 kohm and 37 pF, 0.25 kohm and 37 pF | 19.54 | 15.02 | 4.97 | 8.88 | 6.88 | 1.01 | 3.06 |
 
 The ring tap carries 14.9 ps of the 20.32 ps, so the largest path is the regulator's (vset and vring), which lies outside pll_outbuf. The buffer adds 5.65 ps, and its 20 MHz part lies within 10 degrees of the ring's (111 and 102 degrees), so the two add.
 
 The third stage on vbuf made the error worse. It draws enough to pull vbuf from 1.087 to 0.988 V, and its trip point on vdd had cancelled part of the clk_out driver's error, as in the stand-in deck of attempt 1.
 
-A second RC section cut the buffer's 20 MHz part by a factor of 1.9 to 2.6, but the rail settles more slowly after the start. Between 124 and 200 ns vbuf still fell by 2.3 mV (0.73 and 0.73 kohm, 37 pF in all) and 2.9 mV (44 pF), against 0.3 mV with the single section, and that bow added 4 to 5 ps to the rest. Both decks missed the aim by more than the cell as on main.
+A second RC section cut the buffer's 20 MHz part by a factor of 1.9 to 2.6, but the rail settles more slowly after the start. Between 124 and 200 ns vbuf still fell by 2.3 mV (0.73 and 0.73 kohm, 37 pF in all) and 2.9 mV (44 pF), against 0.3 mV with the single section, and that bow added 4 to 5 ps to the rest. Both decks missed the aim by more than the cell as on main. A single section with less resistance and more capacitance keeps the bow small, because the bow scales with the resistor times the 27 uA step while the ripple falls with the time constant. 0.5 kohm and 74 pF (37 ns against 27 ns) took the buffer's 20 MHz part from 2.57 to 1.84 ps peak with a rest of 1.47 ps, and vbuf fell by only 1.0 mV between 124 and 200 ns. The same resistance and capacitance split into two sections filtered more but bowed more.
 
-The cell was therefore left as on main, and slow_cold stays at 20.32 ps against the 20 ps stretch aim. A deeper filter can only help once the rail starts at its running level, because the stages draw 27 uA less at the operating point than running and every slower rail then bows the first measured edges. The rest of the error must come out of the regulator's paths, which carry 6.87 ps peak at 20 MHz through the ring tap.
+The cell now takes its rail through 0.5 kohm (rppd, 2 by 3.7 um) and 74 pF (ten squares of cap_cmim), a corner of 4.3 MHz. The first two stages, the third stage and both drivers keep their places, so clk_out and clk_loc keep their drive and levels. The rail sits at 1.103 V at slow_cold in the supply deck, against 1.087 V before. The bench was run at slow_cold as `python3 benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice` and at ss as `signoff sim signoff/pll.toml supply --corner ss --out build/signoff/supply-ss-74p`, both on commit 3f368d9 (extracted pll_vco, schematic elsewhere). slow_cold meets the 20 ps stretch aim with 0.50 ps to spare, and ss gains 0.97 ps. The bench chose code 3 at both corners, one step from before, because its gain and pump scans now see a slightly different buffer. The figures are listed in the following table, and the before figures are those of the table above and of crossing notes, section 7.
+
+| Figure | slow_cold before | slow_cold after | ss before | ss after |
+|---|---:|---:|---:|---:|
+| jitter_pp_ps | 20.32 | 19.50 | 12.96 | 11.99 |
+| jitter_rms_ps | 6.658 | 6.148 | 4.206 | 3.804 |
+| band, code | 5, 4 | 5, 3 | 6, 2 | 6, 3 |
+| kvco_ghz_v | 1.800 | 1.808 | | 1.410 |
+| f_mhz | 700.92 | 700.83 | 700.72 | 700.74 |
+| vset_ripple_mv | 0.350 | 0.352 | 0.2638 | 0.2616 |
+| vring_ripple_mv | 0.420 | 0.421 | 0.3431 | 0.3411 |
+| cpu_minutes | 12.50 | 11.93 | 11.34 | 9.38 |
+
+The osc bench at ff, -40 C was started on commit 3f368d9 and its figures were not in when these notes were written.
+
+The filter adds 49,036 um2 of cap_cmim and 27 um2 of rppd to pll_outbuf, whose device area grows from 24,584 to 49,081 um2, and the device area of the cells other than pll_vco and pll_ctrl grows from 188,992 to 214,613 um2 (`python3 benches/area.py` on commit 3f368d9). The clamp deck of band 7 through pll_presc and pll_div8 was not run again on this filter. The lower resistor raises vbuf, so o2's high level comes closer to vdd and the third stage's PMOS sees less gate drive while off than before. The supply bench was not run again at tt, ff or the other three crossings.
