@@ -224,6 +224,15 @@ The cell now takes its rail through 0.5 kohm (rppd, 2 by 3.7 um) and 74 pF (ten 
 | vring_ripple_mv | 0.420 | 0.421 | 0.3431 | 0.3411 |
 | cpu_minutes | 12.50 | 11.93 | 11.34 | 9.38 |
 
-The osc bench at ff, -40 C was started on commit 3f368d9 and its figures were not in when these notes were written.
+The osc bench ran as `signoff sim signoff/pll.toml osc --corner ff --at temp=-40 --out build/signoff/osc-ff-cold-74p` on commit 3f368d9, and its figures are compared with those of the 37 pF filter (commit 19ad749) in the following table.
+
+| Figure | 37 pF | 74 pF |
+|---|---:|---:|
+| range_low, ff, -40 C (MHz) | 531.03 | 531.40 |
+| range_high, ff, -40 C (MHz) | 1835.89 | 1836.48 |
+| band_overlap, ff, -40 C (%) | 88.56 | 88.56 |
+| kvco, ff, -40 C (GHz/V) | 2.827 | 2.827 |
+
+The frequencies moved by at most 0.07%, within the resolution of the osc bench's window.
 
 The filter adds 49,036 um2 of cap_cmim and 27 um2 of rppd to pll_outbuf, whose device area grows from 24,584 to 49,081 um2, and the device area of the cells other than pll_vco and pll_ctrl grows from 188,992 to 214,613 um2 (`python3 benches/area.py` on commit 3f368d9). The clamp deck of band 7 through pll_presc and pll_div8 was not run again on this filter. The lower resistor raises vbuf, so o2's high level comes closer to vdd and the third stage's PMOS sees less gate drive while off than before. The supply bench was not run again at tt, ff or the other three crossings.
