@@ -395,10 +395,19 @@ holds it open.
      - Gate drive at least twice the tail current, or a smaller tail with the
        pair kept wide, with the compensation set again on every band. The
        cold waits leave the benches once the cause is gone.
-     - Open. pll_ea is not yet repaired, and the project row (vring at most
-       10 mV the wrong way on a code-7, 10 ns pump pulse at every corner and
-       both temperature ends) is not yet run. The ring decks still ramp vset
-       over 10 ns and wait longer below 0 C.
+     - Repaired: the gate drive of pll_ea sources 32 x ib, twice the tail,
+       and Rz is 1.6 kohm. The slew deck (benches/blocks/ea_slew.sp, block
+       deck with a labelled 57 uA current pulse) gave 260.7 mV the wrong way
+       before and 0.22 mV after at ss, -40 C, and at most 0.28 mV at every
+       corner and end (regulator slew notes). Project rows ea_pulse (real
+       pll_cp and pll_cal, at most 10 mV), reg_bandwidth and reg_margin in
+       `signoff run signoff/pll.toml` at every corner, -40 and 105 C. Open:
+       ea_pulse is also met by the cell before the repair, since the real
+       pump gives about half of the 57 uA at ss, -40 C, so no circuit fault
+       is aimed at it (pending list), and the cold waits stay in the
+       benches, since without them the osc figures at ss, -40 C read 0.17 to
+       0.38% low while vset still settles on its tap (regulator slew notes,
+       section 5).
    * - D2
      - The crossover leaves 1.5 to 2.5 MHz when the temperature swings in
        lock (1.268 MHz at ss and 2.848 MHz at tt after the swing). ib_cp is
@@ -408,9 +417,12 @@ holds it open.
      - Feed the pump from a current whose product with Kvco stays flat over
        temperature, so that Icp x Kvco drifts by no more than the trim's
        leftover window.
-     - Open. The pump still takes its current from the beta multiplier, so
-       hold_bandwidth_low and hold_bandwidth_high stay printed rows that miss
-       (1.268 and 2.848 MHz in CI 83d7817) and do not yet gate.
+     - Repaired: ib_cp and ib_cal come from a second beta multiplier whose
+       resistor is half rppd and half rsil, so the pump current rises 1.33
+       times from -40 to 105 C instead of 1.78. The hold bench covers N = 12
+       to 16 in both directions, and hold_bandwidth_low and
+       hold_bandwidth_high are binding rows, met at tt, ss and ff in
+       `signoff run signoff/pll.toml` (temperature-hold notes, attempt 2).
    * - D3
      - The osc, regulator and pump-IV benches and the PFD jitter deck fed
        their blocks from ideal 10 uA sinks, while pll_bias gives 6.05 uA at
@@ -452,9 +464,11 @@ holds it open.
        self-biased first stage on vdd, about 11 ps.
      - Supply the buffer's first stages from a filtered or regulated rail,
        and quote the crossing as the worst figure.
-     - Open. The buffer's first stages still run on vdd, and the slow_cold
-       supply run of `make crossings` gave 29.02 ps (crossing notes,
-       section 5).
+     - Repaired: the first two stages of pll_outbuf run from a rail
+       filtered by 0.5 kohm and 74 pF. The supply bench gave 19.50 ps at
+       slow_cold (29.20 ps before, 20.32 ps with the first filter of
+       0.73 kohm and 37 pF) and 11.99 ps at ss (supply and crossing notes).
+       The CI corners are in `signoff run signoff/pll.toml`.
    * - D7
      - CI signs model_agreement at N = 16 only. One transistor run at another
        N and corner gave 23.6% against 20%, the model settling faster than

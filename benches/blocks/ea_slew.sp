@@ -121,6 +121,7 @@ let period = (t_b - t_a)/10
 set period = "$&period"
 linearize v(vring) v(vset)
 let period = $period
+wrdata ea_slew_wave.txt v(vset) v(vring)
 
 let step  = time[1] - time[0]
 let span  = floor(period/step + 0.5)

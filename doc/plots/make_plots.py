@@ -298,9 +298,80 @@ def contributors(runs):
     with open(CONTRIBUTORS, "w") as out:
         out.write("\n".join(lines) + "\n")
 
+# regulator slew, pll_ea before and after its repair
+SLEW_BEFORE = os.environ.get("PLL_SLEW_BEFORE", os.path.join(RUNS, "ea_slew-before-ss_-40"))
+SLEW_AFTER  = os.environ.get("PLL_SLEW_AFTER", os.path.join(RUNS, "ea_slew-ss_-40"))
+SLEW_WINDOW = (380e-9, 700e-9)
+
+
+def slew():
+    figure, panels = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for panel, folder, label in zip(panels, (SLEW_BEFORE, SLEW_AFTER),
+                                    ("pll_ea before the repair", "pll_ea after the repair")):
+        path = os.path.join(folder, "ea_slew_wave.txt")
+        if not os.path.exists(path):
+            fail("%s is missing" % path)
+        time, vset, _, vring = columns(path, False)
+        found = figures(os.path.join(folder, "deck.log"))
+        if "slew_ring_mhz" not in found:
+            fail("%s gives no slew_ring_mhz" % folder)
+
+        # vring as the deck judges it, the mean over the ring period before each point
+        span = max(1, int(round(1e-6 / found["slew_ring_mhz"] / (time[1] - time[0]))))
+        total = [0.0]
+        for value in vring:
+            total.append(total[-1] + value)
+        vring = [(total[k + 1] - total[max(0, k + 1 - span)]) / min(span, k + 1) for k in range(len(vring))]
+        keep = [k for k, t in enumerate(time) if SLEW_WINDOW[0] <= t <= SLEW_WINDOW[1]]
+        if len(keep) < 100:
+            fail("%s holds too few points between %g and %g s" % ((path,) + SLEW_WINDOW))
+        start = keep[0]
+        panel.plot([time[k] * 1e9 for k in keep], [(vset[k] - vset[start]) * 1e3 for k in keep],
+                   label="vset")
+        panel.plot([time[k] * 1e9 for k in keep], [(vring[k] - vring[start]) * 1e3 for k in keep],
+                   label="vring, mean over a ring period")
+        panel.set_ylabel("move from 380 ns (mV)")
+        panel.set_title(label, fontsize=7)
+        panel.legend(fontsize=6)
+        panel.grid(alpha=0.3)
+    panels[1].set_xlabel("time (ns): pll_cp up 390, down 470, 57 uA up 550, down 630")
+    figure.suptitle("vring and vset on code-7 and 57 uA pulses, ss, -40 C, schematic\n"
+                    "run: benches/run_deck benches/blocks/ea_slew.sp --corner ss --temp -40", fontsize=8)
+    save(figure, "ea_slew.png")
+
+
+# crossover over the temperature swing, from the hold bench
+HOLD_RUNS = os.environ.get("PLL_HOLD_RUNS", os.path.join(ROOT, "build", "signoff", "pll", "spec", "hold"))
+HOLD_LABEL = os.environ.get("PLL_HOLD_LABEL", "signoff run signoff/pll.toml, hold bench, schematic")
+END_TEMP = {"cold": -40, "hot": 105}
+
+
+def hold():
+    plt.figure(figsize=(6, 4))
+    for corner, style in (("tt", "-"), ("ss", "--"), ("ff", ":")):
+        path = os.path.join(HOLD_RUNS, corner, "command.log")
+        if not os.path.exists(path):
+            fail("%s is missing" % path)
+        found = figures(path)
+        for divide, colour in ((12, "C0"), (16, "C3")):
+            for cal, far in (("cold", "hot"), ("hot", "cold")):
+                tag = "n%d_%s_%s" % (divide, cal, far)
+                keys = ["bw_before_%s_mhz" % tag, "bw_after_%s_mhz" % tag]
+                if any(key not in found for key in keys):
+                    fail("%s has no %s" % (path, " or ".join(keys)))
+                marker = "o" if cal == "cold" else "s"
+                plt.plot([END_TEMP[cal], END_TEMP[far]], [found[key] for key in keys], style,
+                         color=colour, marker=marker, ms=3,
+                         label="%s, N = %d, trimmed %s" % (corner, divide, cal))
+    plt.axhspan(1.5, 2.5, color="0.92")
+    plt.xlabel("temperature (C)")
+    plt.ylabel("crossover (MHz), band and code frozen")
+    finish("hold.png", "Crossover at the trim end and after the swing, model on transistor characterisation\n"
+           "run: %s" % HOLD_LABEL)
+
 
 PLOTS = {"tuning": tuning, "pump": pump, "lock": lock, "cold": cold, "agreement": agreement,
-         "phase_noise": phase_noise}
+         "phase_noise": phase_noise, "slew": slew, "hold": hold}
 for name in sys.argv[1:] or list(PLOTS):
     if name not in PLOTS:
         fail("no plot %s (%s)" % (name, ", ".join(PLOTS)))

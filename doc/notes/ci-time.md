@@ -257,3 +257,49 @@ Every row of the run of section 8.2 is compared here with the README's figures o
 | logic_bench, logic_reset | 0, 0 | 0, 0 | no |
 | hold_bandwidth_low, stretch | 1.233 MHz (ss) | 1.226 MHz (tt 1.485, ff 1.536) | yes, 7 kHz at ss; not traced |
 | hold_bandwidth_high, stretch | 2.795 MHz (tt) | 2.788 MHz (ss 2.620, ff 2.716) | yes, 7 kHz at tt; not traced |
+
+## 9 Slot priority and the run of 08d8d4e
+
+### 9.1 Order of the simulators
+
+signoff starts the runs of a configuration in the order of the locked file's rows, and the loop, loop13 and hold benches lead no early row. With 16 jobs they started 1038 to 1198 s into the spec check of section 8.2 and ended last. .ci/run now starts pll.toml with 16 jobs a core, so every run of the file starts at once, and the ngspice slots alone hold the simulators to one a core. A run that waits for a slot announces its priority, read from PLL_SLOT_PRIORITY, by a lock file in the slot folder, and a run takes a freed slot only while no run of a higher priority waits. A file whose owner has died is not locked and is removed by the next run that reads it. The levels that pll.toml gives are listed in the following table.
+
+| Level | Benches | Reason |
+|---|---|---|
+| 3 | ea_off, vring_max | smallest, with guards of 10 minutes |
+| 2 | loop, loop13, hold, model, supply, power | chains of 8 to 15 CPU minutes |
+| 1 | osc, ea_pulse, reg | decks of a few minutes each |
+| 0 | pump | 18 independent samples that fill the end of the run |
+
+Runs of levels 0 and 1 wait most of the run behind the chains, and a bench's guard counts its wait, so their guards are 60 minutes. The library tests hold a higher waiter ahead of a lower run, let an equal or lower waiter pass, remove a dead waiter's file, give a freed slot to the one high run among four low ones, and fail on a garbled level.
+
+### 9.2 Whole run
+
+The whole .ci/run of commit 08d8d4e was made on a clean clone beside the project's shared folder with an empty HOME on 8 cores with nothing else running, from 03:22:21 to 04:03:13 (2452 s). Both configurations ended SIGNOFF PASS with their lock checks passed. The build took 34 s, the spec check of pll.toml passed its 31 items in 2114 s, its three faults took 253 s, and `make test` about 50 s. The commit holds the pll_ea, pll_bias, pll_outbuf and pll_cal repairs (regulator slew notes, temperature-hold notes section 6, supply notes section 8, crossing notes section 4.1), the hold bench at N = 12 to 16, and the new benches ea_pulse and reg (regulator bench notes). The CPU minutes that each bench printed are given in the following table, beside those of the run of 32afba9 (section 8.2).
+
+| Bench | tt | ss | ff | Sum | Sum on 32afba9 |
+|---|---|---|---|---|---|
+| osc (-40 C, 105 C) | 8.73, 2.34 | 7.46, 1.93 | 10.92, 2.91 | 34.3 | 31.1 |
+| model | 8.22 | 6.74 | 8.75 | 23.7 | 27.4 |
+| loop | 13.43 | 12.15 | 14.92 | 40.5 | 40.9 |
+| loop13 | 11.14 | | | 11.1 | 11.2 |
+| hold, N = 12 to 16 | 15.06 | 13.37 | 12.56 | 41.0 | 43.0 (N = 12 and 16) |
+| supply | 9.99 | 9.50 | 12.41 | 31.9 | 36.6 |
+| pump, 6 samples | 12.67 | 11.99 | 20.77 | 45.4 | 43.7 |
+| power | 8.28 | | | 8.3 | 9.8 |
+| vring_max, 4 points a corner | 1.43 | 1.37 | 1.46 | 4.3 | 4.1 |
+| ea_off | 0.09 | 0.09 | 0.08 | 0.3 | 0.3 |
+| ea_pulse (-40 C, 105 C) | 2.54, 2.24 | 2.54, 2.38 | 4.31, 2.47 | 16.5 | new |
+| reg (-40 C, 105 C) | 1.76, 1.40 | 1.58, 1.42 | 1.83, 1.18 | 9.2 | new |
+| flow | 7.37 | | | 7.4 | 8.4 |
+| logic | 0.01 | | | 0.0 | 0.0 |
+
+The rows took 273.8 CPU minutes, 17 more than on 32afba9 with 26 more for the new benches, and the spec check took 2114 s against 2181 s. At 273.8 CPU minutes on 8 cores the rows need at least 2054 s, so the priority left 60 s of idle slots. The benches of level 2 ended between 814 and 1610 s, the oscillator's cold runs at 1731 to 1956 s, and the pump's last sample at 2114 s. The run therefore missed the 40 minutes by 52 s, and the 30 aimed at by 11 minutes.
+
+The faults took 253 s against 205 s, because signoff runs `make check-bandwidth` on the clean copy (129 s) before the patched one (124 s), and the 50 s of `make test` run after both configurations. A run of `make check-bandwidth` alone on the same clone took 111 s, of which the chain scan (42 s), the curves of bands 1 to 5 side by side (34 to 46 s) and the gain decks of code 3 (17 s) take 105 s. The parts that remain are listed in the following table.
+
+| Part | Expected saving | Condition |
+|---|---|---|
+| `make test` beside the sign-off instead of after it | about 50 s | .ci/run starts it after the build and reports it after the verdicts |
+| the fault check's scan and curves split into decks that run side by side | about 100 s over the clean and patched checks | the fault runs alone on the machine, so its wall time is its chain |
+| first ring level of 100 ns below 0 C in the osc bench and the characterisation | about 12 CPU minutes in the osc bench alone | vset settles on its tap within about 35 ns after the pll_ea repair, so a common first level near 35 ns at both temperatures (regulator slew notes, section 5) |
