@@ -303,3 +303,33 @@ The faults took 253 s against 205 s, because signoff runs `make check-bandwidth`
 | `make test` beside the sign-off instead of after it | about 50 s | .ci/run starts it after the build and reports it after the verdicts |
 | the fault check's scan and curves split into decks that run side by side | about 100 s over the clean and patched checks | the fault runs alone on the machine, so its wall time is its chain |
 | first ring level of 100 ns below 0 C in the osc bench and the characterisation | about 12 CPU minutes in the osc bench alone | vset settles on its tap within about 35 ns after the pll_ea repair, so a common first level near 35 ns at both temperatures (regulator slew notes, section 5) |
+
+### 9.3 Figures before and after
+
+Every row of the run of 08d8d4e is compared below with the run of 32afba9 (section 8.2). The cells changed between the two, so most moves are the circuit's and not the benches'.
+
+| Row | 32afba9 | 08d8d4e | Cause of the move |
+|---|---|---|---|
+| range_low | 531.7 MHz (ff, 105 C) | 531.7 MHz | none |
+| range_high | 996.1 MHz (ss, 105 C) | 995.7 MHz | pll_outbuf's filtered rail (supply notes, section 8) |
+| band_overlap | 83.7% | 83.8% (ff, 105 C) | as range_high |
+| bandwidth_low | 1.78 MHz (ff) | 1.83 MHz (tt 2.04, ss 1.94) | pump core of pll_bias (temperature-hold notes, section 6) |
+| bandwidth_high | 2.08 MHz (tt) | 2.10 MHz (ss, tt 2.09, ff 2.10) | as bandwidth_low |
+| phase_margin | 66.4 deg (ss) | 65.8 deg (ss, tt 67.4, ff 68.3) | as bandwidth_low |
+| jitter (estimate) | 7.53 ps (ss) | 7.60 ps (ss, tt 6.31, ff 5.86) | as bandwidth_low |
+| supply_jitter | 23.70 ps (ss) | 12.93 ps (tt, ss 12.03, ff 11.01) | pll_outbuf's filtered rail |
+| lock_time | 14.70 us (ff) | 14.50 us (ff, tt 13.78, ss 14.02) | as bandwidth_low |
+| monitor_error | 0 counts | 1 count (ff) | not traced, within the row's step |
+| power | 4.337 mW | 4.949 mW (1.369 vdd, 3.579 vaux) | pll_ea's gate drive at 32 x ib (regulator slew notes, section 1) |
+| lock_typical, lock_corners | 27, 26 (ss) | 27, 26 (ff) | within one cycle |
+| model_agreement | 4.1% (tt) | 2.8% (ss, tt 2.5, ff 1.8) | not traced |
+| lock_n13 | 27 | 27 | none |
+| hold_margin | 43.6 mV (ff) | 43.4 mV (ff, tt 78.4, ss 59.5) | N = 12 to 16 and the pump core |
+| hold_bandwidth_low | 1.226 MHz (ss), stretch | 1.729 MHz (ss, tt 1.908, ff 1.904), binding | the pump core |
+| hold_bandwidth_high | 2.788 MHz (tt), stretch | 2.299 MHz (ff, tt 2.197, ss 1.954), binding | the pump core |
+| ref_spur | -63.72 dBc (ss, sample 1) | -67.90 dBc (ss, sample 3) | the pump core lowers the pump current at ss, 105 C by about 15% |
+| vring_max | 1.288 V | 1.287 V | within 1 mV |
+| vring_unbiased, vring_vaux_first | 0.5 mV, 37.4 mV | 0.5 mV, 61.8 mV (ff) | the wider gate-drive load of pll_ea; not traced further |
+| setup_slack, hold_slack, route_violations | 0.919 ns, 0.101 ns, 0 | 0.919 ns, 0.101 ns, 0 | none |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | none |
+| ea_pulse, reg_bandwidth, reg_margin | not run | 0.199 mV (tt, -40 C), 49.0 MHz (ss, -40 C), 90.3 deg (ss, -40 C) | new rows |
