@@ -363,7 +363,8 @@ def hold():
                 plt.plot([END_TEMP[cal], END_TEMP[far]], [found[key] for key in keys], style,
                          color=colour, marker=marker, ms=3,
                          label="%s, N = %d, trimmed %s" % (corner, divide, cal))
-    plt.axhspan(1.5, 2.5, color="0.92")
+    plt.axhspan(1.5, 2.5, color="0.94", label="1.5 to 2.5 MHz")
+    plt.ylim(1.0, 2.6)
     plt.xlabel("temperature (C)")
     plt.ylabel("crossover (MHz), band and code frozen")
     finish("hold.png", "Crossover at the trim end and after the swing, model on transistor characterisation\n"

@@ -13,56 +13,59 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 32afba9 on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 23:20 to 00:02, 2473 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included; the later commits change only documents. An earlier whole run of commit bc01afc gave every row figure equal to these. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the cal bench's settling miss at one crossing, and the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11).
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 08d8d4e on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 03:22 to 04:03, 2452 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included; the later commits change only documents, plots and a block deck outside CI. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11), and a circuit fault aimed at ea_pulse, which the row does not yet have (regulator bench notes, section 4).
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | range_low, lowest frequency covered | at most 600 MHz | 531.7 MHz | ff, 105 C | extracted, osc bench on pll_bias | met |
-| range_high, highest frequency covered | at least 800 MHz | 996.1 MHz | ss, 105 C | extracted, osc bench on pll_bias | met |
-| band_overlap, adjacent bands | at least 10% | 83.7% | ff, 105 C | extracted, osc bench on pll_bias | met |
-| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.78 MHz (tt 2.02, ss 1.86) | ff | model | met |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.08 MHz (tt 2.08, ss 2.02) | ff | model | met |
-| phase_margin, least after trim | at least 55 deg | 66.4 deg (tt 67.4, ff 68.4) | ss | model | met |
-| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.53 ps (tt 6.33, ff 6.30) | ss | model on noise runs of the extracted ring | met |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62) | ss | extracted, supply bench, band and code of its own | met |
-| lock_time, cold start to lock, worst N | at most 20 us | 14.70 us (tt 13.78, ss 14.04) | ff | model with the logic | met |
-| monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 0 counts at every corner | | model with the logic | met |
+| range_high, highest frequency covered | at least 800 MHz | 995.7 MHz | ss, 105 C | extracted, osc bench on pll_bias | met |
+| band_overlap, adjacent bands | at least 10% | 83.8% | ff, 105 C | extracted, osc bench on pll_bias | met |
+| bandwidth_low, least crossover after trim, N = 12 to 16 | at least 1.5 MHz | 1.83 MHz (tt 2.04, ss 1.94) | ff | model | met |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.10 MHz (tt 2.09, ff 2.10) | ss | model | met |
+| phase_margin, least after trim | at least 55 deg | 65.8 deg (tt 67.4, ff 68.3) | ss | model | met |
+| jitter, 10 kHz to 25 MHz, worst N (estimate) | at most 12 ps rms | 7.60 ps (tt 6.31, ff 5.86) | ss | model on noise runs of the extracted ring | met |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01) | tt | extracted, supply bench, band and code of its own | met |
+| lock_time, cold start to lock, worst N | at most 20 us | 14.50 us (tt 13.78, ss 14.02) | ff | model with the logic | met |
+| monitor_error, worst abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | met |
 | monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | met |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.34 mW (1.35 vdd, 2.99 vaux), band 5, code 3 | tt | extracted, power bench | met |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.95 mW (1.37 vdd, 3.58 vaux), band 5, code 3 | tt | extracted, power bench | met |
 | lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | met |
-| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ff 27) | ss | extracted, loop bench | met |
-| model_agreement, model against transistors after a 1 ns step | at most 20% | 4.1% (ss 2.4, ff 3.6) | tt | extracted and model, loop bench (14 of the 15 cases of N and corner within 6%, agreement notes, section 11) | met |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ss 27) | ff | extracted, loop bench | met |
+| model_agreement, model against transistors after a 1 ns step | at most 20% | 2.8% (tt 2.5, ff 1.8) | ss | extracted and model, loop bench (agreement notes, section 11, for the fifteen cases of N and corner on an earlier commit) | met |
 | logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | met |
 | logic_reset, output bits unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | lock_n13, cycles held at N = 13 (M = 3, A = 1) (project row) | at least 20 | 27 | tt | extracted, loop13 bench | met |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.288 V | ff, 105 C, 1.26 V | extracted, vring_max bench | met |
-| hold_margin, lock point to pump compliance after the temperature swing (project row) | at least 0 mV | 43.6 mV (tt 90.4, ss 60.7) | ff | extracted and model, hold bench | met |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.287 V | ff, 105 C, 1.26 V | extracted, vring_max bench | met |
+| hold_margin, lock point to pump compliance after the temperature swing, N = 12 to 16 (project row) | at least 0 mV | 43.4 mV (tt 78.4, ss 59.5) | ff | extracted and model, hold bench | met |
+| hold_bandwidth_low, least crossover after the temperature swing, N = 12 to 16 (project row) | at least 1.5 MHz | 1.729 MHz (tt 1.908, ff 1.904) | ss | extracted and model, hold bench | met |
+| hold_bandwidth_high, greatest crossover after the temperature swing, N = 12 to 16 (project row) | at most 2.5 MHz | 2.299 MHz (tt 2.197, ss 1.954) | ff | extracted and model, hold bench | met |
 | vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted | met |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 37.4 mV | ss | extracted | met |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | -63.72 dBc (tt -71.94, ff -72.47), worst of 6 samples over the trim codes: 0, 4 and 7 simulated, and every code whose quadratic estimate lies within 1 dB of the worst | ss, sample 1 | schematic pump and filter, extracted ring, pump bench (reference-spur notes) | met |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 61.8 mV | ff | extracted | met |
+| ea_pulse, vring against vset on code-7 pump pulses and the hand-off from either trim tap (project row) | at most 10 mV | 0.199 mV | tt, -40 C | extracted, ea_pulse bench | met |
+| reg_bandwidth, least regulator crossover over the eight bands (project row) | at least 40 MHz | 49.0 MHz | ss, -40 C | extracted, reg bench | met |
+| reg_margin, least regulator phase margin over the eight bands (project row) | at least 60 deg | 90.3 deg | ss, -40 C | extracted, reg bench | met |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -67.90 dBc (tt -72.68, ff -73.14), worst of 6 samples over the trim codes: 0, 4 and 7 simulated, and every code whose quadratic estimate lies within 1 dB of the worst | ss, sample 3 | schematic pump and filter, extracted ring, pump bench (reference-spur notes) | met |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench (flow notes, section 4) | met |
 
 The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in the same CI run: DRC and LVS clean, and its row on the extracted ring is given below.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 32afba9 (SIGNOFF PASS) | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 08d8d4e (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
-| jitter_stretch | 9 ps rms | 7.53 ps (tt 6.33, ff 6.30), met | ss (model, estimate) |
-| supply_jitter_stretch | 20 ps pk-pk | 23.70 ps (tt 19.13, ff 17.62), missed | ss (extracted) |
+| jitter_stretch | 9 ps rms | 7.60 ps (tt 6.31, ff 5.86), met | ss (model, estimate) |
+| supply_jitter_stretch | 20 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01), met; 19.50 ps at the slow, cold crossing outside CI (crossing notes, section 7) | tt (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.83 GHz/V | ff, -40 C (extracted) |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.40 MHz (tt 3.39, ff 3.26) | ss (model) |
-| l1hz, PFD, pump and divider floor (estimate) | | -206.07 dBc/Hz (tt -207.15, ff -208.80) | ss (schematic) |
-| floor_predicted, N = 16 (estimate) | | -105.00 dBc/Hz (tt -106.08, ff -107.73) | ss (schematic) |
-| floor_simulated, N = 16 (estimate) | | -104.24 dBc/Hz (tt -105.43, ff -107.06) | ss (model) |
-| hold_bandwidth_low, least crossover after the temperature swing | at least 1.5 MHz | 1.226 MHz (tt 1.485, ff 1.536), missed | ss (model) |
-| hold_bandwidth_high, greatest crossover after the temperature swing | at most 2.5 MHz | 2.788 MHz (ss 2.620, ff 2.716), missed | tt (model) |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.60 MHz (tt 3.42, ff 3.30) | ss (model) |
+| l1hz, PFD, pump and divider floor (estimate) | | -204.88 dBc/Hz (tt -207.18, ff -209.84) | ss (schematic) |
+| floor_predicted, N = 16 (estimate) | | -103.80 dBc/Hz (tt -106.11, ff -108.77) | ss (schematic) |
+| floor_simulated, N = 16 (estimate) | | -103.21 dBc/Hz (tt -105.48, ff -108.16) | ss (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 32afba9 took 2473 s (41 minutes) on 8 cores with nothing else running: 2181 s for the spec check, whose rows took 256.4 CPU minutes, and 205 s for the three faults after it. That meets the landing's 120 minutes but misses the 40 minutes aimed at by 1 and the specification's 30 by 11; the CI time notes, section 8, give the CPU minutes of every bench and the parts that remain.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 08d8d4e took 2452 s (41 minutes) on 8 cores with nothing else running: 2114 s for the spec check, whose rows took 273.8 CPU minutes with every run started at once and the simulators ordered by slot priority, and 253 s for the three faults after it. That meets the landing's 120 minutes but misses the 40 minutes aimed at by 52 s and the specification's 30 by 11 minutes; the CI time notes, section 9, give the CPU minutes of every bench and the parts that remain.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
