@@ -71,7 +71,7 @@ Random jitter and phase noise figures are estimates from simulated sensitivities
 
 The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
 
-The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), before the benches took pll_bias's real currents, and were not remade, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), and the tuning curves and pump currents are from the schematic benches of the first landing (`make plots` remakes them all with doc/plots/make_plots.py).
+The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), before the benches took pll_bias's real currents, and were not remade, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), the tuning curves and pump currents are from the schematic benches of the first landing, the regulator's slew is the block deck benches/blocks/ea_slew.sp at ss, -40 C (schematic; pll_ea of commit 63d3447 above, with the other cells of 08d8d4e, and of 08d8d4e below), and the crossover over the temperature swing is the hold bench of the whole run of 08d8d4e (`make plots` remakes the first five with doc/plots/make_plots.py, and `make_plots.py slew hold` the last two from the folders that PLL_SLEW_BEFORE, PLL_SLEW_AFTER and PLL_HOLD_RUNS name).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
 ![Model against the transistor loop after the step at tt](doc/plots/agreement.png)
@@ -80,6 +80,8 @@ The plots below come from the tt corner unless named otherwise. The lock transie
 ![Pump current against vctrl at tt](doc/plots/pump_iv.png)
 ![Phase noise by source at tt and ss, model estimate](doc/plots/phase_noise.png)
 ![Layout of pll_vco](doc/plots/layout.png)
+![vring and vset on pump pulses at ss, -40 C, before and after the pll_ea repair](doc/plots/ea_slew.png)
+![Crossover over the temperature swing, N = 12 and 16, at tt, ss and ff](doc/plots/hold.png)
 
 ## 2 Use
 

@@ -180,3 +180,7 @@ The first version of the slew deck computed the ring period before linearising t
 The first events of the slew deck were the pump pulses and the tap changes alone. None of them moved vring the wrong way with the old cell at ss, -40 C, because pll_cp gives only about 28 uA there and vset takes about 20 ns to settle on a new tap. The 57 uA pulses were added so that the deck shows the design review's failure and its repair.
 
 The operating point of the slew deck failed every gmin and source step at ss, -40 C with pll_cal, pll_cp and the filter in the deck, as in vring_max. The same 1 Tohm shunts and the start from gmin stepping mend it.
+
+## 7 Plot
+
+doc/plots/ea_slew.png shows vset and the ring-period mean of vring through the four pulses of the slew deck at ss, -40 C (`benches/run_deck benches/blocks/ea_slew.sp --corner ss --temp -40`, schematic), once with pll_ea of commit 63d3447 and the other cells of 08d8d4e (slew_wrong_mv 260.7 mV, on the 57 uA up pulse) and once with the cells of 08d8d4e (0.24 mV). `doc/plots/make_plots.py slew` draws it from the two run folders.
