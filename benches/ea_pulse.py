@@ -94,18 +94,7 @@ def deck(side, levels, first, step):
             + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
             + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
             + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
-            + "* next stages and wires of pll_top\n"
-            + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
-            + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
-            + characterise.pin("mc", "0")
-            + "c_out   clk_out 0 %g\n" % characterise.CLK_LOAD
-            + "cw_vctrl vctrl   0 30f $ 150 um, pump to filter and pll_cal\n"
-            + "cw_vset  vset    0 10f $ 50 um, pll_cal to pll_ea\n"
-            + "cw_gate  gate    0 10f $ 50 um, pll_ea to pass device\n"
-            + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
-            + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
-            + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
-            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+            + characterise.top_loads()
             + "* The ring rests at its balance point after the operating point and\n"
             + "* needs a kick to start (loop bring-up notes, section 9).\n"
             + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"

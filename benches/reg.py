@@ -79,18 +79,7 @@ def circuit(title, vmid, first):
             + "v_ring  vaux vaux_ring 0    $ i(v_ring) is the pass device's current, positive\n"
             + "xvco    vaux_ring vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
             + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
-            + "* next stages and wires of pll_top\n"
-            + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
-            + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
-            + characterise.pin("mc", "0")
-            + "c_out   clk_out 0 %g\n" % characterise.CLK_LOAD
-            + "cw_vctrl vctrl   0 30f $ 150 um, pump to filter and pll_cal\n"
-            + "cw_vset  vset    0 10f $ 50 um, pll_cal to pll_ea\n"
-            + "cw_gate  gate    0 10f $ 50 um, pll_ea to pass device\n"
-            + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
-            + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
-            + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
-            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+            + characterise.top_loads()
             + "* Held ring for the AC runs: the taps are tied down at the balance point\n"
             + "* and rload draws the rest of the running ring's mean current.\n"
             + "chold0  ph0   0 1e-21\nchold1  ph1   0 1e-21\nchold2  ph2   0 1e-21\n"

@@ -273,14 +273,9 @@ def taps(run):
 # ---------------------------------------------------------------------------
 # Ring frequency against vset
 # ---------------------------------------------------------------------------
-def chain_lines():
-    """Bias, calibration, regulator, ring and buffer with the loads of pll_top."""
-    return ("* bias, calibration, regulator, ring, buffer\n" + bias_lines(["ib_cal", "ib_ea"])
-            + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
-            + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
-            + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
-            + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
-            + "* next stages and wires of pll_top\n"
+def top_loads():
+    """The dividers on clk_loc, clk_out's load and the estimated wires of pll_top."""
+    return ("* next stages and wires of pll_top\n"
             + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
             + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
             + pin("mc", "0")
@@ -291,7 +286,17 @@ def chain_lines():
             + "cw_vring vring   0 20f $ 100 um, regulator sense line\n"
             + "cw_clk   clk_loc 0 40f $ 200 um, buffer to both dividers\n"
             + "cw_pout  pout    0 10f $ 50 um, prescaler to counters\n"
-            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n"
+            + "cw_ph0   ph0     0 10f $ 50 um, ring tap to buffer\n\n")
+
+
+def chain_lines():
+    """Bias, calibration, regulator, ring and buffer with the loads of pll_top."""
+    return ("* bias, calibration, regulator, ring, buffer\n" + bias_lines(["ib_cal", "ib_ea"])
+            + "xcal    vdd 0 ib_cal pre s0 s1 s2 vctrl vset pll_cal\n"
+            + "xea     vaux 0 ib_ea vset vring gate pll_ea\n"
+            + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
+            + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
+            + top_loads()
             + "* The ring rests at its balance point after the operating point, and\n"
             + "* without this 10 fC kick band 4 at tt first switched after 15 ns,\n"
             + "* too late for the first level (loop bring-up notes, section 9).\n"
