@@ -583,11 +583,14 @@ open.
      - The sign-off cost 61 minutes on an idle 8-core machine.
      - Each bench characterises what its rows read, the spur sweep and the
        fault on the cheapest bench, no more simulators than cores.
-     - Open. The rows now take 256 to 299 CPU minutes and the faults 205 to
-       219 s (404 CPU minutes and 1165 s before), and the clean-clone
-       .ci/run of 32afba9 took 41 minutes on 8 cores with nothing else
-       running, 1 over the 40 aimed at (CI time notes, section 8). The first ring level at
-       100 ns below 0 C waits for D1's repair.
+     - Done. Every run of pll.toml starts at once and the simulators take
+       their slots in order of bench priority, the build uses a make job a
+       core and the tests run beside the sign-off. The clean-clone .ci/run
+       of 4083b94 took 2189 s (36.5 minutes) on 8 cores with nothing else
+       running, its rows 254.7 CPU minutes and its faults 196 s (CI time
+       notes, section 9). The specification's 30 minutes is still missed
+       by 6.5; the cold first level of 100 ns stays, since vset still
+       settles on its tap (regulator slew notes, section 5).
    * - H7
      - The osc bench's 20 ps step gave about 28 steps a cycle at 1.81 GHz,
        and at -40 C it read inside pll_ea's start-up dip; the hold bench's

@@ -13,7 +13,7 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 08d8d4e on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 03:22 to 04:03, 2452 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included; the later commits change only documents, plots and a block deck outside CI. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11), and a circuit fault aimed at ea_pulse, which the row does not yet have (regulator bench notes, section 4).
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 4083b94 on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 04:16 to 04:52, 2189 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. An earlier whole run of 08d8d4e, whose commits differ only in the job order and the build of .ci/run, gave every row figure equal to these. The later commits change documents, plots, a block deck outside CI, and the place in the bench library where three benches take pll_top's loads, with every deck's text unchanged. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11), and a circuit fault aimed at ea_pulse, which the row does not yet have (regulator bench notes, section 4).
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The drawn pll_vco is judged by its own configuration, signoff/pll_vco.toml, in t
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 08d8d4e (SIGNOFF PASS) | met |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench, `signoff run signoff/pll_vco.toml` in the same .ci/run of 4083b94 (SIGNOFF PASS) | met |
 
 The stretch rows gate nothing and are printed for the design. Their figures, from the same run, follow.
 
@@ -65,13 +65,13 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | floor_predicted, N = 16 (estimate) | | -103.80 dBc/Hz (tt -106.11, ff -108.77) | ss (schematic) |
 | floor_simulated, N = 16 (estimate) | | -103.21 dBc/Hz (tt -105.48, ff -108.16) | ss (model) |
 
-The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 08d8d4e took 2452 s (41 minutes) on 8 cores with nothing else running: 2114 s for the spec check, whose rows took 273.8 CPU minutes with every run started at once and the simulators ordered by slot priority, and 253 s for the three faults after it. That meets the landing's 120 minutes but misses the 40 minutes aimed at by 52 s and the specification's 30 by 11 minutes; the CI time notes, section 9, give the CPU minutes of every bench and the parts that remain.
+The integrated jitter is an estimate: the ring's phase noise comes from its impulse sensitivity function (45 charge kicks in one transient) and .noise of its devices at 16 instants of the cycle, the regulator's from .noise with the real pll_bias, the pump's from .noise with both switches on, and the model sums them with the filter resistor, the PFD, pump and divider floor and an assumed -150 dBc/Hz reference through the loop's transfer functions after trim, from 10 kHz to 25 MHz, at N = 12 to 16. The sources and their shares are in doc/noise-contributors.md and doc/plots/phase_noise.png, made from the model bench's characterisations in the run of b3d87a7, whose noise and model figures the run of 83d7817 gave again unchanged. The supply-induced jitter is the peak-to-peak time-interval error of clk_out about a least-squares line over ten ripple periods, with pll_bias on the rippled vdd and vctrl on the filter (supply notes). The noise sources were not remade on pll_bias's real currents, so their shares are those of b3d87a7. Every bench simulates every deck it needs in its own run folder, and no run is taken from another bench, corner or fault copy. The whole .ci/run of 4083b94 took 2189 s (36.5 minutes) on 8 cores with nothing else running: 1983 s for the spec check, whose rows took 254.7 CPU minutes with every run started at once and the simulators ordered by slot priority, and 196 s for the three faults after it, with the tests beside the sign-off. That meets the landing's 120 minutes and the 40 minutes aimed at, and misses the specification's 30 by 6.5 minutes; the CI time notes, section 9, give the CPU minutes of every bench and the parts that remain.
 
 Random jitter and phase noise figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The PFD, pump and divider are treated as a timing-jitter source: each stage's edge jitter is its .noise at the switching bias divided by the slope at the crossing, and summed in power they give L1Hz = 20 lg(2 pi sigma) and the predicted in-band floor L1Hz + 20 lg N + 10 lg fref (the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 and 4.6). The simulated floor injects the same edge jitter as seeded random edge times into the loop model and reads the output's phase noise well inside the loop bandwidth.
 
 The loop bandwidth is the open-loop unity-gain frequency (the dissertation on low-phase-noise PLL synthesizers, Section 2.4.3), computed by the model at each N from the band and code that the logic picks, with the PFD's sampling delay and the regulator. The lock time runs from enable to the lock flag, or to the last entry of the phase error into 100 ps where it leaves that window after the flag. model_error_pct is the largest difference of the model's and the transistors' phase errors after a 1 ns step, as a share of the transistors' error, over the cycles in which that error is at least 20% of the step.
 
-The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), before the benches took pll_bias's real currents, and were not remade, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), the tuning curves and pump currents are from the schematic benches of the first landing, the regulator's slew is the block deck benches/blocks/ea_slew.sp at ss, -40 C (schematic; pll_ea of commit 63d3447 above, with the other cells of 08d8d4e, and of 08d8d4e below), and the crossover over the temperature swing is the hold bench of the whole run of 08d8d4e (`make plots` remakes the first five with doc/plots/make_plots.py, and `make_plots.py slew hold` the last two from the folders that PLL_SLEW_BEFORE, PLL_SLEW_AFTER and PLL_HOLD_RUNS name).
+The plots below come from the tt corner unless named otherwise. The lock transient and the model against the transistors are from the loop bench at tt in the whole run of 83d7817 (extracted pll_vco), before the benches took pll_bias's real currents, and were not remade, the cold start is the logic in the loop model on tests/cases/char_tt.txt (`pllmodel cold`, model), the tuning curves and pump currents are from the schematic benches of the first landing, the regulator's slew is the block deck benches/blocks/ea_slew.sp at ss, -40 C (schematic; pll_ea of commit 63d3447 above, with the other cells of 08d8d4e, and of 08d8d4e below), and the crossover over the temperature swing is the hold bench of the whole run of 08d8d4e (equal in 4083b94) (`make plots` remakes the first five with doc/plots/make_plots.py, and `make_plots.py slew hold` the last two from the folders that PLL_SLEW_BEFORE, PLL_SLEW_AFTER and PLL_HOLD_RUNS name).
 
 ![Transistor loop after a 1 ns reference step at tt](doc/plots/lock.png)
 ![Model against the transistor loop after the step at tt](doc/plots/agreement.png)

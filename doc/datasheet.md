@@ -113,6 +113,7 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 
 | Run | Commit | What was run |
 |---|---|---|
+| CI 4083b94 | 4083b94 | .ci/run on a clean clone beside the project's shared folder with an empty HOME, 8 cores, nothing else running, green in 36.5 minutes (2189 s). `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included, with every row figure equal to those of CI 08d8d4e |
 | CI 08d8d4e | 08d8d4e | .ci/run on a clean clone beside the project's shared folder with an empty HOME, 8 cores, nothing else running, green in 41 minutes (2452 s). `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. Every bench simulated its own decks on pll_bias's real currents and checked each deck's operating point |
 | CI 32afba9 | 32afba9 | .ci/run on a clean clone beside the project's shared folder with an empty HOME, 8 cores, nothing else running, green in 41 minutes (2473 s). `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. An earlier run of bc01afc gave every row figure equal to these Every bench simulated its own decks on pll_bias's real currents and checked each deck's operating point |
 | CI 83d7817 | 83d7817 | .ci/run on a clean clone with an empty HOME, 8 cores, green in 31 minutes. `signoff run signoff/pll.toml` (with the flow and pump benches) and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS |
@@ -121,7 +122,7 @@ The figures of this datasheet come from the runs in the following table. pll_vco
 | split tt | 7507148, cells as in b3d87a7 | `nice benches/power_split.py --corner tt --cells build/extracted/pll_vco.spice` outside CI, one ngspice thread a process, with pll_vco extracted by `signoff extract signoff/pll_vco.toml pll_vco` |
 | area 366e4c3 | 366e4c3, cells as in 08d8d4e | `benches/area.py` on cells/*.sp |
 
-The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder, partial as the benches of CI 08d8d4e make it (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes in use). In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches shared the model bench's characterisation decks and the hold bench's ends shared the corners' runs. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
+The source of a figure is named as follows. Extracted means a transistor bench with the extracted pll_vco. Model means the C++ event-driven loop model, fed at each corner by a transistor characterisation with the extracted pll_vco. Every bench now simulates that characterisation in its own run folder, partial as the benches of CI 4083b94 make it (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes in use). In CI 83d7817 a deck that several benches ran was simulated once and its results were taken by the others, so the loop, loop13 and power benches shared the model bench's characterisation decks and the hold bench's ends shared the corners' runs. Schematic means schematic cells alone, and RTL means pll_ctrl simulated from its source.
 
 ### 4.2 Rows of the specification
 
@@ -129,45 +130,45 @@ The rows of the specification and the project rows are listed in the following t
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency covered | at most 600 MHz | 531.7 MHz | ff, 105 C | extracted, osc bench | CI 08d8d4e |
-| range_high, highest frequency covered | at least 800 MHz | 995.7 MHz | ss, 105 C | extracted, osc bench | CI 08d8d4e |
-| band_overlap, adjacent bands | at least 10% | 83.8% | ff, 105 C | extracted, osc bench | CI 08d8d4e |
-| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.83 MHz (tt 2.04, ss 1.94) | ff | model | CI 08d8d4e |
-| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.10 MHz (tt 2.09, ff 2.10) | ss | model | CI 08d8d4e |
-| phase_margin, least after trim | at least 55 deg | 65.8 deg (tt 67.4, ff 68.3) | ss | model | CI 08d8d4e |
-| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.60 ps (tt 6.31, ff 5.86) | ss | model on noise runs, extracted ring | CI 08d8d4e |
-| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01) | tt | extracted, supply bench | CI 08d8d4e |
-| ref_spur, trimmed pump with mismatch | at most -32 dBc | -67.90 dBc (tt -72.68, ff -73.14), worst of 6 samples over the trim codes | ss, sample 3 | schematic pump and filter, extracted ring, pump bench | CI 08d8d4e |
-| power, both rails, locked at 800 MHz | at most 14 mW | 4.95 mW (vdd 1.37, vaux 3.58), band 5, code 3 | tt | extracted, power bench | CI 08d8d4e |
-| lock_time, cold start to lock | at most 20 us | 14.50 us (tt 13.78, ss 14.02) | ff | model with the logic | CI 08d8d4e |
-| monitor_error, abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | CI 08d8d4e |
-| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | CI 08d8d4e |
-| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI 08d8d4e |
-| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ss 27) | ff | extracted, loop bench | CI 08d8d4e |
-| model_agreement, after a 1 ns phase step | at most 20% | 2.8% (tt 2.5, ff 1.8) | ss | extracted and model, loop bench | CI 08d8d4e |
-| logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | CI 08d8d4e |
-| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI 08d8d4e |
-| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | CI 08d8d4e |
-| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | CI 08d8d4e |
-| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | CI 08d8d4e |
-| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI 08d8d4e |
-| hold_margin, lock point to pump compliance after the temperature swing, N = 12 to 16 (project row) | at least 0 mV | 43.4 mV (tt 78.4, ss 59.5) | ff | extracted and model, hold bench | CI 08d8d4e |
-| hold_bandwidth_low, least crossover after the temperature swing, N = 12 to 16 (project row) | at least 1.5 MHz | 1.729 MHz (tt 1.908, ff 1.904) | ss | extracted and model, hold bench | CI 08d8d4e |
-| hold_bandwidth_high, greatest crossover after the temperature swing, N = 12 to 16 (project row) | at most 2.5 MHz | 2.299 MHz (tt 2.197, ss 1.954) | ff | extracted and model, hold bench | CI 08d8d4e |
-| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted, ea_off bench | CI 08d8d4e |
-| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 61.8 mV | ff | extracted, ea_off bench | CI 08d8d4e |
-| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.287 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI 08d8d4e |
-| ea_pulse, vring against vset on code-7 pump pulses and the hand-off from either trim tap (project row) | at most 10 mV | 0.199 mV | tt, -40 C | extracted, ea_pulse bench | CI 08d8d4e |
-| reg_bandwidth, least regulator crossover over the eight bands (project row) | at least 40 MHz | 49.0 MHz | ss, -40 C | extracted, reg bench | CI 08d8d4e |
-| reg_margin, least regulator phase margin over the eight bands (project row) | at least 60 deg | 90.3 deg | ss, -40 C | extracted, reg bench | CI 08d8d4e |
+| range_low, lowest frequency covered | at most 600 MHz | 531.7 MHz | ff, 105 C | extracted, osc bench | CI 4083b94 |
+| range_high, highest frequency covered | at least 800 MHz | 995.7 MHz | ss, 105 C | extracted, osc bench | CI 4083b94 |
+| band_overlap, adjacent bands | at least 10% | 83.8% | ff, 105 C | extracted, osc bench | CI 4083b94 |
+| bandwidth_low, least crossover after trim | at least 1.5 MHz | 1.83 MHz (tt 2.04, ss 1.94) | ff | model | CI 4083b94 |
+| bandwidth_high, greatest crossover after trim | at most 2.5 MHz | 2.10 MHz (tt 2.09, ff 2.10) | ss | model | CI 4083b94 |
+| phase_margin, least after trim | at least 55 deg | 65.8 deg (tt 67.4, ff 68.3) | ss | model | CI 4083b94 |
+| jitter, 10 kHz to 25 MHz (estimate) | at most 12 ps rms | 7.60 ps (tt 6.31, ff 5.86) | ss | model on noise runs, extracted ring | CI 4083b94 |
+| supply_jitter, 12 mV at 20 MHz on vdd, 700 MHz | at most 30 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01) | tt | extracted, supply bench | CI 4083b94 |
+| ref_spur, trimmed pump with mismatch | at most -32 dBc | -67.90 dBc (tt -72.68, ff -73.14), worst of 6 samples over the trim codes | ss, sample 3 | schematic pump and filter, extracted ring, pump bench | CI 4083b94 |
+| power, both rails, locked at 800 MHz | at most 14 mW | 4.95 mW (vdd 1.37, vaux 3.58), band 5, code 3 | tt | extracted, power bench | CI 4083b94 |
+| lock_time, cold start to lock | at most 20 us | 14.50 us (tt 13.78, ss 14.02) | ff | model with the logic | CI 4083b94 |
+| monitor_error, abs(count - 32N) in lock | at most 3 counts | 1 count (tt 0, ss 0) | ff | model with the logic | CI 4083b94 |
+| monitor_missed, 2% shifts missed and false flags | 0 cases | 0 at every corner | | model with the logic | CI 4083b94 |
+| lock_typical, cycles held within 100 ps | at least 20 | 27 | tt | extracted, loop bench | CI 4083b94 |
+| lock_corners, cycles held within 100 ps | at least 20 | 26 (tt 27, ss 27) | ff | extracted, loop bench | CI 4083b94 |
+| model_agreement, after a 1 ns phase step | at most 20% | 2.8% (tt 2.5, ff 1.8) | ss | extracted and model, loop bench | CI 4083b94 |
+| logic_bench, failed named checks | 0 | 0 | | RTL, Verilator with the model | CI 4083b94 |
+| logic_reset, outputs unknown after reset | 0 | 0 | | RTL, Icarus | CI 4083b94 |
+| setup_slack, slow and fast with 5% derate | at least 0 ns | 0.919 ns (fast 1.779) | slow | routed netlist, flow | CI 4083b94 |
+| hold_slack, slow and fast with 5% derate | at least 0 ns | 0.101 ns (slow 0.319) | fast | routed netlist, flow | CI 4083b94 |
+| route_violations, after detailed routing | 0 | 0 | | routed netlist, flow | CI 4083b94 |
+| lock_n13, cycles held at N = 13 (project row) | at least 20 | 27 | tt | extracted, loop13 bench | CI 4083b94 |
+| hold_margin, lock point to pump compliance after the temperature swing, N = 12 to 16 (project row) | at least 0 mV | 43.4 mV (tt 78.4, ss 59.5) | ff | extracted and model, hold bench | CI 4083b94 |
+| hold_bandwidth_low, least crossover after the temperature swing, N = 12 to 16 (project row) | at least 1.5 MHz | 1.729 MHz (tt 1.908, ff 1.904) | ss | extracted and model, hold bench | CI 4083b94 |
+| hold_bandwidth_high, greatest crossover after the temperature swing, N = 12 to 16 (project row) | at most 2.5 MHz | 2.299 MHz (tt 2.197, ss 1.954) | ff | extracted and model, hold bench | CI 4083b94 |
+| vring_unbiased, ring supply with the bias absent (project row) | at most 0.2 V | 0.5 mV | ss | extracted, ea_off bench | CI 4083b94 |
+| vring_vaux_first, ring supply while vaux rises first (project row) | at most 0.2 V | 61.8 mV | ff | extracted, ea_off bench | CI 4083b94 |
+| vring_max, ring supply with vctrl at vdd (project row) | at most 1.32 V | 1.287 V | ff, 105 C, 1.26 V | extracted, vring_max bench | CI 4083b94 |
+| ea_pulse, vring against vset on code-7 pump pulses and the hand-off from either trim tap (project row) | at most 10 mV | 0.199 mV | tt, -40 C | extracted, ea_pulse bench | CI 4083b94 |
+| reg_bandwidth, least regulator crossover over the eight bands (project row) | at least 40 MHz | 49.0 MHz | ss, -40 C | extracted, reg bench | CI 4083b94 |
+| reg_margin, least regulator phase margin over the eight bands (project row) | at least 60 deg | 90.3 deg | ss, -40 C | extracted, reg bench | CI 4083b94 |
 
-Every row meets its limit, and the sign-off of pll.toml in CI 08d8d4e ended SIGNOFF PASS. Its pending list holds the layouts of pll_presc and pll_cp, the model agreement case of N = 13 at ss, which gives no figure, and a circuit fault aimed at ea_pulse, which the row does not yet have. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%.
+Every row meets its limit, and the sign-off of pll.toml in CI 4083b94 ended SIGNOFF PASS. Its pending list holds the layouts of pll_presc and pll_cp, the model agreement case of N = 13 at ss, which gives no figure, and a circuit fault aimed at ea_pulse, which the row does not yet have. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%.
 
 The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
 
 | Row | Limit | Worst figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI 08d8d4e |
+| ring_top, fastest band at vring = 1.10 V | at least 840 MHz | 918.7 MHz (tt 1240.8, ff 1694.6) | ss | extracted, ring bench | CI 4083b94 |
 
 ### 4.3 Printed rows
 
@@ -175,13 +176,13 @@ The stretch rows and the rows printed for the design gate nothing. Their figures
 
 | Row | Aim | Figure | At | Source | Run |
 |---|---|---|---|---|---|
-| jitter_stretch (estimate) | at most 9 ps rms | 7.60 ps (tt 6.31, ff 5.86), met | ss | model | CI 08d8d4e |
-| supply_jitter_stretch | at most 20 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01), met | tt | extracted | CI 08d8d4e |
-| kvco, greatest VCO gain in the window | | 2.83 GHz/V | ff, -40 C | extracted | CI 08d8d4e |
-| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.60 MHz (tt 3.42, ff 3.30) | ss | model | CI 08d8d4e |
-| l1hz, PFD, pump and divider floor (estimate) | | -204.88 dBc/Hz (tt -207.18, ff -209.84) | ss | schematic | CI 08d8d4e |
-| floor_predicted, N = 16 (estimate) | | -103.80 dBc/Hz (tt -106.11, ff -108.77) | ss | schematic | CI 08d8d4e |
-| floor_simulated, N = 16 (estimate) | | -103.21 dBc/Hz (tt -105.48, ff -108.16) | ss | model | CI 08d8d4e |
+| jitter_stretch (estimate) | at most 9 ps rms | 7.60 ps (tt 6.31, ff 5.86), met | ss | model | CI 4083b94 |
+| supply_jitter_stretch | at most 20 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01), met | tt | extracted | CI 4083b94 |
+| kvco, greatest VCO gain in the window | | 2.83 GHz/V | ff, -40 C | extracted | CI 4083b94 |
+| bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.60 MHz (tt 3.42, ff 3.30) | ss | model | CI 4083b94 |
+| l1hz, PFD, pump and divider floor (estimate) | | -204.88 dBc/Hz (tt -207.18, ff -209.84) | ss | schematic | CI 4083b94 |
+| floor_predicted, N = 16 (estimate) | | -103.80 dBc/Hz (tt -106.11, ff -108.77) | ss | schematic | CI 4083b94 |
+| floor_simulated, N = 16 (estimate) | | -103.21 dBc/Hz (tt -105.48, ff -108.16) | ss | model | CI 4083b94 |
 
 ### 4.4 Definitions
 
@@ -247,7 +248,7 @@ The supply bench applies a 12 mV peak, 20 MHz sine to vdd while the PLL runs at 
 | ss | 12.03 |
 | ff | 11.01 |
 
-These figures come from CI 08d8d4e (extracted). The row (30 ps) and the stretch row (20 ps) are met at all corners. The first two stages of pll_outbuf run from a rail filtered from vdd by 0.5 kohm and 74 pF (supply notes, section 8), which took the ss figure from 23.70 ps in CI 32afba9 to 12.03 ps. The slow, cold crossing, outside CI, gives 19.50 ps (`benches/crossings.py --crossings slow_cold --benches supply`, commit 3f368d9, crossing notes, section 7).
+These figures come from CI 4083b94 (extracted). The row (30 ps) and the stretch row (20 ps) are met at all corners. The first two stages of pll_outbuf run from a rail filtered from vdd by 0.5 kohm and 74 pF (supply notes, section 8), which took the ss figure from 23.70 ps in CI 32afba9 to 12.03 ps. The slow, cold crossing, outside CI, gives 19.50 ps (`benches/crossings.py --crossings slow_cold --benches supply`, commit 3f368d9, crossing notes, section 7).
 
 The coupling paths were measured at ss, before the buffer's filtered rail, by moving one block at a time onto a clean vdd in copies of the bench's deck, each compared edge by edge with a run without ripple over 40 to 200 ns (supply notes, section 3). These runs preceded the settling of the band capacitor plates, and they are given in the following table (extracted).
 
@@ -272,7 +273,7 @@ The pump bench holds the PFD, the trimmed pump with its real pll_bias, the filte
 | ss | -67.90 | 3 | 7 | 45.81 |
 | ff | -73.14 | 5 | 0 | 36.36 |
 
-These figures come from CI 08d8d4e. The spur lies 36 dB inside the -32 dBc of the specification. Kvco is the static gain from vset, and the regulator's roll-off at 50 MHz is not counted, so the figure is pessimistic.
+These figures come from CI 4083b94. The spur lies 36 dB inside the -32 dBc of the specification. Kvco is the static gain from vset, and the regulator's roll-off at 50 MHz is not counted, so the figure is pessimistic.
 
 ## 9 Power
 
@@ -284,11 +285,11 @@ The power bench runs the whole pll_top locked at N = 16 (800 MHz) at tt, with ba
 | vaux | 2.989 | split tt |
 | total | 4.337 | split tt |
 | total, power row | 4.34 | CI 83d7817 |
-| vdd, power row | 1.369 | CI 08d8d4e |
-| vaux, power row | 3.579 | CI 08d8d4e |
-| total, power row | 4.949 | CI 08d8d4e |
+| vdd, power row | 1.369 | CI 4083b94 |
+| vaux, power row | 3.579 | CI 4083b94 |
+| total, power row | 4.949 | CI 4083b94 |
 
-The power row of CI 08d8d4e is 0.61 mW above the split, because pll_ea's gate drive now runs at 32 x ib (about 0.6 mW more from vaux at tt, regulator slew notes, section 1) and the buffer's first stages sit behind their filter. The split below was made on the cells before those changes, and it was not remade: on the new buffer the split deck held lock for 18 of the 20 cycles it needs, because its extra current meters moved the ring's first edge from 7.96 to 8.36 ns against a reference edge placed for the earlier start (supply notes, section 8). The split run reruns the power bench's locked deck with a 0 V source in series with each supply pin of each cell, in a copy of pll_top's instances. The model's calibration gave band 5 and code 3, the loop held lock over all 24 cycles of the run, and the rail total agrees with the power row of CI b3d87a7. The power by cell over the same 20 cycles is given in the following table (split tt, extracted pll_vco, schematic elsewhere).
+The power row of CI 4083b94 is 0.61 mW above the split, because pll_ea's gate drive now runs at 32 x ib (about 0.6 mW more from vaux at tt, regulator slew notes, section 1) and the buffer's first stages sit behind their filter. The split below was made on the cells before those changes, and it was not remade: on the new buffer the split deck held lock for 18 of the 20 cycles it needs, because its extra current meters moved the ring's first edge from 7.96 to 8.36 ns against a reference edge placed for the earlier start (supply notes, section 8). The split run reruns the power bench's locked deck with a 0 V source in series with each supply pin of each cell, in a copy of pll_top's instances. The model's calibration gave band 5 and code 3, the loop held lock over all 24 cycles of the run, and the rail total agrees with the power row of CI b3d87a7. The power by cell over the same 20 cycles is given in the following table (split tt, extracted pll_vco, schematic elsewhere).
 
 | Cell | vdd (uA) | vaux (uA) | Power (mW) | Share (%) |
 |---|---:|---:|---:|---:|
@@ -388,7 +389,7 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 
 ### 12.3 Run time
 
-The whole .ci/run of 08d8d4e took 2452 s (41 minutes) on 8 cores with nothing else running: 34 s of build, 2114 s for the spec check of pll.toml, whose rows took 273.8 CPU minutes with every run started at once and the simulators ordered by slot priority, 253 s for its three faults and about 50 s of tests. The CI time notes, section 9, give the CPU minutes of every bench. The earlier run below shared decks between benches and is kept for comparison.
+The whole .ci/run of 4083b94 took 2189 s (36.5 minutes) on 8 cores with nothing else running: about 10 s of build, 1983 s for the spec check of pll.toml, whose rows took 254.7 CPU minutes with every run started at once and the simulators ordered by slot priority, and 196 s for its three faults, with `make test` beside the sign-off. The run of 08d8d4e, with a serial build, the tests after the sign-off and the osc bench one priority lower, took 2452 s. The CI time notes, section 9, give the CPU minutes of every bench. The earlier run below shared decks between benches and is kept for comparison.
 
 The whole .ci/run of 83d7817 took 31 minutes on 8 cores. The spec check of pll.toml took 1553 s and the three faults of pll.toml 236 s after it, while pll_vco.toml ran beside them. In that run a deck that several benches ran was simulated once and its results were taken by the others, so a bench counted the CPU time only of the decks that it simulated itself. The CPU minutes that the longer benches printed in that run are given in the following table. Every bench now simulates every deck it needs in its own run folder, and CI's time is met by shorter decks (CI time notes). The 18 pump runs took 0.9 to 1.8 CPU minutes each, and the flow 399 s on 2 cores.
 

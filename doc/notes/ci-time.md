@@ -333,3 +333,26 @@ Every row of the run of 08d8d4e is compared below with the run of 32afba9 (secti
 | setup_slack, hold_slack, route_violations | 0.919 ns, 0.101 ns, 0 | 0.919 ns, 0.101 ns, 0 | none |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | none |
 | ea_pulse, reg_bandwidth, reg_margin | not run | 0.199 mV (tt, -40 C), 49.0 MHz (ss, -40 C), 90.3 deg (ss, -40 C) | new rows |
+
+### 9.4 Whole run of 4083b94
+
+Commit 4083b94 takes two of the parts of section 9.2 that change no deck: .ci/run builds with one make job a core and runs `make test` beside the sign-off (the tests run no simulator, and pass with ngspice taken off the PATH), and the osc bench waits at the chains' level 2, since its cold runs take 7 to 11 CPU minutes and ended last but one at level 1. Its whole .ci/run was made on a clean clone beside the project's shared folder with an empty HOME on 8 cores with nothing else running, from 04:15:56 to 04:52:25 (2189 s, 36.5 minutes). Both configurations ended SIGNOFF PASS with their lock checks passed, every row figure equalled that of 08d8d4e, the build took about 10 s, the spec check 1983 s, its three faults 196 s, and the tests ended 70 s after the build, beside the sign-off. The CPU minutes that each bench printed are given in the following table.
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| osc (-40 C, 105 C) | 7.28, 2.19 | 6.62, 1.93 | 9.35, 2.41 | 29.8 |
+| model | 8.14 | 6.73 | 8.97 | 23.8 |
+| loop | 11.63 | 11.05 | 13.80 | 36.5 |
+| loop13 | 10.35 | | | 10.4 |
+| hold, N = 12 to 16 | 15.08 | 12.78 | 12.32 | 40.2 |
+| supply | 10.46 | 10.05 | 12.64 | 33.2 |
+| pump, 6 samples | 10.95 | 10.18 | 18.33 | 39.5 |
+| power | 8.84 | | | 8.8 |
+| vring_max, 4 points a corner | 1.26 | 1.28 | 1.28 | 3.8 |
+| ea_off | 0.08 | 0.08 | 0.08 | 0.2 |
+| ea_pulse (-40 C, 105 C) | 2.14, 1.84 | 2.23, 1.85 | 3.41, 2.27 | 13.7 |
+| reg (-40 C, 105 C) | 1.36, 1.17 | 1.43, 1.06 | 1.57, 1.00 | 7.6 |
+| flow | 7.26 | | | 7.3 |
+| logic | 0.01 | | | 0.0 |
+
+The rows took 254.7 CPU minutes against 273.8 for the same decks on 08d8d4e, 7% less, which is again the machine's state (section 8.2). At that CPU the rows need at least 1910 s on 8 cores, and the spec check took 1983 s. The osc bench's runs ended by 1345 s, the chains by 1703 s, ea_pulse and reg by 1664 s and the pump's last sample at 1983 s. The run meets the 40 minutes by 3.5 minutes and misses the specification's 30 by 6.5. What remains towards 30 minutes is the fault check's chain (section 9.2) and the cold first level, which waits for vset's settling on its tap (regulator slew notes, section 5).
