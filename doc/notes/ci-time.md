@@ -162,14 +162,14 @@ In the whole run of section 6, .ci/run started the runs of signoff/pll.toml and 
 
 A slot is a lock file (slot-0 to slot-N, with N one less than nproc) in the folder pll-ngspice-slots under TMPDIR. pllbench.Run.ngspice tries every slot with a non-blocking flock, waits 0.1 to 0.3 s when all are taken, and tries again, holding its slot until ngspice exits. A wait has no limit of its own, so a bench that waits does not fail, and only its `minutes` guard bounds it. A folder that can't be made, a slot file that can't be opened and a lock that fails for any other reason than being held all stop the bench. A lock is freed by the kernel when its process ends, so a killed bench leaves no slot taken. pllbench.limit_ngspice still caps the runs of one process below that, for the agreement and power-split scripts.
 
-The ring bench of pll_vco.toml is a plain deck that signoff simulates itself, outside pllbench. .ci/run therefore takes two slots for each configuration other than pll.toml before any run starts (slot-7 and slot-6 on 8 cores), starts that configuration with `-j 2`, and leaves the locks to its run alone, so they are freed when it ends. pll.toml then runs with twice as many jobs as cores. The limits of each run are listed in the following table.
+The ring bench of pll_vco.toml is a plain deck that signoff simulates itself, outside pllbench. .ci/run therefore takes two slots for each configuration other than pll.toml before any run starts (slot-7 and slot-6 on 8 cores), starts that configuration with `-j 2`, and leaves the locks to its run alone, so they are freed when it ends. pll.toml then ran with twice as many jobs as cores, and now runs every run at once with the slot priority of section 9. The limits of each run are listed in the following table.
 
 | Run | Jobs | ngspice processes at most |
 |---|---|---|
 | signoff/pll_vco.toml | 2 | 2, in the two slots held for it |
 | signoff/pll.toml | 2 nproc | nproc less two while pll_vco.toml runs, then nproc |
 
-The job count of pll.toml was first left at nproc. signoff sets OMP_NUM_THREADS=1 for its benches, and nproc then gave one slot, so the slot count is now read with `env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc`. pll.toml now runs with twice as many jobs as cores (section 8), so that more benches wait for slots at once and the long ones start earlier; a bench's guard counts the time that it waits. Every script outside CI that runs its decks through pllbench (agreement, power split, crossings, the block benches of `make bench-NAME`) takes the same slots, so a machine shared by several users of the project runs at most nproc simulators from all of them. The hand-off script starts its whole-PLL deck itself and takes no slot.
+The job count of pll.toml was first left at nproc. signoff sets OMP_NUM_THREADS=1 for its benches, and nproc then gave one slot, so the slot count is now read with `env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc`. pll.toml then ran with twice as many jobs as cores (section 8), so that more benches waited for slots at once and the long ones started earlier, and it now starts every run at once (section 9); a bench's guard counts the time that it waits. Every script outside CI that runs its decks through pllbench (agreement, power split, crossings, the block benches of `make bench-NAME`) takes the same slots, so a machine shared by several users of the project runs at most nproc simulators from all of them. The hand-off script starts its whole-PLL deck itself and takes no slot.
 
 The slots and the .ci/run block are covered by the bench library tests, with a stand-in for ngspice that counts the runs alive at once, and a stand-in for signoff that reports which slots are held. No whole run was made with the slots, so their effect on the CPU minutes of section 6 and on the wall time of .ci/run is not measured.
 
