@@ -14,7 +14,7 @@ import pllbench
 
 # select codes of pll_cal (s2 s1 s0), from the highest tap down
 TAPS = {"hi": (0, 1, 1), "thi": (1, 0, 1), "mid": (0, 1, 0), "tlo": (1, 0, 0), "lo": (0, 0, 1)}
-SETTLE      = 10e-9
+SETTLE      = 40e-9        # vset's settling on its tap through the ladder, at every temperature
 WINDOW      = 25e-9
 STEPS_CYCLE = characterise.STEPS_CYCLE
 FMAX        = characterise.RING_FMAX
@@ -84,16 +84,6 @@ def pin_lines(vdd, band, tap):
         lines.append("v%s %s_s 0 %g" % (name, name, values[name] * vdd))
         lines.append("r%s %s_s %s 1k" % (name, name, name))
     return "\n".join(lines)
-
-
-def reading_start(run):
-    """Start of the frequency window after the ring starts from its operating point.
-
-    Below 0 C the window opens where the characterisation's first level
-    ends. At 10 ns vset is still settling on its tap (regulator slew notes,
-    section 5).
-    """
-    return characterise.RING_COLD if pllbench.temperature(run) < 0 else SETTLE
 
 
 def point_deck(run, band, tap, bound, start):
@@ -191,7 +181,7 @@ def main():
         pllbench.fail("--bands must list bands 0 to 7 once each")
 
     # frequency and vset per band and tap
-    start = reading_start(run)
+    start = SETTLE
     points = sweep(lambda band, tap, bound: measure(run, band, tap, bound, start), bands, taps)
 
     table = []

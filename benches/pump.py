@@ -112,7 +112,7 @@ def ripple_deck(vdd, vlock, delay, error, code, name):
 # Kvco and lock level
 # ---------------------------------------------------------------------------
 def kvco(run, band, taps):
-    points = characterise.ring_band(run, band, KVCO_FMAX, taps, characterise.first_level(run),
+    points = characterise.ring_band(run, band, KVCO_FMAX, taps, characterise.RING_START,
                                     KVCO_TAPS, "kvco_b%d" % band, KVCO_OPTIONS)
     low, high = sorted(f for _, f in points)
     if not low <= TARGET <= high:

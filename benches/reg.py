@@ -14,7 +14,6 @@ import ea_pulse
 import opcheck
 import pllbench
 
-FIRST_MIN   = 40e-9        # band 0's segment end, its current read 2% low at 16 ns at ss, 105 C
 SEGMENT     = 12e-9        # a band's time in the transient
 SETTLE      = 4e-9         # after the bank steps, before the current is read
 CYCLES      = 2            # whole ring cycles read at the end of a segment, 5.7 ns at 350 MHz
@@ -242,7 +241,7 @@ def main():
     run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "reg-" + tag),
                                args.corner, args.temp)
     vmid = characterise.taps(run)["vmid"]
-    first = max(characterise.first_level(run), FIRST_MIN)
+    first = characterise.RING_START
     step = 1.0 / (STEPS_CYCLE * FMAX)
 
     # ring currents from the running ring

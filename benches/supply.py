@@ -26,7 +26,7 @@ RIPPLE_PEAK    = 12e-3
 RIPPLE_HZ      = 20e6
 RIPPLE_PERIODS = 10
 MAX_STEP       = 7e-12        # 204 steps a cycle at 700 MHz
-SETTLE         = 40e-9        # ring start, buffer bias and regulator, 84 ns more below 0 C
+SETTLE         = 120e-9       # ring start, then three time constants of the buffer's filtered rail
 FREQ_TOL       = 0.01         # lock point against 700 MHz
 CLK_LOAD       = 0.5e-12
 BIAS           = opcheck.Probe()
@@ -246,15 +246,9 @@ def plate_levels(run, band, vlock):
     return ".ic " + " ".join("v(xvco.%s)=%.4f" % (name, level) for name in plates) + "\n"
 
 
-def window(run):
-    """Start and end of the measured part of the rippled run.
-
-    Below 0 C the ring's start takes as much longer as the characterisation's
-    first ring level does: at ss, -40 C, 1.14 V the edges 40 to 60 ns after
-    the start still lay up to 8.6 ns off the line through the later ones.
-    """
-    settle = SETTLE + characterise.first_level(run) - characterise.RING_START
-    return settle, settle + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
+def window():
+    """Start and end of the measured part of the rippled run."""
+    return SETTLE, SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
 
 
 def supply_deck(band, code, vctrl, plates, wave, saves, stop):
@@ -350,7 +344,7 @@ def main():
     # rippled run
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
-    settle, stop = window(run)
+    settle, stop = window()
     run.deck("supply.sp", supply_deck(band, code, vlock, plates, "supply.txt", saves, stop))
     BIAS.check(run.ngspice("supply.sp"), vlock, source="supply.sp")
     path = os.path.join(run.folder, "supply.txt")

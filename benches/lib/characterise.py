@@ -29,8 +29,7 @@ SELECT = {
 TAPS = ["vacc_lo", "vtrim_lo", "vmid", "vtrim_hi", "vacc_hi"]
 
 # ring sweep, one transient a band
-RING_START    = 16e-9      # start-up and regulator settling to the end of the first tap
-RING_COLD     = 100e-9     # the same below 0 C, regulator slew notes, section 5
+RING_START    = 40e-9      # start-up and vset's settling on the first level, at every temperature
 RING_SETTLE   = 22e-9      # a 10 ns ramp to the next tap level, then 12 ns
 RING_RAMP     = 10e-9      # about 10 mV/ns, which pll_ea follows at -40 C
 RING_MEASURE  = 4e-9
@@ -73,8 +72,8 @@ PRECHARGE_POINTS = 24
 # regulator step
 REGULATOR_BAND   = 4
 REGULATOR_STEP   = 20e-3
-REGULATOR_AT     = 100e-9     # the ring's start pulls vring down by 0.3 V for 80 ns at ss, -40 C
-REGULATOR_STOP   = 132e-9
+REGULATOR_AT     = RING_START
+REGULATOR_SPAN   = 32e-9      # step to the end of the run
 REGULATOR_FMAX   = 1.5e9      # band 4 near vmid, ff, -40 C
 
 # jitter decks and their figures in fs
@@ -218,15 +217,6 @@ def write_deck(run, name, text):
 # the kit's OSDI models have no voltage limiting, so decks that hold pll_cal
 # start from gmin stepping (bias and calibration notes, section 5).
 NO_DIRECT = ".options noopiter\n"
-
-
-def first_level(run):
-    """End of the ring's first level: RING_COLD below 0 C, else RING_START.
-
-    pll_ea no longer dips vring at the start, but below 0 C the figures
-    still move when the level is shortened (regulator slew notes, section 5).
-    """
-    return RING_COLD if pllbench.temperature(run) < 0 else RING_START
 
 
 def pwl(points):
@@ -415,21 +405,19 @@ def band_bound(tops, band):
     return min(nearest, BOUND_MARGIN / period)
 
 
-def band_curve(run, band, levels, bound, first=None):
+def band_curve(run, band, levels, bound, first=RING_START):
     """(vset, frequency) of one band at the five tap levels, in one transient.
 
     The band runs at the step for bound, and again at BOUND_MARGIN over its
     own top where it ran faster.
     """
-    if first is None:
-        first = first_level(run)
     points = ring_points(run, band, bound, levels, first)
     if points[-1][1] > bound:
         points = ring_band(run, band, BOUND_MARGIN * points[-1][1], levels, first)
     return points
 
 
-def ring(run, levels, first=None):
+def ring(run, levels, first=RING_START):
     """Records (band, vset, frequency) over every band and tap level.
 
     Band 7 runs first at the step for its own top, which a short coarse run
@@ -438,8 +426,6 @@ def ring(run, levels, first=None):
     ones, each band at the step for the bound that band_bound gives from
     bands 7 and 6 and the bands before it in its chain.
     """
-    if first is None:
-        first = first_level(run)
     scan = ring_points(run, 7, RING_FMAX, levels, first, ["vacc_hi"], "ring_top", steps=TOP_STEPS)
     points = {7: band_curve(run, 7, levels, TOP_MARGIN * scan[0][1], first)}
     points[6] = band_curve(run, 6, levels, band_bound({7: points[7][-1][1]}, 6), first)
@@ -494,14 +480,12 @@ def scan_points(run, bound, levels, first, options, segment=None):
                           segment)
 
 
-def scan(run, levels, first=None, options="method=trap noopiter"):
+def scan(run, levels, first=RING_START, options="method=trap noopiter"):
     """{band: (vset, frequency)} of every band at vmid, from one transient.
 
     Band 7 is read at STEPS_CYCLE steps a cycle of SCAN_FMAX, and the scan
     runs again at BOUND_MARGIN over band 7 where band 7 ran faster.
     """
-    if first is None:
-        first = first_level(run)
     points = scan_points(run, SCAN_FMAX, levels, first, options)
     if points[-1][1] > SCAN_FMAX:
         bound = BOUND_MARGIN * points[-1][1]
@@ -1076,12 +1060,12 @@ def interpolate(times, values, t):
 # ---------------------------------------------------------------------------
 # Regulator step
 # ---------------------------------------------------------------------------
-def regulator(run, vmid):
+def regulator(run, vmid, at=REGULATOR_AT):
     """vring against time after a small vset step at vmid, sampled once a ring cycle."""
     low, high = vmid - REGULATOR_STEP / 2, vmid + REGULATOR_STEP / 2
     step = 1.0 / (STEPS_CYCLE * REGULATOR_FMAX)
-    source = pwl([(0, "%.5f" % low), (REGULATOR_AT, "%.5f" % low),
-                  (REGULATOR_AT + 50e-12, "%.5f" % high)])
+    stop = at + REGULATOR_SPAN
+    source = pwl([(0, "%.5f" % low), (at, "%.5f" % low), (at + 50e-12, "%.5f" % high)])
     text = (deck_head("regulator step of vring, band %d" % REGULATOR_BAND)
             + chain_lines()
             + "* vctrl stepped through the closed-loop switch\n"
@@ -1090,7 +1074,7 @@ def regulator(run, vmid):
             + code_pins("b", REGULATOR_BAND, 3)
             + "\n.options method=trap\n" + NO_DIRECT
             + ".control\nsave v(vring) v(ph0) %s\n" % RING.saves()
-            + "tran %.4g %.6g 0 %.4g\n" % (step, REGULATOR_STOP, step) + RING.lines("tran")
+            + "tran %.4g %.6g 0 %.4g\n" % (step, stop, step) + RING.lines("tran")
             + "set wr_singlescale\nset wr_vecnames\nwrdata regulator.txt v(vring) v(ph0)\n"
             + ".endc\n.end\n")
     write_deck(run, "regulator.sp", text)
@@ -1103,7 +1087,7 @@ def regulator(run, vmid):
     if len(edges) < 2 or (len(edges) - 1) / (edges[-1] - edges[0]) > REGULATOR_FMAX:
         pllbench.fail("the ring ran outside the time step of the regulator run")
     samples = [(t, interpolate(wave["time"], wave["v(vring)"], t)) for t in edges]
-    return step_response(samples, REGULATOR_AT, REGULATOR_STOP, REGULATOR_STEP)
+    return step_response(samples, at, stop, REGULATOR_STEP)
 
 
 def step_response(samples, at, stop, size):

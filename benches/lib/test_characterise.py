@@ -864,10 +864,6 @@ class DeckShunt(FailureExpected):
         self.run = self.Folder(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.run.folder)
 
-    def header(self, text):
-        with open(os.path.join(self.run.folder, "header.spice"), "w") as f:
-            f.write(text)
-
     def test_one_shunt_after_the_cells(self):
         text = characterise.deck_head("t") + "r1 a 0 1k\n.end\n"
         path = characterise.write_deck(self.run, "a.sp", text)
@@ -879,18 +875,6 @@ class DeckShunt(FailureExpected):
 
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
-
-    def test_first_level_later_only_below_zero(self):
-        self.header(".temp -40\n")
-        self.assertEqual(characterise.first_level(self.run), characterise.RING_COLD)
-        self.header(".temp 27\n")
-        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
-        self.header(".temp 105\n")
-        self.assertEqual(characterise.first_level(self.run), characterise.RING_START)
-
-    def test_header_without_temperature_fails(self):
-        self.header(".param vdd=1.2\n")
-        self.assertFails(characterise.first_level, self.run)
 
 
 # ---------------------------------------------------------------------------

@@ -91,25 +91,6 @@ class Sweep(QuietFailure):
         self.assertFails(osc.bounded, runaway, 7, "hi", osc.FMAX)
 
 
-class Window(QuietFailure):
-    def run_at(self, temp_line):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        with open(os.path.join(folder, "header.spice"), "w") as f:
-            f.write("* ff\n.param vdd=1.26\n%s\n" % temp_line)
-        return types.SimpleNamespace(folder=folder, vdd=1.26)
-
-    def test_cold_reading_waits_for_the_dip(self):
-        self.assertEqual(osc.reading_start(self.run_at(".temp -40")), characterise.RING_COLD)
-        self.assertEqual(osc.reading_start(self.run_at(".temp -0.5")), characterise.RING_COLD)
-        self.assertEqual(osc.reading_start(self.run_at(".temp 0")), osc.SETTLE)
-        self.assertEqual(osc.reading_start(self.run_at(".temp 105")), osc.SETTLE)
-        self.assertGreater(characterise.RING_COLD, 5 * osc.SETTLE)
-
-    def test_header_without_temperature_fails(self):
-        self.assertFails(osc.reading_start, self.run_at("* no temperature"))
-
-
 class Deck(unittest.TestCase):
     def deck(self, band, tap, bound=1.25e9, start=osc.SETTLE):
         return osc.point_deck(types.SimpleNamespace(vdd=1.2), band, tap, bound, start)

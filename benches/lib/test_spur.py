@@ -364,11 +364,9 @@ class Sweep(unittest.TestCase):
 
 class BandCheck(FailureExpected):
     def kvco(self, points):
-        saved = (pump.characterise.ring_band, pump.characterise.first_level)
-        self.addCleanup(setattr, pump.characterise, "ring_band", saved[0])
-        self.addCleanup(setattr, pump.characterise, "first_level", saved[1])
+        saved = pump.characterise.ring_band
+        self.addCleanup(setattr, pump.characterise, "ring_band", saved)
         pump.characterise.ring_band = lambda *args: points
-        pump.characterise.first_level = lambda run: 16e-9
         return pump.kvco(None, 5, {})
 
     def test_lock_level_inside_the_trim_taps(self):

@@ -15,7 +15,7 @@ Each record of the file comes from the deck and method given in the following ta
 | Record | Deck | Method |
 |---|---|---|
 | tap | taps.sp | .op of pll_bias and pll_cal. vclamp is vset with 000 selected and 57 uA (the pump at code 7) pushed into vctrl. |
-| ring, band with a curve | ring_bB.sp | one transient of band B through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 16 ns, or at 100 ns below 0 C, after the ring's start-up dip at -40 C (regulator noise notes, section 7), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
+| ring, band with a curve | ring_bB.sp | one transient of band B through pll_cal, pll_ea, pll_vco and pll_outbuf, with vctrl driven through the closed-loop select to the five tap levels of the taps deck in ascending order. The first level ends at 40 ns at every temperature, after the ring's start and vset's settling on the first level (regulator slew notes, section 5), and every further level is reached by a 10 ns ramp and then gets 12 ns to settle. The frequency is taken with pllmeas freq on clk_out over the last 4 ns of the tap, or over one whole period where that is longer, and vset is averaged over the same window. |
 | ring, band without a curve | scan.sp | the same chain with vctrl at vmid and the bank stepped from band 0 to band 7 in one transient, each band read over the last 4 ns of its 12 ns segment (the first segment ends with the first ring level) |
 | pump | pump.sp | DC sweep of a held vctrl from 0.30 to 0.90 V in 50 mV steps, up alone and dn alone, every code, at the corner's vdd. |
 | pump_gain, pump_wide, pfd, gain_vctrl | gain_delay.sp, gain.sp, gain_wide.sp | pll_pfd driving pll_cp, vctrl held at gain_vctrl in gain.sp, and pll_lf precharged to gain_vctrl and fed through a 0 V ammeter in gain_wide.sp. The reference is a pulse with 100 ps edges through 100 ohm, as in the loop bench, and div comes through a copy of the last three stages of pll_count with 30 fF of wire. |

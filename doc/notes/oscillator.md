@@ -181,7 +181,7 @@ The ea_off bench now holds pll_bias with pd on vdd, so ib_ea carries the leakage
 
 ## 13 Time step and start of the osc bench
 
-The osc bench gives range_low, range_high, band_overlap and the stretch figure kvco. Each band at each tap is a transient of its own from the operating point, with pll_cal's select on that tap. The frequency is the mean period of the rising crossings of clk_loc at vdd/2 in a 25 ns window, and vset and vring are the means over the same window. The window opens 10 ns after the start at 0 C and above. Below 0 C it opens at 100 ns, where the characterisation's first ring level ends (RING_COLD), because the start-up dip of vring lasts about 80 ns at ss, -40 C (regulator noise notes, section 7). The earlier window from 10 to 35 ns lay inside that dip at every cold corner.
+The osc bench gives range_low, range_high, band_overlap and the stretch figure kvco. Each band at each tap is a transient of its own from the operating point, with pll_cal's select on that tap. The frequency is the mean period of the rising crossings of clk_loc at vdd/2 in a 25 ns window, and vset and vring are the means over the same window. The window opens 40 ns after the start at every temperature, when vset has settled on its tap through the ladder (regulator slew notes, section 5). Until the repair of pll_ea it opened at 100 ns below 0 C, because the start-up dip of vring lasted about 80 ns at ss, -40 C (regulator noise notes, section 7), and at 10 ns above.
 
 Each point now runs at 50 steps a cycle of a bound on its own frequency, and in a deck of its own. The bounds are listed below.
 

@@ -14,9 +14,9 @@ The dissertation uses this expansion for phase noise and does not treat referenc
 
 ### 2.1 Band, lock level and Kvco
 
-The band is found by the bench itself with the band scan of the supply bench (supply notes, section 1), imported from benches/supply.py. One transient of the open chain of pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the dividers as load holds vset at vmid and steps the band from 0 to 7. The band whose frequency at vmid is nearest 800 MHz is taken, the lower one on a tie, which is the pair comparison that pll_ctrl makes at the end of its band search. Below 0 C the first segment of the scan is lengthened by 84 ns, as the characterisation's first ring level is, because the ring's start from its operating point is slower there.
+The band is found by the bench itself with the band scan of the supply bench (supply notes, section 1), imported from benches/supply.py. One transient of the open chain of pll_bias, pll_cal, pll_ea, pll_vco and pll_outbuf with the dividers as load holds vset at vmid and steps the band from 0 to 7. The band whose frequency at vmid is nearest 800 MHz is taken, the lower one on a tie, which is the pair comparison that pll_ctrl makes at the end of its band search. The first segment of the scan ends at 40 ns, as the characterisation's first ring level does.
 
-The bench then runs the taps deck of the characterisation, and one ring transient in that band with vctrl driven through the closed-loop select to vtrim_lo and then to vtrim_hi. The transient is the characterisation's ring deck reduced to these two levels, with the same first level (16 ns, or 100 ns below 0 C), 10 ns ramp and 12 ns settling. Kvco is the chord between the two points, and the lock level vlock is where the chord reaches 800 MHz. The bench fails with the band and both frequencies when 800 MHz does not lie between the two points. It does not try a neighbour band, since a band that holds 800 MHz near vmid only outside its trim taps is a design fault of the bands. The chord is the gain that the trim counts, and it is the gain that the loop bench prints as kvco_ghz_v. The ring deck runs with gmin at 1e-15, because with mismatch at ff the default gmin left its operating point unsolved and ngspice's transient operating point then ran for over eight minutes without an end (sample 4 of an earlier run at ff).
+The bench then runs the taps deck of the characterisation, and one ring transient in that band with vctrl driven through the closed-loop select to vtrim_lo and then to vtrim_hi. The transient is the characterisation's ring deck reduced to these two levels, with the same first level (40 ns), 10 ns ramp and 12 ns settling. Kvco is the chord between the two points, and the lock level vlock is where the chord reaches 800 MHz. The bench fails with the band and both frequencies when 800 MHz does not lie between the two points. It does not try a neighbour band, since a band that holds 800 MHz near vmid only outside its trim taps is a design fault of the bands. The chord is the gain that the trim counts, and it is the gain that the loop bench prints as kvco_ghz_v. The ring deck runs with gmin at 1e-15, because with mismatch at ff the default gmin left its operating point unsolved and ngspice's transient operating point then ran for over eight minutes without an end (sample 4 of an earlier run at ff).
 
 ### 2.2 Locked static phase offset
 
