@@ -122,3 +122,25 @@ slow_cold was run again, whole, by `benches/handoff.py --cases slow_cold --extra
 | cycles held within 100 ps at the end of the run | 33 |
 
 The transistors lock 4.58 us after hold falls, 0.10 us before the model. The regulator did not break acquisition at code 4, with vring moving at most 5.4 mV against vset.
+
+## 7 slow_cold after the regulator, pump bias and buffer repairs
+
+slow_cold was run again, whole, by `benches/handoff.py --cases slow_cold --extracted build/extracted/pll_vco.spice --shunt slow_cold` on commit 3f77b1a, after `signoff extract signoff/pll_vco.toml pll_vco` in a clean clone of that commit (run folder build/runs/handoff-slow_cold). That commit holds pll_ea with its second stage at twice the tail current, the pump bias that follows the ring's gain over temperature, and the output buffer's filtered rail (regulator slew, temperature hold and supply notes). The case characterised its own corner, and its operating point needed the 1 Tohm node shunts as before (section 5). pll_vco is extracted and every other cell schematic. The model ran beside it with `pllmodel handoff` on the case's own characterisation, as in section 2. The figures are given in the following table beside those of section 6.
+
+| Figure | slow_cold, section 6 | slow_cold, now |
+|---|---:|---:|
+| band, code | 6, 4 | 6, 3 |
+| vctrl, vset at hold falling (V) | 0.5682, 0.5682 | 0.5681, 0.5685 |
+| first divider edge after hold falls (ns) | 2.00 | 5.24 |
+| cycle slips, transistor and model | 1, 1 | 1, 1 |
+| lowest vctrl after hold falls (V), at (us) | 0.4878, 0.041 | 0.5085, 0.041 |
+| highest gate voltage after hold falls (V) | | 1.866 |
+| largest move of vset between 2 ns windows in the first 100 ns (mV) | | 9.3 |
+| largest move of vring against vset in the first 100 ns (mV) | 5.4 | 3.7 |
+| transistor lock (us) | 4.580 | 4.640 |
+| model lock (us) | 4.680 | 4.740 |
+| model against transistor | +2.2% | +2.2% |
+| cycles held within 100 ps at the end of the run | 33 | 34 |
+| CPU minutes, characterisation and whole-PLL run | | 9.2, 107.4 |
+
+The transistors lock 4.64 us after hold falls and the model 0.10 us later, the same difference as before the repairs. The trim now picks code 3 where it picked code 4, because the pump's unit current follows the ring's gain. vring moved at most 3.7 mV against vset during acquisition, against 5.4 mV before. The first edges after hold falls still make one cycle slip on transistors and in the model, which drops vctrl to 0.5085 V 41 ns after hold falls. The run shared the 8 cores with three to five other simulators.

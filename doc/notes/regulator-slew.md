@@ -123,13 +123,7 @@ The model bench was not run at tt or ff, and the loop, loop13, hold, pump and os
 
 ## 5 Cold waits
 
-Below 0 C the benches wait for the start-up dip of vring that the old amplifier's slew caused (regulator noise notes, section 7). The waits are listed in the following table.
-
-| Bench | Below 0 C | Above |
-|---|---|---|
-| characterisation (benches/lib/characterise.py), every ring deck | first ring level ends at 100 ns (RING_COLD) | 16 ns (RING_START) |
-| osc (benches/osc.py) | frequency window opens at 100 ns | 10 ns (SETTLE) |
-| supply (benches/supply.py), rippled run and its curve | window opens at 124 ns, and the curve's taps start 84 ns later | 40 ns |
+Below 0 C the benches waited for the start-up dip of vring that the old amplifier's slew caused (regulator noise notes, section 7). The waits, and the common levels that replaced them, are listed in section 5.3.
 
 With the new cell the three waits were removed (commit 2aa2f6d) and the osc and supply benches were run with and without them. The dip is gone, but both benches' figures moved, so the removal was reverted and the waits are kept. The runs are described below.
 
@@ -167,9 +161,48 @@ The figures are not equal within the 0.0001 to which the bench prints them. Ever
 
 Without the waits the curve read the band lower, as the osc bench does, so the lock point came out 1.2 mV higher and the run held 702.1 MHz against 700.0 MHz. The peak-to-peak jitter rose by 3 ps. The two changes, the lock point and the earlier window, were not separated. The figure with the waits (16.16 ps) is below that of the old cell in the last whole run (17.62 ps at ff).
 
-### 5.3 What remains
+### 5.3 One first level at every temperature
 
-The waits cost about 3.8 CPU minutes in the osc bench at -40 C and 2.5 in the supply bench at ff, and the characterisation's 100 ns first level adds to every cold ring deck. They can leave the benches once the settling that they now hide is handled at every temperature, either by a common start long enough for the taps (about 35 ns in the osc bench) or by a faster settle of vset after the ring starts. Neither was done here.
+The settling that the waits hid is not a cold effect. After the ring starts from its operating point, the ring's current and vset settle over some tens of nanoseconds at every temperature, and a first level that ends at 16 ns reads the ring slow at 27 and 105 C as well. Band 0 was run through the characterisation's ring deck with its first level ending at 16, 40 and 100 ns by `benches/first_level.py --corner C --temp T --first 16,40,100 --bands 0 --extracted build/extracted/pll_vco.spice` (commit c92644e, whose ring deck is that of the characterisation with the first level given, extracted pll_vco and schematic elsewhere, run folders build/runs/first_level-C_T). The frequency at the first level (vacc_lo) is given in the following table in MHz.
+
+| Corner | 16 ns | 40 ns | 100 ns | 16 ns against 100 | 40 ns against 100 |
+|---|---:|---:|---:|---:|---:|
+| ss, -40 C | 241.991 | 287.478 | 287.790 | -15.9% | -0.11% |
+| ff, -40 C | 525.398 | 528.665 | 528.546 | -0.60% | +0.02% |
+| tt, 27 C | 373.749 | 380.581 | 380.444 | -1.76% | +0.04% |
+| ss, 105 C | 278.614 | 291.008 | 291.013 | -4.26% | -0.00% |
+
+The four later levels, each reached by a ramp and read after 12 ns, agree within 0.15% between the three lengths at every corner, which is the scatter of a 4 ns window after that settling. The 16 ns level therefore read the lowest point of every curve 1.8% low at tt and 4.3% low at ss, 105 C in every whole run until now, and 40 ns reads it within 0.11% of 100 ns at both temperatures.
+
+The benches were changed as listed in the following table (commit c92644e). No bench holds a wait or a level that depends on the temperature.
+
+| Bench | Before, below 0 C | Before, above | Now, at every temperature |
+|---|---|---|---|
+| characterisation, every ring deck and the band scan | first level ends at 100 ns | 16 ns | 40 ns (RING_START) |
+| characterisation, regulator step | step at 100 ns, run to 132 ns | the same | step at 40 ns, run to 72 ns |
+| osc, frequency window | opens at 100 ns | 10 ns | 40 ns |
+| reg, band 0's segment | ends at 100 ns | 40 ns | 40 ns |
+| supply, the curve's levels | as the characterisation | as the characterisation | 40 ns, as the characterisation |
+| supply, rippled run's window | opens at 124 ns | 40 ns | 120 ns |
+
+The regulator step of the characterisation was run at 40 and 100 ns by the same script with `--regulator --first 40,100`. The 20 mV step gave a rise of 20.068 and 20.088 mV and settled within 5% after 12.47 and 11.46 ns at ss, -40 C, and 20.042 and 20.093 mV with 9.47 and 10.30 ns at tt. The settling times differ by one ring cycle, the resolution of the step's samples, in both directions.
+
+`signoff sim signoff/pll.toml osc --corner ss --at temp=-40` was run on commit 3f77b1a (window from 100 ns) and on c92644e (from 40 ns), extracted pll_vco and schematic elsewhere. range_low moved from 289.2262 to 289.0756 MHz (-0.05%), range_high from 1189.858 to 1189.394 MHz (-0.04%), band_overlap from 89.0591 to 89.0662% and kvco from 2.2344 to 2.2336 GHz/V. The bench's transients held 80,869 time points before and 42,175 after.
+
+`signoff sim signoff/pll.toml hold --corner ss` on c92644e, whose cold end now starts on the 40 ns level, gave hold_margin 59.5 mV, hold_bandwidth_low 1.727 MHz and hold_bandwidth_high 1.966 MHz, against 59.5 mV, 1.729 MHz and 1.954 MHz in the whole run of 4083b94.
+
+The supply bench's rippled run was first given the common 40 ns window. At ff (`signoff sim signoff/pll.toml supply --corner ff`) it gave 15.57 ps against 11.01 ps in the whole run of 4083b94, and at slow_cold (`benches/crossings.py --crossings slow_cold --benches supply`) 22.49 ps against 19.50 ps. A fit of a mean, a slope and a 20 MHz sine to the slow_cold error from 150 ns on left a residual of 10.1 ps at 41 ns that decayed with a time constant of about 12 ns and a further 1.5 ps that decayed over about 100 ns, the filtered rail of pll_outbuf (0.5 kohm and 74 pF, 37 ns). The first edges thus measured the start and not the ripple. The window now opens at 120 ns at every temperature, three time constants of that rail, which also removes the start from the warm figures. The figures with the 120 ns window (commit c92644e, extracted pll_vco and schematic elsewhere) are given in the following table beside those of the whole run of 4083b94, whose window opened at 40 ns at tt and at 124 ns at ff, and of the crossing notes, section 7.
+
+| Figure | tt | ff, -40 C | slow_cold |
+|---|---:|---:|---:|
+| jitter_pp_ps, before | 12.93 | 11.01 | 19.50 |
+| jitter_pp_ps, window from 40 ns | | 15.57 | 22.49 |
+| jitter_pp_ps, window from 120 ns | 8.89 | 10.81 | 14.93 |
+| band, code | 3, 3 | 0, 2 | 5, 3 |
+| f_mhz | 700.35 | 699.78 | 700.44 |
+| cpu_minutes, from 120 ns | 29.19 | 29.81 | 29.17 |
+
+The tt and ff runs were made by `signoff sim signoff/pll.toml supply --corner C`, and slow_cold by `benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice`, three benches side by side with the hand-off run on the same machine, which raised the CPU minutes. At slow_cold from 120 ns the fit of a mean, a slope and a 20 MHz sine gives 6.86 ps peak and leaves 1.23 ps, so the figure is the ripple's own. At tt the figure fell by 4.0 ps. Both the window and the curve's first level changed there, and the two causes were not separated. SLOWCOLDOLD
 
 ## 6 Design notes
 

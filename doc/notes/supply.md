@@ -25,7 +25,7 @@ target = I0 x G x N x 8 fref / (128 x (vtrim_hi - vtrim_lo))
 
 with I0 the code 0 current. The bench prints the code that the sequencer's own comparison gives on the band's quadratic as logic_code, and the ratio of the chosen code's loop gain to the target as loop_gain_ratio. The loop gain is taken in place of a sweep of the codes, because the pump is held off in the rippled run, so the code moves only the pump's load and leakage on vctrl, while a second code would double the rippled run of about 17 CPU minutes.
 
-The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 550 ns. Every measurement starts at 40 ns, by which the regulator and the buffer bias have settled, and covers ten whole ripple periods. A slower creep of the ring frequency at ss is described in section 3. The figures that the bench prints are listed in the following table.
+The rippled run uses the trap method with a largest step of 7 ps (204 steps per cycle at 700 MHz) and lasts 630 ns. Every measurement starts at 120 ns, after the ring's start and three time constants of the buffer's filtered rail (regulator slew notes, section 5.3), and covers ten whole ripple periods. A slower creep of the ring frequency at ss is described in section 3. The figures that the bench prints are listed in the following table.
 
 | Figure | Meaning |
 |---|---|
@@ -138,7 +138,7 @@ The stages were ranked in a stand-in deck of pll_outbuf alone (ss, a 700 MHz sin
 
 The second stage carries most of the error, because its input o1 has the slow edges of the class-A first stage and its trip point moves with its supply. The third stage and the clk_out driver partly cancel each other. Wider first stages (2/4 um) or a 25 kohm bias resistor changed the error by less than 2 ps, so filtering the supply of the first two stages was chosen.
 
-The stages draw 46 uA at the operating point and 73 uA while running at ss and 700 MHz, so the rail settles from its operating point after every start. The bench measures from 40 ns above 0 C, and a slow rail bows the first edges. The filter was chosen from the stand-in runs of the following table (ss, 700 MHz), read from 40 ns as the bench reads and from 200 ns.
+The stages draw 46 uA at the operating point and 73 uA while running at ss and 700 MHz, so the rail settles from its operating point after every start. When the filter was chosen the bench measured from 40 ns above 0 C, and a slow rail bows the first edges. It now measures from 120 ns at every temperature (regulator slew notes, section 5.3). The filter was chosen from the stand-in runs of the following table (ss, 700 MHz), read from 40 ns as the bench reads and from 200 ns.
 
 | R (kohm) | C (pF) | From 40 ns (ps pk-pk) | From 200 ns (ps pk-pk) |
 |---:|---:|---:|---:|
