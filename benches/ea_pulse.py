@@ -171,13 +171,17 @@ def window(series, start, stop):
     return [v for t, v in series if start <= t < stop]
 
 
-def against(vset, vring, at, stop, baseline=BASELINE, name="event"):
+def against(vset, vring, at, stop, baseline=BASELINE, name="event", start=True):
     """Largest move of vring against the sense of vset after an event, in V.
 
     vset and vring are (t, v) series. The sense is the sign of vset's largest
     excursion from its mean over baseline before at, and the move is taken
     from vring's mean over the same time. Returns (move, excursion, drift),
     drift being vring's span over the baseline.
+
+    Only the first event of a deck follows the start, so only there does a
+    drift fail. Before a later event vring may still be moving from the
+    earlier one, which that event's own span has measured.
     """
     set_before = window(vset, at - baseline, at)
     ring_before = window(vring, at - baseline, at)
@@ -192,7 +196,7 @@ def against(vset, vring, at, stop, baseline=BASELINE, name="event"):
     set_base = sum(set_before) / len(set_before)
     ring_base = sum(ring_before) / len(ring_before)
     drift = max(ring_before) - min(ring_before)
-    if drift > DRIFT_MAX:
+    if start and drift > DRIFT_MAX:
         pllbench.fail("%s: vring moved %.1f mV before it, so it starts unsettled"
                       % (name, drift * 1e3))
     excursion = max((v - set_base for v in set_after), key=abs)
@@ -217,7 +221,7 @@ def measure(path, vdd, side, at):
     vset = list(zip(times, wave["v(vset)"]))
     pulse = SIDES[side][2]
     results = {"select_" + side: against(vset, vring, at["select"], at["pulse"], name="select_" + side),
-               pulse: against(vset, vring, at["pulse"], at["stop"], name=pulse)}
+               pulse: against(vset, vring, at["pulse"], at["stop"], name=pulse, start=False)}
     return results, fastest([t for t in edges if t >= at["select"] - BASELINE])
 
 

@@ -139,6 +139,18 @@ class WaveFile(QuietFailure):
         self.assertAlmostEqual(results["select_lo"][0], 0.015, delta=1e-3)
         self.assertAlmostEqual(results["up"][0], 0.025, delta=1e-3)
 
+    def test_ringing_before_the_pulse_is_measured(self):
+        # vring overshoots after the hand-off and falls 35 mV below its base
+        # through the pulse's baseline: the hand-off's span holds the fall,
+        # and the pulse is measured from its moving base
+        times, vset, vring, ph0 = wave(
+            lambda t: 0.06 * rise(t, EVENT) + 0.08 * bump(t, 45e-9),
+            lambda t: 0.09 * bump(t, 28e-9) - 0.035 * bump(t, 39e-9, 2e-9))
+        rows = list(zip(times, vset, vring, ph0))
+        results, _ = ea_pulse.measure(self.write(self.text(rows)), VDD, "lo", self.AT)
+        self.assertAlmostEqual(results["select_lo"][0], 0.035, delta=3e-3)
+        self.assertGreater(results["up"][2], 0.01)
+
     def test_missing_column_fails(self):
         text = self.text(self.rows()).replace("v(ph0)", "v(ph1)", 1)
         self.assertFails(ea_pulse.measure, self.write(text), VDD, "lo", self.AT)
