@@ -117,6 +117,67 @@ With a first level of 16 ns at ss, 105 C, reg read band 0's current 2% below tha
 
 When pll_cal switches vset from vctrl to a trim tap with the precharge on, vset overshot vtrim_hi by about 90 mV at ss, -40 C and had not settled 30 ns later, so each side of ea_pulse starts on its own tap in a deck of its own. The calibration waits 8 reference cycles before it counts, so this settling does not reach the logic's counts.
 
-## 8 Not run
+## 8 Planted fault
 
-The PNG plot of vring and vset through the up pulse was not made, because neither /usr/bin/python3 nor $PYTHON_EXE has matplotlib on this machine. No whole `signoff run` was made with the new rows, and no fault was aimed at either bench. ea_pulse judges the pump pulses of the real pll_cp on the real bias only, so the design review's case of 57 uA at ss, -40 C (twice what pll_cp gives there) is not in its figure.
+### 8.1 Narrow second-stage load
+
+The fault ea_gate_load_narrow draws the second-stage load XMgl of pll_ea at 52 um in place of 256 um (l = 1 um, ng = 8). It then sources 6.5 x ib, 65 uA at 10 uA of ib or about 0.4 of the 160 uA tail, where the cell sources twice the tail, so it is the design review's fault (D1) a little stronger than in the review's own case, in which XMgl sourced half the tail. The fault check plants it in a copy and runs the row ea_pulse at every corner at -40 and 105 C.
+
+Each point was run on a copy of commit 3f77b1a with the patch applied, one bench at one corner and temperature at a time, by `signoff sim signoff/pll.toml ea_pulse --corner C --at temp=T -j 2`, with pll_vco extracted from its layout and the other cells from their schematics. The figures are given in the following table, in mV, each move followed by vset's excursion in parentheses. The CPU minutes were read on a machine shared with other runs.
+
+| Corner | select_lo | up | select_hi | down | against_mv | CPU (min) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 0.967 (58.7) | 252.0 (84.7) | 0.051 (-50.2) | 0 (-92.4) | 252.0 | 5.75 |
+| ss, 105 C | 0.195 (67.4) | 0.088 (137.2) | 0 (-64.2) | 0 (-139.6) | 0.195 | 4.77 |
+| tt, -40 C | 3.358 (62.8) | 224.2 (107.0) | 0 (-51.0) | 0 (-124.3) | 224.2 | 5.94 |
+| tt, 105 C | 0.118 (77.2) | 0.054 (182.6) | 0 (-69.3) | 0 (-182.1) | 0.118 | 3.98 |
+| ff, -40 C | 4.409 (72.5) | 192.5 (144.7) | 0 (-55.5) | 0 (-165.8) | 192.5 | 8.66 |
+| ff, 105 C | 0 (89.2) | 0 (240.8) | 0 (-75.9) | 0 (-239.6) | 0 | 4.64 |
+
+The row is missed at every -40 C point, by 192 to 252 mV on the up pulse, and met at 105 C (at most 0.195 mV). The bench gave a figure at all six points, and the six runs took 33.7 CPU minutes, which the fault check adds to every whole run. At ss, -40 C vring barely rose during the up pulse, fell 252 mV below its level before the pulse once the pulse ended, while vset was still about 28 mV above its own, and then overshot to 1.39 V. vring thus lags a fast rise of vset and then swings far past its level both ways.
+
+The width of 52 um lies in a narrow band. At tt, -40 C loads of 56 and 64 um are met (1.17 and 0.174 mV), and loads of 32 to 48 um move vring the wrong way on the hand-off by 218 to 298 mV (read as in section 8.2) but leave it moving by more than 3 mV over a base window (section 2.2), before the up pulse with 40 and 48 um and before the hand-off with 32 um, so the bench stops and gives no figure. A run that gives no figure is no catch, so a narrower load does not serve as the fault although it fails worse.
+
+### 8.2 Other candidates
+
+The other candidates are listed in the following table. They were run with the same command on copies of the same commit as in section 8.1, and the rows named none are of the clean cell.
+
+| Name | Change in pll_ea |
+|---|---|
+| gl16 to gl64 | XMgl at 16, 32, 40, 48, 56 or 64 um (2 to 8 x ib) in place of 256 um |
+| rz_short | bottom plate of Xcc on gate, so Xrz carries no current and the zero of Cc lies in the right half plane |
+| l1_x4 | mirror load XMl1 at 64/1 um ng=8, so it pulls four times the current of XMfb out of o1 |
+
+Their figures are given in the following table, in mV as above. A run marked unsettled stopped because vring moved by more than 3 mV over the base window named, and gave no figure. The gl32 runs other than ff, 105 C come from the fault check described below, which gave the same figures at ff, 105 C as the run of its own.
+
+| Candidate | Corner | select_lo | up | select_hi | down | against_mv | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| none | tt, 105 C | 0 (75.2) | 0 (181.5) | 0 (-69.3) | 0 (-181.1) | 0 | 4.74 |
+| none | ff, 105 C | 0 (86.6) | 0 (237.0) | 0 (-75.9) | 0 (-235.6) | 0 | 6.02 |
+| gl16 | ff, 105 C | unsettled before up (132.0 mV) and down (21.1 mV) | | | | none | |
+| gl32 | ff, 105 C | 101.8 (105.6) | 155.0 (222.2) | 0 (-75.9) | 112.7 (-239.3) | 155.0 | 10.94 |
+| gl32 | ss, 105 C | unsettled before up (139.6 mV) | | | | none | |
+| gl32 | tt, 105 C | unsettled before up (38.1 mV) | | | | none | |
+| gl32 | ss, -40 C | unsettled before select_lo (96.8 mV) and select_hi (71.6 mV) | | | | none | |
+| gl32 | tt, -40 C | unsettled before select_lo (10.7 mV) and select_hi (6.3 mV) | | | | none | |
+| gl32 | ff, -40 C | unsettled before up (71.3 mV) | | | | none | |
+| gl40 | ff, 105 C | 5.1 (94.1) | 94.2 (223.9) | 0 (-75.9) | 0 (-239.5) | 94.2 | 8.11 |
+| gl40 | tt, 105 C | 5.7 (81.7) | 130.0 (165.8) | 0 (-69.3) | 0 (-182.4) | 130.0 | 5.61 |
+| gl40 | tt, -40 C | unsettled before up (37.9 mV) | | | | none | |
+| gl40 | ss, -40 C | no operating point in the lo deck, see below | | | | none | |
+| gl48 | ff, 105 C | 0.242 (90.1) | 0 (230.1) | 0 (-75.9) | 0 (-239.6) | 0.242 | 8.23 |
+| gl48 | tt, -40 C | unsettled before up (56.0 mV) | | | | none | |
+| gl56 | tt, -40 C | 1.168 (60.7) | 0.017 (120.1) | 0 (-51.0) | 0 (-124.4) | 1.168 | 4.49 |
+| gl64 | ff, 105 C | 0 (88.1) | 0 (237.3) | 0 (-75.9) | 0 (-239.6) | 0 | 6.19 |
+| gl64 | tt, -40 C | 0.174 (59.2) | 0 (125.7) | 0 (-51.1) | 0 (-124.4) | 0.174 | 3.81 |
+| rz_short | ff, 105 C | 3.93 (88.4) | 1.26 (237.7) | 1.75 (-75.9) | 0.93 (-236.4) | 3.93 | 5.64 |
+| rz_short | tt, -40 C | 4.50 (58.5) | 1.89 (125.2) | 2.75 (-51.1) | 1.49 (-124.8) | 4.50 | 5.31 |
+| l1_x4 | ff, 105 C | 0 (89.0) | 0 (237.6) | 0 (-75.9) | 0 (-236.8) | 0 | 8.17 |
+
+gl32 and gl40 are caught at ff and tt, 105 C where the bench gives a figure, but at the other points vring is still moving when a base window opens, either 25 ns after the hand-off or, at ss and tt, -40 C with gl32, after the start. Read from the waves of these stopped runs with the bench's own measurement and without its settle check, the hand-off from vtrim_lo moved vring against vset by 138 to 298 mV (gl32 at ss and tt, 105 C and at tt and ff, -40 C, gl40 and gl48 at tt, -40 C). With gl40 at ss, -40 C the lo deck's operating point failed gmin and source stepping, and ngspice's transient operating point ran for 20 minutes before the run was stopped. rz_short moves vring against vset by at most 4.5 mV at the two points run, and l1_x4 not at all at ff, 105 C. A larger Cc was not tried.
+
+The sign-off's fault check was run once, with gl32 as the only fault of a copy of the configuration (`signoff run signoff/pll.toml --only faults -j 1`). It ran the faulted row at the six points and reported it as an error, 5 of 6 runs having given no value. It then began a clean run of the spec check for every row, not for ea_pulse alone, which was stopped because it needs the CPU of a whole spec check, so that check gave no verdict. The check was not run with ea_gate_load_narrow, whose row was run at the six points by `signoff sim` as in section 8.1.
+
+### 8.3 Not run
+
+The PNG plot of vring and vset through the up pulse of this bench was not made, because neither /usr/bin/python3 nor $PYTHON_EXE has matplotlib on this machine. doc/plots/ea_slew.png shows vset and vring through the slew deck of the regulator slew notes (section 7), not through this bench. ea_pulse judges the pump pulses of the real pll_cp on the real bias only, so the design review's case of 57 uA at ss, -40 C (twice what pll_cp gives there) is not in its figure. The clean cell at ff, 105 C moved vset by 86.6 mV on select_lo and 237.0 mV on the up pulse, against 94.7 and 260.2 mV in section 5, which ran earlier cells and benches. The difference was not traced.
