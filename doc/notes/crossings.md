@@ -173,7 +173,7 @@ The first two stages of pll_outbuf now run from a rail filtered by 0.73 kohm and
 
 Every crossing meets the row (30 ps) with 9.7 ps or more to spare. The stretch aim of 20 ps is met at fast_hot_low, ss_bcs and ff_wcs and missed by 0.32 ps at slow_cold, which stays the worst case and is the figure to quote. A fit of a 20 MHz sine, a mean and a slope to the error at slow_cold gives 9.42 ps peak, and the rest spans 1.15 ps, so the remaining error is the ripple's own and not the rail's settling. The vset and vring ripple did not change, so the remainder comes through the regulator's paths and the buffer stages still on vdd. A filter of 52 pF in place of 37 pF gave 20.22 ps here (supply notes, section 8), so a larger capacitor alone does not recover the aim.
 
-The paths were then separated at this crossing in copies of the bench's run folder (supply notes, section 8.1). The ring tap ph0 alone carries 14.86 ps and the buffer adds 5.65 ps in phase with it. Moving the third stage to the filtered rail gave 23.07 ps, and a second RC section gave 21.44 and 21.78 ps because the slower rail bows the first measured edges. A single section of 0.5 kohm and 74 pF bowed little and gave 19.50 ps at slow_cold in the bench itself (`python3 benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice` on commit 3f368d9, band 5, code 3, run folder build/runs/crossings-slow_cold/supply), so the stretch aim is met at slow_cold with 0.50 ps to spare. The other three crossings were then run on this filter with the same command (commit ab59429, whose cells are those of 3f368d9, run folders build/runs/crossings-NAME/supply), side by side. They gave the figures below, so every crossing now meets the 20 ps aim, with slow_cold still the worst. The largest remaining path is the regulator's, outside the buffer.
+The paths were then separated at this crossing in copies of the bench's run folder (supply notes, section 8.1). The ring tap ph0 alone carries 14.86 ps and the buffer adds 5.65 ps in phase with it. Moving the third stage to the filtered rail gave 23.07 ps, and a second RC section gave 21.44 and 21.78 ps because the slower rail bows the first measured edges. A single section of 0.5 kohm and 74 pF bowed little and gave 19.50 ps at slow_cold in the bench itself (`python3 benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice` on commit 3f368d9, band 5, code 3, run folder build/runs/crossings-slow_cold/supply), so the stretch aim is met at slow_cold with 0.50 ps to spare. The other three crossings were then run on this filter with the same command (commit ab59429, run folders build/runs/crossings-NAME/supply), side by side. Between 3f368d9 and ab59429 pll_ea was repaired (regulator slew notes), so these three crossings hold the new amplifier and slow_cold the old one. They gave the figures below, so every crossing met the 20 ps aim. Section 8 gives all four crossings on the same cells. The largest remaining path is the regulator's, outside the buffer.
 
 | Figure | fast_hot_low | ss_bcs | ff_wcs |
 |---|---:|---:|---:|

@@ -33,7 +33,7 @@ The first level is 100 ns at every temperature. vset sits on the tap through the
 
 The ring's ripple on vring is removed by taking the mean of vring over each ring cycle, between rising crossings of ph0 at vdd/2. A gap between crossings longer than 4 ns is no cycle, since the ring has stopped, and its own samples are kept so that a dip is not averaged away. For each case the bench takes the means of vset and of vring over the 5 ns before the event as their bases. The sense of the case is the sign of vset's largest excursion from its base up to the next event, and the move against it is the largest excursion of vring from its base in the opposite direction, or zero. against_mv is the largest move over the four cases.
 
-The bench fails on a missing or garbled wave file, on a ring that never ran, on a case whose vset moves less than 5 mV (a failed stimulus), and on vring moving more than 3 mV over a base window (a start that has not settled). It prints the move, vset's excursion and vring's drift over the base for every case, the fastest ring cycle of each deck and cpu_minutes. The measurement's tests are in benches/lib/test_ea_pulse.py.
+The bench fails on a missing or garbled wave file, on a ring that never ran, on a case whose vset moves less than 5 mV (a failed stimulus), and on vring moving more than 3 mV over the base window of a deck's first event (a start that has not settled). Before a deck's second event vring may still be moving from the first, and that event is measured from its moving base (section 8.1). It prints the move, vset's excursion and vring's drift over the base for every case, the fastest ring cycle of each deck and cpu_minutes. The measurement's tests are in benches/lib/test_ea_pulse.py.
 
 ## 3 reg
 
@@ -136,7 +136,19 @@ Each point was run on a copy of commit 3f77b1a with the patch applied, one bench
 
 The row is missed at every -40 C point, by 192 to 252 mV on the up pulse, and met at 105 C (at most 0.195 mV). The bench gave a figure at all six points, and the six runs took 33.7 CPU minutes, which the fault check adds to every whole run. At ss, -40 C vring barely rose during the up pulse, fell 252 mV below its level before the pulse once the pulse ended, while vset was still about 28 mV above its own, and then overshot to 1.39 V. vring thus lags a fast rise of vset and then swings far past its level both ways.
 
-The width of 52 um lies in a narrow band. At tt, -40 C loads of 56 and 64 um are met (1.17 and 0.174 mV), and loads of 32 to 48 um move vring the wrong way on the hand-off by 218 to 298 mV (read as in section 8.2) but leave it moving by more than 3 mV over a base window (section 2.2), before the up pulse with 40 and 48 um and before the hand-off with 32 um, so the bench stops and gives no figure. A run that gives no figure is no catch, so a narrower load does not serve as the fault although it fails worse.
+The runs above were made with the bench of 3f77b1a, which stopped whenever vring moved by more than 3 mV over any base window (section 2.2). At tt, -40 C loads of 56 and 64 um are met (1.17 and 0.174 mV), and loads of 32 to 48 um move vring the wrong way on the hand-off by 218 to 298 mV (read as in section 8.2), but left it moving over a base window, before the up pulse with 40 and 48 um and before the hand-off with 32 um, so that bench stopped and gave no figure.
+
+Since commit 4c82170 only the base window of a deck's first event, which follows the start, fails on a drift. Before the pulse vring may still be moving from the hand-off, whose own span has measured that move, so the pulse is measured from its moving base. The 52 um runs above stay as they are under this change, since no base window of theirs drifted by more than 3 mV. The 48 um load was run again on the new bench, on a copy of 4c82170 with the same command, and gave the figures below at the five points not yet run with it. At ff, 105 C its run on 3f77b1a gave a figure (0.242 mV, section 8.2), so the new bench gives the same there.
+
+| Corner | select_lo | up | select_hi | down | against_mv | CPU (min) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 2.56 (62.6) | 279.24 (84.5) | 0.061 (-50.4) | 0 (-92.5) | 279.24 | 4.92 |
+| ss, 105 C | 0.284 (68.0) | 0.100 (135.1) | 0 (-64.2) | 0 (-139.6) | 0.284 | 4.91 |
+| tt, -40 C | 217.14 (75.7) | 0 (121.0) | 0 (-51.0) | 0 (-124.3) | 217.14 | 7.99 |
+| tt, 105 C | 0.208 (77.9) | 0.077 (176.8) | 0 (-69.3) | 0 (-182.2) | 0.208 | 4.44 |
+| ff, -40 C | 204.43 (92.8) | 293.60 (137.2) | 0 (-55.5) | 0 (-165.8) | 293.60 | 8.89 |
+
+With the new bench the 48 um load is caught at every -40 C point as well, so the band of caught widths reaches at least from 48 to 52 um. The fault stays at 52 um, the width whose six points were all run. With 40 um the lo deck found no operating point at ss, -40 C, and with 32 um vring had not settled from the start at ss and tt, -40 C, so neither gives a figure at every point.
 
 ### 8.2 Other candidates
 

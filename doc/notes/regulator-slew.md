@@ -191,18 +191,18 @@ The regulator step of the characterisation was run at 40 and 100 ns by the same 
 
 `signoff sim signoff/pll.toml hold --corner ss` on c92644e, whose cold end now starts on the 40 ns level, gave hold_margin 59.5 mV, hold_bandwidth_low 1.727 MHz and hold_bandwidth_high 1.966 MHz, against 59.5 mV, 1.729 MHz and 1.954 MHz in the whole run of 4083b94.
 
-The supply bench's rippled run was first given the common 40 ns window. At ff (`signoff sim signoff/pll.toml supply --corner ff`) it gave 15.57 ps against 11.01 ps in the whole run of 4083b94, and at slow_cold (`benches/crossings.py --crossings slow_cold --benches supply`) 22.49 ps against 19.50 ps. A fit of a mean, a slope and a 20 MHz sine to the slow_cold error from 150 ns on left a residual of 10.1 ps at 41 ns that decayed with a time constant of about 12 ns and a further 1.5 ps that decayed over about 100 ns, the filtered rail of pll_outbuf (0.5 kohm and 74 pF, 37 ns). The first edges thus measured the start and not the ripple. The window now opens at 120 ns at every temperature, three time constants of that rail, which also removes the start from the warm figures. The figures with the 120 ns window (commit c92644e, extracted pll_vco and schematic elsewhere) are given in the following table beside those of the whole run of 4083b94, whose window opened at 40 ns at tt and at 124 ns at ff, and of the crossing notes, section 7.
+The supply bench's rippled run was first given the common 40 ns window. At ff (`signoff sim signoff/pll.toml supply --corner ff`) it gave 15.57 ps against 11.01 ps in the whole run of 4083b94, and at slow_cold (`benches/crossings.py --crossings slow_cold --benches supply`) 22.49 ps against 14.83 ps from 124 ns on commit 3f77b1a. A fit of a mean, a slope and a 20 MHz sine to the slow_cold error from 150 ns on left a residual of 10.1 ps at 41 ns that decayed with a time constant of about 12 ns and a further 1.5 ps that decayed over about 100 ns, the filtered rail of pll_outbuf (0.5 kohm and 74 pF, 37 ns). The first edges thus measured the start and not the ripple. The window now opens at 120 ns at every temperature, three time constants of that rail, which also removes the start from the warm figures. The figures with the 120 ns window (commit c92644e, extracted pll_vco and schematic elsewhere) are given in the following table beside those of the whole run of 4083b94, whose window opened at 40 ns at tt and at 124 ns at ff, and of the same crossing command on commit 3f77b1a (window from 124 ns).
 
 | Figure | tt | ff, -40 C | slow_cold |
 |---|---:|---:|---:|
-| jitter_pp_ps, before | 12.93 | 11.01 | 19.50 |
+| jitter_pp_ps, before | 12.93 | 11.01 | 14.83 |
 | jitter_pp_ps, window from 40 ns | | 15.57 | 22.49 |
 | jitter_pp_ps, window from 120 ns | 8.89 | 10.81 | 14.93 |
 | band, code | 3, 3 | 0, 2 | 5, 3 |
 | f_mhz | 700.35 | 699.78 | 700.44 |
 | cpu_minutes, from 120 ns | 29.19 | 29.81 | 29.17 |
 
-The tt and ff runs were made by `signoff sim signoff/pll.toml supply --corner C`, and slow_cold by `benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice`, three benches side by side with the hand-off run on the same machine, which raised the CPU minutes. At slow_cold from 120 ns the fit of a mean, a slope and a 20 MHz sine gives 6.86 ps peak and leaves 1.23 ps, so the figure is the ripple's own. At tt the figure fell by 4.0 ps. Both the window and the curve's first level changed there, and the two causes were not separated. SLOWCOLDOLD
+The tt and ff runs were made by `signoff sim signoff/pll.toml supply --corner C`, and slow_cold by `benches/crossings.py --crossings slow_cold --benches supply --extracted build/extracted/pll_vco.spice`, three benches side by side with the hand-off run on the same machine, which raised the CPU minutes. At slow_cold from 120 ns the fit of a mean, a slope and a 20 MHz sine gives 6.86 ps peak and leaves 1.23 ps, so the figure is the ripple's own. At tt the figure fell by 4.0 ps. Both the window and the curve's first level changed there, and the two causes were not separated. At slow_cold the bench of 3f77b1a, from 124 ns, gave 6.84 ps peak and 1.28 ps left, so the two windows read the same error. The 19.50 ps of the crossing notes, section 7, was made before the repair of pll_ea.
 
 ## 6 Design notes
 
