@@ -182,3 +182,18 @@ The paths were then separated at this crossing in copies of the bench's run fold
 | code | 3 | 3 | 3 |
 | f_mhz | 700.08 | 700.41 | 700.15 |
 | cpu_minutes | 9.11 | 9.06 | 11.65 |
+
+## 8 Supply bench with the common window
+
+The supply bench's rippled run now opens its window at 120 ns at every temperature, three time constants of the buffer's filtered rail after the ring's start, and its curve's first level ends at 40 ns (regulator slew notes, section 5.3). The bench was run at the four crossings by `benches/crossings.py --crossings NAME --benches supply --extracted build/extracted/pll_vco.spice` on commit c92644e, each crossing a process of its own, side by side (run folders build/runs/crossings-NAME/supply, extracted pll_vco, schematic elsewhere). slow_cold was also run with the same command on commit 3f77b1a, whose window opened there at 124 ns. Every crossing holds the repaired pll_ea. The figures are given in the following table.
+
+| Figure | slow_cold, 3f77b1a | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---:|---:|---:|---:|---:|
+| jitter_pp_ps | 14.83 | 14.93 | 9.47 | 11.52 | 7.55 |
+| band | 5 | 5 | 1 | 4 | 1 |
+| code | 3 | 3 | 3 | 3 | 3 |
+| vlock_v | 0.574 | 0.574 | 0.5848 | 0.5773 | 0.6229 |
+| f_mhz | 700.52 | 700.44 | 700.16 | 700.56 | 700.00 |
+| cpu_minutes | 27.13 | 29.17 | 25.41 | 24.97 | 26.65 |
+
+Every crossing meets the stretch aim of 20 ps, with 5.1 ps to spare at slow_cold, which stays the worst case. The 19.50 ps of section 7 at slow_cold was made before the repair of pll_ea, and the same crossing gives 14.83 ps on the repaired cell with the earlier window. The figures at fast_hot_low and ss_bcs, whose window moved from 40 to 120 ns, fell by 4.09 and 0.40 ps against section 7, and ff_wcs, whose window moved from 124 to 120 ns, by 0.07 ps. The CPU minutes were read with four to six simulators on the 8 cores.
