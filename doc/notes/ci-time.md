@@ -356,3 +356,25 @@ Commit 4083b94 takes two of the parts of section 9.2 that change no deck: .ci/ru
 | logic | 0.01 | | | 0.0 |
 
 The rows took 254.7 CPU minutes against 273.8 for the same decks on 08d8d4e, 7% less, which is again the machine's state (section 8.2). At that CPU the rows need at least 1910 s on 8 cores, and the spec check took 1983 s. The osc bench's runs ended by 1345 s, the chains by 1703 s, ea_pulse and reg by 1664 s and the pump's last sample at 1983 s. The run meets the 40 minutes by 3.5 minutes and misses the specification's 30 by 6.5. What remains towards 30 minutes is the fault check's chain (section 9.2) and the cold first level, which waits for vset's settling on its tap (regulator slew notes, section 5).
+
+## 10 Run of d5c8397 on a slower machine
+
+Commit d5c8397 gives every bench one first ring level of 40 ns and the supply bench a window from 120 ns at every temperature (regulator slew notes, section 5.3), and adds the planted fault ea_gate_load_narrow, which runs ea_pulse at six points (regulator bench notes, section 8). Its whole .ci/run was made on a clean clone beside the project's shared folder with an empty HOME on 8 cores with nothing else running, from 08:02:46. signoff/pll_vco.toml ended SIGNOFF PASS. In signoff/pll.toml the spec check ended after 3607 s with 30 of 31 rows passed and ref_spur as an error, because no pump sample had finished when the pump bench's guard of 60 minutes ran out. The pump's samples have the lowest slot priority, so they waited for slots behind every other bench. The guards of the benches that wait for slots are now 110 minutes (commit 48755ae). No whole run was made after that change.
+
+The machine was slower than that of section 9.4. Benches whose decks did not change took 2.1 to 2.5 times their CPU minutes of the run of 4083b94 (flow 16.53 against 7.26, vring_max 8.14 against 3.8, ea_off 0.51 against 0.2), so the run's wall time does not compare with section 9.4. The CPU minutes that each bench printed are given in the following table, with the sum divided by 2.28, the flow bench's ratio, beside the sum of section 9.4.
+
+| Bench | tt | ss | ff | Sum | Sum / 2.28 | 4083b94 |
+|---|---|---|---|---|---|---|
+| osc (-40 C, 105 C) | 8.78, 7.88 | 7.21, 6.37 | 9.94, 9.49 | 49.7 | 21.8 | 29.8 |
+| model | 16.88 | 14.93 | 15.02 | 46.8 | 20.5 | 23.8 |
+| loop | 26.06 | 24.12 | 27.76 | 77.9 | 34.2 | 36.5 |
+| loop13 | 22.46 | | | 22.5 | 9.9 | 10.4 |
+| hold, N = 12 to 16 | 26.76 | 23.34 | 21.21 | 71.3 | 31.3 | 40.2 |
+| supply | 26.58 | 25.82 | 26.08 | 78.5 | 34.4 | 33.2 |
+| power | 19.44 | | | 19.4 | 8.5 | 8.8 |
+| vring_max, 4 points a corner | 2.59 | 2.67 | 2.88 | 8.1 | 3.6 | 3.8 |
+| ea_pulse (-40 C, 105 C) | 5.30, 4.46 | 5.08, 5.04 | 8.98, 5.36 | 34.2 | 15.0 | 13.7 |
+| reg (-40 C, 105 C) | 2.52, 2.73 | 2.53, 2.40 | 3.17, 2.46 | 15.8 | 6.9 | 7.6 |
+| flow | 16.53 | | | 16.5 | 7.3 | 7.3 |
+
+The pump bench gave no figure and is left out. Scaled by the flow bench, the benches above took 194 CPU minutes against 215 for the same benches in section 9.4, about 10% less. The osc bench fell most, since its cold runs read from 40 ns instead of 100 ns, and the hold bench, whose cold end now starts on the 40 ns level. The supply bench rose by about 4%, since its rippled run at 27 and 105 C is 80 ns longer. The scaling is an estimate, because the load of a whole run moves the CPU minutes of a bench by up to a factor of two (section 2).
