@@ -378,3 +378,16 @@ The machine was slower than that of section 9.4. Benches whose decks did not cha
 | flow | 16.53 | | | 16.5 | 7.3 | 7.3 |
 
 The pump bench gave no figure and is left out. Scaled by the flow bench, the benches above took 194 CPU minutes against 215 for the same benches in section 9.4, about 10% less. The osc bench fell most, since its cold runs read from 40 ns instead of 100 ns, and the hold bench, whose cold end now starts on the 40 ns level. The supply bench rose by about 4%, since its rippled run at 27 and 105 C is 80 ns longer. The scaling is an estimate, because the load of a whole run moves the CPU minutes of a bench by up to a factor of two (section 2).
+
+The rows that moved by more than their printed resolution against the run of 4083b94 are listed in the following table (worst figure and where, extracted pll_vco and schematic elsewhere). Every other row gave the figure of 4083b94 within its resolution, and each of the 30 rows with a figure is met.
+
+| Row | 4083b94 | d5c8397 | Cause |
+|---|---|---|---|
+| range_low | 531.7 MHz, ff, 105 C | 532.21 MHz, ff, 105 C | osc window from 40 ns, vset settled on its tap |
+| range_high | 995.7 MHz, ss, 105 C | 997.56 MHz, ss, 105 C | the same |
+| supply_jitter | 12.93 ps, tt (ss 12.03, ff 11.01) | 10.81 ps, ff (tt 8.89, ss 9.11) | window from 120 ns, the start left out at 27 and 105 C |
+| model_agreement | 2.8%, ss | 2.6%, ss | first ring level of 40 ns at 105 C |
+| hold_bandwidth_high | 2.299 MHz, ff | 2.365 MHz, ff | first ring level of 40 ns at both ends |
+| bandwidth_high | 2.10 MHz, ss | 2.107 MHz, tt | first ring level of 40 ns |
+
+hold_bandwidth_high keeps 0.135 MHz to its limit of 2.5 MHz. The causes are those of the changed decks, and no row was traced further.
