@@ -390,4 +390,4 @@ The rows that moved by more than their printed resolution against the run of 408
 | hold_bandwidth_high | 2.299 MHz, ff | 2.365 MHz, ff | first ring level of 40 ns at both ends |
 | bandwidth_high | 2.10 MHz, ss | 2.107 MHz, tt | first ring level of 40 ns |
 
-hold_bandwidth_high keeps 0.135 MHz to its limit of 2.5 MHz. The causes are those of the changed decks, and no row was traced further.
+The pump bench, which gave no figure in the whole run, was then run alone on the same machine with nothing else running by `signoff sim signoff/pll.toml pump -j 8` on commit fc6d45f, whose decks are those of d5c8397. ref_spur gave -68.23 dBc at ss, sample 3 (18 values from -75.59 to -68.23 dBc), against -67.90 dBc at ss in 4083b94, and the bench's 18 samples took 16 minutes of wall time. hold_bandwidth_high keeps 0.135 MHz to its limit of 2.5 MHz. The causes are those of the changed decks, and no row was traced further.
