@@ -17,23 +17,19 @@ RUNS  = os.path.join(pllbench.ROOT, "build", "runs")
 SLOTS = 2
 
 
-def points(tag, corner, temp, cells, first, band):
+def case_run(tag, name, corner, temp, netlist):
+    return pllbench.Run(os.path.join(RUNS, "first_level-" + tag, name), corner, temp, netlist=netlist)
+
+
+def points(run, first, band):
     """The five tap points of one band, its first level ending at first."""
-    run = pllbench.Run(os.path.join(RUNS, "first_level-" + tag, "f%g_b%d" % (first * 1e9, band)),
-                       corner, temp)
-    with open(os.path.join(run.folder, "cells.spice"), "w") as f:
-        f.write(cells)
     levels = characterise.taps(run)
     bound = characterise.RING_FMAX if band >= 6 else characterise.SCAN_FMAX
     return characterise.ring_points(run, band, bound, levels, first)
 
 
-def regulator(tag, corner, temp, cells, first):
+def regulator(run, first):
     """Settling of vring after the characterisation's vset step, taken at first."""
-    run = pllbench.Run(os.path.join(RUNS, "first_level-" + tag, "f%g_regulator" % (first * 1e9)),
-                       corner, temp)
-    with open(os.path.join(run.folder, "cells.spice"), "w") as f:
-        f.write(cells)
     return characterise.regulator(run, characterise.taps(run)["vmid"], first)
 
 
@@ -51,14 +47,20 @@ def main():
     bands = [int(value) for value in args.bands.split(",")]
     if not firsts or min(firsts) <= 0 or not set(bands) <= set(characterise.BANDS):
         pllbench.fail("--first must hold lengths above 0 ns and --bands bands 0 to 7")
-    cells = crossings.cells_netlist(args.extracted)
     tag = "%s_%g" % (args.corner, args.temp)
+    netlist = os.path.join(RUNS, "first_level-" + tag, "cells.source.spice")
+    os.makedirs(os.path.dirname(netlist), exist_ok=True)
+    with open(netlist, "w") as f:
+        f.write(crossings.cells_netlist(args.extracted))
+
+    def run_of(name):
+        return case_run(tag, name, args.corner, args.temp, netlist)
 
     # one regulator deck a length
     if args.regulator:
         with concurrent.futures.ThreadPoolExecutor(max_workers=SLOTS) as pool:
-            found = list(pool.map(lambda first: regulator(tag, args.corner, args.temp, cells, first),
-                                  firsts))
+            found = list(pool.map(lambda first: regulator(run_of("f%g_regulator" % (first * 1e9)),
+                                                          first), firsts))
         print("# %s, %g C, regulator step of %.0f mV in band %d"
               % (args.corner, args.temp, characterise.REGULATOR_STEP * 1e3, characterise.REGULATOR_BAND))
         for first, step in zip(firsts, found):
@@ -69,7 +71,8 @@ def main():
     # one ring deck a length and band
     cases = [(first, band) for band in bands for first in firsts]
     with concurrent.futures.ThreadPoolExecutor(max_workers=SLOTS) as pool:
-        found = list(pool.map(lambda case: points(tag, args.corner, args.temp, cells, *case), cases))
+        found = list(pool.map(lambda case: points(run_of("f%g_b%d" % (case[0] * 1e9, case[1])), *case),
+                              cases))
 
     print("# %s, %g C, vset (V) and frequency (MHz) at vacc_lo, vtrim_lo, vmid, vtrim_hi, vacc_hi"
           % (args.corner, args.temp))
