@@ -58,7 +58,7 @@ The stretch rows gate nothing and are printed for the design. Their figures, fro
 | Stretch row | Aim | Figure | At |
 |---|---|---|---|
 | jitter_stretch | 9 ps rms | 7.60 ps (tt 6.31, ff 5.86), met | ss (model, estimate) |
-| supply_jitter_stretch | 20 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01), met; 14.93 ps at the slow, cold crossing outside CI on a later commit (crossing notes, section 8) | tt (extracted) |
+| supply_jitter_stretch | 20 ps pk-pk | 12.93 ps (ss 12.03, ff 11.01), met; 14.93 ps at the slow, cold crossing outside CI, extracted, from `benches/crossings.py` on the later commit c92644e (crossing notes, section 8) | tt (extracted) |
 | kvco, greatest VCO gain in the window | 1.6 GHz/V in the plan | 2.83 GHz/V | ff, -40 C (extracted) |
 | bandwidth_3db, greatest closed-loop -3 dB frequency | | 3.60 MHz (tt 3.42, ff 3.30) | ss (model) |
 | l1hz, PFD, pump and divider floor (estimate) | | -204.88 dBc/Hz (tt -207.18, ff -209.84) | ss (schematic) |
