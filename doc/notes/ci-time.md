@@ -391,3 +391,17 @@ The rows that moved by more than their printed resolution against the run of 408
 | bandwidth_high | 2.10 MHz, ss | 2.107 MHz, tt | first ring level of 40 ns |
 
 The pump bench, which gave no figure in the whole run, was then run alone on the same machine with nothing else running by `signoff sim signoff/pll.toml pump -j 8` on commit fc6d45f, whose decks are those of d5c8397. ref_spur gave -68.23 dBc at ss, sample 3 (18 values from -75.59 to -68.23 dBc), against -67.90 dBc at ss in 4083b94, and the bench's 18 samples took 16 minutes of wall time. hold_bandwidth_high keeps 0.135 MHz to its limit of 2.5 MHz. The causes are those of the changed decks, and no row was traced further.
+
+## 11 Landing run of 3611c54 and the machine
+
+The landing CI of commit 3611c54 (the benches of d5c8397 with the 110-minute guards) passed on a clean clone in 4137 s, 69 minutes, with SIGNOFF PASS on both configurations. Its log was not kept, so its CPU table is not given here. The run misses the 40 minutes that the sign-off work holds the run to, and the 30 that the specification aims at, by 29 and 39 minutes. The gap stands in signoff/pending under the key ci-time.
+
+The machine was measured with single benches, alone and eight at a time, to separate its speed from the load of a whole run.
+
+| Run | CPU minutes | Same bench in a whole run |
+|---|---|---|
+| `signoff sim signoff/pll.toml ea_off --corner tt -j 1`, alone | 0.12 | 0.08 (4083b94), 0.51 (d5c8397) |
+| the same, eight copies at once | 0.13 to 0.14 each | |
+| `signoff sim signoff/pll.toml ea_pulse --corner ff --at temp=-40 -j 1`, alone, on 3611c54 | 5.41 (3 min 39 s of wall time) | 3.41 (4083b94), 8.98 (d5c8397) |
+
+A bench alone here therefore takes about 1.5 to 1.6 times the CPU that it took inside the whole run of 4083b94, and a whole run adds about 1.7 times more for the larger decks, where eight small decks at once add almost nothing. The eight processors of this machine thus give about the throughput of five, and the rows' 254.7 CPU minutes of 4083b94 become about 400 here. Meeting 40 minutes on this machine needs about 40% less simulation than the run of 4083b94, which met them on the earlier one. No cut of that size was found that keeps every row's decks whole (sections 3 to 10 list the cuts made and those left), so the row stays pending.
