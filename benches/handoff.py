@@ -33,6 +33,7 @@ REF_DELAY        = 10e-9       # first reference rising edge
 START_CYCLES     = 8           # ring start and regulator settling on vtrim_hi before the trim ends
 CODE_CYCLES      = 7           # trim code steps on vmid, then one cycle on vctrl before hold falls
 PIN_DELAY        = 200e-12     # logic clock to pin
+HOLD_LAG         = 0.5 * PERIOD  # hold falls on the reference's falling edge after rst (pll_sequencer)
 PIN_EDGE         = 50e-12
 REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
@@ -101,9 +102,14 @@ def case_header(case):
     return crossings.crossing_header(case)
 
 
-def case_run(case, extracted):
-    """build/runs/handoff-CASE with its header and cells, pll_vco extracted when given."""
-    folder = os.path.join(RUNS, "handoff-" + case)
+def case_tag(case, n):
+    """The case's name in folders and figures: CASE at N = 16, CASE_nN otherwise."""
+    return case if n == N_DIV else "%s_n%d" % (case, n)
+
+
+def case_run(case, n, extracted):
+    """build/runs/handoff-TAG with its header and cells, pll_vco extracted when given."""
+    folder = os.path.join(RUNS, "handoff-" + case_tag(case, n))
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.source.spice")
     netlist = os.path.join(folder, "cells.source.spice")
@@ -114,9 +120,9 @@ def case_run(case, extracted):
     return pllbench.Run(folder, header=header, netlist=netlist)
 
 
-def last_run(case):
+def last_run(case, n):
     """The case's folder as its last run left it, header and cells unchanged."""
-    folder = os.path.join(RUNS, "handoff-" + case)
+    folder = os.path.join(RUNS, "handoff-" + case_tag(case, n))
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "cells.spice")
     for path in (header, netlist):
@@ -159,11 +165,11 @@ def edge_time(index):
     return REF_DELAY + (START_CYCLES + index) * PERIOD
 
 
-def stepped(name, levels, node=None):
-    """A pin through 1 kohm, stepping at reference edges."""
+def stepped(name, levels, node=None, lag=0.0):
+    """A pin through 1 kohm, stepping at reference edges, or lag after them."""
     points = ["0 %s" % loop.logic(levels[0][1])]
     for (_, before), (index, after) in zip(levels, levels[1:]):
-        at = edge_time(index) + PIN_DELAY
+        at = edge_time(index) + lag + PIN_DELAY
         points.append("%.6g %s" % (at, loop.logic(before)))
         points.append("%.6g %s" % (at + PIN_EDGE, loop.logic(after)))
     return loop.pin(name, "pwl(%s)" % " ".join(points), node)
@@ -208,7 +214,7 @@ def handoff_deck(setup, stop, wave, saves):
         + loop.pin("pd", "0") + select_pins() + trim_pins(setup["code"])
         + loop.code_pins("b", setup["band"], 3)
         + loop.code_pins("m", m_count, 3) + loop.code_pins("a", a_swallow, 2)
-        + stepped("hold", released) + stepped("pre", released) + stepped("rst", released)
+        + stepped("hold", released, lag=HOLD_LAG) + stepped("pre", released) + stepped("rst", released)
         + setup.get("shunt", "")
         + "\n.options method=trap\n"
         + ".control\n"
@@ -220,7 +226,7 @@ def handoff_deck(setup, stop, wave, saves):
 
 
 def hold_edge():
-    """The reference edge on which hold, pre and rst fall, taken as the start."""
+    """The reference edge on which pre and rst fall, taken as the start; hold falls HOLD_LAG later."""
     return edge_time(CODE_CYCLES + 1)
 
 
@@ -241,7 +247,7 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
     series = os.path.join(run.folder, tag + "_phase_error.txt")
     args = ["handoff", setup["char"], "--n", setup["n"], "--band", setup["band"],
             "--code", setup["code"], "--vctrl", "%.6f" % vctrl, "--tap", "vctrl",
-            "--hold-delay", PIN_DELAY + 0.5 * PIN_EDGE, "--cycles", setup["model_cycles"], "--series", series]
+            "--hold-delay", HOLD_LAG + PIN_DELAY + 0.5 * PIN_EDGE, "--cycles", setup["model_cycles"], "--series", series]
     if first_divider is not None:
         args += ["--first-divider", "%.6e" % first_divider]
     loop.model(*args, expect=("cycles",))
@@ -251,13 +257,13 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
 # ---------------------------------------------------------------------------
 # Case set-up
 # ---------------------------------------------------------------------------
-def prepare(case, extracted, band=None, code=None, simulate=True):
+def prepare(case, n, extracted, band=None, code=None, simulate=True):
     """Run folder, characterisation, the logic's band and code, and the model's lock time."""
     if simulate:
-        run = case_run(case, extracted)
+        run = case_run(case, n, extracted)
     else:
-        run = last_run(case)
-    setup = dict(case=case, run=run, n=N_DIV, model_cycles=MODEL_CYCLES)
+        run = last_run(case, n)
+    setup = dict(case=case_tag(case, n), run=run, n=n, model_cycles=MODEL_CYCLES)
     if band is not None:
         setup.update(band=band, code=code, char=None)
         return setup
@@ -269,14 +275,14 @@ def prepare(case, extracted, band=None, code=None, simulate=True):
         char = os.path.join(run.folder, "char", "char.txt")
         if not os.path.exists(char):
             pllbench.fail("%s is missing: the case has not been run" % char)
-    found = loop.model("calibrate", char, "--n", N_DIV, expect=("band", "code", "lock_time_us"))
+    found = loop.model("calibrate", char, "--n", n, expect=("band", "code", "lock_time_us"))
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
                  cpu_char=loop.cpu_seconds() - cpu_start if simulate else None)
     # The counters give their first edge within a prescaler cycle of rst falling
-    # (0.93 ns in a short run at tt), not N VCO cycles later as the model's own
-    # release does, and the stop time is set from a model run that starts so.
+    # (0.93 ns in a short run at tt), and the stop time is set from a model run
+    # whose first divider edge comes 1 ns after rst falls.
     _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first", FIRST_DIVIDER)
     print("# %s: band %d, code %d, vtrim_hi %.4f V, vmid %.4f V, model lock %.3f us"
           % (case, setup["band"], setup["code"], taps["vtrim_hi"], taps["vmid"],
@@ -366,6 +372,21 @@ def regulator_figures(run):
             ("vring_against_mv", against * 1e3)]
 
 
+def vctrl_moves(run, start):
+    """Largest move of vctrl from its level at start over the first two reference
+    periods after hold falls (the first pair of edges), and over the whole run, in V."""
+    path = os.path.join(run.folder, "handoff.txt")
+    wave = characterise.read_columns(path)
+    times, vctrl = wave["time"], wave["v(xdut.vctrl)"]
+    level = characterise.interpolate(times, vctrl, start)
+    first_end = start + HOLD_LAG + 2 * PERIOD
+    after = [(t, v) for t, v in zip(times, vctrl) if t >= start]
+    first = [abs(v - level) for t, v in after if t <= first_end]
+    if not first or times[-1] < first_end:
+        pllbench.fail("%s ends before the first pair of edges has settled" % path)
+    return max(first), max(abs(v - level) for _, v in after)
+
+
 def cycle_slips(path):
     """Steps of more than half a period between successive errors of a series."""
     rows = read_series(path)
@@ -394,6 +415,8 @@ def report(setup, cpu_run):
                ("peak_error_ps", phase["peak_error_s"] * 1e12),
                ("lock_cycles_at_end", phase["lock_cycles"]),
                ("slips", cycle_slips(series)), ("model_slips", cycle_slips(model_series))]
+    first_move, largest_move = vctrl_moves(run, start)
+    figures += [("first_edges_vctrl_mv", first_move * 1e3), ("vctrl_move_mv", largest_move * 1e3)]
     figures += regulator_figures(run)
     if setup["cpu_char"] is not None:
         figures.append(("cpu_char_min", setup["cpu_char"] / 60))
@@ -422,6 +445,8 @@ def probe_report(setup):
     divider = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
     print("# first clk_out edge %.2f ns, %d edges" % (clock[0] * 1e9 if clock else -1, len(clock)))
     print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
+    first_move, largest_move = vctrl_moves(run, hold_edge())
+    print("# vctrl moved %.1f mV over the first pair of edges, %.1f mV in all" % (first_move * 1e3, largest_move * 1e3))
 
 
 def finish(setup, probe, simulate=True):
@@ -443,6 +468,7 @@ def finish(setup, probe, simulate=True):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cases", default=",".join(CASES))
+    parser.add_argument("--n", type=int, default=N_DIV, choices=range(12, 17), help="division ratio of every case")
     parser.add_argument("--extracted", default=None, metavar="SPICE", help="pll_vco from signoff extract")
     parser.add_argument("--probe", type=float, default=None, metavar="NS", help="short run, no lock")
     parser.add_argument("--band", type=int, default=None, help="probe only, skips the characterisation")
@@ -464,13 +490,13 @@ def main():
     # characterisations one after another, each with two ngspice workers
     if args.report and args.probe is not None:
         pllbench.fail("--report reads full runs, not a probe")
-    setups = [prepare(case, args.extracted, args.band, args.code, not args.report)
+    setups = [prepare(case, args.n, args.extracted, args.band, args.code, not args.report)
               for case in cases]
     shunted = set(name for name in args.shunt.split(",") if name)
     if shunted - set(cases):
         pllbench.fail("--shunt names a case that is not run: %s" % ", ".join(sorted(shunted - set(cases))))
-    for setup in setups:
-        if setup["case"] in shunted:
+    for case, setup in zip(cases, setups):
+        if case in shunted:
             setup["shunt"] = SHUNT
             print("# %s runs with 1 Tohm node shunts" % setup["case"])
 

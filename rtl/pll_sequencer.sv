@@ -514,19 +514,35 @@ module pll_sequencer #(
     assign sel          = source;
     assign active_ratio = ratio;
 
+    // hold rises with div_rst on a rising edge of the reference but falls half
+    // a period after it. pll_count gives its first div edge on the first pout
+    // edge after div_rst falls, up to one prescaler cycle later (five ring
+    // cycles, 7.7 ns at 650 MHz), and the PFD still held then ignores it. Its first pair is the
+    // next reference edge and the divider edge that belongs to it, so the loop
+    // closes without a cycle slip.
+    logic hold_up, hold_down;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            hold_down <= 1'b1;
+        else
+            hold_down <= hold_up;
+
+    assign hold = hold_up || hold_down;
+
     // The divider ratio only moves while div_rst is already high, so pll_count
     // never sees a partial M and A.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pd      <= 1'b1;
-            hold    <= 1'b1;
+            hold_up <= 1'b1;
             pre     <= 1'b0;
             div_rst <= 1'b1;
             m       <= (RATIO_DEFAULT >= 5'd16) ? 3'd4 : 3'd3;
             a       <= (RATIO_DEFAULT >= 5'd16) ? 2'd0 : 2'(RATIO_DEFAULT - 5'd12);
         end else begin
             pd      <= state == IDLE;
-            hold    <= !loop_closed;
+            hold_up <= !loop_closed;
             pre     <= !loop_closed && state != IDLE;
             div_rst <= !loop_closed;
             if (div_rst) begin

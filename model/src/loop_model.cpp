@@ -129,6 +129,7 @@ void LoopModel::align_divider(double first_edge, double frequency)
 {
     phase_        = 0.0;
     next_mon8_    = 4.0;
+    next_pout_    = 0.0;
     next_divider_ = frequency * (first_edge - time_);
 }
 
@@ -303,11 +304,30 @@ void LoopModel::vco_crossings()
         next_mon8_ += 4.0;
     }
 
-    // counters with M = 0 never reach their terminal count
+    // The prescaler runs freely while rst holds pll_count at c = 1, dividing
+    // by 5 when A > 0 (mc = c <= A) and by 4 otherwise. pll_count leaves reset
+    // on the first pout edge after rst falls and gives div on that edge, so
+    // the first divider edge is the next pout edge. Counters with M = 0 never
+    // reach their terminal count.
     if (pins_.div_rst || pins_.divide() < 1) {
-        next_divider_ = std::floor(phase_ + phase_epsilon) + std::max(pins_.divide(), 1);
+        if (divider_counting_) {
+            // rst rose during a count: the prescaler goes on from its pout edges
+            double edge = next_divider_ - counted_divide_;
+            for (int c = counted_m_; c >= 1 && edge <= phase_ + phase_epsilon; --c)
+                edge += c <= counted_a_ ? 5.0 : 4.0;
+            next_pout_ = edge;
+            divider_counting_ = false;
+        }
+        const double held_cycle = pins_.a > 0 ? 5.0 : 4.0;
+        while (phase_ >= next_pout_ - phase_epsilon)
+            next_pout_ += held_cycle;
+        next_divider_ = pins_.divide() < 1 ? std::numeric_limits<double>::infinity() : next_pout_;
         return;
     }
+    divider_counting_ = true;
+    counted_divide_   = pins_.divide();
+    counted_m_        = pins_.m;
+    counted_a_        = pins_.a;
     while (phase_ >= next_divider_ - phase_epsilon) {
         if (recording_)
             divider_edges_.push_back(time_);
@@ -412,6 +432,11 @@ void LoopModel::advance(double end, const Condition* done)
         case Event::clock_fall:
             next_clock_fall_ = std::numeric_limits<double>::infinity();
             controller_->clock(false);
+            // pll_sequencer moves hold alone on the falling edge: it falls
+            // half a period after div_rst
+            pins_.hold = controller_->pins().hold;
+            if (pins_.hold)
+                clear_pfd();
             break;
         case Event::none:
             break;

@@ -114,6 +114,11 @@ private:
     double     frequency_ = 0.0;
     double     phase_     = 0.0;   // VCO cycles
     double     next_divider_ = 0.0;
+    double     next_pout_    = 0.0;   // next prescaler edge while the counters are held
+    bool       divider_counting_ = false;
+    int        counted_divide_   = 0;  // M and A of the count that rst may stop
+    int        counted_m_        = 0;
+    int        counted_a_        = 0;
     double     next_mon8_    = 4.0;
     bool       mon8_level_   = false;
     double     precharge_start_ = 0.0;

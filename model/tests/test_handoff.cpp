@@ -92,6 +92,22 @@ TEST(handoff_hold_delay_misses_the_handoff_edge)
     CHECK(missed.errors.front() > counted.errors.front() + 2e-9);
 }
 
+TEST(handoff_release_pairs_the_next_reference_edge)
+{
+    // div_rst falls on the hand-off edge and the prescaler's next pout edge,
+    // at most four VCO cycles (about 5 ns at N = 16) later, gives the first
+    // divider edge. hold falls half a period and 0.2 ns after the edge, so the
+    // PFD's first pair is the next reference edge and the divider edge one
+    // count after that first one: the divider lags by under 6 ns, no slip.
+    const std::string path = scratch("release.txt");
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--hold-delay", "10.2e-9", "--cycles", "3",
+                       "--series", path}).status == 0);
+    const auto paired = read_series(path);
+    CHECK(!paired.errors.empty());
+    CHECK(paired.errors.front() > 0.0 && paired.errors.front() < 6e-9);
+    CHECK(std::fabs(paired.times.front() - 20e-9) < 1e-9);
+}
+
 TEST(handoff_tap_holds_vset)
 {
     const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vtrim_hi", "--cycles", "5",
@@ -108,6 +124,9 @@ TEST(handoff_bad_input_fails)
                              "--series", scratch("s.txt")}),
                 "--first-divider must lie");
     CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--hold-delay", "-1e-10", "--cycles", "5",
+                             "--series", scratch("s.txt")}),
+                "--hold-delay must lie");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--hold-delay", "20e-9", "--cycles", "5",
                              "--series", scratch("s.txt")}),
                 "--hold-delay must lie");
     CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--cycles", "5"}), "--series is required");

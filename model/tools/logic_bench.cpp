@@ -225,6 +225,51 @@ void divide_change(const Characterisation& cell, Report& report, int from, int t
     });
 }
 
+// hold falls half a reference period after div_rst, so the PFD's first pair
+// is the next reference edge and the divider edge that belongs to it: no
+// divider edge reaches the released PFD before that reference edge, and the
+// first one after it comes within a prescaler cycle (five VCO cycles).
+void release_paired(const Characterisation& cell, Report& report, int divide)
+{
+    const std::string name = "release_paired_n" + std::to_string(divide);
+    report.run(name, [&] {
+        auto model = make_logic_model(cell);
+        write_divide(*model, divide);
+        const double period = 1.0 / cell.fref;
+        long cycles = 0;
+        while (model->pins().div_rst && cycles < long(cold_start_limit_s / period)) {
+            model->run_cycles(1);
+            ++cycles;
+        }
+        if (model->pins().div_rst) {
+            report.check(name, false, "div_rst never fell");
+            return;
+        }
+        const double released = model->time();
+        model->run_for(0.25 * period);
+        const bool held_at_quarter = model->pins().hold;
+        model->run_for(0.5 * period);
+        const bool free_at_three_quarters = !model->pins().hold;
+        model->run_cycles(3);
+
+        const double reference = released + period;
+        double before = 0.0, first = 0.0;
+        for (double edge : model->divider_edges()) {
+            if (edge > released + 0.5 * period && edge < reference)
+                before = edge;
+            if (edge >= reference && first == 0.0)
+                first = edge;
+        }
+        const double lag = first - reference;
+        const double limit = 5.5 / (divide * cell.fref);
+        report.check(name, held_at_quarter && free_at_three_quarters && before == 0.0 && first > 0.0 &&
+                               lag < limit,
+                     format("hold at T/4 %d free at 3T/4 %d divider edge before the next reference %d "
+                            "first divider edge %.2f ns after it (limit %.2f ns)",
+                            held_at_quarter, free_at_three_quarters, before != 0.0, lag * 1e9, limit * 1e9));
+    });
+}
+
 void monitor_after_lock(const Characterisation& cell, Report& report)
 {
     report.run("monitor_after_lock", [&] {
@@ -473,6 +518,8 @@ int main(int argc, char** argv)
     unreachable_band(cell, report);
     divide_change(cell, report, 12, 16);
     divide_change(cell, report, 16, 12);
+    release_paired(cell, report, 13);
+    release_paired(cell, report, 16);
     monitor_after_lock(cell, report);
     monitor_fault(cell, report);
     frequency_step(cell, report);

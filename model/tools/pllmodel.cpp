@@ -439,11 +439,12 @@ int run_handoff(const CommandLine& line)
         model.align_divider(handoff + first, model.vco_frequency());
     }
 
-    // The PFD stays held for the logic's clock-to-pin delay, so the reference
-    // edge on which hold falls is missed as it is on transistors.
+    // The PFD stays held for hold's lag behind rst and the logic's clock-to-pin
+    // delay, so the reference edge on which rst falls is missed as it is on
+    // transistors.
     const double hold_delay = line.has("hold-delay") ? line.number("hold-delay") : 0.0;
-    if (!(hold_delay >= 0.0 && hold_delay < 0.5 / cell.fref))
-        throw MeasureError("--hold-delay must lie within half a reference period");
+    if (!(hold_delay >= 0.0 && hold_delay < 1.0 / cell.fref))
+        throw MeasureError("--hold-delay must lie within a reference period");
     if (hold_delay > 0.0) {
         model.hold_pfd(true);
         model.run_for(hold_delay);

@@ -82,7 +82,7 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
 | Regulator | first-order lag of vset with tau equal to the area above the measured step response, tau = integral of (1 - step) dt |
 | Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes, for a band with at least 5 points (a band with fewer gives only the frequency of a point within 1 mV, section 8) |
-| Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high, counting restarts at release |
+| Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high; the prescaler runs on while div_rst holds the count at c = 1 (by 5 when A > 0, else by 4), and the first edge after release is its next pout edge, as pll_count gives it |
 | mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
 
 The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A cold start at 800 MHz, with its 5 us held after the lock flag, takes about 0.03 s of CPU time, and the whole `figures` command about 2.5 s.
@@ -155,7 +155,7 @@ A cold start resets the logic for four cycles, releases it for four, and writes 
 
 `step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
 
-`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which hold and div_rst fall and vset moves to vctrl. The divider then gives its first edge N VCO cycles after that edge, or S after it when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than half a period), as the logic's clock-to-pin delay does, so the reference edge on which hold falls is missed as it is on transistors. In OUT the time is counted from the edge on which hold falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period.
+`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which hold and div_rst fall and vset moves to vctrl. The divider then gives its first edge on the prescaler's next pout edge, or S after the edge when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than a period), as hold's half-period lag behind div_rst in pll_sequencer and the logic's clock-to-pin delay do, so the reference edge on which div_rst falls and the divider's first edge are missed as they are on transistors. In OUT the time is counted from the edge on which div_rst falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period.
 
 ## 10 Model figures
 
