@@ -252,10 +252,13 @@ void release_paired(const Characterisation& cell, Report& report, int divide)
         const bool free_at_three_quarters = !model->pins().hold;
         model->run_cycles(3);
 
+        // the PFD is free from the falling edge, or from the release itself
+        // where hold fell with div_rst
+        const double hold_fall = held_at_quarter ? released + 0.5 * period : released;
         const double reference = released + period;
         double before = 0.0, first = 0.0;
         for (double edge : model->divider_edges()) {
-            if (edge > released + 0.5 * period && edge < reference)
+            if (edge > hold_fall && edge < reference)
                 before = edge;
             if (edge >= reference && first == 0.0)
                 first = edge;

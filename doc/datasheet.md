@@ -69,7 +69,8 @@ The ports of pll_ctrl are listed in the following table. The loop outputs, pd to
 | bus_wdata | input | 16 | clk | write data |
 | bus_rdata | output | 16 | clk | registered read data, valid one cycle after the address |
 | lock | output | 1 | clk | high while the loop is locked |
-| pd, hold, pre | output | 1 each | clk | loop power-down, PFD hold and filter precharge |
+| pd, pre | output | 1 each | clk | loop power-down and filter precharge |
+| hold | output | 1 | clk, both edges | PFD hold; rises with div_rst on a rising edge and falls on the falling edge after div_rst falls |
 | sel | output | 3 | clk | vset source |
 | band | output | 3 | clk | band |
 | trim | output | 3 | clk | pump code |

@@ -27,7 +27,7 @@ The binary search keeps the highest band whose count at vmid is at most 2N and t
 
 The trim code is the code from 0 to 7 for which 1.25^code x dcount is nearest G x N in log ratio, where dcount is the count at vtrim_hi less the count at vtrim_lo. It is found by comparing dcount x 1.25^(k + 0.5) with G x N for k = 0 to 6, and the code is the number of thresholds that stay below G x N. The thresholds are held in unsigned Q3.10 (1145, 1431, 1789, 2236, 2795, 3494 and 4367), each within 0.05% of its exact value. A dcount of zero or less gives code 7.
 
-The precharge (pre high) runs from power-up until acquisition. div_rst is high in every state in which hold is high, and M and A change only while div_rst is already high. The divider therefore starts with the loop, one reference edge after the sequencer enters acquire.
+The precharge (pre high) runs from power-up until acquisition. div_rst is high in every state in which hold is high, and M and A change only while div_rst is already high. The divider therefore starts with the loop, one reference edge after the sequencer enters acquire. hold rises with div_rst but falls half a reference period after it, on the falling edge: pll_count gives its first div edge on the prescaler's first pout edge after the release, up to one prescaler cycle later, and the PFD, still held then, ignores it. The PFD's first pair is then the next reference edge and the divider edge that belongs to it, so the loop closes without a cycle slip (hand-off notes, section 8).
 
 ## 3 Registers
 

@@ -144,3 +144,31 @@ slow_cold was run again, whole, by `benches/handoff.py --cases slow_cold --extra
 | CPU minutes, characterisation and whole-PLL run | | 9.2, 107.4 |
 
 The transistors lock 4.64 us after hold falls and the model 0.10 us later, the same difference as before the repairs. The trim now picks code 3 where it picked code 4, because the pump's unit current follows the ring's gain. vring moved at most 3.7 mV against vset during acquisition, against 5.4 mV before. The first edges after hold falls still make one cycle slip on transistors and in the model, which drops vctrl to 0.5085 V 41 ns after hold falls. The run shared the 8 cores with three to five other simulators.
+
+## 8 Release paired with the reference
+
+### 8.1 Cause
+
+hold, pre and rst fell on the same reference edge, about 200 ps after it. pll_count leaves reset on the first pout edge after rst falls and gives div on that edge, so its first div edge comes up to one prescaler cycle after the release (0.93 to 5.24 ns in the runs above), while the reference edge on which the pins moved had already passed. The released PFD therefore saw the divider first and pumped down until the next reference edge, 15 to 19 ns later. That pulse dropped vctrl by 60 to 135 mV, the ring slowed, and one cycle slipped at every closure of the loop (design review, H1). The model's cold start had started its divider N VCO cycles after the release, so lock_time and the logic bench never saw the slip.
+
+### 8.2 Fix
+
+The divider's first edge cannot be placed near a reference edge without resetting the free-running prescaler, so the release pairs the edges instead. pll_sequencer now lowers hold on the reference's falling edge after the rising edge on which div_rst falls. The first div edge, at most one prescaler cycle after the release (five ring cycles, 7.7 ns at 650 MHz, 8.3 ns at 600 MHz), reaches a PFD that is still held. The PFD's first pair is then the next reference edge and the divider edge one count after that first one, which lags it by the first edge's delay, so the loop starts with an up pulse of at most about one prescaler cycle and no slip. hold still rises with div_rst on a rising edge, so opening the loop is unchanged. The logic bench checks the release (logic notes, section 4), and the flow bench on the changed logic (`signoff sim signoff/pll.toml flow -j 1` on commit 7a30862) gave setup_slack 1.171 ns, hold_slack 0.0994 ns and 0 route violations, all met.
+
+The model now keeps the prescaler running while rst holds the count at c = 1 (by 5 when A > 0 and by 4 otherwise) and gives the first divider edge on its next pout edge, and it moves hold alone on the falling edge, so every model command releases the divider as the circuit does. `pllmodel handoff --hold-delay` accepts up to a whole period, and handoff.py passes half a period plus the pin delay.
+
+### 8.3 Runs
+
+The first pair of edges was run on transistors at tt in a short deck of the whole PLL, `benches/handoff.py --cases tt --probe 420 --band 5 --code 3 --shunt tt --extracted build/extracted/pll_vco.spice`, on commit 7a30862 and, for comparison, on commit 53455b3, whose hold fell with rst. pll_vco was extracted and every other cell schematic. Both decks needed the 1 Tohm node shunts, since the operating point at tt also failed without them (singular matrix at pll_cal's ladder node lad21, then ngspice's transient operating point, which was stopped after 22 minutes). rst falls 330.2 ns into the run, the reference edges follow at 350, 370, 390 and 410 ns, and vctrl and the divider edges were as follows.
+
+| Figure | 53455b3, hold with rst | 7a30862, hold half a period later |
+|---|---:|---:|
+| first div edge (ns) | 334.42 | 334.42 |
+| later div edges (ns) | 355.47, 378.46, 401.16 | 353.65, 372.33, 391.05, 410.00 |
+| divider against the reference (ns) | +5.47, +8.46, +11.16, growing | +3.65, +2.33, +1.05, 0.00 |
+| vctrl at 330 ns and 420 ns (V) | 0.5994, 0.5581 | 0.5994, 0.6013 |
+| largest move of vctrl after rst falls (mV) | 41.3 at the end, still falling | 27.4, during the first up pulse |
+
+With hold falling with rst the PFD counted the first div edge against the missed reference edge, pumped down, and the divider fell further behind each cycle towards the slip of section 4. With the new release the first pair lags by 3.65 ns, the lag falls by about 1.3 ns a cycle, and vctrl returns to within 2 mV of its level at the release within three cycles. Its largest move, 27.4 mV through the filter resistor during the first up pulse, is inside the 30 mV that the design review (H1) sets for the first edges. The lag of the first pair is the delay of the first pout edge after rst falls, which depends on the ring's phase at the release and reaches one prescaler cycle, 5 ns at 800 MHz. A release at the end of that range gives a larger first pulse than this run, roughly in proportion, so the 30 mV is not shown for every phase by this run; the whole hand-off runs of section 9 each start from the phase that their own calibration leaves.
+
+The model on tests/cases/char_tt.txt (`pllmodel figures --seed 1`) gave the same figures before and after the change, lock_time among them (13.78 us at N = 16), since the lock flag rises on a 32-cycle window. The logic bench on the same file passed every check before and after. Its frequency_step check relocked 15.02 us after the step, against 16.94 us before.

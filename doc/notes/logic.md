@@ -30,3 +30,9 @@ The value 2016 was the g_recentred figure of the tt characterisation before the 
 A step of the ring table within the reach of the band does not lose lock. With the synthetic characterisation at N = 14, steps of 0.8 and 1.2 times were corrected within 8 reference cycles, and no 32-cycle window read 3 counts from 4N. The bench therefore steps the ring to 0.7 times, which the band cannot follow. Lock is lost, the fourth bad window recalibrates, and the loop locks again about 3 us later.
 
 The sticky lock_lost bit is set one cycle after lock falls, and the registered read data shows it one cycle later again. A read must therefore come at least two cycles after the lock pin falls.
+
+## 4 Release paired with the reference
+
+pll_sequencer raises hold with div_rst on a rising edge of the reference and lowers it on the falling edge after div_rst falls (hand-off notes, section 8). The logic bench checks this at N = 13 (A = 1) and N = 16 (A = 0) in release_paired_nN: from a cold start it runs to the rising edge on which div_rst falls, reads hold a quarter and three quarters of a period later, and reads the model's divider edges. It passes when hold is still high at a quarter period and low at three quarters, no divider edge falls between hold falling and the next reference edge, and the first divider edge after that reference edge lags it by less than 5.5 VCO cycles at N fref.
+
+On tests/cases/char_tt.txt the clean logic passes both (first divider edge 1.43 ns after the reference edge at N = 13, 2.85 ns at N = 16). The bench was also run, outside the repository, on a scratch copy whose pll_sequencer was that of commit 53455b3, in which hold falls with div_rst. Both checks failed there: hold was low at a quarter period and a divider edge reached the released PFD before the next reference edge, the slip of the transistor hand-off (hand-off notes, section 4).
