@@ -312,3 +312,50 @@ The records that the wide decks gave at ff, -40 C before the 1 Mohm hold were th
 ### 8.7 Wide deck held through 1 Mohm
 
 The wide gain deck drives pll_lf through an ammeter, so vctrl can't come from a source. It was first set by an .ic, which holds a node only for a transient's operating point. At ff, -40 C that operating point failed every gmin and source step, and the transient fallback left vctrl at 0.234 V. vctrl is now held at gain_vctrl by a source through 1 Mohm, whose time constant with C1 (304 pF) is about 0.3 ms, against a deck of about 0.2 us. By an estimate from the deck's size rather than a run, vctrl moves by under 1 mV in the deck, so the hold carries under 1 nA, about 20 aC in one 20 ns window against 8 to 40 fC of pump charge over the wide errors, or under 0.3%. At ff the operating point then converged by gmin stepping with vctrl at 0.57276 V.
+
+## 9 Whole-PLL operating point and the tap ladder
+
+The operating point of the whole-PLL hand-off deck at tt (band 5, code 3, vtrim_hi selected, hold, pre and rst high) fails dynamic gmin, true gmin and source stepping, and ngspice's singular-matrix warnings name nodes of pll_cal's tap ladder (design review, rows L6 and H3). The cause is not in pll_cal. The ladder nodes are only where the factorisation stops. In a direct Newton start the select decoder runs to NaN (section 5), and in the failed stepping the iterate drives the ladder's terminals past the rppd model's vmax of 9.9e9 V (the r3_cmc warnings of the same runs), where the resistor's current is deep in velocity saturation and its conductance tends to zero. The iteration diverges because the dynamic nodes of the TSPC prescaler have no DC path in the operating point. There the ring sits at its metastable point and pll_outbuf holds clk_loc low (75 nV). Each output node of the prescaler's flip-flops (o1, o2 and o3) then lies between an off PMOS pull-up and an NMOS foot that is off, so its voltage is set by leakage alone. With pll_presc alone and its clock held from a source, o1, o2 and o3 sit at 1.107, 0.981 and 1.040 V with the clock at 0 V, at 0.142, 0.214 and 0.156 V with the clock at 0.1 V, and below 5 mV from 0.2 to 0.5 V. A tenth of a volt on clk_loc near its low rail therefore swings these nodes, and everything they clock (pout, the counters, div and the PFD), from rail to rail, which is taken to be why every stepping method fails. The rppd model plays no part. With sw_et = 0 its thermal node is tied to ambient by 1e6 W/K, and with dfinf at 1e-4 and a depletion potential of 1000 V its body effect is negligible at these voltages.
+
+### 9.1 Decks and results
+
+Every deck was an op-only scratch copy, not committed, made on commit 53455b3 at tt with pll_vco from `signoff extract signoff/pll_vco.toml pll_vco` and every other cell schematic. The hand-off deck is the one that `python3 benches/handoff.py --cases tt --probe 400 --band 5 --code 3 --extracted build/extracted/pll_vco.spice` writes (handoff_deck() with the same case, band and code), with its control block replaced by `op`. The block decks instantiate the blocks of pll_top with the pins at their hand-off levels from sources through 1 kohm. A missing neighbour is replaced by a source (up and dn low, div low, mc low) or by the input diodes of the cal bench on the unused bias outputs, and vset carries 10 fF of gate. The copies shorten ngspice's transient fallback to 2 ns (`optran 1 1 1 1n 2n 0`), so a failure of the three stepping methods shows in seconds. A failure below means that dynamic gmin, true gmin and source stepping all failed. The results of the block decks are given in the following table.
+
+| Blocks | Result |
+|---|---|
+| pll_bias, pll_cal | direct Newton fails, dynamic gmin converges |
+| pll_bias, pll_cal, pll_lf | singular at xcal.lad7 in direct Newton, dynamic gmin converges |
+| with pll_cp idle | dynamic gmin converges |
+| with pll_pfd | singular at ladder nodes in direct Newton, dynamic gmin converges |
+| with pll_ea, pll_vco and pll_outbuf | singular at xcal.lad8 in direct Newton, dynamic gmin converges, clk_loc at 67 nV |
+| with pll_div8 | dynamic gmin converges |
+| with pll_presc | fails |
+| with pll_presc and pll_count | fails |
+| every block, as in pll_top | fails |
+| every block, `.options rshunt=1e12` (diagnostic) | fails |
+| every block, `.options rshunt=1e15` (diagnostic) | dynamic gmin converges |
+| every block, 1 Tohm on each of the 95 internal nodes of pll_presc, pll_count and pll_div8 (diagnostic) | fails, singular at n.xcal.xrl23.nr1#i2 in source stepping, 88 rppd vmax warnings |
+| every block, 1 Gohm on xpresc.o1, o2 and o3 (diagnostic) | dynamic gmin converges |
+| pll_presc alone, clock held at 0, 0.6 or 1.2 V | converges |
+
+The hand-off deck itself was run in the variants of the following table. Those marked diagnostic are not allowed in a bench and were run only to find the cause.
+
+| Variant of the hand-off deck | Result |
+|---|---|
+| as written | fails, 4 rppd vmax warnings |
+| `.options rshunt=1e12` | dynamic gmin converges |
+| `.options rshunt=1e15` | dynamic gmin converges |
+| every ladder unit replaced by an ideal 5 kohm (2.514 kohm for the half units) resistor (diagnostic) | fails |
+| prescaler clocked from its own 0 V source (diagnostic) | dynamic gmin converges |
+| counters and pll_div8 clocked from their own 0 V sources, prescaler on clk_loc (diagnostic) | dynamic gmin converges |
+| 1 Tohm on each of the 95 internal nodes of pll_presc, pll_count and pll_div8 (diagnostic) | fails |
+| 1 Tohm on xpresc.o1, o2 and o3 (diagnostic) | fails |
+| 1 Gohm on xpresc.o1, o2 and o3 (diagnostic) | dynamic gmin converges |
+
+The ideal ladder still fails, so the resistor model is not the cause. Cutting the prescaler from clk_loc, or holding its three output nodes with 1 Gohm, makes the deck converge at once. A 1 Tohm shunt on the same nodes does not, presumably because it is small beside their leakage. The global rshunt of 1 Tohm converges as well, but the block deck of every block, which holds the same DC circuit, failed with rshunt=1e12 and converged with rshunt=1e15, so that option only moves the stepping onto a path that happens to succeed. The hand-off copy as written printed four rppd vmax warnings and no singular-matrix warning before the shortened fallback, while the ladder nodes were named in the block decks above. In the converged runs of the hand-off deck the taps agree within 1 uV (vmid 0.5976 V, vtrim_hi 0.6576 V, vclamp 0.7733 V), and vctrl (0.5992 V), vset, vring and gate within 10 uV. The dividers and the PFD settle in different states (div at 1.2 V with rshunt=1e12, at 0 V with the 1 Gohm holds), which confirms that their state in the operating point is set by leakage and not by the circuit.
+
+### 9.2 Fix
+
+No cell was changed. The ladder and its rppd units have a DC path at every node. The prescaler's dynamic nodes are a property of its TSPC design and hold their state only while the clock runs. Keepers on o1, o2 and o3 would load the prescaler's fastest nodes and slow it, so they were not added. The state of the dividers on a stopped clock is therefore left to leakage in the circuit, and a deck that needs a defined operating point must give the dividers their starting state itself, without node shunts or simulator options.
+
+The slow_cold hand-off deck (ss, -40 C, 1.14 V) also fails, and neither 1 Gohm on xpresc.o1, o2 and o3 nor 1 Gohm on all 95 internal divider nodes nor the prescaler on its own clock source makes it converge. At -40 C the leakage is far lower and a further cause remains, such as the idle pump on the precharged filter node found in the hand-off notes (section 5.1). It was not traced further.

@@ -94,6 +94,8 @@ The blocks were then added one at a time in operating-point decks at slow_cold. 
 
 The slow_cold case is therefore run with `--shunt slow_cold`, which adds `.options rshunt=1e12` to its deck and nothing else. This is the one way in which that run departs from a start from the reset alone. The shunts draw at most about 1.3 pA a node. The tt case runs without them.
 
+At tt the operating point of the deck with band 5 and code 3 now fails every gmin and source step as well, and ngspice falls back to the transient operating point. The cause is the TSPC prescaler, whose output nodes are held by leakage alone while clk_loc rests low in the operating point, and not pll_cal's tap ladder, which ngspice names only because the diverged iterate stops there (bias and calibration notes, section 9). At slow_cold the prescaler alone does not explain the failure.
+
 ### 5.2 The first divider edge and the model's hand-off edge
 
 pll_count leaves reset on the first pout edge after rst falls, so its first output edge comes within a prescaler cycle (0.93 ns at tt), not N VCO cycles after hold falls. The reference edge on which hold falls reaches the PFD before hold does, since the pin moves 200 ps after that edge, and is missed. The divider edge is therefore the first event that the PFD sees, and the loop starts with a down pulse of nearly a whole reference period (section 4).
