@@ -319,7 +319,7 @@ The operating point of the whole-PLL hand-off deck at tt (band 5, code 3, vtrim_
 
 ### 9.1 Decks and results
 
-Every deck was an op-only scratch copy, not committed, made on commit 53455b3 at tt with pll_vco from `signoff extract signoff/pll_vco.toml pll_vco` and every other cell schematic. The hand-off deck is the one that `python3 benches/handoff.py --cases tt --probe 400 --band 5 --code 3 --extracted build/extracted/pll_vco.spice` writes (handoff_deck() with the same case, band and code), with its control block replaced by `op`. The block decks instantiate the blocks of pll_top with the pins at their hand-off levels from sources through 1 kohm. A missing neighbour is replaced by a source (up and dn low, div low, mc low) or by the input diodes of the cal bench on the unused bias outputs, and vset carries 10 fF of gate. The copies shorten ngspice's transient fallback to 2 ns (`optran 1 1 1 1n 2n 0`), so a failure of the three stepping methods shows in seconds. A failure below means that dynamic gmin, true gmin and source stepping all failed. The results of the block decks are given in the following table.
+Every deck was an op-only scratch copy, not committed, made on commit 53455b3 at tt with pll_vco from `signoff extract signoff/pll_vco.toml pll_vco` and every other cell schematic. The hand-off deck is the one that `python3 benches/handoff.py --cases tt --probe 400 --band 5 --code 3 --extracted build/extracted/pll_vco.spice` writes (handoff_deck() with the same case, band and code), with its control block replaced by `op`. The block decks instantiate the blocks of pll_top with the pins at their hand-off levels from sources through 1 kohm. A missing neighbour is replaced by a source (up and dn low, div low, mc low) or, on an unused bias output, by the input diode of its consumer, and vset carries 10 fF of gate where pll_ea is absent. The copies shorten ngspice's transient fallback to 2 ns (`optran 1 1 1 1n 2n 0`), so a failure of the three stepping methods shows in seconds. A failure below means that dynamic gmin, true gmin and source stepping all failed. The results of the block decks are given in the following table.
 
 | Blocks | Result |
 |---|---|
@@ -358,4 +358,24 @@ The ideal ladder still fails, so the resistor model is not the cause. Cutting th
 
 No cell was changed. The ladder and its rppd units have a DC path at every node. The prescaler's dynamic nodes are a property of its TSPC design and hold their state only while the clock runs. Keepers on o1, o2 and o3 would load the prescaler's fastest nodes and slow it, so they were not added. The state of the dividers on a stopped clock is therefore left to leakage in the circuit, and a deck that needs a defined operating point must give the dividers their starting state itself, without node shunts or simulator options.
 
-The slow_cold hand-off deck (ss, -40 C, 1.14 V) also fails, and neither 1 Gohm on xpresc.o1, o2 and o3 nor 1 Gohm on all 95 internal divider nodes nor the prescaler on its own clock source makes it converge. At -40 C the leakage is far lower and a further cause remains, such as the idle pump on the precharged filter node found in the hand-off notes (section 5.1). It was not traced further.
+### 9.3 slow_cold
+
+The hand-off deck of slow_cold (ss, -40 C, 1.14 V, band 5, code 3) fails as well, and the tt cause does not explain it. The same kind of decks were run with the slow_cold header, and their results are given in the following table. Where a bias output has no consumer in a deck, it carries the consumer's input diode.
+
+| Deck at slow_cold | Result |
+|---|---|
+| hand-off deck as written | fails, 323 rppd vmax warnings |
+| hand-off deck, 1 Gohm on xpresc.o1, o2 and o3 (diagnostic) | fails |
+| hand-off deck, 1 Gohm on each of the 95 internal divider nodes (diagnostic) | fails |
+| hand-off deck, prescaler clocked from its own 0 V source (diagnostic) | fails |
+| pll_bias, pll_cal, pll_lf | dynamic gmin converges |
+| pll_bias, pll_cal, pll_lf, pll_pfd, pll_ea, pll_vco, pll_outbuf | dynamic gmin converges |
+| the same with pll_cp idle | fails |
+| pll_bias, pll_cal, pll_lf, pll_cp idle | gmin stepping fails with six singular warnings at ladder nodes (xcal.lad13, n.xcal.xrl11.nr1#i2), source stepping converges |
+| the same with `.options rshunt=1e12` or `1e15` (diagnostic) | gmin stepping fails, source stepping converges |
+| the same with every ladder unit an ideal resistor (diagnostic) | gmin stepping fails with no singular warning, source stepping converges |
+| pll_bias, pll_cp idle, vctrl from a 0.568 V source, directly or through 100 ohm to 1 Mohm | gmin stepping fails, source stepping converges |
+| pll_bias, pll_cp idle, vctrl through 1 ohm, dump held by a 0.5695 V source in place of the dump buffer (diagnostic) | dynamic gmin converges |
+| pll_bias, pll_cp idle, vctrl through 1 ohm, the four steering switches removed (diagnostic) | dynamic gmin converges |
+
+At slow_cold the smallest deck that fails is therefore pll_bias with the idle pump, and pll_cal is not in it. Gmin stepping fails only while the pump steers its currents into the dump node and the dump buffer holds that node, and source stepping then reaches a live state (dump 0.5695 V against vctrl 0.5680 V, tail 0.201 V). No node of pll_cp moved by more than 15 uV between the runs with rshunt=1e12 and 1e15, so the pump has no node without a DC path, and the failure is one of the gmin path rather than of the circuit. With pll_cal added, the diverged gmin steps name the ladder as in section 9, and an ideal ladder fails in the same way without naming it. Why the whole deck then fails source stepping too was not traced. This agrees with the hand-off notes (section 5.1), which found that the idle pump makes the slow_cold deck fail, and it shows that pll_cal is not involved there either.

@@ -94,7 +94,7 @@ The blocks were then added one at a time in operating-point decks at slow_cold. 
 
 The slow_cold case is therefore run with `--shunt slow_cold`, which adds `.options rshunt=1e12` to its deck and nothing else. This is the one way in which that run departs from a start from the reset alone. The shunts draw at most about 1.3 pA a node. The tt case runs without them.
 
-At tt the operating point of the deck with band 5 and code 3 now fails every gmin and source step as well, and ngspice falls back to the transient operating point. The cause is the TSPC prescaler, whose output nodes are held by leakage alone while clk_loc rests low in the operating point, and not pll_cal's tap ladder, which ngspice names only because the diverged iterate stops there (bias and calibration notes, section 9). At slow_cold the prescaler alone does not explain the failure.
+At tt the operating point of the deck with band 5 and code 3 now fails every gmin and source step as well, and ngspice falls back to the transient operating point. The cause is the TSPC prescaler, whose output nodes are held by leakage alone while clk_loc rests low in the operating point, and not pll_cal's tap ladder, which ngspice names only because the diverged iterate stops there (bias and calibration notes, section 9). At slow_cold the prescaler does not explain the failure, and the smallest deck that fails there is pll_bias with the idle pump, without pll_cal (same notes, section 9.3).
 
 ### 5.2 The first divider edge and the model's hand-off edge
 
