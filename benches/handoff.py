@@ -193,6 +193,21 @@ def trim_pins(code):
     return text
 
 
+def divider_state(vdd):
+    """.ic of a state the dividers can hold, for the operating point only.
+
+    With clk_loc low the TSPC prescaler's outputs o1 to o3 are held by leakage
+    alone, and the operating point of the whole PLL then fails at every gmin
+    and source step (bias and calibration notes, section 9). The deck gives
+    them the prescaler's state 000 (o1 = not q1, o2 = q2, o3 = not q3), the
+    count c = 1 that rst loads, and clk_loc low, as the loop bench holds the
+    count (loop.counter_state).
+    """
+    return (".ic v(xdut.xpresc.o1)=%.4g v(xdut.xpresc.o2)=0 v(xdut.xpresc.o3)=%.4g\n" % (vdd, vdd)
+            + ".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n" % vdd
+            + ".ic v(xdut.clk_loc)=0\n")
+
+
 def handoff_deck(setup, stop, wave, saves):
     m_count, a_swallow = loop.divider_program(setup["n"])
     released = [(None, 1), (CODE_CYCLES + 1, 0)]
@@ -215,7 +230,7 @@ def handoff_deck(setup, stop, wave, saves):
         + loop.code_pins("b", setup["band"], 3)
         + loop.code_pins("m", m_count, 3) + loop.code_pins("a", a_swallow, 2)
         + stepped("hold", released, lag=HOLD_LAG) + stepped("pre", released) + stepped("rst", released)
-        + setup.get("shunt", "")
+        + divider_state(setup["run"].vdd) + setup.get("shunt", "")
         + "\n.options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)
@@ -270,7 +285,7 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
 
     cpu_start = loop.cpu_seconds()
     if simulate:
-        char, _ = loop.characterisation(run, case)
+        char, _ = loop.characterisation(run, case, n)
     else:
         char = os.path.join(run.folder, "char", "char.txt")
         if not os.path.exists(char):
