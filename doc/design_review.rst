@@ -547,11 +547,21 @@ open.
        down pulse, which the model's cold start never sees.
      - Release the divider so that the first pair of edges belongs together,
        and use the circuit's release in every model command.
-     - Open. The release is unchanged, and no run of this section covers it.
+     - Done for the release: pll_sequencer lowers hold half a reference
+       period after div_rst, so the first divider edge reaches a PFD still
+       held, and the model releases the divider on the prescaler's next pout
+       edge in every command. The logic bench checks the release at N = 13
+       and 16 (logic notes, section 4), and the hand-off runs of the hand-off
+       notes, sections 8 and 9, show no slip. The first edges moved vctrl by
+       25.5 to 29.5 mV in the runs made; a release at the far end of the
+       prescaler's phase is not shown within 30 mV by them.
    * - H2
      - The hand-off runs cover N = 16 only, at tt and slow_cold only.
      - Run N = 13 or 15 as well at more cases.
-     - Open. `make handoff` was not run again.
+     - Partly done: `benches/handoff.py --n` runs any ratio, and the runs
+       of the hand-off notes, section 9, cover N = 16 at slow_cold and
+       fast_hot_low and N = 13 at tt. N = 13 at slow_cold, fast_hot_low and
+       ff, and N = 16 at ff and tt in whole runs, were not run.
    * - H3
      - ngspice's transient fallback can return a false state with exit code
        0, so a deck could simulate a dead bias and print figures.
@@ -561,9 +571,16 @@ open.
        give the check a false state from a real run, and the check has
        caught four false states in real runs, among them the gain decks'
        latched PFD at tt and their vctrl at 0.234 V at ff (section 8.6 of
-       those notes). Still open: the cause in pll_cal's ladder was not
-       traced, and no power-up deck of the whole PLL from zero rails runs at
-       every corner.
+       those notes). The ladder's fault was traced: the ladder only names
+       where the factorisation stops, the cause at tt being the TSPC
+       prescaler's leakage-held outputs with clk_loc low and at slow_cold
+       the idle pump's dump path under gmin stepping (bias and calibration
+       notes, section 9). The hand-off deck gives the dividers a state for
+       its operating point and solves at tt and ff without node shunts;
+       slow_cold still needs them (power-up notes, sections 3 and 4, with
+       every remaining shunt and its reason). The powerup bench simulates
+       the whole PLL from zero rails in both orders at every corner, project
+       row power_up (power-up notes, sections 1 and 2).
    * - H4
      - The wide pump-gain records were not sound.
      - Both gain decks at 20 ps, the charge from an ammeter on pll_lf, at the
@@ -589,8 +606,10 @@ open.
        of 4083b94 took 2189 s (36.5 minutes) on 8 cores with nothing else
        running, its rows 254.7 CPU minutes and its faults 196 s (CI time
        notes, section 9). The specification's 30 minutes is still missed
-       by 6.5; the cold first level of 100 ns stays, since vset still
-       settles on its tap (regulator slew notes, section 5).
+       by 6.5. The cold first level is now 40 ns at every temperature
+       (regulator slew notes, section 5.3). The landing run of 3611c54 took
+       69 minutes on a machine about 1.6 times slower a bench, and the CI
+       time stands in signoff/pending (CI time notes, section 11).
    * - H7
      - The osc bench's 20 ps step gave about 28 steps a cycle at 1.81 GHz,
        and at -40 C it read inside pll_ea's start-up dip; the hold bench's
