@@ -174,3 +174,29 @@ The first pair of edges was run on transistors at tt in a short deck of the whol
 With hold falling with rst the PFD counted the first div edge against the missed reference edge, pumped down, and the divider fell further behind each cycle towards the slip of section 4. With the new release the first pair lags by 3.65 ns, the lag falls by about 1.3 ns a cycle, and vctrl returns to within 2 mV of its level at the release within three cycles. Its largest move, 27.4 mV through the filter resistor during the first up pulse, is inside the 30 mV that the design review (H1) sets for the first edges. The lag of the first pair is the delay of the first pout edge after rst falls, which depends on the ring's phase at the release and reaches one prescaler cycle, 5 ns at 800 MHz. A release at the end of that range gives a larger first pulse than this run, roughly in proportion, so the 30 mV is not shown for every phase by this run; the whole hand-off runs of section 9 each start from the phase that their own calibration leaves.
 
 The model on tests/cases/char_tt.txt (`pllmodel figures --seed 1`) gave the same figures before and after the change, lock_time among them (13.78 us at N = 16), since the lock flag rises on a 32-cycle window. The logic bench on the same file passed every check before and after. Its frequency_step check relocked 15.02 us after the step, against 16.94 us before.
+
+## 9 Hand-off with the paired release
+
+Three cases were run whole on commit 7a30862's release, by `benches/handoff.py --cases CASE --n N --shunt CASE --extracted build/extracted/pll_vco.spice` (commit 644ffde's script with `--n` and the characterisation at that N, as in 8bbc291), each in its own run folder after `signoff extract signoff/pll_vco.toml pll_vco`: slow_cold and fast_hot_low at N = 16, and tt at N = 13 (M = 3, A = 1), the first hand-off on transistors with the swallow counter running. slow_cold and fast_hot_low ran with the 1 Tohm node shunts; tt at N = 13 was written after the dividers' operating-point state was added (power-up notes, section 3) and ran without them. Each case characterised its own corner at its own N, and the model ran beside it with `pllmodel handoff` from the transistor's filter state and first divider edge. pll_vco is extracted and every other cell schematic. The runs shared the 8 cores with four to seven other simulators. Times are counted from the reference edge on which rst falls; hold falls 10.2 ns later.
+
+| Figure | slow_cold, N = 16 | fast_hot_low, N = 16 | tt, N = 13 |
+|---|---:|---:|---:|
+| band, code | 6, 3 | 3, 3 | 2, 3 |
+| vctrl at the release (V) | 0.5681 | 0.5714 | 0.5994 |
+| first divider edge after rst falls (ns) | 5.24 | 1.87 | 5.04 |
+| first phase error, and the largest (divider lag, ns) | 6.00, 6.05 | 2.09, 2.09 | 5.01, 5.01 |
+| cycle slips, transistor and model | 0, 0 | 0, 0 | 0, 0 |
+| largest move of vctrl over the first two periods after hold falls (mV) | 32.6 | 29.5 | 39.9 |
+| largest move of vctrl in the run (mV) | 34.0 | 29.5 | 39.9 |
+| largest move of vring against vset (mV) | 3.5 | 5.8 | 5.4 |
+| transistor lock (us) | 4.200 | 1.980 | 0.380 |
+| model lock (us) | 4.360 | 2.140 | 1.540 |
+| model against transistor | +3.8% | +8.1% | +305% |
+| cycles held within 100 ps at the end | 39 | 37 | 118 |
+| CPU minutes, characterisation and whole-PLL run | 7.0, 102.3 | 6.9, 54.8 | 6.1, 54.0 |
+
+No case slipped, on transistors or in the model, and every case locked. The first pair now lags by the delay of the first pout edge after the release, 2.1 to 6.0 ns here, and the loop pulls it in with an up pulse and no slip. At slow_cold the transistors lock 4.20 us after the release against 4.64 us with the slip (section 7); the slow tail of the filter zero, not the start, sets that time there. vctrl moved by 29.5 mV at fast_hot_low, whose first lag was 2.1 ns, and by 32.6 and 39.9 mV at slow_cold and at tt with N = 13, whose first lags were 6.0 and 5.0 ns. The move follows the first lag, as section 8.3 expected, and exceeds the 30 mV that the design review (H1) sets for the first edges in two of the three cases. Meeting it at every phase of the ring needs the first divider edge placed within about 3 ns of its reference edge, which a free-running prescaler does not give; a prescaler held in a known state during rst would, at the cost of reset devices in its fastest loop. That is not built, and the 30 mV stays unmet in those two cases.
+
+At tt with N = 13 the model follows the transistors' first errors (5.16, 4.41, 3.60 ns against 5.01, 4.24, 3.36 ns), but its tail decays more slowly: 506 ps against 168 ps at 0.3 us after the release, 175 ps against 36 ps at 1.0 us. The transistor error settles near 30 to 50 ps within 0.4 us, and the model's reaches 100 ps at 1.54 us. This difference was not traced. At N = 16 the model lies within 4 to 8% of the transistors, as in earlier runs.
+
+N = 13 at slow_cold was started and stopped during its whole-PLL run for time; its first attempt, before the dividers' operating-point state, found no operating point even with the node shunts (gmin and source stepping failed, and the transient operating point stopped on a too-small step at xbias.vbn). N = 16 at tt and ff, and N = 13 at fast_hot_low and ff, were not run whole. The short probes of section 8.3 and of the power-up notes, section 3, cover the first edges at tt and the operating point at ff only.
