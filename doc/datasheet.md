@@ -209,6 +209,8 @@ The cold start shows pll_ctrl in the loop model at N = 16, from enable through p
 
 ![Cold start of pll_ctrl in the loop model at tt](plots/cold_start.png)
 
+From zero rails, in either order, with pd held high until pd falls into power_up, the ring runs within 2% of its settled frequency 381 ns (ff, -40 C), 536 ns (tt, pll_vco schematic) and 729 ns (ss, 105 C) after pd falls, inside the 1.28 us that pll_sequencer waits before its first count (powerup bench, schematic with pll_vco extracted at ss and ff, power-up notes, section 2). The loop closes without a cycle slip: hold falls half a reference period after div_rst, so the PFD's first pair is a reference edge and the divider edge that belongs to it. In whole hand-off runs on transistors (hand-off notes, section 9) the loop locked 4.20 us after the release at slow_cold and 1.98 us at fast_hot_low (N = 16), and 0.38 us at tt with N = 13, with the first edges moving vctrl by 29.5 to 39.9 mV.
+
 ## 6 Phase noise
 
 The closed-loop phase noise of each source at tt (N = 16) and ss (N = 12), the worst N of each corner, is shown below. It was made by `make plots` from the characterisations that the model bench wrote in CI b3d87a7 (model, estimate).
