@@ -405,3 +405,7 @@ The machine was measured with single benches, alone and eight at a time, to sepa
 | `signoff sim signoff/pll.toml ea_pulse --corner ff --at temp=-40 -j 1`, alone, on 3611c54 | 5.41 (3 min 39 s of wall time) | 3.41 (4083b94), 8.98 (d5c8397) |
 
 A bench alone here therefore takes about 1.5 to 1.6 times the CPU that it took inside the whole run of 4083b94, and a whole run adds about 1.7 times more for the larger decks, where eight small decks at once add almost nothing. The eight processors of this machine thus give about the throughput of five, and the rows' 254.7 CPU minutes of 4083b94 become about 400 here. Meeting 40 minutes on this machine needs about 40% less simulation than the run of 4083b94, which met them on the earlier one. No cut of that size was found that keeps every row's decks whole (sections 3 to 10 list the cuts made and those left), so the row stays pending.
+
+## 12 Whole run of e400ff3
+
+Commit e400ff3 adds the powerup bench (two whole-PLL decks from zero rails at each corner, power-up notes) and the paired release. Its whole .ci/run was made on a clean clone with an empty HOME on this machine from 14:55:05 to 16:39:32 (6267 s, 104 minutes), with one hand-off run of about 15 minutes beside its start. Both configurations ended SIGNOFF PASS: pll_vco passed its six checks, and pll.toml passed its 32 spec items in 5428 s and its 4 faults in 813 s; make test passed. power_up gave 728.7 ns (ss). The powerup bench took 21.5 to 36.8 CPU minutes a corner in its single runs (power-up notes, section 2), so it adds roughly a tenth to the run. The run is 16 minutes inside the 120 that a landing may take, and the CPU table of its benches was not read before this note was written.
