@@ -204,8 +204,7 @@ def divider_state(vdd):
     count (loop.counter_state).
     """
     return (".ic v(xdut.xpresc.o1)=%.4g v(xdut.xpresc.o2)=0 v(xdut.xpresc.o3)=%.4g\n" % (vdd, vdd)
-            + ".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n" % vdd
-            + ".ic v(xdut.clk_loc)=0\n")
+            + loop.count_and_clock_ic(vdd))
 
 
 def handoff_deck(setup, stop, wave, saves):

@@ -132,8 +132,13 @@ def counter_state(setup):
     """
     if not setup["counter_ic"]:
         return ""
+    return count_and_clock_ic(setup["vdd"])
+
+
+def count_and_clock_ic(vdd):
+    """.ic lines of the count c = 1 and of clk_loc low, in pll_top instance xdut."""
     return (".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n"
-            ".ic v(xdut.clk_loc)=0\n" % setup["vdd"])
+            ".ic v(xdut.clk_loc)=0\n" % vdd)
 
 
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):

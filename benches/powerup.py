@@ -113,7 +113,7 @@ def worst(results):
     """The order with the longest start, and that start; the first order wins a tie."""
     if not results:
         pllbench.fail("no power-up order gave a figure")
-    order = max(results, key=lambda name: (results[name], -list(results).index(name)))
+    order = max(results, key=results.get)
     return order, results[order]
 
 

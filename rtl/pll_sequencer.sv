@@ -517,9 +517,9 @@ module pll_sequencer #(
     // hold rises with div_rst on a rising edge of the reference but falls half
     // a period after it. pll_count gives its first div edge on the first pout
     // edge after div_rst falls, up to one prescaler cycle later (five ring
-    // cycles, 7.7 ns at 650 MHz), and the PFD still held then ignores it. Its first pair is the
-    // next reference edge and the divider edge that belongs to it, so the loop
-    // closes without a cycle slip.
+    // cycles, 7.7 ns at 650 MHz), and the PFD still held then ignores it.
+    // Its first pair is the next reference edge and the divider edge that
+    // belongs to it, so the loop closes without a cycle slip.
     logic hold_up, hold_down;
 
     always_ff @(negedge clk or negedge rst_n)
