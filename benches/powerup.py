@@ -221,9 +221,10 @@ def held(wave, vdd, since):
     pout = wave[POUT]
     edges = [crossing(times[j], times[k], pout[j], pout[k], half)
              for j, k in zip(window, window[1:]) if (pout[j] - half) * (pout[k] - half) < 0]
-    top = max(window, key=lambda k: wave[DIV][k])
+    div = wave[DIV]
+    high = [times[k] for k in window if div[k] >= half]
     return dict(pout_edges=len(edges), first_edge=edges[0] if edges else None,
-                div_peak=wave[DIV][top], div_peak_time=times[top])
+                div_peak=max(div[k] for k in window), div_high=high[0] if high else None)
 
 
 def held_faults(state, vdd):
@@ -232,9 +233,9 @@ def held_faults(state, vdd):
     if state["pout_edges"]:
         faults.append("pout toggled %d times while rst was high, first at %.1f ns"
                       % (state["pout_edges"], state["first_edge"] * 1e9))
-    if state["div_peak"] >= vdd / 2:
-        faults.append("div rose to %.3f V at %.1f ns while rst was high"
-                      % (state["div_peak"], state["div_peak_time"] * 1e9))
+    if state["div_high"] is not None:
+        faults.append("div was high while rst was high, first at %.1f ns, peak %.3f V"
+                      % (state["div_high"] * 1e9, state["div_peak"]))
     return faults
 
 
@@ -276,18 +277,22 @@ def worst(results):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+def corner_header(corner):
+    """Header of a CI corner or of a crossing (slow_cold and the others)."""
+    if corner in pllbench.CORNERS:
+        return pllbench.header_text(corner)
+    return crossings.crossing_header(corner)
+
+
 def bench_run(corner, extracted):
     """The sign-off folder, or build/runs/powerup-CORNER with a corner or crossing header."""
     if "SIGNOFF_DIR" in os.environ:
         return pllbench.signoff_run(None)
     folder = os.path.join(pllbench.ROOT, "build", "runs", "powerup-" + corner)
-    if corner in pllbench.CORNERS and not extracted:
-        return pllbench.Run(folder, corner)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.source.spice")
     with open(header, "w") as f:
-        f.write(pllbench.header_text(corner) if corner in pllbench.CORNERS
-                else crossings.crossing_header(corner))
+        f.write(corner_header(corner))
     netlist = None
     if extracted:
         netlist = os.path.join(folder, "cells.source.spice")

@@ -182,12 +182,19 @@ class Held(QuietFailure):
     def test_div_rising_fails_and_a_low_bump_does_not(self):
         columns = wave(div=lambda t: 1.1 if 600e-9 <= t < 601e-9 else 0.0)
         state = powerup.held(columns, VDD, 19e-9)
-        self.assertAlmostEqual(state["div_peak_time"], 600e-9, delta=0.05e-9)
+        self.assertAlmostEqual(state["div_high"], 600e-9, delta=0.05e-9)
         faults = powerup.held_faults(state, VDD)
         self.assertEqual(len(faults), 1)
-        self.assertIn("div rose to 1.100 V at 600.0 ns", faults[0])
+        self.assertIn("div was high while rst was high, first at 600.0 ns, peak 1.100 V", faults[0])
         columns = wave(div=lambda t: 0.55 if 600e-9 <= t < 601e-9 else 0.0)
         self.assertEqual(powerup.held_faults(powerup.held(columns, VDD, 19e-9), VDD), [])
+
+    def test_div_high_from_power_up_fails_at_the_window_start(self):
+        columns = wave(div=lambda t: ramp(t, 0.0, VDD) if t < 300e-9 else 0.0)
+        state = powerup.held(columns, VDD, 19e-9)
+        self.assertAlmostEqual(state["div_high"], 19e-9, delta=0.05e-9)
+        self.assertAlmostEqual(state["div_peak"], VDD)
+        self.assertEqual(powerup.held(columns, VDD, 300e-9)["div_high"], None)
 
     def test_both_faults_are_given(self):
         columns = wave(pout=lambda t, v: square(t, 500.05e-9, 5e-9, v), div=lambda t: VDD)
@@ -277,6 +284,14 @@ class Deck(QuietFailure):
         text = powerup.deck("vaux_late", 33e-12)
         self.assertIn("stop when time > 4.7995e-07\ntran 3.3e-11 1.4e-06 uic\n", text)
         self.assertIn("unset nostepsizelimit\ndelete all\nresume\n", text)
+
+    def test_crossing_header(self):
+        text = powerup.corner_header("slow_cold")
+        self.assertIn(".temp -40\n", text)
+        self.assertIn(".param vdd=1.14\n", text)
+        self.assertIn("mos_ss", text)
+        self.assertIn(".temp 27\n", powerup.corner_header("tt"))
+        self.assertFails(powerup.corner_header, "slow_hot")
 
     def test_every_saved_vector_is_written(self):
         text = powerup.deck("vaux_late", 33e-12)
