@@ -2,20 +2,66 @@
 
 ## 1 Bench
 
-The powerup bench (benches/powerup.py, project row power_up) simulates the whole PLL, pll_top with every block, from zero rails. The transient starts with every node at 0 V (`uic`), so the deck has no operating point to solve and carries no node shunt and no solver option. Two decks run side by side at each corner:
+The powerup bench (benches/powerup.py, project row power_up) simulates the whole PLL, pll_top with every block, from zero rails. The transient starts with every node at 0 V (`uic`), so the deck has no operating point to solve and carries no node shunt and no solver option. The logic runs on vdd and has no view of vaux, so it can lower pd while vaux is still low. Two decks run side by side at each corner, one with vaux first and one in the order that the logic allows:
 
-| Deck | vaux | vdd |
-|---|---|---|
-| vaux_first | 0 to its level from 0 to 20 ns | 0 to its level from 40 to 60 ns |
-| vdd_first | 0 to its level from 40 to 60 ns | 0 to its level from 0 to 20 ns |
+| Deck | vdd | pd falls | vaux |
+|---|---|---|---|
+| vaux_first | 0 to its level from 40 to 60 ns | 80 ns | 0 to its level from 0 to 20 ns |
+| vaux_late | 0 to its level from 0 to 20 ns | 80 ns | 0 to its level from 480 to 500 ns |
 
-The logic's pins ride on vdd, as the logic drives them from that rail: every pin is a behavioural source of its level times v(vdd), through 1 kohm. pd is high until 100 ns and then falls in 50 ps, as pll_sequencer leaves idle. The other pins hold the power_up state from the start: hold, pre and rst high, vmid on vset, band 4, the reset trim code 3 and N = 14 (M = 3, A = 2). The reference runs at 50 MHz on vdd.
+In vaux_late, vaux starts 400 ns after pd falls, later than the slowest bias start-up after pd falls (0.38 us at 105 C, crossing corners notes, section 3). pll_bias is then live and its ib_ea sink pulls on an unpowered pll_ea, and the regulator and the ring start on the rail that comes last.
 
-The deck stops 900 ns after pd falls, at 20 steps a cycle of 1.5 GHz. The bench takes the clk_out rising edges after pd falls, the settled period as the mean of the last 20, and the ring's start as the first edge from which every period to the end lies within 2% of the settled one. It fails when fewer than 40 periods follow pd falling, when fewer than 20 settled periods end the run, when the edges are out of order, or when the settled ring runs above 1.5 GHz. At the end of each deck it reads the bias nodes of pll_bias and the mirror outputs and holds them to the live ranges of every other bench's operating-point check (bias and calibration notes, section 8), so a dead or latched bias fails the bench. ring_start_ns is the later start of the two decks, and the row holds it to 1000 ns. pll_sequencer waits 64 reference cycles (1.28 us) in power_up before its first count, so a ring that runs within 1000 ns of pd falling is counted from its first window. The library tests give the start a clock with a known start, edges before pd falls, periods just inside and outside 2%, a clock that never settles, too few and unordered edges, and the worst order in both orders.
+The logic's pins ride on vdd, as the logic drives them from that rail: every pin is a behavioural source of its level times v(vdd), through 1 kohm. pd is high until 80 ns and then falls in 50 ps, as pll_sequencer leaves idle. The other pins hold the power_up state through the whole deck: hold, pre and rst high, vmid on vset, band 4, the reset trim code 3 and N = 14 (M = 3, A = 2). The reference runs at 50 MHz on vdd.
+
+The start is counted from the later of two times that the bench reads from the deck's own waveforms, pd falling through half vdd and both rails staying within 5% of their levels. That is pd at 80 ns in vaux_first and vaux reaching 95% at 499 ns in vaux_late. Each deck stops 900 ns after the later of pd falling and the end of both ramps. No ring can start before pd is low and both rails rise, so up to that time (80 ns in vaux_first, 480 ns in vaux_late) ngspice runs with `nostepsizelimit` and its step is set by the truncation error alone. The run then pauses on a `stop when` condition and resumes with the step limited to 20 steps a cycle of 1.5 GHz (33 ps). The bench fails when any later step is longer than that.
+
+The bench takes the clk_out rising edges after the counted start, the settled period as the mean of the last 20, and the ring's start as the first edge from which every period to the end lies within 2% of the settled one. It fails when fewer than 40 periods follow the counted start, when fewer than 20 settled periods end the run, when the edges are out of order, or when the settled ring runs above 1.5 GHz. At the end of each deck it reads the bias nodes of pll_bias and the mirror outputs and holds them to the live ranges of every other bench's operating-point check (bias and calibration notes, section 8), so a dead or latched bias fails the bench.
+
+rst is high through the whole deck, so the dividers must stay held. From the time vdd is within 5% of its level to the end of the deck, pout must not cross half vdd and div must stay below it. A deck in which pout toggles or div is high fails the bench with a message that names the deck, the number of pout crossings and the first time of each fault. A deck in which rst drops below half vdd fails too, since the check cannot be read. The bench prints every figure of both decks before it fails on this check, so the starts and peaks of a failing run can still be read.
+
+The figures printed for each deck (DECK is vaux_first or vaux_late) are listed in the following table.
+
+| Figure | Meaning |
+|---|---|
+| ring_start_DECK_ns | counted start to a ring within 2% of its settled frequency |
+| ring_from_pd_DECK_ns | pd falling to a ring within 2% |
+| ring_DECK_mhz | settled ring frequency |
+| vring_peak_DECK_v | highest vring over the deck |
+| pout_edges_DECK | pout crossings of half vdd while rst is high |
+| div_peak_DECK_v | highest div while rst is high |
+| op_DECK_NODE_v | bias node voltages at the end |
+
+ring_start_ns is the later start of the two decks, and the row holds it to 1000 ns. vring_peak_v is the higher peak of the two decks. It is printed for review, and no row judges it. pll_sequencer waits 64 reference cycles (1.28 us) in power_up before its first count, and ring_from_pd shows how much of that wait a late vaux takes up.
+
+The library tests check the start with a clock of known start, edges before the counted start, periods just inside and outside 2%, a clock that never settles, and too few and unordered edges. They check the counted start on ramps with a known 5% time (and at 10%, to catch a factor of 2), a rail settling from above, pd falling after a dip, and both deck orders. The held check is given held dividers, a toggling pout with a known count and first crossing, crossings before the window, div high from power-up, a div bump below half vdd, both faults at once, and rst falling. The waveform reader is given a missing file, a missing vector, a garbled number, a cut line, a non-finite sample and a time that runs backwards. The step check, the peak, the crossing header and the worst deck in both orders, for starts and for peaks, have tests of their own.
+
+The bench also takes a crossing corner by name, with the header that benches/crossings.py builds, and pll_vco from its extracted netlist with `--extracted`. The slow_cold run (outside CI) is `python3 benches/powerup.py --corner slow_cold --extracted build/extracted/pll_vco.spice` after `signoff extract signoff/pll_vco.toml pll_vco`, in the folder build/runs/powerup-slow_cold.
 
 ## 2 Runs
 
-The bench was run at tt by `python3 benches/powerup.py --corner tt` on the commit after 644ffde (pll_vco from its schematic, every cell schematic), and at ss and ff by `signoff sim signoff/pll.toml powerup --corner ss,ff -j 2` on the same commit (pll_vco extracted from its layout, the other cells schematic). The machine ran four to six other simulators beside them.
+The bench was run at tt by `python3 benches/powerup.py --corner tt` with the code of commit f2d82b0, pll_vco and every other cell from its schematic, with the divider cells of 490b64f. The machine ran one or two other simulators beside it. The figures of both decks are listed below.
+
+| Figure | vaux_first | vaux_late |
+|---|---:|---:|
+| counted from (ns) | 80.0 (pd) | 499.0 (vaux) |
+| ring_start (ns) | 533.5 | 456.7 |
+| ring_from_pd (ns) | 533.5 | 875.7 |
+| settled ring (MHz) | 783.66 | 783.92 |
+| vring_peak (V) | 0.9963 | 0.9964 |
+| vring at the end (V) | 0.9949 | 0.9946 |
+| pout_edges | 211 | 234 |
+| div_peak (V) | 1.212 | 1.215 |
+| samples on the free step | 140 | 867 |
+| samples on the 33 ps step | 30151 | 31036 |
+| CPU minutes | 5.9 | 6.4 |
+
+The bench printed ring_start_ns = 533.544, vring_peak_v = 0.9964 and cpu_minutes = 12.42, and then failed on the held check in both decks, as it must with these divider cells (section 5). The bias came up live in both decks, with the same node voltages to 0.01 mV.
+
+With vaux late, the start counted from vaux is 77 ns shorter than with vaux first, because the bias is already live when vaux arrives. vring stayed under 0.1 V until 520 ns and reached 0.46 V at 550 ns, where the first clk_out edge came, while in vaux_first the first edge came 119 ns after pd fell. Neither deck overshoots. vring rises to its level without a peak in both, and vring_peak is the settled level plus about 1.5 mV of ripple at the end of the deck. The late vaux leaves 404 ns of the sequencer's 1.28 us wait.
+
+For the CPU cost, the bench of commit 490b64f (vaux_first and vdd_first, pd falling at 100 ns, the 33 ps step from 0 ns) was run the same day on the same cells. Its decks took 5.8 CPU minutes each (11.72 for the bench, 33216 samples a deck), and their starts were 536.1 and 534.8 ns, as in the earlier runs below. The free step takes 2925 samples out of vaux_first. A sample without a running ring is cheap, since vaux_first cut at 300 ns took 82.7 CPU seconds for 7034 samples with the free step and 90.7 for 9344 without it, about 3.5 ms for each sample saved. vaux_late runs about 70 ns more of running ring than vdd_first did, because its ring starts sooner after the counted start. The bench therefore costs about what it did (12.42 against 11.72 CPU minutes, inside the spread of this shared machine). ss, ff and slow_cold were not run with the new decks.
+
+The earlier bench ran vaux_first as above but with pd falling at 100 ns, and vdd_first with vdd from 0 to 20 ns and vaux from 40 to 60 ns, both rails up before pd fell. It was run at tt by `python3 benches/powerup.py --corner tt` on the commit after 644ffde (pll_vco from its schematic, every cell schematic), and at ss and ff by `signoff sim signoff/pll.toml powerup --corner ss,ff -j 2` on the same commit (pll_vco extracted from its layout, the other cells schematic), while the machine ran four to six other simulators. Its figures are listed below.
 
 | Corner | vaux_first start (ns) | vdd_first start (ns) | settled ring (MHz) | CPU minutes |
 |---|---:|---:|---:|---:|
@@ -23,9 +69,7 @@ The bench was run at tt by `python3 benches/powerup.py --corner tt` on the commi
 | ss, 105 C | 726.9 | 728.7 | 560.3 | 25.4 |
 | ff, -40 C | 381.5 | 381.5 | 1046.7 | 36.8 |
 
-The row is met at every corner, by 271 ns at ss. The bias came up live in every deck, with the same node voltages in both orders to 0.1 mV (at ss vdd - vbp 0.647 V, vbn 0.512 V, ns 0.157 V). The order of the rails changes the start by under 2 ns: with pd held high until both rails are up, nothing starts before pd falls.
-
-At tt, with vaux first, vring stayed under 0.11 V until about 200 ns, 100 ns after pd fell, while pll_bias and pll_ea's bias started, and then rose at about 1.5 mV/ns (0.67 V at 250 ns, 0.81 V at 350 ns, 0.88 V at 400 ns) towards its level of about 1.0 V. The ring's start is therefore set by pll_ea's gate coming down from vaux, not by the bias. vset followed vdd up to 0.593 V at 100 ns, rose to 0.70 V at 200 ns as the bias started, and came back to the vmid tap (0.599 V) by 400 ns.
+The row was met at every corner, by 271 ns at ss. The bias came up live in every deck, with the same node voltages in both orders to 0.1 mV (at ss vdd - vbp 0.647 V, vbn 0.512 V, ns 0.157 V). The two orders changed the start by under 2 ns, since with pd held high until both rails were up nothing started before pd fell. At tt, with vaux first, vring stayed under 0.11 V until about 200 ns, 100 ns after pd fell, while pll_bias and pll_ea's bias started, and then rose at about 1.5 mV/ns (0.67 V at 250 ns, 0.81 V at 350 ns, 0.88 V at 400 ns) towards its level of about 1.0 V. The ring's start is therefore set by pll_ea's gate coming down from vaux, not by the bias. vset followed vdd up to 0.593 V at 100 ns, rose to 0.70 V at 200 ns as the bias started, and came back to the vmid tap (0.599 V) by 400 ns.
 
 ## 3 Operating point of the whole-PLL decks
 
@@ -53,3 +97,7 @@ The decks that still carry `.options rshunt=1e12` are listed below with the reas
 | hand-off deck, `--shunt CASE` only | slow_cold (and any case named) |
 
 The slow_cold failure in each of them is the idle pump's dump path under gmin stepping (bias and calibration notes, section 9.3), which was not traced further. The power-up deck needs none, since it solves no operating point.
+
+## 5 Dividers running while rst is high
+
+In both decks of the run in section 2 the dividers ran while rst was high. pll_presc of 490b64f has no reset, so it divides clk_loc from the ring's first edge, and pout crossed half vdd 211 times in vaux_first (first at 199.2 ns) and 234 times in vaux_late (first at 549.4 ns). pll_count's reset acts only on pout edges, so div comes up with vdd and stays high until the first pout edge. It was high from the start of the check's window in both decks (60.0 ns and 20.0 ns, 1.21 V), as read again from the run's waveforms with the code of commit 18b9dbf. The fix is the divider cells' phase-aligned start, in which pll_count holds c = M with div low and pll_presc is frozen with pout high and its clock gated while rst is high. No power-up run was made with those cells.
