@@ -404,6 +404,8 @@ void LoopModel::advance(double end, const Condition* done)
         frequency_ = step.frequency;
         phase_     = step.phase;
         time_      = at_event ? event_time : time_ + duration;
+        vctrl_low_  = std::min(vctrl_low_, filter_.v2);
+        vctrl_high_ = std::max(vctrl_high_, filter_.v2);
         vco_crossings();
 
         if (!at_event)
@@ -445,6 +447,8 @@ void LoopModel::advance(double end, const Condition* done)
             clear_pfd();
         current_ = pump_current();
         settle_instant_nodes();
+        vctrl_low_  = std::min(vctrl_low_, filter_.v2);
+        vctrl_high_ = std::max(vctrl_high_, filter_.v2);
     }
     condition_ = nullptr;
 }

@@ -54,6 +54,9 @@ public:
     const LoopFilter& filter() const { return filter_; }
     double vset() const;
     double vring_equivalent() const { return vring_; }
+    void   reset_vctrl_range() { vctrl_low_ = vctrl_high_ = filter_.v2; }
+    double vctrl_low() const { return vctrl_low_; }
+    double vctrl_high() const { return vctrl_high_; }
     double vco_frequency() const { return frequency_; }
     double target_frequency() const { return pins_.divide() * reference_frequency_; }
     double reference_frequency() const { return reference_frequency_; }
@@ -122,6 +125,8 @@ private:
     double     next_mon8_    = 4.0;
     bool       mon8_level_   = false;
     double     precharge_start_ = 0.0;
+    double     vctrl_low_  = 0.0;
+    double     vctrl_high_ = 0.0;
 
     // reference and PFD
     double reference_frequency_ = 0.0;

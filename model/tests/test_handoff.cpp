@@ -108,6 +108,25 @@ TEST(handoff_release_pairs_the_next_reference_edge)
     CHECK(std::fabs(paired.times.front() - 20e-9) < 1e-9);
 }
 
+TEST(handoff_vctrl_excursion)
+{
+    // Started at the lock point, a first pair 2 ns late gives an up pulse of
+    // 150 ps at code 4's narrow gain (31.05 uA) and 1.84 ns at its wide one
+    // (27.54 uA) into R = 4.9 kohm, C1 = 304 pF, C2 = 2.3 pF: vctrl peaks
+    // 22.05 mV above the level it settles back to. 2 ns early gives the same
+    // dip below it, and a first pair on time none.
+    const std::string path = scratch("excursion.txt");
+    auto excursion = [&](const std::string& first) {
+        const auto run = run_handoff({"--vctrl", "0.61771", "--tap", "vctrl", "--first-divider", first,
+                                      "--hold-delay", "2.25e-10", "--cycles", "400", "--series", path});
+        CHECK(run.status == 0);
+        return run.figure("vctrl_excursion_mv");
+    };
+    CHECK_NEAR(excursion("22e-9"), 22.05, 0.3);
+    CHECK_NEAR(excursion("18e-9"), 22.05, 0.3);
+    CHECK(excursion("20e-9") < 0.1);
+}
+
 TEST(handoff_tap_holds_vset)
 {
     const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vtrim_hi", "--cycles", "5",

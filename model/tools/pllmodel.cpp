@@ -432,6 +432,7 @@ int run_handoff(const CommandLine& line)
     const double vset_held = model.vset();
     model.run_cycles(1);
     const double handoff = model.time();
+    model.reset_vctrl_range();
     if (line.has("first-divider")) {
         const double first = line.number("first-divider");
         if (!(first > 0.0 && first < 2.0 / cell.fref))
@@ -472,10 +473,17 @@ int run_handoff(const CommandLine& line)
     if (!series || written == 0)
         throw MeasureError("cannot write " + path);
 
+    // distance of vctrl outside the span from its released to its settled level
+    const double settled = model.filter().v1;
+    const double low     = std::min(vctrl, settled);
+    const double high    = std::max(vctrl, settled);
+    const double excursion = std::max({0.0, model.vctrl_high() - high, low - model.vctrl_low()});
+
     Figures figures;
     figures.add("cycles", double(written));
     figures.add("vset_held_v", vset_held);
     figures.add("final_error_s", last_error);
+    figures.add("vctrl_excursion_mv", excursion * 1e3);
     figures.print();
     return 0;
 }
