@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
-// divider.cpp    pulse-swallow divider programming
+// divider.cpp    pulse-swallow divider programming and start
 // ---------------------------------------------------------------------------
 #include "divider.hpp"
 
 #include "measure_error.hpp"
 
+#include <cmath>
 #include <string>
 
 namespace pll {
@@ -28,5 +29,111 @@ SwallowProgram program_pulse_swallow(long divide_ratio, long modulus)
                            " exceeds M = " + std::to_string(program.program_count));
     return program;
 }
+
+// ---------------------------------------------------------------------------
+// Chain
+// ---------------------------------------------------------------------------
+
+DividerChain::DividerChain(int program_count, int swallow_count)
+    : program_count_(program_count), swallow_count_(swallow_count)
+{
+    hold();
+}
+
+void DividerChain::hold_counter()
+{
+    count_         = program_count_;
+    div_           = false;
+    counter_reset_ = true;
+}
+
+void DividerChain::hold()
+{
+    hold_counter();
+    retimed_ = true;
+    q1_ = q2_ = false;
+    q3_ = swallow_count_ > 0;
+}
+
+// mc = nor(c2, c1c0 > a1a0), and a1 | a0 while the counter is held.
+bool DividerChain::swallow() const
+{
+    if (counter_reset_)
+        return swallow_count_ > 0;
+    return count_ < 4 && count_ <= swallow_count_;
+}
+
+bool DividerChain::edge(bool rising, bool rst)
+{
+    // rst holds pll_count at once, the retimed rst releases it
+    if (rst)
+        hold_counter();
+    if (!rising) {
+        retimed_ = rst;
+        if (retimed_)
+            hold();
+        else
+            counter_reset_ = false;
+        return false;
+    }
+    if (retimed_)
+        return false;
+
+    // mc is sampled before the counter moves on the pout edge
+    const bool mc = swallow();
+    const bool pout_before = pout();
+    const bool q1 = !q2_ && !q3_;
+    const bool q2 = q1_;
+    const bool q3 = q2_ && mc;
+    q1_ = q1;
+    q2_ = q2;
+    q3_ = q3;
+    if (pout_before || !pout() || counter_reset_)
+        return false;
+
+    // div = tc one pout edge late, tc at c = 1, which reloads M
+    const bool terminal = count_ == 1;
+    const bool rose = terminal && !div_;
+    div_   = terminal;
+    count_ = terminal ? program_count_ : count_ - 1;
+    return rose;
+}
+
+// ---------------------------------------------------------------------------
+// Start
+// ---------------------------------------------------------------------------
+
+DividerCount divider_count(int program_count, int swallow_count)
+{
+    if (program_count < 1)
+        throw MeasureError("pll_count needs M of 1 or more, got " + std::to_string(program_count));
+
+    // held, released on a falling edge, then counted from edge 1
+    DividerChain chain(program_count, swallow_count);
+    chain.edge(false, true);
+    chain.edge(true, false);
+    chain.edge(false, false);
+
+    DividerCount count;
+    const long limit = 4 * 5 * (long(program_count) + 1);
+    long first = 0;
+    for (long clock = 1; clock <= limit; ++clock) {
+        const bool rose = chain.edge(true, false);
+        chain.edge(false, false);
+        if (!rose)
+            continue;
+        if (first == 0) {
+            first = clock;
+            continue;
+        }
+        count.first  = first;
+        count.period = clock - first;
+        return count;
+    }
+    throw MeasureError("the divider gives no two div edges with M = " + std::to_string(program_count) +
+                       " and A = " + std::to_string(swallow_count));
+}
+
+double first_clock_phase(double release_phase) { return std::floor(release_phase + 0.5) + 1.0; }
 
 }  // namespace pll

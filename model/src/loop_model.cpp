@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "loop_model.hpp"
 
+#include "divider.hpp"
 #include "measure_error.hpp"
 
 #include <algorithm>
@@ -75,7 +76,12 @@ LoopModel::LoopModel(const Characterisation& cell, std::unique_ptr<Controller> c
     next_clock_rise_     = 0.5 / cell.fref;
     next_clock_fall_     = 1.0 / cell.fref;
     pins_                = controller_->pins();
-    next_divider_        = pins_.divide();
+    next_divider_        = std::numeric_limits<double>::infinity();
+    if (!pins_.div_rst && pins_.m >= 1) {
+        divider_running_ = true;
+        divider_period_  = double(divider_count(pins_.m, pins_.a).period);
+        next_divider_    = divider_period_;
+    }
     pending_reference_.push_back(next_clock_rise_ + std::max(pfd_shift(pins_.trim), 0.0));
     vring_ = vset_of(filter_.v2);
 }
@@ -119,6 +125,13 @@ void LoopModel::set_reference_frequency(double hz)
     reference_frequency_ = hz;
 }
 
+void LoopModel::set_reference_duty(double fraction)
+{
+    if (!(fraction > 0.0 && fraction < 1.0))
+        throw MeasureError("reference duty cycle must lie between 0 and 1");
+    reference_duty_ = fraction;
+}
+
 void LoopModel::preset(double vctrl)
 {
     filter_.v1 = filter_.v2 = vctrl;
@@ -129,8 +142,18 @@ void LoopModel::align_divider(double first_edge, double frequency)
 {
     phase_        = 0.0;
     next_mon8_    = 4.0;
-    next_pout_    = 0.0;
     next_divider_ = frequency * (first_edge - time_);
+    divider_aligned_ = !divider_running_;
+}
+
+void LoopModel::move_vco_phase(double fraction)
+{
+    double shift = fraction - (phase_ - std::floor(phase_));
+    shift -= std::floor(shift);
+    phase_     += shift;
+    next_mon8_ += shift;
+    if (divider_running_)
+        next_divider_ += shift;
 }
 
 void LoopModel::set_reference_jitter(double sigma, std::uint64_t seed)
@@ -144,6 +167,7 @@ void LoopModel::clear_edges()
 {
     reference_edges_.clear();
     divider_edges_.clear();
+    divider_phases_.clear();
 }
 
 // ---------------------------------------------------------------------------
@@ -256,9 +280,28 @@ void LoopModel::settle_instant_nodes()
 // Pins and edges
 // ---------------------------------------------------------------------------
 
-void LoopModel::update_pins()
+void LoopModel::update_pins(bool at_clock_edge)
 {
-    const ControlPins next = controller_->pins();
+    ControlPins next = controller_->pins();
+
+    // The release of the PFD and the divider waits for the pin delay, and the
+    // released PFD never counts the reference edge of the release, however far
+    // the offset shift has moved it.
+    const bool releasing = (pins_.hold && !next.hold) || (pins_.div_rst && !next.div_rst);
+    if (at_clock_edge && releasing) {
+        next.hold    = pins_.hold;
+        next.div_rst = pins_.div_rst;
+        release_at_  = time_ + release_pin_delay;
+    }
+
+    if (pins_.hold && !next.hold)
+        pending_reference_.erase(std::remove_if(pending_reference_.begin(), pending_reference_.end(),
+                                                [this](double at) { return at < next_clock_rise_; }),
+                                 pending_reference_.end());
+
+    const bool released = pins_.div_rst && !next.div_rst;
+    const bool divider_held = next.div_rst || next.m < 1;
+    const bool program_changed = next.m != pins_.m || next.a != pins_.a;
 
     if (next.pre && !pins_.pre && cell_.loop_blocks)
         precharge_start_ = time_ - cell_.precharge.first_reach(filter_.v2);
@@ -267,8 +310,32 @@ void LoopModel::update_pins()
     pins_ = next;
     if (pins_.sel > 5)
         throw MeasureError("pll_cal has no source " + std::to_string(pins_.sel));
+
+    if (divider_held) {
+        divider_running_ = false;
+        if (!divider_aligned_)
+            next_divider_ = std::numeric_limits<double>::infinity();
+    } else if (released || !divider_running_) {
+        release_divider();
+    } else if (program_changed) {
+        divider_period_ = double(divider_count(pins_.m, pins_.a).period);
+    }
     current_ = pump_current();
     settle_instant_nodes();
+}
+
+// rst is retimed on the next falling clk_loc edge and the chain counts from
+// the rising edge after it, so the first div edge follows the N-th rising edge
+// (divider notes in divider.hpp). align_divider may have placed it instead.
+void LoopModel::release_divider()
+{
+    const auto count = divider_count(pins_.m, pins_.a);
+    divider_running_ = true;
+    divider_period_  = double(count.period);
+    if (divider_aligned_)
+        divider_aligned_ = false;
+    else
+        next_divider_ = first_clock_phase(phase_) + double(count.first - 1);
 }
 
 void LoopModel::clock_rise()
@@ -278,14 +345,14 @@ void LoopModel::clock_rise()
         reference_edges_.push_back(time_);
 
     next_clock_rise_ = time_ + period;
-    next_clock_fall_ = time_ + 0.5 * period;
+    next_clock_fall_ = time_ + reference_duty_ * period;
     double pfd_time = next_clock_rise_ + std::max(pfd_shift(pins_.trim), 0.0);
     if (jitter_sigma_ > 0.0)
         pfd_time += jitter_sigma_ * normal_(random_);
     pending_reference_.push_back(pfd_time);
 
     controller_->clock(true);
-    update_pins();
+    update_pins(true);
     ++reference_count_;
 
     if (observer_)
@@ -304,35 +371,15 @@ void LoopModel::vco_crossings()
         next_mon8_ += 4.0;
     }
 
-    // The prescaler runs freely while rst holds pll_count at c = 1, dividing
-    // by 5 when A > 0 (mc = c <= A) and by 4 otherwise. pll_count leaves reset
-    // on the first pout edge after rst falls and gives div on that edge, so
-    // the first divider edge is the next pout edge. Counters with M = 0 never
-    // reach their terminal count.
-    if (pins_.div_rst || pins_.divide() < 1) {
-        if (divider_counting_) {
-            // rst rose during a count: the prescaler goes on from its pout edges
-            double edge = next_divider_ - counted_divide_;
-            for (int c = counted_m_; c >= 1 && edge <= phase_ + phase_epsilon; --c)
-                edge += c <= counted_a_ ? 5.0 : 4.0;
-            next_pout_ = edge;
-            divider_counting_ = false;
-        }
-        const double held_cycle = pins_.a > 0 ? 5.0 : 4.0;
-        while (phase_ >= next_pout_ - phase_epsilon)
-            next_pout_ += held_cycle;
-        next_divider_ = pins_.divide() < 1 ? std::numeric_limits<double>::infinity() : next_pout_;
+    if (!divider_running_)
         return;
-    }
-    divider_counting_ = true;
-    counted_divide_   = pins_.divide();
-    counted_m_        = pins_.m;
-    counted_a_        = pins_.a;
     while (phase_ >= next_divider_ - phase_epsilon) {
-        if (recording_)
+        if (recording_) {
             divider_edges_.push_back(time_);
+            divider_phases_.push_back(next_divider_);
+        }
         pending_divider_.push_back(time_ + std::max(-pfd_shift(pins_.trim), 0.0));
-        next_divider_ += pins_.divide();
+        next_divider_ += divider_period_;
     }
 }
 
@@ -363,6 +410,8 @@ void LoopModel::advance(double end, const Condition* done)
             consider(pfd_reset_at_, Event::pfd_reset);
         if (pump_break_at_ >= 0.0)
             consider(pump_break_at_, Event::pump_break);
+        if (release_at_ >= 0.0)
+            consider(release_at_, Event::pin_release);
         consider(next_clock_rise_, Event::clock_rise);
         consider(next_clock_fall_, Event::clock_fall);
         event_time = std::max(event_time, time_);
@@ -381,7 +430,7 @@ void LoopModel::advance(double end, const Condition* done)
 
         // first VCO edge inside the step ends it
         double target = next_mon8_;
-        if (!pins_.div_rst && pins_.divide() >= 1)
+        if (divider_running_)
             target = std::min(target, next_divider_);
         if (duration > 0.0 && step.phase >= target - phase_epsilon && phase_ < target - phase_epsilon) {
             const double f1 = step.frequency;
@@ -434,11 +483,10 @@ void LoopModel::advance(double end, const Condition* done)
         case Event::clock_fall:
             next_clock_fall_ = std::numeric_limits<double>::infinity();
             controller_->clock(false);
-            // pll_sequencer moves hold alone on the falling edge: it falls
-            // half a period after div_rst
-            pins_.hold = controller_->pins().hold;
-            if (pins_.hold)
-                clear_pfd();
+            break;
+        case Event::pin_release:
+            release_at_ = -1.0;
+            update_pins(false);
             break;
         case Event::none:
             break;

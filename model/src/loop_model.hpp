@@ -15,6 +15,10 @@
 
 namespace pll {
 
+// hold and div_rst fall this long after their reference edge, the logic's
+// clock-to-pin delay to the middle of the pin edge as in the hand-off deck.
+constexpr double release_pin_delay = 225e-12;
+
 // Series R with C1, shunt C2, solved exactly for a constant current.
 struct LoopFilter {
     double r_ohm = 0.0;
@@ -63,14 +67,17 @@ public:
     const Characterisation& cell() const { return cell_; }
 
     // scenarios
+    ControlPins logic_pins() const { return controller_->pins(); }
     void silence_ring_until(double time) { silent_until_ = time; }
     void set_ring_table(double factor, double offset_hz);
     void hold_pfd(bool held) { pfd_held_ = held; }
     void force_vco_frequency(double hz) { forced_frequency_ = hz; }
     void force_vco_to_target(double factor);   // PFD held, 0 releases both
     void set_reference_frequency(double hz);
+    void set_reference_duty(double fraction);
     void preset(double vctrl);
     void align_divider(double first_edge, double frequency);
+    void move_vco_phase(double fraction);   // the ring's phase now, in VCO cycles from a rising clk_loc edge
     void set_reference_jitter(double sigma, std::uint64_t seed);
 
     // records
@@ -78,6 +85,7 @@ public:
     void clear_edges();
     const std::vector<double>& reference_edges() const { return reference_edges_; }
     const std::vector<double>& divider_edges() const { return divider_edges_; }
+    const std::vector<double>& divider_phases() const { return divider_phases_; }   // VCO cycles
     long mon8_rising_count() const { return mon8_rising_; }
     void on_reference_edge(Observer observer) { observer_ = std::move(observer); }
 
@@ -89,7 +97,7 @@ private:
         double phase = 0.0;
     };
 
-    enum class Event { none, clock_rise, clock_fall, pfd_reference, pfd_divider, pfd_reset, pump_break };
+    enum class Event { none, clock_rise, clock_fall, pin_release, pfd_reference, pfd_divider, pfd_reset, pump_break };
 
     void   advance(double end, const Condition* done);
     Step   integrate(double duration) const;
@@ -101,7 +109,8 @@ private:
     double pfd_shift(int code) const;
     void   clear_pfd();
     void   pfd_input(bool reference);
-    void   update_pins();
+    void   update_pins(bool at_clock_edge);
+    void   release_divider();
     void   settle_instant_nodes();
     void   clock_rise();
     void   vco_crossings();
@@ -116,12 +125,10 @@ private:
     double     vring_     = 0.0;   // regulator output in vset volts
     double     frequency_ = 0.0;
     double     phase_     = 0.0;   // VCO cycles
-    double     next_divider_ = 0.0;
-    double     next_pout_    = 0.0;   // next prescaler edge while the counters are held
-    bool       divider_counting_ = false;
-    int        counted_divide_   = 0;  // M and A of the count that rst may stop
-    int        counted_m_        = 0;
-    int        counted_a_        = 0;
+    double     next_divider_    = 0.0;   // VCO phase of the next div edge
+    double     divider_period_  = 0.0;   // VCO cycles
+    bool       divider_running_ = false;
+    bool       divider_aligned_ = false; // next_divider_ set by align_divider before the release
     double     next_mon8_    = 4.0;
     bool       mon8_level_   = false;
     double     precharge_start_ = 0.0;
@@ -130,9 +137,11 @@ private:
 
     // reference and PFD
     double reference_frequency_ = 0.0;
+    double reference_duty_      = 0.5;
     double next_clock_rise_     = 0.0;
     double next_clock_fall_     = 0.0;
     long   reference_count_     = 0;
+    double release_at_          = -1.0;   // delayed fall of hold and div_rst
     std::vector<double> pending_reference_;   // PFD view, with shift and jitter
     std::vector<double> pending_divider_;
     double pfd_reset_at_ = -1.0;
@@ -156,6 +165,7 @@ private:
     bool recording_ = true;
     std::vector<double> reference_edges_;
     std::vector<double> divider_edges_;
+    std::vector<double> divider_phases_;
     long mon8_rising_ = 0;
     Observer observer_;
     bool stop_ = false;

@@ -5,6 +5,7 @@
 #include "test_paths.hpp"
 #include "tool_run.hpp"
 
+#include <cmath>
 #include <sstream>
 #include <unistd.h>
 #include <vector>
@@ -64,48 +65,84 @@ TEST(handoff_acquires_from_vmid)
 
 TEST(handoff_first_divider_sets_the_start_phase)
 {
-    // first divider edge 5 ns after hold falls: it lags the next reference edge
-    // by about 5 ns; at 15 ns it leads by about 5 ns
+    // the first pair is the next reference edge, 20 ns after hold falls, and
+    // the divider edge placed 1 ns after or before it
     const std::string path = scratch("divider.txt");
-    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "5e-9", "--cycles", "5",
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "21e-9", "--cycles", "5",
                        "--series", path}).status == 0);
     const double late = read_series(path).errors.front();
-    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "15e-9", "--cycles", "5",
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "19e-9", "--cycles", "5",
                        "--series", path}).status == 0);
     const double early = read_series(path).errors.front();
-    CHECK_NEAR(late, 5e-9, 1.5e-9);
-    CHECK_NEAR(early, -5e-9, 1.5e-9);
+    CHECK_NEAR(late, 1e-9, 5e-12);   // the up pulse speeds the ring a little before the divider edge
+    CHECK_NEAR(early, -1e-9, 1e-12);
 }
 
-TEST(handoff_hold_delay_misses_the_handoff_edge)
+TEST(handoff_release_ignores_the_handoff_edge)
 {
-    // the divider's first edge 1 ns after hold falls: counted against the
-    // hand-off edge it gives a short pulse, missed it leaves the divider ahead
-    // of the next reference edge, whose down pulse slows the ring
-    const std::string path = scratch("delay.txt");
+    // The hand-off edge reaches the PFD 1 ps late through its offset shift,
+    // before hold falls 225 ps after the edge, so it is never counted. A
+    // divider edge 1 ns after hold falls then meets a released PFD alone: its
+    // 19 ns down pulse slows the ring, and the next divider edge lags the
+    // reference edge by more than 2 ns. A further hold delay changes nothing.
+    const std::string path = scratch("ignored.txt");
     CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "1e-9", "--cycles", "3",
                        "--series", path}).status == 0);
-    const auto counted = read_series(path);
+    const auto pins_only = read_series(path);
     CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--first-divider", "1e-9", "--hold-delay", "2e-10",
                        "--cycles", "3", "--series", path}).status == 0);
-    const auto missed = read_series(path);
-    CHECK(missed.errors.front() > counted.errors.front() + 2e-9);
+    const auto delayed = read_series(path);
+    CHECK(!pins_only.errors.empty() && !delayed.errors.empty());
+    CHECK(pins_only.errors.front() > 2e-9);
+    CHECK_NEAR(delayed.errors.front(), pins_only.errors.front(), 1e-15);
 }
 
-TEST(handoff_release_pairs_the_next_reference_edge)
+TEST(handoff_release_is_phase_aligned)
 {
-    // div_rst falls on the hand-off edge and the prescaler's next pout edge,
-    // at most four VCO cycles (about 5 ns at N = 16) later, gives the first
-    // divider edge. hold falls half a period and 0.2 ns after the edge, so the
-    // PFD's first pair is the next reference edge and the divider edge one
-    // count after that first one: the divider lags by under 6 ns, no slip.
-    const std::string path = scratch("release.txt");
-    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--hold-delay", "10.2e-9", "--cycles", "3",
-                       "--series", path}).status == 0);
-    const auto paired = read_series(path);
-    CHECK(!paired.errors.empty());
-    CHECK(paired.errors.front() > 0.0 && paired.errors.front() < 6e-9);
-    CHECK(std::fabs(paired.times.front() - 20e-9) < 1e-9);
+    // The ring runs at 770 MHz from time 0 and rst falls 225 ps after the
+    // edge at 10 ns, at VCO phase 7.873. The retimer takes it on the falling
+    // clk_loc edge at 8.5, edge 1 is at 9, and the 16th rising edge from it
+    // (phase 24, 31.169 ns) gives the first divider edge, 1.169 ns after the
+    // next reference edge at 30 ns.
+    const double f = 770e6;
+    const double release = f * (10e-9 + 225e-12);
+    const double first = (std::floor(release + 0.5) + 1.0 + 15.0) / f - 30e-9;
+    const std::string path = scratch("aligned.txt");
+    CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--cycles", "3", "--series", path}).status == 0);
+    const auto aligned = read_series(path);
+    CHECK(!aligned.errors.empty());
+    CHECK_NEAR(aligned.times.front(), 20e-9, 1e-15);
+    CHECK_NEAR(aligned.errors.front(), first, 2e-12);
+    CHECK_NEAR(first, 1.169e-9, 1e-12);
+}
+
+TEST(handoff_start_code)
+{
+    // A first pair 2 ns late at start code 0 (12.72 uA narrow, 11.28 uA
+    // wide) moves vctrl by 9.04 mV instead of code 4's 22.05 mV, and the
+    // slower pairs after it add under 1 mV as C1 charges. With the start code
+    // held for one pair, code 4 takes the second pair, which is still nearly
+    // 2 ns late, and the excursion comes back just under 22 mV.
+    const std::string path = scratch("start.txt");
+    auto run = [&](const std::string& cycles) {
+        const auto result = run_handoff({"--vctrl", "0.61771", "--tap", "vctrl", "--first-divider", "22e-9",
+                                         "--start-code", "0", "--start-cycles", cycles, "--cycles", "400",
+                                         "--series", path});
+        CHECK(result.status == 0);
+        return result.figure("vctrl_excursion_mv");
+    };
+    const double whole = run("400");
+    CHECK(whole > 9.0 && whole < 10.0);
+    const double one = run("1");
+    CHECK(one > 15.0 && one < 21.95);
+    const auto after_one = read_series(path);
+    CHECK(std::fabs(after_one.errors.back()) < 100e-12);
+
+    // the first pair is the same, the later ones are pulled in more slowly
+    run("8");
+    const auto after_eight = read_series(path);
+    CHECK_NEAR(after_one.errors.front(), after_eight.errors.front(), 1e-15);
+    CHECK(after_eight.errors[4] > after_one.errors[4]);
 }
 
 TEST(handoff_vctrl_excursion)
@@ -149,4 +186,13 @@ TEST(handoff_bad_input_fails)
                              "--series", scratch("s.txt")}),
                 "--hold-delay must lie");
     CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--cycles", "5"}), "--series is required");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--start-code", "1", "--cycles", "5",
+                             "--series", scratch("s.txt")}),
+                "--start-code and --start-cycles go together");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--start-code", "8", "--start-cycles", "4",
+                             "--cycles", "5", "--series", scratch("s.txt")}),
+                "--start-code");
+    CHECK_FAILS(run_handoff({"--vctrl", "0.60", "--tap", "vmid", "--start-code", "1", "--start-cycles", "0",
+                             "--cycles", "5", "--series", scratch("s.txt")}),
+                "--start-cycles");
 }

@@ -34,7 +34,7 @@ const char* const usage_text =
     "  pllmodel calibrate CHAR --n N\n"
     "  pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT\n"
     "  pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S]\n"
-    "                   [--hold-delay S] --cycles K --series OUT\n"
+    "                   [--hold-delay S] [--start-code C --start-cycles K] --cycles K --series OUT\n"
     "  pllmodel cold CHAR --n N --trace OUT\n"
     "  pllmodel noise CHAR --n N --out FILE\n"
     "  pllmodel hold CHAR_CAL CHAR_RUN --n N [--band B --code C]\n";
@@ -382,12 +382,29 @@ int run_step(const CommandLine& line)
 // ---------------------------------------------------------------------------
 
 // Held pins until the first reference edge, the closed loop from it on, as
-// the logic leaves ACQUIRE's first cycle.
+// the logic leaves ACQUIRE's first cycle. A start code drives the pump for
+// the first pairs, and the code takes over on the reference edge after the
+// last of them.
 class HandoffController : public Controller {
 public:
-    HandoffController(const ControlPins& held, const ControlPins& closed) : pins_(held), closed_(closed) {}
+    HandoffController(const ControlPins& held, const ControlPins& closed, int start_code, long start_cycles)
+        : pins_(held), closed_(closed), start_code_(start_code), start_cycles_(start_cycles)
+    {
+    }
 
-    void        clock(bool level) override { if (level) pins_ = closed_; }
+    void clock(bool level) override
+    {
+        if (!level)
+            return;
+        ++edges_;
+        if (edges_ == 1) {
+            pins_ = closed_;
+            if (start_cycles_ > 0)
+                pins_.trim = start_code_;
+        } else if (edges_ == start_cycles_ + 2) {
+            pins_.trim = closed_.trim;
+        }
+    }
     void        mon8(bool) override {}
     void        reset(bool) override {}
     void        drive_bus(bool, unsigned, unsigned) override {}
@@ -397,6 +414,9 @@ public:
 private:
     ControlPins pins_;
     ControlPins closed_;
+    int         start_code_;
+    long        start_cycles_;
+    long        edges_ = 0;
 };
 
 int source_select(const std::string& name)
@@ -419,6 +439,10 @@ int run_handoff(const CommandLine& line)
     const long cycles  = line.integer("cycles", 2, 1000000);
     const std::string path = line.text("series");
     program_pulse_swallow(divide, 4);
+    if (line.has("start-code") != line.has("start-cycles"))
+        throw MeasureError("--start-code and --start-cycles go together");
+    const int start_code = line.has("start-code") ? int(line.integer("start-code", 0, code_count - 1)) : code;
+    const long start_cycles = line.has("start-cycles") ? line.integer("start-cycles", 1, 1000000) : 0;
 
     // held: hold and div_rst high, the filter kept, vset on the tap
     const ControlPins closed = closed_loop_pins(divide, band, code);
@@ -427,7 +451,7 @@ int run_handoff(const CommandLine& line)
     held.div_rst = true;
     held.sel     = tap;
 
-    LoopModel model(cell, std::make_unique<HandoffController>(held, closed));
+    LoopModel model(cell, std::make_unique<HandoffController>(held, closed, start_code, start_cycles));
     model.preset(vctrl);
     const double vset_held = model.vset();
     model.run_cycles(1);
@@ -440,9 +464,8 @@ int run_handoff(const CommandLine& line)
         model.align_divider(handoff + first, model.vco_frequency());
     }
 
-    // The PFD stays held for hold's lag behind rst and the logic's clock-to-pin
-    // delay, so the reference edge on which rst falls is missed as it is on
-    // transistors.
+    // The PFD stays held for any lag of hold behind rst, on top of the pins'
+    // own delay.
     const double hold_delay = line.has("hold-delay") ? line.number("hold-delay") : 0.0;
     if (!(hold_delay >= 0.0 && hold_delay < 1.0 / cell.fref))
         throw MeasureError("--hold-delay must lie within a reference period");
@@ -517,7 +540,8 @@ int main(int argc, char** argv)
                                                       "series"}));
         if (command == "handoff")
             return run_handoff(model_command(arguments, {"n", "band", "code", "vctrl", "tap", "first-divider",
-                                                         "hold-delay", "cycles", "series"}));
+                                                         "hold-delay", "start-code", "start-cycles", "cycles",
+                                                         "series"}));
         std::fprintf(stderr, "pllmodel: unknown command '%s'\n%s", command.c_str(), usage_text);
         return 1;
     } catch (const std::exception& error) {
