@@ -67,6 +67,8 @@ module pll_ctrl #(
     logic [4:0]             divide_ratio;
     logic [2:0]             manual_band_value;
     logic [2:0]             manual_trim_value;
+    logic [2:0]             start_code;
+    logic [7:0]             start_cycles;
     logic [7:0]             tolerance;
     logic [15:0]            gain;
     logic [3:0]             state;
@@ -97,6 +99,8 @@ module pll_ctrl #(
         .divide_ratio      (divide_ratio),
         .manual_band_value (manual_band_value),
         .manual_trim_value (manual_trim_value),
+        .start_code        (start_code),
+        .start_cycles      (start_cycles),
         .tolerance         (tolerance),
         .gain              (gain),
         .lock              (lock),
@@ -126,6 +130,8 @@ module pll_ctrl #(
         .manual_trim       (manual_trim),
         .manual_band_value (manual_band_value),
         .manual_trim_value (manual_trim_value),
+        .start_code        (start_code),
+        .start_cycles      (start_cycles),
         .gain              (gain),
         .monitor_fault     (monitor_fault),
         .state             (state),

@@ -20,6 +20,8 @@ module pll_registers #(
     output logic [4:0]             divide_ratio,
     output logic [2:0]             manual_band_value,
     output logic [2:0]             manual_trim_value,
+    output logic [2:0]             start_code,
+    output logic [7:0]             start_cycles,
     output logic [7:0]             tolerance,
     output logic [15:0]            gain,
 
@@ -46,10 +48,13 @@ module pll_registers #(
     localparam logic [3:0] GAIN       = 4'h4;
     localparam logic [3:0] MANUAL     = 4'h5;
     localparam logic [3:0] DIFFERENCE = 4'h6;
+    localparam logic [3:0] START      = 4'h7;
 
-    localparam logic [7:0] TOLERANCE_DEFAULT = 8'd4;
-    localparam logic [2:0] BAND_DEFAULT      = 3'd4;
-    localparam logic [2:0] TRIM_DEFAULT      = 3'd3;
+    localparam logic [7:0] TOLERANCE_DEFAULT    = 8'd4;
+    localparam logic [2:0] BAND_DEFAULT         = 3'd4;
+    localparam logic [2:0] TRIM_DEFAULT         = 3'd3;
+    localparam logic [2:0] START_CODE_DEFAULT   = 3'd0;
+    localparam logic [7:0] START_CYCLES_DEFAULT = 8'd96;
 
     logic       lock_lost_sticky;
     logic       fault_sticky;
@@ -76,6 +81,8 @@ module pll_registers #(
             divide_ratio      <= RATIO_DEFAULT;
             manual_band_value <= BAND_DEFAULT;
             manual_trim_value <= TRIM_DEFAULT;
+            start_code        <= START_CODE_DEFAULT;
+            start_cycles      <= START_CYCLES_DEFAULT;
             tolerance         <= TOLERANCE_DEFAULT;
             gain              <= GAIN_DEFAULT;
             lock_lost_sticky  <= 1'b0;
@@ -101,6 +108,11 @@ module pll_registers #(
                 manual_trim_value <= bus_wdata[6:4];
             end
 
+            if (bus_we && bus_addr == START) begin
+                start_code   <= bus_wdata[2:0];
+                start_cycles <= bus_wdata[15:8];
+            end
+
             // Sticky flags clear on a written 1, but an event in the same cycle wins.
             if (write_status && bus_wdata[1]) lock_lost_sticky <= 1'b0;
             if (write_status && bus_wdata[4]) fault_sticky     <= 1'b0;
@@ -123,6 +135,7 @@ module pll_registers #(
             GAIN:       read_value = gain;
             MANUAL:     read_value = {9'd0, manual_trim_value, 1'b0, manual_band_value};
             DIFFERENCE: read_value = {4'h0, trim_difference};
+            START:      read_value = {start_cycles, 5'd0, start_code};
             default:    read_value = 16'h0000;
         endcase
 

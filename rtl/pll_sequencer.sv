@@ -15,6 +15,8 @@ module pll_sequencer #(
     input  logic                   manual_trim,
     input  logic [2:0]             manual_band_value,
     input  logic [2:0]             manual_trim_value,
+    input  logic [2:0]             start_code,
+    input  logic [7:0]             start_cycles,
     input  logic [15:0]            gain,
     input  logic                   monitor_fault,
     output logic [3:0]             state,
@@ -110,6 +112,10 @@ module pll_sequencer #(
     logic [1:0]             good_run;
     logic [1:0]             bad_run;
 
+    logic [2:0]             code;
+    logic                   start_phase;
+    logic [7:0]             start_left;
+
     // -----------------------------------------------------------------------
     // Window arithmetic
     // -----------------------------------------------------------------------
@@ -190,19 +196,24 @@ module pll_sequencer #(
         snapshot   <= mon8_count;
     endtask
 
-    task automatic start_acquire();
+    // The start code drives the pump for the first start_cycles pairs after
+    // hold falls, and the code takes over on the reference edge after them.
+    task automatic start_acquire(input logic [2:0] acquire_code);
         state        <= ACQUIRE;
         source       <= VCTRL;
         window_index <= 5'd0;
         good_run     <= 2'd0;
         bad_run      <= 2'd0;
+        code         <= acquire_code;
+        trim         <= (start_cycles == 8'd0) ? acquire_code : start_code;
+        start_phase  <= start_cycles != 8'd0;
+        start_left   <= start_cycles;
         start_measure(ACQUIRE_SETTLE, LOCK_WINDOW);
     endtask
 
     task automatic start_trim();
         if (manual_trim) begin
-            trim <= manual_trim_value;
-            start_acquire();
+            start_acquire(manual_trim_value);
         end else begin
             state      <= TRIM;
             source     <= VTRIM_LO;
@@ -293,8 +304,21 @@ module pll_sequencer #(
             window_index     <= 5'd0;
             good_run         <= 2'd0;
             bad_run          <= 2'd0;
+            code             <= TRIM_START;
+            start_phase      <= 1'b0;
+            start_left       <= 8'd0;
         end else begin
             lock_lost <= 1'b0;
+
+            // start code, counted from the first pair after hold falls
+            if (start_phase && !div_rst) begin
+                if (start_left == 8'd0 || state != ACQUIRE) begin
+                    trim        <= code;
+                    start_phase <= 1'b0;
+                end else begin
+                    start_left <= start_left - 8'd1;
+                end
+            end
 
             // measurement timer
             if (meas_timer != 8'd0) begin
@@ -408,10 +432,8 @@ module pll_sequencer #(
                 TRIM_CODE: begin
                     code_index <= code_index + 3'd1;
                     code_value <= code_value + {2'b00, code_above};
-                    if (code_index == 3'd6) begin
-                        trim <= code_value + {2'b00, code_above};
-                        start_acquire();
-                    end
+                    if (code_index == 3'd6)
+                        start_acquire(code_value + {2'b00, code_above});
                 end
 
                 ACQUIRE: if (meas_done) begin
@@ -514,35 +536,21 @@ module pll_sequencer #(
     assign sel          = source;
     assign active_ratio = ratio;
 
-    // hold rises with div_rst on a rising edge of the reference but falls half
-    // a period after it. pll_count gives its first div edge on the first pout
-    // edge after div_rst falls, up to one prescaler cycle later (five ring
-    // cycles, 7.7 ns at 650 MHz), and the PFD still held then ignores it.
-    // Its first pair is the next reference edge and the divider edge that
-    // belongs to it, so the loop closes without a cycle slip.
-    logic hold_up, hold_down;
-
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)
-            hold_down <= 1'b1;
-        else
-            hold_down <= hold_up;
-
-    assign hold = hold_up || hold_down;
-
-    // The divider ratio only moves while div_rst is already high, so pll_count
-    // never sees a partial M and A.
+    // hold falls with div_rst. The held dividers give their first div edge N
+    // ring periods after the release, near the next reference edge, so the
+    // released PFD sees no divider edge before it. M and A only move while
+    // div_rst is already high, so pll_count never sees a partial M and A.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pd      <= 1'b1;
-            hold_up <= 1'b1;
+            hold    <= 1'b1;
             pre     <= 1'b0;
             div_rst <= 1'b1;
             m       <= (RATIO_DEFAULT >= 5'd16) ? 3'd4 : 3'd3;
             a       <= (RATIO_DEFAULT >= 5'd16) ? 2'd0 : 2'(RATIO_DEFAULT - 5'd12);
         end else begin
             pd      <= state == IDLE;
-            hold_up <= !loop_closed;
+            hold    <= !loop_closed;
             pre     <= !loop_closed && state != IDLE;
             div_rst <= !loop_closed;
             if (div_rst) begin

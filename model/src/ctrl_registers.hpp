@@ -17,6 +17,7 @@ constexpr unsigned tolerance       = 0x3;
 constexpr unsigned gain            = 0x4;
 constexpr unsigned manual          = 0x5;
 constexpr unsigned trim_difference = 0x6;
+constexpr unsigned start           = 0x7;
 
 // ---------------------------------------------------------------------------
 // Fields
@@ -51,12 +52,14 @@ constexpr Field state         {12, 4};
 constexpr Field monitor_count {0, 12};
 constexpr Field monitor_valid {15, 1};
 
-// tolerance, gain, manual, trim difference
+// tolerance, gain, manual, trim difference, start
 constexpr Field tolerance_counts  {0, 8};
 constexpr Field gain_value        {0, 16};
 constexpr Field manual_band_value {0, 3};
 constexpr Field manual_trim_value {4, 3};
 constexpr Field difference_counts {0, 12};
+constexpr Field start_code        {0, 3};
+constexpr Field start_cycles      {8, 8};
 
 // ---------------------------------------------------------------------------
 // Sequencer states
@@ -81,6 +84,7 @@ constexpr unsigned control_reset   = 14u << 8;   // disabled, N = 14
 constexpr unsigned tolerance_reset = 4;
 constexpr unsigned gain_reset      = 1970;       // 7.695 counts
 constexpr unsigned manual_reset    = (3u << 4) | 4u;
+constexpr unsigned start_reset     = 96u << 8;    // code 0 for the first 96 pairs
 
 // G is unsigned Q8.8 in counts of the 128-cycle trim window.
 constexpr unsigned gain_fraction_bits = 8;

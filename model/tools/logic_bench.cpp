@@ -35,6 +35,8 @@ constexpr double off_target          = 0.025;
 constexpr double ring_step           = 0.7;
 constexpr int    monitor_window      = 256;
 constexpr int    monitor_lock_error  = 3;
+constexpr double start_error_limit_s = 1.5e-9;
+constexpr double start_known_tolerance_s = 10e-12;
 constexpr int    divide_low          = 12;
 constexpr int    divide_high         = 16;
 
@@ -225,52 +227,144 @@ void divide_change(const Characterisation& cell, Report& report, int from, int t
     });
 }
 
-// hold falls half a reference period after div_rst, so the PFD's first pair
-// is the next reference edge and the divider edge that belongs to it: no
-// divider edge reaches the released PFD before that reference edge, and the
-// first one after it comes within a prescaler cycle (five VCO cycles).
+// ---------------------------------------------------------------------------
+// Phase-aligned start
+// ---------------------------------------------------------------------------
+// Runs a cold start to the reference edge on which div_rst falls, moves the
+// ring's phase there to offset (VCO cycles after a rising clk_loc edge) and
+// records the divider edges of the next few cycles.
+struct Release {
+    bool   reached   = false;
+    bool   hold_with = false;   // hold fell on the same edge as div_rst
+    bool   hold_soon = false;   // the blocks see hold low a quarter period later
+    double edge      = 0.0;     // reference edge of the release
+    double next      = 0.0;     // the next reference edge
+    double frequency = 0.0;     // ring at the release
+    double expected  = 0.0;     // first divider edge of the contract
+    std::vector<double> edges;  // divider edges after the release
+    std::vector<double> phases; // their VCO phases
+};
+
+Release run_release(const Characterisation& cell, int divide, double offset, double duty)
+{
+    Release release;
+    auto model = make_logic_model(cell);
+    model->set_reference_duty(duty);
+    write_divide(*model, divide);
+    release.reached = model->run_until([](const LoopModel& m) { return !m.logic_pins().div_rst; },
+                                       cold_start_limit_s);
+    if (!release.reached)
+        return release;
+
+    release.hold_with = !model->logic_pins().hold;
+    release.edge      = model->time();
+    release.next      = release.edge + 1.0 / model->reference_frequency();
+    model->move_vco_phase(offset);
+    release.frequency = model->vco_frequency();
+
+    // rst reaches the chain after the pin delay, is retimed on the next
+    // falling clk_loc edge, and the N-th rising edge from the one after it
+    // gives div
+    const double at_rst = offset + release.frequency * release_pin_delay;
+    release.expected = release.edge + (std::floor(at_rst + 0.5) + 1.0 + (divide - 1) - offset) / release.frequency;
+
+    model->run_for(0.25 / model->reference_frequency());
+    release.hold_soon = !model->pins().hold;
+    model->run_cycles(4);
+    const auto& edges = model->divider_edges();
+    const auto& phases = model->divider_phases();
+    for (size_t k = 0; k < edges.size(); ++k)
+        if (edges[k] > release.edge) {
+            release.edges.push_back(edges[k]);
+            release.phases.push_back(phases[k]);
+        }
+    return release;
+}
+
+// The first divider edge lies within the pin delay +- half a ring period of
+// the next reference edge, less the frequency error times the reference
+// period, and within 1.5 ns plus that error of it. The PFD's first pair is
+// that edge and the next reference edge, with no divider edge before it.
+struct StartFigures {
+    double lag         = 0.0;   // first divider edge less the next reference edge
+    double error_limit = 0.0;
+    double window_off  = 0.0;   // distance from the middle of the contract's window
+    double half_window = 0.0;
+    int    early_edges = 0;     // divider edges before the first pair
+    double second      = 0.0;   // second divider period, VCO cycles
+};
+
+StartFigures start_figures(const Release& release, int divide, double fref)
+{
+    StartFigures figures;
+    const double period = 1.0 / fref;
+    const double frequency_error = release.frequency / (divide * fref) - 1.0;
+    const double first = release.edges.empty() ? 0.0 : release.edges.front();
+    figures.lag         = first - release.next;
+    figures.error_limit = start_error_limit_s + std::fabs(frequency_error) * period;
+    figures.window_off  = figures.lag - (release_pin_delay - frequency_error * period);
+    figures.half_window = 0.5 / release.frequency;
+    for (double edge : release.edges)
+        figures.early_edges += edge < release.next - 0.5 * period;
+    if (release.phases.size() >= 3)
+        figures.second = release.phases[2] - release.phases[1];
+    return figures;
+}
+
+// hold falls with div_rst, and the divider, held until then, gives its first
+// edge near the next reference edge
 void release_paired(const Characterisation& cell, Report& report, int divide)
 {
     const std::string name = "release_paired_n" + std::to_string(divide);
     report.run(name, [&] {
-        auto model = make_logic_model(cell);
-        write_divide(*model, divide);
-        const double period = 1.0 / cell.fref;
-        long cycles = 0;
-        while (model->pins().div_rst && cycles < long(cold_start_limit_s / period)) {
-            model->run_cycles(1);
-            ++cycles;
-        }
-        if (model->pins().div_rst) {
-            report.check(name, false, "div_rst never fell");
+        const auto release = run_release(cell, divide, 0.0, 0.5);
+        if (!release.reached || release.edges.size() < 3) {
+            report.check(name, false, release.reached ? "fewer than three divider edges" : "div_rst never fell");
             return;
         }
-        const double released = model->time();
-        model->run_for(0.25 * period);
-        const bool held_at_quarter = model->pins().hold;
-        model->run_for(0.5 * period);
-        const bool free_at_three_quarters = !model->pins().hold;
-        model->run_cycles(3);
-
-        // the PFD is free from the falling edge, or from the release itself
-        // where hold fell with div_rst
-        const double hold_fall = held_at_quarter ? released + 0.5 * period : released;
-        const double reference = released + period;
-        double before = 0.0, first = 0.0;
-        for (double edge : model->divider_edges()) {
-            if (edge > hold_fall && edge < reference)
-                before = edge;
-            if (edge >= reference && first == 0.0)
-                first = edge;
-        }
-        const double lag = first - reference;
-        const double limit = 5.5 / (divide * cell.fref);
-        report.check(name, held_at_quarter && free_at_three_quarters && before == 0.0 && first > 0.0 &&
-                               lag < limit,
-                     format("hold at T/4 %d free at 3T/4 %d divider edge before the next reference %d "
-                            "first divider edge %.2f ns after it (limit %.2f ns)",
-                            held_at_quarter, free_at_three_quarters, before != 0.0, lag * 1e9, limit * 1e9));
+        const auto figures = start_figures(release, divide, cell.fref);
+        const bool inside = std::fabs(figures.window_off) <= figures.half_window + 2e-12;
+        report.check(name, release.hold_with && release.hold_soon && figures.early_edges == 0 && inside,
+                     format("hold with div_rst %d low at T/4 %d divider edges before the first pair %d "
+                            "first divider edge %.3f ns after the next reference edge, %.3f ns from the "
+                            "window's middle (half width %.3f ns)",
+                            release.hold_with, release.hold_soon, figures.early_edges, figures.lag * 1e9,
+                            figures.window_off * 1e9, figures.half_window * 1e9));
     });
+}
+
+// N = 12, 13 and 16 with the ring's phase at the release moved across one
+// ring period and the reference at 40, 50 and 60% duty
+void phase_aligned_start(const Characterisation& cell, Report& report)
+{
+    for (int divide : {12, 13, 16}) {
+        for (double duty : {0.4, 0.5, 0.6}) {
+            for (double offset : {0.1, 0.3, 0.5, 0.7, 0.9}) {
+                const std::string name = format("start_n%d_phase%02d_duty%02d", divide, int(offset * 100 + 0.5),
+                                                int(duty * 100 + 0.5));
+                report.run(name, [&] {
+                    const auto release = run_release(cell, divide, offset, duty);
+                    if (!release.reached || release.edges.size() < 3) {
+                        report.check(name, false,
+                                     release.reached ? "fewer than three divider edges" : "div_rst never fell");
+                        return;
+                    }
+                    const auto figures = start_figures(release, divide, cell.fref);
+                    const double miss = release.edges.front() - release.expected;
+                    const bool known = std::fabs(miss) <= start_known_tolerance_s;
+                    const bool error = std::fabs(figures.lag) <= figures.error_limit;
+                    const bool second = std::fabs(figures.second - divide) < 1e-6;
+                    report.check(name, known && error && second && figures.early_edges == 0,
+                                 format("first divider edge %.3f ns after the next reference edge, %.1f ps from "
+                                        "the contract's %.3f ns (limit %.1f ps), error limit %.3f ns, second "
+                                        "period %.4f VCO cycles, divider edges before the first pair %d",
+                                        figures.lag * 1e9, miss * 1e12, (release.expected - release.next) * 1e9,
+                                        start_known_tolerance_s * 1e12, figures.error_limit * 1e9, figures.second,
+                                        figures.early_edges));
+                });
+            }
+        }
+    }
 }
 
 void monitor_after_lock(const Characterisation& cell, Report& report)
@@ -435,6 +529,7 @@ void registers(const Characterisation& cell, Report& report)
             {reg::gain, reg::gain_reset},
             {reg::manual, reg::manual_reset},
             {reg::trim_difference, 0},
+            {reg::start, reg::start_reset},
         };
         std::string detail;
         bool pass = true;
@@ -445,7 +540,7 @@ void registers(const Characterisation& cell, Report& report)
                 detail += format("0x%x reads 0x%04x not 0x%04x; ", item.address, value, item.value);
             }
         }
-        for (unsigned address = 7; address < 16; ++address) {
+        for (unsigned address = 8; address < 16; ++address) {
             model->write_register(address, 0xffff);
             const unsigned value = model->read_register(address);
             if (value != 0) {
@@ -453,7 +548,7 @@ void registers(const Characterisation& cell, Report& report)
                 detail += format("0x%x reads 0x%04x not 0; ", address, value);
             }
         }
-        report.check("register_reset", pass, pass ? "seven registers at reset, 7 to 15 read 0" : detail);
+        report.check("register_reset", pass, pass ? "eight registers at reset, 8 to 15 read 0" : detail);
     });
 
     report.run("register_write", [&] {
@@ -470,6 +565,8 @@ void registers(const Characterisation& cell, Report& report)
             {reg::gain, 0x1234, 0x1234},
             {reg::manual, 0x0052, 0x0052},
             {reg::manual, 0xffff, 0x0077},
+            {reg::start, 0x2a05, 0x2a05},
+            {reg::start, 0xd0fa, 0xd002},
             {reg::control, reg::divide_ratio.put(20) | reg::manual_band.put(1), reg::divide_ratio.put(16) | reg::manual_band.put(1)},
             {reg::control, reg::divide_ratio.put(3) | reg::manual_trim.put(1), reg::divide_ratio.put(12) | reg::manual_trim.put(1)},
             {reg::control, reg::divide_ratio.put(13) | reg::restart.put(1), reg::divide_ratio.put(13)},
@@ -523,6 +620,7 @@ int main(int argc, char** argv)
     divide_change(cell, report, 16, 12);
     release_paired(cell, report, 13);
     release_paired(cell, report, 16);
+    phase_aligned_start(cell, report);
     monitor_after_lock(cell, report);
     monitor_fault(cell, report);
     frequency_step(cell, report);
