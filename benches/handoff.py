@@ -38,7 +38,6 @@ PIN_EDGE         = 50e-12
 REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
 STOP_CAP         = 6e-6        # after hold falls, about 70 CPU minutes
-FIRST_DIVIDER    = 1e-9        # counters' first edge after rst falls, within a prescaler cycle
 MODEL_CYCLES     = 1000
 CASES            = ("slow_cold", "tt")
 
@@ -294,10 +293,8 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
                  cpu_char=loop.cpu_seconds() - cpu_start if simulate else None)
-    # The counters give their first edge within a prescaler cycle of rst falling
-    # (0.93 ns in a short run at tt), and the stop time is set from a model run
-    # whose first divider edge comes 1 ns after rst falls.
-    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first", FIRST_DIVIDER)
+    # The stop time is set from a model run with the dividers' own phase-aligned start.
+    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first")
     print("# %s: band %d, code %d, vtrim_hi %.4f V, vmid %.4f V, model lock %.3f us"
           % (case, setup["band"], setup["code"], taps["vtrim_hi"], taps["vmid"],
              setup["model_first"] * 1e6), flush=True)

@@ -325,8 +325,8 @@ void LoopModel::update_pins(bool at_clock_edge)
 }
 
 // rst is retimed on the next falling clk_loc edge and the chain counts from
-// the rising edge after it, so the first div edge follows the N-th rising edge
-// (divider notes in divider.hpp). align_divider may have placed it instead.
+// the rising edge after it, so the first div edge follows the N-th rising edge.
+// align_divider may have placed it instead.
 void LoopModel::release_divider()
 {
     const auto count = divider_count(pins_.m, pins_.a);

@@ -143,7 +143,7 @@ TEST(divider_release_in_any_phase)
 
 TEST(divider_no_edge_while_rst_is_high)
 {
-    // the same chain gives div edges before rst rises, and none after it
+    // none while rst is high, and edges again once it falls
     for (const auto& program : programs()) {
         CHECK(div_phases(program, 10.25, 200.0, 190.0).empty());
         CHECK(div_phases(program, 60.25, 200.0, 190.0).empty());

@@ -367,6 +367,52 @@ void phase_aligned_start(const Characterisation& cell, Report& report)
     }
 }
 
+// The start code drives trim for the first start_cycles pairs after hold
+// falls, and the calibrated code from the reference edge after them.
+void start_code(const Characterisation& cell, Report& report)
+{
+    struct Case {
+        const char* name;
+        int         code;
+        int         cycles;
+    };
+    const int divide = 14;
+    for (const Case& start : {Case{"start_code_reset", 0, 96}, Case{"start_code_written", 2, 10},
+                              Case{"start_code_off", 5, 0}}) {
+        report.run(start.name, [&] {
+            auto model = make_logic_model(cell);
+            const bool reset_value = start.cycles == 96 && start.code == 0;
+            if (!reset_value)
+                model->write_register(reg::start, reg::start_code.put(unsigned(start.code)) |
+                                                      reg::start_cycles.put(unsigned(start.cycles)));
+            write_divide(*model, divide);
+            if (!model->run_until([](const LoopModel& m) { return !m.logic_pins().div_rst; }, cold_start_limit_s)) {
+                report.check(start.name, false, "div_rst never fell");
+                return;
+            }
+
+            // trim on the edge of the release and on each edge after it
+            std::vector<int> trims = {model->pins().trim};
+            for (int k = 0; k <= start.cycles + 1; ++k) {
+                model->run_cycles(1);
+                trims.push_back(model->pins().trim);
+            }
+            const bool locked = wait_lock(*model, relock_timeout_s);
+            const int code = model->pins().trim;
+
+            int held = 0;
+            while (held + 1 < int(trims.size()) && trims[held + 1] == start.code && held < start.cycles)
+                ++held;
+            const bool first = start.cycles == 0 ? trims[0] == code : trims[0] == start.code;
+            const bool after = trims[start.cycles + 1] == code && trims.back() == code;
+            report.check(start.name, locked && first && held == start.cycles && after,
+                         format("start code %d for %d pairs (asked %d), trim %d on the release edge and %d after "
+                                "the pairs, calibrated code %d, locked %d",
+                                start.code, held, start.cycles, trims[0], trims[start.cycles + 1], code, locked));
+        });
+    }
+}
+
 void monitor_after_lock(const Characterisation& cell, Report& report)
 {
     report.run("monitor_after_lock", [&] {
@@ -621,6 +667,7 @@ int main(int argc, char** argv)
     release_paired(cell, report, 13);
     release_paired(cell, report, 16);
     phase_aligned_start(cell, report);
+    start_code(cell, report);
     monitor_after_lock(cell, report);
     monitor_fault(cell, report);
     frequency_step(cell, report);

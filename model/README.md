@@ -73,7 +73,7 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 
 | Block | Model |
 |---|---|
-| PFD | tri-state: ref sets up, div sets dn, both set clears both after reset_s; hold, pd or a held PFD keeps both low |
+| PFD | tri-state: ref sets up, div sets dn, both set clears both after reset_s; hold, pd or a held PFD keeps both low, and the reference edge on which hold falls is never counted |
 | Static offset | the PFD sees div shifted so that the net charge per cycle is zero at t_err = offset_s, mismatch of the overlap included |
 | Pump | up alone gives k Iup(code, vctrl), dn alone -k Idn(code, vctrl), both give Iup - Idn; linear in vctrl between the measured points and flat outside them |
 | Pump gain | k = pump_gain(code) / ((Iup + Idn)/2 at gain_vctrl) for the first break of a pulse that opens alone, then the same with the wide slope of pump_wide, so that dQ/dt_err per cycle follows both measured lines |
@@ -82,8 +82,12 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
 | Regulator | first-order lag of vset with tau equal to the area above the measured step response, tau = integral of (1 - step) dt |
 | Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes, for a band with at least 5 points (a band with fewer gives only the frequency of a point within 1 mV, section 8) |
-| Divider | one edge every N = 4M + A VCO cycles with M and A from the pins, none while div_rst is high; the prescaler runs on while div_rst holds the count at c = 1 (by 5 when A > 0, else by 4), and the first edge after release is its next pout edge, as pll_count gives it |
+| Divider | held with no edge while div_rst is high; rst is retimed on the first falling clk_loc edge after it falls (clk_loc rises at whole VCO phases), and the first div edge follows the N-th rising edge from the next one, then one every N VCO cycles, N counted on the chain model of pll_presc and pll_count (divider.hpp) |
 | mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
+
+The logic's pins move on the rising reference edge, except that hold and div_rst fall 225 ps after it (release_pin_delay, the logic's clock-to-pin delay to the middle of the pin edge, as in the hand-off deck). The divider's release is taken at that instant, and reference edges whose PFD time falls before it are dropped, so the PFD offset shift never lets the released PFD count the edge of the release. The reference has a duty cycle of 50% unless set_reference_duty gives another. Only the logic sees its falling edge.
+
+The chain model steps pll_presc (q1 q2 q3, q1' = not q2 and not q3, q2' = q1, q3' = q2 and mc, pout = not q2) and pll_count (c from M down to 1, mc = c <= A below 4, div = the terminal count one pout edge late) one clk_loc edge at a time. While rst is high the counter holds c = M with div low and mc = [A > 0], and the prescaler, gated by rst retimed on a falling edge, holds 00[A > 0]. The first prescaler cycle then lasts 4 + [A > 0] clocks, which is the cycle that follows a div edge in steady state, so the first count is exactly 4M + A.
 
 The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A cold start at 800 MHz, with its 5 us held after the lock flag, takes about 0.03 s of CPU time, and the whole `figures` command about 2.5 s.
 
@@ -137,7 +141,7 @@ The commands are listed in the following table. Every figure is printed as a `na
 | `pllmodel search CHAR --n N` | band and f_vmid_mhz, the band that the logic's search hands to its acceptance test and that band's frequency at vmid |
 | `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
 | `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
-| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v and final_error_s |
+| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] [--start-code C --start-cycles K] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v, final_error_s and vctrl_excursion_mv |
 | `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
 | `pllmodel noise CHAR --n N --out FILE` | in FILE the offset and L(f) in dBc/Hz of each source and of the total, 30 points a decade over 10 kHz to 25 MHz, then band, code, jitter_ps and the shares of section 10 at that N |
 
@@ -155,7 +159,7 @@ A cold start resets the logic for four cycles, releases it for four, and writes 
 
 `step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
 
-`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which hold and div_rst fall and vset moves to vctrl. The divider then gives its first edge on the prescaler's next pout edge, or S after the edge when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than a period), as hold's half-period lag behind div_rst in pll_sequencer and the logic's clock-to-pin delay do, so the reference edge on which div_rst falls and the divider's first edge are missed as they are on transistors. In OUT the time is counted from the edge on which div_rst falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period.
+`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which vset moves to vctrl and hold and div_rst fall after the pin delay (section 7). The divider then gives its first edge on the phase-aligned start of the chain, or S after the edge when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than a period), for a deck whose hold pin lags rst. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs after hold falls and at the code from the reference edge after them, as pll_sequencer does with START. In OUT the time is counted from the edge on which div_rst falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period. vctrl_excursion_mv is how far vctrl went outside the span from V to its settled level over the run, the settled level being C1's voltage at the end, and it is taken at every step of the model, so the spikes of the pump current through R count in full.
 
 ## 10 Model figures
 
@@ -226,12 +230,18 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 | `set_ring_table(factor, offset_hz)` | every band scaled and offset, for example so that no band reaches the target |
 | `force_vco_to_target(factor)`, `hold_pfd`, `force_vco_frequency` | ring forced to a factor of N fref with the PFD held (0 releases) |
 | `set_reference_frequency(hz)` | reference step from the next edge |
-| `record_edges`, `reference_edges`, `divider_edges`, `mon8_rising_count` | edge records for phase and count checks |
+| `set_reference_duty(fraction)` | reference duty cycle, 50% by default |
+| `logic_pins`, `move_vco_phase(fraction)` | the logic's pins before the pin delay, and the ring's phase moved forward to that fraction of a VCO cycle after a rising clk_loc edge |
+| `record_edges`, `reference_edges`, `divider_edges`, `divider_phases`, `mon8_rising_count` | edge records for phase and count checks, the divider's also in VCO cycles |
 
 ## 12 Model tests
 
-The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles.
 
-The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of code 3 alone, the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, and `hold` must fail on it as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
+The chain model must hold 00[A > 0] with c = M, div low and pout high after rst, run its first prescaler cycle for 4 + [A > 0] clocks, and give its first div edge on the N-th clock from edge 1 and then every N clocks for N = 12 to 16. With rst raised in every state of the chain (after 0 to 2N + 1 half cycles of running) and dropped at 20 phases across two clk_loc cycles, the first div edge must lie on the N-th rising edge after the falling edge that retimes rst, 0.5 to 1.5 cycles after rst falls, in every case, and no div edge may come while rst is high. In the loop model, with the ring forced to 781 MHz and its phase at the releasing reference edge moved to four points of a cycle, the first divider edge must come at the edge plus (floor(x + f 225 ps + 0.5) + N - x)/f within 0.1 ps at N = 12, 13 and 16, the next two N cycles apart, and none once div_rst is high again.
+
+`handoff` must put the first divider edge at the phase-aligned start (1.169 ns after the next reference edge for the synthetic ring at 770 MHz), never count the reference edge on which hold falls, and give a first pair placed by `--first-divider` 1 ns either side of that edge. Started at the lock point with the first pair 2 ns late or early, vctrl_excursion_mv must read 22.05 mV within 0.3 mV (up or down) and below 0.1 mV for a pair on time, and with start code 0 held over the run it must lie between 9.0 and 10.0 mV (9.04 mV from the first pair alone), while start code 0 held for one pair gives the second pair to code 4 and must read between 15 and 21.95 mV. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+
+The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of codes 0 and 3 alone, the start code and the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, one with code 3 alone must fail naming code 0, the start code, and `hold` must fail on the first as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
 
 The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.
