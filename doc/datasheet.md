@@ -70,10 +70,10 @@ The ports of pll_ctrl are listed in the following table. The loop outputs, pd to
 | bus_rdata | output | 16 | clk | registered read data, valid one cycle after the address |
 | lock | output | 1 | clk | high while the loop is locked |
 | pd, pre | output | 1 each | clk | loop power-down and filter precharge |
-| hold | output | 1 | clk, both edges | PFD hold; rises with div_rst on a rising edge and falls on the falling edge after div_rst falls |
+| hold | output | 1 | clk | PFD hold; rises and falls with div_rst |
 | sel | output | 3 | clk | vset source |
 | band | output | 3 | clk | band |
-| trim | output | 3 | clk | pump code |
+| trim | output | 3 | clk | pump code, the start code for the first pairs of acquire |
 | m | output | 3 | clk | program count M |
 | a | output | 2 | clk | swallow count A |
 | div_rst | output | 1 | clk | counter reset, high whenever hold is high |
@@ -354,8 +354,9 @@ pll_ctrl has a register block with a 4-bit address and 16-bit data on the refere
 | 0x4 | GAIN | trim constant G, unsigned Q8.8 counts | 0x07B2 | read/write |
 | 0x5 | MANUAL | band (2:0), trim code (6:4) | 0x0034 | read/write |
 | 0x6 | TRIM_DIFFERENCE | count difference of the last trim (11:0) | 0x0000 | read |
+| 0x7 | START | start code (2:0), pairs held at it after hold falls (15:8) | 0x6000 | read/write |
 
-Addresses 7 to 15 read as zero. Writes in the first two reference cycles after rst_n rises are lost. N outside 12 to 16 is held at the nearer end.
+Addresses 8 to 15 read as zero. Writes in the first two reference cycles after rst_n rises are lost. N outside 12 to 16 is held at the nearer end.
 
 In normal use, N is written with enable set, and lock is asserted about 14 us later (lock_time row). Any change of N clears lock, holds the loop and recalibrates from the band search. A loss of lock sets lock_lost, and four bad 32-cycle windows in a row recalibrate. If no steady count is seen within 1024 cycles of power-up, no_clock is set, and if no band passes acceptance after a repeated search, cal_fail is set and lock is never asserted.
 

@@ -18,7 +18,7 @@ After enable is written, the sequencer steps through the states in the following
 | accept | 3 | sel = vacc_lo, then vacc_hi | 8 + 16 cycles at each tap, and 2N must lie between the two counts | 48 |
 | trim | 4 | sel = vtrim_lo, then vtrim_hi | 8 + 128 cycles at each tap | 272 |
 | trim_code | 5 | sel = vmid | one threshold a cycle, code applied on the last | 7 |
-| acquire | 6 | pd, hold, pre and div_rst low, sel = vctrl | 96 cycles, then 32-cycle windows until three in a row are within 1 of 4N | about 200 |
+| acquire | 6 | pd, hold, pre and div_rst low, sel = vctrl, trim at the start code for the first pairs | 96 cycles, then 32-cycle windows until three in a row are within 1 of 4N | about 200 |
 | locked | 7 | as acquire, lock high | 32-cycle windows against 4N | |
 | track | 8 | as acquire, lock low | lock lost, loop still closed | |
 | cal_fail | 9 | as band_search | no band passed acceptance | |
@@ -27,11 +27,13 @@ The binary search keeps the highest band whose count at vmid is at most 2N and t
 
 The trim code is the code from 0 to 7 for which 1.25^code x dcount is nearest G x N in log ratio, where dcount is the count at vtrim_hi less the count at vtrim_lo. It is found by comparing dcount x 1.25^(k + 0.5) with G x N for k = 0 to 6, and the code is the number of thresholds that stay below G x N. The thresholds are held in unsigned Q3.10 (1145, 1431, 1789, 2236, 2795, 3494 and 4367), each within 0.05% of its exact value. A dcount of zero or less gives code 7.
 
-The precharge (pre high) runs from power-up until acquisition. div_rst is high in every state in which hold is high, and M and A change only while div_rst is already high. The divider therefore starts with the loop, one reference edge after the sequencer enters acquire. hold rises with div_rst but falls half a reference period after it, on the falling edge: pll_count gives its first div edge on the prescaler's first pout edge after the release, up to one prescaler cycle later, and the PFD, still held then, ignores it. The PFD's first pair is then the next reference edge and the divider edge that belongs to it, so the loop closes without a cycle slip (hand-off notes, section 8).
+The precharge (pre high) runs from power-up until acquisition. hold and div_rst are registered from the state, so they rise and fall together on the same rising reference edge, one edge after the sequencer enters acquire, and M and A change only while div_rst is already high. While div_rst is high the dividers are held in their start state. They leave it on the first falling edge of the ring's clock after div_rst falls and give their first div edge on the N-th rising edge after that, within about half a ring period of the next reference edge, so the PFD's first pair is that reference edge and the first divider edge and the loop closes without a cycle slip at any reference duty cycle (logic notes, section 5).
+
+The pump runs at the start code of START for the first start_cycles pairs after hold falls, and the trim code found by the calibration takes over on the reference edge after the last of them. With start_cycles at 0 the calibrated code is applied on entry to acquire. The start code is applied at every entry to acquire, after a manual trim as well, and is dropped on the reference edge after the sequencer leaves acquire. The reset value, code 0 for 96 pairs, was chosen from the loop model (logic notes, section 6). Held that long, the lowest code lowers both the excursion of vctrl past its path to the lock point and the lock time at tt, while a start code held for only 16 or 32 pairs raises the excursion, because the code then changes while the phase error is still large. The 96 pairs end with the settling time of acquire, so every lock window is counted at the calibrated code.
 
 ## 3 Registers
 
-The registers are listed in the following table. Addresses 7 to 15 read as zero and ignore writes.
+The registers are listed in the following table. Addresses 8 to 15 read as zero and ignore writes.
 
 | Address | Name | Bits | Reset | Access |
 |---|---|---|---|---|
@@ -42,6 +44,7 @@ The registers are listed in the following table. Addresses 7 to 15 read as zero 
 | 0x4 | GAIN | trim constant G | 0x07B2 | read/write |
 | 0x5 | MANUAL | manual band and trim code | 0x0034 | read/write |
 | 0x6 | TRIM_DIFFERENCE | dcount of the last trim | 0x0000 | read |
+| 0x7 | START | start code and the number of pairs it is held | 0x6000 | read/write |
 
 The fields are given in the following table.
 
@@ -67,8 +70,10 @@ The fields are given in the following table.
 | MANUAL | 2:0 | band | band used with manual_band |
 | MANUAL | 6:4 | trim | trim code used with manual_trim |
 | TRIM_DIFFERENCE | 11:0 | dcount | count at vtrim_hi less count at vtrim_lo, 0 when negative |
+| START | 2:0 | start_code | pump code for the first pairs of acquire |
+| START | 15:8 | start_cycles | pairs after hold falls that run at start_code, 0 for none |
 
-Writing 1 to lock_lost or monitor_fault clears it. An event in the same cycle as the write leaves the bit set. The manual values are read when the band search or the trim starts, so a change takes effect at the next calibration. G has a resolution of 1/256 count, which is 0.05% of the reset value 1970 (7.70 counts). The reset value is the recentred trim constant (g_recentred) that the loop model printed for the tt characterisation of the schematic cells with estimated wire loads (benches/model.py at tt), and it centres the trimmed crossover on 1.94 MHz. The current tt characterisation (tests/cases/char_tt.txt) gives 1975, within 0.25%. It picks code 3 at N = 14 with dcount = 57 counts, which is a Kvco of 1.5 GHz/V over a 120 mV trim span.
+Writing 1 to lock_lost or monitor_fault clears it. An event in the same cycle as the write leaves the bit set. The manual values are read when the band search or the trim starts, and START when acquire is entered, so a change takes effect at the next calibration or closure of the loop. STATUS shows the trim pins, so it reads the start code during the first pairs of acquire. G has a resolution of 1/256 count, which is 0.05% of the reset value 1970 (7.70 counts). The reset value is the recentred trim constant (g_recentred) that the loop model printed for the tt characterisation of the schematic cells with estimated wire loads (benches/model.py at tt), and it centres the trimmed crossover on 1.94 MHz. The current tt characterisation (tests/cases/char_tt.txt) gives 1975, within 0.25%. It picks code 3 at N = 14 with dcount = 57 counts, which is a Kvco of 1.5 GHz/V over a 120 mV trim span.
 
 ## 4 Lock and recalibration
 
