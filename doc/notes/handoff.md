@@ -200,3 +200,11 @@ No case slipped, on transistors or in the model, and every case locked. The firs
 At tt with N = 13 the model follows the transistors' first errors (5.16, 4.41, 3.60 ns against 5.01, 4.24, 3.36 ns), but its tail decays more slowly: 506 ps against 168 ps at 0.3 us after the release, 175 ps against 36 ps at 1.0 us. The transistor error settles near 30 to 50 ps within 0.4 us, and the model's reaches 100 ps at 1.54 us. This difference was not traced. At N = 16 the model lies within 4 to 8% of the transistors, as in earlier runs.
 
 N = 13 at slow_cold was started and stopped during its whole-PLL run for time; its first attempt, before the dividers' operating-point state, found no operating point even with the node shunts (gmin and source stepping failed, and the transient operating point stopped on a too-small step at xbias.vbn). N = 16 at tt and ff, and N = 13 at fast_hot_low and ff, were not run whole. The short probes of section 8.3 and of the power-up notes, section 3, cover the first edges at tt and the operating point at ff only.
+
+## 10 Model hand-off with the phase-aligned start
+
+`pllmodel handoff` now releases the dividers as the phase-aligned start does (logic notes, section 5). They are held with no edge while div_rst is high, rst reaches them 225 ps after the hand-off edge, is retimed on the next falling edge of clk_loc, and the first divider edge follows the N-th rising edge after that. hold falls on the same edge after the same delay, and the released PFD never counts the hand-off edge. `--first-divider S` still places the first divider edge S after the hand-off edge instead, and `--hold-delay` keeps the PFD held for that long after the edge, on top of the pins' own delay. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs, as pll_sequencer's START register does, and the command prints vctrl_excursion_mv, the excursion of vctrl past the span from its released level to its settled one.
+
+benches/handoff.py must pass the following. `--hold-delay` is the lag of its deck's hold step behind its rst step plus 225 ps (HOLD_LAG + PIN_DELAY + PIN_EDGE/2). The deck still steps hold half a period after rst, so the present call line still describes it, and once the deck steps hold with rst, as pll_sequencer now does, HOLD_LAG is 0 and the same line passes 225 ps. The run that sets the stop time passes no `--first-divider`, so that the model's own start is used, and its call line was changed to do so. The run that is compared with the transistors passes the transistor's first divider edge after the hand-off edge with `--first-divider`, unchanged. `--start-code 0 --start-cycles 96` is to be passed once the deck drives the trim pins at the start code for the first 96 pairs. The deck holds trim at the calibrated code today, so the call passes neither.
+
+From the end of the characterised precharge at tt (model, tests/cases/char_tt.txt, commit ffc09fb), the first phase error at N = 13 fell from +5.69 to +1.14 ns and at N = 16 from +3.93 to -0.88 ns, and the excursion of vctrl from 41.7 to 7.3 mV and from 32.6 to 12.0 mV, with the calibrated code throughout. With the reset start code the excursion is 5.0 and 9.9 mV and the lock 2.14 and 2.56 us after the hand-off edge. The logic notes, section 7, give the commands and the figures before and after. No transistor run was made with the new release; the cells of the phase-aligned start are not yet in this tree.
