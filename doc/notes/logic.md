@@ -53,7 +53,7 @@ On tests/cases/char_tt.txt every case passed. The results are listed in the foll
 
 | N | Ring frequency error at the release | First divider edge after the next reference edge, over the five phases (ns) | Largest distance from the known answer (ps) |
 |---|---:|---:|---:|
-| 12 | +0.3% | -0.435 to +0.902 | 0.5 |
+| 12 | -0.3% | -0.435 to +0.902 | 0.5 |
 | 13 | -1.2% | -0.224 to +1.021 | 0.6 |
 | 16 | +3.0% | -0.950 to +0.021 | 0.1 |
 
