@@ -54,7 +54,7 @@ module pll_registers #(
     localparam logic [2:0] BAND_DEFAULT         = 3'd4;
     localparam logic [2:0] TRIM_DEFAULT         = 3'd3;
     localparam logic [2:0] START_CODE_DEFAULT   = 3'd0;
-    localparam logic [7:0] START_CYCLES_DEFAULT = 8'd96;
+    localparam logic [7:0] START_CYCLES_DEFAULT = 8'd0;
 
     logic       lock_lost_sticky;
     logic       fault_sticky;

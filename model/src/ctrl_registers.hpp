@@ -84,7 +84,7 @@ constexpr unsigned control_reset   = 14u << 8;   // disabled, N = 14
 constexpr unsigned tolerance_reset = 4;
 constexpr unsigned gain_reset      = 1970;       // 7.695 counts
 constexpr unsigned manual_reset    = (3u << 4) | 4u;
-constexpr unsigned start_reset     = 96u << 8;    // code 0 for the first 96 pairs
+constexpr unsigned start_reset     = 0;          // off, the calibrated code from the release
 
 // G is unsigned Q8.8 in counts of the 128-cycle trim window.
 constexpr unsigned gain_fraction_bits = 8;

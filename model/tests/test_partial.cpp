@@ -453,9 +453,8 @@ TEST(char_gain_records_missing_or_unpaired_fail)
 
 TEST(commands_on_the_codes_the_loop_uses)
 {
-    // every N calibrates to code 3 at tt and starts acquisition on code 0, so
-    // their records alone give the same loop figures
-    const auto file = write_scratch("code03.txt", tt_gain_codes({0, 3}));
+    // every N calibrates to code 3 at tt, so its records alone give the same loop figures
+    const auto file = write_scratch("code3.txt", tt_gain_codes({3}));
     const auto whole = run_pllmodel({"figures", tt_file(), "--loop-only"});
     const auto reduced = run_pllmodel({"figures", file, "--loop-only"});
     CHECK(whole.status == 0 && reduced.status == 0);
@@ -473,13 +472,9 @@ TEST(commands_on_the_codes_the_loop_uses)
     CHECK(compared == reduced.figures.size());
     CHECK(compared == 77);   // 14 for each divide ratio and 7 over all of them
 
-    // a file whose only code is another one fails, naming the code the logic
-    // starts on, and one without the start code names that
+    // a file whose only code is another one fails, naming the code the logic starts on
     const auto other = write_scratch("code5.txt", tt_gain_codes({5}));
     CHECK_FAILS(run_pllmodel({"calibrate", other, "--n", "16"}), "code5.txt: code 3 has no pump gain records (given for codes 5)");
-    const auto calibrated = write_scratch("code3.txt", tt_gain_codes({3}));
-    CHECK_FAILS(run_pllmodel({"calibrate", calibrated, "--n", "16"}),
-                "code3.txt: code 0 has no pump gain records (given for codes 3)");
     CHECK_FAILS(run_pllmodel({"hold", file, other, "--n", "16", "--band", "5", "--code", "3"}),
                 "code5.txt: code 3 has no pump gain records");
     CHECK(run_pllmodel({"hold", file, file, "--n", "16", "--band", "5", "--code", "3"}).status == 0);

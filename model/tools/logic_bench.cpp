@@ -377,11 +377,11 @@ void start_code(const Characterisation& cell, Report& report)
         int         cycles;
     };
     const int divide = 14;
-    for (const Case& start : {Case{"start_code_reset", 0, 96}, Case{"start_code_written", 2, 10},
-                              Case{"start_code_off", 5, 0}}) {
+    for (const Case& start : {Case{"start_code_reset", 0, 0}, Case{"start_code_written", 2, 10},
+                              Case{"start_code_long", 0, 96}, Case{"start_code_off", 5, 0}}) {
         report.run(start.name, [&] {
             auto model = make_logic_model(cell);
-            const bool reset_value = start.cycles == 96 && start.code == 0;
+            const bool reset_value = start.cycles == 0 && start.code == 0;
             if (!reset_value)
                 model->write_register(reg::start, reg::start_code.put(unsigned(start.code)) |
                                                       reg::start_cycles.put(unsigned(start.cycles)));

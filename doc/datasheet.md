@@ -354,7 +354,7 @@ pll_ctrl has a register block with a 4-bit address and 16-bit data on the refere
 | 0x4 | GAIN | trim constant G, unsigned Q8.8 counts | 0x07B2 | read/write |
 | 0x5 | MANUAL | band (2:0), trim code (6:4) | 0x0034 | read/write |
 | 0x6 | TRIM_DIFFERENCE | count difference of the last trim (11:0) | 0x0000 | read |
-| 0x7 | START | start code (2:0), pairs held at it after hold falls (15:8) | 0x6000 | read/write |
+| 0x7 | START | start code (2:0), pairs held at it after hold falls (15:8) | 0x0000 | read/write |
 
 Addresses 8 to 15 read as zero. Writes in the first two reference cycles after rst_n rises are lost. N outside 12 to 16 is held at the nearer end.
 

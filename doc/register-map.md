@@ -29,7 +29,7 @@ The trim code is the code from 0 to 7 for which 1.25^code x dcount is nearest G 
 
 The precharge (pre high) runs from power-up until acquisition. hold and div_rst are registered from the state, so they rise and fall together on the same rising reference edge, one edge after the sequencer enters acquire, and M and A change only while div_rst is already high. While div_rst is high the dividers are held in their start state. They leave it on the first falling edge of the ring's clock after div_rst falls and give their first div edge on the N-th rising edge after that, within about half a ring period of the next reference edge, so the PFD's first pair is that reference edge and the first divider edge and the loop closes without a cycle slip at any reference duty cycle (logic notes, section 5).
 
-The pump runs at the start code of START for the first start_cycles pairs after hold falls, and the trim code found by the calibration takes over on the reference edge after the last of them. With start_cycles at 0 the calibrated code is applied on entry to acquire. The start code is applied at every entry to acquire, after a manual trim as well, and is dropped on the reference edge after the sequencer leaves acquire. The reset value, code 0 for 96 pairs, was chosen from the loop model (logic notes, section 6). Held that long, the lowest code lowers both the excursion of vctrl past its path to the lock point and the lock time at tt, while a start code held for only 16 or 32 pairs raises the excursion, because the code then changes while the phase error is still large. The 96 pairs end with the settling time of acquire, so every lock window is counted at the calibrated code.
+The pump runs at the start code of START for the first start_cycles pairs after hold falls, and the trim code found by the calibration takes over on the reference edge after the last of them. With start_cycles at 0 the calibrated code is applied on entry to acquire. The start code is applied at every entry to acquire, after a manual trim as well, and is dropped on the reference edge after the sequencer leaves acquire. The start code is off at reset (start_cycles = 0), because the loop model keeps the excursion of vctrl past its path to the lock point well inside 30 mV with the calibrated code alone (logic notes, section 6). Where a closure starts far from the lock point, code 0 held for 96 pairs lowers the excursion and the lock time, while a start code held for only 16 or 32 pairs raises the excursion, because the code then changes while the phase error is still large. 96 pairs end with the settling time of acquire, so every lock window is then counted at the calibrated code.
 
 ## 3 Registers
 
@@ -44,7 +44,7 @@ The registers are listed in the following table. Addresses 8 to 15 read as zero 
 | 0x4 | GAIN | trim constant G | 0x07B2 | read/write |
 | 0x5 | MANUAL | manual band and trim code | 0x0034 | read/write |
 | 0x6 | TRIM_DIFFERENCE | dcount of the last trim | 0x0000 | read |
-| 0x7 | START | start code and the number of pairs it is held | 0x6000 | read/write |
+| 0x7 | START | start code and the number of pairs it is held | 0x0000 | read/write |
 
 The fields are given in the following table.
 

@@ -242,6 +242,6 @@ The chain model must hold 00[A > 0] with c = M, div low and pout high after rst,
 
 `handoff` must put the first divider edge at the phase-aligned start (1.169 ns after the next reference edge for the synthetic ring at 770 MHz), never count the reference edge on which hold falls, and give a first pair placed by `--first-divider` 1 ns either side of that edge. Started at the lock point with the first pair 2 ns late or early, vctrl_excursion_mv must read 22.05 mV within 0.3 mV (up or down) and below 0.1 mV for a pair on time, and with start code 0 held over the run it must lie between 9.0 and 10.0 mV (9.04 mV from the first pair alone), while start code 0 held for one pair gives the second pair to code 4 and must read between 15 and 21.95 mV. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
 
-The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of codes 0 and 3 alone, the start code and the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, one with code 3 alone must fail naming code 0, the start code, and `hold` must fail on the first as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
+The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of code 3 alone, the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, and `hold` must fail on it as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
 
 The noise tests use a second-order loop (fn = 0.5 MHz, zeta = 0.7, N = 14). A white reference must integrate to N^2 S0 times the loop noise bandwidth wn (1 + 4 zeta^2)/(8 zeta) within 1%, less the parts below 10 kHz and above 25 MHz. A white vset noise must integrate to (Kvco v_n)^2 (pi^2/(2 zeta wn) - 1/25 MHz) within 1%, and with C2 = 0 the resistor takes the same path. Inside the synthetic loop a flat ring spectrum must be suppressed at 20 kHz and passed at 20 MHz, and the reference the other way round. Halving FCARRIER must raise the ring by exactly 4 times, and in band the reference must read -150 + 20 lg N dBc/Hz and the floor its predicted level. A missing temperature, ring_noise, vset_noise or pump_noise record, a garbled noise number, a second carrier and a short noise line must fail through `figures`, and the first two through `noise`.

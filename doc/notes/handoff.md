@@ -205,6 +205,6 @@ N = 13 at slow_cold was started and stopped during its whole-PLL run for time; i
 
 `pllmodel handoff` now releases the dividers as the phase-aligned start does (logic notes, section 5). They are held with no edge while div_rst is high, rst reaches them 225 ps after the hand-off edge, is retimed on the next falling edge of clk_loc, and the first divider edge follows the N-th rising edge after that. hold falls on the same edge after the same delay, and the released PFD never counts the hand-off edge. `--first-divider S` still places the first divider edge S after the hand-off edge instead, and `--hold-delay` keeps the PFD held for that long after the edge, on top of the pins' own delay. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs, as pll_sequencer's START register does, and the command prints vctrl_excursion_mv, the excursion of vctrl past the span from its released level to its settled one.
 
-benches/handoff.py must pass the following. `--hold-delay` is the lag of its deck's hold step behind its rst step plus 225 ps (HOLD_LAG + PIN_DELAY + PIN_EDGE/2). The deck still steps hold half a period after rst, so the present call line still describes it, and once the deck steps hold with rst, as pll_sequencer now does, HOLD_LAG is 0 and the same line passes 225 ps. The run that sets the stop time passes no `--first-divider`, so that the model's own start is used, and its call line was changed to do so. The run that is compared with the transistors passes the transistor's first divider edge after the hand-off edge with `--first-divider`, unchanged. `--start-code 0 --start-cycles 96` is to be passed once the deck drives the trim pins at the start code for the first 96 pairs. The deck holds trim at the calibrated code today, so the call passes neither.
+benches/handoff.py must pass the following. `--hold-delay` is the lag of its deck's hold step behind its rst step plus 225 ps (HOLD_LAG + PIN_DELAY + PIN_EDGE/2). The deck still steps hold half a period after rst, so the present call line still describes it, and once the deck steps hold with rst, as pll_sequencer now does, HOLD_LAG is 0 and the same line passes 225 ps. The run that sets the stop time passes no `--first-divider`, so that the model's own start is used, and its call line was changed to do so. The run that is compared with the transistors passes the transistor's first divider edge after the hand-off edge with `--first-divider`, unchanged. The START register is off at reset, so the deck holds trim at the calibrated code and the call passes neither `--start-code` nor `--start-cycles`.
 
-From the end of the characterised precharge at tt (model, tests/cases/char_tt.txt, commit ffc09fb), the first phase error at N = 13 fell from +5.69 to +1.14 ns and at N = 16 from +3.93 to -0.88 ns, and the excursion of vctrl from 41.7 to 7.3 mV and from 32.6 to 12.0 mV, with the calibrated code throughout. With the reset start code the excursion is 5.0 and 9.9 mV and the lock 2.14 and 2.56 us after the hand-off edge. The logic notes, section 7, give the commands and the figures before and after. No transistor run was made with the new release; the cells of the phase-aligned start are not yet in this tree.
+From the end of the characterised precharge at tt (model, tests/cases/char_tt.txt, commit ffc09fb), the first phase error at N = 13 fell from +5.69 to +1.14 ns and at N = 16 from +3.93 to -0.88 ns, and the excursion of vctrl from 41.7 to 7.3 mV and from 32.6 to 12.0 mV, with the calibrated code throughout. With code 0 for the first 96 pairs the excursion is 5.0 and 9.9 mV and the lock 2.14 and 2.56 us after the hand-off edge. The logic notes, section 7, give the commands and the figures before and after. No transistor run was made with the new release; the cells of the phase-aligned start are not yet in this tree.

@@ -47,7 +47,7 @@ The two release checks of section 4 tested the half-period rule, under which hol
 
 ### 5.2 Bench cases
 
-The logic bench adds 45 named cases, start_nN_phasePP_dutyDD, for N = 12, 13 and 16 (A > 0, A = 0 with M = 3 and with M = 4), with the ring's phase at the reference edge on which div_rst falls moved to 0.1, 0.3, 0.5, 0.7 and 0.9 of a ring period after a rising clk_loc edge, and with the reference at 40, 50 and 60% duty. Each case runs a cold start of the Verilated logic to that edge. Its known answer is the first divider edge at t_e + (floor(x + f 225 ps + 0.5) + N - x)/f, with x the phase set at the edge and f the ring frequency there. A case passes when the model gives that edge within 10 ps, the first error lies within 1.5 ns plus the frequency error at the release times 20 ns, the second divider period is N VCO cycles (the model's phase at each divider edge, within 1e-6 cycle), and no divider edge comes before the first pair. A copy of the model without the retimer, counting from the first rising edge after rst falls, failed 18 of the 45 cases. Three more checks read the trim pins on each reference edge from the release: start_code_reset (code 0 for 96 pairs), start_code_written (code 2 for 10 pairs) and start_code_off (0 pairs, code 5 written) pass when the start code holds for exactly the number of pairs asked and the calibrated code follows on the next edge. A copy of the RTL that switched one edge early failed the first two. Neither copy is kept.
+The logic bench adds 45 named cases, start_nN_phasePP_dutyDD, for N = 12, 13 and 16 (A > 0, A = 0 with M = 3 and with M = 4), with the ring's phase at the reference edge on which div_rst falls moved to 0.1, 0.3, 0.5, 0.7 and 0.9 of a ring period after a rising clk_loc edge, and with the reference at 40, 50 and 60% duty. Each case runs a cold start of the Verilated logic to that edge. Its known answer is the first divider edge at t_e + (floor(x + f 225 ps + 0.5) + N - x)/f, with x the phase set at the edge and f the ring frequency there. A case passes when the model gives that edge within 10 ps, the first error lies within 1.5 ns plus the frequency error at the release times 20 ns, the second divider period is N VCO cycles (the model's phase at each divider edge, within 1e-6 cycle), and no divider edge comes before the first pair. A copy of the model without the retimer, counting from the first rising edge after rst falls, failed 18 of the 45 cases. Four more checks read the trim pins on each reference edge from the release: start_code_reset (the reset value, off), start_code_written (code 2 for 10 pairs), start_code_long (code 0 for 96 pairs) and start_code_off (0 pairs, code 5 written) pass when the start code holds for exactly the number of pairs asked and the calibrated code follows on the next edge. A copy of the RTL that switched one edge early, with code 0 for 96 pairs as its reset value, failed start_code_reset and start_code_written. Neither copy is kept.
 
 On tests/cases/char_tt.txt every case passed. The results are listed in the following table (logic bench on commit ffc09fb, model with the Verilated logic, tt characterisation). The duty cycle changed no figure, since only the rising reference edge moves a pin.
 
@@ -67,7 +67,7 @@ release_paired_n13 and release_paired_n16 gave their first divider edges 0.243 n
 
 ### 6.1 Register
 
-START (address 0x7) holds start_code (2:0) and start_cycles (15:8). pll_sequencer drives trim with start_code from the entry to acquire, through the first start_cycles pairs after hold falls, and with the calibrated code from the reference edge after them. start_cycles = 0 applies the calibrated code on the entry to acquire. The start code is applied at every entry to acquire and dropped on the edge after the sequencer leaves it. The reset value is 0x6000, code 0 for 96 pairs.
+START (address 0x7) holds start_code (2:0) and start_cycles (15:8). pll_sequencer drives trim with start_code from the entry to acquire, through the first start_cycles pairs after hold falls, and with the calibrated code from the reference edge after them. start_cycles = 0 applies the calibrated code on the entry to acquire. The start code is applied at every entry to acquire and dropped on the edge after the sequencer leaves it. The reset value is 0x0000, which turns the start code off.
 
 ### 6.2 Choice from the model
 
@@ -82,13 +82,13 @@ The excursion is how far vctrl goes outside the span from its released level to 
 | 4 | 9.8, 2.26; 12.7, 2.82 | 9.8, 2.28; 12.7, 2.84 |
 | 5 | 12.7, 2.26; 13.4, 2.82 | 12.7, 2.32; 13.4, 2.88 |
 
-With the phase-aligned start the first error is under about 1.2 ns, and even code 5 stays well inside 30 mV at tt. A low code held for only 16 or 32 pairs is worse than none. The phase error keeps growing under the frequency error while the slow code acts, and the calibrated code then meets a larger error and gives a larger step through R (25.2 mV against 12.0 at N = 16 with code 0 over 16 pairs). Held for 96 pairs, code 0 gives the least excursion and the shortest lock at both N. The same runs with vctrl released 30 mV either side of the lock point, at both N, gave 20.9 mV at code 3 and 15.2 to 15.3 mV with code 0 over 96 pairs, but 39 to 43 mV with code 0 over 16 or 32 pairs, past the 30 mV. The reset value is therefore code 0 for 96 pairs. The 96 pairs end with the settling time of acquire, so the lock windows and the locked loop run at the calibrated code, and the bandwidth rows are unchanged. These are tt figures of the model alone; the excursion at fast_hot_low, where Icp x R is largest, was not run.
+With the phase-aligned start the first error is under about 1.2 ns, and even code 5 stays well inside 30 mV at tt. A low code held for only 16 or 32 pairs is worse than none. The phase error keeps growing under the frequency error while the slow code acts, and the calibrated code then meets a larger error and gives a larger step through R (25.2 mV against 12.0 at N = 16 with code 0 over 16 pairs). Held for 96 pairs, code 0 gives the least excursion and the shortest lock at both N. The same runs with vctrl released 30 mV either side of the lock point, at both N, gave 20.9 mV at code 3 and 15.2 to 15.3 mV with code 0 over 96 pairs, but 39 to 43 mV with code 0 over 16 or 32 pairs, past the 30 mV. The calibrated code alone keeps the excursion within 30 mV in every case run, 20.9 mV at the worst with vctrl released 30 mV from the lock point, so the reset value turns the start code off, and a cold start needs no gain records of a code other than the calibrated one. Code 0 for 96 pairs is the setting to use where a closure starts further from the lock point. These are tt figures of the model alone; the excursion at fast_hot_low, where Icp x R is largest, was not run here, and the transistor hand-off table (hand-off notes) is the check of the reset value.
 
-Every model run with the logic now needs the gain records of code 0 as well as those of code 3. The characterisation adds a missing code's gain decks when `pllmodel calibrate` asks for it, so the loop, hold and hand-off benches run two more gain decks a characterisation where code 0 was not already measured.
+With the start code on, every model run with the logic would need the gain records of the start code as well as those of the calibrated code, and the characterisation would add two gain decks a characterisation for it. With the reset value off it needs none.
 
 ## 7 Model figures before and after
 
-The figures before come from commit e896b1d, whose model is that of 490b64f with the excursion figure added: free-running prescaler, first divider edge on its next pout edge, hold half a period after div_rst. The figures after come from commit ffc09fb. Both are model figures on tests/cases/char_tt.txt (tt) and tests/cases/char_synthetic.txt, from `pllmodel figures CHAR --seed 1`, `build/bin/logic_bench CHAR` and `pllmodel handoff tests/cases/char_tt.txt --n N --band B --code 3 --vctrl 0.598679 --tap vctrl --hold-delay H --cycles 1000 --series OUT` with band 2 at N = 13 and band 5 at N = 16, H = 10.225 ns before and 0.225 ns after, and `--start-code 0 --start-cycles 96` for the reset start. Each command took about 1 s of CPU time. The figures are listed in the following table.
+The figures before come from commit e896b1d, whose model is that of 490b64f with the excursion figure added: free-running prescaler, first divider edge on its next pout edge, hold half a period after div_rst. The figures after come from commit ffc09fb. Both are model figures on tests/cases/char_tt.txt (tt) and tests/cases/char_synthetic.txt, from `pllmodel figures CHAR --seed 1`, `build/bin/logic_bench CHAR` and `pllmodel handoff tests/cases/char_tt.txt --n N --band B --code 3 --vctrl 0.598679 --tap vctrl --hold-delay H --cycles 1000 --series OUT` with band 2 at N = 13 and band 5 at N = 16, H = 10.225 ns before and 0.225 ns after, and `--start-code 0 --start-cycles 96` for the start code rows. Each command took about 1 s of CPU time. The figures are listed in the following table.
 
 | Figure | Before | After |
 |---|---:|---:|
@@ -102,8 +102,8 @@ The figures before come from commit e896b1d, whose model is that of 490b64f with
 | frequency_step relock, tt and synthetic (us) | 15.02, 3.20 | 13.74, 3.20 |
 | hand-off first phase error, N = 13 and 16 (ns) | +5.69, +3.93 | +1.14, -0.88 |
 | hand-off lock, N = 13 and 16 (us) | 1.66, 2.96 | 2.24, 2.80 |
-| hand-off lock with the reset start code, N = 13 and 16 (us) | | 2.14, 2.56 |
+| hand-off lock with code 0 for 96 pairs, N = 13 and 16 (us) | | 2.14, 2.56 |
 | hand-off excursion of vctrl, N = 13 and 16 (mV) | 41.7, 32.6 | 7.3, 12.0 |
-| hand-off excursion with the reset start code, N = 13 and 16 (mV) | | 5.0, 9.9 |
+| hand-off excursion with code 0 for 96 pairs, N = 13 and 16 (mV) | | 5.0, 9.9 |
 
 The tt lock times stay on the 32-cycle grid of the lock flag, and the synthetic ones move where the phase re-enters the 100 ps window after the flag. At N = 13 the hand-off locks 0.58 us later than before although its first error is a fifth as large. The ring is 1.2% slow at the release. Before, the first divider edge came 5.7 ns late, and the up pulses of the first cycles (5.7, 4.9, 4.0 and 3.2 ns) charged C1 most of the way to the lock point, so the error fell from the first cycle on. Now the error grows from 1.1 to 1.6 ns over the first 0.2 us while the loop takes out the frequency error, and then settles at the loop's own rate. That gain came from the sign of the old start's lag, which a ring fast at the release would have reversed. The excursion, which is what the 30 mV bound is on, fell from 41.7 to 7.3 mV.
