@@ -35,6 +35,7 @@ BIAS           = opcheck.Probe()
 TRIM_STEP      = 1.25
 TRIM_WINDOW    = 128          # reference cycles of each trim count
 MON_DIVIDE     = 8
+MONITOR_NODES  = ("o1", "o2", "o3")   # pll_div8 outputs, held high for the operating point
 RTL_TOP        = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 
 
@@ -246,12 +247,28 @@ def plate_levels(run, band, vlock):
     return ".ic " + " ".join("v(xvco.%s)=%.4f" % (name, level) for name in plates) + "\n"
 
 
+def monitor_hold(run):
+    """.ic line of pll_div8 with every stage precharged, the state that it keeps on a low clock."""
+    path = os.path.join(run.folder, "cells.spice")
+    if not os.path.exists(path):
+        pllbench.fail("%s is missing" % path)
+    with open(path) as f:
+        cells = f.read()
+    body = re.search(r"^\.subckt\s+pll_div8\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        pllbench.fail("the run's cells hold no pll_div8")
+    missing = [name for name in MONITOR_NODES if not re.search(r"\b%s\b" % name, body.group(1))]
+    if missing:
+        pllbench.fail("pll_div8 has no net %s" % ", ".join(missing))
+    return ".ic " + " ".join("v(xdiv8.%s)={vdd}" % name for name in MONITOR_NODES) + "\n"
+
+
 def window():
     """Start and end of the measured part of the rippled run."""
     return SETTLE, SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
 
 
-def supply_deck(band, code, vctrl, plates, wave, saves, stop):
+def supply_deck(band, code, vctrl, plates, cores, monitor, wave, saves, stop):
     return (
         "* vdd ripple of 12 mV at 20 MHz, band %d, code %d, vctrl %.5f V\n" % (band, code, vctrl)
         + ".include header.spice\n.include cells.spice\n\n"
@@ -296,9 +313,14 @@ def supply_deck(band, code, vctrl, plates, wave, saves, stop):
         + ".ic v(vctrl)=%.5f v(xlf.vz)=%.5f v(clk_loc)=0\n" % (vctrl, vctrl)
         + "\n* off band plates at their settled level\n" + plates
         + "i_kick  0 ph0 pulse(0 100u 1n 50p 50p 100p 1)\n\n"
-        + "* the default gmin left the whole-PLL operating point at ff, -40 C unsolved, and\n"
-        + "* without 1 Tohm on every node it failed at ss, -40 C, 1.14 V (xbias.vbp)\n"
-        + ".options method=trap gmin=1e-15 rshunt=1e12\n"
+        + "* Both bias cores are held at the gates that pll_bias alone gives, for the\n"
+        + "* operating point only, since at ss, -40 C, 1.14 V the gmin steps stopped\n"
+        + "* where the cores jump from a half-started state to their live one.\n"
+        + characterise.core_hold(cores)
+        + "* pll_div8 is held in the state that it keeps with clk_loc low, every stage\n"
+        + "* precharged, because its TSPC outputs are otherwise held by leakage alone.\n"
+        + monitor + "\n"
+        + ".options method=trap\n"
         + ".control\n"
         + "save %s %s\n" % (" ".join(saves), BIAS.saves())
         + "tran %.4g %.6g 0 %.4g\n" % (MAX_STEP, stop, MAX_STEP) + BIAS.lines("tran")
@@ -339,13 +361,15 @@ def main():
         print("cpu_minutes = %.2f" % ((cpu_seconds() - cpu_start) / 60))
         return
     chain_operating_point(run)
+    cores = characterise.bias_cores(run)
     cpu_setup = cpu_seconds() - cpu_start
 
     # rippled run
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
     settle, stop = window()
-    run.deck("supply.sp", supply_deck(band, code, vlock, plates, "supply.txt", saves, stop))
+    run.deck("supply.sp", supply_deck(band, code, vlock, plates, cores, monitor_hold(run),
+                                      "supply.txt", saves, stop))
     BIAS.check(run.ngspice("supply.sp"), vlock, source="supply.sp")
     path = os.path.join(run.folder, "supply.txt")
     tie = pllbench.pllmeas("tie", path, "v(clk_out)", "--vth", run.vdd / 2, "--from", settle,

@@ -59,12 +59,9 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 * start the ring away from its balance point, where a silent ring rests
 .ic v(ph1)=0
 
-* 1 Tohm on every node: at ss, -40 C, 1.14 V on pll_bias the operating point failed
-* every gmin and source step, as in the characterisation's chain decks
-.options method=trap rshunt=1e12
-
 * Start the operating point from gmin stepping, as in the osc bench, because
 * the direct iteration diverges in the select logic of pll_cal.
+.options method=trap
 .options noopiter
 
 * ---------------------------------------------------------------------------

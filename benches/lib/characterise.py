@@ -195,6 +195,41 @@ def deck_head(title):
             "v_vdd   vdd  0 {vdd}\nv_vaux  vaux 0 {vaux}\n\n" % title)
 
 
+# ---------------------------------------------------------------------------
+# Bias cores held for a transient's operating point
+# ---------------------------------------------------------------------------
+# Under ngspice's gmin steps each core of pll_bias passes from a half-started
+# state to its live one at about 0.9 uS (main core) and 0.5 uS (pump core) a
+# node, and in a deck of the whole PLL the Newton step across that jump can
+# fail (bias and calibration notes, section 10).
+CORE_GATES = ("vbn", "vbn_pump")
+
+
+def bias_cores(run):
+    """Gate voltages of both cores of pll_bias, from pll_bias alone with its consumers' diodes."""
+    names = ["core_%s_v" % gate for gate in CORE_GATES]
+    text = (deck_head("pll_bias alone, gates of both cores")
+            + "* bias, input diodes of every consumer\n" + bias_lines([])
+            + ".control\nop\n" + BIAS.lines("op")
+            + "".join("let %s = v(xbias.%s)\n" % (name, gate) for name, gate in zip(names, CORE_GATES))
+            + "".join('echo "%s = $&%s"\n' % (name, name) for name in names)
+            + ".endc\n.end\n")
+    run.deck("bias_cores.sp", text)
+    found = run.ngspice("bias_cores.sp")
+    BIAS.check(found, None, source="bias_cores.sp")
+    return dict(zip(CORE_GATES, need(found, names, "bias_cores.sp")))
+
+
+def core_hold(cores, instance="xbias"):
+    """.ic line that holds both core gates of pll_bias instance through the operating point."""
+    if sorted(cores) != sorted(CORE_GATES):
+        pllbench.fail("the core voltages name %s, not %s" % (", ".join(sorted(cores)), ", ".join(CORE_GATES)))
+    for gate in CORE_GATES:
+        if not (isinstance(cores[gate], (int, float)) and 0 < cores[gate] < 1.5):
+            pllbench.fail("core gate %s = %r V is no live level" % (gate, cores[gate]))
+    return ".ic " + " ".join("v(%s.%s)=%.6g" % (instance, gate, cores[gate]) for gate in CORE_GATES) + "\n"
+
+
 SHUNT = ".option rshunt=1e12\n"
 
 

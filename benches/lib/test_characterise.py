@@ -901,6 +901,39 @@ class OperatingPoint(FailureExpected):
         del run.found["op_ns_v"]
         self.assertIn("op_ns_v", self.message(characterise.taps, run))
 
+    def test_bias_cores_read_from_pll_bias_alone(self):
+        cores = dict(core_vbn_v=0.439147, core_vbn_pump_v=0.450367)
+        run = StandInRun(self.folder, dict(cores, **bias_figures(control=None)))
+        self.assertEqual(characterise.bias_cores(run), {"vbn": 0.439147, "vbn_pump": 0.450367})
+        text = run.decks["bias_cores.sp"]
+        self.assertIn("\nop\nlet op_vdd_v = v(vdd)\n", text)
+        self.assertIn("let core_vbn_pump_v = v(xbias.vbn_pump)\n", text)
+        self.assertIn("xl_cp ", text)
+        self.assertNotIn("rshunt", text)
+
+    def test_bias_cores_on_a_dead_bias_or_without_a_gate_fail(self):
+        cores = dict(core_vbn_v=0.439147, core_vbn_pump_v=0.450367)
+        run = StandInRun(self.folder, dict(cores, **bias_figures(control=None, vbn=0.0)))
+        self.assertIn("bias_cores.sp: operating point rejected", self.message(characterise.bias_cores, run))
+        run = StandInRun(self.folder, dict(core_vbn_v=0.439147, **bias_figures(control=None)))
+        self.assertIn("core_vbn_pump_v", self.message(characterise.bias_cores, run))
+        run = StandInRun(self.folder, dict(core_vbn_v=0.439147, core_vbn_pump_v=math.nan,
+                                           **bias_figures(control=None)))
+        self.assertFails(characterise.bias_cores, run)
+
+    def test_core_hold_names_each_gate_once(self):
+        line = characterise.core_hold({"vbn_pump": 0.450367, "vbn": 0.439147})
+        self.assertEqual(line, ".ic v(xbias.vbn)=0.439147 v(xbias.vbn_pump)=0.450367\n")
+        line = characterise.core_hold({"vbn": 0.4, "vbn_pump": 0.5}, instance="xdut.xbias")
+        self.assertEqual(line, ".ic v(xdut.xbias.vbn)=0.4 v(xdut.xbias.vbn_pump)=0.5\n")
+
+    def test_core_hold_without_a_gate_or_level_fails(self):
+        self.assertFails(characterise.core_hold, {"vbn": 0.44})
+        self.assertFails(characterise.core_hold, {"vbn": 0.44, "vbn_pump": 0.45, "vbp": 0.6})
+        self.assertFails(characterise.core_hold, {"vbn": 0.44, "vbn_pump": 0.0})
+        self.assertFails(characterise.core_hold, {"vbn": math.nan, "vbn_pump": 0.45})
+        self.assertFails(characterise.core_hold, {"vbn": "0.44", "vbn_pump": 0.45})
+
     def test_ring_deck_saves_and_reads_the_bias(self):
         text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
         lines = text.splitlines()

@@ -172,6 +172,16 @@ class LogicCode(Failing):
 # ---------------------------------------------------------------------------
 # Operating point
 # ---------------------------------------------------------------------------
+CORES = {"vbn": 0.439147, "vbn_pump": 0.450367}
+MONITOR = ".ic v(xdiv8.o1)={vdd} v(xdiv8.o2)={vdd} v(xdiv8.o3)={vdd}\n"
+DIV8 = (".subckt pll_div8 vdd vss clk mon8\n"
+        "XM7  o1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
+        "XM18 o2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        "XM29 o3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        ".ends pll_div8\n"
+        ".subckt pll_outbuf vdd vss in o3 out\n.ends pll_outbuf\n")
+
+
 class OperatingPoint(Failing):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -184,13 +194,42 @@ class OperatingPoint(Failing):
         run = StandInRun(self.folder, bias_figures(preset=0.57, ib_cal=0.9))
         self.assertIn("chain_op.sp: operating point rejected", self.message(supply.chain_operating_point, run))
 
+    def deck(self):
+        return supply.supply_deck(3, 3, 0.6, "", CORES, MONITOR, "supply.txt",
+                                  ["v(clk_out)", "v(vset)"], 250e-9)
+
     def test_rippled_deck_reads_the_bias_at_its_start(self):
-        text = supply.supply_deck(3, 3, 0.6, "", "supply.txt", ["v(clk_out)", "v(vset)"], 250e-9)
-        lines = text.splitlines()
+        lines = self.deck().splitlines()
         tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
         self.assertEqual(lines[tran + 1], "let op_vdd_v = v(vdd)[0]")
         self.assertIn("v(xbias.vbp)", lines[tran - 1])
         self.assertIn("wrdata supply.txt v(clk_out) v(vset)", lines)
+
+    def test_rippled_deck_holds_cores_and_monitor_without_shunts(self):
+        text = self.deck()
+        self.assertIn("\n.ic v(xbias.vbn)=0.439147 v(xbias.vbn_pump)=0.450367\n", text)
+        self.assertIn("\n" + MONITOR, text)
+        self.assertIn("\n.options method=trap\n", text)
+        self.assertNotIn("rshunt", text)
+        options = [line for line in text.splitlines() if line.startswith(".option")]
+        self.assertEqual(options, [".options method=trap"])
+
+    def test_monitor_held_with_every_stage_precharged(self):
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(DIV8)
+        run = StandInRun(self.folder, {})
+        self.assertEqual(supply.monitor_hold(run), MONITOR)
+
+    def test_monitor_without_its_nets_fails(self):
+        run = StandInRun(self.folder, {})
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(DIV8.replace(" o3 ", " q3 "))
+        self.assertIn("no net o3", self.message(supply.monitor_hold, run))
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(DIV8.replace("pll_div8", "pll_div4"))
+        self.assertIn("no pll_div8", self.message(supply.monitor_hold, run))
+        os.remove(os.path.join(self.folder, "cells.spice"))
+        self.assertFails(supply.monitor_hold, run)
 
 if __name__ == "__main__":
     unittest.main()
