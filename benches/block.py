@@ -7,16 +7,21 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import characterise
 import opcheck
 import pllbench
 
 # ---------------------------------------------------------------------------
 # Operating point of each deck
 # ---------------------------------------------------------------------------
-# deck         probe                                              bias    preset (V)
+# A deck with its cores held takes their gates from pll_bias alone at the same
+# corner, since vring_max at ss, -40 C, 1.14 V otherwise failed every gmin and
+# source step (bias and calibration notes, section 10).
+#
+# deck         probe                                              bias    preset (V)                cores held
 OPERATING = {
-    "ea_off":    (opcheck.Probe(control="vset", ib_ea="ib"),      "down", lambda run: run.vdd / 2),
-    "vring_max": (opcheck.Probe(control="vctrl"),                 "live", lambda run: run.vdd),
+    "ea_off":    (opcheck.Probe(control="vset", ib_ea="ib"),      "down", lambda run: run.vdd / 2,  False),
+    "vring_max": (opcheck.Probe(control="vctrl"),                 "live", lambda run: run.vdd,      True),
 }
 
 parser = argparse.ArgumentParser()
@@ -28,8 +33,10 @@ run = pllbench.signoff_run(os.path.join(pllbench.ROOT, "build", "runs", "block-%
                                         % (args.name, args.corner)), args.corner)
 deck = pllbench.block_deck(args.name)
 if args.name in OPERATING:
-    probe, state, preset = OPERATING[args.name]
+    probe, state, preset, held = OPERATING[args.name]
     deck = opcheck.with_lines(deck, probe)
+    if held:
+        deck = characterise.with_core_hold(deck, characterise.bias_cores(run))
 found = run.ngspice(os.path.basename(run.deck(args.name + ".sp", deck)))
 measured = found
 if args.name in OPERATING:

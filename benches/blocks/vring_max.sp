@@ -59,6 +59,10 @@ cl_spine    clk_out 0 0.5p               $ clock spine input
 * start the ring away from its balance point, where a silent ring rests
 .ic v(ph1)=0
 
+* block.py adds an .ic of both bias cores' gates, taken from pll_bias alone at
+* the same corner. Without it the operating point at ss, -40 C, 1.14 V can fail
+* every gmin and source step.
+
 * Start the operating point from gmin stepping, as in the osc bench, because
 * the direct iteration diverges in the select logic of pll_cal.
 .options method=trap

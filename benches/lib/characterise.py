@@ -230,6 +230,14 @@ def core_hold(cores, instance="xbias"):
     return ".ic " + " ".join("v(%s.%s)=%.6g" % (instance, gate, cores[gate]) for gate in CORE_GATES) + "\n"
 
 
+def with_core_hold(deck, cores, instance="xbias"):
+    """A deck with both core gates held for its operating point, placed ahead of its .control block."""
+    if deck.count("\n.control\n") != 1:
+        pllbench.fail("the deck has no single .control block to place the core hold ahead of")
+    return deck.replace("\n.control\n", "\n* both bias cores held for the operating point only\n"
+                        + core_hold(cores, instance) + "\n.control\n", 1)
+
+
 SHUNT = ".option rshunt=1e12\n"
 
 

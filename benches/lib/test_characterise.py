@@ -934,6 +934,16 @@ class OperatingPoint(FailureExpected):
         self.assertFails(characterise.core_hold, {"vbn": math.nan, "vbn_pump": 0.45})
         self.assertFails(characterise.core_hold, {"vbn": "0.44", "vbn_pump": 0.45})
 
+    def test_core_hold_ahead_of_the_control_block(self):
+        deck = "* t\n.include header.spice\nr1 a 0 1k\n.control\ntran 1p 2p\n.endc\n.end\n"
+        held = characterise.with_core_hold(deck, {"vbn": 0.44, "vbn_pump": 0.45})
+        lines = held.splitlines()
+        hold = lines.index(".ic v(xbias.vbn)=0.44 v(xbias.vbn_pump)=0.45")
+        self.assertEqual(lines[hold + 2], ".control")
+        self.assertEqual(lines.index("r1 a 0 1k"), hold - 2)
+        self.assertFails(characterise.with_core_hold, deck.replace(".control\n", ""), {"vbn": 0.44, "vbn_pump": 0.45})
+        self.assertFails(characterise.with_core_hold, deck + deck, {"vbn": 0.44, "vbn_pump": 0.45})
+
     def test_ring_deck_saves_and_reads_the_bias(self):
         text = characterise.ring_deck(1.2, 5, 8e-12, RingDeck.LEVELS)
         lines = text.splitlines()
