@@ -379,3 +379,84 @@ The hand-off deck of slow_cold (ss, -40 C, 1.14 V, band 5, code 3) fails as well
 | pll_bias, pll_cp idle, vctrl through 1 ohm, the four steering switches removed (diagnostic) | dynamic gmin converges |
 
 At slow_cold the smallest deck that fails is therefore pll_bias with the idle pump, and pll_cal is not in it. Gmin stepping fails only while the pump steers its currents into the dump node and the dump buffer holds that node, and source stepping then reaches a live state (dump 0.5695 V against vctrl 0.5680 V, tail 0.201 V). No node of pll_cp moved by more than 15 uV between the runs with rshunt=1e12 and 1e15, so the pump has no node without a DC path, and the failure is one of the gmin path rather than of the circuit. With pll_cal added, the diverged gmin steps name the ladder as in section 9, and an ideal ladder fails in the same way without naming it. Why the whole deck then fails source stepping too was not traced. This agrees with the hand-off notes (section 5.1), which found that the idle pump makes the slow_cold deck fail, and it shows that pll_cal is not involved there either.
+
+## 10 Bias cores under gmin stepping
+
+### 10.1 Cause
+
+The failure of section 9.3 lies in pll_bias and not in pll_cp. ngspice's gmin stepping puts a conductance from every node to ground and lowers it step by step from 1 mS, and a node shunt (`rshunt`) does the same at one fixed value. Under such a conductance each core of pll_bias has a second, half-started state. The conductance on the start node takes most of the 0.3 uA of the start-up pull-up (xmps1, xmps1_pump), so start stays at 0.3 to 0.5 V and the injector xmns2, whose gate is start and whose source is vbn, passes too little current to start the core. As the conductance falls, this state ends in a fold, and the core jumps to its live state in one step. The states of pll_bias alone at slow_cold (ss, -40 C, 1.14 V, vaux 2.375 V, wcs passives), with a node shunt on every node, are given in the following table.
+
+| Shunt on every node | start (V) | vbn (V) | ns (V) | start_pump (V) | vbn_pump (V) | ns_pump (V) |
+|---|---:|---:|---:|---:|---:|---:|
+| 1.14 Mohm (0.88 uS), from zero | 0.303 | 0.251 | 0.005 | 0.307 | 0.201 | 0.001 |
+| 1.16 Mohm (0.86 uS), from zero | 0.145 | 0.354 | 0.038 | 0.312 | 0.201 | 0.001 |
+| 1.84 Mohm (0.54 uS), from zero | 0.032 | 0.396 | 0.058 | 0.488 | 0.231 | 0.002 |
+| 1.86 Mohm (0.54 uS), from zero | 0.032 | 0.396 | 0.059 | 0.031 | 0.398 | 0.057 |
+| 1.25 Mohm (0.80 uS), from the live state | 0.105 | 0.365 | 0.043 | 0.207 | 0.342 | 0.031 |
+| none | 0.015 | 0.439 | 0.082 | 0.013 | 0.450 | 0.086 |
+
+The main core jumps at 0.87 uS a node and the pump core at 0.54 uS. Started from its live state, the pump core stays live down to 1.25 Mohm, so both of its states exist from 0.54 to 0.80 uS. The gmin stepping of the whole supply deck at slow_cold stopped at 0.876 uS, the main core's jump (section 10.3), and that of the deck of pll_bias and the idle pump at 0.542 uS, the pump core's, after its steps had closed in on the jump from both sides.
+
+With the pump idle, the same step moves the dump buffer as well. Between 1.84 and 1.86 Mohm ib_cp falls from 0.668 to 0.617 V, the dump node from 0.796 to 0.584 V (vctrl at 0.568 V) and the buffer's tail from 0.453 to 0.228 V, since on the half-started side the buffer is out of regulation. Whether Newton's method crosses the jump within its 50 iterations depends on the deck rather than on the circuit. The deck of pll_bias and the idle pump converged by dynamic gmin stepping when the direct Newton start was left out (`noopiter`), with 200 iterations a step (`itl2=200`), with up or dn driven, and with both driven. The supply deck at slow_cold without node shunts and without its dividers (diagnostic) converged or failed as one capacitor line was moved within the netlist, which changes only the order of the matrix.
+
+Without any conductance the half-started state does not exist. A transient of pll_bias alone started by .ic from the half-started voltages of the pump core left it at once (vbn_pump passed 0.35 V at 19.7 ns) and settled at 0.4504 V, and the power-up bench starts the bias from zero rails at tt, ss and ff (power-up notes, section 2). No node of pll_cp is held by leakage alone (section 9.3). The failure is therefore one of ngspice's continuation and not of the circuit, and no cell was changed.
+
+Every deck of this section was an op-only scratch copy on commit 490b64f at slow_cold, not committed, with the consumers' input diodes on the unused bias ports. The deck with the idle pump holds pll_cp at code 3, up and dn low, with vctrl from a 0.568 V source through 1 ohm.
+
+### 10.2 Fix
+
+A .nodeset of the cores does not help. ngspice applies a nodeset only while the first solution is found, in the direct Newton start and in the first gmin step at 1 mS, where no live state exists, so the later steps still meet the fold. The whole supply deck at slow_cold failed in the same way with a .nodeset of vbp, vbn, ns and start of both cores. An .ic holds its node through every step of a transient's operating point, and with the gates of both cores (vbn and vbn_pump) held, neither core has a loop left in which to fold. The held values come from pll_bias alone with the input diodes of its consumers at the same corner (bias_cores.sp, written by the function bias_cores of the characterisation library), which converged by direct Newton at tt, ss, ff and the four crossings and is checked against the live ranges of section 8. The gates carry no load from outside pll_bias, so the values equal those of the whole deck within the 1 uV that ngspice prints, and the hold ends with the operating point. In the supply deck at slow_cold, vbn stayed within 0.23 mV of its held 0.439147 V over the first 20 ns with the 12 mV ripple on vdd. The probes still check vbp, ns and the consumers' diodes, which the hold does not set.
+
+A deck that solves an op or a DC sweep can't hold a node by .ic, so the fix serves transient decks only.
+
+### 10.3 Supply bench
+
+The rippled deck of the supply bench now holds both cores and carries neither a node shunt nor a gmin option. With the cores held, the gmin stepping at slow_cold passed the folds and stopped at its last step, from 1 pS a node to none, on the dividers. A TSPC stage's output floats with its foot device off whenever the stage's clock is low. The solutions with 1 pS on every node and with gmin stepped down to 1 fS differed by up to the full rail at the nodes of pll_div8 and of the prescaler (mon8 at 1.140 and 0.006 V) and at inner nodes of series stacks in pll_cal's decoder and the PFD, while pll_bias, pll_cp, pll_lf, pll_vco and the taps of pll_cal agreed within 10 uV and pll_ea within 1.7 mV. With the cores held, the same deck without both dividers (diagnostic) converged, and so did the deck with pll_div8 held. The deck therefore also holds pll_div8's stage outputs o1, o2 and o3 at vdd, the state that it keeps on a low clock with every stage precharged. The prescaler keeps the deck's .ic of clk_loc low and nothing more.
+
+The variants of the deck were run as op-only copies (the rippled run cut to two steps) at the lock point of each corner. The lock points came from `python3 benches/supply.py --lock-only` with each corner's header and the extracted pll_vco, on commit 490b64f. The results are given in the following table, in which "ok" means that dynamic gmin stepping converged and the bench's operating-point check passed.
+
+| Variant, no node shunt | tt | ss | ff | fast_hot_low | ss_bcs | ff_wcs | slow_cold |
+|---|---|---|---|---|---|---|---|
+| nothing held, default options | ok | ok | ok | ok | ok | ok | fails at the main core's fold |
+| nothing held, gmin 1e-15 | ok | ok | ok | ok | ok | ok | fails at the fold |
+| cores held | ok | ok | ok | ok | ok | ok | fails at the last gmin step |
+| cores held, gmin 1e-15, itl2=200 | ok | ok | ok | ok | ok | ok | ok |
+| cores and pll_div8 held (the bench) | ok | ok | ok | ok | ok | ok | ok |
+
+Each corner was then run with seven decks: the lock point, the code one lower and one higher, vctrl 10 mV lower and higher, and the band one lower and higher. With the cores and pll_div8 held, all 49 decks converged by dynamic gmin stepping and passed the check, on commit dbd6b7b through the bench's own functions. With pll_div8 held but the cores not, every deck converged at the other six corners and 2 of 7 at slow_cold. With the cores held, gmin 1e-15 and itl2=200 in place of the hold of pll_div8, slow_cold failed at code 4 and at band 6, and without itl2 its lock point stopped at a fold near 25 fS a node, a conductance at the level of leakage that the deck without its dividers did not meet. The default gmin of 1 pS is therefore kept, and the deck needs no solver option beyond the trap method.
+
+The bench was run as `signoff sim signoff/pll.toml supply --corner tt -j 2` on commit c00481f (extracted pll_vco, schematic elsewhere). The rippled deck of that run folder was then run again alone, with both holds taken out and `gmin=1e-15 rshunt=1e12` put back as the deck had them before, and measured with `pllmeas tie` from 120 ns as the bench does. The figures are given in the following table beside those of the bench on commit c92644e, whose window also opened at 120 ns (regulator slew notes, section 5.3).
+
+| Figure | c92644e | c00481f, deck as before | c00481f, bench |
+|---|---:|---:|---:|
+| jitter_pp_ps | 8.89 | 8.885 | 8.909 |
+| jitter_rms_ps | | 3.0887 | 3.0891 |
+| f_mhz | 700.35 | 700.349 | 700.339 |
+| band, code | 3, 3 | 3, 3 | 3, 3 |
+| vlock_v | | 0.6015 | 0.6015 |
+| cpu_minutes | 29.19 | | 10.27 |
+
+The holds and the removed shunt and gmin move jitter_pp_ps by 0.024 ps (0.3%), one step of the bench's printed resolution, and the frequency by 14 ppm. The bias and the filter started at the same voltages in both decks (ns 0.120547 and 0.120548 V, vctrl 0.60146 V). The CPU minutes of c92644e were read with three benches and a hand-off run side by side.
+
+### 10.4 Characterisation and block decks
+
+Op-only copies of the characterisation's decks without the node shunt were run at tt from the model bench's run folder (`signoff sim signoff/pll.toml model --corner tt -j 2` on commit 490b64f), and at ss, ff and slow_cold as the same decks under each corner's header. At tt, ss and ff every deck converged and passed its check: taps, pump, scan, ring_b1, ring_b5, gain_c3, gain_delay, gain_wide_c3, precharge and regulator by dynamic gmin stepping, and pfd_jitter by dynamic gmin at tt and ss and by source stepping at ff. At slow_cold the taps deck printed a singular matrix, which fails a bench, the scan, ring and regulator decks failed every method, the three gain decks fell back to the transient operating point, and precharge printed ten singular matrices. With the cores held the gain decks and precharge converged, and the scan, ring and regulator decks stopped at the last gmin step, from 1 pS to none, as the supply deck did before pll_div8 was held. They hold pll_presc and pll_div8 on clk_loc, which they do not hold low. With gmin 1e-15 and itl2=200 added they converged, but the same options failed the supply deck at two of its seven points at slow_cold (section 10.3). The taps and pump decks are DC sweeps, which can't take an .ic. The characterisation's node shunt therefore stays. pfd_jitter fell back to the transient operating point in 24 of its 25 operating points at slow_cold without the shunt and in 14 with it, so the shunt does not cure that deck there either. The model bench, the only one that runs it, does not run at that corner.
+
+The vring_max deck holds no pump and no divider. Its node shunt was removed, and benches/block.py now holds both cores of that deck from bias_cores.sp at the deck's own corner, since without the hold the point at ss, -40 C, 1.14 V with the extracted pll_vco failed every gmin and source step and its transient fallback had not ended after 10 minutes. The bench was run by `signoff sim signoff/pll.toml vring_max --corner tt,ss -j 2` on commit 490b64f with the shunt and on c00481f with the hold, and by `signoff sim signoff/pll.toml vring_max --corner ff -j 2` on c00481f (extracted pll_vco, schematic elsewhere). Every point converged by dynamic gmin stepping and passed its check. The figures are given in the following table.
+
+| Point | vring_max_v, shunt (V) | vring_max_v, hold (V) |
+|---|---:|---:|
+| tt, -40 C, 1.14 V | 1.17315 | 1.17314 |
+| tt, -40 C, 1.26 V | 1.24137 | 1.24136 |
+| tt, 105 C, 1.14 V | 1.21105 | 1.21104 |
+| tt, 105 C, 1.26 V | 1.27412 | 1.27411 |
+| ss, -40 C, 1.14 V | 1.19644 | 1.19643 |
+| ss, -40 C, 1.26 V | 1.26441 | 1.26440 |
+| ss, 105 C, 1.14 V | 1.22211 | 1.22210 |
+| ss, 105 C, 1.26 V | 1.28084 | 1.28083 |
+| ff, -40 C, 1.14 V | | 1.16379 |
+| ff, -40 C, 1.26 V | | 1.23362 |
+| ff, 105 C, 1.14 V | | 1.21884 |
+| ff, 105 C, 1.26 V | | 1.28684 |
+
+The ea_slew deck, outside sign-off, holds the idle pump and is run without block.py. Without its shunt, the operating point at slow_cold failed every method with singular matrices at pll_cal's ladder nodes, and the transient fallback had not ended after 10 CPU minutes, so the deck keeps its shunt.

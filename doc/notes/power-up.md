@@ -45,11 +45,9 @@ The decks that still carry `.options rshunt=1e12` are listed below with the reas
 
 | Deck | Reason |
 |---|---|
-| characterisation decks (characterise.write_deck, every deck that the characterisation writes) | without it the taps deck at ss, -40 C, 1.14 V reached its second point only through source stepping, with singular steps in pll_cal's ladder, and the chain's operating point failed every gmin and source step |
-| vring_max block deck | the operating point at ss, -40 C, 1.14 V on pll_bias failed every gmin and source step |
-| ea_slew block deck (outside CI) | as vring_max |
-| supply bench, whole-PLL deck | without it the operating point failed at ss, -40 C, 1.14 V (xbias.vbp), with gmin at 1e-15 needed at ff, -40 C |
+| characterisation decks (characterise.write_deck, every deck that the characterisation writes) | without it the taps deck at ss, -40 C, 1.14 V printed a singular matrix, and the chain decks, which hold pll_presc and pll_div8 on clk_loc, stopped at the last gmin step even with the bias cores held. The taps and pump decks are DC sweeps, which can't hold the cores by .ic. |
+| ea_slew block deck (outside CI) | without it the operating point at ss, -40 C, 1.14 V failed every gmin and source step. The deck holds the idle pump and is run without block.py, so it can't take the bias cores of its corner. |
 | opcheck survey (outside CI) | the survey tries each point with the characterisation's shunt, then with gmin stepping first |
 | hand-off deck, `--shunt CASE` only | slow_cold (and any case named) |
 
-The slow_cold failure in each of them is the idle pump's dump path under gmin stepping (bias and calibration notes, section 9.3), which was not traced further. The power-up deck needs none, since it solves no operating point.
+The slow_cold failures come from the two cores of pll_bias, each of which jumps from a half-started state to its live one under ngspice's gmin steps (near 0.9 and 0.5 uS a node), and from the dividers' TSPC nodes, which are held by leakage alone on a stopped clock (bias and calibration notes, section 10). The supply bench's rippled deck and the vring_max deck no longer carry a shunt. Both hold the gates of the bias cores by .ic for the operating point, with the voltages of pll_bias alone at the same corner, and the supply deck also holds pll_div8's stage outputs high. The power-up deck needs none, since it solves no operating point.
