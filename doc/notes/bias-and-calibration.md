@@ -411,7 +411,7 @@ A deck that solves an op or a DC sweep can't hold a node by .ic, so the fix serv
 
 ### 10.3 Supply bench
 
-The rippled deck of the supply bench now holds both cores and carries neither a node shunt nor a gmin option. With the cores held, the gmin stepping at slow_cold passed the folds and stopped at its last step, from 1 pS a node to none, on the dividers. A TSPC stage's output floats with its foot device off whenever the stage's clock is low. The solutions with 1 pS on every node and with gmin stepped down to 1 fS differed by up to the full rail at the nodes of pll_div8 and of the prescaler (mon8 at 1.140 and 0.006 V) and at inner nodes of series stacks in pll_cal's decoder and the PFD, while pll_bias, pll_cp, pll_lf, pll_vco and the taps of pll_cal agreed within 10 uV and pll_ea within 1.7 mV. With the cores held, the same deck without both dividers (diagnostic) converged, and so did the deck with pll_div8 held. The deck therefore also holds pll_div8's stage outputs o1, o2 and o3 at vdd, the state that it keeps on a low clock with every stage precharged. The prescaler keeps the deck's .ic of clk_loc low and nothing more.
+The rippled deck of the supply bench now holds both cores and carries neither a node shunt nor a gmin option. With the cores held, the gmin stepping at slow_cold passed the folds and stopped at its last step, from 1 pS a node to none, on the dividers. A TSPC stage's output floats with its foot device off whenever the stage's clock is low. The solutions with 1 pS on every node and with gmin stepped down to 1 fS differed by up to the full rail at the nodes of pll_div8 and of the prescaler (mon8 at 1.140 and 0.006 V) and at inner nodes of series stacks in pll_cal's decoder and the PFD, while pll_bias, pll_cp, pll_lf, pll_vco and the taps of pll_cal agreed within 10 uV and pll_ea within 1.7 mV. With the cores held, the same deck without both dividers (diagnostic) converged, and so did the deck with pll_div8 held. The deck therefore also holds pll_div8's stage outputs o1, o2 and o3 at vdd, the state that it keeps on a low clock with every stage precharged. The prescaler keeps the deck's .ic of clk_loc low and nothing more. The bench's other decks (taps, scan, curve, pump and chain_op) are the characterisation's and keep its node shunt (section 10.4).
 
 The variants of the deck were run as op-only copies (the rippled run cut to two steps) at the lock point of each corner. The lock points came from `python3 benches/supply.py --lock-only` with each corner's header and the extracted pll_vco, on commit 490b64f. The results are given in the following table, in which "ok" means that dynamic gmin stepping converged and the bench's operating-point check passed.
 
