@@ -193,18 +193,14 @@ def trim_pins(code):
     return text
 
 
-def divider_state(vdd):
-    """.ic of a state the dividers can hold, for the operating point only.
+def divider_state():
+    """.ic of clk_loc low, for the operating point only.
 
-    With clk_loc low the TSPC prescaler's outputs o1 to o3 are held by leakage
-    alone, and the operating point of the whole PLL then fails at every gmin
-    and source step (bias and calibration notes, section 9). The deck gives
-    them the prescaler's state 000 (o1 = not q1, o2 = q2, o3 = not q3), the
-    count c = 1 that rst loads, and clk_loc low, as the loop bench holds the
-    count (loop.counter_state).
+    rst is high through the operating point, so the prescaler and the counters
+    hold their start state by their own devices. clk_loc is held low as the
+    loop bench holds it (loop.counter_state), for pll_div8.
     """
-    return (".ic v(xdut.xpresc.o1)=%.4g v(xdut.xpresc.o2)=0 v(xdut.xpresc.o3)=%.4g\n" % (vdd, vdd)
-            + loop.count_and_clock_ic(vdd))
+    return loop.clock_ic()
 
 
 def handoff_deck(setup, stop, wave, saves):
@@ -229,7 +225,7 @@ def handoff_deck(setup, stop, wave, saves):
         + loop.code_pins("b", setup["band"], 3)
         + loop.code_pins("m", m_count, 3) + loop.code_pins("a", a_swallow, 2)
         + stepped("hold", released, lag=HOLD_LAG) + stepped("pre", released) + stepped("rst", released)
-        + divider_state(setup["run"].vdd) + setup.get("shunt", "")
+        + divider_state() + setup.get("shunt", "")
         + "\n.options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves)

@@ -118,27 +118,22 @@ def divider_program(n):
 
 
 def counter_state(setup):
-    """.ic of the count that rst loads (c = 1), for the transistor pll_count.
+    """.ic of clk_loc low, for the operating point of the transistor dividers.
 
-    With A above zero, mc follows the count, so the prescaler and counters form
-    a static loop through half-switched TSPC stages, and the operating point
-    failed at every gmin and source step. The .ic holds the count for the
-    operating point only.
-
-    clk_loc is held low as well. The ring rests at its trip point in the
-    operating point, and so does the self-biased buffer, so every divider
-    latch saw a mid-rail clock. With the count alone held, the tt operating
-    point still failed at N = 16 and 13 for some vctrl presets.
+    rst is high through the operating point, so pll_presc and pll_count hold
+    their start state by their own devices and need no .ic of their nodes.
+    The ring rests at its trip point in the operating point, and so does the
+    self-biased buffer, which left every divider latch on a mid-rail clock.
+    pll_div8 has no reset, so clk_loc is still held low for it.
     """
     if not setup["counter_ic"]:
         return ""
-    return count_and_clock_ic(setup["vdd"])
+    return clock_ic()
 
 
-def count_and_clock_ic(vdd):
-    """.ic lines of the count c = 1 and of clk_loc low, in pll_top instance xdut."""
-    return (".ic v(xdut.xcount.c0)=%.4g v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n"
-            ".ic v(xdut.clk_loc)=0\n" % vdd)
+def clock_ic():
+    """.ic line of clk_loc low, in pll_top instance xdut."""
+    return ".ic v(xdut.clk_loc)=0\n"
 
 
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
@@ -165,7 +160,7 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* The preset stands for the precharge and band search, which are not simulated.\n"
-        + "* The count and the low clock hold for the operating point only (loop bring-up notes, section 5).\n"
+        + "* The low clock holds for the operating point only (loop bring-up notes, section 5).\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
         + counter_state(setup)
         + "\n.options method=trap\n"

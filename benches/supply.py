@@ -269,7 +269,7 @@ def supply_deck(band, code, vctrl, plates, wave, saves, stop):
         + "xvco    vaux vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
         + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
         + "* divider load on clk_loc\n"
-        + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
+        + "xpresc  vdd 0 clk_loc 0 mc pout rst_loc pll_presc\n"
         + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
         + "c_count pout 0 10f $ clock inputs of the six counter stages\n"
         + "c_out   clk_out 0 %g\n" % CLK_LOAD

@@ -19,8 +19,8 @@ xvco    vaux vdd vss gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco
 xbuf    vdd vss ph0 clk_loc clk_out pll_outbuf
 
 * feedback and monitor dividers
-xpresc  vdd vss clk_loc mc pout pll_presc
-xcount  vdd vss pout m0 m1 m2 a0 a1 rst mc div pll_count
+xpresc  vdd vss clk_loc rst mc pout rst_loc pll_presc
+xcount  vdd vss pout m0 m1 m2 a0 a1 rst_loc mc div pll_count
 xdiv8   vdd vss clk_loc mon8 pll_div8
 
 * wire loads
@@ -31,6 +31,7 @@ cw_vring    vring   vss 20f    $ 100 um, regulator sense line
 cw_clk_loc  clk_loc vss 40f    $ 200 um, buffer to both dividers
 cw_pout     pout    vss 10f    $ 50 um, prescaler to counters
 cw_mc       mc      vss 10f    $ 50 um, counters back to prescaler
+cw_rst_loc  rst_loc vss 10f    $ 50 um, retimed reset to counters
 cw_div      div     vss 30f    $ 150 um, counters to PFD
 cw_ph0      ph0     vss 10f    $ 50 um, ring tap to buffer
 .ends pll_top

@@ -40,11 +40,12 @@ rrst    prst    rst 1k
 * ---------------------------------------------------------------------------
 * dividers
 * ---------------------------------------------------------------------------
-xpresc  vdut 0 clk_loc mc pout pll_presc
-xcount  vdut 0 pout m0 m1 m2 a0 a1 rst mc div pll_count
+xpresc  vdut 0 clk_loc rst mc pout rst_loc pll_presc
+xcount  vdut 0 pout m0 m1 m2 a0 a1 rst_loc mc div pll_count
 xdiv8   vdut 0 clk_loc mon8 pll_div8
 cw_pout pout 0 10f                                         $ 50 um, prescaler to counters
 cw_mc   mc   0 10f                                         $ 50 um, counters back to prescaler
+cw_rst  rst_loc 0 10f                                      $ 50 um, retimed reset to counters
 cw_div  div  0 30f                                         $ 150 um, counters to PFD
 
 * ---------------------------------------------------------------------------
@@ -86,7 +87,7 @@ foreach freq 0.5e9 1.4e9
     alter @va0[dc] = pin
 
 * reset, first div edge, one full period
-    let tstop = trst + ($n + 9)*per
+    let tstop = trst + (2*$n + 6)*per
     let tstep = per/50
     tran $&tstep $&tstop 0 $&tstep uic
 

@@ -40,11 +40,12 @@ rrst    prst    rst 1k
 * ---------------------------------------------------------------------------
 * dividers
 * ---------------------------------------------------------------------------
-xpresc  vdut 0 clk_loc mc pout pll_presc
-xcount  vdut 0 pout m0 m1 m2 a0 a1 rst mc div pll_count
+xpresc  vdut 0 clk_loc rst mc pout rst_loc pll_presc
+xcount  vdut 0 pout m0 m1 m2 a0 a1 rst_loc mc div pll_count
 xdiv8   vdut 0 clk_loc mon8 pll_div8
 cw_pout pout 0 10f                                         $ 50 um, prescaler to counters
 cw_mc   mc   0 10f                                         $ 50 um, counters back to prescaler
+cw_rst  rst_loc 0 10f                                      $ 50 um, retimed reset to counters
 cw_div  div  0 30f                                         $ 150 um, counters to PFD
 
 * ---------------------------------------------------------------------------
@@ -64,13 +65,13 @@ let errors = 0
 
 * Runs go in three phases: every N at 800 MHz, a bisection for the highest
 * clock that still counts at N = 15 (three swallow cycles, mc toggling), and
-* every N again at that clock. Each run is one reset and one full div period.
-* divider_errors counts misses at 800 MHz only.
+* every N again at that clock. Each run is one reset, the first div edge and
+* one full div period. divider_errors counts misses at 800 MHz only.
 let phase = 1
 let nn = 12
 let fck = 0.8e9
 let fpass = 0.5e9
-let ffail = 5e9
+let ffail = 6e9
 let fstep = 0.1e9
 
 while phase lt 4
@@ -95,7 +96,7 @@ while phase lt 4
   let pin = (aa - 2*floor(aa/2))*vsup
   alter @va0[dc] = pin
 
-  let tstop = trst + (nn + 9)*per
+  let tstop = trst + (2*nn + 6)*per
   let tstep = per/50
   tran $&tstep $&tstop 0 $&tstep uic
 
@@ -141,6 +142,23 @@ while phase lt 4
   if phase eq 1
     let errors = errors + miss
     echo div_ratio_n$&nn = $&ratio
+
+* The first div edge must follow the N-th clk_loc edge counted from the
+* first one after rst_loc falls, and come before the next.
+    let start = 0
+    let held = v(rst_loc)
+    meas tran rst_held find v(rst_loc) at=1.5n > /dev/null
+    if ndiv ge 2 and rst_held gt th and held[nd-1] lt th
+      meas tran trel when v(rst_loc)=$&th fall=1 > /dev/null
+      meas tran tedge1 when v(clk_loc)=$&th rise=1 td=$&trel > /dev/null
+      let start = (tdiv1 - tedge1)/per + 1
+    end
+    if start lt nn or start ge nn + 1
+      let errors = errors + 1
+    end
+    let delay_ps = (start - nn)*per*1e12
+    echo div_start_n$&nn = $&start
+    echo clk_to_div_ps_n$&nn = $&delay_ps
     if nn eq 16
       meas tran idut avg i(vdut) from=$&tdiv1 to=$&tdiv2 > /dev/null
       let power_mw = -idut*vsup*1e3

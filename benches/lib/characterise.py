@@ -266,7 +266,7 @@ def taps(run):
 def top_loads():
     """The dividers on clk_loc, clk_out's load and the estimated wires of pll_top."""
     return ("* next stages and wires of pll_top\n"
-            + "xpresc  vdd 0 clk_loc mc pout pll_presc\n"
+            + "xpresc  vdd 0 clk_loc 0 mc pout rst_loc pll_presc\n"
             + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
             + pin("mc", "0")
             + "c_out   clk_out 0 %g\n" % CLK_LOAD

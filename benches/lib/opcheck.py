@@ -226,9 +226,8 @@ def top_deck(state, vctrl, options):
         + pin("s0", "0") + pin("s1", "0") + pin("s2", "0") + pin("rst", "{vdd}")
         + code_pins("b", BAND, 3) + code_pins("t", CODE, 3)
         + code_pins("m", 4, 3) + code_pins("a", 0, 2) + "\n"
-        + "* count that rst loads and a low clock, as the whole-PLL decks hold them\n"
+        + "* a low clock, as the whole-PLL decks hold it\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
-        + ".ic v(xdut.xcount.c0)={vdd} v(xdut.xcount.c1)=0 v(xdut.xcount.c2)=0\n"
         + ".ic v(xdut.clk_loc)=0\n")
 
 
