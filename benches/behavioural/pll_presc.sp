@@ -1,34 +1,45 @@
 * ---------------------------------------------------------------------------
-* pll_presc.sp    behavioural 4/5 dual-modulus prescaler
+* pll_presc.sp    behavioural 4/5 prescaler with reset retiming
 * ---------------------------------------------------------------------------
-.subckt pll_presc vdd vss clk mc pout
+.subckt pll_presc vdd vss clk rst mc pout rst_loc
 
 * input gate loads
-cclk   clk  vss  5f
+cclk   clk  vss  4f
+crst   rst  vss  2f
 cmc    mc   vss  3f
 
 * input buffers
-ain    [clk mc] [clkd mcd] presc_in
+ain    [clk rst mc] [clkd rstd mcd] presc_in
 .model presc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-
-* state 0 to 3, or 0 to 4 with mc high
 alow   zero presc_low
 .model presc_low d_pulldown(load=0)
-an0    [q0 q1 q2 mcd] n0 presc_n0
-an1    [q0 q1 q2 mcd] n1 presc_n1
-an2    [q0 q1 q2 mcd] n2 presc_n2
-.model presc_n0 d_lut(table_values="1010000010100000" rise_delay=10p fall_delay=10p input_load=0)
-.model presc_n1 d_lut(table_values="0110000001100000" rise_delay=10p fall_delay=10p input_load=0)
-.model presc_n2 d_lut(table_values="0000000000010000" rise_delay=10p fall_delay=10p input_load=0)
-aq0    n0 clkd zero zero q0 q0b presc_ff
-aq1    n1 clkd zero zero q1 q1b presc_ff
-aq2    n2 clkd zero zero q2 q2b presc_ff
+
+* reset retiming, set by rst and cleared on the falling clk edge
+aclkn  [clkd] clkn presc_inv
+.model presc_inv d_lut(table_values="10" rise_delay=10p fall_delay=10p input_load=0)
+art    zero clkn rstd zero rloc rlocb presc_ff
+
+* clock gate
+agate  [clkd rlocb] gclk presc_and
+.model presc_and d_lut(table_values="0001" rise_delay=10p fall_delay=10p input_load=0)
+
+* held state 000, or 001 with mc high
+aset3  [rstd mcd] set3 presc_set
+aclr3  [rstd mcd] clr3 presc_clr
+.model presc_set d_lut(table_values="0001" rise_delay=10p fall_delay=10p input_load=0)
+.model presc_clr d_lut(table_values="0100" rise_delay=10p fall_delay=10p input_load=0)
+
+* q1 = nor(q2, q3), q2 = q1, q3 = q2 and mc
+an1    [q1 q2 q3] n1 presc_n1
+.model presc_n1 d_lut(table_values="11000000" rise_delay=10p fall_delay=10p input_load=0)
+an3    [q2 mcd] n3 presc_and
+aq1    n1 gclk zero rstd q1 q1b presc_ff
+aq2    q1 gclk zero rstd q2 q2b presc_ff
+aq3    n3 gclk set3 clr3 q3 q3b presc_ff
 .model presc_ff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=10p fall_delay=10p
 +                     clk_load=0 data_load=0 set_load=0 reset_load=0)
 
-* output high in states 0 and 1
-apo    [q0 q1 q2] po presc_po
-.model presc_po d_lut(table_values="11000000" rise_delay=10p fall_delay=10p input_load=0)
-aout   [po] [pout] presc_out
+* pout = not q2, and the retimed reset
+aout   [q2b rloc] [pout rst_loc] presc_out
 .model presc_out dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
 .ends pll_presc
