@@ -70,6 +70,14 @@ agreement: build
 	$(PYTHON) benches/agreement.py $(AGREEMENT)
 
 # ---------------------------------------------------------------------------
+# first divider edges after the release, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: edges
+
+edges: build
+	$(PYTHON) benches/edges.py --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
 # logic flow
 # ---------------------------------------------------------------------------
 .PHONY: flow

@@ -157,8 +157,8 @@ XM104 n35  az   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, static in rese
 * ---------------------------------------------------------------------------
 * retiming flip-flop, div = tc one pout edge late
 * ---------------------------------------------------------------------------
-XM105 n36  ntc  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input pull-up
-XM106 xd   pout n36  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ sampling device
+XM105 n36  ntc  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u  $ input pull-up, xd holds against the evaluate stage
+XM106 xd   pout n36  vdd  sg13_lv_pmos w=0.6u l=0.13u  $ sampling device, xd holds against the evaluate stage
 XM107 xd   ntc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ input pull-down
 XM108 yd   pout vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u  $ precharge
 XM109 yd   xd   n37  vss  sg13_lv_nmos w=0.8u l=0.13u  $ evaluate, wide for a fast div edge
@@ -168,8 +168,8 @@ XM112 od   yd   n38  vss  sg13_lv_nmos w=0.4u l=0.13u  $ output pull-down
 XM113 n38  pout vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ output foot
 
 * held low in reset, as the count flip-flops are held
-XM114 xd   rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
-XM115 yd   rstb vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, div low
+XM114 xd   rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, its drain steadies xd against the evaluate stage
+XM115 yd   rstb vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ div low, minimum width on the div edge path
 
 * ---------------------------------------------------------------------------
 * div buffer, 35 fF of PFD input and wire

@@ -14,7 +14,7 @@ vsn     vsn     0   {vdd}
 vr1     r1i     0   dc 0.6 ac 1
 XR1p    r1o     r1i vsn vsn   sg13_lv_pmos w=1.2u l=0.13u
 XR1n    r1o     r1i 0   0     sg13_lv_nmos w=0.6u l=0.13u
-XL1p    vsn     r1o vsn vsn   sg13_lv_pmos w=3.3u l=0.13u
+XL1p    vsn     r1o vsn vsn   sg13_lv_pmos w=3.5u l=0.13u
 XL1n    0       r1o 0   0     sg13_lv_nmos w=3.6u l=0.13u
 cw_r1   r1o     0   10f
 

@@ -50,7 +50,7 @@ XMc1p   k1      pout vdrv vdrv sg13_lv_pmos w=0.8u l=0.13u  $ c1 clock gates
 XMc1n   k1      pout 0    0    sg13_lv_nmos w=0.8u l=0.13u  $ c1 clock gates
 XMc2p   k2      pout vdrv vdrv sg13_lv_pmos w=0.8u l=0.13u  $ c2 clock gates
 XMc2n   k2      pout 0    0    sg13_lv_nmos w=0.8u l=0.13u  $ c2 clock gates
-XMcdp   kd      pout vdrv vdrv sg13_lv_pmos w=0.9u l=0.13u  $ div flip-flop clock gates
+XMcdp   kd      pout vdrv vdrv sg13_lv_pmos w=1.1u l=0.13u  $ div flip-flop clock gates
 XMcdn   kd      pout 0    0    sg13_lv_nmos w=1.2u l=0.13u  $ div flip-flop clock gates
 XMrp    kr      rst_loc vdrv vdrv sg13_lv_pmos w=1.6u l=0.13u $ counters' reset gates
 XMrn    kr      rst_loc 0    0    sg13_lv_nmos w=2.7u l=0.13u $ counters' reset gates
