@@ -2,139 +2,246 @@
 
 ## 1 Design
 
-The feedback divider is a pulse-swallow counter, N = 4M + A, built from three cells on vdd with sg13_lv devices at minimum length. pll_presc is a TSPC 4/5 prescaler clocked by clk_loc. pll_count counts its output pout, drives the modulus control mc and gives div. pll_div8 is a separate ripple of three TSPC toggles that gives mon8 for the frequency monitor.
+The feedback divider is a pulse-swallow counter, N = 4M + A, built from three cells on vdd with sg13_lv devices at minimum length. pll_presc is a TSPC 4/5 prescaler clocked by clk_loc through a clock gate of its own. pll_count counts its output pout, drives the modulus control mc and gives div. pll_div8 is a separate ripple of three TSPC toggles that gives mon8 for the frequency monitor.
 
-The prescaler holds three flip-flops (q1 q2 q3) with the next state q1 = nor(q2, q3), q2 = q1 and q3 = q2 and mc. With mc low the state runs 000 100 110 010 (divide by 4), and with mc high it runs 000 100 110 011 001 (divide by 5). Every state reaches the loop within two cycles, so the prescaler needs no reset. The logic is folded into the sampling stage of each flip-flop, and one small inverter (q2b) closes the loop. pout is an inverter on q2, so its rising edge follows the fall of q2.
+The prescaler holds three flip-flops (q1 q2 q3) with the next state q1 = nor(q2, q3), q2 = q1 and q3 = q2 and mc. With mc low the state runs 000 100 110 010 (divide by 4), and with mc high it runs 000 100 110 011 001 (divide by 5). The logic is folded into the sampling stage of each flip-flop, and one small inverter (q2b) closes the loop. pout is an inverter on q2, so its rising edge follows the fall of q2 and enters state 000 or 001. A cycle of pout that starts in 001 lasts 5 clocks and one that starts in 000 lasts 4, whatever mc is, because mc sampled in one cycle sets the length of the next.
 
-pll_count holds a program counter c that runs from M down to 1 and reloads M after 1. The swallow count is decoded from the same state as mc = (c <= A), so the A divide-by-5 cycles fall at the end of each period. This saves a second register (two flip-flops and about 24 devices) against a separate swallow down-counter and gives the same count. Bit 2 of the counter is only ever loaded, because c never passes 4, so M may be 1 to 4 with A no larger than M. The counter flip-flops are TSPC on pout. mc changes just after the rising edge of pout and the prescaler samples it next when q2 is high, which leaves three VCO cycles for the decode.
+pll_count holds a program counter c that runs from M down to 1 and reloads M after 1. The swallow count is decoded from the same state as mc = (c <= A). This saves a second register (two flip-flops and about 24 devices) against a separate swallow down-counter and gives the same count. Bit 2 of the counter is only ever loaded, because c never passes 4, so M may be 1 to 4 with A no larger than M. The counter flip-flops are TSPC on pout. mc changes just after the rising edge of pout and the prescaler samples it next when q2 is high, which leaves three VCO cycles for the decode.
 
 div comes from a retiming flip-flop on pout that samples the terminal count (c = 1), followed by two inverters sized for the PFD input and 150 um of wire. Its rising edge is therefore one pout edge after the decode and does not depend on the decode timing. div is high for one prescaler cycle in every N VCO cycles.
 
-rst is applied at the sampling stage of each counter flip-flop. It loads c = 1 and clears div on the next pout edge, so clk_loc must run while rst is high. The prescaler runs freely, so pout runs whenever clk_loc does. The first pout edge after rst falls loads M and gives the first div rising edge, and the next one follows N VCO cycles later. Without rst the counter still enters its loop within four pout cycles from any state, which a run of pll_count alone from an arbitrary start (uic, rst low) confirmed at M = 4.
+## 2 Phase-aligned start
 
-The ports follow the architecture's block table, as listed below.
+### 2.1 Held state
+
+While rst is high the dividers are held statically in the state from which the first count is exactly N. pll_count holds c = M with div low and drives mc = a1 or a0. pll_presc holds (q1 q2 q3) = 000 for A = 0 and 001 for A > 0, with pout high and its clock gated off. In counting, the cycle that begins with the div edge (c = M) lasts 4 + [A > 0] clocks, because the cycle before it (c = 1) sampled mc = [1 <= A]. The held state gives that first cycle the same length, and the cycles after it sample the decode as they do in counting, so the first div edge comes after 4M + A = N clocks at every N from 12 to 16.
+
+The held states are given in the following table.
+
+| N | M | A | c held | mc held | (q1 q2 q3) held | first prescaler cycle (clocks) |
+|---|---|---|---|---|---|---|
+| 12 | 3 | 0 | 3 | 0 | 000 | 4 |
+| 13 | 3 | 1 | 3 | 1 | 001 | 5 |
+| 14 | 3 | 2 | 3 | 1 | 001 | 5 |
+| 15 | 3 | 3 | 3 | 1 | 001 | 5 |
+| 16 | 4 | 0 | 4 | 0 | 000 | 4 |
+
+### 2.2 Reset devices
+
+In pll_presc the reset devices sit beside the TSPC output stages. With the gated clock low, each output stage floats (its pull-up is off because y is precharged and its foot is off), so o1 is pulled up, o2 pulled down and o3 set by a two-device stack on each side gated by rst and mc. They take no part in counting, and the stacks of the 4/5 loop stay two devices high. They are 0.15 um wide, the kit's minimum, which adds an estimated 0.1 fF of drain to each loop node. The rst device of each o3 stack sits on the output, so that mc moving at the release couples only into the stack's midpoint. These devices take the raw rst, so they let go while pll_count still drives mc = a1 or a0. o1 to o3 then float until the first gated clock edge, for at most 1.5 ring periods plus the retiming delay, against half a period in counting.
+
+pll_count's clock pout is high while the prescaler is held, so the sampling and precharge devices of its flip-flops are off and x and y can be forced without a fight. x is pulled low and y is set to not m through a two-device stack on each side, and the output stage then gives c = M. The div flip-flop has xd pulled low and yd pulled high, which gives div low. mc is one complex gate, mc = not(rstb (c2 + gt) + rst az) with az = nor(a1, a0), so it changes from a1 or a0 to the decode only when pll_count's reset falls.
+
+With rst high every node that drives a gate is held at a rail by a device, whatever level clk_loc has, and a DC operating point of the two cells alone converged directly at tt without source stepping (exploratory deck of the cells of ab2baf4 with rst high, not kept). Only stack midpoints between two off devices sit at levels set by leakage (0.05 to 1.03 V), and these drive no gate.
+
+### 2.3 Retiming and clock gate
+
+rst is retimed in pll_presc by a static master-slave flip-flop on the falling edge of clk_loc. rst sets both latches at once, so the retimed reset rst_loc rises with rst and falls just after the first falling clk_loc edge after rst falls. The flip-flop's input is tied low, because the set overrides it whenever rst is high. The enable en follows the slave node through two small inverters and gates the clock, gclk = clk and en, through a NAND and an inverter that drives the twelve clocked gates of the prescaler (6.8 um). rst_loc is driven from en and releases pll_count. The slave can only change once clk_loc is below vdd minus a PMOS threshold, and en rises two stages later, so clk_loc is well low by then and the first gclk pulse is a whole one. The first rising clk_loc edge after the release (edge 1) therefore lies 0.5 to 1.5 ring periods after rst falls, and the first div edge follows the N-th rising clk_loc edge counted from edge 1.
+
+The clean release holds while en rises before the next rising clk_loc edge. At 800 MHz en rose 134 ps after the falling clk_loc edge at tt and 192 ps at ss (exploratory deck of the two cells of 5bba223, whose prescaler is that of ab2baf4, not kept), which allows a clean release up to about 2.6 GHz at ss, well above the 910 MHz that band 7 reaches at vacc_hi at that corner. At ff, -40 C, en rose 96 ps after the edge.
+
+### 2.4 Ports
+
+The ports of the three cells are given in the following table.
 
 | Cell | Port | Direction | Function |
 |---|---|---|---|
 | pll_presc | clk | in | clk_loc, full vdd swing |
-| pll_presc | mc | in | high divides by 5, low by 4 |
-| pll_presc | pout | out | prescaler output, rises as q2 falls |
+| pll_presc | rst | in | from the logic, high holds the prescaler and sets rst_loc |
+| pll_presc | mc | in | high divides by 5, low by 4, and sets the held q3 while rst is high |
+| pll_presc | pout | out | prescaler output, rises as q2 falls, high while held |
+| pll_presc | rst_loc | out | rst retimed on the falling clk edge, to pll_count's rst |
 | pll_count | pout | in | counter clock |
 | pll_count | m2 m1 m0 | in | program count M, 3 or 4 for N = 12 to 16 |
 | pll_count | a1 a0 | in | swallow count A, 0 to 3 |
-| pll_count | rst | in | high resets both counts on pout edges |
+| pll_count | rst | in | rst_loc, high holds c = M, div low and mc = a1 or a0 |
 | pll_count | mc | out | modulus control to pll_presc |
 | pll_count | div | out | one rising edge every N clk cycles |
 | pll_div8 | clk | in | clk_loc |
 | pll_div8 | mon8 | out | clk divided by 8 |
 
-The device counts are 35 in pll_presc, 100 in pll_count and 33 in pll_div8. The three cells present about 20 fF of gate load on clk_loc, estimated from the gate area of the clocked devices and not simulated.
+pll_top keeps its own ports and wires rst to pll_presc, with 10 fF (50 um) of wire on rst_loc. The device counts are 75 in pll_presc, 119 in pll_count and 33 in pll_div8, and the device areas 5.1, 8.3 and 1.8 um2 (`python3 benches/area.py` on ab2baf4). pll_presc now presents the clock gate, its local inverter and three clocked gates of the retiming flip-flop to clk_loc, about 3.8 um of gate against 6.8 um before, estimated from the gate widths and not simulated.
 
-## 2 Results
+## 3 Results
 
-Every figure below is from the schematic with estimated wire loads. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 114 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first full div period and every mon8 period after reset. A mismatch is a period more than 0.25 clock cycles from N or 8.
+Every figure below is from the schematic with estimated wire loads, on the cells and benches of commit ab2baf4. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 105 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first div edge against the clk_loc edges after rst_loc falls, the first full div period and every mon8 period. A mismatch is a period more than 0.25 clock cycles from N or 8, or a first div edge that does not fall between the N-th and the (N+1)-th clk_loc edge counted from edge 1.
 
 The counting results at tt, 27 C and vdd = 1.20 V are given in the following table. The 800 MHz and fmax columns come from the divider bench, and the 500 MHz and 1.4 GHz columns from the div_range bench (`make bench-div_range`).
 
-| N | M | A | 500 MHz | 800 MHz | 1.4 GHz | 3.5 GHz (fmax) |
+| N | M | A | 500 MHz | 800 MHz | 1.4 GHz | 4.1 GHz (fmax) |
 |---|---|---|---|---|---|---|
-| 12 | 3 | 0 | 12.000 | 12.001 | 12.001 | 12.06 |
-| 13 | 3 | 1 | 13.001 | 13.002 | 13.003 | 13.06 |
-| 14 | 3 | 2 | 14.000 | 14.001 | 14.001 | 14.06 |
-| 15 | 3 | 3 | 15.001 | 15.002 | 15.003 | 15.06 |
-| 16 | 4 | 0 | 16.000 | 16.001 | 16.001 | 16.05 |
+| 12 | 3 | 0 | 12.000 | 12.000 | 12.000 | 11.999 |
+| 13 | 3 | 1 | 12.999 | 13.000 | 12.999 | 12.884 |
+| 14 | 3 | 2 | 14.000 | 14.000 | 14.000 | 14.000 |
+| 15 | 3 | 3 | 14.999 | 15.000 | 14.999 | 14.871 |
+| 16 | 4 | 0 | 16.000 | 16.000 | 16.000 | 16.000 |
 
-mon8 measured 8.000 in every run. divider_errors and range_errors were both 0. The divider bench finds fmax by bisection on a 100 MHz grid at N = 15 and then runs every N at that clock, stepping down when any N misses. At tt every N counts at 3.5 GHz and N = 15 misses at 3.6 GHz. At fmax the first period after reset measures up to 0.06 cycles above N, which is inside the 0.25-cycle limit.
+mon8 measured 8.000 in every run, and divider_errors and range_errors were both 0. The divider bench finds fmax by bisection on a 100 MHz grid at N = 15 and then runs every N at that clock, stepping down when any N misses. At fmax the first full period after reset measures up to 0.13 cycles below N, inside the 0.25-cycle limit.
+
+The first div edge at 800 MHz, counted in clk_loc periods from edge 1 inclusive, is given in the following table with the chain's clk-to-div delay, the time from the N-th clk_loc edge to the div edge at half vdd.
+
+| N | tt, start | tt, delay (ps) | ss, start | ss, delay (ps) | ff, start | ff, delay (ps) |
+|---|---|---|---|---|---|---|
+| 12 | 12.412 | 516 | 12.581 | 726 | 12.307 | 384 |
+| 13 | 13.417 | 522 | 13.585 | 732 | 13.309 | 386 |
+| 14 | 14.418 | 522 | 14.586 | 733 | 14.310 | 387 |
+| 15 | 15.417 | 522 | 15.585 | 732 | 15.309 | 386 |
+| 16 | 16.411 | 514 | 16.579 | 724 | 16.306 | 383 |
 
 The remaining figures are listed below.
 
-| Figure | Value | Bench |
-|---|---|---|
-| power_mw, dividers at 800 MHz, N = 16 | 0.045 mW | divider, tt |
-| fmax_ghz | 3.5 GHz | divider, tt |
-| fmax_ghz at ff, 105 C, vdd = 1.14 V | 3.6 GHz | divider, ff |
-| sigma_div_fs | 579 fs | div_jitter, tt |
-| l1hz_div_dbc | -228.8 dBc/Hz | div_jitter, tt |
+| Figure | tt | ss, 105 C, 1.14 V | ff, -40 C, 1.26 V |
+|---|---|---|---|
+| fmax_ghz, divider bench | 4.1 | 2.9 | 5.7 |
+| power_mw, dividers at 800 MHz, N = 16 | 0.078 | 0.068 | 0.089 |
+| clk_rise_ps, clk_loc | 105 | 145 | 75 |
+| divider_errors | 0 | 0 | 0 |
 
-The power is taken from the dividers' own supply over one div period. It leaves out the charging of the clock inputs on clk_loc, which is drawn from pll_outbuf.
+The power is taken from the dividers' own supply over one div period. It now includes the clock gate's drive of the prescaler's clocked gates, which the stand-in clk_loc buffer supplied before (0.045, 0.040 and 0.052 mW on the cells of 490b64f), and the retiming flip-flop's clocked gates. It still leaves out the charging of the clock inputs on clk_loc, which is drawn from pll_outbuf.
 
-The divider bench takes about 3.3 CPU minutes, because 16 runs of 170 devices are needed. The div_range bench takes about 2 CPU minutes.
+The divider bench takes 2.2 to 2.6 CPU minutes a corner, the div_range bench 1.6, the presc bench 2.4 to 2.6 and each div_clamp run 0.7.
 
-## 3 Edge jitter
+## 4 Prescaler fmax
+
+The presc bench (`make bench-presc`) drives pll_presc alone as the divider bench drives clk_loc, with an inverter of pll_div8's clocked gate widths on clk_loc, and loads pout with 10 fF of wire and four inverters holding the gate widths that each pll_count flip-flop puts on pout. mc and rst come through 1 kohm, and rst_loc carries 10 fF and an inverter of pll_count's reset gate widths. For each modulus the bench holds mc, releases rst at 1 ns, leaves out the first 3 output periods and requires 20 periods that each lie within 0.25 clocks of the modulus. The lowest clock, 1000 MHz, must pass, and seven halvings between 1000 and 7400 MHz then give the highest passing clock on the 50 MHz grid. fmax_mhz is the lower of the two moduli.
+
+The cell of 490b64f was run with a copy of the bench whose include and instance line name that cell (vdd vss clk mc pout), under build/exp and not kept, with `benches/run_deck DECK --corner C`. The new cell was run with `make bench-presc CORNER=C` on ab2baf4. Both come from the schematic, and the figures are given in the following table.
+
+| Corner | 490b64f, by 4 (MHz) | 490b64f, by 5 (MHz) | 490b64f, fmax_mhz | ab2baf4, by 4 (MHz) | ab2baf4, by 5 (MHz) | ab2baf4, fmax_mhz |
+|---|---|---|---|---|---|---|
+| tt | 4050 | 3550 | 3550 | 4100 | 4100 | 4100 |
+| ss, 105 C, 1.14 V | 2800 | 2450 | 2450 | 2900 | 2900 | 2900 |
+| ff, -40 C, 1.26 V | 5750 | 4950 | 4950 | 5700 | 5700 | 5700 |
+
+The reset devices cost no speed, because the clock gate gives the prescaler a sharper clock than clk_loc, which no longer carries the twelve clocked gates. The new cell meets the 2000 MHz of presc_fmax at ss with 900 MHz to spare. Its limit is the clock path, not the 4/5 loop: at 4150 MHz and tt clk_loc swings only from 0.05 to 1.08 V and gclk stays above 0.15 V (exploratory run of the bench deck at that clock, not kept), so both moduli fail at the same clock.
+
+## 5 Edge jitter
 
 The edge jitter of the div path follows the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7, and the architecture, section 7. For each stage the output noise is taken from .noise with the input held at the switching point (the input voltage at which the output is at vdd/2), integrated from 1 MHz to 100 GHz. It is divided by the slope of the real cell's output at its crossing, taken from a transient at 800 MHz and N = 16 with 200 steps a cycle. The stages are summed in power.
 
-The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter`).
+The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter` on ab2baf4).
 
 | Stage | Edge | sigma (fs) |
 |---|---|---|
-| pout inverter of pll_presc | pout rises | 348 |
-| retiming flip-flop, evaluate stage | yd falls | 327 |
-| retiming flip-flop, output stage | od rises | 175 |
+| pout inverter of pll_presc | pout rises | 340 |
+| retiming flip-flop, evaluate stage | yd falls | 343 |
+| retiming flip-flop, output stage | od rises | 181 |
 | first div buffer inverter | odb falls | 236 |
-| div driver | div rises | 143 |
-| total | | 579 |
+| div driver | div rises | 142 |
+| total | | 585 |
 
-This gives L1Hz = 20 lg(2 pi sigma) = -228.8 dBc/Hz, inside the architecture's -215 dBc/Hz for the PFD, pump and dividers together. ngspice devices are silent in transient, so these figures are estimates from .noise and slopes, not simulated jitter.
+This gives L1Hz = 20 lg(2 pi sigma) = -228.7 dBc/Hz, inside the architecture's -215 dBc/Hz for the PFD, pump and dividers together (579 fs and -228.8 dBc/Hz on the cells of 490b64f). ngspice devices are silent in transient, so these figures are estimates from .noise and slopes, not simulated jitter.
 
-Note the following limits of the estimate. The noise is computed on replicas of each stage (benches/blocks/div_stages.sp) with the sizes of the cells and the gates that each stage drives, because the cells' inputs are internal nodes and .noise does not converge on the TSPC cells. No check ties the replica sizes to the cells, so a change of a cell must be made in its replica as well. The dynamic stages are taken as inverters formed by the devices that conduct during the edge. A stage held at its switching point amplifies its own noise by its full gain, so the figure is closer to an upper bound than to the noise at a moving crossing. The prescaler's clocked stage that drives q2 has no static switching point, because its pull-up is off during the edge, so it is left out. Flicker noise below 1 MHz is not included.
+Note the following limits of the estimate. The noise is computed on replicas of each stage (benches/blocks/div_stages.sp) with the sizes of the cells and the gates that each stage drives, because the cells' inputs are internal nodes and .noise does not converge on the TSPC cells. No check ties the replica sizes to the cells, so a change of a cell must be made in its replica as well. The dynamic stages are taken as inverters formed by the devices that conduct during the edge. A stage held at its switching point amplifies its own noise by its full gain, so the figure is closer to an upper bound than to the noise at a moving crossing. The prescaler's clocked stage that drives q2 has no static switching point, because its pull-up is off during the edge, so it is left out, and so is the clock gate. Flicker noise below 1 MHz is not included.
 
-## 4 Corners
+## 6 Clamp frequency
 
-The divider bench was run once at the ff corner with 105 C and vdd overridden to 1.14 V. The override was made by adding `.param vdd=1.14` after the header include in a copy of the deck and running it with `benches/run_deck DECK --corner ff --temp 105`.
+The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run on ab2baf4 with `benches/run_deck benches/blocks/div_clamp.sp --corner ff` (ff, -40 C, 1.26 V) and with a copy of the deck that sets `.param vdd=1.14` and `.param vaux=2.375` after the header, run with `--corner ff --temp 105`. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
 
-The results at that crossing are given in the following table (run divider_lowv-ff_105).
-
-| N | 800 MHz | 3.6 GHz (fmax) |
-|---|---|---|
-| 12 | 12.000 | 11.79 |
-| 13 | 13.001 | 13.03 |
-| 14 | 14.001 | 14.02 |
-| 15 | 15.001 | 15.03 |
-| 16 | 16.000 | 15.80 |
-
-mon8 measured 8.000, power_mw 0.046 mW, clk_rise_ps 103 ps and divider_errors 0. Every N counts at 3.6 GHz, well above the highest ring frequency of 1955 MHz given below. At fmax the first period after reset moves by up to 0.21 cycles (about 60 ps), so fmax at this crossing has less margin on edge timing than at tt. A first version of the bench ran the bisection at N = 15 alone and reported 4.1 GHz, where N = 16 missed (see section 5).
-
-The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run with `benches/block.py div_clamp` under a corner header at each crossing, ff at -40 C and 1.26 V, and ff at 105 C with vdd and vaux set to 1.14 and 2.375 V. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
-
-The first div period after reset at each crossing is given in the following table.
+The first full div period after reset at each crossing is given in the following table (schematic).
 
 | N | ff, -40 C, 1.26 V | ff, 105 C, 1.14 V |
 |---|---|---|
-| 12 | 12.001 | 12.001 |
-| 13 | 13.003 | 13.002 |
-| 14 | 14.001 | 14.001 |
-| 15 | 15.003 | 15.002 |
-| 16 | 16.001 | 16.001 |
+| 12 | 12.000 | 12.000 |
+| 13 | 13.001 | 13.001 |
+| 14 | 14.000 | 14.000 |
+| 15 | 15.001 | 15.001 |
+| 16 | 16.000 | 16.000 |
 
-clamp_errors was 0 at both crossings, so the prescaler with the counters at every N and pll_div8 count correctly at the clamp frequency, and no change to the dividers was needed.
+clamp_errors was 0 at both crossings. The bench checks the first full period, not the first div edge, so the start itself was not checked at 2.0 GHz.
 
-## 5 Design notes
+## 7 Start on the ring chain
 
-An asynchronous reset on the counter output stages let the retiming flip-flop's output rise as soon as rst fell, because its sampling stage had already taken the terminal count during reset. The first div period then measured 15.26 cycles at N = 16. Reset was moved to the sampling stage of each flip-flop, so it acts on pout edges and no output moves between edges.
+`make edges CORNER=C` runs benches/edges.py, which checks the start on transistors with the ring. Each deck holds pll_bias, pll_cal with vset on its vmid tap, pll_ea, pll_vco (schematic), pll_outbuf, pll_presc, pll_count, pll_div8, pll_pfd and pll_cp (code 3, output on a source at vmid), joined as in pll_top with its wire loads. The band of each N is the one whose frequency at vmid lies nearest N x 50 MHz in a band scan that the script runs first. The reference is a 50 MHz pulse with 100 ps edges through 100 ohm, and hold and rst fall together 200 ps after the reference edge at 45 ns, with 50 ps edges through 1 kohm, as pll_sequencer moves them. Five cases move the reference and the pins by fifths of a ring period against the free-running ring, at 40 and at 60% reference duty, for N = 12, 13 and 16. Each case runs in its own folder under build/runs/edges-C, at most two at a time, and is checked on its operating point.
 
-The operating point of the TSPC cells needs source stepping and took about 3 s, so the transient runs start with uic. The same operating point does not converge inside .noise at all, so the jitter bench sources its stage replicas as a second circuit after the transient.
+Each case gives the first div edge minus the first reference edge after the release (first error), the ring's frequency error over its last four periods before rst falls, whether the first error lies within 1.5 ns plus the frequency error times 20 ns, the clk_loc edges in the first full div period, whether any whole pout pulse after the release is high or low for less than half a ring period (runt), and the PFD's first pulse after hold falls. The first error is expected to be the pin delay plus the clk-to-div delay of section 3, within half a ring period, less the frequency error times 20 ns.
 
-Counting edges from the mean of a logic vector gave 1.9999 instead of 2, which skipped a measure. Edge counts are now rounded.
+The cases at tt (`make edges CORNER=tt` on ab2baf4, schematic, 23.4 CPU minutes) are given in the following table. Both duties gave the same figures within 4 ps, so each row gives the case at 40% duty.
 
-The first fmax search ran the bisection at N = 15 alone and reported 4.1 GHz at ff, 105 C and 1.14 V, where N = 16 missed. The bench now steps down until every N counts, and divider_errors counts misses at 800 MHz only.
+| N | Band | Offset | First error (ns) | Ring error (%) | Within bound | Count | Runt | First PFD pulse |
+|---|---|---|---|---|---|---|---|---|
+| 12 | 1 | 0/5 | +0.138 | +2.60 | yes | 12 | no | up 0.416 ns |
+| 12 | 1 | 1/5 | -0.191 | +2.57 | yes | 12 | no | dn 0.537 ns |
+| 12 | 1 | 2/5 | +1.102 | +2.57 | yes | 12 | no | up 1.381 ns |
+| 12 | 1 | 3/5 | +0.780 | +2.57 | yes | 12 | no | up 1.061 ns |
+| 12 | 1 | 4/5 | +0.433 | +2.58 | yes | 12 | no | up 0.718 ns |
+| 13 | 2 | 0/5 | +0.170 | +2.00 | yes | 13 | no | up 0.447 ns |
+| 13 | 2 | 1/5 | -0.135 | +1.98 | yes | 13 | no | dn 0.480 ns |
+| 13 | 2 | 2/5 | +1.069 | +2.00 | yes | 13 | no | up 1.349 ns |
+| 13 | 2 | 3/5 | +0.766 | +1.98 | yes | 13 | no | up 1.048 ns |
+| 13 | 2 | 4/5 | +0.448 | +1.99 | yes | 13 | no | up 0.728 ns |
+| 16 | 4 | 0/5 | +0.567 | -1.86 | yes | 16 | no | up 0.846 ns |
+| 16 | 4 | 1/5 | +1.597 | -1.86 | yes | 16 | no | up 1.875 ns |
+| 16 | 4 | 2/5 | +1.342 | -1.86 | yes | 16 | no | up 1.621 ns |
+| 16 | 4 | 3/5 | +1.092 | -1.87 | yes | 16 | no | up 1.369 ns |
+| 16 | 4 | 4/5 | +0.845 | -1.87 | yes | 16 | no | up 1.125 ns |
 
-## 6 Interface assumptions
+Every case at tt lies within its bound, counts N in its first full period and shows no runt, at either duty. The first errors span about one ring period, as the retiming gives, around the pin and clk-to-div delays less the frequency error's share.
 
-clk_loc must reach full vdd swing with edges near 100 ps, and it must run while rst is high for the reset to take effect. The PFD compares the rising edge of div, which stays high for one prescaler cycle (4 or 5 VCO cycles). m and a must be static while counting. A change takes effect at the next reload, and the first period after a change may be of either length.
+The cases at ss (`make edges CORNER=ss` on ab2baf4, schematic, 19.8 CPU minutes) are given in the following table, with both duties again within 4 ps of each other.
 
-## 7 Divider bench at ss and ff
+| N | Band | Offset | First error (ns) | Ring error (%) | Within bound | Count | Runt | First PFD pulse |
+|---|---|---|---|---|---|---|---|---|
+| 12 | 4 | 0/5 | +1.630 | -1.62 | yes | 12 | no | up 2.034 ns |
+| 12 | 4 | 1/5 | +1.297 | -1.64 | yes | 12 | no | up 1.701 ns |
+| 12 | 4 | 2/5 | +0.964 | -1.68 | yes | 12 | no | up 1.370 ns |
+| 12 | 4 | 3/5 | +0.627 | -1.67 | yes | 12 | no | up 1.033 ns |
+| 12 | 4 | 4/5 | +1.999 | -1.67 | no (1.83 ns) | 12 | no | up 2.405 ns |
+| 13 | 5 | 0/5 | +1.775 | +0.20 | no (1.54 ns) | 13 | no | up 2.180 ns |
+| 13 | 5 | 1/5 | +1.467 | +0.21 | yes | 13 | no | up 1.874 ns |
+| 13 | 5 | 2/5 | +1.163 | +0.20 | yes | 13 | no | up 1.569 ns |
+| 13 | 5 | 3/5 | +0.856 | +0.16 | yes | 13 | no | up 1.260 ns |
+| 13 | 5 | 4/5 | +0.540 | +0.17 | yes | 13 | no | up 0.947 ns |
+| 16 | 7 | 0/5 | +0.978 | +2.19 | yes | 16 | no | up 1.382 ns |
+| 16 | 7 | 1/5 | +0.729 | +2.19 | yes | 16 | no | up 1.133 ns |
+| 16 | 7 | 2/5 | +0.478 | +2.18 | yes | 16 | no | up 0.883 ns |
+| 16 | 7 | 3/5 | +0.228 | +2.15 | yes | 16 | no | up 0.625 ns |
+| 16 | 7 | 4/5 | +1.205 | +2.15 | yes | 16 | no | up 1.608 ns |
 
-The divider bench was run once at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table.
+Four of the 30 cases at ss miss the bound: N = 12 at offset 4/5 and N = 13 at offset 0/5, at both duties (section 8.5). Every case counts N and shows no runt. The ff corner was not run.
 
-| Figure | ss, 105 C, 1.14 V | ff, -40 C, 1.26 V |
-|---|---|---|
-| div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.002 | 0.001 |
-| mon8 period (cycles) | 8.000 | 8.000 |
-| fmax_ghz | 2.5 | 4.9 |
-| div period at fmax, worst distance from N (cycles) | 0.008 | 0.011 |
-| clk_loc rise time (ps) | 157 | 83 |
-| power_mw at 800 MHz, N = 16 | 0.040 | 0.052 |
-| divider_errors | 0 | 0 |
+## 8 Design notes
 
-At ss every N counts at 2.5 GHz, well above the 910 MHz that band 7 reaches at vacc_hi in the characterisation of that corner.
+### 8.1 Reset on the counter outputs
+
+An asynchronous reset on the counter output stages let the retiming flip-flop's output rise as soon as rst fell, because its sampling stage had already taken the terminal count during reset. The first div period then measured 15.26 cycles at N = 16. Reset was moved to the sampling stage of each flip-flop, acting on pout edges. The phase-aligned start replaced that reset. The count is now forced through x and y while pout is high, and it holds c = M, whose terminal count is low, so div cannot rise at the release.
+
+### 8.2 Operating point
+
+The operating point of the free-running TSPC cells needed source stepping and took about 3 s, so the block benches start their transients with uic. The same operating point does not converge inside .noise at all, so the jitter bench sources its stage replicas as a second circuit after the transient. With rst high the two cells now hold every gate node at a rail (section 2.2).
+
+### 8.3 Bench counting and search
+
+Counting edges from the mean of a logic vector gave 1.9999 instead of 2, which skipped a measure. Edge counts are now rounded. The first fmax search ran the bisection at N = 15 alone and reported 4.1 GHz at ff, 105 C and 1.14 V, where N = 16 missed. The bench now steps down until every N counts, and divider_errors counts misses at 800 MHz only. The first start check of the divider bench took rst_loc at the first time point, which uic starts at 0 V, and flagged every N. It now reads rst_loc at 1.5 ns.
+
+### 8.4 div edge slowed by the reset change
+
+With the series reset device taken out of the div flip-flop's sampling stage and its sampling pair made 0.4 um (two devices in series instead of three), the yd fall slowed from 18.0 to 13.6 V/ns and sigma_div rose from 579 to 636 fs at tt (`make bench-div_jitter` on 5bba223, against a copy of the bench on the cells of 490b64f that reads the same steady div edge, not kept). xd had lost drain capacitance, so the fall of yd through the evaluate device's gate-drain capacitance pulled xd down and weakened that device during the edge. The sampling pair was put back to 0.6 um and xd's reset pull-down made 0.3 um, which restored xd's capacitance, and the slope returned to 17.1 V/ns (sigma_div 585 fs, section 5). yd's own reset pull-up is 0.15 um.
+
+### 8.5 First error at ss above 1.5 ns
+
+At ss the first error reached +2.0 ns at N = 12 and +1.78 ns at N = 13, above 1.5 ns plus the frequency error's share (section 7). The error is the pin delay (about 0.2 ns) plus the clk-to-div delay (0.73 ns at ss, section 3), within half a ring period (0.83 ns at 600 MHz), plus the frequency error's share, so its worst is about 1.8 ns at ss and N = 12 before the frequency error. The retiming places edge 1 exactly as intended, and every count is right. The window cannot be met at ss and N = 12 to 13 without a clk-to-div delay under about 0.5 ns, or a start window that is centred on the reference edge. Neither was made. The first pulse is an up pulse of at most 2.4 ns, in the direction that the delay always gives, and its charge on vctrl depends on the pump code that the logic sets for the first pairs.
+
+### 8.6 Clock enable taken off rst_loc
+
+The first version drove rst_loc from the slave node and the enable from rst_loc. en then rose 161 ps after the falling clk_loc edge at tt and 228 ps at ss, and at 2 GHz and ss it came within 19 ps of the next rising edge. en now follows the slave through two small stages of its own and drives rst_loc, which moved it to 134 and 192 ps (section 2.3).
+
+## 9 Interface assumptions
+
+clk_loc must reach full vdd swing with edges near 100 ps. The dividers hold their start state with rst high whether clk_loc runs or not, but clk_loc must run for rst_loc to fall after rst. The PFD compares the rising edge of div, which stays high for one prescaler cycle (4 or 5 VCO cycles). m and a must be static while rst is low. They are taken into the held state while rst is high, so they must settle before rst falls.
+
+## 10 Divider bench at ss and ff
+
+The divider bench was run at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` on ab2baf4 (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table, with those of the cells of 490b64f for comparison.
+
+| Figure | ss, ab2baf4 | ss, 490b64f | ff, ab2baf4 | ff, 490b64f |
+|---|---|---|---|---|
+| div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.001 | 0.002 | 0.000 | 0.001 |
+| mon8 period (cycles) | 8.000 | 8.000 | 8.000 | 8.000 |
+| fmax_ghz | 2.9 | 2.5 | 5.7 | 4.9 |
+| div period at fmax, worst distance from N (cycles) | 0.109 | 0.008 | 0.093 | 0.011 |
+| clk_loc rise time (ps) | 145 | 157 | 75 | 83 |
+| power_mw at 800 MHz, N = 16 | 0.068 | 0.040 | 0.089 | 0.052 |
+| divider_errors | 0 | 0 | 0 | 0 |
+
+At ss every N counts at 2.9 GHz, well above the 910 MHz that band 7 reaches at vacc_hi in the characterisation of that corner. The divider bench at ff, 105 C and 1.14 V was not run again on the new cells.
