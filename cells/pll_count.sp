@@ -56,17 +56,17 @@ XM29  n9   pout vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ output foot
 * pout is high while rst is, so the sampling and precharge devices are off
 * and x and y can be forced without a fight. x is pulled low and y set to
 * not m, and the output stage then gives c = M statically.
-XM30  x0   rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XM30  x0   rst  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum width, ratioed against the sampling pair while pout is still low
 XM31  y0   rst  n10  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m0 = 1, minimum
 XM32  n10  m0   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m0 = 1, minimum
 XM33  y0   rstb n11  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ loads m0 = 0, minimum
 XM34  n11  m0   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ loads m0 = 0, minimum
-XM35  x1   rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XM35  x1   rst  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum width, ratioed against the sampling pair while pout is still low
 XM36  y1   rst  n12  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m1 = 1, minimum
 XM37  n12  m1   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m1 = 1, minimum
 XM38  y1   rstb n13  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ loads m1 = 0, minimum
 XM39  n13  m1   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ loads m1 = 0, minimum
-XM40  x2   rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XM40  x2   rst  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum width, ratioed against the sampling pair while pout is still low
 XM41  y2   rst  n14  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m2 = 1, minimum
 XM42  n14  m2   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ loads m2 = 1, minimum
 XM43  y2   rstb n15  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ loads m2 = 0, minimum
