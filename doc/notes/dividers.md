@@ -30,9 +30,9 @@ The held states are given in the following table.
 
 In pll_presc the reset devices sit beside the TSPC output stages. With the gated clock low, each output stage floats (its pull-up is off because y is precharged and its foot is off), so o1 is pulled up, o2 pulled down and o3 set by a two-device stack on each side gated by rst and mc. They take no part in counting, and the stacks of the 4/5 loop stay two devices high. They are 0.15 um wide, the kit's minimum, which adds an estimated 0.1 fF of drain to each loop node. The rst device of each o3 stack sits on the output, so that mc moving at the release couples only into the stack's midpoint. These devices take the raw rst, so they let go while pll_count still drives mc = a1 or a0. o1 to o3 then float until the first gated clock edge, for at most 1.5 ring periods plus the retiming delay, against half a period in counting.
 
-pll_count's clock pout is high while the prescaler is held, so the sampling and precharge devices of its flip-flops are off and x and y can be forced without a fight. x is pulled low and y is set to not m through a two-device stack on each side, and the output stage then gives c = M. The div flip-flop has xd pulled low and yd pulled high, which gives div low. mc is one complex gate, mc = not(rstb (c2 + gt) + rst az) with az = nor(a1, a0), so it changes from a1 or a0 to the decode only when pll_count's reset falls.
+pll_count's clock pout is high while the prescaler is held, so the sampling and precharge devices of its flip-flops are off and x and y can be forced without a fight. x is pulled low by a minimum device (section 8.7) and y is set to not m through a two-device stack on each side, and the output stage then gives c = M. The div flip-flop has xd pulled low and yd pulled high, which gives div low. mc is one complex gate, mc = not(rstb (c2 + gt) + rst az) with az = nor(a1, a0), so it changes from a1 or a0 to the decode only when pll_count's reset falls.
 
-With rst high every node that drives a gate is held at a rail by a device, whatever level clk_loc has, and a DC operating point of the two cells alone converged directly at tt without source stepping (exploratory deck of the cells of ab2baf4 with rst high, not kept). Only stack midpoints between two off devices sit at levels set by leakage (0.05 to 1.03 V), and these drive no gate.
+With rst high every node that drives a gate is held at a rail by a device, whatever level clk_loc has, and a DC operating point of the two cells alone converged directly at tt without source stepping (exploratory deck of the cells of ab2baf4 with rst high, not kept). Section 8.7 gives the operating point of the whole PLL. Only stack midpoints between two off devices sit at levels set by leakage (0.05 to 1.03 V), and these drive no gate.
 
 ### 2.3 Retiming and clock gate
 
@@ -60,11 +60,11 @@ The ports of the three cells are given in the following table.
 | pll_div8 | clk | in | clk_loc |
 | pll_div8 | mon8 | out | clk divided by 8 |
 
-pll_top keeps its own ports and wires rst to pll_presc, with 10 fF (50 um) of wire on rst_loc. The device counts are 75 in pll_presc, 119 in pll_count and 33 in pll_div8, and the device areas 5.1, 8.3 and 1.8 um2 (`python3 benches/area.py` on ab2baf4). pll_presc now presents the clock gate, its local inverter and three clocked gates of the retiming flip-flop to clk_loc, about 3.8 um of gate against 6.8 um before, estimated from the gate widths and not simulated.
+pll_top keeps its own ports and wires rst to pll_presc, with 10 fF (50 um) of wire on rst_loc. The device counts are 75 in pll_presc, 119 in pll_count and 33 in pll_div8, and the device areas 5.1, 8.3 and 1.8 um2 (`python3 benches/area.py` on e0f48a1). pll_presc now presents the clock gate, its local inverter and three clocked gates of the retiming flip-flop to clk_loc, about 3.8 um of gate against 6.8 um before, estimated from the gate widths and not simulated.
 
 ## 3 Results
 
-Every figure below is from the schematic with estimated wire loads, on the cells and benches of commit ab2baf4. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 105 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first div edge against the clk_loc edges after rst_loc falls, the first full div period and every mon8 period. A mismatch is a period more than 0.25 clock cycles from N or 8, or a first div edge that does not fall between the N-th and the (N+1)-th clk_loc edge counted from edge 1.
+Every figure below is from the schematic with estimated wire loads, on the cells and benches of commit e0f48a1. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 105 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first div edge against the clk_loc edges after rst_loc falls, the first full div period and every mon8 period. A mismatch is a period more than 0.25 clock cycles from N or 8, or a first div edge that does not fall between the N-th and the (N+1)-th clk_loc edge counted from edge 1.
 
 The counting results at tt, 27 C and vdd = 1.20 V are given in the following table. The 800 MHz and fmax columns come from the divider bench, and the 500 MHz and 1.4 GHz columns from the div_range bench (`make bench-div_range`).
 
@@ -82,11 +82,11 @@ The first div edge at 800 MHz, counted in clk_loc periods from edge 1 inclusive,
 
 | N | tt, start | tt, delay (ps) | ss, start | ss, delay (ps) | ff, start | ff, delay (ps) |
 |---|---|---|---|---|---|---|
-| 12 | 12.412 | 516 | 12.581 | 726 | 12.307 | 384 |
-| 13 | 13.417 | 522 | 13.585 | 732 | 13.309 | 386 |
-| 14 | 14.418 | 522 | 14.586 | 733 | 14.310 | 387 |
-| 15 | 15.417 | 522 | 15.585 | 732 | 15.309 | 386 |
-| 16 | 16.411 | 514 | 16.579 | 724 | 16.306 | 383 |
+| 12 | 12.41 | 516 | 12.58 | 726 | 12.31 | 384 |
+| 13 | 13.42 | 522 | 13.59 | 732 | 13.31 | 387 |
+| 14 | 14.42 | 522 | 14.59 | 733 | 14.31 | 387 |
+| 15 | 15.42 | 522 | 15.59 | 732 | 15.31 | 387 |
+| 16 | 16.41 | 514 | 16.58 | 724 | 16.31 | 383 |
 
 The remaining figures are listed below.
 
@@ -99,13 +99,13 @@ The remaining figures are listed below.
 
 The power is taken from the dividers' own supply over one div period. It now includes the clock gate's drive of the prescaler's clocked gates, which the stand-in clk_loc buffer supplied before (0.045, 0.040 and 0.052 mW on the cells of 490b64f), and the retiming flip-flop's clocked gates. It still leaves out the charging of the clock inputs on clk_loc, which is drawn from pll_outbuf.
 
-The divider bench takes 2.2 to 2.6 CPU minutes a corner, the div_range bench 1.6, the presc bench 2.4 to 2.6 and each div_clamp run 0.7.
+The divider bench takes 2.3 CPU minutes a corner, the div_range bench 1.4, the presc bench 2.4 to 2.6 and each div_clamp run 0.7.
 
 ## 4 Prescaler fmax
 
 The presc bench (`make bench-presc`) drives pll_presc alone as the divider bench drives clk_loc, with an inverter of pll_div8's clocked gate widths on clk_loc, and loads pout with 10 fF of wire and four inverters holding the gate widths that each pll_count flip-flop puts on pout. mc and rst come through 1 kohm, and rst_loc carries 10 fF and an inverter of pll_count's reset gate widths. For each modulus the bench holds mc, releases rst at 1 ns, leaves out the first 3 output periods and requires 20 periods that each lie within 0.25 clocks of the modulus. The lowest clock, 1000 MHz, must pass, and seven halvings between 1000 and 7400 MHz then give the highest passing clock on the 50 MHz grid. fmax_mhz is the lower of the two moduli.
 
-The cell of 490b64f was run with a copy of the bench whose include and instance line name that cell (vdd vss clk mc pout), under build/exp and not kept, with `benches/run_deck DECK --corner C`. The new cell was run with `make bench-presc CORNER=C` on ab2baf4. Both come from the schematic, and the figures are given in the following table.
+The cell of 490b64f was run with a copy of the bench whose include and instance line name that cell (vdd vss clk mc pout), under build/exp and not kept, with `benches/run_deck DECK --corner C`. The new cell was run with `make bench-presc CORNER=C` on ab2baf4, whose prescaler and presc bench are those of e0f48a1. Both come from the schematic, and the figures are given in the following table.
 
 | Corner | 490b64f, by 4 (MHz) | 490b64f, by 5 (MHz) | 490b64f, fmax_mhz | ab2baf4, by 4 (MHz) | ab2baf4, by 5 (MHz) | ab2baf4, fmax_mhz |
 |---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The reset devices cost no speed, because the clock gate gives the prescaler a sh
 
 The edge jitter of the div path follows the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7, and the architecture, section 7. For each stage the output noise is taken from .noise with the input held at the switching point (the input voltage at which the output is at vdd/2), integrated from 1 MHz to 100 GHz. It is divided by the slope of the real cell's output at its crossing, taken from a transient at 800 MHz and N = 16 with 200 steps a cycle. The stages are summed in power.
 
-The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter` on ab2baf4).
+The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter` on e0f48a1).
 
 | Stage | Edge | sigma (fs) |
 |---|---|---|
@@ -136,7 +136,7 @@ Note the following limits of the estimate. The noise is computed on replicas of 
 
 ## 6 Clamp frequency
 
-The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run on ab2baf4 with `benches/run_deck benches/blocks/div_clamp.sp --corner ff` (ff, -40 C, 1.26 V) and with a copy of the deck that sets `.param vdd=1.14` and `.param vaux=2.375` after the header, run with `--corner ff --temp 105`. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
+The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run on e0f48a1 with `benches/run_deck benches/blocks/div_clamp.sp --corner ff` (ff, -40 C, 1.26 V) and with a copy of the deck that sets `.param vdd=1.14` and `.param vaux=2.375` after the header, run with `--corner ff --temp 105`. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
 
 The first full div period after reset at each crossing is given in the following table (schematic).
 
@@ -156,7 +156,7 @@ clamp_errors was 0 at both crossings. The bench checks the first full period, no
 
 Each case gives the first div edge minus the first reference edge after the release (first error), the ring's frequency error over its last four periods before rst falls, whether the first error lies within 1.5 ns plus the frequency error times 20 ns, the clk_loc edges in the first full div period, whether any whole pout pulse after the release is high or low for less than half a ring period (runt), and the PFD's first pulse after hold falls. The first error is expected to be the pin delay plus the clk-to-div delay of section 3, within half a ring period, less the frequency error times 20 ns.
 
-The cases at tt (`make edges CORNER=tt` on ab2baf4, schematic, 23.4 CPU minutes) are given in the following table. Both duties gave the same figures within 4 ps, so each row gives the case at 40% duty.
+The cases at tt (`make edges CORNER=tt` on e0f48a1, schematic, 20.9 CPU minutes) are given in the following table. Both duties gave the same figures within 4 ps, so each row gives the case at 40% duty.
 
 | N | Band | Offset | First error (ns) | Ring error (%) | Within bound | Count | Runt | First PFD pulse |
 |---|---|---|---|---|---|---|---|---|
@@ -178,13 +178,13 @@ The cases at tt (`make edges CORNER=tt` on ab2baf4, schematic, 23.4 CPU minutes)
 
 Every case at tt lies within its bound, counts N in its first full period and shows no runt, at either duty. The first errors span about one ring period, as the retiming gives, around the pin and clk-to-div delays less the frequency error's share.
 
-The cases at ss (`make edges CORNER=ss` on ab2baf4, schematic, 19.8 CPU minutes) are given in the following table, with both duties again within 4 ps of each other.
+The cases at ss (`make edges CORNER=ss` on e0f48a1, schematic, 19.1 CPU minutes) are given in the following table, with both duties again within 4 ps of each other.
 
 | N | Band | Offset | First error (ns) | Ring error (%) | Within bound | Count | Runt | First PFD pulse |
 |---|---|---|---|---|---|---|---|---|
 | 12 | 4 | 0/5 | +1.630 | -1.62 | yes | 12 | no | up 2.034 ns |
 | 12 | 4 | 1/5 | +1.297 | -1.64 | yes | 12 | no | up 1.701 ns |
-| 12 | 4 | 2/5 | +0.964 | -1.68 | yes | 12 | no | up 1.370 ns |
+| 12 | 4 | 2/5 | +0.965 | -1.68 | yes | 12 | no | up 1.370 ns |
 | 12 | 4 | 3/5 | +0.627 | -1.67 | yes | 12 | no | up 1.033 ns |
 | 12 | 4 | 4/5 | +1.999 | -1.67 | no (1.83 ns) | 12 | no | up 2.405 ns |
 | 13 | 5 | 0/5 | +1.775 | +0.20 | no (1.54 ns) | 13 | no | up 2.180 ns |
@@ -198,7 +198,7 @@ The cases at ss (`make edges CORNER=ss` on ab2baf4, schematic, 19.8 CPU minutes)
 | 16 | 7 | 3/5 | +0.228 | +2.15 | yes | 16 | no | up 0.625 ns |
 | 16 | 7 | 4/5 | +1.205 | +2.15 | yes | 16 | no | up 1.608 ns |
 
-Four of the 30 cases at ss miss the bound: N = 12 at offset 4/5 and N = 13 at offset 0/5, at both duties (section 8.5). Every case counts N and shows no runt. The ff corner was not run.
+Four of the 30 cases at ss miss the bound: N = 12 at offset 4/5 and N = 13 at offset 0/5, at both duties (section 8.5). Every case counts N and shows no runt. The same cases on ab2baf4, whose counters differ only in the x pull-downs of section 8.7, gave every figure within 1 ps of these at both corners. The ff corner was not run.
 
 ## 8 Design notes
 
@@ -226,20 +226,24 @@ At ss the first error reached +2.0 ns at N = 12 and +1.78 ns at N = 13, above 1.
 
 The first version drove rst_loc from the slave node and the enable from rst_loc. en then rose 161 ps after the falling clk_loc edge at tt and 228 ps at ss, and at 2 GHz and ss it came within 19 ps of the next rising edge. en now follows the slave through two small stages of its own and drives rst_loc, which moved it to 134 and 192 ps (section 2.3).
 
+### 8.7 Whole-PLL operating point at ff, -40 C
+
+The operating point survey of pll_top (`python3 benches/lib/opcheck.py --corners tt ss ff --kinds top --states live`, 18 points over the three corners at -40, 27 and 105 C and both supply ends, with rst high) converged at every point with the first solver on the cells of 490b64f, whose survey deck still held the count by .ic. On ab2baf4 the point ff, -40 C, 1.26 V failed with both solvers, and ff, -40 C, 1.14 V needed the second. The node at which the solver stopped moved between clk_loc, the prescaler's clock inverter, the ring taps, the pump and the regulator from one small change of the deck to the next. pll_count alone caused it, because the point converged with the prescaler of ab2baf4 and the counters of 490b64f, and failed with the reverse. The pull-downs that hold x low in the three count flip-flops were 0.3 um, ratioed against the sampling pair wherever the solver's iterate has pout low. At 0.15 um every point converged with the first solver (e0f48a1, 1.5 CPU minutes for the survey). The cause was not traced further than this ratio, and the whole-PLL operating point stays as sensitive to small changes as the design review records (row H8). The loop, power, hold and hand-off decks were not run on the new cells.
+
 ## 9 Interface assumptions
 
 clk_loc must reach full vdd swing with edges near 100 ps. The dividers hold their start state with rst high whether clk_loc runs or not, but clk_loc must run for rst_loc to fall after rst. The PFD compares the rising edge of div, which stays high for one prescaler cycle (4 or 5 VCO cycles). m and a must be static while rst is low. They are taken into the held state while rst is high, so they must settle before rst falls.
 
 ## 10 Divider bench at ss and ff
 
-The divider bench was run at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` on ab2baf4 (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table, with those of the cells of 490b64f for comparison.
+The divider bench was run at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` on e0f48a1 (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table, with those of the cells of 490b64f for comparison.
 
-| Figure | ss, ab2baf4 | ss, 490b64f | ff, ab2baf4 | ff, 490b64f |
+| Figure | ss, e0f48a1 | ss, 490b64f | ff, e0f48a1 | ff, 490b64f |
 |---|---|---|---|---|
 | div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.001 | 0.002 | 0.000 | 0.001 |
 | mon8 period (cycles) | 8.000 | 8.000 | 8.000 | 8.000 |
 | fmax_ghz | 2.9 | 2.5 | 5.7 | 4.9 |
-| div period at fmax, worst distance from N (cycles) | 0.109 | 0.008 | 0.093 | 0.011 |
+| div period at fmax, worst distance from N (cycles) | 0.11 | 0.008 | 0.093 | 0.011 |
 | clk_loc rise time (ps) | 145 | 157 | 75 | 83 |
 | power_mw at 800 MHz, N = 16 | 0.068 | 0.040 | 0.089 | 0.052 |
 | divider_errors | 0 | 0 | 0 | 0 |
