@@ -51,8 +51,8 @@ void DividerChain::hold()
 {
     hold_counter();
     retimed_ = true;
-    q1_ = q2_ = false;
-    q3_ = swallow_count_ > 0;
+    q1_ = swallow_count_ == 0;
+    q2_ = q3_ = false;
 }
 
 // mc = nor(c2, c1c0 > a1a0), and a1 | a0 while the counter is held.
@@ -65,18 +65,23 @@ bool DividerChain::swallow() const
 
 bool DividerChain::edge(bool rising, bool rst)
 {
-    // rst holds pll_count at once, the retimed rst releases it
-    if (rst)
+    // rst holds pll_count and sets the retiming at once, the retimed rst
+    // releases them
+    if (rst) {
         hold_counter();
+        sampled_ = true;
+    }
     if (!rising) {
-        retimed_ = rst;
+        retimed_ = sampled_;
         if (retimed_)
             hold();
         else
             counter_reset_ = false;
         return false;
     }
-    if (retimed_)
+    const bool gated = retimed_;
+    sampled_ = rst;
+    if (gated)
         return false;
 
     // mc is sampled before the counter moves on the pout edge
@@ -108,7 +113,8 @@ DividerCount divider_count(int program_count, int swallow_count)
     if (program_count < 1)
         throw MeasureError("pll_count needs M of 1 or more, got " + std::to_string(program_count));
 
-    // held, released on a falling edge, then counted from edge 1
+    // held, sampled low on a rising edge, released on the falling edge after
+    // it, then counted from edge 1
     DividerChain chain(program_count, swallow_count);
     chain.edge(false, true);
     chain.edge(true, false);
@@ -134,6 +140,6 @@ DividerCount divider_count(int program_count, int swallow_count)
                        " and A = " + std::to_string(swallow_count));
 }
 
-double first_clock_phase(double release_phase) { return std::floor(release_phase + 0.5) + 1.0; }
+double first_clock_phase(double release_phase) { return std::floor(release_phase) + 2.0; }
 
 }  // namespace pll

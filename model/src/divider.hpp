@@ -15,8 +15,9 @@ SwallowProgram program_pulse_swallow(long divide_ratio, long modulus);
 
 // pll_presc and pll_count one clk_loc edge at a time. While rst is high
 // pll_count holds c = M with div low and mc = a1 | a0, and the prescaler,
-// whose clock is gated by rst retimed on a falling clk_loc edge, holds
-// (q1 q2 q3) = 00[A > 0]. pout = not q2.
+// whose clock is gated by rst sampled on a rising clk_loc edge and passed on
+// the falling edge after it, holds (q1 q2 q3) = [A = 0]00, one clock on from
+// the state that begins the cycle of c = M. pout = not q2.
 class DividerChain {
 public:
     DividerChain(int program_count, int swallow_count);
@@ -45,6 +46,7 @@ private:
     int  count_ = 0;
     bool div_ = false;
     bool counter_reset_ = true;
+    bool sampled_ = true;
     bool retimed_ = true;
 };
 
@@ -59,8 +61,9 @@ struct DividerCount {
 DividerCount divider_count(int program_count, int swallow_count);
 
 // clk_loc rises at whole VCO phases and falls half-way between them. rst
-// falling at phase r is taken on the next falling edge, so edge 1 is the
-// first rising edge after that, 0.5 to 1.5 cycles after r.
+// falling at phase r is sampled on the next rising edge and passed to the
+// clock gate on the falling edge after it, so edge 1, the first gated clock,
+// is the rising edge after that, 1 to 2 cycles after r.
 double first_clock_phase(double release_phase);
 
 }  // namespace pll

@@ -324,8 +324,9 @@ void LoopModel::update_pins(bool at_clock_edge)
     settle_instant_nodes();
 }
 
-// rst is retimed on the next falling clk_loc edge and the chain counts from
-// the rising edge after it, so the first div edge follows the N-th rising edge.
+// rst is sampled on the next rising clk_loc edge and the chain counts from the
+// rising edge after it, so the first div edge follows the N-th rising edge
+// from the sampling one.
 // align_divider may have placed it instead.
 void LoopModel::release_divider()
 {

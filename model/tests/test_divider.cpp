@@ -69,11 +69,12 @@ TEST(divider_held_state)
             chain.edge(k % 2 == 0, false);
         chain.edge(true, true);
         chain.edge(false, true);
-        CHECK(!chain.q1() && !chain.q2() && chain.q3() == (program.a > 0));
+        CHECK(chain.q1() == (program.a == 0) && !chain.q2() && !chain.q3());
         CHECK(chain.count() == program.m && !chain.div() && chain.pout());
         CHECK(chain.swallow() == (program.a > 0));
 
-        // the first prescaler cycle is 4 + [A > 0] clocks, on which pout rises
+        // the rising edge that samples rst low and the first prescaler cycle,
+        // one gated clock short of 4 + [A > 0], take 4 + [A > 0] clocks
         chain.edge(false, false);
         int clocks = 0;
         bool pout_was = chain.pout();
@@ -95,13 +96,13 @@ TEST(divider_first_edge_on_the_nth_clock)
 {
     for (const auto& program : programs()) {
         const auto count = divider_count(program.m, program.a);
-        CHECK(count.first == program.divide);
+        CHECK(count.first == program.divide - 1);
         CHECK(count.period == program.divide);
     }
 
     // the programs of the logic's neighbours count their own N
-    CHECK(divider_count(4, 3).first == 19);
-    CHECK(divider_count(2, 1).first == 9);
+    CHECK(divider_count(4, 3).first == 18);
+    CHECK(divider_count(2, 1).first == 8);
     CHECK_THROWS(divider_count(0, 0), "M of 1 or more");
 }
 
@@ -109,10 +110,11 @@ TEST(divider_release_in_any_phase)
 {
     // rst rises after the chain has run for 0 to 2N + 1 half cycles, so in every
     // state of the prescaler and counter, and falls at 20 phases across two
-    // clk_loc cycles. The first div edge comes on the N-th rising edge from
-    // edge 1, the first rising edge after the falling edge that retimes rst,
-    // and the next ones every N clocks. rst falling exactly on a falling edge
-    // is taken as still high there, 1.5 cycles before edge 1.
+    // clk_loc cycles. The first div edge comes on the (N - 1)-th rising edge
+    // from edge 1, the first rising edge after the falling edge that passes
+    // rst on, so N rising edges after the one that samples rst low, and the
+    // next ones every N clocks. rst falling exactly on a rising edge is taken
+    // as still high there, 2 cycles before edge 1.
     for (const auto& program : programs()) {
         int cases = 0, wrong = 0;
         for (int running = 0; running <= 2 * program.divide + 1; ++running) {
@@ -121,10 +123,10 @@ TEST(divider_release_in_any_phase)
                 const double fall_at = rise_at + 3.0 + 0.1 * step + 0.05;
                 const auto rises = div_phases(program, rise_at, fall_at, fall_at + 5.0 * program.divide);
                 const double edge1 = first_clock_phase(fall_at);
-                const bool right = rises.size() >= 4 && rises[0] == edge1 + program.divide - 1 &&
+                const bool right = rises.size() >= 4 && rises[0] == edge1 + program.divide - 2 &&
                                    rises[1] - rises[0] == program.divide && rises[2] - rises[1] == program.divide &&
                                    rises[3] - rises[2] == program.divide;
-                const bool inside = edge1 - fall_at > 0.5 && edge1 - fall_at <= 1.5;
+                const bool inside = edge1 - fall_at > 1.0 && edge1 - fall_at <= 2.0;
                 wrong += !(right && inside);
                 ++cases;
             }
@@ -133,12 +135,13 @@ TEST(divider_release_in_any_phase)
         CHECK(wrong == 0);
     }
 
-    // rst falling while clk_loc is high is retimed half a cycle later than
-    // just after the falling edge
-    CHECK_NEAR(first_clock_phase(0.1), 1.0, 0.0);
-    CHECK_NEAR(first_clock_phase(0.4), 1.0, 0.0);
+    // rst falling anywhere in a clk_loc cycle is sampled on the next rising
+    // edge, and edge 1 is the rising edge after that
+    CHECK_NEAR(first_clock_phase(0.1), 2.0, 0.0);
+    CHECK_NEAR(first_clock_phase(0.4), 2.0, 0.0);
     CHECK_NEAR(first_clock_phase(0.6), 2.0, 0.0);
     CHECK_NEAR(first_clock_phase(0.9), 2.0, 0.0);
+    CHECK_NEAR(first_clock_phase(1.2), 3.0, 0.0);
 }
 
 TEST(divider_no_edge_while_rst_is_high)
@@ -194,7 +197,7 @@ TEST(model_release_on_the_nth_clock)
             model.run_cycles(4);
 
             const double at_release = offset + frequency * pin_delay;
-            const double first = edge + (std::floor(at_release + 0.5) + divide - offset) / frequency;
+            const double first = edge + (std::floor(at_release) + divide - offset) / frequency;
             const auto& edges = model.divider_edges();
             CHECK(edges.size() >= 3);
             if (edges.size() < 3)

@@ -100,20 +100,20 @@ TEST(handoff_release_ignores_the_handoff_edge)
 TEST(handoff_release_is_phase_aligned)
 {
     // The ring runs at 770 MHz from time 0 and rst falls 225 ps after the
-    // edge at 10 ns, at VCO phase 7.873. The retimer takes it on the falling
-    // clk_loc edge at 8.5, edge 1 is at 9, and the 16th rising edge from it
-    // (phase 24, 31.169 ns) gives the first divider edge, 1.169 ns after the
-    // next reference edge at 30 ns.
+    // edge at 10 ns, at VCO phase 7.873. The retimer samples it on the rising
+    // clk_loc edge at 8 and passes it on at 8.5, edge 1 is at 9, and the 15th
+    // rising edge from it (phase 23, 29.870 ns) gives the first divider edge,
+    // 0.130 ns before the next reference edge at 30 ns.
     const double f = 770e6;
     const double release = f * (10e-9 + 225e-12);
-    const double first = (std::floor(release + 0.5) + 1.0 + 15.0) / f - 30e-9;
+    const double first = (std::floor(release) + 2.0 + 14.0) / f - 30e-9;
     const std::string path = scratch("aligned.txt");
     CHECK(run_handoff({"--vctrl", "0.60", "--tap", "vctrl", "--cycles", "3", "--series", path}).status == 0);
     const auto aligned = read_series(path);
     CHECK(!aligned.errors.empty());
     CHECK_NEAR(aligned.times.front(), 20e-9, 1e-15);
     CHECK_NEAR(aligned.errors.front(), first, 2e-12);
-    CHECK_NEAR(first, 1.169e-9, 1e-12);
+    CHECK_NEAR(first, -0.1299e-9, 1e-12);
 }
 
 TEST(handoff_start_code)

@@ -262,11 +262,10 @@ Release run_release(const Characterisation& cell, int divide, double offset, dou
     model->move_vco_phase(offset);
     release.frequency = model->vco_frequency();
 
-    // rst reaches the chain after the pin delay, is retimed on the next
-    // falling clk_loc edge, and the N-th rising edge from the one after it
-    // gives div
+    // rst reaches the chain after the pin delay and is sampled on the next
+    // rising clk_loc edge, and the N-th rising edge from that one gives div
     const double at_rst = offset + release.frequency * release_pin_delay;
-    release.expected = release.edge + (std::floor(at_rst + 0.5) + 1.0 + (divide - 1) - offset) / release.frequency;
+    release.expected = release.edge + (std::floor(at_rst) + divide - offset) / release.frequency;
 
     model->run_for(0.25 / model->reference_frequency());
     release.hold_soon = !model->pins().hold;
@@ -281,9 +280,9 @@ Release run_release(const Characterisation& cell, int divide, double offset, dou
     return release;
 }
 
-// The first divider edge lies within the pin delay +- half a ring period of
-// the next reference edge, less the frequency error times the reference
-// period, and within 1.5 ns plus that error of it. The PFD's first pair is
+// The first divider edge lies between the pin delay less a ring period and
+// the pin delay after the next reference edge, less the frequency error times
+// the reference period, and within 1.5 ns plus that error of it. The PFD's first pair is
 // that edge and the next reference edge, with no divider edge before it.
 struct StartFigures {
     double lag         = 0.0;   // first divider edge less the next reference edge
@@ -302,7 +301,7 @@ StartFigures start_figures(const Release& release, int divide, double fref)
     const double first = release.edges.empty() ? 0.0 : release.edges.front();
     figures.lag         = first - release.next;
     figures.error_limit = start_error_limit_s + std::fabs(frequency_error) * period;
-    figures.window_off  = figures.lag - (release_pin_delay - frequency_error * period);
+    figures.window_off  = figures.lag - (release_pin_delay - 0.5 / release.frequency - frequency_error * period);
     figures.half_window = 0.5 / release.frequency;
     for (double edge : release.edges)
         figures.early_edges += edge < release.next - 0.5 * period;

@@ -82,12 +82,12 @@ The blocks follow the equations below, with t_err = t_div - t_ref.
 | pll_cal | vset is vctrl or the tap that sel selects, limited to 0 V and vclamp |
 | Regulator | first-order lag of vset with tau equal to the area above the measured step response, tau = integral of (1 - step) dt |
 | Ring | measured frequency against vset per band, monotone cubic (Fritsch-Carlson) between the points and extrapolated linearly with the end slopes, for a band with at least 5 points (a band with fewer gives only the frequency of a point within 1 mV, section 8) |
-| Divider | held with no edge while div_rst is high; rst is retimed on the first falling clk_loc edge after it falls (clk_loc rises at whole VCO phases), and the first div edge follows the N-th rising edge from the next one, then one every N VCO cycles, N counted on the chain model of pll_presc and pll_count (divider.hpp) |
+| Divider | held with no edge while div_rst is high; rst is sampled on the first rising clk_loc edge after it falls (clk_loc rises at whole VCO phases) and reaches the clock gate on the falling edge after that, and the first div edge follows the N-th rising edge counted from the sampling one, then one every N VCO cycles, N counted on the chain model of pll_presc and pll_count (divider.hpp) |
 | mon8 | one rising edge every 8 VCO cycles, both levels delivered to the logic |
 
 The logic's pins move on the rising reference edge, except that hold and div_rst fall 225 ps after it (release_pin_delay, the logic's clock-to-pin delay to the middle of the pin edge, as in the hand-off deck). The divider's release is taken at that instant, and reference edges whose PFD time falls before it are dropped, so the PFD offset shift never lets the released PFD count the edge of the release. The reference has a duty cycle of 50% unless set_reference_duty gives another. Only the logic sees its falling edge.
 
-The chain model steps pll_presc (q1 q2 q3, q1' = not q2 and not q3, q2' = q1, q3' = q2 and mc, pout = not q2) and pll_count (c from M down to 1, mc = c <= A below 4, div = the terminal count one pout edge late) one clk_loc edge at a time. While rst is high the counter holds c = M with div low and mc = [A > 0], and the prescaler, gated by rst retimed on a falling edge, holds 00[A > 0]. The first prescaler cycle then lasts 4 + [A > 0] clocks, which is the cycle that follows a div edge in steady state, so the first count is exactly 4M + A.
+The chain model steps pll_presc (q1 q2 q3, q1' = not q2 and not q3, q2' = q1, q3' = q2 and mc, pout = not q2) and pll_count (c from M down to 1, mc = c <= A below 4, div = the terminal count one pout edge late) one clk_loc edge at a time. While rst is high the counter holds c = M with div low and mc = [A > 0], and the prescaler, gated by rst sampled on a rising edge and passed on at the falling edge after it, holds [A = 0]00, one clock into the cycle that follows a div edge in steady state. With the sampling edge that cycle lasts 4 + [A > 0] clocks, so the first count from the sampling edge is exactly 4M + A.
 
 The VCO phase is integrated with the frequency of the regulator output. Each step is at most one eighth of a VCO period and ends at the next event. Within a step the regulator is solved exactly for a vset ramp, the frequency is taken as linear in time, and a divider or mon8 edge is placed by solving the resulting quadratic for the phase. A cold start at 800 MHz, with its 5 us held after the lock flag, takes about 0.03 s of CPU time, and the whole `figures` command about 2.5 s.
 
@@ -238,9 +238,9 @@ model/src/loop_model.hpp and model/src/scenarios.hpp are the interface for scena
 
 The model tests have known answers. The filter is checked against a fourth-order Runge-Kutta integration of its node equations, and with C2 = 0 against I R + I t / C1. With C2 = 0, no delay and no regulator the crossover and phase margin are checked against the closed form of the second-order loop, and a delay of 10 ns must take exactly w Td from the margin. The event-driven step response of a linear loop (fn = 0.25 MHz, zeta = 0.5, 800 cycles) must follow the analytic second-order phase-error response within 4% of the step, which a loop gain 1.3 times too high already fails. A critically damped loop whose lock pin is high from the start must report the lock time at the re-entry of its -13.5% undershoot into the 100 ps window. Over 256 reference cycles at exactly N fref the model delivers 32N mon8 edges at every N, and the divider gives one edge every 4M + A VCO cycles.
 
-The chain model must hold 00[A > 0] with c = M, div low and pout high after rst, run its first prescaler cycle for 4 + [A > 0] clocks, and give its first div edge on the N-th clock from edge 1 and then every N clocks for N = 12 to 16. With rst raised in every state of the chain (after 0 to 2N + 1 half cycles of running) and dropped at 20 phases across two clk_loc cycles, the first div edge must lie on the N-th rising edge after the falling edge that retimes rst, 0.5 to 1.5 cycles after rst falls, in every case, and no div edge may come while rst is high. In the loop model, with the ring forced to 781 MHz and its phase at the releasing reference edge moved to four points of a cycle, the first divider edge must come at the edge plus (floor(x + f 225 ps + 0.5) + N - x)/f within 0.1 ps at N = 12, 13 and 16, the next two N cycles apart, and none once div_rst is high again.
+The chain model must hold [A = 0]00 with c = M, div low and pout high after rst, take 4 + [A > 0] clocks from the sampling edge to its first pout edge, and give its first div edge on the (N - 1)-th clock from edge 1 and then every N clocks for N = 12 to 16. With rst raised in every state of the chain (after 0 to 2N + 1 half cycles of running) and dropped at 20 phases across two clk_loc cycles, the first div edge must lie on the (N - 1)-th rising edge from edge 1, which is 1 to 2 cycles after rst falls, in every case, and no div edge may come while rst is high. In the loop model, with the ring forced to 781 MHz and its phase at the releasing reference edge moved to four points of a cycle, the first divider edge must come at the edge plus (floor(x + f 225 ps) + N - x)/f within 0.1 ps at N = 12, 13 and 16, the next two N cycles apart, and none once div_rst is high again.
 
-`handoff` must put the first divider edge at the phase-aligned start (1.169 ns after the next reference edge for the synthetic ring at 770 MHz), never count the reference edge on which hold falls, and give a first pair placed by `--first-divider` 1 ns either side of that edge. Started at the lock point with the first pair 2 ns late or early, vctrl_excursion_mv must read 22.05 mV within 0.3 mV (up or down) and below 0.1 mV for a pair on time, and with start code 0 held over the run it must lie between 9.0 and 10.0 mV (9.04 mV from the first pair alone), while start code 0 held for one pair gives the second pair to code 4 and must read between 15 and 21.95 mV. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
+`handoff` must put the first divider edge at the phase-aligned start (0.130 ns before the next reference edge for the synthetic ring at 770 MHz), never count the reference edge on which hold falls, and give a first pair placed by `--first-divider` 1 ns either side of that edge. Started at the lock point with the first pair 2 ns late or early, vctrl_excursion_mv must read 22.05 mV within 0.3 mV (up or down) and below 0.1 mV for a pair on time, and with start code 0 held over the run it must lie between 9.0 and 10.0 mV (9.04 mV from the first pair alone), while start code 0 held for one pair gives the second pair to code 4 and must read between 15 and 21.95 mV. A 2 ns error must pump the filter charge by pump_gain over the break and the wide slope over the rest, with the sign of the error, and a 100 ps error inside the break by pump_gain alone. Twice the sigma must raise the simulated floor by 6 dB, and the floor must lie within 1 dB of the predicted one. A missing record, a garbled number, an unknown keyword and a missing file must fail, as must the command with a bad option.
 
 The partial files are cut from the synthetic one. A band with one point at 0.6021 V must give that point's frequency 0.9 mV either side and fail 1.1 mV away with the message of section 8, and so must the loop model when vmid lies 0.9 and 1.1 mV from the point. Two points 1.5 mV apart must each answer for their own side, and four points give no curve while five do. `search` must give band 4 at 770 MHz for N = 16 and band 1 at 590 MHz for N = 12 on the whole file, on a file with the taps and vmid points alone, and on a file with band 4 whole. `calibrate` on the last must print exactly the figures of the whole file, and with band 4 at vmid only it must fail naming band 4, as must `step`, `hold` and `figures --loop-only`. Without sigma records `calibrate`, `cold`, `step`, `handoff` and `hold` must run, `figures` and `noise` must fail, and `figures --loop-only` must print exactly the loop figures of the whole file. A pump current that rises in proportion to vctrl, with gain_vctrl at 0.75 V and 0.48 V instead of 0.6 V, must scale the charge of a 100 ps pulse by 1/1.25 and 1/0.8, within 0.2%. A missing, garbled, repeated or negative gain_vctrl, or one outside the pump records, must fail. On tests/cases/char_tt_search_bands.txt `search` must give bands 1 to 5 for N = 12 to 16 as on char_tt.txt, and `figures` must print every figure of char_tt.txt unchanged. With the gain records of code 3 alone, the code at which every N calibrates at tt, `figures --loop-only` must print every loop figure of char_tt.txt unchanged except ideal_code and g_recentred, which it leaves out; a file with code 5 alone must fail `calibrate` naming code 3, the reset code on which the logic starts, and `hold` must fail on it as the far end. `pump_gain_at` must read a whole code's own record and fail, naming the code and the codes given, on a code or a neighbour of a fractional code without records, and a file with no gain records, with pump_gain but not pump_wide or the reverse, or with a garbled gain must fail.
 
