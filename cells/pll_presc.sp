@@ -57,51 +57,68 @@ XM34  pout o2   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u  $ drives six counter cloc
 XM35  pout o2   vss  vss  sg13_lv_nmos w=0.6u l=0.13u  $ drives six counter clocks and 50 um
 
 * ---------------------------------------------------------------------------
-* held state, 000 with mc low and 001 with mc high
+* held state, 100 with mc low and 000 with mc high
 * ---------------------------------------------------------------------------
 * The output stages float while gclk is low, so these devices set o1 to o3
 * without a fight. They sit beside the 4/5 loop, never in its stacks, and the
-* rst device of each stack is placed on the output so that mc moving at the
-* release does not couple into o3.
+* rst device of the o1 stack is placed on the output, so that mc moving at the
+* release couples only into the stack's midpoints.
 XM36  rstb rst  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, static control
 XM37  rstb rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, static control
-XM38  o1   rstb vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q1 = 0, minimum to load the loop least
-XM39  o2   rst  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q2 = 0, pout high, minimum
-XM40  o3   rstb n12  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q3 = 0 for A = 0, minimum
-XM41  n12  mc   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q3 = 0 for A = 0, minimum
-XM42  o3   rst  n13  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q3 = 1 for A > 0, minimum
-XM43  n13  mc   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q3 = 1 for A > 0, minimum
+XM38  mcb  mc   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ kit minimum, light load on mc
+XM39  mcb  mc   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ kit minimum, static in reset
+XM40  o1   rstb n12  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q1 = 0 for A > 0, minimum to load the loop least
+XM41  n12  mcb  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q1 = 0 for A > 0, minimum
+XM42  o1   rst  n13  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q1 = 1 for A = 0, minimum
+XM43  n13  mcb  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q1 = 1 for A = 0, minimum
+XM44  o2   rst  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ q2 = 0, pout high, minimum
+XM45  o3   rstb vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ q3 = 0, minimum
 
 * ---------------------------------------------------------------------------
-* reset retiming, static flip-flop on the falling clk edge
+* reset retiming, sampled on the rising clk edge
 * ---------------------------------------------------------------------------
-* rst sets both latches at once, so rst_loc rises with rst and falls only
-* just after a falling clk edge. The input is tied low because the set
-* overrides it whenever rst is high.
-XM44  clkb clk  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, local complement
-XM45  clkb clk  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, local complement
+* Three latches open on clk low, high and low in turn. rst sets all three at
+* once, so rst_loc rises with rst. Its fall is taken by the first rising clk
+* edge after rst falls and reaches en just after the falling edge that
+* follows. The input is tied low because the set overrides it whenever rst
+* is high.
+XM46  clkb clk  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, local complement
+XM47  clkb clk  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, local complement
+
+* sampling latch, open while clk is low
+XM48  n14  rst  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, off while set
+XM49  lb   clk  n14  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, open while clk is low
+XM50  lb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
+XM51  la   lb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum
+XM52  la   lb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XM53  n15  la   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback, holds while clk is high
+XM54  lb   clkb n15  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback
+XM55  lb   clk  n16  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
+XM56  n16  la   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 
 * master, open while clk is high
-XM46  n14  rst  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, off while set
-XM47  mb   clkb n14  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, open while clk is high
-XM48  mb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
-XM49  ma   mb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum
-XM50  ma   mb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
-XM51  n15  ma   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback, holds while clk is low
-XM52  mb   clk  n15  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback
-XM53  mb   clkb n16  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
-XM54  n16  ma   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
+XM57  n17  la   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input from the sampling latch
+XM58  mb   clkb n17  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, open while clk is high
+XM59  mb   clk  n18  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
+XM60  n18  la   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
+XM61  mb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
+XM62  ma   mb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum
+XM63  ma   mb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XM64  n19  ma   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback, holds while clk is low
+XM65  mb   clk  n19  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback
+XM66  mb   clkb n20  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
+XM67  n20  ma   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 
 * slave, open while clk is low
-XM55  n17  ma   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ input, sets how soon en follows the clk edge
-XM56  sb   clk  n17  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ input, open while clk is low
-XM57  sb   clkb n18  vss  sg13_lv_nmos w=0.3u l=0.13u  $ input
-XM58  n18  ma   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ input
-XM59  sb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
-XM60  n19  rst_loc vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback, holds while clk is high
-XM61  sb   clkb n19  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback
-XM62  sb   clk  n20  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
-XM63  n20  rst_loc vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
+XM68  n21  ma   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ input, sets how soon en follows the clk edge
+XM69  sb   clk  n21  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ input, open while clk is low
+XM70  sb   clkb n22  vss  sg13_lv_nmos w=0.3u l=0.13u  $ input
+XM71  n22  ma   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ input
+XM72  sb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
+XM73  n23  rst_loc vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback, holds while clk is high
+XM74  sb   clkb n23  vdd  sg13_lv_pmos w=0.15u l=0.13u  $ weak feedback
+XM75  sb   clk  n24  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
+XM76  n24  rst_loc vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 
 * ---------------------------------------------------------------------------
 * clock gate, gclk = clk and not rst_loc
@@ -109,18 +126,18 @@ XM63  n20  rst_loc vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 * en follows sb through two small stages, so it rises once clk is well low
 * and still well ahead of the next rising edge. rst_loc is taken after en,
 * which keeps its load off sb.
-XM64  enb  sb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, light load for speed
-XM65  enb  sb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, light load for speed
-XM66  en   enb  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u  $ drives the nand and the rst_loc driver
-XM67  en   enb  vss  vss  sg13_lv_nmos w=0.6u l=0.13u  $ drives the nand and the rst_loc driver
-XM68  gclkb clk  vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ nand pull-up
-XM69  gclkb en   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ nand pull-up
-XM70  gclkb clk  n21  vss  sg13_lv_nmos w=1.2u l=0.13u  $ nand pull-down, clk on the output for speed
-XM71  n21  en   vss  vss  sg13_lv_nmos w=1.2u l=0.13u  $ nand pull-down
-XM72  gclk gclkb vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u  $ drives twelve clocked gates, 6.8 um
-XM73  gclk gclkb vss  vss  sg13_lv_nmos w=1.2u l=0.13u  $ drives twelve clocked gates, 6.8 um
+XM77  enb  sb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, light load for speed
+XM78  enb  sb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, light load for speed
+XM79  en   enb  vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u  $ drives the nand and the rst_loc driver
+XM80  en   enb  vss  vss  sg13_lv_nmos w=0.6u l=0.13u  $ drives the nand and the rst_loc driver
+XM81  gclkb clk  vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ nand pull-up
+XM82  gclkb en   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ nand pull-up
+XM83  gclkb clk  n25  vss  sg13_lv_nmos w=1.2u l=0.13u  $ nand pull-down, clk on the output for speed
+XM84  n25  en   vss  vss  sg13_lv_nmos w=1.2u l=0.13u  $ nand pull-down
+XM85  gclk gclkb vdd  vdd  sg13_lv_pmos w=2.4u l=0.13u  $ drives twelve clocked gates, 6.8 um
+XM86  gclk gclkb vss  vss  sg13_lv_nmos w=1.2u l=0.13u  $ drives twelve clocked gates, 6.8 um
 
 * retimed reset to the counters
-XM74  rst_loc en   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ counters' reset gates and 50 um, about 20 fF
-XM75  rst_loc en   vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ counters' reset gates and 50 um, about 20 fF
+XM87  rst_loc en   vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u  $ counters' reset gates and 50 um, about 20 fF
+XM88  rst_loc en   vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ counters' reset gates and 50 um, about 20 fF
 .ends pll_presc

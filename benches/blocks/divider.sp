@@ -143,8 +143,9 @@ while phase lt 4
     let errors = errors + miss
     echo div_ratio_n$&nn = $&ratio
 
-* The first div edge must follow the N-th clk_loc edge counted from the
-* first one after rst_loc falls, and come before the next.
+* The first div edge must follow the (N - 1)-th clk_loc edge counted from
+* the first one after rst_loc falls, and come before the next. The held
+* prescaler is one clock into its first cycle.
     let start = 0
     let held = v(rst_loc)
     meas tran rst_held find v(rst_loc) at=1.5n > /dev/null
@@ -153,10 +154,10 @@ while phase lt 4
       meas tran tedge1 when v(clk_loc)=$&th rise=1 td=$&trel > /dev/null
       let start = (tdiv1 - tedge1)/per + 1
     end
-    if start lt nn or start ge nn + 1
+    if start lt nn - 1 or start ge nn
       let errors = errors + 1
     end
-    let delay_ps = (start - nn)*per*1e12
+    let delay_ps = (start - nn + 1)*per*1e12
     echo div_start_n$&nn = $&start
     echo clk_to_div_ps_n$&nn = $&delay_ps
     if nn eq 16
