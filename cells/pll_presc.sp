@@ -97,10 +97,12 @@ XM55  lb   clk  n16  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 XM56  n16  la   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ weak feedback
 
 * master, open while clk is high
+* The clocked device of the pull-down sits at the foot. With it on mb the
+* operating point of the whole chain at ff, band 0, found no solution.
 XM57  n17  la   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input from the sampling latch
 XM58  mb   clkb n17  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ input, open while clk is high
-XM59  mb   clk  n18  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
-XM60  n18  la   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
+XM59  mb   la   n18  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
+XM60  n18  clk  vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ input, only holds the set level low, minimum
 XM61  mb   rst  vss  vss  sg13_lv_nmos w=0.4u l=0.13u  $ set, beats the feedback pull-up
 XM62  ma   mb   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum
 XM63  ma   mb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum

@@ -41,11 +41,11 @@ pll_cp mirrors the tail of its dump buffer from its own ib diode, so pll_bias ha
 | ph0 ph1 ph2 | ring taps, swing 0 to vring; pll_outbuf takes ph0 |
 | clk_loc | full-swing local clock for pll_presc and pll_div8 |
 | clk_out | clock spine output, loaded with 0.5 pF |
-| mc | high makes pll_presc divide by 5, low by 4. While rst_loc is high it is a1 or a0, which sets the prescaler's held state |
+| mc | high makes pll_presc divide by 5, low by 4. While rst_loc is high it is a1 or a0, which sets the prescaler's held q1 |
 | m2 m1 m0, a1 a0 | program count M (3 or 4) and swallow count A (0 to 3), N = 4M + A |
-| rst | from the logic to pll_presc, falling 200 ps after a reference edge. High holds the prescaler in 000 (A = 0) or 001 (A > 0) and sets rst_loc at once |
-| rst_loc | rst retimed in pll_presc, falling just after the first falling clk_loc edge after rst falls. High gates the prescaler's clock off and holds pll_count at c = M with div low |
-| div | one rising edge every N VCO cycles, compared by the PFD on its rising edge. The first one follows the N-th rising clk_loc edge counted from the first after rst_loc falls |
+| rst | from the logic to pll_presc, falling 200 ps after a reference edge. High holds the prescaler in 100 (A = 0) or 000 (A > 0) and sets rst_loc at once |
+| rst_loc | rst retimed in pll_presc, taken low by the first rising clk_loc edge after rst falls and falling just after the falling edge that follows. High gates the prescaler's clock off and holds pll_count at c = M with div low |
+| div | one rising edge every N VCO cycles, compared by the PFD on its rising edge. The first one follows the (N - 1)-th rising clk_loc edge counted from the first after rst_loc falls |
 | mon8 | clk_loc divided by 8 |
 
 ## 4 Taps of pll_cal

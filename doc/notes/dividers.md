@@ -14,31 +14,42 @@ div comes from a retiming flip-flop on pout that samples the terminal count (c =
 
 ### 2.1 Held state
 
-While rst is high the dividers are held statically in the state from which the first count is exactly N. pll_count holds c = M with div low and drives mc = a1 or a0. pll_presc holds (q1 q2 q3) = 000 for A = 0 and 001 for A > 0, with pout high and its clock gated off. In counting, the cycle that begins with the div edge (c = M) lasts 4 + [A > 0] clocks, because the cycle before it (c = 1) sampled mc = [1 <= A]. The held state gives that first cycle the same length, and the cycles after it sample the decode as they do in counting, so the first div edge comes after 4M + A = N clocks at every N from 12 to 16.
+While rst is high the dividers are held statically one clock into the first cycle of a count. pll_count holds c = M with div low and drives mc = a1 or a0. pll_presc holds (q1 q2 q3) = 100 for A = 0 and 000 for A > 0, that is o1 = mc, o2 low and o3 high, with pout high and its clock gated off. In counting, the cycle that begins with the div edge (c = M) starts in 000 for A = 0 and in 001 for A > 0 and lasts 4 + [A > 0] clocks, because the cycle before it (c = 1) sampled mc = [1 <= A]. The held state is one clock into that cycle, so the first cycle after the release lasts 3 + [A > 0] clocks, and the cycles after it sample the decode as they do in counting. The first div edge therefore comes N - 1 clocks after edge 1, the first gated clock, at every N from 12 to 16.
 
 The held states are given in the following table.
 
 | N | M | A | c held | mc held | (q1 q2 q3) held | first prescaler cycle (clocks) |
 |---|---|---|---|---|---|---|
-| 12 | 3 | 0 | 3 | 0 | 000 | 4 |
-| 13 | 3 | 1 | 3 | 1 | 001 | 5 |
-| 14 | 3 | 2 | 3 | 1 | 001 | 5 |
-| 15 | 3 | 3 | 3 | 1 | 001 | 5 |
-| 16 | 4 | 0 | 4 | 0 | 000 | 4 |
+| 12 | 3 | 0 | 3 | 0 | 100 | 3 |
+| 13 | 3 | 1 | 3 | 1 | 000 | 4 |
+| 14 | 3 | 2 | 3 | 1 | 000 | 4 |
+| 15 | 3 | 3 | 3 | 1 | 000 | 4 |
+| 16 | 4 | 0 | 4 | 0 | 100 | 3 |
+
+mc turns from a1 or a0 to the decode when rst_loc falls, half a ring period before edge 1. The prescaler first samples it when q2 is high, on edge 2 for A = 0, where held value and decode are both low, and on edge 3 for A > 0, which leaves the complex gate 2.5 ring periods to settle.
 
 ### 2.2 Reset devices
 
-In pll_presc the reset devices sit beside the TSPC output stages. With the gated clock low, each output stage floats (its pull-up is off because y is precharged and its foot is off), so o1 is pulled up, o2 pulled down and o3 set by a two-device stack on each side gated by rst and mc. They take no part in counting, and the stacks of the 4/5 loop stay two devices high. They are 0.15 um wide, the kit's minimum, which adds an estimated 0.1 fF of drain to each loop node. The rst device of each o3 stack sits on the output, so that mc moving at the release couples only into the stack's midpoint. These devices take the raw rst, so they let go while pll_count still drives mc = a1 or a0. o1 to o3 then float until the first gated clock edge, for at most 1.5 ring periods plus the retiming delay, against half a period in counting.
+In pll_presc the reset devices sit beside the TSPC output stages. With the gated clock low, each output stage floats (its pull-up is off because y is precharged and its foot is off), so o3 is pulled up, o2 pulled down and o1 set to mc by a two-device stack on each side gated by rst and mcb. mcb comes from an inverter of the kit's minimum width (0.15 um), which puts 0.3 um of gate on mc. The reset devices take no part in counting, and the stacks of the 4/5 loop stay two devices high. They are 0.15 um wide, the kit's minimum, which adds an estimated 0.1 fF of drain to each loop node. The rst device of each o1 stack sits on the output, so that mc moving at the release couples only into the stack's midpoint. These devices take the raw rst, so they let go while pll_count still drives mc = a1 or a0. o1 to o3 then float until edge 1, for at most 2 ring periods plus the retiming delay, against half a period in counting.
 
 pll_count's clock pout is high while the prescaler is held, so the sampling and precharge devices of its flip-flops are off and x and y can be forced without a fight. x is pulled low and y is set to not m through a two-device stack on each side, and the output stage then gives c = M. The div flip-flop has xd pulled low and yd pulled high, which gives div low. mc is one complex gate, mc = not(rstb (c2 + gt) + rst az) with az = nor(a1, a0), so it changes from a1 or a0 to the decode only when pll_count's reset falls.
 
-With rst high every node that drives a gate is held at a rail by a device, whatever level clk_loc has, and a DC operating point of the two cells alone converged directly at tt without source stepping (exploratory deck of the cells of ab2baf4 with rst high, not kept). Only stack midpoints between two off devices sit at levels set by leakage (0.05 to 1.03 V), and these drive no gate.
+With rst high every node that drives a gate is held at a rail by a device, whatever level clk_loc has. Operating points of the two cells alone with rst high, at clk_loc low and high and at A = 0 and 1, held every gate node within 20 mV of a rail at tt, ss and ff (exploratory deck of the cells of f5a42d3, not kept). Only stack midpoints between two off devices sit at levels set by leakage (0.03 V to vdd - 0.04 V), and these drive no gate. ngspice reached these operating points through gmin or source stepping, and it did so on the same deck with the prescaler of ab2baf4 as well.
 
 ### 2.3 Retiming and clock gate
 
-rst is retimed in pll_presc by a static master-slave flip-flop on the falling edge of clk_loc. rst sets both latches at once, so the retimed reset rst_loc rises with rst and falls just after the first falling clk_loc edge after rst falls. The flip-flop's input is tied low, because the set overrides it whenever rst is high. The enable en follows the slave node through two small inverters and gates the clock, gclk = clk and en, through a NAND and an inverter that drives the twelve clocked gates of the prescaler (6.8 um). rst_loc is driven from en and releases pll_count. The slave can only change once clk_loc is below vdd minus a PMOS threshold, and en rises two stages later, so clk_loc is well low by then and the first gclk pulse is a whole one. The first rising clk_loc edge after the release (edge 1) therefore lies 0.5 to 1.5 ring periods after rst falls, and the first div edge follows the N-th rising clk_loc edge counted from edge 1.
+rst is retimed in pll_presc by three static latches in a row, open while clk_loc is low, high and low in turn: a sampling latch, then the master and the slave of a flip-flop on the falling edge. rst sets all three at once, so the retimed reset rst_loc rises with rst. The sampling latch closes on the rising clk_loc edge, so the first rising edge after rst falls (r0) takes rst low. The master passes it while clk_loc is high, and the slave passes it just after the falling edge that follows. The latches' input is tied low, because the set overrides it whenever rst is high. The enable en follows the slave through two small inverters and gates the clock, gclk = clk and en, through a NAND and an inverter that drives the twelve clocked gates of the prescaler (6.8 um). rst_loc is driven from en and releases pll_count. The slave can only change once clk_loc is below vdd minus a PMOS threshold, and en rises two stages later, so clk_loc is well low by then and the first gclk pulse is a whole one. Edge 1, the first rising clk_loc edge after the release, is r0 + T (T the ring period), 1 to 2 ring periods after rst falls. The first div edge follows the (N - 1)-th rising clk_loc edge counted from edge 1, which is the N-th counted from r0.
 
-The clean release holds while en rises before the next rising clk_loc edge. At 800 MHz en rose 134 ps after the falling clk_loc edge at tt and 192 ps at ss (exploratory deck of the two cells of 5bba223, whose prescaler is that of ab2baf4, not kept), which allows a clean release up to about 2.6 GHz at ss, well above the 910 MHz that band 7 reaches at vacc_hi at that corner. At ff, -40 C, en rose 96 ps after the edge.
+The first error at the PFD is then the pin delay plus the clk-to-div delay d of section 3, plus a part in [-T, 0) set by where rst falls within the ring period, less the frequency error times 20 ns. Before the frequency error, this places the first error between -1.08 ns (ff, 600 MHz) and +0.93 ns (ss) at every corner from 600 to 800 MHz, a window nearly centred on the reference edge.
+
+The following table gives the window measured with the divider bench's clk_loc driver at 800 MHz and N = 16, with rst falling 1.5 ns into the run and the clock moved over one period in tenths (exploratory deck of the cells of f5a42d3, schematic, not kept). gclk stayed within 2 mV of vss between the release and edge 1 in every run.
+
+| Corner | edge 1 after rst falls (periods) | en after the falling clk_loc edge (ps) |
+|---|---|---|
+| tt | 1.13 to 2.03 | 135 |
+| ss, 105 C, 1.14 V | 1.16 to 2.06 | 192 |
+
+A rising edge 0.03 periods (tt) or 0.06 periods (ss) after rst crossed half vdd did not yet take it, so the window starts that much late. The clean release holds while en rises before the next rising clk_loc edge. The slave and the enable are as in ab2baf4, and en rose 134 and 192 ps after the falling edge there as well, which allows a clean release up to about 2.6 GHz at ss, well above the 910 MHz that band 7 reaches at vacc_hi at that corner. At the 2.0 GHz clamp crossings en rose 95 ps (ff, -40 C, 1.26 V) and 118 ps (ff, 105 C, 1.14 V) after the falling edge (section 6).
 
 ### 2.4 Ports
 
@@ -48,9 +59,9 @@ The ports of the three cells are given in the following table.
 |---|---|---|---|
 | pll_presc | clk | in | clk_loc, full vdd swing |
 | pll_presc | rst | in | from the logic, high holds the prescaler and sets rst_loc |
-| pll_presc | mc | in | high divides by 5, low by 4, and sets the held q3 while rst is high |
+| pll_presc | mc | in | high divides by 5, low by 4, and sets the held q1 while rst is high |
 | pll_presc | pout | out | prescaler output, rises as q2 falls, high while held |
-| pll_presc | rst_loc | out | rst retimed on the falling clk edge, to pll_count's rst |
+| pll_presc | rst_loc | out | rst sampled on the rising clk edge and passed on the next falling one, to pll_count's rst |
 | pll_count | pout | in | counter clock |
 | pll_count | m2 m1 m0 | in | program count M, 3 or 4 for N = 12 to 16 |
 | pll_count | a1 a0 | in | swallow count A, 0 to 3 |
@@ -60,66 +71,70 @@ The ports of the three cells are given in the following table.
 | pll_div8 | clk | in | clk_loc |
 | pll_div8 | mon8 | out | clk divided by 8 |
 
-pll_top keeps its own ports and wires rst to pll_presc, with 10 fF (50 um) of wire on rst_loc. The device counts are 75 in pll_presc, 119 in pll_count and 33 in pll_div8, and the device areas 5.1, 8.3 and 1.8 um2 (`python3 benches/area.py` on ab2baf4). pll_presc now presents the clock gate, its local inverter and three clocked gates of the retiming flip-flop to clk_loc, about 3.8 um of gate against 6.8 um before, estimated from the gate widths and not simulated.
+pll_top keeps its own ports and wires rst to pll_presc, with 10 fF (50 um) of wire on rst_loc. The device counts are 88 in pll_presc, 119 in pll_count and 33 in pll_div8, and the device areas 5.5, 8.3 and 1.8 um2 (`python3 benches/area.py` on f5a42d3). pll_presc presents the clock gate, its local inverter and six clocked gates of the retiming latches to clk_loc, about 4.5 um of gate (3.8 um on ab2baf4, 6.8 um before the clock gate), estimated from the gate widths and not simulated.
 
 ## 3 Results
 
-Every figure below is from the schematic with estimated wire loads, on the cells and benches of commit ab2baf4. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 105 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first div edge against the clk_loc edges after rst_loc falls, the first full div period and every mon8 period. A mismatch is a period more than 0.25 clock cycles from N or 8, or a first div edge that does not fall between the N-th and the (N+1)-th clk_loc edge counted from edge 1.
+Every figure below is from the schematic with estimated wire loads, on the cells and benches of commit f5a42d3. The divider bench (`make bench-divider`) drives clk_loc from a PULSE with 40 ps edges through two kit inverters (Wn = 1 and 2 um) and 40 fF of wire, which gives a 107 ps 10 to 90% edge at tt. The program pins and rst are driven through 1 kohm, div is loaded with an inverter of about 5 fF and 30 fF of wire, and mon8 with an inverter of about 5 fF. Each run starts from reset and measures the first div edge against the clk_loc edges after rst_loc falls, the first full div period and every mon8 period. A mismatch is a period more than 0.25 clock cycles from N or 8, or a first div edge that does not fall between the (N - 1)-th and the N-th clk_loc edge counted from edge 1.
 
 The counting results at tt, 27 C and vdd = 1.20 V are given in the following table. The 800 MHz and fmax columns come from the divider bench, and the 500 MHz and 1.4 GHz columns from the div_range bench (`make bench-div_range`).
 
-| N | M | A | 500 MHz | 800 MHz | 1.4 GHz | 4.1 GHz (fmax) |
+| N | M | A | 500 MHz | 800 MHz | 1.4 GHz | 4.0 GHz (fmax) |
 |---|---|---|---|---|---|---|
 | 12 | 3 | 0 | 12.000 | 12.000 | 12.000 | 11.999 |
-| 13 | 3 | 1 | 12.999 | 13.000 | 12.999 | 12.884 |
+| 13 | 3 | 1 | 13.000 | 13.000 | 13.001 | 12.958 |
 | 14 | 3 | 2 | 14.000 | 14.000 | 14.000 | 14.000 |
-| 15 | 3 | 3 | 14.999 | 15.000 | 14.999 | 14.871 |
+| 15 | 3 | 3 | 15.000 | 15.000 | 15.001 | 14.958 |
 | 16 | 4 | 0 | 16.000 | 16.000 | 16.000 | 16.000 |
 
-mon8 measured 8.000 in every run, and divider_errors and range_errors were both 0. The divider bench finds fmax by bisection on a 100 MHz grid at N = 15 and then runs every N at that clock, stepping down when any N misses. At fmax the first full period after reset measures up to 0.13 cycles below N, inside the 0.25-cycle limit.
+mon8 measured 8.000 in every run, and divider_errors and range_errors were both 0. The divider bench finds fmax by bisection on a 100 MHz grid at N = 15 and then runs every N at that clock, stepping down when any N misses. At fmax the first full period after reset measures up to 0.042 cycles below N, inside the 0.25-cycle limit.
 
-The first div edge at 800 MHz, counted in clk_loc periods from edge 1 inclusive, is given in the following table with the chain's clk-to-div delay, the time from the N-th clk_loc edge to the div edge at half vdd.
+The first div edge at 800 MHz, counted in clk_loc periods from edge 1 inclusive, is given in the following table with the chain's clk-to-div delay d, the time from the (N - 1)-th clk_loc edge to the div edge at half vdd.
 
-| N | tt, start | tt, delay (ps) | ss, start | ss, delay (ps) | ff, start | ff, delay (ps) |
+| N | tt, start | tt, d (ps) | ss, start | ss, d (ps) | ff, start | ff, d (ps) |
 |---|---|---|---|---|---|---|
-| 12 | 12.412 | 516 | 12.581 | 726 | 12.307 | 384 |
-| 13 | 13.417 | 522 | 13.585 | 732 | 13.309 | 386 |
-| 14 | 14.418 | 522 | 14.586 | 733 | 14.310 | 387 |
-| 15 | 15.417 | 522 | 15.585 | 732 | 15.309 | 386 |
-| 16 | 16.411 | 514 | 16.579 | 724 | 16.306 | 383 |
+| 12 | 11.412 | 515 | 11.581 | 726 | 11.307 | 383 |
+| 13 | 12.417 | 521 | 12.586 | 732 | 12.309 | 386 |
+| 14 | 13.417 | 521 | 13.586 | 733 | 13.309 | 387 |
+| 15 | 14.417 | 521 | 14.586 | 732 | 14.309 | 386 |
+| 16 | 15.410 | 513 | 15.579 | 724 | 15.306 | 383 |
+
+Every first div edge falls one clk_loc period earlier against edge 1 than on ab2baf4, and every delay is within 1 ps of its value there, because the path from clk_loc to div is unchanged.
 
 The remaining figures are listed below.
 
 | Figure | tt | ss, 105 C, 1.14 V | ff, -40 C, 1.26 V |
 |---|---|---|---|
-| fmax_ghz, divider bench | 4.1 | 2.9 | 5.7 |
-| power_mw, dividers at 800 MHz, N = 16 | 0.078 | 0.068 | 0.089 |
-| clk_rise_ps, clk_loc | 105 | 145 | 75 |
+| fmax_ghz, divider bench | 4.0 | 2.9 | 5.7 |
+| power_mw, dividers at 800 MHz, N = 16 | 0.078 | 0.069 | 0.089 |
+| clk_rise_ps, clk_loc | 107 | 147 | 76 |
 | divider_errors | 0 | 0 | 0 |
 
-The power is taken from the dividers' own supply over one div period. It now includes the clock gate's drive of the prescaler's clocked gates, which the stand-in clk_loc buffer supplied before (0.045, 0.040 and 0.052 mW on the cells of 490b64f), and the retiming flip-flop's clocked gates. It still leaves out the charging of the clock inputs on clk_loc, which is drawn from pll_outbuf.
+The power is taken from the dividers' own supply over one div period. It includes the clock gate's drive of the prescaler's clocked gates and the retiming latches' clocked gates. It leaves out the charging of the clock inputs on clk_loc, which is drawn from pll_outbuf.
 
-The divider bench takes 2.2 to 2.6 CPU minutes a corner, the div_range bench 1.6, the presc bench 2.4 to 2.6 and each div_clamp run 0.7.
+The divider bench's fmax at tt is 4.0 GHz against 4.1 GHz on ab2baf4, while ss and ff are unchanged. At 4.1 GHz the bench's clk_loc peaks at 1.085 V. The first full period then measured 15.14 cycles at N = 14, and the prescaler divided by 6 instead of 5 at N = 15, where ab2baf4 still counted with periods up to 0.13 cycles short at N = 13 and 15. The same cell with the retiming of ab2baf4 and the new held state passed at 4.1 GHz, and with the new retiming and the old held state it failed (exploratory decks, not kept), so the loss comes from the retiming latches' added clocked gates (0.7 um) on a clock that is already at its swing limit. 4.0 GHz is twice the 1955 MHz that the ring can reach (section 6), and the presc bench, which sets presc_fmax, is unchanged (section 4).
+
+The divider bench takes 2.3 to 2.4 CPU minutes a corner, the div_range bench 1.4, the presc bench 2.6 to 2.8 and each div_clamp run 0.7.
 
 ## 4 Prescaler fmax
 
 The presc bench (`make bench-presc`) drives pll_presc alone as the divider bench drives clk_loc, with an inverter of pll_div8's clocked gate widths on clk_loc, and loads pout with 10 fF of wire and four inverters holding the gate widths that each pll_count flip-flop puts on pout. mc and rst come through 1 kohm, and rst_loc carries 10 fF and an inverter of pll_count's reset gate widths. For each modulus the bench holds mc, releases rst at 1 ns, leaves out the first 3 output periods and requires 20 periods that each lie within 0.25 clocks of the modulus. The lowest clock, 1000 MHz, must pass, and seven halvings between 1000 and 7400 MHz then give the highest passing clock on the 50 MHz grid. fmax_mhz is the lower of the two moduli.
 
-The cell of 490b64f was run with a copy of the bench whose include and instance line name that cell (vdd vss clk mc pout), under build/exp and not kept, with `benches/run_deck DECK --corner C`. The new cell was run with `make bench-presc CORNER=C` on ab2baf4. Both come from the schematic, and the figures are given in the following table.
+The cell of f5a42d3 was run with `make bench-presc CORNER=C`, and the figures are given in the following table beside those of ab2baf4 (same bench) and of 490b64f, the cell before the reset and the clock gate (a copy of the bench whose include and instance line name that cell, vdd vss clk mc pout, run with `benches/run_deck DECK --corner C` and not kept). All come from the schematic.
 
-| Corner | 490b64f, by 4 (MHz) | 490b64f, by 5 (MHz) | 490b64f, fmax_mhz | ab2baf4, by 4 (MHz) | ab2baf4, by 5 (MHz) | ab2baf4, fmax_mhz |
-|---|---|---|---|---|---|---|
-| tt | 4050 | 3550 | 3550 | 4100 | 4100 | 4100 |
-| ss, 105 C, 1.14 V | 2800 | 2450 | 2450 | 2900 | 2900 | 2900 |
-| ff, -40 C, 1.26 V | 5750 | 4950 | 4950 | 5700 | 5700 | 5700 |
+| Corner | f5a42d3, by 4 (MHz) | f5a42d3, by 5 (MHz) | f5a42d3, fmax_mhz | ab2baf4, fmax_mhz | 490b64f, fmax_mhz |
+|---|---|---|---|---|---|
+| tt | 4100 | 4100 | 4100 | 4100 | 3550 |
+| ss, 105 C, 1.14 V | 2900 | 2900 | 2900 | 2900 | 2450 |
+| ff, -40 C, 1.26 V | 5700 | 5700 | 5700 | 5700 | 4950 |
 
-The reset devices cost no speed, because the clock gate gives the prescaler a sharper clock than clk_loc, which no longer carries the twelve clocked gates. The new cell meets the 2000 MHz of presc_fmax at ss with 900 MHz to spare. Its limit is the clock path, not the 4/5 loop: at 4150 MHz and tt clk_loc swings only from 0.05 to 1.08 V and gclk stays above 0.15 V (exploratory run of the bench deck at that clock, not kept), so both moduli fail at the same clock.
+Neither the reset devices nor the retiming latch cost speed on this bench, because the clock gate gives the prescaler a sharper clock than clk_loc, which no longer carries the twelve clocked gates. The cell meets the 2000 MHz of presc_fmax at ss with 900 MHz to spare. Its limit is the clock path, not the 4/5 loop: at 4150 MHz and tt clk_loc swings only from 0.05 to 1.08 V and gclk stays above 0.15 V (exploratory run of the bench deck on ab2baf4 at that clock, not kept), so both moduli fail at the same clock.
 
 ## 5 Edge jitter
 
 The edge jitter of the div path follows the dissertation on low-phase-noise PLL synthesizers, Sections 4.5 to 4.7, and the architecture, section 7. For each stage the output noise is taken from .noise with the input held at the switching point (the input voltage at which the output is at vdd/2), integrated from 1 MHz to 100 GHz. It is divided by the slope of the real cell's output at its crossing, taken from a transient at 800 MHz and N = 16 with 200 steps a cycle. The stages are summed in power.
 
-The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter` on ab2baf4).
+The stages and their jitter at tt are given in the following table (div_jitter bench, `make bench-div_jitter` on f5a42d3, the same to 1 fs as on ab2baf4, because the retiming is not on the div path).
 
 | Stage | Edge | sigma (fs) |
 |---|---|---|
@@ -136,19 +151,19 @@ Note the following limits of the estimate. The noise is computed on replicas of 
 
 ## 6 Clamp frequency
 
-The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run on ab2baf4 with `benches/run_deck benches/blocks/div_clamp.sp --corner ff` (ff, -40 C, 1.26 V) and with a copy of the deck that sets `.param vdd=1.14` and `.param vaux=2.375` after the header, run with `--corner ff --temp 105`. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
+The dividers must also count at the highest frequency the ring can reach in normal operation. That is band 7 with vctrl at vdd, where vset is held by the clamp of pll_cal. The vring_max bench measured 1955 MHz on clk_loc at ff, -40 C, 1.26 V (vring 1.232 V) and 1516 MHz at ff, 105 C, 1.14 V (oscillator notes, section 6). The div_clamp bench is the div_range bench with one clock of 2.0 GHz, and it flags a div period more than 0.25 cycles from N or any mon8 period more than 0.25 cycles from 8. It was run on f5a42d3 with `benches/run_deck benches/blocks/div_clamp.sp --corner ff` (ff, -40 C, 1.26 V) and with a copy of the deck that sets `.param vdd=1.14` and `.param vaux=2.375` after the header, run with `--corner ff --temp 105`. The hot crossing was clocked at 2.0 GHz as well, above its own clamp frequency.
 
-The first full div period after reset at each crossing is given in the following table (schematic).
+The first full div period after reset at each crossing is given in the following table (schematic), with the figures of ab2baf4 for comparison.
 
-| N | ff, -40 C, 1.26 V | ff, 105 C, 1.14 V |
-|---|---|---|
-| 12 | 12.000 | 12.000 |
-| 13 | 13.001 | 13.001 |
-| 14 | 14.000 | 14.000 |
-| 15 | 15.001 | 15.001 |
-| 16 | 16.000 | 16.000 |
+| N | ff, -40 C, 1.26 V | ff, 105 C, 1.14 V | ab2baf4, both crossings |
+|---|---|---|---|
+| 12 | 12.000 | 12.000 | 12.000 |
+| 13 | 12.999 | 12.999 | 13.001 |
+| 14 | 14.000 | 14.000 | 14.000 |
+| 15 | 14.999 | 14.999 | 15.001 |
+| 16 | 16.000 | 16.000 | 16.000 |
 
-clamp_errors was 0 at both crossings. The bench checks the first full period, not the first div edge, so the start itself was not checked at 2.0 GHz.
+clamp_errors was 0 at both crossings. The bench checks the first full period, not the first div edge. A copy of each deck that also measures the start at 2.0 GHz (under build/exp, not kept) placed the first div edge 0.74 to 0.75 periods (cold) and 0.91 to 0.93 periods (hot) after the (N - 1)-th clk_loc edge counted from edge 1 at every N, as the start check of the divider bench requires, with en rising 95 and 118 ps after the falling clk_loc edge.
 
 ## 7 Start on the ring chain
 
@@ -220,7 +235,7 @@ With the series reset device taken out of the div flip-flop's sampling stage and
 
 ### 8.5 First error at ss above 1.5 ns
 
-At ss the first error reached +2.0 ns at N = 12 and +1.78 ns at N = 13, above 1.5 ns plus the frequency error's share (section 7). The error is the pin delay (about 0.2 ns) plus the clk-to-div delay (0.73 ns at ss, section 3), within half a ring period (0.83 ns at 600 MHz), plus the frequency error's share, so its worst is about 1.8 ns at ss and N = 12 before the frequency error. The retiming places edge 1 exactly as intended, and every count is right. The window cannot be met at ss and N = 12 to 13 without a clk-to-div delay under about 0.5 ns, or a start window that is centred on the reference edge. Neither was made. The first pulse is an up pulse of at most 2.4 ns, in the direction that the delay always gives, and its charge on vctrl depends on the pump code that the logic sets for the first pairs.
+The first phase-aligned start retimed rst on the falling clk_loc edge alone and held the prescaler at 000 (A = 0) or 001 (A > 0), so edge 1 lay 0.5 to 1.5 ring periods after rst fell and the first div edge followed the N-th rising edge counted from it. The first error was then the pin delay plus the clk-to-div delay within half a ring period, pin + d + [-T/2, +T/2). With d = 0.73 ns at ss it reached +2.0 ns at N = 12 and +1.78 ns at N = 13, and four of the 30 edge cases at ss missed the 1.5 ns bound (`make edges CORNER=ss` on ab2baf4, schematic). rst is now sampled on the rising clk_loc edge and the prescaler is held one clock later (sections 2.1 and 2.3), which puts the window at pin + d + [-T, 0). Every case at ss now lies inside the bound, the worst at +1.30 ns (section 7).
 
 ### 8.6 Clock enable taken off rst_loc
 
@@ -232,16 +247,16 @@ clk_loc must reach full vdd swing with edges near 100 ps. The dividers hold thei
 
 ## 10 Divider bench at ss and ff
 
-The divider bench was run at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` on ab2baf4 (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table, with those of the cells of 490b64f for comparison.
+The divider bench was run at each outer corner with `make bench-divider CORNER=ss` and `CORNER=ff` on f5a42d3 (run folders build/runs/divider-ss and divider-ff). All figures come from the schematic and are given in the following table, with those of ab2baf4 for comparison.
 
-| Figure | ss, ab2baf4 | ss, 490b64f | ff, ab2baf4 | ff, 490b64f |
+| Figure | ss, f5a42d3 | ss, ab2baf4 | ff, f5a42d3 | ff, ab2baf4 |
 |---|---|---|---|---|
-| div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.001 | 0.002 | 0.000 | 0.001 |
+| div period at 800 MHz, worst distance from N over N = 12 to 16 (cycles) | 0.001 | 0.001 | 0.000 | 0.000 |
 | mon8 period (cycles) | 8.000 | 8.000 | 8.000 | 8.000 |
-| fmax_ghz | 2.9 | 2.5 | 5.7 | 4.9 |
-| div period at fmax, worst distance from N (cycles) | 0.109 | 0.008 | 0.093 | 0.011 |
-| clk_loc rise time (ps) | 145 | 157 | 75 | 83 |
-| power_mw at 800 MHz, N = 16 | 0.068 | 0.040 | 0.089 | 0.052 |
+| fmax_ghz | 2.9 | 2.9 | 5.7 | 5.7 |
+| div period at fmax, worst distance from N (cycles) | 0.124 | 0.109 | 0.111 | 0.093 |
+| clk_loc rise time (ps) | 147 | 145 | 76 | 75 |
+| power_mw at 800 MHz, N = 16 | 0.069 | 0.068 | 0.089 | 0.089 |
 | divider_errors | 0 | 0 | 0 | 0 |
 
-At ss every N counts at 2.9 GHz, well above the 910 MHz that band 7 reaches at vacc_hi in the characterisation of that corner. The divider bench at ff, 105 C and 1.14 V was not run again on the new cells.
+At ss every N counts at 2.9 GHz, well above the 910 MHz that band 7 reaches at vacc_hi in the characterisation of that corner. The divider bench at ff, 105 C and 1.14 V was not run on these cells.
