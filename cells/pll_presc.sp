@@ -61,7 +61,7 @@ XM35  pout o2   vss  vss  sg13_lv_nmos w=0.6u l=0.13u  $ drives six counter cloc
 * ---------------------------------------------------------------------------
 * The output stages float while gclk is low, so these devices set o1 to o3
 * without a fight. They sit beside the 4/5 loop, never in its stacks, and the
-* rst device of the o1 stack is placed on the output, so that mc moving at the
+* rst device of each o1 stack is placed on the output, so that mc moving at the
 * release couples only into the stack's midpoints.
 XM36  rstb rst  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  $ minimum, static control
 XM37  rstb rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u  $ minimum, static control
