@@ -58,7 +58,7 @@ crossings: build
 
 handoff: build
 	signoff extract signoff/pll_vco.toml pll_vco
-	$(PYTHON) benches/handoff.py --extracted build/extracted/pll_vco.spice --shunt slow_cold
+	$(PYTHON) benches/handoff.py --extracted build/extracted/pll_vco.spice
 
 # ---------------------------------------------------------------------------
 # model agreement over N and corner, outside CI

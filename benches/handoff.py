@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import characterise
 import crossings
 import loop
+import opcheck
 import pllbench
 
 ROOT      = pllbench.ROOT
@@ -33,7 +34,7 @@ REF_DELAY        = 10e-9       # first reference rising edge
 START_CYCLES     = 8           # ring start and regulator settling on vtrim_hi before the trim ends
 CODE_CYCLES      = 7           # trim code steps on vmid, then one cycle on vctrl before hold falls
 PIN_DELAY        = 200e-12     # logic clock to pin
-HOLD_LAG         = 0.5 * PERIOD  # hold falls on the reference's falling edge after rst (pll_sequencer)
+HOLD_LAG         = 0.0         # hold falls with rst (pll_sequencer)
 PIN_EDGE         = 50e-12
 REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
@@ -192,16 +193,6 @@ def trim_pins(code):
     return text
 
 
-def divider_state():
-    """.ic of clk_loc low, for the operating point only.
-
-    rst is high through the operating point, so the prescaler and the counters
-    hold their start state by their own devices. clk_loc is held low as the
-    loop bench holds it (loop.counter_state), for pll_div8.
-    """
-    return loop.clock_ic()
-
-
 def handoff_deck(setup, stop, wave, saves):
     m_count, a_swallow = loop.divider_program(setup["n"])
     released = [(None, 1), (CODE_CYCLES + 1, 0)]
@@ -218,34 +209,33 @@ def handoff_deck(setup, stop, wave, saves):
         + "v_ref   ref_src 0 pulse(0 {vdd} %.6g 100p 100p 9.9n 20n)\n" % REF_DELAY
         + "r_ref   ref_src ref 100\n\n"
         + "* logic pins from the end of the trim windows\n"
-        + "* Reset, hold and precharge are held through the operating point, and\n"
-        + "* are the only initial state the run has.\n"
+        + "* Reset, hold and precharge are high through the operating point.\n"
         + loop.pin("pd", "0") + select_pins() + trim_pins(setup["code"])
         + loop.code_pins("b", setup["band"], 3)
         + loop.code_pins("m", m_count, 3) + loop.code_pins("a", a_swallow, 2)
         + stepped("hold", released, lag=HOLD_LAG) + stepped("pre", released) + stepped("rst", released)
-        + divider_state() + setup.get("shunt", "")
-        + "\n.options method=trap\n"
+        + "\n* both bias cores and pll_div8 held for the operating point only\n"
+        + setup["holds"] + characterise.NO_DIRECT
+        + ".options method=trap\n"
         + ".control\n"
-        + "save %s\n" % " ".join(saves)
+        + "save %s %s\n" % (" ".join(saves), BIAS.saves())
         + loop.tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
+        + BIAS.lines("tran")
         + "set wr_singlescale\nset wr_vecnames\n"
         + "wrdata %s %s\n" % (wave, " ".join(saves))
         + ".endc\n.end\n")
 
 
 def hold_edge():
-    """The reference edge on which pre and rst fall, taken as the start; hold falls HOLD_LAG later."""
+    """The reference edge on which hold, pre and rst fall, taken as the start."""
     return edge_time(CODE_CYCLES + 1)
 
 
+# The filter follows the precharge buffer, so the check has no control preset.
+BIAS = opcheck.Probe(top="xdut", control=None)
+
 SAVES = ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)", "v(xdut.gate)",
          "v(clk_out)"]
-
-# At ss, -40 C the operating point of the whole PLL diverges through every gmin
-# and source step without node shunts, so a case can be given them on request.
-SHUNT = ("\n* 1 Tohm on every node: the operating point has no solution here without it\n"
-         ".options rshunt=1e12\n")
 
 
 # ---------------------------------------------------------------------------
@@ -273,6 +263,8 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
     else:
         run = last_run(case, n)
     setup = dict(case=case_tag(case, n), run=run, n=n, model_cycles=MODEL_CYCLES)
+    if simulate:
+        setup["holds"] = loop.operating_holds(run)
     if band is not None:
         setup.update(band=band, code=code, char=None)
         return setup
@@ -313,7 +305,8 @@ def transistor(setup, stop):
                                    stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    pllbench.checked_log(process.returncode, "handoff.sp", log)
+    text = pllbench.checked_log(process.returncode, "handoff.sp", log)
+    BIAS.check(pllbench.figures(text, log), source="%s handoff.sp" % setup["case"])
     return usage.ru_utime + usage.ru_stime
 
 
@@ -444,14 +437,18 @@ def probe_report(setup):
     path = os.path.join(run.folder, "handoff.txt")
     wave = characterise.read_columns(path)
     times = wave["time"]
-    for at in [edge_time(k) for k in (-START_CYCLES, -4, 0, 3, CODE_CYCLES, CODE_CYCLES + 1)] + [times[-1]]:
+    marks = [edge_time(k) for k in (-START_CYCLES, -4, 0, 3, CODE_CYCLES, CODE_CYCLES + 1)]
+    for at in [t for t in marks if t < times[-1]] + [times[-1]]:
         print("# %.1f ns: vctrl %.4f vset %.4f vring %.4f" % (
-            at * 1e9, *(characterise.interpolate(times, wave[n], min(at, times[-1]))
+            at * 1e9, *(characterise.interpolate(times, wave[n], at)
                         for n in ("v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)"))))
     clock = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
     divider = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
     print("# first clk_out edge %.2f ns, %d edges" % (clock[0] * 1e9 if clock else -1, len(clock)))
     print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
+    if times[-1] < hold_edge() + HOLD_LAG + 2 * PERIOD:
+        print("# the probe ends before the first pair of edges after the release")
+        return
     first_move, largest_move = vctrl_moves(run, hold_edge())
     print("# vctrl moved %.1f mV over the first pair of edges, %.1f mV in all" % (first_move * 1e3, largest_move * 1e3))
 
@@ -480,7 +477,6 @@ def main():
     parser.add_argument("--probe", type=float, default=None, metavar="NS", help="short run, no lock")
     parser.add_argument("--band", type=int, default=None, help="probe only, skips the characterisation")
     parser.add_argument("--code", type=int, default=None)
-    parser.add_argument("--shunt", default="", metavar="CASE,CASE", help="cases run with 1 Tohm node shunts")
     parser.add_argument("--report", action="store_true", help="read the runs made so far, run no ngspice")
     args = parser.parse_args()
     cases = args.cases.split(",")
@@ -499,13 +495,6 @@ def main():
         pllbench.fail("--report reads full runs, not a probe")
     setups = [prepare(case, args.n, args.extracted, args.band, args.code, not args.report)
               for case in cases]
-    shunted = set(name for name in args.shunt.split(",") if name)
-    if shunted - set(cases):
-        pllbench.fail("--shunt names a case that is not run: %s" % ", ".join(sorted(shunted - set(cases))))
-    for case, setup in zip(cases, setups):
-        if case in shunted:
-            setup["shunt"] = SHUNT
-            print("# %s runs with 1 Tohm node shunts" % setup["case"])
 
     # whole-PLL runs side by side
     probe = None if args.probe is None else args.probe * 1e-9

@@ -117,23 +117,20 @@ def divider_program(n):
     return m, a
 
 
-def counter_state(setup):
-    """.ic of clk_loc low, for the operating point of the transistor dividers.
+def operating_holds(run, behavioural=frozenset()):
+    """.ic lines of both bias cores and of pll_div8, for the operating point of a whole-PLL deck.
 
     rst is high through the operating point, so pll_presc and pll_count hold
-    their start state by their own devices and need no .ic of their nodes.
-    The ring rests at its trip point in the operating point, and so does the
-    self-biased buffer, which left every divider latch on a mid-rail clock.
-    pll_div8 has no reset, so clk_loc is still held low for it.
+    their start state by their own devices. pll_div8 has no reset, and the
+    ring and buffer rest at their trip point, so its stages sit on a mid-rail
+    clock. A cell given as its behavioural stand-in is not held.
     """
-    if not setup["counter_ic"]:
-        return ""
-    return clock_ic()
-
-
-def clock_ic():
-    """.ic line of clk_loc low, in pll_top instance xdut."""
-    return ".ic v(xdut.clk_loc)=0\n"
+    text = ""
+    if "pll_bias" not in behavioural:
+        text += characterise.core_hold(characterise.bias_cores(run), "xdut.xbias")
+    if "pll_div8" not in behavioural:
+        text += characterise.monitor_hold(run, "xdut.xdiv8")
+    return text
 
 
 def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
@@ -160,10 +157,12 @@ def loop_deck(setup, stop, hold_fall, ref_delay, wave, saves):
         + code_pins("m", m_count, 3) + code_pins("a", a_swallow, 2)
         + pin("rst", "pwl(0 {vdd} 10n {vdd} 10.05n 0)")
         + "\n* The preset stands for the precharge and band search, which are not simulated.\n"
-        + "* The low clock holds for the operating point only (loop bring-up notes, section 5).\n"
         + ".ic v(xdut.vctrl)=%.5f v(xdut.xlf.vz)=%.5f\n" % (vctrl, vctrl)
-        + counter_state(setup)
-        + "\n.options method=trap\n"
+        + "\n* Both bias cores and pll_div8 are held for the operating point only, and the\n"
+        + "* point starts from gmin stepping. Without either, it failed at ff, -40 C or at\n"
+        + "* ss, -40 C (power-up notes, section 3).\n"
+        + setup["holds"] + characterise.NO_DIRECT
+        + ".options method=trap\n"
         + ".control\n"
         + "save %s\n" % " ".join(saves + ([TOP.saves()] if probe else []))
         + tran_line(stop, 1.02 * setup["n"] * FREF) + "\n"
@@ -288,7 +287,7 @@ def lock_setup(run, n=N_DIV, behavioural=frozenset(), corner="tt"):
     print("# calibrated: band %d, code %d, vlock %.4f V, Kvco %.3f GHz/V"
           % (band, code, vctrl, kvco / 1e9))
     setup = dict(n=n, vdd=run.vdd, band=band, code=code, vctrl=vctrl, vlock=vctrl, kvco=kvco,
-                 char=char, cpu_char=cpu_char, counter_ic="pll_count" not in behavioural,
+                 char=char, cpu_char=cpu_char, holds=operating_holds(run, behavioural),
                  opcheck="pll_bias" not in behavioural,
                  search_band=notes["search_band"], gain_vctrl=notes["gain_vctrl"],
                  curve_bands=sorted(notes["curves"]))

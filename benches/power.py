@@ -69,7 +69,7 @@ def lock_setup(run, corner):
     print("# band %d, code %d, vset %.4f V, Kvco %.3f GHz/V" % (band, code, vctrl, kvco / 1e9))
 
     setup = dict(n=N_DIV, vdd=run.vdd, band=band, code=code, vctrl=vctrl, kvco=kvco,
-                 counter_ic=True, opcheck=True)
+                 holds=loop.operating_holds(run), opcheck=True)
 
     # open loop, preset refined once
     f_open, edges = loop.open_loop(run, setup, "open")

@@ -35,7 +35,6 @@ BIAS           = opcheck.Probe()
 TRIM_STEP      = 1.25
 TRIM_WINDOW    = 128          # reference cycles of each trim count
 MON_DIVIDE     = 8
-MONITOR_NODES  = ("o1", "o2", "o3")   # pll_div8 outputs, held high for the operating point
 RTL_TOP        = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 
 
@@ -247,22 +246,6 @@ def plate_levels(run, band, vlock):
     return ".ic " + " ".join("v(xvco.%s)=%.4f" % (name, level) for name in plates) + "\n"
 
 
-def monitor_hold(run):
-    """.ic line of pll_div8 with every stage precharged, the state that it keeps on a low clock."""
-    path = os.path.join(run.folder, "cells.spice")
-    if not os.path.exists(path):
-        pllbench.fail("%s is missing" % path)
-    with open(path) as f:
-        cells = f.read()
-    body = re.search(r"^\.subckt\s+pll_div8\b(.*?)^\.ends", cells, re.M | re.S | re.I)
-    if not body:
-        pllbench.fail("the run's cells hold no pll_div8")
-    missing = [name for name in MONITOR_NODES if not re.search(r"\b%s\b" % name, body.group(1))]
-    if missing:
-        pllbench.fail("pll_div8 has no net %s" % ", ".join(missing))
-    return ".ic " + " ".join("v(xdiv8.%s)={vdd}" % name for name in MONITOR_NODES) + "\n"
-
-
 def window():
     """Start and end of the measured part of the rippled run."""
     return SETTLE, SETTLE + (RIPPLE_PERIODS + 0.2) / RIPPLE_HZ
@@ -368,7 +351,7 @@ def main():
     saves = ["v(clk_out)", "v(vset)", "v(vctrl)", "v(vring)"]
     plates = plate_levels(run, band, vlock)
     settle, stop = window()
-    run.deck("supply.sp", supply_deck(band, code, vlock, plates, cores, monitor_hold(run),
+    run.deck("supply.sp", supply_deck(band, code, vlock, plates, cores, characterise.monitor_hold(run),
                                       "supply.txt", saves, stop))
     BIAS.check(run.ngspice("supply.sp"), vlock, source="supply.sp")
     path = os.path.join(run.folder, "supply.txt")

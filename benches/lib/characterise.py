@@ -238,6 +238,31 @@ def with_core_hold(deck, cores, instance="xbias"):
                         + core_hold(cores, instance) + "\n.control\n", 1)
 
 
+# ---------------------------------------------------------------------------
+# pll_div8 held for a transient's operating point
+# ---------------------------------------------------------------------------
+# pll_div8 has no reset, and its TSPC stages are held by leakage alone on a
+# stopped or mid-rail clock, so the last gmin step can fail on them (bias and
+# calibration notes, section 10.3).
+MONITOR_NODES = ("o1", "o2", "o3")
+
+
+def monitor_hold(run, instance="xdiv8"):
+    """.ic line of pll_div8 instance with every stage precharged, the state that it keeps on a low clock."""
+    path = os.path.join(run.folder, "cells.spice")
+    if not os.path.exists(path):
+        pllbench.fail("%s is missing" % path)
+    with open(path) as f:
+        cells = f.read()
+    body = re.search(r"^\.subckt\s+pll_div8\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        pllbench.fail("the run's cells hold no pll_div8")
+    missing = [name for name in MONITOR_NODES if not re.search(r"\b%s\b" % name, body.group(1))]
+    if missing:
+        pllbench.fail("pll_div8 has no net %s" % ", ".join(missing))
+    return ".ic " + " ".join("v(%s.%s)={vdd}" % (instance, name) for name in MONITOR_NODES) + "\n"
+
+
 SHUNT = ".option rshunt=1e12\n"
 
 

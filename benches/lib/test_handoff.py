@@ -15,6 +15,9 @@ from benchtest import QuietFailure as Failing
 import handoff
 
 PERIOD = 20e-9
+HOLDS = (".ic v(xdut.xbias.vbn)=0.439147 v(xdut.xbias.vbn_pump)=0.450367\n"
+         ".ic v(xdut.xdiv8.o1)={vdd} v(xdut.xdiv8.o2)={vdd} v(xdut.xdiv8.o3)={vdd}\n")
+SETUP = dict(case="tt", n=16, band=5, code=3, holds=HOLDS)
 
 
 def series(errors, skip=()):
@@ -139,6 +142,44 @@ class Pins(unittest.TestCase):
     def test_hold_falls_one_cycle_after_vctrl(self):
         self.assertAlmostEqual(handoff.hold_edge() - handoff.edge_time(handoff.CODE_CYCLES), PERIOD,
                                delta=1e-15)
+
+    def test_hold_pre_and_rst_fall_together(self):
+        text = handoff.handoff_deck(SETUP, 400e-9, "handoff.txt", handoff.SAVES)
+        release = handoff.hold_edge() + handoff.PIN_DELAY
+        level = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + handoff.PIN_EDGE)
+        for name in ("hold", "pre", "rst"):
+            self.assertIn("v_%s  %s_src 0 %s\n" % (name, name, level), text)
+
+    def test_model_held_for_the_pin_delay(self):
+        calls = []
+        original = (handoff.loop.model, handoff.lock_point)
+        handoff.loop.model = lambda *args, **keywords: calls.append(args)
+        handoff.lock_point = lambda path: 1e-6
+        try:
+            handoff.model_lock(types.SimpleNamespace(folder=tempfile.gettempdir()),
+                               dict(SETUP, char="char.txt", model_cycles=10), 0.6, "model")
+        finally:
+            handoff.loop.model, handoff.lock_point = original
+        args = list(calls[0])
+        self.assertAlmostEqual(args[args.index("--hold-delay") + 1], 225e-12, delta=1e-15)
+        self.assertNotIn("--first-divider", args)
+
+
+class Deck(unittest.TestCase):
+    def test_held_for_the_operating_point_without_shunts(self):
+        text = handoff.handoff_deck(SETUP, 400e-9, "handoff.txt", handoff.SAVES)
+        self.assertIn("\n" + HOLDS + ".options noopiter\n.options method=trap\n.control\n", text)
+        self.assertNotIn("rshunt", text)
+        self.assertNotIn("clk_loc", text)
+        self.assertEqual(text.count(".ic "), 2)
+
+    def test_bias_read_at_the_start(self):
+        lines = handoff.handoff_deck(SETUP, 400e-9, "handoff.txt", handoff.SAVES).splitlines()
+        tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+        self.assertEqual(lines[tran + 1], "let op_vdd_v = v(vdd)[0]")
+        self.assertIn("v(xdut.xbias.vbp)", lines[tran - 1])
+        self.assertNotIn("op_vctrl_v", "\n".join(lines))
+        self.assertIn("wrdata handoff.txt " + " ".join(handoff.SAVES), lines)
 
 
 if __name__ == "__main__":

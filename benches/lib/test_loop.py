@@ -13,7 +13,15 @@ sys.path.insert(0, os.path.dirname(LIB))
 from benchtest import QuietFailure, StandInRun, bias_figures
 import loop
 
-SETUP = dict(n=16, vdd=1.14, band=5, code=3, vctrl=0.57, counter_ic=True)
+HOLDS = (".ic v(xdut.xbias.vbn)=0.439147 v(xdut.xbias.vbn_pump)=0.450367\n"
+         ".ic v(xdut.xdiv8.o1)={vdd} v(xdut.xdiv8.o2)={vdd} v(xdut.xdiv8.o3)={vdd}\n")
+SETUP = dict(n=16, vdd=1.14, band=5, code=3, vctrl=0.57, holds=HOLDS)
+CORES = dict(core_vbn_v=0.439147, core_vbn_pump_v=0.450367)
+DIV8 = (".subckt pll_div8 vdd vss clk mon8\n"
+        "XM7  o1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
+        "XM18 o2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        "XM29 o3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        ".ends pll_div8\n")
 
 
 def deck(**changed):
@@ -37,10 +45,47 @@ class Deck(unittest.TestCase):
         self.assertIn("v(xdut.ib_ea)", save)
         self.assertEqual(wrdata, "wrdata open.txt v(xdut.div) v(clk_out)")
 
+    def test_held_for_the_operating_point_without_shunts(self):
+        text = deck()
+        self.assertIn("\n" + HOLDS + ".options noopiter\n.options method=trap\n.control\n", text)
+        self.assertNotIn("rshunt", text)
+        self.assertNotIn("clk_loc", text)
+        self.assertEqual(text.count(".ic "), 3)
+
+    def test_rst_falls_after_the_operating_point(self):
+        self.assertIn("v_rst  rst_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)\n", deck())
+
     def test_no_probe_on_a_behavioural_bias(self):
         text = deck(opcheck=False)
         self.assertNotIn("op_", text)
         self.assertIn("\nsave v(xdut.div) v(clk_out)\n", text)
+
+
+class Holds(QuietFailure):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+        with open(os.path.join(self.folder, "cells.spice"), "w") as f:
+            f.write(DIV8)
+
+    def test_cores_and_monitor_of_pll_top(self):
+        run = StandInRun(self.folder, dict(CORES, **bias_figures(control=None)))
+        self.assertEqual(loop.operating_holds(run), HOLDS)
+        self.assertIn("bias_cores.sp", run.decks)
+
+    def test_behavioural_cells_are_not_held(self):
+        run = StandInRun(self.folder, dict(CORES, **bias_figures(control=None)))
+        self.assertEqual(loop.operating_holds(run, {"pll_bias"}), HOLDS.splitlines(True)[1])
+        self.assertNotIn("bias_cores.sp", run.decks)
+        self.assertEqual(loop.operating_holds(run, {"pll_div8"}), HOLDS.splitlines(True)[0])
+        self.assertEqual(loop.operating_holds(run, {"pll_bias", "pll_div8"}), "")
+
+    def test_dead_bias_or_missing_monitor_fails(self):
+        run = StandInRun(self.folder, dict(CORES, **bias_figures(control=None, vbn=0.0)))
+        self.assertIn("bias_cores.sp: operating point rejected", self.message(loop.operating_holds, run))
+        run = StandInRun(self.folder, dict(CORES, **bias_figures(control=None)))
+        os.remove(os.path.join(self.folder, "cells.spice"))
+        self.assertFails(loop.operating_holds, run)
 
 
 class Check(QuietFailure):

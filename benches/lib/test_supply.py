@@ -10,6 +10,7 @@ import unittest
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benchtest import QuietFailure as Failing, StandInRun, bias_figures
+import characterise
 import supply
 
 BANDS = [420e6, 500e6, 580e6, 660e6, 740e6, 820e6, 900e6, 980e6]
@@ -218,18 +219,18 @@ class OperatingPoint(Failing):
         with open(os.path.join(self.folder, "cells.spice"), "w") as f:
             f.write(DIV8)
         run = StandInRun(self.folder, {})
-        self.assertEqual(supply.monitor_hold(run), MONITOR)
+        self.assertEqual(characterise.monitor_hold(run), MONITOR)
 
     def test_monitor_without_its_nets_fails(self):
         run = StandInRun(self.folder, {})
         with open(os.path.join(self.folder, "cells.spice"), "w") as f:
             f.write(DIV8.replace(" o3 ", " q3 "))
-        self.assertIn("no net o3", self.message(supply.monitor_hold, run))
+        self.assertIn("no net o3", self.message(characterise.monitor_hold, run))
         with open(os.path.join(self.folder, "cells.spice"), "w") as f:
             f.write(DIV8.replace("pll_div8", "pll_div4"))
-        self.assertIn("no pll_div8", self.message(supply.monitor_hold, run))
+        self.assertIn("no pll_div8", self.message(characterise.monitor_hold, run))
         os.remove(os.path.join(self.folder, "cells.spice"))
-        self.assertFails(supply.monitor_hold, run)
+        self.assertFails(characterise.monitor_hold, run)
 
 if __name__ == "__main__":
     unittest.main()
