@@ -443,12 +443,12 @@ def probe_report(setup):
             at * 1e9, *(characterise.interpolate(times, wave[n], at)
                         for n in ("v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)"))))
     clock = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
-    divider = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
     print("# first clk_out edge %.2f ns, %d edges" % (clock[0] * 1e9 if clock else -1, len(clock)))
-    print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
     if times[-1] < hold_edge() + HOLD_LAG + 2 * PERIOD:
         print("# the probe ends before the first pair of edges after the release")
         return
+    divider = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(xdut.div)", "--vth", run.vdd / 2) if k == "edge"]
+    print("# divider edges (ns): %s" % " ".join("%.2f" % (t * 1e9) for t in divider))
     first_move, largest_move = vctrl_moves(run, hold_edge())
     print("# vctrl moved %.1f mV over the first pair of edges, %.1f mV in all" % (first_move * 1e3, largest_move * 1e3))
 
