@@ -19,7 +19,7 @@ benches/handoff.py runs one case a corner, each in its own run folder build/runs
 
 The deck instantiates pll_top unchanged, with 0.5 pF on clk_out and 10 fF on mon8. The reference is a 50 MHz pulse with 100 ps edges through 100 ohm, first rising at 10 ns. Every control pin is driven through 1 kohm, and each pin that the logic moves steps 200 ps after its reference edge with a 50 ps edge. e0 is the ninth reference edge (170 ns), so the ring starts and the regulator settles on vtrim_hi for eight cycles first. hold falls on e8 at 330 ns, and every time below is counted from that edge. N is 16 (M = 4, A = 0).
 
-The operating point is taken with the pins in their state before e0, so rst, hold and pre are high, the pump is idle and the precharge buffer holds the filter. No node has an .ic or a .nodeset, no current pulse starts the ring, and gmin is left at its default. The ring starts by itself from the operating point (first clk_out edge at 7.5 ns at tt and 9.3 ns at slow_cold). The time step is at most 1/(50 x 816 MHz).
+The operating point is taken with the pins in their state before e0, so rst, hold and pre are high, the pump is idle, the precharge buffer holds the filter and the dividers hold their start state. Both bias cores and pll_div8 are held by .ic for the operating point only, it starts from gmin stepping, and it carries no node shunt (power-up notes, section 3, and section 11 below). No current pulse starts the ring, and gmin is left at its default. The ring starts by itself from the operating point. The time step is at most 1/(50 x 816 MHz).
 
 The model runs the same start with `pllmodel handoff`. Both filter nodes are preset to a given vctrl, the regulator starts settled on the given source, and hold and div_rst fall on the first reference edge, with the PFD held for a further 225 ps (the logic's pin delay to the middle of the pin edge). A first run from the end of the characterised precharge, with the first divider edge 1 ns after hold falls, sets the stop time of the transistor run to the model's lock point plus 25 reference cycles, cut at 6 us after hold falls. The run that is compared starts from the transistor's vctrl at hold falling and from its first divider edge after hold falls (`--first-divider`), with vctrl as the source, since the logic has selected vctrl one cycle before.
 
@@ -208,3 +208,20 @@ N = 13 at slow_cold was started and stopped during its whole-PLL run for time; i
 benches/handoff.py must pass the following. `--hold-delay` is the lag of its deck's hold step behind its rst step plus 225 ps (HOLD_LAG + PIN_DELAY + PIN_EDGE/2). The deck still steps hold half a period after rst, so the present call line still describes it, and once the deck steps hold with rst, as pll_sequencer now does, HOLD_LAG is 0 and the same line passes 225 ps. The run that sets the stop time passes no `--first-divider`, so that the model's own start is used, and its call line was changed to do so. The run that is compared with the transistors passes the transistor's first divider edge after the hand-off edge with `--first-divider`, unchanged. The START register is off at reset, so the deck holds trim at the calibrated code and the call passes neither `--start-code` nor `--start-cycles`.
 
 From the end of the characterised precharge at tt (model, tests/cases/char_tt.txt, commit ffc09fb), the first phase error at N = 13 fell from +5.69 to +1.14 ns and at N = 16 from +3.93 to -0.88 ns, and the excursion of vctrl from 41.7 to 7.3 mV and from 32.6 to 12.0 mV, with the calibrated code throughout. With code 0 for the first 96 pairs the excursion is 5.0 and 9.9 mV and the lock 2.14 and 2.56 us after the hand-off edge. The logic notes, section 7, give the commands and the figures before and after. No transistor run was made with the new release; the cells of the phase-aligned start are not yet in this tree.
+
+## 11 Hand-off deck with the phase-aligned start
+
+The deck now starts as the logic and the divider cells of the phase-aligned start do. hold, pre and rst step together 200 ps after e8 (HOLD_LAG = 0, as pll_sequencer registers hold with div_rst), and both model runs pass `--hold-delay` 225 ps, the pin delay to the middle of the pin edge. The divider .ic of clk_loc is gone, since rst holds pll_presc and pll_count in their start state through the operating point. Both bias cores and pll_div8 are held by .ic for the operating point only, with the core voltages of pll_bias alone in the case's own run folder and header, and the point starts from gmin stepping (power-up notes, section 3). The `--shunt` option is removed, so every case, slow_cold included, runs without node shunts, and `make handoff` gives none. The deck now prints the bias nodes at its first point and the bench stops unless they are live (benches/lib/opcheck.py, without a control preset, since the filter follows the precharge buffer).
+
+The operating point was checked with 420 ns probes, `benches/handoff.py --cases CASE --n N --probe 420 --band B --code C --extracted build/extracted/pll_vco.spice` on commit 9365394, one case a command and two commands at a time, after `signoff extract signoff/pll_vco.toml pll_vco`. pll_vco is extracted and every other cell schematic. The band and code were given rather than calibrated (from the runs of section 9 and the agreement notes, and band 3 at slow_cold with N = 13 estimated), so the ring is not at N times 50 MHz in every probe, and the probes show the operating point and the shape of the start only. Every probe solved its operating point by dynamic gmin stepping and passed the bias check. The release is at 330.2 ns and the next reference edges at 350, 370, 390 and 410 ns. The results are given in the following table.
+
+| Case, N | Band, code | First clk_out edge (ns) | Divider edges (ns) | Divider period against 20 ns | vctrl move over the first pair, in all (mV) | CPU minutes |
+|---|---|---:|---|---:|---|---:|
+| tt, 16 | 5, 3 | 6.70 | 350.24, 369.50, 388.88, 408.41 | -3.7% | 3.3, 16.2 | 3.48 |
+| tt, 13 | 2, 3 | 9.26 | 350.46, 370.50, 390.52, 410.54 | +0.2% | 4.4, 5.4 | 2.78 |
+| ff, 16 | 0, 4 | 7.07 | 350.52, 370.46, 390.40, 410.36 | -0.3% | 6.8, 6.8 | 3.43 |
+| ff, 13 | 0, 3 | 7.33 | 347.20, 363.95, 381.38, 399.43, 418.04 | -16.3% | 50.4, 84.9 | 3.32 |
+| slow_cold, 16 | 6, 3 | 13.12 | 351.55, 372.23, 392.74, 413.14 | +3.4% | 7.9, 18.5 | 3.29 |
+| slow_cold, 13 | 3, 3 | 15.62 | 354.01, 376.06, 397.62, 418.75 | +10.3% | 18.1, 44.5 | 2.71 |
+
+No divider edge came before the release, and in the four probes whose ring lay within 4% of N times 50 MHz the first divider edge came 0.24 to 1.55 ns after the next reference edge, so the PFD's first pair was that reference edge and that divider edge. Where the given band was far off (ff and slow_cold with N = 13), the first edge moved by the frequency error, as the logic notes, section 5.1, expect, and the vctrl figures show the loop pulling in a large frequency error rather than the start. The divider cells of this commit retime rst on the falling clk_loc edge. The cells that sample it on the rising edge will move the first edge by half a ring period and change no deck, and the whole hand-off cases are left to be run on them.

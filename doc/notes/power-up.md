@@ -73,28 +73,61 @@ The row was met at every corner, by 271 ns at ss. The bias came up live in every
 
 ## 3 Operating point of the whole-PLL decks
 
-The whole-PLL deck's operating point failed at tt because the TSPC prescaler's outputs are held by leakage alone while clk_loc is low (bias and calibration notes, section 9). The hand-off deck (benches/handoff.py) now gives the dividers a state they can hold, for the operating point only: the prescaler's state 000 (o1 and o3 high, o2 low), the count c = 1 that rst loads, and clk_loc low, as the loop bench already held the count. With it the hand-off decks below solved their operating point without node shunts:
+### 3.1 Held state
 
-| Deck | Operating point |
-|---|---|
-| hand-off probe, tt, N = 16, band 5, code 3 (`--probe 420`) | dynamic gmin |
-| hand-off, tt, N = 13 (band 2, code 3), whole run | dynamic gmin |
-| hand-off probe, ff, N = 16, band 4, code 3 (`--probe 420`) | dynamic gmin |
+Every whole-PLL deck solves its operating point with rst high. pll_presc and pll_count then hold their start state by their own devices (feedback and monitor divider notes, section 2), so no divider node is given an .ic. The ring and the output buffer rest at their trip point in the operating point, so clk_loc sits near mid-rail, which the held dividers do not mind. Three further settings hold for the operating point only, as listed in the following table.
 
-The ff probe used band 4 and code 3, chosen without a characterisation, and its ring ran near 1.07 GHz, far from N fref, so it shows the operating point only. At slow_cold (ss, -40 C, 1.14 V) the deck still needs the node shunts: the idle pump's dump path makes gmin stepping fail there (bias and calibration notes, section 9.3), and the whole deck was not tried without them.
+| Setting | Lines | Reason |
+|---|---|---|
+| both bias cores | .ic of vbn and vbn_pump at the voltages of pll_bias alone at the deck's own corner (bias_cores.sp) | each core folds from a half-started state to its live one under gmin steps (bias and calibration notes, section 10) |
+| pll_div8 | .ic of o1, o2 and o3 at vdd, every stage precharged | the monitor divider has no reset, and on a mid-rail clock its TSPC stages are held by leakage alone |
+| start | `.options noopiter` | a direct Newton start failed at ff, -40 C with both holds in place, while gmin stepping from the first iteration solved every point |
+
+The decks that follow this rule are the loop bench's open-loop and closed decks (benches/loop.py, which the loop, loop13 and agreement benches run), the power deck (benches/power.py), the hand-off deck (benches/handoff.py) and the pll_top deck of the operating point survey (benches/opsurvey.py, cores held only with pd low). None carries a node shunt or a gmin option. A cell given as its behavioural stand-in (`benches/loop.py --behavioural`) is not held. The holds are written by loop.operating_holds, and the core voltages are read by characterise.bias_cores in the bench's own run folder, so they follow the corner's header.
+
+The power-up deck needs none of this, since it solves no operating point. The supply bench's rippled deck holds the cores and pll_div8 in the same way, and it also keeps clk_loc low by .ic, because its prescaler runs with rst tied low and no pll_count is in the deck.
+
+### 3.2 Deck variants
+
+The open-loop deck of the loop bench was solved in several variants to choose the settings. Each variant was a scratch copy of the deck that loop.loop_deck writes on commit 6e32965, with the lines of the variant added and the transient cut to 0.3 ns, and it was checked with the bench's own operating-point check (benches/lib/opcheck.py). pll_vco was extracted and every other cell schematic. Each case was solved at seven points: its lock point, the trim code one lower and one higher, vctrl 10 mV lower and higher, and the band one lower and higher, where such a band exists. The band, code and vctrl of each lock point were taken from earlier runs, not from a characterisation of this commit: tt N = 16 (5, 3, 0.5849 V), tt N = 13 (2, 3, 0.600 V), ss N = 16 (7, 2, 0.590 V), ss N = 13 (5, 2, 0.5956 V), ff N = 16 (0, 4, 0.600 V), ff N = 13 (0, 3, 0.550 V) and slow_cold N = 16 (6, 3, 0.568 V). The points that converged and passed the check are given in the following table.
+
+| Variant | tt, 16 | tt, 13 | ss, 16 | ss, 13 | ff, 16 | ff, 13 | slow_cold, 16 |
+|---|---|---|---|---|---|---|---|
+| clk_loc held low, the deck before | 7 of 7 | 2 of 7 | 6 of 6 | | 0 of 6 | | |
+| nothing held | 7 of 7 | 7 of 7 | 6 of 6 | 7 of 7 | 0 of 6 | 1 of 6 | 0 of 7 |
+| cores held | 7 of 7 | | 6 of 6 | 7 of 7 | 0 of 6 | 2 of 6 | 0 of 7 |
+| cores and pll_div8 held | 7 of 7 | | 6 of 6 | 7 of 7 | 5 of 6 | 5 of 6 | 7 of 7 |
+| nothing held, noopiter | 7 of 7 | 7 of 7 | 6 of 6 | 7 of 7 | 6 of 6 | 6 of 6 | 0 of 7 |
+| cores held, noopiter | 7 of 7 | 7 of 7 | 6 of 6 | 7 of 7 | 6 of 6 | 6 of 6 | 0 of 7 |
+| cores and pll_div8 held, noopiter (the benches) | 7 of 7 | 7 of 7 | 6 of 6 | 7 of 7 | 6 of 6 | 6 of 6 | 7 of 7 |
+
+An empty cell was not run. The deck before converged at 2 of 7 points of tt with N = 13, both by source stepping, and at ss with N = 16 five of its six points needed source stepping. Every failure fell back to ngspice's transient operating point, which stopped on a too-small step, mostly at xdut.xbias.vbp or xdut.xbias.vbn, or was stopped after 5 minutes. With the benches' settings every point converged by dynamic gmin stepping. At ff, -40 C with both holds and a direct start, the one failing point (N = 16, vctrl 0.590 V) converged by dynamic gmin stepping once the direct Newton start was left out, while a smaller gmin factor (2 or 3), itl1 = 500, itl2 = 200 or a ring node held low by .ic did not help. Between solutions with 1 pS and 0.01 pS on every node, the largest differences at that point were at stack midpoints between two off devices (pll_presc's n19 by 0.44 V, pll_cal's decoder nodes nd51 and nd52 by 56 mV, pll_count's n16 and n17 by 42 mV), which drive no gate. slow_cold is a case of the hand-off bench, not of the loop bench; the loop bench runs at tt, ss and ff. The variants took about 50 CPU minutes in all.
+
+### 3.3 Bench points
+
+The open-loop deck was then solved at each corner and N with the band, code and preset that the loop bench's own characterisation gives. For ss with N = 16 and ff with N = 16 and 13 a scratch driver ran the bench's characterisation (loop.characterisation), wrote the deck with loop.loop_deck and loop.operating_holds with the transient cut to 1 ns, and checked it with the bench's check, on commit 9365394 with pll_vco extracted. The same points were solved with the deck of commit 6e32965 for comparison. tt with N = 16 and 13 and ss with N = 13 ran in the whole loop, loop13 and agreement benches (section 3.4 and the agreement notes, section 12). The results are given in the following table.
+
+| Corner, N | Band, code, preset (V) | Deck before | Benches' deck | CPU minutes |
+|---|---|---|---|---:|
+| ss, 16 | 7, 3, 0.5922 | source stepping | dynamic gmin | 2.80 |
+| ff, 16 | 0, 3, 0.6323 | no operating point, also with nothing held | dynamic gmin | 3.27 |
+| ff, 13 | 0, 2, 0.5426 | dynamic gmin, none with nothing held | dynamic gmin | 3.72 |
+
+The CPU minutes are those of the characterisation and the open-loop deck. At ff with N = 16, the loop bench's own sign-off case, the deck before found no operating point with the divider cells of the phase-aligned start.
 
 ## 4 Node shunts that remain
 
-The decks that still carry `.options rshunt=1e12` are listed below with the reason that each gives.
+No whole-PLL deck carries a node shunt (section 3). The decks that still carry `.options rshunt=1e12` are block decks, each listed in the following table with its reason.
 
-| Deck | Reason |
-|---|---|
-| characterisation decks (characterise.write_deck, every deck that the characterisation writes) | without it the taps deck at ss, -40 C, 1.14 V printed a singular matrix, and the chain decks, which hold pll_presc and pll_div8 on clk_loc, stopped at the last gmin step even with the bias cores held. The taps and pump decks are DC sweeps, which can't hold the cores by .ic. |
-| ea_slew block deck (outside CI) | without it the operating point at ss, -40 C, 1.14 V failed every gmin and source step. The deck holds the idle pump and is run without block.py, so it can't take the bias cores of its corner. |
-| opcheck survey (outside CI) | the survey tries each point with the characterisation's shunt, then with gmin stepping first |
-| hand-off deck, `--shunt CASE` only | slow_cold (and any case named) |
+| Deck | Run by | Reason |
+|---|---|---|
+| every characterisation deck (taps, scan, ring chains, pump, gain, filter, precharge, regulator, pfd_jitter, sigma), through characterise.write_deck | every bench that characterises its corner | without it the taps deck at ss, -40 C, 1.14 V printed a singular matrix, and the scan, ring and regulator decks, which hold pll_presc and pll_div8 on a free clk_loc, stopped at the last gmin step even with the cores held. The taps and pump decks are DC sweeps, which can't hold the cores by .ic (bias and calibration notes, section 10.4). |
+| chain_op of the supply bench, the gain decks of the pump bench, reg_ring and reg_ac of the regulator bench, the pulse decks of the ea_pulse bench | their benches, through characterise.write_deck | the same blocks as the characterisation's chain and gain decks, written by the same function |
+| first divider edge decks (benches/edges.py) | `make edges`, outside CI | a ring chain with the dividers, the PFD and an idle pump, vctrl on a source, written through characterise.write_deck like the chains |
+| ea_slew block deck | by hand, outside CI | without it the operating point at ss, -40 C, 1.14 V failed every gmin and source step. The deck holds the idle pump and is run without block.py, so it can't take the bias cores of its corner. |
+| blocks deck of the operating point survey (benches/opsurvey.py) | by hand, outside CI | it repeats the characterisation's decks, shunt included, so that the check's ranges hold for them |
 
-The slow_cold failures come from the two cores of pll_bias, each of which jumps from a half-started state to its live one under ngspice's gmin steps (near 0.9 and 0.5 uS a node), and from the dividers' TSPC nodes, which are held by leakage alone on a stopped clock (bias and calibration notes, section 10). The supply bench's rippled deck and the vring_max deck no longer carry a shunt. Both hold the gates of the bias cores by .ic for the operating point, with the voltages of pll_bias alone at the same corner, and the supply deck also holds pll_div8's stage outputs high. The power-up deck needs none, since it solves no operating point.
+The hand-off bench no longer has its `--shunt` option, and `make handoff` runs every case without node shunts. The supply bench's rippled deck and the vring_max deck carry none either (bias and calibration notes, sections 10.3 and 10.4).
 
 ## 5 Dividers running while rst is high
 
