@@ -575,21 +575,23 @@ open.
        where the factorisation stops, the cause at tt being the TSPC
        prescaler's leakage-held outputs with clk_loc low and at slow_cold
        the idle pump's dump path under gmin stepping (bias and calibration
-       notes, section 9). The hand-off deck gives the dividers a state for
-       its operating point and solves at tt and ff without node shunts;
-       slow_cold still needs them (power-up notes, sections 3 and 4, with
-       every remaining shunt and its reason). The powerup bench simulates
+       notes, section 9). Every whole-PLL deck now solves its operating
+       point with the dividers held by rst, both bias cores and pll_div8
+       held by .ic and a start from gmin stepping, without node shunts,
+       slow_cold included (power-up notes, sections 3 and 4, with every
+       remaining shunt and its reason). The powerup bench simulates
        the whole PLL from zero rails in both orders at every corner, project
        row power_up (power-up notes, sections 1 and 2).
    * - H4
      - The wide pump-gain records were not sound.
      - Both gain decks at 20 ps, the charge from an ammeter on pll_lf, at the
        lock point of the band in use; the agreement at every N and corner.
-     - Done for the decks; the table is open on one case. `make agreement`
+     - Done. `make agreement`
        (outside CI) ran all fifteen cases of N = 12 to 16 at tt, ss and ff on
        commit 2a82fef: fourteen within 6% and 25 held cycles or more, and
-       N = 13 at ss gave no figure, its open-loop deck finding no operating
-       point (agreement notes, section 11; signoff/pending).
+       N = 13 at ss gave no figure then, its open-loop deck finding no
+       operating point (agreement notes, section 11). It now gives 2.3% and
+       27 cycles on the held start (section 12 of those notes).
    * - H5
      - The README's table was not from one passing run.
      - Quote one whole clean-clone run that ends SIGNOFF PASS.
@@ -626,10 +628,11 @@ open.
      - The open-loop deck of the whole PLL at ss, N = 13 (band 5, code 2)
        found no operating point, every node at NaN after gmin and source
        stepping, so that agreement case never ran.
-     - Not found. 1 Tohm on every node of the loop decks, as in the
-       characterisation, let this deck converge (2.3%, 26 cycles) but made
-       the open-loop decks of N = 12 at tt and N = 16 at ff fail in the
-       same way, so it was taken out again.
-     - Open, in signoff/pending (agreement-n13-ss). The cause was not
-       traced; a .nodeset of the bias or a ramped supply were not tried
-       (agreement notes, section 11).
+     - Hold the dividers by rst instead of an .ic of clk_loc, hold both
+       bias cores and pll_div8 by .ic for the operating point, and start it
+       from gmin stepping, with no node shunt in any whole-PLL deck. 1 Tohm
+       on every node had let this deck converge but made others fail.
+     - Done. Every point of the deck variants and the bench points at tt,
+       ss and ff converged by dynamic gmin stepping (power-up notes,
+       section 3), and the case ran on commit ea43010 with 2.3% and 27
+       held cycles (agreement notes, section 12).

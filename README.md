@@ -13,7 +13,7 @@ ref -> PFD -> CP(trim) -> LF -vctrl-> CAL -vset-> EA + gate drive -gate-> pass (
 
 ## 1 Results
 
-The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 4083b94 on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 04:16 to 04:52, 2189 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. An earlier whole run of 08d8d4e, whose commits differ only in the job order and the build of .ci/run, gave every row figure equal to these. The later commits change documents, plots, a block deck outside CI, and the place in the bench library where three benches take pll_top's loads, with every deck's text unchanged. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, and the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11). Later commits give every bench one first ring level of 40 ns and the supply bench a window from 120 ns at every temperature (regulator slew notes, section 5.3), and add a planted fault that ea_pulse catches (regulator bench notes, section 8). Their whole run, of d5c8397, met 30 of the 31 rows and gave no reference spur, because the pump bench's guard stopped it on a slower machine (CI time notes, section 10), so the table keeps the figures of 4083b94 until a whole run of the present commit ends SIGNOFF PASS.
+The table below gives every row of the specification and the project's own rows with their figures. Every figure comes from one whole .ci/run of commit 4083b94 on a clean clone beside the project's shared folder, with an empty HOME (8 cores, nothing else running, 04:16 to 04:52, 2189 s), in which `signoff run signoff/pll.toml` and `signoff run signoff/pll_vco.toml` both ended SIGNOFF PASS, their lock checks included. An earlier whole run of 08d8d4e, whose commits differ only in the job order and the build of .ci/run, gave every row figure equal to these. The later commits change documents, plots, a block deck outside CI, and the place in the bench library where three benches take pll_top's loads, with every deck's text unchanged. Every bench simulated every deck it needs in its own run folder on pll_top and pll_bias as the cells give them, and checked the operating point of each deck before it read a figure. pll_vco (pass device, decoupling, ring and bank) is simulated from its extracted layout in every bench, and the other blocks from their schematics with estimated wire loads. The model rows come from the C++ loop model, fed at each corner by the partial transistor characterisation that the model bench simulates in its own run folder (every band at vmid, full curves of the bands that the logic uses, gain decks of the trim codes that the model's runs use), and the loop and hold benches characterise the blocks again in their own folders for the rows they give. The logic rows come from the RTL. A worst figure is the worst over the three corners and, where the row asks for it, over -40 and 105 C and over both supply ends at each corner. The pending list holds the layouts of pll_presc and pll_cp, which are not drawn yet, and the model agreement case of N = 13 at ss, which gives no figure (agreement notes, section 11). That case has since run on the held start of the dividers and gave 2.3% (agreement notes, section 12). Later commits give every bench one first ring level of 40 ns and the supply bench a window from 120 ns at every temperature (regulator slew notes, section 5.3), and add a planted fault that ea_pulse catches (regulator bench notes, section 8). Their whole run, of d5c8397, met 30 of the 31 rows and gave no reference spur, because the pump bench's guard stopped it on a slower machine (CI time notes, section 10), so the table keeps the figures of 4083b94 until a whole run of the present commit ends SIGNOFF PASS.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|

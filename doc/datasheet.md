@@ -163,7 +163,7 @@ The rows of the specification and the project rows are listed in the following t
 | reg_bandwidth, least regulator crossover over the eight bands (project row) | at least 40 MHz | 49.0 MHz | ss, -40 C | extracted, reg bench | CI 4083b94 |
 | reg_margin, least regulator phase margin over the eight bands (project row) | at least 60 deg | 90.3 deg | ss, -40 C | extracted, reg bench | CI 4083b94 |
 
-Every row meets its limit, and the sign-off of pll.toml in CI 4083b94 ended SIGNOFF PASS. Its pending list held the layouts of pll_presc and pll_cp, the model agreement case of N = 13 at ss, which gives no figure, and a circuit fault aimed at ea_pulse, which the row did not yet have. A planted fault of pll_ea's second stage is now aimed at it. The later run of d5c8397, whose benches read every first ring level at 40 ns and the supply window from 120 ns, gave no reference spur because the pump bench's guard ran out on a slower machine, so the figures above stay those of CI 4083b94. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%.
+Every row meets its limit, and the sign-off of pll.toml in CI 4083b94 ended SIGNOFF PASS. Its pending list held the layouts of pll_presc and pll_cp, the model agreement case of N = 13 at ss, which gives no figure, and a circuit fault aimed at ea_pulse, which the row did not yet have. A planted fault of pll_ea's second stage is now aimed at it. The later run of d5c8397, whose benches read every first ring level at 40 ns and the supply window from 120 ns, gave no reference spur because the pump bench's guard ran out on a slower machine, so the figures above stay those of CI 4083b94. The model agreement over every N from 12 to 16 at each corner, outside CI, is given in the agreement notes (section 11): 14 of the 15 cases within 6%, and N = 13 at ss, which gave no figure there, gave 2.3% on the held start of the dividers (section 12).
 
 The drawn pll_vco is judged by signoff/pll_vco.toml in the same CI run. The kit's DRC deck reports no violation, LVS matches, and its row is given in the following table.
 

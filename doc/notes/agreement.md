@@ -137,8 +137,25 @@ The agreement over N = 12 to 16 at tt, ss and ff was not run again after the cha
 
 Each figure is model_error_pct, the largest difference of the model's and the transistors' phase errors as a share of the transistors' error over the cycles where that error is at least 20% of the step, with the reference cycles held within 100 ps in parentheses. Fourteen cases ran, every one within 6% and every one held 25 cycles or more, against 20% and 20 cycles. The worst is N = 15 at ss (5.9%, at cycle 5). Each case took 11.7 to 16.4 CPU minutes.
 
-N = 13 at ss gave no figure. Its open-loop deck of the whole PLL (band 5, code 2, vctrl preset 0.5956 V) failed dynamic gmin, true gmin and source stepping, and the transient operating point stopped with every node at NaN ("timestep too small", trouble at the output buffer's node o2). The case also failed on commit fc183f5, before the changes of this section. It is listed in signoff/pending under its own key.
+N = 13 at ss gave no figure. Its open-loop deck of the whole PLL (band 5, code 2, vctrl preset 0.5956 V) failed dynamic gmin, true gmin and source stepping, and the transient operating point stopped with every node at NaN ("timestep too small", trouble at the output buffer's node o2). The case also failed on commit fc183f5, before the changes of this section. It was listed in signoff/pending under its own key until the run of section 12.
 
 One attempt was made on it. With 1 Tohm on every node of the loop decks (.options rshunt=1e12, as in the characterisation), the same deck converged by gmin stepping with vbp at 0.4928 V and vctrl at its preset, and the case gave 2.3% and 26 cycles (commit 31ceb83). But with the shunt the open-loop decks of N = 12 at tt (its second run, open2) and of N = 16 at ff, which converge without it, failed in the same way, and N = 16 at ff is the loop bench's sign-off case. The shunt was therefore taken out again, and the operating point of the whole-PLL deck was left as a finding: it converges or not with small changes of the deck, and its cause was not traced. A .nodeset of the bias from a blocks deck, or a start from a ramped supply, are the candidates that were not tried.
 
 The tt cases of N = 12 to 15 were also run on commit 2f22eb5, with the gain decks of all eight codes in one held and one wide deck, before only the codes in use were simulated. They gave 1.8, 4.1, 2.1 and 3.6% against 1.6, 3.9, 1.9 and 3.4% here, with the same lock cycles, band, code, Kvco and gain_vctrl. The model now reads the PFD's static offset of code 3 alone, where it read the mean over eight codes (characterisation notes, section 4.1), and each case moved by 0.2 points.
+
+## 12 N = 13 at ss with the held start
+
+The case of section 11 that gave no figure now runs. Its decks solve their operating point with the dividers held by rst, both bias cores and pll_div8 held by .ic for the operating point and a start from gmin stepping, without node shunts (power-up notes, section 3). It was run by `make agreement AGREEMENT="--n 13 --corner ss"` on commit ea43010, which extracts pll_vco and runs the agreement bench with two simulators (run folder build/agreement/n13-ss). pll_vco is extracted and every other cell schematic. The open, open2 and closed decks each converged by dynamic gmin stepping and passed the operating-point check. The figures are given in the following table.
+
+| Figure | N = 13, ss |
+|---|---:|
+| model_error_pct (worst cycle) | 2.3 (3) |
+| lock_cycles | 27 |
+| band, code | 5, 3 |
+| vctrl preset after the open-loop runs (V) | 0.5925 |
+| f_open (MHz) | 649.963 |
+| Kvco (GHz/V) | 1.2721 |
+| final_error_ps | -43.8 |
+| CPU minutes | 11.53 |
+
+The case is within the 20% and 20 cycles of model_agreement and lock_corners. It picks code 3 where the deck of section 11 had code 2, since the characterisation has changed since commit 2a82fef. The other fourteen cases of section 11 were not run again with the held start.

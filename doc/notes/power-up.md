@@ -115,6 +115,25 @@ The open-loop deck was then solved at each corner and N with the band, code and 
 
 The CPU minutes are those of the characterisation and the open-loop deck. At ff with N = 16, the loop bench's own sign-off case, the deck before found no operating point with the divider cells of the phase-aligned start.
 
+### 3.4 Whole benches
+
+The loop bench places its closed run's reference from the open-loop run's divider edges, so it follows the held start without a change. It was run whole as `signoff sim signoff/pll.toml loop --corner tt -j 2` and `signoff sim signoff/pll.toml loop13 -j 2` on commits 9365394 and ea43010, which differ in documents only (pll_vco extracted, every other cell schematic). Every deck of both runs (open, open2 and closed) solved its operating point by dynamic gmin stepping and passed the check. The figures are given in the following table.
+
+| Figure | loop, tt, N = 16 | loop13, tt, N = 13 |
+|---|---:|---:|
+| lock_cycles | 27 | 27 |
+| model_error_pct (worst cycle) | 2.8 (2) | 1.8 (2) |
+| band, code | 5, 3 | 2, 3 |
+| vctrl_preset_v | 0.5835 | 0.6028 |
+| f_open_mhz | 799.98 | 649.99 |
+| final_error_ps | -36.2 | -35.3 |
+| peak_error_ps | 998.2 | 993.4 |
+| cpu_minutes | 13.48 | 11.05 |
+
+Both runs hold 27 cycles, as the same cases did on commit 2a82fef before the held start (agreement notes, section 11), and the model stays within 3% of the transistors.
+
+The power bench runs the same decks at N = 16. `signoff sim signoff/pll.toml power --corner tt -j 2` on commit ea43010 (documents changed after it only, pll_vco extracted) solved its open, open2 and power decks by dynamic gmin stepping and gave total_mw = 4.975 (vdd_mw 1.396, vaux_mw 3.579) at band 5, code 3, with 24 cycles held through the averaging window, in 10.87 CPU minutes.
+
 ## 4 Node shunts that remain
 
 No whole-PLL deck carries a node shunt (section 3). The decks that still carry `.options rshunt=1e12` are block decks, each listed in the following table with its reason.
