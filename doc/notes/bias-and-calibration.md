@@ -224,6 +224,8 @@ The pll_top deck with pd high at ff, -40 C found no operating point at either su
 
 An .ic holds a node only for the operating point of a transient. The blocks deck of tt, 27 C, 1.14 V with its tran replaced by a dc sweep (a scratch copy, not committed) found the true bias, but vctrl floated to 0.2165 V against the .ic of 0.57 V, and the check rejected it. A deck that reads its operating point from an op or a dc analysis must therefore preset vctrl from a source.
 
+The survey is now its own script, benches/opsurvey.py. Its pll_top deck follows the whole-PLL decks (power-up notes, section 3): rst holds the dividers, both cores are held with pd low and pll_div8 in every state, the point starts from gmin stepping, and neither the .ic of clk_loc nor the node shunt is left. Its blocks deck keeps the shunt. `python3 benches/opsurvey.py --kinds top` on commit 611265c (every cell schematic, 1.56 CPU minutes) solved all 36 pll_top points of tt, ss and ff by dynamic gmin stepping, the pd-high points at ff, -40 C among them, and every figure lay inside the ranges of section 8: live vdd - vbp 0.527 to 0.653 V, vbn 0.392 to 0.518 V, ns 0.082 to 0.182 V, and with pd high vdd - ib_cp at most 0.143 V.
+
 ### 8.2 Benches with the check
 
 block.py adds the lines to the ea_off and vring_max decks after their first analysis and checks the figures before it prints any. The ea_off deck holds pll_bias down by pd and drives vset to vdd/2 through 5 kohm, so its op is checked against the down limits with vset at vdd/2. The vring_max deck is checked against the live ranges with vctrl at vdd. The other block decks that crossings.py runs through block.py are not checked. The runs are listed in the following table (commit 7ffd56c, pll_vco extracted and every other cell schematic). The tt runs of ea_off and vring_max gave the same figures again on commit 7df5223.
