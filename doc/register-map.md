@@ -27,7 +27,7 @@ The binary search keeps the highest band whose count at vmid is at most 2N and t
 
 The trim code is the code from 0 to 7 for which 1.25^code x dcount is nearest G x N in log ratio, where dcount is the count at vtrim_hi less the count at vtrim_lo. It is found by comparing dcount x 1.25^(k + 0.5) with G x N for k = 0 to 6, and the code is the number of thresholds that stay below G x N. The thresholds are held in unsigned Q3.10 (1145, 1431, 1789, 2236, 2795, 3494 and 4367), each within 0.05% of its exact value. A dcount of zero or less gives code 7.
 
-The precharge (pre high) runs from power-up until acquisition. hold and div_rst are registered from the state, so they rise and fall together on the same rising reference edge, one edge after the sequencer enters acquire, and M and A change only while div_rst is already high. While div_rst is high the dividers are held in their start state. They leave it on the first falling edge of the ring's clock after div_rst falls and give their first div edge on the N-th rising edge after that, within about half a ring period of the next reference edge, so the PFD's first pair is that reference edge and the first divider edge and the loop closes without a cycle slip at any reference duty cycle (logic notes, section 5).
+The precharge (pre high) runs from power-up until acquisition. hold and div_rst are registered from the state, so they rise and fall together on the same rising reference edge, one edge after the sequencer enters acquire, and M and A change only while div_rst is already high. While div_rst is high the dividers are held in their start state. rst is sampled on the first rising edge of the ring's clock after div_rst falls, and the first div edge follows the N-th rising edge counted from that one, up to one ring period ahead of the next reference edge plus the chain's delay, so the PFD's first pair is that reference edge and the first divider edge and the loop closes without a cycle slip at any reference duty cycle (logic notes, section 5).
 
 The pump runs at the start code of START for the first start_cycles pairs after hold falls, and the trim code found by the calibration takes over on the reference edge after the last of them. With start_cycles at 0 the calibrated code is applied on entry to acquire. The start code is applied at every entry to acquire, after a manual trim as well, and is dropped on the reference edge after the sequencer leaves acquire. The start code is off at reset (start_cycles = 0), because the loop model keeps the excursion of vctrl past its path to the lock point well inside 30 mV with the calibrated code alone (logic notes, section 6). Where a closure starts far from the lock point, code 0 held for 96 pairs lowers the excursion and the lock time, while a start code held for only 16 or 32 pairs raises the excursion, because the code then changes while the phase error is still large. 96 pairs end with the settling time of acquire, so every lock window is then counted at the calibrated code.
 

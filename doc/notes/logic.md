@@ -41,23 +41,23 @@ On tests/cases/char_tt.txt the clean logic passes both (first divider edge 1.43 
 
 ### 5.1 Rule
 
-With the dividers held in their start state while div_rst is high (pll_count at c = M with div low, pll_presc at 000 for A = 0 and 001 for A > 0, its clock gated by rst retimed on a falling edge of clk_loc), the first div edge follows the N-th rising clk_loc edge counted from the first one after the retimed release. rst falls 225 ps after reference edge e in the model, so that edge lies N - 1 ring periods plus 0.5 to 1.5 periods after it, and the first divider edge lies within the pin delay and half a ring period of edge e + 1, less the frequency error at the release times 20 ns. No divider edge can come in the period before, so hold needs no lag behind div_rst. pll_sequencer now registers hold with div_rst on the rising edge, both rise and fall together, and the falling-edge flip-flop of section 4 is gone. Opening the loop is unchanged.
+With the dividers held in their start state while div_rst is high (pll_count at c = M with div low, pll_presc at 100 for A = 0 and 000 for A > 0, its clock gated by rst sampled on a rising edge of clk_loc and passed on at the falling edge after it), the first div edge follows the N-th rising clk_loc edge counted from the one that samples rst low (dividers notes, section 2). rst falls 225 ps after reference edge e in the model, so the sampling edge lies 0 to 1 ring period after it, and the first divider edge lies between the pin delay less a ring period and the pin delay after edge e + 1, less the frequency error at the release times 20 ns. The transistors add the chain's clk-to-div delay (0.38 to 0.73 ns over the corners), which the model leaves out. No divider edge can come in the period before, so hold needs no lag behind div_rst. pll_sequencer now registers hold with div_rst on the rising edge, both rise and fall together, and the falling-edge flip-flop of section 4 is gone. Opening the loop is unchanged.
 
-The two release checks of section 4 tested the half-period rule, under which hold had to be high a quarter period after div_rst fell, and the first divider edge came up to a prescaler cycle after the next reference edge. Under the new rule hold is low at a quarter period, and the first divider edge may lead that reference edge by up to half a ring period, so both expectations changed. release_paired_n13 and release_paired_n16 now pass when hold falls on the same edge as div_rst and is low for the blocks a quarter period later, no divider edge comes between the release and half a reference period before the next reference edge, and the first divider edge lies in the contract's window: within half a ring period (plus 2 ps) of the pin delay less the frequency error at the release times the reference period, measured from the next reference edge. A first divider edge inside that window is the PFD's first pair with the next reference edge even when it leads it, so "before the next reference edge" is read as before that window.
+The two release checks of section 4 tested the half-period rule, under which hold had to be high a quarter period after div_rst fell, and the first divider edge came up to a prescaler cycle after the next reference edge. Under the new rule hold is low at a quarter period, and the first divider edge may lead that reference edge by up to a ring period, so both expectations changed. release_paired_n13 and release_paired_n16 now pass when hold falls on the same edge as div_rst and is low for the blocks a quarter period later, no divider edge comes between the release and half a reference period before the next reference edge, and the first divider edge lies in the start's window: between the pin delay less a ring period and the pin delay (plus 2 ps either side), less the frequency error at the release times the reference period, measured from the next reference edge. A first divider edge inside that window is the PFD's first pair with the next reference edge even when it leads it, so "before the next reference edge" is read as before that window.
 
 ### 5.2 Bench cases
 
-The logic bench adds 45 named cases, start_nN_phasePP_dutyDD, for N = 12, 13 and 16 (A > 0, A = 0 with M = 3 and with M = 4), with the ring's phase at the reference edge on which div_rst falls moved to 0.1, 0.3, 0.5, 0.7 and 0.9 of a ring period after a rising clk_loc edge, and with the reference at 40, 50 and 60% duty. Each case runs a cold start of the Verilated logic to that edge. Its known answer is the first divider edge at t_e + (floor(x + f 225 ps + 0.5) + N - x)/f, with x the phase set at the edge and f the ring frequency there. A case passes when the model gives that edge within 10 ps, the first error lies within 1.5 ns plus the frequency error at the release times 20 ns, the second divider period is N VCO cycles (the model's phase at each divider edge, within 1e-6 cycle), and no divider edge comes before the first pair. A copy of the model without the retimer, counting from the first rising edge after rst falls, failed 18 of the 45 cases. Four more checks read the trim pins on each reference edge from the release: start_code_reset (the reset value, off), start_code_written (code 2 for 10 pairs), start_code_long (code 0 for 96 pairs) and start_code_off (0 pairs, code 5 written) pass when the start code holds for exactly the number of pairs asked and the calibrated code follows on the next edge. A copy of the RTL that switched one edge early, with code 0 for 96 pairs as its reset value, failed start_code_reset and start_code_written. Neither copy is kept.
+The logic bench adds 45 named cases, start_nN_phasePP_dutyDD, for N = 12, 13 and 16 (A > 0, A = 0 with M = 3 and with M = 4), with the ring's phase at the reference edge on which div_rst falls moved to 0.1, 0.3, 0.5, 0.7 and 0.9 of a ring period after a rising clk_loc edge, and with the reference at 40, 50 and 60% duty. Each case runs a cold start of the Verilated logic to that edge. Its known answer is the first divider edge at t_e + (floor(x + f 225 ps) + N - x)/f, with x the phase set at the edge and f the ring frequency there. A case passes when the model gives that edge within 10 ps, the first error lies within 1.5 ns plus the frequency error at the release times 20 ns, the second divider period is N VCO cycles (the model's phase at each divider edge, within 1e-6 cycle), and no divider edge comes before the first pair. A copy of the model without the retimer, counting from the first rising edge after rst falls, failed 18 of the 45 cases. Four more checks read the trim pins on each reference edge from the release: start_code_reset (the reset value, off), start_code_written (code 2 for 10 pairs), start_code_long (code 0 for 96 pairs) and start_code_off (0 pairs, code 5 written) pass when the start code holds for exactly the number of pairs asked and the calibrated code follows on the next edge. A copy of the RTL that switched one edge early, with code 0 for 96 pairs as its reset value, failed start_code_reset and start_code_written. Neither copy is kept.
 
-On tests/cases/char_tt.txt every case passed. The results are listed in the following table (logic bench on commit ffc09fb, model with the Verilated logic, tt characterisation). The duty cycle changed no figure, since only the rising reference edge moves a pin.
+On tests/cases/char_tt.txt every case passed. The results are listed in the following table (logic bench on commit aed5a34 with the rising-edge sampling of section 8, model with the Verilated logic, tt characterisation). The duty cycle changed no figure, since only the rising reference edge moves a pin.
 
 | N | Ring frequency error at the release | First divider edge after the next reference edge, over the five phases (ns) | Largest distance from the known answer (ps) |
 |---|---:|---:|---:|
-| 12 | -0.3% | -0.435 to +0.902 | 0.5 |
-| 13 | -1.2% | -0.224 to +1.021 | 0.6 |
-| 16 | +3.0% | -0.950 to +0.021 | 0.1 |
+| 12 | -0.3% | -1.104 to +0.234 | 0.1 |
+| 13 | -1.2% | -0.847 to +0.398 | 0.1 |
+| 16 | +3.0% | -1.435 to -0.464 | 0.1 |
 
-release_paired_n13 and release_paired_n16 gave their first divider edges 0.243 ns after and 0.586 ns before the next reference edge, 0.222 and 0.207 ns from the middle of the window. On tests/cases/char_synthetic.txt every check passed as well.
+release_paired_n13 and release_paired_n16 gave their first divider edges 0.243 ns after and 0.586 ns before the next reference edge, 0.556 and 0.399 ns from the middle of the window, whose half width is 0.779 and 0.607 ns. On tests/cases/char_synthetic.txt every check passed as well.
 
 ### 5.3 Other checks
 
@@ -107,3 +107,7 @@ The figures before come from commit e896b1d, whose model is that of 490b64f with
 | hand-off excursion with code 0 for 96 pairs, N = 13 and 16 (mV) | | 5.0, 9.9 |
 
 The tt lock times stay on the 32-cycle grid of the lock flag, and the synthetic ones move where the phase re-enters the 100 ps window after the flag. At N = 13 the hand-off locks 0.58 us later than before although its first error is a fifth as large. The ring is 1.2% slow at the release. Before, the first divider edge came 5.7 ns late, and the up pulses of the first cycles (5.7, 4.9, 4.0 and 3.2 ns) charged C1 most of the way to the lock point, so the error fell from the first cycle on. Now the error grows from 1.1 to 1.6 ns over the first 0.2 us while the loop takes out the frequency error, and then settles at the loop's own rate. That gain came from the sign of the old start's lag, which a ring fast at the release would have reversed. The excursion, which is what the 30 mV bound is on, fell from 41.7 to 7.3 mV.
+
+## 8 Start sampled on the rising edge
+
+The dividers' first design retimed rst on the falling clk_loc edge, which put the first error at the pin delay plus the clk-to-div delay, within half a ring period, and missed 1.5 ns at ss (dividers notes, section 8.5). rst is now sampled on the rising edge and the prescaler is held one clock later, so the window is the pin delay plus the clk-to-div delay less 0 to 1 ring period. The model follows it in model/src/divider.cpp, and sections 5.1 and 5.2 give the new rule. On tests/cases/char_tt.txt (commit aed5a34, model) the 45 start cases put the first divider edge 1.435 ns before to 0.398 ns after the next reference edge, each within 1 ps of its known answer, release_paired_n13 and _n16 gave 0.243 ns after and 0.586 ns before it, and the logic bench failed no check on either characterisation. `pllmodel figures` gave the same lock_time (13.78 us), monitor_error_counts (0) and monitor_missed (0) as in section 7. The table of section 5.2 comes from this model.
