@@ -203,7 +203,7 @@ N = 13 at slow_cold was started and stopped during its whole-PLL run for time; i
 
 ## 10 Model hand-off with the phase-aligned start
 
-`pllmodel handoff` now releases the dividers as the phase-aligned start does (logic notes, section 5). They are held with no edge while div_rst is high, rst reaches them 225 ps after the hand-off edge, is retimed on the next falling edge of clk_loc, and the first divider edge follows the N-th rising edge after that. hold falls on the same edge after the same delay, and the released PFD never counts the hand-off edge. `--first-divider S` still places the first divider edge S after the hand-off edge instead, and `--hold-delay` keeps the PFD held for that long after the edge, on top of the pins' own delay. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs, as pll_sequencer's START register does, and the command prints vctrl_excursion_mv, the excursion of vctrl past the span from its released level to its settled one.
+`pllmodel handoff` now releases the dividers as the phase-aligned start does (logic notes, section 5). They are held with no edge while div_rst is high, rst reaches them 225 ps after the hand-off edge and is sampled on the next rising edge of clk_loc, and the first divider edge follows the N-th rising edge counted from that one (the falling-edge retiming of the first design is in the dividers notes, section 8.5). hold falls on the same edge after the same delay, and the released PFD never counts the hand-off edge. `--first-divider S` still places the first divider edge S after the hand-off edge instead, and `--hold-delay` keeps the PFD held for that long after the edge, on top of the pins' own delay. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs, as pll_sequencer's START register does, and the command prints vctrl_excursion_mv, the excursion of vctrl past the span from its released level to its settled one.
 
 benches/handoff.py must pass the following. `--hold-delay` is the lag of its deck's hold step behind its rst step plus 225 ps (HOLD_LAG + PIN_DELAY + PIN_EDGE/2). The deck still steps hold half a period after rst, so the present call line still describes it, and once the deck steps hold with rst, as pll_sequencer now does, HOLD_LAG is 0 and the same line passes 225 ps. The run that sets the stop time passes no `--first-divider`, so that the model's own start is used, and its call line was changed to do so. The run that is compared with the transistors passes the transistor's first divider edge after the hand-off edge with `--first-divider`, unchanged. The START register is off at reset, so the deck holds trim at the calibrated code and the call passes neither `--start-code` nor `--start-cycles`.
 
