@@ -235,7 +235,7 @@ def hold_edge():
 BIAS = opcheck.Probe(top="xdut", control=None)
 
 SAVES = ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring)", "v(xdut.gate)",
-         "v(clk_out)"]
+         "v(clk_out)", "v(xdut.xlf.vz)", "v(xdut.clk_loc)", "v(rst)"]
 
 
 # ---------------------------------------------------------------------------

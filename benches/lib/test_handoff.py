@@ -170,7 +170,7 @@ class Deck(unittest.TestCase):
         text = handoff.handoff_deck(SETUP, 400e-9, "handoff.txt", handoff.SAVES)
         self.assertIn("\n" + HOLDS + ".options noopiter\n.options method=trap\n.control\n", text)
         self.assertNotIn("rshunt", text)
-        self.assertNotIn("clk_loc", text)
+        self.assertNotIn("v(xdut.clk_loc)=", text)
         self.assertEqual(text.count(".ic "), 2)
 
     def test_bias_read_at_the_start(self):
