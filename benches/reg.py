@@ -64,7 +64,7 @@ def ac_lines(band, vdd, running):
     return "\n".join(lines) + "\n"
 
 
-def circuit(title, vmid, first):
+def circuit(title, vmid, first, presc_rst="0"):
     return (characterise.deck_head(title)
             + "* bias, the pump's input diode on ib_cp\n" + characterise.bias_lines(["ib_cal", "ib_ea"])
             + "\n* calibration, closed-loop select, vctrl at vmid\n"
@@ -78,7 +78,7 @@ def circuit(title, vmid, first):
             + "v_ring  vaux vaux_ring 0    $ i(v_ring) is the pass device's current, positive\n"
             + "xvco    vaux_ring vdd 0 gate b0 b1 b2 vring ph0 ph1 ph2 pll_vco\n"
             + "xbuf    vdd 0 ph0 clk_loc clk_out pll_outbuf\n\n"
-            + characterise.top_loads()
+            + characterise.top_loads(presc_rst)
             + "* Held ring for the AC runs: the taps are tied down at the balance point\n"
             + "* and rload draws the rest of the running ring's mean current.\n"
             + "chold0  ph0   0 1e-21\nchold1  ph1   0 1e-21\nchold2  ph2   0 1e-21\n"
@@ -104,9 +104,13 @@ def ac_deck(vmid, vdd, first, currents):
     """Loop gain of every band on the held ring.
 
     The bank holds no DC path, so the held ring's operating point is the
-    same in every band and is solved once, in band 0.
+    same in every band and is solved once, in band 0. The held ring stops
+    clk_loc, so the prescaler is held by rst: with it counting, the operating
+    point at ss, -40 C failed every gmin and source step and ended in a false
+    state, the taps at 0.27 V in place of 0.46 V and the held ring drawing
+    0.89 mA (bias and calibration notes, section 10.5).
     """
-    return (circuit("reg: regulator loop gain at vmid, bands 0 to 7", vmid, first)
+    return (circuit("reg: regulator loop gain at vmid, bands 0 to 7", vmid, first, "vdd")
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "alter chold0 = 1\nalter chold1 = 1\nalter chold2 = 1\n"
             + "op\n" + BIAS.lines("op")

@@ -278,7 +278,28 @@ def write_deck(run, name, text):
         text = text.replace(".include cells.spice\n", ".include cells.spice\n" + SHUNT, 1)
     if SHUNT not in text:
         pllbench.fail("deck %s includes no cells.spice" % name)
-    return run.deck(name, text)
+    return run.deck(name, with_monitor_hold(run, name, text))
+
+
+MONITOR_LINE = re.compile(r"^xdiv8\s+\S+\s+\S+\s+\S+\s+\S+\s+pll_div8\s*$", re.M)
+
+
+def with_monitor_hold(run, name, text):
+    """A deck that loads clk_loc with pll_div8 holds its stages for the operating point.
+
+    The scan deck of pll_top's loads, at ss, -40 C, failed its operating
+    point with the rst-held prescaler in the loads: every gmin and source
+    step ended in NaN, and holding pll_div8 alone (or both bias cores alone)
+    let it converge (bias and calibration notes, section 10.4). An .ic acts
+    on a transient's operating point alone, so a deck with no transient, one
+    that already holds pll_div8, or one without it, is written as it is.
+    """
+    if not MONITOR_LINE.search(text) or ".ic v(xdiv8." in text or not re.search(r"^tran ", text, re.M):
+        return text
+    if text.count("\n.control\n") != 1:
+        pllbench.fail("deck %s has no single .control block to place pll_div8's hold ahead of" % name)
+    return text.replace("\n.control\n", "\n* pll_div8 held for the operating point only\n"
+                        + monitor_hold(run) + ".control\n", 1)
 
 
 # A direct Newton start from zero runs pll_cal's select logic to NaN, because
@@ -331,10 +352,18 @@ def taps(run):
 # ---------------------------------------------------------------------------
 # Ring frequency against vset
 # ---------------------------------------------------------------------------
-def top_loads():
-    """The dividers on clk_loc, clk_out's load and the estimated wires of pll_top."""
+def top_loads(presc_rst="0"):
+    """The dividers on clk_loc, clk_out's load and the estimated wires of pll_top.
+
+    presc_rst is the prescaler's rst node: 0 for a running ring, which the
+    prescaler counts as in the closed loop, and vdd for a deck whose clk_loc
+    stands still, on which the prescaler's dynamic nodes have no level of
+    their own until rst holds them.
+    """
+    if presc_rst not in ("0", "vdd"):
+        pllbench.fail("the prescaler's rst is 0 or vdd, not %r" % (presc_rst,))
     return ("* next stages and wires of pll_top\n"
-            + "xpresc  vdd 0 clk_loc 0 mc pout rst_loc pll_presc\n"
+            + "xpresc  vdd 0 clk_loc %s mc pout rst_loc pll_presc\n" % presc_rst
             + "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
             + pin("mc", "0")
             + "c_out   clk_out 0 %g\n" % CLK_LOAD

@@ -876,6 +876,46 @@ class DeckShunt(FailureExpected):
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
 
+    DIV8 = ".subckt pll_div8 vdd vss clk out\nm1 o1 clk vdd vdd p\nm2 o2 o1 vss vss n\nm3 o3 o2 vss vss n\n.ends\n"
+    MONITOR = "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
+    CONTROL = ".control\ntran 1p 1n\n.endc\n.end\n"
+
+    def cells(self, text):
+        with open(os.path.join(self.run.folder, "cells.spice"), "w") as f:
+            f.write(text)
+
+    def test_monitor_held_ahead_of_control(self):
+        self.cells(self.DIV8)
+        text = characterise.deck_head("t") + self.MONITOR + self.CONTROL
+        written = open(characterise.write_deck(self.run, "m.sp", text)).read()
+        hold = ".ic v(xdiv8.o1)={vdd} v(xdiv8.o2)={vdd} v(xdiv8.o3)={vdd}\n"
+        self.assertEqual(written.count(hold), 1)
+        self.assertLess(written.index(self.MONITOR), written.index(hold))
+        self.assertLess(written.index(hold), written.index(".control\n"))
+        again = open(characterise.write_deck(self.run, "m2.sp", written)).read()
+        self.assertEqual(again, written)
+
+    def test_deck_without_monitor_is_not_held(self):
+        text = characterise.deck_head("t") + "xdiv8x  vdd 0 clk_loc mon8 pll_div8x\n" + self.CONTROL
+        written = open(characterise.write_deck(self.run, "n.sp", text)).read()
+        self.assertNotIn(".ic", written)
+
+    def test_deck_without_transient_is_not_held(self):
+        text = characterise.deck_head("t") + self.MONITOR + self.CONTROL.replace("tran 1p 1n", "op")
+        written = open(characterise.write_deck(self.run, "r.sp", text)).read()
+        self.assertNotIn(".ic", written)
+
+    def test_monitor_hold_needs_one_control_block(self):
+        self.cells(self.DIV8)
+        text = characterise.deck_head("t") + self.MONITOR + self.CONTROL + self.CONTROL
+        self.assertFails(characterise.write_deck, self.run, "o.sp", text)
+
+    def test_monitor_hold_needs_the_cells(self):
+        text = characterise.deck_head("t") + self.MONITOR + self.CONTROL
+        self.assertFails(characterise.write_deck, self.run, "p.sp", text)
+        self.cells(self.DIV8.replace("o3", "q3"))
+        self.assertFails(characterise.write_deck, self.run, "q.sp", text)
+
 
 # ---------------------------------------------------------------------------
 # Operating point of the decks
@@ -960,7 +1000,10 @@ class OperatingPoint(FailureExpected):
     def test_ring_preset_is_the_first_level(self):
         levels = dict(RingDeck.LEVELS)
         run = StandInRun(self.folder, bias_figures(control="vset", preset=levels["vtrim_lo"]))
-        run.folder = os.path.join(self.folder, "absent")
+        run.folder = os.path.join(self.folder, "no_waves")
+        os.mkdir(run.folder)
+        with open(os.path.join(run.folder, "cells.spice"), "w") as f:
+            f.write(DeckShunt.DIV8)
         taps = ["vtrim_lo", "vtrim_hi"]
         message = self.message(characterise.ring_points, run, 5, 1e9, levels, taps=taps, name="kvco")
         self.assertNotIn("operating point", message)

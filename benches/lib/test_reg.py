@@ -160,5 +160,24 @@ class RingCurrents(QuietFailure):
         self.assertFails(reg.ring_currents, self.write("\n".join(flat) + "\n"), 1.2, self.FIRST)
 
 
+class Decks(QuietFailure):
+    LEVELS = 0.5683
+
+    def presc_line(self, text):
+        lines = [line for line in text.splitlines() if line.startswith("xpresc ")]
+        self.assertEqual(len(lines), 1)
+        return lines[0].split()
+
+    def test_running_ring_counts_and_held_ring_holds_the_prescaler(self):
+        running = self.presc_line(reg.ring_deck(self.LEVELS, 40e-9, 8e-12))
+        held = self.presc_line(reg.ac_deck(self.LEVELS, 1.14, 40e-9, {b: 0.84e-3 for b in range(8)}))
+        self.assertEqual(running[1:8], ["vdd", "0", "clk_loc", "0", "mc", "pout", "rst_loc"])
+        self.assertEqual(held[1:8], ["vdd", "0", "clk_loc", "vdd", "mc", "pout", "rst_loc"])
+
+    def test_prescaler_rst_other_than_a_rail_fails(self):
+        self.assertFails(reg.characterise.top_loads, "rst")
+        self.assertFails(reg.characterise.top_loads, 0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -462,3 +462,24 @@ The vring_max deck holds no pump and no divider. Its node shunt was removed, and
 | ff, 105 C, 1.26 V | | 1.28684 |
 
 The ea_slew deck, outside sign-off, holds the idle pump and is run without block.py. Without its shunt, the operating point at slow_cold failed every method with singular matrices at pll_cal's ladder nodes, and the transient fallback had not ended after 10 CPU minutes, so the deck keeps its shunt.
+
+### 10.5 The prescaler held by rst in the characterisation decks
+
+The landing run of commit 0c36362, whose prescaler has the reset devices and a rst pin, failed two benches at ss, -40 C: the hold bench's scan deck at its cold end and the reg bench's ring deck (reg_ring.sp). Both are characterisation decks with the node shunt, and both load clk_loc with pll_presc (rst tied to 0) and pll_div8. Their operating points failed dynamic gmin, true gmin and source stepping, the transient fallback stopped at "timestep too small", and every node of pll_bias read NaN. The same decks at the other corners, and the decks of 490b64f at ss, -40 C with the prescaler without rst, had converged.
+
+Op-only copies of the hold bench's scan deck at ss, -40 C (the tran cut to 20 ps) were run from the run folder of `signoff sim signoff/pll.toml hold --corner ss -j 2` on 0c36362, with one change each; none was committed. The results are given in the following table.
+
+| Change to scan.sp at ss, -40 C | Operating point |
+|---|---|
+| none | fails every method, NaN |
+| no node shunt | fails every method |
+| no noopiter | converges |
+| prescaler's rst tied to vdd | converges |
+| no prescaler | converges |
+| no pll_div8 | converges |
+| pll_div8's o1, o2 and o3 held at vdd by .ic | converges, vbn 0.439147 V |
+| both bias cores held by .ic (section 10.2) | converges, vbn 0.439147 V |
+
+The deck therefore fails only with the prescaler counting, pll_div8 in place, the shunt and the start from gmin stepping together, which is the same fold of continuation as in sections 10.1 and 10.3 rather than a fault of a cell. The fix is the hold of section 10.3: the characterisation's write_deck now holds pll_div8's stage outputs at vdd for the operating point of every transient deck that loads clk_loc with it (scan, ring curves, reg_ring, ea_pulse), and leaves decks without a transient as they are, since an .ic holds nothing in an op or a DC sweep. With it the reg bench's ring deck at ss, -40 C converged and passed its check (`signoff sim signoff/pll.toml reg --corner ss --at temp=-40 -j 1`).
+
+That run then failed in its loop-gain deck (reg_ac.sp), an op and AC analysis on the held ring, which the .ic can't reach. Its operating point failed every stepping method and still printed a state that passed the bias check but not the bench's own: the ring's taps at 0.269 V in place of the balance point of 0.457 V, and the held ring drawing 0.887 mA against 0.841 mA for the running ring, so that rload came out negative and the bench stopped. With pll_presc of 490b64f in its place the same deck converged by dynamic gmin stepping, taps at 0.457 V and 0.105 mA. With the prescaler's rst at vdd, or without the prescaler, or without pll_div8, it gave the same 0.457 V and 0.105 mA. A held ring stops clk_loc, and a TSPC stage on a stopped clock is held by leakage alone (section 9), so the loop-gain deck now holds the prescaler by rst (top_loads("vdd")), the state in which the PLL holds it whenever it does not count. The prescaler draws only from vdd, a source in this deck, and its clock pin is a gate on clk_loc, so the hold changes nothing that the loop gain of the regulator sees. The running-ring decks keep rst at 0, as in the closed loop.
