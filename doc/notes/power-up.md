@@ -59,7 +59,22 @@ The bench printed ring_start_ns = 533.544, vring_peak_v = 0.9964 and cpu_minutes
 
 With vaux late, the start counted from vaux is 77 ns shorter than with vaux first, because the bias is already live when vaux arrives. vring stayed under 0.1 V until 520 ns and reached 0.46 V at 550 ns, where the first clk_out edge came, while in vaux_first the first edge came 119 ns after pd fell. Neither deck overshoots. vring rises to its level without a peak in both, and vring_peak is the settled level plus about 1.5 mV of ripple at the end of the deck. The late vaux leaves 404 ns of the sequencer's 1.28 us wait.
 
-For the CPU cost, the bench of commit 490b64f (vaux_first and vdd_first, pd falling at 100 ns, the 33 ps step from 0 ns) was run the same day on the same cells. Its decks took 5.8 CPU minutes each (11.72 for the bench, 33216 samples a deck), and their starts were 536.1 and 534.8 ns, as in the earlier runs below. The free step takes 2925 samples out of vaux_first. A sample without a running ring is cheap, since vaux_first cut at 300 ns took 82.7 CPU seconds for 7034 samples with the free step and 90.7 for 9344 without it, about 3.5 ms for each sample saved. vaux_late runs about 70 ns more of running ring than vdd_first did, because its ring starts sooner after the counted start. The bench therefore costs about what it did (12.42 against 11.72 CPU minutes, inside the spread of this shared machine). ss, ff and slow_cold were not run with the new decks.
+For the CPU cost, the bench of commit 490b64f (vaux_first and vdd_first, pd falling at 100 ns, the 33 ps step from 0 ns) was run the same day on the same cells. Its decks took 5.8 CPU minutes each (11.72 for the bench, 33216 samples a deck), and their starts were 536.1 and 534.8 ns, as in the earlier runs below. The free step takes 2925 samples out of vaux_first. A sample without a running ring is cheap, since vaux_first cut at 300 ns took 82.7 CPU seconds for 7034 samples with the free step and 90.7 for 9344 without it, about 3.5 ms for each sample saved. vaux_late runs about 70 ns more of running ring than vdd_first did, because its ring starts sooner after the counted start. The bench therefore costs about what it did (12.42 against 11.72 CPU minutes, inside the spread of this shared machine). ss and ff were not run with the new decks outside CI; slow_cold is given below.
+
+On the merged cells, whose dividers are held by rst, the bench was run by `signoff sim signoff/pll.toml powerup --corner tt -j 2` on the cells of commit 0ff934b, which later commits up to 0c36362 do not change (pll_vco extracted, the other cells schematic), and at slow_cold by `python3 benches/powerup.py --corner slow_cold --extracted build/extracted/pll_vco.spice` on commit 3d6a883 (the same cells), outside CI, with three to six other simulators on the machine. Both passed the held check in both decks. Their figures are listed below.
+
+| Figure | tt, vaux_first | tt, vaux_late | slow_cold, vaux_first | slow_cold, vaux_late |
+|---|---:|---:|---:|---:|
+| counted from (ns) | 80.0 (pd) | 499.0 (vaux) | 80.0 (pd) | 499.0 (vaux) |
+| ring_start (ns) | 536.9 | 454.5 | 699.3 | 664.2 |
+| ring_from_pd (ns) | 536.9 | 873 | 699.3 | 1083.1 |
+| settled ring (MHz) | 754.5 | | 625.2 | 626.0 |
+| vring_peak (V) | 0.9965 | | 0.9888 | 0.9892 |
+| pout_edges | 0 | 0 | 0 | 0 |
+| div_peak (mV) | 0.3 | | 1.3 | 1.3 |
+| CPU minutes (bench) | about 14 | | 12.63 | |
+
+An empty cell was not read from that run's output. At slow_cold the start is 699 ns against the row's 1000 ns, and with vaux late the ring runs 1083 ns after pd fell, inside the sequencer's 1.28 us wait by 197 ns. vring rises to its level without overshoot in both orders, its peak being the settled level plus ripple. The bias came up live with the same node voltages in both orders (vbn 0.439147 V, ns 0.0823 V), the values that bias_cores.sp gives at slow_cold (bias and calibration notes, section 10.1). While rst was high the prescaler gave no pout edge and div stayed within 1.3 mV of ground in both decks.
 
 The earlier bench ran vaux_first as above but with pd falling at 100 ns, and vdd_first with vdd from 0 to 20 ns and vaux from 40 to 60 ns, both rails up before pd fell. It was run at tt by `python3 benches/powerup.py --corner tt` on the commit after 644ffde (pll_vco from its schematic, every cell schematic), and at ss and ff by `signoff sim signoff/pll.toml powerup --corner ss,ff -j 2` on the same commit (pll_vco extracted from its layout, the other cells schematic), while the machine ran four to six other simulators. Its figures are listed below.
 
