@@ -40,6 +40,8 @@ REGULATOR_WINDOW = 2e-9        # about two ring cycles
 SPARE_CYCLES     = 25          # after the model's lock point
 STOP_CAP         = 6e-6        # after hold falls, about 70 CPU minutes
 MODEL_CYCLES     = 1000
+SETTLED_PERIODS  = 10          # last reference periods of a run, read for the settled vctrl
+START_DELAY      = 1.5e-9      # the first error's bound less the frequency error (edge decks, dividers notes)
 CASES            = ("slow_cold", "tt")
 
 SELECT = {"vctrl": (0, 0, 0), "vmid": (0, 1, 0), "vtrim_hi": (1, 0, 1)}
@@ -242,15 +244,15 @@ SAVES = ["v(ref)", "v(xdut.div)", "v(xdut.vctrl)", "v(xdut.vset)", "v(xdut.vring
 # Model from the hand-off
 # ---------------------------------------------------------------------------
 def model_lock(run, setup, vctrl, tag, first_divider=None):
-    """Model run from hold falling; returns the series path and its lock time."""
+    """Model run from hold falling; returns the series path, its lock time and its figures."""
     series = os.path.join(run.folder, tag + "_phase_error.txt")
     args = ["handoff", setup["char"], "--n", setup["n"], "--band", setup["band"],
             "--code", setup["code"], "--vctrl", "%.6f" % vctrl, "--tap", "vctrl",
             "--hold-delay", HOLD_LAG + PIN_DELAY + 0.5 * PIN_EDGE, "--cycles", setup["model_cycles"], "--series", series]
     if first_divider is not None:
         args += ["--first-divider", "%.6e" % first_divider]
-    loop.model(*args, expect=("cycles",))
-    return series, lock_point(series)
+    found = loop.model(*args, expect=("cycles", "vlock_v", "vctrl_settled_v"))
+    return series, lock_point(series), found
 
 
 # ---------------------------------------------------------------------------
@@ -282,7 +284,7 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
                  cpu_char=loop.cpu_seconds() - cpu_start if simulate else None)
     # The stop time is set from a model run with the dividers' own phase-aligned start.
-    _, setup["model_first"] = model_lock(run, setup, setup["vprecharge"], "model_first")
+    _, setup["model_first"], _ = model_lock(run, setup, setup["vprecharge"], "model_first")
     print("# %s: band %d, code %d, vtrim_hi %.4f V, vmid %.4f V, model lock %.3f us"
           % (case, setup["band"], setup["code"], taps["vtrim_hi"], taps["vmid"],
              setup["model_first"] * 1e6), flush=True)
@@ -387,6 +389,62 @@ def vctrl_moves(run, start):
     return max(first), max(abs(v - level) for _, v in after)
 
 
+def settled_level(times, values, periods=SETTLED_PERIODS, period=PERIOD):
+    """Mean of a signal over the last reference periods of a run."""
+    if not times or times[-1] - periods * period < times[0]:
+        pllbench.fail("the run is shorter than the %d reference periods read for the settled level" % periods)
+    return characterise.mean_between(times, values, times[-1] - periods * period, times[-1])
+
+
+def excursion_past_path(times, values, start, released, settled):
+    """How far a signal went outside the span from its released to its settled level after start."""
+    after = [v for t, v in zip(times, values) if t >= start]
+    if not after:
+        pllbench.fail("no sample after %.4g s" % start)
+    low, high = min(released, settled), max(released, settled)
+    return max(0.0, max(after) - high, low - min(after))
+
+
+def release_frequency(edges, start, period=PERIOD):
+    """Mean frequency of the rising edges within the reference period before start."""
+    inside = [t for t in edges if start - period <= t <= start]
+    if len(inside) < 3:
+        pllbench.fail("%d clock edges in the period before the release, 3 at least are needed" % len(inside))
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def first_error(path, start, period=PERIOD):
+    """Phase error of the first reference edge after start, which must be paired."""
+    time, error = read_series(path)[0]
+    if not start < time <= start + 1.5 * period:
+        pllbench.fail("%s: the first paired reference edge is %.4g s after the release, not the next one"
+                      % (path, time - start))
+    return error
+
+
+def first_error_bound(frequency, n, delay=START_DELAY, window=PERIOD):
+    """The first error's bound: the chain's start delay plus the frequency error over one period."""
+    return delay + abs(frequency / (n * FREF) - 1.0) * window
+
+
+def start_figures(run, start, n, released, series, model_found):
+    """First error and its bound, vctrl's excursion past its path, and the settled vctrl against the model."""
+    path = os.path.join(run.folder, "handoff.txt")
+    wave = characterise.read_columns(path)
+    times, vctrl = wave["time"], wave["v(xdut.vctrl)"]
+    settled = settled_level(times, vctrl)
+    clock = [v for k, v in pllbench.pllmeas_pairs("edges", path, "v(clk_out)", "--vth", run.vdd / 2) if k == "edge"]
+    frequency = release_frequency(clock, start)
+    error = first_error(series, start)
+    bound = first_error_bound(frequency, n)
+    return [("release_mhz", frequency / 1e6), ("first_error_ns", error * 1e9),
+            ("first_error_bound_ns", bound * 1e9),
+            ("vctrl_past_path_mv", excursion_past_path(times, vctrl, start, released, settled) * 1e3),
+            ("vctrl_settled_v", settled), ("model_vlock_v", model_found["vlock_v"]),
+            ("model_vctrl_settled_v", model_found["vctrl_settled_v"]),
+            ("settled_minus_model_vlock_mv", (settled - model_found["vlock_v"]) * 1e3)]
+
+
 def cycle_slips(path):
     """Steps of more than half a period between successive errors of a series."""
     rows = read_series(path)
@@ -403,7 +461,7 @@ def report(setup, cpu_run):
                          "--from", start + 1e-9, "--tol", LOCK_TOL, "--series", series)
 
     # model from the transistor's filter state and first divider edge
-    model_series, model_lock_s = model_lock(run, setup, vctrl, "model", first_divider)
+    model_series, model_lock_s, model_found = model_lock(run, setup, vctrl, "model", first_divider)
 
     figures = [("band", setup["band"]), ("code", setup["code"]),
                ("vtrim_hi_v", setup["taps"]["vtrim_hi"]), ("vmid_v", setup["taps"]["vmid"]),
@@ -417,6 +475,7 @@ def report(setup, cpu_run):
                ("slips", cycle_slips(series)), ("model_slips", cycle_slips(model_series))]
     first_move, largest_move = vctrl_moves(run, start)
     figures += [("first_edges_vctrl_mv", first_move * 1e3), ("vctrl_move_mv", largest_move * 1e3)]
+    figures += start_figures(run, start, setup["n"], vctrl, series, model_found)
     figures += regulator_figures(run)
     if setup["cpu_char"] is not None:
         figures.append(("cpu_char_min", setup["cpu_char"] / 60))

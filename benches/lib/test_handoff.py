@@ -128,6 +128,51 @@ class Regulator(Failing):
         self.assertFails(handoff.regulator_figures, types.SimpleNamespace(folder=tempfile.gettempdir() + "/none"))
 
 
+class StartFigures(Failing):
+    def test_settled_level_is_the_mean_of_the_last_periods(self):
+        times = [k * 1e-9 for k in range(1001)]
+        values = [0.5 if t < 1e-6 - 100e-9 else 0.6 for t in times]
+        self.assertAlmostEqual(handoff.settled_level(times, values), 0.55, delta=5e-4)
+        self.assertAlmostEqual(handoff.settled_level(times, values, periods=5), 0.6, places=6)
+        self.assertFails(handoff.settled_level, times[:150], values[:150])
+
+    def test_excursion_past_the_path_either_way(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        peak = [0.600, 0.600, 0.650, 0.620, 0.620]
+        self.assertAlmostEqual(handoff.excursion_past_path(times, peak, 1.0, 0.60, 0.62), 0.030, places=9)
+        self.assertAlmostEqual(handoff.excursion_past_path(times, peak, 1.0, 0.62, 0.60), 0.030, places=9)
+        dip = [0.600, 0.600, 0.580, 0.620, 0.620]
+        self.assertAlmostEqual(handoff.excursion_past_path(times, dip, 1.0, 0.60, 0.62), 0.020, places=9)
+        inside = [0.600, 0.600, 0.610, 0.620, 0.620]
+        self.assertEqual(handoff.excursion_past_path(times, inside, 1.0, 0.60, 0.62), 0.0)
+        # before the release does not count
+        early = [0.700, 0.600, 0.610, 0.620, 0.620]
+        self.assertEqual(handoff.excursion_past_path(times, early, 1.0, 0.60, 0.62), 0.0)
+        self.assertFails(handoff.excursion_past_path, times, peak, 5.0, 0.60, 0.62)
+
+    def test_release_frequency_from_the_period_before(self):
+        start = 330e-9
+        edges = [start - 25e-9 + k / 700e6 for k in range(30)]
+        self.assertAlmostEqual(handoff.release_frequency(edges, start) / 1e6, 700.0, places=6)
+        slow = [t for t in edges if t <= start] + [start + k / 350e6 for k in range(1, 20)]
+        self.assertAlmostEqual(handoff.release_frequency(slow, start) / 1e6, 700.0, places=6)
+        self.assertFails(handoff.release_frequency, [start - 1e-9, start - 0.5e-9], start)
+
+    def test_first_error_is_the_next_reference_edge(self):
+        start = 330e-9
+        path = self.write("%.9e %.6e\n%.9e %.6e\n" % (start + 20e-9, 0.5e-9, start + 40e-9, -0.2e-9))
+        self.assertAlmostEqual(handoff.first_error(path, start), 0.5e-9, delta=1e-15)
+        late = self.write("%.9e %.6e\n" % (start + 45e-9, 0.1e-9))
+        self.assertFails(handoff.first_error, late, start)
+        self.assertFails(handoff.first_error, self.write("330e-9 x\n"), start)
+
+    def test_first_error_bound_grows_with_the_frequency_error(self):
+        self.assertAlmostEqual(handoff.first_error_bound(800e6, 16), 1.5e-9, delta=1e-15)
+        self.assertAlmostEqual(handoff.first_error_bound(816e6, 16), 1.9e-9, delta=1e-15)
+        self.assertAlmostEqual(handoff.first_error_bound(784e6, 16), 1.9e-9, delta=1e-15)
+        self.assertAlmostEqual(handoff.first_error_bound(663e6, 13), 1.5e-9 + 0.02 * 20e-9, delta=1e-15)
+
+
 class Pins(unittest.TestCase):
     def test_select_follows_the_logic(self):
         text = handoff.select_pins()

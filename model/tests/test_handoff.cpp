@@ -164,6 +164,25 @@ TEST(handoff_vctrl_excursion)
     CHECK(excursion("20e-9") < 0.1);
 }
 
+TEST(handoff_lock_point_and_settled_level)
+{
+    // The synthetic band runs at N times fref at 0.61771 V. Started there with
+    // the first pair on time, C1 stays on it; started 17.7 mV low, C1 reaches
+    // it within 0.2 mV after 400 cycles, and the lock point does not move.
+    const std::string path = scratch("settled.txt");
+    auto run = [&](const std::string& vctrl) {
+        const auto result = run_handoff({"--vctrl", vctrl, "--tap", "vctrl", "--cycles", "400", "--series", path});
+        CHECK(result.status == 0);
+        return result;
+    };
+    const auto on = run("0.61771");
+    CHECK_NEAR(on.figure("vlock_v"), 0.61771, 1e-4);
+    CHECK_NEAR(on.figure("vctrl_settled_v"), 0.61771, 2e-4);
+    const auto low = run("0.60");
+    CHECK_NEAR(low.figure("vlock_v"), on.figure("vlock_v"), 1e-9);
+    CHECK_NEAR(low.figure("vctrl_settled_v"), on.figure("vlock_v"), 2e-4);
+}
+
 TEST(handoff_tap_holds_vset)
 {
     const auto run = run_handoff({"--vctrl", "0.60", "--tap", "vtrim_hi", "--cycles", "5",

@@ -507,6 +507,10 @@ int run_handoff(const CommandLine& line)
     figures.add("vset_held_v", vset_held);
     figures.add("final_error_s", last_error);
     figures.add("vctrl_excursion_mv", excursion * 1e3);
+    // the model's lock point, where the band's curve gives N times fref, and
+    // the level that C1 reached at the end of the run
+    figures.add("vlock_v", cell.ring[band].inverse(divide * cell.fref));
+    figures.add("vctrl_settled_v", settled);
     figures.print();
     return 0;
 }

@@ -141,7 +141,7 @@ The commands are listed in the following table. Every figure is printed as a `na
 | `pllmodel search CHAR --n N` | band and f_vmid_mhz, the band that the logic's search hands to its acceptance test and that band's frequency at vmid |
 | `pllmodel calibrate CHAR --n N` | band, code, vlock_v, lock_time_us of a cold start of the logic |
 | `pllmodel step CHAR --n N --band B --code C --vctrl V --f-open HZ --step S --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles and final_error_s |
-| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] [--start-code C --start-cycles K] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v, final_error_s and vctrl_excursion_mv |
+| `pllmodel handoff CHAR --n N --band B --code C --vctrl V --tap SOURCE [--first-divider S] [--hold-delay S] [--start-code C --start-cycles K] --cycles K --series OUT` | K lines `t_ref error` in OUT, then cycles, vset_held_v, final_error_s, vctrl_excursion_mv, vlock_v and vctrl_settled_v |
 | `pllmodel cold CHAR --n N --trace OUT` | the cold start trace in OUT, one line a reference cycle (time, state, sel, band, code, vctrl, vset, fvco, lock), then lock_flag_us |
 | `pllmodel noise CHAR --n N --out FILE` | in FILE the offset and L(f) in dBc/Hz of each source and of the total, 30 points a decade over 10 kHz to 25 MHz, then band, code, jitter_ps and the shares of section 10 at that N |
 
@@ -159,7 +159,7 @@ A cold start resets the logic for four cycles, releases it for four, and writes 
 
 `step` starts from the transistor loop bench's conditions. The band and code are fixed, vctrl and the C1 node are preset to V, and the band's curve is offset so that the ring runs at f-open at that vset, which keeps the measured Kvco. The loop is closed from the first reference edge, which the divider edge follows by S (t_div - t_ref = S, a negative S puts the divider ahead). In OUT the time is counted from that first reference edge and the error is t_div - t_ref of each reference cycle.
 
-`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which vset moves to vctrl and hold and div_rst fall after the pin delay (section 7). The divider then gives its first edge on the phase-aligned start of the chain, or S after the edge when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than a period), for a deck whose hold pin lags rst. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs after hold falls and at the code from the reference edge after them, as pll_sequencer does with START. In OUT the time is counted from the edge on which div_rst falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period. vctrl_excursion_mv is how far vctrl went outside the span from V to its settled level over the run, the settled level being C1's voltage at the end, and it is taken at every step of the model, so the spikes of the pump current through R count in full.
+`handoff` starts where the logic closes the loop. Both filter nodes are preset to V, and the regulator starts settled on SOURCE (one of vctrl, vacc_lo, vmid, vacc_hi, vtrim_lo, vtrim_hi). hold and div_rst are high and the filter is held until the first reference edge, on which vset moves to vctrl and hold and div_rst fall after the pin delay (section 7). The divider then gives its first edge on the phase-aligned start of the chain, or S after the edge when `--first-divider` is given (0 < S < 2 reference periods). `--hold-delay` keeps the PFD held for that long after the edge (less than a period), for a deck whose hold pin lags rst. `--start-code C --start-cycles K` runs the pump at code C for the first K pairs after hold falls and at the code from the reference edge after them, as pll_sequencer does with START. In OUT the time is counted from the edge on which div_rst falls, and the error is t_div - t_ref of each later reference cycle whose divider edge lies within half a period. vctrl_excursion_mv is how far vctrl went outside the span from V to its settled level over the run, the settled level being C1's voltage at the end, and it is taken at every step of the model, so the spikes of the pump current through R count in full. vlock_v is the model's lock point, the vctrl at which the band's curve gives N times fref, and vctrl_settled_v is C1's voltage at the end of the run.
 
 ## 10 Model figures
 
