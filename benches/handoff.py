@@ -41,6 +41,8 @@ SPARE_CYCLES     = 25          # after the model's lock point
 STOP_CAP         = 6e-6        # after hold falls, about 70 CPU minutes
 MODEL_CYCLES     = 1000
 SETTLED_PERIODS  = 10          # last reference periods of a run, read for the settled vctrl
+LOCK_SLOWER      = 1.25        # the run lasts this times the model's lock time, plus the spare cycles
+LOCK_LEVEL_TOL   = 0.5e-3      # the held level's vset within this of the model's lock point
 START_DELAY      = 1.5e-9      # the first error's bound less the frequency error (edge decks, dividers notes)
 CASES            = ("slow_cold", "tt")
 
@@ -258,7 +260,7 @@ def model_lock(run, setup, vctrl, tag, first_divider=None):
 # ---------------------------------------------------------------------------
 # Case set-up
 # ---------------------------------------------------------------------------
-def prepare(case, n, extracted, band=None, code=None, simulate=True):
+def prepare(case, n, extracted, band=None, code=None, simulate=True, correct=False):
     """Run folder, characterisation, the logic's band and code, and the model's lock time."""
     if simulate:
         run = case_run(case, n, extracted)
@@ -278,7 +280,21 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
         char = os.path.join(run.folder, "char", "char.txt")
         if not os.path.exists(char):
             pllbench.fail("%s is missing: the case has not been run" % char)
-    found = loop.model("calibrate", char, "--n", n, expect=("band", "code", "lock_time_us"))
+    found = loop.model("calibrate", char, "--n", n, expect=("band", "code", "lock_time_us", "vlock_v"))
+    corrected = os.path.join(os.path.dirname(char), "char_lock.txt")
+    if simulate or correct:
+        corrected = lock_level(run, char, int(found["band"]), found["vlock_v"], n)
+    elif not os.path.exists(corrected):
+        pllbench.fail("%s is missing: run the case, or its lock level with --correct" % corrected)
+    raw = found
+    found = loop.model("calibrate", corrected, "--n", n, expect=("band", "code", "lock_time_us", "vlock_v"))
+    if (int(found["band"]), int(found["code"])) != (int(raw["band"]), int(raw["code"])):
+        pllbench.fail("the scaled curve moves the calibration from band %d, code %d to band %d, code %d"
+                      % (raw["band"], raw["code"], found["band"], found["code"]))
+    if not simulate and deck_choice(run) != (int(found["band"]), int(found["code"])):
+        pllbench.fail("the case's run used band %d, code %d, and its calibration gives band %d, code %d"
+                      % (deck_choice(run) + (found["band"], found["code"])))
+    char = corrected
     taps = char_taps(char)
     setup.update(char=char, band=int(found["band"]), code=int(found["code"]),
                  cold_lock_us=found["lock_time_us"], taps=taps, vprecharge=precharge_end(char),
@@ -291,10 +307,98 @@ def prepare(case, n, extracted, band=None, code=None, simulate=True):
     return setup
 
 
+def deck_choice(run):
+    """Band and code of the whole-PLL deck that the case's last run simulated."""
+    path = os.path.join(run.folder, "handoff.sp")
+    if not os.path.exists(path):
+        pllbench.fail("%s is missing: the case has not been run" % path)
+    with open(path) as f:
+        title = f.readline()
+    found = re.match(r"\* whole PLL from the hand-off, band (\d), code (\d)$", title.strip())
+    if not found:
+        pllbench.fail("%s does not begin with its band and code: %s" % (path, title.strip()))
+    return int(found.group(1)), int(found.group(2))
+
+
 def stop_time(setup, probe):
+    """A probe's own stop, or long enough for transistors a quarter slower than the model to lock."""
     if probe is not None:
         return probe
-    return hold_edge() + min(setup["model_first"] + SPARE_CYCLES * PERIOD, STOP_CAP)
+    return hold_edge() + min(LOCK_SLOWER * setup["model_first"] + SPARE_CYCLES * PERIOD, STOP_CAP)
+
+
+# ---------------------------------------------------------------------------
+# Lock level
+# ---------------------------------------------------------------------------
+# The curve deck steps vctrl from tap to tap by a 10 ns ramp and reads each
+# level 12 ns later. At tt, band 2, its levels read 0.39 to 0.43% below the
+# same levels held from the start of a deck for 40 ns or more, so the model's
+# lock point lay 2.1 mV above the transistors' settled vctrl (hand-off notes,
+# section 12). The bench therefore holds vctrl at the model's lock point from
+# the start of one more ring deck and scales the band's curve to that level.
+def band_rows(records, band):
+    """(vset, frequency) records of one band, in ascending vset."""
+    rows = sorted((float(r[2]), float(r[3])) for r in records if r[0] == "ring" and int(r[1]) == band)
+    if len(rows) < 2:
+        pllbench.fail("band %d has %d curve points, 2 at least are needed" % (band, len(rows)))
+    return rows
+
+
+def curve_at(rows, vset):
+    """The band's frequency at vset, linear between the two points either side of it."""
+    if not rows[0][0] <= vset <= rows[-1][0]:
+        pllbench.fail("%.4f V lies outside the band's curve, %.4f to %.4f V" % (vset, rows[0][0], rows[-1][0]))
+    for (v0, f0), (v1, f1) in zip(rows, rows[1:]):
+        if v0 <= vset <= v1:
+            return f0 + (f1 - f0) * (vset - v0) / (v1 - v0)
+
+
+def lock_ratio(rows, held, vlock, tol=LOCK_LEVEL_TOL):
+    """Ratio of the held level's frequency to the curve's at the same vset."""
+    vset, frequency = held
+    if abs(vset - vlock) > tol:
+        pllbench.fail("the held level's vset %.5f V lies %.2f mV from the lock point %.5f V"
+                      % (vset, (vset - vlock) * 1e3, vlock))
+    return frequency / curve_at(rows, vset)
+
+
+def scaled_records(records, band, ratio):
+    """The records with every curve point of one band scaled by ratio."""
+    out = []
+    for record in records:
+        if record[0] == "ring" and int(record[1]) == band:
+            record = [record[0], record[1], record[2], "%.6g" % (float(record[3]) * ratio)]
+        out.append(record)
+    return out
+
+
+def read_records(path):
+    """Comment lines and records of a characterisation file."""
+    comments, records = [], []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#"):
+                comments.append(line[1:].strip())
+            elif line.strip():
+                records.append(line.split())
+    return comments, records
+
+
+def lock_level(run, char, band, vlock, n):
+    """The characterisation with the band scaled to a level held at the lock point; returns its path."""
+    char_run = pllbench.Run(os.path.dirname(char), header=os.path.join(run.folder, "header.spice"),
+                            netlist=os.path.join(run.folder, "cells.spice"))
+    held = characterise.ring_points(char_run, band, characterise.BOUND_MARGIN * n * FREF, {"lock": vlock},
+                                    taps=["lock"], name="lock_b%d" % band)[0]
+    comments, records = read_records(char)
+    ratio = lock_ratio(band_rows(records, band), held, vlock)
+    path = os.path.join(os.path.dirname(char), "char_lock.txt")
+    comments.append("band %d scaled by %.6f to the level held at %.5f V (%.6g Hz), benches/handoff.py"
+                    % (band, ratio, held[0], held[1]))
+    characterise.write(path, scaled_records(records, band, ratio), comments)
+    print("# band %d held at %.5f V: %.3f MHz, the curve scaled by %.5f" % (band, held[0], held[1] / 1e6, ratio),
+          flush=True)
+    return path
 
 
 def transistor(setup, stop):
@@ -537,7 +641,11 @@ def main():
     parser.add_argument("--band", type=int, default=None, help="probe only, skips the characterisation")
     parser.add_argument("--code", type=int, default=None)
     parser.add_argument("--report", action="store_true", help="read the runs made so far, run no ngspice")
+    parser.add_argument("--correct", action="store_true",
+                        help="with --report: simulate the lock level in each case's folder first")
     args = parser.parse_args()
+    if args.correct and not args.report:
+        pllbench.fail("--correct goes with --report")
     cases = args.cases.split(",")
     for case in cases:
         if case not in pllbench.CORNERS and case not in crossings.CROSSINGS:
@@ -552,7 +660,7 @@ def main():
     # characterisations one after another, each with two ngspice workers
     if args.report and args.probe is not None:
         pllbench.fail("--report reads full runs, not a probe")
-    setups = [prepare(case, args.n, args.extracted, args.band, args.code, not args.report)
+    setups = [prepare(case, args.n, args.extracted, args.band, args.code, not args.report, args.correct)
               for case in cases]
 
     # whole-PLL runs side by side

@@ -173,6 +173,68 @@ class StartFigures(Failing):
         self.assertAlmostEqual(handoff.first_error_bound(663e6, 13), 1.5e-9 + 0.02 * 20e-9, delta=1e-15)
 
 
+class LockLevel(Failing):
+    RECORDS = [["corner", "tt"], ["ring", "1", "0.597528", "5.98938e+08"],
+               ["ring", "2", "0.657506", "7.23446e+08"], ["ring", "2", "0.597545", "6.40392e+08"],
+               ["ring", "2", "0.536619", "5.55933e+08"], ["ring", "3", "0.597541", "6.94172e+08"]]
+
+    def test_band_rows_in_ascending_vset(self):
+        rows = handoff.band_rows(self.RECORDS, 2)
+        self.assertEqual([v for v, _ in rows], [0.536619, 0.597545, 0.657506])
+        self.assertFails(handoff.band_rows, self.RECORDS, 3)
+        self.assertFails(handoff.band_rows, self.RECORDS, 5)
+
+    def test_curve_between_its_points(self):
+        rows = handoff.band_rows(self.RECORDS, 2)
+        self.assertAlmostEqual(handoff.curve_at(rows, 0.597545), 6.40392e8, delta=1.0)
+        middle = 0.5 * (0.597545 + 0.657506)
+        self.assertAlmostEqual(handoff.curve_at(rows, middle), 0.5 * (6.40392e8 + 7.23446e8), delta=1.0)
+        self.assertFails(handoff.curve_at, rows, 0.70)
+        self.assertFails(handoff.curve_at, rows, 0.50)
+
+    def test_ratio_of_the_held_level(self):
+        rows = handoff.band_rows(self.RECORDS, 2)
+        vlock = 0.597545 + 9.608e6 / (83.054e6 / 0.059961)
+        at = handoff.curve_at(rows, vlock)
+        self.assertAlmostEqual(handoff.lock_ratio(rows, (vlock, 1.004 * at), vlock), 1.004, places=9)
+        self.assertAlmostEqual(handoff.lock_ratio(rows, (vlock, 0.996 * at), vlock), 0.996, places=9)
+        self.assertFails(handoff.lock_ratio, rows, (vlock + 1e-3, at), vlock)
+        self.assertFails(handoff.lock_ratio, rows, (vlock - 1e-3, at), vlock)
+
+    def test_only_the_band_is_scaled(self):
+        scaled = handoff.scaled_records(self.RECORDS, 2, 1.004)
+        self.assertEqual(scaled[1], self.RECORDS[1])
+        self.assertEqual(scaled[5], self.RECORDS[5])
+        self.assertAlmostEqual(float(scaled[3][3]), 1.004 * 6.40392e8, delta=1e3)
+        self.assertEqual(scaled[3][2], "0.597545")
+
+    def test_records_and_comments_read_back(self):
+        path = self.write("# written here\ncorner     tt\nring       2 0.597545 6.40392e+08\n\n")
+        comments, records = handoff.read_records(path)
+        self.assertEqual(comments, ["written here"])
+        self.assertEqual(records, [["corner", "tt"], ["ring", "2", "0.597545", "6.40392e+08"]])
+
+    def test_deck_choice_from_its_title(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        run = types.SimpleNamespace(folder=folder)
+        self.assertFails(handoff.deck_choice, run)
+        with open(os.path.join(folder, "handoff.sp"), "w") as f:
+            f.write(handoff.handoff_deck(SETUP, 400e-9, "handoff.txt", handoff.SAVES))
+        self.assertEqual(handoff.deck_choice(run), (5, 3))
+        with open(os.path.join(folder, "handoff.sp"), "w") as f:
+            f.write("* some other deck\n")
+        self.assertFails(handoff.deck_choice, run)
+
+    def test_stop_leaves_room_for_slower_transistors(self):
+        setup = dict(model_first=2.0e-6)
+        self.assertAlmostEqual(handoff.stop_time(setup, None) - handoff.hold_edge(),
+                               2.5e-6 + handoff.SPARE_CYCLES * PERIOD, delta=1e-15)
+        self.assertEqual(handoff.stop_time(setup, 420e-9), 420e-9)
+        self.assertAlmostEqual(handoff.stop_time(dict(model_first=10e-6), None) - handoff.hold_edge(),
+                               handoff.STOP_CAP, delta=1e-15)
+
+
 class Pins(unittest.TestCase):
     def test_select_follows_the_logic(self):
         text = handoff.select_pins()
