@@ -636,3 +636,149 @@ open.
        ss and ff converged by dynamic gmin stepping (power-up notes,
        section 3), and the case ran on commit ea43010 with 2.3% and 27
        held cycles (agreement notes, section 12).
+
+7 Review of the closing and the power-up
+----------------------------------------
+
+The project after the paired release was read again with its power-up bench,
+its hand-off runs and a clean-clone run of 490b64f, and revision 6 of the plan
+was read for faults in the phase-aligned start. The findings J1 to J8 and K1
+to K5 are listed below with the run that covers each one or what holds it
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - J1
+     - The first divider edge after the release came 0 to 5 ring periods
+       after rst fell, whatever the free-running prescaler's phase, so the
+       pairing of the paired release held only by timing, and a 5 to 8 ns
+       first lag moved vctrl by 33 to 40 mV.
+     - The phase-aligned start: pll_count held at c = M with div low and
+       pll_presc held at 100 (A = 0) or 000 (A > 0) while rst is high, rst
+       sampled on a rising clk_loc edge before it ungates the prescaler's
+       clock, and hold lowered with div_rst on one reference edge.
+     - Done. The edge decks (`make edges CORNER=C`, outside CI) put the
+       first divider edge within its bound in 30 of 30 cases at each of tt,
+       ss and ff, N = 12, 13 and 16, five release phases and 40 and 60%
+       duty (dividers notes, section 7), and the logic bench runs the same
+       cases in the model with a known answer each (logic notes, section
+       5). The hand-off table (hand-off notes, section 12) gives first
+       errors of -0.24 ns at tt, N = 13 and +0.97 ns at slow_cold, N = 13.
+   * - J2
+     - benches/lib/rows.py and benches/agreement.py judge figures against
+       the locked limits beside the sign-off.
+     - Remove both judges; the planted fault judged by the sign-off.
+     - Open. Not done in this work; both files are unchanged.
+   * - J3
+     - The rail filter of pll_outbuf and pll_ea's sense capacitor take most
+       of the analog area as decoupling.
+     - Analog area, C1 and the drawn pll_vco aside, within 30,000 um2.
+     - Open. Not done in this work; the area table is unchanged.
+   * - J4
+     - Both power-up decks raised both rails before pd fell, so the order
+       that the logic allows, pd falling with vaux still low, was never run.
+     - One deck with vaux first; the other with vdd up, pd falling at
+       80 ns and vaux rising from 480 to 500 ns; the start counted from the
+       later of pd falling and both rails within 5%, vring's peak reported,
+       the dividers checked held while rst is high.
+     - Done. The powerup bench runs both decks at tt, ss and ff in CI
+       (power_up row), and at slow_cold outside CI on 3d6a883: 699.3 ns
+       with vaux first and 664.2 ns with vaux late (1083 ns after pd
+       fell), vring's peak 0.989 V, no pout edge while rst was high
+       (power-up notes, section 2).
+   * - J5
+     - The whole-PLL operating point converged or not with small changes of
+       the deck; N = 13 at ss never ran; the slow_cold hand-off needed node
+       shunts.
+     - Dividers held by rst, both bias cores and pll_div8 held by .ic,
+       a start from gmin stepping, no node shunt in the whole-PLL decks.
+     - Done. The loop, loop13, power, supply and hand-off decks carry no
+       node shunt, N = 13 at ss gave 2.3% and 27 held cycles (agreement
+       notes, section 12) and left signoff/pending, and the four hand-off
+       cases of section 12 of the hand-off notes solved their operating
+       points without shunts. The shunts that remain, all in
+       characterisation and block decks, are listed with their reasons in
+       the power-up notes, section 4. The landing run of 0c36362 then
+       failed two characterisation decks at ss, -40 C on the new prescaler;
+       pll_div8 is now held in those decks too, and the regulator's
+       loop-gain deck holds the prescaler by rst (bias and calibration
+       notes, section 10.5).
+   * - J6
+     - The model's hand-off lock time at tt, N = 13 was four times the
+       transistors'.
+     - Print the transistors' settled vctrl and the model's lock point;
+       correct the characterisation near the lock point.
+     - Done for the cases run. The curve deck's ramped levels read 0.39 to
+       0.43% below held levels, which put the model's lock point 2.1 mV
+       above the transistors' settled vctrl at tt, N = 13. The hand-off
+       bench now holds a level at the model's lock point and scales the
+       band's curve to it; the settled vctrl then lies within 0.26 mV of
+       the model's lock point in the three cases read that way, and the
+       model's lock time within 2.2% of the transistors' (hand-off notes,
+       section 12). The characterisation of the sign-off benches keeps
+       the ramped curve.
+   * - J7
+     - The README and datasheet quote the run of 4083b94 while later
+       commits changed decks and rows.
+     - Quote one whole clean-clone run of the landed commit, with its CPU
+       table.
+     - Open. The README and the datasheet still quote 4083b94; the CI time
+       notes, section 13, give the whole run of 774c0d2 and its CPU table.
+   * - J8
+     - Withdrawn: benches/behavioural serves the loop bench's stand-in
+       runs only.
+     - None.
+     - Read at review.
+   * - K1
+     - No single held state gave a first count of N at every N from 12 to
+       16.
+     - pll_count held statically at c = M with div low, pll_presc in the
+       state whose first cycle lasts 4 + [A > 0] ring periods.
+     - Done. The divider bench and the edge decks count exactly N in the
+       first div period at N = 12, 13 and 16 (dividers notes, sections 3
+       and 7), and the model's chain gives the first edge on the N-th
+       rising clk_loc edge from the sampling edge at every N from 12 to 16
+       (logic notes, section 8).
+   * - K2
+     - The 30 mV bound did not follow from the start delay, and a closure
+       from standby or a set-point switch sees reference edges alone.
+     - The bound taken past the path to the settled vctrl; a low pump code
+       for the first pairs; rst released only after a mon8 count within 1
+       of 2N; a precharge path of about 1.5 kohm or less.
+     - Partly done. The model and the hand-off report give the excursion
+       past the path (7.9 mV at slow_cold, 2.7 mV at tt, N = 13), and the
+       START register runs the pump at a chosen code for the first pairs,
+       off at reset, since the model keeps the excursion within 12 mV
+       without it (logic notes, section 6). The mon8 check before rst and
+       the precharge path belong to the set points and the warm wake and
+       are not built. At ff, N = 13 the released level lies 88 mV above
+       band 0's lock point, the ring is released 22% fast, and the loop
+       slips twice on transistors and in the model (hand-off notes,
+       section 12.2); this case stays a listed miss.
+   * - K3
+     - A third device in the fastest loop of the prescaler would cost 30 to
+       50% of presc_fmax at ss.
+     - Reset devices in parallel, the clock gated by rst retimed on
+       clk_loc, presc_fmax at ss on the schematic before drawing.
+     - Done. presc_fmax with the reset devices is 4050, 2900 and 5700 MHz
+       at tt, ss and ff on the schematic, against 3550, 2450 and 4950 MHz
+       before (dividers notes, section 4).
+   * - K4
+     - The rows took 328 CPU minutes of 330, and hand-off runs cost 60 to
+       110 CPU minutes each.
+     - Hand-off runs and edge decks as make targets outside CI with their
+       results recorded.
+     - Done for the targets: `make handoff` and `make edges` run outside CI
+       and their results are in the hand-off and dividers notes. The CPU
+       minutes of the rows in the whole run of 774c0d2 are in the CI time
+       notes, section 13.
+   * - K5
+     - The area budget was met by trimming 2.7 pF.
+     - 30,000 um2 with C1 and the drawn pll_vco aside.
+     - Open, with J3.

@@ -225,3 +225,41 @@ The operating point was checked with 420 ns probes, `benches/handoff.py --cases 
 | slow_cold, 13 | 3, 3 | 15.62 | 354.01, 376.06, 397.62, 418.75 | +10.3% | 18.1, 44.5 | 2.71 |
 
 No divider edge came before the release, and in the four probes whose ring lay within 4% of N times 50 MHz the first divider edge came 0.24 to 1.55 ns after the next reference edge, so the PFD's first pair was that reference edge and that divider edge. Where the given band was far off (ff and slow_cold with N = 13), the first edge moved by the frequency error, as the logic notes, section 5.1, expect, and the vctrl figures show the loop pulling in a large frequency error rather than the start. The divider cells of this commit retime rst on the falling clk_loc edge. The cells that sample it on the rising edge will move the first edge by half a ring period and change no deck, and the whole hand-off cases are left to be run on them.
+
+## 12 Hand-off table on the phase-aligned start
+
+### 12.1 Runs
+
+Four cases were run whole with the dividers of the phase-aligned start, each by `python3 benches/handoff.py --cases CASE --n N --extracted build/extracted/pll_vco.spice` in its own run folder after `signoff extract signoff/pll_vco.toml pll_vco`, with the code that the model picks there: slow_cold, ff and tt at N = 13 and tt at N = 16. pll_vco is extracted and every other cell schematic, and no deck carries a node shunt. The first three ran on the cells and characterisation library of commit 3d6a883 with the bench of fea7a14, four at a time with up to four other simulators beside them. Their model figures were then read again by `python3 benches/handoff.py --cases CASE --n 13 --report --correct` on commit 6d1e903, which simulates one more ring deck in the case's folder and leaves the whole-PLL run as it was (section 12.3). tt at N = 16 stopped 16 held cycles short of lock in its first run, since its transistors were slower than the model's lock time by more than the 25 spare cycles of the stop time, and it was run again whole on 6d1e903, whose stop leaves room for transistors a quarter slower than the model. Times are counted from the reference edge on which hold, pre and rst fall.
+
+| Figure | slow_cold, N = 13 | ff, N = 13 | tt, N = 13 | tt, N = 16 |
+|---|---:|---:|---:|---:|
+| band, code | 4, 3 | 0, 2 | 2, 3 | @B16 |
+| vctrl at the release (V) | 0.5681 | 0.6290 | 0.5994 | @V16 |
+| ring at the release (MHz), against N x 50 MHz | 625.5, -3.8% | 795.1, +22.3% | 644.5, -0.8% | @F16 |
+| first phase error (ns), and its bound | +0.97, 2.25 | -3.50, 5.96 | -0.24, 1.67 | @E16 |
+| cycle slips, transistor and model | 0, 0 | 2, 2 | 0, 0 | @S16 |
+| vctrl past its path from release to settled level (mV) | 7.9 | 27.0 | 2.7 | @P16 |
+| largest move of vctrl over the first two periods (mV) | 5.6 | 44.9 | 3.3 | @M16 |
+| transistor lock (us) | 4.080 | 3.520 | 1.820 | @L16 |
+| model lock, ramped curve (us), against transistor | 4.26, +4.4% | 3.52, 0.0% | 2.24, +23.1% | @R16 |
+| model lock, curve scaled at the lock point (us), against transistor | 4.12, +1.0% | 3.52, 0.0% | 1.86, +2.2% | @C16 |
+| settled vctrl (V), transistor | 0.58152 | 0.54145 | 0.60241 | @T16 |
+| model lock point, scaled curve (V), and the difference (mV) | 0.58163, -0.10 | 0.54224, -0.78 | 0.60267, -0.26 | @D16 |
+| curve scale at the lock point | 1.00520 | 1.00108 | 1.00387 | @K16 |
+| cycles held within 100 ps at the end | 37 | 24 | 52 | @H16 |
+| CPU minutes, characterisation and whole-PLL run | 3.4, 53.9 | 4.0, 48.6 | 3.3, 31.5 | @U16 |
+
+The first phase error is the first divider edge less its reference edge, read from the phase series of the run, and its bound is 1.5 ns plus the ring's frequency error at the release times 20 ns, the bound of the edge decks (dividers notes, section 7). The ring's frequency at the release is the mean of clk_out's rising edges over the reference period before hold falls. vctrl's excursion past its path is how far vctrl went above or below the span from its level at the release to its settled level, the mean over the last 10 reference periods. The model's lock point is the vctrl at which the band's curve gives N x 50 MHz.
+
+At slow_cold, tt and N = 13, and @N16, the first divider edge lay within its bound of its reference edge, no cycle slipped, vctrl went at most 7.9 mV past its path, and the model with the scaled curve came within 2.2% of the transistors' lock time and within 0.26 mV of their settled vctrl. The first edges moved vctrl by 3.3 to 5.6 mV at N = 13, against 32.6 to 39.9 mV with the paired release (section 9).
+
+### 12.2 ff, N = 13: released 22% fast
+
+At ff (-40 C, 1.26 V), 650 MHz lies below every band at the precharge level: band 0, the lowest, ran at 795 MHz at the released level of 0.629 V (vmid 0.625 V) and locks at 0.5415 V, 88 mV below it. The calibration picks band 0 as the nearest, the filter is precharged to vmid, and the loop is released with the ring 22.3% fast. The first divider edge came 3.50 ns early, inside its bound of 5.96 ns for that frequency error, and the loop pulled the frequency in with two cycle slips on transistors and the same two in the model, vctrl falling 115 mV to 0.514 V before it settled at 0.5415 V. The model gave the transistors' lock time to the sampled step (3.52 us). This is a miss of the hand-off table, which asks for no slip, and it does not come from the start of the dividers: the first edge is where the frequency error puts it. Its cause is the precharge level, which is the vmid tap whatever the lock point of the chosen band, so a lock point far from vmid is reached only by pulling in the whole frequency error. A precharge to the tap nearest the lock point, or a closure that waits for a mon8 count at vctrl within 1 of 2N before rst falls (design review, K2), would remove it. Neither is built, and the case stays as run.
+
+### 12.3 Model lock point and the curve deck
+
+At tt with N = 13, the model's lock time with the characterisation as the benches write it was 2.24 us against the transistors' 1.82 us (+23%), and its lock point 0.60448 V lay 2.06 mV above the transistors' settled vctrl of 0.60241 V. The band's curve, not the model's loop, caused the difference. Each level of the curve deck is reached by a 10 ns ramp and read 12 ns later, and at tt, band 2 the levels so read were 0.39 to 0.43% below the same levels held from the start of a deck: vmid 640.39 against 642.96 MHz, vtrim_hi 723.45 against 726.53 MHz. A deck held at the transistors' settled vset of 0.60241 V ran at 649.76 MHz at 36 ns and 649.64 MHz at 390 ns, within 0.06% of the closed loop's 650.01 MHz there. The step of the transient does not explain it: the curve deck at 30.17 ps, the whole-PLL deck's step, read 0.05% below its own 22.53 ps, and at 10 ps 0.04% above. These decks were scratch copies of the case's ring_b2.sp, run on 3d6a883 and not kept. The curves of the sign-off benches are ramped in the same way and were not changed.
+
+The bench now holds vctrl at the model's lock point from the start of one more ring deck (lock_bB.sp in the case's char folder), requires its vset within 0.5 mV of the lock point, and scales every point of the band's curve by the ratio of the held level's frequency to the curve's at that vset. The scaled characterisation is char_lock.txt beside char.txt; the calibration on it must give the same band and code, and the model runs from it. The ratio was 1.00387 at tt, 1.00520 at slow_cold and 1.00108 at ff with N = 13, and 1.00343 at tt with N = 16.
