@@ -21,6 +21,20 @@ def case(name):
 
 
 # ---------------------------------------------------------------------------
+# Held nodes of the whole-PLL decks
+# ---------------------------------------------------------------------------
+# core gates of pll_bias alone at slow_cold, as bias_cores.sp prints them
+CORE_FIGURES = dict(core_vbn_v=0.439147, core_vbn_pump_v=0.450367)
+
+# the pull-ups of pll_div8's three stage outputs, the nets that its hold names
+DIV8 = (".subckt pll_div8 vdd vss clk mon8\n"
+        "XM7  o1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
+        "XM18 o2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        "XM29 o3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
+        ".ends pll_div8\n")
+
+
+# ---------------------------------------------------------------------------
 # Operating point figures and a stand-in for ngspice
 # ---------------------------------------------------------------------------
 # true point at tt, 27 C, vdd 1.14 V, vctrl 0.57 V

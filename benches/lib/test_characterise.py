@@ -10,7 +10,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchtest import FailureExpected, StandInRun, bias_figures, case
+from benchtest import FailureExpected, StandInRun, bias_figures, case, DIV8
 import characterise
 import opcheck
 import pllbench
@@ -876,7 +876,7 @@ class DeckShunt(FailureExpected):
     def test_deck_without_cells_fails(self):
         self.assertFails(characterise.write_deck, self.run, "c.sp", "* t\nr1 a 0 1k\n.end\n")
 
-    DIV8 = ".subckt pll_div8 vdd vss clk out\nm1 o1 clk vdd vdd p\nm2 o2 o1 vss vss n\nm3 o3 o2 vss vss n\n.ends\n"
+    DIV8 = DIV8
     MONITOR = "xdiv8   vdd 0 clk_loc mon8 pll_div8\n"
     CONTROL = ".control\ntran 1p 1n\n.endc\n.end\n"
 
@@ -1003,7 +1003,7 @@ class OperatingPoint(FailureExpected):
         run.folder = os.path.join(self.folder, "no_waves")
         os.mkdir(run.folder)
         with open(os.path.join(run.folder, "cells.spice"), "w") as f:
-            f.write(DeckShunt.DIV8)
+            f.write(DIV8)
         taps = ["vtrim_lo", "vtrim_hi"]
         message = self.message(characterise.ring_points, run, 5, 1e9, levels, taps=taps, name="kvco")
         self.assertNotIn("operating point", message)

@@ -10,18 +10,13 @@ import unittest
 LIB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, LIB)
 sys.path.insert(0, os.path.dirname(LIB))
-from benchtest import QuietFailure, StandInRun, bias_figures
+from benchtest import QuietFailure, StandInRun, bias_figures, CORE_FIGURES, DIV8
 import loop
 
 HOLDS = (".ic v(xdut.xbias.vbn)=0.439147 v(xdut.xbias.vbn_pump)=0.450367\n"
          ".ic v(xdut.xdiv8.o1)={vdd} v(xdut.xdiv8.o2)={vdd} v(xdut.xdiv8.o3)={vdd}\n")
 SETUP = dict(n=16, vdd=1.14, band=5, code=3, vctrl=0.57, holds=HOLDS)
-CORES = dict(core_vbn_v=0.439147, core_vbn_pump_v=0.450367)
-DIV8 = (".subckt pll_div8 vdd vss clk mon8\n"
-        "XM7  o1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
-        "XM18 o2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
-        "XM29 o3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
-        ".ends pll_div8\n")
+CORES = CORE_FIGURES
 
 
 def deck(**changed):

@@ -9,7 +9,7 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benchtest import QuietFailure as Failing, StandInRun, bias_figures
+from benchtest import QuietFailure as Failing, StandInRun, bias_figures, DIV8 as BASE_DIV8
 import characterise
 import supply
 
@@ -175,12 +175,8 @@ class LogicCode(Failing):
 # ---------------------------------------------------------------------------
 CORES = {"vbn": 0.439147, "vbn_pump": 0.450367}
 MONITOR = ".ic v(xdiv8.o1)={vdd} v(xdiv8.o2)={vdd} v(xdiv8.o3)={vdd}\n"
-DIV8 = (".subckt pll_div8 vdd vss clk mon8\n"
-        "XM7  o1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
-        "XM18 o2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
-        "XM29 o3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u\n"
-        ".ends pll_div8\n"
-        ".subckt pll_outbuf vdd vss in o3 out\n.ends pll_outbuf\n")
+DIV8 = (BASE_DIV8
+        + ".subckt pll_outbuf vdd vss in o3 out\n.ends pll_outbuf\n")
 
 
 class OperatingPoint(Failing):
