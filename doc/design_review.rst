@@ -554,14 +554,18 @@ open.
        and 16 (logic notes, section 4), and the hand-off runs of the hand-off
        notes, sections 8 and 9, show no slip. The first edges moved vctrl by
        25.5 to 29.5 mV in the runs made; a release at the far end of the
-       prescaler's phase is not shown within 30 mV by them.
+       prescaler's phase is not shown within 30 mV by them. The
+       phase-aligned start (section 7, J1) has since replaced the paired
+       release, and hold falls with div_rst.
    * - H2
      - The hand-off runs cover N = 16 only, at tt and slow_cold only.
      - Run N = 13 or 15 as well at more cases.
      - Partly done: `benches/handoff.py --n` runs any ratio, and the runs
        of the hand-off notes, section 9, cover N = 16 at slow_cold and
-       fast_hot_low and N = 13 at tt. N = 13 at slow_cold, fast_hot_low and
-       ff, and N = 16 at ff and tt in whole runs, were not run.
+       fast_hot_low and N = 13 at tt on the paired release. On the
+       phase-aligned start the table of section 12 of those notes covers
+       N = 13 at slow_cold, ff and tt and N = 16 at tt. N = 16 at ff and
+       slow_cold, and fast_hot_low, were not run on it.
    * - H3
      - ngspice's transient fallback can return a false state with exit code
        0, so a deck could simulate a dead bias and print figures.

@@ -409,3 +409,30 @@ A bench alone here therefore takes about 1.5 to 1.6 times the CPU that it took i
 ## 12 Whole run of e400ff3
 
 Commit e400ff3 adds the powerup bench (two whole-PLL decks from zero rails at each corner, power-up notes) and the paired release. Its whole .ci/run was made on a clean clone with an empty HOME on this machine from 14:55:05 to 16:39:32 (6267 s, 104 minutes), with one hand-off run of about 15 minutes beside its start. Both configurations ended SIGNOFF PASS: pll_vco passed its six checks, and pll.toml passed its 32 spec items in 5428 s and its 4 faults in 813 s; make test passed. power_up gave 728.7 ns (ss). The powerup bench took 21.5 to 36.8 CPU minutes a corner in its single runs (power-up notes, section 2), so it adds roughly a tenth to the run. The run is 16 minutes inside the 120 that a landing may take, and the CPU table of its benches was not read before this note was written.
+
+## 13 Landing run of 0c36362 and the whole run of 774c0d2
+
+The landing run of 0c36362 failed after 3039 s: the hold bench at ss and the reg bench at ss, -40 C found no operating point in their characterisation decks on the prescaler with the reset devices, and every other row passed (bias and calibration notes, section 10.5). With pll_div8 held in those decks and the regulator's loop-gain deck holding the prescaler by rst, the whole .ci/run of 774c0d2 was made on a clean clone beside the project's shared folder with an empty HOME on this machine, from 04:29:13 to 05:47:04 (4671 s, 78 minutes). Three or four whole-PLL hand-off runs (hand-off notes, section 12) and a few short ring decks ran beside it for most of that time, so its times are longer and its CPU minutes somewhat higher than an idle machine would give. Both configurations ended SIGNOFF PASS: pll_vco passed its six checks (spec 163 s), and pll.toml passed its 32 spec items in 4050 s and its 4 faults in 607 s; make test passed. The power_up row gave 726.9 ns at ss (tt 536.9, ff 380.5), with vaux late 604.3, 454.5 and 348.5 ns from vaux, and no pout edge while rst was high in any deck.
+
+The CPU minutes that each bench printed, summed over its runs, are given in the following table.
+
+| Bench | Runs | CPU minutes |
+|---|---|---:|
+| powerup | tt, ss, ff | 56.39 |
+| loop | tt, ss, ff | 54.34 |
+| pump | 18 samples | 52.86 |
+| hold | tt, ss, ff | 52.03 |
+| supply | tt, ss, ff | 51.56 |
+| model | tt, ss, ff | 32.12 |
+| osc | 6 | 30.20 |
+| ea_pulse | 6 | 22.54 |
+| loop13 | tt | 16.01 |
+| power | tt | 13.92 |
+| reg | 6 | 11.13 |
+| flow | 1 | 10.48 |
+| vring_max | 12 | 5.36 |
+| ea_off | tt, ss, ff | 0.34 |
+| logic | 1 | 0.02 |
+| all rows | | 409.30 |
+
+The rows took 409 CPU minutes on this machine, against the 330 that the plan budgets and the 328 that the clean-clone run of 490b64f gave on an idle 8-core machine (Design review of the plan, section Review of the closing and the power-up). The two are not the same measure: a single bench ran about 1.6 times slower on this machine than in the whole run of 4083b94 (section 11), and this run shared its cores with the hand-off runs. No run of this commit on an idle machine was made, so whether the rows fit the 330 minutes is not shown here. The CI time stays in signoff/pending.
