@@ -258,6 +258,8 @@ At slow_cold, tt and N = 13, and @N16, the first divider edge lay within its bou
 
 At ff (-40 C, 1.26 V), 650 MHz lies below every band at the precharge level: band 0, the lowest, ran at 795 MHz at the released level of 0.629 V (vmid 0.625 V) and locks at 0.5415 V, 88 mV below it. The calibration picks band 0 as the nearest, the filter is precharged to vmid, and the loop is released with the ring 22.3% fast. The first divider edge came 3.50 ns early, inside its bound of 5.96 ns for that frequency error, and the loop pulled the frequency in with two cycle slips on transistors and the same two in the model, vctrl falling 115 mV to 0.514 V before it settled at 0.5415 V. The model gave the transistors' lock time to the sampled step (3.52 us). This is a miss of the hand-off table, which asks for no slip, and it does not come from the start of the dividers: the first edge is where the frequency error puts it. Its cause is the precharge level, which is the vmid tap whatever the lock point of the chosen band, so a lock point far from vmid is reached only by pulling in the whole frequency error. A precharge to the tap nearest the lock point, or a closure that waits for a mon8 count at vctrl within 1 of 2N before rst falls (design review, K2), would remove it. Neither is built, and the case stays as run.
 
+The model gives the size of the first fix. `pllmodel handoff char_lock.txt --n 13 --band 0 --code 2 --vctrl V --tap vctrl --hold-delay 2.25e-10 --cycles 600` on the case's scaled characterisation, with no first divider edge given, slipped twice from 0.629 V, the released level of the run, with vctrl 27.9 mV past its path, and did not slip from vtrim_lo (0.5645 V), 0.553 V or the lock point, with 19.9, 11.9 and 7.1 mV past the path. These were model runs only, made on commit 7c667b3; the logic still precharges to vmid.
+
 ### 12.3 Model lock point and the curve deck
 
 At tt with N = 13, the model's lock time with the characterisation as the benches write it was 2.24 us against the transistors' 1.82 us (+23%), and its lock point 0.60448 V lay 2.06 mV above the transistors' settled vctrl of 0.60241 V. The band's curve, not the model's loop, caused the difference. Each level of the curve deck is reached by a 10 ns ramp and read 12 ns later, and at tt, band 2 the levels so read were 0.39 to 0.43% below the same levels held from the start of a deck: vmid 640.39 against 642.96 MHz, vtrim_hi 723.45 against 726.53 MHz. A deck held at the transistors' settled vset of 0.60241 V ran at 649.76 MHz at 36 ns and 649.64 MHz at 390 ns, within 0.06% of the closed loop's 650.01 MHz there. The step of the transient does not explain it: the curve deck at 30.17 ps, the whole-PLL deck's step, read 0.05% below its own 22.53 ps, and at 10 ps 0.04% above. These decks were scratch copies of the case's ring_b2.sp, run on 3d6a883 and not kept. The curves of the sign-off benches are ramped in the same way and were not changed.
