@@ -44,7 +44,7 @@ The table below gives every row of the specification and the project's own rows 
 | ea_pulse, vring against vset on code-7 pump pulses and the hand-off from either trim tap (project row) | at most 10 mV | 0.199 mV | tt, -40 C | extracted, ea_pulse bench | met |
 | reg_bandwidth, least regulator crossover over the eight bands (project row) | at least 40 MHz | 49.0 MHz | ss, -40 C | extracted, reg bench | met |
 | reg_margin, least regulator phase margin over the eight bands (project row) | at least 60 deg | 90.3 deg | ss, -40 C | extracted, reg bench | met |
-| power_up, pd falling to a running ring from zero rails, either order (project row) | at most 1000 ns | 728.7 ns (tt 536.1, ff 381.5, in single runs) | ss | extracted, powerup bench, whole .ci/run of e400ff3 (SIGNOFF PASS); the other rows keep 4083b94 | met |
+| power_up, a running ring from the later of pd falling and both rails up, vaux first or vaux late (project row) | at most 1000 ns | 726.9 ns (tt 536.9, ff 380.5) | ss | extracted, powerup bench, whole .ci/run of 774c0d2 (SIGNOFF PASS, CI time notes, section 13); the other rows keep 4083b94 | met |
 | ref_spur, trimmed pump with mismatch | at most -32 dBc | -67.90 dBc (tt -72.68, ff -73.14), worst of 6 samples over the trim codes: 0, 4 and 7 simulated, and every code whose quadratic estimate lies within 1 dB of the worst | ss, sample 3 | schematic pump and filter, extracted ring, pump bench (reference-spur notes) | met |
 | setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | 0.919 ns, 0.101 ns, 0 | slow (setup), fast (hold) | routed netlist, flow bench (flow notes, section 4) | met |
 
