@@ -673,7 +673,8 @@ open.
        duty (dividers notes, section 7), and the logic bench runs the same
        cases in the model with a known answer each (logic notes, section
        5). The hand-off table (hand-off notes, section 12) gives first
-       errors of -0.24 ns at tt, N = 13 and +0.97 ns at slow_cold, N = 13.
+       errors of -0.24 ns at tt, N = 13, -0.88 ns at tt, N = 16 and
+       +0.97 ns at slow_cold, N = 13, each within its bound.
    * - J2
      - benches/lib/rows.py and benches/agreement.py judge figures against
        the locked limits beside the sign-off.
@@ -722,10 +723,9 @@ open.
        0.43% below held levels, which put the model's lock point 2.1 mV
        above the transistors' settled vctrl at tt, N = 13. The hand-off
        bench now holds a level at the model's lock point and scales the
-       band's curve to it; the settled vctrl then lies within 0.26 mV of
-       the model's lock point in the three cases read that way, and the
-       model's lock time within 2.2% of the transistors' (hand-off notes,
-       section 12). The characterisation of the sign-off benches keeps
+       band's curve to it; the settled vctrl then lies within 0.78 mV of
+       the model's lock point in the four cases, and the model's lock time
+       within 2.2% of the transistors' (hand-off notes, section 12). The characterisation of the sign-off benches keeps
        the ramped curve.
    * - J7
      - The README and datasheet quote the run of 4083b94 while later

@@ -211,7 +211,7 @@ The cold start shows pll_ctrl in the loop model at N = 16, from enable through p
 
 From zero rails, with vaux first or with vdd up, pd falling at 80 ns and vaux rising 400 ns later, the ring runs within 2% of its settled frequency 380 ns (ff, -40 C), 537 ns (tt) and 727 ns (ss, 105 C) after the later of pd falling and both rails within 5% of their level, inside the 1.28 us that pll_sequencer waits before its first count (powerup bench, pll_vco extracted, the other cells schematic, CI 774c0d2; slow_cold outside CI, 699 ns, power-up notes, section 2). vring rises to its level without overshoot, and the dividers give no edge while rst is high.
 
-The loop closes from a known divider state, the phase-aligned start. While div_rst is high, pll_count is held at its load value M with div low and pll_presc in the state whose first cycle lasts 4 ring periods for A = 0 and 5 for A > 0. rst is sampled on a rising edge of clk_loc before it ungates the prescaler's clock, so no runt clock reaches it, and the first count is exactly N. pll_sequencer lowers hold and div_rst on the same reference edge, so the first divider edge comes within the chain's start delay of the next reference edge (the pin delay, up to one ring period of sampling and 0.38 to 0.73 ns from clk_loc to div over the corners), whatever the ring's phase and the reference's duty, and the PFD's first pair is that reference edge and that divider edge. On the ring chain (edge decks, schematic, outside CI, dividers notes, section 7) the first divider edge lay -1.19 to +1.30 ns from its reference edge at N = 12, 13 and 16, five release phases and 40 and 60% duty, at tt, ss and ff. The START register can run the pump at a lower code for the first pairs after the release; it is off at reset, since the model keeps vctrl within 12 mV of its path without it (logic notes, section 6). In whole hand-off runs on transistors (pll_vco extracted, outside CI, hand-off notes, section 12) the loop locked 4.08 us after the release at slow_cold and 1.82 us at tt with N = 13, and @TT16 at tt with N = 16, without a cycle slip, the first phase error within its bound and vctrl at most 7.9 mV past its path. At ff (-40 C) with N = 13 the lock point of band 0 lies 88 mV below the precharge level, the ring is released 22% fast, and the loop locks 3.52 us after the release with two cycle slips, on transistors and in the model alike.
+The loop closes from a known divider state, the phase-aligned start. While div_rst is high, pll_count is held at its load value M with div low and pll_presc in the state whose first cycle lasts 4 ring periods for A = 0 and 5 for A > 0. rst is sampled on a rising edge of clk_loc before it ungates the prescaler's clock, so no runt clock reaches it, and the first count is exactly N. pll_sequencer lowers hold and div_rst on the same reference edge, so the first divider edge comes within the chain's start delay of the next reference edge (the pin delay, up to one ring period of sampling and 0.38 to 0.73 ns from clk_loc to div over the corners), whatever the ring's phase and the reference's duty, and the PFD's first pair is that reference edge and that divider edge. On the ring chain (edge decks, schematic, outside CI, dividers notes, section 7) the first divider edge lay -1.19 to +1.30 ns from its reference edge at N = 12, 13 and 16, five release phases and 40 and 60% duty, at tt, ss and ff. The START register can run the pump at a lower code for the first pairs after the release; it is off at reset, since the model keeps vctrl within 12 mV of its path without it (logic notes, section 6). In whole hand-off runs on transistors (pll_vco extracted, outside CI, hand-off notes, section 12) the loop locked 4.08 us after the release at slow_cold and 1.82 us at tt with N = 13, and 2.94 us at tt with N = 16, without a cycle slip, the first phase error within its bound and vctrl at most 12.2 mV past its path. At ff (-40 C) with N = 13 the lock point of band 0 lies 88 mV below the precharge level, the ring is released 22% fast, and the loop locks 3.52 us after the release with two cycle slips, on transistors and in the model alike.
 
 ## 6 Phase noise
 

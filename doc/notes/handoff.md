@@ -234,25 +234,25 @@ Four cases were run whole with the dividers of the phase-aligned start, each by 
 
 | Figure | slow_cold, N = 13 | ff, N = 13 | tt, N = 13 | tt, N = 16 |
 |---|---:|---:|---:|---:|
-| band, code | 4, 3 | 0, 2 | 2, 3 | @B16 |
-| vctrl at the release (V) | 0.5681 | 0.6290 | 0.5994 | @V16 |
-| ring at the release (MHz), against N x 50 MHz | 625.5, -3.8% | 795.1, +22.3% | 644.5, -0.8% | @F16 |
-| first phase error (ns), and its bound | +0.97, 2.25 | -3.50, 5.96 | -0.24, 1.67 | @E16 |
-| cycle slips, transistor and model | 0, 0 | 2, 2 | 0, 0 | @S16 |
-| vctrl past its path from release to settled level (mV) | 7.9 | 27.0 | 2.7 | @P16 |
-| largest move of vctrl over the first two periods (mV) | 5.6 | 44.9 | 3.3 | @M16 |
-| transistor lock (us) | 4.080 | 3.520 | 1.820 | @L16 |
-| model lock, ramped curve (us), against transistor | 4.26, +4.4% | 3.52, 0.0% | 2.24, +23.1% | @R16 |
-| model lock, curve scaled at the lock point (us), against transistor | 4.12, +1.0% | 3.52, 0.0% | 1.86, +2.2% | @C16 |
-| settled vctrl (V), transistor | 0.58152 | 0.54145 | 0.60241 | @T16 |
-| model lock point, scaled curve (V), and the difference (mV) | 0.58163, -0.10 | 0.54224, -0.78 | 0.60267, -0.26 | @D16 |
-| curve scale at the lock point | 1.00520 | 1.00108 | 1.00387 | @K16 |
-| cycles held within 100 ps at the end | 37 | 24 | 52 | @H16 |
-| CPU minutes, characterisation and whole-PLL run | 3.4, 53.9 | 4.0, 48.6 | 3.3, 31.5 | @U16 |
+| band, code | 4, 3 | 0, 2 | 2, 3 | 5, 3 |
+| vctrl at the release (V) | 0.5681 | 0.6290 | 0.5994 | 0.5994 |
+| ring at the release (MHz), against N x 50 MHz | 625.5, -3.8% | 795.1, +22.3% | 644.5, -0.8% | 827.0, +3.4% |
+| first phase error (ns), and its bound | +0.97, 2.25 | -3.50, 5.96 | -0.24, 1.67 | -0.88, 2.18 |
+| cycle slips, transistor and model | 0, 0 | 2, 2 | 0, 0 | 0, 0 |
+| vctrl past its path from release to settled level (mV) | 7.9 | 27.0 | 2.7 | 12.2 |
+| largest move of vctrl over the first two periods (mV) | 5.6 | 44.9 | 3.3 | 9.6 |
+| transistor lock (us) | 4.080 | 3.520 | 1.820 | 2.940 |
+| model lock, ramped curve (us), against transistor | 4.26, +4.4% | 3.52, 0.0% | 2.24, +23.1% | 2.82, -4.1% |
+| model lock, curve scaled at the lock point (us), against transistor | 4.12, +1.0% | 3.52, 0.0% | 1.86, +2.2% | 2.90, -1.4% |
+| settled vctrl (V), transistor | 0.58152 | 0.54145 | 0.60241 | 0.58288 |
+| model lock point, scaled curve (V), and the difference (mV) | 0.58163, -0.10 | 0.54224, -0.78 | 0.60267, -0.26 | 0.58351, -0.63 |
+| curve scale at the lock point | 1.00520 | 1.00108 | 1.00387 | 1.00343 |
+| cycles held within 100 ps at the end | 37 | 24 | 52 | 57 |
+| CPU minutes, characterisation and whole-PLL run | 3.4, 53.9 | 4.0, 48.6 | 3.3, 31.5 | 4.7, 57.8 |
 
 The first phase error is the first divider edge less its reference edge, read from the phase series of the run, and its bound is 1.5 ns plus the ring's frequency error at the release times 20 ns, the bound of the edge decks (dividers notes, section 7). The ring's frequency at the release is the mean of clk_out's rising edges over the reference period before hold falls. vctrl's excursion past its path is how far vctrl went above or below the span from its level at the release to its settled level, the mean over the last 10 reference periods. The model's lock point is the vctrl at which the band's curve gives N x 50 MHz.
 
-At slow_cold, tt and N = 13, and @N16, the first divider edge lay within its bound of its reference edge, no cycle slipped, vctrl went at most 7.9 mV past its path, and the model with the scaled curve came within 2.2% of the transistors' lock time and within 0.26 mV of their settled vctrl. The first edges moved vctrl by 3.3 to 5.6 mV at N = 13, against 32.6 to 39.9 mV with the paired release (section 9).
+At slow_cold and tt with N = 13 and at tt with N = 16, the first divider edge lay within its bound of its reference edge, no cycle slipped, vctrl went at most 12.2 mV past its path, and the model with the scaled curve came within 2.2% of the transistors' lock time and within 0.63 mV of their settled vctrl. The ramped figure at tt with N = 16 is the model's lock time in the first run of that case, whose release and first divider edge were the same to the printed digit. The first edges moved vctrl by 3.3 to 5.6 mV at N = 13 and 9.6 mV at N = 16, against 32.6 to 39.9 mV with the paired release (section 9).
 
 ### 12.2 ff, N = 13: released 22% fast
 
