@@ -733,7 +733,8 @@ open.
      - Quote one whole clean-clone run of the landed commit, with its CPU
        table.
      - Open. The README and the datasheet still quote 4083b94; the CI time
-       notes, section 13, give the whole run of 774c0d2 and its CPU table.
+       notes, section 13, give the whole runs of 774c0d2 and 64436d0 and
+       their CPU tables.
    * - J8
      - Withdrawn: benches/behavioural serves the loop bench's stand-in
        runs only.
@@ -780,8 +781,8 @@ open.
        results recorded.
      - Done for the targets: `make handoff` and `make edges` run outside CI
        and their results are in the hand-off and dividers notes. The CPU
-       minutes of the rows in the whole run of 774c0d2 are in the CI time
-       notes, section 13.
+       minutes of the rows were 339 in the idle whole run of 64436d0 on this
+       machine, 9 over the budget (CI time notes, section 13.1).
    * - K5
      - The area budget was met by trimming 2.7 pF.
      - 30,000 um2 with C1 and the drawn pll_vco aside.

@@ -436,3 +436,7 @@ The CPU minutes that each bench printed, summed over its runs, are given in the 
 | all rows | | 409.30 |
 
 The rows took 409 CPU minutes on this machine, against the 330 that the plan budgets and the 328 that the clean-clone run of 490b64f gave on an idle 8-core machine (Design review of the plan, section Review of the closing and the power-up). The two are not the same measure: a single bench ran about 1.6 times slower on this machine than in the whole run of 4083b94 (section 11), and this run shared its cores with the hand-off runs. No run of this commit on an idle machine was made, so whether the rows fit the 330 minutes is not shown here. The CI time stays in signoff/pending.
+
+### 13.1 Whole run of 64436d0 on an idle machine
+
+The commits after 774c0d2 change the hand-off bench (outside CI), pllmodel's handoff command (which no sign-off bench calls), the bench library's tests and documents. A whole .ci/run of 64436d0 was made on a clean clone with an empty HOME on this machine with nothing else running, from 06:36:40 to 07:26:45 (3005 s, 50 minutes). Both configurations ended SIGNOFF PASS: pll_vco passed its six checks (spec 125 s), and pll.toml passed its 32 spec items in 2637 s and its 4 faults in 353 s; make test passed. Every row figure equalled that of 774c0d2 to the printed digit. The rows took 339.31 CPU minutes: powerup 54.22, loop 41.98, hold 41.65, supply 41.61, pump 40.74, model 27.54, osc 26.14, ea_pulse 16.46, loop13 11.93, flow 11.64, power 10.38, reg 8.56, vring_max 6.09, ea_off 0.35 and logic 0.02. The 330 CPU minutes that the plan budgets are missed by 9.3 on this machine. The run misses the 40 minutes that the sign-off work holds it to by 10, and the specification's 30 by 20, so ci-time stays in signoff/pending.
