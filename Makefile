@@ -33,14 +33,11 @@ test-benches:
 # ---------------------------------------------------------------------------
 # dead-zone and loop gain checks
 # ---------------------------------------------------------------------------
-.PHONY: check-deadzone check-bandwidth
+.PHONY: check-deadzone
 
 check-deadzone:
 	$(PYTHON) benches/check_deadzone $(CORNER)
 
-# loop gain rows of the model bench without its noise runs
-check-bandwidth:
-	$(PYTHON) benches/check_bandwidth $(CORNER)
 
 # ---------------------------------------------------------------------------
 # crossing corners, outside CI

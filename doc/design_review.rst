@@ -679,7 +679,12 @@ open.
      - benches/lib/rows.py and benches/agreement.py judge figures against
        the locked limits beside the sign-off.
      - Remove both judges; the planted fault judged by the sign-off.
-     - Open. Not done in this work; both files are unchanged.
+     - Done. benches/lib/rows.py, its tests and benches/check_bandwidth are
+       removed, pump_trim_leg_open is judged by the sign-off's own
+       bandwidth_low row (fails = "spec:bandwidth_low", the model bench at
+       each of the row's corners), and benches/agreement.py prints each
+       case's figures with no verdict. The faults check of the whole run in
+       the CI time notes, section 13.2, covers it.
    * - J3
      - The rail filter of pll_outbuf and pll_ea's sense capacitor take most
        of the analog area as decoupling.

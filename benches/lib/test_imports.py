@@ -8,7 +8,7 @@ import unittest
 LIB = os.path.dirname(os.path.abspath(__file__))
 
 # from the run folders and decks up to the model's inputs
-ORDER = ["pllbench", "opcheck", "rows", "netlist", "spur", "characterise", "regnoise", "noise"]
+ORDER = ["pllbench", "opcheck", "netlist", "spur", "characterise", "regnoise", "noise"]
 
 
 def library_imports():
