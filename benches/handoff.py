@@ -136,12 +136,8 @@ def last_run(case, n):
 
 
 def char_taps(path):
-    taps = {}
-    with open(path) as f:
-        for line in f:
-            m = re.match(r"^tap\s+(\w+)\s+([-+0-9.eE]+)\s*$", line)
-            if m:
-                taps[m.group(1)] = float(m.group(2))
+    taps = {record[1]: float(record[2]) for record in read_records(path)[1]
+            if record[0] == "tap" and len(record) == 3}
     missing = [name for name in ("vmid", "vtrim_hi") if name not in taps]
     if missing:
         pllbench.fail("%s gives no tap %s" % (path, ", ".join(missing)))
@@ -338,7 +334,10 @@ def stop_time(setup, probe):
 # the start of one more ring deck and scales the band's curve to that level.
 def band_rows(records, band):
     """(vset, frequency) records of one band, in ascending vset."""
-    rows = sorted((float(r[2]), float(r[3])) for r in records if r[0] == "ring" and int(r[1]) == band)
+    try:
+        rows = sorted((float(r[2]), float(r[3])) for r in records if r[0] == "ring" and int(r[1]) == band)
+    except (IndexError, ValueError):
+        pllbench.fail("a ring record is not a band, a vset and a frequency")
     if len(rows) < 2:
         pllbench.fail("band %d has %d curve points, 2 at least are needed" % (band, len(rows)))
     return rows
@@ -375,6 +374,8 @@ def scaled_records(records, band, ratio):
 def read_records(path):
     """Comment lines and records of a characterisation file."""
     comments, records = [], []
+    if not os.path.exists(path):
+        pllbench.fail("%s is missing" % path)
     with open(path) as f:
         for line in f:
             if line.startswith("#"):

@@ -290,7 +290,7 @@ def with_monitor_hold(run, name, text):
     The scan deck of pll_top's loads, at ss, -40 C, failed its operating
     point with the rst-held prescaler in the loads: every gmin and source
     step ended in NaN, and holding pll_div8 alone (or both bias cores alone)
-    let it converge (bias and calibration notes, section 10.4). An .ic acts
+    let it converge (bias and calibration notes, section 10.5). An .ic acts
     on a transient's operating point alone, so a deck with no transient, one
     that already holds pll_div8, or one without it, is written as it is.
     """

@@ -208,6 +208,16 @@ class LockLevel(Failing):
         self.assertAlmostEqual(float(scaled[3][3]), 1.004 * 6.40392e8, delta=1e3)
         self.assertEqual(scaled[3][2], "0.597545")
 
+    def test_garbled_ring_record_fails(self):
+        self.assertFails(handoff.band_rows, self.RECORDS + [["ring", "2", "0.6"]], 2)
+        self.assertFails(handoff.band_rows, self.RECORDS + [["ring", "2", "x", "6e8"]], 2)
+
+    def test_taps_from_the_records(self):
+        path = self.write("tap        vmid      0.597526\ntap        vtrim_hi  0.657494\nring 2 0.6 6.4e8\n")
+        self.assertEqual(handoff.char_taps(path), {"vmid": 0.597526, "vtrim_hi": 0.657494})
+        self.assertFails(handoff.char_taps, self.write("tap        vmid      0.597526\n"))
+        self.assertFails(handoff.read_records, "/nonexistent/char.txt")
+
     def test_records_and_comments_read_back(self):
         path = self.write("# written here\ncorner     tt\nring       2 0.597545 6.40392e+08\n\n")
         comments, records = handoff.read_records(path)
