@@ -786,8 +786,9 @@ open.
        results recorded.
      - Done for the targets: `make handoff` and `make edges` run outside CI
        and their results are in the hand-off and dividers notes. The CPU
-       minutes of the rows were 339 in the idle whole run of 64436d0 on this
-       machine, 9 over the budget (CI time notes, section 13.1).
+       minutes of the rows were 339 in the idle whole run of 64436d0 and 294
+       in that of 19f10e5 on this machine, against 330 (CI time notes,
+       sections 13.1 and 13.2).
    * - K5
      - The area budget was met by trimming 2.7 pF.
      - 30,000 um2 with C1 and the drawn pll_vco aside.

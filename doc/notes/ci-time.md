@@ -440,3 +440,7 @@ The rows took 409 CPU minutes on this machine, against the 330 that the plan bud
 ### 13.1 Whole run of 64436d0 on an idle machine
 
 The commits after 774c0d2 change the hand-off bench (outside CI), pllmodel's handoff command (which no sign-off bench calls), the bench library's tests and documents. A whole .ci/run of 64436d0 was made on a clean clone with an empty HOME on this machine with nothing else running, from 06:36:40 to 07:26:45 (3005 s, 50 minutes). Both configurations ended SIGNOFF PASS: pll_vco passed its six checks (spec 125 s), and pll.toml passed its 32 spec items in 2637 s and its 4 faults in 353 s; make test passed. Every row figure equalled that of 774c0d2 to the printed digit. The rows took 339.31 CPU minutes: powerup 54.22, loop 41.98, hold 41.65, supply 41.61, pump 40.74, model 27.54, osc 26.14, ea_pulse 16.46, loop13 11.93, flow 11.64, power 10.38, reg 8.56, vring_max 6.09, ea_off 0.35 and logic 0.02. The 330 CPU minutes that the plan budgets are missed by 9.3 on this machine. The run misses the 40 minutes that the sign-off work holds it to by 10, and the specification's 30 by 20, so ci-time stays in signoff/pending.
+
+### 13.2 Whole run of 19f10e5, one judge
+
+Commit 19f10e5 removes benches/lib/rows.py and benches/check_bandwidth, so pump_trim_leg_open is judged by the sign-off's bandwidth_low row, which reruns the model bench at tt, ss and ff on the patched copy. Its whole .ci/run was made on a clean clone with an empty HOME on this machine with nothing else running, from 07:47:43 to 08:32:41 (2698 s, 45 minutes). Both configurations ended SIGNOFF PASS: pll_vco passed its six checks (spec 85 s), and pll.toml passed its 32 spec items in 2315 s and its 4 faults in 371 s; make test passed. pump_trim_leg_open was caught by bandwidth_low at 1.216 MHz at ff (at least 1.5; 1.216 to 1.361 MHz over the three corners). The rows took 294.02 CPU minutes: pump 39.14, loop 38.56, supply 38.08, hold 37.66, powerup 37.47, model 23.62, osc 22.04, ea_pulse 15.93, loop13 11.47, power 9.91, reg 8.17, flow 7.80, vring_max 3.92, ea_off 0.24 and logic 0.01. That is inside the 330 budgeted, against 339.31 for 64436d0 on the same idle machine 70 minutes earlier with the same rows, so the figure moves by more than 10% between two idle runs here. The run misses the 40 minutes that the sign-off work holds it to by 5, and the specification's 30 by 15, so ci-time stays in signoff/pending.
